@@ -1,0 +1,37 @@
+# alder-flops: build and check the SKY130 standard-cell labs.
+#   make                  build the whole library (every cell: layout, views, reports) and the block
+#   make test             run the test suite (what CI runs)
+#   make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet
+#   make grade LAB=L1 SRC=path/to/layout.py
+PY     ?= python3
+CELL   ?= al_maj3_1
+CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.spice)))))
+ALDER   = PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m alder
+STEPS   = gds mag drc lvs pex sim xor lef lib verilog datasheet views
+
+.PHONY: all library deps test $(STEPS) grade block cells clean
+all: library
+
+deps:
+	$(PY) -m pip install -q -r requirements.txt
+
+library: deps cells block
+
+cells:
+	@set -e; for c in $(CELLS); do $(ALDER) all --cell $$c; done
+
+$(STEPS):
+	$(ALDER) $@ --cell $(CELL)
+
+grade:
+	@test -n "$(LAB)" -a -n "$(SRC)" || { echo "usage: make grade LAB=L1 SRC=layout.py"; exit 2; }
+	$(ALDER) grade --lab $(LAB) --src $(SRC)
+
+block:
+	$(ALDER) block
+
+test: deps
+	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -q -p no:cacheprovider tests
+
+clean:
+	rm -rf build
