@@ -18,6 +18,7 @@ def main(argv=None):
     ap.add_argument("--cell", default=os.environ.get("CELL", "al_maj3_1"))
     ap.add_argument("--src", help="layout script (default: the cell's reference script)")
     ap.add_argument("--build", help="build folder (default: build/<cell>)")
+    ap.add_argument("--stim", help="stimulus file (default: tests/cases/<cell>.stim)")
     ap.add_argument("--lab", help="lab name, for grade (L1, ...)")
     ap.add_argument("--corner", action="append", help="corner(s) for sim/lib (default tt and ss)")
     a = ap.parse_args(argv)

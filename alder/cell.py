@@ -53,7 +53,7 @@ def model_ports(path, name):
 
 
 class Cell:
-    def __init__(self, name, script=None, build=None):
+    def __init__(self, name, script=None, build=None, stimulus=None):
         self.name = name
         self.dir = os.path.join(ROOT, "cells", name)
         if not os.path.isdir(self.dir):
@@ -61,7 +61,7 @@ class Cell:
         self.schematic = os.path.join(self.dir, name + ".spice")
         self.script = os.path.abspath(script) if script else os.path.join(self.dir, name + ".py")
         self.model = os.path.join(self.dir, name + ".v")
-        self.stimulus = os.path.join(ROOT, "tests", "cases", name + ".stim")
+        self.stimulus = os.path.abspath(stimulus) if stimulus else os.path.join(ROOT, "tests", "cases", name + ".stim")
         self.build = os.path.abspath(build) if build else os.path.join(ROOT, "build", name)
         self.views = os.path.join(ROOT, "views", name)
         self.gds = os.path.join(self.build, name + ".gds")

@@ -22,36 +22,42 @@ from alder.extract import lvs_netlist
 from alder.cell import SUPPLIES
 
 
-def label_pieces(gds, top):
-    """{label: number of separate conductor pieces carrying it} for li1/met1 labels."""
+def connectivity(gds, top):
+    """klayout.db connectivity of the cell's conductors (sd, poly, licon, li1,
+    mcon, met1), with its li1/met1 labels.  Returns (l2n, layers, {label: [nets]})."""
     ly = db.Layout()
     ly.read(gds)
     cell = ly.cell(top)
+    if cell is None:
+        raise AlderError(f"{gds}: no cell {top}")
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
-
-    def lyr(name):
-        return l2n.make_layer(ly.layer(*L(name)), name)
-
-    diff, poly, licon, li, mcon, m1 = (lyr(n) for n in ("diff", "poly", "licon", "li1", "mcon", "met1"))
-    lil, m1l = (l2n.make_text_layer(ly.layer(*L(n)), n) for n in ("li1.label", "met1.label"))
-    sd = diff - poly
+    lay = {n: l2n.make_layer(ly.layer(*L(n)), n) for n in ("diff", "poly", "licon", "li1", "mcon", "met1")}
+    lab = {n: l2n.make_text_layer(ly.layer(*L(n + ".label")), n + "_label") for n in ("li1", "met1")}
+    sd = lay["diff"] - lay["poly"]
     l2n.register(sd, "sd")
-    for a, b in ((sd, licon), (poly, licon), (licon, li), (li, mcon), (mcon, m1)):
+    for a, b in ((sd, lay["licon"]), (lay["poly"], lay["licon"]), (lay["licon"], lay["li1"]),
+                 (lay["li1"], lay["mcon"]), (lay["mcon"], lay["met1"])):
         l2n.connect(a, b)
-    l2n.connect(li, lil)
-    l2n.connect(m1, m1l)
-    l2n.connect(li)
-    l2n.connect(m1)
+    for n in ("li1", "met1"):
+        l2n.connect(lay[n])
+        l2n.connect(lay[n], lab[n])
     l2n.extract_netlist()
     nets = {}
-    for lname in ("li1.label", "met1.label"):
-        for sh in cell.shapes(ly.layer(*L(lname))).each():
-            if not sh.is_text():
-                continue
-            lay = li if lname == "li1.label" else m1
-            n = l2n.probe_net(lay, db.DPoint(sh.text_dpos.x, sh.text_dpos.y))
-            nets.setdefault(sh.text_string, set()).add(n.cluster_id if n else None)
-    return {k: len(v) for k, v in nets.items()}
+    for n in ("li1", "met1"):
+        for sh in cell.shapes(ly.layer(*L(n + ".label"))).each():
+            if sh.is_text():
+                net = l2n.probe_net(lay[n], db.DPoint(sh.text_dpos.x, sh.text_dpos.y))
+                lst = nets.setdefault(sh.text_string, [])
+                if net is not None and all(net.cluster_id != m.cluster_id for m in lst):
+                    lst.append(net)
+                elif net is None:
+                    lst.append(None)
+    return l2n, lay, nets
+
+
+def label_pieces(gds, top):
+    """{label: number of separate conductor pieces carrying it} for li1/met1 labels."""
+    return {k: len(v) for k, v in connectivity(gds, top)[2].items()}
 
 
 def netgen(layout_sp, schem_sp, top, workdir):

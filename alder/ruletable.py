@@ -3,15 +3,15 @@
 Each call records its file and line so that a bad entry is reported as
 'FILE:LINE: ...'.  Loading is done by alder.rules.
 """
-import inspect
+import sys
 import math
 
 _ENTRIES = []   # (kind, name, value, extra, file, line)
 
 
 def _where():
-    fr = inspect.stack()[2]
-    return fr.filename, fr.lineno
+    fr = sys._getframe(2)
+    return fr.f_code.co_filename, fr.f_lineno
 
 
 def _num(v):

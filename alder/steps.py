@@ -15,7 +15,7 @@ def names():
 
 
 def _cell(a):
-    return Cell(a.cell, script=a.src, build=a.build)
+    return Cell(a.cell, script=a.src, build=a.build, stimulus=a.stim)
 
 
 def _report(title, ok, lines=()):
@@ -84,3 +84,100 @@ def step_pex(a, cell=None):
     p = extract.pex_netlist(c.gds, c.name, c.sub("pex"))
     print(f"wrote {os.path.relpath(p, ROOT)}")
     return True
+
+
+def _pex(a, c):
+    p = os.path.join(c.build, "pex", c.name + ".pex.spice")
+    if not os.path.isfile(p) or os.path.getmtime(p) < os.path.getmtime(c.gds):
+        step_pex(a, c)
+    return p
+
+
+def step_sim(a, cell=None):
+    from alder import sim
+    c = cell or _cell(a)
+    _need_gds(a, c)
+    ok, lines = sim.check(c, _pex(a, c), tuple(a.corner or ("tt", "ss")))
+    return _report(f"extracted ngspice vs Verilog model ({os.path.relpath(c.stimulus, ROOT)})", ok, lines)
+
+
+def step_xor(a, cell=None):
+    from alder import xor
+    c = cell or _cell(a)
+    _need_gds(a, c)
+    same = xor.compare_to_kit(c.gds, c.name)
+    return _report(f"XOR diff/poly against every kit cell of the same size, 4 orientations",
+                   not same, [f"equal to {k} ({o})" for k, o in same])
+
+
+def step_lef(a, cell=None):
+    from alder import lef
+    c = cell or _cell(a)
+    _need_gds(a, c)
+    p = lef.write(c)
+    ok, bad = lef.check(c)
+    return _report(f"LEF {os.path.relpath(p, ROOT)} equals views/{c.name}/{c.name}.lef, pins on their nets", ok, bad)
+
+
+def step_lib(a, cell=None):
+    from alder import liberty
+    c = cell or _cell(a)
+    _need_gds(a, c)
+    _pex(a, c)
+    ok, bad = liberty.check(c)
+    return _report("Liberty: committed tables within 1% / 0.5 ps of a fresh run, OpenSTA clean, off-grid point",
+                   ok, bad)
+
+
+def step_verilog(a, cell=None):
+    from alder import specify
+    c = cell or _cell(a)
+    ok, bad = specify.check_specify(c)
+    return _report("Verilog specify delays agree with the tt Liberty", ok, bad)
+
+
+def step_datasheet(a, cell=None):
+    from alder import datasheet
+    c = cell or _cell(a)
+    _need_gds(a, c)
+    p = datasheet.write(c)
+    print(f"wrote {os.path.relpath(p, ROOT)}")
+    return True
+
+
+def step_views(a, cell=None):
+    """Copy the fresh views from build/ into views/ (a developer's step, after
+    a change of layout or netlist; CI only compares)."""
+    from alder import lef, liberty, specify, datasheet
+    c = cell or _cell(a)
+    step_gds(a, c)
+    _pex(a, c)
+    os.makedirs(c.views, exist_ok=True)
+    shutil.copy(lef.write(c), os.path.join(c.views, c.name + ".lef"))
+    for corner in liberty.CORNERS:
+        shutil.copy(liberty.write(c, corner), os.path.join(c.views, os.path.basename(liberty.lib_name(c, corner))))
+    specify.write(c)
+    shutil.copy(datasheet.write(c), os.path.join(c.views, c.name + ".md"))
+    print(f"updated {os.path.relpath(c.views, ROOT)}")
+    return True
+
+
+def step_all(a, cell=None):
+    """Every build step and check of one cell."""
+    c = cell or _cell(a)
+    ok = step_gds(a, c)
+    step_mag(a, c)
+    for s in (step_drc, step_lvs, step_sim, step_xor, step_lef, step_lib, step_verilog, step_datasheet):
+        ok &= s(a, c)
+    return ok
+
+
+def step_grade(a):
+    from alder import grade
+    return grade.grade(a.lab, a.src)
+
+
+def step_block(a):
+    from alder import block
+    ok, lines = block.run()
+    return _report("routed block al_tmr_reg: route DRC, KLayout/Magic DRC, LVS, STA", ok, lines)

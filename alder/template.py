@@ -133,7 +133,7 @@ class Cell:
             assert b[1] - enc >= pbot - 1e-9, f"{self.name}: pdiff bottom {b[1]} not enclosed by psdm"
         self.box("nsdm", 0, -ext, w, ntop)
         self.box("psdm", 0, pbot, w, h + ext)
-        hv_bot = min(R("hvtp.bottom"), min([b[1] for b in self.pdiff], default=h) - R("hvtp.4"))
+        hv_bot = min(R("hvtp.bottom"), min([b[1] for b in self.pdiff], default=h) - R("hvtp.pfet"))
         self.box("hvtp", 0, hv_bot, w, h)
 
     def _merge_npc(self):

@@ -48,7 +48,6 @@ rule("psd.2",        0.380, "min psdm spacing")
 rule("psd.5a",       0.125, "implant enclosure of diff")
 rule("hvtp.1",       0.380, "min hvtp width")
 rule("hvtp.2",       0.380, "min hvtp spacing")
-rule("hvtp.4",       0.180, "hvtp enclosure of pfet gate")
 
 # ---- diffusion ---------------------------------------------------------------
 rule("difftap.1",    0.150, "min diff width")
@@ -105,6 +104,7 @@ cellrule("nwell.ext",      0.19, "nwell overhang beyond the cell, left/right/top
 cellrule("implant.ext",    0.19, "nsdm/psdm overhang beyond the cell, top/bottom")
 cellrule("nsdm.top",       1.015, "nsdm upper edge (library split, as the kit's cells)")
 cellrule("psdm.bottom",    1.355, "psdm lower edge (library split, as the kit's cells)")
+cellrule("hvtp.pfet",      0.18, "hvtp past a pfet's diffusion (library convention)")
 cellrule("hvtp.bottom",    1.25, "hvtp lower edge in a unithd row")
 cellrule("poly.edge",      0.105, "poly to the row edge (half of poly.2, mirrored rows)")
 cellrule("diff.edge",      0.135, "diff to the cell's left/right edge (half of difftap.3)")

@@ -25,6 +25,7 @@ from alder.template import Cell, main, snap    # noqa: E402
 
 NAME = "al_maj3_1"
 SITES = 8
+KIT_PEERS = ["sky130_fd_sc_hd__maj3_1"]   # kit cells this one is reported beside
 
 # device widths (um): must equal the schematic's
 WN1, WP1 = 0.36, 0.42          # majority stage

@@ -1,0 +1,46 @@
+"""al_maj3_1 through every sign-off step of the reference layout."""
+import os
+
+from alder import area, drc, lef, lvs, sim
+from alder.stimulus import Stimulus
+
+
+def test_drc_both_tools_both_harnesses(maj3):
+    res = drc.check(maj3.gds, maj3.name, maj3.sub("drc"))
+    assert [(k, t) for k, t, _, _ in res] == [("tap", "magic"), ("tap", "klayout"),
+                                             ("array", "magic"), ("array", "klayout")]
+    assert all(n == 0 for _, _, n, _ in res), res
+
+
+def test_lvs(maj3):
+    ok, bad, out = lvs.check(maj3)
+    assert ok, bad
+
+
+def test_extracted_sim_matches_model_tt_ss(maj3):
+    ok, lines = sim.check(maj3, os.path.join(maj3.build, "pex", maj3.name + ".pex.spice"))
+    assert ok, lines
+    assert len(lines) == 2
+
+
+def test_stimulus_covers_every_vector_and_transition(maj3):
+    assert sim.coverage(maj3, Stimulus(maj3.stimulus), maj3.sub("sim")) == []
+
+
+def test_stimulus_coverage_check_catches_a_gap(maj3, tmp_path):
+    s = open(maj3.stimulus).read().replace("  1 1 1\n", "")
+    p = tmp_path / "gap.stim"
+    p.write_text(s)
+    miss = sim.coverage(maj3, Stimulus(str(p)), str(tmp_path))
+    assert "vector 111" in miss
+
+
+def test_lef_equals_fresh_and_pins_on_shapes(maj3):
+    ok, bad = lef.check(maj3)
+    assert ok, bad
+
+
+def test_area_within_kit_maj3(maj3):
+    w, h = area.gds_size(maj3.gds, maj3.name)
+    assert (area.sites(w), h) == (area.sites(area.lef_size(os.path.join(maj3.views, "al_maj3_1.lef"), "al_maj3_1")[0]), 2.72)
+    assert area.sites(w) <= area.kit_sites("sky130_fd_sc_hd__maj3_1") == 8
