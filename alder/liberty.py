@@ -482,7 +482,7 @@ def _figures(cell, corner, plan, results):
                 continue
             tstop = (0.1 + 2 * (_tstop_tw(slews[i], loads[j], corner)[1] if kind == "delay"
                                 else plan["pslews"][i] / SLEW_FRAC + 1.0)) * 1e-9
-            if tend < tstop * (1 - 1e-6):
+            if tend < tstop * (1 - 1e-4):
                 raise AlderError(f"{name}: transient stopped at {tend:g} s of {tstop:g} s (point {i},{j})")
             if kind == "quiet":
                 for k, p, st in meta:

@@ -33,3 +33,23 @@ def maj3():
     step_gds(None, c)
     extract.pex_netlist(c.gds, c.name, c.sub("pex"))
     return c
+
+
+ORDER = ["test_block", "test_maj3", "test_liberty", "test_grade", "test_damage"]
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The routed block and the central cell first; then the rest."""
+    def key(item):
+        mod = item.module.__name__.rsplit(".", 1)[-1]
+        return ORDER.index(mod) if mod in ORDER else len(ORDER)
+    items.sort(key=key)
+
+
+def pytest_sessionstart(session):
+    """Without a usable kit the run stops at once, failing, with 'nokit'."""
+    from alder.kit import NoKit
+    try:
+        kit()
+    except NoKit as e:
+        pytest.exit(f"{e}: no test can run", returncode=1)

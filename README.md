@@ -1,0 +1,64 @@
+# alder-flops
+
+Graded layout labs of SKY130 standard cells, drawn in Python over `klayout.db`
+from one rule table, signed off with the kit's own decks, characterised with our
+own ngspice runs, and routed in a real OpenROAD block beside the kit's
+`sky130_fd_sc_hd` cells.
+
+## Set up on a fresh machine
+
+Tools on PATH: magic, netgen, klayout, ngspice, iverilog, openroad, sta, yosys;
+`PDK_ROOT` pointing at the folder that holds `sky130A`; ORFS in `FLOW_HOME`.
+
+```
+make library     # build the library: every cell, its views and reports, and the routed block
+make test        # run the tests (what CI runs: .ci/run)
+```
+
+Both install the Python packages the project imports (`requirements.txt`) first.
+Without a kit every command stops with a message starting `nokit`.
+
+## Layout of the repository
+
+| where | what |
+|---|---|
+| `tech/sky130_rules.py` | the ONE rule table: kit rule names, widths, spacings, enclosures, GDS layers |
+| `alder/` | the flow: template, DRC, LVS, extraction, simulation, LEF, Liberty, grader, block |
+| `cells/<cell>/` | hand schematic `<cell>.spice`, reference layout script `<cell>.py`, Verilog model `<cell>.v` |
+| `tests/cases/<cell>.stim` | the cell's stimulus (all vectors, every output transition) |
+| `views/<cell>/` | committed views: LEF, Liberty (tt, ss), Verilog with specify, datasheet |
+| `labs/L<n>/` | the student stub and the lab's note |
+| `block/` | the OpenROAD-flow-scripts block using every row cell |
+| `build/` | everything built (GDS, .mag, extraction, runs); never committed |
+| `GAPS.md` | the one list of figures not yet met (CI prints it) |
+
+## Per-cell steps
+
+```
+make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet
+make CELL=al_maj3_1 views        # after a layout/netlist change: refresh views/ from a fresh build
+make grade LAB=L1 SRC=labs/L1/al_maj3_1.py
+make block
+```
+
+- `drc`: Magic `drc(full)` (flattened) and the kit's KLayout deck `sky130A_mr.drc`
+  with feol, beol and offgrid on, on the cell between two kit tap cells and in a
+  two-row abutment array (row 1 mirrored, shares VPWR). The kit's tap cell is only
+  referenced; the placement files with the kit GDS resolved are check-only files in `build/`.
+- `lvs`: Magic extraction against the hand schematic with netgen, judged on the
+  whole report (final line, property errors, JSON counts), plus our own check that
+  no signal label sits on two unconnected pieces.
+- `sim`: Magic R+C extraction; ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C)
+  runs every stimulus vector; the outputs must equal the Verilog model's (iverilog).
+- `xor`: diff and poly against every kit cell of the same size, four orientations.
+- `lef`: Magic `lef write -toplayer`; the committed LEF must equal a fresh one, and
+  each pin must lie on its own net's shapes.
+- `lib`: NLDM tables on the kit's slew x load grid from our ngspice runs; the
+  committed Liberty must lie within 1% (or 0.5 ps) of a fresh run, read cleanly in
+  OpenSTA, and predict an off-grid point within 5% or 2 ps.
+- `verilog`: the specify delays must equal the tt Liberty's at the stated point.
+
+## Adding a cell
+
+A new cell needs `cells/<cell>/<cell>.spice`, `<cell>.py`, `<cell>.v` and
+`tests/cases/<cell>.stim`; then `make CELL=<cell> views` writes its views.
