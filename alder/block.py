@@ -198,7 +198,9 @@ def check_drc(rep, gds=None, top=DESIGN, workdir=None):
 # ---------------------------------------------------------------- LVS
 def extract(gds=None, workdir=None):
     from alder.extract import lvs_netlist
-    return lvs_netlist(gds or _res("6_final.gds"), DESIGN, workdir or os.path.join(SIGNOFF, "ext"))
+    wd = workdir or os.path.join(SIGNOFF, "ext")
+    os.makedirs(wd, exist_ok=True)
+    return lvs_netlist(gds or _res("6_final.gds"), DESIGN, wd)
 
 
 def schematic(workdir=None):
@@ -345,8 +347,9 @@ def _sha(p):
 def run(lib=None):
     """Flow from scratch + every sign-off check.  Returns (ok, lines).
     lib: another Liberty for al_maj3_1 (experiments only; fails the 'liberty' check)."""
-    k = kit()                                         # 'nokit' first
+    kit()                                             # 'nokit' first
     t0 = time.monotonic()
+    shutil.rmtree(RUN, ignore_errors=True)            # nothing of an earlier run survives
     rep = Report()
     use_lib = os.path.abspath(lib) if lib else CELL_LIB
     rep.check("liberty: the committed view " + os.path.relpath(CELL_LIB, ROOT),
@@ -369,6 +372,9 @@ def run(lib=None):
     rc, log = flow(lib)
     t_flow = time.monotonic() - t0
     rep.note(f"flow wall time {t_flow:.1f} s (log {os.path.relpath(log, ROOT)})")
+    rt = re.findall(r"^5_2_route\s+\S+\s+\S+\s+([0-9a-f]{8,})", open(log).read(), re.M)
+    if rt:
+        rep.note(f"routed odb sha1 {rt[-1]} (same inputs and seed give the same hash)")
     if not check_flow(rep, rc, log):
         return False, rep.lines
     check_route(rep)
