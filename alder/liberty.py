@@ -329,7 +329,8 @@ def _delay_deck(cell, corner, pex, ports, arcs, points):
         tr, tw = _tstop_tw(slew, load, corner)
         tstop = t0 + 2 * tw
         s += f"alterparam tr={tr:.6g}n\nalterparam tw={tw:.6g}n\nalterparam cl={load:.6g}p\nreset\n"
-        s += f"tran 1p {tstop:.6g}n 0 10p\n"
+        tmax = min(10.0, max(1.0, 25 * slew + 200 * load))        # ps: fine steps on fast edges
+        s += f"tran 1p {tstop:.6g}n 0 {tmax:.3g}p\n"
         s += f"let tend = time[length(time)-1]\n"
         res = [f"{i} {j} $&tend"]
         for k, p, st, sense in duts:
@@ -370,7 +371,8 @@ def _quiet_deck(cell, corner, pex, ports, arcs, slews):
     for i, slew in enumerate(slews):
         tr, tw = slew / SLEW_FRAC, slew / SLEW_FRAC + 1.0
         tstop = t0 + 2 * tw
-        s += f"alterparam tr={tr:.6g}n\nalterparam tw={tw:.6g}n\nreset\ntran 1p {tstop:.6g}n 0 10p\n"
+        tmax = min(10.0, max(1.0, 25 * slew))
+        s += f"alterparam tr={tr:.6g}n\nalterparam tw={tw:.6g}n\nreset\ntran 1p {tstop:.6g}n 0 {tmax:.3g}p\n"
         s += "let tend = time[length(time)-1]\n"
         res = [f"{i} 0 $&tend"]
         for k, p, st in duts:
@@ -542,7 +544,7 @@ def _kit_figures(corner, cell, fig):
     _, kc = kit_cell(corner, kit_twin(cell))
     kout = kit_output(kc)
     mi, mj = len(fig["slews"]) // 2, len(fig["loads"]) // 2
-    k = {"point": dict(slew=fig["slews"][mi], load=fig["loads"][mj]), "arcs": {}, "pins": {},
+    k = {"name": kit_twin(cell), "point": dict(slew=fig["slews"][mi], load=fig["loads"][mj]), "arcs": {}, "pins": {},
          "cell_leakage_power": float(kc.attrs["cell_leakage_power"])}
     for t in kout.all("timing"):
         p = t.attrs["related_pin"]
@@ -584,7 +586,6 @@ def simulate_point(cell, corner, slew, load):
     """cell_rise/... of every arc at one (off-grid) point: {pin: {table: value}}."""
     cell = _cell(cell)
     plan = _jobs(cell, corner, points=[(0, 0, slew, load)])
-    plan["slews"], plan["loads"] = [slew], [load]
     wd = cell.sub("lib", "point")
     res, _ = _run_all(cell, {corner: plan}, wd)
     out = {}
@@ -620,7 +621,7 @@ def liberty_text(fig):
     np1 = len(fig["pslews"])
     lib = f"{fig['cell']}__{c}"
     s = f"""/* {fig['cell']} at {c}: characterised by alder.liberty from the parasitic netlist with ngspice
-   (.lib {CORNERS[c]['section']}, {vdd} V, {fig['temp']} C) on the grid of the kit's {fig['kit'].get('name', '')}.
+   (.lib {CORNERS[c]['section']}, {vdd} V, {fig['temp']} C) on the grid of the kit's {fig['kit']['name']}.
    Delay 50%-50%, transition 20%-80% (input ramp 0-100% = slew/0.6); internal energy = E(VPWR) - C*VDD^2/2. */
 library ("{lib}") {{
     technology("cmos");
@@ -727,7 +728,6 @@ def lib_path(cell, corner, folder=None):
 
 
 def _write(cell, fig):
-    fig["kit"]["name"] = kit_twin(cell)
     p = lib_path(cell, fig["corner"])
     with open(p, "w") as f:
         f.write(liberty_text(fig))
@@ -842,39 +842,52 @@ def timing_table(libgroup, cell, pin, table):
     return g.nums("index_1"), g.nums("index_2"), g.nums("values")
 
 
-def check(cell, views=None, offgrid=("A", "cell_rise", "tt_025C_1v80", 3, 3)):
-    """(ok, reasons): the committed Liberty files in `views` (default
-    views/<cell>/) agree with a fresh run, read cleanly in OpenSTA, and one arc
-    re-simulated between grid points lands on the table's interpolation."""
-    cell = _cell(cell)
-    views = views or cell.views
+def _cap(reasons, n=20):
+    return reasons[:n] + ([f"... and {len(reasons) - n} more"] if len(reasons) > n else [])
+
+
+def check_fresh(cell, paths, figs=None):
+    """(a) every figure of the committed files against a fresh run."""
     bad = []
+    for c, fig in (figs or characterise_many(cell, tuple(paths))).items():
+        fresh = _write(cell, fig)
+        with open(paths[c]) as f, open(fresh) as g:
+            try:
+                bad += _cap([f"{c}: {r}" for r in compare(f.read(), g.read())])
+            except AlderError as e:
+                bad.append(f"{c}: committed file unreadable: {e}")
+    return bad
+
+
+def check_sta(cell, paths):
+    """(b) OpenSTA reads every committed file without a warning or error."""
+    wd = cell.sub("lib", "sta")
+    return [r for p in paths.values() for r in _cap(sta_read(p, wd), 10)]
+
+
+def check_offgrid(cell, path, corner="tt_025C_1v80", pin="A", table="cell_rise", i=3, j=3):
+    """(c) one arc re-simulated at the geometric midpoint of grid cell
+    (i-1..i, j-1..j) lands within 5% or 2 ps of the table's bilinear value."""
+    try:
+        xs, ys, vals = timing_table(read(path), cell, pin, table)
+        x, y = (xs[i - 1] * xs[i]) ** 0.5, (ys[j - 1] * ys[j]) ** 0.5
+        want = bilinear(xs, ys, vals, x, y)
+        got = simulate_point(cell, corner, x, y)[pin][table]
+    except AlderError as e:
+        return [f"off-grid check: {e}"]
+    msg = (f"{corner} {pin}->{cell.outputs[0]} {table} at slew {x:.4g} ns, load {y:.4g} pF: "
+           f"simulated {got:.4f} ns, table interpolates {want:.4f} ns (limit 5% or 2 ps)")
+    return [msg] if abs(got - want) > max(0.05 * abs(want), 0.002) else []
+
+
+def check(cell, views=None):
+    """(ok, reasons): the committed Liberty files in `views` (default
+    views/<cell>/) agree with a fresh run (a), read cleanly in OpenSTA (b),
+    and A->Y cell_rise re-simulated off the grid matches the table (c)."""
+    cell = _cell(cell)
     paths = {c: committed(cell, c, views) for c in CORNERS}
     missing = [p for p in paths.values() if not os.path.isfile(p)]
     if missing:
         return False, [f"missing committed Liberty {p}" for p in missing]
-    # (a) fresh run, both corners
-    for c, fig in characterise_many(cell).items():
-        fresh = _write(cell, fig)
-        with open(paths[c]) as f, open(fresh) as g:
-            try:
-                bad += [f"{c}: {r}" for r in compare(f.read(), g.read())]
-            except AlderError as e:
-                bad.append(f"{c}: committed file unreadable: {e}")
-    # (b) OpenSTA reads every committed file without a word
-    wd = cell.sub("lib", "sta")
-    for c, p in paths.items():
-        bad += sta_read(p, wd)
-    # (c) an off-grid point of one arc
-    pin, table, corner, i, j = offgrid
-    try:
-        xs, ys, vals = timing_table(read(paths[corner]), cell, pin, table)
-        x, y = (xs[i - 1] * xs[i]) ** 0.5, (ys[j - 1] * ys[j]) ** 0.5      # geometric midpoints
-        want = bilinear(xs, ys, vals, x, y)
-        got = simulate_point(cell, corner, x, y)[pin][table]
-        if abs(got - want) > max(0.05 * abs(want), 0.002):
-            bad.append(f"{corner} {pin}->{cell.outputs[0]} {table} at slew {x:.4g} ns, load {y:.4g} pF: "
-                       f"simulated {got:.4f} ns, table interpolates {want:.4f} ns (limit 5% or 2 ps)")
-    except AlderError as e:
-        bad.append(f"off-grid check: {e}")
+    bad = check_fresh(cell, paths) + check_sta(cell, paths) + check_offgrid(cell, paths["tt_025C_1v80"])
     return not bad, bad
