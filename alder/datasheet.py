@@ -115,6 +115,10 @@ def write(cell, views=None):
                 ratio = "-" if k.endswith("power") else f"{a / b:.2f}"   # energies straddle 0
                 rows.append(f"| {p}->{cell.outputs[0]} | {k} ({unit}) | {a:.4f} | {b:.4f} | {ratio} |")
         L += rows
+        omax = liberty.kit_output(lib.one("cell", cell.name)).attrs.get("max_capacitance")
+        kmax = liberty.kit_output(kc).attrs.get("max_capacitance")
+        L += ["", f"Largest load (max_capacitance, output transition up to the max_transition of "
+                  f"{liberty.MAX_TRANSITION} ns): {float(omax):.4f} pF; kit {float(kmax):.4f} pF."]
         L += ["", f"Leakage (cell_leakage_power): {float(lib.one('cell', cell.name).attrs['cell_leakage_power']):.4f} nW; "
                   f"kit {float(kc.attrs['cell_leakage_power']):.4f} nW."]
     L += ["", f"Views: `views/{cell.name}/` (LEF, Liberty tt and ss, Verilog with specify)."

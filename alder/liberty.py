@@ -32,6 +32,7 @@ CORNERS = {
     "tt_025C_1v80": dict(section="tt", vdd=1.80, temp=25.0, kitlib="sc_lib_tt"),
     "ss_100C_1v60": dict(section="ss", vdd=1.60, temp=100.0, kitlib="sc_lib_ss"),
 }
+MAX_TRANSITION = 1.5   # ns, the kit's max_transition (default and per pin)
 POOL = 4             # never more ngspice processes at once
 CHUNKS = 4           # delay decks per corner (points split between them)
 SLEW_FRAC = 0.6      # 20%-80% of a linear ramp
@@ -638,7 +639,7 @@ library ("{lib}") {{
     default_fanout_load : 1.0000000000;
     default_inout_pin_cap : 0.0000000000;
     default_input_pin_cap : 0.0000000000;
-    default_max_transition : 1.5000000000;
+    default_max_transition : {MAX_TRANSITION:.10f};
     default_output_pin_cap : 0.0000000000;
     default_leakage_power_density : 0.0000000000;
     default_operating_conditions : "{c}";
@@ -700,9 +701,9 @@ library ("{lib}") {{
             for n in ("fall_power", "rise_power"):
                 s += _table(n, "power_inputs_1", fig["pslews"], None, d[n], J + "    ")
             s += f"{J}}}\n"
-        s += (f'{J}max_transition : 1.5000000000;\n{J}related_ground_pin : "VGND";\n'
+        s += (f'{J}max_transition : {MAX_TRANSITION:.10f};\n{J}related_ground_pin : "VGND";\n'
               f'{J}related_power_pin : "VPWR";\n{J}rise_capacitance : {d["rise_capacitance"]:.10f};\n{I}}}\n')
-    maxcap = fig["loads"][-1]
+    maxcap = max_load(fig)
     s += f'{I}pin ("{fig["output"]}") {{\n{J}direction : "output";\n{J}function : "{fig["function"]}";\n'
     K = J + "    "
     for p, a in fig["arcs"].items():
@@ -710,7 +711,7 @@ library ("{lib}") {{
         s += _table("fall_power", "power_outputs_1", fig["slews"], fig["loads"], a["fall_power"], K)
         s += f'{K}related_pin : "{p}";\n'
         s += _table("rise_power", "power_outputs_1", fig["slews"], fig["loads"], a["rise_power"], K) + f"{J}}}\n"
-    s += (f"{J}max_capacitance : {maxcap:.10f};\n{J}max_transition : 1.5000000000;\n"
+    s += (f"{J}max_capacitance : {maxcap:.10f};\n{J}max_transition : {MAX_TRANSITION:.10f};\n"
           f'{J}power_down_function : "(!VPWR + VGND)";\n{J}related_ground_pin : "VGND";\n{J}related_power_pin : "VPWR";\n')
     tmpl = f"del_1_{n1}_{n2}"
     for p, a in fig["arcs"].items():
@@ -721,6 +722,21 @@ library ("{lib}") {{
         s += _table("rise_transition", tmpl, fig["slews"], fig["loads"], a["rise_transition"], K)
         s += f'{K}timing_sense : "{a["sense"]}";\n{K}timing_type : "combinational";\n{J}}}\n'
     return s + f"{I}}}\n    }}\n}}\n"
+
+
+def max_load(fig, limit=MAX_TRANSITION):
+    """max_capacitance: the load at which the worst output transition (any
+    arc, any input slew) reaches max_transition, linear between grid loads;
+    the last grid load when it is never reached."""
+    loads = fig["loads"]
+    worst = [max(a[t][i][j] for a in fig["arcs"].values() for t in ("rise_transition", "fall_transition")
+                 for i in range(len(fig["slews"]))) for j in range(len(loads))]
+    for j in range(1, len(loads)):
+        if worst[j] > limit:
+            if worst[j - 1] >= limit:
+                return loads[j - 1]
+            return loads[j - 1] + (limit - worst[j - 1]) / (worst[j] - worst[j - 1]) * (loads[j] - loads[j - 1])
+    return loads[-1]
 
 
 def lib_path(cell, corner, folder=None):

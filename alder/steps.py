@@ -154,8 +154,8 @@ def step_views(a, cell=None):
     _pex(a, c)
     os.makedirs(c.views, exist_ok=True)
     shutil.copy(lef.write(c), os.path.join(c.views, c.name + ".lef"))
-    for corner in liberty.CORNERS:
-        shutil.copy(liberty.write(c, corner), os.path.join(c.views, os.path.basename(liberty.lib_name(c, corner))))
+    for p in liberty.write_all(c):
+        shutil.copy(p, os.path.join(c.views, os.path.basename(p)))
     specify.write(c)
     shutil.copy(datasheet.write(c), os.path.join(c.views, c.name + ".md"))
     print(f"updated {os.path.relpath(c.views, ROOT)}")

@@ -44,3 +44,11 @@ def test_area_within_kit_maj3(maj3):
     w, h = area.gds_size(maj3.gds, maj3.name)
     assert (area.sites(w), h) == (area.sites(area.lef_size(os.path.join(maj3.views, "al_maj3_1.lef"), "al_maj3_1")[0]), 2.72)
     assert area.sites(w) <= area.kit_sites("sky130_fd_sc_hd__maj3_1") == 8
+
+
+def test_datasheet_is_current(maj3):
+    from alder import datasheet
+    fresh = open(datasheet.write(maj3)).read()
+    assert fresh == open(os.path.join(maj3.views, "al_maj3_1.md")).read()
+    assert os.path.getsize(os.path.join(maj3.build, "al_maj3_1.png")) > 1000
+    assert "| al_maj3_1 | 8 |" in fresh and "sky130_fd_sc_hd__maj3_1 (kit LEF) | 8 |" in fresh

@@ -12,7 +12,7 @@ Wiring (all li1): the two n2 (p2) regions by a strap above (below) their
 diffusion; nY from r3 by straps over g4/g5 to a vertical on g6, which is
 also the inverter's gate contact.  Inputs in the channel between the
 strips: C on a pad of its own just above the n strap, B on track t2
-(g2, g5), A on track t3 (g1, g4).  Pins are li1: A, B, C, Y.
+(g2, and g5 through a pad level with g6's), A on track t3 (g1, g4).  Pins are li1: A, B, C, Y.
 
 Every number comes from the rule table (alder.rules).
 """
@@ -29,7 +29,7 @@ KIT_PEERS = ["sky130_fd_sc_hd__maj3_1"]   # kit cells this one is reported besid
 
 # device widths (um): must equal the schematic's
 WN1, WP1 = 0.36, 0.42          # majority stage
-WN2, WP2 = 0.65, 0.79          # output inverter
+WN2, WP2 = 0.65, 1.00          # output inverter
 
 
 def build():
@@ -141,8 +141,11 @@ def build():
     t2 = snap(cb[3] + sp_li + lh)                             # B track
     t3 = snap(t2 + lic + sp_li)                               # A track
     assert t3 + lh + sp_li <= sp[0] + 1e-9, f"{NAME}: input tracks collide with the p strap"
-    for x in (g2, g5):
-        c.poly_contact(x, t2)
+    c.poly_contact(g2, t2)
+    # g5's contact sits level with g6's, low enough to keep licon.9 from the
+    # inverter's wide pdiff; its li1 pad overlaps the B track above it
+    b5 = c.poly_contact(g5, y6)
+    assert b5[3] >= t2 - lh, f"{NAME}: g5 pad does not reach the B track"
     for x in (g1, g4):
         c.poly_contact(x, t3)
     ext = lh + li5

@@ -16,5 +16,5 @@ XP3 nY C p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XP4 p2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XP5 p2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN6 Y nY VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XP6 Y nY VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XP6 Y nY VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends

@@ -29,7 +29,7 @@ KIT_PEERS = ["sky130_fd_sc_hd__maj3_1"]
 
 # device widths (um): must equal the schematic's
 WN1, WP1 = 0.36, 0.42          # majority stage
-WN2, WP2 = 0.65, 0.79          # output inverter
+WN2, WP2 = 0.65, 1.00          # output inverter
 
 
 def build():

@@ -60,39 +60,39 @@ library ("al_maj3_1__ss_100C_1v60") {
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("al_maj3_1") {
         leakage_power () {
-            value : 0.0064610720;
+            value : 0.0067533760;
             when : "!A&!B&!C";
         }
         leakage_power () {
-            value : 0.0098488160;
+            value : 0.0101410880;
             when : "!A&!B&C";
         }
         leakage_power () {
-            value : 0.0066883520;
+            value : 0.0069807040;
             when : "!A&B&!C";
         }
         leakage_power () {
-            value : 0.0110984960;
+            value : 0.0110984480;
             when : "!A&B&C";
         }
         leakage_power () {
-            value : 0.0079275680;
+            value : 0.0082198880;
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 0.0108723680;
+            value : 0.0108722880;
             when : "A&!B&C";
         }
         leakage_power () {
-            value : 0.0130987840;
+            value : 0.0130987680;
             when : "A&B&!C";
         }
         leakage_power () {
-            value : 0.0108570080;
+            value : 0.0108569120;
             when : "A&B&C";
         }
         area : 10.0096000000;
-        cell_leakage_power : 0.0096065580;
+        cell_leakage_power : 0.0097526840;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -114,61 +114,61 @@ library ("al_maj3_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0034623187;
+            capacitance : 0.0034651219;
             direction : "input";
-            fall_capacitance : 0.0034552312;
+            fall_capacitance : 0.0034579469;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0028937840, 0.0029058880, 0.0029166640, 0.0029268560, 0.0029353920, 0.0029421120, 0.0029466000");
+                    values("0.0028968720, 0.0029089920, 0.0029197840, 0.0029299680, 0.0029385120, 0.0029452480, 0.0029497120");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0026667600, -0.0026747040, -0.0026849360, -0.0026950080, -0.0027017680, -0.0027052080, -0.0027051280");
+                    values("-0.0026698080, -0.0026778240, -0.0026880480, -0.0026981440, -0.0027048960, -0.0027083200, -0.0027082480");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0034694062;
+            rise_capacitance : 0.0034722969;
         }
         pin ("B") {
-            capacitance : 0.0033908359;
+            capacitance : 0.0034107859;
             direction : "input";
-            fall_capacitance : 0.0033803781;
+            fall_capacitance : 0.0034002781;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0030051600, 0.0030228080, 0.0030380400, 0.0030521120, 0.0030634240, 0.0030708080, 0.0030751120");
+                    values("0.0030138960, 0.0030316480, 0.0030468800, 0.0030609440, 0.0030722880, 0.0030797200, 0.0030840080");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0030197200, -0.0030292480, -0.0030443200, -0.0030575360, -0.0030662800, -0.0030731200, -0.0030780000");
+                    values("-0.0030285040, -0.0030380800, -0.0030531760, -0.0030664080, -0.0030751520, -0.0030819920, -0.0030869040");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0034012938;
+            rise_capacitance : 0.0034212938;
         }
         pin ("C") {
-            capacitance : 0.0016326281;
+            capacitance : 0.0016332750;
             direction : "input";
-            fall_capacitance : 0.0016321406;
+            fall_capacitance : 0.0016327875;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0012777256, 0.0012787312, 0.0012788704, 0.0012785328, 0.0012790248, 0.0012809336, 0.0012835640");
+                    values("0.0012783232, 0.0012793248, 0.0012794592, 0.0012791120, 0.0012795928, 0.0012814968, 0.0012841080");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0006703248, -0.0006726072, -0.0006727336, -0.0006720040, -0.0006703184, -0.0006662088, -0.0006585176");
+                    values("-0.0006709064, -0.0006732200, -0.0006733224, -0.0006726040, -0.0006708976, -0.0006667616, -0.0006590600");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0016331156;
+            rise_capacitance : 0.0016337625;
         }
         pin ("Y") {
             direction : "output";
@@ -177,78 +177,78 @@ library ("al_maj3_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0118781200, 0.0106861616, 0.0071283968, -0.0035827600, -0.0356822480, -0.1305543680, -0.4106626800", \
-                        "0.0118448400, 0.0106600736, 0.0070979568, -0.0036211520, -0.0356584400, -0.1304717600, -0.4107143600", \
-                        "0.0117550240, 0.0105617616, 0.0069978128, -0.0037176960, -0.0357267280, -0.1305783200, -0.4107906800", \
-                        "0.0116319120, 0.0104352256, 0.0068612448, -0.0038625440, -0.0358688560, -0.1307056880, -0.4109190560", \
-                        "0.0115666240, 0.0103519856, 0.0067507168, -0.0039885040, -0.0359868800, -0.1308074240, -0.4110111120", \
-                        "0.0116285520, 0.0103849616, 0.0067334368, -0.0040510000, -0.0360517680, -0.1308535680, -0.4110286960", \
-                        "0.0120276320, 0.0107359296, 0.0070016368, -0.0038816720, -0.0359423200, -0.1307510800, -0.4109193360");
+                    values("0.0122478320, 0.0110585296, 0.0075071008, -0.0031766480, -0.0352358480, -0.1300866480, -0.4101876640", \
+                        "0.0122190080, 0.0110366256, 0.0074804688, -0.0032114480, -0.0352066880, -0.1299989280, -0.4102354160", \
+                        "0.0121352080, 0.0109438736, 0.0073848528, -0.0033041440, -0.0352703440, -0.1301016800, -0.4103086000", \
+                        "0.0120157920, 0.0108198496, 0.0072497568, -0.0034490400, -0.0354134800, -0.1302295680, -0.4104388320", \
+                        "0.0119524320, 0.0107370336, 0.0071386608, -0.0035818880, -0.0355422320, -0.1303406960, -0.4105443200", \
+                        "0.0120220240, 0.0107765376, 0.0071227568, -0.0036554080, -0.0356278400, -0.1304001760, -0.4105798560", \
+                        "0.0124419360, 0.0111473536, 0.0074060528, -0.0034848400, -0.0355376480, -0.1303157920, -0.4104769280");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0050300320, 0.0063340976, 0.0101416208, 0.0212084320, 0.0535431200, 0.1485643200, 0.4288203200", \
-                        "0.0050340720, 0.0063378256, 0.0101445408, 0.0212102720, 0.0534804000, 0.1484507200, 0.4287051200", \
-                        "0.0050066640, 0.0063107456, 0.0101170368, 0.0211845920, 0.0534736000, 0.1484491200, 0.4286987200", \
-                        "0.0049098240, 0.0062101696, 0.0100046928, 0.0210590720, 0.0533662400, 0.1483587200, 0.4286091200", \
-                        "0.0047304800, 0.0060172736, 0.0097762608, 0.0208093920, 0.0531255200, 0.1481603200, 0.4284323200", \
-                        "0.0046351120, 0.0059018816, 0.0096378608, 0.0206281920, 0.0529354400, 0.1480075200, 0.4283243200", \
-                        "0.0048787200, 0.0061197216, 0.0098079088, 0.0207344320, 0.0529886400, 0.1480667200, 0.4284419200");
+                    values("0.0055720480, 0.0068761136, 0.0106849728, 0.0217566720, 0.0541016800, 0.1491427200, 0.4294611200", \
+                        "0.0055769760, 0.0068807296, 0.0106886528, 0.0217593920, 0.0540383200, 0.1490283200, 0.4293427200", \
+                        "0.0055511120, 0.0068551296, 0.0106627328, 0.0217352320, 0.0540328800, 0.1490275200, 0.4293371200", \
+                        "0.0054567280, 0.0067574816, 0.0105540128, 0.0216133920, 0.0539284800, 0.1489395200, 0.4292491200", \
+                        "0.0052805600, 0.0065684816, 0.0103239008, 0.0213625920, 0.0536856000, 0.1487363200, 0.4290683200", \
+                        "0.0051866080, 0.0064525376, 0.0101871568, 0.0211785120, 0.0534892800, 0.1485739200, 0.4289427200", \
+                        "0.0054450720, 0.0066828896, 0.0103656048, 0.0212870720, 0.0535392000, 0.1486203200, 0.4290251200");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0120040640, 0.0108013536, 0.0072266608, -0.0035049840, -0.0356153440, -0.1304893760, -0.4106009680", \
-                        "0.0119789120, 0.0107827296, 0.0072023568, -0.0035286320, -0.0355733760, -0.1303810400, -0.4106103680", \
-                        "0.0119501440, 0.0107469776, 0.0071678208, -0.0035557520, -0.0355660880, -0.1304088240, -0.4106119520", \
-                        "0.0119183440, 0.0107130176, 0.0071272048, -0.0036014800, -0.0356079840, -0.1304377360, -0.4106398080", \
-                        "0.0119129040, 0.0106945776, 0.0070879008, -0.0036523920, -0.0356508640, -0.1304691840, -0.4106636560", \
-                        "0.0119671600, 0.0107261136, 0.0070797008, -0.0036984800, -0.0356948240, -0.1304956720, -0.4106659360", \
-                        "0.0122472000, 0.0109651696, 0.0072464688, -0.0036202480, -0.0356686400, -0.1304695840, -0.4106322720");
+                    values("0.0123833600, 0.0111824896, 0.0076116048, -0.0030966160, -0.0351728800, -0.1300309280, -0.4101366480", \
+                        "0.0123593040, 0.0111648096, 0.0075880208, -0.0031198560, -0.0351288320, -0.1299198480, -0.4101460080", \
+                        "0.0123333120, 0.0111313536, 0.0075550848, -0.0031457840, -0.0351186560, -0.1299460960, -0.4101462320", \
+                        "0.0123052320, 0.0110998896, 0.0075160528, -0.0031910640, -0.0351605760, -0.1299754000, -0.4101768480", \
+                        "0.0123048720, 0.0110849936, 0.0074790128, -0.0032451600, -0.0352086240, -0.1300102240, -0.4102087920", \
+                        "0.0123649920, 0.0111224016, 0.0074735488, -0.0032983840, -0.0352665680, -0.1300402800, -0.4102198560", \
+                        "0.0126621680, 0.0113775536, 0.0076530288, -0.0032189840, -0.0352577840, -0.1300281200, -0.4101856800");
                 }
                 related_pin : "B";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0055281120, 0.0068282896, 0.0106220928, 0.0216435520, 0.0539304800, 0.1489403200, 0.4292067200", \
-                        "0.0054945520, 0.0067944416, 0.0105860128, 0.0216211520, 0.0538760800, 0.1488595200, 0.4291243200", \
-                        "0.0054536640, 0.0067534016, 0.0105466528, 0.0215897920, 0.0538673600, 0.1488523200, 0.4291139200", \
-                        "0.0054052720, 0.0067030576, 0.0104920608, 0.0215369120, 0.0538328000, 0.1488299200, 0.4290923200", \
-                        "0.0053369760, 0.0066275056, 0.0103867488, 0.0214209920, 0.0537322400, 0.1487595200, 0.4290355200", \
-                        "0.0052998160, 0.0065711456, 0.0103131648, 0.0213093120, 0.0536196800, 0.1486899200, 0.4290035200", \
-                        "0.0054642080, 0.0067108656, 0.0104091168, 0.0213481120, 0.0536123200, 0.1486963200, 0.4290739200");
+                    values("0.0060650320, 0.0073654416, 0.0111612928, 0.0221877120, 0.0544840800, 0.1495139200, 0.4298411200", \
+                        "0.0060314640, 0.0073316096, 0.0111252928, 0.0221662720, 0.0544300000, 0.1494323200, 0.4297587200", \
+                        "0.0059908000, 0.0072908256, 0.0110861728, 0.0221346720, 0.0544200800, 0.1494235200, 0.4297459200", \
+                        "0.0059433840, 0.0072415456, 0.0110325728, 0.0220820320, 0.0543849600, 0.1493995200, 0.4297227200", \
+                        "0.0058765120, 0.0071695456, 0.0109260128, 0.0219655520, 0.0542834400, 0.1493267200, 0.4296619200", \
+                        "0.0058426480, 0.0071135536, 0.0108546528, 0.0218529120, 0.0541672000, 0.1492499200, 0.4296147200", \
+                        "0.0060209120, 0.0072648416, 0.0109586528, 0.0218941120, 0.0541575200, 0.1492459200, 0.4296531200");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0094693760, 0.0082802896, 0.0047277968, -0.0059673760, -0.0379938400, -0.1328543760, -0.4130503920", \
-                        "0.0094457360, 0.0082590336, 0.0047051248, -0.0059939600, -0.0380037920, -0.1328439120, -0.4130966320", \
-                        "0.0093737600, 0.0081821456, 0.0046255488, -0.0060722160, -0.0380724320, -0.1329269040, -0.4131650480", \
-                        "0.0092736080, 0.0080770416, 0.0045100608, -0.0061968320, -0.0381939440, -0.1330383440, -0.4132732160", \
-                        "0.0092157280, 0.0080012656, 0.0044014848, -0.0063301360, -0.0383137600, -0.1331318240, -0.4133483760", \
-                        "0.0093182240, 0.0080666016, 0.0044041568, -0.0063866320, -0.0383762640, -0.1331617520, -0.4133379840", \
-                        "0.0098531600, 0.0085480896, 0.0047916528, -0.0061129600, -0.0381767280, -0.1329668320, -0.4131207280");
+                    values("0.0098400800, 0.0086527616, 0.0051061008, -0.0055551760, -0.0375245520, -0.1323493920, -0.4125304880", \
+                        "0.0098198960, 0.0086346656, 0.0050861408, -0.0055787520, -0.0375304160, -0.1323349840, -0.4125735360", \
+                        "0.0097531920, 0.0085622016, 0.0050100768, -0.0056538720, -0.0375951840, -0.1324154080, -0.4126403120", \
+                        "0.0096561920, 0.0084596016, 0.0048965968, -0.0057784000, -0.0377185520, -0.1325296080, -0.4127532080", \
+                        "0.0096028880, 0.0083879536, 0.0047915648, -0.0059190880, -0.0378553920, -0.1326377600, -0.4128446720", \
+                        "0.0097113120, 0.0084582256, 0.0047933008, -0.0059921760, -0.0379505600, -0.1326925520, -0.4128594000", \
+                        "0.0102730320, 0.0089644416, 0.0051992128, -0.0057157520, -0.0377730800, -0.1325254800, -0.4126569680");
                 }
                 related_pin : "C";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0062968640, 0.0076078416, 0.0114345728, 0.0225349120, 0.0548778400, 0.1498955200, 0.4301507200", \
-                        "0.0062994240, 0.0076101936, 0.0114366528, 0.0225348320, 0.0548332800, 0.1498211200, 0.4300747200", \
-                        "0.0062823440, 0.0075929616, 0.0114156928, 0.0225100320, 0.0548221600, 0.1498203200, 0.4300739200", \
-                        "0.0062022160, 0.0075040176, 0.0113027328, 0.0223734720, 0.0547167200, 0.1497435200, 0.4300083200", \
-                        "0.0060625920, 0.0073475296, 0.0111016928, 0.0221407520, 0.0544880000, 0.1495683200, 0.4298699200", \
-                        "0.0060520400, 0.0073127456, 0.0110395328, 0.0220235520, 0.0543413600, 0.1494539200, 0.4298115200", \
-                        "0.0064661520, 0.0076972256, 0.0113693728, 0.0222781120, 0.0545246400, 0.1496211200, 0.4300419200");
+                    values("0.0068419840, 0.0081528416, 0.0119807328, 0.0230866720, 0.0554398400, 0.1504771200, 0.4307947200", \
+                        "0.0068453040, 0.0081559136, 0.0119835328, 0.0230873920, 0.0553957600, 0.1504011200, 0.4307171200", \
+                        "0.0068294640, 0.0081400176, 0.0119643328, 0.0230646720, 0.0553860000, 0.1504035200, 0.4307179200", \
+                        "0.0067523440, 0.0080546336, 0.0118561728, 0.0229337120, 0.0552856000, 0.1503315200, 0.4306571200", \
+                        "0.0066141200, 0.0079013216, 0.0116513728, 0.0226963520, 0.0550506400, 0.1501491200, 0.4305107200", \
+                        "0.0066082560, 0.0078671456, 0.0115918528, 0.0225759520, 0.0548972000, 0.1500227200, 0.4304331200", \
+                        "0.0070421840, 0.0082687856, 0.0119338528, 0.0228353120, 0.0550779200, 0.1501771200, 0.4306267200");
                 }
             }
-            max_capacitance : 0.3311260000;
+            max_capacitance : 0.0896953892;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -257,47 +257,47 @@ library ("al_maj3_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.4325500000, 0.4495770000, 0.4874220000, 0.5644680000, 0.7265710000, 1.1302400000, 2.2874400000", \
-                        "0.4387590000, 0.4558010000, 0.4936780000, 0.5709100000, 0.7335380000, 1.1374200000, 2.2944900000", \
-                        "0.4564700000, 0.4734750000, 0.5113230000, 0.5886210000, 0.7515090000, 1.1556500000, 2.3127000000", \
-                        "0.5144420000, 0.5314300000, 0.5692290000, 0.6465250000, 0.8096590000, 1.2138600000, 2.3709100000", \
-                        "0.6964410000, 0.7134290000, 0.7512460000, 0.8285270000, 0.9917410000, 1.3960100000, 2.5531100000", \
-                        "1.1768100000, 1.1967600000, 1.2394500000, 1.3225000000, 1.4911900000, 1.8974000000, 3.0544700000", \
-                        "2.0701500000, 2.0996000000, 2.1614800000, 2.2732500000, 2.4682900000, 2.8880900000, 4.0501900000");
+                    values("0.4541870000, 0.4710260000, 0.5089040000, 0.5865950000, 0.7498900000, 1.1545500000, 2.3120900000", \
+                        "0.4605710000, 0.4774190000, 0.5153310000, 0.5932130000, 0.7570530000, 1.1619000000, 2.3193000000", \
+                        "0.4785180000, 0.4953280000, 0.5331970000, 0.6111440000, 0.7752660000, 1.1803800000, 2.3377600000", \
+                        "0.5365770000, 0.5533540000, 0.5911830000, 0.6691000000, 0.8334770000, 1.2386500000, 2.3960200000", \
+                        "0.7183940000, 0.7351560000, 0.7729930000, 0.8509060000, 1.0153200000, 1.4205500000, 2.5779600000", \
+                        "1.2060600000, 1.2254000000, 1.2675500000, 1.3505700000, 1.5198800000, 1.9266800000, 3.0840000000", \
+                        "2.1213700000, 2.1498100000, 2.2105300000, 2.3216300000, 2.5170100000, 2.9377300000, 4.0999700000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.1956920000, 0.2143740000, 0.2641540000, 0.3925270000, 0.7551490000, 1.8219200000, 4.9701400000", \
-                        "0.2039320000, 0.2232700000, 0.2730460000, 0.4016650000, 0.7643270000, 1.8309400000, 4.9791400000", \
-                        "0.2263790000, 0.2461180000, 0.2958900000, 0.4245520000, 0.7876730000, 1.8545600000, 5.0027300000", \
-                        "0.2886710000, 0.3068610000, 0.3538950000, 0.4803420000, 0.8439820000, 1.9118100000, 5.0609200000", \
-                        "0.4450790000, 0.4639330000, 0.5118230000, 0.6385880000, 1.0022100000, 2.0703600000, 5.2196300000", \
-                        "0.7217450000, 0.7437980000, 0.7958030000, 0.9248220000, 1.2896400000, 2.3585200000, 5.5079200000", \
-                        "1.1471100000, 1.1794500000, 1.2482900000, 1.3890100000, 1.7536100000, 2.8226800000, 5.9734800000");
+                    values("0.1937860000, 0.2094790000, 0.2514210000, 0.3568980000, 0.6480360000, 1.5025200000, 4.0241000000", \
+                        "0.2020380000, 0.2180060000, 0.2603290000, 0.3660460000, 0.6572170000, 1.5115500000, 4.0331100000", \
+                        "0.2243780000, 0.2408750000, 0.2831980000, 0.3889640000, 0.6805800000, 1.5351900000, 4.0567200000", \
+                        "0.2867800000, 0.3024310000, 0.3420460000, 0.4450840000, 0.7369380000, 1.5925600000, 4.1150900000", \
+                        "0.4446000000, 0.4609580000, 0.5015490000, 0.6051910000, 0.8969990000, 1.7528500000, 4.2755100000", \
+                        "0.7245580000, 0.7442810000, 0.7897410000, 0.8967870000, 1.1898800000, 2.0467500000, 4.5694300000", \
+                        "1.1547600000, 1.1843800000, 1.2476400000, 1.3706600000, 1.6658600000, 2.5221400000, 5.0465600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0697224000, 0.0812852000, 0.1107840000, 0.1796760000, 0.3481440000, 0.8410280000, 2.3768100000", \
-                        "0.0697272000, 0.0812912000, 0.1107990000, 0.1796950000, 0.3481790000, 0.8410280000, 2.3765900000", \
-                        "0.0697394000, 0.0813057000, 0.1108080000, 0.1797130000, 0.3481740000, 0.8410170000, 2.3765300000", \
-                        "0.0698959000, 0.0814013000, 0.1108230000, 0.1797290000, 0.3480870000, 0.8409720000, 2.3765000000", \
-                        "0.0703653000, 0.0814248000, 0.1106020000, 0.1791870000, 0.3476610000, 0.8408510000, 2.3765000000", \
-                        "0.0887799000, 0.0982566000, 0.1228460000, 0.1921260000, 0.3655020000, 0.8503530000, 2.3766000000", \
-                        "0.1447180000, 0.1567350000, 0.1832190000, 0.2396130000, 0.4086430000, 0.8877100000, 2.3934200000");
+                    values("0.0732976000, 0.0848540000, 0.1142670000, 0.1830100000, 0.3514880000, 0.8438050000, 2.3784000000", \
+                        "0.0733021000, 0.0848597000, 0.1142820000, 0.1830170000, 0.3515040000, 0.8438110000, 2.3781900000", \
+                        "0.0733201000, 0.0848785000, 0.1143040000, 0.1830460000, 0.3515260000, 0.8438050000, 2.3781200000", \
+                        "0.0733865000, 0.0849644000, 0.1143220000, 0.1830910000, 0.3514930000, 0.8437780000, 2.3781100000", \
+                        "0.0735356000, 0.0849340000, 0.1140100000, 0.1825490000, 0.3510780000, 0.8436370000, 2.3781000000", \
+                        "0.0906968000, 0.1000940000, 0.1255450000, 0.1949180000, 0.3678050000, 0.8521070000, 2.3781900000", \
+                        "0.1468300000, 0.1588980000, 0.1856490000, 0.2411190000, 0.4104390000, 0.8896810000, 2.3948300000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0659825000, 0.0846980000, 0.1390330000, 0.3043990000, 0.8123410000, 2.3193800000, 6.7690300000", \
-                        "0.0659815000, 0.0846974000, 0.1390420000, 0.3044010000, 0.8122860000, 2.3193000000, 6.7689700000", \
-                        "0.0659762000, 0.0846987000, 0.1390410000, 0.3044020000, 0.8122740000, 2.3192500000, 6.7688900000", \
-                        "0.0661144000, 0.0848323000, 0.1391530000, 0.3044460000, 0.8122460000, 2.3192300000, 6.7688500000", \
-                        "0.0723122000, 0.0913635000, 0.1454260000, 0.3076000000, 0.8121600000, 2.3192000000, 6.7688300000", \
-                        "0.0864607000, 0.1055190000, 0.1592600000, 0.3176530000, 0.8168230000, 2.3199300000, 6.7688400000", \
-                        "0.1322550000, 0.1523050000, 0.2019930000, 0.3474640000, 0.8246440000, 2.3244800000, 6.7707500000");
+                    values("0.0611559000, 0.0763602000, 0.1197850000, 0.2499990000, 0.6525840000, 1.8549900000, 5.4055400000", \
+                        "0.0611531000, 0.0763606000, 0.1197920000, 0.2500010000, 0.6525470000, 1.8549200000, 5.4054700000", \
+                        "0.0611386000, 0.0763538000, 0.1198030000, 0.2500140000, 0.6525280000, 1.8548700000, 5.4054000000", \
+                        "0.0613182000, 0.0764552000, 0.1199110000, 0.2500420000, 0.6525010000, 1.8548500000, 5.4053700000", \
+                        "0.0675699000, 0.0830022000, 0.1263140000, 0.2539620000, 0.6524430000, 1.8548000000, 5.4053400000", \
+                        "0.0815603000, 0.0971585000, 0.1408600000, 0.2658290000, 0.6588910000, 1.8560300000, 5.4053600000", \
+                        "0.1279000000, 0.1451640000, 0.1862120000, 0.3005400000, 0.6713310000, 1.8599600000, 5.4082700000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -306,47 +306,47 @@ library ("al_maj3_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.4264050000, 0.4435410000, 0.4816670000, 0.5592450000, 0.7220960000, 1.1263400000, 2.2841800000", \
-                        "0.4341560000, 0.4512960000, 0.4894100000, 0.5670430000, 0.7300490000, 1.1346800000, 2.2924400000", \
-                        "0.4574670000, 0.4746010000, 0.5127480000, 0.5905760000, 0.7541850000, 1.1592500000, 2.3171300000", \
-                        "0.5183190000, 0.5354530000, 0.5736250000, 0.6516150000, 0.8158020000, 1.2211700000, 2.3793300000", \
-                        "0.6850250000, 0.7021480000, 0.7402660000, 0.8181770000, 0.9824040000, 1.3878900000, 2.5462000000", \
-                        "1.1048900000, 1.1241700000, 1.1664400000, 1.2504000000, 1.4208100000, 1.8288600000, 2.9874200000", \
-                        "1.9538000000, 1.9798500000, 2.0354000000, 2.1402700000, 2.3355100000, 2.7602200000, 3.9217600000");
+                    values("0.4478360000, 0.4647820000, 0.5029430000, 0.5811730000, 0.7451910000, 1.1503700000, 2.3085100000", \
+                        "0.4556270000, 0.4725760000, 0.5107320000, 0.5890200000, 0.7532110000, 1.1587700000, 2.3168500000", \
+                        "0.4790170000, 0.4959580000, 0.5341380000, 0.6126210000, 0.7774230000, 1.1834200000, 2.3416100000", \
+                        "0.5399020000, 0.5568470000, 0.5950610000, 0.6736950000, 0.8390730000, 1.2453700000, 2.4038300000", \
+                        "0.7066470000, 0.7235550000, 0.7616980000, 0.8402530000, 1.0056600000, 1.4120800000, 2.5706600000", \
+                        "1.1318600000, 1.1507200000, 1.1926000000, 1.2766700000, 1.4476900000, 1.8563700000, 3.0151400000", \
+                        "1.9977500000, 2.0228700000, 2.0774600000, 2.1817000000, 2.3771500000, 2.8026400000, 3.9643600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.1995230000, 0.2178190000, 0.2651180000, 0.3916310000, 0.7545410000, 1.8217700000, 4.9705100000", \
-                        "0.2079250000, 0.2262200000, 0.2735150000, 0.4002140000, 0.7630980000, 1.8302900000, 4.9790100000", \
-                        "0.2308580000, 0.2491560000, 0.2964590000, 0.4232030000, 0.7864810000, 1.8539500000, 5.0026600000", \
-                        "0.2884420000, 0.3067210000, 0.3539580000, 0.4806460000, 0.8443340000, 1.9119800000, 5.0607200000", \
-                        "0.4303440000, 0.4494760000, 0.4977870000, 0.6248470000, 0.9886640000, 2.0567000000, 5.2056200000", \
-                        "0.7065450000, 0.7288860000, 0.7821700000, 0.9127530000, 1.2772700000, 2.3458200000, 5.4950500000", \
-                        "1.1608400000, 1.1915500000, 1.2608600000, 1.4058700000, 1.7726300000, 2.8412000000, 5.9910300000");
+                    values("0.1975110000, 0.2132380000, 0.2530660000, 0.3561190000, 0.6471800000, 1.5021400000, 4.0242400000", \
+                        "0.2059150000, 0.2216410000, 0.2614660000, 0.3647040000, 0.6557390000, 1.5106500000, 4.0327500000", \
+                        "0.2288520000, 0.2445810000, 0.2844180000, 0.3876990000, 0.6791240000, 1.5343200000, 4.0564000000", \
+                        "0.2864510000, 0.3021710000, 0.3419610000, 0.4452010000, 0.7369920000, 1.5923300000, 4.1144500000", \
+                        "0.4289410000, 0.4455260000, 0.4865670000, 0.5905010000, 0.8824320000, 1.7380700000, 4.2603300000", \
+                        "0.7072440000, 0.7270120000, 0.7733420000, 0.8821060000, 1.1752800000, 2.0314500000, 4.5538800000", \
+                        "1.1662500000, 1.1940400000, 1.2561900000, 1.3823700000, 1.6807400000, 2.5367300000, 5.0597600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0696210000, 0.0793247000, 0.1037840000, 0.1647320000, 0.3291370000, 0.8313690000, 2.3766500000", \
-                        "0.0696228000, 0.0793259000, 0.1037930000, 0.1647260000, 0.3291120000, 0.8313360000, 2.3765300000", \
-                        "0.0696505000, 0.0793652000, 0.1038360000, 0.1647990000, 0.3291720000, 0.8313310000, 2.3765000000", \
-                        "0.0698584000, 0.0796023000, 0.1041160000, 0.1650080000, 0.3291930000, 0.8313220000, 2.3764900000", \
-                        "0.0704892000, 0.0801090000, 0.1046130000, 0.1652810000, 0.3292390000, 0.8313190000, 2.3764900000", \
-                        "0.0833401000, 0.0931978000, 0.1179330000, 0.1785690000, 0.3394160000, 0.8339350000, 2.3766700000", \
-                        "0.1244870000, 0.1363110000, 0.1642070000, 0.2279890000, 0.3851320000, 0.8580610000, 2.3815600000");
+                    values("0.0728203000, 0.0825395000, 0.1070310000, 0.1680270000, 0.3324060000, 0.8337740000, 2.3782500000", \
+                        "0.0728191000, 0.0825392000, 0.1070390000, 0.1680260000, 0.3323980000, 0.8337160000, 2.3781300000", \
+                        "0.0728537000, 0.0825709000, 0.1070820000, 0.1680800000, 0.3324530000, 0.8336970000, 2.3781100000", \
+                        "0.0730983000, 0.0828275000, 0.1073640000, 0.1683030000, 0.3324680000, 0.8337020000, 2.3781000000", \
+                        "0.0735172000, 0.0832628000, 0.1077540000, 0.1684800000, 0.3324580000, 0.8336840000, 2.3781000000", \
+                        "0.0858651000, 0.0956825000, 0.1201920000, 0.1810950000, 0.3418760000, 0.8360220000, 2.3782600000", \
+                        "0.1263350000, 0.1381190000, 0.1661150000, 0.2299690000, 0.3872550000, 0.8603690000, 2.3831500000");
                 }
                 related_pin : "B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0616491000, 0.0802292000, 0.1352570000, 0.3035130000, 0.8123400000, 2.3193600000, 6.7690100000", \
-                        "0.0616454000, 0.0802220000, 0.1352480000, 0.3034910000, 0.8122830000, 2.3192800000, 6.7689300000", \
-                        "0.0616844000, 0.0802496000, 0.1352650000, 0.3034850000, 0.8122620000, 2.3192400000, 6.7688600000", \
-                        "0.0619834000, 0.0804715000, 0.1353000000, 0.3034840000, 0.8122640000, 2.3192300000, 6.7688400000", \
-                        "0.0669645000, 0.0847966000, 0.1381560000, 0.3042270000, 0.8122060000, 2.3192100000, 6.7688400000", \
-                        "0.0818880000, 0.0994602000, 0.1503490000, 0.3097370000, 0.8137010000, 2.3195300000, 6.7688500000", \
-                        "0.1240450000, 0.1432520000, 0.1906510000, 0.3328210000, 0.8177990000, 2.3215300000, 6.7696500000");
+                    values("0.0568641000, 0.0718208000, 0.1154540000, 0.2480410000, 0.6525860000, 1.8549800000, 5.4055200000", \
+                        "0.0568632000, 0.0718150000, 0.1154470000, 0.2480220000, 0.6525450000, 1.8548900000, 5.4054400000", \
+                        "0.0568996000, 0.0718560000, 0.1154700000, 0.2480260000, 0.6525340000, 1.8548600000, 5.4053700000", \
+                        "0.0572877000, 0.0721379000, 0.1156270000, 0.2480430000, 0.6525220000, 1.8548600000, 5.4053600000", \
+                        "0.0624916000, 0.0768071000, 0.1190010000, 0.2492140000, 0.6525060000, 1.8548300000, 5.4053500000", \
+                        "0.0777357000, 0.0922774000, 0.1326600000, 0.2569030000, 0.6546180000, 1.8553400000, 5.4053700000", \
+                        "0.1199190000, 0.1365190000, 0.1759340000, 0.2859900000, 0.6620010000, 1.8574200000, 5.4064800000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -355,47 +355,47 @@ library ("al_maj3_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.3761990000, 0.3931060000, 0.4308310000, 0.5078870000, 0.6708530000, 1.0780100000, 2.2358300000", \
-                        "0.3834450000, 0.4003530000, 0.4380810000, 0.5153080000, 0.6781560000, 1.0847700000, 2.2425900000", \
-                        "0.4035790000, 0.4204610000, 0.4581730000, 0.5354870000, 0.6986830000, 1.1046500000, 2.2624700000", \
-                        "0.4652430000, 0.4821210000, 0.5198190000, 0.5971330000, 0.7606410000, 1.1664600000, 2.3242800000", \
-                        "0.6507050000, 0.6675120000, 0.7051380000, 0.7824740000, 0.9461200000, 1.3526700000, 2.5105400000", \
-                        "1.1155400000, 1.1359800000, 1.1795500000, 1.2636500000, 1.4335100000, 1.8406100000, 2.9965000000", \
-                        "1.9611000000, 1.9914000000, 2.0551700000, 2.1701200000, 2.3685200000, 2.7896800000, 3.9502500000");
+                    values("0.3979940000, 0.4147300000, 0.4525230000, 0.5303030000, 0.6945900000, 1.1034400000, 2.2618300000", \
+                        "0.4053530000, 0.4220880000, 0.4598820000, 0.5378400000, 0.7020090000, 1.1103600000, 2.2687400000", \
+                        "0.4256340000, 0.4423400000, 0.4801160000, 0.5581620000, 0.7226900000, 1.1304400000, 2.2888200000", \
+                        "0.4873220000, 0.5040210000, 0.5417780000, 0.6198180000, 0.7846540000, 1.1921800000, 2.3505500000", \
+                        "0.6725640000, 0.6892800000, 0.7269570000, 0.8049560000, 0.9698890000, 1.3781000000, 2.5365000000", \
+                        "1.1465100000, 1.1663200000, 1.2092600000, 1.2933100000, 1.4639000000, 1.8716100000, 3.0278700000", \
+                        "2.0158400000, 2.0450500000, 2.1075400000, 2.2216400000, 2.4202300000, 2.8423500000, 4.0032000000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.1834250000, 0.2035170000, 0.2536920000, 0.3822060000, 0.7447750000, 1.8114600000, 4.9597100000", \
-                        "0.1913420000, 0.2114310000, 0.2615930000, 0.3902660000, 0.7527030000, 1.8193200000, 4.9675600000", \
-                        "0.2134850000, 0.2335650000, 0.2836870000, 0.4123980000, 0.7753900000, 1.8423300000, 4.9905600000", \
-                        "0.2758200000, 0.2957070000, 0.3455700000, 0.4740760000, 0.8376290000, 1.9049400000, 5.0532900000", \
-                        "0.4269990000, 0.4459890000, 0.4958590000, 0.6254590000, 0.9891290000, 2.0569400000, 5.2056400000", \
-                        "0.6904880000, 0.7128880000, 0.7653800000, 0.8994610000, 1.2647100000, 2.3333500000, 5.4823100000", \
-                        "1.0863600000, 1.1197400000, 1.1905400000, 1.3387400000, 1.7077600000, 2.7757200000, 5.9261400000");
+                    values("0.1806460000, 0.1981100000, 0.2408970000, 0.3466130000, 0.6377360000, 1.4921200000, 4.0137200000", \
+                        "0.1886870000, 0.2060380000, 0.2488110000, 0.3546780000, 0.6456650000, 1.4999900000, 4.0215800000", \
+                        "0.2110410000, 0.2281910000, 0.2709390000, 0.3768550000, 0.6683740000, 1.5230200000, 4.0446000000", \
+                        "0.2738270000, 0.2904290000, 0.3329830000, 0.4387540000, 0.7307600000, 1.5857100000, 4.1073900000", \
+                        "0.4266900000, 0.4431750000, 0.4850450000, 0.5923350000, 0.8845890000, 1.7399200000, 4.2618800000", \
+                        "0.6936180000, 0.7137140000, 0.7597140000, 0.8715680000, 1.1661500000, 2.0226000000, 4.5446600000", \
+                        "1.0947100000, 1.1252800000, 1.1904200000, 1.3185600000, 1.6219800000, 2.4771500000, 5.0009200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0703765000, 0.0821881000, 0.1126930000, 0.1827410000, 0.3502980000, 0.8417410000, 2.3748900000", \
-                        "0.0703809000, 0.0821944000, 0.1127090000, 0.1827580000, 0.3503050000, 0.8417490000, 2.3748900000", \
-                        "0.0704171000, 0.0822407000, 0.1127770000, 0.1828440000, 0.3503830000, 0.8417320000, 2.3748900000", \
-                        "0.0706595000, 0.0824578000, 0.1130890000, 0.1831570000, 0.3504450000, 0.8417460000, 2.3748900000", \
-                        "0.0710955000, 0.0831954000, 0.1138560000, 0.1838200000, 0.3505710000, 0.8417460000, 2.3748800000", \
-                        "0.0999809000, 0.1117340000, 0.1419390000, 0.2092770000, 0.3684360000, 0.8480850000, 2.3752500000", \
-                        "0.1621640000, 0.1780610000, 0.2165910000, 0.2983870000, 0.4458210000, 0.8863820000, 2.3866800000");
+                    values("0.0739341000, 0.0857407000, 0.1161330000, 0.1860000000, 0.3535840000, 0.8445330000, 2.3766400000", \
+                        "0.0739394000, 0.0857469000, 0.1161520000, 0.1860170000, 0.3536280000, 0.8445290000, 2.3766500000", \
+                        "0.0739769000, 0.0857901000, 0.1162240000, 0.1860840000, 0.3536920000, 0.8445380000, 2.3766400000", \
+                        "0.0741682000, 0.0860443000, 0.1165090000, 0.1864050000, 0.3537540000, 0.8445320000, 2.3766500000", \
+                        "0.0746877000, 0.0865548000, 0.1172760000, 0.1870680000, 0.3539610000, 0.8445670000, 2.3766400000", \
+                        "0.1015780000, 0.1134230000, 0.1433390000, 0.2105590000, 0.3701890000, 0.8500520000, 2.3769700000", \
+                        "0.1639920000, 0.1798350000, 0.2182450000, 0.2988760000, 0.4463900000, 0.8883620000, 2.3882200000");
                 }
                 related_pin : "C";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0677067000, 0.0860489000, 0.1398030000, 0.3046310000, 0.8113190000, 2.3183800000, 6.7680400000", \
-                        "0.0677053000, 0.0860492000, 0.1398110000, 0.3046300000, 0.8113220000, 2.3183700000, 6.7680400000", \
-                        "0.0677360000, 0.0860813000, 0.1398520000, 0.3046540000, 0.8113310000, 2.3183700000, 6.7680400000", \
-                        "0.0681615000, 0.0865188000, 0.1401730000, 0.3047820000, 0.8113270000, 2.3183700000, 6.7680400000", \
-                        "0.0773323000, 0.0944531000, 0.1457920000, 0.3070030000, 0.8112870000, 2.3183500000, 6.7680300000", \
-                        "0.1088880000, 0.1231050000, 0.1666170000, 0.3170130000, 0.8147390000, 2.3191300000, 6.7680200000", \
-                        "0.1802370000, 0.1972560000, 0.2359850000, 0.3575630000, 0.8222240000, 2.3224300000, 6.7698200000");
+                    values("0.0631248000, 0.0779462000, 0.1207540000, 0.2503550000, 0.6515640000, 1.8539800000, 5.4045400000", \
+                        "0.0631262000, 0.0779445000, 0.1207590000, 0.2503560000, 0.6515690000, 1.8539800000, 5.4045400000", \
+                        "0.0631563000, 0.0779905000, 0.1208000000, 0.2503790000, 0.6515710000, 1.8539800000, 5.4045400000", \
+                        "0.0635765000, 0.0784272000, 0.1211370000, 0.2505560000, 0.6515650000, 1.8539800000, 5.4045300000", \
+                        "0.0735005000, 0.0870801000, 0.1273190000, 0.2533780000, 0.6518100000, 1.8539500000, 5.4045300000", \
+                        "0.1061490000, 0.1176510000, 0.1513870000, 0.2663920000, 0.6566800000, 1.8552100000, 5.4045100000", \
+                        "0.1772560000, 0.1928670000, 0.2249350000, 0.3168420000, 0.6695990000, 1.8579600000, 5.4069400000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -60,39 +60,39 @@ library ("al_maj3_1__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("al_maj3_1") {
         leakage_power () {
-            value : 0.0026472240;
+            value : 0.0027503640;
             when : "!A&!B&!C";
         }
         leakage_power () {
-            value : 0.0027495540;
+            value : 0.0068429700;
             when : "!A&!B&C";
         }
         leakage_power () {
-            value : 0.0027751680;
+            value : 0.0028526580;
             when : "!A&B&!C";
         }
         leakage_power () {
-            value : 0.0044032140;
+            value : 0.0056812140;
             when : "!A&B&C";
         }
         leakage_power () {
-            value : 0.0027591840;
+            value : 0.0043778340;
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 0.0083060460;
+            value : 0.0083060820;
             when : "A&!B&C";
         }
         leakage_power () {
-            value : 0.0045078120;
+            value : 0.0069594480;
             when : "A&B&!C";
         }
         leakage_power () {
-            value : 0.0083039400;
+            value : 0.0083013300;
             when : "A&B&C";
         }
         area : 10.0096000000;
-        cell_leakage_power : 0.0045565177;
+        cell_leakage_power : 0.0057589875;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -114,61 +114,61 @@ library ("al_maj3_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0036008639;
+            capacitance : 0.0036036056;
             direction : "input";
-            fall_capacitance : 0.0035953778;
+            fall_capacitance : 0.0035981556;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0037532970, 0.0037701270, 0.0037869840, 0.0037969740, 0.0038052990, 0.0038151540, 0.0038198070");
+                    values("0.0037572660, 0.0037740870, 0.0037909260, 0.0038009160, 0.0038091870, 0.0038190870, 0.0038237400");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0034391250, -0.0034504110, -0.0034640460, -0.0034795620, -0.0034853940, -0.0034914600, -0.0034954470");
+                    values("-0.0034430130, -0.0034543440, -0.0034679880, -0.0034835130, -0.0034893270, -0.0034954110, -0.0034993710");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0036063500;
+            rise_capacitance : 0.0036090556;
         }
         pin ("B") {
-            capacitance : 0.0035247708;
+            capacitance : 0.0035447667;
             direction : "input";
-            fall_capacitance : 0.0035159389;
+            fall_capacitance : 0.0035358194;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0039173490, 0.0039406500, 0.0039627720, 0.0039765510, 0.0039881970, 0.0039999960, 0.0040057380");
+                    values("0.0039285180, 0.0039518640, 0.0039740220, 0.0039877830, 0.0039993660, 0.0040112730, 0.0040169970");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0039311730, -0.0039493350, -0.0039679470, -0.0039867390, -0.0039944970, -0.0040017420, -0.0040078080");
+                    values("-0.0039423420, -0.0039605670, -0.0039791970, -0.0039980430, -0.0040057290, -0.0040129740, -0.0040190670");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0035336028;
+            rise_capacitance : 0.0035537139;
         }
         pin ("C") {
-            capacitance : 0.0017034889;
+            capacitance : 0.0017041458;
             direction : "input";
-            fall_capacitance : 0.0017040917;
+            fall_capacitance : 0.0017047306;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0016512723, 0.0016524018, 0.0016534980, 0.0016524027, 0.0016517457, 0.0016532703, 0.0016539561");
+                    values("0.0016519869, 0.0016530840, 0.0016541820, 0.0016530741, 0.0016524018, 0.0016539417, 0.0016546356");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0008011062, -0.0008037945, -0.0008045280, -0.0008056692, -0.0008042931, -0.0008034579, -0.0008014707");
+                    values("-0.0008018010, -0.0008044695, -0.0008052165, -0.0008063775, -0.0008049933, -0.0008041500, -0.0008021412");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0017028861;
+            rise_capacitance : 0.0017035611;
         }
         pin ("Y") {
             direction : "output";
@@ -177,78 +177,78 @@ library ("al_maj3_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0153795870, 0.0141110226, 0.0108148446, 0.0021491892, -0.0206063730, -0.0802234260, -0.2355578280", \
-                        "0.0152612460, 0.0139915746, 0.0106924716, 0.0020320992, -0.0207659610, -0.0803364660, -0.2355042600", \
-                        "0.0150932970, 0.0138215286, 0.0105199326, 0.0018612252, -0.0209234520, -0.0804827160, -0.2357049690", \
-                        "0.0149341320, 0.0136617606, 0.0103606236, 0.0016966962, -0.0210794220, -0.0806378670, -0.2358547650", \
-                        "0.0148508190, 0.0135727686, 0.0102628746, 0.0015884802, -0.0211791330, -0.0807201990, -0.2359227780", \
-                        "0.0149112000, 0.0136285776, 0.0102927366, 0.0015869412, -0.0211846230, -0.0807116850, -0.2358976410", \
-                        "0.0154464300, 0.0141103656, 0.0107068626, 0.0019386162, -0.0208715040, -0.0804114360, -0.2356047090");
+                    values("0.0158359770, 0.0145641366, 0.0112661856, 0.0026211402, -0.0200923470, -0.0796832370, -0.2350132200", \
+                        "0.0157242330, 0.0144510696, 0.0111499596, 0.0025096122, -0.0202446810, -0.0797870520, -0.2349502200", \
+                        "0.0155592540, 0.0142840656, 0.0109804266, 0.0023410422, -0.0203994540, -0.0799304760, -0.2351492910", \
+                        "0.0153964620, 0.0141207426, 0.0108181296, 0.0021725352, -0.0205603920, -0.0800900010, -0.2353062960", \
+                        "0.0153072000, 0.0140299866, 0.0107181306, 0.0020583972, -0.0206711550, -0.0801819180, -0.2353894200", \
+                        "0.0153752400, 0.0140876226, 0.0107421516, 0.0020456442, -0.0206957700, -0.0801884790, -0.2353823010", \
+                        "0.0158987340, 0.0145653696, 0.0111565296, 0.0023877072, -0.0204050880, -0.0799092450, -0.2350994040");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0060928650, 0.0074590146, 0.0109745046, 0.0199555092, 0.0430017660, 0.1028047680, 0.2580507000", \
-                        "0.0060845850, 0.0074504466, 0.0109647936, 0.0199515492, 0.0429791760, 0.1026031680, 0.2578464000", \
-                        "0.0060456690, 0.0074111346, 0.0109186866, 0.0198966492, 0.0429473160, 0.1026472680, 0.2578887000", \
-                        "0.0059327730, 0.0072876096, 0.0107750016, 0.0197357292, 0.0428074560, 0.1025383680, 0.2577861000", \
-                        "0.0057860460, 0.0071277786, 0.0105804216, 0.0195240492, 0.0426102660, 0.1023817680, 0.2576610000", \
-                        "0.0057420810, 0.0070612956, 0.0104974596, 0.0194085792, 0.0424761660, 0.1022764680, 0.2576043000", \
-                        "0.0061428690, 0.0074437686, 0.0108422586, 0.0197032392, 0.0427359060, 0.1025383680, 0.2579184000");
+                    values("0.0067731030, 0.0081387756, 0.0116550756, 0.0206414892, 0.0436978260, 0.1035220680, 0.2588508000", \
+                        "0.0067660560, 0.0081314316, 0.0116467056, 0.0206386992, 0.0436748760, 0.1033132680, 0.2586384000", \
+                        "0.0067290570, 0.0080942526, 0.0116035506, 0.0205871292, 0.0436460760, 0.1033582680, 0.2586798000", \
+                        "0.0066210570, 0.0079759026, 0.0114654276, 0.0204316992, 0.0435135960, 0.1032637680, 0.2585898000", \
+                        "0.0064772640, 0.0078200676, 0.0112780656, 0.0202174992, 0.0433117260, 0.1030963680, 0.2584503000", \
+                        "0.0064357110, 0.0077523606, 0.0111884436, 0.0201002292, 0.0431728560, 0.1029820680, 0.2583720000", \
+                        "0.0068386680, 0.0081389916, 0.0115332516, 0.0203915592, 0.0434240460, 0.1032313680, 0.2586474000");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0154944270, 0.0142180776, 0.0109086336, 0.0022154922, -0.0205974090, -0.0802423530, -0.2355657210", \
-                        "0.0154541970, 0.0141772716, 0.0108635526, 0.0021789072, -0.0206494830, -0.0802495800, -0.2354212080", \
-                        "0.0153982260, 0.0141195726, 0.0108054396, 0.0021281742, -0.0206751600, -0.0802504170, -0.2354701230", \
-                        "0.0153412650, 0.0140622156, 0.0107494326, 0.0020698632, -0.0207235440, -0.0802904760, -0.2355054030", \
-                        "0.0153036540, 0.0140218686, 0.0107004186, 0.0020127672, -0.0207705240, -0.0803221920, -0.2355251670", \
-                        "0.0153644130, 0.0140608656, 0.0106846146, 0.0019909782, -0.0207890640, -0.0803243340, -0.2355124050", \
-                        "0.0157304520, 0.0144018216, 0.0110037276, 0.0022405032, -0.0205693650, -0.0801113400, -0.2353071330");
+                    values("0.0159541110, 0.0146748456, 0.0113634576, 0.0026876052, -0.0200897730, -0.0797163120, -0.2350426680", \
+                        "0.0159155820, 0.0146356506, 0.0113197806, 0.0026525682, -0.0201398040, -0.0797201100, -0.2348918640", \
+                        "0.0158614200, 0.0145797246, 0.0112634766, 0.0026032752, -0.0201629880, -0.0797175270, -0.2349402030", \
+                        "0.0158045670, 0.0145226016, 0.0112080816, 0.0025446402, -0.0202124790, -0.0797594490, -0.2349811440", \
+                        "0.0157671450, 0.0144831636, 0.0111607686, 0.0024858612, -0.0202646430, -0.0797943330, -0.2350095570", \
+                        "0.0158233140, 0.0144955926, 0.0111513006, 0.0024550812, -0.0202963770, -0.0798016950, -0.2350030320", \
+                        "0.0161927190, 0.0148625676, 0.0114612426, 0.0026975952, -0.0200956140, -0.0796044240, -0.2347996680");
                 }
                 related_pin : "B";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0067172580, 0.0080739396, 0.0115658496, 0.0204869592, 0.0434570760, 0.1032349680, 0.2584854000", \
-                        "0.0066735540, 0.0080300286, 0.0115195446, 0.0204659892, 0.0434732760, 0.1030837680, 0.2583306000", \
-                        "0.0066257460, 0.0079819056, 0.0114692436, 0.0204137892, 0.0434341260, 0.1031269680, 0.2583729000", \
-                        "0.0065635020, 0.0079150716, 0.0113928426, 0.0203296392, 0.0433642860, 0.1030747680, 0.2583288000", \
-                        "0.0065040840, 0.0078478506, 0.0113014296, 0.0202347792, 0.0433034460, 0.1030612680, 0.2583405000", \
-                        "0.0065054880, 0.0078344406, 0.0112706856, 0.0201802392, 0.0432424260, 0.1030342680, 0.2583585000", \
-                        "0.0068476860, 0.0081482616, 0.0115552836, 0.0204233292, 0.0434586960, 0.1032619680, 0.2586420000");
+                    values("0.0073915200, 0.0087483726, 0.0122421996, 0.0211691592, 0.0441486360, 0.1039450680, 0.2592774000", \
+                        "0.0073474740, 0.0087041376, 0.0121956156, 0.0211479192, 0.0441630360, 0.1037911680, 0.2591199000", \
+                        "0.0073003590, 0.0086568336, 0.0121464126, 0.0210967092, 0.0441250560, 0.1038280680, 0.2591541000", \
+                        "0.0072398070, 0.0085915656, 0.0120713166, 0.0210137292, 0.0440587260, 0.1037875680, 0.2591217000", \
+                        "0.0071839620, 0.0085276836, 0.0119884986, 0.0209176092, 0.0439914060, 0.1037623680, 0.2591154000", \
+                        "0.0071860590, 0.0085158396, 0.0119507706, 0.0208615392, 0.0439291260, 0.1037299680, 0.2591136000", \
+                        "0.0075363570, 0.0088336386, 0.0122374476, 0.0211046292, 0.0441407160, 0.1039486680, 0.2593647000");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0121736430, 0.0109124406, 0.0076366836, -0.0009779148, -0.0236875230, -0.0832287060, -0.2385094680", \
-                        "0.0120823110, 0.0108204876, 0.0075443616, -0.0010688508, -0.0238037670, -0.0833397300, -0.2385447480", \
-                        "0.0119438280, 0.0106808616, 0.0074030526, -0.0012109608, -0.0239442750, -0.0834829290, -0.2387091600", \
-                        "0.0118168560, 0.0105528006, 0.0072711216, -0.0013510998, -0.0240825960, -0.0836173260, -0.2388366000", \
-                        "0.0117734760, 0.0105030756, 0.0072035856, -0.0014396058, -0.0241652250, -0.0836771310, -0.2388751380", \
-                        "0.0119674080, 0.0106636626, 0.0073022616, -0.0013791348, -0.0241115040, -0.0835958880, -0.2387598480", \
-                        "0.0126580950, 0.0113137416, 0.0078953886, -0.0008728938, -0.0236534670, -0.0831380850, -0.2382858000");
+                    values("0.0126305280, 0.0113655006, 0.0080881686, -0.0004982148, -0.0231440310, -0.0826323570, -0.2378909880", \
+                        "0.0125444880, 0.0112786326, 0.0080005446, -0.0005842548, -0.0232535700, -0.0827371710, -0.2379208410", \
+                        "0.0124085880, 0.0111415266, 0.0078618006, -0.0007241148, -0.0233919000, -0.0828772920, -0.2380849200", \
+                        "0.0122782320, 0.0110105766, 0.0077283306, -0.0008668458, -0.0235353510, -0.0830184750, -0.2382228630", \
+                        "0.0122323320, 0.0109597896, 0.0076616406, -0.0009608328, -0.0236340270, -0.0830947500, -0.2382813540", \
+                        "0.0124155090, 0.0111031776, 0.0077505606, -0.0009215748, -0.0236155410, -0.0830443320, -0.2381947020", \
+                        "0.0131156010, 0.0117679356, 0.0083449296, -0.0004261968, -0.0231872130, -0.0826204140, -0.2377402110");
                 }
                 related_pin : "C";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0077322510, 0.0091145106, 0.0126673236, 0.0217168992, 0.0448433460, 0.1046542680, 0.2599146000", \
-                        "0.0077340420, 0.0091156626, 0.0126663156, 0.0217155492, 0.0448244460, 0.1045300680, 0.2597949000", \
-                        "0.0077147640, 0.0090920646, 0.0126275256, 0.0216597492, 0.0447911460, 0.1045831680, 0.2598579000", \
-                        "0.0076173930, 0.0089760456, 0.0124793946, 0.0214803792, 0.0446210460, 0.1044220680, 0.2597211000", \
-                        "0.0075306240, 0.0088742466, 0.0123325776, 0.0213010992, 0.0444495960, 0.1043122680, 0.2596617000", \
-                        "0.0076054320, 0.0089247636, 0.0123555636, 0.0212743692, 0.0443838060, 0.1042690680, 0.2596833000", \
-                        "0.0082115820, 0.0095027256, 0.0128888946, 0.0217423692, 0.0447924960, 0.1046596680, 0.2601351000");
+                    values("0.0084170070, 0.0097985826, 0.0133522146, 0.0224081892, 0.0455451660, 0.1053760680, 0.2607219000", \
+                        "0.0084198600, 0.0098008866, 0.0133524846, 0.0224083692, 0.0455277960, 0.1052464680, 0.2605950000", \
+                        "0.0084025800, 0.0097798086, 0.0133173846, 0.0223570692, 0.0454980960, 0.1053076680, 0.2606652000", \
+                        "0.0083091870, 0.0096681366, 0.0131730246, 0.0221791392, 0.0453288060, 0.1051474680, 0.2605284000", \
+                        "0.0082266120, 0.0095691366, 0.0130330746, 0.0219974292, 0.0451529460, 0.1050313680, 0.2604564000", \
+                        "0.0083027790, 0.0096218226, 0.0130504446, 0.0219687192, 0.0450829260, 0.1049773680, 0.2604555000", \
+                        "0.0089182890, 0.0102044916, 0.0135860346, 0.0224349192, 0.0454834260, 0.1053553680, 0.2608677000");
                 }
             }
-            max_capacitance : 0.1556500000;
+            max_capacitance : 0.1212610611;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -257,47 +257,47 @@ library ("al_maj3_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.2593850000, 0.2690570000, 0.2886950000, 0.3255660000, 0.3949140000, 0.5372920000, 0.8808370000", \
-                        "0.2615440000, 0.2712060000, 0.2908330000, 0.3277350000, 0.3970650000, 0.5407950000, 0.8842200000", \
-                        "0.2693050000, 0.2789340000, 0.2985330000, 0.3354200000, 0.4047920000, 0.5483200000, 0.8917570000", \
-                        "0.2938040000, 0.3034200000, 0.3229870000, 0.3598610000, 0.4292840000, 0.5730170000, 0.9164710000", \
-                        "0.3597360000, 0.3693410000, 0.3889000000, 0.4258070000, 0.4953190000, 0.6391530000, 0.9826510000", \
-                        "0.5160970000, 0.5261850000, 0.5465320000, 0.5840180000, 0.6540180000, 0.7980720000, 1.1416500000", \
-                        "0.7900790000, 0.8030360000, 0.8284860000, 0.8730700000, 0.9497190000, 1.0988100000, 1.4449900000");
+                    values("0.2721230000, 0.2816840000, 0.3013020000, 0.3384180000, 0.4082910000, 0.5513420000, 0.8953330000", \
+                        "0.2744310000, 0.2839780000, 0.3035800000, 0.3407270000, 0.4106130000, 0.5550200000, 0.8989010000", \
+                        "0.2823030000, 0.2918140000, 0.3113800000, 0.3485090000, 0.4184440000, 0.5626720000, 0.9065600000", \
+                        "0.3067470000, 0.3162550000, 0.3357950000, 0.3728810000, 0.4428730000, 0.5873010000, 0.9312050000", \
+                        "0.3724800000, 0.3819790000, 0.4015720000, 0.4386390000, 0.5087220000, 0.6532510000, 0.9971690000", \
+                        "0.5300930000, 0.5399450000, 0.5599210000, 0.5974900000, 0.6678540000, 0.8125450000, 1.1565000000", \
+                        "0.8104200000, 0.8229940000, 0.8480180000, 0.8923450000, 0.9691910000, 1.1188100000, 1.4651500000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.1022110000, 0.1129570000, 0.1380770000, 0.1976120000, 0.3461570000, 0.7300200000, 1.7281300000", \
-                        "0.1068520000, 0.1175960000, 0.1427040000, 0.2022320000, 0.3507200000, 0.7336700000, 1.7318000000", \
-                        "0.1157980000, 0.1265290000, 0.1515860000, 0.2110820000, 0.3598890000, 0.7437270000, 1.7419000000", \
-                        "0.1371740000, 0.1470830000, 0.1707730000, 0.2288780000, 0.3776810000, 0.7618650000, 1.7601100000", \
-                        "0.1750520000, 0.1852470000, 0.2092820000, 0.2677840000, 0.4159880000, 0.7998830000, 1.7981000000", \
-                        "0.2166900000, 0.2276830000, 0.2524670000, 0.3109820000, 0.4597020000, 0.8440640000, 1.8423300000", \
-                        "0.2382820000, 0.2515290000, 0.2792200000, 0.3390620000, 0.4872810000, 0.8718190000, 1.8707500000");
+                    values("0.1000610000, 0.1093120000, 0.1306370000, 0.1800480000, 0.3014090000, 0.6142790000, 1.4276900000", \
+                        "0.1047100000, 0.1139600000, 0.1352740000, 0.1846770000, 0.3059760000, 0.6179400000, 1.4313600000", \
+                        "0.1136610000, 0.1229000000, 0.1441780000, 0.1935660000, 0.3151800000, 0.6279980000, 1.4414500000", \
+                        "0.1354250000, 0.1439120000, 0.1638540000, 0.2117560000, 0.3331130000, 0.6462460000, 1.4597600000", \
+                        "0.1740640000, 0.1828790000, 0.2032430000, 0.2516080000, 0.3726190000, 0.6855600000, 1.4990900000", \
+                        "0.2167690000, 0.2264710000, 0.2478890000, 0.2965510000, 0.4179350000, 0.7314780000, 1.5450400000", \
+                        "0.2395450000, 0.2515700000, 0.2763750000, 0.3272910000, 0.4485150000, 0.7618740000, 1.5762800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0461890000, 0.0515402000, 0.0656414000, 0.0972750000, 0.1644160000, 0.3257320000, 0.7599300000", \
-                        "0.0461853000, 0.0515341000, 0.0656440000, 0.0972801000, 0.1644570000, 0.3257300000, 0.7599150000", \
-                        "0.0461964000, 0.0515498000, 0.0656415000, 0.0972902000, 0.1644620000, 0.3256930000, 0.7599220000", \
-                        "0.0462658000, 0.0516419000, 0.0656490000, 0.0972832000, 0.1645370000, 0.3256410000, 0.7599060000", \
-                        "0.0466659000, 0.0519583000, 0.0656836000, 0.0973055000, 0.1644480000, 0.3255200000, 0.7598790000", \
-                        "0.0512457000, 0.0560581000, 0.0692424000, 0.1008680000, 0.1688360000, 0.3278140000, 0.7603850000", \
-                        "0.0702384000, 0.0760427000, 0.0877866000, 0.1116860000, 0.1795860000, 0.3425050000, 0.7702370000");
+                    values("0.0481941000, 0.0535453000, 0.0678253000, 0.0993327000, 0.1664680000, 0.3277880000, 0.7614610000", \
+                        "0.0481870000, 0.0535399000, 0.0678292000, 0.0993401000, 0.1664710000, 0.3277300000, 0.7614550000", \
+                        "0.0481988000, 0.0535581000, 0.0678282000, 0.0993501000, 0.1665220000, 0.3277580000, 0.7614540000", \
+                        "0.0482719000, 0.0536299000, 0.0678019000, 0.0993615000, 0.1666020000, 0.3277200000, 0.7614470000", \
+                        "0.0486227000, 0.0540619000, 0.0677770000, 0.0993289000, 0.1665560000, 0.3275940000, 0.7614060000", \
+                        "0.0521914000, 0.0573608000, 0.0708072000, 0.1029300000, 0.1702470000, 0.3294100000, 0.7618300000", \
+                        "0.0715153000, 0.0773541000, 0.0890829000, 0.1131360000, 0.1811240000, 0.3440210000, 0.7712970000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0401788000, 0.0514555000, 0.0808782000, 0.1595130000, 0.3699480000, 0.9209580000, 2.3557000000", \
-                        "0.0401732000, 0.0514514000, 0.0808784000, 0.1595110000, 0.3699220000, 0.9209120000, 2.3556300000", \
-                        "0.0401519000, 0.0514403000, 0.0808781000, 0.1595240000, 0.3699160000, 0.9208760000, 2.3555900000", \
-                        "0.0406021000, 0.0517975000, 0.0811242000, 0.1596150000, 0.3699030000, 0.9208770000, 2.3555700000", \
-                        "0.0442018000, 0.0554406000, 0.0844516000, 0.1617880000, 0.3700110000, 0.9208690000, 2.3555700000", \
-                        "0.0504627000, 0.0613106000, 0.0888838000, 0.1644850000, 0.3725210000, 0.9216730000, 2.3555900000", \
-                        "0.0630467000, 0.0733730000, 0.0998329000, 0.1710380000, 0.3738050000, 0.9235710000, 2.3568800000");
+                    values("0.0370364000, 0.0462418000, 0.0700407000, 0.1332320000, 0.3030970000, 0.7506190000, 1.9161300000", \
+                        "0.0370300000, 0.0462407000, 0.0700433000, 0.1332320000, 0.3030810000, 0.7505710000, 1.9160700000", \
+                        "0.0370104000, 0.0462310000, 0.0700458000, 0.1332420000, 0.3030760000, 0.7505510000, 1.9160200000", \
+                        "0.0374270000, 0.0466231000, 0.0702990000, 0.1333670000, 0.3030360000, 0.7505470000, 1.9160200000", \
+                        "0.0411544000, 0.0504314000, 0.0737714000, 0.1358960000, 0.3037580000, 0.7505220000, 1.9160100000", \
+                        "0.0476898000, 0.0561407000, 0.0790215000, 0.1392160000, 0.3064000000, 0.7517330000, 1.9160300000", \
+                        "0.0605755000, 0.0695108000, 0.0908382000, 0.1474180000, 0.3086630000, 0.7532090000, 1.9177700000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -306,47 +306,47 @@ library ("al_maj3_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.2545020000, 0.2641730000, 0.2838330000, 0.3206890000, 0.3898270000, 0.5330890000, 0.8768310000", \
-                        "0.2594350000, 0.2691030000, 0.2887440000, 0.3256620000, 0.3950090000, 0.5384270000, 0.8821950000", \
-                        "0.2711900000, 0.2808430000, 0.3004910000, 0.3374500000, 0.4069570000, 0.5506610000, 0.8944860000", \
-                        "0.2970010000, 0.3066550000, 0.3262940000, 0.3632880000, 0.4329870000, 0.5771530000, 0.9210690000", \
-                        "0.3556090000, 0.3652620000, 0.3849150000, 0.4219360000, 0.4917400000, 0.6359680000, 0.9799450000", \
-                        "0.4846800000, 0.4948180000, 0.5153090000, 0.5534180000, 0.6240010000, 0.7685690000, 1.1126200000", \
-                        "0.7229580000, 0.7349050000, 0.7585750000, 0.8016980000, 0.8786160000, 1.0285200000, 1.3745100000");
+                    values("0.2669870000, 0.2765470000, 0.2961880000, 0.3332910000, 0.4029540000, 0.5468680000, 0.8910390000", \
+                        "0.2719670000, 0.2815220000, 0.3011420000, 0.3383090000, 0.4081910000, 0.5522540000, 0.8964600000", \
+                        "0.2837670000, 0.2933060000, 0.3129280000, 0.3501320000, 0.4201830000, 0.5645480000, 0.9087990000", \
+                        "0.3095790000, 0.3191180000, 0.3387380000, 0.3759700000, 0.4462000000, 0.5910290000, 0.9353620000", \
+                        "0.3682190000, 0.3777580000, 0.3973330000, 0.4346160000, 0.5049240000, 0.6498220000, 0.9941990000", \
+                        "0.4984800000, 0.5084260000, 0.5287610000, 0.5668900000, 0.6377990000, 0.7829620000, 1.1273600000", \
+                        "0.7408950000, 0.7525010000, 0.7759740000, 0.8189130000, 0.8960250000, 1.0463900000, 1.3926600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.1016700000, 0.1117680000, 0.1358550000, 0.1945450000, 0.3429960000, 0.7269580000, 1.7252000000", \
-                        "0.1062060000, 0.1163030000, 0.1403840000, 0.1990560000, 0.3474190000, 0.7305570000, 1.7288100000", \
-                        "0.1154970000, 0.1255940000, 0.1496550000, 0.2083290000, 0.3569860000, 0.7408850000, 1.7391800000", \
-                        "0.1350570000, 0.1451120000, 0.1690730000, 0.2276470000, 0.3764140000, 0.7606310000, 1.7590000000", \
-                        "0.1692650000, 0.1796470000, 0.2039270000, 0.2626330000, 0.4114550000, 0.7959530000, 1.7945100000", \
-                        "0.2102490000, 0.2215810000, 0.2470000000, 0.3060630000, 0.4549820000, 0.8398050000, 1.8386000000", \
-                        "0.2332910000, 0.2470500000, 0.2758200000, 0.3370550000, 0.4858520000, 0.8706880000, 1.8699300000");
+                    values("0.0997796000, 0.1084190000, 0.1286950000, 0.1770700000, 0.2982150000, 0.6111900000, 1.4247300000", \
+                        "0.1043180000, 0.1129570000, 0.1332270000, 0.1815840000, 0.3026440000, 0.6147890000, 1.4283500000", \
+                        "0.1136120000, 0.1222520000, 0.1425120000, 0.1908760000, 0.3122190000, 0.6251190000, 1.4387000000", \
+                        "0.1332250000, 0.1418310000, 0.1620130000, 0.2102880000, 0.3317200000, 0.6449100000, 1.4585600000", \
+                        "0.1677670000, 0.1767310000, 0.1973560000, 0.2458850000, 0.3673790000, 0.6807760000, 1.4945800000", \
+                        "0.2094630000, 0.2194170000, 0.2413690000, 0.2906790000, 0.4123010000, 0.7260470000, 1.5400300000", \
+                        "0.2334730000, 0.2458380000, 0.2714100000, 0.3237540000, 0.4457740000, 0.7593820000, 1.5738000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0461843000, 0.0515362000, 0.0635489000, 0.0904319000, 0.1532040000, 0.3145030000, 0.7558790000", \
-                        "0.0461875000, 0.0515385000, 0.0635543000, 0.0904466000, 0.1532160000, 0.3144870000, 0.7558690000", \
-                        "0.0462025000, 0.0515575000, 0.0635886000, 0.0904773000, 0.1532880000, 0.3144830000, 0.7558560000", \
-                        "0.0462695000, 0.0516447000, 0.0636792000, 0.0906352000, 0.1534420000, 0.3144780000, 0.7558440000", \
-                        "0.0467745000, 0.0521885000, 0.0642723000, 0.0911713000, 0.1536840000, 0.3144490000, 0.7558580000", \
-                        "0.0509525000, 0.0560032000, 0.0676955000, 0.0937502000, 0.1552920000, 0.3151290000, 0.7559510000", \
-                        "0.0626390000, 0.0682231000, 0.0807020000, 0.1079470000, 0.1692990000, 0.3251650000, 0.7590510000");
+                    values("0.0481896000, 0.0535407000, 0.0655602000, 0.0924487000, 0.1552990000, 0.3164060000, 0.7571800000", \
+                        "0.0481924000, 0.0535419000, 0.0655677000, 0.0924563000, 0.1553120000, 0.3164070000, 0.7571300000", \
+                        "0.0482020000, 0.0535601000, 0.0655949000, 0.0925035000, 0.1553530000, 0.3163670000, 0.7571430000", \
+                        "0.0482775000, 0.0536304000, 0.0657010000, 0.0926000000, 0.1554670000, 0.3163800000, 0.7571450000", \
+                        "0.0486773000, 0.0540960000, 0.0662468000, 0.0930840000, 0.1556800000, 0.3164020000, 0.7571270000", \
+                        "0.0522745000, 0.0576760000, 0.0693980000, 0.0955482000, 0.1568800000, 0.3169030000, 0.7572180000", \
+                        "0.0639756000, 0.0697941000, 0.0823409000, 0.1092330000, 0.1706650000, 0.3267110000, 0.7602560000");
                 }
                 related_pin : "B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0382501000, 0.0495605000, 0.0793768000, 0.1590350000, 0.3699450000, 0.9209420000, 2.3556800000", \
-                        "0.0382454000, 0.0495534000, 0.0793693000, 0.1590250000, 0.3699130000, 0.9208970000, 2.3556000000", \
-                        "0.0382331000, 0.0495396000, 0.0793669000, 0.1590200000, 0.3699120000, 0.9208670000, 2.3555800000", \
-                        "0.0383644000, 0.0495858000, 0.0793759000, 0.1590040000, 0.3699200000, 0.9208760000, 2.3555800000", \
-                        "0.0410829000, 0.0519928000, 0.0808363000, 0.1596110000, 0.3699860000, 0.9208790000, 2.3555800000", \
-                        "0.0476539000, 0.0575911000, 0.0847294000, 0.1610190000, 0.3706260000, 0.9211230000, 2.3555900000", \
-                        "0.0605705000, 0.0703584000, 0.0950111000, 0.1660760000, 0.3714140000, 0.9217460000, 2.3559900000");
+                    values("0.0350594000, 0.0442325000, 0.0682318000, 0.1323200000, 0.3031000000, 0.7505930000, 1.9161100000", \
+                        "0.0350615000, 0.0442226000, 0.0682250000, 0.1323120000, 0.3030740000, 0.7505600000, 1.9160400000", \
+                        "0.0350572000, 0.0442150000, 0.0682272000, 0.1322960000, 0.3030730000, 0.7505510000, 1.9160100000", \
+                        "0.0351997000, 0.0442991000, 0.0682462000, 0.1322930000, 0.3030850000, 0.7505390000, 1.9160100000", \
+                        "0.0382684000, 0.0469419000, 0.0699939000, 0.1331000000, 0.3032420000, 0.7505370000, 1.9160200000", \
+                        "0.0450616000, 0.0532608000, 0.0749077000, 0.1352800000, 0.3040070000, 0.7508670000, 1.9160400000", \
+                        "0.0583392000, 0.0664573000, 0.0864092000, 0.1421110000, 0.3054070000, 0.7514700000, 1.9165400000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -355,47 +355,47 @@ library ("al_maj3_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.2231910000, 0.2327060000, 0.2521730000, 0.2889060000, 0.3581400000, 0.5017490000, 0.8465510000", \
-                        "0.2268360000, 0.2363380000, 0.2557850000, 0.2925740000, 0.3619200000, 0.5055440000, 0.8499310000", \
-                        "0.2366690000, 0.2461450000, 0.2655690000, 0.3023600000, 0.3717900000, 0.5154910000, 0.8594530000", \
-                        "0.2634280000, 0.2729080000, 0.2923060000, 0.3290770000, 0.3985870000, 0.5425540000, 0.8868420000", \
-                        "0.3310780000, 0.3405370000, 0.3598960000, 0.3966900000, 0.4663210000, 0.6104200000, 0.9554940000", \
-                        "0.4846220000, 0.4947400000, 0.5151270000, 0.5530380000, 0.6235070000, 0.7680130000, 1.1114900000", \
-                        "0.7453800000, 0.7582600000, 0.7840010000, 0.8291120000, 0.9064510000, 1.0561200000, 1.4024500000");
+                    values("0.2360820000, 0.2455010000, 0.2649770000, 0.3020130000, 0.3718680000, 0.5162620000, 0.8622280000", \
+                        "0.2398300000, 0.2492350000, 0.2686850000, 0.3057790000, 0.3757660000, 0.5201470000, 0.8657290000", \
+                        "0.2497250000, 0.2591050000, 0.2785330000, 0.3156180000, 0.3856990000, 0.5301720000, 0.8753180000", \
+                        "0.2764300000, 0.2858090000, 0.3052190000, 0.3422840000, 0.4124310000, 0.5571610000, 0.9025590000", \
+                        "0.3439070000, 0.3532730000, 0.3726830000, 0.4097370000, 0.4799920000, 0.6248510000, 0.9709480000", \
+                        "0.4993610000, 0.5092390000, 0.5294170000, 0.5673120000, 0.6381140000, 0.7832970000, 1.1273800000", \
+                        "0.7669370000, 0.7794760000, 0.8048170000, 0.8496440000, 0.9271660000, 1.0774100000, 1.4240200000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0962904000, 0.1070840000, 0.1322450000, 0.1916660000, 0.3399780000, 0.7236760000, 1.7218500000", \
-                        "0.1007350000, 0.1115240000, 0.1366620000, 0.1961290000, 0.3445920000, 0.7278770000, 1.7260700000", \
-                        "0.1109480000, 0.1216970000, 0.1467340000, 0.2061310000, 0.3548450000, 0.7387290000, 1.7369700000", \
-                        "0.1336660000, 0.1443240000, 0.1692030000, 0.2284750000, 0.3773860000, 0.7616570000, 1.7600300000", \
-                        "0.1686640000, 0.1797610000, 0.2051830000, 0.2649370000, 0.4138720000, 0.7984280000, 1.7970500000", \
-                        "0.2061590000, 0.2185420000, 0.2454500000, 0.3057120000, 0.4550540000, 0.8401380000, 1.8389800000", \
-                        "0.2202590000, 0.2360160000, 0.2677370000, 0.3312570000, 0.4803440000, 0.8653030000, 1.8650200000");
+                    values("0.0941245000, 0.1034240000, 0.1247970000, 0.1741220000, 0.2952700000, 0.6079700000, 1.4214200000", \
+                        "0.0985758000, 0.1078710000, 0.1292260000, 0.1785980000, 0.2998890000, 0.6121730000, 1.4256400000", \
+                        "0.1087950000, 0.1180600000, 0.1393380000, 0.1886610000, 0.3101800000, 0.6230260000, 1.4365400000", \
+                        "0.1317140000, 0.1409080000, 0.1620630000, 0.2112820000, 0.3329620000, 0.6461510000, 1.4597800000", \
+                        "0.1674630000, 0.1771260000, 0.1989190000, 0.2487580000, 0.3705650000, 0.6839920000, 1.4978100000", \
+                        "0.2058730000, 0.2169110000, 0.2404690000, 0.2912960000, 0.4135320000, 0.7276300000, 1.5415900000", \
+                        "0.2208870000, 0.2351860000, 0.2639060000, 0.3191820000, 0.4420130000, 0.7556240000, 1.5706100000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0446103000, 0.0512638000, 0.0666719000, 0.0988815000, 0.1658540000, 0.3264410000, 0.7601020000", \
-                        "0.0446101000, 0.0512642000, 0.0666776000, 0.0988975000, 0.1658700000, 0.3264580000, 0.7601210000", \
-                        "0.0446172000, 0.0512854000, 0.0667129000, 0.0989451000, 0.1658970000, 0.3264250000, 0.7601270000", \
-                        "0.0446898000, 0.0513821000, 0.0668290000, 0.0990812000, 0.1660360000, 0.3264360000, 0.7601270000", \
-                        "0.0451257000, 0.0518321000, 0.0672857000, 0.0995469000, 0.1663760000, 0.3264630000, 0.7601090000", \
-                        "0.0533565000, 0.0599302000, 0.0748041000, 0.1057470000, 0.1704760000, 0.3281620000, 0.7604780000", \
-                        "0.0720641000, 0.0796293000, 0.0969003000, 0.1304270000, 0.1927210000, 0.3433440000, 0.7669690000");
+                    values("0.0468201000, 0.0535071000, 0.0688377000, 0.1009060000, 0.1678430000, 0.3284510000, 0.7616590000", \
+                        "0.0468218000, 0.0535078000, 0.0688461000, 0.1009200000, 0.1678740000, 0.3284110000, 0.7616450000", \
+                        "0.0468310000, 0.0535253000, 0.0688753000, 0.1009550000, 0.1679310000, 0.3284860000, 0.7616530000", \
+                        "0.0469262000, 0.0536268000, 0.0689791000, 0.1010770000, 0.1680170000, 0.3284940000, 0.7616500000", \
+                        "0.0473627000, 0.0540457000, 0.0695047000, 0.1015950000, 0.1683060000, 0.3284450000, 0.7616510000", \
+                        "0.0546285000, 0.0612623000, 0.0760471000, 0.1070160000, 0.1716810000, 0.3298450000, 0.7619720000", \
+                        "0.0736523000, 0.0812521000, 0.0980637000, 0.1313900000, 0.1936940000, 0.3447130000, 0.7681490000");
                 }
                 related_pin : "C";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013016700, 0.0033886700, 0.0088218400, 0.0229662000, 0.0597886000, 0.1556500000");
-                    values("0.0404029000, 0.0516378000, 0.0809975000, 0.1595650000, 0.3696100000, 0.9205980000, 2.3553300000", \
-                        "0.0404021000, 0.0516413000, 0.0810048000, 0.1595700000, 0.3696020000, 0.9206000000, 2.3553300000", \
-                        "0.0404043000, 0.0516644000, 0.0810470000, 0.1595830000, 0.3696200000, 0.9206010000, 2.3553300000", \
-                        "0.0408753000, 0.0520585000, 0.0813139000, 0.1596910000, 0.3696270000, 0.9206030000, 2.3553300000", \
-                        "0.0451114000, 0.0558017000, 0.0842053000, 0.1611310000, 0.3698770000, 0.9205980000, 2.3553300000", \
-                        "0.0545850000, 0.0642285000, 0.0896786000, 0.1638430000, 0.3715070000, 0.9212080000, 2.3553200000", \
-                        "0.0718520000, 0.0814810000, 0.1048020000, 0.1715810000, 0.3728300000, 0.9224620000, 2.3562700000");
+                    values("0.0372953000, 0.0464620000, 0.0701909000, 0.1333070000, 0.3029570000, 0.7502650000, 1.9157700000", \
+                        "0.0372927000, 0.0464636000, 0.0701974000, 0.1333180000, 0.3029490000, 0.7502570000, 1.9157700000", \
+                        "0.0373017000, 0.0464881000, 0.0702419000, 0.1333450000, 0.3029720000, 0.7502640000, 1.9157700000", \
+                        "0.0377275000, 0.0469156000, 0.0705299000, 0.1334780000, 0.3029730000, 0.7502490000, 1.9157700000", \
+                        "0.0424909000, 0.0511290000, 0.0736214000, 0.1353910000, 0.3034330000, 0.7502530000, 1.9157700000", \
+                        "0.0526537000, 0.0603355000, 0.0805712000, 0.1389410000, 0.3053320000, 0.7511210000, 1.9157600000", \
+                        "0.0699447000, 0.0783407000, 0.0974071000, 0.1490950000, 0.3076980000, 0.7521600000, 1.9169900000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
