@@ -1,7 +1,6 @@
 """Cell size in sites: ours from the GDS boundary (prBoundary) or a LEF,
 the kit's from its LEF."""
 import ast
-import os
 import re
 
 import klayout.db as db

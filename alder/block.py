@@ -27,7 +27,6 @@ views/al_maj3_1/al_maj3_1__tt_025C_1v80.lib; run(lib=...) may point the whole
 run at another file for experiments, and the 'liberty' check then FAILS, so
 a stand-in can never pass as sign-off.
 """
-import glob
 import hashlib
 import os
 import re

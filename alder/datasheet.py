@@ -5,7 +5,7 @@ and a picture of the layout rendered at build time."""
 import os
 import re
 
-from alder import ROOT
+
 from alder import area, liberty
 from alder.kit import kit
 
@@ -63,7 +63,7 @@ def _arc_figures(lib, name, pin):
 def write(cell, views=None):
     views = views or cell.views
     out = os.path.join(cell.build, cell.name + ".md")
-    png = render(cell, os.path.join(cell.build, cell.name + ".png"))
+    render(cell, os.path.join(cell.build, cell.name + ".png"))
     w, h = area.gds_size(cell.gds, cell.name)
     peers = area.kit_peers(cell.script) or [liberty.kit_twin(cell)]
     devs = transistors(cell)

@@ -2,7 +2,6 @@
 views/<cell>/<cell>.lef equals a fresh one, and every pin of the LEF lies on
 the cell's own shapes of that net."""
 import os
-import re
 
 from alder import AlderError
 from alder.tools import magic

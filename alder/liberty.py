@@ -20,10 +20,9 @@ import os
 import re
 import resource
 import subprocess
-import tempfile
 import time
 
-from alder import AlderError, ROOT
+from alder import AlderError
 from alder.cell import Cell
 from alder.kit import kit
 from alder.tools import env, spiceinit
@@ -306,11 +305,18 @@ def _tstop_tw(slew, load, corner):
 _PWL = "PWL(0 0 {{t0}} 0 {{t0+tr}} {vdd} {{t0+tw}} {vdd} {{t0+tw+tr}} 0)"
 
 
+def _driven_dut(k, cell, ports, pin, state, vdd):
+    """DUT k with its own supply p<k>, input pin driven by the ramp source
+    i<k>, the other inputs tied per state, output on y<k>."""
+    conn = {"VGND": "0", "VNB": "0", "VPWR": f"p{k}", "VPB": f"p{k}", pin: f"i{k}", cell.outputs[0]: f"y{k}"}
+    conn.update({q: f"p{k}" if b else "0" for q, b in state.items()})
+    return f"Vp{k} p{k} 0 {vdd}\nVi{k} i{k} 0 {_PWL.format(vdd=vdd)}\n" + _dut(k, cell, ports, conn)
+
+
 def _delay_deck(cell, corner, pex, ports, arcs, points):
     """One tran per (slew, load) point; every sensitising state of every arc is
     its own DUT with its own supply; the input rises at T0 and falls at T0+tw."""
     vdd = CORNERS[corner]["vdd"]
-    out = cell.outputs[0]
     t0 = 0.1
     s = _head(cell, corner, pex) + f".param t0={t0}n tr=0.1n tw=2n cl=1f\n"
     duts = []
@@ -318,12 +324,7 @@ def _delay_deck(cell, corner, pex, ports, arcs, points):
         for st in a["sens"]:
             k = len(duts)
             duts.append((k, p, st, a["sense"]))
-            conn = {"VGND": "0", "VNB": "0", "VPWR": f"p{k}", "VPB": f"p{k}", p: f"i{k}", out: f"y{k}"}
-            s += f"Vp{k} p{k} 0 {vdd}\n"
-            s += f"Vi{k} i{k} 0 {_PWL.format(vdd=vdd)}\n"
-            for q, b in st.items():
-                conn[q] = f"p{k}" if b else "0"
-            s += _dut(k, cell, ports, conn) + f"C{k} y{k} 0 {{cl}}\n"
+            s += _driven_dut(k, cell, ports, p, st, vdd) + f"C{k} y{k} 0 {{cl}}\n"
     s += ".control\n"
     half, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     for n, (i, j, slew, load) in enumerate(points):
@@ -332,7 +333,7 @@ def _delay_deck(cell, corner, pex, ports, arcs, points):
         s += f"alterparam tr={tr:.6g}n\nalterparam tw={tw:.6g}n\nalterparam cl={load:.6g}p\nreset\n"
         tmax = min(10.0, max(1.0, 25 * slew + 200 * load))        # ps: fine steps on fast edges
         s += f"tran 1p {tstop:.6g}n 0 {tmax:.3g}p\n"
-        s += f"let tend = time[length(time)-1]\n"
+        s += "let tend = time[length(time)-1]\n"
         res = [f"{i} {j} $&tend"]
         for k, p, st, sense in duts:
             ed = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
@@ -356,7 +357,6 @@ def _delay_deck(cell, corner, pex, ports, arcs, points):
 def _quiet_deck(cell, corner, pex, ports, arcs, slews):
     """Input-pin energy: each input toggles in each quiet state (output still)."""
     vdd = CORNERS[corner]["vdd"]
-    out = cell.outputs[0]
     t0 = 0.1
     s = _head(cell, corner, pex) + f".param t0={t0}n tr=0.1n tw=2n\n"
     duts = []
@@ -364,10 +364,7 @@ def _quiet_deck(cell, corner, pex, ports, arcs, slews):
         for st in a["quiet"]:
             k = len(duts)
             duts.append((k, p, st))
-            conn = {"VGND": "0", "VNB": "0", "VPWR": f"p{k}", "VPB": f"p{k}", p: f"i{k}", out: f"y{k}"}
-            conn.update({q: f"p{k}" if b else "0" for q, b in st.items()})
-            s += f"Vp{k} p{k} 0 {vdd}\nVi{k} i{k} 0 {_PWL.format(vdd=vdd)}\n"
-            s += _dut(k, cell, ports, conn)
+            s += _driven_dut(k, cell, ports, p, st, vdd)
     s += ".control\n"
     for i, slew in enumerate(slews):
         tr, tw = slew / SLEW_FRAC, slew / SLEW_FRAC + 1.0

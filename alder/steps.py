@@ -106,7 +106,7 @@ def step_xor(a, cell=None):
     c = cell or _cell(a)
     _need_gds(a, c)
     same = xor.compare_to_kit(c.gds, c.name)
-    return _report(f"XOR diff/poly against every kit cell of the same size, 4 orientations",
+    return _report("XOR diff/poly against every kit cell of the same size, 4 orientations",
                    not same, [f"equal to {k} ({o})" for k, o in same])
 
 

@@ -3,7 +3,6 @@ malformed stimulus or rule table is an error naming FILE:LINE, and earlier
 build output is left intact."""
 import hashlib
 import os
-import shutil
 
 import pytest
 

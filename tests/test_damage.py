@@ -1,10 +1,8 @@
 """Damaged copies that the checks must catch.  Each damages a copy of the
 reference GDS (klayout.db) or of a view, never the originals."""
 import os
-import shutil
 
 import klayout.db as db
-import pytest
 
 from alder import drc, lef, lvs
 from alder.cell import Cell
@@ -103,8 +101,6 @@ def test_label_split_is_caught(maj3, tmp_path):
         cut = db.Region(db.DBox(y[1] - 0.01, 1.30, y[3] + 0.01, 1.50).to_itype(ly.dbu))
         cell.shapes(li).clear()
         cell.shapes(li).insert(reg - cut)
-        for s in list(cell.shapes(ly.layer(*L("li1.pin"))).each()):
-            pass
         cell.shapes(ly.layer(*L("li1.label"))).insert(db.DText("Y", db.DTrans(db.DVector((y[1] + y[3]) / 2, 2.2))))
         cell.shapes(ly.layer(*L("li1.pin"))).insert(db.DBox(y[1], 2.1, y[3], 2.3))
     c = _damaged(maj3, tmp_path, edit)

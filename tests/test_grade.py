@@ -3,7 +3,6 @@ the reference grown by one site fails the area regression, and a voter input
 contact removed fails LVS."""
 import os
 
-import pytest
 
 from conftest import ROOT, alder
 

@@ -52,3 +52,22 @@ def test_datasheet_is_current(maj3):
     assert fresh == open(os.path.join(maj3.views, "al_maj3_1.md")).read()
     assert os.path.getsize(os.path.join(maj3.build, "al_maj3_1.png")) > 1000
     assert "| al_maj3_1 | 8 |" in fresh and "sky130_fd_sc_hd__maj3_1 (kit LEF) | 8 |" in fresh
+
+
+def _gap(name):
+    return name in open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "GAPS.md")).read()
+
+
+def test_figures_met_or_listed_in_gaps(maj3):
+    """Issue figures: width <= 8 sites; A->Y delay at the kit's mid slew/load
+    within 10% of the kit maj3_1 or better (tt and ss).  A figure not met must
+    have its row in GAPS.md."""
+    from alder import datasheet, liberty
+    w, _ = area.gds_size(maj3.gds, maj3.name)
+    assert area.sites(w) <= 8 or _gap("al_maj3_1 width")
+    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
+        ours = datasheet._arc_figures(liberty.read(liberty.committed(maj3, corner)), maj3.name, "A")[2]
+        theirs = datasheet._arc_figures(liberty.kit_cell(corner, "sky130_fd_sc_hd__maj3_1")[1],
+                                        "sky130_fd_sc_hd__maj3_1", "A")[2]
+        for k in ("cell_rise", "cell_fall"):
+            assert ours[k] <= 1.10 * theirs[k] or _gap("al_maj3_1 A->Y delay"), (corner, k, ours[k], theirs[k])
