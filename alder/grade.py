@@ -42,9 +42,10 @@ def checks(cell):
         ref = Cell(cell.name)
         w, h = area.gds_size(cell.gds, cell.name)
         n = area.sites(w)
-        base = area.sites(area.lef_size(os.path.join(ref.views, cell.name + ".lef"), cell.name)[0])
+        bw, bh = area.lef_size(os.path.join(ref.views, cell.name + ".lef"), cell.name)
+        base = area.sites(bw)
         peers = ", ".join(f"{p}: {area.kit_sites(p)}" for p in area.kit_peers(ref.script))
-        ok = n <= base and abs(h - area.lef_size(os.path.join(ref.views, cell.name + ".lef"), cell.name)[1]) < 1e-6
+        ok = n <= base and abs(h - bh) < 1e-6
         return ok, [f"{n} sites ({w:.2f} x {h:.2f} um); reference {base} sites; kit {peers}"]
 
     return [("DRC (Magic full + KLayout deck; tap|cell|tap and 2-row array)", _drc),

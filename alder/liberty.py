@@ -25,12 +25,12 @@ import time
 from alder import AlderError
 from alder.cell import Cell
 from alder.kit import kit
+from alder.sim import CORNERS as SIM_CORNERS
 from alder.tools import env, spiceinit
 
-CORNERS = {
-    "tt_025C_1v80": dict(section="tt", vdd=1.80, temp=25.0, kitlib="sc_lib_tt"),
-    "ss_100C_1v60": dict(section="ss", vdd=1.60, temp=100.0, kitlib="sc_lib_ss"),
-}
+# Liberty corner name -> the function check's corner (alder.sim: section, VDD, C) and the kit Liberty
+CORNERS = {name: dict(zip(("section", "vdd", "temp"), SIM_CORNERS[sec]), kitlib=kitlib)
+           for name, sec, kitlib in (("tt_025C_1v80", "tt", "sc_lib_tt"), ("ss_100C_1v60", "ss", "sc_lib_ss"))}
 MAX_TRANSITION = 1.5   # ns, the kit's max_transition (default and per pin)
 POOL = 4             # never more ngspice processes at once
 CHUNKS = 4           # delay decks per corner (points split between them)

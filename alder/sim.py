@@ -7,6 +7,7 @@ import re
 
 from alder import AlderError
 from alder.kit import kit
+from alder.cell import subckt_pins
 from alder.stimulus import Stimulus
 from alder.tools import run, spiceinit
 
@@ -44,19 +45,10 @@ def model_outputs(cell, stim, workdir):
     return [res[i] for i in range(len(stim.vectors))]
 
 
-def subckt_ports(netlist, name):
-    text = re.sub(r"\n\+", " ", open(netlist).read())
-    for line in text.splitlines():
-        t = line.split()
-        if len(t) > 2 and t[0].lower() == ".subckt" and t[1] == name:
-            return t[2:]
-    raise AlderError(f"{netlist}: no .subckt {name}")
-
-
 def spice_outputs(cell, stim, netlist, corner, workdir):
     """[(outputs as '0'/'1'/'x')] per vector from ngspice on the netlist."""
     sec, vdd, temp = CORNERS[corner]
-    ports = subckt_ports(netlist, cell.name)
+    ports = subckt_pins(netlist, cell.name)
     outs = cell.outputs
     pwl = {}
     per, sl = stim.period, stim.slew
