@@ -1,13 +1,13 @@
 # alder-flops: build and check the SKY130 standard-cell labs.
 #   make                  build the whole library (every cell: layout, views, reports) and the block
 #   make test             run the test suite (what CI runs)
-#   make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet
+#   make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck
 #   make grade LAB=L1 SRC=path/to/layout.py
 PY     ?= python3
 CELL   ?= al_maj3_1
 CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.spice)))))
 ALDER   = PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m alder
-STEPS   = gds mag drc lvs pex sim xor lef lib verilog datasheet views
+STEPS   = gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck views
 
 .PHONY: all library deps test $(STEPS) grade block cells clean
 all: library

@@ -1,6 +1,6 @@
 """Command line: python3 -m alder STEP [--cell NAME] [--src SCRIPT] [--build DIR]
 
-Steps: gds mag drc lvs pex sim xor lef lib verilog datasheet views all grade
+Steps: gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck views all grade
 Every step checks the kit first (a missing or unknown kit stops with 'nokit').
 A failing check exits 1 with its reasons; bad input exits 2.
 """

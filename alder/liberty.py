@@ -10,8 +10,9 @@ Conventions are the kit's (read from its Liberty header and checked):
 delay 50%-50%, transition 20%-80%, drawn input ramp 0-100% = slew/0.6;
 ns / pF / V / mA / kohm / nW, energy in pJ.  Internal energy of an output
 edge = E(VPWR) - C_load*VDD^2/2 (the kit's split).  Each arc is simulated in
-every sensitising state of the other inputs; delays and transitions take the
-worst state, energies the mean (both kept in the JSON).
+every sensitising state of the other inputs; delays, transitions and pin
+capacitances take the worst state, energies the mean (both kept in the JSON).
+Leakage per state is read from a long transient (see _leak_deck).
 """
 import concurrent.futures as cf
 import itertools
@@ -381,8 +382,15 @@ def _quiet_deck(cell, corner, pex, ports, arcs, slews):
     return s + ".endc\n.end\n", duts
 
 
+LEAK_AT = (0.5, 1.0)   # s: leakage read twice in one long transient; the readings must agree
+LEAK_AGREE = 0.01      # relative
+
+
 def _leak_deck(cell, corner, pex, ports):
-    """One DC operating point, one DUT per input vector."""
+    """One DUT per input vector; a static `op` often fails on a node between
+    two off devices, and ngspice's fallback stops before that node settles,
+    so the supply current is read at LEAK_AT[0] and LEAK_AT[1] of a long
+    transient instead, and _figures takes it only when both agree."""
     vdd = CORNERS[corner]["vdd"]
     s = _head(cell, corner, pex, "gmin=1e-18 abstol=1e-18 reltol=1e-6")
     vecs = list(itertools.product((0, 1), repeat=len(cell.inputs)))
@@ -390,8 +398,11 @@ def _leak_deck(cell, corner, pex, ports):
         conn = {"VGND": "0", "VNB": "0", "VPWR": f"p{k}", "VPB": f"p{k}", cell.outputs[0]: f"y{k}"}
         conn.update({q: f"p{k}" if b else "0" for q, b in zip(cell.inputs, v)})
         s += f"Vp{k} p{k} 0 {vdd}\n" + _dut(k, cell, ports, conn)
-    s += ".control\nop\n" + "".join(f"let l{k} = vp{k}#branch\n" for k in range(len(vecs)))
-    s += "echo \"RESULT 0 0 0 " + " ".join(f"l{k}=$&l{k}" for k in range(len(vecs)))
+    t1, t2 = LEAK_AT
+    s += f".control\ntran {t2 / 100:g} {t2:g} 0 {t2 / 100:g}\n"
+    for k in range(len(vecs)):
+        s += f"meas tran la{k} find i(vp{k}) at={t1:g}\nmeas tran l{k} find i(vp{k}) at={t2:g}\n"
+    s += "echo \"RESULT 0 0 0 " + " ".join(f"la{k}=$&la{k} l{k}=$&l{k}" for k in range(len(vecs)))
     return s + "\"\n.endc\n.end\n", vecs
 
 
@@ -478,6 +489,11 @@ def _figures(cell, corner, plan, results):
     for _, (name, _, _, kind, meta), rows in results:
         for i, j, tend, d in rows:
             if kind == "leak":
+                for k, v in enumerate(meta):
+                    a, b = d[f"la{k}"], d[f"l{k}"]
+                    if abs(a - b) > LEAK_AGREE * abs(b):
+                        raise AlderError(f"{name}: leakage of state {v} not settled: {a:.4g} A at {LEAK_AT[0]} s, "
+                                         f"{b:.4g} A at {LEAK_AT[1]} s")
                 leak = [(v, -d[f"l{k}"] * vdd * 1e9) for k, v in enumerate(meta)]
                 continue
             tstop = (0.1 + 2 * (_tstop_tw(slews[i], loads[j], corner)[1] if kind == "delay"
@@ -512,8 +528,10 @@ def _figures(cell, corner, plan, results):
         for n in POWER:
             a[n] = [[sum(t[n][i][j] for t in ts) / len(ts) for j in range(nj)] for i in range(ni)]
         mi, mj = ni // 2, nj // 2          # input charge at the kit's mid slew / mid load
-        pins[p]["rise_capacitance"] = sum(t["qa"][mi][mj] for t in ts) / len(ts)
-        pins[p]["fall_capacitance"] = sum(t["qb"][mi][mj] for t in ts) / len(ts)
+        pins[p]["states_rise_capacitance"] = [t["qa"][mi][mj] for t in ts]
+        pins[p]["states_fall_capacitance"] = [t["qb"][mi][mj] for t in ts]
+        pins[p]["rise_capacitance"] = max(pins[p]["states_rise_capacitance"])      # the worst state
+        pins[p]["fall_capacitance"] = max(pins[p]["states_fall_capacitance"])
         pins[p]["capacitance"] = (pins[p]["rise_capacitance"] + pins[p]["fall_capacitance"]) / 2
         if "quiet" in pins[p]:
             q = pins[p].pop("quiet")
@@ -787,8 +805,14 @@ def _num(v):
         return None
 
 
+FRESH_REL = 0.01       # committed figure vs a fresh run (the runs are deterministic: equal to the digit)
+FRESH_FLOOR = 1e-9     # in the file's units (ns, pF, pJ, nW): only for figures that are 0
+
+
 def compare(ref, new):
-    """Reasons why Liberty text `ref` (committed) differs from `new` (fresh)."""
+    """Reasons why Liberty text `ref` (committed) differs from `new` (fresh):
+    a key in one only, a text attribute not equal, a number off by more than
+    FRESH_REL (every number: tables, capacitances, leakage, limits)."""
     a, b = flatten(parse(ref)), flatten(parse(new))
     bad = [f"only in committed: {'/'.join(k)}" for k in a.keys() - b.keys()]
     bad += [f"missing from committed: {'/'.join(k)}" for k in b.keys() - a.keys()]
@@ -803,21 +827,11 @@ def compare(ref, new):
         if len(xs) != len(ys):
             bad.append(f"{where}: {len(xs)} numbers, fresh has {len(ys)}")
             continue
-        text = "/".join(k)
-        if any(t in text for t in TIMING):
-            tol, what = 0.0005, "0.5 ps"          # ns
-        elif "capacitance" in k[-1]:
-            tol, what = 0.0005, "0.5 fF"          # pF
-        elif "power" in text:
-            tol, what = 1e-12, "1%"
-        else:
-            tol, what = 1e-9, "exact"
         ncol = len(x[0]) if isinstance(x, list) else 1
         for n, (u, v) in enumerate(zip(xs, ys)):
-            limit = tol * max(1, abs(v)) if what == "exact" else max(tol, 0.01 * abs(v))
-            if abs(u - v) > limit:
+            if abs(u - v) > FRESH_REL * abs(v) + FRESH_FLOOR:
                 pt = f"[{n // ncol}][{n % ncol}]" if isinstance(x, list) else ""
-                bad.append(f"{where}{pt}: committed {u:.6g}, fresh {v:.6g} (limit 1% or {what})")
+                bad.append(f"{where}{pt}: committed {u:.6g}, fresh {v:.6g} (limit {FRESH_REL:.0%})")
     return bad
 
 

@@ -129,6 +129,21 @@ def step_lib(a, cell=None):
                    ok, bad)
 
 
+def step_xcheck(a, cell=None):
+    """The independent cross-check of every committed Liberty file and the
+    figures the specify block and datasheet quote (alder.xcheck)."""
+    from alder import xcheck
+    c = cell or _cell(a)
+    _need_gds(a, c)
+    ok, rows = xcheck.run(c, pex=_pex(a, c))
+    path = xcheck.write_report(c, rows)
+    bad = [r.text() for r in rows if not r.ok]
+    summary = [f"{corner} {kind}: worst |sim/lib - 1| {w:.2%}, {u:.0%} of its tolerance"
+               for (corner, kind), (w, u) in sorted(xcheck.worst(rows).items())]
+    return _report(f"cross-check: {len(rows)} figures re-simulated by independent benches "
+                   f"({os.path.relpath(path, ROOT)})", ok, bad[:40] + summary)
+
+
 def step_verilog(a, cell=None):
     from alder import specify
     c = cell or _cell(a)
@@ -167,7 +182,7 @@ def step_all(a, cell=None):
     c = cell or _cell(a)
     ok = step_gds(a, c)
     step_mag(a, c)
-    for s in (step_drc, step_lvs, step_sim, step_xor, step_lef, step_lib, step_verilog, step_datasheet):
+    for s in (step_drc, step_lvs, step_sim, step_xor, step_lef, step_lib, step_verilog, step_datasheet, step_xcheck):
         ok &= s(a, c)
     return ok
 

@@ -35,7 +35,15 @@ def maj3():
     return c
 
 
-ORDER = ["test_block", "test_maj3", "test_liberty", "test_grade", "test_damage"]
+@pytest.fixture(scope="session")
+def maj3_figs(maj3):
+    """One fresh characterisation of al_maj3_1, both corners (shared by the
+    Liberty and cross-check tests; each test deep-copies what it changes)."""
+    from alder import liberty
+    return liberty.characterise_many(maj3)
+
+
+ORDER = ["test_block", "test_maj3", "test_liberty", "test_xcheck", "test_grade", "test_damage"]
 
 
 def pytest_collection_modifyitems(session, config, items):

@@ -26,8 +26,8 @@ def cell(maj3):
 
 
 @pytest.fixture(scope="module")
-def figs(cell):
-    return liberty.characterise_many(cell)
+def figs(maj3_figs):
+    return maj3_figs
 
 
 @pytest.fixture

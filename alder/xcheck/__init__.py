@@ -1,0 +1,149 @@
+"""Independent cross-check of every committed Liberty file: each entry type
+re-simulated at tt and ss by benches of its own (alder.xcheck.bench: own
+decks, plain transients, waveforms measured in Python), reading the file
+under test with liberty-parser.  It shares no measuring code with
+alder.liberty, so a bug in the characteriser or the writer shows up as a
+disagreement even after `make views` has refreshed the committed files.
+
+    run(cell, views=None) -> (ok, rows)      rows: Row per checked figure
+    make CELL=<cell> xcheck
+
+Tolerances (TOL), per entry type: `grid` on a table point, `off` between
+points (the table's own interpolation error comes on top), `floor` a part of
+the figure's natural scale under which differences do not count (only for
+energies, which cross zero).  Each is far below the 50% that a factor of 2
+makes, and below the smallest difference between a rise and a fall figure
+(or two states) that the checked points show; see views/<cell>/ and the
+issue note for the measured worst ratio per type.
+"""
+import glob
+import os
+
+from alder import AlderError
+from alder.kit import kit
+
+# entry type: (grid, off grid) relative tolerance, floor as a part of `scale`
+TOL = {
+    "cell_rise": (0.02, 0.04, 0), "cell_fall": (0.02, 0.04, 0),
+    "rise_transition": (0.02, 0.04, 0), "fall_transition": (0.02, 0.04, 0),
+    "rise_power": (0.03, 0.06, 0.02), "fall_power": (0.03, 0.06, 0.02),
+    "pin_rise_power": (0.03, 0.05, 0.02), "pin_fall_power": (0.03, 0.05, 0.02),
+    "capacitance": (0.01, 0.02, 0), "rise_capacitance": (0.01, 0.02, 0), "fall_capacitance": (0.01, 0.02, 0),
+    "leakage": (0.02, 0.02, 0), "cell_leakage_power": (0.02, 0.02, 0),
+    "max_capacitance": (0.02, 0.02, 0),
+    "function": (0, 0, 0),
+}
+KIT_THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                  "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+                  "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
+
+
+class Row:
+    """One checked figure: the file's value (lib) against the simulated one
+    (sim), both SI; key = (pin, point label) to find it again."""
+
+    def __init__(self, corner, kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0):
+        self.corner, self.kind, self.where, self.lib, self.sim, self.grid = corner, kind, where, lib, sim, grid
+        self.key = key
+        g, o, floor = TOL[kind]
+        self.tol = g if grid else o
+        self.note = note
+        if note is None and (lib is None or sim is None):
+            self.note = "no value"
+        self.slack = slack + floor * abs(scale or 0.0)        # absolute part of the tolerance
+        if self.note is None:
+            self.ok = self.passes(lib)
+            if not self.ok:
+                self.note = f"differs by {self.ratio - 1:+.2%} (tolerance {self.tol:.0%}" + \
+                            (f" + {self.slack:.3g})" if self.slack else ")")
+        else:
+            self.ok = False
+
+    def passes(self, lib):
+        """Would a file value `lib` pass against this simulation?"""
+        return abs(self.sim - lib) <= self.tol * abs(lib) + self.slack
+
+    def band(self):
+        """(lowest, highest) file value that passes."""
+        s, t, f = abs(self.sim), self.tol, self.slack
+        lo, hi = (s - f) / (1 + t), (s + f) / (1 - t)
+        return (lo, hi) if self.sim >= 0 else (-hi, -lo)
+
+    @property
+    def ratio(self):
+        try:
+            return self.sim / self.lib
+        except (TypeError, ZeroDivisionError):
+            return float("nan")
+
+    def text(self):
+        f = lambda x: "-" if x is None else f"{x:.5g}"
+        return (f"{'ok  ' if self.ok else 'FAIL'} {self.corner} {self.kind:18s} lib {f(self.lib):>11s} sim "
+                f"{f(self.sim):>11s}  {self.where}" + (f"  [{self.note}]" if self.note else ""))
+
+
+def liberty_files(cell, views=None):
+    files = sorted(glob.glob(os.path.join(views or cell.views, cell.name + "__*.lib")))
+    if not files:
+        raise AlderError(f"xcheck: no Liberty files {cell.name}__*.lib in {views or cell.views}")
+    return files
+
+
+def _kit_thresholds(view):
+    import re
+    lib = kit().sc_lib_tt if view.section == "tt" else kit().sc_lib_ss
+    with open(lib) as f:
+        head = f.read(200000)
+    return {k: float(re.search(rf"^\s*{k}\s*:\s*([-\d.]+)", head, re.M).group(1)) for k in KIT_THRESHOLDS}
+
+
+def run(cell, views=None, pex=None):
+    """(ok, rows) for every committed Liberty file of the cell."""
+    from alder.xcheck import arcs, bench, leak, libview, pins, quoted
+    pex = pex or os.path.join(cell.build, "pex", cell.name + ".pex.spice")
+    if not os.path.isfile(pex):
+        raise AlderError(f"xcheck: no parasitic netlist {pex}; run `make CELL={cell.name} pex` first")
+    rows, plans = [], []
+    for path in liberty_files(cell, views):
+        v = libview.View(path)
+        if v.cell != cell.name:
+            raise AlderError(f"xcheck: {path} describes {v.cell}, not {cell.name}")
+        conv = _kit_thresholds(v)
+        for k, want in conv.items():
+            if v.thresholds[k] != want:
+                rows.append(Row(v.corner, "function", f"header {k}", want, v.thresholds[k], True,
+                                "differs from the kit's convention"))
+        ctx = bench.Ctx(cell.name, pex, v, os.path.join(cell.build, "xcheck", v.corner))
+        plans.append(ctx)
+    mods = (arcs, pins, leak)
+    waves = bench.run_all([r for ctx in plans for m in mods for r in m.requests(ctx)])
+    for ctx in plans:
+        def row(kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0, _c=ctx.view.corner):
+            rows.append(Row(_c, kind, where, lib, sim, grid, note, scale, key, slack))
+        for m in mods:
+            m.rows(ctx, waves, row)
+    rows += quoted.rows(cell, views or cell.views, {c.view.section: c.view for c in plans}, rows)
+    return all(r.ok for r in rows), rows
+
+
+def worst(rows):
+    """{(corner, kind): (worst |sim/lib - 1|, worst part of the tolerance used)}."""
+    out = {}
+    for r in rows:
+        if r.lib and r.sim is not None and r.kind != "function":
+            k = (r.corner, r.kind)
+            used = abs(r.sim - r.lib) / (r.tol * abs(r.lib) + r.slack)
+            a, b = out.get(k, (0.0, 0.0))
+            out[k] = (max(a, abs(r.ratio - 1)), max(b, used))
+    return out
+
+
+def write_report(cell, rows):
+    """build/<cell>/xcheck/report.txt: every row, then the worst ratio per type."""
+    path = os.path.join(cell.build, "xcheck", "report.txt")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write("\n".join(r.text() for r in rows) + "\n\nworst |sim/lib - 1| per corner and entry type:\n")
+        f.write("".join(f"  {c} {k}: {w:.3%} ({u:.0%} of the tolerance)\n"
+                        for (c, k), (w, u) in sorted(worst(rows).items())))
+    return path

@@ -1,0 +1,239 @@
+"""Timing arcs and output internal energy, re-simulated as the Liberty
+states them: for each timing group (related_pin, timing_sense) and each
+state of the other inputs in which the Liberty's own `function` makes the
+output follow that pin, a DUT whose input makes the output RISE first
+(input rising for positive_unate, falling for negative_unate) and then fall.
+
+    cell_rise / cell_fall            input threshold -> output threshold (worst state)
+    rise_transition / fall_transition output lower -> upper slew threshold (worst state)
+    rise_power / fall_power          E(VPWR) over the edge - C_load VDD^2 / 2 (mean of the states)
+    max_capacitance                  at that load, the worst transition of every arc,
+                                     state and table slew equals max_transition
+
+Points: two grid points of each table (the middle one, which the datasheet
+quotes, and one at a slow input and light load) and one point off the grid
+(geometric middle of a grid cell), compared with the table's interpolation.
+"""
+import itertools
+import re
+
+from alder import AlderError
+from alder.xcheck import bench
+
+T0 = 0.2e-9            # first input edge
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER = ("rise_power", "fall_power")
+
+
+def function_value(expr, values):
+    """Evaluate a Liberty function (! ' & * | + ^, parentheses) for {pin: 0/1}."""
+    py = re.sub(r"([A-Za-z_]\w*)\s*'", r"!\1", expr)
+    py = re.sub(r"[A-Za-z_]\w*", lambda m: str(int(values[m.group(0)])), py)
+    py = py.replace("!", " 1^ ").replace("&", " & ").replace("*", " & ").replace("+", " | ")
+    if not re.fullmatch(r"[01&|^() ]*", py):
+        raise AlderError(f"xcheck: cannot evaluate function {expr!r}")
+    return int(eval(py, {"__builtins__": {}})) & 1
+
+
+def states(view, pin):
+    """[(state {other pin: 0/1}, output rises with pin)] where pin toggles the output."""
+    others = [p for p in view.inputs if p != pin]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        st = dict(zip(others, bits))
+        lo, hi = function_value(view.output["function"], {**st, pin: 0}), \
+            function_value(view.output["function"], {**st, pin: 1})
+        if lo != hi:
+            out.append((st, hi > lo))
+    return out
+
+
+def points(table):
+    """[(label, slew, load, (i, j) or None)] checked on a 2-D table."""
+    n1, n2 = len(table.slews), len(table.loads)
+    grid = [(n1 // 2, n2 // 2), (n1 - 2, 1)]
+    pts = [(f"grid[{i}][{j}]", table.slews[i], table.loads[j], (i, j)) for i, j in grid]
+    i, j = n1 // 2 - 1, n2 // 2 + 1
+    pts.append((f"off[{i}.5][{j}.5]", (table.slews[i] * table.slews[i + 1]) ** 0.5,
+                (table.loads[j] * table.loads[j + 1]) ** 0.5, None))
+    return pts
+
+
+def ramp(view, slew, rising):
+    th = view.thresholds
+    if th["slew_derate_from_library"] != 1.0:
+        raise AlderError("xcheck: slew_derate_from_library other than 1 is not supported")
+    lo, hi = (th["slew_lower_threshold_pct_rise"], th["slew_upper_threshold_pct_rise"]) if rising else \
+        (th["slew_lower_threshold_pct_fall"], th["slew_upper_threshold_pct_fall"])
+    return slew / ((hi - lo) / 100.0)
+
+
+def settle(view, load):
+    """Time allowed after an input edge for the output to settle (s)."""
+    k = 120e-9 / 1e-12 if view.section == "tt" else 200e-9 / 1e-12      # s per F: 120 (200) ns/pF
+    return 2e-9 + k * load
+
+
+def edge_duts(view, slew, load, arcs):
+    """DUTs and their meta for one (slew, load): every arc x state; the input
+    goes to the level that makes the output rise at T0 and back at T0 + tw."""
+    duts, meta = [], []
+    for a in arcs:
+        want_pos = {"positive_unate": True, "negative_unate": False}.get(a["sense"])
+        if want_pos is None:
+            raise AlderError(f"xcheck: timing_sense {a['sense']} of {a['pin']} not supported")
+        for st, _ in states(view, a["pin"]):
+            first = 1 if want_pos else 0                 # input level after the first edge
+            r1, r2 = ramp(view, slew, first == 1), ramp(view, slew, first == 0)
+            tw = r1 + settle(view, load)
+            pts = [(0, 1 - first), (T0, 1 - first), (T0 + r1, first), (T0 + tw, first),
+                   (T0 + tw + r2, 1 - first)]
+            tstop = T0 + tw + r2 + settle(view, load)
+            duts.append(bench.Dut(st, drive=(a["pin"], pts), load=load))
+            meta.append(dict(arc=a, state=st, first=first, t1=T0 + tw, tstop=tstop))
+    return duts, meta
+
+
+def measure_edges(view, w, k, m, load):
+    """Figures of DUT k from its waveforms: {cell_rise: s, ..., rise_power: J,
+    qrise/qfall: input charge (C)}; a missing crossing is a failure."""
+    th, vdd = view.thresholds, view.vdd
+    t, vin, vout = w.t, w[f"v(in{k})"], w[f"v(out{k})"]
+    t1, tstop, first = m["t1"], m["tstop"], m["first"]
+    res = {}
+    for name_d, name_t, a, b, out_rising in (("cell_rise", "rise_transition", 0, t1, True),
+                                            ("cell_fall", "fall_transition", t1, tstop, False)):
+        in_rising = (first == 1) == out_rising
+        tin = bench.crossing(t, vin, vdd * th["input_threshold_pct_" + ("rise" if in_rising else "fall")] / 100,
+                             in_rising, a)
+        ed = "rise" if out_rising else "fall"
+        tout = bench.crossing(t, vout, vdd * th[f"output_threshold_pct_{ed}"] / 100, out_rising, a)
+        lo = bench.crossing(t, vout, vdd * th[f"slew_lower_threshold_pct_{ed}"] / 100, out_rising, a)
+        hi = bench.crossing(t, vout, vdd * th[f"slew_upper_threshold_pct_{ed}"] / 100, out_rising, a)
+        if None in (tin, tout, lo, hi) or tout > b:
+            raise AlderError(f"output did not {ed} after the input edge at {a * 1e9:.3f} ns")
+        res[name_d] = tout - tin
+        res[name_t] = abs(hi - lo) * th["slew_derate_from_library"]
+        s = T0 / 2
+        e = -vdd * bench.integral(t, w[f"i(vdd{k})"], a - s if a else 0.0, b - s if b < tstop else tstop)
+        res[f"{ed}_power"] = e - 0.5 * load * vdd ** 2
+        q = bench.integral(t, w[f"i(vin{k})"], a - s if a else 0.0, b - s if b < tstop else tstop)
+        res["q" + ("rise" if in_rising else "fall")] = -q if in_rising else q
+    return res
+
+
+def _arc_key(a):
+    return f"{a['pin']}->{a['sense']}"
+
+
+def maxcap_slews(view):
+    """Slews at which max_capacitance is checked: the table's smallest and
+    largest, and the one whose interpolated transition at that load is the
+    worst (the characteriser's worst slew, if the tables are right)."""
+    t0 = view.arcs[0]["tables"]["cell_rise"]
+    load = view.output["max_capacitance"]
+    claimed = max(t0.slews, key=lambda x: max(a["tables"][n].interp(x, load) for a in view.arcs
+                                              for n in ("rise_transition", "fall_transition")))
+    return sorted({t0.slews[0], t0.slews[-1], claimed})
+
+
+def maxcap_duts(view):
+    load = view.output["max_capacitance"]
+    duts, meta = [], []
+    for slew in maxcap_slews(view):
+        d, m = edge_duts(view, slew, load, view.arcs)
+        duts += d
+        meta += m
+    return duts, meta
+
+
+def requests(ctx):
+    """Decks: one per checked (slew, load) of the first arc's grid, and one
+    at max_capacitance."""
+    v = ctx.view
+    if not v.arcs:
+        return []
+    reqs = []
+    for label, slew, load, _ in points(v.arcs[0]["tables"]["cell_rise"]):
+        duts, meta = edge_duts(v, slew, load, v.arcs)
+        reqs.append(bench.transient(ctx, f"arcs_{label}", duts, max(m["tstop"] for m in meta), tmax(slew, load)))
+    duts, meta = maxcap_duts(v)
+    load = v.output["max_capacitance"]
+    reqs.append(bench.transient(ctx, "maxcap", duts, max(m["tstop"] for m in meta),
+                                tmax(min(maxcap_slews(v)), load)))
+    return reqs
+
+
+def tmax(slew, load):
+    """Largest time step: about 1/60 of the input ramp or 1/120 of the output
+    edge (about 12 ns/pF), whichever is longer, within 1 to 10 ps (ngspice
+    still shortens steps on a fast ramp by itself: PWL breakpoints, LTE)."""
+    return min(10e-12, max(1e-12, slew / 60, load / 1e-12 * 100e-12))
+
+
+def figures(ctx, waves, label, slew, load):
+    """{(arc key, figure): [per-state values]} for one point; errors as text."""
+    v = ctx.view
+    w = waves[(v.corner, f"arcs_{label}")] if label else None
+    _, meta = edge_duts(v, slew, load, v.arcs)
+    out = {}
+    for k, m in enumerate(meta):
+        key = m["arc"]["pin"]
+        try:
+            r = measure_edges(v, w, k, m, load)
+        except AlderError as e:
+            r = {n: str(e) for n in TIMING + POWER + ("qrise", "qfall")}
+        for n, x in r.items():
+            out.setdefault((key, n), []).append(x)
+    return out
+
+
+def rows(ctx, waves, row):
+    """Compare every arc's tables at every checked point; row(...) records one."""
+    v = ctx.view
+    if not v.arcs:
+        return
+    for label, slew, load, ij in points(v.arcs[0]["tables"]["cell_rise"]):
+        fig = figures(ctx, waves, label, slew, load)
+        for a in v.arcs:
+            where = f"{a['pin']}->{v.output['name']} ({a['sense']}) {label} slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF"
+            for n in TIMING + POWER:
+                tab = a["tables"].get(n) if n in TIMING else a["power"].get(n)
+                vals = fig.get((a["pin"], n), [])
+                bad = [x for x in vals if isinstance(x, str)]
+                key = (a["pin"], label)
+                if tab is None:
+                    row(n, where, None, None, ij is not None, "missing from the Liberty", key=key)
+                    continue
+                lib = tab.at(*ij) if ij else tab.interp(slew, load)
+                if bad or not vals:
+                    row(n, where, lib, None, ij is not None, bad[0] if bad else "no sensitising state", key=key)
+                    continue
+                sim = max(vals) if n in TIMING else sum(vals) / len(vals)
+                row(n, where, lib, sim, ij is not None, scale=0.5 * load * v.vdd ** 2 if n in POWER else None,
+                    key=key)
+    _maxcap(ctx, waves, row)
+
+
+def _maxcap(ctx, waves, row):
+    v = ctx.view
+    load, limit = v.output["max_capacitance"], v.output["max_transition"]
+    w = waves[(v.corner, "maxcap")]
+    worst, err = None, None
+    for k, m in enumerate(maxcap_duts(v)[1]):
+        try:
+            r = measure_edges(v, w, k, m, load)
+        except AlderError as e:
+            err = str(e)
+            continue
+        worst = max(worst or 0.0, r["rise_transition"], r["fall_transition"])
+    slews = ", ".join(f"{x * 1e9:.4g}" for x in maxcap_slews(v))
+    where = (f"{v.output['name']} at max_capacitance {load * 1e12:.5g} pF: worst transition of every arc and state "
+             f"at slews {slews} ns vs max_transition {limit * 1e9:.4g} ns")
+    top = max(a["tables"]["cell_rise"].loads[-1] for a in v.arcs)
+    if err or worst is None:
+        row("max_capacitance", where, limit, None, True, err or "no measurement")
+    elif load >= top * (1 - 1e-9) and worst <= limit:
+        row("max_capacitance", where + " (largest table load, limit not reached)", limit, limit, True)
+    else:
+        row("max_capacitance", where, limit, worst, True, key=(v.output["name"], load))

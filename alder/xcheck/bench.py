@@ -1,0 +1,154 @@
+"""The cross-check's own ngspice benches: a deck of DUTs (each with its own
+supply), one plain transient, every waveform written with `wrdata` and
+measured here in Python.  Nothing is shared with alder.liberty's decks or
+its `.meas` lines.
+
+    Dut(pin_levels, drive=None, load=0.0)      one instance of the cell
+    transient(ctx, name, duts, tstop, tmax)    a deck to run (results cached per deck text)
+    run_all(ctx, requests)                     runs decks on a pool
+"""
+import concurrent.futures as cf
+import hashlib
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from alder import AlderError
+from alder.kit import kit
+
+POOL = max(1, min(4, os.cpu_count() or 1))
+_CACHE = {}          # sha1 of deck text -> Waves (one pytest session, one `make xcheck`)
+
+
+class Ctx:
+    """What every bench of one corner needs: the extracted netlist, its
+    port order, the corner's model section, VDD and temperature."""
+
+    def __init__(self, cell, pex, view, workdir):
+        self.cell, self.pex, self.view, self.wd = cell, os.path.abspath(pex), view, workdir
+        self.ports = _ports(self.pex, cell)
+        os.makedirs(workdir, exist_ok=True)
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+
+def _ports(path, cell):
+    text = re.sub(r"\n\+", " ", open(path).read())
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) > 2 and t[0].lower() == ".subckt" and t[1] == cell:
+            return t[2:]
+    raise AlderError(f"xcheck: {path} has no .subckt {cell}")
+
+
+class Dut:
+    """levels: {pin: 0/1} for tied inputs; drive: (pin, [(t, v01), ...]) a
+    piecewise-linear input; load: capacitance on the output (F)."""
+
+    def __init__(self, levels, drive=None, load=0.0, supply=None):
+        self.levels, self.drive, self.load, self.supply = levels, drive, load, supply
+
+
+def _deck(ctx, name, duts, tstop, tmax, out, uic=False, options=""):
+    v = ctx.view
+    lines = [f"* xcheck {ctx.cell} {v.corner} {name}",
+             f'.lib "{kit().models}" {v.section}', f'.include "{ctx.pex}"', f".temp {v.temp:g}",
+             ".options method=gear " + options]
+    probes = []
+    for k, d in enumerate(duts):
+        sup = d.supply or f"{v.vdd:.6g}"
+        lines.append(f"Vdd{k} vdd{k} 0 {sup}")
+        conn = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0", v.output["name"]: f"out{k}"}
+        for p, b in d.levels.items():
+            conn[p] = f"vdd{k}" if b else "0"
+        probes += [f"v(out{k})", f"i(vdd{k})"]
+        if d.drive:
+            p, pts = d.drive
+            conn[p] = f"in{k}"
+            lines.append(f"Vin{k} in{k} 0 PWL(" + " ".join(f"{t:.6e} {b * v.vdd:.6g}" for t, b in pts) + ")")
+            probes += [f"v(in{k})", f"i(vin{k})"]
+        missing = [p for p in ctx.ports if p not in conn]
+        if missing:
+            raise AlderError(f"xcheck {name}: DUT {k} leaves {missing} unconnected")
+        lines.append(f"X{k} " + " ".join(conn[p] for p in ctx.ports) + f" {ctx.cell}")
+        if d.load:
+            lines.append(f"Cl{k} out{k} 0 {d.load:.6e}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}" + (" uic" if uic else ""),
+              f"wrdata {out} " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Waves:
+    def __init__(self, path, name):
+        with open(path) as f:
+            head = f.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        if data.shape[0] < 3:
+            raise AlderError(f"xcheck {name}: ngspice wrote no waveform ({path})")
+        self.t = data[:, 0]
+        self.cols = {h: data[:, n] for n, h in enumerate(head) if n}
+
+    def __getitem__(self, name):
+        return self.cols[name]
+
+
+def _run(ctx, name, deck):
+    key = hashlib.sha1((deck + open(ctx.pex).read()).encode()).hexdigest()
+    if key in _CACHE:
+        return _CACHE[key]
+    sp, out = os.path.join(ctx.wd, name + ".sp"), name + ".txt"
+    with open(sp, "w") as f:
+        f.write(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=ctx.wd, env=env, text=True,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    with open(os.path.join(ctx.wd, name + ".log"), "w") as f:
+        f.write(p.stdout)
+    path = os.path.join(ctx.wd, out)
+    if p.returncode or not os.path.isfile(path):
+        tail = "\n".join(p.stdout.splitlines()[-8:])
+        raise AlderError(f"xcheck: ngspice failed on {sp} (exit {p.returncode}):\n{tail}")
+    w = Waves(path, name)
+    _CACHE[key] = w
+    return w
+
+
+def transient(ctx, name, duts, tstop, tmax, uic=False, options=""):
+    """A request: (ctx, name, deck text); run with run_all.  uic: start
+    from all nodes at 0 V instead of an operating point."""
+    return (ctx, name, _deck(ctx, name, duts, tstop, tmax, name + ".txt", uic, options))
+
+
+def run_all(requests):
+    """{name: Waves} for requests [(ctx, name, deck)]; at most POOL ngspice at once."""
+    with cf.ThreadPoolExecutor(POOL) as ex:
+        futs = {(r[0].view.corner, r[1]): ex.submit(_run, *r) for r in requests}
+        return {k: f.result() for k, f in futs.items()}
+
+
+# ---------------------------------------------------------------- measuring a waveform
+
+def crossing(t, v, level, rising, after=0.0):
+    """First time after `after` that v crosses level in the given direction
+    (linear between samples), or None."""
+    s = v - level
+    idx = np.nonzero((t[1:] > after) & ((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0)))[0]
+    if not len(idx):
+        return None
+    k = idx[0]
+    return t[k] + (t[k + 1] - t[k]) * (-s[k]) / (s[k + 1] - s[k])
+
+
+def integral(t, y, a, b):
+    """Trapezoidal integral of y over [a, b] (samples plus interpolated ends)."""
+    m = (t > a) & (t < b)
+    ts = np.concatenate(([a], t[m], [b]))
+    ys = np.concatenate(([np.interp(a, t, y)], y[m], [np.interp(b, t, y)]))
+    return float(np.sum((ts[1:] - ts[:-1]) * (ys[1:] + ys[:-1]) / 2))
+
+
+def value_at(t, y, at):
+    return float(np.interp(at, t, y))

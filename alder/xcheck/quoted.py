@@ -1,0 +1,82 @@
+"""Figures the other views quote, against the cross-check's own simulations:
+
+    specify    views/<cell>/<cell>.v path delays (ns) = cell_rise, cell_fall at
+               the middle point of the tt tables
+    datasheet  views/<cell>/<cell>.md: pin capacitance (tt), every delay,
+               transition and energy row, max_capacitance and leakage, per corner
+
+Each within its entry type's tolerance plus half a unit of the last digit
+printed.  A quoted figure whose simulation is missing fails.
+"""
+import os
+import re
+
+from alder.xcheck import arcs
+
+
+def _sim(rows, corner, kind, key):
+    hit = [r for r in rows if r.corner == corner and r.kind == kind and r.key == key and r.sim is not None]
+    return hit[0] if hit else None
+
+
+def _half_digit(text):
+    d = text.split(".")[1] if "." in text else ""
+    return 0.5 * 10 ** -len(d)
+
+
+def rows(cell, views, by_section, sim_rows):
+    from alder.xcheck import Row
+    out = []
+
+    def add(view, kind, where, quoted_text, unit, key, sim=None, scale=None):
+        r = _sim(sim_rows, view.corner, kind, key)
+        value = float(quoted_text) * unit
+        if sim is None and r is not None:
+            sim = r.sim
+        out.append(Row(view.corner, kind, where, value, sim, True, None if sim is not None else "no simulation",
+                       scale if scale is not None else (r and r.sim and kind.endswith("power") and
+                                                        _scale(view, key)), key,
+                       slack=_half_digit(quoted_text) * unit))
+
+    def mid(view):
+        return arcs.points(view.arcs[0]["tables"]["cell_rise"])[0][0]
+
+    tt = by_section.get("tt")
+    vfile = os.path.join(views, cell.name + ".v")
+    if tt and os.path.isfile(vfile):
+        text = open(vfile).read()
+        ts = re.search(r"`timescale\s+1ns\b", text)
+        for p, o, r, f in re.findall(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([\d.]+)\s*,\s*([\d.]+)\s*\)", text):
+            for kind, val in (("cell_rise", r), ("cell_fall", f)):
+                add(tt, kind, f"specify ({p} => {o}) {kind}" + ("" if ts else " (no 1ns timescale)"),
+                    val if ts else "nan", 1e-9, (p, mid(tt)))
+    md = os.path.join(views, cell.name + ".md")
+    if not os.path.isfile(md):
+        return out
+    text = open(md).read()
+    if tt:
+        for p, c in re.findall(r"^\| (\w+) \| input \| ([\d.]+) \|", text, re.M):
+            add(tt, "capacitance", f"datasheet pin {p} capacitance", c, 1e-12, (p, mid(tt)))
+    for sec, body in re.findall(r"^## Delay and energy, (\w+),.*?\n(.*?)(?=^## |\Z)", text, re.M | re.S):
+        v = by_section.get(sec)
+        if v is None:
+            continue
+        for p, o, kind, unit, ours in re.findall(r"^\| (\w+)->(\w+) \| (\w+) \((ns|pJ)\) \| (-?[\d.]+) \|", body, re.M):
+            add(v, kind, f"datasheet {p}->{o} {kind}", ours, 1e-9 if unit == "ns" else 1e-12, (p, mid(v)))
+        m = re.search(r"max_capacitance.*?\): ([\d.]+) pF", body)
+        r = _sim(sim_rows, v.corner, "max_capacitance", (v.output["name"], v.output["max_capacitance"]))
+        if m:
+            # the load at which the simulated worst transition reaches the limit, transition ~ load
+            implied = r.sim and v.output["max_capacitance"] * v.output["max_transition"] / r.sim if r else None
+            add(v, "max_capacitance", "datasheet max_capacitance (implied by the simulated transition)", m.group(1),
+                1e-12, None, sim=implied)
+        m = re.search(r"Leakage \(cell_leakage_power\): ([\d.]+) nW", body)
+        if m:
+            add(v, "cell_leakage_power", "datasheet cell_leakage_power", m.group(1), 1e-9, (None, None))
+    return out
+
+
+def _scale(view, key):
+    """Energy scale of an output edge at the middle load: C VDD^2 / 2."""
+    t = view.arcs[0]["tables"]["cell_rise"]
+    return 0.5 * t.loads[len(t.loads) // 2] * view.vdd ** 2

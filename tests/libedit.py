@@ -1,0 +1,107 @@
+"""Edits of Liberty text as alder.liberty writes it, for damaged copies in
+the tests: find a group by what it is and what it relates to, then change a
+table, an attribute or an index inside it."""
+import re
+
+
+def _groups(text, header):
+    """[(start, end)] of every group `header {...}` (brace matched)."""
+    out = []
+    for m in re.finditer(header + r"\s*\{", text):
+        depth = 0
+        for k in range(m.end() - 1, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            if depth == 0:
+                out.append((m.start(), k + 1))
+                break
+    return out
+
+
+def span(text, where):
+    """where: ("timing", pin) | ("out_power", pin) | ("pin", pin) | ("pin_power", pin)
+    | ("leakage", when) | ("output",) | ("cell",)."""
+    kind, arg = where[0], where[1] if len(where) > 1 else None
+    if kind == "cell":
+        return _groups(text, r'cell \("\w+"\)')[0]
+    if kind in ("pin", "output"):
+        pins = _groups(text, r'pin \("\w+"\)')
+        if kind == "output":
+            return next(s for s in pins if 'direction : "output"' in text[s[0]:s[1]])
+        return next(s for s in pins if text[s[0]:s[1]].startswith(f'pin ("{arg}")'))
+    if kind == "pin_power":
+        a, b = span(text, ("pin", arg))
+        s = _groups(text[a:b], r"internal_power \(\)")[0]
+        return a + s[0], a + s[1]
+    if kind == "leakage":
+        return next(s for s in _groups(text, r"leakage_power \(\)") if f'when : "{arg}"' in text[s[0]:s[1]])
+    header = {"timing": r"timing \(\)", "out_power": r"internal_power \(\)"}[kind]
+    a, b = span(text, ("output",))
+    s = next(s for s in _groups(text[a:b], header) if f'related_pin : "{arg}"' in text[a + s[0]:a + s[1]])
+    return a + s[0], a + s[1]
+
+
+def _table(text, where, name):
+    a, b = span(text, where)
+    m = re.compile(name + r' \("\w+"\) \{(.*?)\}', re.S).search(text, a, b)
+    return m
+
+
+def _rows(values):
+    return [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', values)]
+
+
+def edit_table(text, where, name, fn):
+    """values of table `name` in `where` replaced by fn(rows) (rows: lists of floats)."""
+    m = _table(text, where, name)
+    v = re.search(r"values\((.*?)\);", m.group(1), re.S)
+    a, b = m.start(1) + v.start(1), m.start(1) + v.end(1)
+    new = ", \\\n".join('"' + ", ".join(f"{x:.10f}" for x in r) + '"' for r in fn(_rows(text[a:b])))
+    return text[:a] + new + text[b:]
+
+
+def table(text, where, name):
+    m = _table(text, where, name)
+    return _rows(re.search(r"values\((.*?)\);", m.group(1), re.S).group(1))
+
+
+def edit_point(text, where, name, i, j, fn):
+    """One value of a table: fn(old) -> new; j None for a 1-D table."""
+    def f(rows):
+        rows = [list(r) for r in rows]
+        if len(rows) == 1 and j is None:
+            rows[0][i] = fn(rows[0][i])
+        else:
+            rows[i][j] = fn(rows[i][j])
+        return rows
+    return edit_table(text, where, name, f)
+
+
+def swap_tables(text, where, n1, n2):
+    a, b = table(text, where, n1), table(text, where, n2)
+    return edit_table(edit_table(text, where, n1, lambda _: b), where, n2, lambda _: a)
+
+
+def swap_index(text, where, name):
+    m = _table(text, where, name)
+    body = m.group(1)
+    i1 = re.search(r'index_1\("([^"]*)"\)', body).group(1)
+    i2 = re.search(r'index_2\("([^"]*)"\)', body).group(1)
+    new = body.replace(f'index_1("{i1}")', "@1@").replace(f'index_2("{i2}")', f'index_2("{i1}")')
+    new = new.replace("@1@", f'index_1("{i2}")')
+    return text[:m.start(1)] + new + text[m.end(1):]
+
+
+def attr(text, where, name):
+    a, b = span(text, where)
+    return re.compile(r"\n\s*" + name + r' : "?([^;"]*)"?;').search(text, a, b).group(1)
+
+
+def edit_attr(text, where, name, fn):
+    """The first `name : value;` directly in `where` (not the leakage/pin
+    groups inside a cell: give the innermost group)."""
+    a, b = span(text, where)
+    m = re.compile(r"(\n\s*" + name + r' : )("?)([^;"]*)("?);').search(text, a, b)
+    new = fn(m.group(3))
+    if not isinstance(new, str):
+        new = f"{new:.10f}"
+    return text[:m.start(3)] + new + text[m.end(3):]
