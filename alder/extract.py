@@ -1,9 +1,21 @@
 """Magic: GDS -> .mag, LVS netlist, and the parasitic (R+C) netlist.
-Each runs in its own folder (Magic writes .ext/.sim/.res.ext into the cwd)."""
+Each extraction runs in its own folder (Magic writes .ext/.sim/.res.ext into the cwd).
+
+The R+C netlist takes its resistor network from `extresist` and its
+capacitors from a plain C-only extraction: Magic 8.3's extresist writes a
+net's coupling capacitance again on its resistor nodes while ext2spice keeps
+the coupling capacitors (Magic issue 550; 1.69 fF against 1.04 fF on
+al_maj3_1 net A), and turns the internal nets' coupling into ground
+capacitance.  check_net_caps() then holds every net's total to the plain one."""
 import os
+import re
+from collections import defaultdict
 
 from alder import AlderError
 from alder.tools import magic
+
+CAP_TOL = 0.02     # a net's R+C total capacitance may differ from the plain one by this fraction
+_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def _need(path, what):
@@ -25,6 +37,27 @@ save {top}
     return _need(os.path.join(outdir, top + ".mag"), "mag")
 
 
+def _extract(gds, top, workdir, log, name, extresist=False):
+    """Magic C-only (or, with extresist, R+C) extraction of top in workdir -> workdir/name."""
+    os.makedirs(workdir, exist_ok=True)
+    out = os.path.join(workdir, name)
+    if os.path.exists(out):
+        os.remove(out)
+    res = "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n" if extresist else ""
+    magic(f"""
+gds read {os.path.abspath(gds)}
+load {top}
+select top cell
+extract all
+{res}ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+{"ext2spice extresist on" if extresist else ""}
+ext2spice -o {out}
+""", workdir, log)
+    return _need(out, ("R+C" if extresist else "C-only") + " extraction")
+
+
 def lvs_netlist(gds, top, workdir):
     workdir = os.path.abspath(workdir)
     out = os.path.join(workdir, top + ".lvs.spice")
@@ -41,25 +74,161 @@ ext2spice -o {out}
     return _need(out, "LVS extraction")
 
 
+# ---------------------------------------------------------------- netlist reading
+
+def _value(tok, path, line):
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumk])?f?", tok.lower())
+    if not m:
+        raise AlderError(f"{path}:{line}: unreadable value {tok!r}")
+    return float(m.group(1)) * _SCALE.get(m.group(2), 1.0)
+
+
+def read_netlist(path, top):
+    """(ports, other lines, capacitors) of .subckt top: capacitors as
+    (node1, node2, farads, line number); other lines with their numbers."""
+    if not os.path.isfile(path):
+        raise AlderError(f"{path}: no such netlist")
+    stmts = []
+    with open(path) as f:
+        for n, raw in enumerate(f, 1):
+            if raw.startswith("+") and stmts:
+                stmts[-1][1] += " " + raw[1:].strip()
+            elif raw.strip() and not raw.startswith("*"):
+                stmts.append([n, raw.strip()])
+    ports, other, caps, inside = None, [], [], False
+    for n, s in stmts:
+        t = s.split()
+        if t[0].lower() == ".subckt" and len(t) > 1 and t[1] == top:
+            ports, inside = t[2:], True
+        elif t[0].lower() == ".ends":
+            inside = False
+        elif inside and t[0][0] in "Cc":
+            if len(t) < 4:
+                raise AlderError(f"{path}:{n}: capacitor needs two nodes and a value: {s}")
+            caps.append((t[1], t[2], _value(t[3], path, n), n))
+        elif inside:
+            other.append((n, s))
+    if ports is None:
+        raise AlderError(f"{path}: no .subckt {top}")
+    return ports, other, caps
+
+
+def _dev_nodes(s):
+    """The nodes of a device (X, M) or resistor (R) line; [] for other lines."""
+    t = s.split()
+    k = t[0][0].upper()
+    if k == "R":
+        return t[1:3]
+    if k in "XM":
+        t = [x for x in t if "=" not in x]
+        return t[1:-1]
+    return []
+
+
+def _nets(caps, other):
+    """Net names of a plain netlist: nodes of its capacitors and devices, '#' dropped."""
+    nets = {c[i].rstrip("#") for c in caps for i in (0, 1)}
+    for _, s in other:
+        nets.update(x.rstrip("#") for x in _dev_nodes(s))
+    return nets
+
+
+def net_of(node, nets, path, line):
+    """The net a node belongs to: itself, or with extresist's .tN / .nN suffix dropped."""
+    for name in (node.rstrip("#"), re.sub(r"\.[tn]\d+$", "", node).rstrip("#")):
+        if name in nets:
+            return name
+    raise AlderError(f"{path}:{line}: node {node} belongs to no net of the plain extraction")
+
+
+def net_caps(caps, nets, path):
+    """{net: total capacitance}: every capacitor counts for both its nets
+    (once for a net that holds both ends: nothing then)."""
+    tot = defaultdict(float)
+    for a, b, v, n in caps:
+        na, nb = net_of(a, nets, path, n), net_of(b, nets, path, n)
+        if na != nb:
+            tot[na] += v
+            tot[nb] += v
+    return tot
+
+
+def check_net_caps(pex_path, plain_path, cell, tol=CAP_TOL):
+    """Reasons (empty = pass): each net's total capacitance (ground and
+    coupling, over all its nodes, resistor sub-nodes mapped back to the net)
+    in the R+C netlist must lie within tol of the plain C-only extraction's."""
+    pports, pother, pcaps = read_netlist(plain_path, cell)
+    rports, _, rcaps = read_netlist(pex_path, cell)
+    nets = _nets(pcaps, pother)
+    if rports != pports:
+        return [f"{pex_path}: ports {rports} differ from {plain_path}: {pports}"]
+    want, got = net_caps(pcaps, nets, plain_path), net_caps(rcaps, nets, pex_path)
+    bad = []
+    for net in sorted(nets):
+        w, g = want.get(net, 0.0), got.get(net, 0.0)
+        if abs(g - w) > tol * w:
+            bad.append(f"net {net}: {g * 1e15:.4f} fF in {pex_path}, {w * 1e15:.4f} fF in {plain_path} "
+                       f"({(g / w - 1) * 100 if w else float('inf'):+.1f}%, limit {tol * 100:g}%)")
+    return bad
+
+
+# ---------------------------------------------------------------- R+C netlist
+
+def _main_nodes(rports, rother, rcaps, nets, path):
+    """{net: node} that carries the net's capacitors in the merged netlist:
+    a port's own node; for an internal net, the resistor node on which
+    extresist put the most capacitance."""
+    weight = defaultdict(float)
+    for a, b, v, n in rcaps:
+        weight[a] += v
+        weight[b] += v
+    nodes = defaultdict(list)
+    for n, s in rother:
+        for x in _dev_nodes(s):
+            nodes[net_of(x, nets, path, n)].append(x)
+    out = {}
+    for net in nets:
+        if net in rports:
+            out[net] = net
+        elif nodes[net]:
+            out[net] = max(sorted(set(nodes[net])), key=lambda x: weight[x])
+        else:
+            raise AlderError(f"{path}: net {net} of the plain extraction has no device or resistor node")
+    return out
+
+
+def merge(rc_path, plain_path, top, out):
+    """Write out: the R+C netlist's ports, devices and resistors, with the
+    plain extraction's capacitors (zero ones dropped), each on its nets' main nodes."""
+    rports, rother, rcaps = read_netlist(rc_path, top)
+    pports, pother, pcaps = read_netlist(plain_path, top)
+    if rports != pports:
+        raise AlderError(f"{rc_path}: ports {rports} differ from {plain_path}: {pports}")
+    node = _main_nodes(rports, rother, rcaps, _nets(pcaps, pother), rc_path)
+    caps = [(node[a.rstrip("#")], node[b.rstrip("#")], v) for a, b, v, _ in pcaps if v]
+    with open(out, "w") as f:
+        f.write(f"* {top}: devices and resistors from {rc_path}\n* capacitors from {plain_path}\n\n")
+        f.write(f".subckt {top} {' '.join(rports)}\n")
+        f.write("".join(s + "\n" for _, s in rother))
+        f.write("".join(f"C{k} {a} {b} {v * 1e15:.6g}f\n" for k, (a, b, v) in enumerate(caps)))
+        f.write(".ends\n")
+    return out
+
+
 def pex_netlist(gds, top, workdir):
+    """R+C netlist <workdir>/<top>.pex.spice, for simulation and characterisation:
+    resistors from extresist (folder rc/), capacitors from a plain C-only
+    extraction (folder plain/).  Raises unless check_net_caps passes; a
+    failing netlist is never left in place."""
     workdir = os.path.abspath(workdir)
-    """R+C extraction (extresist), for simulation and characterisation."""
     out = os.path.join(workdir, top + ".pex.spice")
     if os.path.exists(out):
         os.remove(out)
-    magic(f"""
-gds read {os.path.abspath(gds)}
-load {top}
-select top cell
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
-ext2spice -o {out}
-""", workdir, "ext_pex.log")
-    return _need(out, "parasitic extraction")
+    plain = _extract(gds, top, os.path.join(workdir, "plain"), "ext_plain.log", top + ".c.spice")
+    rc = _extract(gds, top, os.path.join(workdir, "rc"), "ext_rc.log", top + ".rc.spice", extresist=True)
+    merge(rc, plain, top, out + ".tmp")
+    bad = check_net_caps(out + ".tmp", plain, top)
+    if bad:
+        raise AlderError(f"{top}: R+C netlist capacitance differs from the plain extraction's:\n  " + "\n  ".join(bad))
+    os.replace(out + ".tmp", out)
+    return out

@@ -48,6 +48,9 @@ make block
 - `lvs`: Magic extraction against the hand schematic with netgen, judged on the
   whole report (final line, property errors, JSON counts), plus our own check that
   no signal label sits on two unconnected pieces.
+- `pex`: the R+C netlist takes its resistors from Magic's `extresist` and its
+  capacitors from a plain C-only extraction (extresist counts coupling twice,
+  Magic issue 550); each net's total must equal the plain one within 2%.
 - `sim`: Magic R+C extraction; ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C)
   runs every stimulus vector; the outputs must equal the Verilog model's (iverilog).
 - `xor`: diff and poly against every kit cell of the same size, four orientations.
