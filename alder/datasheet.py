@@ -14,7 +14,7 @@ def render(cell, png):
     import klayout.lay as lay
     v = lay.LayoutView()
     v.load_layout(cell.gds, True)
-    v.load_layer_props(os.path.join(kit().root, kit().name, "libs.tech/klayout/tech/sky130A.lyp"))
+    v.load_layer_props(kit().lyp)
     v.max_hier()
     v.zoom_fit()
     v.save_image(png, 900, 700)

@@ -21,6 +21,7 @@ class Kit:
         self.magic_tech = os.path.join(t, "libs.tech/magic/sky130A.tech")
         self.drc_deck = os.path.join(t, "libs.tech/klayout/drc/sky130A_mr.drc")
         self.layer_map = os.path.join(t, "libs.tech/klayout/tech/sky130A.map")
+        self.lyp = os.path.join(t, "libs.tech/klayout/tech/sky130A.lyp")
         self.netgen_setup = os.path.join(t, "libs.tech/netgen/sky130A_setup.tcl")
         self.models = os.path.join(t, "libs.tech/combined/sky130.lib.spice")
         self.sc_gds = os.path.join(sc, "gds/sky130_fd_sc_hd.gds")
@@ -31,7 +32,8 @@ class Kit:
         self.tap_cell = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
     def files(self):
-        return [self.magicrc, self.magic_tech, self.drc_deck, self.layer_map, self.netgen_setup,
+        """Every kit file the project opens or hands to a tool (kit() checks each)."""
+        return [self.magicrc, self.magic_tech, self.drc_deck, self.layer_map, self.lyp, self.netgen_setup,
                 self.models, self.sc_gds, self.sc_lef, self.sc_spice, self.sc_lib_tt, self.sc_lib_ss]
 
 

@@ -4,6 +4,7 @@ every period must equal the Verilog model's outputs (iverilog) on the same
 stimulus.  An output between 20% and 80% of VDD counts as wrong."""
 import os
 import re
+from types import SimpleNamespace
 
 from alder import AlderError
 from alder.kit import kit
@@ -128,21 +129,27 @@ def check(cell, netlist, corners=("tt", "ss")):
 
 
 def coverage(cell, stim, workdir):
-    """What the stimulus misses: input vectors never applied, and
-    (input, output, edge) pairs where the output never changes on a change
-    of that input alone."""
-    want = model_outputs(cell, stim, workdir)
+    """What the stimulus misses: input vectors never applied, and, for every
+    input and each of its edges, every output edge the model shows (on its
+    full truth table) on a change of that input alone that the stimulus never
+    makes by changing that input alone.  Changes of several inputs at once
+    count for nothing.  Messages: 'vector 101', 'Y fall on A fall'."""
     n = len(stim.inputs)
-    missing = [v for v in range(2 ** n) if tuple((v >> (n - 1 - k)) & 1 for k in range(n)) not in stim.vectors]
-    seen = set()
-    for i in range(1, len(stim.vectors)):
-        a, b = stim.vectors[i - 1], stim.vectors[i]
+    every = [tuple((v >> (n - 1 - k)) & 1 for k in range(n)) for v in range(2 ** n)]
+    full = SimpleNamespace(path=stim.path, inputs=stim.inputs, vectors=every, period=stim.period)
+    table = dict(zip(every, model_outputs(cell, full, workdir)))
+
+    def edges(a, b):
+        """{(input, edge, output, edge)} of the step a -> b if one input changes."""
         diff = [k for k in range(n) if a[k] != b[k]]
         if len(diff) != 1:
-            continue
-        for j, o in enumerate(cell.outputs):
-            if want[i - 1][j] != want[i][j]:
-                seen.add((stim.inputs[diff[0]], o, "rise" if want[i][j] == "1" else "fall"))
-    need = {(p, o, e) for p in stim.inputs for o in cell.outputs for e in ("rise", "fall")}
-    return ["vector " + format(v, f"0{n}b") for v in missing] + \
-           [f"{o} {e} from {p}" for p, o, e in sorted(need - seen)]
+            return set()
+        k = diff[0]
+        return {(stim.inputs[k], "rise" if b[k] else "fall", o, "rise" if table[b][j] == "1" else "fall")
+                for j, o in enumerate(cell.outputs)
+                if {table[a][j], table[b][j]} == {"0", "1"}}
+
+    need = set().union(*(edges(a, b) for a in every for b in every))
+    seen = set().union(*(edges(a, b) for a, b in zip(stim.vectors, stim.vectors[1:])))
+    return ["vector " + "".join(map(str, v)) for v in every if v not in stim.vectors] + \
+           [f"{o} {oe} on {p} {ie}" for p, ie, o, oe in sorted(need - seen)]

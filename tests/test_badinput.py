@@ -3,10 +3,12 @@ malformed stimulus or rule table is an error naming FILE:LINE, and earlier
 build output is left intact."""
 import hashlib
 import os
+import re
 
 import pytest
 
 from alder import AlderError
+from alder.kit import Kit, NoKit, kit
 from alder.stimulus import Stimulus
 from conftest import ROOT, alder
 
@@ -115,3 +117,62 @@ def test_test_run_without_kit_fails_with_nokit(env):
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_xor.py"],
                        cwd=ROOT, env=_env(**env), text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     assert p.returncode != 0 and "nokit" in p.stdout, p.stdout
+
+
+# ---- a kit folder lacking one file the project reads ---------------------------
+_PROBE = Kit("/R", "sky130A")
+KIT_FILES = sorted(n for n, v in vars(_PROBE).items() if isinstance(v, str) and v.startswith("/R/sky130A/"))
+
+
+def _fake_kit(tmp_path, skip=None):
+    """A PDK_ROOT in tmp_path with a symlink to every kit file but skip's."""
+    real = kit()
+    root = tmp_path / "pdk"
+    for n in KIT_FILES:
+        if n != skip:
+            dst = root / os.path.relpath(getattr(real, n), real.root)
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            dst.symlink_to(getattr(real, n))
+    return str(root)
+
+
+def test_kit_files_are_the_path_attributes():
+    assert sorted(_PROBE.files()) == sorted(getattr(_PROBE, n) for n in KIT_FILES)
+    assert "lyp" in KIT_FILES and len(KIT_FILES) >= 12
+
+
+@pytest.mark.parametrize("attr", KIT_FILES)
+def test_kit_lacking_one_file_says_nokit(tmp_path, monkeypatch, attr):
+    """Every kit path attribute (files() must list each) is checked by kit()."""
+    root = _fake_kit(tmp_path, skip=attr)
+    monkeypatch.setenv("PDK_ROOT", root)
+    with pytest.raises(NoKit) as e:
+        kit()
+    assert str(e.value) == f"nokit: the kit under {root} lacks {getattr(Kit(root, 'sky130A'), attr)}"
+
+
+def test_kit_with_every_file_is_accepted(tmp_path, monkeypatch):
+    root = _fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", root)
+    assert kit().root == root
+
+
+def _kit_path_literals(path):
+    """String constants (docstrings aside) that spell a path inside the kit."""
+    import ast
+    tree = ast.parse(open(path).read())
+    docs = {id(n.body[0].value) for n in ast.walk(tree)
+            if isinstance(n, (ast.Module, ast.FunctionDef, ast.ClassDef)) and n.body
+            and isinstance(n.body[0], ast.Expr) and isinstance(n.body[0].value, ast.Constant)}
+    return [n.value for n in ast.walk(tree) if isinstance(n, ast.Constant) and isinstance(n.value, str)
+            and id(n) not in docs and re.search(r"libs\.(tech|ref)\b", n.value)]
+
+
+def test_kit_paths_only_in_kit_module():
+    """alder/ and tests/ reach kit files only through alder.kit.Kit, so that
+    kit()'s check covers every file they read."""
+    import glob
+    found = {p: _kit_path_literals(p) for p in glob.glob(os.path.join(ROOT, "alder", "*.py"))
+             + glob.glob(os.path.join(ROOT, "tests", "*.py")) if not p.endswith(os.path.join("alder", "kit.py"))}
+    assert {p: v for p, v in found.items() if v} == {}
+    assert _kit_path_literals(os.path.join(ROOT, "alder", "kit.py"))     # the scan sees them

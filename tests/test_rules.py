@@ -170,7 +170,7 @@ def compare(table_path):
     k = kit()
     t = RuleTable(table_path)
     magic, klay = magic_rules(k.magic_tech), klayout_rules(k.drc_deck)
-    lyp, lmap = lyp_layers(os.path.join(os.path.dirname(k.layer_map), "sky130A.lyp")), map_layers(k.layer_map)
+    lyp, lmap = lyp_layers(k.lyp), map_layers(k.layer_map)
     bad = []
     for name, v in t.rules.items():
         kit_name, check = (t.stricter[name][1], ">=") if name in t.stricter else (name, "==")
@@ -256,3 +256,52 @@ def test_no_kit_fails_clearly(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(NoKit, match="^nokit"):
         compare(DEFAULT)
+
+
+# ---- every entry the self-test checks, damaged one at a time ---------------------
+_TABLE = RuleTable(DEFAULT)     # read at collection: the table itself, no kit
+
+
+def _entry(kind, name):
+    """(the table's line for name, regex match of its numbers)."""
+    pat = re.compile(r'^%s\("%s",\s*([0-9.]+),\s*([0-9.]+)' % (kind, re.escape(name)) if kind == "layer"
+                     else r'^(?:rule|stricter)\("%s",\s*([0-9.]+)' % re.escape(name))
+    lines = [(l, m) for l in _read(DEFAULT).splitlines() if (m := pat.match(l))]
+    assert len(lines) == 1, (kind, name, lines)
+    return lines[0]
+
+
+@pytest.mark.parametrize("part", [0, 1], ids=["layer", "datatype"])
+@pytest.mark.parametrize("name", sorted(_TABLE.layers))
+def test_every_layer_number_is_checked(tmp_path, name, part):
+    """Each layer's GDS layer (datatype) number plus one is reported."""
+    line, m = _entry("layer", name)
+    ld = list(_TABLE.layers[name])
+    ld[part] += 1
+    new = line[:m.start(part + 1)] + str(ld[part]) + line[m.end(part + 1):]
+    bad = compare(damaged(tmp_path, line, new))
+    assert any(b.startswith(f"layer {name} = {tuple(ld)} ") for b in bad), bad
+
+
+@pytest.mark.parametrize("name", sorted(_TABLE.rules))
+def test_every_rule_5nm_under_is_caught(tmp_path, name):
+    """Each rule 0.005 under the kit's value is reported; a stricter() rule is
+    set 0.005 under the kit rule it must not undercut (its own value minus
+    0.005 is still legal).  li.6 is an area: 0.005 um2 under."""
+    line, m = _entry("rule", name)
+    kit_name = _TABLE.stricter[name][1] if name in _TABLE.stricter else name
+    k = kit()
+    vals = {kv for _, _, kv in kit_values(kit_name, magic_rules(k.magic_tech), klayout_rules(k.drc_deck))}
+    assert len(vals) == 1, vals
+    v = round(vals.pop() - 0.005, 6)
+    new = line[:m.start(1)] + repr(v) + line[m.end(1):]
+    bad = compare(damaged(tmp_path, line, new))
+    assert any(b.startswith(f"{name} = {v} ") for b in bad), bad
+
+
+def test_stricter_rule_at_the_kit_value_passes(tmp_path):
+    """Just inside: a stricter() rule equal to its kit rule is legal."""
+    for name, (_, kit_name, _) in _TABLE.stricter.items():
+        line, m = _entry("rule", name)
+        new = line[:m.start(1)] + repr(_TABLE.rules[kit_name]) + line[m.end(1):]
+        assert compare(damaged(tmp_path, line, new)) == []

@@ -1,5 +1,6 @@
 """alder.xor: our al_maj3_1 equals no kit cell; a renamed copy of the kit's
-maj3_1 (made here in a tmp dir, never committed) is caught, also rotated 180."""
+maj3_1 (made here in a tmp dir, never committed) is caught, also rotated 180
+and mirrored about either axis."""
 import os
 import subprocess
 import time
@@ -48,8 +49,12 @@ def test_ours_equals_no_kit_cell(ours):
     assert " 0 kit cells of the same size" not in text   # it did compare something
 
 
-@pytest.mark.parametrize("orient,trans", [("R0", db.Trans.R0), ("R180", db.Trans.R180)])
+@pytest.mark.parametrize("orient,trans", [("R0", db.Trans.R0), ("R180", db.Trans.R180),
+                                          ("MX", db.Trans.M0), ("MY", db.Trans.M90)],
+                         ids=["R0", "R180", "MX", "MY"])
 def test_copy_is_caught(tmp_path, orient, trans):
+    """A kit copy rotated or mirrored (about x: MX, about y: MY) is caught in
+    the orientation that undoes it."""
     gds = kit_copy(str(tmp_path / f"copy_{orient}.gds"), trans)
     t = time.time()
     copies = compare_to_kit(gds, "al_maj3_1")

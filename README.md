@@ -25,7 +25,7 @@ Without a kit every command stops with a message starting `nokit`.
 | `tech/sky130_rules.py` | the ONE rule table: kit rule names, widths, spacings, enclosures, GDS layers |
 | `alder/` | the flow: template, DRC, LVS, extraction, simulation, LEF, Liberty, grader, block |
 | `cells/<cell>/` | hand schematic `<cell>.spice`, reference layout script `<cell>.py`, Verilog model `<cell>.v` |
-| `tests/cases/<cell>.stim` | the cell's stimulus (all vectors, every output transition) |
+| `tests/cases/<cell>.stim` | the cell's stimulus (all vectors; for each input's rise and fall, every output edge that input alone can cause) |
 | `views/<cell>/` | committed views: LEF, Liberty (tt, ss), Verilog with specify, datasheet |
 | `labs/L<n>/` | the student stub and the lab's note |
 | `block/` | the OpenROAD-flow-scripts block using every row cell |
@@ -49,7 +49,8 @@ make block
   whole report (final line, property errors, JSON counts), plus our own check that
   no signal label sits on two unconnected pieces.
 - `sim`: Magic R+C extraction; ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C)
-  runs every stimulus vector; the outputs must equal the Verilog model's (iverilog).
+  runs every stimulus vector; the outputs must equal the Verilog model's (iverilog),
+  an output between 20% and 80% of VDD counting as wrong.
 - `xor`: diff and poly against every kit cell of the same size, four orientations.
 - `lef`: Magic `lef write -toplayer`; the committed LEF must equal a fresh one, and
   each pin must lie on its own net's shapes.
