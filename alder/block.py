@@ -18,8 +18,10 @@ run() is ok only if all pass:
   lvs       Magic extraction of 6_final.gds against write_cdl of 6_final.odb
             with the kit's cell SPICE and our transistor schematic (no black
             boxes), escaped names renamed, judged by alder.lvs.judge
-  sta       OpenSTA: kit tt Liberty + ours, 6_final.v/.sdc/.spef; no warning
-            or error, every al_maj3_1 output timed, setup and hold slack >= 0
+  sdc       OpenSTA's view of 6_final.sdc equals block/spec.json (alder.sdc)
+  rcx       6_final.spef extracted with the platform's one (nominal) RCX model
+  sta       OpenSTA: one corner, kit tt Liberty + our tt view, 6_final.v/.sdc/.spef;
+            no warning or error, every al_maj3_1 output timed, setup and hold slack >= 0
 
 Reproducible: detailed route uses OR_SEED from block/config.mk, NUM_CORES=2.
 The Liberty of al_maj3_1 is the committed view
@@ -28,6 +30,7 @@ run at another file for experiments, and the 'liberty' check then FAILS, so
 a stand-in can never pass as sign-off.
 """
 import hashlib
+import json
 import os
 import re
 import shutil
@@ -41,6 +44,7 @@ DESIGN = "al_tmr_reg"
 CELL = "al_maj3_1"
 BLOCK = os.path.join(ROOT, "block")
 CONFIG = os.path.join(BLOCK, "config.mk")
+SPEC = os.path.join(BLOCK, "spec.json")
 RUN = os.path.join(ROOT, "build", "block")
 RESULTS = os.path.join(RUN, "results", "sky130hd", DESIGN, "base")
 LOGS = os.path.join(RUN, "logs", "sky130hd", DESIGN, "base")
@@ -288,19 +292,81 @@ def swap_nets(layout_sp, out):
 
 
 # ---------------------------------------------------------------- STA
-def check_sta(rep, lib):
-    from alder.tools import run
-    k = kit()
-    wd = os.path.join(SIGNOFF, "sta")
-    os.makedirs(wd, exist_ok=True)
+def spec():
+    """block/spec.json: the constraints' specification (the one place of its values)."""
+    return json.load(open(SPEC))
+
+
+def tt_libs(lib=None):
+    """[(corner, Liberty)] of sign-off: the kit's tt and our tt view (or lib)."""
+    return [("tt", kit().sc_lib_tt), ("tt", lib or CELL_LIB)]
+
+
+def check_constraints(rep, sdc=None, workdir=None):
+    """OpenSTA's view of the SDC (6_final.sdc) equals block/spec.json (alder.sdc.compare);
+    an SDC OpenSTA warns about or that cannot be parsed FAILS.  Returns the differences."""
+    from alder import sdc as sdcmod
+    sdc = sdc or _res("6_final.sdc")
+    wd = workdir or os.path.join(SIGNOFF, "sdc")
+    try:
+        v = sdcmod.view([p for _, p in tt_libs()], _res("6_final.v"), DESIGN, sdc, wd)
+        bad = sdcmod.compare(v, spec())
+    except AlderError as e:                           # OpenSTA warned, or the text is bad
+        bad = [str(e)]
+    rep.check("SDC: constraints as OpenSTA holds them equal block/spec.json", not bad,
+              f"{len(bad)} differences in {sdc}" if bad else os.path.relpath(SPEC, ROOT))
+    for b in bad[:20]:
+        rep.note(b)
+    return bad
+
+
+def _mk_var(path, name):
+    """The value of `export NAME = ...` in a make file, $(PLATFORM_DIR) = its folder."""
+    for l in open(path):
+        m = re.match(rf"\s*export\s+{name}\s*[?:]?=\s*(\S+)", l)
+        if m:
+            return m.group(1).replace("$(PLATFORM_DIR)", os.path.dirname(os.path.abspath(path)))
+    return None
+
+
+def check_rcx(rep, log=None, platform_mk=None):
+    """6_final.spef was extracted with the platform's RCX_RULES (sky130hd config.mk),
+    a file of one model (DensityModel 0), used once at ext_model_index 0: one
+    nominal RC corner, no min/max."""
+    log = log or os.path.join(LOGS, "6_report.log")
+    mk = platform_mk or os.path.join(os.environ.get("FLOW_HOME", ""), "platforms", "sky130hd", "config.mk")
+    bad = []
+    rules = _mk_var(mk, "RCX_RULES") if os.path.isfile(mk) else None
+    if not rules or not os.path.isfile(rules):
+        bad.append(f"{mk}: no RCX_RULES file ({rules})")
+    else:
+        models = re.findall(r"^DensityModel\s+(\d+)", open(rules).read(), re.M)
+        if models != ["0"]:
+            bad.append(f"{rules}: models {models}, the platform's one nominal model expected")
+    text = open(log).read() if os.path.isfile(log) else ""
+    idx = re.findall(r"Defined process_corner \S+ with ext_model_index (\d+)", text)
+    used = re.findall(r"Reading extraction model file (\S+)", text)
+    if idx != ["0"]:
+        bad.append(f"{log}: process corners at ext_model_index {idx}, expected one at 0")
+    if len(used) != 1 or not rules or os.path.realpath(used[0]) != os.path.realpath(rules):
+        bad.append(f"{log}: extraction rules {used}, expected the platform's {rules}")
+    rep.check("STA: SPEF extracted with the platform's nominal RC (one RCX model, index 0)", not bad,
+              "; ".join(bad) if bad else os.path.relpath(os.path.realpath(rules), os.environ.get("FLOW_HOME", "/")))
+    return not bad
+
+
+def _sta_tcl(libs, sdc):
+    corners = list(dict.fromkeys(c for c, _ in libs))
+    many = len(corners) > 1
     voters = " ".join(f"{{vote[{i}].u_maj/Y}}" for i in range(N_VOTERS))
-    tcl = f"""
-read_liberty {{{k.sc_lib_tt}}}
-read_liberty {{{lib}}}
-read_verilog {{{_res('6_final.v')}}}
+    t = f"define_corners {' '.join(corners)}\n" if many else ""
+    t += "".join(f"read_liberty {'-corner ' + c + ' ' if many else ''}{{{p}}}\n" for c, p in libs)
+    return t + f"""read_verilog {{{_res('6_final.v')}}}
 link_design {DESIGN}
-read_sdc {{{_res('6_final.sdc')}}}
+read_sdc {{{sdc}}}
 read_spef {{{_res('6_final.spef')}}}
+foreach l [get_libs *] {{ puts "LIB [get_name $l] [get_property $l filename]" }}
+puts "SCENES [sta::scenes]"
 check_setup -verbose
 report_checks -path_delay max -fields {{slew cap}}
 report_checks -path_delay min -fields {{slew cap}}
@@ -313,9 +379,29 @@ puts "WNS [sta::worst_slack -max]"
 puts "WHS [sta::worst_slack -min]"
 report_tns
 """
+
+
+def check_sta(rep, lib=None, sdc=None, workdir=None, libs=None):
+    """OpenSTA on 6_final.v + 6_final.spef with sdc (default 6_final.sdc) and libs
+    ([(corner, Liberty)], default tt_libs(lib)).  Asserts one corner reading
+    exactly the kit's tt and our tt view, no warning or error, every al_maj3_1
+    output timed, setup and hold worst slack >= 0.  Returns (wns, whs) in ns."""
+    from alder.tools import run
+    libs = libs or tt_libs(lib)
+    wd = workdir or os.path.join(SIGNOFF, "sta")
+    os.makedirs(wd, exist_ok=True)
     with open(os.path.join(wd, "sta.tcl"), "w") as f:
-        f.write(tcl)
+        f.write(_sta_tcl(libs, os.path.abspath(sdc or _res("6_final.sdc"))))
     out = run(["sta", "-no_splash", "-exit", "sta.tcl"], wd, "sta.log", check_rc=False)
+    read = re.findall(r"^LIB (\S+) (.+)$", out, re.M)
+    scenes = (re.findall(r"^SCENES (.*)$", out, re.M) or [""])[0].split()
+    want = [kit().sc_lib_tt, CELL_LIB]
+    corner = spec()["corner"]
+    ok = (len(scenes) == corner["scenes"] and sorted(n for n, _ in read) == sorted(corner["libraries"])
+          and sorted(os.path.realpath(p) for _, p in read) == sorted(os.path.realpath(p) for p in want))
+    rep.check("STA: one corner, tt Libertys only (kit tt + our tt view)", ok,
+              f"corners {scenes}, libraries {[n for n, _ in read]}"
+              + ("" if ok else f" from {[p for _, p in read]}, expected {want}"))
     warn = [l for l in out.splitlines() if re.search(r"\b(warning|error)\b", l, re.I)]
     rep.check("STA: no warnings or errors", not warn, f"{len(warn)} lines" if warn else "")
     for l in warn[:10]:
@@ -382,6 +468,8 @@ def run(lib=None):
     lay = extract()
     sch = schematic()
     check_lvs(rep, lay, sch)
+    check_constraints(rep)
+    check_rcx(rep)
     check_sta(rep, use_lib)
     total = time.monotonic() - t0
     rep.note(f"wall time: flow {t_flow:.1f} s, sign-off {total - t_flow:.1f} s, total {total:.1f} s")

@@ -6,3 +6,4 @@ set non_clk_inputs [lsearch -inline -all -not -exact [all_inputs] [get_ports clk
 set_input_delay  [expr {0.2 * $clk_period}] -clock clk $non_clk_inputs
 set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
+set_max_transition 1.5 [current_design]
