@@ -351,7 +351,7 @@ def check_rcx(rep, log=None, platform_mk=None):
     if len(used) != 1 or not rules or os.path.realpath(used[0]) != os.path.realpath(rules):
         bad.append(f"{log}: extraction rules {used}, expected the platform's {rules}")
     rep.check("STA: SPEF extracted with the platform's nominal RC (one RCX model, index 0)", not bad,
-              "; ".join(bad) if bad else os.path.relpath(os.path.realpath(rules), os.environ.get("FLOW_HOME", "/")))
+              "; ".join(bad) if bad else os.path.relpath(rules, os.environ.get("FLOW_HOME", "/")))
     return not bad
 
 

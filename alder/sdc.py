@@ -179,7 +179,9 @@ foreach c [all_clocks] {{
   foreach s [get_property $c sources] {{ lappend src [get_full_name $s] }}
   puts "CLOCK [get_name $c] [sta::Clock_period $c] {{[sta::Clock_waveform $c]}} {{$src}}"
 }}
-foreach p [all_inputs] {{ puts "IN [get_full_name $p] [sta::port_ext_pin_cap $p max] [sta::port_ext_wire_cap $p max]" }}
+foreach p [all_inputs] {{
+  puts "IN [get_full_name $p] [sta::port_ext_pin_cap $p max] [sta::port_ext_wire_cap $p max]"
+}}
 foreach p [all_outputs] {{
   puts "OUT [get_full_name $p] [sta::port_ext_pin_cap $p min] [sta::port_ext_pin_cap $p max] \
 [sta::port_ext_wire_cap $p min] [sta::port_ext_wire_cap $p max]"

@@ -28,7 +28,7 @@ Without a kit every command stops with a message starting `nokit`.
 | `tests/cases/<cell>.stim` | the cell's stimulus (all vectors, every output transition) |
 | `views/<cell>/` | committed views: LEF, Liberty (tt, ss), Verilog with specify, datasheet |
 | `labs/L<n>/` | the student stub and the lab's note |
-| `block/` | the OpenROAD-flow-scripts block using every row cell |
+| `block/` | the OpenROAD-flow-scripts block using every row cell; `block/spec.json`: its constraints' specification, compared with OpenSTA's view of `6_final.sdc` |
 | `build/` | everything built (GDS, .mag, extraction, runs); never committed |
 | `GAPS.md` | the one list of figures not yet met (CI prints it) |
 
