@@ -12,8 +12,8 @@ module al_maj3_1 (
     // Path delays (ns) from al_maj3_1__tt_025C_1v80.lib: cell_rise/cell_fall at the kit's mid slew
     // 0.122474 ns (index_1[3]) and mid load 0.00882184 pF (index_2[3]).
     specify
-        (A => Y) = (0.212, 0.373);
-        (B => Y) = (0.210, 0.376);
-        (C => Y) = (0.211, 0.342);
+        (A => Y) = (0.216, 0.384);
+        (B => Y) = (0.216, 0.392);
+        (C => Y) = (0.214, 0.350);
     endspecify
 endmodule

@@ -60,39 +60,39 @@ library ("al_maj3_1__ss_100C_1v60") {
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("al_maj3_1") {
         leakage_power () {
-            value : 0.0067533760;
+            value : 0.0067527520;
             when : "!A&!B&!C";
         }
         leakage_power () {
-            value : 0.0101410880;
+            value : 0.0101395680;
             when : "!A&!B&C";
         }
         leakage_power () {
-            value : 0.0069807040;
+            value : 0.0069816160;
             when : "!A&B&!C";
         }
         leakage_power () {
-            value : 0.0110984480;
+            value : 0.0111000320;
             when : "!A&B&C";
         }
         leakage_power () {
-            value : 0.0082198880;
+            value : 0.0082214400;
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 0.0108722880;
+            value : 0.0108717120;
             when : "A&!B&C";
         }
         leakage_power () {
-            value : 0.0130987680;
+            value : 0.0130974080;
             when : "A&B&!C";
         }
         leakage_power () {
-            value : 0.0108569120;
+            value : 0.0108598080;
             when : "A&B&C";
         }
         area : 10.0096000000;
-        cell_leakage_power : 0.0097526840;
+        cell_leakage_power : 0.0097530420;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -114,61 +114,61 @@ library ("al_maj3_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0034651219;
+            capacitance : 0.0029254063;
             direction : "input";
-            fall_capacitance : 0.0034579469;
+            fall_capacitance : 0.0029091125;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0028968720, 0.0029089920, 0.0029197840, 0.0029299680, 0.0029385120, 0.0029452480, 0.0029497120");
+                    values("0.0032196240, 0.0032304880, 0.0032373520, 0.0032432880, 0.0032493040, 0.0032546800, 0.0032582080");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0026698080, -0.0026778240, -0.0026880480, -0.0026981440, -0.0027048960, -0.0027083200, -0.0027082480");
+                    values("-0.0029916000, -0.0029993120, -0.0030064960, -0.0030128800, -0.0030174800, -0.0030197440, -0.0030189200");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0034722969;
+            rise_capacitance : 0.0029417000;
         }
         pin ("B") {
-            capacitance : 0.0034107859;
+            capacitance : 0.0029654969;
             direction : "input";
-            fall_capacitance : 0.0034002781;
+            fall_capacitance : 0.0029492125;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0030138960, 0.0030316480, 0.0030468800, 0.0030609440, 0.0030722880, 0.0030797200, 0.0030840080");
+                    values("0.0033165840, 0.0033310160, 0.0033385520, 0.0033443600, 0.0033502160, 0.0033541360, 0.0033558160");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0030285040, -0.0030380800, -0.0030531760, -0.0030664080, -0.0030751520, -0.0030819920, -0.0030869040");
+                    values("-0.0033268320, -0.0033329200, -0.0033407280, -0.0033460480, -0.0033498080, -0.0033535280, -0.0033560720");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0034212938;
+            rise_capacitance : 0.0029817813;
         }
         pin ("C") {
-            capacitance : 0.0016332750;
+            capacitance : 0.0013679281;
             direction : "input";
-            fall_capacitance : 0.0016327875;
+            fall_capacitance : 0.0013675000;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0012783232, 0.0012793248, 0.0012794592, 0.0012791120, 0.0012795928, 0.0012814968, 0.0012841080");
+                    values("0.0013293912, 0.0013310768, 0.0013311616, 0.0013306696, 0.0013313712, 0.0013335200, 0.0013362816");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0006709064, -0.0006732200, -0.0006733224, -0.0006726040, -0.0006708976, -0.0006667616, -0.0006590600");
+                    values("-0.0007294568, -0.0007320720, -0.0007320584, -0.0007313600, -0.0007296944, -0.0007256808, -0.0007179416");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0016337625;
+            rise_capacitance : 0.0013683562;
         }
         pin ("Y") {
             direction : "output";
@@ -177,78 +177,78 @@ library ("al_maj3_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0122478320, 0.0110585296, 0.0075071008, -0.0031766480, -0.0352358480, -0.1300866480, -0.4101876640", \
-                        "0.0122190080, 0.0110366256, 0.0074804688, -0.0032114480, -0.0352066880, -0.1299989280, -0.4102354160", \
-                        "0.0121352080, 0.0109438736, 0.0073848528, -0.0033041440, -0.0352703440, -0.1301016800, -0.4103086000", \
-                        "0.0120157920, 0.0108198496, 0.0072497568, -0.0034490400, -0.0354134800, -0.1302295680, -0.4104388320", \
-                        "0.0119524320, 0.0107370336, 0.0071386608, -0.0035818880, -0.0355422320, -0.1303406960, -0.4105443200", \
-                        "0.0120220240, 0.0107765376, 0.0071227568, -0.0036554080, -0.0356278400, -0.1304001760, -0.4105798560", \
-                        "0.0124419360, 0.0111473536, 0.0074060528, -0.0034848400, -0.0355376480, -0.1303157920, -0.4104769280");
+                    values("0.0122107280, 0.0110298816, 0.0075016368, -0.0031381680, -0.0351822000, -0.1300316560, -0.4101065040", \
+                        "0.0121697440, 0.0109981056, 0.0074641808, -0.0031894160, -0.0351506080, -0.1299214880, -0.4101729120", \
+                        "0.0120694160, 0.0108855056, 0.0073484288, -0.0033022400, -0.0352319360, -0.1300573680, -0.4102681200", \
+                        "0.0119250640, 0.0107371056, 0.0071872448, -0.0034748640, -0.0354052320, -0.1302106800, -0.4104233360", \
+                        "0.0118384560, 0.0106291216, 0.0070481968, -0.0036379920, -0.0355634160, -0.1303460400, -0.4105506720", \
+                        "0.0118910000, 0.0106455296, 0.0070000048, -0.0037518960, -0.0356864560, -0.1304323120, -0.4106042640", \
+                        "0.0123193760, 0.0110107376, 0.0072588848, -0.0036225680, -0.0356436560, -0.1303848960, -0.4105243280");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0055720480, 0.0068761136, 0.0106849728, 0.0217566720, 0.0541016800, 0.1491427200, 0.4294611200", \
-                        "0.0055769760, 0.0068807296, 0.0106886528, 0.0217593920, 0.0540383200, 0.1490283200, 0.4293427200", \
-                        "0.0055511120, 0.0068551296, 0.0106627328, 0.0217352320, 0.0540328800, 0.1490275200, 0.4293371200", \
-                        "0.0054567280, 0.0067574816, 0.0105540128, 0.0216133920, 0.0539284800, 0.1489395200, 0.4292491200", \
-                        "0.0052805600, 0.0065684816, 0.0103239008, 0.0213625920, 0.0536856000, 0.1487363200, 0.4290683200", \
-                        "0.0051866080, 0.0064525376, 0.0101871568, 0.0211785120, 0.0534892800, 0.1485739200, 0.4289427200", \
-                        "0.0054450720, 0.0066828896, 0.0103656048, 0.0212870720, 0.0535392000, 0.1486203200, 0.4290251200");
+                    values("0.0062591440, 0.0075790496, 0.0114218528, 0.0225513120, 0.0549535200, 0.1500195200, 0.4303467200", \
+                        "0.0062549760, 0.0075744976, 0.0114170528, 0.0225461920, 0.0548717600, 0.1498811200, 0.4302051200", \
+                        "0.0062150880, 0.0075346016, 0.0113768928, 0.0225068320, 0.0548522400, 0.1498667200, 0.4301843200", \
+                        "0.0060982800, 0.0074146496, 0.0112434528, 0.0223542720, 0.0547198400, 0.1497571200, 0.4300755200", \
+                        "0.0058899280, 0.0071905776, 0.0109700128, 0.0220530720, 0.0544300800, 0.1495211200, 0.4298691200", \
+                        "0.0057671760, 0.0070400256, 0.0107922528, 0.0218161920, 0.0541762400, 0.1493107200, 0.4297107200", \
+                        "0.0060149760, 0.0072537216, 0.0109444128, 0.0218874720, 0.0541783200, 0.1493107200, 0.4297603200");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0123833600, 0.0111824896, 0.0076116048, -0.0030966160, -0.0351728800, -0.1300309280, -0.4101366480", \
-                        "0.0123593040, 0.0111648096, 0.0075880208, -0.0031198560, -0.0351288320, -0.1299198480, -0.4101460080", \
-                        "0.0123333120, 0.0111313536, 0.0075550848, -0.0031457840, -0.0351186560, -0.1299460960, -0.4101462320", \
-                        "0.0123052320, 0.0110998896, 0.0075160528, -0.0031910640, -0.0351605760, -0.1299754000, -0.4101768480", \
-                        "0.0123048720, 0.0110849936, 0.0074790128, -0.0032451600, -0.0352086240, -0.1300102240, -0.4102087920", \
-                        "0.0123649920, 0.0111224016, 0.0074735488, -0.0032983840, -0.0352665680, -0.1300402800, -0.4102198560", \
-                        "0.0126621680, 0.0113775536, 0.0076530288, -0.0032189840, -0.0352577840, -0.1300281200, -0.4101856800");
+                    values("0.0125060080, 0.0113146096, 0.0077660928, -0.0028978640, -0.0349550560, -0.1298212560, -0.4099133120", \
+                        "0.0124594800, 0.0112762896, 0.0077209408, -0.0029483520, -0.0349218720, -0.1296998480, -0.4099489360", \
+                        "0.0123906560, 0.0111963376, 0.0076405488, -0.0030217920, -0.0349597840, -0.1297905280, -0.4100027520", \
+                        "0.0123002640, 0.0111024816, 0.0075365808, -0.0031348240, -0.0350731040, -0.1298857600, -0.4100983360", \
+                        "0.0122498800, 0.0110343216, 0.0074430128, -0.0032509920, -0.0351822560, -0.1299742720, -0.4101807200", \
+                        "0.0122753120, 0.0110325776, 0.0073914528, -0.0033566320, -0.0352910400, -0.1300439280, -0.4102221440", \
+                        "0.0125666720, 0.0112718176, 0.0075414688, -0.0033190880, -0.0353287920, -0.1300679280, -0.4102104320");
                 }
                 related_pin : "B";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0060650320, 0.0073654416, 0.0111612928, 0.0221877120, 0.0544840800, 0.1495139200, 0.4298411200", \
-                        "0.0060314640, 0.0073316096, 0.0111252928, 0.0221662720, 0.0544300000, 0.1494323200, 0.4297587200", \
-                        "0.0059908000, 0.0072908256, 0.0110861728, 0.0221346720, 0.0544200800, 0.1494235200, 0.4297459200", \
-                        "0.0059433840, 0.0072415456, 0.0110325728, 0.0220820320, 0.0543849600, 0.1493995200, 0.4297227200", \
-                        "0.0058765120, 0.0071695456, 0.0109260128, 0.0219655520, 0.0542834400, 0.1493267200, 0.4296619200", \
-                        "0.0058426480, 0.0071135536, 0.0108546528, 0.0218529120, 0.0541672000, 0.1492499200, 0.4296147200", \
-                        "0.0060209120, 0.0072648416, 0.0109586528, 0.0218941120, 0.0541575200, 0.1492459200, 0.4296531200");
+                    values("0.0067530160, 0.0080696736, 0.0119011328, 0.0229908320, 0.0553524800, 0.1504075200, 0.4307467200", \
+                        "0.0067153200, 0.0080317216, 0.0118620128, 0.0229657920, 0.0552828000, 0.1503051200, 0.4306403200", \
+                        "0.0066596960, 0.0079757536, 0.0118068128, 0.0229159520, 0.0552520000, 0.1502731200, 0.4306043200", \
+                        "0.0065738480, 0.0078876336, 0.0117108128, 0.0228118720, 0.0551669600, 0.1502075200, 0.4305395200", \
+                        "0.0064443920, 0.0077466656, 0.0115293728, 0.0226159520, 0.0549905600, 0.1500747200, 0.4304267200", \
+                        "0.0063566800, 0.0076338496, 0.0113948128, 0.0224269120, 0.0547918400, 0.1499267200, 0.4303235200", \
+                        "0.0065162080, 0.0077627776, 0.0114662528, 0.0224243520, 0.0547264800, 0.1498659200, 0.4303195200");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0098400800, 0.0086527616, 0.0051061008, -0.0055551760, -0.0375245520, -0.1323493920, -0.4125304880", \
-                        "0.0098198960, 0.0086346656, 0.0050861408, -0.0055787520, -0.0375304160, -0.1323349840, -0.4125735360", \
-                        "0.0097531920, 0.0085622016, 0.0050100768, -0.0056538720, -0.0375951840, -0.1324154080, -0.4126403120", \
-                        "0.0096561920, 0.0084596016, 0.0048965968, -0.0057784000, -0.0377185520, -0.1325296080, -0.4127532080", \
-                        "0.0096028880, 0.0083879536, 0.0047915648, -0.0059190880, -0.0378553920, -0.1326377600, -0.4128446720", \
-                        "0.0097113120, 0.0084582256, 0.0047933008, -0.0059921760, -0.0379505600, -0.1326925520, -0.4128594000", \
-                        "0.0102730320, 0.0089644416, 0.0051992128, -0.0057157520, -0.0377730800, -0.1325254800, -0.4126569680");
+                    values("0.0094868640, 0.0083064736, 0.0047814608, -0.0058370240, -0.0377770720, -0.1325833120, -0.4127416720", \
+                        "0.0094660640, 0.0082884096, 0.0047609968, -0.0058630960, -0.0377768160, -0.1325549280, -0.4127920480", \
+                        "0.0093971600, 0.0082123776, 0.0046809488, -0.0059412240, -0.0378402800, -0.1326411520, -0.4128594080", \
+                        "0.0092945440, 0.0081043136, 0.0045613728, -0.0060734640, -0.0379724960, -0.1327614480, -0.4129783360", \
+                        "0.0092361520, 0.0080271776, 0.0044480768, -0.0062280640, -0.0381243520, -0.1328805600, -0.4130781360", \
+                        "0.0093510720, 0.0080951376, 0.0044351968, -0.0063271680, -0.0382469840, -0.1329541280, -0.4131029360", \
+                        "0.0099585280, 0.0086302976, 0.0048459088, -0.0060674800, -0.0380972400, -0.1328112640, -0.4129148800");
                 }
                 related_pin : "C";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0068419840, 0.0081528416, 0.0119807328, 0.0230866720, 0.0554398400, 0.1504771200, 0.4307947200", \
-                        "0.0068453040, 0.0081559136, 0.0119835328, 0.0230873920, 0.0553957600, 0.1504011200, 0.4307171200", \
-                        "0.0068294640, 0.0081400176, 0.0119643328, 0.0230646720, 0.0553860000, 0.1504035200, 0.4307179200", \
-                        "0.0067523440, 0.0080546336, 0.0118561728, 0.0229337120, 0.0552856000, 0.1503315200, 0.4306571200", \
-                        "0.0066141200, 0.0079013216, 0.0116513728, 0.0226963520, 0.0550506400, 0.1501491200, 0.4305107200", \
-                        "0.0066082560, 0.0078671456, 0.0115918528, 0.0225759520, 0.0548972000, 0.1500227200, 0.4304331200", \
-                        "0.0070421840, 0.0082687856, 0.0119338528, 0.0228353120, 0.0550779200, 0.1501771200, 0.4306267200");
+                    values("0.0076099440, 0.0089359616, 0.0127968928, 0.0239524320, 0.0563468800, 0.1514075200, 0.4317315200", \
+                        "0.0076132560, 0.0089390656, 0.0127998528, 0.0239577120, 0.0563039200, 0.1513259200, 0.4316491200", \
+                        "0.0075959840, 0.0089217216, 0.0127792928, 0.0239333120, 0.0562994400, 0.1513355200, 0.4316571200", \
+                        "0.0075150320, 0.0088322816, 0.0126633728, 0.0237873120, 0.0561860800, 0.1512587200, 0.4315931200", \
+                        "0.0073666720, 0.0086616016, 0.0124332928, 0.0235155520, 0.0559182400, 0.1510555200, 0.4314355200", \
+                        "0.0073510640, 0.0086158016, 0.0123536128, 0.0233638720, 0.0557261600, 0.1508979200, 0.4313395200", \
+                        "0.0077892800, 0.0090132416, 0.0126815328, 0.0235981120, 0.0558714400, 0.1510147200, 0.4315059200");
                 }
             }
-            max_capacitance : 0.0896953892;
+            max_capacitance : 0.0895743654;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -257,47 +257,47 @@ library ("al_maj3_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.4541870000, 0.4710260000, 0.5089040000, 0.5865950000, 0.7498900000, 1.1545500000, 2.3120900000", \
-                        "0.4605710000, 0.4774190000, 0.5153310000, 0.5932130000, 0.7570530000, 1.1619000000, 2.3193000000", \
-                        "0.4785180000, 0.4953280000, 0.5331970000, 0.6111440000, 0.7752660000, 1.1803800000, 2.3377600000", \
-                        "0.5365770000, 0.5533540000, 0.5911830000, 0.6691000000, 0.8334770000, 1.2386500000, 2.3960200000", \
-                        "0.7183940000, 0.7351560000, 0.7729930000, 0.8509060000, 1.0153200000, 1.4205500000, 2.5779600000", \
-                        "1.2060600000, 1.2254000000, 1.2675500000, 1.3505700000, 1.5198800000, 1.9266800000, 3.0840000000", \
-                        "2.1213700000, 2.1498100000, 2.2105300000, 2.3216300000, 2.5170100000, 2.9377300000, 4.0999700000");
+                    values("0.4757900000, 0.4932410000, 0.5320720000, 0.6110470000, 0.7758760000, 1.1816100000, 2.3394800000", \
+                        "0.4815160000, 0.4989680000, 0.5378400000, 0.6170100000, 0.7823880000, 1.1884100000, 2.3461900000", \
+                        "0.4985170000, 0.5158790000, 0.5546810000, 0.6339100000, 0.7995580000, 1.2058800000, 2.3636400000", \
+                        "0.5552700000, 0.5726380000, 0.6113590000, 0.6905240000, 0.8564100000, 1.2628000000, 2.4205600000", \
+                        "0.7359830000, 0.7533380000, 0.7920510000, 0.8711490000, 1.0370600000, 1.4435200000, 2.6013300000", \
+                        "1.2273100000, 1.2471100000, 1.2898300000, 1.3736200000, 1.5440200000, 1.9518200000, 3.1095500000", \
+                        "2.1557000000, 2.1845900000, 2.2458800000, 2.3575000000, 2.5531700000, 2.9742400000, 4.1368300000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.1937860000, 0.2094790000, 0.2514210000, 0.3568980000, 0.6480360000, 1.5025200000, 4.0241000000", \
-                        "0.2020380000, 0.2180060000, 0.2603290000, 0.3660460000, 0.6572170000, 1.5115500000, 4.0331100000", \
-                        "0.2243780000, 0.2408750000, 0.2831980000, 0.3889640000, 0.6805800000, 1.5351900000, 4.0567200000", \
-                        "0.2867800000, 0.3024310000, 0.3420460000, 0.4450840000, 0.7369380000, 1.5925600000, 4.1150900000", \
-                        "0.4446000000, 0.4609580000, 0.5015490000, 0.6051910000, 0.8969990000, 1.7528500000, 4.2755100000", \
-                        "0.7245580000, 0.7442810000, 0.7897410000, 0.8967870000, 1.1898800000, 2.0467500000, 4.5694300000", \
-                        "1.1547600000, 1.1843800000, 1.2476400000, 1.3706600000, 1.6658600000, 2.5221400000, 5.0465600000");
+                    values("0.2026790000, 0.2188780000, 0.2597200000, 0.3662370000, 0.6580550000, 1.5128200000, 4.0344800000", \
+                        "0.2107100000, 0.2269020000, 0.2685580000, 0.3753210000, 0.6672580000, 1.5218800000, 4.0435100000", \
+                        "0.2327260000, 0.2489150000, 0.2914980000, 0.3983130000, 0.6906660000, 1.5455400000, 4.0671400000", \
+                        "0.2946170000, 0.3107860000, 0.3511630000, 0.4550070000, 0.7474070000, 1.6032500000, 4.1258100000", \
+                        "0.4534500000, 0.4702610000, 0.5115800000, 0.6159840000, 0.9084280000, 1.7646700000, 4.2874600000", \
+                        "0.7372580000, 0.7574670000, 0.8034830000, 0.9111000000, 1.2047600000, 2.0621900000, 4.5851100000", \
+                        "1.1751500000, 1.2056200000, 1.2699000000, 1.3932700000, 1.6879600000, 2.5440800000, 5.0689100000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0732976000, 0.0848540000, 0.1142670000, 0.1830100000, 0.3514880000, 0.8438050000, 2.3784000000", \
-                        "0.0733021000, 0.0848597000, 0.1142820000, 0.1830170000, 0.3515040000, 0.8438110000, 2.3781900000", \
-                        "0.0733201000, 0.0848785000, 0.1143040000, 0.1830460000, 0.3515260000, 0.8438050000, 2.3781200000", \
-                        "0.0733865000, 0.0849644000, 0.1143220000, 0.1830910000, 0.3514930000, 0.8437780000, 2.3781100000", \
-                        "0.0735356000, 0.0849340000, 0.1140100000, 0.1825490000, 0.3510780000, 0.8436370000, 2.3781000000", \
-                        "0.0906968000, 0.1000940000, 0.1255450000, 0.1949180000, 0.3678050000, 0.8521070000, 2.3781900000", \
-                        "0.1468300000, 0.1588980000, 0.1856490000, 0.2411190000, 0.4104390000, 0.8896810000, 2.3948300000");
+                    values("0.0784179000, 0.0899261000, 0.1193140000, 0.1881510000, 0.3570880000, 0.8498110000, 2.3836600000", \
+                        "0.0784210000, 0.0899285000, 0.1193260000, 0.1881640000, 0.3570770000, 0.8498320000, 2.3834900000", \
+                        "0.0784278000, 0.0899424000, 0.1193380000, 0.1881780000, 0.3571550000, 0.8498270000, 2.3834400000", \
+                        "0.0785222000, 0.0900242000, 0.1193590000, 0.1882800000, 0.3571110000, 0.8497920000, 2.3834200000", \
+                        "0.0789548000, 0.0898223000, 0.1191230000, 0.1878030000, 0.3567500000, 0.8496840000, 2.3834200000", \
+                        "0.0977355000, 0.1066840000, 0.1314500000, 0.2008330000, 0.3737140000, 0.8577270000, 2.3835300000", \
+                        "0.1620120000, 0.1735650000, 0.1992730000, 0.2532140000, 0.4177410000, 0.8972900000, 2.4023800000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0611559000, 0.0763602000, 0.1197850000, 0.2499990000, 0.6525840000, 1.8549900000, 5.4055400000", \
-                        "0.0611531000, 0.0763606000, 0.1197920000, 0.2500010000, 0.6525470000, 1.8549200000, 5.4054700000", \
-                        "0.0611386000, 0.0763538000, 0.1198030000, 0.2500140000, 0.6525280000, 1.8548700000, 5.4054000000", \
-                        "0.0613182000, 0.0764552000, 0.1199110000, 0.2500420000, 0.6525010000, 1.8548500000, 5.4053700000", \
-                        "0.0675699000, 0.0830022000, 0.1263140000, 0.2539620000, 0.6524430000, 1.8548000000, 5.4053400000", \
-                        "0.0815603000, 0.0971585000, 0.1408600000, 0.2658290000, 0.6588910000, 1.8560300000, 5.4053600000", \
-                        "0.1279000000, 0.1451640000, 0.1862120000, 0.3005400000, 0.6713310000, 1.8599600000, 5.4082700000");
+                    values("0.0611451000, 0.0764868000, 0.1201420000, 0.2505720000, 0.6529330000, 1.8553200000, 5.4058700000", \
+                        "0.0611413000, 0.0764849000, 0.1201520000, 0.2505740000, 0.6529000000, 1.8552500000, 5.4058100000", \
+                        "0.0611400000, 0.0764923000, 0.1201610000, 0.2505860000, 0.6528880000, 1.8552200000, 5.4057400000", \
+                        "0.0613143000, 0.0766037000, 0.1203080000, 0.2506550000, 0.6528640000, 1.8552000000, 5.4057200000", \
+                        "0.0676614000, 0.0831412000, 0.1268380000, 0.2545410000, 0.6529120000, 1.8552000000, 5.4057100000", \
+                        "0.0831259000, 0.0981002000, 0.1418610000, 0.2671150000, 0.6602710000, 1.8568500000, 5.4058200000", \
+                        "0.1343560000, 0.1495960000, 0.1895360000, 0.3031100000, 0.6734980000, 1.8618000000, 5.4093100000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -306,47 +306,47 @@ library ("al_maj3_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.4478360000, 0.4647820000, 0.5029430000, 0.5811730000, 0.7451910000, 1.1503700000, 2.3085100000", \
-                        "0.4556270000, 0.4725760000, 0.5107320000, 0.5890200000, 0.7532110000, 1.1587700000, 2.3168500000", \
-                        "0.4790170000, 0.4959580000, 0.5341380000, 0.6126210000, 0.7774230000, 1.1834200000, 2.3416100000", \
-                        "0.5399020000, 0.5568470000, 0.5950610000, 0.6736950000, 0.8390730000, 1.2453700000, 2.4038300000", \
-                        "0.7066470000, 0.7235550000, 0.7616980000, 0.8402530000, 1.0056600000, 1.4120800000, 2.5706600000", \
-                        "1.1318600000, 1.1507200000, 1.1926000000, 1.2766700000, 1.4476900000, 1.8563700000, 3.0151400000", \
-                        "1.9977500000, 2.0228700000, 2.0774600000, 2.1817000000, 2.3771500000, 2.8026400000, 3.9643600000");
+                    values("0.4824740000, 0.5000140000, 0.5391080000, 0.6186120000, 0.7840870000, 1.1902000000, 2.3486100000", \
+                        "0.4890450000, 0.5065930000, 0.5457030000, 0.6252820000, 0.7910030000, 1.1976700000, 2.3560500000", \
+                        "0.5101400000, 0.5276280000, 0.5667410000, 0.6465130000, 0.8128130000, 1.2199300000, 2.3784300000", \
+                        "0.5677720000, 0.5852880000, 0.6243930000, 0.7042710000, 0.8711040000, 1.2785400000, 2.4373100000", \
+                        "0.7320020000, 0.7494850000, 0.7884580000, 0.8681870000, 1.0350600000, 1.4426500000, 2.6015700000", \
+                        "1.1574300000, 1.1768100000, 1.2194000000, 1.3045000000, 1.4771900000, 1.8872300000, 3.0463600000", \
+                        "2.0315500000, 2.0571000000, 2.1120100000, 2.2165400000, 2.4126500000, 2.8395700000, 4.0033200000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.1975110000, 0.2132380000, 0.2530660000, 0.3561190000, 0.6471800000, 1.5021400000, 4.0242400000", \
-                        "0.2059150000, 0.2216410000, 0.2614660000, 0.3647040000, 0.6557390000, 1.5106500000, 4.0327500000", \
-                        "0.2288520000, 0.2445810000, 0.2844180000, 0.3876990000, 0.6791240000, 1.5343200000, 4.0564000000", \
-                        "0.2864510000, 0.3021710000, 0.3419610000, 0.4452010000, 0.7369920000, 1.5923300000, 4.1144500000", \
-                        "0.4289410000, 0.4455260000, 0.4865670000, 0.5905010000, 0.8824320000, 1.7380700000, 4.2603300000", \
-                        "0.7072440000, 0.7270120000, 0.7733420000, 0.8821060000, 1.1752800000, 2.0314500000, 4.5538800000", \
-                        "1.1662500000, 1.1940400000, 1.2561900000, 1.3823700000, 1.6807400000, 2.5367300000, 5.0597600000");
+                    values("0.2082660000, 0.2245160000, 0.2651630000, 0.3691820000, 0.6608210000, 1.5160100000, 4.0381600000", \
+                        "0.2166000000, 0.2328500000, 0.2734940000, 0.3777050000, 0.6694300000, 1.5245700000, 4.0467000000", \
+                        "0.2395230000, 0.2557750000, 0.2964310000, 0.4006890000, 0.6927610000, 1.5481600000, 4.0702700000", \
+                        "0.2968830000, 0.3131220000, 0.3537140000, 0.4578750000, 0.7503350000, 1.6059400000, 4.1280800000", \
+                        "0.4394670000, 0.4565570000, 0.4984330000, 0.6034040000, 0.8959980000, 1.7520000000, 4.2743500000", \
+                        "0.7202930000, 0.7405380000, 0.7875760000, 0.8972110000, 1.1915200000, 2.0485200000, 4.5710700000", \
+                        "1.1852700000, 1.2148400000, 1.2786700000, 1.4051900000, 1.7039200000, 2.5605700000, 5.0845000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0728203000, 0.0825395000, 0.1070310000, 0.1680270000, 0.3324060000, 0.8337740000, 2.3782500000", \
-                        "0.0728191000, 0.0825392000, 0.1070390000, 0.1680260000, 0.3323980000, 0.8337160000, 2.3781300000", \
-                        "0.0728537000, 0.0825709000, 0.1070820000, 0.1680800000, 0.3324530000, 0.8336970000, 2.3781100000", \
-                        "0.0730983000, 0.0828275000, 0.1073640000, 0.1683030000, 0.3324680000, 0.8337020000, 2.3781000000", \
-                        "0.0735172000, 0.0832628000, 0.1077540000, 0.1684800000, 0.3324580000, 0.8336840000, 2.3781000000", \
-                        "0.0858651000, 0.0956825000, 0.1201920000, 0.1810950000, 0.3418760000, 0.8360220000, 2.3782600000", \
-                        "0.1263350000, 0.1381190000, 0.1661150000, 0.2299690000, 0.3872550000, 0.8603690000, 2.3831500000");
+                    values("0.0783156000, 0.0880096000, 0.1124850000, 0.1736540000, 0.3384100000, 0.8395510000, 2.3835100000", \
+                        "0.0783170000, 0.0880106000, 0.1124920000, 0.1736530000, 0.3384290000, 0.8395010000, 2.3834400000", \
+                        "0.0783387000, 0.0880428000, 0.1125340000, 0.1737090000, 0.3384530000, 0.8394950000, 2.3834200000", \
+                        "0.0784780000, 0.0881691000, 0.1127630000, 0.1739210000, 0.3384520000, 0.8395020000, 2.3834200000", \
+                        "0.0788687000, 0.0885298000, 0.1131120000, 0.1741660000, 0.3384910000, 0.8395040000, 2.3834200000", \
+                        "0.0923455000, 0.1022510000, 0.1265160000, 0.1872670000, 0.3485170000, 0.8421950000, 2.3836300000", \
+                        "0.1377080000, 0.1489920000, 0.1759060000, 0.2385180000, 0.3956290000, 0.8691130000, 2.3915600000");
                 }
                 related_pin : "B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0568641000, 0.0718208000, 0.1154540000, 0.2480410000, 0.6525860000, 1.8549800000, 5.4055200000", \
-                        "0.0568632000, 0.0718150000, 0.1154470000, 0.2480220000, 0.6525450000, 1.8548900000, 5.4054400000", \
-                        "0.0568996000, 0.0718560000, 0.1154700000, 0.2480260000, 0.6525340000, 1.8548600000, 5.4053700000", \
-                        "0.0572877000, 0.0721379000, 0.1156270000, 0.2480430000, 0.6525220000, 1.8548600000, 5.4053600000", \
-                        "0.0624916000, 0.0768071000, 0.1190010000, 0.2492140000, 0.6525060000, 1.8548300000, 5.4053500000", \
-                        "0.0777357000, 0.0922774000, 0.1326600000, 0.2569030000, 0.6546180000, 1.8553400000, 5.4053700000", \
-                        "0.1199190000, 0.1365190000, 0.1759340000, 0.2859900000, 0.6620010000, 1.8574200000, 5.4064800000");
+                    values("0.0569157000, 0.0719840000, 0.1157710000, 0.2484190000, 0.6529190000, 1.8552900000, 5.4058500000", \
+                        "0.0569137000, 0.0719764000, 0.1157690000, 0.2484070000, 0.6528750000, 1.8552300000, 5.4057700000", \
+                        "0.0569461000, 0.0720190000, 0.1157910000, 0.2484010000, 0.6528900000, 1.8552100000, 5.4057200000", \
+                        "0.0571785000, 0.0722895000, 0.1158890000, 0.2484180000, 0.6528640000, 1.8552000000, 5.4057100000", \
+                        "0.0626549000, 0.0771161000, 0.1197020000, 0.2499370000, 0.6528900000, 1.8551800000, 5.4057000000", \
+                        "0.0784354000, 0.0929283000, 0.1337250000, 0.2583120000, 0.6562880000, 1.8562400000, 5.4057400000", \
+                        "0.1232830000, 0.1397080000, 0.1790880000, 0.2887280000, 0.6644190000, 1.8595500000, 5.4078900000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -355,47 +355,47 @@ library ("al_maj3_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.3979940000, 0.4147300000, 0.4525230000, 0.5303030000, 0.6945900000, 1.1034400000, 2.2618300000", \
-                        "0.4053530000, 0.4220880000, 0.4598820000, 0.5378400000, 0.7020090000, 1.1103600000, 2.2687400000", \
-                        "0.4256340000, 0.4423400000, 0.4801160000, 0.5581620000, 0.7226900000, 1.1304400000, 2.2888200000", \
-                        "0.4873220000, 0.5040210000, 0.5417780000, 0.6198180000, 0.7846540000, 1.1921800000, 2.3505500000", \
-                        "0.6725640000, 0.6892800000, 0.7269570000, 0.8049560000, 0.9698890000, 1.3781000000, 2.5365000000", \
-                        "1.1465100000, 1.1663200000, 1.2092600000, 1.2933100000, 1.4639000000, 1.8716100000, 3.0278700000", \
-                        "2.0158400000, 2.0450500000, 2.1075400000, 2.2216400000, 2.4202300000, 2.8423500000, 4.0032000000");
+                    values("0.4098280000, 0.4271410000, 0.4658330000, 0.5448140000, 0.7105680000, 1.1210500000, 2.2801200000", \
+                        "0.4171050000, 0.4344100000, 0.4731040000, 0.5522750000, 0.7179210000, 1.1278700000, 2.2869400000", \
+                        "0.4372080000, 0.4544500000, 0.4931100000, 0.5723650000, 0.7383680000, 1.1476700000, 2.3067200000", \
+                        "0.4985910000, 0.5158410000, 0.5544680000, 0.6336960000, 0.7999910000, 1.2090300000, 2.3680700000", \
+                        "0.6836210000, 0.7008870000, 0.7394490000, 0.8185810000, 0.9849500000, 1.3947000000, 2.5537900000", \
+                        "1.1619600000, 1.1822200000, 1.2258500000, 1.3105000000, 1.4820500000, 1.8906000000, 3.0472600000", \
+                        "2.0440800000, 2.0737900000, 2.1368900000, 2.2515600000, 2.4504300000, 2.8725800000, 4.0329900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.1806460000, 0.1981100000, 0.2408970000, 0.3466130000, 0.6377360000, 1.4921200000, 4.0137200000", \
-                        "0.1886870000, 0.2060380000, 0.2488110000, 0.3546780000, 0.6456650000, 1.4999900000, 4.0215800000", \
-                        "0.2110410000, 0.2281910000, 0.2709390000, 0.3768550000, 0.6683740000, 1.5230200000, 4.0446000000", \
-                        "0.2738270000, 0.2904290000, 0.3329830000, 0.4387540000, 0.7307600000, 1.5857100000, 4.1073900000", \
-                        "0.4266900000, 0.4431750000, 0.4850450000, 0.5923350000, 0.8845890000, 1.7399200000, 4.2618800000", \
-                        "0.6936180000, 0.7137140000, 0.7597140000, 0.8715680000, 1.1661500000, 2.0226000000, 4.5446600000", \
-                        "1.0947100000, 1.1252800000, 1.1904200000, 1.3185600000, 1.6219800000, 2.4771500000, 5.0009200000");
+                    values("0.1850150000, 0.2030060000, 0.2466210000, 0.3533270000, 0.6451600000, 1.4998400000, 4.0215400000", \
+                        "0.1930160000, 0.2108870000, 0.2544880000, 0.3613480000, 0.6530410000, 1.5076600000, 4.0293500000", \
+                        "0.2153400000, 0.2330110000, 0.2765880000, 0.3834870000, 0.6757170000, 1.5306600000, 4.0523400000", \
+                        "0.2780780000, 0.2952390000, 0.3385740000, 0.4452680000, 0.7380270000, 1.5933200000, 4.1151100000", \
+                        "0.4323820000, 0.4492960000, 0.4919900000, 0.5999550000, 0.8928920000, 1.7486600000, 4.2708100000", \
+                        "0.7033690000, 0.7239990000, 0.7705770000, 0.8831050000, 1.1780300000, 2.0346800000, 4.5568800000", \
+                        "1.1127500000, 1.1442100000, 1.2104800000, 1.3392900000, 1.6418400000, 2.4964100000, 5.0198600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0739341000, 0.0857407000, 0.1161330000, 0.1860000000, 0.3535840000, 0.8445330000, 2.3766400000", \
-                        "0.0739394000, 0.0857469000, 0.1161520000, 0.1860170000, 0.3536280000, 0.8445290000, 2.3766500000", \
-                        "0.0739769000, 0.0857901000, 0.1162240000, 0.1860840000, 0.3536920000, 0.8445380000, 2.3766400000", \
-                        "0.0741682000, 0.0860443000, 0.1165090000, 0.1864050000, 0.3537540000, 0.8445320000, 2.3766500000", \
-                        "0.0746877000, 0.0865548000, 0.1172760000, 0.1870680000, 0.3539610000, 0.8445670000, 2.3766400000", \
-                        "0.1015780000, 0.1134230000, 0.1433390000, 0.2105590000, 0.3701890000, 0.8500520000, 2.3769700000", \
-                        "0.1639920000, 0.1798350000, 0.2182450000, 0.2988760000, 0.4463900000, 0.8883620000, 2.3882200000");
+                    values("0.0790572000, 0.0907911000, 0.1210930000, 0.1909320000, 0.3590580000, 0.8504910000, 2.3823500000", \
+                        "0.0790609000, 0.0907982000, 0.1211110000, 0.1909550000, 0.3590770000, 0.8504900000, 2.3823500000", \
+                        "0.0790956000, 0.0908365000, 0.1211720000, 0.1910280000, 0.3591230000, 0.8505010000, 2.3823500000", \
+                        "0.0793063000, 0.0910496000, 0.1214470000, 0.1913490000, 0.3592030000, 0.8504940000, 2.3823500000", \
+                        "0.0795404000, 0.0916138000, 0.1220890000, 0.1920560000, 0.3594300000, 0.8505390000, 2.3823500000", \
+                        "0.1092100000, 0.1206770000, 0.1498450000, 0.2162370000, 0.3754780000, 0.8557820000, 2.3826700000", \
+                        "0.1812170000, 0.1962510000, 0.2328240000, 0.3109630000, 0.4556390000, 0.8962560000, 2.3945700000");
                 }
                 related_pin : "C";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014761800, 0.0043582400, 0.0128671000, 0.0379885000, 0.1121560000, 0.3311260000");
-                    values("0.0631248000, 0.0779462000, 0.1207540000, 0.2503550000, 0.6515640000, 1.8539800000, 5.4045400000", \
-                        "0.0631262000, 0.0779445000, 0.1207590000, 0.2503560000, 0.6515690000, 1.8539800000, 5.4045400000", \
-                        "0.0631563000, 0.0779905000, 0.1208000000, 0.2503790000, 0.6515710000, 1.8539800000, 5.4045400000", \
-                        "0.0635765000, 0.0784272000, 0.1211370000, 0.2505560000, 0.6515650000, 1.8539800000, 5.4045300000", \
-                        "0.0735005000, 0.0870801000, 0.1273190000, 0.2533780000, 0.6518100000, 1.8539500000, 5.4045300000", \
-                        "0.1061490000, 0.1176510000, 0.1513870000, 0.2663920000, 0.6566800000, 1.8552100000, 5.4045100000", \
-                        "0.1772560000, 0.1928670000, 0.2249350000, 0.3168420000, 0.6695990000, 1.8579600000, 5.4069400000");
+                    values("0.0630618000, 0.0780102000, 0.1210640000, 0.2509160000, 0.6520910000, 1.8543500000, 5.4049000000", \
+                        "0.0630598000, 0.0780073000, 0.1210700000, 0.2509150000, 0.6521010000, 1.8543600000, 5.4049000000", \
+                        "0.0630876000, 0.0780464000, 0.1211100000, 0.2509380000, 0.6521050000, 1.8543600000, 5.4049000000", \
+                        "0.0634152000, 0.0784975000, 0.1214560000, 0.2510980000, 0.6521100000, 1.8543600000, 5.4049000000", \
+                        "0.0733894000, 0.0870483000, 0.1277470000, 0.2539690000, 0.6523980000, 1.8543200000, 5.4048900000", \
+                        "0.1080040000, 0.1194450000, 0.1529450000, 0.2677200000, 0.6577090000, 1.8556400000, 5.4048700000", \
+                        "0.1835970000, 0.1989750000, 0.2306290000, 0.3210540000, 0.6720480000, 1.8591300000, 5.4075000000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

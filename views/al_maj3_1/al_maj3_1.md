@@ -12,9 +12,9 @@
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| A | input | 0.0036036056 |
-| B | input | 0.0035447667 |
-| C | input | 0.0017041458 |
+| A | input | 0.0030691500 |
+| B | input | 0.0031018444 |
+| C | input | 0.0014389000 |
 | Y | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
 | VPB, VNB | nwell, substrate | |
@@ -41,28 +41,28 @@ At the tables' mid point: input slew 0.122474 ns, load 0.00882184 pF (ours on th
 
 | arc | figure | al_maj3_1 | sky130_fd_sc_hd__maj3_1 | ours/kit |
 |---|---|---|---|---|
-| A->Y | cell_rise (ns) | 0.2118 | 0.2132 | 0.99 |
-| A->Y | cell_fall (ns) | 0.3729 | 0.4121 | 0.90 |
-| A->Y | rise_transition (ns) | 0.1334 | 0.1045 | 1.28 |
-| A->Y | fall_transition (ns) | 0.0994 | 0.0938 | 1.06 |
-| A->Y | rise_power (pJ) | 0.0204 | 0.0259 | - |
-| A->Y | fall_power (pJ) | 0.0022 | 0.0018 | - |
-| B->Y | cell_rise (ns) | 0.2103 | 0.2123 | 0.99 |
-| B->Y | cell_fall (ns) | 0.3760 | 0.3926 | 0.96 |
-| B->Y | rise_transition (ns) | 0.1323 | 0.1051 | 1.26 |
-| B->Y | fall_transition (ns) | 0.0926 | 0.0994 | 0.93 |
-| B->Y | rise_power (pJ) | 0.0210 | 0.0258 | - |
+| A->Y | cell_rise (ns) | 0.2161 | 0.2132 | 1.01 |
+| A->Y | cell_fall (ns) | 0.3845 | 0.4121 | 0.93 |
+| A->Y | rise_transition (ns) | 0.1331 | 0.1045 | 1.27 |
+| A->Y | fall_transition (ns) | 0.1025 | 0.0938 | 1.09 |
+| A->Y | rise_power (pJ) | 0.0214 | 0.0259 | - |
+| A->Y | fall_power (pJ) | 0.0021 | 0.0018 | - |
+| B->Y | cell_rise (ns) | 0.2161 | 0.2123 | 1.02 |
+| B->Y | cell_fall (ns) | 0.3921 | 0.3926 | 1.00 |
+| B->Y | rise_transition (ns) | 0.1319 | 0.1051 | 1.25 |
+| B->Y | fall_transition (ns) | 0.0960 | 0.0994 | 0.97 |
+| B->Y | rise_power (pJ) | 0.0219 | 0.0258 | - |
 | B->Y | fall_power (pJ) | 0.0025 | -0.0016 | - |
-| C->Y | cell_rise (ns) | 0.2113 | 0.2231 | 0.95 |
-| C->Y | cell_fall (ns) | 0.3423 | 0.4118 | 0.83 |
-| C->Y | rise_transition (ns) | 0.1335 | 0.1045 | 1.28 |
-| C->Y | fall_transition (ns) | 0.1011 | 0.0929 | 1.09 |
-| C->Y | rise_power (pJ) | 0.0222 | 0.0268 | - |
-| C->Y | fall_power (pJ) | -0.0009 | 0.0011 | - |
+| C->Y | cell_rise (ns) | 0.2143 | 0.2231 | 0.96 |
+| C->Y | cell_fall (ns) | 0.3499 | 0.4118 | 0.85 |
+| C->Y | rise_transition (ns) | 0.1332 | 0.1045 | 1.27 |
+| C->Y | fall_transition (ns) | 0.1041 | 0.0929 | 1.12 |
+| C->Y | rise_power (pJ) | 0.0232 | 0.0268 | - |
+| C->Y | fall_power (pJ) | -0.0013 | 0.0011 | - |
 
 Largest load (max_capacitance, output transition up to the max_transition of 1.5 ns): 0.1213 pF; kit 0.1557 pF.
 
-Leakage (cell_leakage_power): 0.0058 nW; kit 0.0021 nW.
+Leakage (cell_leakage_power): 0.0046 nW; kit 0.0021 nW.
 
 ## Delay and energy, ss, 1.60 V, 100 C
 
@@ -70,26 +70,26 @@ At the tables' mid point: input slew 0.223607 ns, load 0.0128671 pF (ours on the
 
 | arc | figure | al_maj3_1 | sky130_fd_sc_hd__maj3_1 | ours/kit |
 |---|---|---|---|---|
-| A->Y | cell_rise (ns) | 0.4451 | 0.4667 | 0.95 |
-| A->Y | cell_fall (ns) | 0.6691 | 0.9522 | 0.70 |
-| A->Y | rise_transition (ns) | 0.2500 | 0.2311 | 1.08 |
-| A->Y | fall_transition (ns) | 0.1831 | 0.2427 | 0.75 |
-| A->Y | rise_power (pJ) | 0.0216 | 0.0261 | - |
-| A->Y | fall_power (pJ) | -0.0034 | -0.0042 | - |
-| B->Y | cell_rise (ns) | 0.4452 | 0.4613 | 0.97 |
-| B->Y | cell_fall (ns) | 0.6737 | 0.9261 | 0.73 |
-| B->Y | rise_transition (ns) | 0.2480 | 0.2363 | 1.05 |
-| B->Y | fall_transition (ns) | 0.1683 | 0.2380 | 0.71 |
-| B->Y | rise_power (pJ) | 0.0221 | 0.0253 | - |
-| B->Y | fall_power (pJ) | -0.0032 | -0.0055 | - |
-| C->Y | cell_rise (ns) | 0.4388 | 0.4822 | 0.91 |
-| C->Y | cell_fall (ns) | 0.6198 | 0.9415 | 0.66 |
-| C->Y | rise_transition (ns) | 0.2506 | 0.2308 | 1.09 |
-| C->Y | fall_transition (ns) | 0.1864 | 0.2157 | 0.86 |
-| C->Y | rise_power (pJ) | 0.0229 | 0.0268 | - |
-| C->Y | fall_power (pJ) | -0.0058 | -0.0038 | - |
+| A->Y | cell_rise (ns) | 0.4550 | 0.4667 | 0.97 |
+| A->Y | cell_fall (ns) | 0.6905 | 0.9522 | 0.73 |
+| A->Y | rise_transition (ns) | 0.2507 | 0.2311 | 1.08 |
+| A->Y | fall_transition (ns) | 0.1883 | 0.2427 | 0.78 |
+| A->Y | rise_power (pJ) | 0.0224 | 0.0261 | - |
+| A->Y | fall_power (pJ) | -0.0035 | -0.0042 | - |
+| B->Y | cell_rise (ns) | 0.4579 | 0.4613 | 0.99 |
+| B->Y | cell_fall (ns) | 0.7043 | 0.9261 | 0.76 |
+| B->Y | rise_transition (ns) | 0.2484 | 0.2363 | 1.05 |
+| B->Y | fall_transition (ns) | 0.1739 | 0.2380 | 0.73 |
+| B->Y | rise_power (pJ) | 0.0228 | 0.0253 | - |
+| B->Y | fall_power (pJ) | -0.0031 | -0.0055 | - |
+| C->Y | cell_rise (ns) | 0.4453 | 0.4822 | 0.92 |
+| C->Y | cell_fall (ns) | 0.6337 | 0.9415 | 0.67 |
+| C->Y | rise_transition (ns) | 0.2511 | 0.2308 | 1.09 |
+| C->Y | fall_transition (ns) | 0.1913 | 0.2157 | 0.89 |
+| C->Y | rise_power (pJ) | 0.0238 | 0.0268 | - |
+| C->Y | fall_power (pJ) | -0.0061 | -0.0038 | - |
 
-Largest load (max_capacitance, output transition up to the max_transition of 1.5 ns): 0.0897 pF; kit 0.0971 pF.
+Largest load (max_capacitance, output transition up to the max_transition of 1.5 ns): 0.0896 pF; kit 0.0971 pF.
 
 Leakage (cell_leakage_power): 0.0098 nW; kit 3.6740 nW.
 
