@@ -35,6 +35,14 @@ def maj3():
     return c
 
 
+def copy_views(cell, dest):
+    """A copy of the cell's committed views under dest/views, to damage."""
+    import shutil
+    d = os.path.join(str(dest), "views")
+    shutil.copytree(cell.views, d)
+    return d
+
+
 @pytest.fixture(scope="session")
 def maj3_figs(maj3):
     """One fresh characterisation of al_maj3_1, both corners (shared by the

@@ -242,8 +242,7 @@ def test_rcx_nominal_passes(signoff, tmp_path):
 
 @pytest.mark.parametrize("damage", ["max rules", "model index 1", "two corners", "rules with two models"])
 def test_rcx_other_rc_fails(signoff, tmp_path, damage):
-    k = kit()
-    maxrules = os.path.join(k.root, k.name, "libs.tech/openlane/rules.openrcx.sky130A.max.calibre")
+    maxrules = str(tmp_path / "rules.openrcx.max.calibre")     # any file but the platform's RCX_RULES
     edits = {
         "max rules": dict(log_edit=lambda t: re.sub(r"(Reading extraction model file )\S+", r"\g<1>" + maxrules, t)),
         "model index 1": dict(log_edit=lambda t: t.replace("ext_model_index 0", "ext_model_index 1")),

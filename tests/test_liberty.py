@@ -7,13 +7,13 @@ per session and shared by the tests that regenerate the tables."""
 import copy
 import os
 import re
-import shutil
 
 import pytest
 
 from alder import AlderError
 from alder import liberty, specify
 from alder.cell import Cell
+from conftest import copy_views
 
 NAME = "al_maj3_1"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
@@ -39,10 +39,7 @@ def shared_run(figs, monkeypatch):
 
 @pytest.fixture
 def views(cell, tmp_path):
-    """A copy of the committed views to damage."""
-    d = tmp_path / "views"
-    shutil.copytree(cell.views, d)
-    return str(d)
+    return copy_views(cell, tmp_path)
 
 
 def edit_table(path, table, pin, fn):
@@ -133,3 +130,95 @@ def test_specify_ports_changed_fails(cell, views):
     open(v, "w").write(text.replace("input  C,", "input  C, input D,"))
     ok, why = specify.check_specify(cell, views)
     assert not ok and any("ports" in w for w in why), why
+
+
+# ---------------------------------------------------------------- the freshness gate (1%), each side, each kind
+
+import libedit as E  # noqa: E402
+
+FRESH = {   # kind: edit of the committed text, applying f to one figure
+    "delay": lambda f: lambda t: E.edit_point(t, ("timing", "A"), "cell_rise", 3, 3, f),
+    "transition": lambda f: lambda t: E.edit_point(t, ("timing", "B"), "fall_transition", 2, 4, f),
+    "power": lambda f: lambda t: E.edit_point(t, ("out_power", "C"), "rise_power", 4, 2, f),
+    "pin power": lambda f: lambda t: E.edit_point(t, ("pin_power", "A"), "fall_power", 1, None, f),
+    "capacitance": lambda f: lambda t: E.edit_attr(t, ("pin", "C"), "capacitance", lambda v: f(float(v))),
+    "rise_capacitance": lambda f: lambda t: E.edit_attr(t, ("pin", "A"), "rise_capacitance", lambda v: f(float(v))),
+    "leakage": lambda f: lambda t: E.edit_attr(t, ("leakage", "!A&B&!C"), "value", lambda v: f(float(v))),
+    "cell_leakage_power": lambda f: lambda t: E.edit_attr(t, ("cell",), "cell_leakage_power", lambda v: f(float(v))),
+    "max_capacitance": lambda f: lambda t: E.edit_attr(t, ("output",), "max_capacitance", lambda v: f(float(v))),
+}
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+@pytest.mark.parametrize("factor", [1.012, 1.008, 0.992, 0.988])
+@pytest.mark.parametrize("kind", sorted(FRESH))
+def test_freshness_edges(cell, shared_run, views, kind, factor, corner):
+    """A committed figure 1.2% off a fresh run fails, 0.8% off passes."""
+    p = liberty.committed(cell, corner, views)
+    text = FRESH[kind](lambda x: x * factor)(open(p).read())
+    with open(p, "w") as f:
+        f.write(text)
+    why = liberty.check_fresh(cell, {corner: p})
+    if abs(factor - 1) > 0.01:
+        assert len(why) == 1 and "committed" in why[0], why
+    else:
+        assert why == [], why
+
+
+TEXT = {
+    "function": lambda t: E.edit_attr(t, ("output",), "function", lambda v: "(A&B) | (B&C)"),
+    "timing_sense": lambda t: E.edit_attr(t, ("timing", "B"), "timing_sense", lambda v: "negative_unate"),
+    "when": lambda t: t.replace('"!A&B&!C"', '"@"').replace('"!A&!B&!C"', '"!A&B&!C"').replace('"@"', '"!A&!B&!C"'),
+    "related_pin": lambda t: t.replace('related_pin : "A"', '"@"').replace('related_pin : "B"', 'related_pin : "A"')
+    .replace('"@"', 'related_pin : "B"'),
+    "direction": lambda t: E.edit_attr(t, ("pin", "C"), "direction", lambda v: "inout"),
+}
+
+
+@pytest.mark.parametrize("what", sorted(TEXT))
+def test_freshness_text_attribute_changed_fails(cell, shared_run, views, what):
+    p = liberty.committed(cell, TT, views)
+    old = open(p).read()
+    new = TEXT[what](old)
+    assert new != old
+    with open(p, "w") as f:
+        f.write(new)
+    why = liberty.check_fresh(cell, {TT: p})
+    assert why, what
+
+
+# ---------------------------------------------------------------- the off-grid gate (5% or 2 ps), each side
+
+@pytest.fixture(scope="module")
+def offgrid_point(cell):
+    """The off-grid simulation, run once; the edge cases below reuse it."""
+    return {}
+
+
+@pytest.mark.parametrize("factor,passes", [(1.06, False), (1.04, True), (0.96, True), (0.94, False)])
+def test_offgrid_edges(cell, views, monkeypatch, offgrid_point, factor, passes):
+    real = liberty.simulate_point
+
+    def once(c, corner, slew, load):
+        key = (corner, round(slew, 12), round(load, 12))
+        if key not in offgrid_point:
+            offgrid_point[key] = real(c, corner, slew, load)
+        return offgrid_point[key]
+    monkeypatch.setattr(liberty, "simulate_point", once)
+    p = liberty.committed(cell, TT, views)
+    edit_table(p, "cell_rise", "A", lambda r: [[x * factor for x in row] for row in r])
+    why = liberty.check_offgrid(cell, p)
+    assert (why == []) == passes, why
+
+
+# ---------------------------------------------------------------- leakage read only once settled
+
+def test_unsettled_leakage_is_refused(cell, monkeypatch, tmp_path):
+    """Readings at 1 ns and 1 s of the leakage transient disagree for a state
+    with a slow node (the committed values come only from agreeing readings)."""
+    monkeypatch.setattr(liberty, "LEAK_AT", (1e-9, 1.0))
+    plan = liberty._jobs(cell, TT)
+    plan["jobs"] = [j for j in plan["jobs"] if j[3] == "leak"]
+    res, _ = liberty._run_all(cell, {TT: plan}, str(tmp_path))
+    with pytest.raises(AlderError, match="not settled"):
+        liberty._figures(cell, TT, plan, res)

@@ -15,7 +15,6 @@ the real table and not empty for damaged copies.  Without a kit, kit() raises
 NoKit ('nokit: ...') and every test here fails with that message.
 """
 import functools
-import os
 import re
 import time
 

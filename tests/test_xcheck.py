@@ -15,6 +15,7 @@ import pytest
 import libedit as E
 from alder import ROOT, liberty, specify, xcheck
 from alder.cell import Cell, names
+from conftest import copy_views
 
 NAME = "al_maj3_1"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
@@ -31,14 +32,8 @@ def clean(cell):
     return xcheck.run(cell)
 
 
-def _views(cell, tmp_path):
-    d = tmp_path / "views"
-    shutil.copytree(cell.views, d)
-    return str(d)
-
-
 def _damage(cell, tmp_path, corner, edit):
-    d = _views(cell, tmp_path)
+    d = copy_views(cell, tmp_path)
     p = liberty.committed(cell, corner, d)
     text = edit(open(p).read())
     with open(p, "w") as f:
@@ -237,7 +232,7 @@ def test_min_for_max_fails(cell, clean, maj3_figs, tmp_path, what, kinds, corner
 def _regenerated(cell, tmp_path, figs, mutate=None, corner=None):
     """views/ copied, then the Liberty files written afresh by alder.liberty
     from figs (mutated for `corner`, or both)."""
-    d = _views(cell, tmp_path)
+    d = copy_views(cell, tmp_path)
     for c, fig in figs.items():
         fig = copy.deepcopy(fig)
         if mutate and corner in (None, c):
@@ -292,7 +287,7 @@ def test_specify_fall_for_rise_mutant_fails(cell, clean, tmp_path, monkeypatch):
     """specify.delays giving (fall, rise) for (rise, fall): the .v written with
     it passes specify's own check (which uses the same function) but not the
     cross-check."""
-    d = _views(cell, tmp_path)
+    d = copy_views(cell, tmp_path)
     real = specify.delays
     monkeypatch.setattr(specify, "delays", lambda c, lib: ([(p, f, r) for p, r, f in real(c, lib)[0]], real(c, lib)[1]))
     specify.write(cell, d)
@@ -318,7 +313,7 @@ def test_transitions_measured_10_90_mutant_fails(cell, clean, maj3_figs, tmp_pat
 
 
 def test_datasheet_figure_changed_fails(cell, clean, tmp_path):
-    d = _views(cell, tmp_path)
+    d = copy_views(cell, tmp_path)
     md = os.path.join(d, NAME + ".md")
     text = open(md).read()
     old = [l for l in text.splitlines() if l.startswith("| A->Y | cell_fall (ns) |")][0]
@@ -326,3 +321,12 @@ def test_datasheet_figure_changed_fails(cell, clean, tmp_path):
     open(md, "w").write(text.replace(old, old.replace(v, f"{float(v) * 0.95:.4f}", 1), 1))
     bad = _fails(cell, d, ["cell_fall"], TT)
     assert any(r.where.startswith("datasheet") for r in bad)
+
+
+def test_unsettled_leakage_fails(cell, clean, monkeypatch):
+    """The cross-check reads leakage at TSTOP/2 and TSTOP; read 1 and 2 us
+    after the supply ramp, a slow state has not settled and fails."""
+    from alder.xcheck import leak
+    monkeypatch.setattr(leak, "TSTOP", 2e-6)
+    ok, rows = xcheck.run(cell)
+    assert any(r.kind == "leakage" and not r.ok and "not settled" in r.note for r in rows)

@@ -8,6 +8,15 @@ disagreement even after `make views` has refreshed the committed files.
     run(cell, views=None) -> (ok, rows)      rows: Row per checked figure
     make CELL=<cell> xcheck
 
+One module per measured quantity (arcs: delay, transition, output energy,
+max_capacitance; pins: pin capacitance and energy; leak: leakage and the
+function; quoted: specify and datasheet figures), each giving decks
+(requests) and comparisons (rows).  A bench DUT takes several driven pins
+(bench.Dut drives), so the flip-flops' entries join as further modules:
+clk->Q and clear arcs like arcs; setup, hold, recovery and removal by
+bisecting the data edge with Q read long after the clock edge, against the
+kit's rule (clk->Q pushed out by 10%).
+
 Tolerances (TOL), per entry type: `grid` on a table point, `off` between
 points (the table's own interpolation error comes on top), `floor` a part of
 the figure's natural scale under which differences do not count (only for

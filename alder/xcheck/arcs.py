@@ -89,7 +89,7 @@ def edge_duts(view, slew, load, arcs):
             pts = [(0, 1 - first), (T0, 1 - first), (T0 + r1, first), (T0 + tw, first),
                    (T0 + tw + r2, 1 - first)]
             tstop = T0 + tw + r2 + settle(view, load)
-            duts.append(bench.Dut(st, drive=(a["pin"], pts), load=load))
+            duts.append(bench.Dut(st, drives={a["pin"]: pts}, load=load))
             meta.append(dict(arc=a, state=st, first=first, t1=T0 + tw, tstop=tstop))
     return duts, meta
 
@@ -98,7 +98,8 @@ def measure_edges(view, w, k, m, load):
     """Figures of DUT k from its waveforms: {cell_rise: s, ..., rise_power: J,
     qrise/qfall: input charge (C)}; a missing crossing is a failure."""
     th, vdd = view.thresholds, view.vdd
-    t, vin, vout = w.t, w[f"v(in{k})"], w[f"v(out{k})"]
+    vname, iname = bench.vin(k, m["arc"]["pin"])
+    t, vin, vout = w.t, w[vname], w[f"v(out{k})"]
     t1, tstop, first = m["t1"], m["tstop"], m["first"]
     res = {}
     for name_d, name_t, a, b, out_rising in (("cell_rise", "rise_transition", 0, t1, True),
@@ -117,7 +118,7 @@ def measure_edges(view, w, k, m, load):
         s = T0 / 2
         e = -vdd * bench.integral(t, w[f"i(vdd{k})"], a - s if a else 0.0, b - s if b < tstop else tstop)
         res[f"{ed}_power"] = e - 0.5 * load * vdd ** 2
-        q = bench.integral(t, w[f"i(vin{k})"], a - s if a else 0.0, b - s if b < tstop else tstop)
+        q = bench.integral(t, w[iname], a - s if a else 0.0, b - s if b < tstop else tstop)
         res["q" + ("rise" if in_rising else "fall")] = -q if in_rising else q
     return res
 

@@ -3,7 +3,7 @@ supply), one plain transient, every waveform written with `wrdata` and
 measured here in Python.  Nothing is shared with alder.liberty's decks or
 its `.meas` lines.
 
-    Dut(pin_levels, drive=None, load=0.0)      one instance of the cell
+    Dut(levels, drives={pin: pwl}, load)       one instance of the cell
     transient(ctx, name, duts, tstop, tmax)    a deck to run (results cached per deck text)
     run_all(ctx, requests)                     runs decks on a pool
 """
@@ -44,11 +44,17 @@ def _ports(path, cell):
 
 
 class Dut:
-    """levels: {pin: 0/1} for tied inputs; drive: (pin, [(t, v01), ...]) a
-    piecewise-linear input; load: capacitance on the output (F)."""
+    """levels: {pin: 0/1} for tied inputs; drives: {pin: [(t, 0..1), ...]}
+    piecewise-linear inputs (a flop's CLK and D, or one pin of a gate);
+    load: capacitance on the output (F); supply: VPWR source text (default DC)."""
 
-    def __init__(self, levels, drive=None, load=0.0, supply=None):
-        self.levels, self.drive, self.load, self.supply = levels, drive, load, supply
+    def __init__(self, levels, drives=None, load=0.0, supply=None):
+        self.levels, self.drives, self.load, self.supply = levels, drives or {}, load, supply
+
+
+def vin(k, pin):
+    """Waveform names of DUT k's driven pin: its voltage and its source's current."""
+    return f"v(in{k}_{pin.lower()})", f"i(vin{k}_{pin.lower()})"
 
 
 def _deck(ctx, name, duts, tstop, tmax, out, uic=False, options=""):
@@ -64,11 +70,11 @@ def _deck(ctx, name, duts, tstop, tmax, out, uic=False, options=""):
         for p, b in d.levels.items():
             conn[p] = f"vdd{k}" if b else "0"
         probes += [f"v(out{k})", f"i(vdd{k})"]
-        if d.drive:
-            p, pts = d.drive
-            conn[p] = f"in{k}"
-            lines.append(f"Vin{k} in{k} 0 PWL(" + " ".join(f"{t:.6e} {b * v.vdd:.6g}" for t, b in pts) + ")")
-            probes += [f"v(in{k})", f"i(vin{k})"]
+        for p, pts in d.drives.items():
+            n = f"in{k}_{p.lower()}"
+            conn[p] = n
+            lines.append(f"V{n} {n} 0 PWL(" + " ".join(f"{t:.6e} {b * v.vdd:.6g}" for t, b in pts) + ")")
+            probes += list(vin(k, p))
         missing = [p for p in ctx.ports if p not in conn]
         if missing:
             raise AlderError(f"xcheck {name}: DUT {k} leaves {missing} unconnected")

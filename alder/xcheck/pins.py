@@ -41,7 +41,7 @@ def _quiet(view, slew):
             r = arcs.ramp(view, slew, True)
             tw = r + arcs.settle(view, 0.0)
             pts = [(0, 0), (arcs.T0, 0), (arcs.T0 + r, 1), (arcs.T0 + tw, 1), (arcs.T0 + tw + r, 0)]
-            duts.append(bench.Dut(st, drive=(pin, pts), load=load))
+            duts.append(bench.Dut(st, drives={pin: pts}, load=load))
             meta.append((pin, arcs.T0 + tw, arcs.T0 + tw + r + arcs.settle(view, 0.0)))
     return duts, meta
 

@@ -35,7 +35,7 @@ Without a kit every command stops with a message starting `nokit`.
 ## Per-cell steps
 
 ```
-make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet
+make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck
 make CELL=al_maj3_1 views        # after a layout/netlist change: refresh views/ from a fresh build
 make grade LAB=L1 SRC=labs/L1/al_maj3_1.py
 make block
@@ -57,9 +57,19 @@ make block
 - `xor`: diff and poly against every kit cell of the same size, four orientations.
 - `lef`: Magic `lef write -toplayer`; the committed LEF must equal a fresh one, and
   each pin must lie on its own net's shapes.
-- `lib`: NLDM tables on the kit's slew x load grid from our ngspice runs; the
-  committed Liberty must lie within 1% (or 0.5 ps) of a fresh run, read cleanly in
-  OpenSTA, and predict an off-grid point within 5% or 2 ps.
+- `lib`: NLDM tables on the kit's slew x load grid from our ngspice runs (delays,
+  transitions and pin capacitances of the worst state, energies the mean; leakage
+  per state read twice in a 1 s transient, taken only when both readings agree);
+  every number of the committed Liberty must lie within 1% of a fresh run (the runs
+  are deterministic), every text attribute equal; OpenSTA reads it with no warning;
+  an off-grid point is predicted within 5% or 2 ps.
+- `xcheck`: the independent cross-check (`alder/xcheck/`, liberty-parser, own decks,
+  waveforms measured in Python; no code shared with `alder/liberty.py`). Every entry
+  type of every committed Liberty file (delay, transition, internal power, input-pin
+  power, pin capacitance, leakage per state, cell leakage, max_capacitance, the
+  function) at tt and ss, at two grid points and one off-grid point per table, and
+  every figure the specify block and the datasheet quote. Tolerances per type are in
+  `alder/xcheck/__init__.py` (TOL); the report is `build/<cell>/xcheck/report.txt`.
 - `verilog`: the specify delays must equal the tt Liberty's at the stated point.
 
 ## Adding a cell
