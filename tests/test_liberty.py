@@ -214,11 +214,20 @@ def test_offgrid_edges(cell, views, monkeypatch, offgrid_point, factor, passes):
 # ---------------------------------------------------------------- leakage read only once settled
 
 def test_unsettled_leakage_is_refused(cell, monkeypatch, tmp_path):
-    """Readings at 1 ns and 1 s of the leakage transient disagree for a state
-    with a slow node (the committed values come only from agreeing readings)."""
-    monkeypatch.setattr(liberty, "LEAK_AT", (1e-9, 1.0))
+    """The leakage transient started from all nodes at 0 V (uic) and read at
+    0.1 ms and 1 s: the readings disagree and the state is refused (the
+    committed values come only from agreeing readings)."""
+    real = liberty._leak_deck
+
+    def from_zero(*a):
+        deck, vecs = real(*a)
+        return deck.replace(f"{liberty.LEAK_AT[1]:g} 0 {liberty.LEAK_AT[1] / 100:g}\n",
+                            f"{liberty.LEAK_AT[1]:g} 0 {liberty.LEAK_AT[1] / 100:g} uic\n"), vecs
+    monkeypatch.setattr(liberty, "_leak_deck", from_zero)
+    monkeypatch.setattr(liberty, "LEAK_AT", (1e-4, 1.0))
     plan = liberty._jobs(cell, TT)
     plan["jobs"] = [j for j in plan["jobs"] if j[3] == "leak"]
+    assert " uic\n" in plan["jobs"][0][1]
     res, _ = liberty._run_all(cell, {TT: plan}, str(tmp_path))
     with pytest.raises(AlderError, match="not settled"):
         liberty._figures(cell, TT, plan, res)
