@@ -105,3 +105,26 @@ def edit_attr(text, where, name, fn):
     if not isinstance(new, str):
         new = f"{new:.10f}"
     return text[:m.start(3)] + new + text[m.end(3):]
+
+
+TABLES = {"cell_rise": ("timing", "cell_rise"), "cell_fall": ("timing", "cell_fall"),
+          "rise_transition": ("timing", "rise_transition"), "fall_transition": ("timing", "fall_transition"),
+          "rise_power": ("out_power", "rise_power"), "fall_power": ("out_power", "fall_power"),
+          "pin_rise_power": ("pin_power", "rise_power"), "pin_fall_power": ("pin_power", "fall_power")}
+ATTRS = {"capacitance": ("pin", "capacitance"), "rise_capacitance": ("pin", "rise_capacitance"),
+         "fall_capacitance": ("pin", "fall_capacitance"), "leakage": ("leakage", "value"),
+         "cell_leakage_power": ("cell", "cell_leakage_power"), "max_capacitance": ("output", "max_capacitance")}
+
+
+def figure(kind, at=None, i=3, j=3):
+    """figure(kind, pin or when, i, j)(f) -> an edit of the text that applies
+    f to that one figure (a table point, j ignored on 1-D tables, or a value)."""
+    def with_fn(f):
+        def edit(text):
+            if kind in TABLES:
+                w, name = TABLES[kind]
+                return edit_point(text, (w, at), name, i, None if w == "pin_power" else j, f)
+            w, name = ATTRS[kind]
+            return edit_attr(text, (w, at) if at else (w,), name, lambda v: f(float(v)))
+        return edit
+    return with_fn

@@ -137,15 +137,11 @@ def test_specify_ports_changed_fails(cell, views):
 import libedit as E  # noqa: E402
 
 FRESH = {   # kind: edit of the committed text, applying f to one figure
-    "delay": lambda f: lambda t: E.edit_point(t, ("timing", "A"), "cell_rise", 3, 3, f),
-    "transition": lambda f: lambda t: E.edit_point(t, ("timing", "B"), "fall_transition", 2, 4, f),
-    "power": lambda f: lambda t: E.edit_point(t, ("out_power", "C"), "rise_power", 4, 2, f),
-    "pin power": lambda f: lambda t: E.edit_point(t, ("pin_power", "A"), "fall_power", 1, None, f),
-    "capacitance": lambda f: lambda t: E.edit_attr(t, ("pin", "C"), "capacitance", lambda v: f(float(v))),
-    "rise_capacitance": lambda f: lambda t: E.edit_attr(t, ("pin", "A"), "rise_capacitance", lambda v: f(float(v))),
-    "leakage": lambda f: lambda t: E.edit_attr(t, ("leakage", "!A&B&!C"), "value", lambda v: f(float(v))),
-    "cell_leakage_power": lambda f: lambda t: E.edit_attr(t, ("cell",), "cell_leakage_power", lambda v: f(float(v))),
-    "max_capacitance": lambda f: lambda t: E.edit_attr(t, ("output",), "max_capacitance", lambda v: f(float(v))),
+    "delay": E.figure("cell_rise", "A", 3, 3), "transition": E.figure("fall_transition", "B", 2, 4),
+    "power": E.figure("rise_power", "C", 4, 2), "pin power": E.figure("pin_fall_power", "A", 1),
+    "capacitance": E.figure("capacitance", "C"), "rise_capacitance": E.figure("rise_capacitance", "A"),
+    "leakage": E.figure("leakage", "!A&B&!C"), "cell_leakage_power": E.figure("cell_leakage_power"),
+    "max_capacitance": E.figure("max_capacitance"),
 }
 
 

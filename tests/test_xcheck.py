@@ -89,22 +89,10 @@ def test_shares_no_measuring_code():
 
 # ---------------------------------------------------------------- halved and doubled
 
-FIGURES = {   # kind: (where, how to reach the figure checked at the middle grid point)
-    "cell_rise": lambda f: lambda t: E.edit_point(t, ("timing", "A"), "cell_rise", 3, 3, f),
-    "cell_fall": lambda f: lambda t: E.edit_point(t, ("timing", "A"), "cell_fall", 3, 3, f),
-    "rise_transition": lambda f: lambda t: E.edit_point(t, ("timing", "A"), "rise_transition", 3, 3, f),
-    "fall_transition": lambda f: lambda t: E.edit_point(t, ("timing", "A"), "fall_transition", 3, 3, f),
-    "rise_power": lambda f: lambda t: E.edit_point(t, ("out_power", "A"), "rise_power", 3, 3, f),
-    "fall_power": lambda f: lambda t: E.edit_point(t, ("out_power", "A"), "fall_power", 3, 3, f),
-    "pin_rise_power": lambda f: lambda t: E.edit_point(t, ("pin_power", "A"), "rise_power", 3, None, f),
-    "pin_fall_power": lambda f: lambda t: E.edit_point(t, ("pin_power", "A"), "fall_power", 3, None, f),
-    "capacitance": lambda f: lambda t: E.edit_attr(t, ("pin", "A"), "capacitance", lambda v: f(float(v))),
-    "rise_capacitance": lambda f: lambda t: E.edit_attr(t, ("pin", "A"), "rise_capacitance", lambda v: f(float(v))),
-    "fall_capacitance": lambda f: lambda t: E.edit_attr(t, ("pin", "A"), "fall_capacitance", lambda v: f(float(v))),
-    "leakage": lambda f: lambda t: E.edit_attr(t, ("leakage", "A&!B&C"), "value", lambda v: f(float(v))),
-    "cell_leakage_power": lambda f: lambda t: E.edit_attr(t, ("cell",), "cell_leakage_power", lambda v: f(float(v))),
-    "max_capacitance": lambda f: lambda t: E.edit_attr(t, ("output",), "max_capacitance", lambda v: f(float(v))),
-}
+FIGURES = {k: E.figure(k, "A") for k in E.TABLES}     # the figure checked at the middle grid point
+FIGURES.update({k: E.figure(k, "A") for k in ("capacitance", "rise_capacitance", "fall_capacitance")})
+FIGURES.update(leakage=E.figure("leakage", "A&!B&C"), cell_leakage_power=E.figure("cell_leakage_power"),
+               max_capacitance=E.figure("max_capacitance"))
 
 
 @pytest.mark.parametrize("corner", [TT, SS])
