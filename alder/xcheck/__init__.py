@@ -27,6 +27,7 @@ issue note for the measured worst ratio per type.
 """
 import glob
 import os
+import re
 
 from alder import AlderError
 from alder.kit import kit
@@ -99,7 +100,6 @@ def liberty_files(cell, views=None):
 
 
 def _kit_thresholds(view):
-    import re
     lib = kit().sc_lib_tt if view.section == "tt" else kit().sc_lib_ss
     with open(lib) as f:
         head = f.read(200000)

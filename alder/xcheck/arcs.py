@@ -123,10 +123,6 @@ def measure_edges(view, w, k, m, load):
     return res
 
 
-def _arc_key(a):
-    return f"{a['pin']}->{a['sense']}"
-
-
 def maxcap_slews(view):
     """Slews at which max_capacitance is checked: the table's smallest and
     largest, and the one whose interpolated transition at that load is the

@@ -28,14 +28,13 @@ def rows(cell, views, by_section, sim_rows):
     from alder.xcheck import Row
     out = []
 
-    def add(view, kind, where, quoted_text, unit, key, sim=None, scale=None):
+    def add(view, kind, where, quoted_text, unit, key, sim=None):
         r = _sim(sim_rows, view.corner, kind, key)
-        value = float(quoted_text) * unit
         if sim is None and r is not None:
             sim = r.sim
-        out.append(Row(view.corner, kind, where, value, sim, True, None if sim is not None else "no simulation",
-                       scale if scale is not None else (r and r.sim and kind.endswith("power") and
-                                                        _scale(view, key)), key,
+        out.append(Row(view.corner, kind, where, float(quoted_text) * unit, sim, True,
+                       None if sim is not None else "no simulation",
+                       _scale(view) if kind.endswith("power") else None, key,
                        slack=_half_digit(quoted_text) * unit))
 
     def mid(view):
@@ -76,7 +75,7 @@ def rows(cell, views, by_section, sim_rows):
     return out
 
 
-def _scale(view, key):
+def _scale(view):
     """Energy scale of an output edge at the middle load: C VDD^2 / 2."""
     t = view.arcs[0]["tables"]["cell_rise"]
     return 0.5 * t.loads[len(t.loads) // 2] * view.vdd ** 2
