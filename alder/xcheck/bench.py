@@ -10,13 +10,14 @@ its `.meas` lines.
 import concurrent.futures as cf
 import hashlib
 import os
-import re
 import subprocess
 
 import numpy as np
 
 from alder import AlderError
+from alder.cell import subckt_pins
 from alder.kit import kit
+from alder.tools import env, spiceinit
 
 POOL = max(1, min(4, os.cpu_count() or 1))
 _CACHE = {}          # sha1 of deck text -> Waves (one pytest session, one `make xcheck`)
@@ -28,19 +29,10 @@ class Ctx:
 
     def __init__(self, cell, pex, view, workdir):
         self.cell, self.pex, self.view, self.wd = cell, os.path.abspath(pex), view, workdir
-        self.ports = _ports(self.pex, cell)
-        os.makedirs(workdir, exist_ok=True)
-        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-            f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-
-
-def _ports(path, cell):
-    text = re.sub(r"\n\+", " ", open(path).read())
-    for line in text.splitlines():
-        t = line.split()
-        if len(t) > 2 and t[0].lower() == ".subckt" and t[1] == cell:
-            return t[2:]
-    raise AlderError(f"xcheck: {path} has no .subckt {cell}")
+        self.ports = subckt_pins(self.pex, cell)
+        with open(self.pex, "rb") as f:
+            self.pex_sha = hashlib.sha1(f.read()).hexdigest()       # part of every deck's cache key
+        spiceinit(workdir)
 
 
 class Dut:
@@ -102,14 +94,13 @@ class Waves:
 
 
 def _run(ctx, name, deck):
-    key = hashlib.sha1((deck + open(ctx.pex).read()).encode()).hexdigest()
+    key = hashlib.sha1((deck + ctx.pex_sha).encode()).hexdigest()
     if key in _CACHE:
         return _CACHE[key]
     sp, out = os.path.join(ctx.wd, name + ".sp"), name + ".txt"
     with open(sp, "w") as f:
         f.write(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=ctx.wd, env=env, text=True,
+    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=ctx.wd, env=env(), text=True,
                        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     with open(os.path.join(ctx.wd, name + ".log"), "w") as f:
         f.write(p.stdout)
