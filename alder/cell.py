@@ -36,6 +36,8 @@ def model_ports(path, name):
     """(inputs, outputs) from the Verilog model's port declarations."""
     with open(path) as f:
         text = re.sub(r"//.*", "", f.read())
+    # the supply ports of the kit's convention are not logic ports
+    text = re.sub(r"`ifdef\s+USE_POWER_PINS\b.*?`endif", "", text, flags=re.S)
     m = re.search(r"\bmodule\s+%s\b(.*?)\bendmodule\b" % re.escape(name), text, re.S)
     if not m:
         raise AlderError(f"{path}: no module {name}")
@@ -86,3 +88,9 @@ class Cell:
     @property
     def outputs(self):
         return model_ports(self.model, self.name)[1]
+
+    @property
+    def flop(self):
+        """The model's storage element (alder.seq.Flop), None for a combinational cell."""
+        from alder import seq
+        return seq.flop(self)

@@ -1,0 +1,29 @@
+// al_dfrbp2h_1: positive-edge D flip-flop with asynchronous active-low reset,
+// outputs Q and Q_N.  Behavioural model in the kit's conventions: supply
+// ports only under `USE_POWER_PINS` (iverilog and Verilator read it either
+// way).  RESET_B low forces Q = 0 whatever CLK does; a rising CLK edge while
+// RESET_B is low leaves Q = 0.  `make verilog` writes views/al_dfrbp2h_1/
+// al_dfrbp2h_1.v with the specify block whose values come from the Liberty.
+`timescale 1ns/1ps
+module al_dfrbp2h_1 (
+    input  CLK,
+    input  D,
+    input  RESET_B,
+`ifdef USE_POWER_PINS
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  VPWR,
+    input  VGND,
+    input  VPB,
+    input  VNB,
+    /* verilator lint_on UNUSEDSIGNAL */
+`endif
+    output Q,
+    output Q_N
+);
+    reg q;
+    always @(posedge CLK or negedge RESET_B)
+        if (!RESET_B) q <= 1'b0;
+        else          q <= D;
+    assign Q   = q;
+    assign Q_N = ~q;
+endmodule
