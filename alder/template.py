@@ -6,7 +6,11 @@ the supplies) is what a student stub draws.
 
 Coordinates are micrometres; the cell origin is its lower-left corner.
 Single-height cells (rows=1) sit on unithd: VGND at y=0, VPWR at y=2.72.
+Double-height cells (rows=2, 5.44 tall) have VGND at y=0 and y=5.44 and a
+shared VPWR at 2.72; the upper half is the lower half mirrored, so a script
+draws it in lower-half coordinates inside `with c.upper():` (y -> 5.44 - y).
 """
+import contextlib
 import math
 
 import klayout.db as db
@@ -23,29 +27,52 @@ def snap(v):
 
 class Cell:
     def __init__(self, name, sites, rows=1):
-        if rows != 1:
-            raise ValueError("only single-height cells are drawn by this template so far")
+        if rows not in (1, 2):
+            raise ValueError(f"{name}: rows={rows!r}; the template draws single (1) or double (2) height")
         self.name, self.sites, self.rows = name, sites, rows
         self.w = round(sites * R("site.width"), 3)
         self.h = round(rows * R("site.height"), 3)
         self.ly = db.Layout()
         self.ly.dbu = DBU
         self.top = self.ly.create_cell(name)
-        self.ndiff, self.pdiff = [], []       # boxes, for the implant bands
-        self._template()
+        self.ndiff, self.pdiff = [], []       # boxes (lower-half coordinates), for the implant bands
+        self.half = 0                         # 1 inside upper(): y is mirrored about the cell's top
+        self.pdiff_upper = []                 # rows=2: the upper half's pdiff, lower-half coordinates
+        if rows == 1:
+            self._template()
+        else:
+            self._template2()
 
     # ---- drawing primitives -------------------------------------------------
+    @contextlib.contextmanager
+    def upper(self):
+        """Draw the upper half of a double-height cell in lower-half
+        coordinates: every box, label and diff is mirrored y -> h - y."""
+        assert self.rows == 2, f"{self.name}: upper() needs a double-height cell"
+        assert not self.half, f"{self.name}: upper() does not nest"
+        self.half = 1
+        try:
+            yield self
+        finally:
+            self.half = 0
+
+    def my(self, y):
+        """y of the current half in cell coordinates."""
+        return self.h - y if self.half else y
+
     def box(self, lname, x1, y1, x2, y2):
         if x2 < x1:
             x1, x2 = x2, x1
         if y2 < y1:
             y1, y2 = y2, y1
+        gy1, gy2 = (self.h - y2, self.h - y1) if self.half else (y1, y2)
         self.top.shapes(self.ly.layer(*L(lname))).insert(
-            db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-        return (x1, y1, x2, y2)
+            db.DBox(snap(x1), snap(gy1), snap(x2), snap(gy2)))
+        return (x1, y1, x2, y2)          # in the current half's coordinates
 
     def label(self, lname, text, x, y):
-        self.top.shapes(self.ly.layer(*L(lname))).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+        self.top.shapes(self.ly.layer(*L(lname))).insert(
+            db.DText(text, db.DTrans(db.DVector(snap(x), snap(self.my(y))))))
 
     def pin(self, net, lname, x1, y1, x2, y2, lx=None, ly=None):
         """A port: the drawing shape, the pin shape and the text over it."""
@@ -71,6 +98,27 @@ class Cell:
         self.box("pwell.pin", 0, 0, w, R("nwell.bottom") - R("difftap.9"))
         self.label("pwell.label", "VNB", cx, 0.0)
 
+    def _template2(self):
+        """Double height: VGND at 0 and h, VPWR shared at h/2; one nwell about
+        h/2 over both pMOS halves; VNB pwell pins in both halves."""
+        w, h, m = self.w, self.h, self.h / 2
+        self.box("prBoundary", 0, 0, w, h)
+        self.box("areaid.sc", 0, 0, w, h)
+        rw, rl = R("rail.width") / 2, R("rail.li") / 2
+        for net, y in (("VGND", 0.0), ("VPWR", m), ("VGND", h)):
+            self.pin(net, "met1", 0, y - rw, w, y + rw, ly=y)
+            self.box("li1", 0, y - rl, w, y + rl)
+            self.mcons_along(y, 0, w)
+        ext, nb = R("nwell.ext"), R("nwell.bottom")
+        self.nwell = self.box("nwell", -ext, nb, w + ext, h - nb)
+        cx = w / 2
+        self.pin("VPB", "nwell", 0, nb, w, h - nb, lx=cx, ly=m)
+        for half in (0, 1):          # the upper half is the lower one mirrored
+            self.half = half
+            self.box("pwell.pin", 0, 0, w, nb - R("difftap.9"))
+            self.label("pwell.label", "VNB", cx, 0.0)
+        self.half = 0
+
     def mcons_along(self, y, x1, x2):
         """mcons centred on y at the site pitch (x = 0.23 + 0.46k) between x1 and x2."""
         s, c = R("site.width"), R("ct.1") / 2
@@ -82,8 +130,13 @@ class Cell:
 
     # ---- devices and contacts ---------------------------------------------------
     def diff(self, kind, x1, y1, x2, y2):
+        """Diffusion of an nMOS ('n') or pMOS ('p'); in a double-height cell
+        each diff lies in one half (inside upper(): lower-half coordinates)."""
         self.box("diff", x1, y1, x2, y2)
-        (self.ndiff if kind == "n" else self.pdiff).append((x1, y1, x2, y2))
+        b = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        if self.rows == 2:
+            assert b[3] <= self.h / 2 + 1e-9, f"{self.name}: diff {b} crosses the middle rail (draw it in its half)"
+        (self.ndiff if kind == "n" else self.pdiff_upper if self.half else self.pdiff).append(b)
 
     def gate(self, x, y1, y2):
         """A vertical poly line of gate length centred on x, from y1 to y2."""
@@ -131,10 +184,30 @@ class Cell:
             assert b[3] + enc <= ntop + 1e-9, f"{self.name}: ndiff top {b[3]} not enclosed by nsdm"
         for b in self.pdiff:
             assert b[1] - enc >= pbot - 1e-9, f"{self.name}: pdiff bottom {b[1]} not enclosed by psdm"
+        if self.rows == 2:
+            return self._implants2()
         self.box("nsdm", 0, -ext, w, ntop)
         self.box("psdm", 0, pbot, w, h + ext)
         hv_bot = min(R("hvtp.bottom"), min([b[1] for b in self.pdiff], default=h) - R("hvtp.pfet"))
         self.box("hvtp", 0, hv_bot, w, h)
+
+    def _implants2(self):
+        """Double height: the single-height bands mirrored about h/2 (nsdm at
+        the bottom and the top, psdm in the middle), hvtp over each half's
+        pMOS, so that kit cells abut the lower half R0 and the upper MX."""
+        w, h, m = self.w, self.h, self.h / 2
+        ext, ntop, pbot = R("implant.ext"), R("nsdm.top"), R("psdm.bottom")
+        for b in self.pdiff_upper:
+            assert b[1] - R("psd.5a") >= pbot - 1e-9, f"{self.name}: upper pdiff {b} not enclosed by psdm"
+        self.box("nsdm", 0, -ext, w, ntop)
+        self.box("nsdm", 0, h - ntop, w, h + ext)
+        self.box("psdm", 0, pbot, w, h - pbot)
+        hv = db.Region()
+        for sign, pd in ((0, self.pdiff), (1, self.pdiff_upper)):
+            bot = min(R("hvtp.bottom"), min([b[1] for b in pd], default=m) - R("hvtp.pfet"))
+            y1, y2 = (bot, m) if sign == 0 else (m, h - bot)
+            hv.insert(db.DBox(0, snap(y1), w, snap(y2)).to_itype(DBU))
+        self.top.shapes(self.ly.layer(*L("hvtp"))).insert(hv.merged())
 
     def _merge_npc(self):
         """npc: the bounding box of all poly-contact npc, cut back to licon.4
@@ -149,7 +222,12 @@ class Cell:
         diff = db.Region(self.top.shapes(self.ly.layer(*L("diff"))))
         dl = lic.interacting(diff)
         keep = int(round(R("licon.4") / DBU))
-        npc = db.Region(reg.bbox()) - dl.sized(keep, keep, 2)
+        if self.rows == 2:       # one bounding box per half, never across the middle rail
+            mid = int(round(self.h / 2 / DBU))
+            halves = [db.Region([p for p in reg.each() if (p.bbox().center().y < mid) == (k == 0)]) for k in (0, 1)]
+            npc = db.Region([r.bbox() for r in halves if not r.is_empty()]) - dl.sized(keep, keep, 2)
+        else:
+            npc = db.Region(reg.bbox()) - dl.sized(keep, keep, 2)
         half = int(round(R("npc.1") / 2 / DBU))
         npc = npc.sized(-half, -half, 2).sized(half, half, 2)
         half = int(round(R("npc.2") / 2 / DBU))
@@ -160,6 +238,21 @@ class Cell:
         enc = int(round(R("licon.6") / DBU))
         assert (pl.sized(enc, enc, 2) - npc).is_empty(), f"{self.name}: a poly licon lacks npc enclosure"
         assert dl.separation_check(npc, keep).is_empty(), f"{self.name}: a diff licon is within licon.4 of npc"
+        self._check_npc_edges(npc)
+
+    def _check_npc_edges(self, npc):
+        """npc lies inside the cell and either reaches an edge or stays npc.2
+        inside it: kit cells (clkdlybuf4s50_1, mux2_2, dfrtp_1) draw npc up to
+        their edge, so anything between makes npc.2 against such a neighbour.
+        The neighbour is modelled as a ring of npc, npc.2 wide, round the cell."""
+        s = int(round(R("npc.2") / DBU))
+        cb = db.Box(0, 0, int(round(self.w / DBU)), int(round(self.h / DBU)))
+        assert (npc - db.Region(cb)).is_empty(), f"{self.name}: npc outside the cell boundary"
+        ring = db.Region(cb.enlarged(s, s)) - db.Region(cb)
+        bad = (npc + ring).merged().space_check(s)
+        where = ", ".join(str(e.first.bbox().to_dtype(DBU)) for e in bad.each())
+        assert bad.is_empty(), (f"{self.name}: npc between 0 and npc.2 = {R('npc.2')} um of the cell edge "
+                                f"(keep it at the edge or npc.2 inside): {where}")
 
     def finish(self):
         self._implants()
