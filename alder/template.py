@@ -147,13 +147,14 @@ class Cell:
         c = R("licon.1") / 2
         return self.box("licon", x - c, y - c, x + c, y + c)
 
-    def poly_contact(self, x, y, horizontal_li=True):
+    def poly_contact(self, x, y, horizontal_li=True, wide=False):
         """licon on a poly pad centred at (x, y): poly encloses by licon.8 in x and
-        licon.8a in y; npc around; li1 pad enclosing by li.5 in x (horizontal_li)
-        or in y.  Returns the li1 box."""
+        licon.8a in y (wide: licon.8a in x, licon.8 in y); npc around; li1 pad
+        enclosing by li.5 in x (horizontal_li) or in y.  Returns the li1 box."""
         c = R("licon.1") / 2
+        ex, ey = (R("licon.8a"), R("licon.8")) if wide else (R("licon.8"), R("licon.8a"))
         self.licon(x, y)
-        self.box("poly", x - c - R("licon.8"), y - c - R("licon.8a"), x + c + R("licon.8"), y + c + R("licon.8a"))
+        self.box("poly", x - c - ex, y - c - ey, x + c + ex, y + c + ey)
         e = R("npc.enc")
         self.box("npc", x - c - e, y - c - e, x + c + e, y + c + e)
         if horizontal_li:
