@@ -1,5 +1,10 @@
 """Cell size in sites: ours from the GDS boundary (prBoundary) or a LEF,
-the kit's from its LEF."""
+the kit's from its LEF.
+
+Sites are 0.46 um wide.  A cell's area is counted two ways (site_counts):
+in single-height (unithd) sites, where a double-height cell of N sites
+counts 2N, and in double-height equivalents, where a kit cell of M unithd
+sites counts M/2.  kit_sites(macro) is the width in sites of a kit cell."""
 import ast
 import re
 
@@ -39,7 +44,35 @@ def sites(width):
 
 
 def kit_sites(macro):
+    """Width in sites of a kit cell, from the kit LEF (all are one row tall)."""
     return sites(lef_size(kit().sc_lef, macro)[0])
+
+
+def rows(height, where="cell"):
+    """1 for a unithd cell (2.72 um), 2 for a double-height one (5.44 um)."""
+    n = height / R("site.height")
+    if abs(n - round(n)) > 1e-6 or round(n) not in (1, 2):
+        raise AlderError(f"{where}: height {height:.3f} um is not 1 or 2 rows of {R('site.height')} um")
+    return int(round(n))
+
+
+def site_counts(width, height, where="cell"):
+    """(single-height sites of area, double-height equivalents) of a cell."""
+    try:
+        single = sites(width) * rows(height, where)
+    except AlderError as e:
+        raise AlderError(str(e) if str(e).startswith(where) else f"{where}: {e}") from None
+    return single, single / 2
+
+
+def gds_counts(gds, top):
+    return site_counts(*gds_size(gds, top), where=f"{gds}: cell {top}")
+
+
+def kit_counts(macro):
+    """site_counts of a kit cell from the kit LEF: dfrtp_1 -> (20, 10.0)."""
+    k = kit()
+    return site_counts(*lef_size(k.sc_lef, macro), where=f"{k.sc_lef}: MACRO {macro}")
 
 
 def kit_peers(script):

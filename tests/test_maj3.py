@@ -8,7 +8,7 @@ from alder.stimulus import Stimulus
 def test_drc_both_tools_both_harnesses(maj3):
     res = drc.check(maj3.gds, maj3.name, maj3.sub("drc"))
     assert [(k, t) for k, t, _, _ in res] == [("tap", "magic"), ("tap", "klayout"),
-                                             ("array", "magic"), ("array", "klayout")]
+                                             ("array", "magic"), ("array", "klayout"), ("cell", "npc-edge")]
     assert all(n == 0 for _, _, n, _ in res), res
 
 

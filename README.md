@@ -42,9 +42,14 @@ make block
 ```
 
 - `drc`: Magic `drc(full)` (flattened) and the kit's KLayout deck `sky130A_mr.drc`
-  with feol, beol and offgrid on, on the cell between two kit tap cells and in a
-  two-row abutment array (row 1 mirrored, shares VPWR). The kit's tap cell is only
-  referenced; the placement files with the kit GDS resolved are check-only files in `build/`.
+  with feol, beol and offgrid on, on the cell between kit tap cells (a stack of
+  two each side for a double-height cell, the upper mirrored) and in a two-row
+  abutment array (row 1 mirrored: sharing VPWR, or VGND for double height) where
+  the cell abuts itself and kit cells that draw npc up to their edges
+  (clkdlybuf4s50_1, mux2_2, dfrtp_1) on both sides, in both X orientations and
+  in both halves.  Kit cells are only referenced; the placement files with the
+  kit GDS resolved are check-only files in `build/`.  Also our npc edge rule:
+  every npc shape touches the cell edge or stays at least npc.2 (0.27) inside.
 - `lvs`: Magic extraction against the hand schematic with netgen, judged on the
   whole report (final line, property errors, JSON counts), plus our own check that
   no signal label sits on two unconnected pieces.
@@ -54,9 +59,13 @@ make block
 - `sim`: Magic R+C extraction; ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C)
   runs every stimulus vector; the outputs must equal the Verilog model's (iverilog),
   an output between 20% and 80% of VDD counting as wrong.
-- `xor`: diff and poly against every kit cell of the same size, four orientations.
-- `lef`: Magic `lef write -toplayer`; the committed LEF must equal a fresh one, and
-  each pin must lie on its own net's shapes.
+- `xor`: diff and poly against every kit cell of the same size, four orientations
+  (met1 reported); a double-height cell also half by half (the upper half
+  mirrored back) against every kit cell of its width.
+- `lef`: Magic `lef write -toplayer`; the committed LEF must equal a fresh one,
+  each pin must lie on its own net's shapes, and the frame must fit the cell's
+  height: SITE unithd (2.72) or, double height, SITE alder2h (0.46 x 5.44,
+  declared in the LEF before the MACRO), VGND/VPWR met1 rails on the row edges.
 - `lib`: NLDM tables on the kit's slew x load grid from our ngspice runs (delays,
   transitions and pin capacitances of the worst state, energies the mean; leakage
   per state read twice in a 1 s transient, taken only when both readings agree);
