@@ -343,3 +343,26 @@ def test_kit_sites_and_both_counts(dh):
     for bad in ((3.68, 4.08), (3.68, 8.16), (3.70, 2.72)):
         with pytest.raises(AlderError, match="rows|sites"):
             area.site_counts(*bad)
+
+
+# ---- the template's own double-height frame through the same checks -----------
+def test_template_frame_through_the_infrastructure(tmp_path):
+    """alder.template.Cell(rows=2), template only: both DRCs 0 in both
+    harnesses, npc edge rule, LEF frame (SITE alder2h declared), no kit copy
+    in either half, 2 x 11 single-height sites."""
+    import shutil
+    from alder import template, xor
+    c = Cell(NAME, build=str(tmp_path / "b"))
+    os.makedirs(c.build)
+    template.Cell(NAME, SITES, rows=2).write(c.gds)
+    res = drc.check(c.gds, NAME, c.sub("drc"))
+    print("\n" + "\n".join(f"{k} {t}: {n} {w}" for k, t, n, w in res))
+    assert all(n == 0 for _, _, n, _ in res), res
+    good = str(tmp_path / "good.lef")
+    shutil.copy(lef.write(c), good)
+    ok, why = lef.check(c, good)
+    assert ok, why
+    assert lef.macro(open(good).read(), NAME)["SITE"] == "alder2h"
+    copies, text = xor.report(c.gds, NAME)
+    assert copies == [] and "lower (5.060 x 2.720 um)" in text, text
+    assert area.gds_counts(c.gds, NAME) == (22, 11.0)
