@@ -18,11 +18,17 @@ import klayout.db as db
 from alder.rules import R, L
 
 DBU = 0.001
+GRID = 0.005          # manufacturing grid (the kit deck's offgrid rule)
 
 
 def snap(v):
     """Round to the 5 nm manufacturing grid (offgrid rule) away from nothing."""
-    return round(v / 0.005) * 0.005
+    return round(v / GRID) * GRID
+
+
+def snap_up(v):
+    """Round up to the manufacturing grid (a minimum stays a minimum)."""
+    return math.ceil(round(v / GRID, 6)) * GRID
 
 
 class Cell:

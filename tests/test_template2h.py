@@ -206,3 +206,9 @@ def test_npc_stays_in_its_half():
         c.box("npc", 3.0, 1.0, 4.0, 1.5)
     c.finish()
     assert boxes(c, "npc") == [(1.0, 1.0, 2.0, 1.5), (3.0, r3(c.h - 1.5), 4.0, r3(c.h - 1.0))]
+
+
+def test_snap_up_keeps_minimums():
+    from alder.template import snap_up, GRID
+    assert snap_up(0.9073) == pytest.approx(0.91) and snap_up(0.91) == pytest.approx(0.91)
+    assert snap_up(0.905 + GRID / 10) == pytest.approx(0.91)

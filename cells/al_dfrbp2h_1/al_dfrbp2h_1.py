@@ -28,7 +28,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 from alder.rules import R                     # noqa: E402
-from alder.template import Cell, main    # noqa: E402
+from alder.template import Cell, main, snap_up    # noqa: E402
 
 NAME = "al_dfrbp2h_1"
 SITES = 11
@@ -42,11 +42,6 @@ W_N5, W_P5 = 0.64, 0.84                # master forward inverter
 W_NAND_N = 0.64                        # N10 N11
 W_N14, W_P14 = 0.65, 1.00              # Q inverter
 W_P15 = 0.64                           # Q_N inverter pfet
-
-
-def up5(v):
-    """round up to the 5 nm grid"""
-    return math.ceil(round(v / 0.005, 6)) * 0.005
 
 
 def build():
@@ -99,9 +94,9 @@ def build():
     ymp = H - ymn                                 # highest; also the p signal licon
     assert ymp + lh + li5 <= H - rail_li - lisp + 1e-9
     yb = ybot + W_FB_N + l14 + lh                 # pad row just above a 0.36 nfet
-    jb = yb + hxn + p2                            # clock jog (wide pads: licon.8 in y)
+    jb = yb + hyw + p2                            # clock jog between two rows of wide pads
     jt = jb + g
-    yt = jt + p2 + R("licon.8") + lh              # pad row just below the pfets
+    yt = jt + p2 + hyw                            # pad row just below the pfets
     assert yt + lh + l9 <= ytop - W_P + 1e-9, f"{NAME}: clock crossover does not fit the channel"
 
     def sup(x, kind, end_contact=False, top=None):
@@ -165,11 +160,13 @@ def build():
     sup(cx(L3, L4), "p")
     sup(cx(L7, L8), "n")
     sup(cx(L7, L8), "p")
-    p6L, p6M = dcon(left(L3), "p"), dcon(right(L4), "p")
+    dcon(left(L3), "p")                           # p6, joined by met1 below
+    dcon(right(L4), "p")
     bm1, bm2 = dcon(xm, "n"), dcon(xm, "p")       # m: li1 n to p between the clock columns
     c.box("li1", xm - lh, bm1[1], xm + lh, bm2[3])
     mbR = right(L8)
-    b1, b2 = dcon(mbR, "n"), dcon(mbR, "p")
+    dcon(mbR, "n")                                # mb, joined by met1 below
+    dcon(mbR, "p")
     # clock columns: X5b (ck, pad below the jog), jog X5 -> X6 (ckb), X6t (ck, pad above)
     gate(X5, R("poly.edge"), yb)
     gate(X6, R("poly.edge"), jt)
@@ -184,7 +181,7 @@ def build():
     y_l2 = y_clk + 2 * hyn + p2
     assert y_l2 + lh + l9 <= ytop - W_CLK_P + 1e-9
     kl2 = c.poly_contact(L2 - sh, y_l2, horizontal_li=False)
-    c.box("li1", kl2[0], kl2[1], kl2[2], yt + mh)               # up to the ckb met1
+    c.box("li1", kl2[0], kl2[1], kl2[2], ymp - (2 * (mh + m14) + m1sp) + mh)   # up to the ckb met1
     kl4 = c.poly_contact(L4, yb, horizontal_li=False)
     c.box("li1", kl4[0], ymn - mh, kl4[2], kl4[3])              # down to the mb met1
     y_rb = yb + 2 * hyn + p2                                     # RB pad above the mb pad
@@ -197,7 +194,7 @@ def build():
     d_lo = ybot + W_N5 + math.sqrt(l14 ** 2 - dx ** 2) + lh
     d_hi = ytop - W_P5 - math.sqrt(l9 ** 2 - dx ** 2) - lh
     assert d_lo <= d_hi, f"{NAME}: no room for the D contact"
-    y_d = up5((d_lo + d_hi) / 2)
+    y_d = snap_up((d_lo + d_hi) / 2)
     kd = c.poly_contact(L7, y_d, horizontal_li=True)
     c.pin("D", "li1", *kd)
     y_mt = y_d - lh - lisp - lh                                  # the m track below D
@@ -207,9 +204,10 @@ def build():
     c.box("li1", xm - lh, y_mt - lh, k8[2], y_mt + lh)           # m to the L8 gate
     c.box("li1", k8[0], y_mt - lh, k8[2], k8[3])
     # met1: ckb, ck, mb, p6
-    for x, y in ((ckbL, yt), (L2 - sh, yt), (x5p, yt)):
+    y_ckb = ymp - (2 * (mh + m14) + m1sp)        # ckb met1 as high as the p6 met1 allows:
+    for x, y in ((ckbL, y_ckb), (L2 - sh, y_ckb), (x5p, yt)):   # room for the router on RESET_B
         mcon(x, y)
-    m1((ckbL, yt), (x5p, yt))
+    m1((ckbL, y_ckb), (x5p, y_ckb), (x5p, yt))
     for x, y in ((ckR, yb), (x5p, yb), (x6p, yt)):
         mcon(x, y)
     m1((ckR, yb), (x6p, yb), (x6p, yt))
@@ -263,8 +261,8 @@ def build():
         dcon(xmb, "n")
         dcon(xmb, "p")
         dx = (X5 - end) - (PASS + sh + lh)                       # pad licon to the TG's ndiff corner
-        y_pp = up5(ybot + W_N + math.sqrt(max(l14 ** 2 - dx ** 2, 0)) + lh)
-        assert y_pp + hyn + p2 <= yt - hxn + 1e-9
+        y_pp = snap_up(ybot + W_N + math.sqrt(max(l14 ** 2 - dx ** 2, 0)) + lh)
+        assert y_pp + hyn + p2 <= yt - hyw + 1e-9
         kp = c.poly_contact(PASS + sh, y_pp, horizontal_li=False)
         c.box("li1", kp[0], kp[1], xmb + lh, kp[3])             # solid bars: no li1 notches
         c.box("li1", xmb - lh, yn, xmb + lh, kp[3])
@@ -311,8 +309,8 @@ def build():
     c.box("poly", U2 - gh, j1, L3 + gh, j2)
     c.gate(U2, j1, 2 * H - R("poly.edge"))
     c.gate(PASS, R("poly.edge"), 2 * H - (y_pp - hyn))              # mb: N7/P7, up to its pad
-    c.gate(X5, jb, 2 * H - (yt - hxn))                              # ckb: P6 -> P9
-    c.gate(X6, yt - hxn, 2 * H - jb)                                # ck: P4 -> P12
+    c.gate(X5, jb, 2 * H - (yt - hyw))                              # ckb: P6 -> P9
+    c.gate(X6, yt - hyw, 2 * H - jb)                                # ck: P4 -> P12
     return c
 
 
