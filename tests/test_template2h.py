@@ -146,7 +146,10 @@ def test_upper_implant_checks_fire():
 def test_diff_across_the_middle_refused():
     c = Cell("t2h", SITES, rows=2)
     with pytest.raises(AssertionError, match="crosses the middle"):
-        c.diff("p", 1.0, 2.5, 1.5, 2.9)
+        c.diff("p", 1.0, 2.5, 1.5, c.h / 2 + 0.005)
+    c.diff("p", 1.0, 2.5, 1.5, c.h / 2)          # just inside: up to the middle is its half
+    with c.upper():
+        c.diff("p", 1.0, 2.5, 1.5, c.h / 2)
 
 
 def test_upper_needs_two_rows():
