@@ -2,6 +2,8 @@
 of the cell's stimulus at each corner, and the outputs sampled at the end of
 every period must equal the Verilog model's outputs (iverilog) on the same
 stimulus.  An output between 20% and 80% of VDD counts as wrong."""
+import concurrent.futures as cf
+import hashlib
 import os
 import re
 from types import SimpleNamespace
@@ -19,31 +21,49 @@ CORNERS = {  # name: (model section, VDD, temperature C)
 }
 
 
+LEAD = 0.001   # ns before the first vector: every input then leaves x with an event
+
+
+def model_runs(cell, inputs, seqs, period, workdir, tag="tb"):
+    """Outputs of the Verilog model (iverilog) at the end of every vector of
+    every sequence: [[('0'|'1'|'x', ...) per vector] per sequence].  Each
+    sequence drives its own instance, all in one run; a shorter sequence
+    holds its last vector."""
+    outs = cell.outputs
+    if set(inputs) != set(cell.inputs):
+        raise AlderError(f"inputs {inputs} differ from the model's {cell.inputs} ({cell.model})")
+    n, m, per = len(inputs), len(outs), period * 1e9
+    tb = ["`timescale 1ns/1ps", "module tb;"]
+    for j in range(len(seqs)):
+        conn = [f".{p}(v{j}[{n - 1 - k}])" for k, p in enumerate(inputs)]
+        conn += [f".{p}(o{j}[{m - 1 - k}])" for k, p in enumerate(outs)]
+        tb += [f"  reg [{n - 1}:0] v{j};", f"  wire [{m - 1}:0] o{j};", f"  {cell.name} u{j}({', '.join(conn)});"]
+    tb += ["  initial begin", f"    #{LEAD};"]
+    for t in range(max(len(s) for s in seqs)):
+        for j, s in enumerate(seqs):
+            if t < len(s) and (t == 0 or s[t] != s[t - 1]):
+                tb.append(f"    v{j} = {n}'b{''.join(map(str, s[t]))};")
+        tb.append(f"    #{per:.4f};")
+        tb += [f'    $display("V {j} {t} %b", o{j});' for j, s in enumerate(seqs) if t < len(s)]
+    tb += ["    $finish;", "  end", "endmodule"]
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, tag + ".v"), "w") as f:
+        f.write("\n".join(tb) + "\n")
+    run(["iverilog", "-o", tag + ".vvp", tag + ".v", cell.model], workdir, tag + "_iverilog.log")
+    text = run(["vvp", "-n", tag + ".vvp"], workdir, tag + "_vvp.log")
+    res = [[None] * len(s) for s in seqs]
+    for g in re.finditer(r"^V (\d+) (\d+) (\S+)$", text, re.M):
+        res[int(g.group(1))][int(g.group(2))] = tuple(b if b in "01" else "x" for b in g.group(3))
+    if any(r is None for row in res for r in row):
+        raise AlderError(f"model simulation gave too few samples, see {workdir}")
+    return res
+
+
 def model_outputs(cell, stim, workdir):
     """[(outputs...)] per vector from the Verilog model, via iverilog."""
-    outs = cell.outputs
     if set(stim.inputs) != set(cell.inputs):
         raise AlderError(f"stimulus {stim.path}: inputs {stim.inputs} differ from the model's {cell.inputs}")
-    per = stim.period * 1e9
-    tb = ["`timescale 1ns/1ps", "module tb;"]
-    tb += [f"  reg {p};" for p in stim.inputs] + [f"  wire {p};" for p in outs]
-    conn = ", ".join(f".{p}({p})" for p in stim.inputs + outs)
-    tb += [f"  {cell.name} dut({conn});", "  initial begin"]
-    for i, v in enumerate(stim.vectors):
-        tb += ["    " + " ".join(f"{p} = 1'b{b};" for p, b in zip(stim.inputs, v)),
-               f"    #{per:.4f};",
-               f'    $display("V {i}' + " %b" * len(outs) + '", ' + ", ".join(outs) + ");"]
-    tb += ["    $finish;", "  end", "endmodule"]
-    with open(os.path.join(workdir, "tb.v"), "w") as f:
-        f.write("\n".join(tb) + "\n")
-    run(["iverilog", "-o", "tb.vvp", "tb.v", cell.model], workdir, "iverilog.log")
-    text = run(["vvp", "-n", "tb.vvp"], workdir, "vvp.log")
-    res = {}
-    for m in re.finditer(r"^V (\d+) (.*)$", text, re.M):
-        res[int(m.group(1))] = tuple(m.group(2).split())
-    if len(res) != len(stim.vectors):
-        raise AlderError(f"model simulation gave {len(res)} of {len(stim.vectors)} vectors, see {workdir}")
-    return [res[i] for i in range(len(stim.vectors))]
+    return model_runs(cell, stim.inputs, [stim.vectors], stim.period, workdir)[0]
 
 
 def spice_outputs(cell, stim, netlist, corner, workdir):
@@ -75,7 +95,7 @@ def spice_outputs(cell, stim, netlist, corner, workdir):
         raise AlderError(f"{netlist}: ports {missing} are neither supplies, stimulus inputs nor model outputs")
     deck = [f"* {cell.name} function check, {corner}",
             f".lib {kit().models} {sec}",
-            f".include {netlist}",
+            f".include {os.path.abspath(netlist)}",
             f".temp {temp}",
             ".options method=gear",
             f"Vdut vdut 0 {vdd}",
@@ -111,16 +131,20 @@ def spice_outputs(cell, stim, netlist, corner, workdir):
 
 
 def check(cell, netlist, corners=("tt", "ss")):
-    """Returns (ok, lines)."""
-    stim = Stimulus(cell.stimulus)
+    """Returns (ok, lines).  A vector is wrong when ngspice's outputs differ
+    from the model's, or the model's are x (its state unknown: a sequential
+    stimulus must begin by resetting)."""
+    stim = Stimulus(cell.stimulus, cell=cell)
     if stim.cell != cell.name:
         raise AlderError(f"stimulus {stim.path}: is for cell {stim.cell}, not {cell.name}")
     wd = cell.sub("sim")
     want = model_outputs(cell, stim, wd)
     ok, lines = True, []
-    for corner in corners:
-        got = spice_outputs(cell, stim, netlist, corner, os.path.join(wd, corner))
-        bad = [i for i in range(len(want)) if got[i] != want[i]]
+    with cf.ThreadPoolExecutor(max_workers=2) as pool:     # one ngspice per corner, two at most
+        runs = [pool.submit(spice_outputs, cell, stim, netlist, c, os.path.join(wd, c)) for c in corners]
+    for corner, r in zip(corners, runs):
+        got = r.result()
+        bad = [i for i in range(len(want)) if got[i] != want[i] or "x" in want[i]]
         ok &= not bad
         lines.append(f"{corner}: {len(want) - len(bad)}/{len(want)} vectors match the model"
                      + "".join(f"; line {stim.lines[i]} {stim.vectors[i]}: spice {got[i]} model {want[i]}"
@@ -129,11 +153,14 @@ def check(cell, netlist, corners=("tt", "ss")):
 
 
 def coverage(cell, stim, workdir):
-    """What the stimulus misses: input vectors never applied, and, for every
-    input and each of its edges, every output edge the model shows (on its
-    full truth table) on a change of that input alone that the stimulus never
-    makes by changing that input alone.  Changes of several inputs at once
-    count for nothing.  Messages: 'vector 101', 'Y fall on A fall'."""
+    """What the stimulus misses, in words (empty: full coverage).
+    Combinational cell: input vectors never applied ('vector 101'), and, for
+    every input and each of its edges, every output edge the model shows (on
+    its full truth table) on a change of that input alone that the stimulus
+    never makes by changing that input alone ('Y fall on A fall').
+    Sequential cell: see seq_coverage."""
+    if cell.flop is not None:
+        return seq_coverage(cell, stim, workdir)
     n = len(stim.inputs)
     every = [tuple((v >> (n - 1 - k)) & 1 for k in range(n)) for v in range(2 ** n)]
     full = SimpleNamespace(path=stim.path, inputs=stim.inputs, vectors=every, period=stim.period)
@@ -153,3 +180,83 @@ def coverage(cell, stim, workdir):
     seen = set().union(*(edges(a, b) for a, b in zip(stim.vectors, stim.vectors[1:])))
     return ["vector " + "".join(map(str, v)) for v in every if v not in stim.vectors] + \
            [f"{o} {oe} on {p} {ie}" for p, ie, o, oe in sorted(need - seen)]
+
+
+# ---- sequential cells: the model's reachable state graph ----------------------
+def _flip(v, k):
+    return v[:k] + (1 - v[k],) + v[k + 1:]
+
+
+def state_graph(cell, inputs, period, workdir):
+    """The model's reachable states and single-input steps, found by
+    simulating it (iverilog, one batch of sequences per depth).  A state is
+    (input vector, outputs); the walk starts from every vector the stimulus
+    rules allow first and extends every state by every single-input change
+    they allow.  Returns ({state: shortest vector sequence reaching it},
+    {(state, changed input index): next state}); states whose outputs are x
+    are walked through but kept out of both."""
+    key = (hashlib.sha256(open(cell.model, "rb").read()).hexdigest(), cell.name, tuple(inputs), period, repr(cell.flop))
+    if key not in _GRAPHS:
+        _GRAPHS[key] = _walk(cell, inputs, period, workdir)
+    return _GRAPHS[key]
+
+
+_GRAPHS = {}     # one walk per model text, inputs, period and flop in a process
+
+
+def _walk(cell, inputs, period, workdir):
+    from alder.stimulus import first_fault, step_fault
+    flop, n = cell.flop, len(inputs)
+    every = [tuple((v >> (n - 1 - k)) & 1 for k in range(n)) for v in range(2 ** n)]
+    seqs = [[v] for v in every if first_fault(inputs, v, flop) is None]
+    paths, steps, seen, depth = {}, {}, set(), 0
+    while seqs:
+        res = model_runs(cell, inputs, seqs, period, workdir, tag=f"graph{depth}")
+        depth, nxt = depth + 1, []
+        for seq, outs in zip(seqs, res):
+            s = (seq[-1], outs[-1])
+            if len(seq) > 1 and "x" not in outs[-2]:
+                k = next(i for i in range(n) if seq[-1][i] != seq[-2][i])
+                steps[((seq[-2], outs[-2]), k)] = s
+            if s in seen:
+                continue
+            seen.add(s)
+            if "x" not in s[1]:
+                paths[s] = seq
+            nxt += [seq + [w] for w in (_flip(seq[-1], k) for k in range(n))
+                    if step_fault(inputs, seq[-1], w, flop) is None]
+        seqs = nxt
+    return paths, steps
+
+
+def describe(cell, inputs, state, k=None):
+    """'CLK=0 D=1 RESET_B=1, Q=1 Q_N=0', or with k the step:
+    'RESET_B fall with CLK=1 D=0, Q=1 Q_N=0'."""
+    v, o = state
+    ins = " ".join(f"{p}={v[j]}" for j, p in enumerate(inputs) if j != k)
+    outs = " ".join(f"{p}={b}" for p, b in zip(cell.outputs, o))
+    if k is None:
+        return f"{ins}, {outs}"
+    return f"{inputs[k]} {'fall' if v[k] else 'rise'} with {ins}, {outs}"
+
+
+def seq_coverage(cell, stim, workdir):
+    """Every reachable state of the model and every single-input change from
+    it that the stimulus rules allow must occur in the stimulus: messages
+    'state CLK=0 D=1 RESET_B=1, Q=1 Q_N=0 never reached' and
+    'RESET_B fall with CLK=1 D=0, Q=1 Q_N=0'.  A vector whose model outputs
+    are x is reported by its line."""
+    paths, steps = state_graph(cell, stim.inputs, stim.period, workdir)
+    outs = model_outputs(cell, stim, workdir)
+    states = list(zip(stim.vectors, outs))
+    miss = [f"line {stim.lines[i]}: the model's outputs are x (its state is unknown; begin by resetting)"
+            for i, (_, o) in enumerate(states) if "x" in o]
+    done = set()
+    for a, b in zip(states, states[1:]):
+        diff = [k for k in range(len(stim.inputs)) if a[0][k] != b[0][k]]
+        if len(diff) == 1 and "x" not in a[1]:
+            done.add((a, diff[0]))
+    key = lambda e: (e[0][0], e[0][1], e[1])
+    miss += [f"state {describe(cell, stim.inputs, s)} never reached" for s in sorted(paths) if s not in states]
+    miss += [describe(cell, stim.inputs, *e) for e in sorted(set(steps) - done, key=key)]
+    return miss

@@ -10,6 +10,13 @@ a line, each held for one period.
     ...
 
 '#' starts a comment.  Any defect is an error naming FILE:LINE.
+
+A sequential cell (Cell.flop not None: the clock and the asynchronous
+controls read off its model) has two more rules, the same for every flop:
+  - a vector that changes the clock changes nothing else (a race otherwise,
+    in iverilog and in ngspice alike);
+  - the first vector asserts an asynchronous control (if the flop has one):
+    the model's state is x until then.
 """
 import re
 
@@ -26,11 +33,36 @@ def value(text):
     return float(m.group(1)) * SUFFIX[m.group(2)]
 
 
+def step_fault(inputs, a, b, flop):
+    """Why the step from vector a to vector b is not allowed, or None."""
+    if flop is None or flop.clock not in inputs:
+        return None
+    k = inputs.index(flop.clock)
+    others = [p for j, p in enumerate(inputs) if j != k and a[j] != b[j]]
+    if a[k] != b[k] and others:
+        return (f"changes the clock {flop.clock} together with {' '.join(others)} (a race in iverilog "
+                f"and in ngspice alike): change the clock alone")
+    return None
+
+
+def first_fault(inputs, v, flop):
+    """Why vector v may not be the first, or None."""
+    if flop is None or not flop.asyncs:
+        return None
+    want = [(p, lvl) for p, lvl, _ in flop.asyncs if p in inputs]
+    if any(v[inputs.index(p)] == lvl for p, lvl in want):
+        return None
+    return ("the first vector must assert " + " or ".join(f"{p}={lvl}" for p, lvl in want)
+            + ": the model's state is x until a reset")
+
+
 class Stimulus:
-    def __init__(self, path):
+    def __init__(self, path, cell=None):
+        """cell: the alder.cell.Cell whose flop rules apply (default: the cell
+        the file names, if the library has it)."""
         self.path = path
         self.vectors, self.lines = [], []
-        hdr = {}
+        hdr, where = {}, {}
         try:
             text = open(path).read()
         except OSError as e:
@@ -45,6 +77,7 @@ class Stimulus:
                     self._err(n, f"header line '{t[0]}' after the first vector")
                 if t[0] in hdr:
                     self._err(n, f"'{t[0]}' given twice")
+                where[t[0]] = n
                 if t[0] == "inputs":
                     if len(t) < 2 or len(set(t[1:])) != len(t) - 1:
                         self._err(n, "'inputs' needs distinct pin names")
@@ -75,6 +108,30 @@ class Stimulus:
             self._err(0, "slew must be below half the period")
         self.cell, self.inputs = hdr["cell"], hdr["inputs"]
         self.period, self.slew, self.load = hdr["period"], hdr["slew"], hdr["load"]
+        self.flop = self._flop(cell, where)
+        self._sequential_rules()
+
+    def _flop(self, cell, where):
+        from alder.cell import Cell
+        if cell is None:
+            try:
+                cell = Cell(self.cell)
+            except AlderError as e:
+                self._err(where["cell"], str(e))
+        flop = cell.flop
+        if flop is not None and flop.clock not in self.inputs:
+            self._err(where["inputs"], f"'inputs' lacks the clock {flop.clock} of {cell.name}")
+        return flop
+
+    def _sequential_rules(self):
+        f, ins = self.flop, self.inputs
+        why = first_fault(ins, self.vectors[0], f)
+        if why:
+            self._err(self.lines[0], why)
+        for i in range(1, len(self.vectors)):
+            why = step_fault(ins, self.vectors[i - 1], self.vectors[i], f)
+            if why:
+                self._err(self.lines[i], f"vector '{' '.join(map(str, self.vectors[i]))}' {why}")
 
     def _err(self, line, msg):
         raise AlderError(f"stimulus {self.path}:{line}: {msg}")

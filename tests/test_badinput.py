@@ -176,3 +176,115 @@ def test_kit_paths_only_in_kit_module():
              + glob.glob(os.path.join(ROOT, "tests", "*.py")) if not p.endswith(os.path.join("alder", "kit.py"))}
     assert {p: v for p, v in found.items() if v} == {}
     assert _kit_path_literals(os.path.join(ROOT, "alder", "kit.py"))     # the scan sees them
+
+
+# ---- a sequential cell's stimulus: the clock changes alone; reset first --------
+FLOP_STIM = os.path.join(ROOT, "tests", "cases", "al_dfrbp2h_1.stim")
+
+
+def _flop_stim(tmp_path, edit):
+    """A copy of the flop's stimulus with edit(vector lines, all lines) applied;
+    returns (path, 1-based line numbers of the vectors)."""
+    lines = open(FLOP_STIM).read().splitlines()
+    vec = [i for i, l in enumerate(lines) if l.split("#")[0].strip()[:1] in ("0", "1")]
+    edit(vec, lines)
+    p = tmp_path / "flop.stim"
+    p.write_text("\n".join(lines) + "\n")
+    return str(p), vec
+
+
+def _set(lines, i, v):
+    lines[i] = "  " + "   ".join(v) + "        # edited"
+
+
+def _first_clock_step(vec, lines):
+    """Index into vec of the first vector that changes CLK."""
+    clk = [lines[i].split()[0] for i in vec]
+    return next(j for j in range(1, len(vec)) if clk[j] != clk[j - 1])
+
+
+@pytest.mark.parametrize("other,value", [("D", 1), ("RESET_B", 2)])
+def test_flop_stimulus_clock_changing_with_another_input(tmp_path, other, value):
+    """The first CLK edge of the stimulus, with D (or RESET_B) flipped in the
+    same vector: a race; the error names the line and both pins."""
+    at = {}
+
+    def edit(vec, lines):
+        j = _first_clock_step(vec, lines)
+        v = lines[vec[j]].split()[:3]
+        v[value] = "1" if v[value] == "0" else "0"
+        _set(lines, vec[j], v)
+        at["line"] = vec[j] + 1
+    p, _ = _flop_stim(tmp_path, edit)
+    with pytest.raises(AlderError) as e:
+        Stimulus(p)
+    assert f"{p}:{at['line']}:" in str(e.value)
+    assert f"changes the clock CLK together with {other}" in str(e.value), e.value
+
+
+def test_flop_stimulus_clock_alone_and_d_with_reset_are_allowed(tmp_path):
+    """Just inside the rule: an extra vector that changes D and RESET_B
+    together (no clock change), and one that then changes the clock alone."""
+    def edit(vec, lines):
+        a = lines[vec[0]].split()[:3]                     # CLK=0 D=1 RESET_B=0
+        assert a == ["0", "1", "0"], a
+        b = [a[0], "0", "1"]                               # D and RESET_B change together
+        c = ["1", "0", "1"]                                # then the clock alone
+        lines[vec[0] + 1:vec[0] + 1] = ["  " + "   ".join(b), "  " + "   ".join(c), "  " + "   ".join(b)]
+    p, _ = _flop_stim(tmp_path, edit)
+    s = Stimulus(p)
+    assert len(s.vectors) == len(Stimulus(FLOP_STIM).vectors) + 3
+
+
+@pytest.mark.parametrize("first,fault", [("0 1 1", True), ("1 1 1", True), ("1 1 0", False), ("0 0 0", False)])
+def test_flop_stimulus_must_begin_by_resetting(tmp_path, first, fault):
+    """A vector put before the stimulus's first (CLK=0 D=1 RESET_B=0): with
+    RESET_B high it is refused at its line, with RESET_B low (either clock
+    level) accepted."""
+    def edit(vec, lines):
+        lines.insert(vec[0], "  " + first)
+    p, vec = _flop_stim(tmp_path, edit)
+    if fault:
+        with pytest.raises(AlderError) as e:
+            Stimulus(p)
+        assert f"{p}:{vec[0] + 1}:" in str(e.value) and "must assert RESET_B=0" in str(e.value), e.value
+    else:
+        Stimulus(p)
+
+
+def test_flop_stimulus_without_the_clock(tmp_path):
+    def edit(vec, lines):
+        n = next(i for i, l in enumerate(lines) if l.startswith("inputs"))
+        lines[n] = "inputs  D RESET_B CLKX"
+    p, _ = _flop_stim(tmp_path, edit)
+    n = next(i for i, l in enumerate(open(p).read().splitlines()) if l.startswith("inputs"))
+    with pytest.raises(AlderError, match=re.escape(f"{p}:{n + 1}: 'inputs' lacks the clock CLK")):
+        Stimulus(p)
+
+
+def test_stimulus_for_an_unknown_cell(tmp_path):
+    p = tmp_path / "x.stim"
+    p.write_text("# a comment\ncell al_nonesuch_1\ninputs A\nperiod 2n\nslew 50p\nload 5f\n0\n")
+    with pytest.raises(AlderError, match=re.escape(f"{p}:2: no cell al_nonesuch_1")):
+        Stimulus(str(p))
+
+
+def test_flop_stimulus_race_stops_sim_before_anything_runs(tmp_path):
+    """sim.check on a racing stimulus: the error names FILE:LINE, and what was
+    already in the build folder is left as it was."""
+    from alder import sim
+    from alder.cell import Cell
+
+    def edit(vec, lines):
+        j = _first_clock_step(vec, lines)
+        v = lines[vec[j]].split()[:3]
+        v[1] = "1" if v[1] == "0" else "0"
+        _set(lines, vec[j], v)
+    p, _ = _flop_stim(tmp_path, edit)
+    c = Cell("al_dfrbp2h_1", stimulus=p, build=str(tmp_path / "b"))
+    keep = c.sub("sim", "tt", "earlier.log")
+    open(keep, "w").write("earlier run\n")
+    with pytest.raises(AlderError, match=re.escape(p) + r":\d+: .*changes the clock CLK together with D"):
+        sim.check(c, c.schematic)
+    assert open(keep).read() == "earlier run\n"
+    assert sorted(os.listdir(os.path.dirname(keep))) == ["earlier.log"]
