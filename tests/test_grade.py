@@ -1,7 +1,11 @@
-"""Lab L1 grader: the reference passes, the stub fails with a clear report,
-the reference grown by one site fails the area regression, and a voter input
-contact removed fails LVS."""
+"""Lab graders.  L1: the reference passes, the stub fails with a clear
+report, the reference grown by one site fails the area regression, and a
+voter input contact removed fails LVS.  L3 (the double-height flop): the
+stub fails clearly, the reference grown by one site fails the area check,
+and the area is shown in double-height and unithd sites beside the kit's
+flops.  The L3 damaged layouts are in test_damage.py."""
 import os
+import re
 
 
 from conftest import ROOT, alder
@@ -10,8 +14,8 @@ REF = os.path.join(ROOT, "cells", "al_maj3_1", "al_maj3_1.py")
 STUB = os.path.join(ROOT, "labs", "L1", "al_maj3_1.py")
 
 
-def _grade(src):
-    rc, out = alder("grade", "--lab", "L1", "--src", str(src))
+def _grade(src, lab="L1"):
+    rc, out = alder("grade", "--lab", lab, "--src", str(src))
     lines = {l[6:].strip(): l[:4] for l in out.splitlines() if l[:4] in ("PASS", "FAIL")}
     return rc, out, lines
 
@@ -27,7 +31,7 @@ def _variant(tmp_path, name, old, new):
 def test_reference_passes():
     rc, out, lines = _grade(REF)
     assert rc == 0, out
-    assert len(lines) == 6 and set(lines.values()) == {"PASS"}, out
+    assert len(lines) == 7 and set(lines.values()) == {"PASS"}, out
     assert "8 sites" in out and "sky130_fd_sc_hd__maj3_1: 8" in out
 
 
@@ -55,3 +59,49 @@ def test_voter_input_contact_removed_fails(tmp_path):
     rc, out, lines = _grade(p)
     assert rc == 1, out
     assert lines["LVS against the schematic"] == "FAIL", out
+
+
+# ---- L3 -------------------------------------------------------------------------
+REF3 = os.path.join(ROOT, "cells", "al_dfrbp2h_1", "al_dfrbp2h_1.py")
+STUB3 = os.path.join(ROOT, "labs", "L3", "al_dfrbp2h_1.py")
+KIT_FLOPS = {"sky130_fd_sc_hd__dfrtp_1": (20, "10"), "sky130_fd_sc_hd__dfstp_1": (21, "10.5"),
+             "sky130_fd_sc_hd__dfbbp_1": (26, "13")}
+
+
+def _sites(script):
+    return int(re.search(r"^SITES = (\d+)$", open(script).read(), re.M).group(1))
+
+
+def test_l3_stub_fails_clearly():
+    rc, out, lines = _grade(STUB3, "L3")
+    assert rc == 1, out
+    assert len(lines) == 7, out
+    assert lines["layout script runs"] == "PASS"
+    assert lines["LVS against the schematic"] == "FAIL"
+    assert lines["extracted ngspice (tt, ss) matches the Verilog model"] == "FAIL"
+    assert lines["LEF: pins on their shapes, SITE and height"] == "FAIL"
+    assert "pin CLK is not in the LEF" in out
+    assert "FAIL" in out.splitlines()[-1]
+
+
+def test_l3_area_in_both_counts_beside_the_kit_flops():
+    """The stub (the template, as wide as the reference's SITES) passes the
+    area check; the report counts it and the kit's flops both ways."""
+    rc, out, lines = _grade(STUB3, "L3")
+    assert lines["area no larger than the reference"] == "PASS", out
+    n = _sites(REF3)
+    assert f"{n} double-height sites = {2 * n} unithd sites ({n * 0.46:.2f} x 5.44 um)" in out, out
+    for m, (one, dbl) in KIT_FLOPS.items():
+        assert f"{m}: {one} unithd = {dbl} double-height" in out, out
+
+
+def test_l3_grown_by_one_site_fails_area(tmp_path):
+    n = _sites(REF3)
+    src = open(REF3).read()
+    p = tmp_path / "grown.py"
+    p.write_text(src.replace(f"SITES = {n}\n", f"SITES = {n + 1}\n"))
+    rc, out, lines = _grade(p, "L3")
+    assert rc == 1, out
+    assert lines["area no larger than the reference"] == "FAIL", out
+    assert f"{n + 1} double-height sites = {2 * n + 2} unithd sites" in out
+    assert f"reference {n} double-height sites" in out
