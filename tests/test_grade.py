@@ -7,6 +7,7 @@ flops.  The L3 damaged layouts are in test_damage.py."""
 import os
 import re
 
+import pytest
 
 from conftest import ROOT, alder
 
@@ -72,8 +73,13 @@ def _sites(script):
     return int(re.search(r"^SITES = (\d+)$", open(script).read(), re.M).group(1))
 
 
-def test_l3_stub_fails_clearly():
-    rc, out, lines = _grade(STUB3, "L3")
+@pytest.fixture(scope="module")
+def l3_stub():
+    return _grade(STUB3, "L3")
+
+
+def test_l3_stub_fails_clearly(l3_stub):
+    rc, out, lines = l3_stub
     assert rc == 1, out
     assert len(lines) == 7, out
     assert lines["layout script runs"] == "PASS"
@@ -84,15 +90,29 @@ def test_l3_stub_fails_clearly():
     assert "FAIL" in out.splitlines()[-1]
 
 
-def test_l3_area_in_both_counts_beside_the_kit_flops():
+def test_l3_area_in_both_counts_beside_the_kit_flops(l3_stub):
     """The stub (the template, as wide as the reference's SITES) passes the
     area check; the report counts it and the kit's flops both ways."""
-    rc, out, lines = _grade(STUB3, "L3")
+    rc, out, lines = l3_stub
     assert lines["area no larger than the reference"] == "PASS", out
     n = _sites(REF3)
     assert f"{n} double-height sites = {2 * n} unithd sites ({n * 0.46:.2f} x 5.44 um)" in out, out
     for m, (one, dbl) in KIT_FLOPS.items():
         assert f"{m}: {one} unithd = {dbl} double-height" in out, out
+
+
+def test_l3_single_height_fails_lef_and_area(tmp_path):
+    """The stub drawn one row tall: its LEF is a consistent unithd cell, but
+    not the lab's double-height cell; the area check refuses the height."""
+    src = open(STUB3).read()
+    assert src.count("rows=2") == 1
+    p = tmp_path / "onerow.py"
+    p.write_text(src.replace("rows=2", "rows=1"))
+    rc, out, lines = _grade(p, "L3")
+    assert rc == 1, out
+    assert lines["LEF: pins on their shapes, SITE and height"] == "FAIL", out
+    assert "height 2.72 um: the lab's cell is 2 rows (5.44 um)" in out, out
+    assert lines["area no larger than the reference"] == "FAIL", out
 
 
 def test_l3_grown_by_one_site_fails_area(tmp_path):
