@@ -18,11 +18,17 @@ import klayout.db as db
 from alder.rules import R, L
 
 DBU = 0.001
+GRID = 0.005          # manufacturing grid (the kit deck's offgrid rule)
 
 
 def snap(v):
     """Round to the 5 nm manufacturing grid (offgrid rule) away from nothing."""
-    return round(v / 0.005) * 0.005
+    return round(v / GRID) * GRID
+
+
+def snap_up(v):
+    """Round up to the manufacturing grid (a minimum stays a minimum)."""
+    return math.ceil(round(v / GRID, 6)) * GRID
 
 
 class Cell:
@@ -147,13 +153,14 @@ class Cell:
         c = R("licon.1") / 2
         return self.box("licon", x - c, y - c, x + c, y + c)
 
-    def poly_contact(self, x, y, horizontal_li=True):
+    def poly_contact(self, x, y, horizontal_li=True, wide=False):
         """licon on a poly pad centred at (x, y): poly encloses by licon.8 in x and
-        licon.8a in y; npc around; li1 pad enclosing by li.5 in x (horizontal_li)
-        or in y.  Returns the li1 box."""
+        licon.8a in y (wide: licon.8a in x, licon.8 in y); npc around; li1 pad
+        enclosing by li.5 in x (horizontal_li) or in y.  Returns the li1 box."""
         c = R("licon.1") / 2
+        ex, ey = (R("licon.8a"), R("licon.8")) if wide else (R("licon.8"), R("licon.8a"))
         self.licon(x, y)
-        self.box("poly", x - c - R("licon.8"), y - c - R("licon.8a"), x + c + R("licon.8"), y + c + R("licon.8a"))
+        self.box("poly", x - c - ex, y - c - ey, x + c + ex, y + c + ey)
         e = R("npc.enc")
         self.box("npc", x - c - e, y - c - e, x + c + e, y + c + e)
         if horizontal_li:
