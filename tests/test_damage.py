@@ -250,3 +250,167 @@ def test_lef_pin_touching_its_net_fails(maj3, tmp_path, d1, d2, on):
         assert pin == [], why
     else:
         assert len(pin) == 1 and pin[0].startswith("pin A: li1 RECT") and "not on the shapes of net A" in pin[0], why
+
+
+# ==== L3: the double-height flop's reference layout, damaged, through the grader ====
+# Each damage edits a copy of the reference GDS (build/al_dfrbp2h_1) and runs
+# the L3 grader's own check (alder.grade.checks) that must catch it.  'A setup
+# value halved' is a Liberty damage, tested with the cross-check.
+import importlib.util  # noqa: E402
+import sys  # noqa: E402
+
+from alder import grade  # noqa: E402
+from test_seqsim import built_flop  # noqa: E402
+
+FLOP = "al_dfrbp2h_1"
+LVS3 = "LVS against the schematic"
+DRC3 = "DRC (Magic full + KLayout deck; tap|cell|tap and 2-row array)"
+SIM3 = "extracted ngspice (tt, ss) matches the Verilog model"
+LEF3 = "LEF: pins on their shapes, SITE and height"
+
+
+@pytest.fixture(scope="module")
+def dfr():
+    return built_flop()
+
+
+@pytest.fixture(scope="module")
+def dfr_at():
+    """The reference script's local coordinates (build()'s variables at its
+    return): X5 the lower clock column of N6/P6, xm the m contact, L3 and
+    y_rb the RESET_B pad, ...  A renamed variable fails here, loudly."""
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", FLOP, FLOP + ".py")
+    spec = importlib.util.spec_from_file_location("ref_" + FLOP, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    got = {}
+
+    def prof(frame, event, arg):
+        if event == "return" and frame.f_code is mod.build.__code__:
+            got.update(frame.f_locals)
+    sys.setprofile(prof)
+    try:
+        mod.build()
+    finally:
+        sys.setprofile(None)
+    return got
+
+
+def _graded(dfr, tmp_path, edit, *titles):
+    """{title: (ok, lines)} of the grader's checks on the reference GDS after edit."""
+    c = _damaged(dfr, tmp_path, edit)
+    checks = dict(grade.checks(c, dfr))
+    return {t: checks[t]() for t in titles}
+
+
+def _texts(ly, cell, layer, name):
+    return [s for s in cell.shapes(ly.layer(*L(layer))).each() if s.is_text() and s.text_string == name]
+
+
+def test_l3_clk_and_d_labels_swapped(dfr, tmp_path):
+    def edit(ly, cell):
+        for a, b in (("CLK", "D"), ("D", "CLK")):
+            (s,) = _texts(ly, cell, "li1.label", a)
+            t = s.text
+            t.string = b.lower()          # lower case first: no name clash mid-swap
+            s.text = t
+        for s in cell.shapes(ly.layer(*L("li1.label"))).each():
+            if s.is_text() and s.text_string in ("clk", "d"):
+                t = s.text
+                t.string = t.string.upper()
+                s.text = t
+    r = _graded(dfr, tmp_path, edit, LVS3, SIM3)
+    ok, why = r[LVS3]
+    assert not ok and any("pins differ" in w for w in why), why
+    ok, why = r[SIM3]
+    assert not ok and "tt: 53/53" not in why[0], why
+
+
+def test_l3_master_feedback_cut(dfr, dfr_at, tmp_path):
+    """Diffusion cut 0.025 um wide between N6/P6's gate (column X5) and the m
+    contact, in both strips of the lower half: the feedback NAND no longer
+    drives m.  LVS sees it; so does the function check (a reset with CLK=1
+    no longer clears the master; Q comes back at the release)."""
+    v = dfr_at
+    x1 = v["X5"] + v["gh"] + 0.015
+    assert x1 + 0.025 <= v["xm"] - v["lh"] - 0.005
+
+    def edit(ly, cell):
+        li = ly.layer(*L("diff"))
+        reg = db.Region(cell.shapes(li))
+        cut = db.Region(db.DBox(x1, 0, x1 + 0.025, v["H"]).to_itype(ly.dbu))
+        assert (reg & cut).count() == 2              # the n and the p strip
+        cell.shapes(li).clear()
+        cell.shapes(li).insert(reg - cut)
+    r = _graded(dfr, tmp_path, edit, LVS3, SIM3)
+    ok, why = r[LVS3]
+    assert not ok and "netlists do not match" in why, why
+    ok, why = r[SIM3]
+    stim = open(Cell(FLOP).stimulus).read().splitlines()
+    n = next(i + 1 for i, l in enumerate(stim) if "reset released after a clock edge" in l
+             and "reset asserted with CLK=1, stored Q=1" in stim[i - 2])
+    assert not ok and f"line {n} (1, 0, 1): spice ('1', '0') model ('0', '1')" in why[0], why
+
+
+def test_l3_only_contact_of_reset_removed(dfr, dfr_at, tmp_path):
+    """The RESET_B pad's licon: the one contact of the poly that gates N8, P8
+    (lower half) and N11, P11 (upper)."""
+    c = _damaged(dfr, tmp_path, _delete_at("licon", dfr_at["L3"], dfr_at["y_rb"]))
+    ok, why = dict(grade.checks(c, dfr))[LVS3]()
+    assert not ok and any("pins differ" in w and "RESET_B" in w for w in why), why
+
+
+def _right_gap(ly, cell, pin_rect):
+    """(x of the nearest li1 of another net right of the pin, within its y band)."""
+    li = db.Region(cell.begin_shapes_rec(ly.layer(*L("li1")))).merged()
+    _, x1, y1, x2, y2 = pin_rect
+    c = db.DPoint((x1 + x2) / 2, (y1 + y2) / 2)
+    others = db.Region([p for p in li.each() if not p.to_dtype(ly.dbu).inside(c)])
+    band = others & db.Region(db.DBox(x2, y1, x2 + 2, y2).to_itype(ly.dbu))
+    return min(p.bbox().to_dtype(ly.dbu).left for p in band.each())
+
+
+@pytest.mark.parametrize("space,clean", [(0.165, False), (0.17, True)])
+def test_l3_spacing_cut(dfr, tmp_path, space, clean):
+    """D's li1 pad lengthened to the right until it is `space` from the m
+    wire (li.3: 0.17): 5 nm short of the rule both DRCs fail (li.3 in each
+    harness), at the rule both pass."""
+    (d,) = lef.pin_rects(open(lef.write(dfr)).read())["D"]
+    assert abs(R("li.3") - 0.17) < 1e-9
+
+    def edit(ly, cell):
+        xr = _right_gap(ly, cell, d)
+        assert xr - d[3] > 0.17, xr
+        cell.shapes(ly.layer(*L("li1"))).insert(db.DBox(d[3] - 0.01, d[2], xr - space, d[4]))
+    ok, why = _graded(dfr, tmp_path, edit, DRC3)[DRC3]
+    assert ok == clean, why
+    if not clean:
+        for kind in ("tap", "array"):
+            assert any(w.startswith(f"magic {kind}: ") and "li.3" in w for w in why), why
+            assert any(w.startswith(f"klayout {kind}: ") and "li.3" in w for w in why), why
+
+
+@pytest.mark.parametrize("how,caught", [("moved 5 nm up", True), ("moved 0.2 um right", True),
+                                        ("shrunk 5 nm at the top", False)])
+def test_l3_pin_moved(dfr, tmp_path, how, caught):
+    """CLK's li1.pin box (and its label): moved 5 nm up it sticks out of the
+    CLK li1 (LVS still matches: only the LEF check sees it); moved 0.2 um
+    right it leaves the pad (the label too: LVS fails as well); shrunk 5 nm
+    at the top it stays on CLK's li1 and passes."""
+    def edit(ly, cell):
+        (t,) = _texts(ly, cell, "li1.label", "CLK")
+        pins = [s for s in cell.shapes(ly.layer(*L("li1.pin"))).each() if s.dbox.contains(t.text_dpos)]
+        assert len(pins) == 1
+        b = pins[0].dbox
+        if how.startswith("moved"):
+            tr = db.DTrans(db.DVector(0, 0.005) if "up" in how else db.DVector(0.2, 0))
+            pins[0].transform(tr)
+            t.transform(tr)
+        else:
+            pins[0].dbox = db.DBox(b.left, b.bottom, b.right, b.top - 0.005)
+    r = _graded(dfr, tmp_path, edit, LEF3, LVS3)
+    ok, why = r[LEF3]
+    assert ok != caught, why
+    if caught:
+        assert any(w.startswith("pin CLK") for w in why), why
+    assert r[LVS3][0] == (how != "moved 0.2 um right"), r[LVS3]

@@ -1,9 +1,10 @@
 """Lab graders.  L1: the reference passes, the stub fails with a clear
 report, the reference grown by one site fails the area regression, and a
 voter input contact removed fails LVS.  L3 (the double-height flop): the
-stub fails clearly, the reference grown by one site fails the area check,
-and the area is shown in double-height and unithd sites beside the kit's
-flops.  The L3 damaged layouts are in test_damage.py."""
+reference passes every check, the stub fails clearly, a one-row cell fails
+the LEF and area checks, the reference grown by one site fails the area
+check, and the area is shown in double-height and unithd sites beside the
+kit's flops.  The L3 damaged layouts are in test_damage.py."""
 import os
 import re
 
@@ -113,6 +114,16 @@ def test_l3_single_height_fails_lef_and_area(tmp_path):
     assert lines["LEF: pins on their shapes, SITE and height"] == "FAIL", out
     assert "height 2.72 um: the lab's cell is 2 rows (5.44 um)" in out, out
     assert lines["area no larger than the reference"] == "FAIL", out
+
+
+def test_l3_reference_passes():
+    rc, out, lines = _grade(REF3, "L3")
+    assert rc == 0, out
+    assert len(lines) == 7 and set(lines.values()) == {"PASS"}, out
+    n = _sites(REF3)
+    assert f"{n} double-height sites = {2 * n} unithd sites" in out
+    assert "tt: 53/53 vectors match the model" in out and "ss: 53/53 vectors match the model" in out
+    assert "SITE alder2h, " in out and " x 5.44 um, pins CLK D Q Q_N RESET_B VGND VNB VPB VPWR on their shapes" in out
 
 
 def test_l3_grown_by_one_site_fails_area(tmp_path):

@@ -1,28 +1,50 @@
 """A sequential cell through the function check: the flop's stimulus covers
 the model's reachable state graph (every state, every single-input change),
 deleting any vector is caught, an x from the model is a mismatch, and ngspice
-on the netlist matches the Verilog model at tt and ss with period margin at ss.
-
-Netlist: the hand schematic (cells/al_dfrbp2h_1/al_dfrbp2h_1.spice) until the
-reference layout exists; the extracted one is tested in test_damage.py and the
-grader tests."""
+matches the Verilog model at tt and ss on the hand schematic and on the
+extracted (R+C) netlist of the reference layout, with period margin at ss.
+Damaged layouts caught by the L3 grader are in test_damage.py."""
 import dataclasses
 import os
 import re
 
 import pytest
 
-from alder import AlderError, sim
+from alder import AlderError, extract, sim
 from alder.cell import Cell
+from alder.kit import kit
 from alder.stimulus import Stimulus
 
 NAME = "al_dfrbp2h_1"
 INPUTS = ["CLK", "D", "RESET_B"]
+_BUILT = []
+
+
+def built_flop():
+    """al_dfrbp2h_1 built from its reference script into build/al_dfrbp2h_1
+    (GDS and R+C netlist), once per test session."""
+    if not _BUILT:
+        from alder.steps import step_gds
+        kit()
+        c = Cell(NAME)
+        step_gds(None, c)
+        extract.pex_netlist(c.gds, c.name, c.sub("pex"))
+        _BUILT.append(c)
+    return _BUILT[0]
+
+
+def pex(c):
+    return os.path.join(c.build, "pex", c.name + ".pex.spice")
 
 
 @pytest.fixture(scope="module")
 def flop():
     return Cell(NAME)
+
+
+@pytest.fixture(scope="module")
+def dfr():
+    return built_flop()
 
 
 def _copy(tmp_path, text, name="s.stim"):
@@ -177,20 +199,28 @@ def test_schematic_matches_model_tt_ss(flop):
     assert lines == ["tt: 53/53 vectors match the model", "ss: 53/53 vectors match the model"]
 
 
+def test_extracted_matches_model_tt_ss(dfr):
+    ok, lines = sim.check(dfr, pex(dfr))
+    assert ok, lines
+    assert lines == ["tt: 53/53 vectors match the model", "ss: 53/53 vectors match the model"]
+
+
 def _period(tmp_path, per):
     text = re.sub(r"(?m)^period\s+\S+", f"period  {per}", open(Cell(NAME).stimulus).read())
     return Cell(NAME, stimulus=_copy(tmp_path, text, f"p{per}.stim"), build=str(tmp_path / f"b{per}"))
 
 
-@pytest.mark.parametrize("per,ok", [("1n", True), ("0.4n", False)])
-def test_period_margin_at_ss(tmp_path, per, ok):
+@pytest.mark.parametrize("frac,ok", [(0.6, True), (0.25, False)])
+def test_period_margin_at_ss(dfr, tmp_path, frac, ok):
     """Every timing relation in the stimulus (setup, hold, recovery, removal:
-    one period each; clk->Q before the sample: 0.98 period less half the slew)
-    scales with the period.  At half the period (1 ns) the schematic still
-    matches at ss, so the stimulus's 2 ns leave each at least 1 ns of slack;
-    at 0.4 ns the check sees the outputs late."""
-    c = _period(tmp_path, per)
-    got, lines = sim.check(c, c.schematic, corners=("ss",))
+    one period each; clk->Q and Q_N before the sample: 0.98 period less half
+    the slew) scales with the period.  At 0.6 of its period the extracted
+    netlist still matches at ss, so each has at least 40% of the period
+    (0.8 ns of 2 ns) as slack; at a quarter of it the check sees the outputs
+    late (measured: 1.1 ns passes, 1.0 ns fails on Q_N after a capture of 0)."""
+    per = Stimulus(dfr.stimulus).period * frac
+    c = _period(tmp_path, f"{per * 1e9:.3f}n")
+    got, lines = sim.check(c, pex(dfr), corners=("ss",))
     assert got == ok, lines
 
 
