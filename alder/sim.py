@@ -1,7 +1,14 @@
 """Function check: ngspice on the extracted (R+C) netlist runs every vector
 of the cell's stimulus at each corner, and the outputs sampled at the end of
 every period must equal the Verilog model's outputs (iverilog) on the same
-stimulus.  An output between 20% and 80% of VDD counts as wrong."""
+stimulus.  An output between 20% and 80% of VDD counts as wrong, and so does
+an x from the model (a flop's state before its first reset).
+
+coverage(): what a stimulus misses.  A combinational cell is judged on its
+truth table; a sequential one (Cell.flop) on the model's reachable state
+graph (state_graph: states are (input vector, outputs), found by simulating
+the model in batches), every state and every single-input step the stimulus
+rules allow."""
 import concurrent.futures as cf
 import hashlib
 import os

@@ -288,3 +288,25 @@ def test_flop_stimulus_race_stops_sim_before_anything_runs(tmp_path):
         sim.check(c, c.schematic)
     assert open(keep).read() == "earlier run\n"
     assert sorted(os.listdir(os.path.dirname(keep))) == ["earlier.log"]
+
+
+def test_flop_stimulus_race_through_make_keeps_gds_and_pex(tmp_path):
+    """`alder sim --cell al_dfrbp2h_1 --stim BAD`: exit 2 naming FILE:LINE;
+    the GDS and R+C netlist built before it are left as they were."""
+    b = tmp_path / "b"
+    rc, out = alder("pex", "--cell", "al_dfrbp2h_1", "--build", str(b))
+    assert rc == 0, out
+    keep = {p: _digest(os.path.join(b, p)) for p in ("al_dfrbp2h_1.gds", "pex/al_dfrbp2h_1.pex.spice")}
+    at = {}
+
+    def edit(vec, lines):
+        j = _first_clock_step(vec, lines)
+        v = lines[vec[j]].split()[:3]
+        v[1] = "1" if v[1] == "0" else "0"
+        _set(lines, vec[j], v)
+        at["line"] = vec[j] + 1
+    p, _ = _flop_stim(tmp_path, edit)
+    rc, out = alder("sim", "--cell", "al_dfrbp2h_1", "--build", str(b), "--stim", p)
+    assert rc == 2, out
+    assert f"{p}:{at['line']}:" in out and "changes the clock CLK together with D" in out, out
+    assert {q: _digest(os.path.join(b, q)) for q in keep} == keep
