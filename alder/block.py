@@ -1,14 +1,21 @@
 """The al_tmr_reg block: an ORFS (sky130hd) run and its sign-off.
 
-    run() -> (ok, report_lines)
+    run(standin=False) -> (ok, report_lines)
 
 runs OpenROAD-flow-scripts from scratch in build/block (block/config.mk: an
-8-bit register kept three times in kit flops, voted by 8 hand-instanced
-al_maj3_1), then every sign-off check; each check adds a PASS/FAIL line and
-run() is ok only if all pass:
+8-bit register kept three times in 24 hand-instanced al_dfrbp2h_1, our
+double-height flop on alder2h rows, voted by 8 hand-instanced al_maj3_1),
+then every sign-off check; each check adds a PASS/FAIL line and run() is ok
+only if all pass:
 
-  flow      make exit code, 6_final.{gds,v,odb,spef,sdc} written, exactly the 8
-            hand instances vote[i].u_maj of al_maj3_1 and 24 kit flops in 6_final.v
+  views     our cells' committed views (views/<cell>/ LEF and tt Liberty,
+            build/<cell>/<cell>.gds, cells/<cell>/<cell>.spice) were used
+  flow      make exit code, 6_final.{gds,v,odb,spef,sdc} written, exactly the
+            hand instances vote[i].u_maj (al_maj3_1) and vote[i].u_r0..2
+            (al_dfrbp2h_1) and no kit flop in 6_final.v
+  rails     alder.rails (block/rails.tcl) on 2_floorplan.odb and on 6_final.odb:
+            one net per met1 rail, rows on their site's pattern, every placed
+            instance on rails of its own nets, the 24 flops GROUND/POWER/GROUND
   route     detailed-route log ends with "Number of violations = 0", the
             DRT report is empty, no antenna violations
   merge     the GDS merge found a GDS cell for every LEF cell, no orphans
@@ -16,21 +23,20 @@ run() is ok only if all pass:
             with pin shapes (datatype 16) copied to drawing (20) on li1..met5
   magic     Magic drc(full) on the flattened 6_final.gds
   lvs       Magic extraction of 6_final.gds against write_cdl of 6_final.odb
-            with the kit's cell SPICE and our transistor schematic (no black
-            boxes), escaped names renamed, judged by alder.lvs.judge
-  sdc       OpenSTA's view of 6_final.sdc equals block/spec.json (alder.sdc)
-  rcx       6_final.spef extracted with the platform's one (nominal) RCX model
-  sta       OpenSTA: one corner, kit tt Liberty + our tt view, 6_final.v/.sdc/.spef;
-            no warning or error, every al_maj3_1 output timed, setup and hold slack >= 0
+            with the kit's cell SPICE and our transistor schematics, escaped
+            names renamed, judged by alder.lvs.judge; no black box but the
+            device models, our cells compared at transistor level
+  sdc, rcx, sta   alder.blocksta (constraints = block/spec.json, nominal RC,
+            one tt corner, slack >= 0, reg-to-reg / recovery / removal paths
+            through every al_dfrbp2h_1)
 
 Reproducible: detailed route uses OR_SEED from block/config.mk, NUM_CORES=2.
-The Liberty of al_maj3_1 is the committed view
-views/al_maj3_1/al_maj3_1__tt_025C_1v80.lib; run(lib=...) may point the whole
-run at another file for experiments, and the 'liberty' check then FAILS, so
-a stand-in can never pass as sign-off.
+run(standin=True) is a development aid only: the flop's LEF, Liberty, GDS
+and (empty) schematic come from alder.standin in build/standin/; the
+'views' check and LVS (black box) then FAIL, so a stand-in never passes as
+sign-off.
 """
 import hashlib
-import json
 import os
 import re
 import shutil
@@ -39,28 +45,15 @@ import time
 
 from alder import ROOT, AlderError
 from alder.kit import kit
+from alder.blockcfg import (BLOCK, CONFIG, COUNT, DESIGN, FLOP, LOGS, MAJ, MAKEVARS, REPORTS, RESULTS,
+                            RUN, SIGNOFF, SPEC, Report, committed, default_views, record, res, spec, views)
+from alder.blocksta import check_constraints, check_rcx, check_sta, mk_var as _mk_var, tt_libs  # noqa: F401
+from alder import rails
 
-DESIGN = "al_tmr_reg"
-CELL = "al_maj3_1"
-BLOCK = os.path.join(ROOT, "block")
-CONFIG = os.path.join(BLOCK, "config.mk")
-SPEC = os.path.join(BLOCK, "spec.json")
-RUN = os.path.join(ROOT, "build", "block")
-RESULTS = os.path.join(RUN, "results", "sky130hd", DESIGN, "base")
-LOGS = os.path.join(RUN, "logs", "sky130hd", DESIGN, "base")
-REPORTS = os.path.join(RUN, "reports", "sky130hd", DESIGN, "base")
-SIGNOFF = os.path.join(RUN, "signoff")
-CELL_LIB = os.path.join(ROOT, "views", CELL, CELL + "__tt_025C_1v80.lib")
-CELL_LEF = os.path.join(ROOT, "views", CELL, CELL + ".lef")
-CELL_SPICE = os.path.join(ROOT, "cells", CELL, CELL + ".spice")
-CELL_GDS = os.path.join(ROOT, "build", CELL, CELL + ".gds")
-N_VOTERS = 8
-N_FLOPS = 24
+STANDIN = os.path.join(ROOT, "build", "standin", FLOP)
+NOFIX = os.path.join(ROOT, "build", "block_nopdnfix")
 PIN_LAYERS = range(67, 73)          # li1, met1..met5: pin datatype 16 -> drawing 20
-
-
-def _res(name):
-    return os.path.join(RESULTS, name)
+_res = res          # the older name, kept for callers
 
 
 def _tail(path, n=15):
@@ -71,42 +64,31 @@ def _tail(path, n=15):
         return []
 
 
-class Report:
-    def __init__(self):
-        self.lines, self.ok = [], True
-
-    def check(self, name, ok, detail=""):
-        self.ok &= bool(ok)
-        self.lines.append(f"[{'PASS' if ok else 'FAIL'}] {name}" + (f": {detail}" if detail else ""))
-        return ok
-
-    def note(self, text):
-        self.lines.append(f"       {text}")
-
-
 # ---------------------------------------------------------------- the flow
-def _flow_env(lib):
+def flow_env(v=None):
+    """The flow's environment: the caller's make variables dropped, our cells'
+    views (v, default the run's) given to config.mk where they differ from it."""
+    v = v or views()
     e = dict(os.environ)
-    for v in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):  # not the caller's make
-        e.pop(v, None)
-    e.pop("ALDER_MAJ3_LIB", None)
-    if lib:
-        e["ALDER_MAJ3_LIB"] = os.path.abspath(lib)
+    for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):  # not the caller's make
+        e.pop(k, None)
+    for (cell, kind), var in MAKEVARS.items():
+        e.pop(var, None)
+        if os.path.abspath(v[cell][kind]) != committed(cell)[kind]:
+            e[var] = os.path.abspath(v[cell][kind])
     e["OMP_NUM_THREADS"] = "1"
     return e
 
 
-def flow(lib=None):
-    """ORFS from scratch in build/block; returns (make exit code, log path)."""
+def flow():
+    """ORFS from scratch in build/block with the recorded views; returns (make exit code, log path)."""
     fh = os.environ.get("FLOW_HOME", "")
     if not fh or not os.path.isfile(os.path.join(fh, "Makefile")):
         raise AlderError("FLOW_HOME does not point at OpenROAD-flow-scripts (no Makefile there)")
-    shutil.rmtree(RUN, ignore_errors=True)
-    os.makedirs(RUN)
     log = os.path.join(RUN, "flow.log")
     with open(log, "w") as f:
         p = subprocess.run(["make", "-f", os.path.join(fh, "Makefile"), f"DESIGN_CONFIG={CONFIG}"],
-                           cwd=RUN, env=_flow_env(lib), stdin=subprocess.DEVNULL,
+                           cwd=RUN, env=flow_env(), stdin=subprocess.DEVNULL,
                            stdout=f, stderr=subprocess.STDOUT)
     return p.returncode, log
 
@@ -123,18 +105,20 @@ def check_flow(rep, rc, log):
         for l in _tail(log):
             rep.note(l)
     need = ["6_final.gds", "6_final.v", "6_final.odb", "6_final.spef", "6_final.sdc"]
-    missing = [n for n in need if not os.path.isfile(_res(n)) or os.path.getsize(_res(n)) == 0]
+    missing = [n for n in need if not os.path.isfile(res(n)) or os.path.getsize(res(n)) == 0]
     rep.check("flow: final results written", not missing, "missing " + ", ".join(missing) if missing else "")
     if missing:
         return False
-    inst = _instances(_res("6_final.v"))
-    voters = sorted(n for m, n in inst if m == CELL)
-    want = sorted(f"\\vote[{i}].u_maj" for i in range(N_VOTERS))
-    rep.check(f"flow: {CELL} instances", voters == want,
-              f"{len(voters)} ({', '.join(voters[:3])}{' ...' if len(voters) > 3 else ''})")
-    flops = [n for m, n in inst if re.match(r"sky130_fd_sc_hd__df", m)]
-    rep.check("flow: kit flops (3 x 8)", len(flops) == N_FLOPS, f"{len(flops)} sky130_fd_sc_hd__df*")
-    return rc == 0 and voters == want
+    inst = _instances(res("6_final.v"))
+    ok = True
+    for cell, names in ((MAJ, ["u_maj"]), (FLOP, ["u_r0", "u_r1", "u_r2"])):
+        got = sorted(n for m, n in inst if m == cell)
+        want = sorted(f"\\vote[{i}].{u}" for i in range(8) for u in names)
+        ok &= rep.check(f"flow: {cell} instances", got == want and len(got) == COUNT[cell],
+                        f"{len(got)} ({', '.join(got[:3])}{' ...' if len(got) > 3 else ''})")
+    kitff = [n for m, n in inst if re.match(r"sky130_fd_sc_hd__(df|dl|sdf|edf)", m)]
+    rep.check("flow: no kit flops or latches", not kitff, f"{len(kitff)} ({', '.join(kitff[:3])})" if kitff else "")
+    return rc == 0 and ok
 
 
 def check_route(rep):
@@ -181,7 +165,7 @@ def pins_to_drawing(gds, out):
 
 def check_drc(rep, gds=None, top=DESIGN, workdir=None):
     from alder import drc
-    gds = gds or _res("6_final.gds")
+    gds = gds or res("6_final.gds")
     wd = workdir or os.path.join(SIGNOFF, "drc")
     os.makedirs(wd, exist_ok=True)
     g20 = os.path.join(wd, top + "_pins20.gds")
@@ -203,20 +187,24 @@ def extract(gds=None, workdir=None):
     from alder.extract import lvs_netlist
     wd = workdir or os.path.join(SIGNOFF, "ext")
     os.makedirs(wd, exist_ok=True)
-    return lvs_netlist(gds or _res("6_final.gds"), DESIGN, wd)
+    return lvs_netlist(gds or res("6_final.gds"), DESIGN, wd)
 
 
 def schematic(workdir=None):
-    """write_cdl of 6_final.odb (kit cell SPICE + our transistor schematic as
-    masters), escaped names renamed, and one file with every subcircuit."""
+    """write_cdl of 6_final.odb (kit cell SPICE + our cells' hand schematics as
+    masters), escaped names renamed, and one file with every subcircuit.  The
+    kit's SPICE already names the devices as Magic extracts them
+    (X.. sky130_fd_pr__nfet_01v8), so no device-name mapping is needed."""
     from alder.tools import run
     k = kit()
+    v = views()
+    ours = [v[c]["spice"] for c in sorted(COUNT)]
     wd = workdir or os.path.join(SIGNOFF, "lvs")
     os.makedirs(wd, exist_ok=True)
     cdl = os.path.join(wd, DESIGN + ".cdl")
     with open(os.path.join(wd, "write_cdl.tcl"), "w") as f:
-        f.write(f"read_db {{{_res('6_final.odb')}}}\n"
-                f"write_cdl -include_fillers -masters {{{k.sc_spice} {CELL_SPICE}}} {{{cdl}}}\n")
+        f.write(f"read_db {{{res('6_final.odb')}}}\n"
+                f"write_cdl -include_fillers -masters {{{' '.join([k.sc_spice] + ours)}}} {{{cdl}}}\n")
     run(["openroad", "-no_splash", "-exit", "write_cdl.tcl"], wd, "write_cdl.log")
     if not os.path.isfile(cdl) or os.path.getsize(cdl) == 0:
         raise AlderError(f"write_cdl wrote no {cdl}")
@@ -225,7 +213,7 @@ def schematic(workdir=None):
         raise AlderError(f"{cdl}: escaped names left after renaming")
     out = os.path.join(wd, DESIGN + ".schem.spice")
     with open(out, "w") as f:
-        for p in (k.sc_spice, CELL_SPICE):
+        for p in [k.sc_spice] + ours:
             f.write(open(p).read().rstrip() + "\n\n")
         f.write(text)
     return out
@@ -241,15 +229,16 @@ def lvs(layout_sp, schem_sp, workdir):
     for bb in re.findall(r"cell (\S+) are black boxes", text):
         if not bb.startswith("sky130_fd_pr__"):        # only the device models may be
             bad.append(f"black box {bb}")
-    if f"Circuit 1: {CELL} " not in text:
-        bad.append(f"{CELL} was not compared at transistor level")
+    for c in sorted(COUNT):
+        if f"Circuit 1: {c} " not in text:
+            bad.append(f"{c} was not compared at transistor level")
     return bad
 
 
 def check_lvs(rep, layout_sp, schem_sp):
     wd = os.path.join(SIGNOFF, "lvs")
     bad = lvs(layout_sp, schem_sp, wd)
-    rep.check("LVS magic extraction vs write_cdl + kit SPICE + our schematic", not bad,
+    rep.check("LVS magic extraction vs write_cdl + kit SPICE + our schematics (no black box)", not bad,
               "Circuits match uniquely" if not bad else "; ".join(bad))
     rep.note(f"report: {os.path.relpath(os.path.join(wd, 'lvs.out'), ROOT)}")
     return not bad
@@ -260,7 +249,7 @@ def _join(text):
 
 
 def swap_nets(layout_sp, out):
-    """Copy the layout netlist with the D nets of two flops (different D) swapped.
+    """Copy the layout netlist with the D nets of two of our flops (different D) swapped.
     Returns (flop1, flop2, net1, net2)."""
     text = _join(open(layout_sp).read())
     lines = text.splitlines()
@@ -275,7 +264,7 @@ def swap_nets(layout_sp, out):
         t = lines[i].split()
         if not t or t[0].lower() == ".ends":
             break
-        if t[0][0] in "Xx" and t[-1].startswith("sky130_fd_sc_hd__dfrtp") and "D" in ports.get(t[-1], []):
+        if t[0][0] in "Xx" and t[-1] == FLOP and "D" in ports.get(t[-1], []):
             flops.append((i, ports[t[-1]].index("D") + 1))
     for a in range(len(flops)):
         for b in range(a + 1, len(flops)):
@@ -291,177 +280,74 @@ def swap_nets(layout_sp, out):
     raise AlderError(f"{layout_sp}: no two flops with different D nets")
 
 
-# ---------------------------------------------------------------- STA
-def spec():
-    """block/spec.json: the constraints' specification (the one place of its values)."""
-    return json.load(open(SPEC))
-
-
-def tt_libs(lib=None):
-    """[(corner, Liberty)] of sign-off: the kit's tt and our tt view (or lib)."""
-    return [("tt", kit().sc_lib_tt), ("tt", lib or CELL_LIB)]
-
-
-def check_constraints(rep, sdc=None, workdir=None):
-    """OpenSTA's view of the SDC (6_final.sdc) equals block/spec.json (alder.sdc.compare);
-    an SDC OpenSTA warns about or that cannot be parsed FAILS.  Returns the differences."""
-    from alder import sdc as sdcmod
-    sdc = sdc or _res("6_final.sdc")
-    wd = workdir or os.path.join(SIGNOFF, "sdc")
-    try:
-        v = sdcmod.view([p for _, p in tt_libs()], _res("6_final.v"), DESIGN, sdc, wd)
-        bad = sdcmod.compare(v, spec())
-    except AlderError as e:                           # OpenSTA warned, or the text is bad
-        bad = [str(e)]
-    rep.check("SDC: constraints as OpenSTA holds them equal block/spec.json", not bad,
-              f"{len(bad)} differences in {sdc}" if bad else os.path.relpath(SPEC, ROOT))
-    for b in bad[:20]:
-        rep.note(b)
-    return bad
-
-
-def _mk_var(path, name):
-    """The value of `export NAME = ...` in a make file, $(PLATFORM_DIR) = its folder."""
-    for l in open(path):
-        m = re.match(rf"\s*export\s+{name}\s*[?:]?=\s*(\S+)", l)
-        if m:
-            return m.group(1).replace("$(PLATFORM_DIR)", os.path.dirname(os.path.abspath(path)))
-    return None
-
-
-def check_rcx(rep, log=None, platform_mk=None):
-    """6_final.spef was extracted with the platform's RCX_RULES (sky130hd config.mk),
-    a file of one model (DensityModel 0), used once at ext_model_index 0: one
-    nominal RC corner, no min/max."""
-    log = log or os.path.join(LOGS, "6_report.log")
-    mk = platform_mk or os.path.join(os.environ.get("FLOW_HOME", ""), "platforms", "sky130hd", "config.mk")
-    bad = []
-    rules = _mk_var(mk, "RCX_RULES") if os.path.isfile(mk) else None
-    if not rules or not os.path.isfile(rules):
-        bad.append(f"{mk}: no RCX_RULES file ({rules})")
-    else:
-        models = re.findall(r"^DensityModel\s+(\d+)", open(rules).read(), re.M)
-        if models != ["0"]:
-            bad.append(f"{rules}: models {models}, the platform's one nominal model expected")
-    text = open(log).read() if os.path.isfile(log) else ""
-    idx = re.findall(r"Defined process_corner \S+ with ext_model_index (\d+)", text)
-    used = re.findall(r"Reading extraction model file (\S+)", text)
-    if idx != ["0"]:
-        bad.append(f"{log}: process corners at ext_model_index {idx}, expected one at 0")
-    if len(used) != 1 or not rules or os.path.realpath(used[0]) != os.path.realpath(rules):
-        bad.append(f"{log}: extraction rules {used}, expected the platform's {rules}")
-    rep.check("STA: SPEF extracted with the platform's nominal RC (one RCX model, index 0)", not bad,
-              "; ".join(bad) if bad else os.path.relpath(rules, os.environ.get("FLOW_HOME", "/")))
-    return not bad
-
-
-def _sta_tcl(libs, sdc):
-    corners = list(dict.fromkeys(c for c, _ in libs))
-    many = len(corners) > 1
-    voters = " ".join(f"{{vote[{i}].u_maj/Y}}" for i in range(N_VOTERS))
-    t = f"define_corners {' '.join(corners)}\n" if many else ""
-    t += "".join(f"read_liberty {'-corner ' + c + ' ' if many else ''}{{{p}}}\n" for c, p in libs)
-    return t + f"""read_verilog {{{_res('6_final.v')}}}
-link_design {DESIGN}
-read_sdc {{{sdc}}}
-read_spef {{{_res('6_final.spef')}}}
-foreach l [get_libs *] {{ puts "LIB [get_name $l] [get_property $l filename]" }}
-puts "SCENES [sta::scenes]"
-check_setup -verbose
-report_checks -path_delay max -fields {{slew cap}}
-report_checks -path_delay min -fields {{slew cap}}
-foreach p [list {voters}] {{
-  set pin [get_pins $p]
-  set lc [llength [get_timing_edges -to $pin]]
-  puts "VOTER $p arcs=$lc slack=[get_property $pin slack_max]"
-}}
-puts "WNS [sta::worst_slack -max]"
-puts "WHS [sta::worst_slack -min]"
-report_tns
-"""
-
-
-def check_sta(rep, lib=None, sdc=None, workdir=None, libs=None):
-    """OpenSTA on 6_final.v + 6_final.spef with sdc (default 6_final.sdc) and libs
-    ([(corner, Liberty)], default tt_libs(lib)).  Asserts one corner reading
-    exactly the kit's tt and our tt view, no warning or error, every al_maj3_1
-    output timed, setup and hold worst slack >= 0.  Returns (wns, whs) in ns."""
-    from alder.tools import run
-    libs = libs or tt_libs(lib)
-    wd = workdir or os.path.join(SIGNOFF, "sta")
-    os.makedirs(wd, exist_ok=True)
-    with open(os.path.join(wd, "sta.tcl"), "w") as f:
-        f.write(_sta_tcl(libs, os.path.abspath(sdc or _res("6_final.sdc"))))
-    out = run(["sta", "-no_splash", "-exit", "sta.tcl"], wd, "sta.log", check_rc=False)
-    read = re.findall(r"^LIB (\S+) (.+)$", out, re.M)
-    scenes = (re.findall(r"^SCENES (.*)$", out, re.M) or [""])[0].split()
-    want = [kit().sc_lib_tt, CELL_LIB]
-    corner = spec()["corner"]
-    ok = (len(scenes) == corner["scenes"] and sorted(n for n, _ in read) == sorted(corner["libraries"])
-          and sorted(os.path.realpath(p) for _, p in read) == sorted(os.path.realpath(p) for p in want))
-    rep.check("STA: one corner, tt Libertys only (kit tt + our tt view)", ok,
-              f"corners {scenes}, libraries {[n for n, _ in read]}"
-              + ("" if ok else f" from {[p for _, p in read]}, expected {want}"))
-    warn = [l for l in out.splitlines() if re.search(r"\b(warning|error)\b", l, re.I)]
-    rep.check("STA: no warnings or errors", not warn, f"{len(warn)} lines" if warn else "")
-    for l in warn[:10]:
-        rep.note(l)
-    mine = [l for l in warn if CELL in l]
-    rep.check(f"STA: nothing about {CELL}", not mine, f"{len(mine)} lines" if mine else "")
-    vo = re.findall(r"^VOTER (\S+) arcs=(\d+) slack=(\S+)", out, re.M)
-    timed = [v for v in vo if int(v[1]) == 3 and re.match(r"-?[\d.]+(e-?\d+)?$", v[2])]
-    rep.check(f"STA: {CELL} outputs timed (3 arcs each, finite slack)", len(timed) == N_VOTERS,
-              f"{len(timed)}/{N_VOTERS}")
-    wns = re.search(r"^WNS (\S+)", out, re.M)
-    whs = re.search(r"^WHS (\S+)", out, re.M)
-    try:
-        wns, whs = float(wns.group(1)), float(whs.group(1))
-    except (AttributeError, ValueError):
-        rep.check("STA: worst slack reported", False, f"see {os.path.join(wd, 'sta.log')}")
-        return None, None
-    rep.check("STA: setup worst slack >= 0", wns >= 0, f"{wns:.3f} ns")
-    rep.check("STA: hold worst slack >= 0", whs >= 0, f"{whs:.3f} ns")
-    return wns, whs
-
-
 # ---------------------------------------------------------------- all
 def _sha(p):
     return hashlib.sha1(open(p, "rb").read()).hexdigest()[:12]
 
 
-def run(lib=None):
+def standin_views():
+    """The committed views, the flop's replaced by stand-ins written to build/standin/."""
+    from alder import standin
+    v = default_views()
+    v[FLOP] = standin.write(STANDIN)
+    return v
+
+
+def check_views(rep, v):
+    """PASS only if every view of our cells is the committed one (views/, cells/,
+    build/<cell>/<cell>.gds)."""
+    odd = sorted(f"{c} {k}: {p}" for c in v for k, p in v[c].items() if p != committed(c)[k])
+    return rep.check("views: our cells' committed views and built GDS", not odd,
+                     "STAND-IN (not sign-off): " + "; ".join(odd) if odd else ", ".join(sorted(COUNT)))
+
+
+def _inputs(rep, v):
+    """Every view file exists; a missing GDS of ours is built as `make CELL=<cell> gds` would."""
+    for c in sorted(COUNT):
+        if not os.path.isfile(v[c]["gds"]) and v[c]["gds"] == committed(c)["gds"]:
+            from alder.cell import Cell
+            from alder.steps import step_gds
+            step_gds(None, Cell(c))
+        missing = [p for p in v[c].values() if not os.path.isfile(p)]
+        if missing:
+            rep.check(f"inputs: views of {c}", False, "missing " + ", ".join(missing))
+            return False
+        rep.note(f"{c}: " + "  ".join(f"{k} {_sha(p)}" for k, p in sorted(v[c].items())))
+    return True
+
+
+def floorplan_unfixed(workdir=NOFIX):
+    """Synthesis + floorplan without the PDN fix, in its own folder, with the
+    views the last run used; returns the floorplan database."""
+    return rails.unfixed_floorplan(workdir, flow_env())
+
+
+def run(standin=False):
     """Flow from scratch + every sign-off check.  Returns (ok, lines).
-    lib: another Liberty for al_maj3_1 (experiments only; fails the 'liberty' check)."""
+    standin: the flop's stand-in views (development only; the run FAILS)."""
     kit()                                             # 'nokit' first
     t0 = time.monotonic()
     shutil.rmtree(RUN, ignore_errors=True)            # nothing of an earlier run survives
     rep = Report()
-    use_lib = os.path.abspath(lib) if lib else CELL_LIB
-    rep.check("liberty: the committed view " + os.path.relpath(CELL_LIB, ROOT),
-              not lib and os.path.isfile(CELL_LIB),
-              "missing" if not lib and not os.path.isfile(CELL_LIB)
-              else (f"OVERRIDDEN by {use_lib} (not sign-off)" if lib else ""))
-    if not os.path.isfile(use_lib):
-        rep.check("inputs", False, f"no Liberty {use_lib}; the flow cannot run")
+    v = standin_views() if standin else default_views()
+    check_views(rep, v)
+    if not _inputs(rep, v):
         return False, rep.lines
-    for p in (CELL_LEF, CELL_SPICE):
-        if not os.path.isfile(p):
-            rep.check("inputs", False, f"missing {p}")
-            return False, rep.lines
-    if not os.path.isfile(CELL_GDS):                  # as `make CELL=al_maj3_1 gds`
-        from alder.cell import Cell
-        from alder.steps import step_gds
-        step_gds(None, Cell(CELL))
-    rep.note(f"{CELL}: gds {_sha(CELL_GDS)}  lef {_sha(CELL_LEF)}  lib {_sha(use_lib)}  spice {_sha(CELL_SPICE)}")
+    record(v)
 
-    rc, log = flow(lib)
+    rc, log = flow()
     t_flow = time.monotonic() - t0
     rep.note(f"flow wall time {t_flow:.1f} s (log {os.path.relpath(log, ROOT)})")
     rt = re.findall(r"^5_2_route\s+\S+\s+\S+\s+([0-9a-f]{8,})", open(log).read(), re.M)
     if rt:
         rep.note(f"routed odb sha1 {rt[-1]} (same inputs and seed give the same hash)")
+    fp = res("2_floorplan.odb")
+    if os.path.isfile(fp):
+        rails.check_rails(rep, "floorplan", fp, os.path.join(SIGNOFF, "rails_floorplan"), all_placed=False)
     if not check_flow(rep, rc, log):
         return False, rep.lines
+    rails.check_rails(rep, "final", res("6_final.odb"), os.path.join(SIGNOFF, "rails_final"),
+                      all_placed=True, want_dh=COUNT[FLOP])
     check_route(rep)
     check_merge(rep)
     check_drc(rep)
@@ -470,7 +356,7 @@ def run(lib=None):
     check_lvs(rep, lay, sch)
     check_constraints(rep)
     check_rcx(rep)
-    check_sta(rep, use_lib)
+    check_sta(rep)
     total = time.monotonic() - t0
     rep.note(f"wall time: flow {t_flow:.1f} s, sign-off {total - t_flow:.1f} s, total {total:.1f} s")
     return rep.ok, rep.lines
@@ -478,6 +364,6 @@ def run(lib=None):
 
 if __name__ == "__main__":
     import sys
-    ok, lines = run(lib=os.environ.get("ALDER_BLOCK_LIB") or None)
+    ok, lines = run(standin=os.environ.get("ALDER_BLOCK_STANDIN") == "1")
     print("\n".join(lines))
     sys.exit(0 if ok else 1)

@@ -1,21 +1,28 @@
 """The al_tmr_reg block: one ORFS run from scratch per pytest session
 (module-scoped fixture; nothing is reused across sessions), every sign-off
 check must pass; plus cheap negative controls on that run's own files
-(damaged copies in tmp_path, STA or parsing only, no second flow run)."""
+(damaged copies in tmp_path: STA, rail check or parsing only), and one
+floorplan-only run without the PDN fix, which the rail check must fail.
+
+ALDER_BLOCK_STANDIN=1 runs the block on the flop's stand-in views (a
+development aid while the real views are being made): test_block_signoff
+then FAILS by design (views, LVS), the other tests still run."""
 import os
 import re
 
 import pytest
 
-from alder import AlderError, block, sdc
+from alder import AlderError, block, blockcfg, rails, sdc
 from alder.kit import NoKit, kit
 
 SPEC = block.spec()          # block/spec.json: the one place of the spec's values
+STANDIN = os.environ.get("ALDER_BLOCK_STANDIN") == "1"
+FLOP, MAJ = blockcfg.FLOP, blockcfg.MAJ
 
 
 @pytest.fixture(scope="module")
 def signoff():
-    ok, lines = block.run()
+    ok, lines = block.run(standin=STANDIN)
     print("\n".join(lines))
     return ok, lines
 
@@ -26,10 +33,13 @@ def test_block_signoff(signoff):
     assert not fails, "\n".join(lines)
     assert ok
     names = " ".join(l for l in lines if l.startswith("[PASS]"))
-    for what in ("flow: make exit code", "route: detailed-route violations", "merge:", "DRC klayout",
-                 "DRC magic", "LVS", "STA: setup worst slack", "STA: hold worst slack",
-                 "STA: nothing about al_maj3_1", "SDC: constraints as OpenSTA holds them",
-                 "STA: SPEF extracted with the platform's nominal RC", "STA: one corner, tt Libertys only"):
+    for what in ("views: our cells' committed views", "flow: make exit code", "flow: al_dfrbp2h_1 instances: 24",
+                 "flow: no kit flops", "rails (floorplan)", "rails (final)", "route: detailed-route violations",
+                 "merge:", "DRC klayout", "DRC magic", "LVS", "STA: setup worst slack", "STA: hold worst slack",
+                 "STA: nothing about our cells", "SDC: constraints as OpenSTA holds them",
+                 "STA: SPEF extracted with the platform's nominal RC", "STA: one corner, tt Libertys only",
+                 "STA: reg-to-reg setup checked at every al_dfrbp2h_1", "STA: reg-to-reg hold checked",
+                 "STA: recovery checked at every", "STA: removal checked at every"):
         assert what in names, f"check {what!r} did not run\n" + "\n".join(lines)
 
 
@@ -41,7 +51,8 @@ def _extracted():
 
 
 def test_lvs_two_nets_swapped_fails(signoff, tmp_path):
-    """The extracted layout with the D nets of two flops swapped must not match."""
+    """The extracted layout with the D nets of two of our flops swapped must not match
+    (meaningless on the stand-in, whose flop has no devices)."""
     lay, sch = _extracted()
     bad_sp = str(tmp_path / "swapped.spice")
     f1, f2, n1, n2 = block.swap_nets(lay, bad_sp)
@@ -202,14 +213,19 @@ def test_sdc_bad_text_names_file_and_line(tmp_path):
 
 # ---------------------------------------------------------------- corner and RC
 def _ours(corner):
-    return block.CELL_LIB.replace("tt_025C_1v80", corner)
+    """Our voter's committed Liberty at another corner."""
+    return blockcfg.committed(MAJ)["lib"].replace("tt_025C_1v80", corner)
+
+
+def _flop_tt():
+    return blockcfg.views()[FLOP]["lib"]
 
 
 CORNERS = {
     "ss Liberty read in the tt corner": lambda k: block.tt_libs() + [("tt", k.sc_lib_ss)],
     "a second corner ss": lambda k: block.tt_libs() + [("ss", k.sc_lib_ss), ("ss", _ours("ss_100C_1v60"))],
-    "our ss view instead of tt": lambda k: [("tt", k.sc_lib_tt), ("tt", _ours("ss_100C_1v60"))],
-    "kit ss instead of tt": lambda k: [("tt", k.sc_lib_ss), ("tt", block.CELL_LIB)],
+    "our ss view instead of tt": lambda k: [("tt", k.sc_lib_tt), ("tt", _ours("ss_100C_1v60")), ("tt", _flop_tt())],
+    "kit ss instead of tt": lambda k: [("tt", k.sc_lib_ss)] + block.tt_libs()[1:],
 }
 
 
@@ -293,3 +309,193 @@ def test_hold_negative_fails(signoff, tmp_path):
     rep, wns, whs = _sta(bad, tmp_path, "inmin")
     assert whs < 0 and _line(rep, "STA: hold worst slack >= 0").startswith("[FAIL]"), "\n".join(rep.lines)
     print(f"hold: WHS {whs0:.4f} ns; uncertainty {whs0 + 0.01:.4f} fails; input delay -min -5 ns: WHS {whs:.4f} ns")
+
+
+# ---------------------------------------------------------------- views
+def test_views_check():
+    """The committed views pass the views check; any other file (the stand-in) fails it."""
+    rep = block.Report()
+    assert block.check_views(rep, blockcfg.default_views())
+    v = blockcfg.default_views()
+    v[FLOP]["lib"] = os.path.join(block.STANDIN, FLOP + "__tt_025C_1v80.lib")
+    assert not block.check_views(rep, v)
+    assert rep.lines[-1].startswith("[FAIL] views") and "STAND-IN" in rep.lines[-1]
+
+
+def test_views_record_bad(tmp_path, monkeypatch):
+    bad = tmp_path / "views.json"
+    bad.write_text('{"al_maj3_1": {}\n')
+    monkeypatch.setattr(blockcfg, "USED", str(bad))
+    with pytest.raises(AlderError, match=re.escape(str(bad)) + ":2:"):
+        blockcfg.views()
+
+
+# ---------------------------------------------------------------- rails
+def test_rails_fixed_pass(signoff, tmp_path):
+    """Floorplan and final databases of the run: every rail one net, every row and
+    instance on its own nets, the 24 flops GROUND/POWER/GROUND."""
+    fp = rails.check(block.res("2_floorplan.odb"), str(tmp_path / "fp"), all_placed=False)
+    assert fp.ok, "\n".join(fp.errors)
+    fin = rails.check(block.res("6_final.odb"), str(tmp_path / "fin"), all_placed=True)
+    assert fin.ok, "\n".join(fin.errors)
+    assert fin.counts["dh"] == 24 and [d[3] for d in fin.dh] == ["ok"] * 24
+    assert {d[2] for d in fin.dh} == {"GROUND/POWER/GROUND"} and {d[1] for d in fin.dh} <= {"R0", "MX", "MY", "R180"}
+    ys = sorted(fin.rails)
+    assert all(len(fin.rails[y]) == 1 for y in ys)
+    assert [fin.rails[y][0] for y in ys] == [["VSS", "VDD"][k % 2] for k in range(len(ys))]
+    assert all(abs(b - a - 2.72) < 1e-6 for a, b in zip(ys, ys[1:]))
+    print(fin.summary())
+
+
+def test_rails_unfixed_pdn_fails(signoff):
+    """Floorplan without pre/post_pdn.tcl (its own build folder): pdngen puts VDD on
+    the VGND rails between alder2h rows, and the rail check FAILS on it."""
+    odb = block.floorplan_unfixed()
+    r = rails.check(odb, os.path.join(block.NOFIX, "rails"), all_placed=False)
+    print("\n".join(r.errors[:6]))
+    assert not r.ok and r.n_errors > 0
+    wrong = [y for y, nets in r.rails.items() if nets == ["VDD"] and round(y / 2.72) % 2 == 1]
+    assert wrong, r.rails                       # a VGND rail position carrying VDD
+    assert any("GROUND expected" in e and "alder2h" in e for e in r.errors)
+
+
+PICK = """
+proc pick {pattern {orient R0}} {
+  foreach i [[ord::get_db_block] getInsts] {
+    if {[string match $pattern [[$i getMaster] getName]] && [$i getOrient] eq $orient} { return $i }
+  }
+  error "no instance of $pattern in $orient"
+}
+proc move {i dx dy} { lassign [$i getLocation] x y; $i setLocation [expr {$x + $dx}] [expr {$y + $dy}] }
+# a new orientation with the bounding box kept (setOrient alone moves it)
+proc flip {i o} { lassign [$i getLocation] x y; $i setOrient $o; $i setLocation $x $y }
+# move by whole rows or sites, back the other way if that would leave the core
+proc shift {i dx dy} {
+  set core [[ord::get_db_block] getCoreArea]
+  set bb [$i getBBox]
+  if {[$bb xMax] + $dx > [$core xMax]} { set dx [expr {-$dx}] }
+  if {[$bb yMax] + $dy > [$core yMax]} { set dy [expr {-$dy}] }
+  move $i $dx $dy
+}
+proc rail {net y} {
+  foreach sw [[[ord::get_db_block] findNet $net] getSWires] {
+    foreach w [$sw getWires] {
+      if {![$w isVia] && [[$w getTechLayer] getName] eq "met1" && ($y < 0 || ([$w yMin] + [$w yMax]) / 2 == $y)} { return $w }
+    }
+  }
+  error "no $net rail"
+}
+"""
+MUX = "sky130_fd_sc_hd__mux2*"
+RAIL_DAMAGE = {      # name: (Tcl, passes, an error must contain)
+    "flop one unithd row up or down": (f"shift [pick {FLOP}] 0 2720", False, "on rail"),
+    "flop up 5 nm": (f"move [pick {FLOP}] 0 5", False, "on no rail"),
+    "flop down 5 nm": (f"move [pick {FLOP}] 0 -5", False, "on no rail"),
+    "flop VGND disconnected": (f"[[pick {FLOP}] findITerm VGND] disconnect", False, "not connected"),
+    "flop unplaced": (f"[pick {FLOP}] setPlacementStatus NONE", False, "not placed"),
+    "hd cell flipped R0 to MX": (f"flip [pick {MUX}] MX", False, "on rail"),
+    "hd cell one row up or down, R0": (f"shift [pick {MUX}] 0 2720", False, "on rail"),
+    "VDD wire on a VSS rail": ("set w [rail VSS -1]; set sw [odb::dbSWire_create [$block findNet VDD] ROUTED]; "
+                               "odb::dbSBox_create $sw [$w getTechLayer] [$w xMin] [$w yMin] [$w xMax] [$w yMax] STRIPE",
+                               False, "carries 2 nets"),
+    "a VSS rail removed": ("odb::dbSBox_destroy [rail VSS -1]", False, "no rail"),
+    "a VSS rail 5 nm short": ("set w [rail VSS -1]; set sw [$w getSWire]; set l [$w getTechLayer]; "
+                              "lassign [list [$w xMin] [$w yMin] [$w xMax] [$w yMax]] a b c d; odb::dbSBox_destroy $w; "
+                              "odb::dbSBox_create $sw $l $a $b [expr {$c - 5}] $d STRIPE", False, "does not cover"),
+    # just inside: what the rails allow
+    "flop flipped R0 to MX in place": (f"flip [pick {FLOP}] MX", True, None),
+    "flop mirrored R0 to MY in place": (f"flip [pick {FLOP}] MY", True, None),
+    "flop one site sideways": (f"shift [pick {FLOP}] 460 0", True, None),
+    "flop one alder2h row up or down": (f"shift [pick {FLOP}] 0 5440", True, None),
+    "hd cell two rows up or down, R0": (f"shift [pick {MUX}] 0 5440", True, None),
+}
+
+
+@pytest.mark.parametrize("damage", list(RAIL_DAMAGE))
+def test_rails_damaged(signoff, tmp_path, damage):
+    """A copy of 6_final.odb changed: each kind of fault FAILS the rail check with
+    its reason; a change the rails allow still PASSES."""
+    tcl, passes, reason = RAIL_DAMAGE[damage]
+    bad = str(tmp_path / "damaged.odb")
+    rails.edit(block.res("6_final.odb"), bad, PICK + tcl, str(tmp_path / "edit"))
+    r = rails.check(bad, str(tmp_path / "rails"), all_placed=True)
+    if passes:
+        assert r.ok, "\n".join(r.errors)
+    else:
+        assert not r.ok and any(reason in e for e in r.errors), "\n".join(r.errors) or "no errors"
+
+
+# ---------------------------------------------------------------- STA through our flops
+KINDS = {"setup": ("reg-to-reg setup", "library setup time", "rising edge-triggered flip-flop"),
+         "hold": ("reg-to-reg hold", "library hold time", "rising edge-triggered flip-flop"),
+         "recovery": ("recovery", "library recovery time", "recovery check against rising-edge clock clk"),
+         "removal": ("removal", "library removal time", "removal check against rising-edge clock clk")}
+
+
+def _flop_line(rep, kind, what="checked at every"):
+    return _line(rep, f"STA: {KINDS[kind][0]} {what}")
+
+
+def test_sta_flop_paths(signoff, tmp_path):
+    """OpenSTA reports reg-to-reg (setup, hold), recovery and removal paths ending
+    at every al_dfrbp2h_1, each with the library's check line and slack >= 0."""
+    rep, wns, whs = _sta(block.res("6_final.sdc"), tmp_path, "flops")
+    log = open(tmp_path / "flops" / "sta.log").read()
+    for kind, (what, libline, endline) in KINDS.items():
+        assert _flop_line(rep, kind).startswith("[PASS]"), "\n".join(rep.lines)
+        assert _flop_line(rep, kind, "slack through").startswith("[PASS]"), "\n".join(rep.lines)
+        part = log.split(f"== worst {kind} path through {FLOP}")[1].split("slack (")[0]
+        assert libline in part and re.search(r"Endpoint: vote\[\d\]\.u_r\d \(" + re.escape(endline), part), part
+        if kind in ("setup", "hold"):
+            assert re.search(r"Startpoint: vote\[\d\]\.u_r\d \(rising edge-triggered flip-flop", part), part
+        else:
+            assert "Startpoint: rst_n (input port" in part, part
+    print("flop slack (ns): " + ", ".join(f"{k} {v:.3f}" for k, v in rep.flop_slack.items()))
+
+
+def _flop_damage(kind, s, step):
+    """An SDC line moving the kind's worst flop slack s by -step (step > 0: fails)."""
+    if kind == "setup":
+        return f"set_clock_uncertainty -setup {s + step:.6f} [get_clocks clk]"
+    if kind == "hold":
+        return f"set_clock_uncertainty -hold {s + step:.6f} [get_clocks clk]"
+    if kind == "recovery":
+        return f"set_input_delay {SPEC['input_delay_ns'] + s + step:.6f} -max -clock clk [get_ports rst_n]"
+    return f"set_input_delay {SPEC['input_delay_ns'] - s - step:.6f} -min -clock clk [get_ports rst_n]"
+
+
+@pytest.mark.parametrize("kind", list(KINDS))
+def test_sta_flop_slack_negative_fails(signoff, tmp_path, kind):
+    """The kind's worst flop slack pushed to -0.01 ns FAILS its slack check, +0.01 ns passes."""
+    rep, _, _ = _sta(block.res("6_final.sdc"), tmp_path, "real")
+    s = rep.flop_slack[kind]
+    assert s > 0.02
+    for step, ok in ((0.01, False), (-0.01, True)):
+        bad = _damaged(tmp_path, _add(_flop_damage(kind, s, step)), f"{kind}{step}.sdc")
+        rep, _, _ = _sta(bad, tmp_path, f"{kind}{step}")
+        assert rep.flop_slack[kind] == pytest.approx(-step, abs=2e-3), "\n".join(rep.lines)
+        assert _flop_line(rep, kind, "slack through").startswith("[PASS]" if ok else "[FAIL]"), "\n".join(rep.lines)
+
+
+def _drop_timing(text, timing_type):
+    """The Liberty text without the flop's timing groups of timing_type."""
+    from libedit import _groups
+    spans = [s for s in _groups(text, r"timing \(\)") if f'timing_type : "{timing_type}"' in text[s[0]:s[1]]]
+    assert spans, timing_type
+    for a, b in reversed(spans):
+        text = text[:a] + text[b:]
+    return text
+
+
+@pytest.mark.parametrize("kind,timing_type", [("setup", "setup_rising"), ("recovery", "recovery_rising"),
+                                              ("removal", "removal_rising")])
+def test_sta_flop_kind_missing_fails(signoff, tmp_path, kind, timing_type):
+    """Our flop's Liberty without its setup / recovery / removal arcs: that kind is no
+    longer checked at the flops, and its check FAILS."""
+    lib = _damaged(tmp_path, lambda t: _drop_timing(t, timing_type), "flop.lib", src=_flop_tt())
+    libs = [(c, lib if p == _flop_tt() else p) for c, p in block.tt_libs()]
+    rep = block.Report()
+    block.check_sta(rep, workdir=str(tmp_path / "sta"), libs=libs)
+    assert _flop_line(rep, kind).startswith("[FAIL]"), "\n".join(rep.lines)
+    others = [k for k in KINDS if k != kind and not (kind == "setup" and k == "hold")]
+    assert all(_flop_line(rep, k).startswith("[PASS]") for k in others), "\n".join(rep.lines)

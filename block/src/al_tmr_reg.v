@@ -1,7 +1,8 @@
 // al_tmr_reg: an 8-bit register kept three times (triple modular redundancy),
-// voted bit by bit by hand-instanced al_maj3_1 cells (the only instances of
-// our cell; synthesis never picks it, it is in DONT_USE_CELLS).
-// The three copies are kit flops with asynchronous reset, chosen by synthesis.
+// voted bit by bit.  Every register bit is a hand-instanced al_dfrbp2h_1
+// (our double-height flop with asynchronous active-low reset; 3 x 8), every
+// voter a hand-instanced al_maj3_1.  Synthesis never picks either cell (both
+// are in DONT_USE_CELLS); it only builds the next-state multiplexers.
 module al_tmr_reg (
   input  wire       clk,
   input  wire       rst_n,
@@ -9,22 +10,20 @@ module al_tmr_reg (
   input  wire [7:0] d,
   output wire [7:0] q
 );
-  reg [7:0] r0, r1, r2;
+  wire [7:0] r0, r1, r2;
 
   // Each copy reloads from the voted value when not enabled, so a single
   // upset copy is repaired on the next clock (scrubbing).
-  // keep: the three copies are identical logic; without it yosys (opt_merge)
-  // folds them into one register.  proc copies the attribute to the flops.
-  (* keep *) always @(posedge clk or negedge rst_n)
-    if (!rst_n) r0 <= 8'h00; else r0 <= en ? d : q;
-  (* keep *) always @(posedge clk or negedge rst_n)
-    if (!rst_n) r1 <= 8'h00; else r1 <= en ? d : q;
-  (* keep *) always @(posedge clk or negedge rst_n)
-    if (!rst_n) r2 <= 8'h00; else r2 <= en ? d : q;
+  wire [7:0] n0 = en ? d : q;
+  wire [7:0] n1 = en ? d : q;
+  wire [7:0] n2 = en ? d : q;
 
   genvar i;
   generate
     for (i = 0; i < 8; i = i + 1) begin : vote
+      al_dfrbp2h_1 u_r0 (.CLK(clk), .D(n0[i]), .RESET_B(rst_n), .Q(r0[i]), .Q_N());
+      al_dfrbp2h_1 u_r1 (.CLK(clk), .D(n1[i]), .RESET_B(rst_n), .Q(r1[i]), .Q_N());
+      al_dfrbp2h_1 u_r2 (.CLK(clk), .D(n2[i]), .RESET_B(rst_n), .Q(r2[i]), .Q_N());
       al_maj3_1 u_maj (.A(r0[i]), .B(r1[i]), .C(r2[i]), .Y(q[i]));
     end
   endgenerate
