@@ -45,15 +45,15 @@ import time
 
 from alder import ROOT, AlderError
 from alder.kit import kit
-from alder.blockcfg import (BLOCK, CONFIG, COUNT, DESIGN, FLOP, LOGS, MAJ, MAKEVARS, REPORTS, RESULTS,
-                            RUN, SIGNOFF, SPEC, Report, committed, default_views, record, res, spec, views)
+from alder.blockcfg import (CONFIG, COUNT, DESIGN, FLOP, LOGS, MAJ, MAKEVARS, REPORTS,
+                            RUN, SIGNOFF, Report, committed, default_views, record, res, spec, views)
 from alder.blocksta import check_constraints, check_rcx, check_sta, mk_var as _mk_var, tt_libs  # noqa: F401
 from alder import rails
 
 STANDIN = os.path.join(ROOT, "build", "standin", FLOP)
 NOFIX = os.path.join(ROOT, "build", "block_nopdnfix")
 PIN_LAYERS = range(67, 73)          # li1, met1..met5: pin datatype 16 -> drawing 20
-_res = res          # the older name, kept for callers
+_res = res                          # the older name, kept for callers
 
 
 def _tail(path, n=15):
@@ -80,11 +80,16 @@ def flow_env(v=None):
     return e
 
 
-def flow():
-    """ORFS from scratch in build/block with the recorded views; returns (make exit code, log path)."""
+def flow_home():
     fh = os.environ.get("FLOW_HOME", "")
     if not fh or not os.path.isfile(os.path.join(fh, "Makefile")):
         raise AlderError("FLOW_HOME does not point at OpenROAD-flow-scripts (no Makefile there)")
+    return fh
+
+
+def flow():
+    """ORFS from scratch in build/block with the recorded views; returns (make exit code, log path)."""
+    fh = flow_home()
     log = os.path.join(RUN, "flow.log")
     with open(log, "w") as f:
         p = subprocess.run(["make", "-f", os.path.join(fh, "Makefile"), f"DESIGN_CONFIG={CONFIG}"],
@@ -302,16 +307,19 @@ def check_views(rep, v):
 
 
 def _inputs(rep, v):
-    """Every view file exists; a missing GDS of ours is built as `make CELL=<cell> gds` would."""
+    """Every view file exists; a missing GDS of ours is then built as
+    `make CELL=<cell> gds` would.  FAILS (returns False) naming what is missing."""
     for c in sorted(COUNT):
-        if not os.path.isfile(v[c]["gds"]) and v[c]["gds"] == committed(c)["gds"]:
-            from alder.cell import Cell
-            from alder.steps import step_gds
-            step_gds(None, Cell(c))
-        missing = [p for p in v[c].values() if not os.path.isfile(p)]
+        buildable = v[c]["gds"] == committed(c)["gds"]
+        missing = [p for k, p in sorted(v[c].items()) if not os.path.isfile(p) and not (k == "gds" and buildable)]
         if missing:
             rep.check(f"inputs: views of {c}", False, "missing " + ", ".join(missing))
             return False
+    for c in sorted(COUNT):
+        if not os.path.isfile(v[c]["gds"]):
+            from alder.cell import Cell
+            from alder.steps import step_gds
+            step_gds(None, Cell(c))
         rep.note(f"{c}: " + "  ".join(f"{k} {_sha(p)}" for k, p in sorted(v[c].items())))
     return True
 
@@ -326,13 +334,14 @@ def run(standin=False):
     """Flow from scratch + every sign-off check.  Returns (ok, lines).
     standin: the flop's stand-in views (development only; the run FAILS)."""
     kit()                                             # 'nokit' first
+    flow_home()
     t0 = time.monotonic()
-    shutil.rmtree(RUN, ignore_errors=True)            # nothing of an earlier run survives
     rep = Report()
     v = standin_views() if standin else default_views()
     check_views(rep, v)
-    if not _inputs(rep, v):
+    if not _inputs(rep, v):                           # an earlier run's results are kept
         return False, rep.lines
+    shutil.rmtree(RUN, ignore_errors=True)            # nothing of an earlier run survives
     record(v)
 
     rc, log = flow()

@@ -77,6 +77,8 @@ def unfixed_floorplan(workdir, env):
     POST_PDN_TCL emptied (pdngen on every row as ORFS installs it).
     env: the flow's environment (the views it uses).  Returns the odb path."""
     fh = os.environ.get("FLOW_HOME", "")
+    if not os.path.isfile(os.path.join(fh, "Makefile")):
+        raise AlderError("FLOW_HOME does not point at OpenROAD-flow-scripts (no Makefile there)")
     shutil.rmtree(workdir, ignore_errors=True)
     os.makedirs(workdir)
     log = os.path.join(workdir, "flow.log")

@@ -499,3 +499,16 @@ def test_sta_flop_kind_missing_fails(signoff, tmp_path, kind, timing_type):
     assert _flop_line(rep, kind).startswith("[FAIL]"), "\n".join(rep.lines)
     others = [k for k in KINDS if k != kind and not (kind == "setup" and k == "hold")]
     assert all(_flop_line(rep, k).startswith("[PASS]") for k in others), "\n".join(rep.lines)
+
+
+def test_missing_view_fails_and_keeps_results(signoff, monkeypatch):
+    """A view of ours that does not exist: the run FAILS naming it, before touching
+    the earlier run's results."""
+    keep = block.res("6_final.odb")
+    before = os.path.getmtime(keep)
+    v = blockcfg.views()
+    v[FLOP]["lef"] = os.path.join(blockcfg.ROOT, "views", FLOP, "no_such.lef")
+    monkeypatch.setattr(block, "default_views", lambda: v)
+    ok, lines = block.run()
+    assert not ok and any(l.startswith(f"[FAIL] inputs: views of {FLOP}") and "no_such.lef" in l for l in lines)
+    assert os.path.getmtime(keep) == before
