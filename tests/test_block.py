@@ -512,3 +512,26 @@ def test_missing_view_fails_and_keeps_results(signoff, monkeypatch):
     ok, lines = block.run()
     assert not ok and any(l.startswith(f"[FAIL] inputs: views of {FLOP}") and "no_such.lef" in l for l in lines)
     assert os.path.getmtime(keep) == before
+
+
+FLOW_DAMAGE = {
+    "a kit flop added": (lambda t: t.replace("endmodule", " sky130_fd_sc_hd__dfrtp_1 extra (.CLK(clk));\nendmodule"),
+                         "flow: no kit flops"),
+    "a flop of ours missing": (lambda t: re.sub(r" al_dfrbp2h_1 \\vote\[7\]\.u_r2 .*?;\n", "", t, flags=re.S),
+                               f"flow: {FLOP} instances"),
+    "a flop of ours renamed": (lambda t: t.replace(r"\vote[7].u_r2 ", r"\vote[7].u_r3 "), f"flow: {FLOP} instances"),
+}
+
+
+@pytest.mark.parametrize("damage", list(FLOW_DAMAGE))
+def test_flow_netlist_damaged(signoff, tmp_path, monkeypatch, damage):
+    """check_flow on a damaged copy of 6_final.v FAILS the right line; the real one passes."""
+    edit, name = FLOW_DAMAGE[damage]
+    real = block.res
+    rep = block.Report()
+    assert block.check_flow(rep, 0, "flow.log") and rep.ok, "\n".join(rep.lines)
+    bad = _damaged(tmp_path, edit, "6_final.v", src=real("6_final.v"))
+    monkeypatch.setattr(block, "res", lambda n: bad if n == "6_final.v" else real(n))
+    rep = block.Report()
+    block.check_flow(rep, 0, "flow.log")
+    assert _line(rep, name).startswith("[FAIL]"), "\n".join(rep.lines)
