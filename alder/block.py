@@ -31,10 +31,10 @@ only if all pass:
             through every al_dfrbp2h_1)
 
 Reproducible: detailed route uses OR_SEED from block/config.mk, NUM_CORES=2.
-run(standin=True) is a development aid only: the flop's LEF, Liberty, GDS
-and (empty) schematic come from alder.standin in build/standin/; the
-'views' check and LVS (black box) then FAIL, so a stand-in never passes as
-sign-off.
+run(standin=...) is a development aid only: the flop's LEF, Liberty, GDS
+and (empty) schematic, or some of them (standin=("lib",)), come from
+alder.standin in build/standin/; the 'views' check (and, with the stand-in
+GDS, LVS: black box) then FAIL, so a stand-in never passes as sign-off.
 """
 import hashlib
 import os
@@ -290,12 +290,29 @@ def _sha(p):
     return hashlib.sha1(open(p, "rb").read()).hexdigest()[:12]
 
 
-def standin_views():
-    """The committed views, the flop's replaced by stand-ins written to build/standin/."""
+KINDS = ("gds", "lef", "lib", "spice")
+
+
+def standin_views(kinds=KINDS):
+    """The committed views, the flop's views of these kinds replaced by
+    stand-ins written to build/standin/ (e.g. kinds=("lib",) while only the
+    Liberty is still being made)."""
     from alder import standin
+    bad = sorted(set(kinds) - set(KINDS))
+    if bad or not kinds:
+        raise AlderError(f"stand-in kinds {sorted(kinds)}: each must be one of {', '.join(KINDS)}")
     v = default_views()
-    v[FLOP] = standin.write(STANDIN)
+    s = standin.write(STANDIN)
+    v[FLOP].update({k: s[k] for k in kinds})
     return v
+
+
+def standin_kinds(text):
+    """ALDER_BLOCK_STANDIN: '' or '0' none, '1' all, or kinds separated by commas ('lib')."""
+    text = (text or "").strip()
+    if text in ("", "0"):
+        return ()
+    return KINDS if text == "1" else tuple(k.strip() for k in text.split(",") if k.strip())
 
 
 def check_views(rep, v):
@@ -330,14 +347,16 @@ def floorplan_unfixed(workdir=NOFIX):
     return rails.unfixed_floorplan(workdir, flow_env())
 
 
-def run(standin=False):
+def run(standin=()):
     """Flow from scratch + every sign-off check.  Returns (ok, lines).
-    standin: the flop's stand-in views (development only; the run FAILS)."""
+    standin: True or the kinds of the flop's views taken from stand-ins
+    (development only; the run FAILS its views check)."""
     kit()                                             # 'nokit' first
     flow_home()
     t0 = time.monotonic()
     rep = Report()
-    v = standin_views() if standin else default_views()
+    kinds = KINDS if standin is True else tuple(standin or ())
+    v = standin_views(kinds) if kinds else default_views()
     check_views(rep, v)
     if not _inputs(rep, v):                           # an earlier run's results are kept
         return False, rep.lines
@@ -373,6 +392,6 @@ def run(standin=False):
 
 if __name__ == "__main__":
     import sys
-    ok, lines = run(standin=os.environ.get("ALDER_BLOCK_STANDIN") == "1")
+    ok, lines = run(standin=standin_kinds(os.environ.get("ALDER_BLOCK_STANDIN")))
     print("\n".join(lines))
     sys.exit(0 if ok else 1)

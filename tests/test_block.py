@@ -4,9 +4,10 @@ check must pass; plus cheap negative controls on that run's own files
 (damaged copies in tmp_path: STA, rail check or parsing only), and one
 floorplan-only run without the PDN fix, which the rail check must fail.
 
-ALDER_BLOCK_STANDIN=1 runs the block on the flop's stand-in views (a
-development aid while the real views are being made): test_block_signoff
-then FAILS by design (views, LVS), the other tests still run."""
+ALDER_BLOCK_STANDIN=1 (or a list of kinds, e.g. lib) runs the block on the
+flop's stand-in views (a development aid while the real views are being
+made): test_block_signoff then FAILS by design (views; LVS on the stand-in
+GDS), the other tests still run."""
 import os
 import re
 
@@ -16,7 +17,7 @@ from alder import AlderError, block, blockcfg, rails, sdc
 from alder.kit import NoKit, kit
 
 SPEC = block.spec()          # block/spec.json: the one place of the spec's values
-STANDIN = os.environ.get("ALDER_BLOCK_STANDIN") == "1"
+STANDIN = block.standin_kinds(os.environ.get("ALDER_BLOCK_STANDIN"))
 FLOP, MAJ = blockcfg.FLOP, blockcfg.MAJ
 
 
