@@ -81,6 +81,25 @@ make block
   `alder/xcheck/__init__.py` (TOL); the report is `build/<cell>/xcheck/report.txt`.
 - `verilog`: the specify delays must equal the tt Liberty's at the stated point.
 
+## The block
+
+`make block` runs OpenROAD-flow-scripts from scratch in `build/block`
+(`block/config.mk`) on `al_tmr_reg`: 24 hand-instanced `al_dfrbp2h_1` on
+double-height `alder2h` rows (`ADDITIONAL_SITES`; the site is declared in the
+flop's LEF) and 8 `al_maj3_1` voters, then signs it off (`alder/block.py`):
+the rail check (`block/rails.tcl`) on the floorplan and final databases, route
+and antenna, GDS merge, KLayout and Magic DRC of the merged GDS, Magic +
+netgen LVS against our hand schematics (no black boxes), constraints against
+`block/spec.json`, and OpenSTA with reg-to-reg, recovery and removal paths
+through every flop.  pdngen as installed puts VDD on the VGND rails between
+`alder2h` rows; `block/scripts/pre_pdn.tcl` and `post_pdn.tcl` hide those
+rows from it, and the rail check fails on the unfixed PDN (tested).  The
+block uses the committed views (`views/<cell>/`, `build/<cell>/<cell>.gds`);
+for development only, `ALDER_BLOCK_STANDIN=1 python3 -m alder.block` (or a
+list of kinds, e.g. `=lib`; pytest of `tests/test_block.py` reads the same
+variable) swaps in the flop's generated stand-ins (`alder/standin.py`), and
+the run then fails its views check.
+
 ## Adding a cell
 
 A new cell needs `cells/<cell>/<cell>.spice`, `<cell>.py`, `<cell>.v` and
