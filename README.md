@@ -25,7 +25,7 @@ Without a kit every command stops with a message starting `nokit`.
 | `tech/sky130_rules.py` | the ONE rule table: kit rule names, widths, spacings, enclosures, GDS layers |
 | `alder/` | the flow: template, DRC, LVS, extraction, simulation, LEF, Liberty, grader, block |
 | `cells/<cell>/` | hand schematic `<cell>.spice`, reference layout script `<cell>.py`, Verilog model `<cell>.v` |
-| `tests/cases/<cell>.stim` | the cell's stimulus (all vectors; for each input's rise and fall, every output edge that input alone can cause) |
+| `tests/cases/<cell>.stim` | the cell's stimulus. Combinational: all vectors, and for each input's rise and fall every output edge that input alone can cause. Flop: starts with a reset, the clock changes alone, and every state of the model reachable by single-input steps and every allowed step from it is visited (`alder/sim.py` coverage) |
 | `views/<cell>/` | committed views: LEF, Liberty (tt, ss), Verilog with specify, datasheet |
 | `labs/L<n>/` | the student stub and the lab's note |
 | `block/` | the OpenROAD-flow-scripts block using every row cell; `block/spec.json`: its constraints' specification, compared with OpenSTA's view of `6_final.sdc` |
@@ -104,3 +104,10 @@ the run then fails its views check.
 
 A new cell needs `cells/<cell>/<cell>.spice`, `<cell>.py`, `<cell>.v` and
 `tests/cases/<cell>.stim`; then `make CELL=<cell> views` writes its views.
+A flop needs nothing more: its storage element (clock, edge, data, asynchronous
+clear or preset, which output is IQ and which IQ_N) is read off its Verilog model
+by yosys (`alder/seq.py`), and the stimulus rules, the sequential Liberty
+(`ff` group, arcs, constraints), the cross-check and the specify block follow
+from it. A double-height cell is `Cell(name, sites, rows=2)` in its layout
+script (5.44 um: VGND rails at both edges, VPWR shared in the middle; draw the
+upper half in lower-half coordinates inside `with cell.upper():`).
