@@ -1,16 +1,17 @@
 """Verilog view: the cell's behavioural model plus a `specify` block whose
-path delays come from the tt Liberty at the kit's mid slew and mid load.
+values come from the tt Liberty: path delays at the kit's mid slew and mid
+load; for a flop also $setuphold, $recrem and $width at the middle of their
+tables (alder.specify_flop).
 
     write(cell, views=None) -> path          views/<cell>/<cell>.v
     check_specify(cell, views=None) -> (ok, reasons)
 """
 import os
 import re
-import subprocess
 
 from alder import AlderError
 from alder.cell import model_ports
-from alder import liberty
+from alder import liberty, specify_flop
 
 CORNER = "tt_025C_1v80"
 
@@ -30,12 +31,18 @@ def delays(cell, lib):
 def text(cell, lib):
     with open(cell.model) as f:
         model = f.read()
+    if cell.flop is not None:
+        return _insert(cell, model, specify_flop.block(cell, lib))
     arcs, (slew, i, load, j) = delays(cell, lib)
     out = cell.outputs[0]
     spec = (f"    // Path delays (ns) from {os.path.basename(lib)}: cell_rise/cell_fall at the kit's mid slew\n"
             f"    // {slew:.7g} ns (index_1[{i}]) and mid load {load:.7g} pF (index_2[{j}]).\n    specify\n")
     spec += "".join(f"        ({p} => {out}) = ({r:.3f}, {fl:.3f});\n" for p, r, fl in arcs)
     spec += "    endspecify\n"
+    return _insert(cell, model, spec)
+
+
+def _insert(cell, model, spec):
     new, n = re.subn(r"^(\s*)endmodule\b", lambda m: spec + m.group(0).lstrip(), model, count=1, flags=re.M)
     if n != 1:
         raise AlderError(f"{cell.model}: no endmodule")
@@ -69,16 +76,14 @@ def simulate(cell, vfile):
     tb += ["    $finish;", "  end", "endmodule"]
     with open(os.path.join(wd, "tb.v"), "w") as f:
         f.write("\n".join(tb) + "\n")
-    for cmd in (["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", os.path.abspath(vfile)], ["vvp", "-n", "tb.vvp"]):
-        p = subprocess.run(cmd, cwd=wd, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        if p.returncode or (cmd[0] == "iverilog" and p.stdout.strip()):
-            raise AlderError(f"{cmd[0]} on {vfile} failed:\n{p.stdout.strip()}")
-    return {(p, e): float(d) for p, e, d in re.findall(r"^SPEC (\w+) (rise|fall) ([\d.]+)", p.stdout, re.M)}
+    out = specify_flop.run_tb(wd, vfile)
+    return {(p, e): float(d) for p, e, d in re.findall(r"^SPEC (\w+) (rise|fall) ([\d.]+)", out, re.M)}
 
 
 def check_specify(cell, views=None):
-    """(ok, reasons): the committed .v has the delays of the committed tt
-    Liberty, the model's ports and text, and iverilog applies the delays."""
+    """(ok, reasons): the committed .v has the delays (and a flop's timing
+    checks) of the committed tt Liberty, the model's ports and text, and
+    iverilog applies the path delays."""
     cell = liberty._cell(cell)
     views = views or cell.views
     vfile = os.path.join(views, cell.name + ".v")
@@ -86,7 +91,10 @@ def check_specify(cell, views=None):
     for p in (vfile, lib):
         if not os.path.isfile(p):
             return False, [f"missing {p}"]
-    bad = []
+    bad = _ports(cell, vfile)
+    if cell.flop is not None:
+        bad += specify_flop.check(cell, vfile, lib, text(cell, lib))
+        return not bad, bad
     with open(vfile) as f:
         got = f.read()
     want = {p: (f"{r:.3f}", f"{fl:.3f}") for p, r, fl in delays(cell, lib)[0]}
@@ -96,12 +104,6 @@ def check_specify(cell, views=None):
         if want.get(p) != have.get(p):
             bad.append(f"specify ({p} => {cell.outputs[0]}): committed (rise, fall) {have.get(p)}, "
                        f"tt Liberty gives {want.get(p)}")
-    try:
-        ports = model_ports(vfile, cell.name)
-    except AlderError as e:
-        ports = str(e)
-    if ports != model_ports(cell.model, cell.name):
-        bad.append(f"{vfile}: ports {ports} differ from the model {model_ports(cell.model, cell.name)}")
     if not bad and got != text(cell, lib):
         bad.append(f"{vfile} differs from the model + specify block (regenerate with specify.write)")
     try:
@@ -114,3 +116,13 @@ def check_specify(cell, views=None):
     except AlderError as e:
         bad.append(str(e))
     return not bad, bad
+
+
+def _ports(cell, vfile):
+    try:
+        ports = model_ports(vfile, cell.name)
+    except AlderError as e:
+        ports = str(e)
+    if ports != model_ports(cell.model, cell.name):
+        return [f"{vfile}: ports {ports} differ from the model {model_ports(cell.model, cell.name)}"]
+    return []

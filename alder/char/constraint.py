@@ -1,0 +1,247 @@
+"""A flop's timing constraints by bisection with a fixed number of steps,
+inside the deck, in the kit's rule (violation_delay_degrade_pct 10):
+
+    setup      data edge before the active clock edge: the new value is
+               captured with clock->output no more than 10% over the
+               reference (data long before), and held to the end
+    hold       data edge after the clock edge: the old value is captured
+               (same 10% rule) and is still there at the end
+    recovery   async release before the clock edge: as setup
+    removal    async release after the clock edge: the output never leaves
+               the forced value by 10% of VDD
+    pulse      min pulse width of the clock (each level, each captured
+               value) and of each async pin (each clock level): the output
+               reaches its new value no more than 10% late and keeps it; a
+               pulse is never narrower than its full-swing ramp (the kit's
+               floor: slew / 0.6)
+
+Each search is one DUT in its own deck segment; step 0 runs at the passing
+end of the bracket and gives the reference delay; then STEPS bisection
+steps; the result is the smallest passing value seen.  A search that never
+fails (except a pulse, which then sits on its floor) or never passes is an
+error.  Values: setup = t(clock 50%) - t(data 50%), hold = t(data 50%) -
+t(clock 50%), recovery / removal likewise with the async pin, all in ns.
+"""
+from alder import AlderError
+from alder.char import states
+from alder.char.deck import OPTIONS, TMAX, CORNERS, SLEW_FRAC, head, node
+
+STEPS = 12          # bisection steps after the reference run
+DEGRADE = 0.10      # violation_delay_degrade_pct / 100
+PREP = 2.5          # ns: every search's state is set by then
+SETTLE = 1.5        # ns after the later of the two edges
+LOAD = 0            # index of the load (of each output's grid) the outputs carry
+
+
+def searches(cell, flop, grid):
+    """Every search of one corner: dicts with kind, tables key, indices."""
+    out = []
+    rel, con, pul = grid["related"], grid["constrained"], grid["pulse"]
+    for i, sc in enumerate(rel):
+        for j, sx in enumerate(con):
+            for e in (1, 0):
+                out.append(dict(kind="setup", e=e, i=i, j=j, slews=(sc, sx)))
+                out.append(dict(kind="hold", e=e, i=i, j=j, slews=(sc, sx)))
+            for p, lvl, f in flop.asyncs:
+                out.append(dict(kind="recovery", pin=p, i=i, j=j, slews=(sc, sx)))
+                out.append(dict(kind="removal", pin=p, i=i, j=j, slews=(sc, sx)))
+    a = states.active_clock(flop)
+    for i, s in enumerate(pul):
+        for level in (a, 1 - a):
+            for e in (1, 0):
+                out.append(dict(kind="pulse", pin=flop.clock, level=level, e=e, i=i, j=0, slews=(s, s)))
+        for p, lvl, f in flop.asyncs:
+            for c in (a, 1 - a):
+                out.append(dict(kind="pulse", pin=p, level=lvl, phase=c, i=i, j=0, slews=(s, s)))
+    return out
+
+
+def _f(x):
+    return f"{x:.6g}"
+
+
+class Edge:
+    """One of the two edges of a search: A (the reference) or B (moving):
+    t(B 50%) - t(A 50%) = sign * mv.  Each step starts the earlier one's
+    ramp so that its 50% point is at E ns; the transient ends SETTLE after
+    the later one."""
+
+    def __init__(self, name):
+        self.name = name
+
+
+A, B = Edge("A"), Edge("B")
+
+
+def _plan(cell, flop, s):
+    """Waves (edges A and B placed per step), the bracket, the measure lines
+    and which edge triggers the measured delay, for one search."""
+    a = states.active_clock(flop)
+    c, d = flop.clock, flop.data
+    q_out = next(o for o, fn in flop.outputs.items() if fn == "IQ")
+    tr1, tr2 = s["slews"][0] / SLEW_FRAC, s["slews"][1] / SLEW_FRAC
+    kind = s["kind"]
+    if kind == "pulse":
+        lo, hi, floor, sign = tr1, tr1 + 2.0, True, 1
+    else:
+        lo, hi, floor = -(0.5 + (tr1 + tr2) / 2), 0.5 + tr1 + tr2, False
+        sign = -1 if kind in ("setup", "recovery") else 1
+    trig = A
+    if kind in ("setup", "hold"):
+        e = s["e"]
+        q0, new = (1 - e, e) if kind == "setup" else (e, 1 - e)
+        w = states.prepare(flop, cell.inputs, q0)
+        if kind == "hold":
+            w.to(d, PREP - 0.3, 1 - e)
+        w.to(c, A, a, tr1)
+        w.to(d, B, e, tr2)
+        meas = _delay(c, a, q_out, new)
+    elif kind in ("recovery", "removal"):
+        p = s["pin"]
+        lvl, f = next((lvl, f) for x, lvl, f in flop.asyncs if x == p)
+        start = {x: 1 - l for x, l, _ in flop.asyncs}
+        start.update({p: lvl, c: 1 - a, d: 1 - f})
+        w = states.Waves(flop, cell.inputs, start)
+        w.to(c, A, a, tr1)
+        w.to(p, B, 1 - lvl, tr2)
+        meas = _delay(c, a, q_out, 1 - f) if kind == "recovery" else _stays(q_out, f)
+    elif s["pin"] == c:
+        e, level = s["e"], s["level"]
+        w = states.prepare(flop, cell.inputs, 1 - e)
+        if level == a:                       # active pulse: captures at its first edge
+            w.to(d, PREP - 0.3, e)
+            w.to(c, A, a, tr1)
+            w.to(c, B, 1 - a, tr1)
+        else:                                # inactive pulse: captures at its second edge
+            w.to(c, PREP - 1.0, a)
+            w.to(d, PREP - 0.5, e)
+            w.to(c, A, 1 - a, tr1)
+            w.to(c, B, a, tr1)
+            trig = B
+        meas = _delay(c, a, q_out, e)
+    else:
+        p = s["pin"]
+        lvl, f = next((lvl, f) for x, lvl, f in flop.asyncs if x == p)
+        w = states.prepare(flop, cell.inputs, 1 - f)
+        if s["phase"] == a:
+            w.to(c, PREP - 1.0, a)
+        w.to(p, A, lvl, tr1)
+        w.to(p, B, 1 - lvl, tr1)
+        meas = _delay(p, lvl, q_out, f)
+    tra, trb = (tr1, tr1) if kind == "pulse" else (tr1, tr2)
+    E = PREP + max(tra, trb) / 2
+    return dict(waves=w, lo=lo, hi=hi, floor=floor, sign=sign, E=E, tr=dict(A=tra, B=trb), trig=trig,
+                meas=meas, out=q_out)
+
+
+def _delay(trig_pin, trig_to, out, out_to):
+    """Delay from trig_pin's edge towards trig_to (the first after the
+    trigger edge starts) to out reaching out_to; pass: crossing, within the
+    limit, and still there at the end."""
+    ed = lambda v: "rise" if v else "fall"
+    return dict(lines=["let dq = 1e99",
+                       f"meas tran dq trig v({{{trig_pin}}}) val={{half}} {ed(trig_to)}=1 td=$&tdq "
+                       f"targ v({{{out}}}) val={{half}} {ed(out_to)}=1 td=$&tdq",
+                       f"meas tran qe find v({{{out}}}) at=$&tqe"],
+                ok=f"(dq le lim) and (qe {'gt' if out_to else 'lt'} {{{'hi90' if out_to else 'lo10'}}})")
+
+
+def _stays(out, f):
+    """The output stays within 10% of VDD of the forced value f."""
+    m = "max" if f == 0 else "min"
+    return dict(lines=["let dq = 0", f"meas tran qx {m} v({{{out}}}) from=$&tdq to=$&tqe"],
+                ok=f"qx {'lt' if f == 0 else 'gt'} {{{'lo10' if f == 0 else 'hi90'}}}")
+
+
+FAR = 1000.0        # ns: where the template's unused edges sit (after every tstop)
+
+
+def deck(cell, flop, corner, net, grid, group):
+    """One deck running the searches in `group` one after another on one DUT
+    whose every input edge (start, ramp, value) is a .param: each search sets
+    them all, then moves its searched edge at each step."""
+    pex, ports = net[:2]
+    vdd = CORNERS[corner]["vdd"]
+    plans = [_plan(cell, flop, srch) for srch in group]
+    nedge = {p: max(len(pl["waves"].edges[p]) for pl in plans) for p in cell.inputs}
+    par = lambda p, x, k: f"{p.lower()}_{x}{k}"
+    s = head(cell, corner, pex, OPTIONS)
+    s += ".param " + " ".join(f"{par(p, x, k)}=0" for p in cell.inputs for k in range(nedge[p] + 1)
+                              for x in ("t", "r", "v")) + "\n"
+    s += f"Vp0 p0 0 {vdd}\n"
+    for p in cell.inputs:
+        pts = [f"0 {{{par(p, 'v', 0)}}}"]
+        for k in range(1, nedge[p] + 1):
+            t, r, v0, v1 = par(p, "t", k), par(p, "r", k), par(p, "v", k - 1), par(p, "v", k)
+            pts += [f"{{{t}*1e-9}} {{{v0}}}", f"{{({t}+{r})*1e-9}} {{{v1}}}"]
+        s += f"V{node(p, 0)} {node(p, 0)} 0 PWL({' '.join(pts)})\n"
+    conn = {"VGND": "0", "VNB": "0", "VPWR": "p0", "VPB": "p0"}
+    conn.update({p: node(p, 0) for p in cell.inputs + cell.outputs})
+    s += "".join(f"C{node(o, 0)} {node(o, 0)} 0 {grid['outputs'][o][1][LOAD]:g}p\n" for o in cell.outputs)
+    s += "X0 " + " ".join(conn[p] for p in ports) + f" {cell.name}\n.control\n"
+    for n, (srch, pl) in enumerate(zip(group, plans)):
+        w, sets, moving = pl["waves"], [], {}
+        for p in cell.inputs:
+            edges = list(w.edges[p]) + [(FAR + k, w.level[p], states.FAST) for k in range(nedge[p] - len(w.edges[p]))]
+            sets.append((par(p, "v", 0), w.start[p] * vdd))
+            for k, (t, v, r) in enumerate(edges, 1):
+                if isinstance(t, Edge):
+                    moving[t.name], t = par(p, "t", k), 0.0
+                sets += [(par(p, "t", k), t), (par(p, "r", k), r), (par(p, "v", k), v * vdd)]
+        ctl = "".join(f"alterparam {k} = {_f(v)}\n" for k, v in sets)
+        s += _control(n, srch, pl, cell, vdd, ctl, moving)
+    return s + ".endc\n.end\n"
+
+
+def _control(n, srch, pl, cell, vdd, sets, moving):
+    """The search's control lines: each step places edges A and B (the
+    earlier one's 50% point at E), runs to SETTLE after the later one."""
+    sub = dict(half=f"{vdd / 2:g}", hi90=f"{0.9 * vdd:g}", lo10=f"{0.1 * vdd:g}")
+    sub.update({p: node(p, 0) for p in cell.inputs + cell.outputs})
+    lines = [l.format(**sub) for l in pl["meas"]["lines"]]
+    ok = pl["meas"]["ok"].format(**sub)
+    label = " ".join(f"{k}={v}" for k, v in srch.items() if k not in ("slews",))
+    E, tra, trb = pl["E"], pl["tr"]["A"], pl["tr"]["B"]
+    trig = "ta" if pl["trig"] is A else "tb"
+    return (f"* search {n}: {label}\n" + sets +
+            f"let lo = {_f(pl['lo'])}\nlet hi = {_f(pl['hi'])}\nlet mv = hi\nlet lim = 1e99\nlet ref = 0\n"
+            f"let nf = 0\nlet np = 0\nlet nab = 0\nlet ok0 = 0\nlet k = 0\n"
+            f"while k le {STEPS}\n"
+            f"  let rel = {pl['sign']} * mv\n  let pos = rel * (rel gt 0)\n  let neg = -rel * (rel lt 0)\n"
+            f"  let ta = {_f(E - tra / 2)} + neg\n  let tb = {_f(E - trb / 2)} + pos\n"
+            f"  alterparam {moving['A']} = $&ta\n  alterparam {moving['B']} = $&tb\n"
+            f"  let tdq = ({trig} - 0.001) * 1e-9\n"
+            f"  let tst = ({_f(E + max(tra, trb) / 2 + SETTLE)} + pos + neg) * 1e-9\n"
+            f"  let tqe = tst - 1e-12\n"
+            f"  reset\n  tran 1p $&tst 0 {TMAX}p\n"
+            f"  let tend = time[length(time)-1]\n"
+            f"  if tend lt tst * 0.9999\n    let nab = nab + 1\n  end\n"
+            + "".join(f"  {l}\n" for l in lines) +
+            f"  let ok = {ok}\n"
+            f"  if k eq 0\n    let ref = dq\n    let lim = {1 + DEGRADE} * dq\n    let ok0 = ok\n"
+            f"  else\n    if ok\n      let hi = mv\n      let np = np + 1\n    else\n      let lo = mv\n"
+            f"      let nf = nf + 1\n    end\n  end\n"
+            f"  let k = k + 1\n  let mv = (lo + hi) / 2\nend\n"
+            f"echo \"RESULT {n} 0 $&tend v=$&hi ref=$&ref nf=$&nf np=$&np ok0=$&ok0 nab=$&nab\"\n")
+
+
+def result(name, srch, d):
+    """The searched value (ns) after checking the search was sound."""
+    what = f"{name}: {srch['kind']} " + " ".join(f"{k}={v}" for k, v in srch.items() if k not in ("kind", "slews"))
+    if d["nab"]:
+        raise AlderError(f"{what}: {int(d['nab'])} transients stopped early")
+    if not d["ok0"]:
+        raise AlderError(f"{what}: fails even at the end of its bracket (the reference run)")
+    if d["np"] == 0:
+        raise AlderError(f"{what}: no bisection step passed")
+    if d["nf"] == 0:
+        if srch["kind"] != "pulse":
+            raise AlderError(f"{what}: every step passed; the bracket's low end is not low enough")
+        return srch["slews"][0] / SLEW_FRAC         # the full-swing floor
+    return d["v"]
+
+
+def cost(cell, flop, srch):
+    """Relative cost of a search (about the simulated ns of its steps)."""
+    pl = _plan(cell, flop, srch)
+    return (STEPS + 1) * (pl["E"] + SETTLE + abs(pl["lo"] + pl["hi"]) / 2)

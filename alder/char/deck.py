@@ -1,0 +1,157 @@
+"""ngspice decks: corners, the netlist characterised, the deck head, DUT
+lines, and one pool of `ngspice -b` processes that runs every deck and
+parses its `RESULT` lines.
+
+Every deck loads the models once and loops over its points in `.control`
+(alterparam + reset + tran); each point echoes one line
+`RESULT i j tend name=value ...`.
+"""
+import concurrent.futures as cf
+import os
+import re
+import resource
+import subprocess
+import time
+
+from alder import AlderError, ROOT
+from alder.cell import SUPPLIES, subckt_pins
+from alder.kit import kit
+from alder.sim import CORNERS as SIM_CORNERS
+from alder.tools import env, spiceinit
+
+# Liberty corner name -> the function check's corner (alder.sim: section, VDD, C) and the kit Liberty
+CORNERS = {name: dict(zip(("section", "vdd", "temp"), SIM_CORNERS[sec]), kitlib=kitlib)
+           for name, sec, kitlib in (("tt_025C_1v80", "tt", "sc_lib_tt"), ("ss_100C_1v60", "ss", "sc_lib_ss"))}
+SLEW_FRAC = 0.6      # 20%-80% of a linear ramp
+# A flop's decks: time steps set by tight charge and relative tolerances, not
+# by a small largest step: as accurate (energy, charge, delay) as 1 ps steps
+# and about three times faster.
+OPTIONS = "chgtol=1e-17 reltol=1e-4"
+TMAX = 20            # ps: largest time step of those decks
+NETLIST_ENV = "ALDER_CHAR_NETLIST"   # development only: characterise this netlist instead of the PEX one
+
+
+def pool_size():
+    """ngspice processes at once: ALDER_JOBS, else one per core up to 8."""
+    v = os.environ.get("ALDER_JOBS", "")
+    if v:
+        if not v.isdigit() or int(v) < 1:
+            raise AlderError(f"ALDER_JOBS={v!r}: give a whole number of processes (1 or more)")
+        return int(v)
+    return max(1, min(8, os.cpu_count() or 1))
+
+
+def pex_netlist(cell):
+    p = os.path.join(cell.build, "pex", cell.name + ".pex.spice")
+    if not os.path.isfile(p):
+        raise AlderError(f"no parasitic netlist {p}; run `make CELL={cell.name} pex` first")
+    return p, _ports(cell, p)
+
+
+def _ports(cell, p):
+    ports = subckt_pins(p, cell.name)
+    want = set(cell.inputs + cell.outputs + list(SUPPLIES))
+    if set(ports) != want:
+        raise AlderError(f"{p}: subckt ports {ports} are not {sorted(want)}")
+    return ports
+
+
+def netlist(cell, path=None):
+    """(path, ports, source): the netlist characterised.  The product is the
+    parasitic netlist; `path` (or $ALDER_CHAR_NETLIST) names another one for
+    development and tests only, and `source` says so in the Liberty header,
+    where the freshness check reads it."""
+    path = path or os.environ.get(NETLIST_ENV) or None
+    if path is None:
+        p, ports = pex_netlist(cell)
+        return p, ports, "parasitic netlist"
+    p = os.path.abspath(path)
+    if not os.path.isfile(p):
+        raise AlderError(f"no netlist {p} (from {NETLIST_ENV} or the netlist argument)")
+    return p, _ports(cell, p), "development netlist " + _rel(p) + " (not a release view)"
+
+
+def _rel(p):
+    r = os.path.relpath(p, ROOT)
+    return p if r.startswith("..") else r
+
+
+def head(cell, corner, pex, extra=""):
+    c = CORNERS[corner]
+    return (f"* {cell.name} {corner}\n.lib \"{kit().models}\" {c['section']}\n.include \"{pex}\"\n"
+            f".temp {c['temp']}\n.options method=gear {extra}\n")
+
+
+def dut(k, cell, ports, conn):
+    """Instance k of the cell; conn maps pin names to node names."""
+    return f"X{k} " + " ".join(conn[p] for p in ports) + f" {cell.name}\n"
+
+
+def run_deck(wd, name, deck, npoints):
+    """Run one deck in its own ngspice process; return the parsed RESULT
+    rows [(i, j, tend, {name: value})]."""
+    path = os.path.join(wd, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    e = env()
+    e["OMP_NUM_THREADS"] = "1"
+    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=wd, env=e, text=True,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    with open(os.path.join(wd, name + ".log"), "w") as f:
+        f.write(p.stdout)
+    rows = re.findall(r"^RESULT (.*)$", p.stdout, re.M)
+    if p.returncode or len(rows) != npoints:
+        tail = "\n".join(p.stdout.splitlines()[-12:])
+        raise AlderError(f"ngspice failed on {path} (exit {p.returncode}, {len(rows)}/{npoints} points), "
+                         f"see {name}.log:\n{tail}")
+    out = []
+    for r in rows:
+        t = r.split()
+        d = {}
+        for kv in t[3:]:
+            k, _, v = kv.partition("=")
+            try:
+                d[k] = float(v)
+            except ValueError:
+                raise AlderError(f"{path}: measure {k} unreadable ({v!r})")
+            if abs(d[k]) >= 1e98:
+                raise AlderError(f"{path}: measure {k} failed at point {t[0]},{t[1]} (see {name}.log)")
+        out.append((int(t[0]), int(t[1]), float(t[2]), d))
+    return out
+
+
+def run_all(plans, wd):
+    """Run the jobs of several corners on one pool; jobs are
+    (name, deck, npoints, kind, meta, cost), the costliest first.
+    Returns ([(corner, job, rows)], {wall_s, cpu_s, jobs, processes})."""
+    spiceinit(wd)
+    t, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    todo = [(c, j) for c, pl in plans.items() for j in pl["jobs"]]
+    todo.sort(key=lambda cj: -cj[1][5])
+    n = pool_size()
+    with cf.ThreadPoolExecutor(n) as ex:
+        futs = [(c, j, ex.submit(run_deck, wd, j[0], j[1], j[2])) for c, j in todo]
+        res = [(c, j, f.result()) for c, j, f in futs]
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return res, dict(wall_s=round(time.time() - t, 1), cpu_s=round(r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime, 1),
+                     jobs=len(todo), processes=n)
+
+
+def node(pin, k):
+    """The node of DUT k's pin (inputs and outputs)."""
+    return f"{pin.lower()}{k}"
+
+
+def wave_dut(k, cell, ports, waves, vdd, loads=None, unit=1e-9):
+    """DUT k with its own supply p<k> (source Vp<k>), each input driven by its
+    own PWL source V<pin><k> from `waves`, each output on node <out><k> with
+    the load loads[out] (a number in pF or a .param name in pF), if any;
+    the waves' times are in units of `unit` s (ns by default)."""
+    conn = {"VGND": "0", "VNB": "0", "VPWR": f"p{k}", "VPB": f"p{k}"}
+    conn.update({p: node(p, k) for p in cell.inputs + cell.outputs})
+    s = f"Vp{k} p{k} 0 {vdd}\n"
+    for p in cell.inputs:
+        s += f"V{node(p, k)} {node(p, k)} 0 {waves.pwl(p, vdd, unit)}\n"
+    for o, c in (loads or {}).items():
+        s += f"C{node(o, k)} {node(o, k)} 0 " + (f"{c:g}p\n" if isinstance(c, (int, float)) else f"{{{c}*1e-12}}\n")
+    return s + dut(k, cell, ports, conn)
