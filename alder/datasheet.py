@@ -1,13 +1,17 @@
 """One-page datasheet (Markdown), generated: function, pins, size in sites
 beside the kit's peer cell (kit LEF), transistor count (schematic), delay and
 energy at the kit's mid slew / mid load beside the kit's Liberty, leakage,
-and a picture of the layout rendered at build time."""
+and a picture of the layout rendered at build time.  A flop's figure rows
+(clock and async arcs, setup, hold, recovery, removal, pulse widths, pin
+capacitance, energy, leakage) come from alder.datasheet_flop."""
 import os
 import re
 
-
-from alder import area, liberty
+from alder import AlderError, area, datasheet_flop, liberty
+from alder.char.core import declared_size
+from alder.char.deck import NETLIST_ENV
 from alder.kit import kit
+from alder.rules import R
 
 
 def render(cell, png):
@@ -60,21 +64,41 @@ def _arc_figures(lib, name, pin):
     return s, l, res
 
 
+def _size(cell):
+    """(width, height, from the layout?): the GDS boundary; without a layout,
+    only while a development netlist is characterised, the script's
+    declared SITES and rows."""
+    if os.path.isfile(cell.gds):
+        return area.gds_size(cell.gds, cell.name) + (True,)
+    if not os.environ.get(NETLIST_ENV):
+        raise AlderError(f"no layout {cell.gds}; run `make CELL={cell.name} gds` first")
+    sites, rows = declared_size(cell.script)
+    return sites * R("site.width"), rows * R("site.height"), False
+
+
 def write(cell, views=None):
     views = views or cell.views
     out = os.path.join(cell.build, cell.name + ".md")
-    render(cell, os.path.join(cell.build, cell.name + ".png"))
-    w, h = area.gds_size(cell.gds, cell.name)
+    w, h, drawn = _size(cell)
     peers = area.kit_peers(cell.script) or [liberty.kit_twin(cell)]
     devs = transistors(cell)
     model = open(cell.model).read()
     func = re.search(r"assign\s+(\w+)\s*=\s*(.*?);", model)
     L = [f"# {cell.name}", ""]
-    L.append(f"![layout of {cell.name}](../../build/{cell.name}/{cell.name}.png)")
-    L.append("")
-    L.append(f"*Layout rendered at build time from `build/{cell.name}/{cell.name}.gds` (`make CELL={cell.name} datasheet`).*")
+    if drawn:
+        render(cell, os.path.join(cell.build, cell.name + ".png"))
+        L.append(f"![layout of {cell.name}](../../build/{cell.name}/{cell.name}.png)")
+        L.append("")
+        L.append(f"*Layout rendered at build time from `build/{cell.name}/{cell.name}.gds` (`make CELL={cell.name} datasheet`).*")
+    else:
+        L.append("*No layout yet: size as declared in the layout script; figures from a development netlist.*")
     L += ["", "## Function", ""]
-    if func:
+    if cell.flop is not None:
+        f = cell.flop
+        L.append(f"Flip-flop: `IQ <= {f.next_state}` on `{f.clocked_on}` ({f.edge} edge)"
+                 + "".join(f"; `{x}` forces IQ = {v}" for x, v in ((f.clear, 0), (f.preset, 1)) if x)
+                 + "; " + ", ".join(f"`{o} = {fn}`" for o, fn in f.outputs.items()) + ".")
+    elif func:
         L.append(f"`{func.group(1)} = {func.group(2).strip()}`")
     L += ["", "## Pins", "", "| pin | direction | capacitance tt (pF) |", "|---|---|---|"]
     tt = liberty.read(liberty.committed(cell, "tt_025C_1v80", views))
@@ -86,7 +110,7 @@ def write(cell, views=None):
         L.append(f"| {p} | output | |")
     L.append("| VPWR, VGND | power, ground (met1 rails) | |")
     L.append("| VPB, VNB | nwell, substrate | |")
-    L += ["", "## Size", "", "| cell | sites | width x height (um) |", "|---|---|---|",
+    L += ["", "## Size", "", "| cell | sites (0.46 um wide) | width x height (um) |", "|---|---|---|",
           f"| {cell.name} | {area.sites(w)} | {w:.2f} x {h:.2f} |"]
     for p in peers:
         pw, ph = area.lef_size(kit().sc_lef, p)
@@ -98,6 +122,9 @@ def write(cell, views=None):
     for corner, label in (("tt_025C_1v80", "tt, 1.80 V, 25 C"), ("ss_100C_1v60", "ss, 1.60 V, 100 C")):
         lib = liberty.read(liberty.committed(cell, corner, views))
         _, kc = liberty.kit_cell(corner, peers[0])
+        if cell.flop is not None:
+            L += datasheet_flop.rows(cell, corner, lib, kc, peers[0], label)
+            continue
         kpins = [p.args[0] for p in kc.all("pin") if p.attrs.get("direction") == "input"]
         L += ["", f"## Delay and energy, {label}", ""]
         rows = []

@@ -31,6 +31,7 @@ from alder.char import check as _check, comb as _comb, core as _core, deck as _d
 # facade name -> (owning module, its name there)
 _FORWARD = {
     "CORNERS": (_deck, "CORNERS"), "SLEW_FRAC": (_deck, "SLEW_FRAC"), "pex_netlist": (_deck, "pex_netlist"),
+    "netlist": (_deck, "netlist"), "NETLIST_ENV": (_deck, "NETLIST_ENV"),
     "MAX_TRANSITION": (_writer, "MAX_TRANSITION"), "liberty_text": (_writer, "liberty_text"),
     "max_load": (_writer, "max_load"), "lib_path": (_writer, "lib_path"),
     "Group": (_libparse, "Group"), "parse": (_libparse, "parse"), "read": (_libparse, "read"),
@@ -51,22 +52,14 @@ _FORWARD = {
 }
 
 
-class _Facade(types.ModuleType):
-    def __getattr__(self, name):
-        if name in _FORWARD:
-            mod, there = _FORWARD[name]
-            return getattr(mod, there)
-        raise AttributeError(f"module alder.liberty has no attribute {name!r}")
-
-    def __setattr__(self, name, value):
-        if name in _FORWARD:
-            mod, there = _FORWARD[name]
-            setattr(mod, there, value)
-        else:
-            super().__setattr__(name, value)
-
-    def __dir__(self):
-        return sorted(set(super().__dir__()) | set(_FORWARD))
+def _forwarded(name):
+    mod, there = _FORWARD[name]
+    return property(lambda self: getattr(mod, there), lambda self, value: setattr(mod, there, value),
+                    doc=f"alder.char.{mod.__name__.rsplit('.', 1)[-1]}.{there}")
 
 
+# each forwarded name is a data descriptor of the module's class, so that
+# setting it (and a monkeypatch's undo) sets it in its owning module
+_Facade = type("_Facade", (types.ModuleType,), {n: _forwarded(n) for n in _FORWARD} | {
+    "__dir__": lambda self: sorted(set(self.__dict__) | set(_FORWARD))})
 sys.modules[__name__].__class__ = _Facade

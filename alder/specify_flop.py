@@ -110,7 +110,10 @@ def simulate(cell, vfile):
     ins, outs = cell.inputs, cell.outputs
     wd = cell.sub("lib", "specify")
     tb = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
-          "  real t0;", f"  {cell.name} dut({', '.join(f'.{p}({p})' for p in ins + outs)});", "  initial begin"]
+          "  real t0;", "  reg [8*32:1] cause;", f"  {cell.name} dut({', '.join(f'.{p}({p})' for p in ins + outs)});"]
+    tb += [f'  always @({o}) if (cause != "") $display("SPEC %0s {o} %s %0.4f", cause, {o} ? "rise" : "fall", '
+           f'$realtime - t0);' for o in outs]
+    tb += ["  initial begin", '    cause = "";']
     init = {p: 1 - lvl for p, lvl, _ in flop.asyncs}
     init.update({flop.clock: 1 - a, flop.data: 0})
     tb.append("    " + " ".join(f"{p} = {v};" for p, v in init.items()) + " #10;")
@@ -119,10 +122,7 @@ def simulate(cell, vfile):
         tb.append(f"    {p} = {lvl}; #10 {p} = {1 - lvl}; #10;")
 
     def event(pin, v, cause):
-        tb.append(f"    t0 = $realtime; {pin} = {v};")
-        tb.extend(f"    fork begin @({o}) $display(\"SPEC {cause} {o} %s %0.4f\", {o} ? \"rise\" : \"fall\", "
-                  f"$realtime - t0); end join_none" for o in outs)
-        tb.append("    #10;")
+        tb.append(f'    cause = "{cause}"; t0 = $realtime; {pin} = {v}; #10 cause = "";')
 
     q = 0
     for v in (1, 0):

@@ -119,14 +119,23 @@ def step_lef(a, cell=None):
     return _report(f"LEF {os.path.relpath(p, ROOT)} equals views/{c.name}/{c.name}.lef, pins on their nets", ok, bad)
 
 
+def _dev_netlist():
+    """A development netlist stands in for the PEX one (alder.char.deck);
+    then no layout is built for the Liberty steps."""
+    from alder.char.deck import NETLIST_ENV
+    return os.environ.get(NETLIST_ENV)
+
+
 def step_lib(a, cell=None):
     from alder import liberty
     c = cell or _cell(a)
-    _need_gds(a, c)
-    _pex(a, c)
+    if not _dev_netlist():
+        _need_gds(a, c)
+        _pex(a, c)
     ok, bad = liberty.check(c)
-    return _report("Liberty: committed tables within 1% / 0.5 ps of a fresh run, OpenSTA clean, off-grid point",
-                   ok, bad)
+    what = ("a flop: consistent with its model, OpenSTA setup/hold/recovery/removal paths" if c.flop is not None
+            else "off-grid point")
+    return _report(f"Liberty: committed figures within 1% of a fresh run, OpenSTA clean, {what}", ok, bad)
 
 
 def step_xcheck(a, cell=None):
@@ -154,7 +163,8 @@ def step_verilog(a, cell=None):
 def step_datasheet(a, cell=None):
     from alder import datasheet
     c = cell or _cell(a)
-    _need_gds(a, c)
+    if not _dev_netlist():
+        _need_gds(a, c)
     p = datasheet.write(c)
     print(f"wrote {os.path.relpath(p, ROOT)}")
     return True
@@ -165,10 +175,11 @@ def step_views(a, cell=None):
     a change of layout or netlist; CI only compares)."""
     from alder import lef, liberty, specify, datasheet
     c = cell or _cell(a)
-    step_gds(a, c)
-    _pex(a, c)
     os.makedirs(c.views, exist_ok=True)
-    shutil.copy(lef.write(c), os.path.join(c.views, c.name + ".lef"))
+    if not _dev_netlist():          # a development netlist refreshes the Liberty-based views only
+        step_gds(a, c)
+        _pex(a, c)
+        shutil.copy(lef.write(c), os.path.join(c.views, c.name + ".lef"))
     for p in liberty.write_all(c):
         shutil.copy(p, os.path.join(c.views, os.path.basename(p)))
     specify.write(c)

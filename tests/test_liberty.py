@@ -221,9 +221,9 @@ def test_unsettled_leakage_is_refused(cell, monkeypatch, tmp_path):
                             f"{liberty.LEAK_AT[1]:g} 0 {liberty.LEAK_AT[1] / 100:g} uic\n"), vecs
     monkeypatch.setattr(liberty, "_leak_deck", from_zero)
     monkeypatch.setattr(liberty, "LEAK_AT", (1e-4, 1.0))
-    plan = liberty._jobs(cell, TT)
+    plan = liberty._jobs(cell, TT, liberty.netlist(cell))
     plan["jobs"] = [j for j in plan["jobs"] if j[3] == "leak"]
     assert " uic\n" in plan["jobs"][0][1]
-    res, _ = liberty._run_all(cell, {TT: plan}, str(tmp_path))
+    res, _ = liberty._run_all({TT: plan}, str(tmp_path))
     with pytest.raises(AlderError, match="not settled"):
         liberty._figures(cell, TT, plan, res)

@@ -24,13 +24,18 @@ t(clock 50%), recovery / removal likewise with the async pin, all in ns.
 """
 from alder import AlderError
 from alder.char import states
-from alder.char.deck import OPTIONS, TMAX, CORNERS, SLEW_FRAC, head, node
+from alder.char.deck import CORNERS, SLEW_FRAC, head, node
 
 STEPS = 12          # bisection steps after the reference run
 DEGRADE = 0.10      # violation_delay_degrade_pct / 100
 PREP = 2.5          # ns: every search's state is set by then
 SETTLE = 1.5        # ns after the later of the two edges
 LOAD = 0            # index of the load (of each output's grid) the outputs carry
+# A pass/fail needs less accuracy than an energy: these steps change no
+# searched value by more than 0.6 ps against 1 ps steps (deck.OPTIONS with
+# 20 ps: by none), and take a third less time.
+OPTIONS = "chgtol=1e-17 reltol=3e-4"
+TMAX = 50           # ps
 
 
 def searches(cell, flop, grid):
@@ -73,6 +78,23 @@ class Edge:
 A, B = Edge("A"), Edge("B")
 
 
+def bracket(kind, slews):
+    """(lo, hi) ns searched: a pulse from its full-swing ramp up; the others
+    around 0 (the kit's and ours lie within about (tr1 + tr2) / 4 of it;
+    result() fails a search whose answer is outside)."""
+    tr1, tr2 = slews[0] / SLEW_FRAC, slews[1] / SLEW_FRAC
+    if kind == "pulse":
+        return tr1, tr1 + 2.0
+    return -(0.5 + max(tr1, tr2) / 2), 0.5 + (tr1 + tr2) / 2
+
+
+def resolution(kind, slews):
+    """The width (ns) of the last bracket: how far a searched value may lie
+    above the true boundary."""
+    lo, hi = bracket(kind, slews)
+    return (hi - lo) / 2 ** STEPS
+
+
 def _plan(cell, flop, s):
     """Waves (edges A and B placed per step), the bracket, the measure lines
     and which edge triggers the measured delay, for one search."""
@@ -81,11 +103,9 @@ def _plan(cell, flop, s):
     q_out = next(o for o, fn in flop.outputs.items() if fn == "IQ")
     tr1, tr2 = s["slews"][0] / SLEW_FRAC, s["slews"][1] / SLEW_FRAC
     kind = s["kind"]
-    if kind == "pulse":
-        lo, hi, floor, sign = tr1, tr1 + 2.0, True, 1
-    else:
-        lo, hi, floor = -(0.5 + (tr1 + tr2) / 2), 0.5 + tr1 + tr2, False
-        sign = -1 if kind in ("setup", "recovery") else 1
+    lo, hi = bracket(kind, s["slews"])
+    floor = kind == "pulse"
+    sign = -1 if kind in ("setup", "recovery") else 1
     trig = A
     if kind in ("setup", "hold"):
         e = s["e"]

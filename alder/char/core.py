@@ -31,13 +31,13 @@ def area(cell, development=False):
             if m:
                 return round(float(m.group(1)) * float(m.group(2)), 6)
     if development:
-        sites, rows = _declared_size(cell.script)
+        sites, rows = declared_size(cell.script)
         if sites:
             return round(sites * R("site.width") * rows * R("site.height"), 6)
     raise AlderError(f"{cell.name}: no LEF (views or build) to take the cell size from; run `make lef` first")
 
 
-def _declared_size(script):
+def declared_size(script):
     """(SITES, rows) of a layout script: its SITES constant and the rows=
     keyword of its template call (rows 1 when absent)."""
     tree = ast.parse(open(script).read())

@@ -87,9 +87,10 @@ def dut(k, cell, ports, conn):
     return f"X{k} " + " ".join(conn[p] for p in ports) + f" {cell.name}\n"
 
 
-def run_deck(wd, name, deck, npoints):
+def run_deck(wd, name, deck, npoints, times=None):
     """Run one deck in its own ngspice process; return the parsed RESULT
-    rows [(i, j, tend, {name: value})]."""
+    rows [(i, j, tend, {name: value})]; its wall time goes to times[name]."""
+    t0 = time.time()
     path = os.path.join(wd, name + ".sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -99,6 +100,8 @@ def run_deck(wd, name, deck, npoints):
                        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     with open(os.path.join(wd, name + ".log"), "w") as f:
         f.write(p.stdout)
+    if times is not None:
+        times[name] = round(time.time() - t0, 1)
     rows = re.findall(r"^RESULT (.*)$", p.stdout, re.M)
     if p.returncode or len(rows) != npoints:
         tail = "\n".join(p.stdout.splitlines()[-12:])
@@ -128,13 +131,13 @@ def run_all(plans, wd):
     t, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     todo = [(c, j) for c, pl in plans.items() for j in pl["jobs"]]
     todo.sort(key=lambda cj: -cj[1][5])
-    n = pool_size()
+    n, times = pool_size(), {}
     with cf.ThreadPoolExecutor(n) as ex:
-        futs = [(c, j, ex.submit(run_deck, wd, j[0], j[1], j[2])) for c, j in todo]
+        futs = [(c, j, ex.submit(run_deck, wd, j[0], j[1], j[2], times)) for c, j in todo]
         res = [(c, j, f.result()) for c, j, f in futs]
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     return res, dict(wall_s=round(time.time() - t, 1), cpu_s=round(r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime, 1),
-                     jobs=len(todo), processes=n)
+                     jobs=len(todo), processes=n, deck_s=times)
 
 
 def node(pin, k):

@@ -17,6 +17,9 @@ from alder.char.writer import limit_load
 
 DELAY_DECKS = 4          # per corner
 CONSTRAINT_DECKS = 8     # per corner
+# rough CPU seconds per deck (schematic netlist, this machine), only to start
+# the longest decks first: model load, per delay point, per search unit
+LOAD_S, POINT_S, UNIT_S, PINS_S, LEAK_S = 2.7, 1.0, 0.033, 22.0, 1.5
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -41,19 +44,22 @@ def jobs(cell, corner, net):
     nload = len(grid["outputs"][outs[0]][1])
     points = [(i, j, s, {o: grid["outputs"][o][1][j] for o in outs}) for i, s in enumerate(slews) for j in range(nload)]
     wins = delay.flop_windows(flop)
-    dcost = lambda p: delay.flop_tstop(p[2], max(p[3].values()), corner, wins) * len(wins)
+    dcost = lambda p: delay.flop_tstop(p[2], max(p[3].values()), corner, wins)
     out = []
     for n, ch in enumerate(_chunks(points, DELAY_DECKS, dcost)):
         text, _ = delay.flop_deck(cell, flop, corner, net, sorted(ch, key=lambda p: p[:2]), outs)
-        out.append((f"{corner}_delay{n}", text, len(ch), "delay", (outs, wins), sum(dcost(p) for p in ch)))
-    text, duts = pins.deck(cell, flop, corner, net, grid["pslews"])
-    out.append((f"{corner}_pins", text, len(grid["pslews"]), "pins", duts, 40.0 * len(grid["pslews"])))
+        out.append((f"{corner}_delay{n}", text, len(ch), "delay", (outs, wins), LOAD_S + POINT_S * len(ch)))
+    ps = list(enumerate(grid["pslews"]))
+    for n, half in enumerate((ps[:len(ps) // 2 + 1], ps[len(ps) // 2 + 1:])):
+        text, duts = pins.deck(cell, flop, corner, net, half)
+        out.append((f"{corner}_pins{n}", text, len(half), "pins", duts, LOAD_S + PINS_S * len(half) / len(ps)))
     text, sts = leakage.flop_deck(cell, flop, corner, net)
-    out.append((f"{corner}_leak", text, 1, "leak", sts, 200.0))
+    out.append((f"{corner}_leak", text, 1, "leak", sts, LOAD_S + LEAK_S))
     ccost = lambda s: constraint.cost(cell, flop, s)
     for n, group in enumerate(_chunks(constraint.searches(cell, flop, grid), CONSTRAINT_DECKS, ccost)):
         text = constraint.deck(cell, flop, corner, net, grid, group)
-        out.append((f"{corner}_constraint{n}", text, len(group), "constraint", group, sum(ccost(s) for s in group)))
+        out.append((f"{corner}_constraint{n}", text, len(group), "constraint", group,
+                    LOAD_S + UNIT_S * sum(ccost(s) for s in group)))
     return dict(flop=flop, grid=grid, slews=slews, outs=outs, jobs=out)
 
 
@@ -64,8 +70,9 @@ def figures(cell, corner, plan, results):
     by_kind = {}
     for _, job, rows in results:
         by_kind.setdefault(job[3], []).append((job, rows))
-    (pjob, prows), = by_kind["pins"]
-    pin = pins.figures(cell, flop, corner, pjob[0], pjob[4], prows, grid["pslews"], mid)
+    pjobs = by_kind["pins"]
+    pin = pins.figures(cell, flop, corner, pjobs[0][0][0], pjobs[0][0][4], [r for _, rows in pjobs for r in rows],
+                       grid["pslews"], mid)
     (ljob, lrows), = by_kind["leak"]
     leak = leakage.flop_figures(cell, flop, corner, ljob[0], ljob[4], lrows[0][3])
     out = {o: dict(function=flop.outputs[o], slews=slews, loads=grid["outputs"][o][1], arcs={}) for o in outs}

@@ -4,7 +4,7 @@ every input-power slew of the kit grid; one DUT per (pin, state), all in one
 tran per slew.  Per edge: the charge the pin's source gives (capacitance
 = charge / VDD) and the energy from VPWR (the pin's internal energy).
 
-    deck(cell, flop, corner, net, slews) -> (deck text, duts)
+    deck(cell, flop, corner, net, points) -> (deck text, duts)     points [(i, slew)]
     figures(cell, corner, duts, rows, mid) -> {pin: {...}}
 """
 from alder import AlderError
@@ -19,7 +19,7 @@ def _window(slew):
     return tr, tr + 1.0
 
 
-def deck(cell, flop, corner, net, slews):
+def deck(cell, flop, corner, net, points):
     pex, ports = net[:2]
     vdd = CORNERS[corner]["vdd"]
     s = head(cell, corner, pex, OPTIONS) + ".param trn=0.1 twn=2\n"
@@ -36,7 +36,7 @@ def deck(cell, flop, corner, net, slews):
             duts.append((k, pin, levels, q, 1 - v))
             s += wave_dut(k, cell, ports, w, vdd)
     s += ".control\n"
-    for i, slew in enumerate(slews):
+    for i, slew in points:
         tr, tw = _window(slew)
         tstop = T0 + 2 * tw
         s += f"alterparam trn={tr:.6g}\nalterparam twn={tw:.6g}\nreset\ntran 1p {tstop:.6g}n 0 {TMAX}p\n"

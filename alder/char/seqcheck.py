@@ -6,8 +6,9 @@
         drives the output to (clear to 0, preset to 1) with its sense, setup /
         hold on the data pin, recovery / removal and a low / high pulse width
         on each async pin, both pulse widths on the clock, the leakage states;
-        and physical sense: setup + hold >= 0, recovery + removal >= 0, every
-        pulse width at least its full-swing ramp (slew / 0.6)
+        and physical sense: setup + hold and recovery + removal not negative
+        by more than the two searches' resolution (constraint.resolution),
+        every pulse width at least its full-swing ramp (slew / 0.6)
     sta_paths(cell, path) -> reasons     OpenSTA times setup, hold, recovery
         and removal paths through two of our flops (the kit Liberty read too)
 """
@@ -17,6 +18,7 @@ import subprocess
 
 from alder import AlderError
 from alder.char import states
+from alder.char.constraint import resolution
 from alder.char.deck import SLEW_FRAC
 from alder.char.libparse import read
 from alder.kit import kit
@@ -120,10 +122,13 @@ def _window(name, what, firsts, seconds):
     out = []
     for a, b in zip(firsts, seconds):
         va, vb = a.nums("values"), b.nums("values")
+        rel, con = a.nums("index_1"), a.nums("index_2")
         for i, (ra, rb) in enumerate(zip(va, vb)):
             for j, (x, y) in enumerate(zip(ra, rb)):
-                if x + y < 0:
-                    out.append(f"{name}: {what} {a.kind} [{i}][{j}] is {x + y:.4f} ns < 0 (a window of negative width)")
+                tol = 2 * resolution("setup", (rel[i], con[j]))
+                if x + y < -tol:
+                    out.append(f"{name}: {what} {a.kind} [{i}][{j}] is {x + y:.4f} ns, a window of negative width "
+                               f"(beyond the searches' resolution {tol * 1e3:.2f} ps)")
     return out
 
 

@@ -3,7 +3,8 @@ clock arcs (rising_edge / falling_edge, non_unate), async arcs (clear or
 preset by the value the output goes to), setup / hold, recovery / removal,
 min_pulse_width, pin power and capacitance, leakage per state."""
 from alder.char.deck import CORNERS
-from alder.char.writer import MAX_TRANSITION, _table, header, pg_pins
+from alder.char import writer
+from alder.char.writer import _table, header, pg_pins
 
 DEGRADE_PCT = 10.0
 
@@ -50,7 +51,7 @@ def _input(fig, p, d):
     s += f'{J}fall_capacitance : {d["fall_capacitance"]:.10f};\n{J}internal_power () {{\n'
     for n in ("fall_power", "rise_power"):
         s += _table(n, "power_inputs_1", fig["pslews"], None, d[n], K)
-    s += (f'{J}}}\n{J}max_transition : {MAX_TRANSITION:.10f};\n{J}related_ground_pin : "VGND";\n'
+    s += (f'{J}}}\n{J}max_transition : {writer.MAX_TRANSITION:.10f};\n{J}related_ground_pin : "VGND";\n'
           f'{J}related_power_pin : "VPWR";\n{J}rise_capacitance : {d["rise_capacitance"]:.10f};\n')
     q = next(o for o, od in fig["outputs"].items() if od["function"] == "IQ")
     for ch in d["checks"]:
@@ -85,7 +86,7 @@ def _output(fig, o, od):
             else:
                 s += f'{K}{n} ("scalar") {{\n{K}    values("0.0000000000");\n{K}}}\n'
         s += f"{J}}}\n"
-    s += (f"{J}max_capacitance : {od['max_capacitance']:.10f};\n{J}max_transition : {MAX_TRANSITION:.10f};\n"
+    s += (f"{J}max_capacitance : {od['max_capacitance']:.10f};\n{J}max_transition : {writer.MAX_TRANSITION:.10f};\n"
           f'{J}power_down_function : "(!VPWR + VGND)";\n{J}related_ground_pin : "VGND";\n{J}related_power_pin : "VPWR";\n')
     tmpl = f"del_1_{len(od['slews'])}_{len(od['loads'])}"
     for a in arcs:

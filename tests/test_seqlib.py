@@ -1,0 +1,414 @@
+"""A flop's Liberty (alder.char: flop, constraint, seqwriter, seqcheck), its
+specify block and its datasheet rows, on al_dfrbp2h_1.
+
+Until its layout exists the cell is characterised from its hand schematic
+(a development netlist, alder.char.deck.NETLIST_ENV); one characterisation
+of both corners runs per session.  Damaged copies are made in tmp_path."""
+import copy
+import os
+import re
+
+import pytest
+
+from alder import AlderError, liberty, specify, specify_flop, datasheet_flop
+from alder.cell import Cell
+from alder.char import constraint, deck, kitref, seqcheck, states
+from alder.char.libparse import read
+from libedit import _groups
+
+NAME = "al_dfrbp2h_1"
+TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+SCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", NAME, NAME + ".spice")
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return Cell(NAME)
+
+
+@pytest.fixture(scope="module")
+def figs(cell):
+    """One characterisation of both corners from the schematic."""
+    return liberty.characterise_many(cell, netlist=SCH)
+
+
+@pytest.fixture
+def dev(monkeypatch):
+    """check_fresh's fresh run is this session's (same development netlist)."""
+    monkeypatch.setenv(deck.NETLIST_ENV, SCH)
+
+
+@pytest.fixture
+def shared_run(figs, monkeypatch, dev):
+    monkeypatch.setattr(liberty, "characterise_many", lambda c, corners=tuple(liberty.CORNERS), netlist=None:
+                        {k: copy.deepcopy(figs[k]) for k in corners})
+
+
+@pytest.fixture
+def views(cell, figs, tmp_path):
+    """The fresh Liberty of both corners and the Verilog view, in tmp_path/views."""
+    d = str(tmp_path / "views")
+    os.makedirs(d)
+    for fig in figs.values():
+        with open(liberty.lib_path(cell, fig["corner"], d), "w") as f:
+            f.write(liberty.liberty_text(fig))
+    specify.write(cell, d)
+    return d
+
+
+def _path(cell, views, corner=TT):
+    return liberty.committed(cell, corner, views)
+
+
+def _edit(path, fn):
+    with open(path) as f:
+        text = f.read()
+    new = fn(text)
+    assert new != text
+    with open(path, "w") as f:
+        f.write(new)
+
+
+# ---------------------------------------------------------------- editing a flop's Liberty
+
+def pin_span(text, pin):
+    return next(s for s in _groups(text, r'pin \("\w+"\)') if text[s[0]:s[1]].startswith(f'pin ("{pin}")'))
+
+
+def timing_span(text, pin, ttype, related=None):
+    a, b = pin_span(text, pin)
+    for s, e in _groups(text[a:b], r"timing \(\)"):
+        g = text[a + s:a + e]
+        if f'timing_type : "{ttype}"' in g and (related is None or f'related_pin : "{related}"' in g):
+            return a + s, a + e
+    raise AssertionError(f"no {ttype} timing on {pin}")
+
+
+def table_values(text, span, table):
+    m = re.compile(table + r' \("\w+"\) \{.*?values\((.*?)\);', re.S).search(text, *span)
+    return m.start(1), m.end(1), [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(1))]
+
+
+def set_values(text, span, table, fn):
+    a, b, rows = table_values(text, span, table)
+    new = ", \\\n".join('"' + ", ".join(f"{x:.10f}" for x in r) + '"' for r in fn(rows))
+    return text[:a] + new + text[b:]
+
+
+def point(fn, i, j):
+    return lambda rows: [[fn(x) if (r, c) == (i, j) else x for c, x in enumerate(row)] for r, row in enumerate(rows)]
+
+
+def swap_checks(text, pin, t1, t2):
+    """The tables of two timing groups of one pin exchanged (labels kept)."""
+    s1, s2 = timing_span(text, pin, t1), timing_span(text, pin, t2)
+    g1, g2 = text[s1[0]:s1[1]], text[s2[0]:s2[1]]
+    n1 = g1.replace(f'"{t1}"', f'"{t2}"')
+    n2 = g2.replace(f'"{t2}"', f'"{t1}"')
+    first, second = sorted([(s1, n2), (s2, n1)])
+    return text[:first[0][0]] + first[1] + text[first[0][1]:second[0][0]] + second[1] + text[second[0][1]:]
+
+
+def relabel(text, pin, related, old, new):
+    a, b = timing_span(text, pin, old, related)
+    return text[:a] + text[a:b].replace(f'timing_type : "{old}"', f'timing_type : "{new}"') + text[b:]
+
+
+# ---------------------------------------------------------------- the description
+
+def test_flop_from_the_model(cell):
+    f = cell.flop
+    assert (f.clocked_on, f.next_state, f.clear, f.preset) == ("CLK", "D", "!RESET_B", None)
+    assert f.outputs == {"Q": "IQ", "Q_N": "IQ_N"}
+
+
+def test_leakage_states_are_the_kits(cell):
+    _, kc = kitref.kit_cell(TT, "sky130_fd_sc_hd__dfrbp_1")
+    kit = {g.attrs["when"] for g in kc.all("leakage_power")}
+    ours = [w for _, _, w in states.leak_states(cell.flop, cell.inputs, cell.outputs)]
+    assert len(ours) == len(set(ours)) == 12 and set(ours) == kit
+
+
+def test_quiet_states_keep_the_output(cell):
+    """A quiet toggle of each pin leaves the model's stored value (checked
+    by a tiny model of the flop description)."""
+    f = cell.flop
+    for pin in cell.inputs:
+        sts = states.quiet_states(f, cell.inputs, pin)
+        assert sts
+        for levels, q in sts:
+            assert states.forced(f, levels) in (None, q)
+            if pin == f.clock:
+                assert levels[f.data] == q
+            if pin != f.clock and pin != f.data:
+                assert q == next(v for p, _, v in f.asyncs if p == pin)
+
+
+def test_netlist_argument(cell, tmp_path):
+    with pytest.raises(AlderError, match="no netlist"):
+        deck.netlist(cell, str(tmp_path / "none.spice"))
+    bad = tmp_path / "bad.spice"
+    bad.write_text(open(SCH).read().replace("CLK D RESET_B", "CLK D RST"))
+    with pytest.raises(AlderError, match="subckt ports"):
+        deck.netlist(cell, str(bad))
+    p, ports, source = deck.netlist(cell, SCH)
+    assert source.startswith("development netlist") and "not a release view" in source
+
+
+# ---------------------------------------------------------------- the bisection
+
+def test_bisection_has_a_fixed_number_of_steps(cell):
+    net = deck.netlist(cell, SCH)
+    grid = kitref.flop_grid(TT, cell, cell.flop)
+    group = constraint.searches(cell, cell.flop, grid)[:3]
+    text = constraint.deck(cell, cell.flop, TT, net, grid, group)
+    assert text.count(f"while k le {constraint.STEPS}\n") == 3
+    assert "if ok" in text and "break" not in text
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold", "recovery", "removal", "pulse"])
+def test_bisection_soundness(kind):
+    s = dict(kind=kind, slews=(0.5, 0.5), i=1, j=1)
+    good = dict(v=0.1, ref=2e-10, nf=6, np=6, ok0=1, nab=0)
+    assert constraint.result("d", s, good) == 0.1
+    for bad, why in ((dict(ok0=0), "reference"), (dict(np=0), "no bisection step"), (dict(nab=1), "stopped")):
+        with pytest.raises(AlderError, match=why):
+            constraint.result("d", s, dict(good, **bad))
+    if kind == "pulse":
+        assert constraint.result("d", s, dict(good, nf=0)) == pytest.approx(0.5 / 0.6)
+    else:
+        with pytest.raises(AlderError, match="low end"):
+            constraint.result("d", s, dict(good, nf=0))
+
+
+# ---------------------------------------------------------------- the good files
+
+def test_fresh_copy_passes(cell, views, shared_run):
+    paths = {c: _path(cell, views, c) for c in (TT, SS)}
+    assert liberty.check_fresh(cell, paths) == []
+    assert liberty.check_sta(cell, paths) == []
+    assert seqcheck.check(cell, paths) == []
+
+
+def test_every_entry_is_there(figs):
+    for c in (TT, SS):
+        fig = figs[c]
+        assert set(fig["outputs"]) == {"Q", "Q_N"}
+        for o in ("Q", "Q_N"):
+            assert set(fig["outputs"][o]["arcs"]) == {"CLK", "RESET_B"}
+        kinds = {ch["type"] for p in fig["pins"].values() for ch in p["checks"]}
+        assert kinds == {"setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width"}
+        assert len(fig["leakage"]) == 12
+
+
+def test_constraints_are_sensible(figs):
+    """Setup + hold and recovery + removal windows are not negative beyond
+    the searches' resolution; every pulse width is at least its ramp; the
+    CLK->Q delay is within a factor of two of the kit's (the schematic has
+    no parasitics)."""
+    for c, fig in figs.items():
+        d = {ch["type"]: ch for ch in fig["pins"]["D"]["checks"]}
+        r = {ch["type"]: ch for ch in fig["pins"]["RESET_B"]["checks"]}
+        for a, b, e in (("setup_rising", "hold_rising", "rise_constraint"), ("setup_rising", "hold_rising", "fall_constraint"),
+                        ("recovery_rising", "removal_rising", "rise_constraint")):
+            x, y = (d if a in d else r)[a][e], (d if b in d else r)[b][e]
+            for i, (rs, rh) in enumerate(zip(x, y)):
+                for j, (s, h) in enumerate(zip(rs, rh)):
+                    assert s + h >= -2 * constraint.resolution("setup", (fig["related"][i], fig["constrained"][j]))
+        for ch in fig["pins"]["CLK"]["checks"] + fig["pins"]["RESET_B"]["checks"]:
+            if ch["type"] == "min_pulse_width":
+                for e in ("rise_constraint", "fall_constraint"):
+                    if ch.get(e):
+                        assert all(v >= s / 0.6 - 1e-9 for v, s in zip(ch[e], fig["pulse"]))
+        _, kc = kitref.kit_cell(c, "sky130_fd_sc_hd__dfrbp_1")
+        kq = [t for t in kc.one("pin", "Q").all("timing") if t.attrs["timing_type"] == "rising_edge"][0]
+        ours = fig["outputs"]["Q"]["arcs"]["CLK"]["cell_rise"][3][3]
+        assert 0.5 < ours / kq.one("cell_rise").nums("values")[3][3] < 2
+
+
+# ---------------------------------------------------------------- damaged copies (freshness and consistency)
+
+DAMAGE = {
+    "setup value halved": lambda t: set_values(t, timing_span(t, "D", "setup_rising"), "rise_constraint",
+                                               point(lambda x: x / 2, 1, 1)),
+    "clk->Q halved": lambda t: set_values(t, timing_span(t, "Q", "rising_edge"), "cell_rise",
+                                          point(lambda x: x / 2, 3, 3)),
+    "setup swapped with hold": lambda t: swap_checks(t, "D", "setup_rising", "hold_rising"),
+    "recovery swapped with removal": lambda t: swap_checks(t, "RESET_B", "recovery_rising", "removal_rising"),
+    "clear arc labelled preset": lambda t: relabel(t, "Q", "RESET_B", "clear", "preset"),
+    "hold value doubled": lambda t: set_values(t, timing_span(t, "D", "hold_rising"), "fall_constraint",
+                                               point(lambda x: x * 2, 2, 0)),
+    "min pulse width +5%": lambda t: set_values(t, timing_span(t, "CLK", "min_pulse_width"), "fall_constraint",
+                                                point(lambda x: x * 1.05, 0, 0)),
+    "clear arc delay +5%": lambda t: set_values(t, timing_span(t, "Q", "clear"), "cell_fall",
+                                                point(lambda x: x * 1.05, 2, 5)),
+}
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+@pytest.mark.parametrize("what", sorted(DAMAGE))
+def test_damage_fails_freshness(cell, views, shared_run, what, corner):
+    p = _path(cell, views, corner)
+    _edit(p, DAMAGE[what])
+    why = liberty.check_fresh(cell, {corner: p})
+    assert why, what
+    ok, why = liberty.check(cell, views)
+    assert not ok
+
+
+def test_clear_labelled_preset_fails_consistency(cell, views):
+    p = _path(cell, views)
+    assert seqcheck.consistency(cell, p) == []
+    _edit(p, DAMAGE["clear arc labelled preset"])
+    why = seqcheck.consistency(cell, p)
+    assert why and "RESET_B must be one clear arc" in why[0], why
+
+
+@pytest.mark.parametrize("factor", [1.012, 1.008, 0.992, 0.988])
+@pytest.mark.parametrize("where", [("D", "setup_rising", "rise_constraint", 0, 0), ("D", "hold_rising", "fall_constraint", 1, 2),
+                                   ("RESET_B", "recovery_rising", "rise_constraint", 2, 1),
+                                   ("RESET_B", "removal_rising", "rise_constraint", 1, 1),
+                                   ("CLK", "min_pulse_width", "rise_constraint", 0, 0),
+                                   ("Q_N", "rising_edge", "cell_fall", 3, 3), ("Q_N", "preset", "cell_rise", 3, 3)])
+def test_freshness_edges(cell, views, shared_run, factor, where):
+    """A constraint or delay 1.2% off a fresh run fails, 0.8% off passes."""
+    pin, ttype, table, i, j = where
+    p = _path(cell, views)
+    _edit(p, lambda t: set_values(t, timing_span(t, pin, ttype), table, point(lambda x: x * factor, i, j)))
+    why = liberty.check_fresh(cell, {TT: p})
+    if abs(factor - 1) > 0.01:
+        assert len(why) == 1 and table in why[0] and ttype in why[0], why
+    else:
+        assert why == [], why
+
+
+@pytest.mark.parametrize("side", ["inside", "outside"])
+def test_negative_window_fails(cell, views, side):
+    """hold = -(setup) - tolerance -/+ 0.1 ps at one point: a window just
+    past the searches' resolution fails, just inside it passes."""
+    p = _path(cell, views)
+    text = open(p).read()
+    _, _, su = table_values(text, timing_span(text, "D", "setup_rising"), "rise_constraint")
+    tol = 2 * constraint.resolution("setup", (0.01, 0.01))
+    want = -su[0][0] - tol + (0.0001 if side == "inside" else -0.0001)
+    _edit(p, lambda t: set_values(t, timing_span(t, "D", "hold_rising"), "rise_constraint",
+                                  point(lambda x: want, 0, 0)))
+    why = seqcheck.consistency(cell, p)
+    assert (why == []) == (side == "inside"), why
+
+
+@pytest.mark.parametrize("side", ["inside", "outside"])
+def test_pulse_below_its_ramp_fails(cell, views, side):
+    p = _path(cell, views)
+    floor = 0.5 / 0.6
+    _edit(p, lambda t: set_values(t, timing_span(t, "RESET_B", "min_pulse_width"), "fall_constraint",
+                                  point(lambda x: floor + (0.0001 if side == "inside" else -0.001), 0, 1)))
+    why = seqcheck.consistency(cell, p)
+    assert (why == []) == (side == "inside"), why
+
+
+CONSISTENCY = {
+    "ff clear": lambda t: t.replace('clear : "!RESET_B"', 'clear : "RESET_B"'),
+    "clear sense": lambda t: (lambda s: t[:s[0]] + t[s[0]:s[1]].replace("positive_unate", "negative_unate") + t[s[1]:])(
+        timing_span(t, "Q", "clear")),
+    "function": lambda t: t.replace('function : "IQ_N"', 'function : "IQ"'),
+    "no hold": lambda t: (lambda s: t[:s[0]] + t[s[1]:])(timing_span(t, "D", "hold_rising")),
+    "clock on D": lambda t: (lambda s: t[:s[0]] + t[s[0]:s[1]].replace('clock : "false"', 'clock : "true"', 1)
+                             + t[s[1]:])(pin_span(t, "D")),
+    "leakage state": lambda t: t.replace('"RESET_B&CLK&D&Q&!Q_N"', '"RESET_B&CLK&D&!Q&Q_N"', 1),
+    "clock arc unate": lambda t: (lambda s: t[:s[0]] + t[s[0]:s[1]].replace("non_unate", "positive_unate") + t[s[1]:])(
+        timing_span(t, "Q", "rising_edge")),
+}
+
+
+@pytest.mark.parametrize("what", sorted(CONSISTENCY))
+def test_consistency_damage_fails(cell, views, what):
+    p = _path(cell, views, SS)
+    _edit(p, CONSISTENCY[what])
+    assert seqcheck.consistency(cell, p), what
+
+
+# ---------------------------------------------------------------- OpenSTA
+
+def test_sta_reports_every_check_path(cell, views):
+    for c in (TT, SS):
+        assert seqcheck.sta_paths(cell, _path(cell, views, c), c) == []
+    log = open(os.path.join(cell.build, "lib", "sta", TT, "paths.log")).read()
+    for kind in ("setup", "hold", "recovery", "removal"):
+        assert f"library {kind} time" in log
+
+
+def test_sta_without_recovery_fails(cell, views):
+    p = _path(cell, views)
+    _edit(p, lambda t: (lambda s: t[:s[0]] + t[s[1]:])(timing_span(t, "RESET_B", "recovery_rising")))
+    why = seqcheck.sta_paths(cell, p, TT)
+    assert any("no recovery path" in w for w in why), why
+
+
+def test_sta_warning_fails(cell, views):
+    p = _path(cell, views)
+    _edit(p, lambda t: t.replace('timing_type : "removal_rising"', 'timing_type : "removal_sideways"'))
+    assert liberty.check_sta(cell, {TT: p})
+
+
+def test_development_liberty_never_passes_for_a_product_one(figs):
+    dev = liberty.liberty_text(figs[TT])
+    prod = liberty.liberty_text(dict(figs[TT], source="parasitic netlist"))
+    from alder.char.check import provenance
+    assert provenance(dev, dev) == [] and provenance(prod, prod) == []
+    assert provenance(dev, prod) and provenance(prod, dev)
+
+
+# ---------------------------------------------------------------- specify
+
+def test_specify_agrees_and_iverilog_applies_it(cell, views):
+    ok, why = specify.check_specify(cell, views)
+    assert ok, why
+    text = open(os.path.join(views, NAME + ".v")).read()
+    for k in ("(posedge CLK => (Q : CLK))", "(posedge CLK => (Q_N : CLK))", "(negedge RESET_B => (Q +: RESET_B))",
+              "(negedge RESET_B => (Q_N -: RESET_B))", "$setuphold(posedge CLK, posedge D,",
+              "$setuphold(posedge CLK, negedge D,", "$recrem(posedge RESET_B, posedge CLK,",
+              "$width(posedge CLK,", "$width(negedge CLK,", "$width(negedge RESET_B,", "`ifdef USE_POWER_PINS"):
+        assert k in text, k
+    sim = specify_flop.simulate(cell, os.path.join(views, NAME + ".v"))
+    lines = dict(specify_flop.lines(cell, _path(cell, views)))
+    r, f = re.search(r"= \(([\d.]+), ([\d.]+)\)", lines["CLK->Q"]).groups()
+    assert sim[("CLK", "Q")] == {"rise": pytest.approx(float(r), abs=0.0011), "fall": pytest.approx(float(f), abs=0.0011)}
+
+
+def test_specify_values_are_the_tt_liberty_middle(cell, views):
+    g = read(_path(cell, views)).one("cell", NAME)
+    t = [x for x in g.one("pin", "D").all("timing") if x.attrs["timing_type"] == "setup_rising"][0]
+    h = [x for x in g.one("pin", "D").all("timing") if x.attrs["timing_type"] == "hold_rising"][0]
+    s11, h11 = t.one("rise_constraint").nums("values")[1][1], h.one("rise_constraint").nums("values")[1][1]
+    assert f"$setuphold(posedge CLK, posedge D, {s11:.3f}, {h11:.3f});" in open(os.path.join(views, NAME + ".v")).read()
+
+
+@pytest.mark.parametrize("what", ["setuphold", "recrem", "width", "path"])
+def test_specify_damage_fails(cell, views, what):
+    v = os.path.join(views, NAME + ".v")
+    pat = {"setuphold": r"(\$setuphold\(posedge CLK, negedge D, )(-?[\d.]+)",
+           "recrem": r"(\$recrem\(posedge RESET_B, posedge CLK, -?[\d.]+, )(-?[\d.]+)",
+           "width": r"(\$width\(negedge CLK, )(-?[\d.]+)",
+           "path": r"(\(posedge CLK => \(Q_N : CLK\)\) = \()([\d.]+)"}[what]
+    _edit(v, lambda t: re.sub(pat, lambda m: m.group(1) + f"{float(m.group(2)) + 0.010:.3f}", t, count=1))
+    ok, why = specify.check_specify(cell, views)
+    assert not ok and why
+    if what == "path":
+        assert any("iverilog" in w for w in why), why
+
+
+# ---------------------------------------------------------------- datasheet rows
+
+def test_datasheet_rows(cell, views):
+    for c in (TT, SS):
+        _, kc = kitref.kit_cell(c, "sky130_fd_sc_hd__dfrbp_1")
+        rows = datasheet_flop.rows(cell, c, read(_path(cell, views, c)), kc, "sky130_fd_sc_hd__dfrbp_1", c)
+        text = "\n".join(rows)
+        for k in ("CLK->Q cell_rise", "CLK->Q cell_fall", "RESET_B->Q cell_fall (clear)", "setup D rise [0][0]",
+                  "hold D fall [1][1]", "recovery RESET_B [0][0]", "removal RESET_B [1][1]",
+                  "min pulse width CLK high [0]", "min pulse width CLK low [0]", "min pulse width RESET_B low [0]",
+                  "CLK capacitance", "D capacitance", "RESET_B capacitance", "cell_leakage_power"):
+            assert f"| {k} |" in text, k
+        kq = [t for t in kc.one("pin", "Q").all("timing") if t.attrs["timing_type"] == "rising_edge"][0]
+        assert f"{kq.one('cell_rise').nums('values')[3][3]:.4f}" in text
