@@ -110,7 +110,7 @@ def write(cell, views=None):
         L.append(f"| {p} | output | |")
     L.append("| VPWR, VGND | power, ground (met1 rails) | |")
     L.append("| VPB, VNB | nwell, substrate | |")
-    L += ["", "## Size", "", "| cell | sites (0.46 um wide) | width x height (um) |", "|---|---|---|",
+    L += ["", "## Size", "", "| cell | sites | width x height (um) |", "|---|---|---|",
           f"| {cell.name} | {area.sites(w)} | {w:.2f} x {h:.2f} |"]
     for p in peers:
         pw, ph = area.lef_size(kit().sc_lef, p)

@@ -412,3 +412,22 @@ def test_datasheet_rows(cell, views):
             assert f"| {k} |" in text, k
         kq = [t for t in kc.one("pin", "Q").all("timing") if t.attrs["timing_type"] == "rising_edge"][0]
         assert f"{kq.one('cell_rise').nums('values')[3][3]:.4f}" in text
+
+
+def test_committed_datasheet_is_current(cell, dev):
+    """views/<cell>/<cell>.md is what datasheet.write makes of the committed
+    Liberty (without a layout: the declared size, no picture)."""
+    from alder import datasheet
+    fresh = open(datasheet.write(cell)).read()
+    assert fresh == open(os.path.join(cell.views, NAME + ".md")).read()
+    assert "| al_dfrbp2h_1 | 11 | 5.06 x 5.44 |" in fresh
+    for k in ("CLK->Q cell_rise", "setup D rise [0][0]", "removal RESET_B [1][1]", "min pulse width RESET_B low [0]"):
+        assert f"| {k} |" in fresh
+
+
+def test_committed_liberty_names_its_netlist(cell):
+    """The committed Liberty's header says which netlist it comes from (the
+    development one until the layout exists), which check_fresh compares."""
+    for c in (TT, SS):
+        head = open(liberty.committed(cell, c)).read()[:400]
+        assert "from the parasitic netlist" in head or ("development netlist" in head and "not a release view" in head)

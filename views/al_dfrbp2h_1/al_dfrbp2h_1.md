@@ -20,7 +20,7 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `Q = IQ`,
 
 ## Size
 
-| cell | sites (0.46 um wide) | width x height (um) |
+| cell | sites | width x height (um) |
 |---|---|---|
 | al_dfrbp2h_1 | 11 | 5.06 x 5.44 |
 | sky130_fd_sc_hd__dfrbp_1 (kit LEF) | 23 | 10.58 x 2.72 |
