@@ -24,15 +24,15 @@ of alder.char that owns it, so the characteriser sees the change.
 import sys
 import types
 
-from alder.char import check as _check, comb as _comb, core as _core, deck as _deck, delay as _delay, \
-    kitref as _kitref, leakage as _leakage, libparse as _libparse, logic as _logic, power as _power, \
-    writer as _writer
+from alder.char import check as _check, comb as _comb, core as _core, deck as _deck, delay as _delay
+from alder.char import kitref as _kitref, leakage as _leakage, libparse as _libparse, libtext as _libtext
+from alder.char import logic as _logic, power as _power, writer as _writer
 
 # facade name -> (owning module, its name there)
 _FORWARD = {
     "CORNERS": (_deck, "CORNERS"), "SLEW_FRAC": (_deck, "SLEW_FRAC"), "pex_netlist": (_deck, "pex_netlist"),
     "netlist": (_deck, "netlist"), "NETLIST_ENV": (_deck, "NETLIST_ENV"),
-    "MAX_TRANSITION": (_writer, "MAX_TRANSITION"), "liberty_text": (_writer, "liberty_text"),
+    "MAX_TRANSITION": (_libtext, "MAX_TRANSITION"), "liberty_text": (_writer, "liberty_text"),
     "max_load": (_writer, "max_load"), "lib_path": (_writer, "lib_path"),
     "Group": (_libparse, "Group"), "parse": (_libparse, "parse"), "read": (_libparse, "read"),
     "flatten": (_libparse, "flatten"),

@@ -114,6 +114,54 @@ def relabel(text, pin, related, old, new):
     return text[:a] + text[a:b].replace(f'timing_type : "{old}"', f'timing_type : "{new}"') + text[b:]
 
 
+# ---------------------------------------------------------------- the package
+
+MINE = ["alder/liberty.py", "alder/specify.py", "alder/specify_flop.py", "alder/datasheet.py", "alder/datasheet_flop.py"]
+
+
+def _imports(path):
+    """alder modules a file imports (at the top or inside functions)."""
+    import ast
+    tree = ast.parse(open(path).read())
+    out = set()
+    for n in ast.walk(tree):
+        if isinstance(n, ast.ImportFrom) and n.module and n.module.startswith("alder"):
+            out |= {f"{n.module}.{a.name}" if f"{n.module}.{a.name}".replace(".", "/") in _MODS else n.module
+                    for a in n.names}
+        elif isinstance(n, ast.Import):
+            out |= {a.name for a in n.names if a.name.startswith("alder")}
+    return out
+
+
+_ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+_MODS = {os.path.relpath(os.path.join(d, f), _ROOT)[:-3] for d, _, fs in os.walk(os.path.join(_ROOT, "alder"))
+         for f in fs if f.endswith(".py")}
+
+
+def test_small_modules_no_cycles_no_xcheck():
+    files = MINE + sorted(f"alder/char/{f}" for f in os.listdir(os.path.join(_ROOT, "alder", "char")) if f.endswith(".py"))
+    graph = {}
+    for f in files:
+        n = len(open(os.path.join(_ROOT, f)).read().splitlines())
+        assert n <= 300, f"{f}: {n} lines"
+        graph[f[:-3].replace("/", ".")] = {m for m in _imports(os.path.join(_ROOT, f))}
+        assert not any(m.startswith("alder.xcheck") for m in graph[f[:-3].replace("/", ".")]), f
+    assert _cycle(graph) is None, _cycle(graph)
+    assert _cycle({"a": {"b"}, "b": {"c"}, "c": {"a"}}) == ["a", "b", "c", "a"]     # the finder finds one
+
+
+def _cycle(graph):
+    def visit(m, path):
+        if m in path:
+            return path[path.index(m):] + [m]
+        for x in sorted(graph.get(m, ())):
+            c = visit(x, path + [m])
+            if c:
+                return c
+        return None
+    return next((c for m in sorted(graph) for c in [visit(m, [])] if c), None)
+
+
 # ---------------------------------------------------------------- the description
 
 def test_flop_from_the_model(cell):

@@ -12,7 +12,7 @@ import re
 import subprocess
 
 from alder import AlderError
-from alder.char import core, kitref, writer
+from alder.char import core, kitref, seqcheck, writer
 from alder.char.deck import CORNERS
 from alder.char.libparse import flatten, parse, read
 from alder.tools import env
@@ -155,6 +155,5 @@ def check(cell, views=None):
     if cell.flop is None:
         bad += check_offgrid(cell, paths["tt_025C_1v80"])
     else:
-        from alder.char import seqcheck
         bad += seqcheck.check(cell, paths)
     return not bad, bad

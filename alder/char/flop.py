@@ -13,7 +13,7 @@ kit's mid slew (and mid load).
 from alder import AlderError
 from alder.char import constraint, delay, kitref, leakage, pins, states
 from alder.char.deck import CORNERS
-from alder.char.writer import limit_load
+from alder.char.libtext import limit_load
 
 DELAY_DECKS = 4          # per corner
 CONSTRAINT_DECKS = 8     # per corner

@@ -3,8 +3,8 @@ clock arcs (rising_edge / falling_edge, non_unate), async arcs (clear or
 preset by the value the output goes to), setup / hold, recovery / removal,
 min_pulse_width, pin power and capacitance, leakage per state."""
 from alder.char.deck import CORNERS
-from alder.char import writer
-from alder.char.writer import _table, header, pg_pins
+from alder.char import libtext
+from alder.char.libtext import header, pg_pins, table
 
 DEGRADE_PCT = 10.0
 
@@ -50,8 +50,8 @@ def _input(fig, p, d):
     s += f'{J}clock : "{"true" if d["clock"] else "false"}";\n{J}direction : "input";\n'
     s += f'{J}fall_capacitance : {d["fall_capacitance"]:.10f};\n{J}internal_power () {{\n'
     for n in ("fall_power", "rise_power"):
-        s += _table(n, "power_inputs_1", fig["pslews"], None, d[n], K)
-    s += (f'{J}}}\n{J}max_transition : {writer.MAX_TRANSITION:.10f};\n{J}related_ground_pin : "VGND";\n'
+        s += table(n, "power_inputs_1", fig["pslews"], None, d[n], K)
+    s += (f'{J}}}\n{J}max_transition : {libtext.MAX_TRANSITION:.10f};\n{J}related_ground_pin : "VGND";\n'
           f'{J}related_power_pin : "VPWR";\n{J}rise_capacitance : {d["rise_capacitance"]:.10f};\n')
     q = next(o for o, od in fig["outputs"].items() if od["function"] == "IQ")
     for ch in d["checks"]:
@@ -64,9 +64,9 @@ def _input(fig, p, d):
                 s += f'{K}related_pin : "{ch["related_pin"]}";\n'
             if ch.get(n) is not None:
                 if pulse:
-                    s += _table(n, f"constraint_{len(fig['pulse'])}_0_1", fig["pulse"], None, ch[n], K)
+                    s += table(n, f"constraint_{len(fig['pulse'])}_0_1", fig["pulse"], None, ch[n], K)
                 else:
-                    s += _table(n, f"vio_{len(fig['related'])}_{len(fig['constrained'])}_1", fig["related"],
+                    s += table(n, f"vio_{len(fig['related'])}_{len(fig['constrained'])}_1", fig["related"],
                                 fig["constrained"], ch[n], K)
         s += f'{K}timing_type : "{ch["type"]}";\n{K}violation_delay_degrade_pct : {DEGRADE_PCT:.9f};\n{J}}}\n'
     return s + f"{I}}}\n"
@@ -82,20 +82,20 @@ def _output(fig, o, od):
             if n == "rise_power":
                 s += f'{K}related_pin : "{a["related_pin"]}";\n'
             if a.get(n):
-                s += _table(n, "power_outputs_1", od["slews"], od["loads"], a[n], K)
+                s += table(n, "power_outputs_1", od["slews"], od["loads"], a[n], K)
             else:
                 s += f'{K}{n} ("scalar") {{\n{K}    values("0.0000000000");\n{K}}}\n'
         s += f"{J}}}\n"
-    s += (f"{J}max_capacitance : {od['max_capacitance']:.10f};\n{J}max_transition : {writer.MAX_TRANSITION:.10f};\n"
+    s += (f"{J}max_capacitance : {od['max_capacitance']:.10f};\n{J}max_transition : {libtext.MAX_TRANSITION:.10f};\n"
           f'{J}power_down_function : "(!VPWR + VGND)";\n{J}related_ground_pin : "VGND";\n{J}related_power_pin : "VPWR";\n')
     tmpl = f"del_1_{len(od['slews'])}_{len(od['loads'])}"
     for a in arcs:
         s += f"{J}timing () {{\n"
         for n in ("cell_fall", "cell_rise", "fall_transition"):
             if a.get(n):
-                s += _table(n, tmpl, od["slews"], od["loads"], a[n], K)
+                s += table(n, tmpl, od["slews"], od["loads"], a[n], K)
         s += f'{K}related_pin : "{a["related_pin"]}";\n'
         if a.get("rise_transition"):
-            s += _table("rise_transition", tmpl, od["slews"], od["loads"], a["rise_transition"], K)
+            s += table("rise_transition", tmpl, od["slews"], od["loads"], a["rise_transition"], K)
         s += f'{K}timing_sense : "{a["timing_sense"]}";\n{K}timing_type : "{a["timing_type"]}";\n{J}}}\n'
     return s + f"{I}}}\n"

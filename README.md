@@ -61,16 +61,30 @@ make block
   transitions and pin capacitances of the worst state, energies the mean; leakage
   per state read twice in a 1 s transient, taken only when both readings agree);
   every number of the committed Liberty must lie within 1% of a fresh run (the runs
-  are deterministic), every text attribute equal; OpenSTA reads it with no warning;
-  an off-grid point is predicted within 5% or 2 ps.
+  are deterministic), every text attribute equal, and the same kind of netlist
+  (product or development); OpenSTA reads it with no warning; an off-grid point is
+  predicted within 5% or 2 ps.  A flop (its model holds one, `alder/seq.py`) is
+  characterised from that description alone, in the kit's dfrbp_1 conventions:
+  `ff`, clock arcs, clear/preset arcs, setup/hold, recovery/removal and min pulse
+  widths by bisection inside the deck (12 steps; clock->output pushed out by 10%),
+  pin power and capacitance, leakage per state; its check adds consistency with
+  the model and OpenSTA setup, hold, recovery and removal paths through two of
+  our flops.  The code is `alder/char/` (one module per measured quantity;
+  `alder/liberty.py` is its facade).  Until a cell has a layout,
+  `ALDER_CHAR_NETLIST=cells/<cell>/<cell>.spice make CELL=<cell> lib` (or `views`)
+  characterises another netlist; the Liberty header then says "development
+  netlist", and a product run refuses it.  `ALDER_JOBS` sets the ngspice
+  processes (default: one per core, up to 8).
 - `xcheck`: the independent cross-check (`alder/xcheck/`, liberty-parser, own decks,
-  waveforms measured in Python; no code shared with `alder/liberty.py`). Every entry
+  waveforms measured in Python; no code shared with `alder/liberty.py`, `alder/char/`). Every entry
   type of every committed Liberty file (delay, transition, internal power, input-pin
   power, pin capacitance, leakage per state, cell leakage, max_capacitance, the
   function) at tt and ss, at two grid points and one off-grid point per table, and
   every figure the specify block and the datasheet quote. Tolerances per type are in
   `alder/xcheck/__init__.py` (TOL); the report is `build/<cell>/xcheck/report.txt`.
-- `verilog`: the specify delays must equal the tt Liberty's at the stated point.
+- `verilog`: the specify delays must equal the tt Liberty's at the stated point
+  (a flop: path delays, `$setuphold`, `$recrem`, `$width`), and iverilog
+  `-gspecify` must apply the path delays.
 
 ## Adding a cell
 
