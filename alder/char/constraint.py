@@ -29,6 +29,9 @@ from alder.char.deck import CORNERS, SLEW_FRAC, head, node
 STEPS = 12          # bisection steps after the reference run
 DEGRADE = 0.10      # violation_delay_degrade_pct / 100
 PREP = 2.5          # ns: every search's state is set by then
+DATA_AT = 1.3       # ns: data for the capturing edge of a hold or active-pulse search is set here,
+                    # after the preparing clock pulse (states.prepare: ends 1.0 ns) and 1.2 ns
+                    # before the edge (0.3 ns failed the ss reference run on the extracted flop)
 SETTLE = 1.5        # ns after the later of the two edges
 LOAD = 0            # index of the load (of each output's grid) the outputs carry
 # A pass/fail needs less accuracy than an energy: these steps change no
@@ -112,7 +115,7 @@ def _plan(cell, flop, s):
         q0, new = (1 - e, e) if kind == "setup" else (e, 1 - e)
         w = states.prepare(flop, cell.inputs, q0)
         if kind == "hold":
-            w.to(d, PREP - 0.3, 1 - e)
+            w.to(d, DATA_AT, 1 - e)
         w.to(c, A, a, tr1)
         w.to(d, B, e, tr2)
         meas = _delay(c, a, q_out, new)
@@ -129,7 +132,7 @@ def _plan(cell, flop, s):
         e, level = s["e"], s["level"]
         w = states.prepare(flop, cell.inputs, 1 - e)
         if level == a:                       # active pulse: captures at its first edge
-            w.to(d, PREP - 0.3, e)
+            w.to(d, DATA_AT, e)
             w.to(c, A, a, tr1)
             w.to(c, B, 1 - a, tr1)
         else:                                # inactive pulse: captures at its second edge

@@ -10,7 +10,10 @@ from alder.char.deck import CORNERS, dut, head, node, wave_dut
 
 LEAK_AT = (0.5, 1.0)   # s: leakage read twice in one long transient; the readings must agree
 LEAK_AGREE = 0.01      # relative
-FLOP_OPTIONS = "gmin=1e-18 abstol=1e-18 reltol=1e-4"
+# A flop's states are set by ns edges first: on the extracted netlist abstol=1e-18 stops the
+# first step ("timestep too small"); 1e-15 A is 0.1% of the smallest leakage current seen
+# (9 pA), and gmin stays far below the devices' own leakage.
+FLOP_OPTIONS = "gmin=1e-18 abstol=1e-15 reltol=1e-4"
 
 
 def comb_deck(cell, corner, pex, ports):

@@ -30,13 +30,13 @@ module al_dfrbp2h_1 (
     // each output's tables (middle index of each axis); timing checks at the middle
     // index of their own tables.  iverilog -gspecify applies the path delays only.
     specify
-        (posedge CLK => (Q : CLK)) = (0.270, 0.280);
-        (posedge CLK => (Q_N : CLK)) = (0.361, 0.264);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.225);
-        (negedge RESET_B => (Q_N -: RESET_B)) = (0.303);
-        $setuphold(posedge CLK, posedge D, 0.084, -0.069);
-        $setuphold(posedge CLK, negedge D, 0.229, -0.161);
-        $recrem(posedge RESET_B, posedge CLK, -0.094, 0.409);
+        (posedge CLK => (Q : CLK)) = (0.448, 0.487);
+        (posedge CLK => (Q_N : CLK)) = (0.597, 0.451);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.311);
+        (negedge RESET_B => (Q_N -: RESET_B)) = (0.419);
+        $setuphold(posedge CLK, posedge D, 0.103, -0.072);
+        $setuphold(posedge CLK, negedge D, 0.235, -0.130);
+        $recrem(posedge RESET_B, posedge CLK, -0.266, 0.545);
         $width(posedge CLK, 0.833);
         $width(negedge CLK, 0.833);
         $width(negedge RESET_B, 0.833);

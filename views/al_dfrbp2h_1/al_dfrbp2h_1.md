@@ -1,6 +1,8 @@
 # al_dfrbp2h_1
 
-*No layout yet: size as declared in the layout script; figures from a development netlist.*
+![layout of al_dfrbp2h_1](../../build/al_dfrbp2h_1/al_dfrbp2h_1.png)
+
+*Layout rendered at build time from `build/al_dfrbp2h_1/al_dfrbp2h_1.gds` (`make CELL=al_dfrbp2h_1 datasheet`).*
 
 ## Function
 
@@ -10,9 +12,9 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `Q = IQ`,
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0013307861 |
-| D | input | 0.0010465611 |
-| RESET_B | input | 0.0021299806 |
+| CLK | input | 0.0018595389 |
+| D | input | 0.0015809722 |
+| RESET_B | input | 0.0029513500 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -43,44 +45,44 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 
 | figure | unit | al_dfrbp2h_1 | sky130_fd_sc_hd__dfrbp_1 | ours/kit |
 |---|---|---|---|---|
-| CLK->Q cell_rise | ns | 0.2704 | 0.4211 | 0.64 |
-| CLK->Q cell_fall | ns | 0.2797 | 0.4719 | 0.59 |
-| CLK->Q rise_transition | ns | 0.1192 | 0.1079 | 1.10 |
-| CLK->Q fall_transition | ns | 0.0607 | 0.0859 | 0.71 |
-| RESET_B->Q cell_fall (clear) | ns | 0.2249 | 0.3234 | 0.70 |
-| CLK->Q_N cell_rise | ns | 0.3615 | 0.5300 | 0.68 |
-| CLK->Q_N cell_fall | ns | 0.2635 | 0.4482 | 0.59 |
-| CLK->Q_N rise_transition | ns | 0.1582 | 0.0930 | 1.70 |
-| CLK->Q_N fall_transition | ns | 0.0665 | 0.0551 | 1.21 |
-| RESET_B->Q_N cell_rise (preset) | ns | 0.3026 | 0.3785 | 0.80 |
-| setup D rise [0][0] | ns | 0.0457 | 0.0582 | 0.79 |
-| setup D rise [1][1] | ns | 0.0836 | 0.0874 | 0.96 |
-| setup D fall [0][0] | ns | 0.1395 | 0.1058 | 1.32 |
-| setup D fall [1][1] | ns | 0.2287 | 0.2022 | 1.13 |
-| hold D rise [0][0] | ns | -0.0194 | -0.0334 | 0.58 |
-| hold D rise [1][1] | ns | -0.0691 | -0.0627 | 1.10 |
-| hold D fall [0][0] | ns | -0.0631 | -0.0383 | 1.65 |
-| hold D fall [1][1] | ns | -0.1608 | -0.1250 | 1.29 |
-| recovery RESET_B [0][0] | ns | -0.1017 | -0.2251 | 0.45 |
-| recovery RESET_B [1][1] | ns | -0.0938 | -0.2470 | 0.38 |
-| removal RESET_B [0][0] | ns | 0.1721 | 0.3011 | 0.57 |
-| removal RESET_B [1][1] | ns | 0.4094 | 0.5684 | 0.72 |
-| min pulse width CLK high [0] | ns | 0.0797 | 0.1654 | 0.48 |
+| CLK->Q cell_rise | ns | 0.4477 | 0.4211 | 1.06 |
+| CLK->Q cell_fall | ns | 0.4873 | 0.4719 | 1.03 |
+| CLK->Q rise_transition | ns | 0.1665 | 0.1079 | 1.54 |
+| CLK->Q fall_transition | ns | 0.0868 | 0.0859 | 1.01 |
+| RESET_B->Q cell_fall (clear) | ns | 0.3107 | 0.3234 | 0.96 |
+| CLK->Q_N cell_rise | ns | 0.5967 | 0.5300 | 1.13 |
+| CLK->Q_N cell_fall | ns | 0.4505 | 0.4482 | 1.01 |
+| CLK->Q_N rise_transition | ns | 0.1890 | 0.0930 | 2.03 |
+| CLK->Q_N fall_transition | ns | 0.0771 | 0.0551 | 1.40 |
+| RESET_B->Q_N cell_rise (preset) | ns | 0.4188 | 0.3785 | 1.11 |
+| setup D rise [0][0] | ns | 0.0970 | 0.0582 | 1.67 |
+| setup D rise [1][1] | ns | 0.1029 | 0.0874 | 1.18 |
+| setup D fall [0][0] | ns | 0.1891 | 0.1058 | 1.79 |
+| setup D fall [1][1] | ns | 0.2347 | 0.2022 | 1.16 |
+| hold D rise [0][0] | ns | -0.0404 | -0.0334 | 1.21 |
+| hold D rise [1][1] | ns | -0.0718 | -0.0627 | 1.15 |
+| hold D fall [0][0] | ns | -0.0682 | -0.0383 | 1.78 |
+| hold D fall [1][1] | ns | -0.1300 | -0.1250 | 1.04 |
+| recovery RESET_B [0][0] | ns | -0.2191 | -0.2251 | 0.97 |
+| recovery RESET_B [1][1] | ns | -0.2657 | -0.2470 | 1.08 |
+| removal RESET_B [0][0] | ns | 0.2907 | 0.3011 | 0.97 |
+| removal RESET_B [1][1] | ns | 0.5451 | 0.5684 | 0.96 |
+| min pulse width CLK high [0] | ns | 0.1632 | 0.1654 | 0.99 |
 | min pulse width CLK high [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width CLK low [0] | ns | 0.1959 | 0.2093 | 0.94 |
+| min pulse width CLK low [0] | ns | 0.3331 | 0.2093 | 1.59 |
 | min pulse width CLK low [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width RESET_B low [0] | ns | 0.1837 | 0.2324 | 0.79 |
+| min pulse width RESET_B low [0] | ns | 0.3013 | 0.2324 | 1.30 |
 | min pulse width RESET_B low [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| CLK capacitance | pF | 0.0013 | 0.0018 | 0.74 |
-| D capacitance | pF | 0.0010 | 0.0020 | 0.53 |
-| RESET_B capacitance | pF | 0.0021 | 0.0036 | 0.60 |
-| CLK pin rise_power (output still) | pJ | 0.0062 | 0.0160 | - |
-| CLK pin fall_power (output still) | pJ | 0.0107 | 0.0245 | - |
-| CLK->Q rise_power | pJ | 0.0294 | 0.0146 | - |
-| CLK->Q fall_power | pJ | 0.0005 | 0.0157 | - |
-| Q max_capacitance | pF | 0.1409 | 0.1657 | 0.85 |
-| Q_N max_capacitance | pF | 0.0913 | 0.1712 | 0.53 |
-| cell_leakage_power | nW | 0.0157 | 0.0124 | 1.27 |
+| CLK capacitance | pF | 0.0019 | 0.0018 | 1.04 |
+| D capacitance | pF | 0.0016 | 0.0020 | 0.80 |
+| RESET_B capacitance | pF | 0.0030 | 0.0036 | 0.83 |
+| CLK pin rise_power (output still) | pJ | 0.0154 | 0.0160 | - |
+| CLK pin fall_power (output still) | pJ | 0.0205 | 0.0245 | - |
+| CLK->Q rise_power | pJ | 0.0419 | 0.0146 | - |
+| CLK->Q fall_power | pJ | 0.0102 | 0.0157 | - |
+| Q max_capacitance | pF | 0.1192 | 0.1657 | 0.72 |
+| Q_N max_capacitance | pF | 0.0808 | 0.1712 | 0.47 |
+| cell_leakage_power | nW | 0.0154 | 0.0124 | 1.25 |
 
 ## Timing, energy and leakage, ss, 1.60 V, 100 C
 
@@ -90,43 +92,43 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 
 | figure | unit | al_dfrbp2h_1 | sky130_fd_sc_hd__dfrbp_1 | ours/kit |
 |---|---|---|---|---|
-| CLK->Q cell_rise | ns | 0.4922 | 0.8969 | 0.55 |
-| CLK->Q cell_fall | ns | 0.5005 | 1.0402 | 0.48 |
-| CLK->Q rise_transition | ns | 0.2229 | 0.2357 | 0.95 |
-| CLK->Q fall_transition | ns | 0.1181 | 0.2046 | 0.58 |
-| RESET_B->Q cell_fall (clear) | ns | 0.4055 | 0.7268 | 0.56 |
-| CLK->Q_N cell_rise | ns | 0.6639 | 1.1243 | 0.59 |
-| CLK->Q_N cell_fall | ns | 0.4923 | 0.9643 | 0.51 |
-| CLK->Q_N rise_transition | ns | 0.3257 | 0.2062 | 1.58 |
-| CLK->Q_N fall_transition | ns | 0.1593 | 0.1392 | 1.14 |
-| RESET_B->Q_N cell_rise (preset) | ns | 0.5614 | 0.8014 | 0.70 |
-| setup D rise [0][0] | ns | 0.0822 | 0.1283 | 0.64 |
-| setup D rise [1][1] | ns | 0.2646 | 0.2565 | 1.03 |
-| setup D fall [0][0] | ns | 0.2389 | 0.2620 | 0.91 |
-| setup D fall [1][1] | ns | 0.7036 | 0.5953 | 1.18 |
-| hold D rise [0][0] | ns | 0.0064 | -0.0749 | - |
-| hold D rise [1][1] | ns | -0.2345 | -0.2086 | 1.12 |
-| hold D fall [0][0] | ns | -0.0877 | -0.0896 | 0.98 |
-| hold D fall [1][1] | ns | -0.5673 | -0.4155 | 1.37 |
-| recovery RESET_B [0][0] | ns | -0.1703 | -0.4704 | 0.36 |
-| recovery RESET_B [1][1] | ns | -0.0752 | -0.4704 | 0.16 |
-| removal RESET_B [0][0] | ns | 0.2817 | 0.6209 | 0.45 |
-| removal RESET_B [1][1] | ns | 1.3762 | 2.1077 | 0.65 |
-| min pulse width CLK high [0] | ns | 0.1353 | 0.3472 | 0.39 |
+| CLK->Q cell_rise | ns | 0.7800 | 0.8969 | 0.87 |
+| CLK->Q cell_fall | ns | 0.8360 | 1.0402 | 0.80 |
+| CLK->Q rise_transition | ns | 0.2916 | 0.2357 | 1.24 |
+| CLK->Q fall_transition | ns | 0.1579 | 0.2046 | 0.77 |
+| RESET_B->Q cell_fall (clear) | ns | 0.5455 | 0.7268 | 0.75 |
+| CLK->Q_N cell_rise | ns | 1.0421 | 1.1243 | 0.93 |
+| CLK->Q_N cell_fall | ns | 0.7954 | 0.9643 | 0.82 |
+| CLK->Q_N rise_transition | ns | 0.3731 | 0.2062 | 1.81 |
+| CLK->Q_N fall_transition | ns | 0.1733 | 0.1392 | 1.24 |
+| RESET_B->Q_N cell_rise (preset) | ns | 0.7487 | 0.8014 | 0.93 |
+| setup D rise [0][0] | ns | 0.1511 | 0.1283 | 1.18 |
+| setup D rise [1][1] | ns | 0.2876 | 0.2565 | 1.12 |
+| setup D fall [0][0] | ns | 0.3317 | 0.2620 | 1.27 |
+| setup D fall [1][1] | ns | 0.6770 | 0.5953 | 1.14 |
+| hold D rise [0][0] | ns | -0.0719 | -0.0749 | 0.96 |
+| hold D rise [1][1] | ns | -0.2274 | -0.2086 | 1.09 |
+| hold D fall [0][0] | ns | -0.0982 | -0.0896 | 1.10 |
+| hold D fall [1][1] | ns | -0.4628 | -0.4155 | 1.11 |
+| recovery RESET_B [0][0] | ns | -0.3629 | -0.4704 | 0.77 |
+| recovery RESET_B [1][1] | ns | -0.4611 | -0.4704 | 0.98 |
+| removal RESET_B [0][0] | ns | 0.4761 | 0.6209 | 0.77 |
+| removal RESET_B [1][1] | ns | 1.7497 | 2.1077 | 0.83 |
+| min pulse width CLK high [0] | ns | 0.2779 | 0.3472 | 0.80 |
 | min pulse width CLK high [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width CLK low [0] | ns | 0.3238 | 0.4593 | 0.70 |
+| min pulse width CLK low [0] | ns | 0.5567 | 0.4593 | 1.21 |
 | min pulse width CLK low [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width RESET_B low [0] | ns | 0.2833 | 0.4807 | 0.59 |
+| min pulse width RESET_B low [0] | ns | 0.4664 | 0.4807 | 0.97 |
 | min pulse width RESET_B low [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| CLK capacitance | pF | 0.0013 | 0.0017 | 0.75 |
-| D capacitance | pF | 0.0010 | 0.0019 | 0.53 |
-| RESET_B capacitance | pF | 0.0020 | 0.0033 | 0.61 |
-| CLK pin rise_power (output still) | pJ | 0.0048 | 0.0126 | - |
-| CLK pin fall_power (output still) | pJ | 0.0083 | 0.0182 | - |
-| CLK->Q rise_power | pJ | 0.0285 | 0.0121 | - |
-| CLK->Q fall_power | pJ | -0.0052 | 0.0128 | - |
-| Q max_capacitance | pF | 0.1026 | 0.1044 | 0.98 |
-| Q_N max_capacitance | pF | 0.0636 | 0.1080 | 0.59 |
-| cell_leakage_power | nW | 0.0110 | 21.5214 | 0.00 |
+| CLK capacitance | pF | 0.0018 | 0.0017 | 1.06 |
+| D capacitance | pF | 0.0015 | 0.0019 | 0.82 |
+| RESET_B capacitance | pF | 0.0028 | 0.0033 | 0.86 |
+| CLK pin rise_power (output still) | pJ | 0.0123 | 0.0126 | - |
+| CLK pin fall_power (output still) | pJ | 0.0161 | 0.0182 | - |
+| CLK->Q rise_power | pJ | 0.0388 | 0.0121 | - |
+| CLK->Q fall_power | pJ | 0.0028 | 0.0128 | - |
+| Q max_capacitance | pF | 0.0881 | 0.1044 | 0.84 |
+| Q_N max_capacitance | pF | 0.0576 | 0.1080 | 0.53 |
+| cell_leakage_power | nW | 0.0299 | 21.5214 | 0.00 |
 
 Views: `views/al_dfrbp2h_1/` (LEF, Liberty tt and ss, Verilog with specify). Generated by `make CELL=al_dfrbp2h_1 datasheet`; do not edit.
