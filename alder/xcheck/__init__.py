@@ -42,6 +42,12 @@ TOL = {
     "leakage": (0.02, 0.02, 0), "cell_leakage_power": (0.02, 0.02, 0),
     "max_capacitance": (0.02, 0.02, 0),
     "function": (0, 0, 0),
+    # constraints: floor a part of 1 ns (an absolute time)
+    "setup_rising": (0.03, 0.08, 0.004), "hold_rising": (0.03, 0.08, 0.004),
+    "setup_falling": (0.03, 0.08, 0.004), "hold_falling": (0.03, 0.08, 0.004),
+    "recovery_rising": (0.03, 0.08, 0.004), "removal_rising": (0.03, 0.08, 0.004),
+    "recovery_falling": (0.03, 0.08, 0.004), "removal_falling": (0.03, 0.08, 0.004),
+    "min_pulse_width": (0.03, 0.08, 0.004),
 }
 KIT_THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                   "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
@@ -52,9 +58,9 @@ class Row:
     """One checked figure: the file's value (lib) against the simulated one
     (sim), both SI; key = (pin, point label) to find it again."""
 
-    def __init__(self, corner, kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0):
+    def __init__(self, corner, kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0, group=None):
         self.corner, self.kind, self.where, self.lib, self.sim, self.grid = corner, kind, where, lib, sim, grid
-        self.key = key
+        self.key, self.group = key, group
         g, o, floor = TOL[kind]
         self.tol = g if grid else o
         self.note = note
@@ -106,12 +112,14 @@ def _kit_thresholds(view):
     return {k: float(re.search(rf"^\s*{k}\s*:\s*([-\d.]+)", head, re.M).group(1)) for k in KIT_THRESHOLDS}
 
 
-def run(cell, views=None, pex=None):
-    """(ok, rows) for every committed Liberty file of the cell."""
-    from alder.xcheck import arcs, bench, leak, libview, pins, quoted
-    pex = pex or os.path.join(cell.build, "pex", cell.name + ".pex.spice")
+def run(cell, views=None, pex=None, netlist=None):
+    """(ok, rows) for every committed Liberty file of the cell (views: the
+    folder holding them), simulating `netlist` (default: the cell's R+C
+    netlist build/<cell>/pex/<cell>.pex.spice; `pex` is the older name)."""
+    from alder.xcheck import arcs, bench, cons, leak, libview, pins, quoted, seqarcs, seqleak, seqpins
+    pex = netlist or pex or os.path.join(cell.build, "pex", cell.name + ".pex.spice")
     if not os.path.isfile(pex):
-        raise AlderError(f"xcheck: no parasitic netlist {pex}; run `make CELL={cell.name} pex` first")
+        raise AlderError(f"xcheck: no netlist {pex}; run `make CELL={cell.name} pex` first")
     rows, plans = [], []
     for path in liberty_files(cell, views):
         v = libview.View(path)
@@ -124,14 +132,22 @@ def run(cell, views=None, pex=None):
                                 "differs from the kit's convention"))
         ctx = bench.Ctx(cell.name, pex, v, os.path.join(cell.build, "xcheck", v.corner))
         plans.append(ctx)
-    mods = (arcs, pins, leak)
-    waves = bench.run_all([r for ctx in plans for m in mods for r in m.requests(ctx)])
+    def mods(ctx):
+        return (seqarcs, seqpins, cons, seqleak) if ctx.view.ff else (arcs, pins, leak)
+    waves = {}
+    while True:        # a search asks for its next round once it has the last one's waveforms
+        reqs = [r for ctx in plans for m in mods(ctx) for r in m.requests(ctx, waves)
+                if (ctx.view.corner, r[1]) not in waves]
+        if not reqs:
+            break
+        waves.update(bench.run_all(reqs))
     for ctx in plans:
-        def row(kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0, _c=ctx.view.corner):
-            rows.append(Row(_c, kind, where, lib, sim, grid, note, scale, key, slack))
-        for m in mods:
+        def row(kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0, group=None,
+                _c=ctx.view.corner):
+            rows.append(Row(_c, kind, where, lib, sim, grid, note, scale, key, slack, group))
+        for m in mods(ctx):
             m.rows(ctx, waves, row)
-    rows += quoted.rows(cell, views or cell.views, {c.view.section: c.view for c in plans}, rows)
+    rows += quoted.rows(cell, views or cell.views, {c.view.section: c.view for c in plans if c.view.ff is None}, rows)
     return all(r.ok for r in rows), rows
 
 
@@ -140,7 +156,7 @@ def worst(rows):
     out = {}
     for r in rows:
         if r.lib and r.sim is not None and r.kind != "function":
-            k = (r.corner, r.kind)
+            k = (r.corner, r.kind if r.group is None else f"{r.kind} [{r.group}]")
             used = abs(r.sim - r.lib) / (r.tol * abs(r.lib) + r.slack)
             a, b = out.get(k, (0.0, 0.0))
             out[k] = (max(a, abs(r.ratio - 1)), max(b, used))

@@ -99,7 +99,7 @@ def measure_edges(view, w, k, m, load):
     qrise/qfall: input charge (C)}; a missing crossing is a failure."""
     th, vdd = view.thresholds, view.vdd
     vname, iname = bench.vin(k, m["arc"]["pin"])
-    t, vin, vout = w.t, w[vname], w[f"v(out{k})"]
+    t, vin, vout = w.t, w[vname], w[bench.vout(k, view.output["name"])]
     t1, tstop, first = m["t1"], m["tstop"], m["first"]
     res = {}
     for name_d, name_t, a, b, out_rising in (("cell_rise", "rise_transition", 0, t1, True),
@@ -144,7 +144,7 @@ def maxcap_duts(view):
     return duts, meta
 
 
-def requests(ctx):
+def requests(ctx, waves=None):
     """Decks: one per checked (slew, load) of the first arc's grid, and one
     at max_capacitance."""
     v = ctx.view

@@ -3,14 +3,17 @@ supply), one plain transient, every waveform written with `wrdata` and
 measured here in Python.  Nothing is shared with alder.liberty's decks or
 its `.meas` lines.
 
-    Dut(levels, drives={pin: pwl}, load)       one instance of the cell
+    Dut(levels, drives={pin: pwl}, load, loads={output: C})   one instance of the cell
     transient(ctx, name, duts, tstop, tmax)    a deck to run (results cached per deck text)
-    run_all(ctx, requests)                     runs decks on a pool
+    sweep(ctx, name, dut, trials)              one DUT, many transients in one deck
+                                               (`alter` of its sources and loads between runs)
+    run_all(requests)                          runs decks on a pool
 """
 import concurrent.futures as cf
 import hashlib
 import os
 import subprocess
+import time
 
 import numpy as np
 
@@ -20,7 +23,9 @@ from alder.kit import kit
 from alder.tools import env, spiceinit
 
 POOL = max(1, min(4, os.cpu_count() or 1))
+MIN_LOAD = 1e-18     # F: the load of an output nobody loads (a capacitor must exist to be altered)
 _CACHE = {}          # sha1 of deck text -> Waves (one pytest session, one `make xcheck`)
+TIMES = {}           # (corner, deck) -> ngspice wall time (s) of the decks actually run
 
 
 class Ctx:
@@ -38,10 +43,15 @@ class Ctx:
 class Dut:
     """levels: {pin: 0/1} for tied inputs; drives: {pin: [(t, 0..1), ...]}
     piecewise-linear inputs (a flop's CLK and D, or one pin of a gate);
-    load: capacitance on the output (F); supply: VPWR source text (default DC)."""
+    load: capacitance on the output of a one-output cell, loads: {output: F}
+    (a flop's Q, Q_N); supply: VPWR source text (default DC)."""
 
-    def __init__(self, levels, drives=None, load=0.0, supply=None):
-        self.levels, self.drives, self.load, self.supply = levels, drives or {}, load, supply
+    def __init__(self, levels, drives=None, load=0.0, supply=None, loads=None):
+        self.levels, self.drives, self.supply = levels, drives or {}, supply
+        self.loads = dict(loads or {})
+        self.load = load
+        if load and not loads:
+            self.loads = {None: load}            # the one output, named when the deck is written
 
 
 def vin(k, pin):
@@ -49,7 +59,16 @@ def vin(k, pin):
     return f"v(in{k}_{pin.lower()})", f"i(vin{k}_{pin.lower()})"
 
 
-def _deck(ctx, name, duts, tstop, tmax, out, uic=False, options=""):
+def vout(k, pin):
+    """Waveform name of DUT k's output pin."""
+    return f"v(out{k}_{pin.lower()})"
+
+
+def _pwl(pts, vdd):
+    return " ".join(f"{t:.6e} {b * vdd:.6g}" for t, b in pts)
+
+
+def _netlist(ctx, name, duts, options):
     v = ctx.view
     lines = [f"* xcheck {ctx.cell} {v.corner} {name}",
              f'.lib "{kit().models}" {v.section}', f'.include "{ctx.pex}"', f".temp {v.temp:g}",
@@ -58,25 +77,53 @@ def _deck(ctx, name, duts, tstop, tmax, out, uic=False, options=""):
     for k, d in enumerate(duts):
         sup = d.supply or f"{v.vdd:.6g}"
         lines.append(f"Vdd{k} vdd{k} 0 {sup}")
-        conn = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0", v.output["name"]: f"out{k}"}
+        conn = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0"}
+        for o in v.outputs:
+            conn[o] = vout(k, o)[2:-1]
+            probes.append(vout(k, o))
         for p, b in d.levels.items():
             conn[p] = f"vdd{k}" if b else "0"
-        probes += [f"v(out{k})", f"i(vdd{k})"]
+        probes.append(f"i(vdd{k})")
         for p, pts in d.drives.items():
             n = f"in{k}_{p.lower()}"
             conn[p] = n
-            lines.append(f"V{n} {n} 0 PWL(" + " ".join(f"{t:.6e} {b * v.vdd:.6g}" for t, b in pts) + ")")
+            lines.append(f"V{n} {n} 0 PWL({_pwl(pts, v.vdd)})")
             probes += list(vin(k, p))
         missing = [p for p in ctx.ports if p not in conn]
         if missing:
             raise AlderError(f"xcheck {name}: DUT {k} leaves {missing} unconnected")
         lines.append(f"X{k} " + " ".join(conn[p] for p in ctx.ports) + f" {ctx.cell}")
-        if d.load:
-            lines.append(f"Cl{k} out{k} 0 {d.load:.6e}")
+        for o, c in d.loads.items():
+            o = o or v.output["name"]
+            if c:
+                lines.append(f"Cl{k}_{o.lower()} {conn[o]} 0 {c:.6e}")
+    return lines, probes
+
+
+def _deck(ctx, name, duts, tstop, tmax, out, uic=False, options="", tstep=None):
+    lines, probes = _netlist(ctx, name, duts, options)
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}" + (" uic" if uic else ""),
+              f"tran {tstep or tmax:.4e} {tstop:.6e} 0 {tmax:.4e}" + (" uic" if uic else ""),
               f"wrdata {out} " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _sweep_deck(ctx, name, dut, trials, options=""):
+    """One DUT (loads on every output, so that each can be altered); per
+    trial: its sources' PWL and its loads altered, one transient, one file."""
+    v = ctx.view
+    base = Dut(dut.levels, trials[0][0], loads={o: max(trials[0][1].get(o, 0.0), MIN_LOAD) for o in v.outputs})
+    lines, probes = _netlist(ctx, name, [base], options)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for n, (drives, loads, tstop, tmax) in enumerate(trials):
+        if set(drives) != set(base.drives):
+            raise AlderError(f"xcheck {name}: trial {n} drives {sorted(drives)}, the deck {sorted(base.drives)}")
+        lines += [f"alter @vin0_{p.lower()}[pwl] = [ {_pwl(pts, v.vdd)} ]" for p, pts in drives.items()]
+        lines += [f"alter cl0_{o.lower()} = {max(loads.get(o, 0.0), MIN_LOAD):.6e}" for o in v.outputs]
+        lines += [f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}", f"wrdata {name}_{n}.txt " + " ".join(probes),
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", [f"{name}_{n}.txt" for n in range(len(trials))]
 
 
 class Waves:
@@ -93,34 +140,47 @@ class Waves:
         return self.cols[name]
 
 
-def _run(ctx, name, deck):
+def _run(ctx, name, deck, outs=None):
     key = hashlib.sha1((deck + ctx.pex_sha).encode()).hexdigest()
     if key in _CACHE:
         return _CACHE[key]
-    sp, out = os.path.join(ctx.wd, name + ".sp"), name + ".txt"
+    sp = os.path.join(ctx.wd, name + ".sp")
     with open(sp, "w") as f:
         f.write(deck)
+    for o in outs or [name + ".txt"]:
+        if os.path.isfile(os.path.join(ctx.wd, o)):
+            os.remove(os.path.join(ctx.wd, o))
+    t0 = time.monotonic()
     p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=ctx.wd, env=env(), text=True,
                        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    TIMES[(ctx.view.corner, name)] = time.monotonic() - t0
     with open(os.path.join(ctx.wd, name + ".log"), "w") as f:
         f.write(p.stdout)
-    path = os.path.join(ctx.wd, out)
-    if p.returncode or not os.path.isfile(path):
+    paths = [os.path.join(ctx.wd, o) for o in outs or [name + ".txt"]]
+    if p.returncode or not all(os.path.isfile(x) for x in paths):
         tail = "\n".join(p.stdout.splitlines()[-8:])
         raise AlderError(f"xcheck: ngspice failed on {sp} (exit {p.returncode}):\n{tail}")
-    w = Waves(path, name)
+    w = [Waves(x, name) for x in paths] if outs else Waves(paths[0], name)
     _CACHE[key] = w
     return w
 
 
-def transient(ctx, name, duts, tstop, tmax, uic=False, options=""):
+def transient(ctx, name, duts, tstop, tmax, uic=False, options="", tstep=None):
     """A request: (ctx, name, deck text); run with run_all.  uic: start
-    from all nodes at 0 V instead of an operating point."""
-    return (ctx, name, _deck(ctx, name, duts, tstop, tmax, name + ".txt", uic, options))
+    from all nodes at 0 V instead of an operating point; tstep: the first
+    step (default tmax)."""
+    return (ctx, name, _deck(ctx, name, duts, tstop, tmax, name + ".txt", uic, options, tstep))
+
+
+def sweep(ctx, name, dut, trials, options=""):
+    """A request of many transients of one DUT: trials [(drives {pin: pts},
+    loads {output: F}, tstop, tmax)]; its result is a list of Waves."""
+    deck, outs = _sweep_deck(ctx, name, dut, trials, options)
+    return (ctx, name, deck, outs)
 
 
 def run_all(requests):
-    """{name: Waves} for requests [(ctx, name, deck)]; at most POOL ngspice at once."""
+    """{(corner, name): Waves (or [Waves] for a sweep)}; at most POOL ngspice at once."""
     with cf.ThreadPoolExecutor(POOL) as ex:
         futs = {(r[0].view.corner, r[1]): ex.submit(_run, *r) for r in requests}
         return {k: f.result() for k, f in futs.items()}

@@ -23,7 +23,7 @@ def _vectors(view):
     return pins, list(itertools.product((0, 1), repeat=len(pins)))
 
 
-def requests(ctx):
+def requests(ctx, waves=None):
     v = ctx.view
     pins, vecs = _vectors(v)
     ramp = f"PWL(0 0 1e-6 {v.vdd:.6g})"
@@ -40,7 +40,7 @@ def rows(ctx, waves, row):
     for k, vec in enumerate(vecs):
         st = dict(zip(pins, vec))
         i1, i2 = (-bench.value_at(w.t, w[f"i(vdd{k})"], t) for t in (TSTOP / 2, TSTOP))
-        vout = bench.value_at(w.t, w[f"v(out{k})"], TSTOP) / v.vdd
+        vout = bench.value_at(w.t, w[bench.vout(k, v.output["name"])], TSTOP) / v.vdd
         want = arcs.function_value(v.output["function"], st)
         level = 1 if vout > 0.9 else 0 if vout < 0.1 else None
         name = "&".join(("" if b else "!") + p for p, b in st.items())

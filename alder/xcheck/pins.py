@@ -50,7 +50,7 @@ def _power_table(view):
     return next((e["power"]["rise_power"] for e in view.inputs.values() if "rise_power" in e["power"]), None)
 
 
-def requests(ctx):
+def requests(ctx, waves=None):
     v = ctx.view
     tab = _power_table(v)
     if tab is None:

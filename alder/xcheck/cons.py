@@ -1,0 +1,325 @@
+"""Setup, hold, recovery, removal and minimum pulse width, found again by a
+search of our own: no bisection, but rounds of evenly spaced probes (a
+sweep) that narrow the bracket around the pass/fail boundary, the last
+round's probes interpolated on the push-out curve.
+
+Definitions (the kit's rule: the output's delay pushed out by 10%; times
+between 50% points; the constraint edge at the table's constrained slew,
+the related (clock) edge at its related slew; the output that follows the
+state unloaded):
+
+    setup      the data edge x before the active clock edge; the new value
+               stored with the clock->output delay at most 1.1 x that of a
+               data edge long before
+    hold       the data edge x after the clock edge, the value before it
+               stored (and kept) within 1.1 x the delay of an edge long after
+    recovery   the asynchronous pin released x before the clock edge; the
+               clocked value stored within 1.1 x the delay of a release long before
+    removal    released x after the clock edge; the output stays within 10%
+               of VDD of its forced level (the clock edge is ignored)
+    min_pulse_width  the narrowest pulse (50% to 50%) of the pin after which
+               the output is right, within 1.1 x the delay after a wide pulse;
+               never narrower than the ramp of the table's slew (a full-swing
+               pulse is no narrower), as in the kit's tables.  A pulse to the
+               clock's active level stores at its first edge, one to the
+               inactive level at its second; the worse of storing 1 and
+               storing 0.  An asynchronous pin's pulse to its active level
+               forces the state; the worse of the two clock levels.
+
+Every output carries the smallest load of its delay tables.
+
+Each search runs in ROUNDS; a round's probes of all searches of a corner
+share a few decks (bench.sweep, GROUPS of them); the first round spans
+[lo, hi] (hi: the relaxed reference), later ones the last bracket.
+"""
+import numpy as np
+
+from alder import AlderError
+from alder.xcheck import arcs, bench, seqarcs
+from alder.xcheck.flop import Flop, Stim
+
+ROUNDS = (8, 8, 8)      # probes per round
+GROUPS = 2              # decks per corner and round
+TMAX = 10e-12           # s, largest time step: a probe's clock->output delay moves by ~0.4 ps (median)
+                        # against 1 ps steps, at a seventh of the run time
+PUSH = 0.10             # allowed push-out of the delay
+DEV = 0.10              # removal: allowed output excursion (part of VDD)
+KINDS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
+SPAN = (0.8e-9, 1.2e-9)  # s: the search range reaches this far beyond the ramps (before, after)
+
+
+def kind_of(t):
+    return next((k for k in KINDS if t.startswith(k)), None)
+
+
+def points(tab):
+    """[(label, related slew, constrained slew or None, index or None)]: the
+    middle grid point, the corner of fast related / slow constrained pin,
+    and one point off the grid (geometric middle of the first cell)."""
+    n1 = len(tab.slews)
+    if tab.loads is None:
+        return [(f"grid[{n1 // 2}]", tab.slews[n1 // 2], None, (n1 // 2,)), ("grid[0]", tab.slews[0], None, (0,)),
+                ("off[0.5]", (tab.slews[0] * tab.slews[1]) ** 0.5, None, None)]
+    n2 = len(tab.loads)
+    g = lambda s: (tab.slews[s[0]], tab.loads[s[1]])
+    return [(f"grid[{n1 // 2}][{n2 // 2}]", *g((n1 // 2, n2 // 2)), (n1 // 2, n2 // 2)),
+            (f"grid[0][{n2 - 1}]", *g((0, n2 - 1)), (0, n2 - 1)),
+            ("off[0.5][0.5]", (tab.slews[0] * tab.slews[1]) ** 0.5, (tab.loads[0] * tab.loads[1]) ** 0.5, None)]
+
+
+class Search:
+    """One constraint at one point: probe(x) -> (Stim, tstop); judge -> figures."""
+
+    def __init__(self, f, c, table, label, rs, cs, ij, variant=None):
+        self.f, self.c, self.table, self.label, self.rs, self.cs, self.ij = f, c, table, label, rs, cs, ij
+        self.kind = kind_of(c["type"])
+        self.variant = variant         # min_pulse_width: the value stored (clock) or the clock level (async)
+        self.name = f"{c['pin']} {c['type']} {table} ({c['related']}) {label}"
+        v = f.view
+        self.lvl = 1 if table == "rise_constraint" else 0          # constrained pin's level after its edge
+        if self.kind == "min_pulse_width":
+            self.rc = arcs.ramp(v, rs, self.lvl == 1)
+            self.rc2 = arcs.ramp(v, rs, self.lvl == 0)
+            self.lo, self.hi = max(self.rc, self.rc2), max(self.rc, self.rc2) + SPAN[0] + SPAN[1]
+            return
+        self.act = 1 if c["type"].endswith("_rising") else 0     # the related (clock) edge
+        self.rc = arcs.ramp(v, rs, self.act == 1)
+        self.rd = arcs.ramp(v, cs, self.lvl == 1)
+        reach = (self.rc + self.rd) / 2
+        self.lo, self.hi = -reach - SPAN[0], reach + SPAN[1]
+
+    # ------------------------------------------------------------------ stimulus
+    def probe(self, x):
+        """Events for offset (or width) x; returns (Stim, tstop, event to
+        measure from, output level wanted at the end)."""
+        f, v = self.f, self.f.view
+        if self.kind == "min_pulse_width":
+            return self._pulse(x)
+        pin, clk, act = self.c["pin"], self.c["related"], self.act
+        if self.kind in ("setup", "hold"):
+            d_new = self.lvl if self.kind == "setup" else 1 - self.lvl       # data level at the clock edge
+            iq_new = d_new if f.data_level else 1 - d_new
+            iq0, d0 = 1 - iq_new, (1 - d_new if self.kind == "setup" else d_new)
+            forcing = None
+        else:
+            a = next((a for a in f.asyncs if a[0] == pin), None)
+            if a is None:
+                raise AlderError(f"{self.name}: {pin} is no clear or preset of the ff group")
+            if self.lvl == a[1]:
+                raise AlderError(f"{self.name}: the {self.table} of {pin} is its asserting edge")
+            forcing, iq0 = a, a[2]
+            iq_new = 1 - a[2]
+            d0 = f.d_for(iq_new)
+        st = Stim(f, f.rest())
+        ready = st.prepare(iq0)
+        st.edge(f.data, ready, d0)
+        if forcing:
+            st.edge(pin, ready + 0.2e-9, forcing[1])
+        if st.now[clk] == act:
+            st.edge(clk, ready + 0.4e-9, 1 - act)
+        ready += 0.6e-9
+        # the related edge at T, the constrained edge at T -/+ x, the earlier ramp starting at `ready`
+        sign = -1 if self.kind in ("setup", "recovery") else 1
+        first = min(-self.rc / 2, sign * x - self.rd / 2)
+        T = ready - first
+        i = st.edge(clk, T, act, self.rc)
+        st.edge(pin, T + sign * x, self.lvl, self.rd)
+        last = max(T + self.rc / 2, T + sign * x + self.rd / 2)
+        want = f.out(f.watch, iq0 if self.kind == "removal" else iq_new)
+        return st, last + seqarcs.settle(v, 0.0), i, want
+
+    def _pulse(self, x):
+        f, v, pin = self.f, self.f.view, self.c["pin"]
+        a = next((a for a in f.asyncs if a[0] == pin), None)
+        st = Stim(f, f.rest())
+        if pin == f.clock:
+            iq_new = self.variant
+            ready = st.prepare(1 - iq_new)
+            base = 1 - self.lvl                                     # the level outside the pulse
+            if st.now[pin] != base:
+                st.edge(pin, ready, base)
+            st.edge(f.data, ready + 0.3e-9, f.d_for(iq_new))
+            stores = 0 if self.lvl == f.clock_level else 1          # which pulse edge stores
+        elif a is not None:
+            if self.lvl != a[1]:
+                raise AlderError(f"{self.name}: a pulse of {pin} to its inactive level moves nothing")
+            iq0 = 1 - a[2]
+            ready = st.prepare(iq0)
+            st.edge(f.data, ready, f.d_for(iq0))
+            st.edge(f.clock, ready + 0.3e-9, self.variant)
+            iq_new, stores = a[2], 0
+        else:
+            raise AlderError(f"{self.name}: min_pulse_width of {pin}, neither clock nor clear/preset")
+        T = ready + 0.6e-9 + self.rc / 2
+        i0 = st.edge(pin, T, self.lvl, self.rc)
+        i1 = st.edge(pin, T + x, 1 - self.lvl, self.rc2)
+        return st, T + x + self.rc2 / 2 + seqarcs.settle(v, 0.0), (i0, i1)[stores], f.out(f.watch, iq_new)
+
+    # ------------------------------------------------------------------ measurement
+    def measure(self, w, st, tstop, i, want):
+        """{delay (s) or None, ok_end, dev}: delay from event i's 50% to the
+        watched output's, its level at the end, its largest excursion."""
+        v = self.f.view
+        th, vdd = v.thresholds, v.vdd
+        y = w[bench.vout(0, self.f.watch)]
+        a, _ = st.window(i, tstop)
+        t50, pin, lvl, _, _ = st.events[i]
+        tin = bench.crossing(w.t, w[bench.vin(0, pin)[0]], vdd * th[f"input_threshold_pct_{'rise' if lvl else 'fall'}"] / 100,
+                             lvl == 1, a)
+        ed = "rise" if want else "fall"
+        tout = bench.crossing(w.t, y, vdd * th[f"output_threshold_pct_{ed}"] / 100, want == 1, a)
+        end = y[-1] / vdd
+        after = y[w.t >= a] / vdd
+        dev = float(abs(after - want).max()) if len(after) else 1.0
+        ok_end = abs(end - want) < DEV
+        return dict(delay=None if tin is None or tout is None else tout - tin, ok_end=ok_end, dev=dev)
+
+    def metric(self, r, ref):
+        """<= 0 passes; None: failed with no measurable output edge."""
+        if self.kind == "removal":
+            return r["dev"] - DEV if r["ok_end"] else 1.0
+        if not r["ok_end"] or r["delay"] is None:
+            return None
+        return r["delay"] / ref - (1 + PUSH)
+
+
+def searches(view):
+    f = Flop(view)
+    out = []
+    for c in sorted(view.constraints, key=lambda c: (c["pin"], c["type"], c["related"])):
+        if kind_of(c["type"]) is None:
+            continue
+        for tname in ("rise_constraint", "fall_constraint"):
+            tab = c["tables"].get(tname)
+            if tab is not None:
+                for label, rs, cs, ij in points(tab):
+                    for var in ((1, 0) if kind_of(c["type"]) == "min_pulse_width" else (None,)):
+                        out.append(Search(f, c, tname, label, rs, cs, ij, var))
+    return out
+
+
+def _xs(s, rnd, hist):
+    """Probe offsets of round rnd given earlier rounds' (x, metric) pairs."""
+    n = ROUNDS[rnd]
+    if rnd == 0:
+        return [s.lo + (s.hi - s.lo) * k / (n - 1) for k in range(n)]
+    b = bracket(hist)
+    if b is None:
+        return []
+    xf, xp = b
+    return [xf + (xp - xf) * (k + 1) / (n + 1) for k in range(n)]
+
+
+def bracket(hist):
+    """(largest failing x below the smallest passing x, that passing x), or None."""
+    xs = sorted(hist)
+    passing = [x for x in xs if hist[x] is not None and hist[x] <= 0]
+    if not passing:
+        return None
+    xp = passing[0]
+    fails = [x for x in xs if x < xp]
+    return (fails[-1], xp) if fails else None
+
+
+def _walk(ctx, waves):
+    """Replay the rounds that have waveforms: ({search: history}, refs,
+    errors, next round's requests)."""
+    v = ctx.view
+    ss = searches(v)
+    hist, refs, errs = {s: {} for s in ss}, {}, {}
+    for rnd in range(len(ROUNDS)):
+        plan = {g: [] for g in range(GROUPS)}
+        for n, s in enumerate(ss):
+            if s in errs or (rnd and s in refs and refs[s] is None):
+                continue
+            try:
+                xs = _xs(s, rnd, hist[s])
+                plan[n % GROUPS] += [(s, x, *s.probe(x)) for x in xs]
+            except AlderError as e:
+                errs[s] = str(e)
+        names = {g: f"cons_{rnd}_{g}" for g in plan if plan[g]}
+        if any((v.corner, nm) not in waves for nm in names.values()):
+            reqs = []
+            for g, nm in names.items():
+                tr = [(st.drives(), loads(v), tstop, TMAX)
+                      for s, x, st, tstop, i, want in plan[g]]
+                reqs.append(bench.sweep(ctx, nm, bench.Dut({}), tr))
+            return hist, refs, errs, reqs
+        for g, nm in names.items():
+            meas = [(s, x, s.measure(w, st, tstop, i, want))
+                    for (s, x, st, tstop, i, want), w in zip(plan[g], waves[(v.corner, nm)])]
+            if rnd == 0:                       # the widest probe is the relaxed reference
+                for s, x, r in meas:
+                    if x == max(p[1] for p in plan[g] if p[0] is s):
+                        refs[s] = r["delay"] if s.kind != "removal" else 1.0
+            for s, x, r in meas:
+                if refs.get(s):
+                    hist[s][x] = s.metric(r, refs[s])
+    return hist, refs, errs, []
+
+
+def requests(ctx, waves=None):
+    return _walk(ctx, waves or {})[3]
+
+
+def value(s, hist):
+    """The boundary: the root of the metric between the last failing and
+    the first passing probe (a parabola through them and the nearer
+    neighbour with a metric, else a line), the middle of that bracket when
+    the failing probe has no metric, or the narrowest drawable pulse."""
+    xs = sorted(hist)
+    if not xs:
+        return None, "no probe"
+    if hist[xs[0]] is not None and hist[xs[0]] <= 0 and xs[0] == s.lo:
+        if s.kind == "min_pulse_width":
+            return s.lo, None
+        return None, f"passes already at {s.lo * 1e9:.4g} ns (search range too small)"
+    b = bracket(hist)
+    if b is None:
+        return None, f"no passing probe up to {s.hi * 1e9:.4g} ns"
+    xf, xp = b
+    mf, mp = hist[xf], hist[xp]
+    if mf is None or mf <= mp:
+        return (xf + xp) / 2, None
+    k = xs.index(xp)
+    side = [x for x in (xs[k - 2] if k >= 2 else None, xs[k + 1] if k + 1 < len(xs) else None)
+            if x is not None and hist[x] is not None]
+    if side:
+        x3 = min(side, key=lambda x: abs(x - xp))
+        c = np.polyfit([xf, xp, x3], [mf, mp, hist[x3]], 2)
+        roots = [r.real for r in np.roots(c) if abs(r.imag) < 1e-30 and xf <= r.real <= xp]
+        if len(roots) == 1:
+            return float(roots[0]), None
+    return xp - mp * (xp - xf) / (mp - mf), None
+
+
+def loads(view):
+    """Every output's smallest table load."""
+    return {o: min(a["tables"][n].loads[0] for a in view.arcs if a["out"] == o for n in a["tables"]
+                   if a["tables"][n].loads) for o in view.outputs}
+
+
+def rows(ctx, waves, row):
+    v = ctx.view
+    hist, refs, errs, _ = _walk(ctx, waves)
+    groups = {}
+    for s in hist:                        # variants of one point: the worst (largest) value
+        groups.setdefault((s.c["pin"], s.c["type"], s.c["related"], s.table, s.label), []).append(s)
+    for key, ss in groups.items():
+        s = ss[0]
+        lib = s.c["tables"][s.table]
+        libv = lib.at(*s.ij) if s.ij else lib.interp(s.rs, s.cs)
+        where = (f"{s.name}: related slew {s.rs * 1e9:.4g} ns" +
+                 (f", constrained slew {s.cs * 1e9:.4g} ns" if s.cs is not None else ""))
+        vals, err = [], None
+        for x in ss:
+            if x in errs:
+                err = errs[x]
+            elif not refs.get(x):
+                err = f"the relaxed probe ({x.hi * 1e9:.4g} ns) fails" + (f" ({x.variant})" if x.variant is not None else "")
+            else:
+                val, e = value(x, hist[x])
+                err = err or e
+                vals.append(val)
+        row(s.c["type"], where, libv, None if err else max(vals), s.ij is not None, err, scale=1e-9,
+            key=(s.c["pin"], s.table, s.label))

@@ -1,0 +1,297 @@
+"""A flip-flop's timing arcs and their internal energy, re-simulated as the
+Liberty states them (alder.xcheck.flop reads the ff group; nothing else).
+
+Clock arcs (timing_type rising_edge / falling_edge), one transient per
+output and checked point: the state made 0, then four active clock edges
+storing 0 (output still), 1, 1 (still), 0, the clock ramp at the table's
+slew, the load on that output only:
+
+    cell_rise / cell_fall, transitions   clock threshold -> output threshold
+    rise_power / fall_power              E(VPWR) over the switching edge - the
+                                         mean of the two still edges - C VDD^2 / 2
+
+Asynchronous arcs (clear / preset): timing_type gives the output's edge
+(clear: fall, preset: rise), timing_sense the input's; the state before is
+the one the output edge needs; the input edge, its return, the same edge
+again (now the output is still) and its return, with the clock held at each
+level (delays: the worse; energy: the mean, E(first edge) - E(still edge)
+- C VDD^2 / 2).  Where the ff group disagrees with the arc's statement, a
+`function` row fails as well.
+
+max_capacitance: at that load every arc into the output, at the table's
+smallest and largest slew and the one whose interpolated transition is the
+worst; the worst transition must equal max_transition.
+"""
+from alder import AlderError
+from alder.xcheck import arcs, bench
+from alder.xcheck.flop import FAST, Flop, Stim
+
+TIMING = arcs.TIMING
+SD, SC = 0.3e-9, 0.6e-9        # settle after a data edge, after a clock edge that moves no output
+
+
+def settle(view, load):
+    """Time allowed after an edge for the output to settle: 1.5 ns + 40 (ss: 60)
+    ns/pF, over 6 time constants of the slowest output edge (max_transition
+    at max_capacitance)."""
+    return 1.5e-9 + (40e-9 if view.section == "tt" else 60e-9) / 1e-12 * load
+CLOCKED = {"rising_edge": 1, "falling_edge": 0}
+ASYNC = {"clear": 0, "preset": 1}
+
+
+def _table(a):
+    return next(iter(a["tables"].values()), None)
+
+
+def _clock_trial(f, a, slew, load, values=(0, 1, 1, 0)):
+    """Events: state 0, then active edges storing `values`."""
+    act = CLOCKED[a["type"]]
+    r, s = arcs.ramp(f.view, slew, act == 1), settle(f.view, load)
+    st = Stim(f, f.rest())
+    t = st.prepare(0, s)
+    if st.now[a["pin"]] == act:
+        st.edge(a["pin"], t, 1 - act)
+        t += SC
+    for k, v in enumerate(values):
+        st.edge(f.data, t + FAST / 2, f.d_for(v))
+        ta = t + FAST + SD + r / 2
+        st.edge(a["pin"], ta, act, r, tag=("act", k))
+        ti = ta + r + s
+        st.edge(a["pin"], ti, 1 - act, arcs.ramp(f.view, slew, act == 0), tag=("inact", k))
+        t = ti + r / 2 + SC
+    return st, t
+
+
+def _async_trial(f, a, slew, load, clock, repeat=2):
+    """Events: the arc's input edge, its return, (repeat=2) the same edge
+    again and its return."""
+    out_final = ASYNC[a["type"]]
+    pos = {"positive_unate": True, "negative_unate": False}.get(a["sense"])
+    if pos is None:
+        raise AlderError(f"{a['pin']}->{a['out']} {a['type']}: timing_sense {a['sense']} not supported")
+    in_final = out_final if pos else 1 - out_final
+    iq = next(q for q in (0, 1) if f.out(a["out"], q) != out_final)
+    r_in, r_back = arcs.ramp(f.view, slew, in_final == 1), arcs.ramp(f.view, slew, in_final == 0)
+    s = settle(f.view, load)
+    st = Stim(f, f.rest())
+    t = st.prepare(iq, s)
+    st.edge(f.data, t + FAST / 2, f.d_for(iq))
+    st.edge(f.clock, t + FAST + SD, clock)
+    t += FAST + SD + SC
+    if st.now[a["pin"]] == in_final:
+        st.edge(a["pin"], t, 1 - in_final)
+        t += SC
+    for k in range(repeat):
+        t1 = t + r_in / 2
+        st.edge(a["pin"], t1, in_final, r_in, tag=("edge", k))
+        t2 = t1 + r_in / 2 + s + r_back / 2
+        st.edge(a["pin"], t2, 1 - in_final, r_back, tag=("back", k))
+        t = t2 + r_back / 2 + SC
+    return st, t
+
+
+def trials(f, a, slew, load, full=True):
+    """[(label, Stim, tstop)] for one arc at one point; full=False: only the
+    edges that move the output (for max_capacitance)."""
+    if a["type"] in CLOCKED:
+        st, t = _clock_trial(f, a, slew, load, (0, 1, 1, 0) if full else (1, 0))
+        return [("clock" if full else "clock2", st, t)]
+    if a["type"] in ASYNC:
+        return [(f"clock={c}", *_async_trial(f, a, slew, load, c, 2 if full else 1)) for c in (0, 1)]
+    raise AlderError(f"{a['pin']}->{a['out']}: timing_type {a['type']} not supported for a flip-flop")
+
+
+def edge(view, w, st, i, out, rising, tstop):
+    """(delay, transition, energy, input charge) of event i's window, the
+    output `out` moving in the given direction; AlderError if it does not."""
+    th, vdd = view.thresholds, view.vdd
+    a, b = st.window(i, tstop)
+    _, pin, lvl, _, _ = st.events[i]
+    vname, iname = bench.vin(0, pin)
+    vo = w[bench.vout(0, out)]
+    ed_in, ed = ("rise" if lvl else "fall"), ("rise" if rising else "fall")
+    tin = bench.crossing(w.t, w[vname], vdd * th[f"input_threshold_pct_{ed_in}"] / 100, lvl == 1, a)
+    tout = bench.crossing(w.t, vo, vdd * th[f"output_threshold_pct_{ed}"] / 100, rising, a)
+    lo = bench.crossing(w.t, vo, vdd * th[f"slew_lower_threshold_pct_{ed}"] / 100, rising, a)
+    hi = bench.crossing(w.t, vo, vdd * th[f"slew_upper_threshold_pct_{ed}"] / 100, rising, a)
+    if None in (tin, tout, lo, hi) or max(tout, lo, hi) > b:
+        raise AlderError(f"{out} did not {ed} after {pin} {ed_in} at {a * 1e9:.3f} ns")
+    return tout - tin, abs(hi - lo) * th["slew_derate_from_library"], energy(view, w, st, i, tstop), \
+        charge(w, st, i, tstop)
+
+
+def energy(view, w, st, i, tstop):
+    a, b = st.window(i, tstop)
+    return -view.vdd * bench.integral(w.t, w["i(vdd0)"], a, b)
+
+
+def charge(w, st, i, tstop):
+    """Charge the driving source delivers into the pin over event i's window."""
+    a, b = st.window(i, tstop)
+    q = bench.integral(w.t, w[bench.vin(0, st.events[i][1])[1]], a, b)
+    return -q if st.events[i][2] else q
+
+
+def measure(view, f, a, label, st, tstop, w, load):
+    """{figure: value} of one trial, and "charges": [(pin, level after the
+    edge, charge / VDD)] of its measured edges; AlderError if the output does
+    not move as stated."""
+    half = 0.5 * load * view.vdd ** 2
+    res = {"charges": [(st.events[i][1], st.events[i][2], charge(w, st, i, tstop) / view.vdd)
+                       for i, e in enumerate(st.events) if e[4] is not None]}
+    if label == "clock2":
+        for k, iq in ((0, 1), (1, 0)):
+            rising = f.out(a["out"], iq) == 1
+            d, tr, e, _ = edge(view, w, st, st.tagged(("act", k))[0], a["out"], rising, tstop)
+            res[f"{'rise' if rising else 'fall'}_transition"] = tr
+        return {"rise_transition": res.get("rise_transition"), "fall_transition": res.get("fall_transition")}
+    if label == "clock":
+        act = {k: st.tagged(("act", k))[0] for k in range(4)}
+        still = (energy(view, w, st, act[0], tstop) + energy(view, w, st, act[2], tstop)) / 2
+        for k in (1, 3):
+            rising = f.out(a["out"], 1 if k == 1 else 0) == 1
+            d, tr, e, _ = edge(view, w, st, act[k], a["out"], rising, tstop)
+            ed = "rise" if rising else "fall"
+            res.update({f"cell_{ed}": d, f"{ed}_transition": tr, f"{ed}_power": e - still - half})
+        return res
+    ed = "rise" if ASYNC[a["type"]] else "fall"
+    i0 = st.tagged(("edge", 0))[0]
+    d, tr, e, _ = edge(view, w, st, i0, a["out"], ed == "rise", tstop)
+    if not st.tagged(("edge", 1)):
+        return {f"{ed}_transition": tr}
+    i1 = st.tagged(("edge", 1))[0]
+    res.update({f"cell_{ed}": d, f"{ed}_transition": tr, f"{ed}_power": e - energy(view, w, st, i1, tstop) - half})
+    return res
+
+
+def consistency(f, a):
+    """What the ff group says against the arc's statement: None or the disagreement."""
+    if a["type"] in CLOCKED:
+        if a["pin"] != f.clock or CLOCKED[a["type"]] != f.clock_level:
+            return f"{a['type']} from {a['pin']}, but the ff is clocked_on {f.view.ff['clocked_on']}"
+        return None
+    out_final = ASYNC[a["type"]]
+    pos = a["sense"] == "positive_unate"
+    in_final = out_final if pos else 1 - out_final
+    iq = next(q for q in (0, 1) if f.out(a["out"], q) != out_final)
+    lv = dict(f.rest(), **{a["pin"]: 1 - in_final})
+    if f.forced(lv) is not None:
+        return f"{a['pin']} at {1 - in_final} already forces the state, so its edge cannot move {a['out']}"
+    new = f.after(iq, lv, a["pin"], in_final)
+    if f.out(a["out"], new) != out_final:
+        return f"ff: {a['pin']} going to {in_final} leaves {a['out']} at {f.out(a['out'], new)}, " \
+               f"not {out_final} as {a['type']} ({a['sense']}) says"
+    return None
+
+
+def _points(a):
+    t = _table(a)
+    return arcs.points(t) if t is not None and t.loads else []
+
+
+def _plan(view):
+    """{deck name: [(arc, point label, slew, load, trial label, Stim, tstop)]}."""
+    f = Flop(view)
+    decks = {}
+    for a in sorted(view.arcs, key=lambda x: (x["out"], x["pin"], x["type"])):
+        for label, slew, load, _ in _points(a):
+            for tl, st, t in trials(f, a, slew, load):
+                decks.setdefault(f"seq_{a['out']}", []).append((a, label, slew, load, tl, st, t))
+        for slew in _maxcap_slews(view, a["out"]):
+            load = view.outputs[a["out"]]["max_capacitance"]
+            for tl, st, t in trials(f, a, slew, load, full=False):
+                decks.setdefault(f"seqmax_{a['out']}", []).append((a, "maxcap", slew, load, tl, st, t))
+    return f, decks
+
+
+def _maxcap_slews(view, out):
+    ours = [a for a in view.arcs if a["out"] == out and _points(a)]
+    if not ours:
+        return []
+    load = view.outputs[out]["max_capacitance"]
+    t0 = _table(ours[0])
+    claimed = max(t0.slews, key=lambda x: max(a["tables"][n].interp(x, load) for a in ours
+                                              for n in ("rise_transition", "fall_transition") if n in a["tables"]))
+    return sorted({t0.slews[0], t0.slews[-1], claimed})
+
+
+def requests(ctx, waves=None):
+    _, decks = _plan(ctx.view)
+    reqs = []
+    for name, items in decks.items():
+        tr = [(st.drives(), {a["out"]: load}, t, arcs.tmax(slew, load)) for a, _, slew, load, _, st, t in items]
+        reqs.append(bench.sweep(ctx, name, bench.Dut({}), tr))
+    return reqs
+
+
+def results(ctx, waves):
+    """{(out, pin, type, point label): {figure: [values per trial]} or error text}, plus
+    {(out, pin, type, 'maxcap'): [transitions]}."""
+    v = ctx.view
+    f, decks = _plan(v)
+    out = {}
+    for name, items in decks.items():
+        ws = waves[(v.corner, name)]
+        for (a, label, slew, load, tl, st, t), w in zip(items, ws):
+            key = (a["out"], a["pin"], a["type"], label)
+            try:
+                r = measure(v, f, a, tl, st, t, w, load)
+            except AlderError as e:
+                r = str(e)
+            out.setdefault(key, []).append(r)
+    return f, out
+
+
+def rows(ctx, waves, row):
+    v = ctx.view
+    f, res = results(ctx, waves)
+    for a in v.arcs:
+        bad = consistency(f, a)
+        row("function", f"{a['pin']}->{a['out']} {a['type']} ({a['sense']}) against the ff group",
+            0, 1 if bad else 0, True, bad)
+        group = "clock" if a["type"] in CLOCKED else "async"
+        for label, slew, load, ij in _points(a):
+            where = (f"{a['pin']}->{a['out']} {a['type']} ({a['sense']}) {label} slew {slew * 1e9:.4g} ns "
+                     f"load {load * 1e12:.4g} pF")
+            got = res.get((a["out"], a["pin"], a["type"], label), [])
+            err = next((x for x in got if isinstance(x, str)), None)
+            names = [n for n in TIMING + arcs.POWER
+                     if n in a["tables"] or (n in arcs.POWER and n in a["power"] and a["power"][n].slews)]
+            if a["type"] in ASYNC:      # only the output edge the arc can make
+                ed = "rise" if ASYNC[a["type"]] else "fall"
+                names = sorted(set(names) | {f"cell_{ed}", f"{ed}_transition"})
+            for n in names:
+                tab = a["tables"].get(n) if n in TIMING else a["power"].get(n)
+                key = (f"{a['pin']}->{a['out']}", label)
+                if tab is None:
+                    row(n, where, None, None, ij is not None, "missing from the Liberty", key=key, group=group)
+                    continue
+                lib = tab.at(*ij) if ij else tab.interp(slew, load)
+                vals = [x[n] for x in got if not isinstance(x, str) and n in x]
+                if err or not vals:
+                    row(n, where, lib, None, ij is not None, err or "not measured", key=key, group=group)
+                    continue
+                sim = max(vals) if n in TIMING else sum(vals) / len(vals)
+                row(n, where, lib, sim, ij is not None, scale=0.5 * load * v.vdd ** 2 if n in arcs.POWER else None,
+                    key=key, group=group)
+    for o, e in v.outputs.items():
+        _maxcap(v, o, e, res, row)
+
+
+def _maxcap(v, o, e, res, row):
+    load, limit = e["max_capacitance"], e["max_transition"]
+    vals = [x for a in v.arcs if a["out"] == o for x in res.get((o, a["pin"], a["type"], "maxcap"), [])]
+    err = next((x for x in vals if isinstance(x, str)), None)
+    trs = [x[n] for x in vals if not isinstance(x, str) for n in ("rise_transition", "fall_transition")
+           if x.get(n) is not None]
+    slews = ", ".join(f"{x * 1e9:.4g}" for x in _maxcap_slews(v, o))
+    where = (f"{o} at max_capacitance {load * 1e12:.5g} pF: worst transition of every arc at slews {slews} ns "
+             f"vs max_transition {limit * 1e9:.4g} ns")
+    tabs = [_table(a) for a in v.arcs if a["out"] == o and _points(a)]
+    top = max(t.loads[-1] for t in tabs) if tabs else 0.0
+    if err or not trs:
+        row("max_capacitance", where, limit, None, True, err or "no measurement")
+    elif load >= top * (1 - 1e-9) and max(trs) <= limit:
+        row("max_capacitance", where + " (largest table load, limit not reached)", limit, limit, True, key=(o, load))
+    else:
+        row("max_capacitance", where, limit, max(trs), True, key=(o, load))
