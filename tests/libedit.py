@@ -17,10 +17,36 @@ def _groups(text, header):
     return out
 
 
+def _inner(text, outer, header, attr=None, value=None):
+    """The group `header` inside span `outer` whose text has `attr : "value"`."""
+    a, b = outer
+    for s in _groups(text[a:b], header):
+        if attr is None or f'{attr} : "{value}"' in text[a + s[0]:a + s[1]]:
+            return a + s[0], a + s[1]
+    raise KeyError(f"no {header} with {attr} {value}")
+
+
 def span(text, where):
     """where: ("timing", pin) | ("out_power", pin) | ("pin", pin) | ("pin_power", pin)
-    | ("leakage", when) | ("output",) | ("cell",)."""
+    | ("leakage", when) | ("output",) | ("cell",); for a cell with several
+    outputs (a flop): ("arc", output, related pin[, timing_type]) its timing group,
+    ("arc_power", output, related pin) its internal_power group,
+    ("check", pin, timing_type) an input pin's timing check (setup_rising, ...)."""
     kind, arg = where[0], where[1] if len(where) > 1 else None
+    if kind == "arc":
+        outer = span(text, ("pin", where[1]))
+        if len(where) > 3:
+            a, b = outer
+            for g in _groups(text[a:b], r"timing \(\)"):
+                t = text[a + g[0]:a + g[1]]
+                if f'related_pin : "{where[2]}"' in t and f'timing_type : "{where[3]}"' in t:
+                    return a + g[0], a + g[1]
+            raise KeyError(where)
+        return _inner(text, outer, r"timing \(\)", "related_pin", where[2])
+    if kind == "arc_power":
+        return _inner(text, span(text, ("pin", where[1])), r"internal_power \(\)", "related_pin", where[2])
+    if kind == "check":
+        return _inner(text, span(text, ("pin", where[1])), r"timing \(\)", "timing_type", where[2])
     if kind == "cell":
         return _groups(text, r'cell \("\w+"\)')[0]
     if kind in ("pin", "output"):
@@ -128,3 +154,20 @@ def figure(kind, at=None, i=3, j=3):
             return edit_attr(text, (w, at) if at else (w,), name, lambda v: f(float(v)))
         return edit
     return with_fn
+
+
+def swap_attrs(text, w1, w2, name):
+    """The values of attribute `name` of groups w1 and w2 exchanged (e.g. two
+    timing_type labels)."""
+    v1, v2 = attr(text, w1, name), attr(text, w2, name)
+    a1, a2 = span(text, w1), span(text, w2)
+    first, second = (w1, v2), (w2, v1)
+    if a1[0] > a2[0]:
+        first, second = second, first
+    text = edit_attr(text, second[0], name, lambda _: second[1])      # the later group first: spans stay valid
+    return edit_attr(text, first[0], name, lambda _: first[1])
+
+
+def scale_table(text, where, name, factor):
+    """Every value of a table multiplied by factor."""
+    return edit_table(text, where, name, lambda rows: [[x * factor for x in r] for r in rows])

@@ -76,15 +76,23 @@ def test_every_table_has_grid_and_offgrid_points(clean):
             assert any(r.grid for r in rs) and any(not r.grid for r in rs), (corner, k)
 
 
+FORBIDDEN = ("liberty", "sim", "specify", "char", "seq")     # alder.<name>: the characteriser's code
+
+
 def test_shares_no_measuring_code():
-    """No module of alder.xcheck imports alder.liberty, alder.sim or alder.specify."""
+    """No module of alder.xcheck imports alder.liberty, alder.sim, alder.specify,
+    the characterisation package alder.char (or any module in it) or
+    alder.seq (the flop description the characteriser takes from the model:
+    the cross-check reads the Liberty's own ff group)."""
     for path in glob.glob(os.path.join(ROOT, "alder", "xcheck", "*.py")):
         tree = ast.parse(open(path).read())
         mods = {n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and n.module} | \
                {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
         names_ = {a.name for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) for a in n.names}
-        assert not ({"alder.liberty", "alder.sim", "alder.specify"} & mods), path
-        assert not ({"liberty", "sim", "specify"} & names_ and "alder" in mods), path
+        bad = {m for m in mods if any(m == f"alder.{f}" or m.startswith(f"alder.{f}.") for f in FORBIDDEN)}
+        assert not bad, (path, bad)
+        assert not (set(FORBIDDEN) & names_ and "alder" in mods), path
+        assert "importlib" not in mods and "__import__" not in open(path).read(), path
 
 
 # ---------------------------------------------------------------- halved and doubled

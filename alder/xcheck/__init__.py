@@ -42,12 +42,15 @@ TOL = {
     "leakage": (0.02, 0.02, 0), "cell_leakage_power": (0.02, 0.02, 0),
     "max_capacitance": (0.02, 0.02, 0),
     "function": (0, 0, 0),
-    # constraints: floor a part of 1 ns (an absolute time)
-    "setup_rising": (0.03, 0.08, 0.004), "hold_rising": (0.03, 0.08, 0.004),
-    "setup_falling": (0.03, 0.08, 0.004), "hold_falling": (0.03, 0.08, 0.004),
-    "recovery_rising": (0.03, 0.08, 0.004), "removal_rising": (0.03, 0.08, 0.004),
-    "recovery_falling": (0.03, 0.08, 0.004), "removal_falling": (0.03, 0.08, 0.004),
-    "min_pulse_width": (0.03, 0.08, 0.004),
+    # constraints: floor a part of the search span (an absolute time, about four
+    # steps of a 12-step bisection over it); the rows add the search's own
+    # allowance and, off the grid, what interpolating our own grid values misses
+    # (alder.xcheck.cons)
+    "setup_rising": (0.03, 0.03, 0.001), "hold_rising": (0.03, 0.03, 0.001),
+    "setup_falling": (0.03, 0.03, 0.001), "hold_falling": (0.03, 0.03, 0.001),
+    "recovery_rising": (0.03, 0.03, 0.001), "removal_rising": (0.03, 0.03, 0.001),
+    "recovery_falling": (0.03, 0.03, 0.001), "removal_falling": (0.03, 0.03, 0.001),
+    "min_pulse_width": (0.03, 0.03, 0.001),
 }
 KIT_THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                   "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",

@@ -23,6 +23,12 @@ from alder.kit import kit
 from alder.tools import env, spiceinit
 
 POOL = max(1, min(4, os.cpu_count() or 1))
+TSTEP = 1e-12        # s: a sweep's print step
+# A sweep's truncation-error control: the default charge tolerance (1e-14 C)
+# is larger than a cell node's whole charge, so only the largest step would
+# limit the error; with these, 10-20 ps steps give delays, transitions and
+# constraints within ~1% (1-2 ps) of runs with 1-2 ps fixed steps.
+SWEEP_OPTIONS = "chgtol=1e-17 reltol=1e-4"
 MIN_LOAD = 1e-18     # F: the load of an output nobody loads (a capacitor must exist to be altered)
 _CACHE = {}          # sha1 of deck text -> Waves (one pytest session, one `make xcheck`)
 TIMES = {}           # (corner, deck) -> ngspice wall time (s) of the decks actually run
@@ -120,7 +126,7 @@ def _sweep_deck(ctx, name, dut, trials, options=""):
             raise AlderError(f"xcheck {name}: trial {n} drives {sorted(drives)}, the deck {sorted(base.drives)}")
         lines += [f"alter @vin0_{p.lower()}[pwl] = [ {_pwl(pts, v.vdd)} ]" for p, pts in drives.items()]
         lines += [f"alter cl0_{o.lower()} = {max(loads.get(o, 0.0), MIN_LOAD):.6e}" for o in v.outputs]
-        lines += [f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}", f"wrdata {name}_{n}.txt " + " ".join(probes),
+        lines += [f"tran {TSTEP:.4e} {tstop:.6e} 0 {tmax:.4e}", f"wrdata {name}_{n}.txt " + " ".join(probes),
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", [f"{name}_{n}.txt" for n in range(len(trials))]
@@ -172,7 +178,7 @@ def transient(ctx, name, duts, tstop, tmax, uic=False, options="", tstep=None):
     return (ctx, name, _deck(ctx, name, duts, tstop, tmax, name + ".txt", uic, options, tstep))
 
 
-def sweep(ctx, name, dut, trials, options=""):
+def sweep(ctx, name, dut, trials, options=SWEEP_OPTIONS):
     """A request of many transients of one DUT: trials [(drives {pin: pts},
     loads {output: F}, tstop, tmax)]; its result is a list of Waves."""
     deck, outs = _sweep_deck(ctx, name, dut, trials, options)

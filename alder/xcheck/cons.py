@@ -38,12 +38,13 @@ from alder import AlderError
 from alder.xcheck import arcs, bench, seqarcs
 from alder.xcheck.flop import Flop, Stim
 
-ROUNDS = (8, 8, 8)      # probes per round
+ROUNDS = (6, 5, 5, 5)   # probes per round: the bracket shrinks to 1/1080 of [lo, hi]
 GROUPS = 2              # decks per corner and round
-TMAX = 10e-12           # s, largest time step: a probe's clock->output delay moves by ~0.4 ps (median)
-                        # against 1 ps steps, at a seventh of the run time
+TMAX = 20e-12           # s, largest time step: with OPTIONS within 1-2.5 ps of runs with 2 ps steps
+OPTIONS = "chgtol=1e-17"  # (bench.SWEEP_OPTIONS's reltol=1e-4 adds a quarter to the run time, not accuracy)
 PUSH = 0.10             # allowed push-out of the delay
 DEV = 0.10              # removal: allowed output excursion (part of VDD)
+EPS = 0.005             # push-out allowance around PUSH of a value under test (see value)
 KINDS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
 SPAN = (0.8e-9, 1.2e-9)  # s: the search range reaches this far beyond the ramps (before, after)
 
@@ -54,17 +55,29 @@ def kind_of(t):
 
 def points(tab):
     """[(label, related slew, constrained slew or None, index or None)]: the
-    middle grid point, the corner of fast related / slow constrained pin,
-    and one point off the grid (geometric middle of the first cell)."""
+    middle grid point, the corner of the fastest slews, one point off the
+    grid (geometric middle of the first cell) and the other corners of that
+    cell, whose values (ours) interpolated give the off-grid point's
+    allowance (see rows)."""
     n1 = len(tab.slews)
     if tab.loads is None:
-        return [(f"grid[{n1 // 2}]", tab.slews[n1 // 2], None, (n1 // 2,)), ("grid[0]", tab.slews[0], None, (0,)),
-                ("off[0.5]", (tab.slews[0] * tab.slews[1]) ** 0.5, None, None)]
+        ij = dict.fromkeys([(n1 // 2,), (0,), (1,)])
+        return [(f"grid[{i}]", tab.slews[i], None, (i,)) for i, in ij] + \
+            [("off[0.5]", (tab.slews[0] * tab.slews[1]) ** 0.5, None, None)]
     n2 = len(tab.loads)
-    g = lambda s: (tab.slews[s[0]], tab.loads[s[1]])
-    return [(f"grid[{n1 // 2}][{n2 // 2}]", *g((n1 // 2, n2 // 2)), (n1 // 2, n2 // 2)),
-            (f"grid[0][{n2 - 1}]", *g((0, n2 - 1)), (0, n2 - 1)),
-            ("off[0.5][0.5]", (tab.slews[0] * tab.slews[1]) ** 0.5, (tab.loads[0] * tab.loads[1]) ** 0.5, None)]
+    ij = dict.fromkeys([(n1 // 2, n2 // 2), (0, 0), (0, 1), (1, 0), (1, 1)])
+    return [(f"grid[{i}][{j}]", tab.slews[i], tab.loads[j], (i, j)) for i, j in ij] + \
+        [("off[0.5][0.5]", (tab.slews[0] * tab.slews[1]) ** 0.5, (tab.loads[0] * tab.loads[1]) ** 0.5, None)]
+
+
+def cell_of(tab, rs, cs):
+    """The grid points around an off-grid point: [(i, j)] (j None for 1-D)."""
+    seg = lambda xs, x: max(0, min(len(xs) - 2, sum(1 for v in xs if v <= x) - 1))
+    i = seg(tab.slews, rs)
+    if tab.loads is None:
+        return [(i,), (i + 1,)]
+    j = seg(tab.loads, cs)
+    return [(i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)]
 
 
 class Search:
@@ -110,14 +123,17 @@ class Search:
             forcing, iq0 = a, a[2]
             iq_new = 1 - a[2]
             d0 = f.d_for(iq_new)
-        st = Stim(f, f.rest())
-        ready = st.prepare(iq0)
-        st.edge(f.data, ready, d0)
-        if forcing:
-            st.edge(pin, ready + 0.2e-9, forcing[1])
+        if forcing:             # held asserted from the operating point on, the data pin at its level
+            st = Stim(f, dict(f.rest(), **{pin: forcing[1], f.data: d0}))
+            ready = 0.2e-9
+        else:
+            st = Stim(f, f.rest())
+            ready = st.prepare(iq0)
+            st.edge(f.data, ready, d0)
+            ready += seqarcs.SD
         if st.now[clk] == act:
-            st.edge(clk, ready + 0.4e-9, 1 - act)
-        ready += 0.6e-9
+            st.edge(clk, ready, 1 - act)
+            ready += seqarcs.SC
         # the related edge at T, the constrained edge at T -/+ x, the earlier ramp starting at `ready`
         sign = -1 if self.kind in ("setup", "recovery") else 1
         first = min(-self.rc / 2, sign * x - self.rd / 2)
@@ -243,7 +259,7 @@ def _walk(ctx, waves):
             for g, nm in names.items():
                 tr = [(st.drives(), loads(v), tstop, TMAX)
                       for s, x, st, tstop, i, want in plan[g]]
-                reqs.append(bench.sweep(ctx, nm, bench.Dut({}), tr))
+                reqs.append(bench.sweep(ctx, nm, bench.Dut({}), tr, OPTIONS))
             return hist, refs, errs, reqs
         for g, nm in names.items():
             meas = [(s, x, s.measure(w, st, tstop, i, want))
@@ -263,34 +279,38 @@ def requests(ctx, waves=None):
 
 
 def value(s, hist):
-    """The boundary: the root of the metric between the last failing and
-    the first passing probe (a parabola through them and the nearer
-    neighbour with a metric, else a line), the middle of that bracket when
-    the failing probe has no metric, or the narrowest drawable pulse."""
+    """(boundary, error text, allowance): the root of the metric between the
+    last failing and the first passing probe (a parabola through them and
+    the nearer neighbour with a metric, else a line), with the allowance
+    EPS / |slope| there (where the push-out curve is shallow the boundary is
+    ill-conditioned: a value whose push-out is within 10% +- EPS passes); the
+    middle of the bracket (allowance: its half width) when the failing probe
+    has no metric or for removal (a jump); the narrowest drawable pulse."""
     xs = sorted(hist)
     if not xs:
-        return None, "no probe"
+        return None, "no probe", 0.0
     if hist[xs[0]] is not None and hist[xs[0]] <= 0 and xs[0] == s.lo:
         if s.kind == "min_pulse_width":
-            return s.lo, None
-        return None, f"passes already at {s.lo * 1e9:.4g} ns (search range too small)"
+            return s.lo, None, 0.0
+        return None, f"passes already at {s.lo * 1e9:.4g} ns (search range too small)", 0.0
     b = bracket(hist)
     if b is None:
-        return None, f"no passing probe up to {s.hi * 1e9:.4g} ns"
+        return None, f"no passing probe up to {s.hi * 1e9:.4g} ns", 0.0
     xf, xp = b
     mf, mp = hist[xf], hist[xp]
-    if mf is None or mf <= mp:
-        return (xf + xp) / 2, None
+    if s.kind == "removal" or mf is None or mf <= mp:
+        return (xf + xp) / 2, None, (xp - xf) / 2
     k = xs.index(xp)
     side = [x for x in (xs[k - 2] if k >= 2 else None, xs[k + 1] if k + 1 < len(xs) else None)
             if x is not None and hist[x] is not None]
+    x0, slope = xp - mp * (xp - xf) / (mp - mf), (mp - mf) / (xp - xf)
     if side:
         x3 = min(side, key=lambda x: abs(x - xp))
         c = np.polyfit([xf, xp, x3], [mf, mp, hist[x3]], 2)
         roots = [r.real for r in np.roots(c) if abs(r.imag) < 1e-30 and xf <= r.real <= xp]
         if len(roots) == 1:
-            return float(roots[0]), None
-    return xp - mp * (xp - xf) / (mp - mf), None
+            x0, slope = float(roots[0]), float(np.polyval(np.polyder(c), roots[0]))
+    return x0, None, EPS / abs(slope) if slope else xp - xf
 
 
 def loads(view):
@@ -300,17 +320,18 @@ def loads(view):
 
 
 def rows(ctx, waves, row):
+    """One row per constraint and point: the worst (largest) variant; off the
+    grid the allowance adds how far the table's own interpolation of OUR
+    values at the surrounding grid points misses our value there (a table
+    cannot be closer than its grid allows; the kit's 3 x 3 constraint grids
+    are coarse)."""
     v = ctx.view
     hist, refs, errs, _ = _walk(ctx, waves)
     groups = {}
     for s in hist:                        # variants of one point: the worst (largest) value
         groups.setdefault((s.c["pin"], s.c["type"], s.c["related"], s.table, s.label), []).append(s)
+    got = {}
     for key, ss in groups.items():
-        s = ss[0]
-        lib = s.c["tables"][s.table]
-        libv = lib.at(*s.ij) if s.ij else lib.interp(s.rs, s.cs)
-        where = (f"{s.name}: related slew {s.rs * 1e9:.4g} ns" +
-                 (f", constrained slew {s.cs * 1e9:.4g} ns" if s.cs is not None else ""))
         vals, err = [], None
         for x in ss:
             if x in errs:
@@ -318,8 +339,44 @@ def rows(ctx, waves, row):
             elif not refs.get(x):
                 err = f"the relaxed probe ({x.hi * 1e9:.4g} ns) fails" + (f" ({x.variant})" if x.variant is not None else "")
             else:
-                val, e = value(x, hist[x])
+                val, e, extra = value(x, hist[x])
                 err = err or e
-                vals.append(val)
-        row(s.c["type"], where, libv, None if err else max(vals), s.ij is not None, err, scale=1e-9,
-            key=(s.c["pin"], s.table, s.label))
+                vals.append((val, extra))
+        got[key] = (None, 0.0, err) if err or not vals else (*max(vals, key=lambda t: t[0]), None)
+    for key, ss in groups.items():
+        s = ss[0]
+        lib = s.c["tables"][s.table]
+        libv = lib.at(*s.ij) if s.ij else lib.interp(s.rs, s.cs)
+        where = (f"{s.name}: related slew {s.rs * 1e9:.4g} ns" +
+                 (f", constrained slew {s.cs * 1e9:.4g} ns" if s.cs is not None else ""))
+        val, extra, err = got[key]
+        slack = extra
+        if s.ij is None and not err:
+            ours = _ours(lib, got, key[:4], s)
+            if ours is None:
+                err = "a grid point around it has no value"
+            else:
+                slack += abs(ours - val)
+                where += f" [our grid interpolated: {ours * 1e9:.4g} ns]"
+        row(s.c["type"], where + (f" [allowance {slack * 1e12:.2g} ps]" if slack else ""), libv, val,
+            s.ij is not None, err, scale=s.hi - s.lo, key=(s.c["pin"], s.table, s.label),
+            slack=slack)
+
+
+def _ours(lib, got, key, s):
+    """Our values at the grid points around s, interpolated as the table is."""
+    from alder.xcheck.libview import Table
+    corners = cell_of(lib, s.rs, s.cs)
+    vals = {}
+    for ij in corners:
+        label = f"grid[{ij[0]}]" if len(ij) == 1 else f"grid[{ij[0]}][{ij[1]}]"
+        v = got.get(key + (label,))
+        if v is None or v[0] is None:
+            return None
+        vals[ij] = v[0]
+    if lib.loads is None:
+        t = Table(lib.slews, None, [vals.get((i,), 0.0) for i in range(len(lib.slews))])
+        return t.interp(s.rs)
+    t = Table(lib.slews, lib.loads, [[vals.get((i, j), 0.0) for j in range(len(lib.loads))]
+                                     for i in range(len(lib.slews))])
+    return t.interp(s.rs, s.cs)

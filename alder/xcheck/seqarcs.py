@@ -13,9 +13,10 @@ slew, the load on that output only:
 Asynchronous arcs (clear / preset): timing_type gives the output's edge
 (clear: fall, preset: rise), timing_sense the input's; the state before is
 the one the output edge needs; the input edge, its return, the same edge
-again (now the output is still) and its return, with the clock held at each
-level (delays: the worse; energy: the mean, E(first edge) - E(still edge)
-- C VDD^2 / 2).  Where the ff group disagrees with the arc's statement, a
+again (now the output is still) and its return, in every state of the
+other inputs (clock and data each at 0 and 1; delays and transitions: the
+worst, energy: the mean of E(first edge) - E(still edge) - C VDD^2 / 2, as
+the library's rule for a gate's states).  Where the ff group disagrees with the arc's statement, a
 `function` row fails as well.
 
 max_capacitance: at that load every arc into the output, at the table's
@@ -27,7 +28,14 @@ from alder.xcheck import arcs, bench
 from alder.xcheck.flop import FAST, Flop, Stim
 
 TIMING = arcs.TIMING
-SD, SC = 0.3e-9, 0.6e-9        # settle after a data edge, after a clock edge that moves no output
+SD, SC = 1.0e-9, 0.6e-9        # settle after a data edge (the master draws current for ~0.3 ns after it),
+                               # after a clock edge that moves no output
+
+
+def tmax(load):
+    """Largest time step (with bench.SWEEP_OPTIONS): 10 ps; transitions of
+    15 ps come out within 1% of runs with 1 ps steps."""
+    return 10e-12
 
 
 def settle(view, load):
@@ -62,9 +70,10 @@ def _clock_trial(f, a, slew, load, values=(0, 1, 1, 0)):
     return st, t
 
 
-def _async_trial(f, a, slew, load, clock, repeat=2):
-    """Events: the arc's input edge, its return, (repeat=2) the same edge
-    again and its return."""
+def _async_trial(f, a, slew, load, clock, data=None, repeat=2):
+    """Events: the clock to `clock`, the data pin to `data` (default: the
+    stored value), the arc's input edge, its return, (repeat=2) the same
+    edge again and its return."""
     out_final = ASYNC[a["type"]]
     pos = {"positive_unate": True, "negative_unate": False}.get(a["sense"])
     if pos is None:
@@ -77,7 +86,8 @@ def _async_trial(f, a, slew, load, clock, repeat=2):
     t = st.prepare(iq, s)
     st.edge(f.data, t + FAST / 2, f.d_for(iq))
     st.edge(f.clock, t + FAST + SD, clock)
-    t += FAST + SD + SC
+    st.edge(f.data, t + FAST + SD + SC, f.d_for(iq) if data is None else data)
+    t += FAST + 2 * SD + SC
     if st.now[a["pin"]] == in_final:
         st.edge(a["pin"], t, 1 - in_final)
         t += SC
@@ -97,7 +107,9 @@ def trials(f, a, slew, load, full=True):
         st, t = _clock_trial(f, a, slew, load, (0, 1, 1, 0) if full else (1, 0))
         return [("clock" if full else "clock2", st, t)]
     if a["type"] in ASYNC:
-        return [(f"clock={c}", *_async_trial(f, a, slew, load, c, 2 if full else 1)) for c in (0, 1)]
+        if not full:
+            return [(f"{f.clock}={c}", *_async_trial(f, a, slew, load, c, None, 1)) for c in (0, 1)]
+        return [(f"{f.clock}={c} {f.data}={d}", *_async_trial(f, a, slew, load, c, d)) for c in (0, 1) for d in (0, 1)]
     raise AlderError(f"{a['pin']}->{a['out']}: timing_type {a['type']} not supported for a flip-flop")
 
 
@@ -219,7 +231,7 @@ def requests(ctx, waves=None):
     _, decks = _plan(ctx.view)
     reqs = []
     for name, items in decks.items():
-        tr = [(st.drives(), {a["out"]: load}, t, arcs.tmax(slew, load)) for a, _, slew, load, _, st, t in items]
+        tr = [(st.drives(), {a["out"]: load}, t, tmax(load)) for a, _, slew, load, _, st, t in items]
         reqs.append(bench.sweep(ctx, name, bench.Dut({}), tr))
     return reqs
 

@@ -11,7 +11,8 @@ moves no output, the other asynchronous pins inactive:
     rise_ / fall_capacitance      charge the source delivers over the edge / VDD,
                                   worst (largest) of the quiet states and of the
                                   pin's edges in the arc trials (alder.xcheck.seqarcs)
-                                  at the middle slew; capacitance = their mean
+                                  at the same slew (the middle one and the one off
+                                  the grid); capacitance = their mean
 
 Each trial also checks that no output moved (a state the Liberty calls quiet
 that is not fails as `function`).
@@ -58,7 +59,7 @@ def slews(view, pin):
 
 def trial(f, pin, lv, iq, slew):
     st = Stim(f, f.rest())
-    t = st.settle_to(lv, iq, st.prepare(iq))
+    t = st.settle_to(lv, iq, st.prepare(iq)) + seqarcs.SD          # the last (data) edge has settled
     s = seqarcs.settle(f.view, 0.0) - 0.5e-9            # no load: 1 ns
     for lvl in (1 - lv[pin], lv[pin]):
         r = arcs.ramp(f.view, slew, lvl == 1)
@@ -80,19 +81,19 @@ def _plan(view):
 
 def requests(ctx, waves=None):
     _, items = _plan(ctx.view)
-    tr = [(st.drives(), {}, t, arcs.tmax(slew, 0.0)) for _, _, slew, _, _, _, st, t in items]
+    tr = [(st.drives(), {}, t, seqarcs.tmax(0.0)) for _, _, slew, _, _, _, st, t in items]
     return [bench.sweep(ctx, "seqpins", bench.Dut({}), tr)] if tr else []
 
 
 def arc_charges(ctx, waves, slew):
-    """{(pin, "rise"|"fall"): [charge / VDD]} of the arc trials at the middle
-    point of the delay tables, if that point's slew is `slew`."""
+    """{(pin, "rise"|"fall"): [charge / VDD]} of the arc trials at points of
+    the delay tables whose slew is `slew`."""
     out = {}
     _, res = seqarcs.results(ctx, waves)
     for (o, p, t, label), got in res.items():
         a = next(a for a in ctx.view.arcs if (a["out"], a["pin"], a["type"]) == (o, p, t))
-        pts = seqarcs._points(a)
-        if not pts or label != pts[0][0] or abs(pts[0][1] - slew) > 1e-6 * slew:
+        pt = next((p for p in seqarcs._points(a) if p[0] == label), None)
+        if pt is None or abs(pt[1] - slew) > 1e-6 * slew:
             continue
         for r in got:
             for pin, lvl, q in ([] if isinstance(r, str) else r.get("charges", [])):
@@ -126,7 +127,7 @@ def rows(ctx, waves, row):
             if not all(got.values()):
                 row("capacitance", where, e["capacitance"], None, i is not None, "no quiet state", key=(pin, label))
                 continue
-            extra = arc_charges(ctx, waves, slew) if i is not None else {}
+            extra = arc_charges(ctx, waves, slew)
             c = {ed: max([x[1] for x in got[ed]] + extra.get((pin, ed), [])) for ed in got}
             for ed in ("rise", "fall"):
                 row(f"{ed}_capacitance", where, e[f"{ed}_capacitance"], c[ed], i is not None, key=(pin, label))

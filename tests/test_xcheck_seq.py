@@ -1,0 +1,297 @@
+"""alder.xcheck on the flip-flop al_dfrbp2h_1: the Liberty under test passes
+the independent cross-check; damaged copies (made in tmp_path) fail it on
+the entry meant: a setup swapped with a hold, recovery with removal, a clear
+arc labelled preset, a clk->Q halved, a min_pulse_width halved, the CLK pin
+power halved or its sign swapped, rise and fall constraints swapped, two
+leakage `when`s swapped, the best state's figure written for the worst; and
+each new tolerance gate fails just past its limit on each side and passes
+just inside.  Simulations are cached per deck: only damage that changes
+what is simulated (a label that changes a stimulus) costs a run.
+
+The Liberty under test and the netlist it describes (subject()): the
+committed views/al_dfrbp2h_1 with the cell's R+C netlist; before the views
+exist, a development copy of the characteriser's schematic-netlist Liberty
+in build/al_dfrbp2h_1/xcheck/lib (never committed) with the hand schematic.
+XCHECK_LIB and XCHECK_NETLIST override both.
+"""
+import glob
+import os
+import shutil
+
+import pytest
+
+import libedit as E
+from alder import AlderError, xcheck
+from alder.cell import Cell
+from alder.xcheck import cons, seqarcs
+
+NAME = "al_dfrbp2h_1"
+TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+CORNERS = [TT, SS]
+
+
+def subject(cell):
+    """(folder with the Liberty files under test, netlist to simulate)."""
+    lib, net = os.environ.get("XCHECK_LIB"), os.environ.get("XCHECK_NETLIST")
+    if lib:
+        return lib, net or cell.schematic
+    if glob.glob(os.path.join(cell.views, NAME + "__*.lib")):
+        pex = os.path.join(cell.build, "pex", NAME + ".pex.spice")
+        if not net and not os.path.isfile(pex):
+            from alder import extract
+            from alder.steps import step_gds
+            step_gds(None, cell)
+            extract.pex_netlist(cell.gds, cell.name, cell.sub("pex"))
+        return cell.views, net or pex
+    dev = os.path.join(cell.build, "xcheck", "lib")
+    if not glob.glob(os.path.join(dev, NAME + "__*.lib")):
+        raise AlderError(f"{NAME}: no Liberty under test: neither views/{NAME}/ nor {dev} has {NAME}__*.lib")
+    return dev, net or cell.schematic
+
+
+@pytest.fixture(scope="module")
+def flop():
+    c = Cell(NAME)
+    views, net = subject(c)
+    return c, views, net
+
+
+@pytest.fixture(scope="module")
+def clean(flop):
+    c, views, net = flop
+    return xcheck.run(c, views, netlist=net)
+
+
+def lib_path(views, corner):
+    return os.path.join(views, f"{NAME}__{corner}.lib")
+
+
+def damaged(flop, tmp_path, corner, edit):
+    """A copy of the Liberty files with `corner`'s edited."""
+    c, views, net = flop
+    d = os.path.join(str(tmp_path), "views")
+    os.makedirs(d)
+    for p in glob.glob(os.path.join(views, NAME + "__*.lib")):
+        shutil.copy(p, d)
+    p = lib_path(d, corner)
+    text = open(p).read()
+    new = edit(text)
+    assert new != text, "the damage changed nothing"
+    open(p, "w").write(new)
+    return d
+
+
+def run(flop, views):
+    c, _, net = flop
+    return xcheck.run(c, views, netlist=net)
+
+
+def fails(flop, views, kinds, corner):
+    ok, rows = run(flop, views)
+    bad = [r for r in rows if not r.ok and r.corner == corner]
+    assert not ok and bad, "the damaged copy passes"
+    got = {r.kind for r in bad}
+    assert got & set(kinds), f"expected a failing {kinds}, got:\n" + "\n".join(r.text() for r in bad[:12])
+    return bad
+
+
+# ---------------------------------------------------------------- the Liberty under test
+
+SEQ_KINDS = [("setup_rising", None), ("hold_rising", None), ("recovery_rising", None), ("removal_rising", None),
+             ("min_pulse_width", None), ("cell_rise", "clock"), ("cell_fall", "clock"), ("rise_transition", "clock"),
+             ("fall_transition", "clock"), ("rise_power", "clock"), ("fall_power", "clock"), ("cell_fall", "async"),
+             ("cell_rise", "async"), ("fall_transition", "async"), ("rise_transition", "async"),
+             ("fall_power", "async"), ("rise_power", "async"), ("pin_rise_power", "clock"),
+             ("pin_fall_power", "clock"), ("pin_rise_power", None), ("pin_fall_power", None), ("capacitance", None),
+             ("rise_capacitance", None), ("fall_capacitance", None), ("leakage", None), ("cell_leakage_power", None),
+             ("max_capacitance", None), ("function", None)]
+
+
+def test_flop_passes(clean):
+    ok, rows = clean
+    assert ok, "\n".join(r.text() for r in rows if not r.ok)
+    have = {(r.corner, r.kind, r.group) for r in rows}
+    for corner in CORNERS:
+        for k, g in SEQ_KINDS:
+            assert (corner, k, g) in have, f"{corner} {k} [{g}] not checked"
+
+
+def test_every_check_has_grid_and_offgrid_points(clean):
+    ok, rows = clean
+    for corner in CORNERS:
+        for k in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
+                  "cell_rise", "cell_fall", "pin_rise_power"):
+            rs = [r for r in rows if r.corner == corner and r.kind == k]
+            assert any(r.grid for r in rs) and any(not r.grid for r in rs), (corner, k)
+
+
+def test_report_worst_ratio_per_type(clean):
+    """The worst |sim/lib - 1| per entry type (printed: the issue note quotes it)."""
+    ok, rows = clean
+    w = xcheck.worst(rows)
+    print("\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)" for (c, k), (a, u) in sorted(w.items())))
+    assert all(u <= 1 for a, u in w.values())
+
+
+# ---------------------------------------------------------------- damaged copies
+
+def _swap_whens(text):
+    """The two leakage states whose values differ most exchange their `when`."""
+    import re
+    pairs = re.findall(r'leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : "([^"]+)";', text)
+    (va, a), (vb, b) = min(pairs, key=lambda p: float(p[0])), max(pairs, key=lambda p: float(p[0]))
+    return text.replace(f'"{a}"', "@@").replace(f'"{b}"', f'"{a}"').replace("@@", f'"{b}"')
+
+
+def _scale(where, name, f):
+    return lambda t: E.scale_table(t, where, name, f)
+
+
+DAMAGE = {
+    "setup swapped with hold": (lambda t: E.swap_attrs(t, ("check", "D", "setup_rising"), ("check", "D", "hold_rising"),
+                                                       "timing_type"), ["setup_rising", "hold_rising"]),
+    "recovery swapped with removal": (lambda t: E.swap_attrs(t, ("check", "RESET_B", "recovery_rising"),
+                                                             ("check", "RESET_B", "removal_rising"), "timing_type"),
+                                      ["recovery_rising", "removal_rising"]),
+    "clear arc labelled preset": (lambda t: E.edit_attr(t, ("arc", "Q", "RESET_B"), "timing_type", lambda v: "preset"),
+                                  ["function", "cell_rise", "cell_fall"]),
+    "clear arc sense inverted": (lambda t: E.edit_attr(t, ("arc", "Q", "RESET_B"), "timing_sense",
+                                                       lambda v: "negative_unate"), ["function", "cell_fall"]),
+    "clk->Q rise halved": (_scale(("arc", "Q", "CLK"), "cell_rise", 0.5), ["cell_rise"]),
+    "clk->Q_N fall halved": (_scale(("arc", "Q_N", "CLK"), "cell_fall", 0.5), ["cell_fall"]),
+    "clk->Q rise and fall swapped": (lambda t: E.swap_tables(t, ("arc", "Q", "CLK"), "cell_rise", "cell_fall"),
+                                     ["cell_rise", "cell_fall"]),
+    "clear arc delay halved": (_scale(("arc", "Q", "RESET_B"), "cell_fall", 0.5), ["cell_fall"]),
+    "CLK high min_pulse_width halved": (_scale(("check", "CLK", "min_pulse_width"), "rise_constraint", 0.5),
+                                        ["min_pulse_width"]),
+    "CLK low min_pulse_width halved": (_scale(("check", "CLK", "min_pulse_width"), "fall_constraint", 0.5),
+                                       ["min_pulse_width"]),
+    "RESET_B min_pulse_width halved": (_scale(("check", "RESET_B", "min_pulse_width"), "fall_constraint", 0.5),
+                                       ["min_pulse_width"]),
+    "CLK high and low pulse swapped": (lambda t: E.swap_tables(t, ("check", "CLK", "min_pulse_width"),
+                                                               "rise_constraint", "fall_constraint"), ["min_pulse_width"]),
+    "CLK pin rise power halved": (_scale(("pin_power", "CLK"), "rise_power", 0.5), ["pin_rise_power"]),
+    "CLK pin fall power halved": (_scale(("pin_power", "CLK"), "fall_power", 0.5), ["pin_fall_power"]),
+    "CLK pin power sign swapped": (_scale(("pin_power", "CLK"), "rise_power", -1), ["pin_rise_power"]),
+    "CLK pin rise and fall power swapped": (lambda t: E.swap_tables(t, ("pin_power", "CLK"), "rise_power", "fall_power"),
+                                            ["pin_rise_power", "pin_fall_power"]),
+    "clk->Q energy halved": (_scale(("arc_power", "Q", "CLK"), "rise_power", 0.5), ["rise_power"]),
+    "setup rise and fall constraint swapped": (lambda t: E.swap_tables(t, ("check", "D", "setup_rising"),
+                                                                       "rise_constraint", "fall_constraint"),
+                                               ["setup_rising"]),
+    "hold rise and fall constraint swapped": (lambda t: E.swap_tables(t, ("check", "D", "hold_rising"),
+                                                                      "rise_constraint", "fall_constraint"),
+                                              ["hold_rising"]),
+    "setup halved": (_scale(("check", "D", "setup_rising"), "fall_constraint", 0.5), ["setup_rising"]),
+    "removal halved": (_scale(("check", "RESET_B", "removal_rising"), "rise_constraint", 0.5), ["removal_rising"]),
+    "two leakage whens swapped": (_swap_whens, ["leakage"]),
+}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("what", sorted(DAMAGE))
+def test_damage_fails(flop, clean, tmp_path, what, corner):
+    edit, kinds = DAMAGE[what]
+    fails(flop, damaged(flop, tmp_path, corner, edit), kinds, corner)
+
+
+# ---------------------------------------------------------------- the best state's figure for the worst
+
+def _variants(flop, corner):
+    """{(pin, table, label): [value per variant]} of the cross-check's own pulse searches."""
+    c, views, net = flop
+    from alder.xcheck import bench, libview
+    v = libview.View(lib_path(views, corner))
+    ctx = bench.Ctx(NAME, net, v, os.path.join(c.build, "xcheck", corner))
+    hist, refs, errs, reqs = cons._walk(ctx, _waves(flop, ctx))
+    assert not reqs
+    out = {}
+    for s in hist:
+        if s.kind == "min_pulse_width":
+            out.setdefault((s.c["pin"], s.table, s.label, s.ij), []).append(cons.value(s, hist[s])[0])
+    return out
+
+
+def _waves(flop, ctx):
+    """The waveforms of the cross-check's decks (from the cache)."""
+    from alder.xcheck import bench
+    waves = {}
+    while True:
+        reqs = [r for m in (seqarcs, cons) for r in m.requests(ctx, waves) if (ctx.view.corner, r[1]) not in waves]
+        if not reqs:
+            return waves
+        waves.update(bench.run_all(reqs))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pulse_width_of_the_better_case_fails(flop, clean, tmp_path, corner):
+    """min_pulse_width is the worse of storing 1 and storing 0 (clock) or of
+    the two clock levels (RESET_B); the better one written instead fails."""
+    var = _variants(flop, corner)
+    (pin, table, label, ij), vals = max(((k, v) for k, v in var.items() if k[3] is not None),
+                                        key=lambda kv: max(kv[1]) - min(kv[1]))
+    assert max(vals) > 1.2 * min(vals), f"the variants of {pin} {table} {label} hardly differ: {vals}"
+    edit = lambda t: E.edit_point(t, ("check", pin, "min_pulse_width"), table, ij[0], None,
+                                  lambda x: min(vals) * 1e9)
+    fails(flop, damaged(flop, tmp_path, corner, edit), ["min_pulse_width"], corner)
+
+
+# ---------------------------------------------------------------- each new gate, just past and just inside
+
+LIMITS = {   # (kind, group): (row key, Liberty where, table or attribute, (i, j) or None)
+    ("setup_rising", None): (("D", "rise_constraint", "grid[1][1]"), ("check", "D", "setup_rising"), "rise_constraint", (1, 1)),
+    ("hold_rising", None): (("D", "fall_constraint", "grid[1][1]"), ("check", "D", "hold_rising"), "fall_constraint", (1, 1)),
+    ("recovery_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"), ("check", "RESET_B", "recovery_rising"),
+                                "rise_constraint", (1, 1)),
+    ("removal_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"), ("check", "RESET_B", "removal_rising"),
+                               "rise_constraint", (1, 1)),
+    ("min_pulse_width", None): (("CLK", "fall_constraint", "grid[0]"), ("check", "CLK", "min_pulse_width"),
+                                "fall_constraint", (0, None)),
+    ("cell_rise", "clock"): (("CLK->Q", "grid[3][3]"), ("arc", "Q", "CLK"), "cell_rise", (3, 3)),
+    ("cell_fall", "async"): (("RESET_B->Q", "grid[3][3]"), ("arc", "Q", "RESET_B"), "cell_fall", (3, 3)),
+    ("rise_power", "clock"): (("CLK->Q", "grid[3][3]"), ("arc_power", "Q", "CLK"), "rise_power", (3, 3)),
+    ("pin_rise_power", "clock"): (("CLK", "grid[3]"), ("pin_power", "CLK"), "rise_power", (3, None)),
+    ("capacitance", None): (("CLK", "grid[3]"), ("pin", "CLK"), "capacitance", None),
+}
+UNIT = {"capacitance": 1e-12, "rise_power": 1e-12, "pin_rise_power": 1e-12}      # pF, pJ; the rest ns
+
+
+def _edit(where, name, ij, value):
+    if ij is None:
+        return lambda t: E.edit_attr(t, where, name, lambda v: value)
+    return lambda t: E.edit_point(t, where, name, ij[0], ij[1], lambda x: value)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
+@pytest.mark.parametrize("kind", sorted(LIMITS, key=str))
+def test_tolerance_edges(flop, clean, tmp_path, kind, at, corner):
+    """The figure set just past (1.2x) and just inside (0.8x) the tolerance
+    band around the simulated value, above and below: fails / passes."""
+    ok, rows = clean
+    key, where, name, ij = LIMITS[kind]
+    (r,) = [r for r in rows if r.corner == corner and (r.kind, r.group) == kind and r.key == key]
+    lo, hi = r.band()
+    target = r.sim + abs(at) * ((hi if at > 0 else lo) - r.sim)
+    d = damaged(flop, tmp_path, corner, _edit(where, name, ij, target / UNIT.get(kind[0], 1e-9)))
+    ok2, rows2 = run(flop, d)
+    (r2,) = [x for x in rows2 if x.corner == corner and (x.kind, x.group) == kind and x.key == key]
+    assert abs(r2.lib - target) <= 1e-6 * abs(target) + 1e-25
+    if abs(at) > 1:
+        assert not r2.ok, r2.text()
+    else:
+        assert r2.ok, r2.text()
+
+
+@pytest.mark.parametrize("what,factor", [("leakage", 1.03), ("leakage", 0.97), ("max_capacitance", 1.04),
+                                         ("max_capacitance", 0.96)])
+def test_leakage_and_max_capacitance_moved_fail(flop, clean, tmp_path, what, factor):
+    """A leakage value 3% off (tolerance 2%) fails; max_capacitance 4% off
+    (the worst transition misses max_transition by about as much) fails."""
+    import re
+    if what == "leakage":
+        edit = lambda t: re.sub(r"(leakage_power \(\) \{\s*value : )([-\d.eE+]+)",
+                                lambda m: m.group(1) + f"{float(m.group(2)) * factor:.10f}", t, count=1)
+    else:
+        edit = lambda t: E.edit_attr(t, ("pin", "Q"), "max_capacitance", lambda v: float(v) * factor)
+    fails(flop, damaged(flop, tmp_path, TT, edit), [what], TT)
