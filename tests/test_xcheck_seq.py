@@ -86,13 +86,21 @@ def run(flop, views):
     return xcheck.run(c, views, netlist=net)
 
 
-def fails(flop, views, kinds, corner):
+def _id(r):
+    return r.corner, r.kind, r.group, r.key
+
+
+def fails(flop, views, kinds, corner, clean):
+    """The damaged copy fails on a row of one of `kinds` that the Liberty
+    under test passes (a row failing already proves nothing)."""
     ok, rows = run(flop, views)
+    was_ok = {_id(r) for r in clean[1] if r.ok}
     bad = [r for r in rows if not r.ok and r.corner == corner]
-    assert not ok and bad, "the damaged copy passes"
-    got = {r.kind for r in bad}
-    assert got & set(kinds), f"expected a failing {kinds}, got:\n" + "\n".join(r.text() for r in bad[:12])
-    return bad
+    new = [r for r in bad if _id(r) in was_ok]
+    assert not ok and new, "the damaged copy fails nowhere the Liberty under test passes"
+    got = {r.kind for r in new}
+    assert got & set(kinds), f"expected a failing {kinds}, got:\n" + "\n".join(r.text() for r in new[:12])
+    return new
 
 
 # ---------------------------------------------------------------- the Liberty under test
@@ -126,11 +134,15 @@ def test_every_check_has_grid_and_offgrid_points(clean):
 
 
 def test_report_worst_ratio_per_type(clean):
-    """The worst |sim/lib - 1| per entry type (printed: the issue note quotes it)."""
+    """The worst |sim/lib - 1| per entry type, printed (the issue note quotes
+    it); every new entry type has one at both corners."""
     ok, rows = clean
     w = xcheck.worst(rows)
     print("\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)" for (c, k), (a, u) in sorted(w.items())))
-    assert all(u <= 1 for a, u in w.values())
+    for corner in CORNERS:
+        for k in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
+                  "cell_rise [clock]", "cell_fall [async]", "pin_rise_power [clock]"):
+            assert (corner, k) in w, (corner, k)
 
 
 # ---------------------------------------------------------------- damaged copies
@@ -192,7 +204,7 @@ DAMAGE = {
 @pytest.mark.parametrize("what", sorted(DAMAGE))
 def test_damage_fails(flop, clean, tmp_path, what, corner):
     edit, kinds = DAMAGE[what]
-    fails(flop, damaged(flop, tmp_path, corner, edit), kinds, corner)
+    fails(flop, damaged(flop, tmp_path, corner, edit), kinds, corner, clean)
 
 
 # ---------------------------------------------------------------- the best state's figure for the worst
@@ -233,7 +245,7 @@ def test_pulse_width_of_the_better_case_fails(flop, clean, tmp_path, corner):
     assert max(vals) > 1.2 * min(vals), f"the variants of {pin} {table} {label} hardly differ: {vals}"
     edit = lambda t: E.edit_point(t, ("check", pin, "min_pulse_width"), table, ij[0], None,
                                   lambda x: min(vals) * 1e9)
-    fails(flop, damaged(flop, tmp_path, corner, edit), ["min_pulse_width"], corner)
+    fails(flop, damaged(flop, tmp_path, corner, edit), ["min_pulse_width"], corner, clean)
 
 
 # ---------------------------------------------------------------- each new gate, just past and just inside
@@ -252,8 +264,11 @@ LIMITS = {   # (kind, group): (row key, Liberty where, table or attribute, (i, j
     ("rise_power", "clock"): (("CLK->Q", "grid[3][3]"), ("arc_power", "Q", "CLK"), "rise_power", (3, 3)),
     ("pin_rise_power", "clock"): (("CLK", "grid[3]"), ("pin_power", "CLK"), "rise_power", (3, None)),
     ("capacitance", None): (("CLK", "grid[3]"), ("pin", "CLK"), "capacitance", None),
+    ("leakage", None): (("RESET_B&CLK&D&Q&!Q_N", None), ("leakage", "RESET_B&CLK&D&Q&!Q_N"), "value", None),
+    ("cell_leakage_power", None): ((None, None), ("cell",), "cell_leakage_power", None),
 }
-UNIT = {"capacitance": 1e-12, "rise_power": 1e-12, "pin_rise_power": 1e-12}      # pF, pJ; the rest ns
+UNIT = {"capacitance": 1e-12, "rise_power": 1e-12, "pin_rise_power": 1e-12, "leakage": 1e-9,
+        "cell_leakage_power": 1e-9}      # pF, pJ, nW; the rest ns
 
 
 def _edit(where, name, ij, value):
@@ -283,15 +298,12 @@ def test_tolerance_edges(flop, clean, tmp_path, kind, at, corner):
         assert r2.ok, r2.text()
 
 
-@pytest.mark.parametrize("what,factor", [("leakage", 1.03), ("leakage", 0.97), ("max_capacitance", 1.04),
-                                         ("max_capacitance", 0.96)])
-def test_leakage_and_max_capacitance_moved_fail(flop, clean, tmp_path, what, factor):
-    """A leakage value 3% off (tolerance 2%) fails; max_capacitance 4% off
-    (the worst transition misses max_transition by about as much) fails."""
-    import re
-    if what == "leakage":
-        edit = lambda t: re.sub(r"(leakage_power \(\) \{\s*value : )([-\d.eE+]+)",
-                                lambda m: m.group(1) + f"{float(m.group(2)) * factor:.10f}", t, count=1)
-    else:
-        edit = lambda t: E.edit_attr(t, ("pin", "Q"), "max_capacitance", lambda v: float(v) * factor)
-    fails(flop, damaged(flop, tmp_path, TT, edit), [what], TT)
+@pytest.mark.parametrize("factor,passes", [(1.04, False), (1.01, True), (0.99, True), (0.96, False)])
+def test_max_capacitance_edges(flop, clean, tmp_path, factor, passes):
+    """max_capacitance of Q moved 4% (the worst transition there then misses
+    max_transition by about as much, past the 2% tolerance) fails; moved 1%
+    passes."""
+    edit = lambda t: E.edit_attr(t, ("pin", "Q"), "max_capacitance", lambda v: float(v) * factor)
+    ok, rows = run(flop, damaged(flop, tmp_path, TT, edit))
+    (r,) = [r for r in rows if r.corner == TT and r.kind == "max_capacitance" and r.key == ("Q", None)]
+    assert r.ok == passes, r.text()

@@ -135,15 +135,10 @@ def run(cell, views=None, pex=None, netlist=None):
                                 "differs from the kit's convention"))
         ctx = bench.Ctx(cell.name, pex, v, os.path.join(cell.build, "xcheck", v.corner))
         plans.append(ctx)
-    def mods(ctx):
-        return (seqarcs, seqpins, cons, seqleak) if ctx.view.ff else (arcs, pins, leak)
-    waves = {}
-    while True:        # a search asks for its next round once it has the last one's waveforms
-        reqs = [r for ctx in plans for m in mods(ctx) for r in m.requests(ctx, waves)
-                if (ctx.view.corner, r[1]) not in waves]
-        if not reqs:
-            break
-        waves.update(bench.run_all(reqs))
+    def mods(ctx):     # the constraint searches first: each round waits for the last
+        return (cons, seqarcs, seqpins, seqleak) if ctx.view.ff else (arcs, pins, leak)
+    waves = bench.run_stream(lambda w: [r for m in (cons, seqarcs, seqpins, seqleak, arcs, pins, leak)
+                                        for ctx in plans if m in mods(ctx) for r in m.requests(ctx, w)])
     for ctx in plans:
         def row(kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0, group=None,
                 _c=ctx.view.corner):

@@ -7,7 +7,7 @@ its `.meas` lines.
     transient(ctx, name, duts, tstop, tmax)    a deck to run (results cached per deck text)
     sweep(ctx, name, dut, trials)              one DUT, many transients in one deck
                                                (`alter` of its sources and loads between runs)
-    run_all(requests)                          runs decks on a pool
+    run_all(requests), run_stream(ask)         run decks on a pool
 """
 import concurrent.futures as cf
 import hashlib
@@ -187,9 +187,31 @@ def sweep(ctx, name, dut, trials, options=SWEEP_OPTIONS):
 
 def run_all(requests):
     """{(corner, name): Waves (or [Waves] for a sweep)}; at most POOL ngspice at once."""
+    return run_stream(lambda waves: requests)
+
+
+def run_stream(ask):
+    """Run decks as they become known, at most POOL at once: ask(waves) ->
+    the requests needed given the waveforms so far (a search asks for its
+    next round when the last one is in); asked again whenever a deck ends.
+    Requests that became known later start first (they continue a chain of
+    rounds), then in the order asked."""
+    waves, ready, running, gen = {}, {}, {}, 0
     with cf.ThreadPoolExecutor(POOL) as ex:
-        futs = {(r[0].view.corner, r[1]): ex.submit(_run, *r) for r in requests}
-        return {k: f.result() for k, f in futs.items()}
+        while True:
+            for n, r in enumerate(ask(waves)):
+                k = (r[0].view.corner, r[1])
+                if k not in waves and k not in running and k not in ready:
+                    ready[k] = ((-gen, n), r)
+            gen += 1
+            while ready and len(running) < POOL:
+                k = min(ready, key=lambda k: ready[k][0])
+                running[k] = ex.submit(_run, *ready.pop(k)[1])
+            if not running:
+                return waves
+            done, _ = cf.wait(running.values(), return_when=cf.FIRST_COMPLETED)
+            for k in [k for k, f in running.items() if f in done]:
+                waves[k] = running.pop(k).result()
 
 
 # ---------------------------------------------------------------- measuring a waveform

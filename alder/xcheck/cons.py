@@ -38,7 +38,8 @@ from alder import AlderError
 from alder.xcheck import arcs, bench, seqarcs
 from alder.xcheck.flop import Flop, Stim
 
-ROUNDS = (6, 5, 5, 5)   # probes per round: the bracket shrinks to 1/1080 of [lo, hi]
+ROUNDS = (6, 5, 5, 5)   # probes per round: the bracket shrinks to 1/1080 of [lo, hi] (three rounds,
+                        # 1/180 and the interpolation, missed by up to 7 ps)
 GROUPS = 2              # decks per corner and round
 TMAX = 20e-12           # s, largest time step: with OPTIONS within 1-2.5 ps of runs with 2 ps steps
 OPTIONS = "chgtol=1e-17"  # (bench.SWEEP_OPTIONS's reltol=1e-4 adds a quarter to the run time, not accuracy)
@@ -174,7 +175,15 @@ class Search:
     # ------------------------------------------------------------------ measurement
     def measure(self, w, st, tstop, i, want):
         """{delay (s) or None, ok_end, dev}: delay from event i's 50% to the
-        watched output's, its level at the end, its largest excursion."""
+        watched output's, its level at the end, its largest excursion
+        (remembered with the waveform: a cached deck is measured once)."""
+        memo = w.__dict__.setdefault("memo", {})
+        key = (i, want, self.kind, tstop)
+        if key not in memo:
+            memo[key] = self._measure(w, st, tstop, i, want)
+        return memo[key]
+
+    def _measure(self, w, st, tstop, i, want):
         v = self.f.view
         th, vdd = v.thresholds, v.vdd
         y = w[bench.vout(0, self.f.watch)]

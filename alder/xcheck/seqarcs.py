@@ -212,7 +212,7 @@ def _plan(view):
         for slew in _maxcap_slews(view, a["out"]):
             load = view.outputs[a["out"]]["max_capacitance"]
             for tl, st, t in trials(f, a, slew, load, full=False):
-                decks.setdefault(f"seqmax_{a['out']}", []).append((a, "maxcap", slew, load, tl, st, t))
+                decks.setdefault(f"seq_{a['out']}", []).append((a, "maxcap", slew, load, tl, st, t))
     return f, decks
 
 
@@ -304,6 +304,6 @@ def _maxcap(v, o, e, res, row):
     if err or not trs:
         row("max_capacitance", where, limit, None, True, err or "no measurement")
     elif load >= top * (1 - 1e-9) and max(trs) <= limit:
-        row("max_capacitance", where + " (largest table load, limit not reached)", limit, limit, True, key=(o, load))
+        row("max_capacitance", where + " (largest table load, limit not reached)", limit, limit, True, key=(o, None))
     else:
-        row("max_capacitance", where, limit, max(trs), True, key=(o, load))
+        row("max_capacitance", where, limit, max(trs), True, key=(o, None))
