@@ -52,7 +52,15 @@ def _fails(cell, views, kinds, corner=None):
 
 # ---------------------------------------------------------------- the real views
 
-@pytest.mark.parametrize("name", names())
+SEQ_ONLY = ("setup_", "hold_", "recovery_", "removal_", "min_pulse_width")
+
+
+def _combinational():
+    """The library's cells without storage (a flop's views: test_xcheck_seq)."""
+    return [n for n in names() if Cell(n).flop is None]
+
+
+@pytest.mark.parametrize("name", _combinational())
 def test_committed_views_pass(name, maj3):
     c = Cell(name)
     ok, rows = xcheck.run(c)
@@ -61,7 +69,7 @@ def test_committed_views_pass(name, maj3):
     kinds = {(r.corner, r.kind) for r in rows}
     for corner in (TT, SS):
         for k in xcheck.TOL:
-            assert (corner, k) in kinds, f"{corner} {k} not checked"
+            assert k.startswith(SEQ_ONLY) or (corner, k) in kinds, f"{corner} {k} not checked"
     quoted = [r for r in rows if r.where.startswith(("specify", "datasheet"))]
     assert len([r for r in quoted if r.where.startswith("specify")]) == 2 * len(c.inputs)
     assert len(quoted) > 40

@@ -197,6 +197,14 @@ DAMAGE = {
     "setup halved": (_scale(("check", "D", "setup_rising"), "fall_constraint", 0.5), ["setup_rising"]),
     "removal halved": (_scale(("check", "RESET_B", "removal_rising"), "rise_constraint", 0.5), ["removal_rising"]),
     "two leakage whens swapped": (_swap_whens, ["leakage"]),
+    "a leakage state doubled": (lambda t: E.edit_attr(t, ("leakage", "RESET_B&CLK&D&Q&!Q_N"), "value",
+                                                      lambda v: 2 * float(v)), ["leakage"]),
+    "CLK capacitance halved": (lambda t: E.edit_attr(t, ("pin", "CLK"), "capacitance", lambda v: float(v) / 2),
+                               ["capacitance"]),
+    "D rise capacitance doubled": (lambda t: E.edit_attr(t, ("pin", "D"), "rise_capacitance",
+                                                         lambda v: 2 * float(v)), ["rise_capacitance"]),
+    "clk->Q_N transitions swapped": (lambda t: E.swap_tables(t, ("arc", "Q_N", "CLK"), "rise_transition",
+                                                             "fall_transition"), ["rise_transition", "fall_transition"]),
 }
 
 
@@ -246,6 +254,33 @@ def test_pulse_width_of_the_better_case_fails(flop, clean, tmp_path, corner):
     edit = lambda t: E.edit_point(t, ("check", pin, "min_pulse_width"), table, ij[0], None,
                                   lambda x: min(vals) * 1e9)
     fails(flop, damaged(flop, tmp_path, corner, edit), ["min_pulse_width"], corner, clean)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_capacitance_of_the_best_state_fails(flop, clean, tmp_path, corner):
+    """Pin capacitance is the worst (largest) state's; the best state's
+    (smallest) written instead fails, on the pin whose states differ most
+    (of those whose figure passes as it is)."""
+    from alder.xcheck import bench, libview, seqpins
+    c, views, net = flop
+    v = libview.View(lib_path(views, corner))
+    ctx = bench.Ctx(NAME, net, v, os.path.join(c.build, "xcheck", corner))
+    waves = bench.run_all(seqpins.requests(ctx) + seqarcs.requests(ctx))
+    f, items = seqpins._plan(v)
+    passing = {r.key for r in clean[1] if r.corner == corner and r.kind == "rise_capacitance" and r.ok}
+    spread = {}
+    for p in v.inputs:
+        label, slew, i = seqpins.slews(v, p)[0]
+        if (p, label) not in passing:
+            continue
+        caps = [seqarcs.charge(w, st, st.tagged(1)[0], t) / v.vdd
+                for (pin, lab, _, _, lv, iq, st, t), w in zip(items, waves[(v.corner, "seqpins")])
+                if pin == p and lab == label] + seqpins.arc_charges(ctx, waves, slew).get((p, "rise"), [])
+        spread[p] = (max(caps) / min(caps), min(caps))
+    p, (ratio, best) = max(spread.items(), key=lambda kv: kv[1][0])
+    assert ratio > 1.02, spread                          # twice the tolerance
+    edit = lambda t: E.edit_attr(t, ("pin", p), "rise_capacitance", lambda x: best * 1e12)
+    fails(flop, damaged(flop, tmp_path, corner, edit), ["rise_capacitance"], corner, clean)
 
 
 # ---------------------------------------------------------------- each new gate, just past and just inside
@@ -307,3 +342,8 @@ def test_max_capacitance_edges(flop, clean, tmp_path, factor, passes):
     ok, rows = run(flop, damaged(flop, tmp_path, TT, edit))
     (r,) = [r for r in rows if r.corner == TT and r.kind == "max_capacitance" and r.key == ("Q", None)]
     assert r.ok == passes, r.text()
+
+
+def test_max_capacitance_halved_fails(flop, clean, tmp_path):
+    edit = lambda t: E.edit_attr(t, ("pin", "Q_N"), "max_capacitance", lambda v: float(v) / 2)
+    fails(flop, damaged(flop, tmp_path, SS, edit), ["max_capacitance"], SS, clean)

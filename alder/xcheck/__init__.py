@@ -1,29 +1,39 @@
 """Independent cross-check of every committed Liberty file: each entry type
 re-simulated at tt and ss by benches of its own (alder.xcheck.bench: own
 decks, plain transients, waveforms measured in Python), reading the file
-under test with liberty-parser.  It shares no measuring code with
-alder.liberty, so a bug in the characteriser or the writer shows up as a
-disagreement even after `make views` has refreshed the committed files.
+under test with liberty-parser.  It shares no code with the characteriser
+(alder.liberty, alder.char, alder.sim, alder.specify, alder.seq), so a bug
+in the characteriser or the writer shows up as a disagreement even after
+`make views` has refreshed the committed files.
 
-    run(cell, views=None) -> (ok, rows)      rows: Row per checked figure
+    run(cell, views=None, netlist=None) -> (ok, rows)   rows: Row per checked figure
     make CELL=<cell> xcheck
 
-One module per measured quantity (arcs: delay, transition, output energy,
-max_capacitance; pins: pin capacitance and energy; leak: leakage and the
-function; quoted: specify and datasheet figures), each giving decks
-(requests) and comparisons (rows).  A bench DUT takes several driven pins
-(bench.Dut drives), so the flip-flops' entries join as further modules:
-clk->Q and clear arcs like arcs; setup, hold, recovery and removal by
-bisecting the data edge with Q read long after the clock edge, against the
-kit's rule (clk->Q pushed out by 10%).
+`netlist`: what to simulate (default the cell's R+C netlist; the hand
+schematic while a new cell has no layout, see tests/test_xcheck_seq.py).
+
+A combinational cell: arcs (delay, transition, output energy,
+max_capacitance), pins (pin capacitance and energy), leak (leakage per
+vector and the function), quoted (specify and datasheet figures).
+
+A flip-flop (the Liberty has an ff group; its behaviour is taken from that
+group, alder.xcheck.flop, never from the model): seqarcs (clock and clear /
+preset arcs, their energy, max_capacitance), seqpins (pin capacitance and
+energy in quiet states), cons (setup, hold, recovery, removal and minimum
+pulse width, found by rounds of probes and interpolation, not bisection),
+seqleak (leakage per state, `when` with the outputs).  Its decks are sweeps:
+one DUT, many transients (bench.sweep), run as they become known
+(bench.run_stream) so that the searches' rounds overlap the other decks.
+(The flop's specify and datasheet figures are not checked here yet.)
 
 Tolerances (TOL), per entry type: `grid` on a table point, `off` between
 points (the table's own interpolation error comes on top), `floor` a part of
-the figure's natural scale under which differences do not count (only for
-energies, which cross zero).  Each is far below the 50% that a factor of 2
-makes, and below the smallest difference between a rise and a fall figure
-(or two states) that the checked points show; see views/<cell>/ and the
-issue note for the measured worst ratio per type.
+the figure's natural scale under which differences do not count (energies,
+which cross zero; constraints: a part of the search span, as an absolute
+time).  Each is far below the 50% that a factor of 2 makes, and below the
+smallest difference between a rise and a fall figure (or two states) that
+the checked points show; see views/<cell>/ and the issue note for the
+measured worst ratio per type.
 """
 import glob
 import os

@@ -22,7 +22,7 @@ from alder.cell import subckt_pins
 from alder.kit import kit
 from alder.tools import env, spiceinit
 
-POOL = max(1, min(4, os.cpu_count() or 1))
+POOL = int(os.environ.get("ALDER_XCHECK_POOL") or max(1, min(4, os.cpu_count() or 1)))   # ngspice at once
 TSTEP = 1e-12        # s: a sweep's print step
 # A sweep's truncation-error control: the default charge tolerance (1e-14 C)
 # is larger than a cell node's whole charge, so only the largest step would
@@ -146,8 +146,12 @@ class Waves:
         return self.cols[name]
 
 
+def _key(ctx, deck):
+    return hashlib.sha1((deck + ctx.pex_sha).encode()).hexdigest()
+
+
 def _run(ctx, name, deck, outs=None):
-    key = hashlib.sha1((deck + ctx.pex_sha).encode()).hexdigest()
+    key = _key(ctx, deck)
     if key in _CACHE:
         return _CACHE[key]
     sp = os.path.join(ctx.wd, name + ".sp")
@@ -199,10 +203,18 @@ def run_stream(ask):
     waves, ready, running, gen = {}, {}, {}, 0
     with cf.ThreadPoolExecutor(POOL) as ex:
         while True:
-            for n, r in enumerate(ask(waves)):
-                k = (r[0].view.corner, r[1])
-                if k not in waves and k not in running and k not in ready:
-                    ready[k] = ((-gen, n), r)
+            more = True
+            while more:                  # decks already in the cache need no thread
+                more = False
+                for n, r in enumerate(ask(waves)):
+                    k = (r[0].view.corner, r[1])
+                    if k in waves or k in running or k in ready:
+                        continue
+                    hit = _CACHE.get(_key(r[0], r[2]))
+                    if hit is not None:
+                        waves[k], more = hit, True
+                    else:
+                        ready[k] = ((-gen, n), r)
             gen += 1
             while ready and len(running) < POOL:
                 k = min(ready, key=lambda k: ready[k][0])

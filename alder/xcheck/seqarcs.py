@@ -212,7 +212,7 @@ def _plan(view):
         for slew in _maxcap_slews(view, a["out"]):
             load = view.outputs[a["out"]]["max_capacitance"]
             for tl, st, t in trials(f, a, slew, load, full=False):
-                decks.setdefault(f"seq_{a['out']}", []).append((a, "maxcap", slew, load, tl, st, t))
+                decks.setdefault(f"seqmax_{a['out']}", []).append((a, "maxcap", slew, load, tl, st, t))
     return f, decks
 
 
