@@ -9,19 +9,20 @@ just inside.  Simulations are cached per deck: only damage that changes
 what is simulated (a label that changes a stimulus) costs a run.
 
 The Liberty under test and the netlist it describes (subject()): the
-committed views/al_dfrbp2h_1 with the cell's R+C netlist; before the views
-exist, a development copy of the characteriser's schematic-netlist Liberty
-in build/al_dfrbp2h_1/xcheck/lib (never committed) with the hand schematic.
-XCHECK_LIB and XCHECK_NETLIST override both.
+committed views/al_dfrbp2h_1 (before they exist, a development copy in
+build/al_dfrbp2h_1/xcheck/lib, never committed) with the netlist its header
+names (the hand schematic while the cell has no layout) or the cell's R+C
+netlist.  XCHECK_LIB and XCHECK_NETLIST override both.
 """
 import glob
 import os
+import re
 import shutil
 
 import pytest
 
 import libedit as E
-from alder import AlderError, xcheck
+from alder import ROOT, AlderError, xcheck
 from alder.cell import Cell
 from alder.xcheck import cons, seqarcs
 
@@ -31,22 +32,32 @@ CORNERS = [TT, SS]
 
 
 def subject(cell):
-    """(folder with the Liberty files under test, netlist to simulate)."""
-    lib, net = os.environ.get("XCHECK_LIB"), os.environ.get("XCHECK_NETLIST")
-    if lib:
-        return lib, net or cell.schematic
-    if glob.glob(os.path.join(cell.views, NAME + "__*.lib")):
-        pex = os.path.join(cell.build, "pex", NAME + ".pex.spice")
-        if not net and not os.path.isfile(pex):
+    """(folder with the Liberty files under test, netlist to simulate): the
+    folder is XCHECK_LIB, else views/<cell> when it holds the Liberty, else
+    the development copy build/<cell>/xcheck/lib; the netlist is
+    XCHECK_NETLIST, else the development netlist the Liberty's header names
+    (alder.char writes "from the development netlist <path>" while the cell
+    has no layout), else the cell's R+C netlist (built if missing)."""
+    lib = os.environ.get("XCHECK_LIB")
+    if not lib:
+        lib = cell.views if glob.glob(os.path.join(cell.views, NAME + "__*.lib")) else \
+            os.path.join(cell.build, "xcheck", "lib")
+    files = sorted(glob.glob(os.path.join(lib, NAME + "__*.lib")))
+    if not files:
+        raise AlderError(f"{NAME}: no Liberty under test: neither views/{NAME}/ nor {lib} has {NAME}__*.lib")
+    net = os.environ.get("XCHECK_NETLIST")
+    if not net:
+        head = open(files[0]).read(2000)
+        m = re.search(r"from the development netlist (\S+)", head[:head.find("library (")])
+        net = os.path.join(ROOT, m.group(1)) if m else None
+    if not net:
+        net = os.path.join(cell.build, "pex", NAME + ".pex.spice")
+        if not os.path.isfile(net):
             from alder import extract
             from alder.steps import step_gds
             step_gds(None, cell)
             extract.pex_netlist(cell.gds, cell.name, cell.sub("pex"))
-        return cell.views, net or pex
-    dev = os.path.join(cell.build, "xcheck", "lib")
-    if not glob.glob(os.path.join(dev, NAME + "__*.lib")):
-        raise AlderError(f"{NAME}: no Liberty under test: neither views/{NAME}/ nor {dev} has {NAME}__*.lib")
-    return dev, net or cell.schematic
+    return lib, net
 
 
 @pytest.fixture(scope="module")
@@ -149,7 +160,6 @@ def test_report_worst_ratio_per_type(clean):
 
 def _swap_whens(text):
     """The two leakage states whose values differ most exchange their `when`."""
-    import re
     pairs = re.findall(r'leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : "([^"]+)";', text)
     (va, a), (vb, b) = min(pairs, key=lambda p: float(p[0])), max(pairs, key=lambda p: float(p[0]))
     return text.replace(f'"{a}"', "@@").replace(f'"{b}"', f'"{a}"').replace("@@", f'"{b}"')
