@@ -52,7 +52,15 @@ def _fails(cell, views, kinds, corner=None):
 
 # ---------------------------------------------------------------- the real views
 
-@pytest.mark.parametrize("name", names())
+SEQ_ONLY = ("setup_", "hold_", "recovery_", "removal_", "min_pulse_width")
+
+
+def _combinational():
+    """The library's cells without storage (a flop's views: test_xcheck_seq)."""
+    return [n for n in names() if Cell(n).flop is None]
+
+
+@pytest.mark.parametrize("name", _combinational())
 def test_committed_views_pass(name, maj3):
     c = Cell(name)
     ok, rows = xcheck.run(c)
@@ -61,7 +69,7 @@ def test_committed_views_pass(name, maj3):
     kinds = {(r.corner, r.kind) for r in rows}
     for corner in (TT, SS):
         for k in xcheck.TOL:
-            assert (corner, k) in kinds, f"{corner} {k} not checked"
+            assert k.startswith(SEQ_ONLY) or (corner, k) in kinds, f"{corner} {k} not checked"
     quoted = [r for r in rows if r.where.startswith(("specify", "datasheet"))]
     assert len([r for r in quoted if r.where.startswith("specify")]) == 2 * len(c.inputs)
     assert len(quoted) > 40
@@ -76,15 +84,23 @@ def test_every_table_has_grid_and_offgrid_points(clean):
             assert any(r.grid for r in rs) and any(not r.grid for r in rs), (corner, k)
 
 
+FORBIDDEN = ("liberty", "sim", "specify", "char", "seq")     # alder.<name>: the characteriser's code
+
+
 def test_shares_no_measuring_code():
-    """No module of alder.xcheck imports alder.liberty, alder.sim or alder.specify."""
+    """No module of alder.xcheck imports alder.liberty, alder.sim, alder.specify,
+    the characterisation package alder.char (or any module in it) or
+    alder.seq (the flop description the characteriser takes from the model:
+    the cross-check reads the Liberty's own ff group)."""
     for path in glob.glob(os.path.join(ROOT, "alder", "xcheck", "*.py")):
         tree = ast.parse(open(path).read())
         mods = {n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and n.module} | \
                {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
         names_ = {a.name for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) for a in n.names}
-        assert not ({"alder.liberty", "alder.sim", "alder.specify"} & mods), path
-        assert not ({"liberty", "sim", "specify"} & names_ and "alder" in mods), path
+        bad = {m for m in mods if any(m == f"alder.{f}" or m.startswith(f"alder.{f}.") for f in FORBIDDEN)}
+        assert not bad, (path, bad)
+        assert not (set(FORBIDDEN) & names_ and "alder" in mods), path
+        assert "importlib" not in mods and "__import__" not in open(path).read(), path
 
 
 # ---------------------------------------------------------------- halved and doubled

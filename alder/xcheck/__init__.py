@@ -1,29 +1,39 @@
 """Independent cross-check of every committed Liberty file: each entry type
 re-simulated at tt and ss by benches of its own (alder.xcheck.bench: own
 decks, plain transients, waveforms measured in Python), reading the file
-under test with liberty-parser.  It shares no measuring code with
-alder.liberty, so a bug in the characteriser or the writer shows up as a
-disagreement even after `make views` has refreshed the committed files.
+under test with liberty-parser.  It shares no code with the characteriser
+(alder.liberty, alder.char, alder.sim, alder.specify, alder.seq), so a bug
+in the characteriser or the writer shows up as a disagreement even after
+`make views` has refreshed the committed files.
 
-    run(cell, views=None) -> (ok, rows)      rows: Row per checked figure
+    run(cell, views=None, netlist=None) -> (ok, rows)   rows: Row per checked figure
     make CELL=<cell> xcheck
 
-One module per measured quantity (arcs: delay, transition, output energy,
-max_capacitance; pins: pin capacitance and energy; leak: leakage and the
-function; quoted: specify and datasheet figures), each giving decks
-(requests) and comparisons (rows).  A bench DUT takes several driven pins
-(bench.Dut drives), so the flip-flops' entries join as further modules:
-clk->Q and clear arcs like arcs; setup, hold, recovery and removal by
-bisecting the data edge with Q read long after the clock edge, against the
-kit's rule (clk->Q pushed out by 10%).
+`netlist`: what to simulate (default the cell's R+C netlist; the hand
+schematic while a new cell has no layout, see tests/test_xcheck_seq.py).
+
+A combinational cell: arcs (delay, transition, output energy,
+max_capacitance), pins (pin capacitance and energy), leak (leakage per
+vector and the function), quoted (specify and datasheet figures).
+
+A flip-flop (the Liberty has an ff group; its behaviour is taken from that
+group, alder.xcheck.flop, never from the model): seqarcs (clock and clear /
+preset arcs, their energy, max_capacitance), seqpins (pin capacitance and
+energy in quiet states), cons (setup, hold, recovery, removal and minimum
+pulse width, found by rounds of probes and interpolation, not bisection),
+seqleak (leakage per state, `when` with the outputs).  Its decks are sweeps:
+one DUT, many transients (bench.sweep), run as they become known
+(bench.run_stream) so that the searches' rounds overlap the other decks.
+(The flop's specify and datasheet figures are not checked here yet.)
 
 Tolerances (TOL), per entry type: `grid` on a table point, `off` between
 points (the table's own interpolation error comes on top), `floor` a part of
-the figure's natural scale under which differences do not count (only for
-energies, which cross zero).  Each is far below the 50% that a factor of 2
-makes, and below the smallest difference between a rise and a fall figure
-(or two states) that the checked points show; see views/<cell>/ and the
-issue note for the measured worst ratio per type.
+the figure's natural scale under which differences do not count (energies,
+which cross zero; constraints: a part of the search span, as an absolute
+time).  Each is far below the 50% that a factor of 2 makes, and below the
+smallest difference between a rise and a fall figure (or two states) that
+the checked points show; see views/<cell>/ and the issue note for the
+measured worst ratio per type.
 """
 import glob
 import os
@@ -42,6 +52,15 @@ TOL = {
     "leakage": (0.02, 0.02, 0), "cell_leakage_power": (0.02, 0.02, 0),
     "max_capacitance": (0.02, 0.02, 0),
     "function": (0, 0, 0),
+    # constraints: floor a part of the search span (an absolute time, about four
+    # steps of a 12-step bisection over it); the rows add the search's own
+    # allowance and, off the grid, what interpolating our own grid values misses
+    # (alder.xcheck.cons)
+    "setup_rising": (0.03, 0.03, 0.001), "hold_rising": (0.03, 0.03, 0.001),
+    "setup_falling": (0.03, 0.03, 0.001), "hold_falling": (0.03, 0.03, 0.001),
+    "recovery_rising": (0.03, 0.03, 0.001), "removal_rising": (0.03, 0.03, 0.001),
+    "recovery_falling": (0.03, 0.03, 0.001), "removal_falling": (0.03, 0.03, 0.001),
+    "min_pulse_width": (0.03, 0.03, 0.001),
 }
 KIT_THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                   "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
@@ -52,9 +71,9 @@ class Row:
     """One checked figure: the file's value (lib) against the simulated one
     (sim), both SI; key = (pin, point label) to find it again."""
 
-    def __init__(self, corner, kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0):
+    def __init__(self, corner, kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0, group=None):
         self.corner, self.kind, self.where, self.lib, self.sim, self.grid = corner, kind, where, lib, sim, grid
-        self.key = key
+        self.key, self.group = key, group
         g, o, floor = TOL[kind]
         self.tol = g if grid else o
         self.note = note
@@ -106,12 +125,14 @@ def _kit_thresholds(view):
     return {k: float(re.search(rf"^\s*{k}\s*:\s*([-\d.]+)", head, re.M).group(1)) for k in KIT_THRESHOLDS}
 
 
-def run(cell, views=None, pex=None):
-    """(ok, rows) for every committed Liberty file of the cell."""
-    from alder.xcheck import arcs, bench, leak, libview, pins, quoted
-    pex = pex or os.path.join(cell.build, "pex", cell.name + ".pex.spice")
+def run(cell, views=None, pex=None, netlist=None):
+    """(ok, rows) for every committed Liberty file of the cell (views: the
+    folder holding them), simulating `netlist` (default: the cell's R+C
+    netlist build/<cell>/pex/<cell>.pex.spice; `pex` is the older name)."""
+    from alder.xcheck import arcs, bench, cons, leak, libview, pins, quoted, seqarcs, seqleak, seqpins
+    pex = netlist or pex or os.path.join(cell.build, "pex", cell.name + ".pex.spice")
     if not os.path.isfile(pex):
-        raise AlderError(f"xcheck: no parasitic netlist {pex}; run `make CELL={cell.name} pex` first")
+        raise AlderError(f"xcheck: no netlist {pex}; run `make CELL={cell.name} pex` first")
     rows, plans = [], []
     for path in liberty_files(cell, views):
         v = libview.View(path)
@@ -124,14 +145,17 @@ def run(cell, views=None, pex=None):
                                 "differs from the kit's convention"))
         ctx = bench.Ctx(cell.name, pex, v, os.path.join(cell.build, "xcheck", v.corner))
         plans.append(ctx)
-    mods = (arcs, pins, leak)
-    waves = bench.run_all([r for ctx in plans for m in mods for r in m.requests(ctx)])
+    def mods(ctx):     # the constraint searches first: each round waits for the last
+        return (cons, seqarcs, seqpins, seqleak) if ctx.view.ff else (arcs, pins, leak)
+    waves = bench.run_stream(lambda w: [r for m in (cons, seqarcs, seqpins, seqleak, arcs, pins, leak)
+                                        for ctx in plans if m in mods(ctx) for r in m.requests(ctx, w)])
     for ctx in plans:
-        def row(kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0, _c=ctx.view.corner):
-            rows.append(Row(_c, kind, where, lib, sim, grid, note, scale, key, slack))
-        for m in mods:
+        def row(kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0, group=None,
+                _c=ctx.view.corner):
+            rows.append(Row(_c, kind, where, lib, sim, grid, note, scale, key, slack, group))
+        for m in mods(ctx):
             m.rows(ctx, waves, row)
-    rows += quoted.rows(cell, views or cell.views, {c.view.section: c.view for c in plans}, rows)
+    rows += quoted.rows(cell, views or cell.views, {c.view.section: c.view for c in plans if c.view.ff is None}, rows)
     return all(r.ok for r in rows), rows
 
 
@@ -140,7 +164,7 @@ def worst(rows):
     out = {}
     for r in rows:
         if r.lib and r.sim is not None and r.kind != "function":
-            k = (r.corner, r.kind)
+            k = (r.corner, r.kind if r.group is None else f"{r.kind} [{r.group}]")
             used = abs(r.sim - r.lib) / (r.tol * abs(r.lib) + r.slack)
             a, b = out.get(k, (0.0, 0.0))
             out[k] = (max(a, abs(r.ratio - 1)), max(b, used))
