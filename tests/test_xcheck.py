@@ -84,23 +84,48 @@ def test_every_table_has_grid_and_offgrid_points(clean):
             assert any(r.grid for r in rs) and any(not r.grid for r in rs), (corner, k)
 
 
-FORBIDDEN = ("liberty", "sim", "specify", "char", "seq")     # alder.<name>: the characteriser's code
+FORBIDDEN = ("liberty", "sim", "specify", "specify_flop", "char", "seq", "datasheet", "datasheet_flop")
+# alder.<name>: the characteriser's code and the writers of the views the cross-check judges
+
+
+def _forbidden(src):
+    """What a module's source imports of FORBIDDEN (module names), or dynamic imports."""
+    tree = ast.parse(src)
+    mods = {n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and n.module} | \
+           {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
+    names_ = {a.name for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) for a in n.names}
+    bad = {m for m in mods if any(m == f"alder.{f}" or m.startswith(f"alder.{f}.") for f in FORBIDDEN)}
+    if "alder" in mods:
+        bad |= {f"alder.{n}" for n in set(FORBIDDEN) & names_}
+    if "importlib" in mods or "__import__" in src:
+        bad.add("dynamic import")
+    return bad
 
 
 def test_shares_no_measuring_code():
-    """No module of alder.xcheck imports alder.liberty, alder.sim, alder.specify,
-    the characterisation package alder.char (or any module in it) or
-    alder.seq (the flop description the characteriser takes from the model:
-    the cross-check reads the Liberty's own ff group)."""
-    for path in glob.glob(os.path.join(ROOT, "alder", "xcheck", "*.py")):
-        tree = ast.parse(open(path).read())
-        mods = {n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and n.module} | \
-               {a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
-        names_ = {a.name for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) for a in n.names}
-        bad = {m for m in mods if any(m == f"alder.{f}" or m.startswith(f"alder.{f}.") for f in FORBIDDEN)}
-        assert not bad, (path, bad)
-        assert not (set(FORBIDDEN) & names_ and "alder" in mods), path
-        assert "importlib" not in mods and "__import__" not in open(path).read(), path
+    """No module of alder.xcheck (the flop's quoted figures, seqquoted, too)
+    imports alder.liberty, alder.sim, alder.specify, alder.specify_flop,
+    alder.datasheet, alder.datasheet_flop, the characterisation package
+    alder.char (or any module in it) or alder.seq (the flop description the
+    characteriser takes from the model: the cross-check reads the Liberty's
+    own ff group)."""
+    paths = glob.glob(os.path.join(ROOT, "alder", "xcheck", "*.py"))
+    assert os.path.join(ROOT, "alder", "xcheck", "seqquoted.py") in paths
+    for path in paths:
+        assert not _forbidden(open(path).read()), path
+
+
+@pytest.mark.parametrize("src", ["from alder import specify_flop", "import alder.datasheet_flop",
+                                 "from alder.datasheet import write", "from alder.char import states",
+                                 "from alder import seq", "import alder.specify", "from alder.liberty import read",
+                                 "import importlib"])
+def test_forbidden_import_caught(src):
+    assert _forbidden(src), src
+
+
+def test_allowed_imports_pass():
+    assert not _forbidden("from alder.xcheck import seqarcs, cons\nfrom alder import AlderError\n"
+                          "from alder.kit import kit")
 
 
 # ---------------------------------------------------------------- halved and doubled

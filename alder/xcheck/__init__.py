@@ -21,10 +21,10 @@ group, alder.xcheck.flop, never from the model): seqarcs (clock and clear /
 preset arcs, their energy, max_capacitance), seqpins (pin capacitance and
 energy in quiet states), cons (setup, hold, recovery, removal and minimum
 pulse width, found by rounds of probes and interpolation, not bisection),
-seqleak (leakage per state, `when` with the outputs).  Its decks are sweeps:
+seqleak (leakage per state, `when` with the outputs), seqquoted (the specify
+block's and the datasheet's figures against those rows' simulations).  Its decks are sweeps:
 one DUT, many transients (bench.sweep), run as they become known
 (bench.run_stream) so that the searches' rounds overlap the other decks.
-(The flop's specify and datasheet figures are not checked here yet.)
 
 Tolerances (TOL), per entry type: `grid` on a table point, `off` between
 points (the table's own interpolation error comes on top), `floor` a part of
@@ -129,7 +129,7 @@ def run(cell, views=None, pex=None, netlist=None):
     """(ok, rows) for every committed Liberty file of the cell (views: the
     folder holding them), simulating `netlist` (default: the cell's R+C
     netlist build/<cell>/pex/<cell>.pex.spice; `pex` is the older name)."""
-    from alder.xcheck import arcs, bench, cons, leak, libview, pins, quoted, seqarcs, seqleak, seqpins
+    from alder.xcheck import arcs, bench, cons, leak, libview, pins, quoted, seqarcs, seqleak, seqpins, seqquoted
     pex = netlist or pex or os.path.join(cell.build, "pex", cell.name + ".pex.spice")
     if not os.path.isfile(pex):
         raise AlderError(f"xcheck: no netlist {pex}; run `make CELL={cell.name} pex` first")
@@ -156,6 +156,7 @@ def run(cell, views=None, pex=None, netlist=None):
         for m in mods(ctx):
             m.rows(ctx, waves, row)
     rows += quoted.rows(cell, views or cell.views, {c.view.section: c.view for c in plans if c.view.ff is None}, rows)
+    rows += seqquoted.rows(cell, views or cell.views, {c.view.section: c.view for c in plans if c.view.ff}, rows)
     return all(r.ok for r in rows), rows
 
 

@@ -1,0 +1,246 @@
+"""What a flip-flop's other views quote, against the cross-check's own
+simulations (the rows of seqarcs, seqpins, cons and seqleak, found by entry
+type and point; nothing is re-measured here and nothing read from the
+characteriser):
+
+    specify    views/<cell>/<cell>.v (tt, `timescale 1ns): each path delay
+               (clock -> output: cell_rise, cell_fall; an asynchronous pin ->
+               output: the edge the ff group says it forces) at the middle
+               point of the arc's tables; $setuphold, $recrem, $width at the
+               middle index of their own tables
+    datasheet  views/<cell>/<cell>.md: the pins' tt capacitance and every row
+               of "Timing, energy and leakage, <corner>" (delays,
+               transitions, energies, setup / hold / recovery / removal at
+               the points it names, min pulse widths, capacitances,
+               max_capacitance, leakage)
+
+Each within the tolerance of the simulated row it is compared with (the
+entry type's TOL and that row's own absolute allowance: a constraint
+search's, an energy's floor) plus half a unit of the last digit printed.
+A quoted figure with no simulation at its point fails; so does a specify
+line whose edges or polarity the Liberty's ff group contradicts (`function`).
+
+    rows(cell, views, by_section, sim_rows) -> [Row]   group "specify" or "datasheet"
+"""
+import os
+import re
+
+from alder.xcheck import cons, seqarcs, seqpins
+from alder.xcheck.flop import Flop
+
+UNIT = {"ns": 1e-9, "pF": 1e-12, "pJ": 1e-12, "nW": 1e-9}
+NUM = r"(-?\d+(?:\.\d*)?)"
+PATH = re.compile(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([+-]?)\s*:\s*(\w+)\s*\)\s*\)\s*=\s*"
+                  r"\(\s*" + NUM + r"\s*(?:,\s*" + NUM + r"\s*)?\)\s*;")
+CHECK = re.compile(r"\$(setuphold|recrem|width)\s*\((.*)\)\s*;")
+EVENT = re.compile(r"(posedge|negedge)\s+(\w+)")
+
+
+def _half_digit(text):
+    d = text.split(".")[1] if "." in text else ""
+    return 0.5 * 10 ** -len(d)
+
+
+def _mid_arc(view, pin, out, types):
+    a = next((a for a in view.arcs if a["pin"] == pin and a["out"] == out and a["type"] in types), None)
+    pts = seqarcs._points(a) if a else []
+    return (a, pts[0][0]) if pts else (a, None)
+
+
+def _constraint(view, pin, prefix, table=None):
+    """(timing type, table name, Table) of pin's constraint of that kind."""
+    for c in view.constraints:
+        if c["pin"] == pin and c["type"].startswith(prefix):
+            names = [table] if table else ["rise_constraint", "fall_constraint"]
+            for n in names:
+                if n in c["tables"]:
+                    return c["type"], n, c["tables"][n]
+    return None, table, None
+
+
+def _mid_label(tab):
+    return cons.points(tab)[0][0] if tab is not None and tab.slews else None
+
+
+class _Out:
+    def __init__(self, sim_rows, group):
+        self.rows, self.sims, self.group = [], {}, group
+        for r in sim_rows:
+            if r.sim is not None and r.group not in ("specify", "datasheet"):
+                self.sims.setdefault((r.corner, r.kind, r.key), r)
+
+    def add(self, view, kind, where, text, unit, key, sim=None, note=None, sim_row=None):
+        from alder.xcheck import Row
+        r = sim_row or self.sims.get((view.corner, kind, key))
+        if sim is None and r is not None and note is None:
+            sim = r.sim
+        if sim is None and note is None:
+            note = "no simulation at this point"
+        slack = (r.slack if r is not None else 0.0) + _half_digit(text) * unit
+        try:
+            lib = float(text) * unit
+        except ValueError:
+            lib, note = None, note or f"not a number: {text!r}"
+        self.rows.append(Row(view.corner, kind, f"{self.group} {where}", lib, sim, True, note, key=key,
+                             slack=slack, group=self.group))
+
+    def bad(self, view, where, why):
+        from alder.xcheck import Row
+        self.rows.append(Row(view.corner, "function", f"{self.group} {where}", 0, 1, True, why, group=self.group))
+
+
+# ---------------------------------------------------------------- specify
+
+def specify_rows(cell, views, tt, sim_rows):
+    out = _Out(sim_rows, "specify")
+    vfile = os.path.join(views, cell.name + ".v")
+    if tt is None or not os.path.isfile(vfile):
+        return out.rows
+    text = open(vfile).read()
+    f = Flop(tt)
+    if not re.search(r"`timescale\s+1\s*ns\b", text):
+        out.bad(tt, "`timescale", "not 1ns: the specify values cannot be read as ns")
+        return out.rows
+    m = re.search(r"^\s*specify\b(.*?)^\s*endspecify\b", text, re.M | re.S)
+    if not m:
+        return out.rows
+    for line in m.group(1).splitlines():
+        line = line.split("//")[0].strip()
+        if line:
+            _specify_line(out, tt, f, line)
+    return out.rows
+
+
+def _edge_ok(f, edge, pin, level):
+    return (edge == "posedge") == (level == 1)
+
+
+def _specify_line(out, v, f, line):
+    p = PATH.fullmatch(line)
+    if p:
+        edge, src, o, pol, dsrc, a, b = p.groups()
+        if o not in f.pol:
+            return out.bad(v, line, f"{o} is no output of the Liberty")
+        if src == f.clock:
+            if not _edge_ok(f, edge, src, f.clock_level) or dsrc != f.data or \
+                    pol != ("+" if f.pol[o] == f.data_level else "-"):
+                want = "+" if f.pol[o] == f.data_level else "-"
+                return out.bad(v, line, f"the ff group gives ({'posedge' if f.clock_level else 'negedge'} {f.clock}"
+                                        f" => ({o} {want}: {f.data}))")
+            arc, label = _mid_arc(v, src, o, seqarcs.CLOCKED)
+            for kind, val in (("cell_rise", a), ("cell_fall", b or a)):
+                out.add(v, kind, f"({edge} {src} => {o}) {kind}", val, 1e-9, (f"{src}->{o}", label))
+            return
+        asy = next((x for x in f.asyncs if x[0] == src), None)
+        if asy is None:
+            return out.bad(v, line, f"{src} is neither the clock nor a clear / preset of the ff group")
+        pin, lvl, forced = asy
+        to = f.out(o, forced)
+        if not _edge_ok(f, edge, src, lvl) or dsrc != src or pol != ("+" if to == lvl else "-"):
+            return out.bad(v, line, f"the ff group gives ({'posedge' if lvl else 'negedge'} {src} => "
+                                    f"({o} {'+' if to == lvl else '-'}: {src}))")
+        kind = "cell_rise" if to else "cell_fall"
+        arc, label = _mid_arc(v, src, o, [t for t, lv in seqarcs.ASYNC.items() if lv == to])
+        val = a if b is None else (a if to else b)
+        return out.add(v, kind, f"({edge} {src} => {o}) {kind}", val, 1e-9, (f"{src}->{o}", label))
+    c = CHECK.fullmatch(line)
+    if not c:
+        return out.bad(v, line, "not a path delay, $setuphold, $recrem or $width the cross-check knows")
+    what, args = c.group(1), [x.strip() for x in c.group(2).split(",")]
+    evs = [EVENT.fullmatch(x) for x in args]
+    suffix = "_rising" if f.clock_level else "_falling"
+    ck = f"{'posedge' if f.clock_level else 'negedge'} {f.clock}"
+    if what == "setuphold" and len(args) == 4 and evs[0] and evs[1]:
+        if args[0] != ck:
+            return out.bad(v, line, f"the reference event is not the active clock edge ({ck})")
+        pin, table = evs[1].group(2), ("rise_constraint" if evs[1].group(1) == "posedge" else "fall_constraint")
+        for kind, val in (("setup", args[2]), ("hold", args[3])):
+            ttype, _, tab = _constraint(v, pin, kind + suffix, table)
+            out.add(v, ttype or kind + suffix, f"$setuphold {evs[1].group(0)} {kind}", val, 1e-9,
+                    (pin, table, _mid_label(tab)))
+        return
+    if what == "recrem" and len(args) == 4 and evs[0] and evs[1]:
+        if args[1] != ck:
+            return out.bad(v, line, f"the reference event is not the active clock edge ({ck})")
+        pin, table = evs[0].group(2), ("rise_constraint" if evs[0].group(1) == "posedge" else "fall_constraint")
+        for kind, val in (("recovery", args[2]), ("removal", args[3])):
+            ttype, _, tab = _constraint(v, pin, kind + suffix, table)
+            out.add(v, ttype or kind + suffix, f"$recrem {evs[0].group(0)} {kind}", val, 1e-9,
+                    (pin, table, _mid_label(tab)))
+        return
+    if what == "width" and len(args) == 2 and evs[0]:
+        pin, table = evs[0].group(2), ("rise_constraint" if evs[0].group(1) == "posedge" else "fall_constraint")
+        _, _, tab = _constraint(v, pin, "min_pulse_width", table)
+        return out.add(v, "min_pulse_width", f"$width {evs[0].group(0)}", args[1], 1e-9,
+                       (pin, table, _mid_label(tab)))
+    return out.bad(v, line, f"${what}: arguments not understood")
+
+
+# ---------------------------------------------------------------- datasheet
+
+def datasheet_rows(cell, views, by_section, sim_rows):
+    out = _Out(sim_rows, "datasheet")
+    md = os.path.join(views, cell.name + ".md")
+    if not os.path.isfile(md):
+        return out.rows
+    text = open(md).read()
+    tt = by_section.get("tt")
+    if tt is not None:
+        for p, c in re.findall(r"^\| (\w+) \| input \| " + NUM + r" \|", text, re.M):
+            label = seqpins.slews(tt, p)[0][0] if p in tt.inputs else None
+            out.add(tt, "capacitance", f"pin {p} capacitance (pins table)", c, 1e-12, (p, label))
+    for sec, body in re.findall(r"^## Timing, energy and leakage, (\w+),.*?\n(.*?)(?=^## |\Z)", text, re.M | re.S):
+        v = by_section.get(sec)
+        if v is None:
+            continue
+        f = Flop(v)
+        for label, unit, val in re.findall(r"^\| ([^|]+?) \| (\w+) \| (\S+) \|", body, re.M):
+            if label == "figure" or set(label) <= {"-"}:
+                continue
+            if unit not in UNIT:
+                out.bad(v, label, f"unit {unit} unknown")
+                continue
+            _datasheet_row(out, v, f, label, unit, val)
+    return out.rows
+
+
+def _datasheet_row(out, v, f, label, unit, val):
+    u = UNIT[unit]
+    m = re.fullmatch(r"(\w+)->(\w+) (\w+)(?: \((\w+)\))?", label)
+    if m:
+        pin, o, kind, ttype = m.groups()
+        types = [ttype] if ttype else list(seqarcs.CLOCKED if pin == f.clock else seqarcs.ASYNC)
+        _, pt = _mid_arc(v, pin, o, types)
+        return out.add(v, kind, label, val, u, (f"{pin}->{o}", pt))
+    m = re.fullmatch(r"(setup|hold|recovery|removal) (\w+)(?: (rise|fall))? \[(\d+)\]\[(\d+)\]", label)
+    if m:
+        kind, pin, e, i, j = m.groups()
+        ttype, table, _ = _constraint(v, pin, kind, f"{e}_constraint" if e else None)
+        return out.add(v, ttype or kind, label, val, u, (pin, table, f"grid[{i}][{j}]"))
+    m = re.fullmatch(r"min pulse width (\w+) (high|low) \[(\d+)\]", label)
+    if m:
+        pin, lvl, i = m.groups()
+        table = "rise_constraint" if lvl == "high" else "fall_constraint"
+        return out.add(v, "min_pulse_width", label, val, u, (pin, table, f"grid[{i}]"))
+    m = re.fullmatch(r"(\w+) capacitance", label)
+    if m and m.group(1) in v.inputs:
+        return out.add(v, "capacitance", label, val, u, (m.group(1), seqpins.slews(v, m.group(1))[0][0]))
+    m = re.fullmatch(r"(\w+) pin (rise_power|fall_power) \(output still\)", label)
+    if m and m.group(1) in v.inputs:
+        return out.add(v, f"pin_{m.group(2)}", label, val, u, (m.group(1), seqpins.slews(v, m.group(1))[0][0]))
+    m = re.fullmatch(r"(\w+) max_capacitance", label)
+    if m and m.group(1) in v.outputs:
+        o, e = m.group(1), v.outputs[m.group(1)]
+        r = out.sims.get((v.corner, "max_capacitance", (o, None)))
+        # the load at which the simulated worst transition reaches the limit (transition ~ load)
+        implied = e["max_capacitance"] * e["max_transition"] / r.sim if r is not None and r.sim else None
+        return out.add(v, "max_capacitance", label + " (implied by the simulated transition)", val, u, (o, None),
+                       sim=implied, sim_row=r)
+    if label == "cell_leakage_power":
+        return out.add(v, "cell_leakage_power", label, val, u, (None, None))
+    out.add(v, "function", label, val, u, None, note="a quoted figure the cross-check does not simulate")
+
+
+def rows(cell, views, by_section, sim_rows):
+    return specify_rows(cell, views, by_section.get("tt"), sim_rows) + \
+        datasheet_rows(cell, views, by_section, sim_rows)
