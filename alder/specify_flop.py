@@ -1,7 +1,8 @@
 """The specify block of a flop's Verilog view, from its tt Liberty and its
 description (alder.seq), in the kit's style:
 
-    (posedge CLK => (Q : CLK)) = (rise, fall);          each output
+    (posedge CLK => (Q +: D)) = (rise, fall);           each output, its data source
+                                                        the data pin (+: Q follows D, -: Q_N)
     (negedge RESET_B => (Q +: RESET_B)) = (delay);      each async pin, each output
     $setuphold(posedge CLK, posedge D, setup, hold);    D rising and falling
     $recrem(posedge RESET_B, posedge CLK, recovery, removal);
@@ -55,7 +56,8 @@ def lines(cell, lib):
     out = []
     for o, fn in flop.outputs.items():
         t = timing(o, flop.clock, f"{flop.edge}_edge")
-        out.append((f"{flop.clock}->{o}", f"({ck} => ({o} : {flop.clock})) = "
+        pol = "+" if states.out_value(fn, 1) == 1 else "-"          # the output follows the data pin or its inverse
+        out.append((f"{flop.clock}->{o}", f"({ck} => ({o} {pol}: {flop.data})) = "
                                           f"({_mid(t['cell_rise']):.3f}, {_mid(t['cell_fall']):.3f});"))
     for p, lvl, f in flop.asyncs:
         for o, fn in flop.outputs.items():
@@ -147,7 +149,9 @@ def simulate(cell, vfile):
 
 def check(cell, vfile, lib, model_text):
     """Reasons: each specify line of the tt Liberty missing or different in
-    the view; the view not the model + that block; iverilog not applying a
+    the view; a clock path whose data source is not the data pin with the
+    output's polarity (`Q +: D`, `Q_N -: D`); the view not the model + that
+    block; iverilog not applying a
     path delay (within 1.1 ps)."""
     with open(vfile) as f:
         got = f.read()
@@ -158,6 +162,13 @@ def check(cell, vfile, lib, model_text):
     for label, t in want:
         if have.get(key(t)) != t:
             bad.append(f"specify {label}: the view has {have.get(key(t))!r}, the tt Liberty gives {t!r}")
+    for e, ck, o, pol, src in re.findall(r"\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([+-]?)\s*:\s*(\w+)\s*\)",
+                                         got):
+        fn = cell.flop.outputs.get(o)
+        want_pol = "+" if fn is not None and states.out_value(fn, 1) == 1 else "-"
+        if ck == cell.flop.clock and (src, pol) != (cell.flop.data, want_pol):
+            bad.append(f"specify ({e} {ck} => ({o} {pol}: {src})): the data source of a clock path is the data pin "
+                       f"as the kit writes it, ({o} {want_pol}: {cell.flop.data})")
     if not bad and got != model_text:
         bad.append(f"{vfile} differs from the model + specify block (regenerate with specify.write)")
     try:

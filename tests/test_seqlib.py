@@ -413,7 +413,7 @@ def test_specify_agrees_and_iverilog_applies_it(cell, views):
     ok, why = specify.check_specify(cell, views)
     assert ok, why
     text = open(os.path.join(views, NAME + ".v")).read()
-    for k in ("(posedge CLK => (Q : CLK))", "(posedge CLK => (Q_N : CLK))", "(negedge RESET_B => (Q +: RESET_B))",
+    for k in ("(posedge CLK => (Q +: D))", "(posedge CLK => (Q_N -: D))", "(negedge RESET_B => (Q +: RESET_B))",
               "(negedge RESET_B => (Q_N -: RESET_B))", "$setuphold(posedge CLK, posedge D,",
               "$setuphold(posedge CLK, negedge D,", "$recrem(posedge RESET_B, posedge CLK,",
               "$width(posedge CLK,", "$width(negedge CLK,", "$width(negedge RESET_B,", "`ifdef USE_POWER_PINS"):
@@ -438,7 +438,7 @@ def test_specify_damage_fails(cell, views, what):
     pat = {"setuphold": r"(\$setuphold\(posedge CLK, negedge D, )(-?[\d.]+)",
            "recrem": r"(\$recrem\(posedge RESET_B, posedge CLK, -?[\d.]+, )(-?[\d.]+)",
            "width": r"(\$width\(negedge CLK, )(-?[\d.]+)",
-           "path": r"(\(posedge CLK => \(Q_N : CLK\)\) = \()([\d.]+)"}[what]
+           "path": r"(\(posedge CLK => \(Q_N -: D\)\) = \()([\d.]+)"}[what]
     _edit(v, lambda t: re.sub(pat, lambda m: m.group(1) + f"{float(m.group(2)) + 0.010:.3f}", t, count=1))
     ok, why = specify.check_specify(cell, views)
     assert not ok and why

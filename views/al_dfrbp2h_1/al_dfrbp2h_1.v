@@ -30,8 +30,8 @@ module al_dfrbp2h_1 (
     // each output's tables (middle index of each axis); timing checks at the middle
     // index of their own tables.  iverilog -gspecify applies the path delays only.
     specify
-        (posedge CLK => (Q : CLK)) = (0.448, 0.487);
-        (posedge CLK => (Q_N : CLK)) = (0.597, 0.451);
+        (posedge CLK => (Q +: D)) = (0.448, 0.487);
+        (posedge CLK => (Q_N -: D)) = (0.597, 0.451);
         (negedge RESET_B => (Q +: RESET_B)) = (0.311);
         (negedge RESET_B => (Q_N -: RESET_B)) = (0.419);
         $setuphold(posedge CLK, posedge D, 0.103, -0.072);
