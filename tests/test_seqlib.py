@@ -479,3 +479,19 @@ def test_committed_liberty_names_its_netlist(cell):
     for c in (TT, SS):
         head = open(liberty.committed(cell, c)).read()[:400]
         assert "from the parasitic netlist" in head or ("development netlist" in head and "not a release view" in head)
+
+
+@pytest.mark.parametrize("old,new", [("(Q +: D)", "(Q : CLK)"), ("(Q_N -: D)", "(Q_N +: D)"),
+                                     ("(Q +: D)", "(Q +: RESET_B)")])
+def test_specify_clock_path_data_source_checked(cell, tmp_path, old, new):
+    """The committed view names the data pin as the clock paths' source, with
+    the output's polarity, as the kit writes it (sky130_fd_sc_hd.v:
+    `( posedge CLK => ( Q +: D ) )`); another source or polarity fails."""
+    import shutil
+    d = str(tmp_path / "views")
+    shutil.copytree(cell.views, d)
+    ok, why = specify.check_specify(cell, d)
+    assert ok, why
+    _edit(os.path.join(d, NAME + ".v"), lambda t: t.replace(old, new, 1))
+    ok, why = specify.check_specify(cell, d)
+    assert not ok and any("data source" in w for w in why), why
