@@ -70,7 +70,9 @@ class _Out:
                 self.sims.setdefault((r.corner, r.kind, r.key), r)
 
     def add(self, view, kind, where, text, unit, key, sim=None, note=None, sim_row=None):
-        from alder.xcheck import Row
+        from alder.xcheck import Row, TOL
+        if kind not in TOL:
+            note, kind, key = f"{kind}: an entry type the cross-check does not simulate", "function", None
         r = sim_row or self.sims.get((view.corner, kind, key))
         if sim is None and r is not None and note is None:
             sim = r.sim

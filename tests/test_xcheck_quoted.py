@@ -1,0 +1,352 @@
+"""alder.xcheck.seqquoted on al_dfrbp2h_1: every figure the committed
+datasheet and specify block quote is compared with the cross-check's own
+simulation at its point; damaged copies of those views (in tmp_path) fail:
+a datasheet CLK->Q halved, a datasheet setup swapped with hold, a specify
+$setuphold value halved, a path delay with rise and fall swapped, a $recrem
+with recovery and removal swapped, a $width halved, a quoted figure with no
+simulation; and each quoted figure type fails 1.2x past its tolerance and
+passes 0.8x inside, each side.
+
+The simulations are the cross-check's own (one xcheck.run of the views under
+test, test_xcheck_seq.subject); a damaged datasheet or specify block changes
+no deck, so the damage tests re-judge the quoted rows against that run's
+simulated rows (seqquoted.rows), and one whole xcheck.run of a damaged copy
+shows run() reads them.
+"""
+import glob
+import os
+import re
+import shutil
+
+import pytest
+
+from alder import xcheck
+from alder.cell import Cell
+from alder.xcheck import libview, seqquoted
+from test_xcheck_seq import subject
+
+NAME = "al_dfrbp2h_1"
+TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+SECTION = {TT: "tt", SS: "ss"}
+QUOTED = ("specify", "datasheet")
+
+
+@pytest.fixture(scope="module")
+def flop():
+    c = Cell(NAME)
+    views, net = subject(c)
+    return c, views, net
+
+
+@pytest.fixture(scope="module")
+def clean(flop):
+    c, views, net = flop
+    return xcheck.run(c, views, netlist=net)
+
+
+@pytest.fixture(scope="module")
+def sims(clean):
+    return [r for r in clean[1] if r.group not in QUOTED]
+
+
+@pytest.fixture(scope="module")
+def by_section(flop):
+    c, views, net = flop
+    vs = [libview.View(p) for p in xcheck.liberty_files(c, views)]
+    return {v.section: v for v in vs}
+
+
+def copy(flop, tmp_path):
+    c, views, net = flop
+    d = str(tmp_path / "views")
+    os.makedirs(d)
+    for p in glob.glob(os.path.join(views, NAME + "*")) + glob.glob(os.path.join(c.views, NAME + ".*")):
+        if not os.path.exists(os.path.join(d, os.path.basename(p))):
+            shutil.copy(p, d)
+    return d
+
+
+def edit(d, ext, fn):
+    p = os.path.join(d, NAME + ext)
+    text = open(p).read()
+    new = fn(text)
+    assert new != text, "the damage changed nothing"
+    open(p, "w").write(new)
+
+
+def quoted(flop, d, by_section, sims):
+    c = flop[0]
+    return seqquoted.rows(c, d, by_section, sims)
+
+
+def _id(r):
+    return r.corner, r.kind, r.where
+
+
+# ---------------------------------------------------------------- editors
+
+def md_value(text, corner, label, fn):
+    """The figure `label` of the datasheet's section of `corner` (None: the
+    pins table) replaced by fn(old text)."""
+    if corner is None:
+        a, b = 0, text.index("\n## Size")
+        pat = re.compile(r"^(\| " + re.escape(label) + r" \| input \| )([^ |]+)( \|)", re.M)
+    else:
+        a = text.index(f"## Timing, energy and leakage, {SECTION[corner]},")
+        b = text.find("\n## ", a + 1)
+        b = len(text) if b < 0 else b
+        pat = re.compile(r"^(\| " + re.escape(label) + r" \| \w+ \| )([^ |]+)( \|)", re.M)
+    m = pat.search(text, a, b)
+    assert m, label
+    return text[:m.start(2)] + fn(m.group(2)) + text[m.end(2):]
+
+
+def v_value(text, prefix, k, fn):
+    """The k-th number of the specify line starting with `prefix` replaced by fn(old text)."""
+    m = re.search(r"^(\s*)(" + re.escape(prefix) + r".*)$", text, re.M)
+    assert m, prefix
+    line = m.group(2)
+    head, vals = (line.split("=", 1) if line.startswith("(") else (line[:line.index("(") + 1], line[line.index("(") + 1:]))
+    nums = list(re.finditer(r"-?\d+\.\d+", vals))
+    n = nums[k]
+    vals = vals[:n.start()] + fn(n.group(0)) + vals[n.end():]
+    new = head + ("=" if line.startswith("(") else "") + vals
+    return text[:m.start(2)] + new + text[m.end(2):]
+
+
+def digits(s):
+    return len(s.split(".")[1]) if "." in s else 0
+
+
+def scaled(f):
+    return lambda s: f"{float(s) * f:.{digits(s)}f}"
+
+
+def swap_md(corner, l1, l2):
+    def fn(text):
+        v1 = re.search(r"^\| " + re.escape(l1) + r" \| \w+ \| ([^ |]+)", text[text.index(
+            f"## Timing, energy and leakage, {SECTION[corner]},"):], re.M).group(1)
+        v2 = re.search(r"^\| " + re.escape(l2) + r" \| \w+ \| ([^ |]+)", text[text.index(
+            f"## Timing, energy and leakage, {SECTION[corner]},"):], re.M).group(1)
+        return md_value(md_value(text, corner, l1, lambda _: v2), corner, l2, lambda _: v1)
+    return fn
+
+
+def swap_v(prefix):
+    def fn(text):
+        line = re.search(r"^\s*" + re.escape(prefix) + r".*$", text, re.M).group(0)
+        a, b = re.findall(r"-?\d+\.\d+", line)[-2:]
+        return v_value(v_value(text, prefix, -2, lambda _: b), prefix, -1, lambda _: a)
+    return fn
+
+
+# ---------------------------------------------------------------- the committed views
+
+def test_every_quoted_figure_is_checked(flop, clean):
+    """Every figure row of the datasheet (both corners, and the pins table)
+    and every line of the specify block has a quoted row with a simulation."""
+    d = flop[0].views
+    md = open(os.path.join(d, NAME + ".md")).read()
+    v = open(os.path.join(d, NAME + ".v")).read()
+    rows = [r for r in clean[1] if r.group in QUOTED]
+    for corner in (TT, SS):
+        sec = md[md.index(f"## Timing, energy and leakage, {SECTION[corner]},"):]
+        sec = sec[:sec.find("\n## ", 5)] if "\n## " in sec[5:] else sec
+        labels = [l for l in re.findall(r"^\| ([^|]+?) \| (?:ns|pF|pJ|nW) \|", sec, re.M)]
+        assert len(labels) > 30
+        for l in labels:
+            hit = [r for r in rows if r.corner == corner and r.group == "datasheet" and
+                   r.where.startswith(f"datasheet {l}") and r.sim is not None]
+            assert hit, f"{corner}: datasheet {l} not compared with a simulation"
+    lines = [l.strip() for l in re.search(r"specify\n(.*?)endspecify", v, re.S).group(1).splitlines() if l.strip()]
+    figures = sum(len(re.findall(r"-?\d+\.\d+", l.split("=")[-1] if l.startswith("(") else l)) for l in lines)
+    spec = [r for r in rows if r.group == "specify"]
+    assert len(spec) == figures and all(r.sim is not None for r in spec), (len(spec), figures)
+    assert all(r.kind != "function" for r in rows), [r.text() for r in rows if r.kind == "function"]
+
+
+def test_committed_views_quoted_rows(clean):
+    """The quoted rows judge on their own merits: every one that fails does
+    so because the committed Liberty it was written from fails the same
+    figure (wt-fix's Liberty), never a quoting error; the worst ratio per
+    quoted figure type is printed."""
+    ok, rows = clean
+    sim_bad = {(r.corner, r.kind, r.key) for r in rows if r.group not in QUOTED and not r.ok}
+    bad = [r for r in rows if r.group in QUOTED and not r.ok]
+    unexplained = [r for r in bad if (r.corner, r.kind, r.key) not in sim_bad]
+    assert not unexplained, "\n".join(r.text() for r in unexplained)
+    w = {k: v for k, v in xcheck.worst(rows).items() if k[1].endswith(("[specify]", "[datasheet]"))}
+    print("\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)" for (c, k), (a, u) in sorted(w.items())))
+    for k in ("cell_rise [specify]", "setup_rising [specify]", "hold_rising [specify]", "recovery_rising [specify]",
+              "removal_rising [specify]", "min_pulse_width [specify]"):
+        assert (TT, k) in w, k
+    for corner in (TT, SS):
+        for k in ("cell_rise", "rise_transition", "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                  "min_pulse_width", "capacitance", "pin_rise_power", "rise_power", "max_capacitance",
+                  "cell_leakage_power"):
+            assert (corner, f"{k} [datasheet]") in w, (corner, k)
+
+
+# ---------------------------------------------------------------- damaged copies
+
+DAMAGE = {   # name: (file, edit, corner of the failing row, kinds)
+    "datasheet CLK->Q halved": (".md", lambda t: md_value(t, TT, "CLK->Q cell_rise", scaled(0.5)), TT, ["cell_rise"]),
+    "datasheet CLK->Q_N fall halved (ss)": (".md", lambda t: md_value(t, SS, "CLK->Q_N cell_fall", scaled(0.5)), SS,
+                                            ["cell_fall"]),
+    "datasheet setup swapped with hold": (".md", swap_md(TT, "setup D rise [1][1]", "hold D rise [1][1]"), TT,
+                                          ["setup_rising", "hold_rising"]),
+    "datasheet setup swapped with hold (ss)": (".md", swap_md(SS, "setup D fall [0][0]", "hold D fall [0][0]"), SS,
+                                               ["setup_rising", "hold_rising"]),
+    "datasheet recovery swapped with removal": (".md", swap_md(TT, "recovery RESET_B [1][1]",
+                                                               "removal RESET_B [1][1]"), TT,
+                                                ["recovery_rising", "removal_rising"]),
+    "datasheet CLK energy halved": (".md", lambda t: md_value(t, SS, "CLK->Q rise_power", scaled(0.5)), SS,
+                                    ["rise_power"]),
+    "datasheet pins-table capacitance halved": (".md", lambda t: md_value(t, None, "D", scaled(0.5)), TT,
+                                                ["capacitance"]),
+    "specify $setuphold setup halved": (".v", lambda t: v_value(t, "$setuphold(posedge CLK, negedge D", 0,
+                                                                scaled(0.5)), TT, ["setup_rising"]),
+    "specify $setuphold hold halved": (".v", lambda t: v_value(t, "$setuphold(posedge CLK, negedge D", 1,
+                                                               scaled(0.5)), TT, ["hold_rising"]),
+    "specify path rise and fall swapped (Q)": (".v", swap_v("(posedge CLK => (Q "), TT, ["cell_rise", "cell_fall"]),
+    "specify path rise and fall swapped (Q_N)": (".v", swap_v("(posedge CLK => (Q_N "), TT,
+                                                 ["cell_rise", "cell_fall"]),
+    "specify clear path halved": (".v", lambda t: v_value(t, "(negedge RESET_B => (Q ", 0, scaled(0.5)), TT,
+                                  ["cell_fall"]),
+    "specify $recrem swapped": (".v", swap_v("$recrem("), TT, ["recovery_rising", "removal_rising"]),
+    "specify $width CLK high halved": (".v", lambda t: v_value(t, "$width(posedge CLK", 0, scaled(0.5)), TT,
+                                       ["min_pulse_width"]),
+    "specify $width CLK low halved": (".v", lambda t: v_value(t, "$width(negedge CLK", 0, scaled(0.5)), TT,
+                                      ["min_pulse_width"]),
+    "specify $width RESET_B halved": (".v", lambda t: v_value(t, "$width(negedge RESET_B", 0, scaled(0.5)), TT,
+                                      ["min_pulse_width"]),
+    "specify clock path from the clock (old form)": (".v", lambda t: t.replace("(Q +: D)", "(Q : CLK)"), TT,
+                                                     ["function"]),
+    "specify clock path polarity inverted": (".v", lambda t: t.replace("(Q_N -: D)", "(Q_N +: D)"), TT,
+                                             ["function"]),
+    "specify $setuphold on the falling clock": (".v", lambda t: t.replace("$setuphold(posedge CLK, posedge D",
+                                                                          "$setuphold(negedge CLK, posedge D"), TT,
+                                                ["function"]),
+    "datasheet figure with no simulation": (".md", lambda t: t.replace(
+        "| CLK->Q cell_rise |", "| D->Q cell_rise | ns | 0.3000 | 0.3000 | 1.00 |\n| CLK->Q cell_rise |", 1), TT,
+        ["cell_rise"]),
+    "datasheet figure the cross-check does not know": (".md", lambda t: t.replace(
+        "| CLK->Q cell_rise |", "| CLK->Q glitch_width | ns | 0.3000 | 0.3000 | 1.00 |\n| CLK->Q cell_rise |", 1),
+        TT, ["function"]),
+}
+
+
+def _new_failures(clean_rows, rows, corner):
+    was_ok = {_id(r) for r in clean_rows if r.ok}
+    known = {_id(r) for r in clean_rows}
+    return [r for r in rows if not r.ok and r.corner == corner and (_id(r) in was_ok or _id(r) not in known)]
+
+
+@pytest.mark.parametrize("what", sorted(DAMAGE))
+def test_damage_fails(flop, clean, sims, by_section, tmp_path, what):
+    ext, fn, corner, kinds = DAMAGE[what]
+    d = copy(flop, tmp_path)
+    edit(d, ext, fn)
+    before = [r for r in clean[1] if r.group in QUOTED]
+    new = _new_failures(before, quoted(flop, d, by_section, sims), corner)
+    assert new, f"{what}: no quoted row fails that passed before"
+    assert {r.kind for r in new} & set(kinds), "\n".join(r.text() for r in new)
+    assert all(r.group in QUOTED for r in new)
+
+
+def test_damaged_view_fails_the_whole_cross_check(flop, clean, tmp_path):
+    """xcheck.run itself reads the quoted views of the folder it is given."""
+    c, views, net = flop
+    d = copy(flop, tmp_path)
+    edit(d, ".v", lambda t: v_value(t, "$width(posedge CLK", 0, scaled(0.5)))
+    edit(d, ".md", lambda t: md_value(t, SS, "CLK->Q cell_rise", scaled(0.5)))
+    ok, rows = xcheck.run(c, d, netlist=net)
+    new = _new_failures(clean[1], rows, TT) + _new_failures(clean[1], rows, SS)
+    assert not ok and {(r.corner, r.kind, r.group) for r in new} >= {(TT, "min_pulse_width", "specify"),
+                                                                     (SS, "cell_rise", "datasheet")}, \
+        "\n".join(r.text() for r in new)
+
+
+# ---------------------------------------------------------------- each quoted figure type, just past and just inside
+
+EDGES = {   # name: (file, corners quoted, datasheet label | None (pins table) | (specify line prefix, number, row where))
+    "datasheet delay": (".md", (TT, SS), "CLK->Q_N cell_fall"),
+    "datasheet transition": (".md", (TT, SS), "CLK->Q rise_transition"),
+    "datasheet clear delay": (".md", (TT, SS), "RESET_B->Q cell_fall (clear)"),
+    "datasheet setup": (".md", (TT, SS), "setup D fall [1][1]"),
+    "datasheet hold": (".md", (TT, SS), "hold D rise [0][0]"),
+    "datasheet recovery": (".md", (TT, SS), "recovery RESET_B [1][1]"),
+    "datasheet removal": (".md", (TT, SS), "removal RESET_B [0][0]"),
+    "datasheet min pulse width": (".md", (TT, SS), "min pulse width CLK low [0]"),
+    "datasheet capacitance": (".md", (TT, SS), "CLK capacitance"),
+    "datasheet pin energy": (".md", (TT, SS), "CLK pin fall_power (output still)"),
+    "datasheet arc energy": (".md", (TT, SS), "CLK->Q rise_power"),
+    "datasheet max_capacitance": (".md", (TT, SS), "Q max_capacitance"),
+    "datasheet leakage": (".md", (TT, SS), "cell_leakage_power"),
+    "datasheet pins table": (".md", (TT,), None),
+    "specify path delay": (".v", (TT,), ("(posedge CLK => (Q_N ", 0, "specify (posedge CLK => Q_N) cell_rise")),
+    "specify clear path": (".v", (TT,), ("(negedge RESET_B => (Q_N ", 0, "specify (negedge RESET_B => Q_N) cell_rise")),
+    "specify setup": (".v", (TT,), ("$setuphold(posedge CLK, negedge D", 0, "specify $setuphold negedge D setup")),
+    "specify hold": (".v", (TT,), ("$setuphold(posedge CLK, posedge D", 1, "specify $setuphold posedge D hold")),
+    "specify recovery": (".v", (TT,), ("$recrem(", 0, "specify $recrem posedge RESET_B recovery")),
+    "specify removal": (".v", (TT,), ("$recrem(", 1, "specify $recrem posedge RESET_B removal")),
+    "specify width": (".v", (TT,), ("$width(negedge CLK", 0, "specify $width negedge CLK")),
+}
+UNIT = {"ns": 1e-9, "pF": 1e-12, "pJ": 1e-12, "nW": 1e-9}
+
+
+def _case(name, corner, md_text):
+    """(row where, unit, edit(text, value in SI, digits) -> text)."""
+    ext, _, loc = EDGES[name]
+    if ext == ".v":
+        prefix, k, where = loc
+        return where, 1e-9, lambda t, val, n: v_value(t, prefix, k, lambda _: f"{val / 1e-9:.{n}f}")
+    if loc is None:
+        return "datasheet pin CLK capacitance (pins table)", 1e-12, \
+            lambda t, val, n: md_value(t, None, "CLK", lambda _: f"{val / 1e-12:.{n}f}")
+    sec = md_text[md_text.index(f"## Timing, energy and leakage, {SECTION[corner]},"):]
+    unit = re.search(r"^\| " + re.escape(loc) + r" \| (\w+) \|", sec, re.M).group(1)
+    return f"datasheet {loc}", UNIT[unit], lambda t, val, n: md_value(t, corner, loc, lambda _: f"{val / UNIT[unit]:.{n}f}")
+
+
+@pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
+@pytest.mark.parametrize("name,corner", [(n, c) for n in sorted(EDGES) for c in EDGES[n][1]])
+def test_tolerance_edges(flop, clean, sims, by_section, tmp_path, name, corner, at):
+    """The quoted figure set 1.2x past / 0.8x inside the band around our
+    simulated value (tolerance + the row's allowance + half a unit of the
+    last digit printed, printed with enough digits that rounding moves it
+    by under 2% of the band), above and below: fails / passes."""
+    ext = EDGES[name][0]
+    d = copy(flop, tmp_path)
+    md = open(os.path.join(d, NAME + ".md")).read()
+    where, unit, set_value = _case(name, corner, md)
+    (r,) = [x for x in clean[1] if x.corner == corner and x.group in QUOTED and x.where.startswith(where)]
+    where = r.where
+    assert r.sim is not None, r.text()
+    text = open(os.path.join(d, NAME + ext)).read()
+    old = _quoted_text(text, name, corner)
+    base = r.slack - 0.5 * 10 ** -digits(old) * unit        # the row's allowance without the printed half digit
+    from alder.xcheck import Row
+    for n in range(digits(old), 13):
+        lo, hi = Row(r.corner, r.kind, where, r.sim, r.sim, True, slack=base + 0.5 * 10 ** -n * unit).band()
+        if 0.5 * 10 ** -n * unit < 0.02 * (hi - lo) / 2:
+            break
+    target = r.sim + abs(at) * ((hi if at > 0 else lo) - r.sim)
+    edit(d, ext, lambda t: set_value(t, target, n))
+    (r2,) = [x for x in quoted(flop, d, by_section, sims) if x.corner == corner and x.where == where]
+    assert abs(r2.lib - target) <= 0.5 * 10 ** -n * unit * 1.001
+    assert r2.ok == (abs(at) < 1), r2.text()
+
+
+def _quoted_text(text, name, corner):
+    """The committed number text of an EDGES case."""
+    ext, _, loc = EDGES[name]
+    if ext == ".v":
+        prefix, k, _ = loc
+        line = re.search(r"^\s*" + re.escape(prefix) + r".*$", text, re.M).group(0)
+        vals = line.split("=", 1)[1] if line.strip().startswith("(") else line[line.index("(") + 1:]
+        return re.findall(r"-?\d+\.\d+", vals)[k]
+    if loc is None:
+        return re.search(r"^\| CLK \| input \| ([^ |]+)", text, re.M).group(1)
+    sec = text[text.index(f"## Timing, energy and leakage, {SECTION[corner]},"):]
+    return re.search(r"^\| " + re.escape(loc) + r" \| \w+ \| ([^ |]+)", sec, re.M).group(1)
