@@ -166,15 +166,11 @@ def test_every_quoted_figure_is_checked(flop, clean):
 
 
 def test_committed_views_quoted_rows(clean):
-    """The quoted rows judge on their own merits: every one that fails does
-    so because the committed Liberty it was written from fails the same
-    figure (wt-fix's Liberty), never a quoting error; the worst ratio per
+    """Every quoted row of the committed views passes; the worst ratio per
     quoted figure type is printed."""
     ok, rows = clean
-    sim_bad = {(r.corner, r.kind, r.key) for r in rows if r.group not in QUOTED and not r.ok}
     bad = [r for r in rows if r.group in QUOTED and not r.ok]
-    unexplained = [r for r in bad if (r.corner, r.kind, r.key) not in sim_bad]
-    assert not unexplained, "\n".join(r.text() for r in unexplained)
+    assert not bad, "\n".join(r.text() for r in bad)
     w = {k: v for k, v in xcheck.worst(rows).items() if k[1].endswith(("[specify]", "[datasheet]"))}
     print("\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)" for (c, k), (a, u) in sorted(w.items())))
     for k in ("cell_rise [specify]", "setup_rising [specify]", "hold_rising [specify]", "recovery_rising [specify]",
