@@ -10,7 +10,8 @@ inside the deck, in the kit's rule (violation_delay_degrade_pct 10):
     removal    async release after the clock edge: the output never leaves
                the forced value by 10% of VDD
     pulse      min pulse width of the clock (each level, each captured
-               value) and of each async pin (each clock level): the output
+               value) and of each async pin (each clock level, each data
+               value; the clock phase set 2 ns before, settled): the output
                reaches its new value no more than 10% late and keeps it; a
                pulse is never narrower than its full-swing ramp (the kit's
                floor: slew / 0.6)
@@ -32,6 +33,8 @@ PREP = 2.5          # ns: every search's state is set by then
 DATA_AT = 1.3       # ns: data for the capturing edge of a hold or active-pulse search is set here,
                     # after the preparing clock pulse (states.prepare: ends 1.0 ns) and 1.2 ns
                     # before the edge (0.3 ns failed the ss reference run on the extracted flop)
+PHASE_AT = 0.5      # ns: an async pulse's clock phase is set here (or kept from the preparing
+                    # clock pulse): 2 ns before the pulse, within 1 ps of 3.5 ns (1 ns: 3 ps narrower at ss)
 SETTLE = 1.5        # ns after the later of the two edges
 LOAD = 0            # index of the load (of each output's grid) the outputs carry
 # A pass/fail needs less accuracy than an energy: these steps change no
@@ -60,7 +63,8 @@ def searches(cell, flop, grid):
                 out.append(dict(kind="pulse", pin=flop.clock, level=level, e=e, i=i, j=0, slews=(s, s)))
         for p, lvl, f in flop.asyncs:
             for c in (a, 1 - a):
-                out.append(dict(kind="pulse", pin=p, level=lvl, phase=c, i=i, j=0, slews=(s, s)))
+                for dv in (1, 0):
+                    out.append(dict(kind="pulse", pin=p, level=lvl, phase=c, data=dv, i=i, j=0, slews=(s, s)))
     return out
 
 
@@ -146,8 +150,14 @@ def _plan(cell, flop, s):
         p = s["pin"]
         lvl, f = next((lvl, f) for x, lvl, f in flop.asyncs if x == p)
         w = states.prepare(flop, cell.inputs, 1 - f)
-        if s["phase"] == a:
-            w.to(c, PREP - 1.0, a)
+        if s["phase"] == a:                  # the clock at its active level from the preparing pulse on
+            ce = w.edges[c]
+            if ce and ce[-1][1] == 1 - a:
+                ce.pop()
+                w.level[c] = a
+            else:
+                w.to(c, PHASE_AT, a)
+        w.to(d, DATA_AT, s["data"])
         w.to(p, A, lvl, tr1)
         w.to(p, B, 1 - lvl, tr1)
         meas = _delay(p, lvl, q_out, f)

@@ -4,6 +4,8 @@ Combinational (comb_deck): one tran per (slew, load) point; every
 sensitising state of every arc is its own DUT with its own supply.
 A flop (flop_deck): see its docstring.
 """
+import itertools
+
 from alder.char import states
 from alder.char.deck import OPTIONS, TMAX, CORNERS, SLEW_FRAC, dut, head, node, wave_dut
 
@@ -70,90 +72,149 @@ def comb_deck(cell, corner, pex, ports, arcs, points):
 # ---------------------------------------------------------------- a flop
 
 T0 = 2.0     # ns: the first window (the state is set by then)
+SETTLE = 1.0  # ns: a window's time after its input ramp (plus k*load when the output moves)
+# Window kinds: (ramp param, window param).  "arc": a measured edge at the
+# point's slew; "fast": an edge that only sets up the next state (FAST ramp,
+# not measured); "rel": an async pin's release (outputs still), at the
+# point's slew only at the mid slew (its charge gives the pin capacitance).
+RAMP = {"arc": "trn", "fast": "trf", "rel": "trr"}
 
 
-def flop_windows(flop):
-    """The windows of the delay sequence, from the stored value 0 (asyncs
-    inactive, clock inactive, data 0): [(pin, value, long, arc)] where arc
-    is None or (kind, q before, q after); kind "clock" or the async pin.
-    Captures a 1 (clock arc up), for each async pin forces its value from
-    the other one (its arc) and releases it, and ends with a captured 0
-    (clock arc down) -- every arc once, windows in a fixed order."""
+def _sequence(flop, order):
+    """Windows [(pin, value, long, arc, kind)] from the stored value 0 (asyncs
+    inactive, clock inactive, data 0): the clock arc up, each async pin's arc
+    in each clock/data state of `order`, its release, the clock arc down."""
     a = states.active_clock(flop)
-    q, dval, wins, seen = 0, 0, [], set()
+    st = dict(q=0, c=1 - a, d=0)
+    wins, seen = [], set()
 
-    def capture(v):
-        nonlocal q, dval
-        if dval != v:
-            wins.append((flop.data, v, False, None))
-            dval = v
-        arc = ("clock", q, v) if q != v and ("clock", q, v) not in seen else None
-        seen.add(("clock", q, v))
-        wins.append((flop.clock, a, q != v, arc))
-        wins.append((flop.clock, 1 - a, False, None))
-        q = v
+    def clock(v):
+        if st["c"] == v:
+            return
+        moves = v == a and st["q"] != st["d"]
+        arc = None
+        if moves and ("clock", st["q"], st["d"]) not in seen:
+            arc = ("clock", st["q"], st["d"])
+            seen.add(arc)
+        wins.append((flop.clock, v, moves, arc, "arc" if arc else "fast"))
+        st["c"] = v
+        if v == a:
+            st["q"] = st["d"]
 
-    capture(1)
+    def data(v):
+        if st["d"] != v:
+            wins.append((flop.data, v, False, None, "fast"))
+            st["d"] = v
+
+    def to_q(v):
+        if st["q"] != v:
+            clock(1 - a)
+            data(v)
+            clock(a)
+
+    to_q(1)
     for p, lvl, f in flop.asyncs:
-        if q == f:
-            capture(1 - f)
-        wins.append((p, lvl, True, (p, q, f)))
-        wins.append((p, 1 - lvl, False, None))
-        q = f
-    if q == 0:
-        capture(1)
-    capture(0)
+        for c, d in order:
+            to_q(1 - f)
+            if c == a and st["c"] != a:
+                data(st["q"])
+            clock(c)
+            data(d)
+            wins.append((p, lvl, True, (p, st["q"], f, c, d), "arc"))
+            st["q"] = f
+            wins.append((p, 1 - lvl, False, None, "rel"))
+    for q0, q1 in ((0, 1), (1, 0)):
+        if ("clock", q0, q1) not in seen:
+            to_q(q0)
+            to_q(q1)
     return wins
 
 
+def flop_windows(flop):
+    """The windows of the delay sequence, from the stored value 0:
+    [(pin, value, long, arc, kind)], arc None or (kind, q before, q after)
+    for the clock and (pin, q before, q after, clock, data) for an async pin;
+    kind one of RAMP.  Every clock arc once; every async arc in every state
+    of the clock and data pins (the states in the order that needs the
+    fewest windows); every window fixed in order, so a new flop needs no code."""
+    a = states.active_clock(flop)
+    best = None
+    for order in itertools.permutations([(c, d) for c in (a, 1 - a) for d in (1, 0)]):
+        w = _sequence(flop, order)
+        cost = (sum(x[2] for x in w), len(w))
+        if best is None or cost < best[0]:
+            best = (cost, w)
+    return best[1]
+
+
+def _wparam(kind, long_):
+    return {("arc", True): "twn", ("arc", False): "tsn", ("fast", True): "tfl", ("fast", False): "tfs",
+            ("rel", False): "trw", ("rel", True): "trl"}[(kind, long_)]
+
+
 def window_starts(wins):
-    """Text start of each window (ns) over .params twn (long), tsn (short)."""
-    out, nl, ns = [], 0, 0
-    for pin, v, long_, arc in wins:
-        out.append(f"{T0}+{nl}*twn+{ns}*tsn")
-        nl, ns = nl + long_, ns + (not long_)
-    return out, (nl, ns)
+    """Text start of each window (ns) over the window .params; and the count of each."""
+    out, n = [], {}
+    for pin, v, long_, arc, kind in wins:
+        out.append(f"{T0}" + "".join(f"+{c}*{p}" for p, c in sorted(n.items())))
+        k = _wparam(kind, long_)
+        n[k] = n.get(k, 0) + 1
+    return out, n
 
 
-def flop_deck(cell, flop, corner, net, points, outs):
+def widths(slew, load, corner, mid):
+    """{param: ns} of one point: ramps and window widths (mid: the point's
+    slew is the mid slew, whose release edges are measured at that slew)."""
+    tr, tw = tstop_tw(slew, load, corner)
+    settle = tw - tr - 1.0                     # k * load
+    trr = tr if mid else states.FAST
+    return dict(trn=tr, trf=states.FAST, trr=trr, twn=tw, tsn=tr + SETTLE, tfl=states.FAST + SETTLE + settle,
+                tfs=states.FAST + SETTLE, trw=trr + SETTLE, trl=trr + SETTLE + settle)
+
+
+def flop_deck(cell, flop, corner, net, points, outs, mid=None):
     """One tran per point (i, j, slew, {output: load}); one DUT per output,
     loaded on that output only (param cl<k>, pF), all driven by the same
-    sequence (flop_windows) with ramp trn.  Measured in each arc window:
-    delay and transition of the DUT's output, energy from VPWR, charge of
-    the switching input's source."""
+    sequence (flop_windows).  Measured in each arc window: delay and
+    transition of the DUT's output, energy from VPWR, charge of the
+    switching input's source; in each release window the charge (at the
+    mid slew `mid`)."""
     pex, ports = net[:2]
     vdd = CORNERS[corner]["vdd"]
     wins = flop_windows(flop)
-    starts, (nl, ns) = window_starts(wins)
-    s = head(cell, corner, pex, OPTIONS) + ".param trn=0.1 twn=2 tsn=1.1 " + " ".join(f"cl{k}=0.001" for k in range(len(outs))) + "\n"
+    starts, _ = window_starts(wins)
+    pars = widths(1.0, 0.001, corner, False)
+    s = head(cell, corner, pex, OPTIONS) + ".param " + " ".join(f"{k}={v:g}" for k, v in pars.items()) + " " \
+        + " ".join(f"cl{k}=0.001" for k in range(len(outs))) + "\n"
     for k, o in enumerate(outs):
         w = states.prepare(flop, cell.inputs, 0)
-        for (pin, v, long_, arc), t in zip(wins, starts):
-            w.to(pin, t, v, "trn")
+        for (pin, v, long_, arc, kind), t in zip(wins, starts):
+            w.to(pin, t, v, RAMP[kind])
         s += wave_dut(k, cell, ports, w, vdd, {o: f"cl{k}"})
     s += ".control\n"
     half, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     ed = lambda v: "rise" if v else "fall"
     for i, j, slew, load in points:
-        tr, tw = tstop_tw(slew, max(load.values()), corner)
-        ts = tr + 1.0
-        tstop = T0 + nl * tw + ns * ts
-        s += f"alterparam trn={tr:.6g}\nalterparam twn={tw:.6g}\nalterparam tsn={ts:.6g}\n"
+        wd = widths(slew, max(load.values()), corner, i == mid)
+        s += "".join(f"alterparam {k}={v:.6g}\n" for k, v in wd.items())
         s += "".join(f"alterparam cl{k}={load[o]:.6g}\n" for k, o in enumerate(outs)) + "reset\n"
+        tstop = T0 + sum(wd[_wparam(kind, long_)] for _, _, long_, _, kind in wins)
         s += f"tran 1p {tstop:.6g}n 0 {TMAX}p\nlet tend = time[length(time)-1]\n"
         res = [f"{i} {j} $&tend"]
         t, m = T0, []
-        for n, (pin, v, long_, arc) in enumerate(wins):
-            width = tw if long_ else ts
-            if arc:
-                for k, o in enumerate(outs):
+        for n, (pin, v, long_, arc, kind) in enumerate(wins):
+            width = wd[_wparam(kind, long_)]
+            for k, o in enumerate(outs):
+                pn, td = node(pin, k), f"td={t:.6g}n"
+                if arc:
                     ov = states.out_value(flop.outputs[o], arc[2])
-                    pn, on, td = node(pin, k), node(o, k), f"td={t:.6g}n"
+                    on = node(o, k)
                     a_, b_ = (lo, hi) if ov else (hi, lo)
                     m += [(f"d{n}_{k}", f"trig v({pn}) val={half} {ed(v)}=1 {td} targ v({on}) val={half} {ed(ov)}=1 {td}"),
                           (f"t{n}_{k}", f"trig v({on}) val={a_} {ed(ov)}=1 {td} targ v({on}) val={b_} {ed(ov)}=1 {td}"),
-                          (f"e{n}_{k}", f"integ i(vp{k}) from={t:.6g}n to={t + width:.6g}n"),
-                          (f"q{n}_{k}", f"integ i(v{pn}) from={t:.6g}n to={t + width:.6g}n")]
+                          (f"e{n}_{k}", f"integ i(vp{k}) from={t:.6g}n to={t + width:.6g}n")]
+                if arc or (kind == "rel" and i == mid):
+                    m.append((f"q{n}_{k}", f"integ i(v{pn}) from={t:.6g}n to={t + width:.6g}n"))
             t += width
         for name, text in m:
             s += f"let {name} = 1e99\nmeas tran {name} {text}\n"
@@ -162,7 +223,6 @@ def flop_deck(cell, flop, corner, net, points, outs):
     return s + ".endc\n.end\n", wins
 
 
-def flop_tstop(slew, load, corner, wins):
-    tr, tw = tstop_tw(slew, load, corner)
-    _, (nl, ns) = window_starts(wins)
-    return T0 + nl * tw + ns * (tr + 1.0)
+def flop_tstop(slew, load, corner, wins, mid=False):
+    wd = widths(slew, load, corner, mid)
+    return T0 + sum(wd[_wparam(kind, long_)] for _, _, long_, _, kind in wins)

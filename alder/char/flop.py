@@ -5,10 +5,13 @@ Decks: the delay sequence on the kit's slew x load grid of each output
 (delay.flop_deck), the input pins in their quiet states (pins), the
 constraint searches (constraint), the leakage states (leakage).
 
+An asynchronous (clear/preset) arc is measured in every state of the clock
+and data pins (delay.flop_windows): its delay and transition are the worst
+state's, its energy the mean (the library's rule).
 Internal energy of an arc = E(VPWR) in its window - the switching input's
 own energy at that slew (its pin table, quiet states) - C_load*VDD^2/2.
-Pin capacitance: the worst of the quiet states and the arc events, at the
-kit's mid slew (and mid load).
+Pin capacitance: the worst of the quiet states, the arc events and the
+async pins' releases (outputs still), at the kit's mid slew (every load).
 """
 from alder import AlderError
 from alder.char import constraint, delay, kitref, leakage, pins, states
@@ -44,10 +47,11 @@ def jobs(cell, corner, net):
     nload = len(grid["outputs"][outs[0]][1])
     points = [(i, j, s, {o: grid["outputs"][o][1][j] for o in outs}) for i, s in enumerate(slews) for j in range(nload)]
     wins = delay.flop_windows(flop)
-    dcost = lambda p: delay.flop_tstop(p[2], max(p[3].values()), corner, wins)
+    mid = len(slews) // 2
+    dcost = lambda p: delay.flop_tstop(p[2], max(p[3].values()), corner, wins, p[0] == mid)
     out = []
     for n, ch in enumerate(_chunks(points, DELAY_DECKS, dcost)):
-        text, _ = delay.flop_deck(cell, flop, corner, net, sorted(ch, key=lambda p: p[:2]), outs)
+        text, _ = delay.flop_deck(cell, flop, corner, net, sorted(ch, key=lambda p: p[:2]), outs, mid)
         out.append((f"{corner}_delay{n}", text, len(ch), "delay", (outs, wins), LOAD_S + POINT_S * len(ch)))
     ps = list(enumerate(grid["pslews"]))
     for n, half in enumerate((ps[:len(ps) // 2 + 1], ps[len(ps) // 2 + 1:])):
@@ -80,15 +84,23 @@ def figures(cell, corner, plan, results):
     for job, rows in by_kind["delay"]:
         _, wins = job[4]
         for i, j, tend, d in rows:
-            tstop = delay.flop_tstop(slews[i], max(grid["outputs"][o][1][j] for o in outs), corner, wins) * 1e-9
+            tstop = delay.flop_tstop(slews[i], max(grid["outputs"][o][1][j] for o in outs), corner, wins,
+                                     i == mid) * 1e-9
             if tend < tstop * (1 - 1e-4):
                 raise AlderError(f"{job[0]}: transient stopped at {tend:g} s of {tstop:g} s (point {i},{j})")
-            for n, (p, v, long_, arc) in enumerate(wins):
-                if arc:
-                    for k, o in enumerate(outs):          # DUT k carries the load on output k
+            for n, (p, v, long_, arc, kind) in enumerate(wins):
+                for k, o in enumerate(outs):          # DUT k carries the load on output k
+                    if arc:
                         _arc_point(out[o], pin, flop, arc, p, v, i, j, n, k, d, vdd, (len(slews), nl), mid)
+                    elif kind == "rel" and i == mid:  # an async release: outputs still
+                        pin[p].setdefault(f"active_{'rise' if v else 'fall'}", []).append(
+                            (-1 if v else 1) * d[f"q{n}_{k}"] / vdd * 1e12)
     for o, od in out.items():
         for a in od["arcs"].values():
+            for t in TABLES + ("rise_power", "fall_power"):       # several states: worst delay, mean energy
+                if a.get(t):
+                    red = max if t in TABLES else (lambda x: sum(x) / len(x))
+                    a[t] = [[red(x) if x else None for x in r] for r in a[t]]
             if any(x is None for t in TABLES + ("rise_power", "fall_power") if a.get(t) for r in a[t] for x in r):
                 raise AlderError(f"{cell.name} {corner}: missing points in {a['related_pin']} -> {o}")
         od["max_capacitance"] = limit_load(od["loads"], [a[t] for a in od["arcs"].values()
@@ -112,8 +124,9 @@ def figures(cell, corner, plan, results):
 
 
 def _arc_point(od, pin, flop, arc, p, v, i, j, n, k, d, vdd, shape, mid):
-    """One arc window's figures of DUT k (loaded on output o) into its tables."""
-    kind, q0, q1 = arc
+    """One arc window's figures of DUT k (loaded on output o) into its tables
+    (a list per point: an async arc comes in several states)."""
+    kind, q0, q1 = arc[:3]
     fn = od["function"]
     o_to = states.out_value(fn, q1)
     if p == flop.clock:
@@ -122,17 +135,17 @@ def _arc_point(od, pin, flop, arc, p, v, i, j, n, k, d, vdd, shape, mid):
         lvl = next(l for x, l, _ in flop.asyncs if x == p)
         key, ttype = p, ("clear" if o_to == 0 else "preset")
         sense = "positive_unate" if lvl == o_to else "negative_unate"
-    blank = lambda: [[None] * shape[1] for _ in range(shape[0])]
+    blank = lambda: [[[] for _ in range(shape[1])] for _ in range(shape[0])]
     a = od["arcs"].setdefault(key, dict(related_pin=p, timing_type=ttype, timing_sense=sense))
     e = "rise" if o_to else "fall"
     for t in (f"cell_{e}", f"{e}_transition", f"{e}_power"):
         a.setdefault(t, blank())
     load = od["loads"][j]
-    a[f"cell_{e}"][i][j] = d[f"d{n}_{k}"] * 1e9
-    a[f"{e}_transition"][i][j] = d[f"t{n}_{k}"] * 1e9
+    a[f"cell_{e}"][i][j].append(d[f"d{n}_{k}"] * 1e9)
+    a[f"{e}_transition"][i][j].append(d[f"t{n}_{k}"] * 1e9)
     own = pin[p]["rise_power" if v else "fall_power"][i]
-    a[f"{e}_power"][i][j] = -d[f"e{n}_{k}"] * vdd * 1e12 - own - 0.5 * load * vdd ** 2
-    if (i, j) == (mid, mid):
+    a[f"{e}_power"][i][j].append(-d[f"e{n}_{k}"] * vdd * 1e12 - own - 0.5 * load * vdd ** 2)
+    if i == mid:
         q = (-1 if v else 1) * d[f"q{n}_{k}"] / vdd * 1e12
         pin[p].setdefault(f"active_{'rise' if v else 'fall'}", []).append(q)
 

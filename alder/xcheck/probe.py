@@ -20,8 +20,11 @@ the related (clock) edge at its related slew):
                pulse is no narrower), as in the kit's tables.  A pulse to the
                clock's active level stores at its first edge, one to the
                inactive level at its second; the worse of storing 1 and
-               storing 0.  An asynchronous pin's pulse to its active level
-               forces the state; the worse of the two clock levels.
+               storing 0, the data at its level seqarcs.SD before the pulse.
+               An asynchronous pin's pulse to its active level forces the
+               state; the worse of the two clock levels, the clock at its
+               level SP (2 ns) before the pulse (0.3 ns made the pulse at ss
+               25 ps narrower than in the settled state, 1 ns 3 ps).
 
 Every output carries the smallest load of its delay tables.  The state is
 set before (alder.xcheck.flop) and the data pin brought to its level
@@ -40,6 +43,7 @@ from alder.xcheck.flop import Stim
 PUSH = 0.10             # allowed push-out of the delay
 DEV = 0.10              # removal: allowed output excursion (part of VDD)
 KINDS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
+SP = 2.0e-9             # s: an asynchronous pin's pulse starts this long after the clock edge setting its phase
 SPAN = (0.8e-9, 1.2e-9)  # s: the search range reaches this far beyond the ramps (before, after)
 
 
@@ -122,6 +126,7 @@ class Search:
             if st.now[pin] != base:
                 st.edge(pin, ready, base)
             st.edge(f.data, ready + 0.3e-9, f.d_for(iq_new))
+            ready += 0.3e-9 + seqarcs.SD                            # the data settled (0.3 ns: inside the setup)
             stores = 0 if self.lvl == f.clock_level else 1          # which pulse edge stores
         elif a is not None:
             if self.lvl != a[1]:
@@ -130,10 +135,11 @@ class Search:
             ready = st.prepare(iq0)
             st.edge(f.data, ready, f.d_for(iq0))
             st.edge(f.clock, ready + 0.3e-9, self.variant)
+            ready += 0.3e-9 + SP                                    # the clock phase settled
             iq_new, stores = a[2], 0
         else:
             raise AlderError(f"{self.name}: min_pulse_width of {pin}, neither clock nor clear/preset")
-        T = ready + 0.6e-9 + self.rc / 2
+        T = ready + self.rc / 2
         i0 = st.edge(pin, T, self.lvl, self.rc)
         i1 = st.edge(pin, T + x, 1 - self.lvl, self.rc2)
         return st, T + x + self.rc2 / 2 + seqarcs.settle(v, 0.0), (i0, i1)[stores], f.out(f.watch, iq_new)
