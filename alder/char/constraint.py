@@ -18,7 +18,9 @@ inside the deck, in the kit's rule (violation_delay_degrade_pct 10):
 
 Each search is one DUT in its own deck segment; step 0 runs at the passing
 end of the bracket and gives the reference delay; then STEPS bisection
-steps; the result is the smallest passing value seen.  A search that never
+steps; the result is the smallest passing value seen.  A pulse first tries
+its floor (the bracket's low end): if that passes, the search ends there
+(the kit grid's slow pulses all do); else STEPS bisection steps follow.  A search that never
 fails (except a pulse, which then sits on its floor) or never passes is an
 error.  Values: setup = t(clock 50%) - t(data 50%), hold = t(data 50%) -
 t(clock 50%), recovery / removal likewise with the async pin, all in ns.
@@ -238,8 +240,8 @@ def _control(n, srch, pl, cell, vdd, sets, moving):
     trig = "ta" if pl["trig"] is A else "tb"
     return (f"* search {n}: {label}\n" + sets +
             f"let lo = {_f(pl['lo'])}\nlet hi = {_f(pl['hi'])}\nlet mv = hi\nlet lim = 1e99\nlet ref = 0\n"
-            f"let nf = 0\nlet np = 0\nlet nab = 0\nlet ok0 = 0\nlet k = 0\n"
-            f"while k le {STEPS}\n"
+            f"let nf = 0\nlet np = 0\nlet nab = 0\nlet ok0 = 0\nlet k = 0\nlet kmax = {STEPS + pl['floor']}\n"
+            f"while k le kmax\n"
             f"  let rel = {pl['sign']} * mv\n  let pos = rel * (rel gt 0)\n  let neg = -rel * (rel lt 0)\n"
             f"  let ta = {_f(E - tra / 2)} + neg\n  let tb = {_f(E - trb / 2)} + pos\n"
             f"  alterparam {moving['A']} = $&ta\n  alterparam {moving['B']} = $&tb\n"
@@ -254,7 +256,10 @@ def _control(n, srch, pl, cell, vdd, sets, moving):
             f"  if k eq 0\n    let ref = dq\n    let lim = {1 + DEGRADE} * dq\n    let ok0 = ok\n"
             f"  else\n    if ok\n      let hi = mv\n      let np = np + 1\n    else\n      let lo = mv\n"
             f"      let nf = nf + 1\n    end\n  end\n"
-            f"  let k = k + 1\n  let mv = (lo + hi) / 2\nend\n"
+            f"  let k = k + 1\n  let mv = (lo + hi) / 2\n"
+            + (f"  if k eq 1\n    let mv = lo\n  end\n  if (k eq 2) and (np eq 1)\n    let k = kmax + 1\n  end\n"
+               if pl["floor"] else "") +
+            f"end\n"
             f"echo \"RESULT {n} 0 $&tend v=$&hi ref=$&ref nf=$&nf np=$&np ok0=$&ok0 nab=$&nab\"\n")
 
 
@@ -277,4 +282,5 @@ def result(name, srch, d):
 def cost(cell, flop, srch):
     """Relative cost of a search (about the simulated ns of its steps)."""
     pl = _plan(cell, flop, srch)
-    return (STEPS + 1) * (pl["E"] + SETTLE + abs(pl["lo"] + pl["hi"]) / 2)
+    steps = 2 if pl["floor"] and pl["lo"] > 1.0 else STEPS + 1      # a slow pulse: most likely its floor
+    return steps * (pl["E"] + SETTLE + abs(pl["lo"] + pl["hi"]) / 2)

@@ -28,6 +28,16 @@ SLEW_FRAC = 0.6      # 20%-80% of a linear ramp
 # and about three times faster.
 OPTIONS = "chgtol=1e-17 reltol=1e-4"
 TMAX = 20            # ps: largest time step of those decks
+TMAX_SLOW = 80       # ps: ... at a point whose input ramp or output edge is slow (tmax)
+
+
+def tmax(tr, load=0.0):
+    """Largest time step (ps) of a flop deck's point with input ramp tr (ns)
+    and load (pF): TMAX, growing with slow ramps (40 ps per ns) and large
+    loads (2 ps per fF) up to TMAX_SLOW.  At the kit grid's slowest points
+    80 ps moves no delay, transition, energy or charge by more than 0.2%
+    against 20 ps and takes a third less time."""
+    return min(TMAX_SLOW, max(TMAX, 40 * tr, 2000 * load))
 NETLIST_ENV = "ALDER_CHAR_NETLIST"   # development only: characterise this netlist instead of the PEX one
 
 

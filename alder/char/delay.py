@@ -7,7 +7,7 @@ A flop (flop_deck): see its docstring.
 import itertools
 
 from alder.char import states
-from alder.char.deck import OPTIONS, TMAX, CORNERS, SLEW_FRAC, dut, head, node, wave_dut
+from alder.char.deck import OPTIONS, CORNERS, SLEW_FRAC, dut, head, node, tmax, wave_dut
 
 
 def tstop_tw(slew, load, corner):
@@ -199,7 +199,7 @@ def flop_deck(cell, flop, corner, net, points, outs, mid=None):
         s += "".join(f"alterparam {k}={v:.6g}\n" for k, v in wd.items())
         s += "".join(f"alterparam cl{k}={load[o]:.6g}\n" for k, o in enumerate(outs)) + "reset\n"
         tstop = T0 + sum(wd[_wparam(kind, long_)] for _, _, long_, _, kind in wins)
-        s += f"tran 1p {tstop:.6g}n 0 {TMAX}p\nlet tend = time[length(time)-1]\n"
+        s += f"tran 1p {tstop:.6g}n 0 {tmax(wd['trn'], max(load.values())):.3g}p\nlet tend = time[length(time)-1]\n"
         res = [f"{i} {j} $&tend"]
         t, m = T0, []
         for n, (pin, v, long_, arc, kind) in enumerate(wins):

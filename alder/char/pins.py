@@ -9,7 +9,7 @@ tran per slew.  Per edge: the charge the pin's source gives (capacitance
 """
 from alder import AlderError
 from alder.char import states
-from alder.char.deck import OPTIONS, TMAX, CORNERS, SLEW_FRAC, head, node, wave_dut
+from alder.char.deck import OPTIONS, CORNERS, SLEW_FRAC, head, node, tmax, wave_dut
 
 T0 = 2.8          # ns: the first toggle (every state is set by then)
 
@@ -39,7 +39,7 @@ def deck(cell, flop, corner, net, points):
     for i, slew in points:
         tr, tw = _window(slew)
         tstop = T0 + 2 * tw
-        s += f"alterparam trn={tr:.6g}\nalterparam twn={tw:.6g}\nreset\ntran 1p {tstop:.6g}n 0 {TMAX}p\n"
+        s += f"alterparam trn={tr:.6g}\nalterparam twn={tw:.6g}\nreset\ntran 1p {tstop:.6g}n 0 {tmax(tr):.3g}p\n"
         s += "let tend = time[length(time)-1]\n"
         res = [f"{i} 0 $&tend"]
         for k, pin, levels, q, first in duts:
