@@ -208,10 +208,52 @@ def test_netlist_argument(cell, tmp_path):
 def test_bisection_has_a_fixed_number_of_steps(cell):
     net = deck.netlist(cell, SCH)
     grid = kitref.flop_grid(TT, cell, cell.flop)
-    group = constraint.searches(cell, cell.flop, grid)[:3]
+    ss = constraint.searches(cell, cell.flop, grid)
+    group = ss[:3] + [s for s in ss if s["kind"] == "pulse"][:2]
     text = constraint.deck(cell, cell.flop, TT, net, grid, group)
-    assert text.count(f"while k le {constraint.STEPS}\n") == 3
+    assert text.count("while k le kmax\n") == 5
+    assert text.count(f"let kmax = {constraint.STEPS}\n") == 3
+    # a pulse: its floor first (one more step), and the end when the floor passes
+    assert text.count(f"let kmax = {constraint.STEPS + 1}\n") == 2 and text.count("    let mv = lo\n") == 2
     assert "if ok" in text and "break" not in text
+
+
+def test_async_arcs_in_every_clock_data_state(cell):
+    """The delay sequence measures each clock arc once and each async arc in
+    every clock/data state, each from the state it names (a replay of the
+    windows with the flop's own rules)."""
+    from alder.char import delay
+    flop = cell.flop
+    a = states.active_clock(flop)
+    wins = delay.flop_windows(flop)
+    lv = {p: 1 - l for p, l, _ in flop.asyncs}
+    lv.update({flop.clock: 1 - a, flop.data: 0})
+    q, arcs = 0, []
+    for pin, v, long_, arc, kind in wins:
+        before = lv[pin]
+        lv[pin] = v
+        f = states.forced(flop, lv)
+        new = f if f is not None else (lv[flop.data] if pin == flop.clock and v == a and before != a else q)
+        assert long_ == (new != q), (pin, v)
+        if arc:
+            assert arc[1:3] == (q, new) and kind == "arc"
+            if arc[0] != "clock":
+                assert arc[3:] == (lv[flop.clock], lv[flop.data])
+            arcs.append(arc)
+        else:
+            assert kind in ("fast", "rel")
+        q = new
+    assert sorted(x for x in arcs if x[0] == "clock") == [("clock", 0, 1), ("clock", 1, 0)]
+    for p, lvl, f in flop.asyncs:
+        assert sorted(x[3:] for x in arcs if x[0] == p) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_async_pulse_in_every_clock_data_state(cell):
+    grid = kitref.flop_grid(TT, cell, cell.flop)
+    ss = constraint.searches(cell, cell.flop, grid)
+    for p, lvl, f in cell.flop.asyncs:
+        got = {(s["phase"], s["data"]) for s in ss if s["kind"] == "pulse" and s["pin"] == p and s["i"] == 0}
+        assert got == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold", "recovery", "removal", "pulse"])

@@ -357,3 +357,32 @@ def test_max_capacitance_edges(flop, clean, tmp_path, factor, passes):
 def test_max_capacitance_halved_fails(flop, clean, tmp_path):
     edit = lambda t: E.edit_attr(t, ("pin", "Q_N"), "max_capacitance", lambda v: float(v) / 2)
     fails(flop, damaged(flop, tmp_path, SS, edit), ["max_capacitance"], SS, clean)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pulse_probes_start_settled(corner):
+    """A min_pulse_width probe starts from a settled state: the data edge
+    at least seqarcs.SD, the clock edge that sets an async pulse's phase at
+    least probe.SP before the first measured ramp (0.3 ns put the clock
+    pulse inside the setup time and the clear pulse into the clock edge's
+    wake, 14% and 5% off the widest pulse needed at ss)."""
+    from alder.xcheck import libview, probe
+    path = os.path.join(Cell(NAME).views, f"{NAME}__{corner}.lib")
+    found = 0
+    for s in cons.searches(libview.View(path)):
+        if s.kind != "min_pulse_width":
+            continue
+        st, tstop, i, want = s.probe(s.lo)
+        pin = s.c["pin"]
+        t50, _, _, r0, _ = [e for e in st.events if e[1] == pin][-2]      # the pulse's first edge
+        t0 = t50 - r0 / 2
+        last = {}
+        for t, p, lvl, r, tag in st.events:
+            if t + r / 2 <= t0:
+                last[p] = max(last.get(p, 0.0), t)
+        if pin == s.f.clock:
+            assert t0 - last[s.f.data] >= seqarcs.SD - 1e-15, s.name
+        else:
+            assert t0 - last[s.f.clock] >= probe.SP - 1e-15, s.name
+        found += 1
+    assert found >= 6
