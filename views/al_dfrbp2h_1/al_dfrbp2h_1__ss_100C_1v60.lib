@@ -148,24 +148,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018158719;
+            capacitance : 0.0018161750;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018157938;
+            fall_capacitance : 0.0018159062;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0165661600, 0.0164871200, 0.0163399200, 0.0161483200, 0.0159746160, 0.0160501520, 0.0169004000");
+                    values("0.0165661600, 0.0164871200, 0.0163405600, 0.0161487920, 0.0159736000, 0.0160491920, 0.0168991200");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0126992960, 0.0126500720, 0.0125312080, 0.0122757520, 0.0120533280, 0.0121454960, 0.0131241120");
+                    values("0.0126991040, 0.0126500720, 0.0125313600, 0.0122760080, 0.0120549280, 0.0121471920, 0.0131247760");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018159500;
+            rise_capacitance : 0.0018164438;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
@@ -182,18 +182,18 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             }
         }
         pin ("D") {
-            capacitance : 0.0015320688;
+            capacitance : 0.0015320656;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015251813;
+            fall_capacitance : 0.0015251750;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0079713768, 0.0079416644, 0.0078982996, 0.0078556900, 0.0078316236, 0.0078311240, 0.0079602640");
+                    values("0.0079716628, 0.0079416284, 0.0078983276, 0.0078556940, 0.0078285996, 0.0078284720, 0.0079546040");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0051862444, 0.0051668176, 0.0051456920, 0.0051065484, 0.0050426060, 0.0050099004, 0.0051300232");
+                    values("0.0051861412, 0.0051668440, 0.0051456288, 0.0051067100, 0.0050424112, 0.0050080668, 0.0051287840");
                 }
             }
             max_transition : 1.5000000000;
@@ -246,45 +246,45 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0187410240, 0.0175654336, 0.0139418624, 0.0028322560, -0.0308198080, -0.1314930560, -0.4316975360", \
-                        "0.0187448080, 0.0175656976, 0.0139418064, 0.0028317200, -0.0308195440, -0.1314916720, -0.4316991920", \
-                        "0.0187452720, 0.0175615216, 0.0139336304, 0.0028217840, -0.0308298000, -0.1314977680, -0.4317052880", \
-                        "0.0187511280, 0.0175577776, 0.0139238064, 0.0028119600, -0.0308426640, -0.1315035920, -0.4317107920", \
-                        "0.0188082720, 0.0176051616, 0.0139628704, 0.0028500640, -0.0308085600, -0.1314629280, -0.4316650080", \
-                        "0.0188881040, 0.0176833936, 0.0140366224, 0.0029156560, -0.0307597680, -0.1314131760, -0.4315896560", \
-                        "0.0189923680, 0.0177857376, 0.0141365664, 0.0030103200, -0.0306577440, -0.1313434720, -0.4315234720");
+                    values("0.0187357760, 0.0175598656, 0.0139359744, 0.0028255680, -0.0308306560, -0.1314987840, -0.4317051840", \
+                        "0.0187438480, 0.0175645776, 0.0139395664, 0.0028296400, -0.0308277040, -0.1315011120, -0.4316948720", \
+                        "0.0187537600, 0.0175700096, 0.0139414784, 0.0028302720, -0.0308275520, -0.1314961600, -0.4316968000", \
+                        "0.0187823920, 0.0175898416, 0.0139544304, 0.0028438640, -0.0308110800, -0.1314761680, -0.4316777680", \
+                        "0.0188676320, 0.0176670816, 0.0140236704, 0.0029134240, -0.0307364000, -0.1313909280, -0.4315979680", \
+                        "0.0189825680, 0.0177760976, 0.0141322064, 0.0030157200, -0.0306409840, -0.1312748720, -0.4314817520", \
+                        "0.0191288240, 0.0179217136, 0.0142735024, 0.0031530160, -0.0304969680, -0.1311319760, -0.4313268560");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0221663040, 0.0234806336, 0.0273695424, 0.0388631360, 0.0728984320, 0.1741845440, 0.4764450240", \
-                        "0.0221702480, 0.0234853776, 0.0273728464, 0.0388662800, 0.0729022160, 0.1741857680, 0.4764494480", \
-                        "0.0221702320, 0.0234818416, 0.0273704304, 0.0388632240, 0.0728967600, 0.1741830320, 0.4764467120", \
-                        "0.0221101680, 0.0234208176, 0.0273050864, 0.0387962800, 0.0728264560, 0.1741120880, 0.4763821680", \
-                        "0.0220058720, 0.0233118816, 0.0271939104, 0.0386756640, 0.0727026400, 0.1739841120, 0.4762637920", \
-                        "0.0218831440, 0.0231856336, 0.0270577424, 0.0385338960, 0.0725474320, 0.1738183440, 0.4761012240", \
-                        "0.0217085280, 0.0230062176, 0.0268672864, 0.0383224800, 0.0723348960, 0.1735949280, 0.4758634080");
+                    values("0.0221663360, 0.0234793856, 0.0273687744, 0.0388618880, 0.0728427840, 0.1741223360, 0.4764388160", \
+                        "0.0221704080, 0.0234852176, 0.0273723664, 0.0388646800, 0.0728442960, 0.1741249680, 0.4764398480", \
+                        "0.0221696000, 0.0234834496, 0.0273702784, 0.0388613120, 0.0728399680, 0.1741204800, 0.4764385600", \
+                        "0.0221110320, 0.0234229616, 0.0273064304, 0.0387985840, 0.0727732400, 0.1740542320, 0.4763755120", \
+                        "0.0220237920, 0.0233229216, 0.0272065504, 0.0386849440, 0.0726620000, 0.1739345120, 0.4762685920", \
+                        "0.0219192080, 0.0232208976, 0.0270931664, 0.0385618000, 0.0725303760, 0.1737926480, 0.4761283280", \
+                        "0.0217902640, 0.0230885936, 0.0269509424, 0.0384027760, 0.0723646320, 0.1736310640, 0.4759411440");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0217240320, 0.0205169216, 0.0168802304, 0.0058136640, -0.0277182400, -0.1282273280, -0.4283006080", \
-                        "0.0216383440, 0.0204323536, 0.0167996624, 0.0057340560, -0.0277986480, -0.1283107760, -0.4283850160", \
-                        "0.0215181680, 0.0203110576, 0.0166791664, 0.0056170800, -0.0279135440, -0.1284323920, -0.4285109520", \
-                        "0.0213977240, 0.0201885336, 0.0165468824, 0.0054839960, -0.0280363880, -0.1285569960, -0.4286408360", \
-                        "0.0211981720, 0.0199733016, 0.0163006104, 0.0052193240, -0.0282551400, -0.1287333480, -0.4288123880", \
-                        "0.0209590960, 0.0197095856, 0.0159869744, 0.0048541680, -0.0286006160, -0.1289890640, -0.4290282640", \
-                        "0.0214740880, 0.0201853776, 0.0163810064, 0.0051394000, -0.0283926640, -0.1287574320, -0.4287246320");
+                    values("0.0272117720, 0.0260058216, 0.0223638504, 0.0112790840, -0.0222757000, -0.1227926680, -0.4228691080", \
+                        "0.0271160200, 0.0259126696, 0.0222702984, 0.0111880120, -0.0223663320, -0.1228859800, -0.4229675400", \
+                        "0.0269872400, 0.0257799296, 0.0221354784, 0.0110575120, -0.0224946720, -0.1230204000, -0.4231042400", \
+                        "0.0268666440, 0.0256518136, 0.0219977224, 0.0109202360, -0.0226199080, -0.1231447560, -0.4232335960", \
+                        "0.0267295360, 0.0255003056, 0.0218201744, 0.0107257280, -0.0227612960, -0.1232395440, -0.4233223440", \
+                        "0.0265439680, 0.0252931776, 0.0215692464, 0.0104317600, -0.0230313840, -0.1234249120, -0.4234582720", \
+                        "0.0271562720, 0.0258662416, 0.0220652704, 0.0108183840, -0.0227298000, -0.1231145680, -0.4230876880");
                 }
                 related_pin : "RESET_B";
                 rise_power ("scalar") {
                     values("0.0000000000");
                 }
             }
-            max_capacitance : 0.0881346762;
+            max_capacitance : 0.0880823567;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -293,47 +293,47 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.6444070000, 0.6552630000, 0.6825370000, 0.7452310000, 0.8914790000, 1.2837200000, 2.4420900000", \
-                        "0.6520040000, 0.6628680000, 0.6901540000, 0.7528340000, 0.8990910000, 1.2913300000, 2.4496900000", \
-                        "0.6736490000, 0.6845410000, 0.7118030000, 0.7744760000, 0.9207400000, 1.3130000000, 2.4713500000", \
-                        "0.7351540000, 0.7460180000, 0.7733100000, 0.8359780000, 0.9822470000, 1.3745400000, 2.5328600000", \
-                        "0.8709050000, 0.8817780000, 0.9090920000, 0.9718370000, 1.1181300000, 1.5104000000, 2.6687100000", \
-                        "1.1008500000, 1.1117400000, 1.1390500000, 1.2017300000, 1.3480600000, 1.7404300000, 2.8987900000", \
-                        "1.4376500000, 1.4485500000, 1.4758700000, 1.5385900000, 1.6849500000, 2.0773500000, 3.2357800000");
+                    values("0.6444160000, 0.6552870000, 0.6825440000, 0.7452450000, 0.8914980000, 1.2837400000, 2.4421500000", \
+                        "0.6520050000, 0.6628530000, 0.6901400000, 0.7528440000, 0.8991020000, 1.2913400000, 2.4497400000", \
+                        "0.6736530000, 0.6845240000, 0.7118080000, 0.7744790000, 0.9207270000, 1.3130000000, 2.4713700000", \
+                        "0.7351430000, 0.7460060000, 0.7732870000, 0.8359620000, 0.9822490000, 1.3745200000, 2.5329100000", \
+                        "0.8709120000, 0.8818310000, 0.9090670000, 0.9718430000, 1.1181200000, 1.5104400000, 2.6688000000", \
+                        "1.1005800000, 1.1114200000, 1.1387500000, 1.2014700000, 1.3477400000, 1.7401300000, 2.8985100000", \
+                        "1.4369600000, 1.4478300000, 1.4751300000, 1.5378500000, 1.6842100000, 2.0766100000, 3.2350400000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.5340690000, 0.5475600000, 0.5852410000, 0.6907080000, 0.9965440000, 1.9032600000, 4.6066500000", \
-                        "0.5416570000, 0.5551670000, 0.5928240000, 0.6983060000, 1.0041500000, 1.9108400000, 4.6142700000", \
-                        "0.5631110000, 0.5766120000, 0.6142790000, 0.7197700000, 1.0256000000, 1.9323000000, 4.6357600000", \
-                        "0.6233240000, 0.6368020000, 0.6744930000, 0.7799690000, 1.0857700000, 1.9925100000, 4.6959700000", \
-                        "0.7607710000, 0.7742810000, 0.8120060000, 0.9174230000, 1.2232100000, 2.1299400000, 4.8334900000", \
-                        "0.9995120000, 1.0130100000, 1.0507000000, 1.1561800000, 1.4619900000, 2.3686500000, 5.0723000000", \
-                        "1.3694500000, 1.3829600000, 1.4206400000, 1.5260900000, 1.8320700000, 2.7387600000, 5.4423200000");
+                    values("0.5340690000, 0.5475430000, 0.5852250000, 0.6906920000, 0.9965490000, 1.9033300000, 4.6067400000", \
+                        "0.5416550000, 0.5551690000, 0.5928320000, 0.6983050000, 1.0041400000, 1.9109000000, 4.6143500000", \
+                        "0.5630960000, 0.5766220000, 0.6142710000, 0.7197630000, 1.0256000000, 1.9323500000, 4.6358500000", \
+                        "0.6233070000, 0.6368120000, 0.6745000000, 0.7799840000, 1.0858100000, 1.9925700000, 4.6960700000", \
+                        "0.7609630000, 0.7743170000, 0.8120870000, 0.9174850000, 1.2233300000, 2.1300200000, 4.8336600000", \
+                        "0.9992450000, 1.0127200000, 1.0504000000, 1.1559000000, 1.4617100000, 2.3684500000, 5.0720700000", \
+                        "1.3687700000, 1.3822800000, 1.4199700000, 1.5254800000, 1.8314000000, 2.7381800000, 5.4417500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0753518000, 0.0823203000, 0.1019750000, 0.1580140000, 0.3221730000, 0.8346110000, 2.4061800000", \
-                        "0.0753551000, 0.0823224000, 0.1020050000, 0.1580020000, 0.3221700000, 0.8346680000, 2.4061900000", \
-                        "0.0753674000, 0.0823554000, 0.1020200000, 0.1579970000, 0.3221720000, 0.8346550000, 2.4061800000", \
-                        "0.0753856000, 0.0823674000, 0.1020010000, 0.1578800000, 0.3221630000, 0.8346100000, 2.4061800000", \
-                        "0.0754137000, 0.0824179000, 0.1020560000, 0.1579550000, 0.3221590000, 0.8346210000, 2.4061900000", \
-                        "0.0754845000, 0.0824862000, 0.1020900000, 0.1579970000, 0.3221050000, 0.8346460000, 2.4062100000", \
-                        "0.0756040000, 0.0825937000, 0.1021190000, 0.1580600000, 0.3221580000, 0.8346260000, 2.4062100000");
+                    values("0.0753396000, 0.0823195000, 0.1020120000, 0.1579950000, 0.3221800000, 0.8347750000, 2.4069100000", \
+                        "0.0753566000, 0.0823388000, 0.1020080000, 0.1579440000, 0.3221790000, 0.8348020000, 2.4069000000", \
+                        "0.0753628000, 0.0823394000, 0.1019690000, 0.1580000000, 0.3221830000, 0.8348000000, 2.4069100000", \
+                        "0.0753618000, 0.0823504000, 0.1020190000, 0.1579730000, 0.3221770000, 0.8348030000, 2.4066900000", \
+                        "0.0753692000, 0.0823654000, 0.1020210000, 0.1580020000, 0.3221700000, 0.8347650000, 2.4069100000", \
+                        "0.0754128000, 0.0824058000, 0.1020190000, 0.1579670000, 0.3221120000, 0.8347810000, 2.4064600000", \
+                        "0.0754898000, 0.0824702000, 0.1020970000, 0.1578890000, 0.3221680000, 0.8347750000, 2.4068500000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0914932000, 0.1068850000, 0.1533200000, 0.2916500000, 0.7157330000, 1.9891200000, 5.7923300000", \
-                        "0.0914694000, 0.1068830000, 0.1533220000, 0.2916480000, 0.7156400000, 1.9891200000, 5.7923300000", \
-                        "0.0914257000, 0.1068850000, 0.1533270000, 0.2916510000, 0.7157290000, 1.9891200000, 5.7923400000", \
-                        "0.0914717000, 0.1068910000, 0.1533270000, 0.2916360000, 0.7157030000, 1.9891500000, 5.7923300000", \
-                        "0.0914814000, 0.1069130000, 0.1533330000, 0.2916340000, 0.7157110000, 1.9891400000, 5.7923300000", \
-                        "0.0915274000, 0.1069380000, 0.1533580000, 0.2916530000, 0.7157200000, 1.9891400000, 5.7923400000", \
-                        "0.0917592000, 0.1071310000, 0.1535160000, 0.2917420000, 0.7157050000, 1.9891400000, 5.7923300000");
+                    values("0.0914444000, 0.1068920000, 0.1533200000, 0.2916500000, 0.7164030000, 1.9899500000, 5.7927300000", \
+                        "0.0914909000, 0.1068770000, 0.1533230000, 0.2916460000, 0.7163790000, 1.9900400000, 5.7927500000", \
+                        "0.0914855000, 0.1068880000, 0.1533210000, 0.2916510000, 0.7163860000, 1.9896100000, 5.7926400000", \
+                        "0.0914638000, 0.1068980000, 0.1533310000, 0.2916340000, 0.7164000000, 1.9900500000, 5.7927100000", \
+                        "0.0914629000, 0.1069130000, 0.1533310000, 0.2916550000, 0.7164940000, 1.9898600000, 5.7927100000", \
+                        "0.0914859000, 0.1069470000, 0.1533570000, 0.2916720000, 0.7163410000, 1.9896200000, 5.7925700000", \
+                        "0.0917404000, 0.1071260000, 0.1535170000, 0.2917290000, 0.7164040000, 1.9895500000, 5.7926200000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -342,24 +342,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.3337190000, 0.3452180000, 0.3743600000, 0.4424490000, 0.5961100000, 0.9855740000, 2.1436500000", \
-                        "0.3410330000, 0.3525410000, 0.3817100000, 0.4498290000, 0.6035220000, 0.9929770000, 2.1510500000", \
-                        "0.3647880000, 0.3762710000, 0.4054600000, 0.4735920000, 0.6273210000, 1.0167600000, 2.1748100000", \
-                        "0.4367800000, 0.4482540000, 0.4773610000, 0.5454870000, 0.6992760000, 1.0887000000, 2.2467500000", \
-                        "0.6455460000, 0.6569490000, 0.6858860000, 0.7539790000, 0.9077910000, 1.2973300000, 2.4553800000", \
-                        "1.1607500000, 1.1747100000, 1.2091500000, 1.2857600000, 1.4446200000, 1.8338600000, 2.9916700000", \
-                        "2.1589800000, 2.1799600000, 2.2308400000, 2.3387800000, 2.5215600000, 2.9096200000, 4.0666000000");
+                    values("0.3337460000, 0.3452610000, 0.3743980000, 0.4424600000, 0.5961880000, 0.9915120000, 2.1486800000", \
+                        "0.3410540000, 0.3525720000, 0.3817310000, 0.4498270000, 0.6035810000, 0.9988690000, 2.1560400000", \
+                        "0.3647590000, 0.3762930000, 0.4054450000, 0.4735860000, 0.6273430000, 1.0226100000, 2.1797700000", \
+                        "0.4367910000, 0.4482560000, 0.4773330000, 0.5454800000, 0.6993190000, 1.0944500000, 2.2516500000", \
+                        "0.6454830000, 0.6568580000, 0.6858290000, 0.7539060000, 0.9077080000, 1.3023800000, 2.4598000000", \
+                        "1.1603200000, 1.1742900000, 1.2087300000, 1.2853700000, 1.4450800000, 1.8367000000, 2.9944200000", \
+                        "2.1689800000, 2.1909400000, 2.2441300000, 2.3496600000, 2.5208500000, 2.9088900000, 4.0659100000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0801898000, 0.0878909000, 0.1098370000, 0.1711600000, 0.3276360000, 0.8301000000, 2.4034000000", \
-                        "0.0802067000, 0.0879016000, 0.1097740000, 0.1711800000, 0.3276530000, 0.8301040000, 2.4034000000", \
-                        "0.0802257000, 0.0878918000, 0.1098360000, 0.1712640000, 0.3276770000, 0.8300990000, 2.4034000000", \
-                        "0.0802325000, 0.0879153000, 0.1098520000, 0.1712250000, 0.3276820000, 0.8301100000, 2.4034000000", \
-                        "0.0803136000, 0.0880571000, 0.1100050000, 0.1712210000, 0.3274460000, 0.8300670000, 2.4033900000", \
-                        "0.1080340000, 0.1151110000, 0.1355080000, 0.1918680000, 0.3350820000, 0.8303630000, 2.4034000000", \
-                        "0.1804410000, 0.1893240000, 0.2134250000, 0.2691870000, 0.3710950000, 0.8335600000, 2.4044800000");
+                    values("0.0801926000, 0.0878834000, 0.1098280000, 0.1712130000, 0.3389780000, 0.8459420000, 2.4041000000", \
+                        "0.0802048000, 0.0878867000, 0.1098360000, 0.1712610000, 0.3389830000, 0.8459220000, 2.4040700000", \
+                        "0.0802301000, 0.0878842000, 0.1098410000, 0.1712500000, 0.3389720000, 0.8459240000, 2.4041000000", \
+                        "0.0802393000, 0.0879024000, 0.1098680000, 0.1712760000, 0.3391700000, 0.8455160000, 2.4040900000", \
+                        "0.0803200000, 0.0880228000, 0.1100250000, 0.1712990000, 0.3393440000, 0.8419310000, 2.4040600000", \
+                        "0.1081350000, 0.1152100000, 0.1355370000, 0.1919240000, 0.3433450000, 0.8328300000, 2.4040500000", \
+                        "0.1929470000, 0.2043490000, 0.2236520000, 0.2692040000, 0.3711900000, 0.8336710000, 2.4051800000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -373,25 +373,25 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0209410240, 0.0197759488, 0.0160957184, 0.0047094400, -0.0296700480, -0.1329239360, -0.4426586560", \
-                        "0.0209451280, 0.0197810128, 0.0160988624, 0.0047125840, -0.0296656240, -0.1329215920, -0.4426558320", \
-                        "0.0209452720, 0.0197785968, 0.0160962864, 0.0047095280, -0.0296712400, -0.1329251280, -0.4426604880", \
-                        "0.0208852080, 0.0197164528, 0.0160314224, 0.0046417840, -0.0297399440, -0.1329951120, -0.4427311120", \
-                        "0.0207812320, 0.0196086368, 0.0159204064, 0.0045238880, -0.0298639200, -0.1331192480, -0.4428578080", \
-                        "0.0206583440, 0.0194823888, 0.0157850384, 0.0043800400, -0.0300207280, -0.1332834160, -0.4430245360", \
-                        "0.0204840480, 0.0193045728, 0.0156001824, 0.0041803040, -0.0302380640, -0.1335173920, -0.4432647520");
+                    values("0.0209413760, 0.0197758208, 0.0160946304, 0.0047094720, -0.0296708160, -0.1329293440, -0.4426611840", \
+                        "0.0209451280, 0.0197811728, 0.0160990224, 0.0047125840, -0.0296686640, -0.1329265520, -0.4426599920", \
+                        "0.0209444800, 0.0197790848, 0.0160961344, 0.0047093760, -0.0296729920, -0.1329310400, -0.4426638400", \
+                        "0.0208860720, 0.0197184368, 0.0160326064, 0.0046458480, -0.0297387600, -0.1329982480, -0.4427321680", \
+                        "0.0207991520, 0.0196195168, 0.0159349664, 0.0045373280, -0.0298488800, -0.1331139680, -0.4428454880", \
+                        "0.0206945680, 0.0195178128, 0.0158212624, 0.0044165840, -0.0299853040, -0.1332535920, -0.4429947120", \
+                        "0.0205662640, 0.0193872688, 0.0156857584, 0.0042665200, -0.0301539280, -0.1334409360, -0.4431956560");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0200301440, 0.0214033088, 0.0253694784, 0.0369963200, 0.0714974720, 0.1746463040, 0.4838171840", \
-                        "0.0200339280, 0.0214042128, 0.0253697424, 0.0369970640, 0.0714991760, 0.1746491280, 0.4838152080", \
-                        "0.0200342320, 0.0213990768, 0.0253604464, 0.0369893680, 0.0714929200, 0.1746447920, 0.4838140720", \
-                        "0.0200400880, 0.0213958128, 0.0253506224, 0.0369843440, 0.0714906160, 0.1746474480, 0.4838167280", \
-                        "0.0200969120, 0.0214427168, 0.0253912864, 0.0370262880, 0.0715498400, 0.1747194720, 0.4838983520", \
-                        "0.0201765840, 0.0215212688, 0.0254663184, 0.0370922000, 0.0716416720, 0.1748785040, 0.4841101840", \
-                        "0.0202810080, 0.0216216928, 0.0255641824, 0.0371867040, 0.0717347360, 0.1750726880, 0.4845267680");
+                    values("0.0200250560, 0.0213982208, 0.0253634304, 0.0369787520, 0.0714067840, 0.1746368960, 0.4837997760", \
+                        "0.0200329680, 0.0214027728, 0.0253676624, 0.0369847440, 0.0714106960, 0.1746347280, 0.4838104080", \
+                        "0.0200427200, 0.0214080448, 0.0253687744, 0.0369850560, 0.0714119680, 0.1746414400, 0.4838123200", \
+                        "0.0200713520, 0.0214278768, 0.0253828464, 0.0370018480, 0.0714350000, 0.1746663920, 0.4838420720", \
+                        "0.0201562720, 0.0215043168, 0.0254501664, 0.0370461280, 0.0715250400, 0.1747738720, 0.4839575520", \
+                        "0.0202710480, 0.0216138128, 0.0255612624, 0.0371439440, 0.0716463760, 0.1749648080, 0.4841996880", \
+                        "0.0204174640, 0.0217573488, 0.0256974384, 0.0372814000, 0.0717894320, 0.1751952240, 0.4846557040");
                 }
             }
             internal_power () {
@@ -402,16 +402,16 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0230155520, 0.0243616768, 0.0283161664, 0.0399790080, 0.0745433600, 0.1777597120, 0.4869769920", \
-                        "0.0229297040, 0.0242766288, 0.0282343184, 0.0398931600, 0.0744560720, 0.1776748240, 0.4868937040", \
-                        "0.0228098480, 0.0241566128, 0.0281128624, 0.0397715440, 0.0743352560, 0.1775533680, 0.4867738480", \
-                        "0.0226910040, 0.0240380888, 0.0279927384, 0.0396488600, 0.0742122520, 0.1774345240, 0.4866550040", \
-                        "0.0224988120, 0.0238439768, 0.0277963864, 0.0394464280, 0.0740154200, 0.1772440920, 0.4864709720", \
-                        "0.0222648560, 0.0235962608, 0.0275331504, 0.0391771120, 0.0737733040, 0.1770530160, 0.4863134960", \
-                        "0.0227958480, 0.0241134928, 0.0280161424, 0.0396481040, 0.0742618960, 0.1776441680, 0.4870662480");
+                    values("0.0285092920, 0.0298674168, 0.0338400264, 0.0454791080, 0.0799668200, 0.1832563720, 0.4924716520", \
+                        "0.0284133400, 0.0297735848, 0.0337436744, 0.0453829160, 0.0798694280, 0.1831588200, 0.4923721000", \
+                        "0.0282850800, 0.0296418448, 0.0336088944, 0.0452484160, 0.0797362080, 0.1830249600, 0.4922394400", \
+                        "0.0281657640, 0.0295174488, 0.0334802584, 0.0451181800, 0.0796065320, 0.1828969240, 0.4921150040", \
+                        "0.0280345360, 0.0293804608, 0.0333320304, 0.0449360720, 0.0794551040, 0.1827541360, 0.4919746160", \
+                        "0.0278504080, 0.0291820928, 0.0331154224, 0.0447206640, 0.0792604960, 0.1826103280, 0.4918680080", \
+                        "0.0284777920, 0.0297953168, 0.0337022064, 0.0452962080, 0.0798742800, 0.1832883520, 0.4927064320");
                 }
             }
-            max_capacitance : 0.0575838180;
+            max_capacitance : 0.0575705472;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -420,47 +420,47 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.5804450000, 0.5936770000, 0.6254500000, 0.7060930000, 0.9376710000, 1.6307500000, 3.7086300000", \
-                        "0.5880170000, 0.6012750000, 0.6330320000, 0.7136900000, 0.9452880000, 1.6383400000, 3.7162300000", \
-                        "0.6094680000, 0.6227210000, 0.6544910000, 0.7351550000, 0.9667330000, 1.6597900000, 3.7377000000", \
-                        "0.6696870000, 0.6829210000, 0.7147140000, 0.7953620000, 1.0269300000, 1.7200200000, 3.7978600000", \
-                        "0.8071330000, 0.8203990000, 0.8522240000, 0.9328350000, 1.1643700000, 1.8574800000, 3.9353200000", \
-                        "1.0458600000, 1.0591300000, 1.0909200000, 1.1715800000, 1.4031300000, 2.0961800000, 4.1740500000", \
-                        "1.4158500000, 1.4291000000, 1.4608800000, 1.5415200000, 1.7731200000, 2.4661700000, 4.5439700000");
+                    values("0.5804230000, 0.5936580000, 0.6254310000, 0.7060770000, 0.9376780000, 1.6308000000, 3.7086600000", \
+                        "0.5880310000, 0.6012740000, 0.6330450000, 0.7136880000, 0.9452790000, 1.6384000000, 3.7163000000", \
+                        "0.6094710000, 0.6227260000, 0.6544820000, 0.7351480000, 0.9667380000, 1.6598600000, 3.7377800000", \
+                        "0.6696660000, 0.6829260000, 0.7147090000, 0.7953760000, 1.0269500000, 1.7200500000, 3.7979500000", \
+                        "0.8073080000, 0.8204360000, 0.8522990000, 0.9328970000, 1.1644900000, 1.8575500000, 3.9354800000", \
+                        "1.0456000000, 1.0588400000, 1.0906200000, 1.1713100000, 1.4028400000, 2.0959700000, 4.1738500000", \
+                        "1.4151500000, 1.4284100000, 1.4602100000, 1.5409000000, 1.7724500000, 2.4655300000, 4.5434000000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.7111450000, 0.7311250000, 0.7874290000, 0.9513350000, 1.4377200000, 2.8934900000, 7.2578700000", \
-                        "0.7187550000, 0.7387120000, 0.7950530000, 0.9589510000, 1.4453200000, 2.9010900000, 7.2654600000", \
-                        "0.7403890000, 0.7604000000, 0.8167070000, 0.9805930000, 1.4669700000, 2.9227500000, 7.2871200000", \
-                        "0.8019130000, 0.8218830000, 0.8781800000, 1.0421200000, 1.5284700000, 2.9842400000, 7.3486100000", \
-                        "0.9376700000, 0.9576430000, 1.0139900000, 1.1779500000, 1.6643100000, 3.1200200000, 7.4844100000", \
-                        "1.1676200000, 1.1876100000, 1.2439000000, 1.4078200000, 1.8942000000, 3.3499600000, 7.7143500000", \
-                        "1.5044300000, 1.5244000000, 1.5807300000, 1.7446500000, 2.2310300000, 3.6868300000, 8.0512000000");
+                    values("0.7111700000, 0.7311410000, 0.7874470000, 0.9513570000, 1.4377500000, 2.8936400000, 7.2579100000", \
+                        "0.7187520000, 0.7387180000, 0.7950400000, 0.9589900000, 1.4453600000, 2.9012500000, 7.2655000000", \
+                        "0.7403930000, 0.7603880000, 0.8167000000, 0.9805940000, 1.4669500000, 2.9229000000, 7.2871100000", \
+                        "0.8018950000, 0.8218670000, 0.8781890000, 1.0420800000, 1.5284900000, 2.9843300000, 7.3486600000", \
+                        "0.9376690000, 0.9576920000, 1.0139600000, 1.1779800000, 1.6643400000, 3.1202300000, 7.4844800000", \
+                        "1.1673400000, 1.1872800000, 1.2436400000, 1.4075600000, 1.8939200000, 3.3498300000, 7.7140900000", \
+                        "1.5037200000, 1.5236700000, 1.5799900000, 1.7439100000, 2.2303300000, 3.6862400000, 8.0504500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0303035000, 0.0417773000, 0.0743681000, 0.1732660000, 0.4815280000, 1.4143200000, 4.2118400000", \
-                        "0.0302898000, 0.0417419000, 0.0743863000, 0.1732690000, 0.4815210000, 1.4143200000, 4.2118500000", \
-                        "0.0302659000, 0.0417556000, 0.0743967000, 0.1732720000, 0.4815270000, 1.4143300000, 4.2118300000", \
-                        "0.0302922000, 0.0417796000, 0.0744026000, 0.1732900000, 0.4815260000, 1.4143700000, 4.2118400000", \
-                        "0.0302931000, 0.0417503000, 0.0744188000, 0.1732740000, 0.4815260000, 1.4143500000, 4.2118300000", \
-                        "0.0302991000, 0.0417566000, 0.0744070000, 0.1732920000, 0.4815270000, 1.4143600000, 4.2118500000", \
-                        "0.0303352000, 0.0417640000, 0.0744228000, 0.1732790000, 0.4815210000, 1.4143500000, 4.2118500000");
+                    values("0.0302756000, 0.0417523000, 0.0744026000, 0.1732610000, 0.4815730000, 1.4148600000, 4.2123200000", \
+                        "0.0302997000, 0.0417860000, 0.0744242000, 0.1732700000, 0.4815640000, 1.4148000000, 4.2122800000", \
+                        "0.0303022000, 0.0417387000, 0.0744225000, 0.1732650000, 0.4815610000, 1.4145200000, 4.2121600000", \
+                        "0.0302908000, 0.0417778000, 0.0743851000, 0.1732900000, 0.4815570000, 1.4147800000, 4.2124100000", \
+                        "0.0302880000, 0.0417774000, 0.0743853000, 0.1732600000, 0.4815570000, 1.4148400000, 4.2124100000", \
+                        "0.0302762000, 0.0417440000, 0.0744081000, 0.1732630000, 0.4815570000, 1.4145500000, 4.2122500000", \
+                        "0.0303158000, 0.0417657000, 0.0744038000, 0.1732980000, 0.4815620000, 1.4146900000, 4.2122000000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0453507000, 0.0693849000, 0.1443000000, 0.3730990000, 1.0608200000, 3.1237400000, 9.3091400000", \
-                        "0.0454052000, 0.0693813000, 0.1442810000, 0.3731180000, 1.0608200000, 3.1237400000, 9.3091500000", \
-                        "0.0453532000, 0.0693587000, 0.1442420000, 0.3731180000, 1.0608200000, 3.1237400000, 9.3091500000", \
-                        "0.0454138000, 0.0693604000, 0.1442410000, 0.3731180000, 1.0608200000, 3.1237400000, 9.3091500000", \
-                        "0.0454235000, 0.0693615000, 0.1442510000, 0.3730890000, 1.0608200000, 3.1237400000, 9.3091500000", \
-                        "0.0454298000, 0.0693231000, 0.1442460000, 0.3730360000, 1.0607800000, 3.1237400000, 9.3091500000", \
-                        "0.0453370000, 0.0693971000, 0.1443140000, 0.3731180000, 1.0608300000, 3.1237500000, 9.3091500000");
+                    values("0.0454031000, 0.0693443000, 0.1442440000, 0.3731100000, 1.0609900000, 3.1244800000, 9.3093500000", \
+                        "0.0453787000, 0.0693522000, 0.1442800000, 0.3730990000, 1.0609900000, 3.1245300000, 9.3093200000", \
+                        "0.0453530000, 0.0693831000, 0.1442950000, 0.3731180000, 1.0609900000, 3.1245300000, 9.3093500000", \
+                        "0.0454017000, 0.0693919000, 0.1442430000, 0.3731100000, 1.0609900000, 3.1243400000, 9.3092700000", \
+                        "0.0454147000, 0.0693865000, 0.1442660000, 0.3731180000, 1.0610100000, 3.1244800000, 9.3093500000", \
+                        "0.0454018000, 0.0693398000, 0.1443020000, 0.3730850000, 1.0610600000, 3.1245200000, 9.3093400000", \
+                        "0.0454012000, 0.0693980000, 0.1442740000, 0.3731180000, 1.0610100000, 3.1245000000, 9.3093600000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -469,49 +469,49 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.4038310000, 0.4241320000, 0.4809070000, 0.6455940000, 1.1315200000, 2.5856800000, 6.9449600000", \
-                        "0.4111470000, 0.4314470000, 0.4882620000, 0.6529130000, 1.1388100000, 2.5930000000, 6.9523000000", \
-                        "0.4349160000, 0.4551930000, 0.5120080000, 0.6766750000, 1.1625800000, 2.6167500000, 6.9760500000", \
-                        "0.5069110000, 0.5272230000, 0.5840290000, 0.7486740000, 1.2345800000, 2.6887500000, 7.0480400000", \
-                        "0.7157030000, 0.7360200000, 0.7928460000, 0.9574530000, 1.4434000000, 2.8975400000, 7.2568300000", \
-                        "1.2383500000, 1.2590200000, 1.3159900000, 1.4811000000, 1.9674200000, 3.4217600000, 7.7811100000", \
-                        "2.2572300000, 2.2800000000, 2.3378700000, 2.5032800000, 2.9909000000, 4.4456400000, 8.8050800000");
+                    values("0.4038330000, 0.4241540000, 0.4809680000, 0.6456180000, 1.1315600000, 2.5858300000, 6.9450500000", \
+                        "0.4111360000, 0.4314510000, 0.4882700000, 0.6529210000, 1.1388300000, 2.5931400000, 6.9523500000", \
+                        "0.4348770000, 0.4551930000, 0.5120010000, 0.6766690000, 1.1625800000, 2.6169100000, 6.9761000000", \
+                        "0.5069070000, 0.5271970000, 0.5839950000, 0.7486800000, 1.2346100000, 2.6889300000, 7.0481200000", \
+                        "0.7156550000, 0.7359410000, 0.7927480000, 0.9573660000, 1.4433500000, 2.8976400000, 7.2568200000", \
+                        "1.2379300000, 1.2586100000, 1.3155600000, 1.4807000000, 1.9670300000, 3.4214100000, 7.7806900000", \
+                        "2.2710900000, 2.2945700000, 2.3533900000, 2.5185500000, 3.0046600000, 4.4585900000, 8.8169400000");
                 }
                 related_pin : "RESET_B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0465729000, 0.0707396000, 0.1456150000, 0.3737240000, 1.0597300000, 3.1203300000, 9.2989400000", \
-                        "0.0466173000, 0.0707439000, 0.1455960000, 0.3737380000, 1.0597300000, 3.1203300000, 9.2989400000", \
-                        "0.0466714000, 0.0707456000, 0.1455960000, 0.3737870000, 1.0597200000, 3.1203200000, 9.2989500000", \
-                        "0.0466373000, 0.0706571000, 0.1456130000, 0.3737270000, 1.0597200000, 3.1203300000, 9.2989500000", \
-                        "0.0466347000, 0.0707113000, 0.1456390000, 0.3737360000, 1.0597200000, 3.1203300000, 9.2989400000", \
-                        "0.0489387000, 0.0723949000, 0.1466000000, 0.3743210000, 1.0598100000, 3.1203400000, 9.2989500000", \
-                        "0.0581467000, 0.0792579000, 0.1492680000, 0.3760040000, 1.0609500000, 3.1204900000, 9.2989500000");
+                    values("0.0466392000, 0.0706967000, 0.1456690000, 0.3737630000, 1.0603600000, 3.1211400000, 9.2992300000", \
+                        "0.0466451000, 0.0707453000, 0.1456810000, 0.3737860000, 1.0603900000, 3.1211400000, 9.2992300000", \
+                        "0.0466541000, 0.0707385000, 0.1456800000, 0.3737710000, 1.0604300000, 3.1210400000, 9.2992300000", \
+                        "0.0466743000, 0.0707293000, 0.1456650000, 0.3737770000, 1.0603800000, 3.1210800000, 9.2992300000", \
+                        "0.0466633000, 0.0707338000, 0.1456790000, 0.3737730000, 1.0603500000, 3.1211300000, 9.2992300000", \
+                        "0.0489846000, 0.0724471000, 0.1465940000, 0.3743570000, 1.0601100000, 3.1209100000, 9.2992300000", \
+                        "0.0603401000, 0.0812941000, 0.1507420000, 0.3759860000, 1.0611700000, 3.1212600000, 9.2991800000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "preset";
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0028431625;
+            capacitance : 0.0028896969;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0028429812;
+            fall_capacitance : 0.0028429875;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0031410880, 0.0031299760, 0.0031266320, 0.0031254760, 0.0031319080, 0.0031421840, 0.0031574320");
+                    values("0.0031412280, 0.0031299800, 0.0031266400, 0.0031254760, 0.0031306640, 0.0031412720, 0.0031564480");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0031001640, -0.0031011680, -0.0030976720, -0.0030958640, -0.0030935000, -0.0030898480, -0.0030898720");
+                    values("-0.0030999840, -0.0031010240, -0.0030976680, -0.0030960880, -0.0030940960, -0.0030920320, -0.0030896320");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0028433437;
+            rise_capacitance : 0.0029364062;
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
@@ -539,7 +539,7 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.4663740000, 4.1666666667, 8.3333333333");
+                    values("0.4683280000, 4.1666666667, 8.3333333333");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

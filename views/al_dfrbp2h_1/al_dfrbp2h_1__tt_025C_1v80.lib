@@ -97,11 +97,11 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0179842320;
+            value : 0.0179842140;
             when : "RESET_B&!CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0142493940;
+            value : 0.0142525800;
             when : "RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
@@ -121,7 +121,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "RESET_B&CLK&D&!Q&Q_N";
         }
         area : 2.5024000000;
-        cell_leakage_power : 0.0153961350;
+        cell_leakage_power : 0.0153963990;
         ff ("IQ","IQ_N") {
             clear : "!RESET_B";
             clocked_on : "CLK";
@@ -148,24 +148,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018595389;
+            capacitance : 0.0018595972;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018594667;
+            fall_capacitance : 0.0018595056;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0209705400, 0.0208372500, 0.0206514900, 0.0204578100, 0.0203142600, 0.0204210900, 0.0211284900");
+                    values("0.0209703600, 0.0208369800, 0.0206506800, 0.0204584400, 0.0203148000, 0.0204197400, 0.0211270500");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0158362380, 0.0157700520, 0.0156410190, 0.0154032210, 0.0151887150, 0.0152148960, 0.0158851080");
+                    values("0.0158360850, 0.0157695030, 0.0156406590, 0.0154032750, 0.0151880940, 0.0152154810, 0.0158899140");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018596111;
+            rise_capacitance : 0.0018596889;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -182,24 +182,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             }
         }
         pin ("D") {
-            capacitance : 0.0015809722;
+            capacitance : 0.0015810389;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015759833;
+            fall_capacitance : 0.0015760778;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0101291715, 0.0100819665, 0.0100215225, 0.0099605115, 0.0099112050, 0.0098885295, 0.0100030815");
+                    values("0.0101291670, 0.0100821510, 0.0100213155, 0.0099603495, 0.0099113895, 0.0098859825, 0.0099996615");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0064226475, 0.0063934920, 0.0063605430, 0.0063105525, 0.0062509455, 0.0062183745, 0.0063313470");
+                    values("0.0064223280, 0.0063932760, 0.0063603585, 0.0063104040, 0.0062505675, 0.0062186490, 0.0063309870");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015859611;
+            rise_capacitance : 0.0015860000;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -246,45 +246,45 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0237020220, 0.0224490312, 0.0191192094, 0.0101865708, -0.0137130660, -0.0768642840, -0.2428482780", \
-                        "0.0236998080, 0.0224466372, 0.0191164554, 0.0101852568, -0.0137147400, -0.0768655980, -0.2428531920", \
-                        "0.0236943810, 0.0224404902, 0.0191103084, 0.0101780298, -0.0137225070, -0.0768717450, -0.2428575390", \
-                        "0.0237039390, 0.0224502282, 0.0191169864, 0.0101863278, -0.0137136690, -0.0768639870, -0.2428460010", \
-                        "0.0237668850, 0.0225140742, 0.0191826324, 0.0102503538, -0.0136496430, -0.0768035610, -0.2427798150", \
-                        "0.0238685040, 0.0226149732, 0.0192826314, 0.0103490928, -0.0135492840, -0.0767066220, -0.2426816160", \
-                        "0.0240180120, 0.0227646612, 0.0194315994, 0.0104969808, -0.0134003160, -0.0765659340, -0.2425537080");
+                    values("0.0237019950, 0.0224486442, 0.0191191824, 0.0101867238, -0.0137111130, -0.0768682710, -0.2428495650", \
+                        "0.0237023370, 0.0224479062, 0.0191180844, 0.0101863458, -0.0137143710, -0.0768675690, -0.2428584030", \
+                        "0.0236945610, 0.0224408502, 0.0191106684, 0.0101789298, -0.0137223270, -0.0768757050, -0.2428703190", \
+                        "0.0237049650, 0.0224512542, 0.0191210724, 0.0101875338, -0.0137128230, -0.0768647610, -0.2428543350", \
+                        "0.0237718260, 0.0225184752, 0.0191864934, 0.0102540348, -0.0136434420, -0.0767953800, -0.2427817140", \
+                        "0.0238792590, 0.0226248282, 0.0192926664, 0.0103594878, -0.0135370890, -0.0766832670, -0.2426627610", \
+                        "0.0240396660, 0.0227855952, 0.0194518134, 0.0105220548, -0.0133757820, -0.0765169200, -0.2424915540");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0277444620, 0.0291021912, 0.0326638494, 0.0419943708, 0.0663813540, 0.1303331760, 0.2985337620", \
-                        "0.0277469280, 0.0291046572, 0.0326670354, 0.0419946768, 0.0663841800, 0.1303345620, 0.2985333480", \
-                        "0.0277472610, 0.0291049902, 0.0326668284, 0.0419944698, 0.0663803730, 0.1303303950, 0.2985327810", \
-                        "0.0276916590, 0.0290488482, 0.0326110464, 0.0419394078, 0.0663242310, 0.1302729930, 0.2984735790", \
-                        "0.0276017850, 0.0289611342, 0.0325204524, 0.0418470138, 0.0662289570, 0.1301760990, 0.2983730850", \
-                        "0.0275199840, 0.0288755532, 0.0324323514, 0.0417571128, 0.0661361760, 0.1300779180, 0.2982731040", \
-                        "0.0274302720, 0.0287854812, 0.0323390394, 0.0416542608, 0.0660317040, 0.1299675060, 0.2981554920");
+                    values("0.0277442550, 0.0291028842, 0.0326643624, 0.0419947038, 0.0663638670, 0.1302721290, 0.2984439150", \
+                        "0.0277472970, 0.0291059262, 0.0326675844, 0.0419973858, 0.0663678090, 0.1302757110, 0.2984492970", \
+                        "0.0277476210, 0.0291057102, 0.0326666484, 0.0419959098, 0.0663636330, 0.1302695550, 0.2984467410", \
+                        "0.0276917850, 0.0290518542, 0.0326120724, 0.0419413338, 0.0663074370, 0.1302117390, 0.2983871250", \
+                        "0.0276117660, 0.0289694952, 0.0325288134, 0.0418546548, 0.0662203980, 0.1301209200, 0.2982963060", \
+                        "0.0275399190, 0.0288969282, 0.0324555264, 0.0417754278, 0.0661395510, 0.1300395330, 0.2982077190", \
+                        "0.0274666860, 0.0288244152, 0.0323786934, 0.0416942748, 0.0660520980, 0.1299411000, 0.2981092860");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0274074030, 0.0261527922, 0.0228271104, 0.0139290318, -0.0098428050, -0.0728221230, -0.2386518570", \
-                        "0.0272904435, 0.0260354727, 0.0227099709, 0.0138153123, -0.0099549045, -0.0729358425, -0.2387689965", \
-                        "0.0271499130, 0.0258956622, 0.0225703404, 0.0136756818, -0.0100918350, -0.0730736730, -0.2389120470", \
-                        "0.0270259740, 0.0257654232, 0.0224329014, 0.0135369828, -0.0102222540, -0.0731976120, -0.2390385060", \
-                        "0.0268657020, 0.0255956112, 0.0222438294, 0.0133335108, -0.0103992660, -0.0733377240, -0.2391604380", \
-                        "0.0266611005, 0.0253676097, 0.0219803679, 0.0130309893, -0.0106825275, -0.0735471855, -0.2393227395", \
-                        "0.0270423270, 0.0257193162, 0.0222703344, 0.0132422958, -0.0105250410, -0.0733607190, -0.2390723730");
+                    values("0.0345210525, 0.0332561817, 0.0299122749, 0.0209928663, -0.0028032255, -0.0657978435, -0.2316546225", \
+                        "0.0343931175, 0.0331287417, 0.0297851499, 0.0208697913, -0.0029250405, -0.0659177235, -0.2317720725", \
+                        "0.0342367020, 0.0329711112, 0.0296274294, 0.0207136458, -0.0030793860, -0.0660709440, -0.2319305580", \
+                        "0.0341021655, 0.0328325697, 0.0294843429, 0.0205669593, -0.0032162175, -0.0662021955, -0.2320609545", \
+                        "0.0339808995, 0.0327054087, 0.0293386869, 0.0204123033, -0.0033372135, -0.0662806215, -0.2321212905", \
+                        "0.0338370480, 0.0325413072, 0.0291481704, 0.0201973068, -0.0035309250, -0.0663967530, -0.2321902170", \
+                        "0.0342842940, 0.0329593932, 0.0295077114, 0.0204832728, -0.0032958990, -0.0661430070, -0.2318817510");
                 }
                 related_pin : "RESET_B";
                 rise_power ("scalar") {
                     values("0.0000000000");
                 }
             }
-            max_capacitance : 0.1192073410;
+            max_capacitance : 0.1191467179;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -293,47 +293,47 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.3981350000, 0.4040290000, 0.4175920000, 0.4464330000, 0.5061830000, 0.6398460000, 0.9754440000", \
-                        "0.4028200000, 0.4087200000, 0.4222720000, 0.4511220000, 0.5108600000, 0.6445480000, 0.9801350000", \
-                        "0.4137870000, 0.4197010000, 0.4332520000, 0.4620900000, 0.5218460000, 0.6555190000, 0.9911170000", \
-                        "0.4389880000, 0.4448850000, 0.4584450000, 0.4872870000, 0.5470420000, 0.6807130000, 1.0163200000", \
-                        "0.4828470000, 0.4887530000, 0.5023170000, 0.5311580000, 0.5909130000, 0.7245940000, 1.0602100000", \
-                        "0.5403900000, 0.5462900000, 0.5598630000, 0.5887070000, 0.6484680000, 0.7821630000, 1.1178000000", \
-                        "0.6020400000, 0.6079460000, 0.6215140000, 0.6503610000, 0.7101400000, 0.8438210000, 1.1795000000");
+                    values("0.3981340000, 0.4040280000, 0.4176000000, 0.4464370000, 0.5061870000, 0.6398550000, 0.9754460000", \
+                        "0.4028160000, 0.4087170000, 0.4222810000, 0.4511240000, 0.5108720000, 0.6445340000, 0.9801400000", \
+                        "0.4137860000, 0.4196890000, 0.4332500000, 0.4620830000, 0.5218340000, 0.6555050000, 0.9911110000", \
+                        "0.4389760000, 0.4448790000, 0.4584340000, 0.4872810000, 0.5470360000, 0.6807080000, 1.0163200000", \
+                        "0.4828400000, 0.4887430000, 0.5023050000, 0.5311480000, 0.5909050000, 0.7245790000, 1.0602000000", \
+                        "0.5403930000, 0.5462850000, 0.5598550000, 0.5887020000, 0.6484560000, 0.7821540000, 1.1177800000", \
+                        "0.6018640000, 0.6077660000, 0.6213300000, 0.6501830000, 0.7099620000, 0.8436550000, 1.1793100000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.3294480000, 0.3374090000, 0.3574480000, 0.4075810000, 0.5354420000, 0.8679710000, 1.7401000000", \
-                        "0.3341310000, 0.3420880000, 0.3621150000, 0.4122440000, 0.5401230000, 0.8726510000, 1.7447700000", \
-                        "0.3450090000, 0.3529760000, 0.3729920000, 0.4231260000, 0.5509920000, 0.8835040000, 1.7556500000", \
-                        "0.3695710000, 0.3775400000, 0.3975700000, 0.4476960000, 0.5755550000, 0.9080740000, 1.7802000000", \
-                        "0.4138900000, 0.4218650000, 0.4418890000, 0.4919980000, 0.6198530000, 0.9523550000, 1.8244800000", \
-                        "0.4737550000, 0.4817250000, 0.5017480000, 0.5518820000, 0.6797440000, 1.0122300000, 1.8843400000", \
-                        "0.5409530000, 0.5489170000, 0.5689500000, 0.6190630000, 0.7469600000, 1.0794700000, 1.9515700000");
+                    values("0.3294410000, 0.3374120000, 0.3574420000, 0.4075750000, 0.5354340000, 0.8679520000, 1.7401300000", \
+                        "0.3341230000, 0.3420940000, 0.3621260000, 0.4122520000, 0.5401210000, 0.8726460000, 1.7448200000", \
+                        "0.3450040000, 0.3529770000, 0.3729870000, 0.4231280000, 0.5509830000, 0.8835140000, 1.7556900000", \
+                        "0.3695790000, 0.3775500000, 0.3975670000, 0.4477000000, 0.5755660000, 0.9080680000, 1.7802600000", \
+                        "0.4139050000, 0.4218750000, 0.4418870000, 0.4919960000, 0.6198700000, 0.9523820000, 1.8245500000", \
+                        "0.4737900000, 0.4817490000, 0.5017860000, 0.5518960000, 0.6797640000, 1.0122800000, 1.8844100000", \
+                        "0.5408070000, 0.5487640000, 0.5687930000, 0.6189270000, 0.7467960000, 1.0793000000, 1.9514200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0488000000, 0.0526822000, 0.0624967000, 0.0867446000, 0.1474640000, 0.3096170000, 0.7545010000", \
-                        "0.0487976000, 0.0526724000, 0.0624897000, 0.0867678000, 0.1474640000, 0.3096140000, 0.7545810000", \
-                        "0.0488039000, 0.0526665000, 0.0624924000, 0.0867460000, 0.1474610000, 0.3096230000, 0.7545860000", \
-                        "0.0488096000, 0.0526846000, 0.0625061000, 0.0867550000, 0.1474600000, 0.3096230000, 0.7545860000", \
-                        "0.0488039000, 0.0526813000, 0.0625101000, 0.0867425000, 0.1474590000, 0.3096130000, 0.7544930000", \
-                        "0.0488226000, 0.0527013000, 0.0625148000, 0.0867000000, 0.1474840000, 0.3096230000, 0.7545740000", \
-                        "0.0488253000, 0.0526899000, 0.0624844000, 0.0867361000, 0.1474510000, 0.3096150000, 0.7545770000");
+                    values("0.0488002000, 0.0526825000, 0.0624707000, 0.0867447000, 0.1474630000, 0.3096220000, 0.7548060000", \
+                        "0.0488013000, 0.0526779000, 0.0624794000, 0.0867272000, 0.1474640000, 0.3096230000, 0.7547270000", \
+                        "0.0488027000, 0.0526805000, 0.0624894000, 0.0867693000, 0.1474660000, 0.3096240000, 0.7548040000", \
+                        "0.0488002000, 0.0526875000, 0.0624911000, 0.0867679000, 0.1474620000, 0.3096330000, 0.7547390000", \
+                        "0.0487944000, 0.0526823000, 0.0625072000, 0.0867430000, 0.1474580000, 0.3096200000, 0.7546270000", \
+                        "0.0488044000, 0.0526641000, 0.0625054000, 0.0867378000, 0.1474870000, 0.3096230000, 0.7547480000", \
+                        "0.0488068000, 0.0526821000, 0.0624831000, 0.0867667000, 0.1474540000, 0.3096190000, 0.7547860000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0676557000, 0.0766784000, 0.1006850000, 0.1664950000, 0.3448260000, 0.8179680000, 2.0643300000", \
-                        "0.0676576000, 0.0766872000, 0.1006840000, 0.1664950000, 0.3448260000, 0.8179760000, 2.0643300000", \
-                        "0.0676580000, 0.0766935000, 0.1006820000, 0.1664950000, 0.3449040000, 0.8179730000, 2.0643400000", \
-                        "0.0676569000, 0.0766925000, 0.1006760000, 0.1664950000, 0.3448260000, 0.8179760000, 2.0643400000", \
-                        "0.0676613000, 0.0766927000, 0.1006740000, 0.1665100000, 0.3448270000, 0.8179730000, 2.0643300000", \
-                        "0.0676689000, 0.0767022000, 0.1006920000, 0.1665130000, 0.3448270000, 0.8179770000, 2.0643300000", \
-                        "0.0677016000, 0.0767368000, 0.1007070000, 0.1665070000, 0.3448440000, 0.8179620000, 2.0643300000");
+                    values("0.0676558000, 0.0766940000, 0.1006850000, 0.1664950000, 0.3448160000, 0.8186690000, 2.0650700000", \
+                        "0.0676573000, 0.0766936000, 0.1006840000, 0.1664950000, 0.3448550000, 0.8186670000, 2.0650500000", \
+                        "0.0676583000, 0.0766935000, 0.1006820000, 0.1664920000, 0.3448570000, 0.8186690000, 2.0649700000", \
+                        "0.0676593000, 0.0766970000, 0.1006740000, 0.1664860000, 0.3448580000, 0.8186670000, 2.0650000000", \
+                        "0.0676577000, 0.0766927000, 0.1006810000, 0.1664950000, 0.3448670000, 0.8185290000, 2.0650400000", \
+                        "0.0676710000, 0.0766932000, 0.1006880000, 0.1665120000, 0.3448470000, 0.8186710000, 2.0651100000", \
+                        "0.0677054000, 0.0767383000, 0.1007040000, 0.1665290000, 0.3448800000, 0.8185670000, 2.0648700000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -342,24 +342,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.2069610000, 0.2135440000, 0.2287380000, 0.2614040000, 0.3223490000, 0.4520780000, 0.7867600000", \
-                        "0.2118640000, 0.2184460000, 0.2336520000, 0.2663350000, 0.3272870000, 0.4570160000, 0.7916980000", \
-                        "0.2246420000, 0.2312150000, 0.2464100000, 0.2790850000, 0.3400560000, 0.4697920000, 0.8044710000", \
-                        "0.2562860000, 0.2628440000, 0.2779930000, 0.3106720000, 0.3716500000, 0.5013840000, 0.8360630000", \
-                        "0.3316320000, 0.3381500000, 0.3532540000, 0.3858710000, 0.4468620000, 0.5766470000, 0.9113540000", \
-                        "0.4971720000, 0.5041980000, 0.5202770000, 0.5541390000, 0.6151680000, 0.7449360000, 1.0796400000", \
-                        "0.7817240000, 0.7909130000, 0.8117910000, 0.8535750000, 0.9175600000, 1.0475400000, 1.3821600000");
+                    values("0.2069570000, 0.2135440000, 0.2287380000, 0.2614070000, 0.3223800000, 0.4580470000, 0.7942790000", \
+                        "0.2118670000, 0.2184430000, 0.2336450000, 0.2663270000, 0.3273150000, 0.4629890000, 0.7991990000", \
+                        "0.2246440000, 0.2312180000, 0.2464090000, 0.2790910000, 0.3400750000, 0.4757640000, 0.8119470000", \
+                        "0.2562790000, 0.2628440000, 0.2780010000, 0.3106640000, 0.3716470000, 0.5074870000, 0.8434760000", \
+                        "0.3316310000, 0.3381490000, 0.3532460000, 0.3858580000, 0.4468600000, 0.5831440000, 0.9185260000", \
+                        "0.4971660000, 0.5041980000, 0.5202640000, 0.5541350000, 0.6151700000, 0.7516300000, 1.0863000000", \
+                        "0.7815520000, 0.7907420000, 0.8116240000, 0.8534030000, 0.9209810000, 1.0571200000, 1.3915000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0554075000, 0.0597982000, 0.0709225000, 0.0946384000, 0.1476050000, 0.3037680000, 0.7521700000", \
-                        "0.0554028000, 0.0598031000, 0.0709328000, 0.0946310000, 0.1476220000, 0.3037680000, 0.7522330000", \
-                        "0.0554187000, 0.0598194000, 0.0709223000, 0.0946418000, 0.1476370000, 0.3037590000, 0.7522370000", \
-                        "0.0554107000, 0.0598109000, 0.0709483000, 0.0946485000, 0.1476300000, 0.3037590000, 0.7521750000", \
-                        "0.0553381000, 0.0597903000, 0.0709628000, 0.0946470000, 0.1475170000, 0.3037230000, 0.7522170000", \
-                        "0.0629826000, 0.0670460000, 0.0773359000, 0.0985225000, 0.1484540000, 0.3037160000, 0.7522310000", \
-                        "0.0897090000, 0.0944931000, 0.1047620000, 0.1200500000, 0.1578890000, 0.3056970000, 0.7526680000");
+                    values("0.0554007000, 0.0598054000, 0.0709110000, 0.0946625000, 0.1534340000, 0.3199810000, 0.7555720000", \
+                        "0.0554021000, 0.0598101000, 0.0709181000, 0.0946496000, 0.1534360000, 0.3199580000, 0.7555410000", \
+                        "0.0554145000, 0.0598103000, 0.0709355000, 0.0946656000, 0.1534870000, 0.3199500000, 0.7552900000", \
+                        "0.0554158000, 0.0598123000, 0.0709267000, 0.0946704000, 0.1538030000, 0.3197690000, 0.7552700000", \
+                        "0.0553547000, 0.0597914000, 0.0709427000, 0.0946483000, 0.1551890000, 0.3189530000, 0.7542890000", \
+                        "0.0629923000, 0.0670479000, 0.0773275000, 0.0985365000, 0.1597530000, 0.3165290000, 0.7531330000", \
+                        "0.0897147000, 0.0945040000, 0.1048130000, 0.1263720000, 0.1754690000, 0.3153170000, 0.7530000000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -373,25 +373,25 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0261912420, 0.0249691158, 0.0215990010, 0.0123986502, -0.0121878720, -0.0773413920, -0.2497768380", \
-                        "0.0261937080, 0.0249712218, 0.0216012870, 0.0123989562, -0.0121850460, -0.0773378460, -0.2497752720", \
-                        "0.0261938610, 0.0249713748, 0.0216007200, 0.0123987492, -0.0121886730, -0.0773409330, -0.2497769190", \
-                        "0.0261382590, 0.0249159528, 0.0215458380, 0.0123440472, -0.0122448150, -0.0773974350, -0.2498346810", \
-                        "0.0260487450, 0.0248278788, 0.0214556040, 0.0122514732, -0.0123400890, -0.0774943290, -0.2499339150", \
-                        "0.0259667640, 0.0247428378, 0.0213689430, 0.0121640922, -0.0124292700, -0.0775862100, -0.2500272360", \
-                        "0.0258772320, 0.0246531258, 0.0212767110, 0.0120646602, -0.0125380620, -0.0777043620, -0.2501486280");
+                    values("0.0261908550, 0.0249694488, 0.0215996940, 0.0123988032, -0.0121878990, -0.0773424990, -0.2497847850", \
+                        "0.0261937170, 0.0249724908, 0.0216021960, 0.0124016652, -0.0121835970, -0.0773396370, -0.2497817430", \
+                        "0.0261944010, 0.0249720948, 0.0216014400, 0.0124001892, -0.0121879530, -0.0773443530, -0.2497839390", \
+                        "0.0261385650, 0.0249184188, 0.0215474040, 0.0123459732, -0.0122439690, -0.0774007290, -0.2498408550", \
+                        "0.0260583660, 0.0248365998, 0.0214641450, 0.0122594742, -0.0123308280, -0.0774868680, -0.2499302340", \
+                        "0.0259868790, 0.0247643928, 0.0213921180, 0.0121852872, -0.0124073550, -0.0775671750, -0.2500143210", \
+                        "0.0259140060, 0.0246922398, 0.0213176250, 0.0121071942, -0.0124944480, -0.0776629080, -0.2501163540");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0253297620, 0.0267311358, 0.0303770610, 0.0398425302, 0.0646368480, 0.1297430280, 0.3015026820", \
-                        "0.0253277280, 0.0267282018, 0.0303743070, 0.0398401362, 0.0646358940, 0.1297444140, 0.3015022680", \
-                        "0.0253223010, 0.0267227748, 0.0303683400, 0.0398345292, 0.0646293870, 0.1297420470, 0.3015035010", \
-                        "0.0253316790, 0.0267323328, 0.0303762780, 0.0398417472, 0.0646409250, 0.1297602450, 0.3015342990", \
-                        "0.0253949850, 0.0267956388, 0.0304417440, 0.0399068532, 0.0647080110, 0.1298523510, 0.3016552050", \
-                        "0.0254971440, 0.0268970778, 0.0305430030, 0.0400068522, 0.0648157500, 0.1300115700, 0.3019008240", \
-                        "0.0256459320, 0.0270464058, 0.0306894510, 0.0401507802, 0.0649609380, 0.1302179580, 0.3023088120");
+                    values("0.0253297350, 0.0267307488, 0.0303775740, 0.0398428632, 0.0645345810, 0.1296045810, 0.3014830350", \
+                        "0.0253300770, 0.0267292908, 0.0303759360, 0.0398412252, 0.0645320430, 0.1296063630, 0.3014758170", \
+                        "0.0253224810, 0.0267231348, 0.0303706800, 0.0398341692, 0.0645260670, 0.1296020070, 0.3014732610", \
+                        "0.0253328850, 0.0267333588, 0.0303794640, 0.0398447532, 0.0645373710, 0.1296215910, 0.3015072450", \
+                        "0.0253997460, 0.0268002198, 0.0304457850, 0.0399107142, 0.0646083720, 0.1297143720, 0.3016288260", \
+                        "0.0255080790, 0.0269078328, 0.0305523180, 0.0400071672, 0.0647195850, 0.1298795850, 0.3018822390", \
+                        "0.0256675860, 0.0270676998, 0.0307085850, 0.0401690142, 0.0648439920, 0.1300979520, 0.3023004060");
                 }
             }
             internal_power () {
@@ -402,16 +402,16 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0290356830, 0.0304357968, 0.0340862220, 0.0435666312, 0.0684010890, 0.1335933090, 0.3054645630", \
-                        "0.0289190835, 0.0303182973, 0.0339685425, 0.0434473317, 0.0682830495, 0.1334763495, 0.3053476035", \
-                        "0.0287796330, 0.0301801068, 0.0338307120, 0.0433093212, 0.0681432390, 0.1333381590, 0.3052148130", \
-                        "0.0286573140, 0.0300561678, 0.0337056930, 0.0431828622, 0.0680158800, 0.1332228600, 0.3051013140", \
-                        "0.0285047820, 0.0299038158, 0.0335542410, 0.0430317702, 0.0678642480, 0.1330771680, 0.3049754220", \
-                        "0.0283115205, 0.0297029943, 0.0333411795, 0.0428079087, 0.0676493865, 0.1328999265, 0.3048485805", \
-                        "0.0287066070, 0.0300858408, 0.0336986460, 0.0431628552, 0.0680014530, 0.1333198530, 0.3054143070");
+                    values("0.0361581075, 0.0375587613, 0.0412127865, 0.0506848707, 0.0754120035, 0.1405640835, 0.3125271375", \
+                        "0.0360302175, 0.0374316363, 0.0410844015, 0.0505580607, 0.0752858685, 0.1404415035, 0.3124099575", \
+                        "0.0358744770, 0.0372756708, 0.0409294260, 0.0504016902, 0.0751277430, 0.1402885530, 0.3122588070", \
+                        "0.0357421905, 0.0371422593, 0.0407951145, 0.0502653087, 0.0749916765, 0.1401562215, 0.3121363755", \
+                        "0.0356265045, 0.0370278333, 0.0406762785, 0.0501405327, 0.0748708605, 0.1400443605, 0.3120425145", \
+                        "0.0354880530, 0.0368793018, 0.0405157320, 0.0499749462, 0.0747177840, 0.1399268340, 0.3119704380", \
+                        "0.0359473590, 0.0373239828, 0.0409326930, 0.0503959122, 0.0751123350, 0.1403958600, 0.3125771640");
                 }
             }
-            max_capacitance : 0.0808286567;
+            max_capacitance : 0.0808055765;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -420,47 +420,47 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.3543790000, 0.3616280000, 0.3770560000, 0.4104260000, 0.4904400000, 0.6988710000, 1.2500200000", \
-                        "0.3590510000, 0.3662970000, 0.3817210000, 0.4150880000, 0.4951220000, 0.7035540000, 1.2547000000", \
-                        "0.3699270000, 0.3771810000, 0.3925990000, 0.4259720000, 0.5059880000, 0.7144150000, 1.2655800000", \
-                        "0.3945060000, 0.4017440000, 0.4171810000, 0.4505440000, 0.5305540000, 0.7389920000, 1.2901400000", \
-                        "0.4388050000, 0.4460690000, 0.4615000000, 0.4948510000, 0.5748570000, 0.7832890000, 1.3344300000", \
-                        "0.4986760000, 0.5059310000, 0.5213690000, 0.5547350000, 0.6347440000, 0.8431670000, 1.3943000000", \
-                        "0.5658930000, 0.5731260000, 0.5885700000, 0.6219310000, 0.7019620000, 0.9103840000, 1.4615200000");
+                    values("0.3543720000, 0.3616170000, 0.3770500000, 0.4104200000, 0.4904240000, 0.6988560000, 1.2500900000", \
+                        "0.3590430000, 0.3662990000, 0.3817330000, 0.4150980000, 0.4951190000, 0.7035570000, 1.2547700000", \
+                        "0.3699280000, 0.3771810000, 0.3925980000, 0.4259740000, 0.5059820000, 0.7144200000, 1.2656300000", \
+                        "0.3944950000, 0.4017560000, 0.4171740000, 0.4505480000, 0.5305660000, 0.7389950000, 1.2902200000", \
+                        "0.4388290000, 0.4460810000, 0.4614990000, 0.4948470000, 0.5748690000, 0.7833200000, 1.3345300000", \
+                        "0.4987110000, 0.5059680000, 0.5214000000, 0.5547500000, 0.6347670000, 0.8432160000, 1.3943900000", \
+                        "0.5657360000, 0.5729760000, 0.5884120000, 0.6217960000, 0.7017980000, 0.9102310000, 1.4613900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.4408720000, 0.4523770000, 0.4813390000, 0.5558120000, 0.7499790000, 1.2613300000, 2.6130600000", \
-                        "0.4455580000, 0.4570690000, 0.4860180000, 0.5605000000, 0.7546570000, 1.2660300000, 2.6177400000", \
-                        "0.4565250000, 0.4680500000, 0.4969990000, 0.5714710000, 0.7656410000, 1.2770000000, 2.6287100000", \
-                        "0.4817300000, 0.4932290000, 0.5221880000, 0.5966600000, 0.7908370000, 1.3021800000, 2.6539100000", \
-                        "0.5255850000, 0.5371020000, 0.5660580000, 0.6405360000, 0.8346910000, 1.3460700000, 2.6977900000", \
-                        "0.5831330000, 0.5946450000, 0.6236130000, 0.6980950000, 0.8922760000, 1.4036300000, 2.7553600000", \
-                        "0.6447780000, 0.6562890000, 0.6852560000, 0.7597210000, 0.9538980000, 1.4652300000, 2.8169800000");
+                    values("0.4408710000, 0.4523760000, 0.4813420000, 0.5558170000, 0.7499770000, 1.2613800000, 2.6132200000", \
+                        "0.4455510000, 0.4570650000, 0.4860300000, 0.5604930000, 0.7546630000, 1.2660600000, 2.6179100000", \
+                        "0.4565250000, 0.4680360000, 0.4969990000, 0.5714620000, 0.7656270000, 1.2770300000, 2.6288900000", \
+                        "0.4817100000, 0.4932250000, 0.5221800000, 0.5966600000, 0.7908330000, 1.3022200000, 2.6540400000", \
+                        "0.5255760000, 0.5370890000, 0.5660470000, 0.6405250000, 0.8346920000, 1.3460900000, 2.6979400000", \
+                        "0.5831320000, 0.5946420000, 0.6236050000, 0.6980820000, 0.8922690000, 1.4036700000, 2.7554900000", \
+                        "0.6446020000, 0.6561090000, 0.6850740000, 0.7595450000, 0.9537190000, 1.4651000000, 2.8169600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0192897000, 0.0251397000, 0.0396812000, 0.0770629000, 0.1791330000, 0.4568240000, 1.1943700000", \
-                        "0.0192697000, 0.0251406000, 0.0396990000, 0.0770637000, 0.1791330000, 0.4568110000, 1.1943600000", \
-                        "0.0192783000, 0.0251332000, 0.0397042000, 0.0770533000, 0.1791300000, 0.4568110000, 1.1943500000", \
-                        "0.0192862000, 0.0251345000, 0.0396856000, 0.0770636000, 0.1791320000, 0.4568110000, 1.1943500000", \
-                        "0.0192856000, 0.0251352000, 0.0396831000, 0.0770565000, 0.1791310000, 0.4568140000, 1.1943500000", \
-                        "0.0192946000, 0.0251318000, 0.0396633000, 0.0770336000, 0.1791380000, 0.4568170000, 1.1943400000", \
-                        "0.0192904000, 0.0251399000, 0.0396834000, 0.0770672000, 0.1791330000, 0.4568140000, 1.1943800000");
+                    values("0.0192897000, 0.0251346000, 0.0396813000, 0.0770640000, 0.1791190000, 0.4568190000, 1.1944800000", \
+                        "0.0192906000, 0.0251338000, 0.0396902000, 0.0770525000, 0.1791330000, 0.4568180000, 1.1944900000", \
+                        "0.0192748000, 0.0251332000, 0.0396758000, 0.0770550000, 0.1791340000, 0.4568190000, 1.1944900000", \
+                        "0.0192786000, 0.0251414000, 0.0396842000, 0.0770600000, 0.1791340000, 0.4568190000, 1.1944600000", \
+                        "0.0192722000, 0.0251306000, 0.0396680000, 0.0770633000, 0.1791320000, 0.4568280000, 1.1944800000", \
+                        "0.0192684000, 0.0251386000, 0.0396834000, 0.0770473000, 0.1791430000, 0.4568300000, 1.1944700000", \
+                        "0.0192813000, 0.0251502000, 0.0396941000, 0.0770609000, 0.1791280000, 0.4568240000, 1.1944300000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0308439000, 0.0449942000, 0.0839161000, 0.1889600000, 0.4676800000, 1.2050500000, 3.1558900000", \
-                        "0.0308407000, 0.0449650000, 0.0839399000, 0.1889440000, 0.4676800000, 1.2050600000, 3.1558800000", \
-                        "0.0308441000, 0.0449723000, 0.0839400000, 0.1889600000, 0.4676810000, 1.2050600000, 3.1558800000", \
-                        "0.0307875000, 0.0449954000, 0.0838956000, 0.1889600000, 0.4676810000, 1.2050600000, 3.1558800000", \
-                        "0.0308404000, 0.0449919000, 0.0839124000, 0.1889600000, 0.4676810000, 1.2050500000, 3.1558900000", \
-                        "0.0308413000, 0.0449720000, 0.0839140000, 0.1889590000, 0.4676960000, 1.2050600000, 3.1558800000", \
-                        "0.0308372000, 0.0449783000, 0.0839298000, 0.1889470000, 0.4676830000, 1.2050800000, 3.1558800000");
+                    values("0.0308432000, 0.0449943000, 0.0839378000, 0.1889600000, 0.4676830000, 1.2054500000, 3.1564700000", \
+                        "0.0308703000, 0.0449913000, 0.0839302000, 0.1889590000, 0.4676810000, 1.2054500000, 3.1562500000", \
+                        "0.0308361000, 0.0449940000, 0.0839193000, 0.1889430000, 0.4676830000, 1.2054500000, 3.1564600000", \
+                        "0.0308565000, 0.0449717000, 0.0839398000, 0.1889270000, 0.4676800000, 1.2054400000, 3.1566100000", \
+                        "0.0308488000, 0.0449513000, 0.0838980000, 0.1889600000, 0.4676810000, 1.2054500000, 3.1563800000", \
+                        "0.0308722000, 0.0449695000, 0.0839207000, 0.1889590000, 0.4676950000, 1.2054500000, 3.1566000000", \
+                        "0.0308407000, 0.0449899000, 0.0839339000, 0.1889420000, 0.4676820000, 1.2051500000, 3.1565600000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -469,49 +469,49 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.2531460000, 0.2649450000, 0.2943940000, 0.3695010000, 0.5633980000, 1.0737800000, 2.4227500000", \
-                        "0.2580470000, 0.2698470000, 0.2993040000, 0.3744080000, 0.5682960000, 1.0786800000, 2.4276400000", \
-                        "0.2708300000, 0.2826330000, 0.3120910000, 0.3871910000, 0.5810830000, 1.0914500000, 2.4404300000", \
-                        "0.3024940000, 0.3142910000, 0.3437300000, 0.4188450000, 0.6127050000, 1.1231200000, 2.4720700000", \
-                        "0.3778360000, 0.3896380000, 0.4190990000, 0.4941950000, 0.6880800000, 1.1984600000, 2.5474100000", \
-                        "0.5452350000, 0.5570920000, 0.5865630000, 0.6616430000, 0.8555740000, 1.3660700000, 2.7150800000", \
-                        "0.8371680000, 0.8495470000, 0.8790720000, 0.9544480000, 1.1486600000, 1.6593600000, 3.0084500000");
+                    values("0.2531400000, 0.2649410000, 0.2943990000, 0.3695050000, 0.5634120000, 1.0738100000, 2.4229000000", \
+                        "0.2580550000, 0.2698440000, 0.2992980000, 0.3744080000, 0.5682920000, 1.0787300000, 2.4277900000", \
+                        "0.2708400000, 0.2826380000, 0.3120920000, 0.3871900000, 0.5810830000, 1.0915000000, 2.4405800000", \
+                        "0.3024880000, 0.3142910000, 0.3437390000, 0.4188440000, 0.6127330000, 1.1231400000, 2.4722600000", \
+                        "0.3778350000, 0.3896380000, 0.4190900000, 0.4941710000, 0.6880810000, 1.1985100000, 2.5475400000", \
+                        "0.5452250000, 0.5570900000, 0.5865500000, 0.6616390000, 0.8555760000, 1.3661100000, 2.7152200000", \
+                        "0.8369980000, 0.8493810000, 0.8789040000, 0.9542920000, 1.1485000000, 1.6591900000, 3.0083900000");
                 }
                 related_pin : "RESET_B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0321948000, 0.0463755000, 0.0853241000, 0.1896080000, 0.4668630000, 1.2026900000, 3.1496800000", \
-                        "0.0321790000, 0.0463494000, 0.0853472000, 0.1896090000, 0.4668270000, 1.2027000000, 3.1496900000", \
-                        "0.0321838000, 0.0463783000, 0.0853539000, 0.1895810000, 0.4668030000, 1.2026900000, 3.1496900000", \
-                        "0.0321935000, 0.0463715000, 0.0853155000, 0.1896100000, 0.4667880000, 1.2027100000, 3.1496800000", \
-                        "0.0321722000, 0.0463173000, 0.0853342000, 0.1896020000, 0.4668630000, 1.2026800000, 3.1496900000", \
-                        "0.0327737000, 0.0467808000, 0.0855751000, 0.1896720000, 0.4668120000, 1.2027200000, 3.1496900000", \
-                        "0.0359183000, 0.0490511000, 0.0867110000, 0.1904380000, 0.4672080000, 1.2027600000, 3.1496900000");
+                    values("0.0321883000, 0.0463791000, 0.0855563000, 0.1903400000, 0.4675860000, 1.2030900000, 3.1503900000", \
+                        "0.0321955000, 0.0463789000, 0.0855600000, 0.1903360000, 0.4675820000, 1.2031000000, 3.1504100000", \
+                        "0.0321986000, 0.0463777000, 0.0855543000, 0.1902970000, 0.4675140000, 1.2030900000, 3.1504000000", \
+                        "0.0321990000, 0.0463772000, 0.0855403000, 0.1903180000, 0.4675310000, 1.2031000000, 3.1504100000", \
+                        "0.0321842000, 0.0463647000, 0.0855372000, 0.1902910000, 0.4675200000, 1.2030900000, 3.1504000000", \
+                        "0.0327738000, 0.0467813000, 0.0858581000, 0.1903560000, 0.4674830000, 1.2030900000, 3.1504200000", \
+                        "0.0359400000, 0.0490655000, 0.0867058000, 0.1909380000, 0.4677080000, 1.2029000000, 3.1503900000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "preset";
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0029513500;
+            capacitance : 0.0030022139;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0029510667;
+            fall_capacitance : 0.0029512389;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0040749570, 0.0040677165, 0.0040637070, 0.0040620060, 0.0040618980, 0.0040663395, 0.0040730130");
+                    values("0.0040769325, 0.0040685625, 0.0040640130, 0.0040622445, 0.0040629555, 0.0040652820, 0.0040710060");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0040534290, -0.0040482585, -0.0040444740, -0.0040427550, -0.0040418685, -0.0040398930, -0.0040364280");
+                    values("-0.0040532400, -0.0040479120, -0.0040446405, -0.0040427505, -0.0040418820, -0.0040404825, -0.0040369815");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0029516333;
+            rise_capacitance : 0.0030531889;
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
@@ -539,7 +539,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3013350000, 0.8333333333, 2.5000000000");
+                    values("0.3023120000, 0.8333333333, 2.5000000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

@@ -12,9 +12,9 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `Q = IQ`,
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0018595389 |
-| D | input | 0.0015809722 |
-| RESET_B | input | 0.0029513500 |
+| CLK | input | 0.0018595972 |
+| D | input | 0.0015810389 |
+| RESET_B | input | 0.0030022139 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -52,7 +52,7 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | RESET_B->Q cell_fall (clear) | ns | 0.3107 | 0.3234 | 0.96 |
 | CLK->Q_N cell_rise | ns | 0.5967 | 0.5300 | 1.13 |
 | CLK->Q_N cell_fall | ns | 0.4505 | 0.4482 | 1.01 |
-| CLK->Q_N rise_transition | ns | 0.1890 | 0.0930 | 2.03 |
+| CLK->Q_N rise_transition | ns | 0.1889 | 0.0930 | 2.03 |
 | CLK->Q_N fall_transition | ns | 0.0771 | 0.0551 | 1.40 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.4188 | 0.3785 | 1.11 |
 | setup D rise [0][0] | ns | 0.0970 | 0.0582 | 1.67 |
@@ -71,16 +71,16 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | min pulse width CLK high [1] | ns | 0.8333 | 0.8333 | 1.00 |
 | min pulse width CLK low [0] | ns | 0.3331 | 0.2093 | 1.59 |
 | min pulse width CLK low [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width RESET_B low [0] | ns | 0.3013 | 0.2324 | 1.30 |
+| min pulse width RESET_B low [0] | ns | 0.3023 | 0.2324 | 1.30 |
 | min pulse width RESET_B low [1] | ns | 0.8333 | 0.8333 | 1.00 |
 | CLK capacitance | pF | 0.0019 | 0.0018 | 1.04 |
 | D capacitance | pF | 0.0016 | 0.0020 | 0.80 |
-| RESET_B capacitance | pF | 0.0030 | 0.0036 | 0.83 |
+| RESET_B capacitance | pF | 0.0030 | 0.0036 | 0.84 |
 | CLK pin rise_power (output still) | pJ | 0.0154 | 0.0160 | - |
 | CLK pin fall_power (output still) | pJ | 0.0205 | 0.0245 | - |
 | CLK->Q rise_power | pJ | 0.0419 | 0.0146 | - |
 | CLK->Q fall_power | pJ | 0.0102 | 0.0157 | - |
-| Q max_capacitance | pF | 0.1192 | 0.1657 | 0.72 |
+| Q max_capacitance | pF | 0.1191 | 0.1657 | 0.72 |
 | Q_N max_capacitance | pF | 0.0808 | 0.1712 | 0.47 |
 | cell_leakage_power | nW | 0.0154 | 0.0124 | 1.25 |
 
@@ -95,7 +95,7 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q cell_rise | ns | 0.7800 | 0.8969 | 0.87 |
 | CLK->Q cell_fall | ns | 0.8360 | 1.0402 | 0.80 |
 | CLK->Q rise_transition | ns | 0.2916 | 0.2357 | 1.24 |
-| CLK->Q fall_transition | ns | 0.1579 | 0.2046 | 0.77 |
+| CLK->Q fall_transition | ns | 0.1580 | 0.2046 | 0.77 |
 | RESET_B->Q cell_fall (clear) | ns | 0.5455 | 0.7268 | 0.75 |
 | CLK->Q_N cell_rise | ns | 1.0421 | 1.1243 | 0.93 |
 | CLK->Q_N cell_fall | ns | 0.7954 | 0.9643 | 0.82 |
@@ -118,11 +118,11 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | min pulse width CLK high [1] | ns | 4.1667 | 4.1667 | 1.00 |
 | min pulse width CLK low [0] | ns | 0.5567 | 0.4593 | 1.21 |
 | min pulse width CLK low [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width RESET_B low [0] | ns | 0.4664 | 0.4807 | 0.97 |
+| min pulse width RESET_B low [0] | ns | 0.4683 | 0.4807 | 0.97 |
 | min pulse width RESET_B low [1] | ns | 4.1667 | 4.1667 | 1.00 |
 | CLK capacitance | pF | 0.0018 | 0.0017 | 1.06 |
 | D capacitance | pF | 0.0015 | 0.0019 | 0.82 |
-| RESET_B capacitance | pF | 0.0028 | 0.0033 | 0.86 |
+| RESET_B capacitance | pF | 0.0029 | 0.0033 | 0.87 |
 | CLK pin rise_power (output still) | pJ | 0.0123 | 0.0126 | - |
 | CLK pin fall_power (output still) | pJ | 0.0161 | 0.0182 | - |
 | CLK->Q rise_power | pJ | 0.0388 | 0.0121 | - |
