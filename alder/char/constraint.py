@@ -10,14 +10,17 @@ inside the deck, in the kit's rule (violation_delay_degrade_pct 10):
     removal    async release after the clock edge: the output never leaves
                the forced value by 10% of VDD
     pulse      min pulse width of the clock (each level, each captured
-               value) and of each async pin (each clock level): the output
+               value) and of each async pin (each clock level, each data
+               value; the clock phase set 2 ns before, settled): the output
                reaches its new value no more than 10% late and keeps it; a
                pulse is never narrower than its full-swing ramp (the kit's
                floor: slew / 0.6)
 
 Each search is one DUT in its own deck segment; step 0 runs at the passing
 end of the bracket and gives the reference delay; then STEPS bisection
-steps; the result is the smallest passing value seen.  A search that never
+steps; the result is the smallest passing value seen.  A pulse first tries
+its floor (the bracket's low end): if that passes, the search ends there
+(the kit grid's slow pulses all do); else STEPS bisection steps follow.  A search that never
 fails (except a pulse, which then sits on its floor) or never passes is an
 error.  Values: setup = t(clock 50%) - t(data 50%), hold = t(data 50%) -
 t(clock 50%), recovery / removal likewise with the async pin, all in ns.
@@ -32,6 +35,8 @@ PREP = 2.5          # ns: every search's state is set by then
 DATA_AT = 1.3       # ns: data for the capturing edge of a hold or active-pulse search is set here,
                     # after the preparing clock pulse (states.prepare: ends 1.0 ns) and 1.2 ns
                     # before the edge (0.3 ns failed the ss reference run on the extracted flop)
+PHASE_AT = 0.5      # ns: an async pulse's clock phase is set here (or kept from the preparing
+                    # clock pulse): 2 ns before the pulse, within 1 ps of 3.5 ns (1 ns: 3 ps narrower at ss)
 SETTLE = 1.5        # ns after the later of the two edges
 LOAD = 0            # index of the load (of each output's grid) the outputs carry
 # A pass/fail needs less accuracy than an energy: these steps change no
@@ -60,7 +65,8 @@ def searches(cell, flop, grid):
                 out.append(dict(kind="pulse", pin=flop.clock, level=level, e=e, i=i, j=0, slews=(s, s)))
         for p, lvl, f in flop.asyncs:
             for c in (a, 1 - a):
-                out.append(dict(kind="pulse", pin=p, level=lvl, phase=c, i=i, j=0, slews=(s, s)))
+                for dv in (1, 0):
+                    out.append(dict(kind="pulse", pin=p, level=lvl, phase=c, data=dv, i=i, j=0, slews=(s, s)))
     return out
 
 
@@ -146,8 +152,14 @@ def _plan(cell, flop, s):
         p = s["pin"]
         lvl, f = next((lvl, f) for x, lvl, f in flop.asyncs if x == p)
         w = states.prepare(flop, cell.inputs, 1 - f)
-        if s["phase"] == a:
-            w.to(c, PREP - 1.0, a)
+        if s["phase"] == a:                  # the clock at its active level from the preparing pulse on
+            ce = w.edges[c]
+            if ce and ce[-1][1] == 1 - a:
+                ce.pop()
+                w.level[c] = a
+            else:
+                w.to(c, PHASE_AT, a)
+        w.to(d, DATA_AT, s["data"])
         w.to(p, A, lvl, tr1)
         w.to(p, B, 1 - lvl, tr1)
         meas = _delay(p, lvl, q_out, f)
@@ -228,8 +240,8 @@ def _control(n, srch, pl, cell, vdd, sets, moving):
     trig = "ta" if pl["trig"] is A else "tb"
     return (f"* search {n}: {label}\n" + sets +
             f"let lo = {_f(pl['lo'])}\nlet hi = {_f(pl['hi'])}\nlet mv = hi\nlet lim = 1e99\nlet ref = 0\n"
-            f"let nf = 0\nlet np = 0\nlet nab = 0\nlet ok0 = 0\nlet k = 0\n"
-            f"while k le {STEPS}\n"
+            f"let nf = 0\nlet np = 0\nlet nab = 0\nlet ok0 = 0\nlet k = 0\nlet kmax = {STEPS + pl['floor']}\n"
+            f"while k le kmax\n"
             f"  let rel = {pl['sign']} * mv\n  let pos = rel * (rel gt 0)\n  let neg = -rel * (rel lt 0)\n"
             f"  let ta = {_f(E - tra / 2)} + neg\n  let tb = {_f(E - trb / 2)} + pos\n"
             f"  alterparam {moving['A']} = $&ta\n  alterparam {moving['B']} = $&tb\n"
@@ -244,7 +256,10 @@ def _control(n, srch, pl, cell, vdd, sets, moving):
             f"  if k eq 0\n    let ref = dq\n    let lim = {1 + DEGRADE} * dq\n    let ok0 = ok\n"
             f"  else\n    if ok\n      let hi = mv\n      let np = np + 1\n    else\n      let lo = mv\n"
             f"      let nf = nf + 1\n    end\n  end\n"
-            f"  let k = k + 1\n  let mv = (lo + hi) / 2\nend\n"
+            f"  let k = k + 1\n  let mv = (lo + hi) / 2\n"
+            + (f"  if k eq 1\n    let mv = lo\n  end\n  if (k eq 2) and (np eq 1)\n    let k = kmax + 1\n  end\n"
+               if pl["floor"] else "") +
+            f"end\n"
             f"echo \"RESULT {n} 0 $&tend v=$&hi ref=$&ref nf=$&nf np=$&np ok0=$&ok0 nab=$&nab\"\n")
 
 
@@ -267,4 +282,5 @@ def result(name, srch, d):
 def cost(cell, flop, srch):
     """Relative cost of a search (about the simulated ns of its steps)."""
     pl = _plan(cell, flop, srch)
-    return (STEPS + 1) * (pl["E"] + SETTLE + abs(pl["lo"] + pl["hi"]) / 2)
+    steps = 2 if pl["floor"] and pl["lo"] > 1.0 else STEPS + 1      # a slow pulse: most likely its floor
+    return steps * (pl["E"] + SETTLE + abs(pl["lo"] + pl["hi"]) / 2)
