@@ -31,7 +31,7 @@ block:
 	$(ALDER) block
 
 test: deps
-	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -q -p no:cacheprovider tests
+	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -q -p no:cacheprovider --durations=30 tests
 
 clean:
 	rm -rf build

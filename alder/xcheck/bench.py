@@ -22,7 +22,7 @@ from alder.cell import subckt_pins
 from alder.kit import kit
 from alder.tools import env, spiceinit
 
-POOL = int(os.environ.get("ALDER_XCHECK_POOL") or max(1, min(4, os.cpu_count() or 1)))   # ngspice at once
+POOL = int(os.environ.get("ALDER_XCHECK_POOL") or max(1, min(8, os.cpu_count() or 1)))   # ngspice at once (one per core up to 8, as the characteriser)
 TSTEP = 1e-12        # s: a sweep's print step
 # A sweep's truncation-error control: the default charge tolerance (1e-14 C)
 # is larger than a cell node's whole charge, so only the largest step would
