@@ -27,7 +27,7 @@ t(clock 50%), recovery / removal likewise with the async pin, all in ns.
 """
 from alder import AlderError
 from alder.char import states
-from alder.char.deck import CORNERS, SLEW_FRAC, head, node
+from alder.char.deck import CORNERS, KLU, SLEW_FRAC, head, node
 
 STEPS = 12          # bisection steps after the reference run
 DEGRADE = 0.10      # violation_delay_degrade_pct / 100
@@ -42,7 +42,7 @@ LOAD = 0            # index of the load (of each output's grid) the outputs carr
 # A pass/fail needs less accuracy than an energy: these steps change no
 # searched value by more than 0.6 ps against 1 ps steps (deck.OPTIONS with
 # 20 ps: by none), and take a third less time.
-OPTIONS = "chgtol=1e-17 reltol=3e-4"
+OPTIONS = "chgtol=1e-17 reltol=3e-4 " + KLU      # KLU: the same searched values, a fifth faster
 TMAX = 50           # ps
 
 
@@ -280,7 +280,8 @@ def result(name, srch, d):
 
 
 def cost(cell, flop, srch):
-    """Relative cost of a search (about the simulated ns of its steps)."""
+    """Relative cost of a search: its transients.  Each costs about the same
+    on the extracted flop whatever its slews (measured: a reset, an operating
+    point and the transient's edges; its quiet ns are cheap)."""
     pl = _plan(cell, flop, srch)
-    steps = 2 if pl["floor"] and pl["lo"] > 1.0 else STEPS + 1      # a slow pulse: most likely its floor
-    return steps * (pl["E"] + SETTLE + abs(pl["lo"] + pl["hi"]) / 2)
+    return 2 if pl["floor"] and pl["lo"] > 1.0 else STEPS + 1      # a slow pulse: most likely its floor

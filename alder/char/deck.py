@@ -25,8 +25,16 @@ CORNERS = {name: dict(zip(("section", "vdd", "temp"), SIM_CORNERS[sec]), kitlib=
 SLEW_FRAC = 0.6      # 20%-80% of a linear ramp
 # A flop's decks: time steps set by tight charge and relative tolerances, not
 # by a small largest step: as accurate (energy, charge, delay) as 1 ps steps
-# and about three times faster.
-OPTIONS = "chgtol=1e-17 reltol=1e-4"
+# and about three times faster.  KLU (ngspice's other sparse solver) gives
+# the same figures (within 0.07%, the rounding of a different pivot order)
+# in about two thirds of the time on the extracted flop; flop decks only
+# (the combinational decks keep their figures bit for bit).
+KLU = "klu"
+OPTIONS = "chgtol=1e-17 reltol=1e-4 " + KLU
+# The delay sequence: reltol 3e-4 moves no delay by more than 0.5 ps, no
+# transition by more than 0.9 ps, no energy by more than 0.07% and no
+# mid-slew charge by more than 0.15% against 1e-4, in four fifths of the time.
+DELAY_OPTIONS = "chgtol=1e-17 reltol=3e-4 " + KLU
 TMAX = 20            # ps: largest time step of those decks
 TMAX_SLOW = 80       # ps: ... at a point whose input ramp or output edge is slow (tmax)
 
@@ -97,24 +105,31 @@ def dut(k, cell, ports, conn):
     return f"X{k} " + " ".join(conn[p] for p in ports) + f" {cell.name}\n"
 
 
-def run_deck(wd, name, deck, npoints, times=None):
+def run_deck(wd, name, deck, npoints, times=None, cpu=None):
     """Run one deck in its own ngspice process; return the parsed RESULT
-    rows [(i, j, tend, {name: value})]; its wall time goes to times[name]."""
+    rows [(i, j, tend, {name: value})]; its wall time goes to times[name],
+    its CPU time (the process's own) to cpu[name]."""
     t0 = time.time()
     path = os.path.join(wd, name + ".sp")
     with open(path, "w") as f:
         f.write(deck)
     e = env()
     e["OMP_NUM_THREADS"] = "1"
-    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=wd, env=e, text=True,
-                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, env=e, text=True,
+                         stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    stdout = p.stdout.read()
+    p.stdout.close()
+    _, status, ru = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
     with open(os.path.join(wd, name + ".log"), "w") as f:
-        f.write(p.stdout)
+        f.write(stdout)
     if times is not None:
         times[name] = round(time.time() - t0, 1)
-    rows = re.findall(r"^RESULT (.*)$", p.stdout, re.M)
+    if cpu is not None:
+        cpu[name] = round(ru.ru_utime + ru.ru_stime, 1)
+    rows = re.findall(r"^RESULT (.*)$", stdout, re.M)
     if p.returncode or len(rows) != npoints:
-        tail = "\n".join(p.stdout.splitlines()[-12:])
+        tail = "\n".join(stdout.splitlines()[-12:])
         raise AlderError(f"ngspice failed on {path} (exit {p.returncode}, {len(rows)}/{npoints} points), "
                          f"see {name}.log:\n{tail}")
     out = []
@@ -136,18 +151,18 @@ def run_deck(wd, name, deck, npoints, times=None):
 def run_all(plans, wd):
     """Run the jobs of several corners on one pool; jobs are
     (name, deck, npoints, kind, meta, cost), the costliest first.
-    Returns ([(corner, job, rows)], {wall_s, cpu_s, jobs, processes})."""
+    Returns ([(corner, job, rows)], {wall_s, cpu_s, jobs, processes, deck_s, deck_cpu_s})."""
     spiceinit(wd)
     t, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     todo = [(c, j) for c, pl in plans.items() for j in pl["jobs"]]
     todo.sort(key=lambda cj: -cj[1][5])
-    n, times = pool_size(), {}
+    n, times, cpu = pool_size(), {}, {}
     with cf.ThreadPoolExecutor(n) as ex:
-        futs = [(c, j, ex.submit(run_deck, wd, j[0], j[1], j[2], times)) for c, j in todo]
+        futs = [(c, j, ex.submit(run_deck, wd, j[0], j[1], j[2], times, cpu)) for c, j in todo]
         res = [(c, j, f.result()) for c, j, f in futs]
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     return res, dict(wall_s=round(time.time() - t, 1), cpu_s=round(r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime, 1),
-                     jobs=len(todo), processes=n, deck_s=times)
+                     jobs=len(todo), processes=n, deck_s=times, deck_cpu_s=cpu)
 
 
 def node(pin, k):

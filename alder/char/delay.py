@@ -7,7 +7,7 @@ A flop (flop_deck): see its docstring.
 import itertools
 
 from alder.char import states
-from alder.char.deck import OPTIONS, CORNERS, SLEW_FRAC, dut, head, node, tmax, wave_dut
+from alder.char.deck import DELAY_OPTIONS, CORNERS, SLEW_FRAC, dut, head, node, tmax, wave_dut
 
 
 def tstop_tw(slew, load, corner):
@@ -184,7 +184,7 @@ def flop_deck(cell, flop, corner, net, points, outs, mid=None):
     wins = flop_windows(flop)
     starts, _ = window_starts(wins)
     pars = widths(1.0, 0.001, corner, False)
-    s = head(cell, corner, pex, OPTIONS) + ".param " + " ".join(f"{k}={v:g}" for k, v in pars.items()) + " " \
+    s = head(cell, corner, pex, DELAY_OPTIONS) + ".param " + " ".join(f"{k}={v:g}" for k, v in pars.items()) + " " \
         + " ".join(f"cl{k}=0.001" for k in range(len(outs))) + "\n"
     for k, o in enumerate(outs):
         w = states.prepare(flop, cell.inputs, 0)

@@ -18,11 +18,15 @@ from alder.char import constraint, delay, kitref, leakage, pins, states
 from alder.char.deck import CORNERS
 from alder.char.libtext import limit_load
 
-DELAY_DECKS = 4          # per corner
-CONSTRAINT_DECKS = 8     # per corner
-# rough CPU seconds per deck (schematic netlist, this machine), only to start
-# the longest decks first: model load, per delay point, per search unit
-LOAD_S, POINT_S, UNIT_S, PINS_S, LEAK_S = 2.7, 1.0, 0.033, 22.0, 1.5
+# Decks per corner: few (each loads the models: about 4 s of CPU), each short
+# enough that 8 processes pack the 16 decks of tt and ss well (about 40-50 s each).
+DELAY_DECKS = 3
+PIN_DECKS = 1
+CONSTRAINT_DECKS = 4
+# rough CPU seconds per deck (extracted netlist, this machine: run.deck_cpu_s),
+# only to start the longest decks first: model load, per delay point, per
+# search transient (constraint.cost), every pin slew together, leakage
+LOAD_S, POINT_S, UNIT_S, PINS_S, LEAK_S = 3.9, 2.4, 0.21, 36.6, 2.0
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -54,9 +58,10 @@ def jobs(cell, corner, net):
         text, _ = delay.flop_deck(cell, flop, corner, net, sorted(ch, key=lambda p: p[:2]), outs, mid)
         out.append((f"{corner}_delay{n}", text, len(ch), "delay", (outs, wins), LOAD_S + POINT_S * len(ch)))
     ps = list(enumerate(grid["pslews"]))
-    for n, half in enumerate((ps[:len(ps) // 2 + 1], ps[len(ps) // 2 + 1:])):
-        text, duts = pins.deck(cell, flop, corner, net, half)
-        out.append((f"{corner}_pins{n}", text, len(half), "pins", duts, LOAD_S + PINS_S * len(half) / len(ps)))
+    for n in range(min(PIN_DECKS, len(ps))):
+        part = ps[n * len(ps) // PIN_DECKS:(n + 1) * len(ps) // PIN_DECKS]
+        text, duts = pins.deck(cell, flop, corner, net, part)
+        out.append((f"{corner}_pins{n}", text, len(part), "pins", duts, LOAD_S + PINS_S * len(part) / len(ps)))
     text, sts = leakage.flop_deck(cell, flop, corner, net)
     out.append((f"{corner}_leak", text, 1, "leak", sts, LOAD_S + LEAK_S))
     ccost = lambda s: constraint.cost(cell, flop, s)

@@ -6,14 +6,14 @@ import itertools
 
 from alder import AlderError
 from alder.char import states
-from alder.char.deck import CORNERS, dut, head, node, wave_dut
+from alder.char.deck import CORNERS, KLU, dut, head, node, wave_dut
 
 LEAK_AT = (0.5, 1.0)   # s: leakage read twice in one long transient; the readings must agree
 LEAK_AGREE = 0.01      # relative
 # A flop's states are set by ns edges first: on the extracted netlist abstol=1e-18 stops the
 # first step ("timestep too small"); 1e-15 A is 0.1% of the smallest leakage current seen
 # (9 pA), and gmin stays far below the devices' own leakage.
-FLOP_OPTIONS = "gmin=1e-18 abstol=1e-15 reltol=1e-4"
+FLOP_OPTIONS = "gmin=1e-18 abstol=1e-15 reltol=1e-4 " + KLU
 
 
 def comb_deck(cell, corner, pex, ports):
