@@ -73,55 +73,55 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("al_dfrbp2h_1") {
         leakage_power () {
-            value : 0.0274350400;
+            value : 0.0274369600;
             when : "!RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0297059200;
+            value : 0.0297083200;
             when : "!RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0250265600;
+            value : 0.0250321600;
             when : "!RESET_B&CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0250406400;
+            value : 0.0250454400;
             when : "!RESET_B&CLK&D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0315470400;
+            value : 0.0315488000;
             when : "RESET_B&!CLK&!D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0305928000;
+            value : 0.0305956800;
             when : "RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0332881600;
+            value : 0.0332928000;
             when : "RESET_B&!CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0328596800;
+            value : 0.0328635200;
             when : "RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0334819200;
+            value : 0.0334915200;
             when : "RESET_B&CLK&!D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0282864000;
+            value : 0.0282910400;
             when : "RESET_B&CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0334761600;
+            value : 0.0334811200;
             when : "RESET_B&CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0283035200;
+            value : 0.0283089600;
             when : "RESET_B&CLK&D&!Q&Q_N";
         }
         area : 2.5024000000;
-        cell_leakage_power : 0.0299203200;
+        cell_leakage_power : 0.0299246933;
         ff ("IQ","IQ_N") {
             clear : "!RESET_B";
             clocked_on : "CLK";
@@ -148,24 +148,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018161750;
+            capacitance : 0.0018158375;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018159062;
+            fall_capacitance : 0.0018156812;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0165661600, 0.0164871200, 0.0163405600, 0.0161487920, 0.0159736000, 0.0160491920, 0.0168991200");
+                    values("0.0165668800, 0.0164882400, 0.0163414400, 0.0161487840, 0.0159739040, 0.0160490480, 0.0168994400");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0126991040, 0.0126500720, 0.0125313600, 0.0122760080, 0.0120549280, 0.0121471920, 0.0131247760");
+                    values("0.0126999520, 0.0126507280, 0.0125314960, 0.0122752400, 0.0120543120, 0.0121472080, 0.0131246720");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018164438;
+            rise_capacitance : 0.0018159937;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
@@ -182,24 +182,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             }
         }
         pin ("D") {
-            capacitance : 0.0015320656;
+            capacitance : 0.0015319562;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015251750;
+            fall_capacitance : 0.0015251375;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0079716628, 0.0079416284, 0.0078983276, 0.0078556940, 0.0078285996, 0.0078284720, 0.0079546040");
+                    values("0.0079710516, 0.0079414420, 0.0078980996, 0.0078557868, 0.0078286096, 0.0078284720, 0.0079547840");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0051861412, 0.0051668440, 0.0051456288, 0.0051067100, 0.0050424112, 0.0050080668, 0.0051287840");
+                    values("0.0051868880, 0.0051670972, 0.0051457864, 0.0051064788, 0.0050421688, 0.0050081944, 0.0051284028");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015389563;
+            rise_capacitance : 0.0015387750;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
@@ -246,45 +246,45 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0187357760, 0.0175598656, 0.0139359744, 0.0028255680, -0.0308306560, -0.1314987840, -0.4317051840", \
-                        "0.0187438480, 0.0175645776, 0.0139395664, 0.0028296400, -0.0308277040, -0.1315011120, -0.4316948720", \
-                        "0.0187537600, 0.0175700096, 0.0139414784, 0.0028302720, -0.0308275520, -0.1314961600, -0.4316968000", \
-                        "0.0187823920, 0.0175898416, 0.0139544304, 0.0028438640, -0.0308110800, -0.1314761680, -0.4316777680", \
-                        "0.0188676320, 0.0176670816, 0.0140236704, 0.0029134240, -0.0307364000, -0.1313909280, -0.4315979680", \
-                        "0.0189825680, 0.0177760976, 0.0141322064, 0.0030157200, -0.0306409840, -0.1312748720, -0.4314817520", \
-                        "0.0191288240, 0.0179217136, 0.0142735024, 0.0031530160, -0.0304969680, -0.1311319760, -0.4313268560");
+                    values("0.0187346080, 0.0175561376, 0.0139344864, 0.0028287200, -0.0308252640, -0.1314948320, -0.4317045920", \
+                        "0.0187414320, 0.0175548016, 0.0139341104, 0.0028304240, -0.0308330000, -0.1315030480, -0.4317000080", \
+                        "0.0187512240, 0.0175652336, 0.0139381424, 0.0028339760, -0.0308318480, -0.1314998160, -0.4317001360", \
+                        "0.0187802800, 0.0175845296, 0.0139532784, 0.0028475120, -0.0308120720, -0.1314722000, -0.4316741200", \
+                        "0.0188783280, 0.0176758576, 0.0140383664, 0.0029306800, -0.0307249040, -0.1313783120, -0.4315875920", \
+                        "0.0189766320, 0.0177676016, 0.0141321904, 0.0030187440, -0.0306491600, -0.1312760080, -0.4314740880", \
+                        "0.0191159680, 0.0179091776, 0.0142608064, 0.0031459200, -0.0305074240, -0.1311381120, -0.4313305920");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0221663360, 0.0234793856, 0.0273687744, 0.0388618880, 0.0728427840, 0.1741223360, 0.4764388160", \
-                        "0.0221704080, 0.0234852176, 0.0273723664, 0.0388646800, 0.0728442960, 0.1741249680, 0.4764398480", \
-                        "0.0221696000, 0.0234834496, 0.0273702784, 0.0388613120, 0.0728399680, 0.1741204800, 0.4764385600", \
-                        "0.0221110320, 0.0234229616, 0.0273064304, 0.0387985840, 0.0727732400, 0.1740542320, 0.4763755120", \
-                        "0.0220237920, 0.0233229216, 0.0272065504, 0.0386849440, 0.0726620000, 0.1739345120, 0.4762685920", \
-                        "0.0219192080, 0.0232208976, 0.0270931664, 0.0385618000, 0.0725303760, 0.1737926480, 0.4761283280", \
-                        "0.0217902640, 0.0230885936, 0.0269509424, 0.0384027760, 0.0723646320, 0.1736310640, 0.4759411440");
+                    values("0.0221606880, 0.0234748576, 0.0273648864, 0.0388557600, 0.0727979360, 0.1741374880, 0.4764347680", \
+                        "0.0221615920, 0.0234778416, 0.0273712304, 0.0388536240, 0.0727873200, 0.1741339120, 0.4764359920", \
+                        "0.0221672240, 0.0234745136, 0.0273667824, 0.0388469360, 0.0727735920, 0.1741267440, 0.4764352240", \
+                        "0.0221063600, 0.0234141296, 0.0273009584, 0.0387827120, 0.0727124080, 0.1740646000, 0.4763746800", \
+                        "0.0220298480, 0.0233358576, 0.0272108464, 0.0386846000, 0.0726270960, 0.1739623280, 0.4762772080", \
+                        "0.0219225520, 0.0232188016, 0.0270958704, 0.0385600240, 0.0724714800, 0.1738182320, 0.4761299120", \
+                        "0.0217871680, 0.0230848576, 0.0269484864, 0.0383875200, 0.0723109760, 0.1736439680, 0.4759444480");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0272117720, 0.0260058216, 0.0223638504, 0.0112790840, -0.0222757000, -0.1227926680, -0.4228691080", \
-                        "0.0271160200, 0.0259126696, 0.0222702984, 0.0111880120, -0.0223663320, -0.1228859800, -0.4229675400", \
-                        "0.0269872400, 0.0257799296, 0.0221354784, 0.0110575120, -0.0224946720, -0.1230204000, -0.4231042400", \
-                        "0.0268666440, 0.0256518136, 0.0219977224, 0.0109202360, -0.0226199080, -0.1231447560, -0.4232335960", \
-                        "0.0267295360, 0.0255003056, 0.0218201744, 0.0107257280, -0.0227612960, -0.1232395440, -0.4233223440", \
-                        "0.0265439680, 0.0252931776, 0.0215692464, 0.0104317600, -0.0230313840, -0.1234249120, -0.4234582720", \
-                        "0.0271562720, 0.0258662416, 0.0220652704, 0.0108183840, -0.0227298000, -0.1231145680, -0.4230876880");
+                    values("0.0272057560, 0.0259979656, 0.0223565144, 0.0112784280, -0.0222866360, -0.1227951240, -0.4228740040", \
+                        "0.0271129000, 0.0259046696, 0.0222627784, 0.0111887320, -0.0223705720, -0.1228876200, -0.4229697000", \
+                        "0.0269798760, 0.0257692456, 0.0221256344, 0.0110549080, -0.0224999560, -0.1230229640, -0.4231074440", \
+                        "0.0268595720, 0.0256388616, 0.0219859304, 0.0109101240, -0.0226260600, -0.1231489080, -0.4232404680", \
+                        "0.0267158600, 0.0254844696, 0.0218038584, 0.0107158120, -0.0227683720, -0.1232473400, -0.4233287400", \
+                        "0.0265253440, 0.0252701536, 0.0215457024, 0.0104169760, -0.0230454880, -0.1234365360, -0.4234697360", \
+                        "0.0271527160, 0.0258566856, 0.0220592344, 0.0108253080, -0.0227278360, -0.1231120040, -0.4230864840");
                 }
                 related_pin : "RESET_B";
                 rise_power ("scalar") {
                     values("0.0000000000");
                 }
             }
-            max_capacitance : 0.0880823567;
+            max_capacitance : 0.0880755337;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -293,47 +293,47 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.6444160000, 0.6552870000, 0.6825440000, 0.7452450000, 0.8914980000, 1.2837400000, 2.4421500000", \
-                        "0.6520050000, 0.6628530000, 0.6901400000, 0.7528440000, 0.8991020000, 1.2913400000, 2.4497400000", \
-                        "0.6736530000, 0.6845240000, 0.7118080000, 0.7744790000, 0.9207270000, 1.3130000000, 2.4713700000", \
-                        "0.7351430000, 0.7460060000, 0.7732870000, 0.8359620000, 0.9822490000, 1.3745200000, 2.5329100000", \
-                        "0.8709120000, 0.8818310000, 0.9090670000, 0.9718430000, 1.1181200000, 1.5104400000, 2.6688000000", \
-                        "1.1005800000, 1.1114200000, 1.1387500000, 1.2014700000, 1.3477400000, 1.7401300000, 2.8985100000", \
-                        "1.4369600000, 1.4478300000, 1.4751300000, 1.5378500000, 1.6842100000, 2.0766100000, 3.2350400000");
+                    values("0.6445900000, 0.6554650000, 0.6826850000, 0.7454730000, 0.8917720000, 1.2839700000, 2.4423600000", \
+                        "0.6521210000, 0.6629650000, 0.6902080000, 0.7529690000, 0.8992020000, 1.2915200000, 2.4498700000", \
+                        "0.6736980000, 0.6846040000, 0.7118480000, 0.7746050000, 0.9208560000, 1.3131300000, 2.4715400000", \
+                        "0.7351850000, 0.7460880000, 0.7733560000, 0.8361430000, 0.9824280000, 1.3747100000, 2.5331900000", \
+                        "0.8713690000, 0.8822480000, 0.9095250000, 0.9721990000, 1.1185800000, 1.5108300000, 2.6691800000", \
+                        "1.1004200000, 1.1112600000, 1.1385500000, 1.2013500000, 1.3477200000, 1.7399900000, 2.8983100000", \
+                        "1.4370100000, 1.4478900000, 1.4751700000, 1.5379000000, 1.6842900000, 2.0767400000, 3.2351400000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.5340690000, 0.5475430000, 0.5852250000, 0.6906920000, 0.9965490000, 1.9033300000, 4.6067400000", \
-                        "0.5416550000, 0.5551690000, 0.5928320000, 0.6983050000, 1.0041400000, 1.9109000000, 4.6143500000", \
-                        "0.5630960000, 0.5766220000, 0.6142710000, 0.7197630000, 1.0256000000, 1.9323500000, 4.6358500000", \
-                        "0.6233070000, 0.6368120000, 0.6745000000, 0.7799840000, 1.0858100000, 1.9925700000, 4.6960700000", \
-                        "0.7609630000, 0.7743170000, 0.8120870000, 0.9174850000, 1.2233300000, 2.1300200000, 4.8336600000", \
-                        "0.9992450000, 1.0127200000, 1.0504000000, 1.1559000000, 1.4617100000, 2.3684500000, 5.0720700000", \
-                        "1.3687700000, 1.3822800000, 1.4199700000, 1.5254800000, 1.8314000000, 2.7381800000, 5.4417500000");
+                    values("0.5342600000, 0.5477450000, 0.5854490000, 0.6909690000, 0.9967640000, 1.9035300000, 4.6069100000", \
+                        "0.5417770000, 0.5553150000, 0.5930160000, 0.6984650000, 1.0042400000, 1.9110500000, 4.6144400000", \
+                        "0.5632170000, 0.5766960000, 0.6143660000, 0.7198270000, 1.0256400000, 1.9324900000, 4.6358800000", \
+                        "0.6234010000, 0.6369410000, 0.6745930000, 0.7800930000, 1.0859000000, 1.9927400000, 4.6961800000", \
+                        "0.7611900000, 0.7747560000, 0.8123610000, 0.9177400000, 1.2235500000, 2.1304100000, 4.8338600000", \
+                        "0.9993790000, 1.0127500000, 1.0504500000, 1.1559200000, 1.4616300000, 2.3685100000, 5.0719700000", \
+                        "1.3689100000, 1.3824200000, 1.4201000000, 1.5255600000, 1.8315300000, 2.7382800000, 5.4418400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0753396000, 0.0823195000, 0.1020120000, 0.1579950000, 0.3221800000, 0.8347750000, 2.4069100000", \
-                        "0.0753566000, 0.0823388000, 0.1020080000, 0.1579440000, 0.3221790000, 0.8348020000, 2.4069000000", \
-                        "0.0753628000, 0.0823394000, 0.1019690000, 0.1580000000, 0.3221830000, 0.8348000000, 2.4069100000", \
-                        "0.0753618000, 0.0823504000, 0.1020190000, 0.1579730000, 0.3221770000, 0.8348030000, 2.4066900000", \
-                        "0.0753692000, 0.0823654000, 0.1020210000, 0.1580020000, 0.3221700000, 0.8347650000, 2.4069100000", \
-                        "0.0754128000, 0.0824058000, 0.1020190000, 0.1579670000, 0.3221120000, 0.8347810000, 2.4064600000", \
-                        "0.0754898000, 0.0824702000, 0.1020970000, 0.1578890000, 0.3221680000, 0.8347750000, 2.4068500000");
+                    values("0.0755491000, 0.0825716000, 0.1021620000, 0.1584150000, 0.3224360000, 0.8350980000, 2.4067800000", \
+                        "0.0756043000, 0.0825390000, 0.1021940000, 0.1584180000, 0.3224380000, 0.8350900000, 2.4067900000", \
+                        "0.0755777000, 0.0825856000, 0.1021950000, 0.1584070000, 0.3224260000, 0.8350890000, 2.4068700000", \
+                        "0.0756214000, 0.0825755000, 0.1022130000, 0.1583980000, 0.3223990000, 0.8350870000, 2.4069300000", \
+                        "0.0755921000, 0.0826115000, 0.1022260000, 0.1583950000, 0.3224140000, 0.8350950000, 2.4067700000", \
+                        "0.0756568000, 0.0826465000, 0.1022510000, 0.1584020000, 0.3223070000, 0.8350630000, 2.4068700000", \
+                        "0.0756866000, 0.0827392000, 0.1022570000, 0.1584270000, 0.3224020000, 0.8350950000, 2.4068900000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0914444000, 0.1068920000, 0.1533200000, 0.2916500000, 0.7164030000, 1.9899500000, 5.7927300000", \
-                        "0.0914909000, 0.1068770000, 0.1533230000, 0.2916460000, 0.7163790000, 1.9900400000, 5.7927500000", \
-                        "0.0914855000, 0.1068880000, 0.1533210000, 0.2916510000, 0.7163860000, 1.9896100000, 5.7926400000", \
-                        "0.0914638000, 0.1068980000, 0.1533310000, 0.2916340000, 0.7164000000, 1.9900500000, 5.7927100000", \
-                        "0.0914629000, 0.1069130000, 0.1533310000, 0.2916550000, 0.7164940000, 1.9898600000, 5.7927100000", \
-                        "0.0914859000, 0.1069470000, 0.1533570000, 0.2916720000, 0.7163410000, 1.9896200000, 5.7925700000", \
-                        "0.0917404000, 0.1071260000, 0.1535170000, 0.2917290000, 0.7164040000, 1.9895500000, 5.7926200000");
+                    values("0.0916058000, 0.1069190000, 0.1533620000, 0.2916710000, 0.7166530000, 1.9900400000, 5.7926200000", \
+                        "0.0916165000, 0.1069790000, 0.1533610000, 0.2916720000, 0.7164340000, 1.9900800000, 5.7926100000", \
+                        "0.0915534000, 0.1069800000, 0.1533370000, 0.2916940000, 0.7163710000, 1.9900900000, 5.7925700000", \
+                        "0.0916026000, 0.1070020000, 0.1533420000, 0.2916960000, 0.7164610000, 1.9900900000, 5.7927000000", \
+                        "0.0915007000, 0.1069970000, 0.1533610000, 0.2916950000, 0.7166530000, 1.9899900000, 5.7925600000", \
+                        "0.0915858000, 0.1070320000, 0.1533990000, 0.2916900000, 0.7162480000, 1.9901300000, 5.7925500000", \
+                        "0.0918165000, 0.1072700000, 0.1535510000, 0.2917880000, 0.7165410000, 1.9900400000, 5.7926600000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -342,24 +342,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.3337460000, 0.3452610000, 0.3743980000, 0.4424600000, 0.5961880000, 0.9915120000, 2.1486800000", \
-                        "0.3410540000, 0.3525720000, 0.3817310000, 0.4498270000, 0.6035810000, 0.9988690000, 2.1560400000", \
-                        "0.3647590000, 0.3762930000, 0.4054450000, 0.4735860000, 0.6273430000, 1.0226100000, 2.1797700000", \
-                        "0.4367910000, 0.4482560000, 0.4773330000, 0.5454800000, 0.6993190000, 1.0944500000, 2.2516500000", \
-                        "0.6454830000, 0.6568580000, 0.6858290000, 0.7539060000, 0.9077080000, 1.3023800000, 2.4598000000", \
-                        "1.1603200000, 1.1742900000, 1.2087300000, 1.2853700000, 1.4450800000, 1.8367000000, 2.9944200000", \
-                        "2.1689800000, 2.1909400000, 2.2441300000, 2.3496600000, 2.5208500000, 2.9088900000, 4.0659100000");
+                    values("0.3336750000, 0.3451980000, 0.3743200000, 0.4424520000, 0.5962210000, 0.9915370000, 2.1486800000", \
+                        "0.3408530000, 0.3523970000, 0.3815690000, 0.4497320000, 0.6035710000, 0.9988170000, 2.1559600000", \
+                        "0.3644760000, 0.3759770000, 0.4051660000, 0.4733520000, 0.6271780000, 1.0224200000, 2.1795300000", \
+                        "0.4363990000, 0.4478700000, 0.4769620000, 0.5450970000, 0.6990860000, 1.0942500000, 2.2513900000", \
+                        "0.6451020000, 0.6564710000, 0.6854290000, 0.7535520000, 0.9074910000, 1.3020700000, 2.4595600000", \
+                        "1.1596500000, 1.1735800000, 1.2080300000, 1.2847500000, 1.4444100000, 1.8360700000, 2.9938700000", \
+                        "2.1689100000, 2.1908300000, 2.2440300000, 2.3493100000, 2.5208200000, 2.9089100000, 4.0659500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0801926000, 0.0878834000, 0.1098280000, 0.1712130000, 0.3389780000, 0.8459420000, 2.4041000000", \
-                        "0.0802048000, 0.0878867000, 0.1098360000, 0.1712610000, 0.3389830000, 0.8459220000, 2.4040700000", \
-                        "0.0802301000, 0.0878842000, 0.1098410000, 0.1712500000, 0.3389720000, 0.8459240000, 2.4041000000", \
-                        "0.0802393000, 0.0879024000, 0.1098680000, 0.1712760000, 0.3391700000, 0.8455160000, 2.4040900000", \
-                        "0.0803200000, 0.0880228000, 0.1100250000, 0.1712990000, 0.3393440000, 0.8419310000, 2.4040600000", \
-                        "0.1081350000, 0.1152100000, 0.1355370000, 0.1919240000, 0.3433450000, 0.8328300000, 2.4040500000", \
-                        "0.1929470000, 0.2043490000, 0.2236520000, 0.2692040000, 0.3711900000, 0.8336710000, 2.4051800000");
+                    values("0.0804793000, 0.0881763000, 0.1101290000, 0.1714780000, 0.3390950000, 0.8462620000, 2.4042300000", \
+                        "0.0805100000, 0.0881866000, 0.1101440000, 0.1716490000, 0.3391000000, 0.8462440000, 2.4041400000", \
+                        "0.0804985000, 0.0881816000, 0.1101200000, 0.1716380000, 0.3390910000, 0.8462600000, 2.4041800000", \
+                        "0.0805292000, 0.0881096000, 0.1101720000, 0.1716280000, 0.3392760000, 0.8457880000, 2.4042400000", \
+                        "0.0805804000, 0.0882600000, 0.1102710000, 0.1716590000, 0.3395000000, 0.8422300000, 2.4041600000", \
+                        "0.1085860000, 0.1156760000, 0.1359420000, 0.1923090000, 0.3436930000, 0.8331960000, 2.4041900000", \
+                        "0.1936380000, 0.2045740000, 0.2241510000, 0.2698280000, 0.3717130000, 0.8339580000, 2.4052900000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -373,25 +373,25 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0209413760, 0.0197758208, 0.0160946304, 0.0047094720, -0.0296708160, -0.1329293440, -0.4426611840", \
-                        "0.0209451280, 0.0197811728, 0.0160990224, 0.0047125840, -0.0296686640, -0.1329265520, -0.4426599920", \
-                        "0.0209444800, 0.0197790848, 0.0160961344, 0.0047093760, -0.0296729920, -0.1329310400, -0.4426638400", \
-                        "0.0208860720, 0.0197184368, 0.0160326064, 0.0046458480, -0.0297387600, -0.1329982480, -0.4427321680", \
-                        "0.0207991520, 0.0196195168, 0.0159349664, 0.0045373280, -0.0298488800, -0.1331139680, -0.4428454880", \
-                        "0.0206945680, 0.0195178128, 0.0158212624, 0.0044165840, -0.0299853040, -0.1332535920, -0.4429947120", \
-                        "0.0205662640, 0.0193872688, 0.0156857584, 0.0042665200, -0.0301539280, -0.1334409360, -0.4431956560");
+                    values("0.0209352480, 0.0197712928, 0.0160913824, 0.0047054240, -0.0296769440, -0.1329351520, -0.4426735520", \
+                        "0.0209387120, 0.0197784368, 0.0160975664, 0.0047024880, -0.0296774800, -0.1329406480, -0.4426726480", \
+                        "0.0209433840, 0.0197749488, 0.0160926384, 0.0047004400, -0.0296905680, -0.1329458960, -0.4426746960", \
+                        "0.0208806000, 0.0197144048, 0.0160272944, 0.0046360560, -0.0297507920, -0.1330075600, -0.4427394000", \
+                        "0.0208072880, 0.0196377328, 0.0159439024, 0.0045421040, -0.0298447440, -0.1331066320, -0.4428447120", \
+                        "0.0207007920, 0.0195206768, 0.0158260464, 0.0044200880, -0.0299923600, -0.1332492880, -0.4430001680", \
+                        "0.0205660480, 0.0193891328, 0.0156877824, 0.0042640640, -0.0301605440, -0.1334465920, -0.4432005120");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0200250560, 0.0213982208, 0.0253634304, 0.0369787520, 0.0714067840, 0.1746368960, 0.4837997760", \
-                        "0.0200329680, 0.0214027728, 0.0253676624, 0.0369847440, 0.0714106960, 0.1746347280, 0.4838104080", \
-                        "0.0200427200, 0.0214080448, 0.0253687744, 0.0369850560, 0.0714119680, 0.1746414400, 0.4838123200", \
-                        "0.0200713520, 0.0214278768, 0.0253828464, 0.0370018480, 0.0714350000, 0.1746663920, 0.4838420720", \
-                        "0.0201562720, 0.0215043168, 0.0254501664, 0.0370461280, 0.0715250400, 0.1747738720, 0.4839575520", \
-                        "0.0202710480, 0.0216138128, 0.0255612624, 0.0371439440, 0.0716463760, 0.1749648080, 0.4841996880", \
-                        "0.0204174640, 0.0217573488, 0.0256974384, 0.0372814000, 0.0717894320, 0.1751952240, 0.4846557040");
+                    values("0.0200206880, 0.0213895328, 0.0253483424, 0.0369763040, 0.0714065760, 0.1746344480, 0.4837925280", \
+                        "0.0200275120, 0.0213886768, 0.0253462064, 0.0369776880, 0.0713994800, 0.1746244720, 0.4837969520", \
+                        "0.0200373040, 0.0213971888, 0.0253508784, 0.0369839600, 0.0714039920, 0.1746301040, 0.4838025840", \
+                        "0.0200663600, 0.0214184048, 0.0253664944, 0.0370003760, 0.0714325680, 0.1746623600, 0.4838412400", \
+                        "0.0201637680, 0.0215050928, 0.0254445424, 0.0370504240, 0.0715320560, 0.1747792880, 0.4839597680", \
+                        "0.0202612720, 0.0216011568, 0.0255444464, 0.0370996080, 0.0716420400, 0.1749583920, 0.4842012720", \
+                        "0.0204010880, 0.0217414528, 0.0256677824, 0.0372170240, 0.0717741760, 0.1751825280, 0.4846398080");
                 }
             }
             internal_power () {
@@ -402,16 +402,16 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0285092920, 0.0298674168, 0.0338400264, 0.0454791080, 0.0799668200, 0.1832563720, 0.4924716520", \
-                        "0.0284133400, 0.0297735848, 0.0337436744, 0.0453829160, 0.0798694280, 0.1831588200, 0.4923721000", \
-                        "0.0282850800, 0.0296418448, 0.0336088944, 0.0452484160, 0.0797362080, 0.1830249600, 0.4922394400", \
-                        "0.0281657640, 0.0295174488, 0.0334802584, 0.0451181800, 0.0796065320, 0.1828969240, 0.4921150040", \
-                        "0.0280345360, 0.0293804608, 0.0333320304, 0.0449360720, 0.0794551040, 0.1827541360, 0.4919746160", \
-                        "0.0278504080, 0.0291820928, 0.0331154224, 0.0447206640, 0.0792604960, 0.1826103280, 0.4918680080", \
-                        "0.0284777920, 0.0297953168, 0.0337022064, 0.0452962080, 0.0798742800, 0.1832883520, 0.4927064320");
+                    values("0.0285018360, 0.0298550408, 0.0338247704, 0.0454744920, 0.0799540840, 0.1832466360, 0.4924575160", \
+                        "0.0284086600, 0.0297624248, 0.0337296744, 0.0453798360, 0.0798631080, 0.1831498200, 0.4923611000", \
+                        "0.0282761960, 0.0296276408, 0.0335931704, 0.0452408120, 0.0797291240, 0.1830143560, 0.4922296360", \
+                        "0.0281570920, 0.0295009768, 0.0334617064, 0.0451073880, 0.0795981000, 0.1828850920, 0.4921023720", \
+                        "0.0280203000, 0.0293622248, 0.0333052344, 0.0449170760, 0.0794486680, 0.1827456600, 0.4919673400", \
+                        "0.0278313440, 0.0291570688, 0.0330807184, 0.0446618000, 0.0792410320, 0.1825907440, 0.4918468240", \
+                        "0.0284756760, 0.0297881608, 0.0336824104, 0.0452584120, 0.0798688040, 0.1832840760, 0.4926973560");
                 }
             }
-            max_capacitance : 0.0575705472;
+            max_capacitance : 0.0575630702;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -420,47 +420,47 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.5804230000, 0.5936580000, 0.6254310000, 0.7060770000, 0.9376780000, 1.6308000000, 3.7086600000", \
-                        "0.5880310000, 0.6012740000, 0.6330450000, 0.7136880000, 0.9452790000, 1.6384000000, 3.7163000000", \
-                        "0.6094710000, 0.6227260000, 0.6544820000, 0.7351480000, 0.9667380000, 1.6598600000, 3.7377800000", \
-                        "0.6696660000, 0.6829260000, 0.7147090000, 0.7953760000, 1.0269500000, 1.7200500000, 3.7979500000", \
-                        "0.8073080000, 0.8204360000, 0.8522990000, 0.9328970000, 1.1644900000, 1.8575500000, 3.9354800000", \
-                        "1.0456000000, 1.0588400000, 1.0906200000, 1.1713100000, 1.4028400000, 2.0959700000, 4.1738500000", \
-                        "1.4151500000, 1.4284100000, 1.4602100000, 1.5409000000, 1.7724500000, 2.4655300000, 4.5434000000");
+                    values("0.5805630000, 0.5938130000, 0.6256770000, 0.7064500000, 0.9379800000, 1.6311100000, 3.7089400000", \
+                        "0.5881010000, 0.6014170000, 0.6332470000, 0.7139150000, 0.9454690000, 1.6386000000, 3.7164800000", \
+                        "0.6095320000, 0.6228040000, 0.6546240000, 0.7353180000, 0.9668430000, 1.6600400000, 3.7379100000", \
+                        "0.6696980000, 0.6830530000, 0.7148540000, 0.7956020000, 1.0271200000, 1.7203200000, 3.7981900000", \
+                        "0.8075250000, 0.8208710000, 0.8526440000, 0.9332650000, 1.1647800000, 1.8580500000, 3.9357900000", \
+                        "1.0457300000, 1.0588200000, 1.0906900000, 1.1714200000, 1.4028400000, 2.0961000000, 4.1738200000", \
+                        "1.4152800000, 1.4285300000, 1.4603600000, 1.5411500000, 1.7726600000, 2.4657800000, 4.5435900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.7111700000, 0.7311410000, 0.7874470000, 0.9513570000, 1.4377500000, 2.8936400000, 7.2579100000", \
-                        "0.7187520000, 0.7387180000, 0.7950400000, 0.9589900000, 1.4453600000, 2.9012500000, 7.2655000000", \
-                        "0.7403930000, 0.7603880000, 0.8167000000, 0.9805940000, 1.4669500000, 2.9229000000, 7.2871100000", \
-                        "0.8018950000, 0.8218670000, 0.8781890000, 1.0420800000, 1.5284900000, 2.9843300000, 7.3486600000", \
-                        "0.9376690000, 0.9576920000, 1.0139600000, 1.1779800000, 1.6643400000, 3.1202300000, 7.4844800000", \
-                        "1.1673400000, 1.1872800000, 1.2436400000, 1.4075600000, 1.8939200000, 3.3498300000, 7.7140900000", \
-                        "1.5037200000, 1.5236700000, 1.5799900000, 1.7439100000, 2.2303300000, 3.6862400000, 8.0504500000");
+                    values("0.7115440000, 0.7314310000, 0.7876860000, 0.9517190000, 1.4381900000, 2.8939900000, 7.2581900000", \
+                        "0.7190830000, 0.7389210000, 0.7951870000, 0.9592140000, 1.4456200000, 2.9014300000, 7.2657000000", \
+                        "0.7406570000, 0.7605480000, 0.8168280000, 0.9808510000, 1.4672400000, 2.9230300000, 7.2873700000", \
+                        "0.8021500000, 0.8220510000, 0.8783340000, 1.0423800000, 1.5288200000, 2.9845800000, 7.3490200000", \
+                        "0.9383130000, 0.9582270000, 1.0145000000, 1.1784200000, 1.6649200000, 3.1207400000, 7.4849500000", \
+                        "1.1673900000, 1.1872300000, 1.2435200000, 1.4075500000, 1.8940400000, 3.3497400000, 7.7139900000", \
+                        "1.5039900000, 1.5238600000, 1.5801600000, 1.7441000000, 2.2305600000, 3.6864600000, 8.0506500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0302756000, 0.0417523000, 0.0744026000, 0.1732610000, 0.4815730000, 1.4148600000, 4.2123200000", \
-                        "0.0302997000, 0.0417860000, 0.0744242000, 0.1732700000, 0.4815640000, 1.4148000000, 4.2122800000", \
-                        "0.0303022000, 0.0417387000, 0.0744225000, 0.1732650000, 0.4815610000, 1.4145200000, 4.2121600000", \
-                        "0.0302908000, 0.0417778000, 0.0743851000, 0.1732900000, 0.4815570000, 1.4147800000, 4.2124100000", \
-                        "0.0302880000, 0.0417774000, 0.0743853000, 0.1732600000, 0.4815570000, 1.4148400000, 4.2124100000", \
-                        "0.0302762000, 0.0417440000, 0.0744081000, 0.1732630000, 0.4815570000, 1.4145500000, 4.2122500000", \
-                        "0.0303158000, 0.0417657000, 0.0744038000, 0.1732980000, 0.4815620000, 1.4146900000, 4.2122000000");
+                    values("0.0306191000, 0.0420177000, 0.0746571000, 0.1734300000, 0.4817490000, 1.4148900000, 4.2124000000", \
+                        "0.0305179000, 0.0420237000, 0.0746885000, 0.1734500000, 0.4817540000, 1.4150800000, 4.2122900000", \
+                        "0.0305419000, 0.0419612000, 0.0747122000, 0.1734680000, 0.4817550000, 1.4151600000, 4.2123200000", \
+                        "0.0306267000, 0.0419939000, 0.0746943000, 0.1734790000, 0.4817540000, 1.4151800000, 4.2124300000", \
+                        "0.0305535000, 0.0420117000, 0.0746438000, 0.1734510000, 0.4817500000, 1.4148200000, 4.2123500000", \
+                        "0.0305523000, 0.0419900000, 0.0746846000, 0.1734140000, 0.4817400000, 1.4151900000, 4.2123400000", \
+                        "0.0305682000, 0.0420218000, 0.0746969000, 0.1734890000, 0.4817520000, 1.4148800000, 4.2122100000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0454031000, 0.0693443000, 0.1442440000, 0.3731100000, 1.0609900000, 3.1244800000, 9.3093500000", \
-                        "0.0453787000, 0.0693522000, 0.1442800000, 0.3730990000, 1.0609900000, 3.1245300000, 9.3093200000", \
-                        "0.0453530000, 0.0693831000, 0.1442950000, 0.3731180000, 1.0609900000, 3.1245300000, 9.3093500000", \
-                        "0.0454017000, 0.0693919000, 0.1442430000, 0.3731100000, 1.0609900000, 3.1243400000, 9.3092700000", \
-                        "0.0454147000, 0.0693865000, 0.1442660000, 0.3731180000, 1.0610100000, 3.1244800000, 9.3093500000", \
-                        "0.0454018000, 0.0693398000, 0.1443020000, 0.3730850000, 1.0610600000, 3.1245200000, 9.3093400000", \
-                        "0.0454012000, 0.0693980000, 0.1442740000, 0.3731180000, 1.0610100000, 3.1245000000, 9.3093600000");
+                    values("0.0458427000, 0.0695250000, 0.1444250000, 0.3732560000, 1.0613400000, 3.1245400000, 9.3093400000", \
+                        "0.0457050000, 0.0694598000, 0.1443720000, 0.3732580000, 1.0613400000, 3.1242000000, 9.3093400000", \
+                        "0.0457622000, 0.0695500000, 0.1443760000, 0.3732570000, 1.0611500000, 3.1242000000, 9.3093400000", \
+                        "0.0457045000, 0.0694594000, 0.1443500000, 0.3732640000, 1.0611900000, 3.1242000000, 9.3093400000", \
+                        "0.0457417000, 0.0695935000, 0.1443130000, 0.3732640000, 1.0612200000, 3.1245400000, 9.3093300000", \
+                        "0.0457413000, 0.0695004000, 0.1443120000, 0.3732360000, 1.0610800000, 3.1242700000, 9.3093400000", \
+                        "0.0458334000, 0.0694856000, 0.1444070000, 0.3731280000, 1.0611300000, 3.1245100000, 9.3092500000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -469,49 +469,49 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.4038330000, 0.4241540000, 0.4809680000, 0.6456180000, 1.1315600000, 2.5858300000, 6.9450500000", \
-                        "0.4111360000, 0.4314510000, 0.4882700000, 0.6529210000, 1.1388300000, 2.5931400000, 6.9523500000", \
-                        "0.4348770000, 0.4551930000, 0.5120010000, 0.6766690000, 1.1625800000, 2.6169100000, 6.9761000000", \
-                        "0.5069070000, 0.5271970000, 0.5839950000, 0.7486800000, 1.2346100000, 2.6889300000, 7.0481200000", \
-                        "0.7156550000, 0.7359410000, 0.7927480000, 0.9573660000, 1.4433500000, 2.8976400000, 7.2568200000", \
-                        "1.2379300000, 1.2586100000, 1.3155600000, 1.4807000000, 1.9670300000, 3.4214100000, 7.7806900000", \
-                        "2.2710900000, 2.2945700000, 2.3533900000, 2.5185500000, 3.0046600000, 4.4585900000, 8.8169400000");
+                    values("0.4039840000, 0.4242390000, 0.4810490000, 0.6456260000, 1.1316200000, 2.5859200000, 6.9450100000", \
+                        "0.4111580000, 0.4314000000, 0.4881930000, 0.6529100000, 1.1389200000, 2.5930300000, 6.9522400000", \
+                        "0.4347830000, 0.4550080000, 0.5118810000, 0.6764050000, 1.1624000000, 2.6165900000, 6.9758200000", \
+                        "0.5067240000, 0.5269690000, 0.5837360000, 0.7483850000, 1.2343300000, 2.6886000000, 7.0478500000", \
+                        "0.7154770000, 0.7356660000, 0.7924570000, 0.9570860000, 1.4431700000, 2.8973000000, 7.2565500000", \
+                        "1.2375100000, 1.2580800000, 1.3149800000, 1.4801200000, 1.9664000000, 3.4209000000, 7.7800800000", \
+                        "2.2710800000, 2.2946800000, 2.3534700000, 2.5186300000, 3.0046900000, 4.4587200000, 8.8169100000");
                 }
                 related_pin : "RESET_B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0466392000, 0.0706967000, 0.1456690000, 0.3737630000, 1.0603600000, 3.1211400000, 9.2992300000", \
-                        "0.0466451000, 0.0707453000, 0.1456810000, 0.3737860000, 1.0603900000, 3.1211400000, 9.2992300000", \
-                        "0.0466541000, 0.0707385000, 0.1456800000, 0.3737710000, 1.0604300000, 3.1210400000, 9.2992300000", \
-                        "0.0466743000, 0.0707293000, 0.1456650000, 0.3737770000, 1.0603800000, 3.1210800000, 9.2992300000", \
-                        "0.0466633000, 0.0707338000, 0.1456790000, 0.3737730000, 1.0603500000, 3.1211300000, 9.2992300000", \
-                        "0.0489846000, 0.0724471000, 0.1465940000, 0.3743570000, 1.0601100000, 3.1209100000, 9.2992300000", \
-                        "0.0603401000, 0.0812941000, 0.1507420000, 0.3759860000, 1.0611700000, 3.1212600000, 9.2991800000");
+                    values("0.0470180000, 0.0709832000, 0.1457570000, 0.3738700000, 1.0608100000, 3.1211500000, 9.2992200000", \
+                        "0.0469524000, 0.0709210000, 0.1457540000, 0.3739070000, 1.0606600000, 3.1211500000, 9.2991900000", \
+                        "0.0470395000, 0.0709353000, 0.1457580000, 0.3739200000, 1.0608200000, 3.1211500000, 9.2992000000", \
+                        "0.0469864000, 0.0709200000, 0.1457280000, 0.3739230000, 1.0608300000, 3.1211500000, 9.2992200000", \
+                        "0.0470532000, 0.0709194000, 0.1457770000, 0.3739160000, 1.0607700000, 3.1211500000, 9.2991900000", \
+                        "0.0495234000, 0.0726951000, 0.1466560000, 0.3744850000, 1.0605000000, 3.1211000000, 9.2991800000", \
+                        "0.0611665000, 0.0818157000, 0.1509570000, 0.3761340000, 1.0614100000, 3.1212600000, 9.2992300000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "preset";
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0028896969;
+            capacitance : 0.0028891125;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0028429875;
+            fall_capacitance : 0.0028429125;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0031412280, 0.0031299800, 0.0031266400, 0.0031254760, 0.0031306640, 0.0031412720, 0.0031564480");
+                    values("0.0031389640, 0.0031289800, 0.0031256440, 0.0031253080, 0.0031303400, 0.0031412560, 0.0031563240");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0030999840, -0.0031010240, -0.0030976680, -0.0030960880, -0.0030940960, -0.0030920320, -0.0030896320");
+                    values("-0.0030998480, -0.0031009400, -0.0030974040, -0.0030957840, -0.0030942240, -0.0030919000, -0.0030902560");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0029364062;
+            rise_capacitance : 0.0029353125;
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {

@@ -73,55 +73,55 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("al_dfrbp2h_1") {
         leakage_power () {
-            value : 0.0163563120;
+            value : 0.0163621800;
             when : "!RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0140745960;
+            value : 0.0140773320;
             when : "!RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0121301100;
+            value : 0.0121337100;
             when : "!RESET_B&CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0121747860;
+            value : 0.0121838940;
             when : "!RESET_B&CLK&D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0203916600;
+            value : 0.0203986800;
             when : "RESET_B&!CLK&!D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0165418380;
+            value : 0.0165477960;
             when : "RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0179842140;
+            value : 0.0179956800;
             when : "RESET_B&!CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0142525800;
+            value : 0.0142600860;
             when : "RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0180408600;
+            value : 0.0180507600;
             when : "RESET_B&CLK&!D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0123603480;
+            value : 0.0123669720;
             when : "RESET_B&CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0180412200;
+            value : 0.0180437400;
             when : "RESET_B&CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0124082640;
+            value : 0.0124171740;
             when : "RESET_B&CLK&D&!Q&Q_N";
         }
         area : 2.5024000000;
-        cell_leakage_power : 0.0153963990;
+        cell_leakage_power : 0.0154031670;
         ff ("IQ","IQ_N") {
             clear : "!RESET_B";
             clocked_on : "CLK";
@@ -148,24 +148,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018595972;
+            capacitance : 0.0018596389;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018595056;
+            fall_capacitance : 0.0018595111;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0209703600, 0.0208369800, 0.0206506800, 0.0204584400, 0.0203148000, 0.0204197400, 0.0211270500");
+                    values("0.0209697300, 0.0208371600, 0.0206513100, 0.0204579900, 0.0203143500, 0.0204197400, 0.0211269600");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0158360850, 0.0157695030, 0.0156406590, 0.0154032750, 0.0151880940, 0.0152154810, 0.0158899140");
+                    values("0.0158350230, 0.0157693860, 0.0156405330, 0.0154036260, 0.0151881390, 0.0152154180, 0.0158901840");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018596889;
+            rise_capacitance : 0.0018597667;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -182,24 +182,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             }
         }
         pin ("D") {
-            capacitance : 0.0015810389;
+            capacitance : 0.0015810861;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015760778;
+            fall_capacitance : 0.0015761111;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0101291670, 0.0100821510, 0.0100213155, 0.0099603495, 0.0099113895, 0.0098859825, 0.0099996615");
+                    values("0.0101286270, 0.0100825380, 0.0100220265, 0.0099606870, 0.0099117090, 0.0098859060, 0.0099996570");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0064223280, 0.0063932760, 0.0063603585, 0.0063104040, 0.0062505675, 0.0062186490, 0.0063309870");
+                    values("0.0064226475, 0.0063931275, 0.0063604845, 0.0063106020, 0.0062506620, 0.0062181315, 0.0063306855");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015860000;
+            rise_capacitance : 0.0015860611;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -246,45 +246,45 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0237019950, 0.0224486442, 0.0191191824, 0.0101867238, -0.0137111130, -0.0768682710, -0.2428495650", \
-                        "0.0237023370, 0.0224479062, 0.0191180844, 0.0101863458, -0.0137143710, -0.0768675690, -0.2428584030", \
-                        "0.0236945610, 0.0224408502, 0.0191106684, 0.0101789298, -0.0137223270, -0.0768757050, -0.2428703190", \
-                        "0.0237049650, 0.0224512542, 0.0191210724, 0.0101875338, -0.0137128230, -0.0768647610, -0.2428543350", \
-                        "0.0237718260, 0.0225184752, 0.0191864934, 0.0102540348, -0.0136434420, -0.0767953800, -0.2427817140", \
-                        "0.0238792590, 0.0226248282, 0.0192926664, 0.0103594878, -0.0135370890, -0.0766832670, -0.2426627610", \
-                        "0.0240396660, 0.0227855952, 0.0194518134, 0.0105220548, -0.0133757820, -0.0765169200, -0.2424915540");
+                    values("0.0236981970, 0.0224439462, 0.0191152044, 0.0101910258, -0.0137068110, -0.0768646890, -0.2428398630", \
+                        "0.0236903940, 0.0224352432, 0.0191041614, 0.0101823228, -0.0137203740, -0.0768726720, -0.2428570260", \
+                        "0.0236903670, 0.0224334162, 0.0191021544, 0.0101795958, -0.0137234610, -0.0768798990, -0.2428687530", \
+                        "0.0237029940, 0.0224487432, 0.0191180214, 0.0101949228, -0.0137106540, -0.0768676320, -0.2428482060", \
+                        "0.0237815010, 0.0225270702, 0.0191943684, 0.0102689298, -0.0136285470, -0.0767837250, -0.2427615990", \
+                        "0.0238904820, 0.0226364112, 0.0193033494, 0.0103807908, -0.0135186660, -0.0766688040, -0.2426437980", \
+                        "0.0240341760, 0.0227763252, 0.0194474034, 0.0105198048, -0.0133720920, -0.0765179100, -0.2424882240");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0277442550, 0.0291028842, 0.0326643624, 0.0419947038, 0.0663638670, 0.1302721290, 0.2984439150", \
-                        "0.0277472970, 0.0291059262, 0.0326675844, 0.0419973858, 0.0663678090, 0.1302757110, 0.2984492970", \
-                        "0.0277476210, 0.0291057102, 0.0326666484, 0.0419959098, 0.0663636330, 0.1302695550, 0.2984467410", \
-                        "0.0276917850, 0.0290518542, 0.0326120724, 0.0419413338, 0.0663074370, 0.1302117390, 0.2983871250", \
-                        "0.0276117660, 0.0289694952, 0.0325288134, 0.0418546548, 0.0662203980, 0.1301209200, 0.2982963060", \
-                        "0.0275399190, 0.0288969282, 0.0324555264, 0.0417754278, 0.0661395510, 0.1300395330, 0.2982077190", \
-                        "0.0274666860, 0.0288244152, 0.0323786934, 0.0416942748, 0.0660520980, 0.1299411000, 0.2981092860");
+                    values("0.0277424370, 0.0290996262, 0.0326618244, 0.0419831658, 0.0663427890, 0.1302407910, 0.2984665770", \
+                        "0.0277349940, 0.0290957832, 0.0326563614, 0.0419863428, 0.0663425460, 0.1302272280, 0.2984602140", \
+                        "0.0277364070, 0.0291007962, 0.0326588544, 0.0419922558, 0.0663426990, 0.1302264810, 0.2984576670", \
+                        "0.0276883740, 0.0290446632, 0.0326086614, 0.0419314428, 0.0662899860, 0.1301699880, 0.2984065740", \
+                        "0.0276200010, 0.0289766502, 0.0325345284, 0.0418562298, 0.0662108130, 0.1300920750, 0.2983250610", \
+                        "0.0275457420, 0.0289054512, 0.0324635094, 0.0417717108, 0.0661300740, 0.1300035960, 0.2982473820", \
+                        "0.0274667760, 0.0288182052, 0.0323746434, 0.0416828448, 0.0660293280, 0.1298850300, 0.2981288160");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0345210525, 0.0332561817, 0.0299122749, 0.0209928663, -0.0028032255, -0.0657978435, -0.2316546225", \
-                        "0.0343931175, 0.0331287417, 0.0297851499, 0.0208697913, -0.0029250405, -0.0659177235, -0.2317720725", \
-                        "0.0342367020, 0.0329711112, 0.0296274294, 0.0207136458, -0.0030793860, -0.0660709440, -0.2319305580", \
-                        "0.0341021655, 0.0328325697, 0.0294843429, 0.0205669593, -0.0032162175, -0.0662021955, -0.2320609545", \
-                        "0.0339808995, 0.0327054087, 0.0293386869, 0.0204123033, -0.0033372135, -0.0662806215, -0.2321212905", \
-                        "0.0338370480, 0.0325413072, 0.0291481704, 0.0201973068, -0.0035309250, -0.0663967530, -0.2321902170", \
-                        "0.0342842940, 0.0329593932, 0.0295077114, 0.0204832728, -0.0032958990, -0.0661430070, -0.2318817510");
+                    values("0.0345097890, 0.0332455482, 0.0298992114, 0.0209893878, -0.0028119690, -0.0658174770, -0.2316639960", \
+                        "0.0343856295, 0.0331230987, 0.0297782019, 0.0208681533, -0.0029277585, -0.0659322765, -0.2317769055", \
+                        "0.0342274050, 0.0329601492, 0.0296170074, 0.0207102888, -0.0030833280, -0.0660846510, -0.2319367500", \
+                        "0.0340933860, 0.0328236102, 0.0294744384, 0.0205629498, -0.0032186970, -0.0662137200, -0.2320622640", \
+                        "0.0339745590, 0.0326983482, 0.0293299164, 0.0204095628, -0.0033375240, -0.0662880420, -0.2321218260", \
+                        "0.0338206635, 0.0325212327, 0.0291328209, 0.0201905523, -0.0035297145, -0.0664038225, -0.2321930565", \
+                        "0.0342715860, 0.0329469552, 0.0295023384, 0.0204870348, -0.0032903820, -0.0661481550, -0.2318838840");
                 }
                 related_pin : "RESET_B";
                 rise_power ("scalar") {
                     values("0.0000000000");
                 }
             }
-            max_capacitance : 0.1191467179;
+            max_capacitance : 0.1191022178;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -293,47 +293,47 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.3981340000, 0.4040280000, 0.4176000000, 0.4464370000, 0.5061870000, 0.6398550000, 0.9754460000", \
-                        "0.4028160000, 0.4087170000, 0.4222810000, 0.4511240000, 0.5108720000, 0.6445340000, 0.9801400000", \
-                        "0.4137860000, 0.4196890000, 0.4332500000, 0.4620830000, 0.5218340000, 0.6555050000, 0.9911110000", \
-                        "0.4389760000, 0.4448790000, 0.4584340000, 0.4872810000, 0.5470360000, 0.6807080000, 1.0163200000", \
-                        "0.4828400000, 0.4887430000, 0.5023050000, 0.5311480000, 0.5909050000, 0.7245790000, 1.0602000000", \
-                        "0.5403930000, 0.5462850000, 0.5598550000, 0.5887020000, 0.6484560000, 0.7821540000, 1.1177800000", \
-                        "0.6018640000, 0.6077660000, 0.6213300000, 0.6501830000, 0.7099620000, 0.8436550000, 1.1793100000");
+                    values("0.3982210000, 0.4041240000, 0.4176880000, 0.4465270000, 0.5063060000, 0.6400110000, 0.9755910000", \
+                        "0.4028860000, 0.4087760000, 0.4223440000, 0.4511810000, 0.5109490000, 0.6446370000, 0.9802260000", \
+                        "0.4138700000, 0.4197580000, 0.4333280000, 0.4621480000, 0.5219170000, 0.6556230000, 0.9911930000", \
+                        "0.4390860000, 0.4449760000, 0.4585190000, 0.4873480000, 0.5471450000, 0.6808530000, 1.0164500000", \
+                        "0.4830840000, 0.4889530000, 0.5025390000, 0.5313790000, 0.5911780000, 0.7248810000, 1.0604800000", \
+                        "0.5405890000, 0.5464940000, 0.5600420000, 0.5889010000, 0.6487080000, 0.7824140000, 1.1180100000", \
+                        "0.6016620000, 0.6075640000, 0.6211170000, 0.6499800000, 0.7097770000, 0.8435140000, 1.1791400000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.3294410000, 0.3374120000, 0.3574420000, 0.4075750000, 0.5354340000, 0.8679520000, 1.7401300000", \
-                        "0.3341230000, 0.3420940000, 0.3621260000, 0.4122520000, 0.5401210000, 0.8726460000, 1.7448200000", \
-                        "0.3450040000, 0.3529770000, 0.3729870000, 0.4231280000, 0.5509830000, 0.8835140000, 1.7556900000", \
-                        "0.3695790000, 0.3775500000, 0.3975670000, 0.4477000000, 0.5755660000, 0.9080680000, 1.7802600000", \
-                        "0.4139050000, 0.4218750000, 0.4418870000, 0.4919960000, 0.6198700000, 0.9523820000, 1.8245500000", \
-                        "0.4737900000, 0.4817490000, 0.5017860000, 0.5518960000, 0.6797640000, 1.0122800000, 1.8844100000", \
-                        "0.5408070000, 0.5487640000, 0.5687930000, 0.6189270000, 0.7467960000, 1.0793000000, 1.9514200000");
+                    values("0.3296620000, 0.3375980000, 0.3576260000, 0.4076900000, 0.5355850000, 0.8681370000, 1.7402600000", \
+                        "0.3342480000, 0.3422120000, 0.3622630000, 0.4123250000, 0.5402230000, 0.8727150000, 1.7448800000", \
+                        "0.3450860000, 0.3530780000, 0.3731290000, 0.4232780000, 0.5510770000, 0.8836230000, 1.7557500000", \
+                        "0.3697370000, 0.3777080000, 0.3977060000, 0.4478290000, 0.5756840000, 0.9082590000, 1.7804000000", \
+                        "0.4141480000, 0.4221290000, 0.4421400000, 0.4922360000, 0.6200550000, 0.9525830000, 1.8247800000", \
+                        "0.4739740000, 0.4819600000, 0.5019660000, 0.5520320000, 0.6799340000, 1.0124500000, 1.8846400000", \
+                        "0.5407230000, 0.5486620000, 0.5687260000, 0.6187850000, 0.7466510000, 1.0791800000, 1.9513100000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0488002000, 0.0526825000, 0.0624707000, 0.0867447000, 0.1474630000, 0.3096220000, 0.7548060000", \
-                        "0.0488013000, 0.0526779000, 0.0624794000, 0.0867272000, 0.1474640000, 0.3096230000, 0.7547270000", \
-                        "0.0488027000, 0.0526805000, 0.0624894000, 0.0867693000, 0.1474660000, 0.3096240000, 0.7548040000", \
-                        "0.0488002000, 0.0526875000, 0.0624911000, 0.0867679000, 0.1474620000, 0.3096330000, 0.7547390000", \
-                        "0.0487944000, 0.0526823000, 0.0625072000, 0.0867430000, 0.1474580000, 0.3096200000, 0.7546270000", \
-                        "0.0488044000, 0.0526641000, 0.0625054000, 0.0867378000, 0.1474870000, 0.3096230000, 0.7547480000", \
-                        "0.0488068000, 0.0526821000, 0.0624831000, 0.0867667000, 0.1474540000, 0.3096190000, 0.7547860000");
+                    values("0.0489408000, 0.0528243000, 0.0625496000, 0.0868923000, 0.1477590000, 0.3097710000, 0.7547380000", \
+                        "0.0489289000, 0.0528239000, 0.0625636000, 0.0869176000, 0.1477600000, 0.3097790000, 0.7547120000", \
+                        "0.0489281000, 0.0528301000, 0.0625295000, 0.0868981000, 0.1477590000, 0.3097880000, 0.7546470000", \
+                        "0.0489131000, 0.0528257000, 0.0626002000, 0.0869094000, 0.1477570000, 0.3097700000, 0.7547480000", \
+                        "0.0489312000, 0.0528294000, 0.0625656000, 0.0869071000, 0.1477590000, 0.3097750000, 0.7546920000", \
+                        "0.0489202000, 0.0528339000, 0.0625741000, 0.0868704000, 0.1477600000, 0.3097890000, 0.7549170000", \
+                        "0.0489276000, 0.0528327000, 0.0625550000, 0.0868985000, 0.1477500000, 0.3097680000, 0.7546040000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0676558000, 0.0766940000, 0.1006850000, 0.1664950000, 0.3448160000, 0.8186690000, 2.0650700000", \
-                        "0.0676573000, 0.0766936000, 0.1006840000, 0.1664950000, 0.3448550000, 0.8186670000, 2.0650500000", \
-                        "0.0676583000, 0.0766935000, 0.1006820000, 0.1664920000, 0.3448570000, 0.8186690000, 2.0649700000", \
-                        "0.0676593000, 0.0766970000, 0.1006740000, 0.1664860000, 0.3448580000, 0.8186670000, 2.0650000000", \
-                        "0.0676577000, 0.0766927000, 0.1006810000, 0.1664950000, 0.3448670000, 0.8185290000, 2.0650400000", \
-                        "0.0676710000, 0.0766932000, 0.1006880000, 0.1665120000, 0.3448470000, 0.8186710000, 2.0651100000", \
-                        "0.0677054000, 0.0767383000, 0.1007040000, 0.1665290000, 0.3448800000, 0.8185670000, 2.0648700000");
+                    values("0.0676842000, 0.0767298000, 0.1007410000, 0.1664970000, 0.3450480000, 0.8195720000, 2.0652800000", \
+                        "0.0676763000, 0.0767296000, 0.1007130000, 0.1665510000, 0.3450920000, 0.8191320000, 2.0648800000", \
+                        "0.0676882000, 0.0767428000, 0.1007360000, 0.1665510000, 0.3448290000, 0.8195670000, 2.0652300000", \
+                        "0.0676781000, 0.0767526000, 0.1007230000, 0.1664680000, 0.3450730000, 0.8195840000, 2.0648400000", \
+                        "0.0676799000, 0.0767342000, 0.1007370000, 0.1665230000, 0.3450750000, 0.8195790000, 2.0653300000", \
+                        "0.0677022000, 0.0767535000, 0.1007440000, 0.1664860000, 0.3448720000, 0.8195370000, 2.0653400000", \
+                        "0.0677214000, 0.0767929000, 0.1007530000, 0.1665630000, 0.3450830000, 0.8188570000, 2.0652100000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -342,24 +342,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.2069570000, 0.2135440000, 0.2287380000, 0.2614070000, 0.3223800000, 0.4580470000, 0.7942790000", \
-                        "0.2118670000, 0.2184430000, 0.2336450000, 0.2663270000, 0.3273150000, 0.4629890000, 0.7991990000", \
-                        "0.2246440000, 0.2312180000, 0.2464090000, 0.2790910000, 0.3400750000, 0.4757640000, 0.8119470000", \
-                        "0.2562790000, 0.2628440000, 0.2780010000, 0.3106640000, 0.3716470000, 0.5074870000, 0.8434760000", \
-                        "0.3316310000, 0.3381490000, 0.3532460000, 0.3858580000, 0.4468600000, 0.5831440000, 0.9185260000", \
-                        "0.4971660000, 0.5041980000, 0.5202640000, 0.5541350000, 0.6151700000, 0.7516300000, 1.0863000000", \
-                        "0.7815520000, 0.7907420000, 0.8116240000, 0.8534030000, 0.9209810000, 1.0571200000, 1.3915000000");
+                    values("0.2069320000, 0.2135380000, 0.2287060000, 0.2613770000, 0.3223860000, 0.4580030000, 0.7942600000", \
+                        "0.2117950000, 0.2183840000, 0.2335900000, 0.2662380000, 0.3272590000, 0.4629130000, 0.7991510000", \
+                        "0.2245300000, 0.2311030000, 0.2462970000, 0.2789700000, 0.3399910000, 0.4756480000, 0.8118680000", \
+                        "0.2561730000, 0.2627470000, 0.2778950000, 0.3105110000, 0.3715430000, 0.5073730000, 0.8433840000", \
+                        "0.3315280000, 0.3380260000, 0.3531370000, 0.3856940000, 0.4468040000, 0.5830890000, 0.9185120000", \
+                        "0.4969670000, 0.5040030000, 0.5200930000, 0.5539060000, 0.6150140000, 0.7515320000, 1.0862000000", \
+                        "0.7812230000, 0.7904040000, 0.8112770000, 0.8529910000, 0.9207760000, 1.0569800000, 1.3913600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0554007000, 0.0598054000, 0.0709110000, 0.0946625000, 0.1534340000, 0.3199810000, 0.7555720000", \
-                        "0.0554021000, 0.0598101000, 0.0709181000, 0.0946496000, 0.1534360000, 0.3199580000, 0.7555410000", \
-                        "0.0554145000, 0.0598103000, 0.0709355000, 0.0946656000, 0.1534870000, 0.3199500000, 0.7552900000", \
-                        "0.0554158000, 0.0598123000, 0.0709267000, 0.0946704000, 0.1538030000, 0.3197690000, 0.7552700000", \
-                        "0.0553547000, 0.0597914000, 0.0709427000, 0.0946483000, 0.1551890000, 0.3189530000, 0.7542890000", \
-                        "0.0629923000, 0.0670479000, 0.0773275000, 0.0985365000, 0.1597530000, 0.3165290000, 0.7531330000", \
-                        "0.0897147000, 0.0945040000, 0.1048130000, 0.1263720000, 0.1754690000, 0.3153170000, 0.7530000000");
+                    values("0.0555188000, 0.0598632000, 0.0710145000, 0.0947785000, 0.1535580000, 0.3200980000, 0.7554730000", \
+                        "0.0555064000, 0.0598636000, 0.0710894000, 0.0947864000, 0.1535520000, 0.3200840000, 0.7558750000", \
+                        "0.0555411000, 0.0599022000, 0.0711096000, 0.0947855000, 0.1535910000, 0.3200720000, 0.7554200000", \
+                        "0.0554966000, 0.0599387000, 0.0711367000, 0.0947929000, 0.1539370000, 0.3199200000, 0.7553470000", \
+                        "0.0555046000, 0.0598849000, 0.0710733000, 0.0947595000, 0.1552780000, 0.3191250000, 0.7544100000", \
+                        "0.0632067000, 0.0672731000, 0.0774901000, 0.0987377000, 0.1599520000, 0.3166540000, 0.7534160000", \
+                        "0.0900503000, 0.0947024000, 0.1050760000, 0.1266330000, 0.1757890000, 0.3154870000, 0.7530120000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -373,25 +373,25 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0261908550, 0.0249694488, 0.0215996940, 0.0123988032, -0.0121878990, -0.0773424990, -0.2497847850", \
-                        "0.0261937170, 0.0249724908, 0.0216021960, 0.0124016652, -0.0121835970, -0.0773396370, -0.2497817430", \
-                        "0.0261944010, 0.0249720948, 0.0216014400, 0.0124001892, -0.0121879530, -0.0773443530, -0.2497839390", \
-                        "0.0261385650, 0.0249184188, 0.0215474040, 0.0123459732, -0.0122439690, -0.0774007290, -0.2498408550", \
-                        "0.0260583660, 0.0248365998, 0.0214641450, 0.0122594742, -0.0123308280, -0.0774868680, -0.2499302340", \
-                        "0.0259868790, 0.0247643928, 0.0213921180, 0.0121852872, -0.0124073550, -0.0775671750, -0.2500143210", \
-                        "0.0259140060, 0.0246922398, 0.0213176250, 0.0121071942, -0.0124944480, -0.0776629080, -0.2501163540");
+                    values("0.0261911970, 0.0249712308, 0.0216050760, 0.0123906852, -0.0121952970, -0.0773428770, -0.2497927230", \
+                        "0.0261835740, 0.0249673878, 0.0216012330, 0.0123944022, -0.0121977000, -0.0773523000, -0.2498007060", \
+                        "0.0261849870, 0.0249693408, 0.0216044460, 0.0123988752, -0.0121952070, -0.0773544870, -0.2498001930", \
+                        "0.0261353340, 0.0249205878, 0.0215540730, 0.0123413022, -0.0122515200, -0.0774102600, -0.2498536260", \
+                        "0.0260655210, 0.0248477148, 0.0214785000, 0.0122666292, -0.0123288930, -0.0774845730, -0.2499291990", \
+                        "0.0259950420, 0.0247775958, 0.0214125210, 0.0121941702, -0.0123945120, -0.0775591920, -0.2499975180", \
+                        "0.0259137360, 0.0246935898, 0.0213234750, 0.0121103442, -0.0124950780, -0.0776714580, -0.2501263440");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0253297350, 0.0267307488, 0.0303775740, 0.0398428632, 0.0645345810, 0.1296045810, 0.3014830350", \
-                        "0.0253300770, 0.0267292908, 0.0303759360, 0.0398412252, 0.0645320430, 0.1296063630, 0.3014758170", \
-                        "0.0253224810, 0.0267231348, 0.0303706800, 0.0398341692, 0.0645260670, 0.1296020070, 0.3014732610", \
-                        "0.0253328850, 0.0267333588, 0.0303794640, 0.0398447532, 0.0645373710, 0.1296215910, 0.3015072450", \
-                        "0.0253997460, 0.0268002198, 0.0304457850, 0.0399107142, 0.0646083720, 0.1297143720, 0.3016288260", \
-                        "0.0255080790, 0.0269078328, 0.0305523180, 0.0400071672, 0.0647195850, 0.1298795850, 0.3018822390", \
-                        "0.0256675860, 0.0270676998, 0.0307085850, 0.0401690142, 0.0648439920, 0.1300979520, 0.3023004060");
+                    values("0.0253239570, 0.0267199308, 0.0303608160, 0.0398383452, 0.0645259230, 0.1296056430, 0.3014912970", \
+                        "0.0253161540, 0.0267117678, 0.0303486930, 0.0398303622, 0.0645087600, 0.1296010800, 0.3014777340", \
+                        "0.0253163070, 0.0267097608, 0.0303481260, 0.0398296152, 0.0645128730, 0.1295967330, 0.3014769870", \
+                        "0.0253291140, 0.0267254478, 0.0303618330, 0.0398438622, 0.0645226200, 0.1296194400, 0.3015122940", \
+                        "0.0254083410, 0.0268035948, 0.0304401600, 0.0399200292, 0.0646050870, 0.1297251270, 0.3016467810", \
+                        "0.0255175020, 0.0269113158, 0.0305491410, 0.0399883302, 0.0647286480, 0.1298994480, 0.3019039020", \
+                        "0.0256599360, 0.0270533898, 0.0306899550, 0.0401266242, 0.0647027820, 0.1300904820, 0.3023091360");
                 }
             }
             internal_power () {
@@ -402,16 +402,16 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0361581075, 0.0375587613, 0.0412127865, 0.0506848707, 0.0754120035, 0.1405640835, 0.3125271375", \
-                        "0.0360302175, 0.0374316363, 0.0410844015, 0.0505580607, 0.0752858685, 0.1404415035, 0.3124099575", \
-                        "0.0358744770, 0.0372756708, 0.0409294260, 0.0504016902, 0.0751277430, 0.1402885530, 0.3122588070", \
-                        "0.0357421905, 0.0371422593, 0.0407951145, 0.0502653087, 0.0749916765, 0.1401562215, 0.3121363755", \
-                        "0.0356265045, 0.0370278333, 0.0406762785, 0.0501405327, 0.0748708605, 0.1400443605, 0.3120425145", \
-                        "0.0354880530, 0.0368793018, 0.0405157320, 0.0499749462, 0.0747177840, 0.1399268340, 0.3119704380", \
-                        "0.0359473590, 0.0373239828, 0.0409326930, 0.0503959122, 0.0751123350, 0.1403958600, 0.3125771640");
+                    values("0.0361446390, 0.0375429978, 0.0411898680, 0.0506732022, 0.0753929550, 0.1405514700, 0.3125248740", \
+                        "0.0360209745, 0.0374200533, 0.0410679585, 0.0505493577, 0.0752711805, 0.1404347355, 0.3124085895", \
+                        "0.0358638750, 0.0372597138, 0.0409087890, 0.0503912232, 0.0751118760, 0.1402822260, 0.3122574300", \
+                        "0.0357324210, 0.0371288448, 0.0407751750, 0.0502544142, 0.0749787570, 0.1401506370, 0.3121370910", \
+                        "0.0356199390, 0.0370164528, 0.0406592280, 0.0501358122, 0.0748631250, 0.1400440500, 0.3120489540", \
+                        "0.0354705885, 0.0368575623, 0.0404892225, 0.0499307067, 0.0747084195, 0.1399268295, 0.3119744835", \
+                        "0.0359362710, 0.0373093398, 0.0409126950, 0.0503742042, 0.0749729970, 0.1403932770, 0.3125799810");
                 }
             }
-            max_capacitance : 0.0808055765;
+            max_capacitance : 0.0807840184;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -420,47 +420,47 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.3543720000, 0.3616170000, 0.3770500000, 0.4104200000, 0.4904240000, 0.6988560000, 1.2500900000", \
-                        "0.3590430000, 0.3662990000, 0.3817330000, 0.4150980000, 0.4951190000, 0.7035570000, 1.2547700000", \
-                        "0.3699280000, 0.3771810000, 0.3925980000, 0.4259740000, 0.5059820000, 0.7144200000, 1.2656300000", \
-                        "0.3944950000, 0.4017560000, 0.4171740000, 0.4505480000, 0.5305660000, 0.7389950000, 1.2902200000", \
-                        "0.4388290000, 0.4460810000, 0.4614990000, 0.4948470000, 0.5748690000, 0.7833200000, 1.3345300000", \
-                        "0.4987110000, 0.5059680000, 0.5214000000, 0.5547500000, 0.6347670000, 0.8432160000, 1.3943900000", \
-                        "0.5657360000, 0.5729760000, 0.5884120000, 0.6217960000, 0.7017980000, 0.9102310000, 1.4613900000");
+                    values("0.3545380000, 0.3617730000, 0.3772400000, 0.4105590000, 0.4906360000, 0.6990700000, 1.2503200000", \
+                        "0.3590910000, 0.3663880000, 0.3818760000, 0.4152310000, 0.4952770000, 0.7036970000, 1.2549100000", \
+                        "0.3699500000, 0.3772300000, 0.3927340000, 0.4261490000, 0.5061450000, 0.7145610000, 1.2658200000", \
+                        "0.3946040000, 0.4018910000, 0.4173080000, 0.4507090000, 0.5307360000, 0.7392070000, 1.2904300000", \
+                        "0.4389910000, 0.4462830000, 0.4617390000, 0.4951260000, 0.5751240000, 0.7835550000, 1.3348300000", \
+                        "0.4988420000, 0.5061180000, 0.5215840000, 0.5549240000, 0.6349680000, 0.8434110000, 1.3946900000", \
+                        "0.5655760000, 0.5728400000, 0.5883440000, 0.6216950000, 0.7017430000, 0.9101420000, 1.4613600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.4408710000, 0.4523760000, 0.4813420000, 0.5558170000, 0.7499770000, 1.2613800000, 2.6132200000", \
-                        "0.4455510000, 0.4570650000, 0.4860300000, 0.5604930000, 0.7546630000, 1.2660600000, 2.6179100000", \
-                        "0.4565250000, 0.4680360000, 0.4969990000, 0.5714620000, 0.7656270000, 1.2770300000, 2.6288900000", \
-                        "0.4817100000, 0.4932250000, 0.5221800000, 0.5966600000, 0.7908330000, 1.3022200000, 2.6540400000", \
-                        "0.5255760000, 0.5370890000, 0.5660470000, 0.6405250000, 0.8346920000, 1.3460900000, 2.6979400000", \
-                        "0.5831320000, 0.5946420000, 0.6236050000, 0.6980820000, 0.8922690000, 1.4036700000, 2.7554900000", \
-                        "0.6446020000, 0.6561090000, 0.6850740000, 0.7595450000, 0.9537190000, 1.4651000000, 2.8169600000");
+                    values("0.4410970000, 0.4525480000, 0.4815040000, 0.5559910000, 0.7501570000, 1.2616000000, 2.6134300000", \
+                        "0.4457670000, 0.4571980000, 0.4861400000, 0.5606410000, 0.7547510000, 1.2662100000, 2.6180500000", \
+                        "0.4567500000, 0.4681830000, 0.4971230000, 0.5716160000, 0.7657770000, 1.2771900000, 2.6290200000", \
+                        "0.4819640000, 0.4934000000, 0.5223180000, 0.5967980000, 0.7909490000, 1.3024300000, 2.6542700000", \
+                        "0.5259670000, 0.5373780000, 0.5663360000, 0.6408360000, 0.8349620000, 1.3464400000, 2.6982700000", \
+                        "0.5834840000, 0.5949410000, 0.6238410000, 0.6984060000, 0.8925780000, 1.4040300000, 2.7558200000", \
+                        "0.6445380000, 0.6559870000, 0.6849040000, 0.7594290000, 0.9535950000, 1.4650500000, 2.8168500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0192897000, 0.0251346000, 0.0396813000, 0.0770640000, 0.1791190000, 0.4568190000, 1.1944800000", \
-                        "0.0192906000, 0.0251338000, 0.0396902000, 0.0770525000, 0.1791330000, 0.4568180000, 1.1944900000", \
-                        "0.0192748000, 0.0251332000, 0.0396758000, 0.0770550000, 0.1791340000, 0.4568190000, 1.1944900000", \
-                        "0.0192786000, 0.0251414000, 0.0396842000, 0.0770600000, 0.1791340000, 0.4568190000, 1.1944600000", \
-                        "0.0192722000, 0.0251306000, 0.0396680000, 0.0770633000, 0.1791320000, 0.4568280000, 1.1944800000", \
-                        "0.0192684000, 0.0251386000, 0.0396834000, 0.0770473000, 0.1791430000, 0.4568300000, 1.1944700000", \
-                        "0.0192813000, 0.0251502000, 0.0396941000, 0.0770609000, 0.1791280000, 0.4568240000, 1.1944300000");
+                    values("0.0194588000, 0.0252899000, 0.0399106000, 0.0772395000, 0.1792410000, 0.4570510000, 1.1947600000", \
+                        "0.0194681000, 0.0252898000, 0.0399018000, 0.0772077000, 0.1793760000, 0.4570450000, 1.1947400000", \
+                        "0.0194582000, 0.0253680000, 0.0399069000, 0.0772294000, 0.1793000000, 0.4570520000, 1.1947500000", \
+                        "0.0194230000, 0.0252981000, 0.0398851000, 0.0772390000, 0.1794250000, 0.4570030000, 1.1947600000", \
+                        "0.0194491000, 0.0252824000, 0.0398726000, 0.0772281000, 0.1793850000, 0.4570140000, 1.1947700000", \
+                        "0.0194649000, 0.0253286000, 0.0398970000, 0.0772568000, 0.1793290000, 0.4570090000, 1.1947700000", \
+                        "0.0194386000, 0.0252975000, 0.0399180000, 0.0772129000, 0.1794290000, 0.4570110000, 1.1947100000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0308432000, 0.0449943000, 0.0839378000, 0.1889600000, 0.4676830000, 1.2054500000, 3.1564700000", \
-                        "0.0308703000, 0.0449913000, 0.0839302000, 0.1889590000, 0.4676810000, 1.2054500000, 3.1562500000", \
-                        "0.0308361000, 0.0449940000, 0.0839193000, 0.1889430000, 0.4676830000, 1.2054500000, 3.1564600000", \
-                        "0.0308565000, 0.0449717000, 0.0839398000, 0.1889270000, 0.4676800000, 1.2054400000, 3.1566100000", \
-                        "0.0308488000, 0.0449513000, 0.0838980000, 0.1889600000, 0.4676810000, 1.2054500000, 3.1563800000", \
-                        "0.0308722000, 0.0449695000, 0.0839207000, 0.1889590000, 0.4676950000, 1.2054500000, 3.1566000000", \
-                        "0.0308407000, 0.0449899000, 0.0839339000, 0.1889420000, 0.4676820000, 1.2051500000, 3.1565600000");
+                    values("0.0310866000, 0.0450708000, 0.0839968000, 0.1890120000, 0.4678980000, 1.2059400000, 3.1563100000", \
+                        "0.0311023000, 0.0450889000, 0.0839975000, 0.1889670000, 0.4678980000, 1.2058700000, 3.1563400000", \
+                        "0.0311022000, 0.0450776000, 0.0839990000, 0.1889970000, 0.4679000000, 1.2058600000, 3.1563900000", \
+                        "0.0310907000, 0.0450707000, 0.0840037000, 0.1890120000, 0.4678980000, 1.2059400000, 3.1563000000", \
+                        "0.0310873000, 0.0450786000, 0.0839979000, 0.1889520000, 0.4678990000, 1.2058600000, 3.1563600000", \
+                        "0.0311021000, 0.0451041000, 0.0840001000, 0.1889430000, 0.4679020000, 1.2055500000, 3.1564700000", \
+                        "0.0310972000, 0.0450835000, 0.0839982000, 0.1889630000, 0.4679020000, 1.2058800000, 3.1564000000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -469,49 +469,49 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.2531400000, 0.2649410000, 0.2943990000, 0.3695050000, 0.5634120000, 1.0738100000, 2.4229000000", \
-                        "0.2580550000, 0.2698440000, 0.2992980000, 0.3744080000, 0.5682920000, 1.0787300000, 2.4277900000", \
-                        "0.2708400000, 0.2826380000, 0.3120920000, 0.3871900000, 0.5810830000, 1.0915000000, 2.4405800000", \
-                        "0.3024880000, 0.3142910000, 0.3437390000, 0.4188440000, 0.6127330000, 1.1231400000, 2.4722600000", \
-                        "0.3778350000, 0.3896380000, 0.4190900000, 0.4941710000, 0.6880810000, 1.1985100000, 2.5475400000", \
-                        "0.5452250000, 0.5570900000, 0.5865500000, 0.6616390000, 0.8555760000, 1.3661100000, 2.7152200000", \
-                        "0.8369980000, 0.8493810000, 0.8789040000, 0.9542920000, 1.1485000000, 1.6591900000, 3.0083900000");
+                    values("0.2532860000, 0.2650090000, 0.2944040000, 0.3695920000, 0.5634650000, 1.0739500000, 2.4229800000", \
+                        "0.2580720000, 0.2698610000, 0.2992710000, 0.3744600000, 0.5683430000, 1.0788100000, 2.4278500000", \
+                        "0.2708860000, 0.2825940000, 0.3120080000, 0.3872020000, 0.5811100000, 1.0915600000, 2.4406200000", \
+                        "0.3025260000, 0.3143010000, 0.3436630000, 0.4188100000, 0.6127640000, 1.1231500000, 2.4722400000", \
+                        "0.3778410000, 0.3895910000, 0.4190060000, 0.4941760000, 0.6881250000, 1.1985000000, 2.5476200000", \
+                        "0.5451400000, 0.5569800000, 0.5864470000, 0.6615240000, 0.8555320000, 1.3660700000, 2.7151700000", \
+                        "0.8368320000, 0.8491910000, 0.8786410000, 0.9540830000, 1.1482900000, 1.6589700000, 3.0081200000");
                 }
                 related_pin : "RESET_B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0321883000, 0.0463791000, 0.0855563000, 0.1903400000, 0.4675860000, 1.2030900000, 3.1503900000", \
-                        "0.0321955000, 0.0463789000, 0.0855600000, 0.1903360000, 0.4675820000, 1.2031000000, 3.1504100000", \
-                        "0.0321986000, 0.0463777000, 0.0855543000, 0.1902970000, 0.4675140000, 1.2030900000, 3.1504000000", \
-                        "0.0321990000, 0.0463772000, 0.0855403000, 0.1903180000, 0.4675310000, 1.2031000000, 3.1504100000", \
-                        "0.0321842000, 0.0463647000, 0.0855372000, 0.1902910000, 0.4675200000, 1.2030900000, 3.1504000000", \
-                        "0.0327738000, 0.0467813000, 0.0858581000, 0.1903560000, 0.4674830000, 1.2030900000, 3.1504200000", \
-                        "0.0359400000, 0.0490655000, 0.0867058000, 0.1909380000, 0.4677080000, 1.2029000000, 3.1503900000");
+                    values("0.0324496000, 0.0464987000, 0.0856034000, 0.1903460000, 0.4677880000, 1.2035800000, 3.1502300000", \
+                        "0.0324187000, 0.0464968000, 0.0855956000, 0.1903750000, 0.4677890000, 1.2035800000, 3.1504600000", \
+                        "0.0324114000, 0.0464940000, 0.0855704000, 0.1904250000, 0.4677810000, 1.2035800000, 3.1502400000", \
+                        "0.0324106000, 0.0465319000, 0.0855650000, 0.1903530000, 0.4676800000, 1.2035200000, 3.1503400000", \
+                        "0.0323960000, 0.0464892000, 0.0855864000, 0.1903780000, 0.4677090000, 1.2035900000, 3.1503000000", \
+                        "0.0330165000, 0.0469526000, 0.0859417000, 0.1904450000, 0.4676850000, 1.2035400000, 3.1504500000", \
+                        "0.0363318000, 0.0493273000, 0.0867909000, 0.1909610000, 0.4677180000, 1.2035500000, 3.1504000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "preset";
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0030022139;
+            capacitance : 0.0030015528;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0029512389;
+            fall_capacitance : 0.0029512833;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0040769325, 0.0040685625, 0.0040640130, 0.0040622445, 0.0040629555, 0.0040652820, 0.0040710060");
+                    values("0.0040773960, 0.0040685805, 0.0040640400, 0.0040624290, 0.0040628160, 0.0040652865, 0.0040713390");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0040532400, -0.0040479120, -0.0040446405, -0.0040427505, -0.0040418820, -0.0040404825, -0.0040369815");
+                    values("-0.0040527360, -0.0040481235, -0.0040447080, -0.0040427865, -0.0040419360, -0.0040402170, -0.0040374270");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0030531889;
+            rise_capacitance : 0.0030518222;
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {

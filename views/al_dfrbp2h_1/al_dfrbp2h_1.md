@@ -12,9 +12,9 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `Q = IQ`,
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0018595972 |
-| D | input | 0.0015810389 |
-| RESET_B | input | 0.0030022139 |
+| CLK | input | 0.0018596389 |
+| D | input | 0.0015810861 |
+| RESET_B | input | 0.0030015528 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -45,15 +45,15 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 
 | figure | unit | al_dfrbp2h_1 | sky130_fd_sc_hd__dfrbp_1 | ours/kit |
 |---|---|---|---|---|
-| CLK->Q cell_rise | ns | 0.4477 | 0.4211 | 1.06 |
+| CLK->Q cell_rise | ns | 0.4478 | 0.4211 | 1.06 |
 | CLK->Q cell_fall | ns | 0.4873 | 0.4719 | 1.03 |
 | CLK->Q rise_transition | ns | 0.1665 | 0.1079 | 1.54 |
-| CLK->Q fall_transition | ns | 0.0868 | 0.0859 | 1.01 |
-| RESET_B->Q cell_fall (clear) | ns | 0.3107 | 0.3234 | 0.96 |
-| CLK->Q_N cell_rise | ns | 0.5967 | 0.5300 | 1.13 |
-| CLK->Q_N cell_fall | ns | 0.4505 | 0.4482 | 1.01 |
-| CLK->Q_N rise_transition | ns | 0.1889 | 0.0930 | 2.03 |
-| CLK->Q_N fall_transition | ns | 0.0771 | 0.0551 | 1.40 |
+| CLK->Q fall_transition | ns | 0.0869 | 0.0859 | 1.01 |
+| RESET_B->Q cell_fall (clear) | ns | 0.3105 | 0.3234 | 0.96 |
+| CLK->Q_N cell_rise | ns | 0.5968 | 0.5300 | 1.13 |
+| CLK->Q_N cell_fall | ns | 0.4507 | 0.4482 | 1.01 |
+| CLK->Q_N rise_transition | ns | 0.1890 | 0.0930 | 2.03 |
+| CLK->Q_N fall_transition | ns | 0.0772 | 0.0551 | 1.40 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.4188 | 0.3785 | 1.11 |
 | setup D rise [0][0] | ns | 0.0970 | 0.0582 | 1.67 |
 | setup D rise [1][1] | ns | 0.1029 | 0.0874 | 1.18 |
@@ -92,16 +92,16 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 
 | figure | unit | al_dfrbp2h_1 | sky130_fd_sc_hd__dfrbp_1 | ours/kit |
 |---|---|---|---|---|
-| CLK->Q cell_rise | ns | 0.7800 | 0.8969 | 0.87 |
-| CLK->Q cell_fall | ns | 0.8360 | 1.0402 | 0.80 |
-| CLK->Q rise_transition | ns | 0.2916 | 0.2357 | 1.24 |
-| CLK->Q fall_transition | ns | 0.1580 | 0.2046 | 0.77 |
-| RESET_B->Q cell_fall (clear) | ns | 0.5455 | 0.7268 | 0.75 |
-| CLK->Q_N cell_rise | ns | 1.0421 | 1.1243 | 0.93 |
-| CLK->Q_N cell_fall | ns | 0.7954 | 0.9643 | 0.82 |
-| CLK->Q_N rise_transition | ns | 0.3731 | 0.2062 | 1.81 |
-| CLK->Q_N fall_transition | ns | 0.1733 | 0.1392 | 1.24 |
-| RESET_B->Q_N cell_rise (preset) | ns | 0.7487 | 0.8014 | 0.93 |
+| CLK->Q cell_rise | ns | 0.7801 | 0.8969 | 0.87 |
+| CLK->Q cell_fall | ns | 0.8361 | 1.0402 | 0.80 |
+| CLK->Q rise_transition | ns | 0.2917 | 0.2357 | 1.24 |
+| CLK->Q fall_transition | ns | 0.1584 | 0.2046 | 0.77 |
+| RESET_B->Q cell_fall (clear) | ns | 0.5451 | 0.7268 | 0.75 |
+| CLK->Q_N cell_rise | ns | 1.0424 | 1.1243 | 0.93 |
+| CLK->Q_N cell_fall | ns | 0.7956 | 0.9643 | 0.83 |
+| CLK->Q_N rise_transition | ns | 0.3733 | 0.2062 | 1.81 |
+| CLK->Q_N fall_transition | ns | 0.1735 | 0.1392 | 1.25 |
+| RESET_B->Q_N cell_rise (preset) | ns | 0.7484 | 0.8014 | 0.93 |
 | setup D rise [0][0] | ns | 0.1511 | 0.1283 | 1.18 |
 | setup D rise [1][1] | ns | 0.2876 | 0.2565 | 1.12 |
 | setup D fall [0][0] | ns | 0.3317 | 0.2620 | 1.27 |
