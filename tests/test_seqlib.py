@@ -203,6 +203,33 @@ def test_netlist_argument(cell, tmp_path):
     assert source.startswith("development netlist") and "not a release view" in source
 
 
+def test_flop_decks_on_klu_combinational_decks_unchanged(cell):
+    """Every flop deck runs on KLU (the delay sequence at its own reltol);
+    a combinational cell's decks never do (their figures stay bit for bit)."""
+    from alder.char import comb, flop
+    net = deck.netlist(cell, SCH)
+    jobs = flop.jobs(cell, TT, net)["jobs"]
+    opts = [re.search(r"^\.options (.*)$", j[1], re.M).group(1).split() for j in jobs]
+    assert all(deck.KLU in o for o in opts)
+    assert all("reltol=3e-4" in o for j, o in zip(jobs, opts) if j[3] == "delay")
+    assert all("reltol=1e-4" in o for j, o in zip(jobs, opts) if j[3] in ("pins", "leak"))
+    maj = Cell("al_maj3_1")
+    cjobs = comb.jobs(maj, TT, deck.netlist(maj, os.path.join(os.path.dirname(SCH), "..", "al_maj3_1", "al_maj3_1.spice")))
+    assert cjobs["jobs"] and not any(re.search(r"\bklu\b", j[1]) for j in cjobs["jobs"])
+
+
+def test_decks_start_costliest_first_and_pack(cell):
+    """The pool starts the decks the cost model rates costliest; each corner
+    is a few decks (each loads the models), none much over an eighth of the lot."""
+    from alder.char import flop
+    net = deck.netlist(cell, SCH)
+    jobs = flop.jobs(cell, TT, net)["jobs"]
+    kinds = [j[3] for j in jobs]
+    assert kinds.count("delay") == flop.DELAY_DECKS and kinds.count("constraint") == flop.CONSTRAINT_DECKS
+    costs = [j[5] for j in jobs]
+    assert max(costs) < 2 * sum(costs) / 8          # tt and ss together: 16+ decks on 8 processes
+
+
 # ---------------------------------------------------------------- the bisection
 
 def test_bisection_has_a_fixed_number_of_steps(cell):
