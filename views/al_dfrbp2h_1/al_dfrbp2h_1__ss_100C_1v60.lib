@@ -101,7 +101,7 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             when : "RESET_B&!CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0328635200;
+            value : 0.0328633600;
             when : "RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
@@ -117,11 +117,11 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             when : "RESET_B&CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0283089600;
+            value : 0.0283088000;
             when : "RESET_B&CLK&D&!Q&Q_N";
         }
         area : 2.5024000000;
-        cell_leakage_power : 0.0299246933;
+        cell_leakage_power : 0.0299246667;
         ff ("IQ","IQ_N") {
             clear : "!RESET_B";
             clocked_on : "CLK";
@@ -148,24 +148,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018158375;
+            capacitance : 0.0018159750;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018156812;
+            fall_capacitance : 0.0018157437;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0165668800, 0.0164882400, 0.0163414400, 0.0161487840, 0.0159739040, 0.0160490480, 0.0168994400");
+                    values("0.0165661600, 0.0164872800, 0.0163408000, 0.0161485920, 0.0159734160, 0.0160491600, 0.0168993600");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0126999520, 0.0126507280, 0.0125314960, 0.0122752400, 0.0120543120, 0.0121472080, 0.0131246720");
+                    values("0.0126997200, 0.0126503760, 0.0125311120, 0.0122758000, 0.0120542880, 0.0121468320, 0.0131244320");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018159937;
+            rise_capacitance : 0.0018162062;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
@@ -182,24 +182,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             }
         }
         pin ("D") {
-            capacitance : 0.0015319562;
+            capacitance : 0.0015321906;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015251375;
+            fall_capacitance : 0.0015253250;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0079710516, 0.0079414420, 0.0078980996, 0.0078557868, 0.0078286096, 0.0078284720, 0.0079547840");
+                    values("0.0079716496, 0.0079412268, 0.0078981748, 0.0078556392, 0.0078285700, 0.0078284040, 0.0079550320");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0051868880, 0.0051670972, 0.0051457864, 0.0051064788, 0.0050421688, 0.0050081944, 0.0051284028");
+                    values("0.0051864872, 0.0051668612, 0.0051455424, 0.0051065648, 0.0050421104, 0.0050080100, 0.0051284020");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015387750;
+            rise_capacitance : 0.0015390562;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
@@ -246,38 +246,38 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0187346080, 0.0175561376, 0.0139344864, 0.0028287200, -0.0308252640, -0.1314948320, -0.4317045920", \
-                        "0.0187414320, 0.0175548016, 0.0139341104, 0.0028304240, -0.0308330000, -0.1315030480, -0.4317000080", \
-                        "0.0187512240, 0.0175652336, 0.0139381424, 0.0028339760, -0.0308318480, -0.1314998160, -0.4317001360", \
-                        "0.0187802800, 0.0175845296, 0.0139532784, 0.0028475120, -0.0308120720, -0.1314722000, -0.4316741200", \
-                        "0.0188783280, 0.0176758576, 0.0140383664, 0.0029306800, -0.0307249040, -0.1313783120, -0.4315875920", \
-                        "0.0189766320, 0.0177676016, 0.0141321904, 0.0030187440, -0.0306491600, -0.1312760080, -0.4314740880", \
-                        "0.0191159680, 0.0179091776, 0.0142608064, 0.0031459200, -0.0305074240, -0.1311381120, -0.4313305920");
+                    values("0.0187351600, 0.0175546096, 0.0139355184, 0.0028284720, -0.0308312720, -0.1314955600, -0.4317048400", \
+                        "0.0187421040, 0.0175567536, 0.0139371824, 0.0028336560, -0.0308321680, -0.1315007760, -0.4316962960", \
+                        "0.0187487280, 0.0175652976, 0.0139388464, 0.0028346800, -0.0308274640, -0.1314970320, -0.4317015120", \
+                        "0.0187813200, 0.0175817296, 0.0139533584, 0.0028482320, -0.0308107120, -0.1314730800, -0.4316745200", \
+                        "0.0188777120, 0.0176742816, 0.0140364704, 0.0029303840, -0.0307274400, -0.1313746080, -0.4315869280", \
+                        "0.0189773280, 0.0177682976, 0.0141290464, 0.0030167200, -0.0306489440, -0.1312753120, -0.4314807520", \
+                        "0.0191142880, 0.0179026976, 0.0142632864, 0.0031492000, -0.0305079840, -0.1311378720, -0.4313290720");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0221606880, 0.0234748576, 0.0273648864, 0.0388557600, 0.0727979360, 0.1741374880, 0.4764347680", \
-                        "0.0221615920, 0.0234778416, 0.0273712304, 0.0388536240, 0.0727873200, 0.1741339120, 0.4764359920", \
-                        "0.0221672240, 0.0234745136, 0.0273667824, 0.0388469360, 0.0727735920, 0.1741267440, 0.4764352240", \
-                        "0.0221063600, 0.0234141296, 0.0273009584, 0.0387827120, 0.0727124080, 0.1740646000, 0.4763746800", \
-                        "0.0220298480, 0.0233358576, 0.0272108464, 0.0386846000, 0.0726270960, 0.1739623280, 0.4762772080", \
-                        "0.0219225520, 0.0232188016, 0.0270958704, 0.0385600240, 0.0724714800, 0.1738182320, 0.4761299120", \
-                        "0.0217871680, 0.0230848576, 0.0269484864, 0.0383875200, 0.0723109760, 0.1736439680, 0.4759444480");
+                    values("0.0221609200, 0.0234750896, 0.0273651184, 0.0388559920, 0.0727981680, 0.1741377200, 0.4764350000", \
+                        "0.0221619440, 0.0234781936, 0.0273715824, 0.0388539760, 0.0727876720, 0.1741342640, 0.4764363440", \
+                        "0.0221676080, 0.0234748976, 0.0273671664, 0.0388473200, 0.0727739760, 0.1741271280, 0.4764356080", \
+                        "0.0221058000, 0.0234135696, 0.0273003984, 0.0387821520, 0.0727118480, 0.1740640400, 0.4763741200", \
+                        "0.0220298720, 0.0233358816, 0.0272108704, 0.0386846240, 0.0726271200, 0.1739623520, 0.4762772320", \
+                        "0.0219229280, 0.0232191776, 0.0270962464, 0.0385604000, 0.0724718560, 0.1738186080, 0.4761302880", \
+                        "0.0217874080, 0.0230850976, 0.0269487264, 0.0383877600, 0.0723112160, 0.1736442080, 0.4759446880");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0272057560, 0.0259979656, 0.0223565144, 0.0112784280, -0.0222866360, -0.1227951240, -0.4228740040", \
-                        "0.0271129000, 0.0259046696, 0.0222627784, 0.0111887320, -0.0223705720, -0.1228876200, -0.4229697000", \
-                        "0.0269798760, 0.0257692456, 0.0221256344, 0.0110549080, -0.0224999560, -0.1230229640, -0.4231074440", \
-                        "0.0268595720, 0.0256388616, 0.0219859304, 0.0109101240, -0.0226260600, -0.1231489080, -0.4232404680", \
-                        "0.0267158600, 0.0254844696, 0.0218038584, 0.0107158120, -0.0227683720, -0.1232473400, -0.4233287400", \
-                        "0.0265253440, 0.0252701536, 0.0215457024, 0.0104169760, -0.0230454880, -0.1234365360, -0.4234697360", \
-                        "0.0271527160, 0.0258566856, 0.0220592344, 0.0108253080, -0.0227278360, -0.1231120040, -0.4230864840");
+                    values("0.0272043400, 0.0259967896, 0.0223546584, 0.0112776120, -0.0222864920, -0.1227972600, -0.4228773000", \
+                        "0.0271124120, 0.0259036216, 0.0222621304, 0.0111878040, -0.0223710600, -0.1228891080, -0.4229724280", \
+                        "0.0269807400, 0.0257682296, 0.0221251784, 0.0110536520, -0.0225028920, -0.1230239800, -0.4231096200", \
+                        "0.0268569520, 0.0256394816, 0.0219854304, 0.0109102240, -0.0226271200, -0.1231474480, -0.4232400880", \
+                        "0.0267160600, 0.0254840696, 0.0218054984, 0.0107150920, -0.0227673320, -0.1232467000, -0.4233282200", \
+                        "0.0265233120, 0.0252685216, 0.0215456304, 0.0104173440, -0.0230459200, -0.1234384480, -0.4234717280", \
+                        "0.0271493240, 0.0258563336, 0.0220589224, 0.0108235960, -0.0227297880, -0.1231135560, -0.4230850760");
                 }
                 related_pin : "RESET_B";
                 rise_power ("scalar") {
@@ -293,13 +293,13 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.6445900000, 0.6554650000, 0.6826850000, 0.7454730000, 0.8917720000, 1.2839700000, 2.4423600000", \
-                        "0.6521210000, 0.6629650000, 0.6902080000, 0.7529690000, 0.8992020000, 1.2915200000, 2.4498700000", \
-                        "0.6736980000, 0.6846040000, 0.7118480000, 0.7746050000, 0.9208560000, 1.3131300000, 2.4715400000", \
-                        "0.7351850000, 0.7460880000, 0.7733560000, 0.8361430000, 0.9824280000, 1.3747100000, 2.5331900000", \
-                        "0.8713690000, 0.8822480000, 0.9095250000, 0.9721990000, 1.1185800000, 1.5108300000, 2.6691800000", \
-                        "1.1004200000, 1.1112600000, 1.1385500000, 1.2013500000, 1.3477200000, 1.7399900000, 2.8983100000", \
-                        "1.4370100000, 1.4478900000, 1.4751700000, 1.5379000000, 1.6842900000, 2.0767400000, 3.2351400000");
+                    values("0.6446210000, 0.6554590000, 0.6826910000, 0.7454490000, 0.8917890000, 1.2840300000, 2.4424400000", \
+                        "0.6521250000, 0.6629520000, 0.6902830000, 0.7530020000, 0.8992190000, 1.2915400000, 2.4499400000", \
+                        "0.6736770000, 0.6846180000, 0.7119100000, 0.7745770000, 0.9209210000, 1.3131600000, 2.4714500000", \
+                        "0.7352140000, 0.7460580000, 0.7733740000, 0.8361320000, 0.9823910000, 1.3747600000, 2.5331600000", \
+                        "0.8713390000, 0.8822600000, 0.9095020000, 0.9721940000, 1.1185300000, 1.5109000000, 2.6692200000", \
+                        "1.1005300000, 1.1113700000, 1.1386100000, 1.2013500000, 1.3477200000, 1.7400500000, 2.8983700000", \
+                        "1.4369700000, 1.4478800000, 1.4751800000, 1.5378900000, 1.6843000000, 2.0767400000, 3.2351300000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
@@ -315,13 +315,13 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0755491000, 0.0825716000, 0.1021620000, 0.1584150000, 0.3224360000, 0.8350980000, 2.4067800000", \
-                        "0.0756043000, 0.0825390000, 0.1021940000, 0.1584180000, 0.3224380000, 0.8350900000, 2.4067900000", \
-                        "0.0755777000, 0.0825856000, 0.1021950000, 0.1584070000, 0.3224260000, 0.8350890000, 2.4068700000", \
-                        "0.0756214000, 0.0825755000, 0.1022130000, 0.1583980000, 0.3223990000, 0.8350870000, 2.4069300000", \
-                        "0.0755921000, 0.0826115000, 0.1022260000, 0.1583950000, 0.3224140000, 0.8350950000, 2.4067700000", \
-                        "0.0756568000, 0.0826465000, 0.1022510000, 0.1584020000, 0.3223070000, 0.8350630000, 2.4068700000", \
-                        "0.0756866000, 0.0827392000, 0.1022570000, 0.1584270000, 0.3224020000, 0.8350950000, 2.4068900000");
+                    values("0.0755782000, 0.0825701000, 0.1021910000, 0.1584290000, 0.3224320000, 0.8350780000, 2.4069000000", \
+                        "0.0755823000, 0.0825764000, 0.1021940000, 0.1583920000, 0.3224380000, 0.8350900000, 2.4068700000", \
+                        "0.0755811000, 0.0825845000, 0.1022200000, 0.1583910000, 0.3224370000, 0.8350900000, 2.4067800000", \
+                        "0.0755734000, 0.0825777000, 0.1022070000, 0.1583690000, 0.3224220000, 0.8350970000, 2.4068600000", \
+                        "0.0755857000, 0.0825863000, 0.1022030000, 0.1583950000, 0.3224130000, 0.8350890000, 2.4069200000", \
+                        "0.0756470000, 0.0826272000, 0.1022030000, 0.1583980000, 0.3223070000, 0.8350630000, 2.4068600000", \
+                        "0.0756938000, 0.0827279000, 0.1022590000, 0.1584080000, 0.3224000000, 0.8350950000, 2.4069700000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
@@ -332,7 +332,7 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                         "0.0915534000, 0.1069800000, 0.1533370000, 0.2916940000, 0.7163710000, 1.9900900000, 5.7925700000", \
                         "0.0916026000, 0.1070020000, 0.1533420000, 0.2916960000, 0.7164610000, 1.9900900000, 5.7927000000", \
                         "0.0915007000, 0.1069970000, 0.1533610000, 0.2916950000, 0.7166530000, 1.9899900000, 5.7925600000", \
-                        "0.0915858000, 0.1070320000, 0.1533990000, 0.2916900000, 0.7162480000, 1.9901300000, 5.7925500000", \
+                        "0.0915858000, 0.1070320000, 0.1533990000, 0.2916900000, 0.7162480000, 1.9901300000, 5.7925700000", \
                         "0.0918165000, 0.1072700000, 0.1535510000, 0.2917880000, 0.7165410000, 1.9900400000, 5.7926600000");
                 }
                 timing_sense : "non_unate";
@@ -342,24 +342,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.3336750000, 0.3451980000, 0.3743200000, 0.4424520000, 0.5962210000, 0.9915370000, 2.1486800000", \
-                        "0.3408530000, 0.3523970000, 0.3815690000, 0.4497320000, 0.6035710000, 0.9988170000, 2.1559600000", \
-                        "0.3644760000, 0.3759770000, 0.4051660000, 0.4733520000, 0.6271780000, 1.0224200000, 2.1795300000", \
-                        "0.4363990000, 0.4478700000, 0.4769620000, 0.5450970000, 0.6990860000, 1.0942500000, 2.2513900000", \
-                        "0.6451020000, 0.6564710000, 0.6854290000, 0.7535520000, 0.9074910000, 1.3020700000, 2.4595600000", \
-                        "1.1596500000, 1.1735800000, 1.2080300000, 1.2847500000, 1.4444100000, 1.8360700000, 2.9938700000", \
-                        "2.1689100000, 2.1908300000, 2.2440300000, 2.3493100000, 2.5208200000, 2.9089100000, 4.0659500000");
+                    values("0.3336570000, 0.3451940000, 0.3743200000, 0.4424500000, 0.5962310000, 0.9915330000, 2.1486900000", \
+                        "0.3408530000, 0.3524020000, 0.3815690000, 0.4497320000, 0.6035920000, 0.9988000000, 2.1559400000", \
+                        "0.3644800000, 0.3759690000, 0.4051360000, 0.4733260000, 0.6271820000, 1.0224200000, 2.1795800000", \
+                        "0.4363990000, 0.4478780000, 0.4769810000, 0.5451550000, 0.6990970000, 1.0942500000, 2.2513800000", \
+                        "0.6451060000, 0.6565140000, 0.6854290000, 0.7535630000, 0.9074470000, 1.3020600000, 2.4595600000", \
+                        "1.1595800000, 1.1735600000, 1.2081100000, 1.2847200000, 1.4444100000, 1.8360000000, 2.9938500000", \
+                        "2.1689100000, 2.1908300000, 2.2440300000, 2.3493100000, 2.5208000000, 2.9089100000, 4.0659500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0804793000, 0.0881763000, 0.1101290000, 0.1714780000, 0.3390950000, 0.8462620000, 2.4042300000", \
-                        "0.0805100000, 0.0881866000, 0.1101440000, 0.1716490000, 0.3391000000, 0.8462440000, 2.4041400000", \
-                        "0.0804985000, 0.0881816000, 0.1101200000, 0.1716380000, 0.3390910000, 0.8462600000, 2.4041800000", \
-                        "0.0805292000, 0.0881096000, 0.1101720000, 0.1716280000, 0.3392760000, 0.8457880000, 2.4042400000", \
-                        "0.0805804000, 0.0882600000, 0.1102710000, 0.1716590000, 0.3395000000, 0.8422300000, 2.4041600000", \
-                        "0.1085860000, 0.1156760000, 0.1359420000, 0.1923090000, 0.3436930000, 0.8331960000, 2.4041900000", \
-                        "0.1936380000, 0.2045740000, 0.2241510000, 0.2698280000, 0.3717130000, 0.8339580000, 2.4052900000");
+                    values("0.0805056000, 0.0881761000, 0.1101290000, 0.1716130000, 0.3390950000, 0.8462120000, 2.4041800000", \
+                        "0.0805099000, 0.0881185000, 0.1100860000, 0.1716240000, 0.3391000000, 0.8461800000, 2.4041200000", \
+                        "0.0805006000, 0.0881579000, 0.1100730000, 0.1715710000, 0.3390910000, 0.8462070000, 2.4041800000", \
+                        "0.0805101000, 0.0881640000, 0.1101440000, 0.1716150000, 0.3392520000, 0.8458380000, 2.4041900000", \
+                        "0.0805734000, 0.0883018000, 0.1102710000, 0.1716210000, 0.3394670000, 0.8422360000, 2.4041400000", \
+                        "0.1085260000, 0.1156630000, 0.1359440000, 0.1923330000, 0.3437340000, 0.8331930000, 2.4041700000", \
+                        "0.1936380000, 0.2045740000, 0.2241510000, 0.2697200000, 0.3717120000, 0.8339580000, 2.4052900000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -373,25 +373,25 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0209352480, 0.0197712928, 0.0160913824, 0.0047054240, -0.0296769440, -0.1329351520, -0.4426735520", \
-                        "0.0209387120, 0.0197784368, 0.0160975664, 0.0047024880, -0.0296774800, -0.1329406480, -0.4426726480", \
-                        "0.0209433840, 0.0197749488, 0.0160926384, 0.0047004400, -0.0296905680, -0.1329458960, -0.4426746960", \
-                        "0.0208806000, 0.0197144048, 0.0160272944, 0.0046360560, -0.0297507920, -0.1330075600, -0.4427394000", \
-                        "0.0208072880, 0.0196377328, 0.0159439024, 0.0045421040, -0.0298447440, -0.1331066320, -0.4428447120", \
-                        "0.0207007920, 0.0195206768, 0.0158260464, 0.0044200880, -0.0299923600, -0.1332492880, -0.4430001680", \
-                        "0.0205660480, 0.0193891328, 0.0156877824, 0.0042640640, -0.0301605440, -0.1334465920, -0.4432005120");
+                    values("0.0209354800, 0.0197715248, 0.0160916144, 0.0047056560, -0.0296767120, -0.1329349200, -0.4426733200", \
+                        "0.0209390640, 0.0197787888, 0.0160979184, 0.0047028400, -0.0296771280, -0.1329402960, -0.4426722960", \
+                        "0.0209437680, 0.0197753328, 0.0160930224, 0.0047008240, -0.0296901840, -0.1329455120, -0.4426743120", \
+                        "0.0208800400, 0.0197138448, 0.0160267344, 0.0046354960, -0.0297513520, -0.1330081200, -0.4427399600", \
+                        "0.0208073120, 0.0196377568, 0.0159439264, 0.0045421280, -0.0298447200, -0.1331066080, -0.4428446880", \
+                        "0.0207011680, 0.0195210528, 0.0158264224, 0.0044204640, -0.0299919840, -0.1332489120, -0.4429997920", \
+                        "0.0205662880, 0.0193893728, 0.0156880224, 0.0042643040, -0.0301603040, -0.1334463520, -0.4432002720");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0200206880, 0.0213895328, 0.0253483424, 0.0369763040, 0.0714065760, 0.1746344480, 0.4837925280", \
-                        "0.0200275120, 0.0213886768, 0.0253462064, 0.0369776880, 0.0713994800, 0.1746244720, 0.4837969520", \
-                        "0.0200373040, 0.0213971888, 0.0253508784, 0.0369839600, 0.0714039920, 0.1746301040, 0.4838025840", \
-                        "0.0200663600, 0.0214184048, 0.0253664944, 0.0370003760, 0.0714325680, 0.1746623600, 0.4838412400", \
-                        "0.0201637680, 0.0215050928, 0.0254445424, 0.0370504240, 0.0715320560, 0.1747792880, 0.4839597680", \
-                        "0.0202612720, 0.0216011568, 0.0255444464, 0.0370996080, 0.0716420400, 0.1749583920, 0.4842012720", \
-                        "0.0204010880, 0.0217414528, 0.0256677824, 0.0372170240, 0.0717741760, 0.1751825280, 0.4846398080");
+                    values("0.0200212400, 0.0213881648, 0.0253477744, 0.0369752560, 0.0714002480, 0.1746346800, 0.4837943600", \
+                        "0.0200283440, 0.0213901488, 0.0253492784, 0.0369812400, 0.0714006320, 0.1746264240, 0.4838021040", \
+                        "0.0200348080, 0.0213986928, 0.0253501424, 0.0369843440, 0.0714078960, 0.1746320880, 0.4837997680", \
+                        "0.0200674000, 0.0214159248, 0.0253667344, 0.0370015760, 0.0714310480, 0.1746634000, 0.4838342800", \
+                        "0.0201631520, 0.0215067168, 0.0254460064, 0.0370501280, 0.0715296800, 0.1747809120, 0.4839629920", \
+                        "0.0202627680, 0.0216018528, 0.0255435424, 0.0370980640, 0.0716424160, 0.1749587680, 0.4841952480", \
+                        "0.0203995680, 0.0217354528, 0.0256688224, 0.0372275040, 0.0717737760, 0.1751827680, 0.4846432480");
                 }
             }
             internal_power () {
@@ -402,16 +402,16 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0285018360, 0.0298550408, 0.0338247704, 0.0454744920, 0.0799540840, 0.1832466360, 0.4924575160", \
-                        "0.0284086600, 0.0297624248, 0.0337296744, 0.0453798360, 0.0798631080, 0.1831498200, 0.4923611000", \
-                        "0.0282761960, 0.0296276408, 0.0335931704, 0.0452408120, 0.0797291240, 0.1830143560, 0.4922296360", \
-                        "0.0281570920, 0.0295009768, 0.0334617064, 0.0451073880, 0.0795981000, 0.1828850920, 0.4921023720", \
-                        "0.0280203000, 0.0293622248, 0.0333052344, 0.0449170760, 0.0794486680, 0.1827456600, 0.4919673400", \
-                        "0.0278313440, 0.0291570688, 0.0330807184, 0.0446618000, 0.0792410320, 0.1825907440, 0.4918468240", \
-                        "0.0284756760, 0.0297881608, 0.0336824104, 0.0452584120, 0.0798688040, 0.1832840760, 0.4926973560");
+                    values("0.0285004200, 0.0298539048, 0.0338233944, 0.0454727560, 0.0799530280, 0.1832431000, 0.4924531800", \
+                        "0.0284081720, 0.0297614168, 0.0337293864, 0.0453780280, 0.0798618600, 0.1831501320, 0.4923598120", \
+                        "0.0282765800, 0.0296268248, 0.0335934344, 0.0452421560, 0.0797268280, 0.1830127000, 0.4922299800", \
+                        "0.0281540720, 0.0295021168, 0.0334614464, 0.0451073680, 0.0795978000, 0.1828867120, 0.4921031920", \
+                        "0.0280199800, 0.0293611448, 0.0333080344, 0.0449173560, 0.0794489080, 0.1827464600, 0.4919673400", \
+                        "0.0278297520, 0.0291557568, 0.0330806064, 0.0446637680, 0.0792412800, 0.1825912720, 0.4918441520", \
+                        "0.0284721240, 0.0297878488, 0.0336824584, 0.0452534600, 0.0798664920, 0.1832818040, 0.4926986840");
                 }
             }
-            max_capacitance : 0.0575630702;
+            max_capacitance : 0.0575618378;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -431,13 +431,13 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.7115440000, 0.7314310000, 0.7876860000, 0.9517190000, 1.4381900000, 2.8939900000, 7.2581900000", \
-                        "0.7190830000, 0.7389210000, 0.7951870000, 0.9592140000, 1.4456200000, 2.9014300000, 7.2657000000", \
-                        "0.7406570000, 0.7605480000, 0.8168280000, 0.9808510000, 1.4672400000, 2.9230300000, 7.2873700000", \
-                        "0.8021500000, 0.8220510000, 0.8783340000, 1.0423800000, 1.5288200000, 2.9845800000, 7.3490200000", \
-                        "0.9383130000, 0.9582270000, 1.0145000000, 1.1784200000, 1.6649200000, 3.1207400000, 7.4849500000", \
-                        "1.1673900000, 1.1872300000, 1.2435200000, 1.4075500000, 1.8940400000, 3.3497400000, 7.7139900000", \
-                        "1.5039900000, 1.5238600000, 1.5801600000, 1.7441000000, 2.2305600000, 3.6864600000, 8.0506500000");
+                    values("0.7115840000, 0.7314250000, 0.7876710000, 0.9516870000, 1.4382100000, 2.8939800000, 7.2582900000", \
+                        "0.7190740000, 0.7389180000, 0.7952620000, 0.9592380000, 1.4456400000, 2.9014500000, 7.2657700000", \
+                        "0.7406330000, 0.7605750000, 0.8168870000, 0.9808120000, 1.4673300000, 2.9230600000, 7.2872800000", \
+                        "0.8021730000, 0.8220170000, 0.8783530000, 1.0423800000, 1.5287700000, 2.9847300000, 7.3489400000", \
+                        "0.9382890000, 0.9582220000, 1.0145300000, 1.1784200000, 1.6648700000, 3.1207000000, 7.4850000000", \
+                        "1.1675000000, 1.1873300000, 1.2436300000, 1.4075600000, 1.8940400000, 3.3498000000, 7.7140600000", \
+                        "1.5039400000, 1.5238500000, 1.5801600000, 1.7440900000, 2.2305600000, 3.6864600000, 8.0506200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
@@ -447,20 +447,20 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                         "0.0305419000, 0.0419612000, 0.0747122000, 0.1734680000, 0.4817550000, 1.4151600000, 4.2123200000", \
                         "0.0306267000, 0.0419939000, 0.0746943000, 0.1734790000, 0.4817540000, 1.4151800000, 4.2124300000", \
                         "0.0305535000, 0.0420117000, 0.0746438000, 0.1734510000, 0.4817500000, 1.4148200000, 4.2123500000", \
-                        "0.0305523000, 0.0419900000, 0.0746846000, 0.1734140000, 0.4817400000, 1.4151900000, 4.2123400000", \
+                        "0.0305523000, 0.0419900000, 0.0746846000, 0.1734140000, 0.4817400000, 1.4151900000, 4.2123200000", \
                         "0.0305682000, 0.0420218000, 0.0746969000, 0.1734890000, 0.4817520000, 1.4148800000, 4.2122100000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0458427000, 0.0695250000, 0.1444250000, 0.3732560000, 1.0613400000, 3.1245400000, 9.3093400000", \
-                        "0.0457050000, 0.0694598000, 0.1443720000, 0.3732580000, 1.0613400000, 3.1242000000, 9.3093400000", \
-                        "0.0457622000, 0.0695500000, 0.1443760000, 0.3732570000, 1.0611500000, 3.1242000000, 9.3093400000", \
-                        "0.0457045000, 0.0694594000, 0.1443500000, 0.3732640000, 1.0611900000, 3.1242000000, 9.3093400000", \
-                        "0.0457417000, 0.0695935000, 0.1443130000, 0.3732640000, 1.0612200000, 3.1245400000, 9.3093300000", \
-                        "0.0457413000, 0.0695004000, 0.1443120000, 0.3732360000, 1.0610800000, 3.1242700000, 9.3093400000", \
-                        "0.0458334000, 0.0694856000, 0.1444070000, 0.3731280000, 1.0611300000, 3.1245100000, 9.3092500000");
+                    values("0.0457844000, 0.0695181000, 0.1443750000, 0.3732580000, 1.0613000000, 3.1242000000, 9.3093400000", \
+                        "0.0457374000, 0.0695326000, 0.1443730000, 0.3732600000, 1.0613400000, 3.1242000000, 9.3093400000", \
+                        "0.0457556000, 0.0694664000, 0.1443130000, 0.3732600000, 1.0613400000, 3.1241900000, 9.3093400000", \
+                        "0.0458310000, 0.0695236000, 0.1443620000, 0.3732560000, 1.0611200000, 3.1245400000, 9.3093400000", \
+                        "0.0457532000, 0.0694785000, 0.1444070000, 0.3732640000, 1.0612000000, 3.1241900000, 9.3093400000", \
+                        "0.0457326000, 0.0695028000, 0.1443750000, 0.3732360000, 1.0610800000, 3.1242700000, 9.3093400000", \
+                        "0.0458290000, 0.0694675000, 0.1444000000, 0.3732550000, 1.0611500000, 3.1245100000, 9.3093200000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -469,49 +469,49 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.4039840000, 0.4242390000, 0.4810490000, 0.6456260000, 1.1316200000, 2.5859200000, 6.9450100000", \
-                        "0.4111580000, 0.4314000000, 0.4881930000, 0.6529100000, 1.1389200000, 2.5930300000, 6.9522400000", \
-                        "0.4347830000, 0.4550080000, 0.5118810000, 0.6764050000, 1.1624000000, 2.6165900000, 6.9758200000", \
-                        "0.5067240000, 0.5269690000, 0.5837360000, 0.7483850000, 1.2343300000, 2.6886000000, 7.0478500000", \
-                        "0.7154770000, 0.7356660000, 0.7924570000, 0.9570860000, 1.4431700000, 2.8973000000, 7.2565500000", \
-                        "1.2375100000, 1.2580800000, 1.3149800000, 1.4801200000, 1.9664000000, 3.4209000000, 7.7800800000", \
+                    values("0.4039600000, 0.4242350000, 0.4810490000, 0.6456130000, 1.1316600000, 2.5858000000, 6.9450000000", \
+                        "0.4111580000, 0.4314060000, 0.4881440000, 0.6528300000, 1.1389000000, 2.5930400000, 6.9522500000", \
+                        "0.4348150000, 0.4549810000, 0.5118190000, 0.6765010000, 1.1623900000, 2.6166400000, 6.9758600000", \
+                        "0.5067270000, 0.5269150000, 0.5836990000, 0.7484300000, 1.2343500000, 2.6886300000, 7.0478700000", \
+                        "0.7154830000, 0.7357030000, 0.7924570000, 0.9570730000, 1.4431300000, 2.8973600000, 7.2565600000", \
+                        "1.2375300000, 1.2580500000, 1.3150600000, 1.4801200000, 1.9663700000, 3.4208500000, 7.7801100000", \
                         "2.2710800000, 2.2946800000, 2.3534700000, 2.5186300000, 3.0046900000, 4.4587200000, 8.8169100000");
                 }
                 related_pin : "RESET_B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0470180000, 0.0709832000, 0.1457570000, 0.3738700000, 1.0608100000, 3.1211500000, 9.2992200000", \
-                        "0.0469524000, 0.0709210000, 0.1457540000, 0.3739070000, 1.0606600000, 3.1211500000, 9.2991900000", \
-                        "0.0470395000, 0.0709353000, 0.1457580000, 0.3739200000, 1.0608200000, 3.1211500000, 9.2992000000", \
-                        "0.0469864000, 0.0709200000, 0.1457280000, 0.3739230000, 1.0608300000, 3.1211500000, 9.2992200000", \
-                        "0.0470532000, 0.0709194000, 0.1457770000, 0.3739160000, 1.0607700000, 3.1211500000, 9.2991900000", \
-                        "0.0495234000, 0.0726951000, 0.1466560000, 0.3744850000, 1.0605000000, 3.1211000000, 9.2991800000", \
-                        "0.0611665000, 0.0818157000, 0.1509570000, 0.3761340000, 1.0614100000, 3.1212600000, 9.2992300000");
+                    values("0.0470230000, 0.0709819000, 0.1457240000, 0.3739110000, 1.0607200000, 3.1211500000, 9.2992000000", \
+                        "0.0469523000, 0.0709492000, 0.1457270000, 0.3739230000, 1.0608200000, 3.1211500000, 9.2991700000", \
+                        "0.0469683000, 0.0709320000, 0.1457550000, 0.3739080000, 1.0606900000, 3.1211500000, 9.2992000000", \
+                        "0.0471248000, 0.0709167000, 0.1457300000, 0.3739230000, 1.0608300000, 3.1211500000, 9.2992000000", \
+                        "0.0469873000, 0.0709762000, 0.1457770000, 0.3739190000, 1.0607700000, 3.1211500000, 9.2991800000", \
+                        "0.0495234000, 0.0726951000, 0.1466560000, 0.3745230000, 1.0604500000, 3.1211000000, 9.2991700000", \
+                        "0.0611665000, 0.0818155000, 0.1509570000, 0.3760430000, 1.0614500000, 3.1212600000, 9.2992200000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "preset";
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0028891125;
+            capacitance : 0.0028894437;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0028429125;
+            fall_capacitance : 0.0028432312;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0031389640, 0.0031289800, 0.0031256440, 0.0031253080, 0.0031303400, 0.0031412560, 0.0031563240");
+                    values("0.0031401000, 0.0031294680, 0.0031261000, 0.0031256880, 0.0031303400, 0.0031415280, 0.0031573960");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0030998480, -0.0031009400, -0.0030974040, -0.0030957840, -0.0030942240, -0.0030919000, -0.0030902560");
+                    values("-0.0031000640, -0.0031008640, -0.0030975520, -0.0030957080, -0.0030942240, -0.0030918640, -0.0030900880");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0029353125;
+            rise_capacitance : 0.0029356562;
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {

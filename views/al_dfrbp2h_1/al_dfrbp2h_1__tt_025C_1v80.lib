@@ -73,11 +73,11 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("al_dfrbp2h_1") {
         leakage_power () {
-            value : 0.0163621800;
+            value : 0.0163621980;
             when : "!RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0140773320;
+            value : 0.0140773500;
             when : "!RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
@@ -85,7 +85,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "!RESET_B&CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0121838940;
+            value : 0.0121839300;
             when : "!RESET_B&CLK&D&!Q&Q_N";
         }
         leakage_power () {
@@ -93,7 +93,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "RESET_B&!CLK&!D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0165477960;
+            value : 0.0165478140;
             when : "RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
@@ -101,7 +101,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "RESET_B&!CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0142600860;
+            value : 0.0142601220;
             when : "RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
@@ -113,15 +113,15 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "RESET_B&CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0180437400;
+            value : 0.0180439200;
             when : "RESET_B&CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0124171740;
+            value : 0.0124171560;
             when : "RESET_B&CLK&D&!Q&Q_N";
         }
         area : 2.5024000000;
-        cell_leakage_power : 0.0154031670;
+        cell_leakage_power : 0.0154031910;
         ff ("IQ","IQ_N") {
             clear : "!RESET_B";
             clocked_on : "CLK";
@@ -148,24 +148,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018596389;
+            capacitance : 0.0018595694;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018595111;
+            fall_capacitance : 0.0018594667;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0209697300, 0.0208371600, 0.0206513100, 0.0204579900, 0.0203143500, 0.0204197400, 0.0211269600");
+                    values("0.0209698200, 0.0208359900, 0.0206513100, 0.0204579000, 0.0203148900, 0.0204189300, 0.0211280400");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0158350230, 0.0157693860, 0.0156405330, 0.0154036260, 0.0151881390, 0.0152154180, 0.0158901840");
+                    values("0.0158349690, 0.0157697550, 0.0156405420, 0.0154028070, 0.0151877160, 0.0152160930, 0.0158901390");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018597667;
+            rise_capacitance : 0.0018596722;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -182,24 +182,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             }
         }
         pin ("D") {
-            capacitance : 0.0015810861;
+            capacitance : 0.0015810583;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015761111;
+            fall_capacitance : 0.0015761278;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0101286270, 0.0100825380, 0.0100220265, 0.0099606870, 0.0099117090, 0.0098859060, 0.0099996570");
+                    values("0.0101287440, 0.0100826190, 0.0100214730, 0.0099604260, 0.0099113895, 0.0098858880, 0.0099997290");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0064226475, 0.0063931275, 0.0063604845, 0.0063106020, 0.0062506620, 0.0062181315, 0.0063306855");
+                    values("0.0064224900, 0.0063930555, 0.0063603810, 0.0063107010, 0.0062505090, 0.0062179650, 0.0063311760");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015860611;
+            rise_capacitance : 0.0015859889;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -246,38 +246,38 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0236981970, 0.0224439462, 0.0191152044, 0.0101910258, -0.0137068110, -0.0768646890, -0.2428398630", \
-                        "0.0236903940, 0.0224352432, 0.0191041614, 0.0101823228, -0.0137203740, -0.0768726720, -0.2428570260", \
-                        "0.0236903670, 0.0224334162, 0.0191021544, 0.0101795958, -0.0137234610, -0.0768798990, -0.2428687530", \
-                        "0.0237029940, 0.0224487432, 0.0191180214, 0.0101949228, -0.0137106540, -0.0768676320, -0.2428482060", \
-                        "0.0237815010, 0.0225270702, 0.0191943684, 0.0102689298, -0.0136285470, -0.0767837250, -0.2427615990", \
-                        "0.0238904820, 0.0226364112, 0.0193033494, 0.0103807908, -0.0135186660, -0.0766688040, -0.2426437980", \
-                        "0.0240341760, 0.0227763252, 0.0194474034, 0.0105198048, -0.0133720920, -0.0765179100, -0.2424882240");
+                    values("0.0236982510, 0.0224463402, 0.0191172384, 0.0101910798, -0.0137060370, -0.0768662550, -0.2428398090", \
+                        "0.0236912850, 0.0224348742, 0.0191037924, 0.0101841138, -0.0137184030, -0.0768730410, -0.2428590150", \
+                        "0.0236903580, 0.0224332272, 0.0191023254, 0.0101795868, -0.0137223900, -0.0768826080, -0.2428694820", \
+                        "0.0237038130, 0.0224495622, 0.0191188404, 0.0101959218, -0.0137069550, -0.0768684330, -0.2428481070", \
+                        "0.0237819240, 0.0225251532, 0.0191962314, 0.0102684528, -0.0136265040, -0.0767860020, -0.2427611760", \
+                        "0.0238883670, 0.0226357362, 0.0193017744, 0.0103756158, -0.0135180810, -0.0766712790, -0.2426442930", \
+                        "0.0240327810, 0.0227772702, 0.0194494284, 0.0105220098, -0.0133720470, -0.0765185850, -0.2424885390");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0277424370, 0.0290996262, 0.0326618244, 0.0419831658, 0.0663427890, 0.1302407910, 0.2984665770", \
-                        "0.0277349940, 0.0290957832, 0.0326563614, 0.0419863428, 0.0663425460, 0.1302272280, 0.2984602140", \
-                        "0.0277364070, 0.0291007962, 0.0326588544, 0.0419922558, 0.0663426990, 0.1302264810, 0.2984576670", \
-                        "0.0276883740, 0.0290446632, 0.0326086614, 0.0419314428, 0.0662899860, 0.1301699880, 0.2984065740", \
-                        "0.0276200010, 0.0289766502, 0.0325345284, 0.0418562298, 0.0662108130, 0.1300920750, 0.2983250610", \
-                        "0.0275457420, 0.0289054512, 0.0324635094, 0.0417717108, 0.0661300740, 0.1300035960, 0.2982473820", \
-                        "0.0274667760, 0.0288182052, 0.0323746434, 0.0416828448, 0.0660293280, 0.1298850300, 0.2981288160");
+                    values("0.0277424910, 0.0290996802, 0.0326620584, 0.0419832198, 0.0663428430, 0.1302408450, 0.2984666310", \
+                        "0.0277348050, 0.0290954142, 0.0326559924, 0.0419859738, 0.0663421770, 0.1302268590, 0.2984598450", \
+                        "0.0277363980, 0.0291006072, 0.0326593854, 0.0419922468, 0.0663426900, 0.1302264720, 0.2984576580", \
+                        "0.0276891930, 0.0290454822, 0.0326094804, 0.0419322618, 0.0662908050, 0.1301708070, 0.2984073930", \
+                        "0.0276204240, 0.0289770732, 0.0325349514, 0.0418566528, 0.0662112360, 0.1300924980, 0.2983254840", \
+                        "0.0275450670, 0.0289047762, 0.0324628344, 0.0417710358, 0.0661293990, 0.1300029210, 0.2982467070", \
+                        "0.0274668210, 0.0288182502, 0.0323746884, 0.0416828898, 0.0660293730, 0.1298850750, 0.2981288610");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0345097890, 0.0332455482, 0.0298992114, 0.0209893878, -0.0028119690, -0.0658174770, -0.2316639960", \
-                        "0.0343856295, 0.0331230987, 0.0297782019, 0.0208681533, -0.0029277585, -0.0659322765, -0.2317769055", \
-                        "0.0342274050, 0.0329601492, 0.0296170074, 0.0207102888, -0.0030833280, -0.0660846510, -0.2319367500", \
-                        "0.0340933860, 0.0328236102, 0.0294744384, 0.0205629498, -0.0032186970, -0.0662137200, -0.2320622640", \
-                        "0.0339745590, 0.0326983482, 0.0293299164, 0.0204095628, -0.0033375240, -0.0662880420, -0.2321218260", \
-                        "0.0338206635, 0.0325212327, 0.0291328209, 0.0201905523, -0.0035297145, -0.0664038225, -0.2321930565", \
-                        "0.0342715860, 0.0329469552, 0.0295023384, 0.0204870348, -0.0032903820, -0.0661481550, -0.2318838840");
+                    values("0.0345093255, 0.0332440047, 0.0299005029, 0.0209894643, -0.0028132425, -0.0658214955, -0.2316619845", \
+                        "0.0343875690, 0.0331224282, 0.0297779814, 0.0208684728, -0.0029285190, -0.0659304270, -0.2317778460", \
+                        "0.0342289935, 0.0329616027, 0.0296175609, 0.0207103923, -0.0030838995, -0.0660841425, -0.2319366915", \
+                        "0.0340933905, 0.0328214547, 0.0294748479, 0.0205627743, -0.0032183775, -0.0662125005, -0.2320633845", \
+                        "0.0339745680, 0.0326993922, 0.0293292054, 0.0204094368, -0.0033364350, -0.0662882130, -0.2321226720", \
+                        "0.0338210640, 0.0325213182, 0.0291320514, 0.0201908178, -0.0035299890, -0.0664044570, -0.2321940060", \
+                        "0.0342707310, 0.0329463252, 0.0295010334, 0.0204871248, -0.0032889420, -0.0661492350, -0.2318812290");
                 }
                 related_pin : "RESET_B";
                 rise_power ("scalar") {
@@ -293,13 +293,13 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.3982210000, 0.4041240000, 0.4176880000, 0.4465270000, 0.5063060000, 0.6400110000, 0.9755910000", \
-                        "0.4028860000, 0.4087760000, 0.4223440000, 0.4511810000, 0.5109490000, 0.6446370000, 0.9802260000", \
-                        "0.4138700000, 0.4197580000, 0.4333280000, 0.4621480000, 0.5219170000, 0.6556230000, 0.9911930000", \
-                        "0.4390860000, 0.4449760000, 0.4585190000, 0.4873480000, 0.5471450000, 0.6808530000, 1.0164500000", \
-                        "0.4830840000, 0.4889530000, 0.5025390000, 0.5313790000, 0.5911780000, 0.7248810000, 1.0604800000", \
-                        "0.5405890000, 0.5464940000, 0.5600420000, 0.5889010000, 0.6487080000, 0.7824140000, 1.1180100000", \
-                        "0.6016620000, 0.6075640000, 0.6211170000, 0.6499800000, 0.7097770000, 0.8435140000, 1.1791400000");
+                    values("0.3982210000, 0.4041240000, 0.4176880000, 0.4465270000, 0.5063040000, 0.6400160000, 0.9755910000", \
+                        "0.4028830000, 0.4087750000, 0.4223450000, 0.4511770000, 0.5109420000, 0.6446500000, 0.9802220000", \
+                        "0.4138700000, 0.4197570000, 0.4333280000, 0.4621480000, 0.5219280000, 0.6556140000, 0.9911930000", \
+                        "0.4390860000, 0.4449750000, 0.4585190000, 0.4873460000, 0.5471360000, 0.6808530000, 1.0164500000", \
+                        "0.4830840000, 0.4889690000, 0.5025250000, 0.5313820000, 0.5911340000, 0.7248670000, 1.0604800000", \
+                        "0.5405870000, 0.5464950000, 0.5600370000, 0.5888580000, 0.6486890000, 0.7824180000, 1.1180100000", \
+                        "0.6016590000, 0.6075500000, 0.6211140000, 0.6499870000, 0.7097770000, 0.8435050000, 1.1791400000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -315,20 +315,20 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0489408000, 0.0528243000, 0.0625496000, 0.0868923000, 0.1477590000, 0.3097710000, 0.7547380000", \
-                        "0.0489289000, 0.0528239000, 0.0625636000, 0.0869176000, 0.1477600000, 0.3097790000, 0.7547120000", \
-                        "0.0489281000, 0.0528301000, 0.0625295000, 0.0868981000, 0.1477590000, 0.3097880000, 0.7546470000", \
-                        "0.0489131000, 0.0528257000, 0.0626002000, 0.0869094000, 0.1477570000, 0.3097700000, 0.7547480000", \
-                        "0.0489312000, 0.0528294000, 0.0625656000, 0.0869071000, 0.1477590000, 0.3097750000, 0.7546920000", \
-                        "0.0489202000, 0.0528339000, 0.0625741000, 0.0868704000, 0.1477600000, 0.3097890000, 0.7549170000", \
-                        "0.0489276000, 0.0528327000, 0.0625550000, 0.0868985000, 0.1477500000, 0.3097680000, 0.7546040000");
+                    values("0.0489406000, 0.0528222000, 0.0625698000, 0.0868923000, 0.1477590000, 0.3097900000, 0.7547380000", \
+                        "0.0489304000, 0.0528260000, 0.0625635000, 0.0869110000, 0.1477600000, 0.3097710000, 0.7546470000", \
+                        "0.0489281000, 0.0528302000, 0.0625297000, 0.0868981000, 0.1477590000, 0.3097660000, 0.7547060000", \
+                        "0.0489131000, 0.0528257000, 0.0626017000, 0.0869073000, 0.1477570000, 0.3097800000, 0.7547470000", \
+                        "0.0489312000, 0.0528315000, 0.0625654000, 0.0869071000, 0.1477560000, 0.3097780000, 0.7546930000", \
+                        "0.0489114000, 0.0528338000, 0.0625709000, 0.0869078000, 0.1477150000, 0.3097910000, 0.7549140000", \
+                        "0.0489199000, 0.0528322000, 0.0626012000, 0.0869042000, 0.1477500000, 0.3097680000, 0.7546040000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
                     values("0.0676842000, 0.0767298000, 0.1007410000, 0.1664970000, 0.3450480000, 0.8195720000, 2.0652800000", \
-                        "0.0676763000, 0.0767296000, 0.1007130000, 0.1665510000, 0.3450920000, 0.8191320000, 2.0648800000", \
+                        "0.0676763000, 0.0767296000, 0.1007130000, 0.1665510000, 0.3450920000, 0.8191050000, 2.0648800000", \
                         "0.0676882000, 0.0767428000, 0.1007360000, 0.1665510000, 0.3448290000, 0.8195670000, 2.0652300000", \
                         "0.0676781000, 0.0767526000, 0.1007230000, 0.1664680000, 0.3450730000, 0.8195840000, 2.0648400000", \
                         "0.0676799000, 0.0767342000, 0.1007370000, 0.1665230000, 0.3450750000, 0.8195790000, 2.0653300000", \
@@ -342,24 +342,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.2069320000, 0.2135380000, 0.2287060000, 0.2613770000, 0.3223860000, 0.4580030000, 0.7942600000", \
-                        "0.2117950000, 0.2183840000, 0.2335900000, 0.2662380000, 0.3272590000, 0.4629130000, 0.7991510000", \
-                        "0.2245300000, 0.2311030000, 0.2462970000, 0.2789700000, 0.3399910000, 0.4756480000, 0.8118680000", \
-                        "0.2561730000, 0.2627470000, 0.2778950000, 0.3105110000, 0.3715430000, 0.5073730000, 0.8433840000", \
-                        "0.3315280000, 0.3380260000, 0.3531370000, 0.3856940000, 0.4468040000, 0.5830890000, 0.9185120000", \
-                        "0.4969670000, 0.5040030000, 0.5200930000, 0.5539060000, 0.6150140000, 0.7515320000, 1.0862000000", \
-                        "0.7812230000, 0.7904040000, 0.8112770000, 0.8529910000, 0.9207760000, 1.0569800000, 1.3913600000");
+                    values("0.2069460000, 0.2135110000, 0.2287310000, 0.2613770000, 0.3223820000, 0.4580060000, 0.7942600000", \
+                        "0.2117950000, 0.2183850000, 0.2335910000, 0.2662340000, 0.3272520000, 0.4629080000, 0.7991440000", \
+                        "0.2245650000, 0.2311260000, 0.2462970000, 0.2789480000, 0.3399890000, 0.4756590000, 0.8118680000", \
+                        "0.2561650000, 0.2627130000, 0.2778950000, 0.3105000000, 0.3715680000, 0.5073730000, 0.8433940000", \
+                        "0.3315280000, 0.3380220000, 0.3530840000, 0.3856940000, 0.4468000000, 0.5830900000, 0.9185120000", \
+                        "0.4969670000, 0.5040040000, 0.5200590000, 0.5539060000, 0.6150130000, 0.7515320000, 1.0862000000", \
+                        "0.7812230000, 0.7904040000, 0.8112780000, 0.8529910000, 0.9207760000, 1.0569900000, 1.3913700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0555188000, 0.0598632000, 0.0710145000, 0.0947785000, 0.1535580000, 0.3200980000, 0.7554730000", \
-                        "0.0555064000, 0.0598636000, 0.0710894000, 0.0947864000, 0.1535520000, 0.3200840000, 0.7558750000", \
-                        "0.0555411000, 0.0599022000, 0.0711096000, 0.0947855000, 0.1535910000, 0.3200720000, 0.7554200000", \
-                        "0.0554966000, 0.0599387000, 0.0711367000, 0.0947929000, 0.1539370000, 0.3199200000, 0.7553470000", \
-                        "0.0555046000, 0.0598849000, 0.0710733000, 0.0947595000, 0.1552780000, 0.3191250000, 0.7544100000", \
-                        "0.0632067000, 0.0672731000, 0.0774901000, 0.0987377000, 0.1599520000, 0.3166540000, 0.7534160000", \
-                        "0.0900503000, 0.0947024000, 0.1050760000, 0.1266330000, 0.1757890000, 0.3154870000, 0.7530120000");
+                    values("0.0554967000, 0.0598929000, 0.0710974000, 0.0947844000, 0.1535670000, 0.3200910000, 0.7554730000", \
+                        "0.0555351000, 0.0598581000, 0.0710896000, 0.0947864000, 0.1535520000, 0.3201070000, 0.7554220000", \
+                        "0.0555918000, 0.0599077000, 0.0710818000, 0.0947886000, 0.1535940000, 0.3200680000, 0.7554200000", \
+                        "0.0555646000, 0.0599107000, 0.0711367000, 0.0947917000, 0.1539370000, 0.3199200000, 0.7551900000", \
+                        "0.0555032000, 0.0599462000, 0.0710357000, 0.0947717000, 0.1552780000, 0.3191320000, 0.7544100000", \
+                        "0.0632120000, 0.0672713000, 0.0774898000, 0.0987116000, 0.1599520000, 0.3166550000, 0.7534180000", \
+                        "0.0900477000, 0.0947057000, 0.1050630000, 0.1266330000, 0.1757890000, 0.3154870000, 0.7534060000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -373,25 +373,25 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0261911970, 0.0249712308, 0.0216050760, 0.0123906852, -0.0121952970, -0.0773428770, -0.2497927230", \
-                        "0.0261835740, 0.0249673878, 0.0216012330, 0.0123944022, -0.0121977000, -0.0773523000, -0.2498007060", \
-                        "0.0261849870, 0.0249693408, 0.0216044460, 0.0123988752, -0.0121952070, -0.0773544870, -0.2498001930", \
-                        "0.0261353340, 0.0249205878, 0.0215540730, 0.0123413022, -0.0122515200, -0.0774102600, -0.2498536260", \
-                        "0.0260655210, 0.0248477148, 0.0214785000, 0.0122666292, -0.0123288930, -0.0774845730, -0.2499291990", \
-                        "0.0259950420, 0.0247775958, 0.0214125210, 0.0121941702, -0.0123945120, -0.0775591920, -0.2499975180", \
-                        "0.0259137360, 0.0246935898, 0.0213234750, 0.0121103442, -0.0124950780, -0.0776714580, -0.2501263440");
+                    values("0.0261912510, 0.0249712848, 0.0216051300, 0.0123907392, -0.0121952430, -0.0773428230, -0.2497926690", \
+                        "0.0261832050, 0.0249670188, 0.0216008640, 0.0123940332, -0.0121980690, -0.0773526690, -0.2498010750", \
+                        "0.0261849780, 0.0249691518, 0.0216044370, 0.0123988662, -0.0121952160, -0.0773544960, -0.2498002020", \
+                        "0.0261361530, 0.0249214068, 0.0215548920, 0.0123421212, -0.0122507010, -0.0774094410, -0.2498528070", \
+                        "0.0260659440, 0.0248481378, 0.0214789230, 0.0122670522, -0.0123284700, -0.0774841500, -0.2499287760", \
+                        "0.0259943670, 0.0247769208, 0.0214118460, 0.0121934952, -0.0123951870, -0.0775598670, -0.2499981930", \
+                        "0.0259137810, 0.0246936348, 0.0213235200, 0.0121103892, -0.0124950330, -0.0776714130, -0.2501262990");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0253239570, 0.0267199308, 0.0303608160, 0.0398383452, 0.0645259230, 0.1296056430, 0.3014912970", \
-                        "0.0253161540, 0.0267117678, 0.0303486930, 0.0398303622, 0.0645087600, 0.1296010800, 0.3014777340", \
-                        "0.0253163070, 0.0267097608, 0.0303481260, 0.0398296152, 0.0645128730, 0.1295967330, 0.3014769870", \
-                        "0.0253291140, 0.0267254478, 0.0303618330, 0.0398438622, 0.0645226200, 0.1296194400, 0.3015122940", \
-                        "0.0254083410, 0.0268035948, 0.0304401600, 0.0399200292, 0.0646050870, 0.1297251270, 0.3016467810", \
-                        "0.0255175020, 0.0269113158, 0.0305491410, 0.0399883302, 0.0647286480, 0.1298994480, 0.3019039020", \
-                        "0.0256599360, 0.0270533898, 0.0306899550, 0.0401266242, 0.0647027820, 0.1300904820, 0.3023091360");
+                    values("0.0253240110, 0.0267205248, 0.0303608700, 0.0398383992, 0.0645290370, 0.1296020970, 0.3014913510", \
+                        "0.0253170450, 0.0267115788, 0.0303485040, 0.0398316132, 0.0645154110, 0.1295989110, 0.3014773650", \
+                        "0.0253162980, 0.0267097518, 0.0303481170, 0.0398296062, 0.0645085440, 0.1295967240, 0.3014733780", \
+                        "0.0253299330, 0.0267262668, 0.0303626520, 0.0398446812, 0.0645295590, 0.1296184590, 0.3015131130", \
+                        "0.0254087640, 0.0268013178, 0.0304420230, 0.0399195522, 0.0646130700, 0.1297237500, 0.3016472040", \
+                        "0.0255157470, 0.0269106408, 0.0305479260, 0.0399836952, 0.0647229330, 0.1298969730, 0.3019032270", \
+                        "0.0256587210, 0.0270543348, 0.0306909000, 0.0401261292, 0.0647028270, 0.1300905270, 0.3023091810");
                 }
             }
             internal_power () {
@@ -402,13 +402,13 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0361446390, 0.0375429978, 0.0411898680, 0.0506732022, 0.0753929550, 0.1405514700, 0.3125248740", \
-                        "0.0360209745, 0.0374200533, 0.0410679585, 0.0505493577, 0.0752711805, 0.1404347355, 0.3124085895", \
-                        "0.0358638750, 0.0372597138, 0.0409087890, 0.0503912232, 0.0751118760, 0.1402822260, 0.3122574300", \
-                        "0.0357324210, 0.0371288448, 0.0407751750, 0.0502544142, 0.0749787570, 0.1401506370, 0.3121370910", \
-                        "0.0356199390, 0.0370164528, 0.0406592280, 0.0501358122, 0.0748631250, 0.1400440500, 0.3120489540", \
-                        "0.0354705885, 0.0368575623, 0.0404892225, 0.0499307067, 0.0747084195, 0.1399268295, 0.3119744835", \
-                        "0.0359362710, 0.0373093398, 0.0409126950, 0.0503742042, 0.0749729970, 0.1403932770, 0.3125799810");
+                    values("0.0361439955, 0.0375410493, 0.0411912495, 0.0506731437, 0.0753918165, 0.1405471815, 0.3125250855", \
+                        "0.0360235440, 0.0374197428, 0.0410676930, 0.0505486872, 0.0752709150, 0.1404353250, 0.3124087290", \
+                        "0.0358660935, 0.0372607173, 0.0409097025, 0.0503917317, 0.0751144995, 0.1402830945, 0.3122569485", \
+                        "0.0357322005, 0.0371273643, 0.0407759445, 0.0502551387, 0.0749785815, 0.1401511365, 0.3121380405", \
+                        "0.0356199480, 0.0370167768, 0.0406582470, 0.0501349212, 0.0748603890, 0.1400434740, 0.3120474780", \
+                        "0.0354714390, 0.0368576478, 0.0404875080, 0.0499313322, 0.0747076500, 0.1399260150, 0.3119754690", \
+                        "0.0359354610, 0.0373087548, 0.0409113000, 0.0503742942, 0.0749734920, 0.1403914770, 0.3125804310");
                 }
             }
             max_capacitance : 0.0807840184;
@@ -426,18 +426,18 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                         "0.3946040000, 0.4018910000, 0.4173080000, 0.4507090000, 0.5307360000, 0.7392070000, 1.2904300000", \
                         "0.4389910000, 0.4462830000, 0.4617390000, 0.4951260000, 0.5751240000, 0.7835550000, 1.3348300000", \
                         "0.4988420000, 0.5061180000, 0.5215840000, 0.5549240000, 0.6349680000, 0.8434110000, 1.3946900000", \
-                        "0.5655760000, 0.5728400000, 0.5883440000, 0.6216950000, 0.7017430000, 0.9101420000, 1.4613600000");
+                        "0.5655760000, 0.5728400000, 0.5883440000, 0.6216950000, 0.7017430000, 0.9101430000, 1.4613600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.4410970000, 0.4525480000, 0.4815040000, 0.5559910000, 0.7501570000, 1.2616000000, 2.6134300000", \
-                        "0.4457670000, 0.4571980000, 0.4861400000, 0.5606410000, 0.7547510000, 1.2662100000, 2.6180500000", \
-                        "0.4567500000, 0.4681830000, 0.4971230000, 0.5716160000, 0.7657770000, 1.2771900000, 2.6290200000", \
-                        "0.4819640000, 0.4934000000, 0.5223180000, 0.5967980000, 0.7909490000, 1.3024300000, 2.6542700000", \
-                        "0.5259670000, 0.5373780000, 0.5663360000, 0.6408360000, 0.8349620000, 1.3464400000, 2.6982700000", \
-                        "0.5834840000, 0.5949410000, 0.6238410000, 0.6984060000, 0.8925780000, 1.4040300000, 2.7558200000", \
-                        "0.6445380000, 0.6559870000, 0.6849040000, 0.7594290000, 0.9535950000, 1.4650500000, 2.8168500000");
+                    values("0.4410970000, 0.4525650000, 0.4815110000, 0.5559900000, 0.7501700000, 1.2615600000, 2.6134300000", \
+                        "0.4457640000, 0.4571980000, 0.4861420000, 0.5606260000, 0.7548050000, 1.2662400000, 2.6180500000", \
+                        "0.4567500000, 0.4681820000, 0.4971240000, 0.5716160000, 0.7657330000, 1.2772000000, 2.6290200000", \
+                        "0.4819640000, 0.4934000000, 0.5223190000, 0.5967960000, 0.7909820000, 1.3024400000, 2.6542700000", \
+                        "0.5259670000, 0.5373930000, 0.5663230000, 0.6408390000, 0.8349800000, 1.3464300000, 2.6982700000", \
+                        "0.5834750000, 0.5949420000, 0.6238590000, 0.6983300000, 0.8925730000, 1.4040300000, 2.7558200000", \
+                        "0.6445360000, 0.6559730000, 0.6849210000, 0.7594390000, 0.9535950000, 1.4650400000, 2.8168500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -454,13 +454,13 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0310866000, 0.0450708000, 0.0839968000, 0.1890120000, 0.4678980000, 1.2059400000, 3.1563100000", \
-                        "0.0311023000, 0.0450889000, 0.0839975000, 0.1889670000, 0.4678980000, 1.2058700000, 3.1563400000", \
-                        "0.0311022000, 0.0450776000, 0.0839990000, 0.1889970000, 0.4679000000, 1.2058600000, 3.1563900000", \
-                        "0.0310907000, 0.0450707000, 0.0840037000, 0.1890120000, 0.4678980000, 1.2059400000, 3.1563000000", \
-                        "0.0310873000, 0.0450786000, 0.0839979000, 0.1889520000, 0.4678990000, 1.2058600000, 3.1563600000", \
-                        "0.0311021000, 0.0451041000, 0.0840001000, 0.1889430000, 0.4679020000, 1.2055500000, 3.1564700000", \
-                        "0.0310972000, 0.0450835000, 0.0839982000, 0.1889630000, 0.4679020000, 1.2058800000, 3.1564000000");
+                    values("0.0310871000, 0.0451036000, 0.0840124000, 0.1890120000, 0.4678990000, 1.2059200000, 3.1563100000", \
+                        "0.0311023000, 0.0450797000, 0.0839974000, 0.1890100000, 0.4678990000, 1.2059400000, 3.1563900000", \
+                        "0.0311022000, 0.0450776000, 0.0839990000, 0.1889970000, 0.4678980000, 1.2059300000, 3.1563400000", \
+                        "0.0310907000, 0.0450706000, 0.0840038000, 0.1890160000, 0.4679020000, 1.2059400000, 3.1563000000", \
+                        "0.0310873000, 0.0450756000, 0.0839980000, 0.1889510000, 0.4679000000, 1.2059400000, 3.1563500000", \
+                        "0.0311025000, 0.0451045000, 0.0840004000, 0.1890040000, 0.4678340000, 1.2054900000, 3.1564700000", \
+                        "0.0310889000, 0.0450857000, 0.0840053000, 0.1890410000, 0.4679020000, 1.2058800000, 3.1564000000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -469,49 +469,49 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.2532860000, 0.2650090000, 0.2944040000, 0.3695920000, 0.5634650000, 1.0739500000, 2.4229800000", \
-                        "0.2580720000, 0.2698610000, 0.2992710000, 0.3744600000, 0.5683430000, 1.0788100000, 2.4278500000", \
-                        "0.2708860000, 0.2825940000, 0.3120080000, 0.3872020000, 0.5811100000, 1.0915600000, 2.4406200000", \
-                        "0.3025260000, 0.3143010000, 0.3436630000, 0.4188100000, 0.6127640000, 1.1231500000, 2.4722400000", \
-                        "0.3778410000, 0.3895910000, 0.4190060000, 0.4941760000, 0.6881250000, 1.1985000000, 2.5476200000", \
-                        "0.5451400000, 0.5569800000, 0.5864470000, 0.6615240000, 0.8555320000, 1.3660700000, 2.7151700000", \
-                        "0.8368320000, 0.8491910000, 0.8786410000, 0.9540830000, 1.1482900000, 1.6589700000, 3.0081200000");
+                    values("0.2532440000, 0.2649830000, 0.2944170000, 0.3695890000, 0.5634940000, 1.0739500000, 2.4229800000", \
+                        "0.2581260000, 0.2698590000, 0.2992710000, 0.3744740000, 0.5683380000, 1.0787600000, 2.4278500000", \
+                        "0.2709340000, 0.2826410000, 0.3120160000, 0.3872220000, 0.5811100000, 1.0915600000, 2.4406200000", \
+                        "0.3025030000, 0.3142420000, 0.3436630000, 0.4188290000, 0.6127310000, 1.1231800000, 2.4722800000", \
+                        "0.3778400000, 0.3896240000, 0.4189580000, 0.4941750000, 0.6880640000, 1.1985000000, 2.5476200000", \
+                        "0.5451410000, 0.5569810000, 0.5864160000, 0.6615240000, 0.8555360000, 1.3660700000, 2.7152000000", \
+                        "0.8368320000, 0.8491910000, 0.8786420000, 0.9540830000, 1.1482600000, 1.6589700000, 3.0080900000");
                 }
                 related_pin : "RESET_B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0324496000, 0.0464987000, 0.0856034000, 0.1903460000, 0.4677880000, 1.2035800000, 3.1502300000", \
-                        "0.0324187000, 0.0464968000, 0.0855956000, 0.1903750000, 0.4677890000, 1.2035800000, 3.1504600000", \
-                        "0.0324114000, 0.0464940000, 0.0855704000, 0.1904250000, 0.4677810000, 1.2035800000, 3.1502400000", \
-                        "0.0324106000, 0.0465319000, 0.0855650000, 0.1903530000, 0.4676800000, 1.2035200000, 3.1503400000", \
-                        "0.0323960000, 0.0464892000, 0.0855864000, 0.1903780000, 0.4677090000, 1.2035900000, 3.1503000000", \
-                        "0.0330165000, 0.0469526000, 0.0859417000, 0.1904450000, 0.4676850000, 1.2035400000, 3.1504500000", \
-                        "0.0363318000, 0.0493273000, 0.0867909000, 0.1909610000, 0.4677180000, 1.2035500000, 3.1504000000");
+                    values("0.0324361000, 0.0464952000, 0.0856208000, 0.1903330000, 0.4677860000, 1.2035100000, 3.1502300000", \
+                        "0.0324309000, 0.0465030000, 0.0856042000, 0.1903510000, 0.4677830000, 1.2035900000, 3.1502200000", \
+                        "0.0324270000, 0.0464988000, 0.0855704000, 0.1904250000, 0.4677830000, 1.2035600000, 3.1502400000", \
+                        "0.0324496000, 0.0464900000, 0.0855650000, 0.1903530000, 0.4676950000, 1.2035800000, 3.1502300000", \
+                        "0.0324200000, 0.0465058000, 0.0855869000, 0.1903780000, 0.4677110000, 1.2035900000, 3.1503000000", \
+                        "0.0330355000, 0.0469539000, 0.0859456000, 0.1904450000, 0.4676850000, 1.2035400000, 3.1504500000", \
+                        "0.0363310000, 0.0492525000, 0.0867907000, 0.1909610000, 0.4677180000, 1.2035000000, 3.1504600000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "preset";
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0030015528;
+            capacitance : 0.0030015583;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0029512833;
+            fall_capacitance : 0.0029513444;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0040773960, 0.0040685805, 0.0040640400, 0.0040624290, 0.0040628160, 0.0040652865, 0.0040713390");
+                    values("0.0040776345, 0.0040688910, 0.0040640715, 0.0040623795, 0.0040629420, 0.0040652010, 0.0040713390");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0040527360, -0.0040481235, -0.0040447080, -0.0040427865, -0.0040419360, -0.0040402170, -0.0040374270");
+                    values("-0.0040526820, -0.0040482450, -0.0040445190, -0.0040428765, -0.0040419000, -0.0040404195, -0.0040373370");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0030518222;
+            rise_capacitance : 0.0030517722;
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {

@@ -6,4 +6,3 @@ value and the command that measured it. No release is cut while a row remains.
 | figure | target | measured | how measured |
 |---|---|---|---|
 | al_dfrbp2h_1 setup + hold window (D vs CLK, tt) | no wider than the kit dfrbp_1's + 10% at every grid point, rise and fall | 17 of 18 points over: [0][0] rise 0.0566 ns (limit 0.0272), fall 0.1209 ns (limit 0.0742); [1][1] rise 0.0310 (0.0272), fall 0.1047 (0.0850); only rise [1][0] meets it (0.0209 vs 0.0219). Cause: wiring and junction capacitance on ck, m and mb loading the weak D->m stage (0.42 um stacks); no layout change within 11 sites closes it (all wiring R and C removed still gives 0.1004 / 0.0309 at [0][0]). Sizing P3/P4 1.0, N3/N4 0.84, clock inverter 2 0.64/1.0 meets all 18 points in simulation but needs a re-floorplan | views/al_dfrbp2h_1/al_dfrbp2h_1__tt_025C_1v80.lib (`make CELL=al_dfrbp2h_1 views`) against the kit's tt Liberty; tests/test_flop_figures.py |
-| al_dfrbp2h_1 characterisation time (tt and ss, every table and constraint) | under 2 minutes wall on 8 cores | not yet measured on 8 idle cores: 637 s CPU and 225 s wall with 3 processes on the shared machine (18 decks: delay 188 s, constraints 377 s, pins 64 s, leakage 9 s; longest deck 51 s); packing those measured deck CPU times on 8 processes gives 82 s (was 1130 s CPU, 292 s wall with 8 loaded processes). Flop decks on ngspice's KLU solver, the delay sequence at reltol 3e-4, fewer decks (each loads the models, ~4 s CPU). A 2-core machine: about 320 s | `ALDER_JOBS=8 make CELL=al_dfrbp2h_1 views` on an idle machine, run.wall_s / run.cpu_s / run.deck_cpu_s in build/al_dfrbp2h_1/lib/*.json |

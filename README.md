@@ -38,6 +38,7 @@ Without a kit every command stops with a message starting `nokit`.
 make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck
 make CELL=al_maj3_1 views        # after a layout/netlist change: refresh views/ from a fresh build
 make grade LAB=L1 SRC=labs/L1/al_maj3_1.py
+make grade LAB=L3 SRC=labs/L3/al_dfrbp2h_1.py
 make block
 ```
 
@@ -89,8 +90,13 @@ make block
   type of every committed Liberty file (delay, transition, internal power, input-pin
   power, pin capacitance, leakage per state, cell leakage, max_capacitance, the
   function) at tt and ss, at two grid points and one off-grid point per table, and
-  every figure the specify block and the datasheet quote. Tolerances per type are in
-  `alder/xcheck/__init__.py` (TOL); the report is `build/<cell>/xcheck/report.txt`.
+  every figure the specify block and the datasheet quote. For a flop, read from the
+  Liberty's own `ff` group, not the model: clock and clear/preset arcs in every
+  CLK/D state, setup, hold, recovery, removal and min pulse widths by its own
+  probe rounds on the clock->output push-out curve, clock-pin power, pin
+  capacitance in the quiet states, leakage per `when`. Tolerances per type are in
+  `alder/xcheck/__init__.py` (TOL) and the flop modules; the report is
+  `build/<cell>/xcheck/report.txt`. `ALDER_XCHECK_POOL` sets its ngspice processes.
 - `verilog`: the specify delays must equal the tt Liberty's at the stated point
   (a flop: path delays, `$setuphold`, `$recrem`, `$width`), and iverilog
   `-gspecify` must apply the path delays.

@@ -12,9 +12,9 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `Q = IQ`,
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0018596389 |
-| D | input | 0.0015810861 |
-| RESET_B | input | 0.0030015528 |
+| CLK | input | 0.0018595694 |
+| D | input | 0.0015810583 |
+| RESET_B | input | 0.0030015583 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -96,7 +96,7 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q cell_fall | ns | 0.8361 | 1.0402 | 0.80 |
 | CLK->Q rise_transition | ns | 0.2917 | 0.2357 | 1.24 |
 | CLK->Q fall_transition | ns | 0.1584 | 0.2046 | 0.77 |
-| RESET_B->Q cell_fall (clear) | ns | 0.5451 | 0.7268 | 0.75 |
+| RESET_B->Q cell_fall (clear) | ns | 0.5452 | 0.7268 | 0.75 |
 | CLK->Q_N cell_rise | ns | 1.0424 | 1.1243 | 0.93 |
 | CLK->Q_N cell_fall | ns | 0.7956 | 0.9643 | 0.83 |
 | CLK->Q_N rise_transition | ns | 0.3733 | 0.2062 | 1.81 |
