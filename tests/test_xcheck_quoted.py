@@ -21,27 +21,14 @@ import shutil
 import pytest
 
 from alder import xcheck
-from alder.cell import Cell
 from alder.xcheck import libview, seqquoted
-from test_xcheck_seq import subject
+from test_xcheck_seq import clean, flop, subject  # noqa: F401  (the flop and its clean cross-check run: one pair of fixtures)
 
 NAME = "al_dfrbp2h_1"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 SECTION = {TT: "tt", SS: "ss"}
 QUOTED = ("specify", "datasheet")
 
-
-@pytest.fixture(scope="module")
-def flop():
-    c = Cell(NAME)
-    views, net = subject(c)
-    return c, views, net
-
-
-@pytest.fixture(scope="module")
-def clean(flop):
-    c, views, net = flop
-    return xcheck.run(c, views, netlist=net)
 
 
 @pytest.fixture(scope="module")
