@@ -152,22 +152,16 @@ def _specify_line(out, v, f, line):
     evs = [EVENT.fullmatch(x) for x in args]
     suffix = "_rising" if f.clock_level else "_falling"
     ck = f"{'posedge' if f.clock_level else 'negedge'} {f.clock}"
-    if what == "setuphold" and len(args) == 4 and evs[0] and evs[1]:
-        if args[0] != ck:
+    pair = {"setuphold": (0, 1, ("setup", "hold")), "recrem": (1, 0, ("recovery", "removal"))}.get(what)
+    if pair and len(args) == 4 and evs[0] and evs[1]:
+        ref, data, kinds = pair              # which event is the clock, which the constrained pin
+        if args[ref] != ck:
             return out.bad(v, line, f"the reference event is not the active clock edge ({ck})")
-        pin, table = evs[1].group(2), ("rise_constraint" if evs[1].group(1) == "posedge" else "fall_constraint")
-        for kind, val in (("setup", args[2]), ("hold", args[3])):
+        ev = evs[data]
+        pin, table = ev.group(2), ("rise_constraint" if ev.group(1) == "posedge" else "fall_constraint")
+        for kind, val in zip(kinds, args[2:]):
             ttype, _, tab = _constraint(v, pin, kind + suffix, table)
-            out.add(v, ttype or kind + suffix, f"$setuphold {evs[1].group(0)} {kind}", val, 1e-9,
-                    (pin, table, _mid_label(tab)))
-        return
-    if what == "recrem" and len(args) == 4 and evs[0] and evs[1]:
-        if args[1] != ck:
-            return out.bad(v, line, f"the reference event is not the active clock edge ({ck})")
-        pin, table = evs[0].group(2), ("rise_constraint" if evs[0].group(1) == "posedge" else "fall_constraint")
-        for kind, val in (("recovery", args[2]), ("removal", args[3])):
-            ttype, _, tab = _constraint(v, pin, kind + suffix, table)
-            out.add(v, ttype or kind + suffix, f"$recrem {evs[0].group(0)} {kind}", val, 1e-9,
+            out.add(v, ttype or kind + suffix, f"${what} {ev.group(0)} {kind}", val, 1e-9,
                     (pin, table, _mid_label(tab)))
         return
     if what == "width" and len(args) == 2 and evs[0]:
