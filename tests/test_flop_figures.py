@@ -1,7 +1,8 @@
-"""Issue figures of al_dfrbp2h_1, from its committed views beside the kit's
-sky130_fd_sc_hd__dfrbp_1 (kit LEF and tt Liberty).  A figure not met must
-have its row in GAPS.md; the gate itself is tested on both sides of its
-limit with damaged numbers."""
+"""Issue figures of the flops, from their committed views beside their kit
+twins (kit LEF and tt Liberty): al_dfrbp2h_1 beside sky130_fd_sc_hd__dfrbp_1
+(width, CLK->Q, setup + hold window), al_dfbbp2h_1 beside dfbbp_1 (width,
+CLK->Q).  A figure not met must have its row in GAPS.md; the gate itself is
+tested on both sides of its limit with damaged numbers."""
 import os
 
 import pytest
@@ -10,10 +11,10 @@ from alder import area, liberty
 from alder.cell import Cell
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELL = "al_dfrbp2h_1"
-KIT = "sky130_fd_sc_hd__dfrbp_1"
 TT = "tt_025C_1v80"
-MAX_SITES = 11          # double-height sites (kit dfrbp_1: 23 single-height = 11.5)
+# cell: (kit twin, most double-height sites)
+FLOPS = {"al_dfrbp2h_1": ("sky130_fd_sc_hd__dfrbp_1", 11),    # kit dfrbp_1: 23 single-height = 11.5
+         "al_dfbbp2h_1": ("sky130_fd_sc_hd__dfbbp_1", 12)}    # kit dfbbp_1: 26 single-height = 13
 DELAY_MARGIN = 1.10     # CLK->Q within 10% of the kit's, or better
 WINDOW_MARGIN = 1.10    # setup + hold window no wider than the kit's + 10%
 
@@ -59,23 +60,29 @@ def window_misses(ours, kit):
     return sorted(k for k in ours if ours[k] > WINDOW_MARGIN * kit[k])
 
 
+def _libs(name):
+    c = Cell(name)
+    ours = liberty.read(liberty.committed(c, TT)).one("cell")
+    return c, ours, liberty.kit_cell(TT, FLOPS[name][0])[1]
+
+
 @pytest.fixture(scope="module")
 def libs():
-    c = Cell(CELL)
-    ours = liberty.read(liberty.committed(c, TT)).one("cell")
-    return c, ours, liberty.kit_cell(TT, KIT)[1]
+    return _libs("al_dfrbp2h_1")
 
 
-def test_width_met_or_listed():
-    w, h = area.lef_size(os.path.join(ROOT, "views", CELL, CELL + ".lef"), CELL)
+@pytest.mark.parametrize("name", sorted(FLOPS))
+def test_width_met_or_listed(name):
+    w, h = area.lef_size(os.path.join(ROOT, "views", name, name + ".lef"), name)
     assert h == 5.44
-    assert area.sites(w) <= MAX_SITES or _gap("al_dfrbp2h_1 width")
+    assert area.sites(w) <= FLOPS[name][1] or _gap(f"{name} width")
 
 
-def test_clk_q_met_or_listed(libs):
-    _, ours, kit = libs
+@pytest.mark.parametrize("name", sorted(FLOPS))
+def test_clk_q_met_or_listed(name):
+    _, ours, kit = _libs(name)
     for out in ("Q",):
-        assert not delay_misses(clk_q(ours, out), clk_q(kit, out)) or _gap("al_dfrbp2h_1 CLK->Q")
+        assert not delay_misses(clk_q(ours, out), clk_q(kit, out)) or _gap(f"{name} CLK->Q")
 
 
 def test_window_met_or_listed(libs):
@@ -86,11 +93,11 @@ def test_window_met_or_listed(libs):
 
 @pytest.mark.parametrize("factor, fails", [(1.10 * 1.012, True), (1.10 * 0.988, False)])
 def test_delay_gate_edges(factor, fails):
-    kit = (0.4211, 0.4719)
-    for k in range(2):
-        ours = list(kit)
-        ours[k] = kit[k] * factor
-        assert bool(delay_misses(ours, kit)) == fails
+    for kit in ((0.4211, 0.4719), (0.5633, 0.4850)):     # kit dfrbp_1, dfbbp_1 at tt mid
+        for k in range(2):
+            ours = list(kit)
+            ours[k] = kit[k] * factor
+            assert bool(delay_misses(ours, kit)) == fails
 
 
 @pytest.mark.parametrize("factor, fails", [(1.10 * 1.012, True), (1.10 * 0.988, False)])
