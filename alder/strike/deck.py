@@ -1,0 +1,180 @@
+"""One ngspice deck per (cell, hold phase, stored value): the flop is reset,
+captures the value on its clock edge, its clock stays at the edge's level
+(phase H) or returns (phase L), D changes once the cell's own clock has
+settled, the strike comes 0.4 ns later (a flip then shows on Q), and Q is
+read long after the strike, before tstop.  The largest time step is tau1/2.
+
+Every struck net carries a double-exponential current source (EXP with TD2 =
+TD1, Q = Ipk (tau2 - tau1)) behind a series ammeter, and clamp diodes to
+both rails (a current source has no compliance).  A quiet run first reads
+every net's value just before the strike; a net holding 1 is struck with
+current pulled out of it, a net holding 0 with current pushed in, and a net
+in between (a floating stack node) both ways.
+
+Modes (in the deck's .control, one probe = alter + tran + measures):
+    bisect  per node a probe at qmax, then (if it flipped) STEPS geometric
+            bisection steps between qlo and qmax
+    scan    per node a probe at each charge of a list (a hold scan)
+Every probe echoes `PROBE k pol q flip qinj qread vlo vhi` (pol +1: current
+out of the net); the quiet run `QUIET qstrike qread` and `VPRE k v`; a
+bisection `QCRIT k pol lo hi`."""
+from dataclasses import dataclass
+
+from alder.sim import CORNERS
+
+QLO, QMAX = 0.5e-15, 1000e-15     # C: bisection range (geometric)
+STEPS = 10                        # bisection steps: hi/lo = (QMAX/QLO) ** (1 / 2**STEPS) = 1.0074
+TAUS = (5e-12, 100e-12)           # s: rise, fall time constants
+SENSITIVITY = ((2e-12, 20e-12), (10e-12, 200e-12))
+RAMP = 50e-12                     # s: input edges
+T_RELEASE, T_EDGE, T_BACK, T_D = 0.1e-9, 0.3e-9, 0.55e-9, 0.8e-9   # s (the cell's own clock settles 0.2 ns after CLK)
+T_LEAD = 0.4e-9                   # s: D change to strike
+T_AFTER = 1.0e-9                  # s: strike to tstop (at least; 8 tau2 if longer)
+T_READ = 50e-12                   # s: Q read this long before tstop
+OPTIONS = "klu"                   # ngspice's other sparse solver: about a quarter faster here
+CLAMP = ".model dclamp d (is=1e-15 n=1 rs=1)"
+BAND = 0.25                       # of VDD: a net between BAND and 1 - BAND before the strike is struck both ways
+
+
+@dataclass
+class Session:
+    """What one deck runs: phase 'H' | 'L', stored value 0 | 1, the struck
+    nets [(net, deck node)], mode 'bisect' | 'scan', charges for a scan."""
+    phase: str
+    value: int
+    nodes: list
+    taus: tuple = TAUS
+    mode: str = "bisect"
+    charges: tuple = ()
+    qlo: float = QLO
+    qmax: float = QMAX
+    steps: int = STEPS
+    corner: str = "tt"
+
+    @property
+    def name(self):
+        t1, t2 = self.taus
+        return f"{self.phase}{self.value}_{t1 * 1e12:g}_{t2 * 1e12:g}_{self.mode}"
+
+
+def times(taus):
+    """(strike time, tstop, Q read time) in s."""
+    ts = T_D + T_LEAD
+    tstop = ts + max(T_AFTER, 8 * taus[1])
+    return ts, tstop, tstop - T_READ
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in points) + ")"
+
+
+def stimulus(flop, phase, value, vdd):
+    """{pin: PWL} for clock, data and the asynchronous pins."""
+    c0 = 0.0 if flop.edge == "rising" else vdd           # clock level before its active edge
+    c1 = vdd - c0
+    clk = [(0, c0), (T_EDGE, c0), (T_EDGE + RAMP, c1)]
+    if phase == "L":
+        clk += [(T_BACK, c1), (T_BACK + RAMP, c0)]
+    d0 = vdd * value
+    out = {flop.clock: _pwl(clk), flop.data: _pwl([(0, d0), (T_D, d0), (T_D + RAMP, vdd - d0)])}
+    for k, (pin, level, _) in enumerate(flop.asyncs):
+        on, off = vdd * level, vdd * (1 - level)
+        out[pin] = _pwl([(0, on), (T_RELEASE, on), (T_RELEASE + RAMP, off)] if k == 0 else [(0, off)])
+    return out
+
+
+def output(flop, value):
+    """(output pin read, the level it must keep)."""
+    for fn, want in (("IQ", value), ("IQ_N", 1 - value)):
+        for o, f in flop.outputs.items():
+            if f == fn:
+                return o, want
+    raise ValueError("flop without outputs")
+
+
+def band(vdd):
+    """(low, high): a net below `high` before the strike is struck with current
+    into it (pol -1), a net above `low` with current out of it (pol +1); a net
+    in between (a floating stack node) both ways."""
+    return BAND * vdd, (1 - BAND) * vdd
+
+
+def _probe(k, pol, node, s, vdd, qpin, want):
+    ts, tstop, tread = times(s.taus)
+    t1, t2 = s.taus
+    flip = f"qf < {vdd / 2:g}" if want else f"qf > {vdd / 2:g}"
+    return f"""let ipk = {pol} * $q / {t2 - t1:.6e}
+alter @is{k}[exp] = [ 0 $&ipk {ts:.6e} {t1:.6e} {ts:.6e} {t2:.6e} ]
+tran {t1:.6e} {tstop:.6e} 0 {t1 / 2:.6e}
+let qf = -9
+let qi = 0
+let vlo = -9
+let vhi = -9
+meas tran qf find v({qpin}) at={tread:.6e}
+meas tran qi integ i(vm{k}) from={ts - t1:.6e} to={tread:.6e}
+meas tran vlo min v({node}) from={ts:.6e} to={tread:.6e}
+meas tran vhi max v({node}) from={ts:.6e} to={tread:.6e}
+set fl = 0
+if {flip}
+  set fl = 1
+end
+echo PROBE {k} {pol} $q $fl $&qi $&qf $&vlo $&vhi
+destroy all"""
+
+
+def control(s, vdd, qpin, want):
+    """The .control block of a session."""
+    ts, tstop, tread = times(s.taus)
+    t1 = s.taus[0]
+    lo_v, hi_v = band(vdd)
+    saved = [f"v({qpin})"] + [f"v({n})" for _, n in s.nodes] + [f"i(vm{k})" for k in range(len(s.nodes))]
+    L = [".control", "set noaskquit", "save " + " ".join(saved),
+         f"tran {t1:.6e} {tstop:.6e} 0 {t1 / 2:.6e}", "let qs = -9", "let qf = -9",
+         f"meas tran qs find v({qpin}) at={ts:.6e}", f"meas tran qf find v({qpin}) at={tread:.6e}",
+         "echo QUIET $&qs $&qf"]
+    for k, (_, n) in enumerate(s.nodes):
+        L += [f"let v{k} = -9", f"meas tran v{k} find v({n}) at={ts:.6e}", f"echo VPRE {k} $&v{k}",
+              f'set vp{k} = "$&v{k}"']
+    L.append("destroy all")
+    for k, (_, n) in enumerate(s.nodes):
+        for pol, guard in ((1, f"$vp{k} > {lo_v:g}"), (-1, f"$vp{k} < {hi_v:g}")):
+            probe = _probe(k, pol, n, s, vdd, qpin, want)
+            L.append(f"if {guard}")
+            if s.mode == "bisect":
+                L += [f"set lo = {s.qlo:.6e}", f"set hi = {s.qmax:.6e}", f"set q = {s.qmax:.6e}", probe,
+                      "if $fl = 1", f"repeat {s.steps}", "let qq = sqrt($lo * $hi)", 'set q = "$&qq"', probe,
+                      "if $fl = 1", 'set hi = "$q"', "else", 'set lo = "$q"', "end", "end", "end",
+                      f"echo QCRIT {k} {pol} $lo $hi"]
+            else:
+                for q in s.charges:
+                    L += [f"set q = {q:.6e}", probe]
+            L.append("end")
+        L.append(f"alter @is{k}[exp] = [ 0 0 {ts:.6e} {t1:.6e} {ts:.6e} {s.taus[1]:.6e} ]")
+    return "\n".join(L + ["quit", ".endc"]) + "\n"
+
+
+def deck(s, flop, body, ports, models):
+    """The deck text: flat cell body (alder.strike.nodes.Netlist.flat), its
+    ports' deck names {pin: node}, the kit's model library path."""
+    section, vdd, temp = CORNERS[s.corner]
+    qpin, want = output(flop, s.value)
+    ts, _, _ = times(s.taus)
+    t1, t2 = s.taus
+    L = [f"* strike: phase {s.phase}, stored {s.value}, tau {t1 * 1e12:g}/{t2 * 1e12:g} ps, {s.mode}",
+         f'.lib "{models}" {section}', f".temp {temp:g}", ".options method=gear " + OPTIONS, CLAMP, "", body]
+    for pin, node in ports.items():
+        if pin in ("VPWR", "VPB"):
+            L.append(f"V{node} {node} 0 {vdd:g}")
+        elif pin in ("VGND", "VNB"):
+            L.append(f"V{node} {node} 0 0")
+    stim = stimulus(flop, s.phase, s.value, vdd)
+    inputs = [p for p in ports if p not in ("VPWR", "VPB", "VGND", "VNB") and p not in flop.outputs]
+    for pin in inputs:
+        if pin not in stim:
+            raise ValueError(f"input {pin} is neither the clock, the data nor an asynchronous pin")
+        L.append(f"Vin_{ports[pin]} {ports[pin]} 0 {stim[pin]}")
+    vp, vg = ports["VPWR"], ports["VGND"]
+    for k, (_, n) in enumerate(s.nodes):
+        L += [f"Vm{k} {n} sk{k} 0", f"Is{k} sk{k} 0 EXP(0 0 {ts:.6e} {t1:.6e} {ts:.6e} {t2:.6e})",
+              f"Dp{k} {n} {vp} dclamp", f"Dn{k} {vg} {n} dclamp"]
+    return "\n".join(L) + "\n" + control(s, vdd, ports[qpin], want) + ".end\n"

@@ -1,0 +1,229 @@
+"""Running strike decks and reading them back, every probe checked.
+
+    source(...) -> Source                 a netlist to strike and its flop
+    plan(src, kind, ...) -> [Session]     the sessions of a suite
+    run(jobs, wd) -> ([Result], stats)    one ngspice per session, ALDER_JOBS at once
+
+A session's output is accepted only if (else AlderError naming the deck):
+  - the quiet run holds the stored value on Q at the strike and at the read;
+  - every probe's injected charge (the ammeter's integral) lies within QTOL
+    of the request, with the polarity the net's own value before the strike
+    asks for (current out of a net at 1, into a net at 0, both ways for a net
+    in between: deck.band), and every such polarity was struck;
+  - every probe drives its net toward the other rail more than away from it,
+    and a hold at REACH_Q or more drives it past mid-rail (else the strike
+    does not reach the net);
+  - Q was read (a failed measure never counts as a hold), and the deck's
+    flip flags and bisection agree with the probes' Q."""
+import concurrent.futures as cf
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+
+from alder import AlderError
+from alder.char.deck import pool_size
+from alder.kit import kit
+from alder.sim import CORNERS
+from alder.strike import deck as dk
+from alder.strike import nodes as nd
+from alder.tools import env, spiceinit
+
+QTOL = 0.01          # injected charge within 1% of the request (TD2 left at its default: +5%)
+REACH_Q = 1e-12      # C: a hold at this charge or more must have driven the net past mid-rail
+
+
+@dataclass
+class Source:
+    label: str
+    netlist: nd.Netlist
+    flop: object
+    storage: list = field(default_factory=list)
+    clock: list = field(default_factory=list)
+
+
+def source(label, path, top, flop, schematic=None):
+    """The netlist top in path, its nets named as in the schematic if one is given."""
+    nl = nd.nets(path, top)
+    if schematic:
+        nl = nd.named(nl, schematic)
+    st, ck = nd.classify(nl, flop)
+    return Source(label, nl, flop, st, ck)
+
+
+def kit_flop(name):
+    """alder.seq.Flop of a kit flop, from its tt Liberty ff group."""
+    from alder.char.kitref import kit_cell, kit_roles
+    from alder.seq import Flop
+    _, kc = kit_cell("tt_025C_1v80", name)
+    r = kit_roles(kc)
+    ff = kc.one("ff").attrs
+    kw = dict(clock=r["clock"], edge="falling" if ff["clocked_on"].startswith("!") else "rising",
+              data=r["data"], outputs=r["outputs"])
+    for role in ("clear", "preset"):
+        if r[role]:
+            kw.update({f"{role}_pin": r[role], f"{role}_level": 0 if ff[role].startswith("!") else 1})
+    return Flop(**kw)
+
+
+def sessions(src, nets=None, taus=dk.TAUS, mode="bisect", charges=(), phases=("H", "L"), values=(0, 1)):
+    """One session per (phase, value) over nets (default: every storage and clock net)."""
+    nets = list(nets or src.storage + src.clock)
+    _, names = src.netlist.flat()
+    pick = [(n, names[src.netlist.main[n]]) for n in nets]
+    return [dk.Session(p, v, pick, taus=taus, mode=mode, charges=tuple(charges)) for p in phases for v in values]
+
+
+@dataclass
+class Result:
+    label: str
+    session: dk.Session
+    vpre: dict            # net -> volts before the strike
+    probes: dict          # net -> [(q, flip, pol)]  pol +1: current out of the net
+    brackets: dict        # net -> {pol: (lo, hi)}: Qcrit in [lo, hi]; (qmax, None): no flip up to qmax
+    deck: str
+
+    @property
+    def qcrit(self):
+        """net -> (lo, hi, pol): the lower bracket of its polarities; (qmax, None, None) if none flipped."""
+        out = {}
+        for net, b in self.brackets.items():
+            flips = [(lo, hi, pol) for pol, (lo, hi) in sorted(b.items()) if hi is not None]
+            out[net] = min(flips, key=lambda x: x[0] * x[1]) if flips else (self.session.qmax, None, None)
+        return out
+
+    def qc(self, net):
+        """Qcrit (geometric middle of the bracket), None without a flip up to qmax."""
+        lo, hi, _ = self.qcrit[net]
+        return None if hi is None else (lo * hi) ** 0.5
+
+
+def deck_text(src, s):
+    body, names = src.netlist.flat()
+    return dk.deck(s, src.flop, body, {p: names[p] for p in src.netlist.ports}, kit().models)
+
+
+def _ngspice(wd, name, text, t_start=None):
+    with open(os.path.join(wd, name + ".sp"), "w") as f:
+        f.write(text)
+    t0 = time.time()
+    if t_start is not None:
+        t_start[name] = t0
+    p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, env=env(), text=True,
+                         stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    out = p.stdout.read()
+    p.stdout.close()
+    _, status, ru = os.wait4(p.pid, 0)
+    with open(os.path.join(wd, name + ".log"), "w") as f:
+        f.write(out)
+    return out, os.waitstatus_to_exitcode(status), time.time() - t0, ru.ru_utime + ru.ru_stime
+
+
+def check(s, flop, out, where):
+    """(vpre, probes, brackets) of one session's output; AlderError on any fault."""
+    vdd = CORNERS[s.corner][1]
+    half, (lo_v, hi_v) = vdd / 2, dk.band(vdd)
+    _, want = dk.output(flop, s.value)
+    rows = [l.split() for l in out.splitlines() if l.split()[:1] and l.split()[0] in ("QUIET", "VPRE", "PROBE", "QCRIT")]
+
+    def num(x):
+        try:
+            return float(x)
+        except ValueError:
+            raise AlderError(f"{where}: unreadable value {x!r} (see the log)")
+    quiet = [r for r in rows if r[0] == "QUIET"]
+    if len(quiet) != 1:
+        raise AlderError(f"{where}: no quiet run in the output (see the log)")
+    qs, qf = num(quiet[0][1]), num(quiet[0][2])
+    if any(abs(v - want * vdd) > 0.1 * vdd for v in (qs, qf)):
+        raise AlderError(f"{where}: the quiet cell does not hold Q at {want}: {qs:.3f} V at the strike, "
+                         f"{qf:.3f} V at the read")
+    nets = [n for n, _ in s.nodes]
+    vpre = {nets[int(r[1])]: num(r[2]) for r in rows if r[0] == "VPRE"}
+    probes, said = {n: [] for n in nets}, {}
+    for r in rows:
+        if r[0] == "QCRIT":
+            said[(nets[int(r[1])], int(r[2]))] = (num(r[3]), num(r[4]))
+        if r[0] != "PROBE":
+            continue
+        k, pol, q, fl, qi, qr, vlo, vhi = int(r[1]), int(r[2]), *map(num, r[3:9])
+        net = nets[k]
+        what = f"{where}: net {net} at {q * 1e15:.4g} fC"
+        if qr < -1 or vpre.get(net, -9) < -1:
+            raise AlderError(f"{what}: Q or the net was not read (a failed measure is no hold)")
+        flip = (qr < half) if want else (qr > half)
+        if flip != (fl == 1):
+            raise AlderError(f"{what}: the deck's flip flag {fl:g} disagrees with Q = {qr:.3f} V")
+        if (qi > 0 and vpre[net] <= lo_v) or (qi < 0 and vpre[net] >= hi_v) or pol * qi <= 0:
+            raise AlderError(f"{what}: wrong polarity: {qi * 1e15:+.4g} fC out of a net at {vpre[net]:.3f} V "
+                             f"(a net at 1 loses charge, a net at 0 gains it)")
+        if abs(abs(qi) / q - 1) > QTOL:
+            raise AlderError(f"{what}: injected charge {abs(qi) * 1e15:.4g} fC (ammeter) differs from the "
+                             f"request by {(abs(qi) / q - 1) * 100:+.2f}% (limit {QTOL * 100:g}%)")
+        v0 = vpre[net]
+        toward, away = (v0 - vlo, vhi - v0) if pol > 0 else (vhi - v0, v0 - vlo)
+        crossed = vlo < half if pol > 0 else vhi > half
+        if toward <= away or (not flip and q >= REACH_Q and not crossed):
+            raise AlderError(f"{what}: the strike does not reach the net (it moved {toward:.3f} V toward "
+                             f"the other rail, {away:.3f} V away; from {v0:.3f} V)")
+        probes[net].append((q, flip, pol))
+    brackets = {}
+    for net in nets:
+        pols = {p for p, ok in ((1, vpre.get(net, -9) > lo_v), (-1, vpre.get(net, -9) < hi_v)) if ok}
+        if net not in vpre or {p for _, _, p in probes[net]} != pols:
+            raise AlderError(f"{where}: net {net} at {vpre.get(net, -9):.3f} V: struck with polarities "
+                             f"{sorted({p for _, _, p in probes[net]})}, not {sorted(pols)} (see the log)")
+        for pol in sorted(pols):
+            pr = [(q, f) for q, f, p in probes[net] if p == pol]
+            if s.mode == "bisect":
+                brackets.setdefault(net, {})[pol] = _bracket(s, net, pr, said.get((net, pol)), where)
+            elif len(pr) != len(s.charges):
+                raise AlderError(f"{where}: net {net}: a scan probe is missing (see the log)")
+    return vpre, probes, brackets
+
+
+def _bracket(s, net, pr, deck_says, where):
+    """(lo, hi) from the probes; (qmax, None) if the first (qmax) probe held."""
+    if abs(pr[0][0] / s.qmax - 1) > 1e-4 or len(pr) not in (1, s.steps + 1):
+        raise AlderError(f"{where}: net {net}: {len(pr)} probes, not a bisection of {s.steps} steps from qmax")
+    if not pr[0][1]:
+        return s.qmax, None
+    flips = [q for q, f in pr if f]
+    holds = [q for q, f in pr if not f]
+    lo, hi = max(holds, default=s.qlo), min(flips)
+    if lo >= hi:
+        raise AlderError(f"{where}: net {net}: flips at {hi * 1e15:.4g} fC but holds at {lo * 1e15:.4g} fC")
+    if deck_says is None or any(abs(a / b - 1) > 1e-4 for a, b in zip(deck_says, (lo, hi))):
+        raise AlderError(f"{where}: net {net}: the deck's bracket {deck_says} is not the probes' ({lo}, {hi})")
+    return lo, hi
+
+
+def run(jobs, wd):
+    """jobs: [(Source, Session)], run in that order.  Returns ([Result], {wall_s, cpu_s,
+    sessions, processes, each: [(label, deck, seconds from the start to its end, CPU s)]})."""
+    os.makedirs(wd, exist_ok=True)
+    spiceinit(wd)
+    t0, n = time.time(), pool_size()
+    todo, names = [], set()
+    for src, s in jobs:
+        name = base = re.sub(r"\W", "_", f"{src.label}_{s.name}")
+        while name in names:
+            name = f"{base}_{len(names)}"
+        names.add(name)
+        todo.append((src, s, name, deck_text(src, s)))
+    each, started = [], {}
+    with cf.ThreadPoolExecutor(n) as ex:
+        futs = [(src, s, name, text, ex.submit(_ngspice, wd, name, text, started)) for src, s, name, text in todo]
+        res = []
+        for src, s, name, text, f in futs:
+            out, rc, wall, cpu = f.result()
+            each.append((src.label, name, started[name] + wall - t0, cpu))
+            where = os.path.join(wd, name + ".sp")
+            if rc:
+                tail = "\n".join(out.splitlines()[-8:])
+                raise AlderError(f"ngspice failed on {where} (exit {rc}), see {name}.log:\n{tail}")
+            vpre, probes, brackets = check(s, src.flop, out, where)
+            res.append(Result(src.label, s, vpre, probes, brackets, where))
+    return res, dict(wall_s=round(time.time() - t0, 1), cpu_s=round(sum(t[3] for t in each), 1),
+                     sessions=len(todo), processes=n, each=each)

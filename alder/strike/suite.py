@@ -1,0 +1,140 @@
+"""A cell's strike suite: its extracted netlist and the kit references, every
+storage and clock net in both hold phases with both stored values, the
+pulse-shape sensitivity of the worst nets, the figure against the kit's
+dfrtp_1 and the test charge.
+
+    sources(cell, pex, wd) -> [Source]      ours first, then the kit references
+    run_suite(cell, pex, wd) -> Suite
+    hold_scan(src, charges, wd) -> [(net, phase, value, q)]   flips (empty: holds everywhere)
+
+The kit references are read at run time, never copied: each kit flop's
+schematic netlist (no parasitics, as the kit writes it) and, for the like-for-
+like figure, the kit dfrtp_1's GDS cell extracted by our own R+C step."""
+import os
+from dataclasses import dataclass
+
+from alder import AlderError, extract
+from alder.kit import kit
+from alder.strike import deck as dk
+from alder.strike import run
+
+KIT_REFS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_1")
+FIGURE_REF = "sky130_fd_sc_hd__dfrtp_1 (our R+C extraction)"     # the gate's basis: like for like
+FIGURE_RATIO = 0.9
+PHASES = (("H", 1), ("H", 0), ("L", 1), ("L", 0))
+
+
+@dataclass
+class Worst:
+    net: str
+    phase: str
+    value: int
+    lo: float
+    hi: float
+    pol: int             # +1: current out of the net, -1: into it
+
+    @property
+    def q(self):
+        return (self.lo * self.hi) ** 0.5
+
+
+@dataclass
+class Suite:
+    sources: list        # [Source]
+    table: dict          # label -> {net: {(phase, value): (lo, hi | None, pol | None)}}
+    worst: dict          # label -> {"storage": Worst | None, "clock": Worst | None}
+    sens: dict           # label -> {kind: {taus: Worst}}
+    stats: dict
+
+
+def _kit_gds(name, wd):
+    """The kit cell `name` alone in wd/<name>.gds (klayout copy of its tree, in build/ only)."""
+    import klayout.db as db
+    src = db.Layout()
+    src.read(kit().sc_gds)
+    c = src.cell(name)
+    if c is None:
+        raise AlderError(f"{kit().sc_gds}: no cell {name}")
+    out = db.Layout()
+    out.dbu = src.dbu
+    out.create_cell(name).copy_tree(c)
+    os.makedirs(wd, exist_ok=True)
+    p = os.path.join(wd, name + ".gds")
+    out.write(p)
+    return p
+
+
+def sources(cell, pex, wd):
+    out = [run.source(cell.name, pex, cell.name, cell.flop, cell.schematic)]
+    for name in KIT_REFS:
+        out.append(run.source(name + " (kit netlist)", kit().sc_spice, name, run.kit_flop(name)))
+    name = KIT_REFS[0]
+    kwd = os.path.join(wd, "kit", name)
+    kpex = extract.pex_netlist(_kit_gds(name, kwd), name, os.path.join(kwd, "pex"))
+    out.append(run.source(FIGURE_REF, kpex, name, run.kit_flop(name)))
+    return out
+
+
+def tabulate(results):
+    """label -> {net: {(phase, value): (lo, hi | None, pol | None)}} of bisection results."""
+    t = {}
+    for r in results:
+        for net, b in r.qcrit.items():
+            t.setdefault(r.label, {}).setdefault(net, {})[(r.session.phase, r.session.value)] = b
+    return t
+
+
+def worst(table, nets):
+    """The lowest Qcrit among nets over every phase and value (None: no flip anywhere)."""
+    best = None
+    for net in nets:
+        for (ph, v), (lo, hi, pol) in sorted(table.get(net, {}).items()):
+            if hi is not None and (best is None or lo * hi < best.lo * best.hi):
+                best = Worst(net, ph, v, lo, hi, pol)
+    return best
+
+
+def run_suite(cell, pex, wd, srcs=None):
+    srcs = srcs or sources(cell, pex, wd)
+    res, stats = run.run([(s, x) for s in srcs for x in run.sessions(s)], os.path.join(wd, "decks"))
+    table = tabulate(res)
+    wst = {s.label: {"storage": worst(table[s.label], s.storage), "clock": worst(table[s.label], s.clock)}
+           for s in srcs}
+    jobs, keys = [], []
+    for s in srcs:
+        for kind, w in wst[s.label].items():
+            if w is None:
+                continue
+            for taus in dk.SENSITIVITY:
+                (x,) = run.sessions(s, [w.net], taus=taus, phases=(w.phase,), values=(w.value,))
+                jobs.append((s, x))
+                keys.append((s.label, kind, taus, w))
+    sres, sstats = run.run(jobs, os.path.join(wd, "sensitivity"))
+    sens = {}
+    for (label, kind, taus, w), r in zip(keys, sres):
+        lo, hi, pol = r.qcrit[w.net]
+        d = sens.setdefault(label, {}).setdefault(kind, {dk.TAUS: w})
+        d[taus] = Worst(w.net, w.phase, w.value, lo, hi, pol) if hi is not None else None
+    mine = [t for t in stats["each"] if t[0] == srcs[0].label]
+    stats = dict(wall_s=round(stats["wall_s"] + sstats["wall_s"], 1), cpu_s=round(stats["cpu_s"] + sstats["cpu_s"], 1),
+                 sessions=stats["sessions"] + sstats["sessions"], processes=stats["processes"],
+                 own_wall_s=round(max(t[2] for t in mine), 1), own_cpu_s=round(sum(t[3] for t in mine), 1),
+                 own_sessions=len(mine))
+    return Suite(srcs, table, wst, sens, stats)
+
+
+def figure(ours, ref, ratio=FIGURE_RATIO):
+    """(ok, text): our worst storage-net Qcrit against ratio x the reference's."""
+    if ours is None or ref is None:
+        return False, "no worst storage net on one side (no flip up to qmax): figure not measured"
+    ok = ours >= ratio * ref
+    return ok, (f"worst storage-net Qcrit {ours * 1e15:.3f} fC {'>=' if ok else '<'} {ratio:g} x "
+                f"{ref * 1e15:.3f} fC = {ratio * ref * 1e15:.3f} fC (ratio {ours / ref:.3f})")
+
+
+def hold_scan(src, charges, wd, nets=None):
+    """Every net (default: storage and clock), both phases and values, each
+    charge: [(net, phase, value, q)] of the strikes that flip the cell."""
+    res, _ = run.run([(src, s) for s in run.sessions(src, nets, mode="scan", charges=charges)], wd)
+    return [(net, r.session.phase, r.session.value, q)
+            for r in res for net, pr in r.probes.items() for q, f, _ in pr if f]
