@@ -2,12 +2,13 @@
 #   make                  build the whole library (every cell: layout, views, reports) and the block
 #   make test             run the test suite (what CI runs)
 #   make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck
+#   make CELL=al_dfrbp2h_1 strike    single-event strike suite of a flop (Qcrit per net)
 #   make grade LAB=L1 SRC=path/to/layout.py
 PY     ?= python3
 CELL   ?= al_maj3_1
 CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.spice)))))
 ALDER   = PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m alder
-STEPS   = gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck views
+STEPS   = gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck strike views
 
 .PHONY: all library deps test $(STEPS) grade block cells clean
 all: library

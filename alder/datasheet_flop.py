@@ -10,7 +10,12 @@ IQ / IQ_N), at each corner:
     max_capacitance.
 
     rows(cell, corner, lib_group, kit_cell_group, peer) -> markdown lines
+    strike(cell, views) -> markdown lines: the worst storage and clock nets'
+        Qcrit beside the kit dfrtp_1's, from the committed strike report
+        (alder.strike; none without one)
 """
+import os
+
 from alder.char import kitref
 
 
@@ -114,4 +119,26 @@ def rows(cell, corner, ours, kitcg, peer, label):
         ratio = f"{v / kv:.2f}" if v is not None and kv and unit not in ("pJ",) and v * kv > 0 else "-"
         f = lambda x: "-" if x is None else f"{x:.4f}"
         L.append(f"| {k} | {unit} | {f(v)} | {f(kv)} | {ratio} |")
+    return L
+
+
+def strike(cell, views):
+    """The single-event section: worst storage and clock nets, ours and the
+    kit dfrtp_1's (both bases), read from views/<cell>/<cell>.strike.md."""
+    from alder.strike.report import summary
+    from alder.strike.suite import KIT_REFS
+    path = os.path.join(views, cell.name + ".strike.md")
+    if not os.path.isfile(path):
+        return []
+    rows = summary(path)
+    L = ["", "## Single-event upset, tt, 1.80 V, 25 C", "",
+         "Critical charge of the weakest storage net and the weakest clock net, double-exponential strike 5/100 ps",
+         f"(every net, both clock phases and stored values: `{cell.name}.strike.md`, `make CELL={cell.name} strike`);",
+         "phase H: clock held after its edge, L: clock back; in/out: the strike's current into or out of the net.",
+         "", "| netlist | worst storage net | Qcrit (fC) | worst clock net | Qcrit (fC) |", "|---|---|---|---|---|"]
+    for label, w in rows.items():
+        if label == cell.name or label.startswith(KIT_REFS[0]):
+            c = [x for k in ("storage", "clock") for x in
+                 ((f"{w[k][0]} ({w[k][1]}, stores {w[k][2]}, {w[k][3]})", f"{w[k][4]:.2f}") if w[k] else ("-", "-"))]
+            L.append(f"| {label} | " + " | ".join(c) + " |")
     return L

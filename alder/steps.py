@@ -153,6 +153,65 @@ def step_xcheck(a, cell=None):
                    f"({os.path.relpath(path, ROOT)})", ok, bad[:40] + summary)
 
 
+def _strike(c, pex, write_charge=False):
+    """Run the strike suite; write build/<cell>/strike/{report,<cell>.strike.md}
+    (and, with write_charge, the test charge file if it is this cell's or
+    missing).  Returns (suite, fresh markdown path, report lines)."""
+    from alder.strike import report, suite
+    if c.flop is None:
+        raise AlderError(f"{c.name}: the model holds no state: no strike suite")
+    wd = c.sub("strike")
+    s = suite.run_suite(c, pex, wd)
+    have = os.path.isfile(report.CHARGE_FILE)
+    if write_charge and (not have or report.read_charge()["cell"] == c.name):
+        with open(report.CHARGE_FILE, "w") as f:
+            f.write(report.charge_text(c.name, s.worst[c.name]["storage"]))
+    charge = report.read_charge() if os.path.isfile(report.CHARGE_FILE) else None
+    charge = charge if charge and charge["cell"] == c.name else None
+    md = os.path.join(wd, c.name + ".strike.md")
+    text = report.markdown(c, s, charge)
+    with open(md, "w") as f:
+        f.write(text)
+    st = s.stats
+    lines = [f"{c.name}: {st['own_sessions']} sessions, {st['own_wall_s']} s wall to its last, "
+             f"{st['own_cpu_s']} s CPU; all: {st['sessions']} sessions, {st['wall_s']} s wall, {st['cpu_s']} s CPU, "
+             f"{st['processes']} processes (ALDER_JOBS)"]
+    with open(os.path.join(wd, "report"), "w") as f:
+        f.write(text + "\n" + "\n".join(lines) + "\n")
+    return s, md, lines
+
+
+def step_strike(a, cell=None):
+    """Single-event strike suite (alder.strike): Qcrit of every storage and
+    clock net, both hold phases and stored values, beside the kit's dfrtp_1
+    and dfxtp_1; the committed report must equal the fresh one, our worst
+    storage net must reach 0.9 x the kit dfrtp_1's (same extraction), and the
+    test charge file must agree with a fresh bisection."""
+    from alder.strike import report, suite
+    c = cell or _cell(a)
+    _need_gds(a, c)
+    s, md, lines = _strike(c, _pex(a, c))
+    ok = True
+    committed = os.path.join(c.views, c.name + ".strike.md")
+    same = os.path.isfile(committed) and open(committed).read() == open(md).read()
+    ok &= _report(f"strike report {os.path.relpath(committed, ROOT)} equals a fresh one "
+                  f"({os.path.relpath(md, ROOT)})", same, lines if same else
+                  [f"stale or missing: `make CELL={c.name} views` refreshes it"] + lines)
+    ours, ref = s.worst[c.name]["storage"], s.worst[suite.FIGURE_REF]["storage"]
+    fok, text = suite.figure(ours and ours.q, ref and ref.q)
+    ok &= _report(f"figure: {c.name} against {suite.FIGURE_REF}: {text}", fok)
+    if os.path.isfile(report.CHARGE_FILE) and report.read_charge()["cell"] == c.name:
+        ch = report.read_charge()
+        w = s.worst[c.name]["storage"]
+        agree = (w is not None and (w.net, w.phase, w.value, report.POL[w.pol]) ==
+                 (ch["net"], ch["phase"], ch["value"], ch["current"])
+                 and abs(w.q * 1e15 / ch["qcrit_fC"] - 1) <= ch["resolution"])
+        ok &= _report(f"test charge {os.path.relpath(report.CHARGE_FILE, ROOT)} agrees with a fresh bisection", agree,
+                      [f"file: {ch['net']} {ch['phase']}{ch['value']} {ch['qcrit_fC']:g} fC; fresh: "
+                       + (f"{w.net} {w.phase}{w.value} {w.q * 1e15:.4f} fC" if w else "no flip")])
+    return ok
+
+
 def step_verilog(a, cell=None):
     from alder import specify
     c = cell or _cell(a)
@@ -183,6 +242,8 @@ def step_views(a, cell=None):
     for p in liberty.write_all(c):
         shutil.copy(p, os.path.join(c.views, os.path.basename(p)))
     specify.write(c)
+    if not _dev_netlist() and c.flop is not None:   # the strike report, before the datasheet that quotes it
+        shutil.copy(_strike(c, _pex(a, c), write_charge=True)[1], os.path.join(c.views, c.name + ".strike.md"))
     shutil.copy(datasheet.write(c), os.path.join(c.views, c.name + ".md"))
     print(f"updated {os.path.relpath(c.views, ROOT)}")
     return True

@@ -37,6 +37,7 @@ Without a kit every command stops with a message starting `nokit`.
 ```
 make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck
 make CELL=al_maj3_1 views        # after a layout/netlist change: refresh views/ from a fresh build
+make CELL=al_dfrbp2h_1 strike    # a flop: single-event strike suite (Qcrit of every net)
 make grade LAB=L1 SRC=labs/L1/al_maj3_1.py
 make grade LAB=L3 SRC=labs/L3/al_dfrbp2h_1.py
 make block
@@ -97,6 +98,23 @@ make block
   capacitance in the quiet states, leakage per `when`. Tolerances per type are in
   `alder/xcheck/__init__.py` (TOL) and the flop modules; the report is
   `build/<cell>/xcheck/report.txt`. `ALDER_XCHECK_POOL` sets its ngspice processes.
+- `strike` (a flop): the single-event strike suite (`alder/strike/`). Every
+  storage net and every clock net (the local clock inverters' outputs, found
+  from the netlist) of the extracted R+C netlist is struck in turn with a
+  double-exponential current (ngspice EXP, TD2 = TD1, tau 5/100 ps; 2/20 and
+  10/200 for the worst nets) behind a series ammeter, with clamp diodes to both
+  rails and a largest time step of tau1/2; one ngspice session per clock phase
+  (held after the edge, or back) and stored value: reset, capture, D changes,
+  strike 0.4 ns later, Q read 1 ns after, Qcrit by a 10-step geometric
+  bisection in the deck. Each probe is accepted only if the ammeter's charge is
+  within 1% of the request, with the polarity the net's own value asks for, and
+  the strike moved the net toward the other rail. The kit's dfrtp_1 and dfxtp_1
+  (schematic netlists read from the kit at run time) and the kit dfrtp_1's GDS
+  through our own extraction are struck by the same harness; our worst storage
+  net must reach 0.9 x the last one's. The committed `views/<cell>/<cell>.strike.md`
+  must equal a fresh one (`make views` refreshes it and, for al_dfrbp2h_1, the
+  test charge `tests/cases/strike_charge.txt`: 10 x its worst Qcrit); the
+  datasheet quotes the worst storage and clock nets beside the kit's.
 - `verilog`: the specify delays must equal the tt Liberty's at the stated point
   (a flop: path delays, `$setuphold`, `$recrem`, `$width`), and iverilog
   `-gspecify` must apply the path delays.
