@@ -12,7 +12,7 @@ from alder.kit import Kit, NoKit, kit
 from alder.stimulus import Stimulus
 from conftest import ROOT, alder
 
-STEPS = ["gds", "mag", "drc", "lvs", "pex", "sim", "xor", "lef", "lib", "verilog", "datasheet", "block"]
+STEPS = ["gds", "mag", "drc", "lvs", "pex", "sim", "xor", "lef", "lib", "verilog", "datasheet", "strike", "block"]
 
 
 def _env(**kw):
