@@ -151,6 +151,19 @@ def test_reach_gate(cell):
         run.check(SYN, cell.flop, _out(50e-15, 50e-15, qr=1.8, vlo=1.7, vhi=2.0), "away")
 
 
+def test_quiet_and_polarity_gates(cell):
+    """The quiet cell must hold Q (else no strike is judged); a net between
+    the bands must be struck both ways, a net at a rail one way only."""
+    q = 50e-15
+    with pytest.raises(AlderError, match="quiet cell does not hold"):
+        run.check(SYN, cell.flop, _out(q, q).replace("QUIET 1.8 1.8", "QUIET 1.8 0.6"), "quiet")
+    run.check(SYN, cell.flop, _out(q, q, vpre=1.4), "near 1")
+    with pytest.raises(AlderError, match=r"polarities \[1\], not \[-1, 1\]"):
+        run.check(SYN, cell.flop, _out(q, q, vpre=1.3), "between")
+    both = _out(q, q, vpre=1.3) + f"PROBE 0 -1 {q} 0 {-q} 1.8 1.3 1.6\n"
+    run.check(SYN, cell.flop, both, "both ways")
+
+
 @pytest.mark.parametrize("f,ok", [(1.012, True), (0.988, False)])
 def test_figure_gate(f, ok):
     ref = 8e-15

@@ -1,8 +1,10 @@
 """Running strike decks and reading them back, every probe checked.
 
-    source(...) -> Source                 a netlist to strike and its flop
-    plan(src, kind, ...) -> [Session]     the sessions of a suite
-    run(jobs, wd) -> ([Result], stats)    one ngspice per session, ALDER_JOBS at once
+    source(label, path, top, flop, schematic) -> Source   a netlist to strike, its flop, its nets
+    kit_flop(name) -> alder.seq.Flop                      a kit flop's, from its Liberty
+    sessions(src, nets, taus, mode, charges) -> [Session] one per (phase, stored value)
+    run([(Source, Session)], wd) -> ([Result], stats)     one ngspice per session, ALDER_JOBS at once
+    check(session, flop, output, where) -> (vpre, probes, brackets)
 
 A session's output is accepted only if (else AlderError naming the deck):
   - the quiet run holds the stored value on Q at the strike and at the read;
