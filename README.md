@@ -107,8 +107,11 @@ make block
   (held after the edge, or back) and stored value: reset, capture, D changes,
   strike 0.4 ns later, Q read 1 ns after, Qcrit by a 10-step geometric
   bisection in the deck. Each probe is accepted only if the ammeter's charge is
-  within 1% of the request, with the polarity the net's own value asks for, and
-  the strike moved the net toward the other rail. The kit's dfrtp_1 and dfxtp_1
+  within 1% of the request, with the polarity the net's own value asks for (a
+  floating stack node between 25% and 75% of VDD both ways), and the strike
+  moved the net toward the other rail. Extracted nets are named as in the hand
+  schematic by matching devices. `alder.strike.suite.hold_scan` strikes every
+  net at a list of charges (for hardened cells). The kit's dfrtp_1 and dfxtp_1
   (schematic netlists read from the kit at run time) and the kit dfrtp_1's GDS
   through our own extraction are struck by the same harness; our worst storage
   net must reach 0.9 x the last one's. The committed `views/<cell>/<cell>.strike.md`
