@@ -9,6 +9,8 @@ inside the deck, in the kit's rule (violation_delay_degrade_pct 10):
     recovery   async release before the clock edge: as setup
     removal    async release after the clock edge: the output never leaves
                the forced value by 10% of VDD
+    nonseq_setup, nonseq_hold   with a clear and a preset: which release
+               wins when both are released close together (alder.char.race)
     pulse      min pulse width of the clock (each level, each captured
                value) and of each async pin (each clock level, each data
                value; the clock phase set 2 ns before, settled): the output
@@ -26,8 +28,9 @@ error.  Values: setup = t(clock 50%) - t(data 50%), hold = t(data 50%) -
 t(clock 50%), recovery / removal likewise with the async pin, all in ns.
 """
 from alder import AlderError
-from alder.char import states
+from alder.char import race, states
 from alder.char.deck import CORNERS, KLU, SLEW_FRAC, head, node
+from alder.char.probe import A, B, Edge, delay as _delay, stays as _stays
 
 STEPS = 12          # bisection steps after the reference run
 DEGRADE = 0.10      # violation_delay_degrade_pct / 100
@@ -67,24 +70,11 @@ def searches(cell, flop, grid):
             for c in (a, 1 - a):
                 for dv in (1, 0):
                     out.append(dict(kind="pulse", pin=p, level=lvl, phase=c, data=dv, i=i, j=0, slews=(s, s)))
-    return out
+    return out + race.searches(flop, grid)
 
 
 def _f(x):
     return f"{x:.6g}"
-
-
-class Edge:
-    """One of the two edges of a search: A (the reference) or B (moving):
-    t(B 50%) - t(A 50%) = sign * mv.  Each step starts the earlier one's
-    ramp so that its 50% point is at E ns; the transient ends SETTLE after
-    the later one."""
-
-    def __init__(self, name):
-        self.name = name
-
-
-A, B = Edge("A"), Edge("B")
 
 
 def bracket(kind, slews):
@@ -114,9 +104,11 @@ def _plan(cell, flop, s):
     kind = s["kind"]
     lo, hi = bracket(kind, s["slews"])
     floor = kind == "pulse"
-    sign = -1 if kind in ("setup", "recovery") else 1
+    sign = -1 if kind in ("setup", "recovery", "nonseq_setup") else 1
     trig = A
-    if kind in ("setup", "hold"):
+    if kind in race.KINDS:
+        w, meas = race.plan(cell, flop, s, q_out, tr1, tr2)
+    elif kind in ("setup", "hold"):
         e = s["e"]
         q0, new = (1 - e, e) if kind == "setup" else (e, 1 - e)
         w = states.prepare(flop, cell.inputs, q0)
@@ -167,25 +159,6 @@ def _plan(cell, flop, s):
     E = PREP + max(tra, trb) / 2
     return dict(waves=w, lo=lo, hi=hi, floor=floor, sign=sign, E=E, tr=dict(A=tra, B=trb), trig=trig,
                 meas=meas, out=q_out)
-
-
-def _delay(trig_pin, trig_to, out, out_to):
-    """Delay from trig_pin's edge towards trig_to (the first after the
-    trigger edge starts) to out reaching out_to; pass: crossing, within the
-    limit, and still there at the end."""
-    ed = lambda v: "rise" if v else "fall"
-    return dict(lines=["let dq = 1e99",
-                       f"meas tran dq trig v({{{trig_pin}}}) val={{half}} {ed(trig_to)}=1 td=$&tdq "
-                       f"targ v({{{out}}}) val={{half}} {ed(out_to)}=1 td=$&tdq",
-                       f"meas tran qe find v({{{out}}}) at=$&tqe"],
-                ok=f"(dq le lim) and (qe {'gt' if out_to else 'lt'} {{{'hi90' if out_to else 'lo10'}}})")
-
-
-def _stays(out, f):
-    """The output stays within 10% of VDD of the forced value f."""
-    m = "max" if f == 0 else "min"
-    return dict(lines=["let dq = 0", f"meas tran qx {m} v({{{out}}}) from=$&tdq to=$&tqe"],
-                ok=f"qx {'lt' if f == 0 else 'gt'} {{{'lo10' if f == 0 else 'hi90'}}}")
 
 
 FAR = 1000.0        # ns: where the template's unused edges sit (after every tstop)

@@ -14,7 +14,7 @@ Pin capacitance: the worst of the quiet states, the arc events and the
 async pins' releases (outputs still), at the kit's mid slew (every load).
 """
 from alder import AlderError
-from alder.char import constraint, delay, kitref, leakage, pins, states
+from alder.char import constraint, delay, kitref, leakage, pins, race, states
 from alder.char.deck import CORNERS
 from alder.char.libtext import limit_load
 
@@ -121,8 +121,10 @@ def figures(cell, corner, plan, results):
         e["clock"] = p == flop.clock
         e["checks"] = _checks(flop, p, cons, grid)
     whens = leak
-    return dict(flop=dict(clocked_on=flop.clocked_on, next_state=flop.next_state, clear=flop.clear,
-                          preset=flop.preset), pslews=grid["pslews"], related=grid["related"],
+    ff = dict(clocked_on=flop.clocked_on, next_state=flop.next_state, clear=flop.clear, preset=flop.preset)
+    if flop.clear_preset_var:
+        ff.update(zip(("clear_preset_var1", "clear_preset_var2"), flop.clear_preset_var))
+    return dict(flop=ff, pslews=grid["pslews"], related=grid["related"],
                 constrained=grid["constrained"], pulse=grid["pulse"], pins=pin, outputs=out,
                 leakage=whens, cell_leakage_power=sum(w for _, w in whens) / len(whens),
                 kit=dict(name=kitref.kit_twin(cell)))
@@ -178,6 +180,7 @@ def _checks(flop, p, cons, grid):
                 out.append({"type": f"{kind}_{flop.edge}", "related_pin": flop.clock, rel: table(kind, pin=p)})
             pul = "fall_constraint" if lvl == 0 else "rise_constraint"
             out.append({"type": "min_pulse_width", "related_pin": p, pul: table("pulse", pin=p)})
+    out += race.checks(flop, p, table)
     if p == flop.clock:
         out.append(dict(type="min_pulse_width", related_pin=p, rise_constraint=table("pulse", pin=p, level=1),
                         fall_constraint=table("pulse", pin=p, level=0)))

@@ -6,18 +6,24 @@
         drives the output to (clear to 0, preset to 1) with its sense, setup /
         hold on the data pin, recovery / removal and a low / high pulse width
         on each async pin, both pulse widths on the clock, the leakage states;
-        and physical sense: setup + hold and recovery + removal not negative
-        by more than the two searches' resolution (constraint.resolution),
-        every pulse width at least its full-swing ramp (slew / 0.6)
+        with a clear and a preset: the ff's clear_preset_var1/2 (the model's
+        state while both are active) and the non_seq_setup/hold pair on each
+        of the two pins related to the other (alder.char.race), one pin's
+        setup the other's hold transposed within one search's resolution;
+        and physical sense: setup + hold, recovery + removal and non-seq
+        setup + hold not negative by more than the two searches' resolution
+        (constraint.resolution), every pulse width at least its full-swing
+        ramp (slew / 0.6)
     sta_paths(cell, path) -> reasons     OpenSTA times setup, hold, recovery
-        and removal paths through two of our flops (the kit Liberty read too)
+        and removal paths through two of our flops (the kit Liberty read too),
+        recovery and removal on every async pin
 """
 import os
 import re
 import subprocess
 
 from alder import AlderError
-from alder.char import states
+from alder.char import race, states
 from alder.char.constraint import resolution
 from alder.char.deck import SLEW_FRAC
 from alder.char.libparse import read
@@ -41,6 +47,7 @@ def consistency(cell, path):
     bad = []
     ff = c.all("ff")
     want = dict(clocked_on=flop.clocked_on, next_state=flop.next_state, clear=flop.clear, preset=flop.preset)
+    want.update(zip(("clear_preset_var1", "clear_preset_var2"), flop.clear_preset_var or (None, None)))
     if len(ff) != 1 or ff[0].args != ["IQ", "IQ_N"]:
         bad.append(f'{name}: expected one ff ("IQ","IQ_N") group')
     else:
@@ -115,7 +122,34 @@ def _checks(name, flop, pins):
         pw = one(p, p, "min_pulse_width", ("fall_constraint",) if lvl == 0 else ("rise_constraint",))
         if pw:
             bad += _floor(name, p, pw.values())
+    pair = []
+    for p, related, su, ho, key in race.expected(flop):
+        s, h = one(p, related, su, (key,)), one(p, related, ho, (key,))
+        if s and h:
+            bad += _window(name, f"non-seq setup + hold of {p} vs {related}", [s[key]], [h[key]])
+            pair.append((p, s[key], h[key]))
+    if len(pair) == 2:
+        (p1, s1, h1), (p2, s2, h2) = pair
+        bad += _transposed(name, f"{p2} non-seq setup", s2, f"{p1} non-seq hold", h1)
+        bad += _transposed(name, f"{p2} non-seq hold", h2, f"{p1} non-seq setup", s1)
     return bad
+
+
+def _transposed(name, what, a, other, b):
+    """Table a must be table b transposed (one boundary seen from both pins),
+    each value within the resolution of the search that found it."""
+    va, vb = a.nums("values"), b.nums("values")
+    rel, con = a.nums("index_1"), a.nums("index_2")
+    if (len(va), len(va[0])) != (len(vb[0]), len(vb)) or rel != b.nums("index_2") or con != b.nums("index_1"):
+        return [f"{name}: {what} is not shaped as {other} transposed"]
+    out = []
+    for i, row in enumerate(va):
+        for j, x in enumerate(row):
+            tol = resolution("setup", (rel[i], con[j]))
+            if abs(x - vb[j][i]) > tol:
+                out.append(f"{name}: {what} [{i}][{j}] is {x:.4f} ns, {other} [{j}][{i}] {vb[j][i]:.4f} ns: the same "
+                           f"boundary differs by more than a search's resolution {tol * 1e3:.2f} ps")
+    return out
 
 
 def _window(name, what, firsts, seconds):
@@ -143,22 +177,24 @@ def _floor(name, pin, tables):
 
 
 def sta_paths(cell, path, corner):
-    """Two of our flops: f1.Q -> f2.D (setup, hold); an output of f1 (IQ_N
-    if there is one) -> f2's first async pin (recovery, removal)."""
+    """Two of our flops: f1.Q -> f2.D (setup, hold); outputs of f1 (IQ_N
+    first, if there is one, then IQ, in turn) -> each async pin of f2
+    (recovery, removal)."""
     flop = cell.flop
     wd = cell.sub("lib", "sta", corner)
     q = next(o for o, fn in flop.outputs.items() if fn == "IQ")
     qn = next((o for o, fn in flop.outputs.items() if fn == "IQ_N"), q)
+    src = {p: (qn, q)[n % 2] for n, (p, _, _) in enumerate(flop.asyncs)}       # f2's async pin <- f1's output
     conn = lambda k, d, a: ", ".join(
-        [f".{flop.clock}(clk)", f".{flop.data}({d})"] + [f".{p}({a if n == 0 else 'arst' + str(n)})"
-                                                        for n, (p, _, _) in enumerate(flop.asyncs)]
+        [f".{flop.clock}(clk)", f".{flop.data}({d})"] + [f".{p}({a(n, p)})" for n, (p, _, _) in enumerate(flop.asyncs)]
         + [f".{o}(f{k}_{o})" for o in cell.outputs])
     extra = [f"arst{n}" for n in range(1, len(flop.asyncs))]
     v = (f"module seqtest (clk, d, arst0, {', '.join(extra + ['q'])});\n" if extra else
          "module seqtest (clk, d, arst0, q);\n")
     v += f"  input clk, d, arst0{''.join(', ' + x for x in extra)};\n  output q;\n"
     v += "  wire " + ", ".join(f"f{k}_{o}" for k in (1, 2) for o in cell.outputs) + ";\n"
-    v += f"  {cell.name} f1 ({conn(1, 'd', 'arst0')});\n  {cell.name} f2 ({conn(2, f'f1_{q}', f'f1_{qn}')});\n"
+    v += (f"  {cell.name} f1 ({conn(1, 'd', lambda n, p: f'arst{n}')});\n"
+          f"  {cell.name} f2 ({conn(2, f'f1_{q}', lambda n, p: f'f1_{src[p]}')});\n")
     v += f"  assign q = f2_{q};\nendmodule\n"
     with open(os.path.join(wd, "seqtest.v"), "w") as f:
         f.write(v)
@@ -166,12 +202,11 @@ def sta_paths(cell, path, corner):
     tcl = (f"read_liberty {{{kitlib}}}\nread_liberty {{{os.path.abspath(path)}}}\nread_verilog seqtest.v\n"
            f"link_design seqtest\ncreate_clock -name clk -period 10 [get_ports clk]\n"
            f"set_input_delay 1 -clock clk [get_ports {{d arst*}}]\nset_output_delay 1 -clock clk [get_ports q]\n")
-    a = flop.asyncs[0][0] if flop.asyncs else None
     want = [("max", flop.data, "library setup time"), ("min", flop.data, "library hold time")]
-    if a:
+    for a, _, _ in flop.asyncs:
         want += [("max", a, "library recovery time"), ("min", a, "library removal time")]
     for n, (kind, pin, _) in enumerate(want):
-        tcl += f'puts "== {n}"\nreport_checks -path_delay {kind} -through f1/{q if pin == flop.data else qn} -to f2/{pin}\n'
+        tcl += f'puts "== {n}"\nreport_checks -path_delay {kind} -through f1/{src.get(pin, q)} -to f2/{pin}\n'
     with open(os.path.join(wd, "paths.tcl"), "w") as f:
         f.write(tcl)
     p = subprocess.run(["sta", "-no_splash", "-exit", "paths.tcl"], cwd=wd, text=True, env=env(),

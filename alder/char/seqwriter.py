@@ -37,7 +37,8 @@ def text(fig):
     ff = fig["flop"]
     fn = sorted({o["function"] for o in outs.values()} | {"IQ", "IQ_N"})
     s += f'{I}ff ("{fn[0]}","{fn[1]}") {{\n'
-    s += "".join(f'{J}{k} : "{ff[k]}";\n' for k in ("clear", "clocked_on", "next_state", "preset") if ff.get(k))
+    keys = ("clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset")
+    s += "".join(f'{J}{k} : "{ff[k]}";\n' for k in keys if ff.get(k))
     s += f"{I}}}\n" + pg_pins(I)
     for p in sorted(list(fig["pins"]) + list(outs)):
         s += _input(fig, p, fig["pins"][p]) if p in fig["pins"] else _output(fig, p, outs[p])

@@ -23,11 +23,25 @@ def active_clock(flop):
 
 
 def forced(flop, levels):
-    """The value the asynchronous pins force on the state, or None."""
+    """The value the asynchronous pins force on the state, or None; with
+    clear and preset both active, the one the model gives (Flop.both: the
+    Liberty's clear_preset_var1)."""
     vals = {v for p, lvl, v in flop.asyncs if levels.get(p) == lvl}
     if len(vals) > 1:
-        raise AlderError(f"{flop}: clear and preset both active: not supported")
+        if flop.both is None:
+            raise AlderError(f"{flop}: clear and preset both active, and the model says nothing of it")
+        return flop.both
     return vals.pop() if vals else None
+
+
+def race(flop):
+    """With clear and preset (Flop.both set): (winner, loser), each (pin,
+    active level, value it forces): the one whose value the state takes while
+    both are active, and the other.  None without both."""
+    if flop.both is None:
+        return None
+    w = next(x for x in flop.asyncs if x[2] == flop.both)
+    return w, next(x for x in flop.asyncs if x is not w)
 
 
 def out_value(fn, q):
@@ -86,8 +100,9 @@ def prepare(flop, inputs, q):
 
 
 def pin_order(flop, inputs):
-    """The kit's order in `when` texts: async pins, clock, data, the rest."""
-    first = [p for p, _, _ in flop.asyncs] + [flop.clock, flop.data]
+    """The kit's order in `when` texts: async pins (a preset before a clear,
+    as dfbbp_1 writes SET_B&RESET_B), clock, data, the rest."""
+    first = [p for p, _, _ in sorted(flop.asyncs, key=lambda x: -x[2])] + [flop.clock, flop.data]
     return first + [p for p in inputs if p not in first]
 
 
@@ -99,7 +114,8 @@ def when(flop, inputs, outputs, levels, q):
 
 def leak_states(flop, inputs, outputs):
     """[(levels {pin: 0/1}, q, when)]: every input vector, and with no async
-    pin active each stored value (the kit's 12 states of dfrbp_1)."""
+    pin active each stored value (the kit's 12 states of dfrbp_1, 20 of
+    dfbbp_1)."""
     order = pin_order(flop, inputs)
     out = []
     for n in range(2 ** len(order)):

@@ -7,6 +7,7 @@ from alder.template import Cell, main    # noqa: E402
 
 NAME = "al_dfbbp2h_1"
 SITES = 12
+KIT_PEERS = ["sky130_fd_sc_hd__dfbbp_1"]   # kit cells this one is reported beside
 
 
 def build():

@@ -1,0 +1,106 @@
+"""The non-sequential constraints of a flop with both a clear and a preset
+(alder.seq.Flop.both): which control's release wins when the two are
+released close together.  While both are active the state holds the
+winner's value (al_dfbbp2h_1, as the kit's dfbbp_1: set wins, IQ = 1);
+released one after the other, the state ends at the value of the one
+released last.  One physical boundary, searched by bisection inside the
+deck as the other constraints (alder.char.constraint), in the loser's frame
+(the kit's RESET_B tables): related pin the winner (SET_B), constrained pin
+the loser (RESET_B), both on their release edges, from both active, the
+clock at its inactive level and the data at the loser's value:
+
+    nonseq_setup   the loser released first: the state keeps the winner's
+                   value, the IQ output never leaving it by 10% of VDD after
+                   the winner's release (the removal criterion);
+                   value = t(winner 50%) - t(loser 50%)
+    nonseq_hold    the loser released last: the state goes to the loser's
+                   value: after the winner's release IQ comes within 10% of
+                   VDD of it and never leaves it again (no glitch back when
+                   the loser lets go); value = t(loser 50%) - t(winner 50%)
+
+Both criteria are on the final state and on a 10%-of-VDD band, not on the
+10% push-out of a delay: the winner's release -> output delay is one gate
+here (23 ps at the fast corner of the schematic, below zero at 1.5 ns
+slews, where the output gate switches before its input's 50% point), so a
+10% push-out of it is a fraction of a picosecond, below the timestep's
+noise, or undefined.
+
+Between the two (-setup < t(loser) - t(winner) < hold) the outcome is
+neither clean.  The winner's tables are the same boundary seen from the
+other pin, measured once: its non_seq_setup (related: the loser) is the
+loser's non_seq_hold transposed (rows: the related pin's slews), its
+non_seq_hold the loser's non_seq_setup transposed, as in the kit.
+
+    searches(flop, grid) -> [search]        none without both controls
+    plan(cell, flop, s, ...) -> (waves, measure)
+    checks(flop, pin, table) -> the pin's non-seq timing checks (Liberty)
+    expected(flop) -> [(pin, related, setup type, hold type, table key)]
+"""
+from alder import AlderError
+from alder.char import probe, states
+
+KINDS = ("nonseq_setup", "nonseq_hold")
+
+
+def searches(flop, grid):
+    rc = states.race(flop)
+    if rc is None:
+        return []
+    rel, con = grid["related"], grid["constrained"]
+    if len(rel) != len(con) or any(abs(a - b) > 1e-9 for a, b in zip(rel, con)):
+        raise AlderError("the kit twin's constraint grid is not square in one set of slews: the clear/preset "
+                         "race tables cannot be written from both pins (not supported)")
+    (wp, _, _), (lp, _, _) = rc
+    return [dict(kind=k, pin=lp, related=wp, i=i, j=j, slews=(si, sj))
+            for i, si in enumerate(rel) for j, sj in enumerate(con) for k in KINDS]
+
+
+def plan(cell, flop, s, q_out, tr1, tr2):
+    """Waves with edges A (the winner's release, ramp tr1) and B (the
+    loser's, tr2) and the measure of one search."""
+    (wp, wl, wf), (lp, ll, lf) = states.race(flop)
+    a = states.active_clock(flop)
+    start = {p: 1 - lvl for p, lvl, _ in flop.asyncs}
+    start.update({wp: wl, lp: ll, flop.clock: 1 - a, flop.data: lf})
+    w = states.Waves(flop, cell.inputs, start)
+    w.to(wp, probe.A, 1 - wl, tr1)
+    w.to(lp, probe.B, 1 - ll, tr2)
+    meas = probe.stays(q_out, wf) if s["kind"] == "nonseq_setup" else probe.settles(q_out, lf)
+    return w, meas
+
+
+def _release(lvl):
+    return "rising" if lvl == 0 else "falling"
+
+
+def checks(flop, pin, table):
+    """The non-seq checks on `pin` ([] unless it is the clear or the preset
+    of a flop with both): [{type, related_pin, rise/fall_constraint}];
+    table(kind) gives a search kind's table in the loser's frame."""
+    rc = states.race(flop)
+    if rc is None or pin not in (rc[0][0], rc[1][0]):
+        return []
+    (wp, wl, _), (lp, ll, _) = rc
+    su, ho = table("nonseq_setup"), table("nonseq_hold")
+    if pin == wp:
+        su, ho = _t(ho), _t(su)
+    other, olvl, lvl = (wp, wl, ll) if pin == lp else (lp, ll, wl)
+    key = "rise_constraint" if lvl == 0 else "fall_constraint"
+    return [{"type": f"non_seq_setup_{_release(olvl)}", "related_pin": other, key: su},
+            {"type": f"non_seq_hold_{_release(olvl)}", "related_pin": other, key: ho}]
+
+
+def expected(flop):
+    """[(pin, related pin, setup type, hold type, table key)] the Liberty of
+    a flop with both controls must hold (the loser's first)."""
+    rc = states.race(flop)
+    if rc is None:
+        return []
+    (wp, wl, _), (lp, ll, _) = rc
+    key = lambda lvl: "rise_constraint" if lvl == 0 else "fall_constraint"
+    return [(lp, wp, f"non_seq_setup_{_release(wl)}", f"non_seq_hold_{_release(wl)}", key(ll)),
+            (wp, lp, f"non_seq_setup_{_release(ll)}", f"non_seq_hold_{_release(ll)}", key(wl))]
+
+
+def _t(rows):
+    return None if rows is None else [list(r) for r in zip(*rows)]
