@@ -97,6 +97,8 @@ def write(cell, views=None):
         f = cell.flop
         L.append(f"Flip-flop: `IQ <= {f.next_state}` on `{f.clocked_on}` ({f.edge} edge)"
                  + "".join(f"; `{x}` forces IQ = {v}" for x, v in ((f.clear, 0), (f.preset, 1)) if x)
+                 + (f"; both active: IQ = {f.both}, IQ_N = {1 - f.both} (clear_preset_var1 "
+                    f"{f.clear_preset_var[0]}, var2 {f.clear_preset_var[1]})" if f.both is not None else "")
                  + "; " + ", ".join(f"`{o} = {fn}`" for o, fn in f.outputs.items()) + ".")
     elif func:
         L.append(f"`{func.group(1)} = {func.group(2).strip()}`")

@@ -4,8 +4,9 @@ IQ / IQ_N), at each corner:
 
     clock -> output delays and transitions, async -> output delays, at the
     tables' middle point (kit grid: slew index 3, load index 3);
-    setup, hold (data rising and falling), recovery, removal at the
-    constraint grid's points [0][0] and [1][1]; min pulse widths at [0] and
+    setup, hold (data rising and falling), recovery, removal (and, with a
+    clear and a preset, each one's non-seq setup and hold related to the
+    other) at the constraint grid's points [0][0] and [1][1]; min pulse widths at [0] and
     [1]; input capacitances; clock-arc and clock-pin energy; leakage;
     max_capacitance.
 
@@ -73,6 +74,14 @@ def figures(cg, names=None):
             g = t.get("rise_constraint") or t.get("fall_constraint")
             for ij in ((0, 0), (1, 1)):
                 out.append((f"{kind} {N[a]} [{ij[0]}][{ij[1]}]", "ns", _at(g, *ij) if g else None))
+    for a in r["asyncs"]:                       # with a clear and a preset: which release wins
+        for t in cg.one("pin", a).all("timing"):
+            kind = t.attrs.get("timing_type", "")
+            if kind.startswith("non_seq_"):
+                g = t.all("rise_constraint") + t.all("fall_constraint")
+                for ij in ((0, 0), (1, 1)):
+                    out.append((f"non-seq {kind.split('_')[2]} {N[a]} vs {N.get(t.attrs['related_pin'])} "
+                                f"[{ij[0]}][{ij[1]}]", "ns", _at(g[0], *ij)))
     for pin in [ck] + r["asyncs"]:
         t = _timing(cg, pin, pin, "min_pulse_width")
         for n, lvl in (("rise_constraint", "high"), ("fall_constraint", "low")):

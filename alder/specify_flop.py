@@ -6,10 +6,19 @@ description (alder.seq), in the kit's style:
     (negedge RESET_B => (Q +: RESET_B)) = (delay);      each async pin, each output
     $setuphold(posedge CLK, posedge D, setup, hold);    D rising and falling
     $recrem(posedge RESET_B, posedge CLK, recovery, removal);
+    $setuphold(posedge SET_B, posedge RESET_B, s, h);   with both: each pin's non-seq
+    $setuphold(posedge RESET_B, posedge SET_B, s, h);   setup/hold related to the other
     $width(posedge CLK, w); $width(negedge CLK, w); $width(negedge RESET_B, w);
 
 Path delays at the kit's mid slew and mid load of each output's table (the
 middle index of each axis); checks at the middle index of their own tables.
+
+With a clear and a preset the kit's dfbbp_1 writes the winner's paths without
+an edge, (SET_B => (Q -: SET_B)), as its Liberty's SET_B arcs also hold the
+release of SET_B under RESET_B (Q falls).  Ours hold only SET_B's forcing
+edge, and iverilog 13 applies no delay to an edge-sensitive path without an
+edge (tried: Q rises 0 ns after SET_B), so every async path here names its
+active edge, (negedge SET_B => (Q -: SET_B)).
 
     lines(cell, lib) -> [(label, text)]       the specify lines
     block(cell, lib) -> text
@@ -20,7 +29,7 @@ import re
 import subprocess
 
 from alder import AlderError
-from alder.char import states
+from alder.char import race, states
 from alder.char.libparse import read
 
 IVERILOG_OK = re.compile(r"^\S+:\d+: warning: Timing checks are not supported\.\s*$")
@@ -76,6 +85,11 @@ def lines(cell, lib):
         rec = timing(p, flop.clock, f"recovery_{flop.edge}")[k]
         rem = timing(p, flop.clock, f"removal_{flop.edge}")[k]
         out.append((f"recrem {p}", f"$recrem({_edge(1 - lvl)} {p}, {ck}, {_mid(rec):.3f}, {_mid(rem):.3f});"))
+    level = {p: lvl for p, lvl, _ in flop.asyncs}
+    for p, related, su, ho, key in race.expected(flop):
+        s, h = timing(p, related, su)[key], timing(p, related, ho)[key]
+        out.append((f"setuphold {p} vs {related}", f"$setuphold({_edge(1 - level[related])} {related}, "
+                                                   f"{_edge(1 - level[p])} {p}, {_mid(s):.3f}, {_mid(h):.3f});"))
     w = timing(flop.clock, flop.clock, "min_pulse_width")
     out.append((f"width {flop.clock} high", f"$width(posedge {flop.clock}, {_mid(w['rise_constraint']):.3f});"))
     out.append((f"width {flop.clock} low", f"$width(negedge {flop.clock}, {_mid(w['fall_constraint']):.3f});"))
