@@ -171,3 +171,58 @@ def swap_attrs(text, w1, w2, name):
 def scale_table(text, where, name, factor):
     """Every value of a table multiplied by factor."""
     return edit_table(text, where, name, lambda rows: [[x * factor for x in r] for r in rows])
+
+
+# ---------------------------------------------------------------- a flop's Liberty (by pin and timing type)
+
+def edit_file(path, fn):
+    """The file's text replaced by fn(text), which must change it."""
+    with open(path) as f:
+        text = f.read()
+    new = fn(text)
+    assert new != text
+    with open(path, "w") as f:
+        f.write(new)
+
+
+def pin_span(text, pin):
+    return next(s for s in _groups(text, r'pin \("\w+"\)') if text[s[0]:s[1]].startswith(f'pin ("{pin}")'))
+
+
+def timing_span(text, pin, ttype, related=None):
+    a, b = pin_span(text, pin)
+    for s, e in _groups(text[a:b], r"timing \(\)"):
+        g = text[a + s:a + e]
+        if f'timing_type : "{ttype}"' in g and (related is None or f'related_pin : "{related}"' in g):
+            return a + s, a + e
+    raise AssertionError(f"no {ttype} timing on {pin}")
+
+
+def table_values(text, span, table):
+    m = re.compile(table + r' \("\w+"\) \{.*?values\((.*?)\);', re.S).search(text, *span)
+    return m.start(1), m.end(1), [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(1))]
+
+
+def set_values(text, span, table, fn):
+    a, b, rows = table_values(text, span, table)
+    new = ", \\\n".join('"' + ", ".join(f"{x:.10f}" for x in r) + '"' for r in fn(rows))
+    return text[:a] + new + text[b:]
+
+
+def point(fn, i, j):
+    return lambda rows: [[fn(x) if (r, c) == (i, j) else x for c, x in enumerate(row)] for r, row in enumerate(rows)]
+
+
+def swap_checks(text, pin, t1, t2):
+    """The tables of two timing groups of one pin exchanged (labels kept)."""
+    s1, s2 = timing_span(text, pin, t1), timing_span(text, pin, t2)
+    g1, g2 = text[s1[0]:s1[1]], text[s2[0]:s2[1]]
+    n1 = g1.replace(f'"{t1}"', f'"{t2}"')
+    n2 = g2.replace(f'"{t2}"', f'"{t1}"')
+    first, second = sorted([(s1, n2), (s2, n1)])
+    return text[:first[0][0]] + first[1] + text[first[0][1]:second[0][0]] + second[1] + text[second[0][1]:]
+
+
+def relabel(text, pin, related, old, new):
+    a, b = timing_span(text, pin, old, related)
+    return text[:a] + text[a:b].replace(f'timing_type : "{old}"', f'timing_type : "{new}"') + text[b:]

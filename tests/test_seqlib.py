@@ -1,5 +1,6 @@
 """A flop's Liberty (alder.char: flop, constraint, seqwriter, seqcheck), its
-specify block and its datasheet rows, on al_dfrbp2h_1.
+specify block and its datasheet rows, on al_dfrbp2h_1; the tests that need
+no simulation also on al_dfbbp2h_1 (clear and preset: tests/test_seqlib_bb.py).
 
 Until its layout exists the cell is characterised from its hand schematic
 (a development netlist, alder.char.deck.NETLIST_ENV); one characterisation
@@ -14,11 +15,19 @@ from alder import AlderError, liberty, specify, specify_flop, datasheet_flop
 from alder.cell import Cell
 from alder.char import constraint, deck, kitref, seqcheck, states
 from alder.char.libparse import read
-from libedit import _groups
+from libedit import edit_file as _edit, pin_span, point, relabel, set_values, swap_checks, table_values, timing_span
 
 NAME = "al_dfrbp2h_1"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 SCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", NAME, NAME + ".spice")
+# every flop: its model's description (clocked_on, next_state, clear, preset, clear_preset_var),
+# its kit twin and the twin's count of leakage states
+FLOPS = {"al_dfrbp2h_1": (("CLK", "D", "!RESET_B", None, None), "sky130_fd_sc_hd__dfrbp_1", 12),
+         "al_dfbbp2h_1": (("CLK", "D", "!RESET_B", "!SET_B", ("H", "L")), "sky130_fd_sc_hd__dfbbp_1", 20)}
+
+
+def sch(name):
+    return os.path.join(os.path.dirname(SCH), "..", name, name + ".spice")
 
 
 @pytest.fixture(scope="module")
@@ -30,6 +39,12 @@ def cell():
 def figs(cell):
     """One characterisation of both corners from the schematic."""
     return liberty.characterise_many(cell, netlist=SCH)
+
+
+@pytest.fixture(scope="module", params=sorted(FLOPS))
+def anycell(request):
+    """Each flop, for the tests that need no simulation."""
+    return Cell(request.param)
 
 
 @pytest.fixture
@@ -58,60 +73,6 @@ def views(cell, figs, tmp_path):
 
 def _path(cell, views, corner=TT):
     return liberty.committed(cell, corner, views)
-
-
-def _edit(path, fn):
-    with open(path) as f:
-        text = f.read()
-    new = fn(text)
-    assert new != text
-    with open(path, "w") as f:
-        f.write(new)
-
-
-# ---------------------------------------------------------------- editing a flop's Liberty
-
-def pin_span(text, pin):
-    return next(s for s in _groups(text, r'pin \("\w+"\)') if text[s[0]:s[1]].startswith(f'pin ("{pin}")'))
-
-
-def timing_span(text, pin, ttype, related=None):
-    a, b = pin_span(text, pin)
-    for s, e in _groups(text[a:b], r"timing \(\)"):
-        g = text[a + s:a + e]
-        if f'timing_type : "{ttype}"' in g and (related is None or f'related_pin : "{related}"' in g):
-            return a + s, a + e
-    raise AssertionError(f"no {ttype} timing on {pin}")
-
-
-def table_values(text, span, table):
-    m = re.compile(table + r' \("\w+"\) \{.*?values\((.*?)\);', re.S).search(text, *span)
-    return m.start(1), m.end(1), [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(1))]
-
-
-def set_values(text, span, table, fn):
-    a, b, rows = table_values(text, span, table)
-    new = ", \\\n".join('"' + ", ".join(f"{x:.10f}" for x in r) + '"' for r in fn(rows))
-    return text[:a] + new + text[b:]
-
-
-def point(fn, i, j):
-    return lambda rows: [[fn(x) if (r, c) == (i, j) else x for c, x in enumerate(row)] for r, row in enumerate(rows)]
-
-
-def swap_checks(text, pin, t1, t2):
-    """The tables of two timing groups of one pin exchanged (labels kept)."""
-    s1, s2 = timing_span(text, pin, t1), timing_span(text, pin, t2)
-    g1, g2 = text[s1[0]:s1[1]], text[s2[0]:s2[1]]
-    n1 = g1.replace(f'"{t1}"', f'"{t2}"')
-    n2 = g2.replace(f'"{t2}"', f'"{t1}"')
-    first, second = sorted([(s1, n2), (s2, n1)])
-    return text[:first[0][0]] + first[1] + text[first[0][1]:second[0][0]] + second[1] + text[second[0][1]:]
-
-
-def relabel(text, pin, related, old, new):
-    a, b = timing_span(text, pin, old, related)
-    return text[:a] + text[a:b].replace(f'timing_type : "{old}"', f'timing_type : "{new}"') + text[b:]
 
 
 # ---------------------------------------------------------------- the package
@@ -164,20 +125,24 @@ def _cycle(graph):
 
 # ---------------------------------------------------------------- the description
 
-def test_flop_from_the_model(cell):
-    f = cell.flop
-    assert (f.clocked_on, f.next_state, f.clear, f.preset) == ("CLK", "D", "!RESET_B", None)
+def test_flop_from_the_model(anycell):
+    f = anycell.flop
+    assert (f.clocked_on, f.next_state, f.clear, f.preset, f.clear_preset_var) == FLOPS[anycell.name][0]
     assert f.outputs == {"Q": "IQ", "Q_N": "IQ_N"}
+    assert kitref.kit_twin(anycell) == FLOPS[anycell.name][1]
 
 
-def test_leakage_states_are_the_kits(cell):
-    _, kc = kitref.kit_cell(TT, "sky130_fd_sc_hd__dfrbp_1")
+def test_leakage_states_are_the_kits(anycell):
+    """Every `when` of the kit twin (dfbbp_1: 20, the states with both
+    controls active holding Q = 1 as set wins), in the kit's pin order."""
+    _, kc = kitref.kit_cell(TT, FLOPS[anycell.name][1])
     kit = {g.attrs["when"] for g in kc.all("leakage_power")}
-    ours = [w for _, _, w in states.leak_states(cell.flop, cell.inputs, cell.outputs)]
-    assert len(ours) == len(set(ours)) == 12 and set(ours) == kit
+    ours = [w for _, _, w in states.leak_states(anycell.flop, anycell.inputs, anycell.outputs)]
+    assert len(ours) == len(set(ours)) == FLOPS[anycell.name][2] and set(ours) == kit
 
 
-def test_quiet_states_keep_the_output(cell):
+def test_quiet_states_keep_the_output(anycell):
+    cell = anycell
     """A quiet toggle of each pin leaves the model's stored value (checked
     by a tiny model of the flop description)."""
     f = cell.flop
@@ -218,11 +183,12 @@ def test_flop_decks_on_klu_combinational_decks_unchanged(cell):
     assert cjobs["jobs"] and not any(re.search(r"\bklu\b", j[1]) for j in cjobs["jobs"])
 
 
-def test_decks_start_costliest_first_and_pack(cell):
+def test_decks_start_costliest_first_and_pack(anycell):
     """The pool starts the decks the cost model rates costliest; each corner
     is a few decks (each loads the models), none much over an eighth of the lot."""
     from alder.char import flop
-    net = deck.netlist(cell, SCH)
+    cell = anycell
+    net = deck.netlist(cell, sch(cell.name))
     jobs = flop.jobs(cell, TT, net)["jobs"]
     kinds = [j[3] for j in jobs]
     assert kinds.count("delay") == flop.DELAY_DECKS and kinds.count("constraint") == flop.CONSTRAINT_DECKS
@@ -245,12 +211,12 @@ def test_bisection_has_a_fixed_number_of_steps(cell):
     assert "if ok" in text and "break" not in text
 
 
-def test_async_arcs_in_every_clock_data_state(cell):
+def test_async_arcs_in_every_clock_data_state(anycell):
     """The delay sequence measures each clock arc once and each async arc in
-    every clock/data state, each from the state it names (a replay of the
-    windows with the flop's own rules)."""
+    every clock/data state, the other async pin inactive, each from the state
+    it names (a replay of the windows with the flop's own rules)."""
     from alder.char import delay
-    flop = cell.flop
+    flop = anycell.flop
     a = states.active_clock(flop)
     wins = delay.flop_windows(flop)
     lv = {p: 1 - l for p, l, _ in flop.asyncs}
@@ -266,6 +232,7 @@ def test_async_arcs_in_every_clock_data_state(cell):
             assert arc[1:3] == (q, new) and kind == "arc"
             if arc[0] != "clock":
                 assert arc[3:] == (lv[flop.clock], lv[flop.data])
+                assert all(lv[x] == 1 - l for x, l, _ in flop.asyncs if x != arc[0])
             arcs.append(arc)
         else:
             assert kind in ("fast", "rel")
@@ -275,7 +242,8 @@ def test_async_arcs_in_every_clock_data_state(cell):
         assert sorted(x[3:] for x in arcs if x[0] == p) == [(0, 0), (0, 1), (1, 0), (1, 1)]
 
 
-def test_async_pulse_in_every_clock_data_state(cell):
+def test_async_pulse_in_every_clock_data_state(anycell):
+    cell = anycell
     grid = kitref.flop_grid(TT, cell, cell.flop)
     ss = constraint.searches(cell, cell.flop, grid)
     for p, lvl, f in cell.flop.asyncs:
@@ -283,7 +251,7 @@ def test_async_pulse_in_every_clock_data_state(cell):
         assert got == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
 
-@pytest.mark.parametrize("kind", ["setup", "hold", "recovery", "removal", "pulse"])
+@pytest.mark.parametrize("kind", ["setup", "hold", "recovery", "removal", "pulse", "nonseq_setup", "nonseq_hold"])
 def test_bisection_soundness(kind):
     s = dict(kind=kind, slews=(0.5, 0.5), i=1, j=1)
     good = dict(v=0.1, ref=2e-10, nf=6, np=6, ok0=1, nab=0)

@@ -19,11 +19,11 @@ clock at its inactive level and the data at the loser's value:
                    the loser lets go); value = t(loser 50%) - t(winner 50%)
 
 Both criteria are on the final state and on a 10%-of-VDD band, not on the
-10% push-out of a delay: the winner's release -> output delay is one gate
-here (23 ps at the fast corner of the schematic, below zero at 1.5 ns
-slews, where the output gate switches before its input's 50% point), so a
-10% push-out of it is a fraction of a picosecond, below the timestep's
-noise, or undefined.
+10% push-out of a delay: in al_dfbbp2h_1 the winner's release -> output
+delay is one gate (23 ps at tt and 0.01 ns slews on the schematic, below
+zero at 1.5 ns slews, where the output gate switches before its input's
+50% point), so a 10% push-out of it is a few picoseconds or less, near the
+timestep's noise, or undefined.
 
 Between the two (-setup < t(loser) - t(winner) < hold) the outcome is
 neither clean.  The winner's tables are the same boundary seen from the

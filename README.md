@@ -77,7 +77,10 @@ make block
   characterised from that description alone, in the kit's dfrbp_1 conventions:
   `ff`, clock arcs, clear/preset arcs, setup/hold, recovery/removal and min pulse
   widths by bisection inside the deck (12 steps; clock->output pushed out by 10%),
-  pin power and capacitance, leakage per state; its check adds consistency with
+  pin power and capacitance, leakage per state; with both a clear and a preset
+  (al_dfbbp2h_1, the kit's dfbbp_1 conventions) also `clear_preset_var1/2` and
+  the non-seq setup/hold between the two controls (which release wins when both
+  are released close together: `alder/char/race.py`); its check adds consistency with
   the model and OpenSTA setup, hold, recovery and removal paths through two of
   our flops.  The code is `alder/char/` (one module per measured quantity;
   `alder/liberty.py` is its facade).  Until a cell has a layout,
