@@ -28,6 +28,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 from alder.rules import R                     # noqa: E402
+from alder.strips import Strips                 # noqa: E402
 from alder.template import Cell, main, snap_up    # noqa: E402
 
 NAME = "al_dfrbp2h_1"
@@ -46,24 +47,16 @@ W_P15 = 0.64                           # Q_N inverter pfet
 
 def build():
     c = Cell(NAME, SITES, rows=2)
-    H = c.h / 2                                  # the middle rail; each half is H tall
-    lic, g = R("licon.1"), R("poly.1a")
-    lh, gh = lic / 2, g / 2
-    li5, lisp = R("li.5"), R("li.3")
-    p2, p4, p8 = R("poly.2"), R("poly.4"), R("poly.8")
-    l11, l14, l9 = R("licon.11"), R("licon.14"), R("licon.9")
-    mh, m14, m15, m1sp = R("ct.1") / 2, R("m1.4"), R("m1.5"), R("m1.2")
-    rail_li, rail_m1 = R("rail.li") / 2, R("rail.width") / 2
-    edge = R("diff.edge")
-    end = R("licon.5a") + lic + l11 + gh          # diff end to the first gate centre, contacted
-    cp = 2 * (gh + l11) + lic                     # contacted gate pitch
-    hxn, hyn = lh + R("licon.8"), lh + R("licon.8a")   # poly pad half sizes (narrow pad)
-    hxw, hyw = hyn, hxn                                # wide pad
-    sh = (lh + lisp + lh) - (gh + l11 + lh)       # pad offset that clears a neighbour's contact li1
-    wp = 2 * gh + p4 + R("poly.7")                # pitch across a diffusion width step
-    ybot = R("poly.edge") + p8                    # diff bottom (n) / top (p) next to the cell edge
-    ytop = H - ybot
-    pend = H - R("poly.edge")                     # poly end next to the middle rail
+    k = Strips(c)                                # the shared numbers and helpers (alder.strips)
+    H = k.H                                      # the middle rail; each half is H tall
+    lic, g, lh, gh = k.lic, k.g, k.lh, k.gh
+    li5, lisp = k.li5, k.lisp
+    p2, p4, p8 = k.p2, k.p4, k.p8
+    l11, l14, l9 = k.l11, k.l14, k.l9
+    mh, m14, m15, m1sp = k.mh, k.m14, k.m15, k.m1sp
+    rail_li, edge, end, cp = k.rail_li, k.edge, k.end, k.cp
+    hxn, hyn, hxw, hyw = k.hxn, k.hyn, k.hxw, k.hyw
+    sh, wp, ybot, ytop, pend = k.sh, k.wp, k.ybot, k.ytop, k.pend
 
     # ---- x: gate columns (see the docstring) ------------------------------------
     L1 = edge + end
@@ -85,13 +78,10 @@ def build():
     U2 = U3 - cp
     U1 = U2 - gh - p2 - hxn - sh
     assert U1 - end >= edge - 1e-9
-    cx = lambda a, b: (a + b) / 2                # noqa: E731  contact between two gates
-    left, right = lambda x: x - gh - l11 - lh, lambda x: x + gh + l11 + lh   # noqa: E731
+    cx, left, right = k.cx, k.left, k.right
 
     # ---- y: contact rows and channel tracks -------------------------------------------
-    yn = rail_li + lisp + li5 + lh                # n signal licon: its li1 clears the rail li1
-    ymn = rail_m1 + m1sp + m14 + mh               # lowest mcon/met1 track
-    ymp = H - ymn                                 # highest; also the p signal licon
+    yn, ymn, ymp = k.yn, k.ymn, k.ymp
     assert ymp + lh + li5 <= H - rail_li - lisp + 1e-9
     yb = ybot + W_FB_N + l14 + lh                 # pad row just above a 0.36 nfet
     jb = yb + hyw + p2                            # clock jog between two rows of wide pads
@@ -99,46 +89,9 @@ def build():
     yt = jt + p2 + hyw                            # pad row just below the pfets
     assert yt + lh + l9 <= ytop - W_P + 1e-9, f"{NAME}: clock crossover does not fit the channel"
 
-    def sup(x, kind, end_contact=False, top=None):
-        """VGND (n) / VPWR (p) contact at the diffusion's outer edge, li1 to the rail."""
-        enc = R("licon.5c") if end_contact else R("licon.5a")
-        if kind == "n":
-            b = c.diff_contact(x, ybot + enc + lh, li="h")
-            c.box("li1", x - lh, -rail_li, x + lh, b[3])
-        else:
-            b = c.diff_contact(x, (top or ytop) - enc - lh, li="h")
-            c.box("li1", x - lh, b[1], x + lh, H + rail_li)
+    sup, dcon, mcon, m1, ndiff, pdiff, gate = k.sup, k.dcon, k.mcon, k.m1, k.ndiff, k.pdiff, k.gate
 
-    def dcon(x, kind):
-        """signal contact; its li1 reaches the met1 track (an mcon may sit on it)."""
-        return c.diff_contact(x, yn if kind == "n" else ymp, li="v")
-
-    def mcon(x, y, along="h"):
-        """mcon with its met1 pad: m1.5 along x ('h') or y ('v')."""
-        c.mcon(x, y)
-        ex, ey = (mh + m15, mh + m14) if along == "h" else (mh + m14, mh + m15)
-        c.box("met1", x - ex, y - ey, x + ex, y + ey)
-
-    def m1(*pts):
-        """met1 wire through Manhattan points (width mcon + 2 m1.4)."""
-        w = mh + m14
-        for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
-            assert x1 == x2 or y1 == y2
-            c.box("met1", min(x1, x2) - w, min(y1, y2) - w, max(x1, x2) + w, max(y1, y2) + w)
-
-    def ndiff(segs):
-        """n strip from segments (x1, x2, W), bottom at ybot."""
-        for x1, x2, w in segs:
-            c.diff("n", x1, ybot, x2, ybot + w)
-
-    def pdiff(segs, top=ytop):
-        for x1, x2, w in segs:
-            c.diff("p", x1, top - w, x2, top)
-
-    def gate(x, y1=R("poly.edge"), y2=pend):
-        c.gate(x, y1, y2)
-
-    step = gh + p4                                # a width step sits this far from a gate centre
+    step = k.step                                 # a width step sits this far from a gate centre
 
     # =============================== lower half ================================
     # clock inverters: ckb | N1 CLK | VGND | N2 ckb | ck
