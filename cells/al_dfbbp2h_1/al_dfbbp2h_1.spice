@@ -22,6 +22,11 @@
 *
 * nFETs below W 0.42 are the kit's special_nfet_01v8 (standard-cell device);
 * pull-ups pfet_01v8_hvt.  The combined model library sets scale=1u: w, l in um.
+* Output NAND sized for the layout: an nFET is at most 0.655 um wide under the
+* library's nsdm/psdm split (nsdm top 1.015 - 0.125 enclosure - diff bottom
+* 0.235), so N14 and N18 are 0.65 (were 0.84, as the kit dfbbp_1's Q nFET);
+* P14 0.94 (was 1.0) leaves the channel room for SET_B's and sn's poly
+* bridges between its column and N18's (al_dfbbp2h_1.py).
 .subckt al_dfbbp2h_1 CLK D SET_B RESET_B VGND VNB VPB VPWR Q Q_N
 * clock inverters
 XN1 ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -61,9 +66,9 @@ XP12 s ck p12 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XP13 p12 sn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XP17 p12 SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * outputs: Q = NAND2(sn, SET_B), Q_N = inv(Q)
-XN14 Q sn n14 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN18 n14 SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XP14 Q sn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN14 Q sn n14 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN18 n14 SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP14 Q sn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.94 l=0.15
 XP18 Q SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN15 Q_N Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP15 Q_N Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
