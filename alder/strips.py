@@ -63,15 +63,16 @@ class Strips:
         return (a + b) / 2
 
     # ---- drawing -----------------------------------------------------------------
-    def sup(self, x, kind, end_contact=False, top=None):
-        """VGND (n) / VPWR (p) contact at the diffusion's outer edge, li1 to the rail."""
+    def sup(self, x, kind, end_contact=False, top=None, li="h"):
+        """VGND (n) / VPWR (p) contact at the diffusion's outer edge, li1 to the
+        rail (its li1 enclosure along x, 'h', or y, 'v')."""
         c, lh = self.c, self.lh
         enc = R("licon.5c") if end_contact else R("licon.5a")
         if kind == "n":
-            b = c.diff_contact(x, self.ybot + enc + lh, li="h")
+            b = c.diff_contact(x, self.ybot + enc + lh, li=li)
             c.box("li1", x - lh, -self.rail_li, x + lh, b[3])
         else:
-            b = c.diff_contact(x, (top or self.ytop) - enc - lh, li="h")
+            b = c.diff_contact(x, (top or self.ytop) - enc - lh, li=li)
             c.box("li1", x - lh, b[1], x + lh, self.H + self.rail_li)
 
     def dcon(self, x, kind, li="v"):

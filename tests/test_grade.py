@@ -1,10 +1,11 @@
 """Lab graders.  L1: the reference passes, the stub fails with a clear
 report, the reference grown by one site fails the area regression, and a
-voter input contact removed fails LVS.  L3 (the double-height flop): the
-reference passes every check, the stub fails clearly, a one-row cell fails
-the LEF and area checks, the reference grown by one site fails the area
-check, and the area is shown in double-height and unithd sites beside the
-kit's flops.  The L3 damaged layouts are in test_damage.py."""
+voter input contact removed fails LVS.  The double-height flop labs, L3
+(al_dfrbp2h_1) and L5 (al_dfbbp2h_1), each: the reference passes every
+check, the stub fails clearly, a one-row cell fails the LEF and area checks,
+the reference grown by one site fails the area check, and the area is shown
+in double-height and unithd sites beside the kit's flops.  Their damaged
+layouts are in test_damage.py."""
 import os
 import re
 
@@ -63,24 +64,35 @@ def test_voter_input_contact_removed_fails(tmp_path):
     assert lines["LVS against the schematic"] == "FAIL", out
 
 
-# ---- L3 -------------------------------------------------------------------------
-REF3 = os.path.join(ROOT, "cells", "al_dfrbp2h_1", "al_dfrbp2h_1.py")
-STUB3 = os.path.join(ROOT, "labs", "L3", "al_dfrbp2h_1.py")
+# ---- the double-height flop labs ---------------------------------------------------
+# lab: (cell, its pins as the LEF check lists them, vectors in its stimulus)
+FLOP_LABS = {"L3": ("al_dfrbp2h_1", "CLK D Q Q_N RESET_B VGND VNB VPB VPWR", 53),
+             "L5": ("al_dfbbp2h_1", "CLK D Q Q_N RESET_B SET_B VGND VNB VPB VPWR", 99)}
 KIT_FLOPS = {"sky130_fd_sc_hd__dfrtp_1": (20, "10"), "sky130_fd_sc_hd__dfstp_1": (21, "10.5"),
              "sky130_fd_sc_hd__dfbbp_1": (26, "13")}
+
+
+def _ref(lab):
+    name = FLOP_LABS[lab][0]
+    return os.path.join(ROOT, "cells", name, name + ".py")
+
+
+def _stub(lab):
+    return os.path.join(ROOT, "labs", lab, FLOP_LABS[lab][0] + ".py")
 
 
 def _sites(script):
     return int(re.search(r"^SITES = (\d+)$", open(script).read(), re.M).group(1))
 
 
-@pytest.fixture(scope="module")
-def l3_stub():
-    return _grade(STUB3, "L3")
+@pytest.fixture(scope="module", params=sorted(FLOP_LABS))
+def flop_stub(request):
+    """(lab, the grader's report on its stub)."""
+    return request.param, _grade(_stub(request.param), request.param)
 
 
-def test_l3_stub_fails_clearly(l3_stub):
-    rc, out, lines = l3_stub
+def test_flop_lab_stub_fails_clearly(flop_stub):
+    lab, (rc, out, lines) = flop_stub
     assert rc == 1, out
     assert len(lines) == 7, out
     assert lines["layout script runs"] == "PASS"
@@ -91,47 +103,53 @@ def test_l3_stub_fails_clearly(l3_stub):
     assert "FAIL" in out.splitlines()[-1]
 
 
-def test_l3_area_in_both_counts_beside_the_kit_flops(l3_stub):
+def test_flop_lab_area_in_both_counts_beside_the_kit_flops(flop_stub):
     """The stub (the template, as wide as the reference's SITES) passes the
     area check; the report counts it and the kit's flops both ways."""
-    rc, out, lines = l3_stub
+    lab, (rc, out, lines) = flop_stub
     assert lines["area no larger than the reference"] == "PASS", out
-    n = _sites(REF3)
+    n = _sites(_ref(lab))
+    assert _sites(_stub(lab)) == n
     assert f"{n} double-height sites = {2 * n} unithd sites ({n * 0.46:.2f} x 5.44 um)" in out, out
     for m, (one, dbl) in KIT_FLOPS.items():
         assert f"{m}: {one} unithd = {dbl} double-height" in out, out
 
 
-def test_l3_single_height_fails_lef_and_area(tmp_path):
+@pytest.mark.parametrize("lab", sorted(FLOP_LABS))
+def test_flop_lab_single_height_fails_lef_and_area(tmp_path, lab):
     """The stub drawn one row tall: its LEF is a consistent unithd cell, but
     not the lab's double-height cell; the area check refuses the height."""
-    src = open(STUB3).read()
+    src = open(_stub(lab)).read()
     assert src.count("rows=2") == 1
     p = tmp_path / "onerow.py"
     p.write_text(src.replace("rows=2", "rows=1"))
-    rc, out, lines = _grade(p, "L3")
+    rc, out, lines = _grade(p, lab)
     assert rc == 1, out
     assert lines["LEF: pins on their shapes, SITE and height"] == "FAIL", out
     assert "height 2.72 um: the lab's cell is 2 rows (5.44 um)" in out, out
     assert lines["area no larger than the reference"] == "FAIL", out
 
 
-def test_l3_reference_passes():
-    rc, out, lines = _grade(REF3, "L3")
+@pytest.mark.parametrize("lab", sorted(FLOP_LABS))
+def test_flop_lab_reference_passes(lab):
+    name, pins, nvec = FLOP_LABS[lab]
+    rc, out, lines = _grade(_ref(lab), lab)
     assert rc == 0, out
     assert len(lines) == 7 and set(lines.values()) == {"PASS"}, out
-    n = _sites(REF3)
+    n = _sites(_ref(lab))
     assert f"{n} double-height sites = {2 * n} unithd sites" in out
-    assert "tt: 53/53 vectors match the model" in out and "ss: 53/53 vectors match the model" in out
-    assert "SITE alder2h, " in out and " x 5.44 um, pins CLK D Q Q_N RESET_B VGND VNB VPB VPWR on their shapes" in out
+    assert f"tt: {nvec}/{nvec} vectors match the model" in out and f"ss: {nvec}/{nvec} vectors match the model" in out
+    assert "SITE alder2h, " in out and f" x 5.44 um, pins {pins} on their shapes" in out
 
 
-def test_l3_grown_by_one_site_fails_area(tmp_path):
-    n = _sites(REF3)
-    src = open(REF3).read()
+@pytest.mark.parametrize("lab", sorted(FLOP_LABS))
+def test_flop_lab_grown_by_one_site_fails_area(tmp_path, lab):
+    n = _sites(_ref(lab))
+    src = open(_ref(lab)).read()
+    assert src.count(f"SITES = {n}\n") == 1
     p = tmp_path / "grown.py"
     p.write_text(src.replace(f"SITES = {n}\n", f"SITES = {n + 1}\n"))
-    rc, out, lines = _grade(p, "L3")
+    rc, out, lines = _grade(p, lab)
     assert rc == 1, out
     assert lines["area no larger than the reference"] == "FAIL", out
     assert f"{n + 1} double-height sites = {2 * n + 2} unithd sites" in out

@@ -24,6 +24,13 @@ li1 carries the local wiring and the pins; met1 (never across a rail):
 lower ckb, ck, mb, p6; upper Q (to the Q_N inverter), sn, ckb, s, p12.
 Every internal node of the schematic that has li1 carries its name (li1
 text, no pin shape); n7 has none (its contact would touch the mb pad's li1).
+
+Width: 12 sites (5.52 um) do not fit.  The clock columns X5/X6 are one poly
+in both halves; with every pitch at its rule minimum, the lower half left of
+X5 (clock inverters, break, RB, mb) needs 2.735 um and the upper half from X5
+on (TG, feedback, output NAND) 2.735 um: 5.47 um before any pad offset, and
+the clock/feedback corner's pads alone take 0.35 um more (as in
+al_dfrbp2h_1).
 Every number comes from the rule table (alder.rules).
 """
 import math
@@ -47,6 +54,7 @@ W_NAND_N = 0.64                        # N5 N16 (master NAND), N10 N11 (slave NA
 W_P5 = 0.84                            # master NAND pfet on m
 W_OUT_N, W_P14 = 0.65, 0.94            # N14 N18, P14 (output NAND)
 W_P15 = 0.64                           # Q_N inverter pfet
+W_P10 = 0.78                           # slave NAND pfet on s (sn's rise: CLK->Q fall)
 
 
 def build():
@@ -88,8 +96,10 @@ def build():
     assert L9 + end <= c.w - edge + 1e-9 and C6 + end <= c.w - edge + 1e-9, f"{NAME}: too wide"
     assert L8 - ext7 >= L7 + step - 1e-9
     PASS = L4                                     # mb goes up straight
-    U3 = PASS - gh - p2 - hxn - sh                # s pad (shifted right) clears the pass poly
-    U2 = U3 - cp
+    dsp = (gh + k.l11 + lh) + lh + lisp + lh - wp  # s pad right of U3: clears sn's li1 at right(U2)
+    U3 = PASS - gh - p2 - hxn - dsp               # ... and the pass poly
+    U2 = U3 - wp                                  # P10 wider than P11
+    assert U3 + end + p4 <= PASS - gh + 1e-9
     U1 = U2 - gh - p2 - hxn - sh
     assert U1 - end >= edge - 1e-9
 
@@ -201,7 +211,8 @@ def build():
     with c.upper():
         # Q_N inverter | NAND(s, RB): Q_N | N15 Q | VGND | N11 RB | n10 | N10 s | sn
         ndiff([(U1 - end, U1 + step, W_N), (U1 + step, U3 + end, W_NAND_N)])
-        pdiff([(U1 - end, U2 - step, W_P15), (U2 - step, U3 + end, W_P)], top=ptop2)
+        pdiff([(U1 - end, U2 - step, W_P15), (U2 - step, U3 - ext7, W_P), (U3 - ext7, U3 + end, W_P10)], top=ptop2)
+        assert U3 - ext7 >= U2 + step - 1e-9
         # mb | N9 ck | s | N12 ckb | n12 | N13 sn | n13 | N17 SB | VGND | N18 SB | n14 | N14 sn | Q
         ndiff([(X5 - end, X6 - step, W_N), (X6 - step, C5 - ext7, W_FB_N), (C5 - ext7, C6 + end, W_OUT_N)])
         # mb | P9 ckb | s | P12 ck | p12 | P13 sn | VPWR | P14 sn | Q | P18 SB | VPWR | P17 SB | p12
@@ -215,16 +226,19 @@ def build():
         c.pin("Q_N", "li1", xq_n - lh, b1[1], xq_n + lh, b2[3])
         sup(cx(U1, U2), "n")
         sup(cx(U1, U2), "p", top=ptop2)
-        sup(right(U3), "p", end_contact=True, top=ptop2)
+        sup(right(U3), "p", end_contact=True, top=ptop2, li="v")     # li1 clear of mb's
         # sn: p contact, n contact (met1 to the sn gates), li1 loop below the s pad
-        psn, nsn = cx(U2, U3), right(U3)
+        psn, nsn = right(U2), right(U3)
         dcon(psn, "p")
         dcon(nsn, "n")
         dcon(psn, "n")
         label("n10", psn, yn)
-        y_s = ptop2 - W_P - l9 - lh                              # s pad as high as P10 allows
-        ks = c.poly_contact(U3 + sh, y_s, horizontal_li=False)
+        y_s = ptop2 - W_P10 - l9 - lh                            # s pad as high as P10 allows
+        ks = c.poly_contact(U3 + dsp, y_s, horizontal_li=False)
         ysn = ks[1] - lisp - lh                                  # sn li1 track under the s pad
+        y_sn = ymn + k.track                                     # sn's met1 track; its mcon on nsn
+        assert ysn - lh >= yn + lh + k.li5 + lisp - 1e-9 and ysn + lh >= y_sn + mh - 1e-9, \
+            f"{NAME}: no room for sn under the s pad"
         c.box("li1", psn - lh, ysn - lh, nsn + lh, ysn + lh)
         c.box("li1", psn - lh, ysn - lh, psn + lh, ymp)
         c.box("li1", nsn - lh, yn, nsn + lh, ysn + lh)
@@ -298,7 +312,6 @@ def build():
         y_qn = ybot + W_NAND_N + l14 + lh
         c.poly_contact(U1 + sh, y_qn, horizontal_li=False)
         # met1: Q at the bottom; sn on the next track; ckb above the mb pad; s and p12 at the top
-        y_sn = ymn + k.track
         mcon(xend, ymn)
         mcon(U1 + sh, y_qn)
         m1((xend, ymn), (U1 + sh, ymn), (U1 + sh, y_qn))
@@ -311,8 +324,8 @@ def build():
         mcon(x6p, y_ck)
         m1((x5p, y_ck), (x6p, y_ck))
         mcon(xm, ymp)
-        mcon(U3 + sh, y_s)
-        m1((xm, ymp), (U3 + sh, ymp), (U3 + sh, y_s))
+        mcon(U3 + dsp, y_s)
+        m1((xm, ymp), (U3 + dsp, ymp), (U3 + dsp, y_s))
         mcon(xp12, ymp)
         mcon(xend, ymp)
         m1((xp12, ymp), (xend, ymp))

@@ -26,7 +26,10 @@
 * library's nsdm/psdm split (nsdm top 1.015 - 0.125 enclosure - diff bottom
 * 0.235), so N14 and N18 are 0.65 (were 0.84, as the kit dfbbp_1's Q nFET);
 * P14 0.94 (was 1.0) leaves the channel room for SET_B's and sn's poly
-* bridges between its column and N18's (al_dfbbp2h_1.py).
+* bridges between its column and N18's (al_dfbbp2h_1.py).  P10 0.78 (was 0.42):
+* sn's rise after a clock edge was the slowest stage of CLK->Q fall (extracted,
+* tt, 0.12 ns slew, 9.2 fF: 0.557 ns with 0.42, 0.488 with 0.8; kit dfbbp_1's
+* Liberty 0.485); 0.78 is the widest that fits above sn's li1 under the s pad.
 .subckt al_dfbbp2h_1 CLK D SET_B RESET_B VGND VNB VPB VPWR Q Q_N
 * clock inverters
 XN1 ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -56,7 +59,7 @@ XP9 s ckb mb VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave forward: NAND2(s, RESET_B)
 XN10 sn s n10 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XN11 n10 RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XP10 sn s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP10 sn s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15
 XP11 sn RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave feedback: clocked NAND2(sn, SET_B), driving while CLK=0
 XN12 s ckb n12 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15

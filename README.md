@@ -39,6 +39,7 @@ make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck
 make CELL=al_maj3_1 views        # after a layout/netlist change: refresh views/ from a fresh build
 make grade LAB=L1 SRC=labs/L1/al_maj3_1.py
 make grade LAB=L3 SRC=labs/L3/al_dfrbp2h_1.py
+make grade LAB=L5 SRC=labs/L5/al_dfbbp2h_1.py
 make block
 ```
 
@@ -130,4 +131,6 @@ by yosys (`alder/seq.py`), and the stimulus rules, the sequential Liberty
 (`ff` group, arcs, constraints), the cross-check and the specify block follow
 from it. A double-height cell is `Cell(name, sites, rows=2)` in its layout
 script (5.44 um: VGND rails at both edges, VPWR shared in the middle; draw the
-upper half in lower-half coordinates inside `with cell.upper():`).
+upper half in lower-half coordinates inside `with cell.upper():`);
+`alder/strips.py` holds the numbers and helpers of its two transistor strips
+per half (supply and signal contacts, met1 wires), shared by the flops.
