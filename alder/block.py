@@ -4,18 +4,20 @@
 
 runs OpenROAD-flow-scripts from scratch in build/block (block/config.mk: an
 8-bit register kept three times in 24 hand-instanced al_dfrbp2h_1, our
-double-height flop on alder2h rows, voted by 8 hand-instanced al_maj3_1),
-then every sign-off check; each check adds a PASS/FAIL line and run() is ok
-only if all pass:
+double-height flop on alder2h rows, voted by 8 hand-instanced al_maj3_1, and
+a shadow of the voted value in 8 hand-instanced al_dfbbp2h_1, our
+double-height flop with preset and clear; alder.blockcfg names them), then
+every sign-off check; each check adds a PASS/FAIL line and run() is ok only
+if all pass:
 
   views     our cells' committed views (views/<cell>/ LEF and tt Liberty,
             build/<cell>/<cell>.gds, cells/<cell>/<cell>.spice) were used
   flow      make exit code, 6_final.{gds,v,odb,spef,sdc} written, exactly the
-            hand instances vote[i].u_maj (al_maj3_1) and vote[i].u_r0..2
-            (al_dfrbp2h_1) and no kit flop in 6_final.v
+            hand instances vote[i].u_maj (al_maj3_1), vote[i].u_r0..2
+            (al_dfrbp2h_1) and shadow[i].u_p (al_dfbbp2h_1), no kit flop in 6_final.v
   rails     alder.rails (block/rails.tcl) on 2_floorplan.odb and on 6_final.odb:
             one net per met1 rail, rows on their site's pattern, every placed
-            instance on rails of its own nets, the 24 flops GROUND/POWER/GROUND
+            instance on rails of its own nets, the 32 flops GROUND/POWER/GROUND
   route     detailed-route log ends with "Number of violations = 0", the
             DRT report is empty, no antenna violations
   merge     the GDS merge found a GDS cell for every LEF cell, no orphans
@@ -28,13 +30,15 @@ only if all pass:
             device models, our cells compared at transistor level
   sdc, rcx, sta   alder.blocksta (constraints = block/spec.json, nominal RC,
             one tt corner, slack >= 0, reg-to-reg / recovery / removal paths
-            through every al_dfrbp2h_1)
+            through every flop of ours, recovery / removal at each of its
+            asynchronous controls: RESET_B, and SET_B of al_dfbbp2h_1)
 
 Reproducible: detailed route uses OR_SEED from block/config.mk, NUM_CORES=2.
-run(standin=...) is a development aid only: the flop's LEF, Liberty, GDS
-and (empty) schematic, or some of them (standin=("lib",)), come from
-alder.standin in build/standin/; the 'views' check (and, with the stand-in
-GDS, LVS: black box) then FAIL, so a stand-in never passes as sign-off.
+run(standin=...) is a development aid only: our flops' LEF, Liberty, GDS
+and (empty) schematic, or some of them (standin={"al_dfbbp2h_1": ("lib",)};
+alder.standin.choice reads ALDER_BLOCK_STANDIN), come from alder.standin in
+build/standin/<cell>/; the 'views' check (and, with a stand-in GDS, LVS:
+black box) then FAIL, so a stand-in never passes as sign-off.
 """
 import hashlib
 import os
@@ -45,12 +49,12 @@ import time
 
 from alder import ROOT, AlderError
 from alder.kit import kit
-from alder.blockcfg import (CONFIG, COUNT, DESIGN, FLOP, LOGS, MAJ, MAKEVARS, REPORTS,
+from alder.blockcfg import (CONFIG, COUNT, DESIGN, FLOPS, INSTANCES, LOGS, MAKEVARS, REPORTS,
                             RUN, SIGNOFF, Report, committed, default_views, record, res, spec, views)
 from alder.blocksta import check_constraints, check_rcx, check_sta, mk_var as _mk_var, tt_libs  # noqa: F401
-from alder import rails
+from alder import rails, standin as _standin
 
-STANDIN = os.path.join(ROOT, "build", "standin", FLOP)
+STANDIN = _standin.OUT
 NOFIX = os.path.join(ROOT, "build", "block_nopdnfix")
 PIN_LAYERS = range(67, 73)          # li1, met1..met5: pin datatype 16 -> drawing 20
 _res = res                          # the older name, kept for callers
@@ -116,9 +120,9 @@ def check_flow(rep, rc, log):
         return False
     inst = _instances(res("6_final.v"))
     ok = True
-    for cell, names in ((MAJ, ["u_maj"]), (FLOP, ["u_r0", "u_r1", "u_r2"])):
+    for cell, names in INSTANCES.items():
         got = sorted(n for m, n in inst if m == cell)
-        want = sorted(f"\\vote[{i}].{u}" for i in range(8) for u in names)
+        want = sorted("\\" + n for n in names)
         ok &= rep.check(f"flow: {cell} instances", got == want and len(got) == COUNT[cell],
                         f"{len(got)} ({', '.join(got[:3])}{' ...' if len(got) > 3 else ''})")
     kitff = [n for m, n in inst if re.match(r"sky130_fd_sc_hd__(df|dl|sdf|edf)", m)]
@@ -253,9 +257,9 @@ def _join(text):
     return re.sub(r"\n\+", " ", text)
 
 
-def swap_nets(layout_sp, out):
-    """Copy the layout netlist with the D nets of two of our flops (different D) swapped.
-    Returns (flop1, flop2, net1, net2)."""
+def swap_nets(layout_sp, out, cells=FLOPS):
+    """Copy the layout netlist with the D nets of two of our flops of cells (different D)
+    swapped.  Returns (flop1, flop2, net1, net2)."""
     text = _join(open(layout_sp).read())
     lines = text.splitlines()
     ports = {}
@@ -269,7 +273,7 @@ def swap_nets(layout_sp, out):
         t = lines[i].split()
         if not t or t[0].lower() == ".ends":
             break
-        if t[0][0] in "Xx" and t[-1] == FLOP and "D" in ports.get(t[-1], []):
+        if t[0][0] in "Xx" and t[-1] in cells and "D" in ports.get(t[-1], []):
             flops.append((i, ports[t[-1]].index("D") + 1))
     for a in range(len(flops)):
         for b in range(a + 1, len(flops)):
@@ -290,29 +294,22 @@ def _sha(p):
     return hashlib.sha1(open(p, "rb").read()).hexdigest()[:12]
 
 
-KINDS = ("gds", "lef", "lib", "spice")
+def chosen(standin):
+    """{cell: kinds} of stand-ins: True every kind of every flop, a text as
+    ALDER_BLOCK_STANDIN, a dict as is, or kinds (of every flop)."""
+    if standin is True:
+        return _standin.choice("1", FLOPS)
+    if isinstance(standin, str):
+        return _standin.choice(standin, FLOPS)
+    if isinstance(standin, dict):
+        return {c: tuple(k) for c, k in standin.items() if k}
+    return {c: tuple(standin) for c in FLOPS} if standin else {}
 
 
-def standin_views(kinds=KINDS):
-    """The committed views, the flop's views of these kinds replaced by
-    stand-ins written to build/standin/ (e.g. kinds=("lib",) while only the
-    Liberty is still being made)."""
-    from alder import standin
-    bad = sorted(set(kinds) - set(KINDS))
-    if bad or not kinds:
-        raise AlderError(f"stand-in kinds {sorted(kinds)}: each must be one of {', '.join(KINDS)}")
-    v = default_views()
-    s = standin.write(STANDIN)
-    v[FLOP].update({k: s[k] for k in kinds})
-    return v
-
-
-def standin_kinds(text):
-    """ALDER_BLOCK_STANDIN: '' or '0' none, '1' all, or kinds separated by commas ('lib')."""
-    text = (text or "").strip()
-    if text in ("", "0"):
-        return ()
-    return KINDS if text == "1" else tuple(k.strip() for k in text.split(",") if k.strip())
+def standin_views(standin=True):
+    """The committed views, the chosen ones (chosen()) replaced by stand-ins
+    written to build/standin/<cell>/."""
+    return _standin.views(default_views(), chosen(standin))
 
 
 def check_views(rep, v):
@@ -349,14 +346,13 @@ def floorplan_unfixed(workdir=NOFIX):
 
 def run(standin=()):
     """Flow from scratch + every sign-off check.  Returns (ok, lines).
-    standin: True or the kinds of the flop's views taken from stand-ins
-    (development only; the run FAILS its views check)."""
+    standin: the views taken from stand-ins (chosen(); development only:
+    the run FAILS its views check)."""
     kit()                                             # 'nokit' first
     flow_home()
     t0 = time.monotonic()
     rep = Report()
-    kinds = KINDS if standin is True else tuple(standin or ())
-    v = standin_views(kinds) if kinds else default_views()
+    v = standin_views(standin) if chosen(standin) else default_views()
     check_views(rep, v)
     if not _inputs(rep, v):                           # an earlier run's results are kept
         return False, rep.lines
@@ -375,7 +371,7 @@ def run(standin=()):
     if not check_flow(rep, rc, log):
         return False, rep.lines
     rails.check_rails(rep, "final", res("6_final.odb"), os.path.join(SIGNOFF, "rails_final"),
-                      all_placed=True, want_dh=COUNT[FLOP])
+                      all_placed=True, want_dh=sum(COUNT[c] for c in FLOPS))
     check_route(rep)
     check_merge(rep)
     check_drc(rep)
@@ -392,6 +388,6 @@ def run(standin=()):
 
 if __name__ == "__main__":
     import sys
-    ok, lines = run(standin=standin_kinds(os.environ.get("ALDER_BLOCK_STANDIN")))
+    ok, lines = run(standin=os.environ.get("ALDER_BLOCK_STANDIN", ""))
     print("\n".join(lines))
     sys.exit(0 if ok else 1)

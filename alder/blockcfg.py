@@ -7,7 +7,8 @@ Our cells in the block and their views (the default, the only sign-off ones):
   al_maj3_1     8 voters   views/al_maj3_1/al_maj3_1.lef, ..__tt_025C_1v80.lib,
                            build/al_maj3_1/al_maj3_1.gds, cells/al_maj3_1/al_maj3_1.spice
   al_dfrbp2h_1  24 flops   views/al_dfrbp2h_1/..., build/al_dfrbp2h_1/al_dfrbp2h_1.gds,
-                           cells/al_dfrbp2h_1/al_dfrbp2h_1.spice
+                           cells/al_dfrbp2h_1/al_dfrbp2h_1.spice   (vote[i].u_r0..2)
+  al_dfbbp2h_1   8 flops   views/al_dfbbp2h_1/..., likewise           (shadow[i].u_p)
 
 A run records the views it used in build/block/views.json; the checks read
 them from there (views()), so a stand-in or experimental run is checked with
@@ -29,11 +30,20 @@ LOGS = os.path.join(RUN, "logs", "sky130hd", DESIGN, "base")
 REPORTS = os.path.join(RUN, "reports", "sky130hd", DESIGN, "base")
 SIGNOFF = os.path.join(RUN, "signoff")
 USED = os.path.join(RUN, "views.json")
-MAJ, FLOP = "al_maj3_1", "al_dfrbp2h_1"
-COUNT = {MAJ: 8, FLOP: 24}                 # hand instances of our cells
+MAJ, FLOP, BBFLOP = "al_maj3_1", "al_dfrbp2h_1", "al_dfbbp2h_1"
+FLOPS = (FLOP, BBFLOP)                     # our double-height flops
+# the hand instances of our cells (names as in 6_final.v, unescaped)
+INSTANCES = {MAJ: [f"vote[{i}].u_maj" for i in range(8)],
+             FLOP: [f"vote[{i}].u_r{k}" for i in range(8) for k in range(3)],
+             BBFLOP: [f"shadow[{i}].u_p" for i in range(8)]}
+COUNT = {c: len(n) for c, n in INSTANCES.items()}
+# each flop's asynchronous controls: the pins of its recovery and removal checks
+ASYNC = {FLOP: ("RESET_B",), BBFLOP: ("SET_B", "RESET_B")}
 # config.mk variables that carry each cell's views (make variables; see config.mk)
 MAKEVARS = {(MAJ, "lib"): "ALDER_MAJ3_LIB", (FLOP, "lef"): "ALDER_DFF_LEF",
-            (FLOP, "lib"): "ALDER_DFF_LIB", (FLOP, "gds"): "ALDER_DFF_GDS"}
+            (FLOP, "lib"): "ALDER_DFF_LIB", (FLOP, "gds"): "ALDER_DFF_GDS",
+            (BBFLOP, "lef"): "ALDER_DFBB_LEF", (BBFLOP, "lib"): "ALDER_DFBB_LIB",
+            (BBFLOP, "gds"): "ALDER_DFBB_GDS"}
 
 
 def res(name):

@@ -5,25 +5,33 @@ extraction's corner, and OpenSTA on 6_final.v + 6_final.spef.
   check_rcx          6_final.spef extracted with the platform's one (nominal) RCX model
   check_sta          one corner, kit tt Liberty + our cells' tt views (the run's views),
                      no warning or error, every al_maj3_1 output timed, setup and hold
-                     slack >= 0; and through the 24 al_dfrbp2h_1 flops, each kind on
-                     every flop with a check of its own role and slack >= 0:
-                       reg-to-reg setup and hold (from a flop's CLK to a flop's D),
-                       recovery and removal (at every flop's RESET_B)
+                     slack >= 0; and through our flops (24 al_dfrbp2h_1, 8 al_dfbbp2h_1),
+                     each kind, for each flop cell, on every flop with a check of its
+                     own role and slack >= 0:
+                       reg-to-reg setup and hold (from a flop of ours to the flop's D),
+                       recovery and removal (at each asynchronous control of every
+                       flop: RESET_B, and SET_B of al_dfbbp2h_1; blockcfg.ASYNC)
 """
 import os
 import re
 
 
 from alder import ROOT, AlderError
-from alder.blockcfg import COUNT, DESIGN, FLOP, LOGS, MAJ, SIGNOFF, SPEC, res, spec, views
+from alder.blockcfg import ASYNC, COUNT, DESIGN, FLOPS, LOGS, MAJ, SIGNOFF, SPEC, res, spec, views
 from alder.kit import kit
 from alder.tools import run
 
-# kind: (path_delay, from our flops' CLK?, endpoint pin, check role, library line in the report)
-FLOP_CHECKS = {"setup": ("max", True, "D", "setup", "library setup time"),
-               "hold": ("min", True, "D", "hold", "library hold time"),
-               "recovery": ("max", False, "RESET_B", "recovery", "library recovery time"),
-               "removal": ("min", False, "RESET_B", "removal", "library removal time")}
+# kind: (path_delay, from our flops' CLK?, endpoint pins (None: the flop's ASYNC), check role,
+#        library line in the report)
+FLOP_CHECKS = {"setup": ("max", True, ("D",), "setup", "library setup time"),
+               "hold": ("min", True, ("D",), "hold", "library hold time"),
+               "recovery": ("max", False, None, "recovery", "library recovery time"),
+               "removal": ("min", False, None, "removal", "library removal time")}
+
+
+def flop_pins(cell, kind):
+    """The endpoint pins of a kind of check at a flop cell of ours."""
+    return FLOP_CHECKS[kind][2] or ASYNC[cell]
 
 
 def tt_libs():
@@ -105,13 +113,19 @@ foreach p [list {voters}] {{
   set lc [llength [get_timing_edges -to $pin]]
   puts "VOTER $p arcs=$lc slack=[get_property $pin slack_max]"
 }}
-set ff [get_cells -filter "ref_name == {FLOP}" *]
-puts "FLOPS [llength $ff]"
+set ours {{}}
 """
-    for kind, (mm, from_ck, pin, _, _) in FLOP_CHECKS.items():
-        frm = f"-from [get_pins -of_objects $ff -filter {{lib_pin_name == CLK}}] " if from_ck else ""
-        to = f"-to [get_pins -of_objects $ff -filter {{lib_pin_name == {pin}}}]"
-        t += f"""set pes [find_timing_paths -path_delay {mm} {frm}{to} -group_path_count 1000 -endpoint_path_count 1]
+    for cell in FLOPS:
+        t += f"""set ff [get_cells -filter "ref_name == {cell}" *]
+puts "FLOPS {cell} [llength $ff]"
+set ours [concat $ours $ff]
+"""
+    for cell in FLOPS:
+        for kind, (mm, from_ck, _, _, _) in FLOP_CHECKS.items():
+            frm = "-from [get_pins -of_objects $ours -filter {lib_pin_name == CLK}] " if from_ck else ""
+            to = " ".join(f"[get_pins -of_objects $ff -filter {{lib_pin_name == {p}}}]" for p in flop_pins(cell, kind))
+            t += f"""set ff [get_cells -filter "ref_name == {cell}" *]
+set pes [find_timing_paths -path_delay {mm} {frm}-to [concat {to}] -group_path_count 1000 -endpoint_path_count 1]
 set worst ""
 foreach pe $pes {{
   set start [[[$pe path] start_path] pin]
@@ -121,7 +135,7 @@ foreach pe $pes {{
   if {{$worst eq "" || [$pe slack] < [$worst slack]}} {{ set worst $pe }}
 }}
 if {{$worst ne ""}} {{
-  puts "== worst {kind} path through {FLOP}"
+  puts "== worst {kind} path through {cell}"
   report_checks -path_delay {mm} {frm}-to [$worst pin] -fields {{slew cap}}
 }}
 """
@@ -132,41 +146,53 @@ report_tns
 
 
 def _flop_paths(rep, out):
-    """The four kinds of path through our flops: every flop an endpoint of each,
-    with the kind's check role, launched by one of our flops for reg-to-reg
-    (OpenSTA names the launching Q or CLK pin as the path's start), slack >= 0,
-    and the report of the worst one showing the library check line."""
+    """The four kinds of path through our flops, per flop cell: every flop an
+    endpoint of each at each of the kind's pins (D; recovery and removal: each
+    asynchronous control), with the kind's check role, launched by one of our
+    flops for reg-to-reg (OpenSTA names the launching Q or CLK pin as the
+    path's start), slack >= 0, and the report of the worst one showing the
+    library check line.  Returns {(cell, kind): worst slack in ns}, and
+    (cell, kind, pin) likewise."""
     rows = re.findall(r"^FLOPPATH (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", out, re.M)
-    n = COUNT[FLOP]
     worst = {}
-    for kind, (_, from_ck, pin, role, libline) in FLOP_CHECKS.items():
-        got = [r for r in rows if r[0] == kind]
-        bad = [r for r in got if r[1] != role or r[3] != FLOP or not r[2].endswith("/" + pin)
-               or (from_ck and (r[5] != FLOP or not r[4].endswith(("/CLK", "/Q"))))]
-        ends = {r[2] for r in got}
-        try:
-            slack = min(float(r[6]) for r in got) * 1e9 if got else None
-        except ValueError:
-            slack = None
-        part = out.split(f"== worst {kind} path through {FLOP}", 1)
-        shown = len(part) == 2 and libline in part[1].split("slack (", 1)[0] and f"({FLOP})" in part[1]
-        ok = len(got) == n and len(ends) == n and not bad and shown and slack is not None
-        what = {"setup": "reg-to-reg setup", "hold": "reg-to-reg hold"}.get(kind, kind)
-        rep.check(f"STA: {what} checked at every {FLOP} ({pin})", ok,
-                  f"{len(ends)}/{n} endpoints, worst slack {slack:.3f} ns" if slack is not None
-                  else f"{len(ends)}/{n} endpoints, no slack")
-        for r in bad[:5]:
-            rep.note("unexpected: " + " ".join(r))
-        if slack is not None:
-            rep.check(f"STA: {what} slack through {FLOP} >= 0", slack >= 0, f"{slack:.3f} ns")
-        worst[kind] = slack
+    for cell in FLOPS:
+        n = COUNT[cell]
+        for kind, (_, from_ck, _, role, libline) in FLOP_CHECKS.items():
+            pins = flop_pins(cell, kind)
+            got = [r for r in rows if r[0] == kind and r[3] == cell]
+            bad = [r for r in got if r[1] != role or r[2].rsplit("/", 1)[-1] not in pins
+                   or (from_ck and (r[5] not in FLOPS or not r[4].endswith(("/CLK", "/Q"))))]
+            ends = {r[2] for r in got}
+            per = {p: [r for r in got if r[2].endswith("/" + p)] for p in pins}
+            try:
+                slack = {p: min(float(r[6]) for r in per[p]) * 1e9 if per[p] else None for p in pins}
+            except ValueError:
+                slack = dict.fromkeys(pins)
+            low = None if None in slack.values() else min(slack.values())
+            part = out.split(f"== worst {kind} path through {cell}\n", 1)
+            seg = part[1].split("slack (", 1)[0] if len(part) == 2 else ""
+            shown = libline in seg and f"({cell})" in seg
+            counts = {p: len({r[2] for r in per[p]}) for p in pins}
+            ok = len(ends) == n * len(pins) and all(c == n for c in counts.values()) and not bad and shown \
+                and low is not None
+            what = {"setup": "reg-to-reg setup", "hold": "reg-to-reg hold"}.get(kind, kind)
+            each = ", ".join(f"{p} {counts[p]}/{n}" + (f" {slack[p]:.3f}" if slack[p] is not None else "")
+                             for p in pins)
+            rep.check(f"STA: {what} checked at every {cell} ({'/'.join(pins)})", ok,
+                      f"endpoints and worst slack (ns): {each}")
+            for r in bad[:5]:
+                rep.note("unexpected: " + " ".join(r))
+            if low is not None:
+                rep.check(f"STA: {what} slack through {cell} >= 0", low >= 0, f"{low:.3f} ns")
+            worst[(cell, kind)] = low
+            worst.update({(cell, kind, p): s for p, s in slack.items()})
     return worst
 
 
 def check_sta(rep, sdc=None, workdir=None, libs=None):
     """OpenSTA on 6_final.v + 6_final.spef with sdc (default 6_final.sdc) and libs
     ([(corner, Liberty)], default tt_libs()).  Returns (wns, whs) in ns; the flop
-    paths' worst slack per kind is in rep.flop_slack."""
+    paths' worst slack per (cell, kind) and (cell, kind, pin) is in rep.flop_slack."""
     libs = libs or tt_libs()
     wd = workdir or os.path.join(SIGNOFF, "sta")
     os.makedirs(wd, exist_ok=True)
@@ -186,15 +212,16 @@ def check_sta(rep, sdc=None, workdir=None, libs=None):
     rep.check("STA: no warnings or errors", not warn, f"{len(warn)} lines" if warn else "")
     for l in warn[:10]:
         rep.note(l)
-    mine = [l for l in warn if MAJ in l or FLOP in l]
+    mine = [l for l in warn if any(c in l for c in (MAJ,) + FLOPS)]
     rep.check("STA: nothing about our cells", not mine, f"{len(mine)} lines" if mine else "")
     vo = re.findall(r"^VOTER (\S+) arcs=(\d+) slack=(\S+)", out, re.M)
     timed = [v for v in vo if int(v[1]) == 3 and re.match(r"-?[\d.]+(e-?\d+)?$", v[2])]
     rep.check(f"STA: {MAJ} outputs timed (3 arcs each, finite slack)", len(timed) == COUNT[MAJ],
               f"{len(timed)}/{COUNT[MAJ]}")
-    nff = re.search(r"^FLOPS (\d+)", out, re.M)
-    rep.check(f"STA: {FLOP} instances linked", nff and int(nff.group(1)) == COUNT[FLOP],
-              f"{nff.group(1) if nff else 0}/{COUNT[FLOP]}")
+    for cell in FLOPS:
+        nff = re.search(rf"^FLOPS {cell} (\d+)", out, re.M)
+        rep.check(f"STA: {cell} instances linked", nff and int(nff.group(1)) == COUNT[cell],
+                  f"{nff.group(1) if nff else 0}/{COUNT[cell]}")
     rep.flop_slack = _flop_paths(rep, out)
     wns = re.search(r"^WNS (\S+)", out, re.M)
     whs = re.search(r"^WHS (\S+)", out, re.M)

@@ -1,55 +1,74 @@
-"""Stand-in views of the double-height flop al_dfrbp2h_1, a development aid
-for the block ONLY (alder.block.run(standin=True)); never committed, never
-sign-off: a block run on them FAILS its 'views' check.
+"""Stand-in views of our double-height flops, a development aid for the
+block ONLY (alder.block.run(standin=...)); never committed, never sign-off:
+a block run on them FAILS its 'views' check.
 
-    write(outdir) -> {"lef": ..., "lib": ..., "gds": ..., "spice": ...}
+    write(outdir, cell) -> {"lef": ..., "lib": ..., "gds": ..., "spice": ...}
+    views(choice)       -> the block's views with the chosen ones replaced
+    choice(text)        -> {cell: kinds} from ALDER_BLOCK_STANDIN
 
-  lef    SITE alder2h (0.46 x 5.44, SYMMETRY Y) and MACRO al_dfrbp2h_1 5.06 x 5.44:
+  al_dfrbp2h_1  11 sites, the kit's dfrbp_1 values (clear RESET_B)
+  al_dfbbp2h_1  12 sites, the kit's dfbbp_1 values (clear RESET_B, preset
+                SET_B, both low: IQ = 1, IQ_N = 0, set wins as in our model)
+
+  lef    SITE alder2h (0.46 x 5.44, SYMMETRY Y) and the MACRO, sites x 0.46 by 5.44:
          met1 rails VGND at y = 0 and 5.44, VPWR at 2.72 (0.48 wide, ABUTMENT),
          nwell centred on 2.72, li1 signal pins 0.17 wide on x = 0.23 + 0.46k
-  lib    the kit's sky130_fd_sc_hd__dfrbp_1 tt group (ff, setup/hold,
-         recovery/removal, rising_edge/clear arcs) as placeholder values,
-         renamed, in a library named like our tt view
+  lib    the kit's peer tt group (ff with its clear / preset, setup/hold,
+         recovery/removal at each control, rising_edge/clear/preset arcs)
+         as placeholder values, renamed, in a library named like our tt view
   gds    boundary, rails, nwell, pwell/nwell pins, li1 pins with labels; no devices
-  spice  an empty subcircuit: the layout has no devices, so LVS sees a black
-         box, which alder.block.lvs reports as a failure
+  spice  an empty subcircuit with the ports of the cell's hand schematic: the
+         layout has no devices, so LVS sees a black box, which
+         alder.block.lvs reports as a failure
 """
 import os
 import re
 
-from alder import AlderError
+from alder import ROOT, AlderError
 from alder.kit import kit
 from alder.rules import R, L
 
-CELL = "al_dfrbp2h_1"
 SITE = "alder2h"
-SITES = 11
-KIT_PEER = "sky130_fd_sc_hd__dfrbp_1"
-# signal pins: (name, direction, site column k (x = 0.23 + 0.46k), y range)
-PINS = [("CLK", "INPUT", 1, (0.85, 1.55)), ("D", "INPUT", 3, (0.85, 1.55)),
-        ("RESET_B", "INPUT", 5, (0.85, 1.55)), ("Q", "OUTPUT", 7, (3.89, 4.59)),
-        ("Q_N", "OUTPUT", 9, (3.89, 4.59))]
-SPICE_PINS = "CLK D RESET_B VGND VNB VPB VPWR Q Q_N"
+LOW, HIGH = (0.85, 1.55), (3.89, 4.59)          # pin y ranges: lower and upper half
+# cell: (sites, the kit's peer, signal pins (name, direction, site column k: x = 0.23 + 0.46k, y range))
+CELLS = {
+    "al_dfrbp2h_1": (11, "sky130_fd_sc_hd__dfrbp_1",
+                     [("CLK", "INPUT", 1, LOW), ("D", "INPUT", 3, LOW), ("RESET_B", "INPUT", 5, LOW),
+                      ("Q", "OUTPUT", 7, HIGH), ("Q_N", "OUTPUT", 9, HIGH)]),
+    "al_dfbbp2h_1": (12, "sky130_fd_sc_hd__dfbbp_1",
+                     [("CLK", "INPUT", 1, LOW), ("D", "INPUT", 3, LOW), ("SET_B", "INPUT", 5, LOW),
+                      ("RESET_B", "INPUT", 7, LOW), ("Q", "OUTPUT", 7, HIGH), ("Q_N", "OUTPUT", 9, HIGH)]),
+}
+CELL = "al_dfrbp2h_1"                           # the default (the block's first flop)
+KINDS = ("gds", "lef", "lib", "spice")
+OUT = os.path.join(ROOT, "build", "standin")
 
 
-def _geom():
+def _cell(cell):
+    if cell not in CELLS:
+        raise AlderError(f"no stand-in for cell {cell!r}; stand-ins: {', '.join(sorted(CELLS))}")
+    return CELLS[cell]
+
+
+def _geom(cell):
+    sites, _, pins = _cell(cell)
     sw, sh = R("site.width"), R("site.height")
-    w, h = round(SITES * sw, 3), round(2 * sh, 3)
+    w, h = round(sites * sw, 3), round(2 * sh, 3)
     rw, li = R("rail.width") / 2, R("rail.li") / 2
     nb, ext = R("nwell.bottom"), R("nwell.ext")
     rails = [("VGND", 0.0), ("VPWR", sh), ("VGND", h)]
     pins = [(n, d, round(sw / 2 + k * sw - li, 3), y0, round(sw / 2 + k * sw + li, 3), y1)
-            for n, d, k, (y0, y1) in PINS]
+            for n, d, k, (y0, y1) in pins]
     return dict(w=w, h=h, sw=sw, rw=rw, rails=rails, pins=pins,
                 nwell=(-ext, nb, w + ext, round(h - nb, 3)), pwell_top=round(nb - R("difftap.9"), 3))
 
 
-def lef(path):
-    g = _geom()
+def lef(path, cell=CELL):
+    g = _geom(cell)
     f = lambda *v: " ".join(f"{x:.3f}" for x in v)
     out = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
            f"SITE {SITE}", "  SYMMETRY Y ;", "  CLASS CORE ;", f"  SIZE {g['sw']:.3f} BY {g['h']:.3f} ;",
-           f"END {SITE}", f"MACRO {CELL}", "  CLASS CORE ;", f"  FOREIGN {CELL} ;", "  ORIGIN 0.000 0.000 ;",
+           f"END {SITE}", f"MACRO {cell}", "  CLASS CORE ;", f"  FOREIGN {cell} ;", "  ORIGIN 0.000 0.000 ;",
            f"  SIZE {g['w']:.3f} BY {g['h']:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for n, d, x0, y0, x1, y1 in g["pins"]:
         out += [f"  PIN {n}", f"    DIRECTION {d} ;", "    USE SIGNAL ;", "    PORT", "      LAYER li1 ;",
@@ -64,37 +83,39 @@ def lef(path):
             "  PIN VNB", "    DIRECTION INOUT ;", "    USE GROUND ;", "    PORT", "      LAYER pwell ;",
             f"        RECT {f(0, 0, g['w'], g['pwell_top'])} ;",
             f"        RECT {f(0, g['h'] - g['pwell_top'], g['w'], g['h'])} ;", "    END", "  END VNB",
-            f"END {CELL}", "END LIBRARY", ""]
+            f"END {cell}", "END LIBRARY", ""]
     open(path, "w").write("\n".join(out))
     return path
 
 
-def liberty(path, corner_lib=None, lib_name=f"{CELL}__tt_025C_1v80"):
-    """The kit's dfrbp_1 group of corner_lib (default the kit's tt) renamed to CELL."""
+def liberty(path, corner_lib=None, cell=CELL, lib_name=None):
+    """The kit's peer group of corner_lib (default the kit's tt) renamed to cell."""
+    _, peer, _ = _cell(cell)
+    lib_name = lib_name or f"{cell}__tt_025C_1v80"
     src = corner_lib or kit().sc_lib_tt
     text = open(src).read()
     first = re.search(r"^\s*cell\s*\(", text, re.M)
-    m = re.search(r'^([ \t]*)cell\s*\("%s"\)\s*\{' % KIT_PEER, text, re.M)
+    m = re.search(r'^([ \t]*)cell\s*\("%s"\)\s*\{' % peer, text, re.M)
     if not first or not m:
-        raise AlderError(f"{src}: no cell {KIT_PEER}")
+        raise AlderError(f"{src}: no cell {peer}")
     end = re.search(r"^%s\}" % m.group(1), text[m.end():], re.M)
     body = text[m.start():m.end() + end.end()]
-    g = _geom()
-    body = body.replace(f'"{KIT_PEER}"', f'"{CELL}"', 1)
+    g = _geom(cell)
+    body = body.replace(f'"{peer}"', f'"{cell}"', 1)
     body = re.sub(r"\barea : [\d.]+;", f"area : {g['w'] * g['h']:.6f};", body, count=1)
-    body = re.sub(r'cell_footprint : "[^"]*";', f'cell_footprint : "{CELL}";', body, count=1)
+    body = re.sub(r'cell_footprint : "[^"]*";', f'cell_footprint : "{cell}";', body, count=1)
     head = re.sub(r'^library\s*\("[^"]*"\)', f'library ("{lib_name}")', text[:first.start()], count=1)
-    note = f"/* STAND-IN for {CELL}: the values of the kit's {KIT_PEER} ({os.path.basename(src)}); not sign-off. */\n"
+    note = f"/* STAND-IN for {cell}: the values of the kit's {peer} ({os.path.basename(src)}); not sign-off. */\n"
     open(path, "w").write(note + head + body + "\n}\n")
     return path
 
 
-def gds(path):
+def gds(path, cell=CELL):
     import klayout.db as db
-    g = _geom()
+    g = _geom(cell)
     ly = db.Layout()
     ly.dbu = 0.001
-    top = ly.create_cell(CELL)
+    top = ly.create_cell(cell)
 
     def box(name, *b):
         top.shapes(ly.layer(*L(name))).insert(db.DBox(*b))
@@ -121,13 +142,72 @@ def gds(path):
     return path
 
 
-def spice(path):
-    open(path, "w").write(f"* STAND-IN: no devices (a black box for LVS)\n.subckt {CELL} {SPICE_PINS}\n.ends\n")
+def ports(cell, path=None):
+    """The ports of the cell's hand schematic (default cells/<cell>/<cell>.spice), in its order."""
+    path = path or os.path.join(ROOT, "cells", cell, cell + ".spice")
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise AlderError(f"{path}: cannot read ({e.strerror})") from None
+    m = re.search(r"^\.subckt\s+%s\s+(.*(?:\n\+.*)*)" % re.escape(cell), text, re.M | re.I)
+    if not m:
+        raise AlderError(f"{path}:1: no .subckt {cell}")
+    got = m.group(1).replace("\n+", " ").split()
+    want = {p[0] for p in _cell(cell)[2]} | {"VGND", "VNB", "VPB", "VPWR"}
+    if set(got) != want:
+        line = text[:m.start()].count("\n") + 1
+        raise AlderError(f"{path}:{line}: ports {got}, the stand-in has {sorted(want)}")
+    return got
+
+
+def spice(path, cell=CELL):
+    open(path, "w").write(f"* STAND-IN: no devices (a black box for LVS)\n"
+                          f".subckt {cell} {' '.join(ports(cell))}\n.ends\n")
     return path
 
 
-def write(outdir):
+def write(outdir, cell=CELL):
+    _cell(cell)
     os.makedirs(outdir, exist_ok=True)
-    p = lambda ext: os.path.join(outdir, CELL + ext)
-    return {"lef": lef(p(".lef")), "lib": liberty(p("__tt_025C_1v80.lib")), "gds": gds(p(".gds")),
-            "spice": spice(p(".spice"))}
+    p = lambda ext: os.path.join(outdir, cell + ext)
+    return {"lef": lef(p(".lef"), cell), "lib": liberty(p("__tt_025C_1v80.lib"), cell=cell),
+            "gds": gds(p(".gds"), cell), "spice": spice(p(".spice"), cell)}
+
+
+# ---------------------------------------------------------------- the block's choice
+def choice(text, cells=tuple(CELLS)):
+    """ALDER_BLOCK_STANDIN -> {cell: kinds}: '' or '0' none; '1' every kind of
+    every flop; else words separated by commas, each a kind (of every flop),
+    a cell (all its kinds) or cell:kind, e.g. 'al_dfbbp2h_1' or 'lib'."""
+    text = (text or "").strip()
+    if text in ("", "0"):
+        return {}
+    out = {}
+    words = [w.strip() for w in text.split(",") if w.strip()] if text != "1" else list(cells)
+    for w in words:
+        if ":" in w:
+            cell, _, kind = w.partition(":")
+        else:
+            cell, kind = (w, "") if w in CELLS else ("", w)
+        targets = [cell] if cell else list(cells)
+        kinds = KINDS if not kind else (kind,)
+        bad = [c for c in targets if c not in cells] + [k for k in kinds if k not in KINDS]
+        if bad or not targets:
+            raise AlderError(f"ALDER_BLOCK_STANDIN={text!r}: {w!r} is not a kind ({', '.join(KINDS)}), "
+                             f"a cell ({', '.join(cells)}) or cell:kind")
+        for c in targets:
+            out[c] = tuple(sorted(set(out.get(c, ())) | set(kinds)))
+    return out
+
+
+def views(v, chosen, outdir=OUT):
+    """The views v (cell -> kind -> path) with the chosen {cell: kinds} replaced
+    by stand-ins written to outdir/<cell>/."""
+    for cell, kinds in chosen.items():
+        bad = sorted(set(kinds) - set(KINDS))
+        if cell not in v or bad or not kinds:
+            raise AlderError(f"stand-in {cell} {sorted(kinds)}: the cell must be in the block and each kind "
+                             f"one of {', '.join(KINDS)}")
+        s = write(os.path.join(outdir, cell), cell)
+        v[cell].update({k: s[k] for k in kinds})
+    return v

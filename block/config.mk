@@ -14,22 +14,25 @@ export WORK_HOME       = $(ALDER_BLOCK_WORK)
 export VERILOG_FILES = $(ALDER_BLOCK_DIR)/src/al_tmr_reg.v
 export SDC_FILE      = $(ALDER_BLOCK_DIR)/constraint.sdc
 
-# Our cells: LEF (committed views; the flop's LEF declares SITE alder2h),
-# Liberty (committed tt views), GDS (built by `make CELL=<cell> gds`).
-# ALDER_MAJ3_LIB / ALDER_DFF_* may point elsewhere only for experiments
-# (alder/block.py run(lib=...) or run(standin=True)); such a run FAILS its
-# views check and is never sign-off.
+# Our cells: LEF (committed views; each flop's LEF declares SITE alder2h,
+# OpenROAD keeps the first and links both flops to it), Liberty (committed tt
+# views), GDS (built by `make CELL=<cell> gds`).  ALDER_MAJ3_LIB / ALDER_DFF_* /
+# ALDER_DFBB_* may point elsewhere only for experiments (alder/block.py
+# run(standin=...)); such a run FAILS its views check and is never sign-off.
 ALDER_MAJ3_LIB ?= $(ALDER_ROOT)/views/al_maj3_1/al_maj3_1__tt_025C_1v80.lib
 ALDER_DFF_LEF  ?= $(ALDER_ROOT)/views/al_dfrbp2h_1/al_dfrbp2h_1.lef
 ALDER_DFF_LIB  ?= $(ALDER_ROOT)/views/al_dfrbp2h_1/al_dfrbp2h_1__tt_025C_1v80.lib
 ALDER_DFF_GDS  ?= $(ALDER_ROOT)/build/al_dfrbp2h_1/al_dfrbp2h_1.gds
-export ADDITIONAL_LEFS = $(ALDER_ROOT)/views/al_maj3_1/al_maj3_1.lef $(ALDER_DFF_LEF)
-export ADDITIONAL_LIBS = $(ALDER_MAJ3_LIB) $(ALDER_DFF_LIB)
-export ADDITIONAL_GDS  = $(ALDER_ROOT)/build/al_maj3_1/al_maj3_1.gds $(ALDER_DFF_GDS)
-# Synthesis and the resizer never pick our cells; the 8 + 24 hand instances stay.
-export DONT_USE_CELLS += al_maj3_1 al_dfrbp2h_1
+ALDER_DFBB_LEF ?= $(ALDER_ROOT)/views/al_dfbbp2h_1/al_dfbbp2h_1.lef
+ALDER_DFBB_LIB ?= $(ALDER_ROOT)/views/al_dfbbp2h_1/al_dfbbp2h_1__tt_025C_1v80.lib
+ALDER_DFBB_GDS ?= $(ALDER_ROOT)/build/al_dfbbp2h_1/al_dfbbp2h_1.gds
+export ADDITIONAL_LEFS = $(ALDER_ROOT)/views/al_maj3_1/al_maj3_1.lef $(ALDER_DFF_LEF) $(ALDER_DFBB_LEF)
+export ADDITIONAL_LIBS = $(ALDER_MAJ3_LIB) $(ALDER_DFF_LIB) $(ALDER_DFBB_LIB)
+export ADDITIONAL_GDS  = $(ALDER_ROOT)/build/al_maj3_1/al_maj3_1.gds $(ALDER_DFF_GDS) $(ALDER_DFBB_GDS)
+# Synthesis and the resizer never pick our cells; the 8 + 24 + 8 hand instances stay.
+export DONT_USE_CELLS += al_maj3_1 al_dfrbp2h_1 al_dfbbp2h_1
 
-# Double-height rows (site alder2h from the flop's LEF) on top of the unithd
+# Double-height rows (site alder2h from the flops' LEFs) on top of the unithd
 # rows.  pdngen alone would put VDD on the VGND rails between alder2h rows:
 # the multi-height rows are hidden from it (scripts/pre_pdn.tcl) and restored
 # (scripts/post_pdn.tcl).  block/rails.tcl checks the rails (alder/rails.py).

@@ -4,21 +4,22 @@ check must pass; plus cheap negative controls on that run's own files
 (damaged copies in tmp_path: STA, rail check or parsing only), and one
 floorplan-only run without the PDN fix, which the rail check must fail.
 
-ALDER_BLOCK_STANDIN=1 (or a list of kinds, e.g. lib) runs the block on the
-flop's stand-in views (a development aid while the real views are being
-made): test_block_signoff then FAILS by design (views; LVS on the stand-in
-GDS), the other tests still run."""
+ALDER_BLOCK_STANDIN=1 (or cells / kinds / cell:kind, e.g. al_dfbbp2h_1 or
+lib; alder.standin.choice) runs the block on our flops' stand-in views (a
+development aid while the real views are being made): test_block_signoff
+then FAILS by design (views; LVS on a stand-in GDS), and so does the LVS
+swap test of a flop whose GDS is a stand-in; the other tests still run."""
 import os
 import re
 
 import pytest
 
-from alder import AlderError, block, blockcfg, rails, sdc
+from alder import AlderError, block, blockcfg, rails, sdc, standin
 from alder.kit import NoKit, kit
 
 SPEC = block.spec()          # block/spec.json: the one place of the spec's values
-STANDIN = block.standin_kinds(os.environ.get("ALDER_BLOCK_STANDIN"))
-FLOP, MAJ = blockcfg.FLOP, blockcfg.MAJ
+STANDIN = os.environ.get("ALDER_BLOCK_STANDIN", "")
+FLOP, BBFLOP, MAJ, FLOPS = blockcfg.FLOP, blockcfg.BBFLOP, blockcfg.MAJ, blockcfg.FLOPS
 
 
 @pytest.fixture(scope="module")
@@ -35,12 +36,20 @@ def test_block_signoff(signoff):
     assert ok
     names = " ".join(l for l in lines if l.startswith("[PASS]"))
     for what in ("views: our cells' committed views", "flow: make exit code", "flow: al_dfrbp2h_1 instances: 24",
-                 "flow: no kit flops", "rails (floorplan)", "rails (final)", "route: detailed-route violations",
+                 "flow: al_dfbbp2h_1 instances: 8", "flow: al_maj3_1 instances: 8",
+                 "flow: no kit flops", "rails (floorplan)", "rails (final)", "(32 double-height)",
+                 "route: detailed-route violations",
                  "merge:", "DRC klayout", "DRC magic", "LVS", "STA: setup worst slack", "STA: hold worst slack",
                  "STA: nothing about our cells", "SDC: constraints as OpenSTA holds them",
                  "STA: SPEF extracted with the platform's nominal RC", "STA: one corner, tt Libertys only",
-                 "STA: reg-to-reg setup checked at every al_dfrbp2h_1", "STA: reg-to-reg hold checked",
-                 "STA: recovery checked at every", "STA: removal checked at every"):
+                 "STA: reg-to-reg setup checked at every al_dfrbp2h_1 (D)",
+                 "STA: reg-to-reg hold checked at every al_dfrbp2h_1 (D)",
+                 "STA: recovery checked at every al_dfrbp2h_1 (RESET_B)",
+                 "STA: removal checked at every al_dfrbp2h_1 (RESET_B)",
+                 "STA: reg-to-reg setup checked at every al_dfbbp2h_1 (D)",
+                 "STA: reg-to-reg hold checked at every al_dfbbp2h_1 (D)",
+                 "STA: recovery checked at every al_dfbbp2h_1 (SET_B/RESET_B)",
+                 "STA: removal checked at every al_dfbbp2h_1 (SET_B/RESET_B)"):
         assert what in names, f"check {what!r} did not run\n" + "\n".join(lines)
 
 
@@ -51,12 +60,13 @@ def _extracted():
     return p, s
 
 
-def test_lvs_two_nets_swapped_fails(signoff, tmp_path):
-    """The extracted layout with the D nets of two of our flops swapped must not match
-    (meaningless on the stand-in, whose flop has no devices)."""
+@pytest.mark.parametrize("cell", FLOPS)
+def test_lvs_two_nets_swapped_fails(signoff, tmp_path, cell):
+    """The extracted layout with the D nets of two flops of a cell of ours swapped must
+    not match (meaningless on a stand-in GDS, whose flop has no devices)."""
     lay, sch = _extracted()
     bad_sp = str(tmp_path / "swapped.spice")
-    f1, f2, n1, n2 = block.swap_nets(lay, bad_sp)
+    f1, f2, n1, n2 = block.swap_nets(lay, bad_sp, cells=(cell,))
     assert n1 != n2
     reasons = block.lvs(bad_sp, sch, str(tmp_path / "lvs"))
     assert reasons, f"LVS passed with D of {f1} ({n1}) and {f2} ({n2}) swapped"
@@ -121,16 +131,17 @@ def _constraints(sdc_path, tmp_path):
 
 def test_constraints_equal_spec(signoff, tmp_path):
     """OpenSTA's view of the flow's 6_final.sdc equals block/spec.json, and the
-    view has every port in it (10 non-clock inputs, 8 outputs, clk)."""
+    view has every port in it (12 non-clock inputs, 16 outputs, clk)."""
     rep, bad = _constraints(block._res("6_final.sdc"), tmp_path)
     assert not bad, "\n".join(bad)
     assert _line(rep, "SDC:").startswith("[PASS]")
     v = sdc.view([p for _, p in block.tt_libs()], block._res("6_final.v"), block.DESIGN,
                  block._res("6_final.sdc"), str(tmp_path / "view"))
     assert sorted(v["clocks"]) == [SPEC["clock"]["name"]]
-    assert len(v["inputs"]) == 11 and len(v["outputs"]) == 8
+    assert len(v["inputs"]) == 13 and len(v["outputs"]) == 16
+    assert {"pre_n", "clr_n", "rst_n", "en"} <= set(v["inputs"]) and "p[7]" in v["outputs"]
     delays = {k[:2] for k in v["held"]["delay"]}
-    assert len(delays) == 18 and all(len({k for k in v["held"]["delay"] if k[:2] == d}) == 4 for d in delays)
+    assert len(delays) == 28 and all(len({k for k in v["held"]["delay"] if k[:2] == d}) == 4 for d in delays)
     assert [m[1] for m in v["held"]["max_transition"]] == [pytest.approx(SPEC["max_transition_ns"], rel=1e-6)]
 
 
@@ -218,14 +229,15 @@ def _ours(corner):
     return blockcfg.committed(MAJ)["lib"].replace("tt_025C_1v80", corner)
 
 
-def _flop_tt():
-    return blockcfg.views()[FLOP]["lib"]
+def _flop_tt(cell=FLOP):
+    return blockcfg.views()[cell]["lib"]
 
 
 CORNERS = {
     "ss Liberty read in the tt corner": lambda k: block.tt_libs() + [("tt", k.sc_lib_ss)],
     "a second corner ss": lambda k: block.tt_libs() + [("ss", k.sc_lib_ss), ("ss", _ours("ss_100C_1v60"))],
-    "our ss view instead of tt": lambda k: [("tt", k.sc_lib_tt), ("tt", _ours("ss_100C_1v60")), ("tt", _flop_tt())],
+    "our ss view instead of tt": lambda k: [("tt", k.sc_lib_tt), ("tt", _ours("ss_100C_1v60"))]
+    + [("tt", _flop_tt(c)) for c in FLOPS],
     "kit ss instead of tt": lambda k: [("tt", k.sc_lib_ss)] + block.tt_libs()[1:],
 }
 
@@ -305,7 +317,7 @@ def test_hold_negative_fails(signoff, tmp_path):
         assert whs == pytest.approx(whs0 - u, abs=2e-3), "\n".join(rep.lines)
         assert _line(rep, "STA: hold worst slack >= 0").startswith("[PASS]" if ok else "[FAIL]"), \
             "\n".join(rep.lines)
-    ins = " ".join(f"{{d[{i}]}}" for i in range(8)) + " en rst_n"
+    ins = " ".join(f"{{d[{i}]}}" for i in range(8)) + " en rst_n pre_n clr_n"
     bad = _damaged(tmp_path, _add(f"set_input_delay -5 -min -clock clk [get_ports {{{ins}}}]"), "inmin.sdc")
     rep, wns, whs = _sta(bad, tmp_path, "inmin")
     assert whs < 0 and _line(rep, "STA: hold worst slack >= 0").startswith("[FAIL]"), "\n".join(rep.lines)
@@ -323,6 +335,74 @@ def test_views_check():
     assert rep.lines[-1].startswith("[FAIL] views") and "STAND-IN" in rep.lines[-1]
 
 
+def test_views_check_standin_bbflop(tmp_path):
+    """Stand-ins of the preset/clear flop fail the views check too, each kind named."""
+    v = standin.views(blockcfg.default_views(), {BBFLOP: standin.KINDS}, str(tmp_path))
+    rep = block.Report()
+    assert not block.check_views(rep, v)
+    assert all(f"{BBFLOP} {k}: {tmp_path}" in rep.lines[-1] for k in standin.KINDS), rep.lines[-1]
+    assert FLOP + " " not in rep.lines[-1]
+
+
+CHOICES = {"": {}, "0": {}, "1": {c: standin.KINDS for c in FLOPS}, "lib": {c: ("lib",) for c in FLOPS},
+           BBFLOP: {BBFLOP: standin.KINDS}, f"{BBFLOP}:lib, {FLOP}:gds, {BBFLOP}:lef":
+           {BBFLOP: ("lef", "lib"), FLOP: ("gds",)}}
+
+
+@pytest.mark.parametrize("text", list(CHOICES))
+def test_standin_choice(text):
+    assert standin.choice(text, FLOPS) == CHOICES[text]
+    assert block.chosen(text) == CHOICES[text]
+
+
+@pytest.mark.parametrize("text", ["libs", MAJ, f"{BBFLOP}:views", "al_dfxx2h_1:lib", ","])
+def test_standin_choice_bad(text):
+    if text == ",":                                   # nothing named: no stand-in
+        assert standin.choice(text, FLOPS) == {}
+        return
+    with pytest.raises(AlderError, match=r"ALDER_BLOCK_STANDIN=.*is not a kind"):
+        standin.choice(text, FLOPS)
+
+
+def test_standin_bbflop(tmp_path):
+    """The preset/clear flop's stand-in: 12 sites on alder2h with every pin of its
+    schematic, the kit's dfbbp_1 Liberty values (ff with clear RESET_B, preset SET_B,
+    set wins; recovery/removal at both controls), a GDS with every pin labelled and
+    an empty subcircuit with the schematic's ports."""
+    import klayout.db as db
+    s = standin.write(str(tmp_path), BBFLOP)
+    lef = open(s["lef"]).read()
+    assert "SITE alder2h" in lef and f"MACRO {BBFLOP}" in lef and "SIZE 5.520 BY 5.440 ;" in lef
+    for p in ("CLK", "D", "SET_B", "RESET_B", "Q", "Q_N", "VGND", "VPWR", "VPB", "VNB"):
+        assert f"  PIN {p}\n" in lef, p
+    lib = open(s["lib"]).read()
+    assert f'library ("{BBFLOP}__tt_025C_1v80")' in lib and f'cell ("{BBFLOP}")' in lib and '"sky130_fd_sc_hd__dfbbp_1"' not in lib
+    assert re.search(r'clear : "!RESET_B";\s*clear_preset_var1 : "H";\s*clear_preset_var2 : "L";', lib)
+    assert 'preset : "!SET_B";' in lib
+    for pin in ("SET_B", "RESET_B"):
+        body = lib.split(f'pin ("{pin}")', 1)[1].split("\n        pin (", 1)[0]
+        assert 'timing_type : "recovery_rising"' in body and 'timing_type : "removal_rising"' in body, pin
+    ly = db.Layout()
+    ly.read(s["gds"])
+    top = ly.top_cell()
+    from alder.rules import L
+    pr = top.dbbox_per_layer(ly.find_layer(*L("prBoundary")))
+    assert top.name == BBFLOP and (pr.width(), pr.height()) == pytest.approx((5.52, 5.44), abs=1e-9)
+    labels = {sh.text.string for li in ly.layer_indexes() for sh in top.shapes(li).each() if sh.is_text()}
+    assert labels == {"CLK", "D", "SET_B", "RESET_B", "Q", "Q_N", "VGND", "VPWR", "VPB", "VNB"}
+    assert open(s["spice"]).read().splitlines()[1] == f".subckt {BBFLOP} CLK D SET_B RESET_B VGND VNB VPB VPWR Q Q_N"
+
+
+def test_standin_ports_bad(tmp_path):
+    """A schematic whose ports are not the stand-in's: a clear error naming file and line."""
+    p = tmp_path / f"{BBFLOP}.spice"
+    p.write_text(f"* x\n\n.subckt {BBFLOP} CLK D SET_B VGND VNB VPB VPWR Q Q_N\n.ends\n")
+    with pytest.raises(AlderError, match=re.escape(f"{p}:3:") + ".*RESET_B"):
+        standin.ports(BBFLOP, str(p))
+    with pytest.raises(AlderError, match="no stand-in"):
+        standin.write(str(tmp_path), MAJ)
+
+
 def test_views_record_bad(tmp_path, monkeypatch):
     bad = tmp_path / "views.json"
     bad.write_text('{"al_maj3_1": {}\n')
@@ -334,12 +414,12 @@ def test_views_record_bad(tmp_path, monkeypatch):
 # ---------------------------------------------------------------- rails
 def test_rails_fixed_pass(signoff, tmp_path):
     """Floorplan and final databases of the run: every rail one net, every row and
-    instance on its own nets, the 24 flops GROUND/POWER/GROUND."""
+    instance on its own nets, the 32 flops (24 + 8) GROUND/POWER/GROUND."""
     fp = rails.check(block.res("2_floorplan.odb"), str(tmp_path / "fp"), all_placed=False)
     assert fp.ok, "\n".join(fp.errors)
     fin = rails.check(block.res("6_final.odb"), str(tmp_path / "fin"), all_placed=True)
     assert fin.ok, "\n".join(fin.errors)
-    assert fin.counts["dh"] == 24 and [d[3] for d in fin.dh] == ["ok"] * 24
+    assert fin.counts["dh"] == 32 and [d[3] for d in fin.dh] == ["ok"] * 32
     assert {d[2] for d in fin.dh} == {"GROUND/POWER/GROUND"} and {d[1] for d in fin.dh} <= {"R0", "MX", "MY", "R180"}
     ys = sorted(fin.rails)
     assert all(len(fin.rails[y]) == 1 for y in ys)
@@ -409,6 +489,12 @@ RAIL_DAMAGE = {      # name: (Tcl, passes, an error must contain)
     "flop one site sideways": (f"shift [pick {FLOP}] 460 0", True, None),
     "flop one alder2h row up or down": (f"shift [pick {FLOP}] 0 5440", True, None),
     "hd cell two rows up or down, R0": (f"shift [pick {MUX}] 0 5440", True, None),
+    # the preset/clear flop likewise
+    "bb flop one unithd row up or down": (f"shift [pick {BBFLOP}] 0 2720", False, "on rail"),
+    "bb flop down 5 nm": (f"move [pick {BBFLOP}] 0 -5", False, "on no rail"),
+    "bb flop VPWR disconnected": (f"[[pick {BBFLOP}] findITerm VPWR] disconnect", False, "not connected"),
+    "bb flop flipped R0 to MX in place": (f"flip [pick {BBFLOP}] MX", True, None),
+    "bb flop one alder2h row up or down": (f"shift [pick {BBFLOP}] 0 5440", True, None),
 }
 
 
@@ -431,75 +517,114 @@ KINDS = {"setup": ("reg-to-reg setup", "library setup time", "rising edge-trigge
          "hold": ("reg-to-reg hold", "library hold time", "rising edge-triggered flip-flop"),
          "recovery": ("recovery", "library recovery time", "recovery check against rising-edge clock clk"),
          "removal": ("removal", "library removal time", "removal check against rising-edge clock clk")}
+# each flop cell: its instances in reports, and the input port driving each asynchronous control
+ENDS = {FLOP: (r"vote\[\d\]\.u_r\d", {"RESET_B": "rst_n"}),
+        BBFLOP: (r"shadow\[\d\]\.u_p", {"SET_B": "pre_n", "RESET_B": "clr_n"})}
 
 
-def _flop_line(rep, kind, what="checked at every"):
-    return _line(rep, f"STA: {KINDS[kind][0]} {what}")
+def _flop_line(rep, cell, kind, what="checked at every"):
+    return _line(rep, f"STA: {KINDS[kind][0]} {what} {cell}")
 
 
-def test_sta_flop_paths(signoff, tmp_path):
-    """OpenSTA reports reg-to-reg (setup, hold), recovery and removal paths ending
-    at every al_dfrbp2h_1, each with the library's check line and slack >= 0."""
+@pytest.mark.parametrize("cell", FLOPS)
+def test_sta_flop_paths(signoff, tmp_path, cell):
+    """OpenSTA reports reg-to-reg (setup, hold) paths ending at every flop of the
+    cell, and recovery and removal paths at each of its asynchronous controls
+    (al_dfbbp2h_1: SET_B and RESET_B, 8 each), each with the library's check line
+    and slack >= 0."""
     rep, wns, whs = _sta(block.res("6_final.sdc"), tmp_path, "flops")
     log = open(tmp_path / "flops" / "sta.log").read()
+    inst, ports = ENDS[cell]
     for kind, (what, libline, endline) in KINDS.items():
-        assert _flop_line(rep, kind).startswith("[PASS]"), "\n".join(rep.lines)
-        assert _flop_line(rep, kind, "slack through").startswith("[PASS]"), "\n".join(rep.lines)
-        part = log.split(f"== worst {kind} path through {FLOP}")[1].split("slack (")[0]
-        assert libline in part and re.search(r"Endpoint: vote\[\d\]\.u_r\d \(" + re.escape(endline), part), part
+        assert _flop_line(rep, cell, kind).startswith("[PASS]"), "\n".join(rep.lines)
+        assert _flop_line(rep, cell, kind, "slack through").startswith("[PASS]"), "\n".join(rep.lines)
+        part = log.split(f"== worst {kind} path through {cell}\n")[1].split("slack (")[0]
+        assert libline in part and re.search(r"Endpoint: " + inst + r" \(" + re.escape(endline), part), part
         if kind in ("setup", "hold"):
             assert re.search(r"Startpoint: vote\[\d\]\.u_r\d \(rising edge-triggered flip-flop", part), part
-        else:
-            assert "Startpoint: rst_n (input port" in part, part
-    print("flop slack (ns): " + ", ".join(f"{k} {v:.3f}" for k, v in rep.flop_slack.items()))
+            continue
+        assert re.search(r"Startpoint: (" + "|".join(ports.values()) + r") \(input port", part), part
+        for pin, port in ports.items():
+            rows = re.findall(rf"^FLOPPATH {kind} {kind} (\S+/{pin}) {cell} (\S+) port (\S+)$", log, re.M)
+            assert len({r[0] for r in rows}) == blockcfg.COUNT[cell] and {r[1] for r in rows} == {port}, rows
+            assert rep.flop_slack[(cell, kind, pin)] >= 0
+    print(f"{cell} slack (ns): " + ", ".join(f"{'/'.join(map(str, k[1:]))} {v:.3f}"
+                                              for k, v in rep.flop_slack.items() if k[0] == cell))
 
 
-def _flop_damage(kind, s, step):
-    """An SDC line moving the kind's worst flop slack s by -step (step > 0: fails)."""
+def _flop_damage(cell, kind, s, step, pin=None):
+    """An SDC line moving the worst slack s of the kind at the cell (at one control
+    pin, or at all of them) by -step (step > 0: fails)."""
     if kind == "setup":
         return f"set_clock_uncertainty -setup {s + step:.6f} [get_clocks clk]"
     if kind == "hold":
         return f"set_clock_uncertainty -hold {s + step:.6f} [get_clocks clk]"
+    ports = " ".join(p for k, p in ENDS[cell][1].items() if pin in (None, k))
     if kind == "recovery":
-        return f"set_input_delay {SPEC['input_delay_ns'] + s + step:.6f} -max -clock clk [get_ports rst_n]"
-    return f"set_input_delay {SPEC['input_delay_ns'] - s - step:.6f} -min -clock clk [get_ports rst_n]"
+        return f"set_input_delay {SPEC['input_delay_ns'] + s + step:.6f} -max -clock clk [get_ports {{{ports}}}]"
+    return f"set_input_delay {SPEC['input_delay_ns'] - s - step:.6f} -min -clock clk [get_ports {{{ports}}}]"
 
 
-@pytest.mark.parametrize("kind", list(KINDS))
-def test_sta_flop_slack_negative_fails(signoff, tmp_path, kind):
-    """The kind's worst flop slack pushed to -0.01 ns FAILS its slack check, +0.01 ns passes."""
+SLACK_DAMAGE = [(c, k, None) for c in FLOPS for k in KINDS] + \
+    [(BBFLOP, k, p) for k in ("recovery", "removal") for p in ("SET_B", "RESET_B")]
+
+
+@pytest.mark.parametrize("cell,kind,pin", SLACK_DAMAGE)
+def test_sta_flop_slack_negative_fails(signoff, tmp_path, cell, kind, pin):
+    """The kind's worst slack at the cell (at every control, or through one control's
+    port only) pushed to -0.01 ns FAILS its slack check, +0.01 ns passes."""
     rep, _, _ = _sta(block.res("6_final.sdc"), tmp_path, "real")
-    s = rep.flop_slack[kind]
+    s = rep.flop_slack[(cell, kind, pin) if pin else (cell, kind)]
     assert s > 0.02
+    others = {p: rep.flop_slack[(cell, kind, p)] for p in ENDS[cell][1] if pin and p != pin}
     for step, ok in ((0.01, False), (-0.01, True)):
-        bad = _damaged(tmp_path, _add(_flop_damage(kind, s, step)), f"{kind}{step}.sdc")
+        bad = _damaged(tmp_path, _add(_flop_damage(cell, kind, s, step, pin)), f"{kind}{step}.sdc")
         rep, _, _ = _sta(bad, tmp_path, f"{kind}{step}")
-        assert rep.flop_slack[kind] == pytest.approx(-step, abs=2e-3), "\n".join(rep.lines)
-        assert _flop_line(rep, kind, "slack through").startswith("[PASS]" if ok else "[FAIL]"), "\n".join(rep.lines)
+        assert rep.flop_slack[(cell, kind)] == pytest.approx(-step, abs=2e-3), "\n".join(rep.lines)
+        if pin:
+            assert rep.flop_slack[(cell, kind, pin)] == pytest.approx(-step, abs=2e-3), "\n".join(rep.lines)
+            for p, s0 in others.items():             # the other control's paths are untouched
+                assert rep.flop_slack[(cell, kind, p)] == pytest.approx(s0, abs=2e-3), "\n".join(rep.lines)
+        assert _flop_line(rep, cell, kind, "slack through").startswith("[PASS]" if ok else "[FAIL]"), \
+            "\n".join(rep.lines)
 
 
-def _drop_timing(text, timing_type):
-    """The Liberty text without the flop's timing groups of timing_type."""
+def _drop_timing(text, timing_type, pin=None):
+    """The Liberty text without the flop's timing groups of timing_type (under pin only)."""
     from libedit import _groups
-    spans = [s for s in _groups(text, r"timing \(\)") if f'timing_type : "{timing_type}"' in text[s[0]:s[1]]]
+    within = [(0, len(text))]
+    if pin:
+        within = _groups(text, r'pin \(\s*"?%s"?\s*\)' % pin)
+        assert len(within) == 1, pin
+    spans = [(a + s, a + e) for a, b in within for s, e in _groups(text[a:b], r"timing \(\)")
+             if f'timing_type : "{timing_type}"' in text[a + s:a + e]]
     assert spans, timing_type
     for a, b in reversed(spans):
         text = text[:a] + text[b:]
     return text
 
 
-@pytest.mark.parametrize("kind,timing_type", [("setup", "setup_rising"), ("recovery", "recovery_rising"),
-                                              ("removal", "removal_rising")])
-def test_sta_flop_kind_missing_fails(signoff, tmp_path, kind, timing_type):
-    """Our flop's Liberty without its setup / recovery / removal arcs: that kind is no
-    longer checked at the flops, and its check FAILS."""
-    lib = _damaged(tmp_path, lambda t: _drop_timing(t, timing_type), "flop.lib", src=_flop_tt())
-    libs = [(c, lib if p == _flop_tt() else p) for c, p in block.tt_libs()]
+DROPS = [(FLOP, "setup", "setup_rising", None), (FLOP, "recovery", "recovery_rising", None),
+         (FLOP, "removal", "removal_rising", None),
+         (BBFLOP, "setup", "setup_rising", None), (BBFLOP, "recovery", "recovery_rising", None),
+         (BBFLOP, "removal", "removal_rising", None),
+         (BBFLOP, "recovery", "recovery_rising", "SET_B"), (BBFLOP, "removal", "removal_rising", "SET_B"),
+         (BBFLOP, "recovery", "recovery_rising", "RESET_B"), (BBFLOP, "removal", "removal_rising", "RESET_B")]
+
+
+@pytest.mark.parametrize("cell,kind,timing_type,pin", DROPS)
+def test_sta_flop_kind_missing_fails(signoff, tmp_path, cell, kind, timing_type, pin):
+    """A flop's Liberty without its setup / recovery / removal arcs (or without those
+    of one control pin): that kind is no longer checked at every flop of the cell,
+    and its check FAILS; the other kinds and the other cell still pass."""
+    lib = _damaged(tmp_path, lambda t: _drop_timing(t, timing_type, pin), "flop.lib", src=_flop_tt(cell))
+    libs = [(c, lib if p == _flop_tt(cell) else p) for c, p in block.tt_libs()]
     rep = block.Report()
     block.check_sta(rep, workdir=str(tmp_path / "sta"), libs=libs)
-    assert _flop_line(rep, kind).startswith("[FAIL]"), "\n".join(rep.lines)
-    others = [k for k in KINDS if k != kind and not (kind == "setup" and k == "hold")]
-    assert all(_flop_line(rep, k).startswith("[PASS]") for k in others), "\n".join(rep.lines)
+    assert _flop_line(rep, cell, kind).startswith("[FAIL]"), "\n".join(rep.lines)
+    others = [(c, k) for c in FLOPS for k in KINDS
+              if (c, k) != (cell, kind) and not (c == cell and kind == "setup" and k == "hold")]
+    assert all(_flop_line(rep, c, k).startswith("[PASS]") for c, k in others), "\n".join(rep.lines)
 
 
 def test_missing_view_fails_and_keeps_results(signoff, monkeypatch):
@@ -521,6 +646,12 @@ FLOW_DAMAGE = {
     "a flop of ours missing": (lambda t: re.sub(r" al_dfrbp2h_1 \\vote\[7\]\.u_r2 .*?;\n", "", t, flags=re.S),
                                f"flow: {FLOP} instances"),
     "a flop of ours renamed": (lambda t: t.replace(r"\vote[7].u_r2 ", r"\vote[7].u_r3 "), f"flow: {FLOP} instances"),
+    "a preset/clear flop missing": (lambda t: re.sub(r" al_dfbbp2h_1 \\shadow\[3\]\.u_p .*?;\n", "", t, flags=re.S),
+                                    f"flow: {BBFLOP} instances"),
+    "a preset/clear flop renamed": (lambda t: t.replace(r"\shadow[3].u_p ", r"\shadow[3].u_q "),
+                                    f"flow: {BBFLOP} instances"),
+    "a voter replaced by a preset/clear flop": (lambda t: re.sub(r" al_maj3_1 (\\vote\[0\]\.u_maj )", r" al_dfbbp2h_1 \1",
+                                                                  t), f"flow: {MAJ} instances"),
 }
 
 

@@ -106,19 +106,22 @@ make block
 `make block` runs OpenROAD-flow-scripts from scratch in `build/block`
 (`block/config.mk`) on `al_tmr_reg`: 24 hand-instanced `al_dfrbp2h_1` on
 double-height `alder2h` rows (`ADDITIONAL_SITES`; the site is declared in the
-flop's LEF) and 8 `al_maj3_1` voters, then signs it off (`alder/block.py`):
+flops' LEFs) and 8 `al_maj3_1` voters, plus a shadow of the voted value in 8
+hand-instanced `al_dfbbp2h_1` (preset from port `pre_n`, clear from `clr_n`),
+then signs it off (`alder/block.py`):
 the rail check (`block/rails.tcl`) on the floorplan and final databases, route
 and antenna, GDS merge, KLayout and Magic DRC of the merged GDS, Magic +
 netgen LVS against our hand schematics (no black boxes), constraints against
 `block/spec.json`, and OpenSTA with reg-to-reg, recovery and removal paths
-through every flop.  pdngen as installed puts VDD on the VGND rails between
+through every flop (recovery and removal at each control: `RESET_B`, and
+`SET_B` of `al_dfbbp2h_1`).  pdngen as installed puts VDD on the VGND rails between
 `alder2h` rows; `block/scripts/pre_pdn.tcl` and `post_pdn.tcl` hide those
 rows from it, and the rail check fails on the unfixed PDN (tested).  The
 block uses the committed views (`views/<cell>/`, `build/<cell>/<cell>.gds`);
 for development only, `ALDER_BLOCK_STANDIN=1 python3 -m alder.block` (or a
-list of kinds, e.g. `=lib`; pytest of `tests/test_block.py` reads the same
-variable) swaps in the flop's generated stand-ins (`alder/standin.py`), and
-the run then fails its views check.
+list of cells, kinds or cell:kind, e.g. `=al_dfbbp2h_1` or `=lib`; pytest of
+`tests/test_block.py` reads the same variable) swaps in our flops' generated
+stand-ins (`alder/standin.py`), and the run then fails its views check.
 
 ## Adding a cell
 
