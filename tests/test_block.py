@@ -403,6 +403,17 @@ def test_standin_ports_bad(tmp_path):
         standin.write(str(tmp_path), MAJ)
 
 
+def test_block_uses_every_cell():
+    """The block instances every cell of the library (cells/<cell>/, README), each
+    with its hand instances in block/src/al_tmr_reg.v."""
+    cells = sorted(d for d in os.listdir(os.path.join(blockcfg.ROOT, "cells"))
+                   if os.path.isfile(os.path.join(blockcfg.ROOT, "cells", d, d + ".spice")))
+    assert sorted(blockcfg.COUNT) == cells
+    src = open(os.path.join(blockcfg.BLOCK, "src", "al_tmr_reg.v")).read()
+    for c in cells:
+        assert re.search(rf"^\s*{c} u_\w+ \(", src, re.M), c
+
+
 def test_views_record_bad(tmp_path, monkeypatch):
     bad = tmp_path / "views.json"
     bad.write_text('{"al_maj3_1": {}\n')
