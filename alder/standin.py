@@ -6,9 +6,11 @@ a block run on them FAILS its 'views' check.
     views(choice)       -> the block's views with the chosen ones replaced
     choice(text)        -> {cell: kinds} from ALDER_BLOCK_STANDIN
 
-  al_dfrbp2h_1  11 sites, the kit's dfrbp_1 values (clear RESET_B)
-  al_dfbbp2h_1  12 sites, the kit's dfbbp_1 values (clear RESET_B, preset
-                SET_B, both low: IQ = 1, IQ_N = 0, set wins as in our model)
+  al_dfrbp2h_1  the kit's dfrbp_1 values (clear RESET_B)
+  al_dfbbp2h_1  the kit's dfbbp_1 values (clear RESET_B, preset SET_B, both
+                low: IQ = 1, IQ_N = 0, set wins as in our model)
+  each as wide as its layout script's SITES (cells/<cell>/<cell>.py; the
+  table's width if the script names none)
 
   lef    SITE alder2h (0.46 x 5.44, SYMMETRY Y) and the MACRO, sites x 0.46 by 5.44:
          met1 rails VGND at y = 0 and 5.44, VPWR at 2.72 (0.48 wide, ABUTMENT),
@@ -30,7 +32,7 @@ from alder.rules import R, L
 
 SITE = "alder2h"
 LOW, HIGH = (0.85, 1.55), (3.89, 4.59)          # pin y ranges: lower and upper half
-# cell: (sites, the kit's peer, signal pins (name, direction, site column k: x = 0.23 + 0.46k, y range))
+# cell: (sites if the layout script names none, the kit's peer, signal pins (name, direction, site column k: x = 0.23 + 0.46k, y range))
 CELLS = {
     "al_dfrbp2h_1": (11, "sky130_fd_sc_hd__dfrbp_1",
                      [("CLK", "INPUT", 1, LOW), ("D", "INPUT", 3, LOW), ("RESET_B", "INPUT", 5, LOW),
@@ -50,10 +52,23 @@ def _cell(cell):
     return CELLS[cell]
 
 
+def sites(cell):
+    """The cell's width in sites: SITES of its layout script, else the table's."""
+    path = os.path.join(ROOT, "cells", cell, cell + ".py")
+    text = open(path).read() if os.path.isfile(path) else ""
+    m = re.search(r"^SITES\s*=\s*(\d+)\s*$", text, re.M)
+    n = int(m.group(1)) if m else _cell(cell)[0]
+    if n <= max(k for _, _, k, _ in _cell(cell)[2]):
+        line = text[:m.start()].count("\n") + 1 if m else 1
+        raise AlderError(f"{path}:{line}: SITES = {n} leaves no room for the stand-in's pins")
+    return n
+
+
 def _geom(cell):
-    sites, _, pins = _cell(cell)
+    _, _, pins = _cell(cell)
+    sites_ = sites(cell)
     sw, sh = R("site.width"), R("site.height")
-    w, h = round(sites * sw, 3), round(2 * sh, 3)
+    w, h = round(sites_ * sw, 3), round(2 * sh, 3)
     rw, li = R("rail.width") / 2, R("rail.li") / 2
     nb, ext = R("nwell.bottom"), R("nwell.ext")
     rails = [("VGND", 0.0), ("VPWR", sh), ("VGND", h)]

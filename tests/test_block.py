@@ -365,14 +365,16 @@ def test_standin_choice_bad(text):
 
 
 def test_standin_bbflop(tmp_path):
-    """The preset/clear flop's stand-in: 12 sites on alder2h with every pin of its
+    """The preset/clear flop's stand-in: its script's sites on alder2h with every pin of its
     schematic, the kit's dfbbp_1 Liberty values (ff with clear RESET_B, preset SET_B,
     set wins; recovery/removal at both controls), a GDS with every pin labelled and
     an empty subcircuit with the schematic's ports."""
     import klayout.db as db
     s = standin.write(str(tmp_path), BBFLOP)
     lef = open(s["lef"]).read()
-    assert "SITE alder2h" in lef and f"MACRO {BBFLOP}" in lef and "SIZE 5.520 BY 5.440 ;" in lef
+    w = round(standin.sites(BBFLOP) * 0.46, 3)            # as wide as the layout script says
+    assert standin.sites(BBFLOP) >= 12 and standin.sites(FLOP) == 11
+    assert "SITE alder2h" in lef and f"MACRO {BBFLOP}" in lef and f"SIZE {w:.3f} BY 5.440 ;" in lef
     for p in ("CLK", "D", "SET_B", "RESET_B", "Q", "Q_N", "VGND", "VPWR", "VPB", "VNB"):
         assert f"  PIN {p}\n" in lef, p
     lib = open(s["lib"]).read()
@@ -387,7 +389,7 @@ def test_standin_bbflop(tmp_path):
     top = ly.top_cell()
     from alder.rules import L
     pr = top.dbbox_per_layer(ly.find_layer(*L("prBoundary")))
-    assert top.name == BBFLOP and (pr.width(), pr.height()) == pytest.approx((5.52, 5.44), abs=1e-9)
+    assert top.name == BBFLOP and (pr.width(), pr.height()) == pytest.approx((w, 5.44), abs=1e-9)
     labels = {sh.text.string for li in ly.layer_indexes() for sh in top.shapes(li).each() if sh.is_text()}
     assert labels == {"CLK", "D", "SET_B", "RESET_B", "Q", "Q_N", "VGND", "VPWR", "VPB", "VNB"}
     assert open(s["spice"]).read().splitlines()[1] == f".subckt {BBFLOP} CLK D SET_B RESET_B VGND VNB VPB VPWR Q Q_N"
@@ -412,6 +414,22 @@ def test_block_uses_every_cell():
     src = open(os.path.join(blockcfg.BLOCK, "src", "al_tmr_reg.v")).read()
     for c in cells:
         assert re.search(rf"^\s*{c} u_\w+ \(", src, re.M), c
+
+
+@pytest.mark.parametrize("n,ok", [(9, False), (10, True)])
+def test_standin_sites_from_script(tmp_path, monkeypatch, n, ok):
+    """The stand-in is as wide as the layout script's SITES; too narrow for its pins
+    (the last pin column is 9) is a clear error naming the script."""
+    d = tmp_path / "cells" / BBFLOP
+    d.mkdir(parents=True)
+    (d / f"{BBFLOP}.py").write_text(f"NAME = '{BBFLOP}'\nSITES = {n}\n")
+    monkeypatch.setattr(standin, "ROOT", str(tmp_path))
+    if ok:
+        assert standin.sites(BBFLOP) == n
+        assert f"SIZE {n * 0.46:.3f} BY 5.440" in open(standin.lef(str(tmp_path / "x.lef"), BBFLOP)).read()
+    else:
+        with pytest.raises(AlderError, match=re.escape(str(d / f"{BBFLOP}.py")) + ":2: SITES = 9"):
+            standin.sites(BBFLOP)
 
 
 def test_views_record_bad(tmp_path, monkeypatch):
