@@ -40,18 +40,18 @@ module al_dfbbp2h_1 (
     // each output's tables (middle index of each axis); timing checks at the middle
     // index of their own tables.  iverilog -gspecify applies the path delays only.
     specify
-        (posedge CLK => (Q +: D)) = (0.278, 0.301);
-        (posedge CLK => (Q_N -: D)) = (0.374, 0.268);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.235);
-        (negedge RESET_B => (Q_N -: RESET_B)) = (0.306);
-        (negedge SET_B => (Q -: SET_B)) = (0.278);
-        (negedge SET_B => (Q_N +: SET_B)) = (0.207);
-        $setuphold(posedge CLK, posedge D, 0.084, -0.069);
-        $setuphold(posedge CLK, negedge D, 0.234, -0.164);
-        $recrem(posedge RESET_B, posedge CLK, -0.092, 0.413);
-        $recrem(posedge SET_B, posedge CLK, -0.058, 0.095);
-        $setuphold(posedge SET_B, posedge RESET_B, 0.050, 0.023);
-        $setuphold(posedge RESET_B, posedge SET_B, 0.023, 0.050);
+        (posedge CLK => (Q +: D)) = (0.506, 0.489);
+        (posedge CLK => (Q_N -: D)) = (0.591, 0.504);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.369);
+        (negedge RESET_B => (Q_N -: RESET_B)) = (0.466);
+        (negedge SET_B => (Q -: SET_B)) = (0.372);
+        (negedge SET_B => (Q_N +: SET_B)) = (0.291);
+        $setuphold(posedge CLK, posedge D, 0.107, -0.075);
+        $setuphold(posedge CLK, negedge D, 0.257, -0.142);
+        $recrem(posedge RESET_B, posedge CLK, -0.294, 0.560);
+        $recrem(posedge SET_B, posedge CLK, -0.125, 0.175);
+        $setuphold(posedge SET_B, posedge RESET_B, 0.157, 0.038);
+        $setuphold(posedge RESET_B, posedge SET_B, 0.038, 0.157);
         $width(posedge CLK, 0.833);
         $width(negedge CLK, 0.833);
         $width(negedge RESET_B, 0.833);

@@ -1,6 +1,8 @@
 # al_dfbbp2h_1
 
-*No layout yet: size as declared in the layout script; figures from a development netlist.*
+![layout of al_dfbbp2h_1](../../build/al_dfbbp2h_1/al_dfbbp2h_1.png)
+
+*Layout rendered at build time from `build/al_dfbbp2h_1/al_dfbbp2h_1.gds` (`make CELL=al_dfbbp2h_1 datasheet`).*
 
 ## Function
 
@@ -10,10 +12,10 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `!SET_B` 
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0013309389 |
-| D | input | 0.0010464389 |
-| SET_B | input | 0.0038269528 |
-| RESET_B | input | 0.0021956389 |
+| CLK | input | 0.0018596528 |
+| D | input | 0.0014871917 |
+| SET_B | input | 0.0045385389 |
+| RESET_B | input | 0.0030025222 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -23,8 +25,9 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `!SET_B` 
 
 | cell | sites | width x height (um) |
 |---|---|---|
-| al_dfbbp2h_1 | 12 | 5.52 x 5.44 |
+| al_dfbbp2h_1 | 13 | 5.98 x 5.44 |
 | sky130_fd_sc_hd__dfbbp_1 (kit LEF) | 26 | 11.96 x 2.72 |
+| sky130_fd_sc_hd__dfrbp_1 (kit LEF) | 23 | 10.58 x 2.72 |
 
 ## Transistors (schematic)
 
@@ -43,61 +46,61 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 
 | figure | unit | al_dfbbp2h_1 | sky130_fd_sc_hd__dfbbp_1 | ours/kit |
 |---|---|---|---|---|
-| CLK->Q cell_rise | ns | 0.2782 | 0.5633 | 0.49 |
-| CLK->Q cell_fall | ns | 0.3007 | 0.4850 | 0.62 |
-| CLK->Q rise_transition | ns | 0.1220 | 0.0945 | 1.29 |
-| CLK->Q fall_transition | ns | 0.0729 | 0.0546 | 1.34 |
-| RESET_B->Q cell_fall (clear) | ns | 0.2354 | 0.3859 | 0.61 |
-| SET_B->Q cell_rise (preset) | ns | 0.2778 | 0.4369 | 0.64 |
-| CLK->Q_N cell_rise | ns | 0.3741 | 0.4592 | 0.81 |
-| CLK->Q_N cell_fall | ns | 0.2682 | 0.4994 | 0.54 |
-| CLK->Q_N rise_transition | ns | 0.1510 | 0.1093 | 1.38 |
-| CLK->Q_N fall_transition | ns | 0.0635 | 0.0840 | 0.76 |
-| RESET_B->Q_N cell_rise (preset) | ns | 0.3058 | 0.3622 | 0.84 |
-| SET_B->Q_N cell_fall (clear) | ns | 0.2073 | 0.3759 | 0.55 |
-| setup D rise [0][0] | ns | 0.0462 | 0.0716 | 0.65 |
-| setup D rise [1][1] | ns | 0.0842 | 0.1058 | 0.80 |
-| setup D fall [0][0] | ns | 0.1453 | 0.1705 | 0.85 |
-| setup D fall [1][1] | ns | 0.2341 | 0.2498 | 0.94 |
-| hold D rise [0][0] | ns | -0.0246 | -0.0468 | 0.53 |
-| hold D rise [1][1] | ns | -0.0685 | -0.0859 | 0.80 |
-| hold D fall [0][0] | ns | -0.0657 | -0.0859 | 0.76 |
-| hold D fall [1][1] | ns | -0.1636 | -0.1848 | 0.89 |
-| recovery RESET_B [0][0] | ns | -0.1034 | 0.0643 | - |
-| recovery RESET_B [1][1] | ns | -0.0916 | 0.0679 | - |
-| removal RESET_B [0][0] | ns | 0.1781 | -0.0383 | - |
-| removal RESET_B [1][1] | ns | 0.4127 | -0.0419 | - |
-| recovery SET_B [0][0] | ns | -0.0369 | -0.0395 | 0.93 |
-| recovery SET_B [1][1] | ns | -0.0575 | -0.0737 | 0.78 |
-| removal SET_B [0][0] | ns | 0.0522 | 0.1167 | 0.45 |
-| removal SET_B [1][1] | ns | 0.0946 | 0.1656 | 0.57 |
-| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0104 | -0.1042 | - |
-| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.0496 | -0.1677 | - |
-| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0124 | 0.1375 | 0.09 |
-| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.0232 | 0.2144 | 0.11 |
-| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0124 | 0.1375 | 0.09 |
-| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.0232 | 0.2144 | 0.11 |
-| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0104 | -0.1042 | - |
-| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.0496 | -0.1677 | - |
-| min pulse width CLK high [0] | ns | 0.0821 | 0.2093 | 0.39 |
+| CLK->Q cell_rise | ns | 0.5058 | 0.5633 | 0.90 |
+| CLK->Q cell_fall | ns | 0.4891 | 0.4850 | 1.01 |
+| CLK->Q rise_transition | ns | 0.1892 | 0.0945 | 2.00 |
+| CLK->Q fall_transition | ns | 0.1190 | 0.0546 | 2.18 |
+| RESET_B->Q cell_fall (clear) | ns | 0.3689 | 0.3859 | 0.96 |
+| SET_B->Q cell_rise (preset) | ns | 0.3718 | 0.4369 | 0.85 |
+| CLK->Q_N cell_rise | ns | 0.5908 | 0.4592 | 1.29 |
+| CLK->Q_N cell_fall | ns | 0.5042 | 0.4994 | 1.01 |
+| CLK->Q_N rise_transition | ns | 0.1820 | 0.1093 | 1.66 |
+| CLK->Q_N fall_transition | ns | 0.0771 | 0.0840 | 0.92 |
+| RESET_B->Q_N cell_rise (preset) | ns | 0.4663 | 0.3622 | 1.29 |
+| SET_B->Q_N cell_fall (clear) | ns | 0.2914 | 0.3759 | 0.78 |
+| setup D rise [0][0] | ns | 0.0925 | 0.0716 | 1.29 |
+| setup D rise [1][1] | ns | 0.1067 | 0.1058 | 1.01 |
+| setup D fall [0][0] | ns | 0.2114 | 0.1705 | 1.24 |
+| setup D fall [1][1] | ns | 0.2567 | 0.2498 | 1.03 |
+| hold D rise [0][0] | ns | -0.0409 | -0.0468 | 0.87 |
+| hold D rise [1][1] | ns | -0.0746 | -0.0859 | 0.87 |
+| hold D fall [0][0] | ns | -0.0762 | -0.0859 | 0.89 |
+| hold D fall [1][1] | ns | -0.1421 | -0.1848 | 0.77 |
+| recovery RESET_B [0][0] | ns | -0.2378 | 0.0643 | - |
+| recovery RESET_B [1][1] | ns | -0.2943 | 0.0679 | - |
+| removal RESET_B [0][0] | ns | 0.3072 | -0.0383 | - |
+| removal RESET_B [1][1] | ns | 0.5604 | -0.0419 | - |
+| recovery SET_B [0][0] | ns | -0.0874 | -0.0395 | 2.21 |
+| recovery SET_B [1][1] | ns | -0.1251 | -0.0737 | 1.70 |
+| removal SET_B [0][0] | ns | 0.1263 | 0.1167 | 1.08 |
+| removal SET_B [1][1] | ns | 0.1754 | 0.1656 | 1.06 |
+| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0515 | -0.1042 | - |
+| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.1572 | -0.1677 | - |
+| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0192 | 0.1375 | 0.14 |
+| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.0380 | 0.2144 | 0.18 |
+| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0192 | 0.1375 | 0.14 |
+| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.0380 | 0.2144 | 0.18 |
+| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0515 | -0.1042 | - |
+| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.1572 | -0.1677 | - |
+| min pulse width CLK high [0] | ns | 0.1924 | 0.2093 | 0.92 |
 | min pulse width CLK high [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width CLK low [0] | ns | 0.2056 | 0.2697 | 0.76 |
+| min pulse width CLK low [0] | ns | 0.3736 | 0.2697 | 1.38 |
 | min pulse width CLK low [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width RESET_B low [0] | ns | 0.1915 | 0.2181 | 0.88 |
+| min pulse width RESET_B low [0] | ns | 0.3326 | 0.2181 | 1.52 |
 | min pulse width RESET_B low [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width SET_B low [0] | ns | 0.1656 | 0.2522 | 0.66 |
+| min pulse width SET_B low [0] | ns | 0.3326 | 0.2522 | 1.32 |
 | min pulse width SET_B low [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| CLK capacitance | pF | 0.0013 | 0.0018 | 0.74 |
-| D capacitance | pF | 0.0010 | 0.0016 | 0.66 |
-| RESET_B capacitance | pF | 0.0022 | 0.0016 | 1.37 |
-| SET_B capacitance | pF | 0.0038 | 0.0034 | 1.11 |
-| CLK pin rise_power (output still) | pJ | 0.0064 | 0.0275 | - |
-| CLK pin fall_power (output still) | pJ | 0.0107 | 0.0226 | - |
-| CLK->Q rise_power | pJ | 0.0303 | 0.0123 | - |
-| CLK->Q fall_power | pJ | 0.0013 | 0.0113 | - |
-| Q max_capacitance | pF | 0.1406 | 0.1685 | 0.83 |
-| Q_N max_capacitance | pF | 0.0912 | 0.1538 | 0.59 |
-| cell_leakage_power | nW | 0.0173 | 0.0136 | 1.28 |
+| CLK capacitance | pF | 0.0019 | 0.0018 | 1.04 |
+| D capacitance | pF | 0.0015 | 0.0016 | 0.93 |
+| RESET_B capacitance | pF | 0.0030 | 0.0016 | 1.88 |
+| SET_B capacitance | pF | 0.0045 | 0.0034 | 1.32 |
+| CLK pin rise_power (output still) | pJ | 0.0160 | 0.0275 | - |
+| CLK pin fall_power (output still) | pJ | 0.0204 | 0.0226 | - |
+| CLK->Q rise_power | pJ | 0.0456 | 0.0123 | - |
+| CLK->Q fall_power | pJ | 0.0149 | 0.0113 | - |
+| Q max_capacitance | pF | 0.1104 | 0.1685 | 0.66 |
+| Q_N max_capacitance | pF | 0.0807 | 0.1538 | 0.52 |
+| cell_leakage_power | nW | 0.0164 | 0.0136 | 1.21 |
 
 ## Timing, energy and leakage, ss, 1.60 V, 100 C
 
@@ -107,60 +110,72 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 
 | figure | unit | al_dfbbp2h_1 | sky130_fd_sc_hd__dfbbp_1 | ours/kit |
 |---|---|---|---|---|
-| CLK->Q cell_rise | ns | 0.5045 | 1.1265 | 0.45 |
-| CLK->Q cell_fall | ns | 0.5466 | 1.0303 | 0.53 |
-| CLK->Q rise_transition | ns | 0.2274 | 0.2080 | 1.09 |
-| CLK->Q fall_transition | ns | 0.1513 | 0.1379 | 1.10 |
-| RESET_B->Q cell_fall (clear) | ns | 0.4315 | 0.7881 | 0.55 |
-| SET_B->Q cell_rise (preset) | ns | 0.5125 | 0.9274 | 0.55 |
-| CLK->Q_N cell_rise | ns | 0.6888 | 0.9648 | 0.71 |
-| CLK->Q_N cell_fall | ns | 0.4993 | 1.0254 | 0.49 |
-| CLK->Q_N rise_transition | ns | 0.3145 | 0.2362 | 1.33 |
-| CLK->Q_N fall_transition | ns | 0.1535 | 0.1866 | 0.82 |
-| RESET_B->Q_N cell_rise (preset) | ns | 0.5692 | 0.7251 | 0.79 |
-| SET_B->Q_N cell_fall (clear) | ns | 0.4039 | 0.8517 | 0.47 |
-| setup D rise [0][0] | ns | 0.0827 | 0.1485 | 0.56 |
-| setup D rise [1][1] | ns | 0.2646 | 0.3389 | 0.78 |
-| setup D fall [0][0] | ns | 0.2489 | 0.3993 | 0.62 |
-| setup D fall [1][1] | ns | 0.7107 | 0.6667 | 1.07 |
-| hold D rise [0][0] | ns | -0.0429 | -0.1060 | 0.40 |
-| hold D rise [1][1] | ns | -0.2345 | -0.2928 | 0.80 |
-| hold D fall [0][0] | ns | -0.0927 | -0.2049 | 0.45 |
-| hold D fall [1][1] | ns | -0.5726 | -0.5601 | 1.02 |
-| recovery RESET_B [0][0] | ns | -0.1723 | 0.1082 | - |
-| recovery RESET_B [1][1] | ns | -0.0540 | 0.1137 | - |
-| removal RESET_B [0][0] | ns | 0.2904 | -0.0493 | - |
-| removal RESET_B [1][1] | ns | 1.3797 | -0.0438 | - |
-| recovery SET_B [0][0] | ns | -0.0576 | -0.0786 | 0.73 |
-| recovery SET_B [1][1] | ns | -0.1177 | -0.1976 | 0.60 |
-| removal SET_B [0][0] | ns | 0.0990 | 0.2364 | 0.42 |
-| removal SET_B [1][1] | ns | 0.3567 | 0.4799 | 0.74 |
-| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0157 | -0.2342 | - |
-| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.1903 | -0.5345 | - |
-| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0440 | 0.3133 | 0.14 |
-| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.3992 | 0.6886 | 0.58 |
-| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0440 | 0.3133 | 0.14 |
-| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.3992 | 0.6886 | 0.58 |
-| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0157 | -0.2342 | - |
-| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.1903 | -0.5345 | - |
-| min pulse width CLK high [0] | ns | 0.1387 | 0.4346 | 0.32 |
+| CLK->Q cell_rise | ns | 0.8730 | 1.1265 | 0.77 |
+| CLK->Q cell_fall | ns | 0.8340 | 1.0303 | 0.81 |
+| CLK->Q rise_transition | ns | 0.3275 | 0.2080 | 1.58 |
+| CLK->Q fall_transition | ns | 0.2383 | 0.1379 | 1.73 |
+| RESET_B->Q cell_fall (clear) | ns | 0.6621 | 0.7881 | 0.84 |
+| SET_B->Q cell_rise (preset) | ns | 0.7489 | 0.9274 | 0.81 |
+| CLK->Q_N cell_rise | ns | 1.0147 | 0.9648 | 1.05 |
+| CLK->Q_N cell_fall | ns | 0.8806 | 1.0254 | 0.86 |
+| CLK->Q_N rise_transition | ns | 0.3617 | 0.2362 | 1.53 |
+| CLK->Q_N fall_transition | ns | 0.1709 | 0.1866 | 0.92 |
+| RESET_B->Q_N cell_rise (preset) | ns | 0.8312 | 0.7251 | 1.15 |
+| SET_B->Q_N cell_fall (clear) | ns | 0.5488 | 0.8517 | 0.64 |
+| setup D rise [0][0] | ns | 0.1518 | 0.1485 | 1.02 |
+| setup D rise [1][1] | ns | 0.3036 | 0.3389 | 0.90 |
+| setup D fall [0][0] | ns | 0.3680 | 0.3993 | 0.92 |
+| setup D fall [1][1] | ns | 0.7160 | 0.6667 | 1.07 |
+| hold D rise [0][0] | ns | -0.0717 | -0.1060 | 0.68 |
+| hold D rise [1][1] | ns | -0.2381 | -0.2928 | 0.81 |
+| hold D fall [0][0] | ns | -0.1067 | -0.2049 | 0.52 |
+| hold D fall [1][1] | ns | -0.4929 | -0.5601 | 0.88 |
+| recovery RESET_B [0][0] | ns | -0.3860 | 0.1082 | - |
+| recovery RESET_B [1][1] | ns | -0.4929 | 0.1137 | - |
+| removal RESET_B [0][0] | ns | 0.4986 | -0.0493 | - |
+| removal RESET_B [1][1] | ns | 1.7815 | -0.0438 | - |
+| recovery SET_B [0][0] | ns | -0.1382 | -0.0786 | 1.76 |
+| recovery SET_B [1][1] | ns | -0.2664 | -0.1976 | 1.35 |
+| removal SET_B [0][0] | ns | 0.2401 | 0.2364 | 1.02 |
+| removal SET_B [1][1] | ns | 0.5284 | 0.4799 | 1.10 |
+| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0510 | -0.2342 | - |
+| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.3018 | -0.5345 | - |
+| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0785 | 0.3133 | 0.25 |
+| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.5018 | 0.6886 | 0.73 |
+| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0785 | 0.3133 | 0.25 |
+| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.5018 | 0.6886 | 0.73 |
+| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0510 | -0.2342 | - |
+| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.3018 | -0.5345 | - |
+| min pulse width CLK high [0] | ns | 0.3243 | 0.4346 | 0.75 |
 | min pulse width CLK high [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width CLK low [0] | ns | 0.3404 | 0.3423 | 0.99 |
+| min pulse width CLK low [0] | ns | 0.6246 | 0.3423 | 1.82 |
 | min pulse width CLK low [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width RESET_B low [0] | ns | 0.2935 | 0.4379 | 0.67 |
+| min pulse width RESET_B low [0] | ns | 0.5123 | 0.4379 | 1.17 |
 | min pulse width RESET_B low [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width SET_B low [0] | ns | 0.2642 | 0.5301 | 0.50 |
+| min pulse width SET_B low [0] | ns | 0.5303 | 0.5301 | 1.00 |
 | min pulse width SET_B low [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| CLK capacitance | pF | 0.0013 | 0.0017 | 0.77 |
-| D capacitance | pF | 0.0010 | 0.0015 | 0.68 |
-| RESET_B capacitance | pF | 0.0021 | 0.0015 | 1.36 |
-| SET_B capacitance | pF | 0.0037 | 0.0032 | 1.15 |
-| CLK pin rise_power (output still) | pJ | 0.0049 | 0.0183 | - |
-| CLK pin fall_power (output still) | pJ | 0.0083 | 0.0166 | - |
-| CLK->Q rise_power | pJ | 0.0293 | 0.0119 | - |
-| CLK->Q fall_power | pJ | -0.0045 | 0.0112 | - |
-| Q max_capacitance | pF | 0.1022 | 0.1071 | 0.95 |
-| Q_N max_capacitance | pF | 0.0635 | 0.0989 | 0.64 |
-| cell_leakage_power | nW | 0.0116 | 21.8809 | 0.00 |
+| CLK capacitance | pF | 0.0018 | 0.0017 | 1.09 |
+| D capacitance | pF | 0.0014 | 0.0015 | 0.97 |
+| RESET_B capacitance | pF | 0.0029 | 0.0015 | 1.90 |
+| SET_B capacitance | pF | 0.0044 | 0.0032 | 1.37 |
+| CLK pin rise_power (output still) | pJ | 0.0127 | 0.0183 | - |
+| CLK pin fall_power (output still) | pJ | 0.0161 | 0.0166 | - |
+| CLK->Q rise_power | pJ | 0.0418 | 0.0119 | - |
+| CLK->Q fall_power | pJ | 0.0067 | 0.0112 | - |
+| Q max_capacitance | pF | 0.0814 | 0.1071 | 0.76 |
+| Q_N max_capacitance | pF | 0.0574 | 0.0989 | 0.58 |
+| cell_leakage_power | nW | 0.0322 | 21.8809 | 0.00 |
+
+## Single-event upset, tt, 1.80 V, 25 C
+
+Critical charge of the weakest storage net and the weakest clock net, double-exponential strike 5/100 ps
+(every net, both clock phases and stored values: `al_dfbbp2h_1.strike.md`, `make CELL=al_dfbbp2h_1 strike`);
+phase H: clock held after its edge, L: clock back; in/out: the strike's current into or out of the net.
+
+| netlist | worst storage net | Qcrit (fC) | worst clock net | Qcrit (fC) |
+|---|---|---|---|---|
+| al_dfbbp2h_1 | n12 (L, stores 1, out) | 10.68 | ckb (L, stores 1, out) | 24.72 |
+| sky130_fd_sc_hd__dfrtp_1 (kit netlist) | a_1217_47 (L, stores 1, out) | 7.43 | a_27_47 (L, stores 1, out) | 17.44 |
+| sky130_fd_sc_hd__dfrtp_1 (our R+C extraction) | a_1217_47 (L, stores 1, out) | 10.45 | a_27_47 (L, stores 1, out) | 26.04 |
 
 Views: `views/al_dfbbp2h_1/` (LEF, Liberty tt and ss, Verilog with specify). Generated by `make CELL=al_dfbbp2h_1 datasheet`; do not edit.
