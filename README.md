@@ -153,11 +153,17 @@ stand-ins (`alder/standin.py`), and the run then fails its views check.
 A new cell needs `cells/<cell>/<cell>.spice`, `<cell>.py`, `<cell>.v` and
 `tests/cases/<cell>.stim`; then `make CELL=<cell> views` writes its views.
 A flop needs nothing more: its storage element (clock, edge, data, asynchronous
-clear or preset, which output is IQ and which IQ_N) is read off its Verilog model
-by yosys (`alder/seq.py`), and the stimulus rules, the sequential Liberty
+clear and/or preset, which wins while both are active, which output is IQ and
+which IQ_N) is read off its Verilog model by yosys (`alder/seq.py`: one control
+is an `$adff`, two a `$dffsr` whose set/clear cones are evaluated for every
+level of their pins), and the stimulus rules, the sequential Liberty
 (`ff` group, arcs, constraints), the cross-check and the specify block follow
 from it. A double-height cell is `Cell(name, sites, rows=2)` in its layout
 script (5.44 um: VGND rails at both edges, VPWR shared in the middle; draw the
 upper half in lower-half coordinates inside `with cell.upper():`);
+a model whose outputs depend on the order two controls are released in (a set
+released while the reset is still held hands over to the reset) states that
+order in an extra `always` block outside `ifndef SYNTHESIS`, as
+`cells/al_dfbbp2h_1/al_dfbbp2h_1.v` does, so iverilog sees it and yosys does not;
 `alder/strips.py` holds the numbers and helpers of its two transistor strips
 per half (supply and signal contacts, met1 wires), shared by the flops.
