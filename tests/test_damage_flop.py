@@ -166,7 +166,7 @@ def test_l5_set_and_reset_labels_swapped(dfb, tmp_path):
     ok, why = r[SIM3]
     stim = open(Cell(SRFLOP).stimulus).read().splitlines()
     n = next(i + 1 for i, l in enumerate(stim) if l.split("#")[0].split() == ["0", "0", "1", "0"])
-    assert not ok and "tt: 99/99" not in why[0] and "ss: 99/99" not in why[1], why
+    assert not ok and "tt: 93/93" not in why[0] and "ss: 93/93" not in why[1], why
     assert f"line {n} (0, 0, 1, 0): spice ('1', '0') model ('0', '1')" in why[0], why
 
 

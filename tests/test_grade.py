@@ -67,7 +67,7 @@ def test_voter_input_contact_removed_fails(tmp_path):
 # ---- the double-height flop labs ---------------------------------------------------
 # lab: (cell, its pins as the LEF check lists them, vectors in its stimulus)
 FLOP_LABS = {"L3": ("al_dfrbp2h_1", "CLK D Q Q_N RESET_B VGND VNB VPB VPWR", 53),
-             "L5": ("al_dfbbp2h_1", "CLK D Q Q_N RESET_B SET_B VGND VNB VPB VPWR", 99)}
+             "L5": ("al_dfbbp2h_1", "CLK D Q Q_N RESET_B SET_B VGND VNB VPB VPWR", 93)}
 KIT_FLOPS = {"sky130_fd_sc_hd__dfrtp_1": (20, "10"), "sky130_fd_sc_hd__dfstp_1": (21, "10.5"),
              "sky130_fd_sc_hd__dfbbp_1": (26, "13")}
 
