@@ -102,6 +102,23 @@ def checks(cell, ref):
             ("area no larger than the reference", _area)]
 
 
+def _one(fn):
+    try:
+        return fn()
+    except AlderError as e:
+        return False, [f"error: {e}"]
+
+
+def _run_checks(todo):
+    """[(title, ok, lines)] of every check, run side by side: each works in
+    its own folder of the graded cell's build (drc, lvs, pex and sim, lef)
+    and only reads the GDS."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=len(todo)) as ex:
+        futs = [(title, ex.submit(_one, fn)) for title, fn in todo]
+        return [(title, *f.result()) for title, f in futs]
+
+
 def grade(lab, src):
     from alder.steps import step_gds
     name = lab_cell(lab)
@@ -122,12 +139,7 @@ def grade(lab, src):
         results.append(("layout script runs", False, [str(e)]))
     else:
         results.append(("layout script runs", True, [f"wrote {cell.gds}"]))
-        for title, fn in checks(cell, ref):
-            try:
-                ok, lines = fn()
-            except AlderError as e:
-                ok, lines = False, [f"error: {e}"]
-            results.append((title, ok, lines))
+        results += _run_checks(checks(cell, ref))
     print(f"== report, lab {lab}")
     for title, ok, lines in results:
         print(f"{'PASS' if ok else 'FAIL'}  {title}")

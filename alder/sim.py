@@ -112,7 +112,9 @@ def spice_outputs(cell, stim, netlist, corner, workdir):
     for p in outs:
         deck.append(f"Cl_{p} out_{p} 0 {stim.load:.4e}")
     tstop = len(stim.vectors) * per
-    deck += [".control", f"tran 2p {tstop:.6e}"]
+    # largest step a tenth of the input ramp (without it ngspice keeps to the
+    # 2 ps print step: the same samples to 1 uV on both flops, 3x slower)
+    deck += [".control", f"tran 2p {tstop:.6e} 0 {stim.slew / 10:.4e}"]
     for i in range(len(stim.vectors)):
         t = (i + 1) * per - per * 0.02
         for p in outs:
