@@ -4,9 +4,10 @@ the kit's dfbbp_1 conventions (ff with clear_preset_var, SET_B preset /
 RESET_B clear arcs, recovery/removal of both, the non-seq setup/hold pair
 between them, pulse widths), its specify block and its datasheet rows.
 
-Until its layout exists it is characterised from its hand schematic (a
-development netlist); one fresh run of tt per session (the damage tests
-compare with it); the ss file checked is the committed one.  The tests that
+The committed views come from the layout's R+C netlist; the tests
+characterise the hand schematic (a development netlist, cheaper): one fresh
+run of tt per session (the damage tests compare with it); the ss file
+checked is the committed one.  The tests that
 need no simulation and hold for every flop are in tests/test_seqlib.py
 (parametrised over both flops).  Damaged copies are made in tmp_path."""
 import copy
@@ -123,7 +124,7 @@ def test_committed_liberty_consistent_with_model(cell):
     for c in (TT, SS):
         p = liberty.committed(cell, c)
         assert seqcheck.consistency(cell, p) == []
-        assert "development netlist" in open(p).read()[:400]
+        assert "from the parasitic netlist" in open(p).read()[:400]     # the layout's, a release view
 
 
 def test_fresh_copy_passes(cell, views, shared_run):
