@@ -3,11 +3,17 @@ statement (nothing is taken from the cell's model or the characteriser):
 
     Flop(view)   .clock, .clock_level (1: the rising edge clocks), .data,
                  .data_level (1: IQ' = D), .asyncs [(pin, active level, IQ forced)],
-                 .pol {output: 1 for IQ, 0 for IQ_N}, .watch (the output that follows IQ)
+                 .both (IQ, IQ_N) while a clear and a preset are both asserted
+                 (clear_preset_var1/2: H 1, L 0), .pol {output: 1 for IQ, 0 for
+                 IQ_N}, .watch (the output that follows IQ)
     Stim(flop, levels)   events on the input pins -> piecewise-linear drives,
                  each event timed at its 50% point; prepare(iq) first makes
                  the stored state definite (an asynchronous pin asserted at
                  t = 0, then, if needed, the value clocked in)
+
+A state is the stored value IQ (IQ_N its inverse), or while clear and
+preset are both asserted and clear_preset_var1/2 are not each other's
+inverse, the pair (IQ, IQ_N).
 
 Every event has a window, from just before its ramp starts to just before
 the next event's ramp starts; energies and charges are integrated over it.
@@ -45,8 +51,15 @@ class Flop:
             if ff[k]:
                 p, lvl = literal(ff[k], k, view.path)
                 self.asyncs.append((p, lvl, forced))
+        self.both = None
         if len(self.asyncs) > 1:
-            raise AlderError(f"xcheck: {view.path}: both clear and preset (clear_preset_var) not supported")
+            if self.asyncs[0][0] == self.asyncs[1][0]:
+                raise AlderError(f"xcheck: {view.path}: clear and preset on one pin {self.asyncs[0][0]}")
+            var = [ff.get(f"clear_preset_var{k}") for k in (1, 2)]
+            if any(v not in ("H", "L") for v in var):
+                raise AlderError(f"xcheck: {view.path}: clear and preset with clear_preset_var1/2 {var}: "
+                                 "H or L each expected (N, T, X not supported)")
+            self.both = tuple(1 if v == "H" else 0 for v in var)
         known = {self.clock, self.data} | {p for p, _, _ in self.asyncs}
         for p in view.inputs:
             if p not in known:
@@ -54,21 +67,23 @@ class Flop:
         for p in known:
             if p not in view.inputs:
                 raise AlderError(f"xcheck: {view.path}: the ff group names {p}, which is no input pin")
-        self.pol = {}
+        self.pol, self.src = {}, {}
         for o, e in view.outputs.items():
             p, lvl = literal(e["function"], f"function of {o}", view.path)
-            if p == self.iqn:
-                lvl = 1 - lvl
-            elif p != self.iq:
+            if p not in (self.iq, self.iqn):
                 raise AlderError(f"xcheck: {view.path}: function of {o} ({e['function']}) is not the ff's state")
-            self.pol[o] = lvl
+            self.src[o] = (int(p == self.iqn), lvl)          # (0: IQ, 1: IQ_N), 1: not inverted
+            self.pol[o] = lvl if p == self.iq else 1 - lvl
         watch = [o for o, pl in self.pol.items() if pl == 1]
         if not watch:
             raise AlderError(f"xcheck: {view.path}: no output follows {self.iq}")
         self.watch = watch[0]
 
     def out(self, o, iq):
-        """Level of output o when the state is iq."""
+        """Level of output o when the state is iq (or the pair (IQ, IQ_N))."""
+        if isinstance(iq, tuple):
+            k, lvl = self.src[o]
+            return iq[k] if lvl else 1 - iq[k]
         return iq if self.pol[o] else 1 - iq
 
     def d_for(self, iq):
@@ -84,11 +99,13 @@ class Flop:
         return lv
 
     def forced(self, levels):
-        """The state an asserted async pin forces at these input levels, or None."""
-        for p, a, f in self.asyncs:
-            if levels[p] == a:
-                return f
-        return None
+        """The state the asserted async pins force at these input levels, or
+        None; clear and preset both asserted: clear_preset_var1 (a pair
+        (IQ, IQ_N) when var2 is not its inverse)."""
+        on = [f for p, a, f in self.asyncs if levels[p] == a]
+        if len(on) > 1:
+            return self.both[0] if self.both[1] == 1 - self.both[0] else self.both
+        return on[0] if on else None
 
     def after(self, iq, levels, pin, level):
         """The state after `pin` goes to `level` from `levels` with state iq."""

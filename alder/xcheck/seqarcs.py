@@ -10,41 +10,22 @@ slew, the load on that output only:
     rise_power / fall_power              E(VPWR) over the switching edge - the
                                          mean of the two still edges - C VDD^2 / 2
 
-Asynchronous arcs (clear / preset): timing_type gives the output's edge
-(clear: fall, preset: rise), timing_sense the input's; the state before is
-the one the output edge needs; the input edge, its return, the same edge
-again (now the output is still) and its return, in every state of the
-other inputs (clock and data each at 0 and 1; delays and transitions: the
-worst, energy: the mean of E(first edge) - E(still edge) - C VDD^2 / 2, as
-the library's rule for a gate's states).  Where the ff group disagrees with the arc's statement, a
-`function` row fails as well.
+Asynchronous arcs (clear / preset): their own edge in every clock / data
+state with the other asynchronous pins inactive, and the opposite edge
+where the arc has a table for it (alder.xcheck.seqasync: delays and
+transitions the worst state's, energies the mean).  Where the ff group
+disagrees with the arc's statement, a `function` row fails as well.
 
 max_capacitance: at that load every arc into the output, at the table's
 smallest and largest slew and the one whose interpolated transition is the
 worst; the worst transition must equal max_transition.
 """
 from alder import AlderError
-from alder.xcheck import arcs, bench
+from alder.xcheck import arcs, bench, seqasync
 from alder.xcheck.flop import FAST, Flop, Stim
+from alder.xcheck.seqmeas import ASYNC, CLOCKED, SC, SD, charge, edge, energy, settle, tmax  # noqa: F401 (their home was here)
 
 TIMING = arcs.TIMING
-SD, SC = 1.0e-9, 0.6e-9        # settle after a data edge (the master draws current for ~0.3 ns after it),
-                               # after a clock edge that moves no output
-
-
-def tmax(load):
-    """Largest time step (with bench.SWEEP_OPTIONS): 10 ps; transitions of
-    15 ps come out within 1% of runs with 1 ps steps."""
-    return 10e-12
-
-
-def settle(view, load):
-    """Time allowed after an edge for the output to settle: 1.5 ns + 40 (ss: 60)
-    ns/pF, over 6 time constants of the slowest output edge (max_transition
-    at max_capacitance)."""
-    return 1.5e-9 + (40e-9 if view.section == "tt" else 60e-9) / 1e-12 * load
-CLOCKED = {"rising_edge": 1, "falling_edge": 0}
-ASYNC = {"clear": 0, "preset": 1}
 
 
 def _table(a):
@@ -70,36 +51,6 @@ def _clock_trial(f, a, slew, load, values=(0, 1, 1, 0)):
     return st, t
 
 
-def _async_trial(f, a, slew, load, clock, data=None, repeat=2):
-    """Events: the clock to `clock`, the data pin to `data` (default: the
-    stored value), the arc's input edge, its return, (repeat=2) the same
-    edge again and its return."""
-    out_final = ASYNC[a["type"]]
-    pos = {"positive_unate": True, "negative_unate": False}.get(a["sense"])
-    if pos is None:
-        raise AlderError(f"{a['pin']}->{a['out']} {a['type']}: timing_sense {a['sense']} not supported")
-    in_final = out_final if pos else 1 - out_final
-    iq = next(q for q in (0, 1) if f.out(a["out"], q) != out_final)
-    r_in, r_back = arcs.ramp(f.view, slew, in_final == 1), arcs.ramp(f.view, slew, in_final == 0)
-    s = settle(f.view, load)
-    st = Stim(f, f.rest())
-    t = st.prepare(iq, s)
-    st.edge(f.data, t + FAST / 2, f.d_for(iq))
-    st.edge(f.clock, t + FAST + SD, clock)
-    st.edge(f.data, t + FAST + SD + SC, f.d_for(iq) if data is None else data)
-    t += FAST + 2 * SD + SC
-    if st.now[a["pin"]] == in_final:
-        st.edge(a["pin"], t, 1 - in_final)
-        t += SC
-    for k in range(repeat):
-        t1 = t + r_in / 2
-        st.edge(a["pin"], t1, in_final, r_in, tag=("edge", k))
-        t2 = t1 + r_in / 2 + s + r_back / 2
-        st.edge(a["pin"], t2, 1 - in_final, r_back, tag=("back", k))
-        t = t2 + r_back / 2 + SC
-    return st, t
-
-
 def trials(f, a, slew, load, full=True):
     """[(label, Stim, tstop)] for one arc at one point; full=False: only the
     edges that move the output (for max_capacitance)."""
@@ -107,41 +58,8 @@ def trials(f, a, slew, load, full=True):
         st, t = _clock_trial(f, a, slew, load, (0, 1, 1, 0) if full else (1, 0))
         return [("clock" if full else "clock2", st, t)]
     if a["type"] in ASYNC:
-        if not full:
-            return [(f"{f.clock}={c}", *_async_trial(f, a, slew, load, c, None, 1)) for c in (0, 1)]
-        return [(f"{f.clock}={c} {f.data}={d}", *_async_trial(f, a, slew, load, c, d)) for c in (0, 1) for d in (0, 1)]
+        return seqasync.trials(f, a, slew, load, full)
     raise AlderError(f"{a['pin']}->{a['out']}: timing_type {a['type']} not supported for a flip-flop")
-
-
-def edge(view, w, st, i, out, rising, tstop):
-    """(delay, transition, energy, input charge) of event i's window, the
-    output `out` moving in the given direction; AlderError if it does not."""
-    th, vdd = view.thresholds, view.vdd
-    a, b = st.window(i, tstop)
-    _, pin, lvl, _, _ = st.events[i]
-    vname, iname = bench.vin(0, pin)
-    vo = w[bench.vout(0, out)]
-    ed_in, ed = ("rise" if lvl else "fall"), ("rise" if rising else "fall")
-    tin = bench.crossing(w.t, w[vname], vdd * th[f"input_threshold_pct_{ed_in}"] / 100, lvl == 1, a)
-    tout = bench.crossing(w.t, vo, vdd * th[f"output_threshold_pct_{ed}"] / 100, rising, a)
-    lo = bench.crossing(w.t, vo, vdd * th[f"slew_lower_threshold_pct_{ed}"] / 100, rising, a)
-    hi = bench.crossing(w.t, vo, vdd * th[f"slew_upper_threshold_pct_{ed}"] / 100, rising, a)
-    if None in (tin, tout, lo, hi) or max(tout, lo, hi) > b:
-        raise AlderError(f"{out} did not {ed} after {pin} {ed_in} at {a * 1e9:.3f} ns")
-    return tout - tin, abs(hi - lo) * th["slew_derate_from_library"], energy(view, w, st, i, tstop), \
-        charge(w, st, i, tstop)
-
-
-def energy(view, w, st, i, tstop):
-    a, b = st.window(i, tstop)
-    return -view.vdd * bench.integral(w.t, w["i(vdd0)"], a, b)
-
-
-def charge(w, st, i, tstop):
-    """Charge the driving source delivers into the pin over event i's window."""
-    a, b = st.window(i, tstop)
-    q = bench.integral(w.t, w[bench.vin(0, st.events[i][1])[1]], a, b)
-    return -q if st.events[i][2] else q
 
 
 def measure(view, f, a, label, st, tstop, w, load):
@@ -166,14 +84,8 @@ def measure(view, f, a, label, st, tstop, w, load):
             ed = "rise" if rising else "fall"
             res.update({f"cell_{ed}": d, f"{ed}_transition": tr, f"{ed}_power": e - still - half})
         return res
-    ed = "rise" if ASYNC[a["type"]] else "fall"
-    i0 = st.tagged(("edge", 0))[0]
-    d, tr, e, _ = edge(view, w, st, i0, a["out"], ed == "rise", tstop)
-    if not st.tagged(("edge", 1)):
-        return {f"{ed}_transition": tr}
-    i1 = st.tagged(("edge", 1))[0]
-    res.update({f"cell_{ed}": d, f"{ed}_transition": tr, f"{ed}_power": e - energy(view, w, st, i1, tstop) - half})
-    return res
+    m = seqasync.measure(view, f, a, label, st, tstop, w, load)
+    return m if len(m) == 1 else dict(res, **m)
 
 
 def consistency(f, a):
@@ -182,18 +94,7 @@ def consistency(f, a):
         if a["pin"] != f.clock or CLOCKED[a["type"]] != f.clock_level:
             return f"{a['type']} from {a['pin']}, but the ff is clocked_on {f.view.ff['clocked_on']}"
         return None
-    out_final = ASYNC[a["type"]]
-    pos = a["sense"] == "positive_unate"
-    in_final = out_final if pos else 1 - out_final
-    iq = next(q for q in (0, 1) if f.out(a["out"], q) != out_final)
-    lv = dict(f.rest(), **{a["pin"]: 1 - in_final})
-    if f.forced(lv) is not None:
-        return f"{a['pin']} at {1 - in_final} already forces the state, so its edge cannot move {a['out']}"
-    new = f.after(iq, lv, a["pin"], in_final)
-    if f.out(a["out"], new) != out_final:
-        return f"ff: {a['pin']} going to {in_final} leaves {a['out']} at {f.out(a['out'], new)}, " \
-               f"not {out_final} as {a['type']} ({a['sense']}) says"
-    return None
+    return seqasync.consistency(f, a)
 
 
 def _points(a):

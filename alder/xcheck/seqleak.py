@@ -71,7 +71,8 @@ def _plan(view):
     duts, meta = [], []
     for lv, iq in states(f):
         st = Stim(f, f.rest())
-        st.settle_to(lv, iq, st.prepare(iq))
+        q = iq if f.forced(lv) is None else 0        # a forced state: the stored value before does not matter
+        st.settle_to(lv, q, st.prepare(q))
         duts.append(bench.Dut({}, drives=st.drives()))
         meta.append((lv, iq))
     return f, duts, meta

@@ -1,0 +1,160 @@
+"""A flip-flop's asynchronous (clear / preset) arcs as the Liberty states
+them: which edges, in which states, and what one trial measured
+(alder.xcheck.seqarcs plans the decks and writes the rows).
+
+The arc's own edge: timing_type gives the output's level after it (clear:
+0, preset: 1), timing_sense the input's; the other asynchronous pins
+inactive, the state before the one the output edge needs; the input edge,
+its return, the same edge again (now the output is still) and its return,
+in every state of the clock and data pins (delays and transitions: the
+worst; energy: the mean of E(first edge) - E(still edge) - C VDD^2 / 2).
+
+The opposite edge (a table for it in the arc, as the kit writes the release
+of a preset while the clear is held): the pin going back while another
+asynchronous pin is held asserted and the ff group (clear_preset_var) says
+the output then moves the other way; in every clock / data state with the
+other pins held; the still edge for its energy is the same release with
+the other pins inactive.  A table for an edge the ff group never makes
+fails as not measured.
+"""
+import itertools
+
+from alder import AlderError
+from alder.xcheck import arcs
+from alder.xcheck.flop import FAST, Stim
+from alder.xcheck.seqmeas import ASYNC, SC, SD, edge, energy, settle
+
+RELEASE = "release"       # label prefix of an opposite-edge trial
+
+
+def dirs(f, a):
+    """(output level after the arc's own edge, input level after it)."""
+    out_final = ASYNC[a["type"]]
+    pos = {"positive_unate": True, "negative_unate": False}.get(a["sense"])
+    if pos is None:
+        raise AlderError(f"{a['pin']}->{a['out']} {a['type']}: timing_sense {a['sense']} not supported")
+    return out_final, out_final if pos else 1 - out_final
+
+
+def wants_release(a):
+    """Does the arc carry a table of its opposite output edge?"""
+    ed = "fall" if ASYNC[a["type"]] else "rise"
+    return any(n in a["tables"] for n in (f"cell_{ed}", f"{ed}_transition")) or \
+        (f"{ed}_power" in a["power"] and a["power"][f"{ed}_power"].slews)
+
+
+def release_states(f, a):
+    """[{pin: asserted level}] of the other asynchronous pins under which the
+    pin going back moves the output to the opposite level (ff group)."""
+    out_final, in_final = dirs(f, a)
+    others = [x for x in f.asyncs if x[0] != a["pin"]]
+    found = []
+    for on in itertools.product((0, 1), repeat=len(others)):
+        held = {p: lvl for (p, lvl, _), b in zip(others, on) if b}
+        if not held:
+            continue
+        lv = dict(f.rest(), **held, **{a["pin"]: in_final})
+        q = f.forced(lv)
+        if q is None:
+            continue
+        new = f.after(q, lv, a["pin"], 1 - in_final)
+        if f.out(a["out"], q) == out_final and f.out(a["out"], new) == 1 - out_final:
+            found.append(held)
+    return found
+
+
+def _own_trial(f, a, slew, load, clock, data=None, repeat=2):
+    """Events: the clock to `clock`, the data pin to `data` (default: the
+    stored value), the arc's input edge, its return, (repeat=2) the same
+    edge again and its return."""
+    out_final, in_final = dirs(f, a)
+    iq = next(q for q in (0, 1) if f.out(a["out"], q) != out_final)
+    r_in, r_back = arcs.ramp(f.view, slew, in_final == 1), arcs.ramp(f.view, slew, in_final == 0)
+    s = settle(f.view, load)
+    st = Stim(f, f.rest())
+    t = st.prepare(iq, s)
+    st.edge(f.data, t + FAST / 2, f.d_for(iq))
+    st.edge(f.clock, t + FAST + SD, clock)
+    st.edge(f.data, t + FAST + SD + SC, f.d_for(iq) if data is None else data)
+    t += FAST + 2 * SD + SC
+    if st.now[a["pin"]] == in_final:
+        st.edge(a["pin"], t, 1 - in_final)
+        t += SC
+    for k in range(repeat):
+        t1 = t + r_in / 2
+        st.edge(a["pin"], t1, in_final, r_in, tag=("edge", k))
+        t2 = t1 + r_in / 2 + s + r_back / 2
+        st.edge(a["pin"], t2, 1 - in_final, r_back, tag=("back", k))
+        t = t2 + r_back / 2 + SC
+    return st, t
+
+
+def _release_trial(f, a, slew, load, held, clock, data, repeat=2):
+    """Events from the operating point with the pin and `held` asserted, the
+    clock and data at their levels: the pin going back (the output moves),
+    its return; (repeat=2) the held pins released, the pin going back again
+    (the output still) and its return."""
+    out_final, in_final = dirs(f, a)
+    pin = a["pin"]
+    r_out, r_back = arcs.ramp(f.view, slew, in_final == 0), arcs.ramp(f.view, slew, in_final == 1)
+    s = settle(f.view, load)
+    st = Stim(f, dict(f.rest(), **held, **{pin: in_final, f.clock: clock, f.data: data}))
+    t = 0.2e-9
+    for k in range(repeat):
+        if k:
+            for p in held:
+                st.edge(p, t, f.rest()[p])
+                t += s
+        t1 = t + r_out / 2
+        st.edge(pin, t1, 1 - in_final, r_out, tag=("edge", k))
+        t2 = t1 + r_out / 2 + s + r_back / 2
+        st.edge(pin, t2, in_final, r_back, tag=("back", k))
+        t = t2 + r_back / 2 + SC
+    return st, t
+
+
+def trials(f, a, slew, load, full=True):
+    """[(label, Stim, tstop)] of an asynchronous arc at one point; full=False:
+    only the edges that move the output, one per clock level (max_capacitance)."""
+    out = []
+    cd = [(c, d) for c in (0, 1) for d in (0, 1)] if full else [(0, None), (1, None)]
+    for c, d in cd:
+        out.append((f"{f.clock}={c}" + (f" {f.data}={d}" if full else ""),
+                    *_own_trial(f, a, slew, load, c, d, 2 if full else 1)))
+    if wants_release(a):
+        for held in release_states(f, a):
+            h = " ".join(f"{p}={v}" for p, v in sorted(held.items()))
+            for c, d in cd:
+                out.append((f"{RELEASE} {h} {f.clock}={c}" + (f" {f.data}={d}" if full else ""),
+                            *_release_trial(f, a, slew, load, held, c, d or 0, 2 if full else 1)))
+    return out
+
+
+def measure(view, f, a, label, st, tstop, w, load):
+    """{figure: value} of one trial; AlderError if the output does not move as stated."""
+    out_final, _ = dirs(f, a)
+    if label.startswith(RELEASE):
+        out_final = 1 - out_final
+    ed = "rise" if out_final else "fall"
+    i0 = st.tagged(("edge", 0))[0]
+    d, tr, e, _ = edge(view, w, st, i0, a["out"], ed == "rise", tstop)
+    if not st.tagged(("edge", 1)):
+        return {f"{ed}_transition": tr}
+    i1 = st.tagged(("edge", 1))[0]
+    return {f"cell_{ed}": d, f"{ed}_transition": tr,
+            f"{ed}_power": e - energy(view, w, st, i1, tstop) - 0.5 * load * view.vdd ** 2}
+
+
+def consistency(f, a):
+    """What the ff group says against the arc's statement of its own edge
+    (the other asynchronous pins inactive): None or the disagreement."""
+    out_final, in_final = dirs(f, a)
+    iq = next(q for q in (0, 1) if f.out(a["out"], q) != out_final)
+    lv = dict(f.rest(), **{a["pin"]: 1 - in_final})
+    if f.forced(lv) is not None:
+        return f"{a['pin']} at {1 - in_final} already forces the state, so its edge cannot move {a['out']}"
+    new = f.after(iq, lv, a["pin"], in_final)
+    if f.out(a["out"], new) != out_final:
+        return f"ff: {a['pin']} going to {in_final} leaves {a['out']} at {f.out(a['out'], new)}, " \
+               f"not {out_final} as {a['type']} ({a['sense']}) says"
+    return None
