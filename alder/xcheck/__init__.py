@@ -19,8 +19,10 @@ vector and the function), quoted (specify and datasheet figures).
 A flip-flop (the Liberty has an ff group; its behaviour is taken from that
 group, alder.xcheck.flop, never from the model): seqarcs (clock and clear /
 preset arcs, their energy, max_capacitance), seqpins (pin capacitance and
-energy in quiet states), cons (setup, hold, recovery, removal and minimum
-pulse width, found by rounds of probes and interpolation, not bisection),
+energy in quiet states), cons (setup, hold, recovery, removal, minimum
+pulse width and, with a clear and a preset, the non-sequential setup and
+hold of their releases, found by rounds of probes and interpolation, not
+bisection),
 seqleak (leakage per state, `when` with the outputs), seqquoted (the specify
 block's and the datasheet's figures against those rows' simulations).  Its decks are sweeps:
 one DUT, many transients (bench.sweep), run as they become known
@@ -61,6 +63,8 @@ TOL = {
     "recovery_rising": (0.03, 0.03, 0.001), "removal_rising": (0.03, 0.03, 0.001),
     "recovery_falling": (0.03, 0.03, 0.001), "removal_falling": (0.03, 0.03, 0.001),
     "min_pulse_width": (0.03, 0.03, 0.001),
+    "non_seq_setup_rising": (0.03, 0.03, 0.001), "non_seq_hold_rising": (0.03, 0.03, 0.001),
+    "non_seq_setup_falling": (0.03, 0.03, 0.001), "non_seq_hold_falling": (0.03, 0.03, 0.001),
 }
 KIT_THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                   "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",

@@ -1,8 +1,10 @@
-"""Setup, hold, recovery, removal and minimum pulse width, found again by a
+"""Setup, hold, recovery, removal, minimum pulse width and the
+non-sequential setup / hold of two asynchronous pins, found again by a
 search of our own: no bisection, but rounds of evenly spaced probes (a
 sweep) that narrow the bracket around the pass/fail boundary, the last
 round's probes interpolated on the push-out curve.  The definitions and
-the stimulus of one probe: alder.xcheck.probe.
+the stimulus of one probe: alder.xcheck.probe (alder.xcheck.nonseq: one
+release race serves two of the non_seq tables of a pin pair).
 
 Each search runs in ROUNDS; a round's probes of all searches of a corner
 share a few decks (bench.sweep, GROUPS of them); the first round spans
@@ -11,7 +13,7 @@ share a few decks (bench.sweep, GROUPS of them); the first round spans
 import numpy as np
 
 from alder import AlderError
-from alder.xcheck import bench
+from alder.xcheck import bench, nonseq
 from alder.xcheck.flop import Flop
 from alder.xcheck.probe import Search, kind_of
 
@@ -21,6 +23,7 @@ GROUPS = 2              # decks per corner and round
 TMAX = 20e-12           # s, largest time step: with OPTIONS within 1-2.5 ps of runs with 2 ps steps
 OPTIONS = "chgtol=1e-17"  # (bench.SWEEP_OPTIONS's reltol=1e-4 adds a quarter to the run time, not accuracy)
 EPS = 0.005             # push-out allowance around probe.PUSH of a value under test (see value)
+NOREF = ("removal", "race")     # searches with no reference delay (their metric is an excursion)
 
 
 def points(tab):
@@ -51,18 +54,36 @@ def cell_of(tab, rs, cs):
 
 
 def searches(view):
+    """Every table point's search: a Search, or a nonseq.Face (which
+    probes through its .race, shared by two tables); the same objects on
+    every call for one view."""
+    if "_searches" not in view.__dict__:
+        view._searches = _searches(view)
+    return view._searches
+
+
+def _searches(view):
     f = Flop(view)
-    out = []
+    out, races = [], {}
     for c in sorted(view.constraints, key=lambda c: (c["pin"], c["type"], c["related"])):
-        if kind_of(c["type"]) is None:
+        kind = kind_of(c["type"])
+        if kind is None:
             continue
         for tname in ("rise_constraint", "fall_constraint"):
             tab = c["tables"].get(tname)
-            if tab is not None:
-                for label, rs, cs, ij in points(tab):
-                    for var in ((1, 0) if kind_of(c["type"]) == "min_pulse_width" else (None,)):
-                        out.append(Search(f, c, tname, label, rs, cs, ij, var))
+            if tab is None:
+                continue
+            if kind in nonseq.KINDS:
+                out += nonseq.faces(f, c, tname, points(tab), races)
+                continue
+            for label, rs, cs, ij in points(tab):
+                for var in ((1, 0) if kind == "min_pulse_width" else (None,)):
+                    out.append(Search(f, c, tname, label, rs, cs, ij, var))
     return out
+
+
+def _prober(s):
+    return getattr(s, "race", s)
 
 
 def _xs(s, rnd, hist):
@@ -92,7 +113,7 @@ def _walk(ctx, waves):
     """Replay the rounds that have waveforms: ({search: history}, refs,
     errors, next round's requests)."""
     v = ctx.view
-    ss = searches(v)
+    ss = list(dict.fromkeys(_prober(s) for s in searches(v)))
     hist, refs, errs = {s: {} for s in ss}, {}, {}
     for rnd in range(len(ROUNDS)):
         plan = {g: [] for g in range(GROUPS)}
@@ -118,7 +139,7 @@ def _walk(ctx, waves):
             if rnd == 0:                       # the widest probe is the relaxed reference
                 for s, x, r in meas:
                     if x == max(p[1] for p in plan[g] if p[0] is s):
-                        refs[s] = r["delay"] if s.kind != "removal" else 1.0
+                        refs[s] = r["delay"] if s.kind not in NOREF else 1.0
             for s, x, r in meas:
                 if refs.get(s):
                     hist[s][x] = s.metric(r, refs[s])
@@ -179,12 +200,13 @@ def rows(ctx, waves, row):
     v = ctx.view
     hist, refs, errs, _ = _walk(ctx, waves)
     groups = {}
-    for s in hist:                        # variants of one point: the worst (largest) value
+    for s in searches(v):                 # variants of one point: the worst (largest) value
         groups.setdefault((s.c["pin"], s.c["type"], s.c["related"], s.table, s.label), []).append(s)
     got = {}
     for key, ss in groups.items():
         vals, err = [], None
-        for x in ss:
+        for face in ss:
+            x = _prober(face)
             if x in errs:
                 err = errs[x]
             elif not refs.get(x):

@@ -42,7 +42,7 @@ from alder.xcheck.flop import Stim
 
 PUSH = 0.10             # allowed push-out of the delay
 DEV = 0.10              # removal: allowed output excursion (part of VDD)
-KINDS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
+KINDS = ("setup", "hold", "recovery", "removal", "min_pulse_width", "non_seq_setup", "non_seq_hold")  # the last two: alder.xcheck.nonseq
 SP = 2.0e-9             # s: an asynchronous pin's pulse starts this long after the clock edge setting its phase
 SPAN = (0.8e-9, 1.2e-9)  # s: the search range reaches this far beyond the ramps (before, after)
 
