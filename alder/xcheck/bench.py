@@ -31,6 +31,7 @@ TSTEP = 1e-12        # s: a sweep's print step
 SWEEP_OPTIONS = "chgtol=1e-17 reltol=1e-4"
 MIN_LOAD = 1e-18     # F: the load of an output nobody loads (a capacitor must exist to be altered)
 _CACHE = {}          # sha1 of deck text -> Waves (one pytest session, one `make xcheck`)
+_TRIALS = {}         # sha1 of a sweep's one-trial deck -> Waves: a sweep runs only its new trials
 TIMES = {}           # (corner, deck) -> ngspice wall time (s) of the decks actually run
 
 
@@ -184,9 +185,31 @@ def transient(ctx, name, duts, tstop, tmax, uic=False, options="", tstep=None):
 
 def sweep(ctx, name, dut, trials, options=SWEEP_OPTIONS):
     """A request of many transients of one DUT: trials [(drives {pin: pts},
-    loads {output: F}, tstop, tmax)]; its result is a list of Waves."""
+    loads {output: F}, tstop, tmax)]; its result is a list of Waves.  Each
+    trial is cached on its own (a transient starts from its own operating
+    point, whatever ran before it in the deck), so a sweep that differs
+    from an earlier one in a few trials runs only those."""
     deck, outs = _sweep_deck(ctx, name, dut, trials, options)
-    return (ctx, name, deck, outs)
+    keys = [_key(ctx, _sweep_deck(ctx, "trial", dut, [t], options)[0]) for t in trials]
+    return (ctx, name, deck, outs, (dut, trials, options, keys))
+
+
+def _missing(r):
+    """A sweep request reduced to its trials not yet cached, and their
+    indices; (None, []) when every trial is cached."""
+    ctx, name, _, _, (dut, trials, options, keys) = r
+    miss = [n for n, k in enumerate(keys) if k not in _TRIALS]
+    if not miss:
+        return None, []
+    deck, outs = _sweep_deck(ctx, name, dut, [trials[n] for n in miss], options)
+    return (ctx, name, deck, outs), miss
+
+
+def _assemble(r, miss, got):
+    keys = r[4][3]
+    for n, w in zip(miss, got):
+        _TRIALS[keys[n]] = w
+    return [_TRIALS[k] for k in keys]
 
 
 def run_all(requests):
@@ -204,26 +227,35 @@ def run_stream(ask):
     with cf.ThreadPoolExecutor(POOL) as ex:
         while True:
             more = True
-            while more:                  # decks already in the cache need no thread
+            while more:                  # decks (or every trial of a sweep) already in the cache need no thread
                 more = False
                 for n, r in enumerate(ask(waves)):
                     k = (r[0].view.corner, r[1])
                     if k in waves or k in running or k in ready:
                         continue
+                    if len(r) > 4:
+                        run, miss = _missing(r)
+                        if run is None:
+                            waves[k], more = _assemble(r, [], []), True
+                        else:
+                            ready[k] = ((-gen, n), run, (r, miss))
+                        continue
                     hit = _CACHE.get(_key(r[0], r[2]))
                     if hit is not None:
                         waves[k], more = hit, True
                     else:
-                        ready[k] = ((-gen, n), r)
+                        ready[k] = ((-gen, n), r, None)
             gen += 1
             while ready and len(running) < POOL:
                 k = min(ready, key=lambda k: ready[k][0])
-                running[k] = ex.submit(_run, *ready.pop(k)[1])
+                _, run, sub = ready.pop(k)
+                running[k] = (ex.submit(_run, *run), sub)
             if not running:
                 return waves
-            done, _ = cf.wait(running.values(), return_when=cf.FIRST_COMPLETED)
-            for k in [k for k, f in running.items() if f in done]:
-                waves[k] = running.pop(k).result()
+            done, _ = cf.wait([f for f, _ in running.values()], return_when=cf.FIRST_COMPLETED)
+            for k in [k for k, (f, _) in running.items() if f in done]:
+                f, sub = running.pop(k)
+                waves[k] = f.result() if sub is None else _assemble(sub[0], sub[1], f.result())
 
 
 # ---------------------------------------------------------------- measuring a waveform
