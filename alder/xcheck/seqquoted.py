@@ -7,11 +7,14 @@ characteriser):
                (clock -> output: cell_rise, cell_fall; an asynchronous pin ->
                output: the edge the ff group says it forces) at the middle
                point of the arc's tables; $setuphold, $recrem, $width at the
-               middle index of their own tables
-    datasheet  views/<cell>/<cell>.md: the pins' tt capacitance and every row
-               of "Timing, energy and leakage, <corner>" (delays,
-               transitions, energies, setup / hold / recovery / removal at
-               the points it names, min pulse widths, capacitances,
+               middle index of their own tables ($setuphold between the
+               releases of a clear and a preset: their non-seq setup / hold)
+    datasheet  views/<cell>/<cell>.md: the pins' tt capacitance, the state
+               while clear and preset are both active (the ff group's
+               clear_preset_var), and every row of "Timing, energy and
+               leakage, <corner>" (delays, transitions, energies, setup /
+               hold / recovery / removal and non-seq setup / hold at the
+               points it names, min pulse widths, capacitances,
                max_capacitance, leakage)
 
 Each within the tolerance of the simulated row it is compared with (the
@@ -156,6 +159,8 @@ def _specify_line(out, v, f, line):
     if pair and len(args) == 4 and evs[0] and evs[1]:
         ref, data, kinds = pair              # which event is the clock, which the constrained pin
         if args[ref] != ck:
+            if what == "setuphold" and _nonseq(out, v, f, line, evs[ref], evs[data], args[2:]):
+                return
             return out.bad(v, line, f"the reference event is not the active clock edge ({ck})")
         ev = evs[data]
         pin, table = ev.group(2), ("rise_constraint" if ev.group(1) == "posedge" else "fall_constraint")
@@ -172,6 +177,27 @@ def _specify_line(out, v, f, line):
     return out.bad(v, line, f"${what}: arguments not understood")
 
 
+def _nonseq(out, v, f, line, ref, ev, vals):
+    """$setuphold(release of one clear / preset, release of the other, setup,
+    hold): the non-seq pair of the second related to the first; False if
+    the events are not two asynchronous pins' releases."""
+    asy = {p: lvl for p, lvl, _ in f.asyncs}
+    (re_, rp), (de, dp) = ref.groups(), ev.groups()
+    if rp not in asy or dp not in asy or rp == dp:
+        return False
+    if (re_ == "posedge") != (asy[rp] == 0) or (de == "posedge") != (asy[dp] == 0):
+        out.bad(v, line, "non-seq check on an asserting edge (only the releases race)")
+        return True
+    table = "rise_constraint" if de == "posedge" else "fall_constraint"
+    for kind, val in zip(("setup", "hold"), vals):
+        ttype = f"non_seq_{kind}_{'rising' if re_ == 'posedge' else 'falling'}"
+        tab = next((c["tables"].get(table) for c in v.constraints if c["pin"] == dp and c["related"] == rp
+                    and c["type"] == ttype), None)
+        out.add(v, ttype, f"$setuphold {ref.group(0)} {ev.group(0)} non-seq {kind}", val, 1e-9,
+                (dp, table, _mid_label(tab)))
+    return True
+
+
 # ---------------------------------------------------------------- datasheet
 
 def datasheet_rows(cell, views, by_section, sim_rows):
@@ -182,6 +208,7 @@ def datasheet_rows(cell, views, by_section, sim_rows):
     text = open(md).read()
     tt = by_section.get("tt")
     if tt is not None:
+        _both(out, tt, text)
         for p, c in re.findall(r"^\| (\w+) \| input \| " + NUM + r" \|", text, re.M):
             label = seqpins.slews(tt, p)[0][0] if p in tt.inputs else None
             out.add(tt, "capacitance", f"pin {p} capacitance (pins table)", c, 1e-12, (p, label))
@@ -200,6 +227,24 @@ def datasheet_rows(cell, views, by_section, sim_rows):
     return out.rows
 
 
+def _both(out, v, text):
+    """The Function section's "both active: IQ = a, IQ_N = b" against the
+    ff group's clear_preset_var1/2 (whose outputs seqleak simulates)."""
+    from alder.xcheck import Row
+    f = Flop(v)
+    m = re.search(r"both active: IQ = (\d), IQ_N = (\d)", text)
+    if f.both is None and m is None:
+        return
+    where = "datasheet Function: the state while clear and preset are both active"
+    if m is None or f.both is None:
+        return out.bad(v, where, "quoted without clear_preset_var in the Liberty" if m else "not quoted")
+    for k, name in enumerate(("IQ", "IQ_N")):
+        got = int(m.group(k + 1))
+        out.rows.append(Row(v.corner, "function", f"{where}: {name}", f.both[k], got, True,
+                            None if got == f.both[k] else f"the Liberty's clear_preset_var{k + 1} gives "
+                                                          f"{f.both[k]}", group="datasheet"))
+
+
 def _datasheet_row(out, v, f, label, unit, val):
     u = UNIT[unit]
     m = re.fullmatch(r"(\w+)->(\w+) (\w+)(?: \((\w+)\))?", label)
@@ -213,6 +258,13 @@ def _datasheet_row(out, v, f, label, unit, val):
         kind, pin, e, i, j = m.groups()
         ttype, table, _ = _constraint(v, pin, kind, f"{e}_constraint" if e else None)
         return out.add(v, ttype or kind, label, val, u, (pin, table, f"grid[{i}][{j}]"))
+    m = re.fullmatch(r"non-seq (setup|hold) (\w+) vs (\w+) \[(\d+)\]\[(\d+)\]", label)
+    if m:
+        kind, pin, rel, i, j = m.groups()
+        c = next((c for c in v.constraints if c["pin"] == pin and c["related"] == rel
+                  and c["type"].startswith(f"non_seq_{kind}_")), None)
+        return out.add(v, c["type"] if c else f"non_seq_{kind}_rising", label, val, u,
+                       (pin, next(iter(c["tables"]), None) if c else None, f"grid[{i}][{j}]"))
     m = re.fullmatch(r"min pulse width (\w+) (high|low) \[(\d+)\]", label)
     if m:
         pin, lvl, i = m.groups()
