@@ -115,22 +115,30 @@ def _deck(ctx, name, duts, tstop, tmax, out, uic=False, options="", tstep=None):
     return "\n".join(lines) + "\n"
 
 
-def _sweep_deck(ctx, name, dut, trials, options=""):
+def _sweep_deck(ctx, name, dut, trials, options="", body=True):
     """One DUT (loads on every output, so that each can be altered); per
-    trial: its sources' PWL and its loads altered, one transient, one file."""
+    trial: its sources' PWL and its loads altered, one transient, one file
+    (body=False: the netlist and control header only)."""
     v = ctx.view
     base = Dut(dut.levels, trials[0][0], loads={o: max(trials[0][1].get(o, 0.0), MIN_LOAD) for o in v.outputs})
-    lines, probes = _netlist(ctx, name, [base], options)
+    lines, _ = _netlist(ctx, name, [base], options)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for n, (drives, loads, tstop, tmax) in enumerate(trials):
-        if set(drives) != set(base.drives):
-            raise AlderError(f"xcheck {name}: trial {n} drives {sorted(drives)}, the deck {sorted(base.drives)}")
-        lines += [f"alter @vin0_{p.lower()}[pwl] = [ {_pwl(pts, v.vdd)} ]" for p, pts in drives.items()]
-        lines += [f"alter cl0_{o.lower()} = {max(loads.get(o, 0.0), MIN_LOAD):.6e}" for o in v.outputs]
-        lines += [f"tran {TSTEP:.4e} {tstop:.6e} 0 {tmax:.4e}", f"wrdata {name}_{n}.txt " + " ".join(probes),
-                  "destroy all"]
-    lines += [".endc", ".end"]
+    for n, t in enumerate(trials if body else []):
+        if set(t[0]) != set(base.drives):
+            raise AlderError(f"xcheck {name}: trial {n} drives {sorted(t[0])}, the deck {sorted(base.drives)}")
+        lines += _trial_lines(ctx, name, n, t)
+    lines += [".endc", ".end"] if body else []
     return "\n".join(lines) + "\n", [f"{name}_{n}.txt" for n in range(len(trials))]
+
+
+def _trial_lines(ctx, name, n, trial):
+    v = ctx.view
+    drives, loads, tstop, tmax = trial
+    probes = [vout(0, o) for o in v.outputs] + ["i(vdd0)"] + [x for p in drives for x in vin(0, p)]
+    return ([f"alter @vin0_{p.lower()}[pwl] = [ {_pwl(pts, v.vdd)} ]" for p, pts in drives.items()] +
+            [f"alter cl0_{o.lower()} = {max(loads.get(o, 0.0), MIN_LOAD):.6e}" for o in v.outputs] +
+            [f"tran {TSTEP:.4e} {tstop:.6e} 0 {tmax:.4e}", f"wrdata {name}_{n}.txt " + " ".join(probes),
+             "destroy all"])
 
 
 class Waves:
@@ -190,7 +198,9 @@ def sweep(ctx, name, dut, trials, options=SWEEP_OPTIONS):
     point, whatever ran before it in the deck), so a sweep that differs
     from an earlier one in a few trials runs only those."""
     deck, outs = _sweep_deck(ctx, name, dut, trials, options)
-    keys = [_key(ctx, _sweep_deck(ctx, "trial", dut, [t], options)[0]) for t in trials]
+    head = _sweep_deck(ctx, "trial", dut, [({p: [(0.0, 0)] for p in trials[0][0]}, {}, 0.0, 0.0)], options,
+                       body=False)[0]                   # what every trial of the deck shares
+    keys = [_key(ctx, head + "\n".join(_trial_lines(ctx, "trial", 0, t))) for t in trials]
     return (ctx, name, deck, outs, (dut, trials, options, keys))
 
 

@@ -110,32 +110,27 @@ def bracket(hist):
 
 
 def _walk(ctx, waves):
-    """Replay the rounds that have waveforms: ({search: history}, refs,
-    errors, next round's requests)."""
+    """Advance the rounds that have waveforms: ({search: history}, refs,
+    errors, next round's requests).  The state lives on ctx (one corner of
+    one run), so each round is planned and measured once however often the
+    pool asks."""
     v = ctx.view
-    ss = list(dict.fromkeys(_prober(s) for s in searches(v)))
-    hist, refs, errs = {s: {} for s in ss}, {}, {}
-    for rnd in range(len(ROUNDS)):
-        plan = {g: [] for g in range(GROUPS)}
-        for n, s in enumerate(ss):
-            if s in errs or (rnd and s in refs and refs[s] is None):
-                continue
-            try:
-                xs = _xs(s, rnd, hist[s])
-                plan[n % GROUPS] += [(s, x, *s.probe(x)) for x in xs]
-            except AlderError as e:
-                errs[s] = str(e)
+    st = ctx.__dict__.get("_cons")
+    if st is None:
+        ss = list(dict.fromkeys(_prober(s) for s in searches(v)))
+        st = ctx._cons = dict(rnd=0, ss=ss, hist={s: {} for s in ss}, refs={}, errs={}, plan=None, reqs=None)
+    hist, refs, errs = st["hist"], st["refs"], st["errs"]
+    while st["rnd"] < len(ROUNDS):
+        rnd = st["rnd"]
+        if st["plan"] is None:
+            st["plan"], st["reqs"] = _round(ctx, rnd, st["ss"], hist, refs, errs)
+        plan = st["plan"]
         names = {g: f"cons_{rnd}_{g}" for g in plan if plan[g]}
         if any((v.corner, nm) not in waves for nm in names.values()):
-            reqs = []
-            for g, nm in names.items():
-                tr = [(st.drives(), loads(v), tstop, TMAX)
-                      for s, x, st, tstop, i, want in plan[g]]
-                reqs.append(bench.sweep(ctx, nm, bench.Dut({}), tr, OPTIONS))
-            return hist, refs, errs, reqs
+            return hist, refs, errs, st["reqs"]
         for g, nm in names.items():
-            meas = [(s, x, s.measure(w, st, tstop, i, want))
-                    for (s, x, st, tstop, i, want), w in zip(plan[g], waves[(v.corner, nm)])]
+            meas = [(s, x, s.measure(w, stim, tstop, i, want))
+                    for (s, x, stim, tstop, i, want), w in zip(plan[g], waves[(v.corner, nm)])]
             if rnd == 0:                       # the widest probe is the relaxed reference
                 for s, x, r in meas:
                     if x == max(p[1] for p in plan[g] if p[0] is s):
@@ -143,7 +138,26 @@ def _walk(ctx, waves):
             for s, x, r in meas:
                 if refs.get(s):
                     hist[s][x] = s.metric(r, refs[s])
+        st["rnd"], st["plan"] = rnd + 1, None
     return hist, refs, errs, []
+
+
+def _round(ctx, rnd, ss, hist, refs, errs):
+    """({group: [(search, x, Stim, tstop, event, level wanted)]}, requests) of round rnd."""
+    v = ctx.view
+    plan = {g: [] for g in range(GROUPS)}
+    for n, s in enumerate(ss):
+        if s in errs or (rnd and s in refs and refs[s] is None):
+            continue
+        try:
+            xs = _xs(s, rnd, hist[s])
+            plan[n % GROUPS] += [(s, x, *s.probe(x)) for x in xs]
+        except AlderError as e:
+            errs[s] = str(e)
+    reqs = [bench.sweep(ctx, f"cons_{rnd}_{g}", bench.Dut({}), [(st.drives(), loads(v), tstop, TMAX)
+                                                                 for s, x, st, tstop, i, want in plan[g]], OPTIONS)
+            for g in plan if plan[g]]
+    return plan, reqs
 
 
 def requests(ctx, waves=None):

@@ -103,7 +103,13 @@ def _points(a):
 
 
 def _plan(view):
-    """{deck name: [(arc, point label, slew, load, trial label, Stim, tstop)]}."""
+    """{deck name: [(arc, point label, slew, load, trial label, Stim, tstop)]} (once per view)."""
+    if "_seqarcs" not in view.__dict__:
+        view._seqarcs = _plan_of(view)
+    return view._seqarcs
+
+
+def _plan_of(view):
     f = Flop(view)
     decks = {}
     for a in sorted(view.arcs, key=lambda x: (x["out"], x["pin"], x["type"])):
@@ -129,12 +135,12 @@ def _maxcap_slews(view, out):
 
 
 def requests(ctx, waves=None):
-    _, decks = _plan(ctx.view)
-    reqs = []
-    for name, items in decks.items():
-        tr = [(st.drives(), {a["out"]: load}, t, tmax(load)) for a, _, slew, load, _, st, t in items]
-        reqs.append(bench.sweep(ctx, name, bench.Dut({}), tr))
-    return reqs
+    if "_seqarcs" not in ctx.__dict__:            # planned once per corner of a run
+        _, decks = _plan(ctx.view)
+        ctx._seqarcs = [bench.sweep(ctx, name, bench.Dut({}), [(st.drives(), {a["out"]: load}, t, tmax(load))
+                                                               for a, _, slew, load, _, st, t in items])
+                        for name, items in decks.items()]
+    return ctx._seqarcs
 
 
 def results(ctx, waves):
@@ -147,11 +153,14 @@ def results(ctx, waves):
         ws = waves[(v.corner, name)]
         for (a, label, slew, load, tl, st, t), w in zip(items, ws):
             key = (a["out"], a["pin"], a["type"], label)
-            try:
-                r = measure(v, f, a, tl, st, t, w, load)
-            except AlderError as e:
-                r = str(e)
-            out.setdefault(key, []).append(r)
+            memo = w.__dict__.setdefault("memo", {})       # a cached waveform is measured once per statement
+            mk = ("arc", a["out"], a["pin"], a["type"], a["sense"], tl, t, load)
+            if mk not in memo:
+                try:
+                    memo[mk] = measure(v, f, a, tl, st, t, w, load)
+                except AlderError as e:
+                    memo[mk] = str(e)
+            out.setdefault(key, []).append(memo[mk])
     return f, out
 
 
