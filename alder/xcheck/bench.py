@@ -31,6 +31,7 @@ TSTEP = 1e-12        # s: a sweep's print step
 SWEEP_OPTIONS = "chgtol=1e-17 reltol=1e-4"
 MIN_LOAD = 1e-18     # F: the load of an output nobody loads (a capacitor must exist to be altered)
 _CACHE = {}          # sha1 of deck text -> Waves (one pytest session, one `make xcheck`)
+_TRIALS = {}         # sha1 of a sweep's one-trial deck -> Waves: a sweep runs only its new trials
 TIMES = {}           # (corner, deck) -> ngspice wall time (s) of the decks actually run
 
 
@@ -114,22 +115,30 @@ def _deck(ctx, name, duts, tstop, tmax, out, uic=False, options="", tstep=None):
     return "\n".join(lines) + "\n"
 
 
-def _sweep_deck(ctx, name, dut, trials, options=""):
+def _sweep_deck(ctx, name, dut, trials, options="", body=True):
     """One DUT (loads on every output, so that each can be altered); per
-    trial: its sources' PWL and its loads altered, one transient, one file."""
+    trial: its sources' PWL and its loads altered, one transient, one file
+    (body=False: the netlist and control header only)."""
     v = ctx.view
     base = Dut(dut.levels, trials[0][0], loads={o: max(trials[0][1].get(o, 0.0), MIN_LOAD) for o in v.outputs})
-    lines, probes = _netlist(ctx, name, [base], options)
+    lines, _ = _netlist(ctx, name, [base], options)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for n, (drives, loads, tstop, tmax) in enumerate(trials):
-        if set(drives) != set(base.drives):
-            raise AlderError(f"xcheck {name}: trial {n} drives {sorted(drives)}, the deck {sorted(base.drives)}")
-        lines += [f"alter @vin0_{p.lower()}[pwl] = [ {_pwl(pts, v.vdd)} ]" for p, pts in drives.items()]
-        lines += [f"alter cl0_{o.lower()} = {max(loads.get(o, 0.0), MIN_LOAD):.6e}" for o in v.outputs]
-        lines += [f"tran {TSTEP:.4e} {tstop:.6e} 0 {tmax:.4e}", f"wrdata {name}_{n}.txt " + " ".join(probes),
-                  "destroy all"]
-    lines += [".endc", ".end"]
+    for n, t in enumerate(trials if body else []):
+        if set(t[0]) != set(base.drives):
+            raise AlderError(f"xcheck {name}: trial {n} drives {sorted(t[0])}, the deck {sorted(base.drives)}")
+        lines += _trial_lines(ctx, name, n, t)
+    lines += [".endc", ".end"] if body else []
     return "\n".join(lines) + "\n", [f"{name}_{n}.txt" for n in range(len(trials))]
+
+
+def _trial_lines(ctx, name, n, trial):
+    v = ctx.view
+    drives, loads, tstop, tmax = trial
+    probes = [vout(0, o) for o in v.outputs] + ["i(vdd0)"] + [x for p in drives for x in vin(0, p)]
+    return ([f"alter @vin0_{p.lower()}[pwl] = [ {_pwl(pts, v.vdd)} ]" for p, pts in drives.items()] +
+            [f"alter cl0_{o.lower()} = {max(loads.get(o, 0.0), MIN_LOAD):.6e}" for o in v.outputs] +
+            [f"tran {TSTEP:.4e} {tstop:.6e} 0 {tmax:.4e}", f"wrdata {name}_{n}.txt " + " ".join(probes),
+             "destroy all"])
 
 
 class Waves:
@@ -184,9 +193,33 @@ def transient(ctx, name, duts, tstop, tmax, uic=False, options="", tstep=None):
 
 def sweep(ctx, name, dut, trials, options=SWEEP_OPTIONS):
     """A request of many transients of one DUT: trials [(drives {pin: pts},
-    loads {output: F}, tstop, tmax)]; its result is a list of Waves."""
+    loads {output: F}, tstop, tmax)]; its result is a list of Waves.  Each
+    trial is cached on its own (a transient starts from its own operating
+    point, whatever ran before it in the deck), so a sweep that differs
+    from an earlier one in a few trials runs only those."""
     deck, outs = _sweep_deck(ctx, name, dut, trials, options)
-    return (ctx, name, deck, outs)
+    head = _sweep_deck(ctx, "trial", dut, [({p: [(0.0, 0)] for p in trials[0][0]}, {}, 0.0, 0.0)], options,
+                       body=False)[0]                   # what every trial of the deck shares
+    keys = [_key(ctx, head + "\n".join(_trial_lines(ctx, "trial", 0, t))) for t in trials]
+    return (ctx, name, deck, outs, (dut, trials, options, keys))
+
+
+def _missing(r):
+    """A sweep request reduced to its trials not yet cached, and their
+    indices; (None, []) when every trial is cached."""
+    ctx, name, _, _, (dut, trials, options, keys) = r
+    miss = [n for n, k in enumerate(keys) if k not in _TRIALS]
+    if not miss:
+        return None, []
+    deck, outs = _sweep_deck(ctx, name, dut, [trials[n] for n in miss], options)
+    return (ctx, name, deck, outs), miss
+
+
+def _assemble(r, miss, got):
+    keys = r[4][3]
+    for n, w in zip(miss, got):
+        _TRIALS[keys[n]] = w
+    return [_TRIALS[k] for k in keys]
 
 
 def run_all(requests):
@@ -204,26 +237,35 @@ def run_stream(ask):
     with cf.ThreadPoolExecutor(POOL) as ex:
         while True:
             more = True
-            while more:                  # decks already in the cache need no thread
+            while more:                  # decks (or every trial of a sweep) already in the cache need no thread
                 more = False
                 for n, r in enumerate(ask(waves)):
                     k = (r[0].view.corner, r[1])
                     if k in waves or k in running or k in ready:
                         continue
+                    if len(r) > 4:
+                        run, miss = _missing(r)
+                        if run is None:
+                            waves[k], more = _assemble(r, [], []), True
+                        else:
+                            ready[k] = ((-gen, n), run, (r, miss))
+                        continue
                     hit = _CACHE.get(_key(r[0], r[2]))
                     if hit is not None:
                         waves[k], more = hit, True
                     else:
-                        ready[k] = ((-gen, n), r)
+                        ready[k] = ((-gen, n), r, None)
             gen += 1
             while ready and len(running) < POOL:
                 k = min(ready, key=lambda k: ready[k][0])
-                running[k] = ex.submit(_run, *ready.pop(k)[1])
+                _, run, sub = ready.pop(k)
+                running[k] = (ex.submit(_run, *run), sub)
             if not running:
                 return waves
-            done, _ = cf.wait(running.values(), return_when=cf.FIRST_COMPLETED)
-            for k in [k for k, f in running.items() if f in done]:
-                waves[k] = running.pop(k).result()
+            done, _ = cf.wait([f for f, _ in running.values()], return_when=cf.FIRST_COMPLETED)
+            for k in [k for k, (f, _) in running.items() if f in done]:
+                f, sub = running.pop(k)
+                waves[k] = f.result() if sub is None else _assemble(sub[0], sub[1], f.result())
 
 
 # ---------------------------------------------------------------- measuring a waveform
