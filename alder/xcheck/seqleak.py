@@ -20,9 +20,10 @@ from alder.xcheck import bench, leak
 from alder.xcheck.flop import Flop, Stim
 
 TSTEP = 1e-11        # s: the first step, short enough for the nanosecond edges that set the state
-# abstol 1e-15 A (1e-4 of the pA leakage): with 1e-18 ngspice stops at the
-# first edge ("timestep too small" on an input source's branch current)
-OPTIONS = "gmin=1e-18 abstol=1e-15 reltol=1e-5"
+# abstol 1e-14 A (1e-3 of the 10 pA leakage): with 1e-18 ngspice stops at the
+# first edge ("timestep too small" on an input source's branch current), and
+# with 1e-15 at its first step on al_dfbbp2h_1's R+C netlist at ss
+OPTIONS = "gmin=1e-18 abstol=1e-14 reltol=1e-5"
 
 
 def states(f):
