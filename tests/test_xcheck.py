@@ -52,7 +52,7 @@ def _fails(cell, views, kinds, corner=None):
 
 # ---------------------------------------------------------------- the real views
 
-SEQ_ONLY = ("setup_", "hold_", "recovery_", "removal_", "min_pulse_width")
+SEQ_ONLY = ("setup_", "hold_", "recovery_", "removal_", "min_pulse_width", "non_seq_")
 
 
 def _combinational():

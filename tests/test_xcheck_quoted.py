@@ -1,11 +1,13 @@
-"""alder.xcheck.seqquoted on al_dfrbp2h_1: every figure the committed
-datasheet and specify block quote is compared with the cross-check's own
-simulation at its point; damaged copies of those views (in tmp_path) fail:
-a datasheet CLK->Q halved, a datasheet setup swapped with hold, a specify
-$setuphold value halved, a path delay with rise and fall swapped, a $recrem
-with recovery and removal swapped, a $width halved, a quoted figure with no
-simulation; and each quoted figure type fails 1.2x past its tolerance and
-passes 0.8x inside, each side.
+"""alder.xcheck.seqquoted on al_dfrbp2h_1 and al_dfbbp2h_1: every figure
+the committed datasheet and specify block quote is compared with the
+cross-check's own simulation at its point; damaged copies of those views
+(in tmp_path) fail: a datasheet CLK->Q halved, a datasheet setup swapped
+with hold, a specify $setuphold value halved, a path delay with rise and
+fall swapped, a $recrem with recovery and removal swapped, a $width halved,
+a quoted figure with no simulation; on al_dfbbp2h_1 the SET_B paths and
+checks, the non-seq $setuphold pair and datasheet rows (setup swapped with
+hold), the state while both controls are active; and each quoted figure
+type fails 1.2x past its tolerance and passes 0.8x inside, each side.
 
 The simulations are the cross-check's own (one xcheck.run of the views under
 test, test_xcheck_seq.subject); a damaged datasheet or specify block changes
@@ -22,9 +24,8 @@ import pytest
 
 from alder import xcheck
 from alder.xcheck import libview, seqquoted
-from test_xcheck_seq import clean, flop, subject  # noqa: F401  (the flop and its clean cross-check run: one pair of fixtures)
+from test_xcheck_seq import BB, NAMES, RB, clean, each, flop, subject  # noqa: F401  (the flop and its clean cross-check run: one pair of fixtures)
 
-NAME = "al_dfrbp2h_1"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 SECTION = {TT: "tt", SS: "ss"}
 QUOTED = ("specify", "datasheet")
@@ -47,14 +48,14 @@ def copy(flop, tmp_path):
     c, views, net = flop
     d = str(tmp_path / "views")
     os.makedirs(d)
-    for p in glob.glob(os.path.join(views, NAME + "*")) + glob.glob(os.path.join(c.views, NAME + ".*")):
+    for p in glob.glob(os.path.join(views, c.name + "*")) + glob.glob(os.path.join(c.views, c.name + ".*")):
         if not os.path.exists(os.path.join(d, os.path.basename(p))):
             shutil.copy(p, d)
     return d
 
 
-def edit(d, ext, fn):
-    p = os.path.join(d, NAME + ext)
+def edit(flop, d, ext, fn):
+    p = os.path.join(d, flop[0].name + ext)
     text = open(p).read()
     new = fn(text)
     assert new != text, "the damage changed nothing"
@@ -129,12 +130,15 @@ def swap_v(prefix):
 
 # ---------------------------------------------------------------- the committed views
 
+@each(*NAMES)
 def test_every_quoted_figure_is_checked(flop, clean):
     """Every figure row of the datasheet (both corners, and the pins table)
-    and every line of the specify block has a quoted row with a simulation."""
-    d = flop[0].views
-    md = open(os.path.join(d, NAME + ".md")).read()
-    v = open(os.path.join(d, NAME + ".v")).read()
+    and every line of the specify block has a quoted row with a simulation;
+    the only `function` rows are the datasheet's state while both controls
+    are active."""
+    name, d = flop[0].name, flop[0].views
+    md = open(os.path.join(d, name + ".md")).read()
+    v = open(os.path.join(d, name + ".v")).read()
     rows = [r for r in clean[1] if r.group in QUOTED]
     for corner in (TT, SS):
         sec = md[md.index(f"## Timing, energy and leakage, {SECTION[corner]},"):]
@@ -149,73 +153,109 @@ def test_every_quoted_figure_is_checked(flop, clean):
     figures = sum(len(re.findall(r"-?\d+\.\d+", l.split("=")[-1] if l.startswith("(") else l)) for l in lines)
     spec = [r for r in rows if r.group == "specify"]
     assert len(spec) == figures and all(r.sim is not None for r in spec), (len(spec), figures)
-    assert all(r.kind != "function" for r in rows), [r.text() for r in rows if r.kind == "function"]
+    fn = [r for r in rows if r.kind == "function"]
+    assert all(r.where.startswith("datasheet Function") and r.ok for r in fn), [r.text() for r in fn]
+    assert len(fn) == (2 if name == BB else 0), [r.text() for r in fn]
 
 
-def test_committed_views_quoted_rows(clean):
+QUOTED_TYPES = ("cell_rise", "rise_transition", "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                "min_pulse_width", "capacitance", "pin_rise_power", "rise_power", "max_capacitance",
+                "cell_leakage_power")
+SPECIFY_TYPES = ("cell_rise", "setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+NONSEQ = ("non_seq_setup_rising", "non_seq_hold_rising")
+
+
+@each(*NAMES)
+def test_committed_views_quoted_rows(flop, clean):
     """Every quoted row of the committed views passes; the worst ratio per
     quoted figure type is printed."""
     ok, rows = clean
     bad = [r for r in rows if r.group in QUOTED and not r.ok]
     assert not bad, "\n".join(r.text() for r in bad)
     w = {k: v for k, v in xcheck.worst(rows).items() if k[1].endswith(("[specify]", "[datasheet]"))}
-    print("\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)" for (c, k), (a, u) in sorted(w.items())))
-    for k in ("cell_rise [specify]", "setup_rising [specify]", "hold_rising [specify]", "recovery_rising [specify]",
-              "removal_rising [specify]", "min_pulse_width [specify]"):
-        assert (TT, k) in w, k
+    print(f"\n{flop[0].name}\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)"
+                                          for (c, k), (a, u) in sorted(w.items())))
+    extra = NONSEQ if flop[0].name == BB else ()
+    for k in SPECIFY_TYPES + extra:
+        assert (TT, f"{k} [specify]") in w, k
     for corner in (TT, SS):
-        for k in ("cell_rise", "rise_transition", "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
-                  "min_pulse_width", "capacitance", "pin_rise_power", "rise_power", "max_capacitance",
-                  "cell_leakage_power"):
+        for k in QUOTED_TYPES + extra:
             assert (corner, f"{k} [datasheet]") in w, (corner, k)
 
 
 # ---------------------------------------------------------------- damaged copies
 
-DAMAGE = {   # name: (file, edit, corner of the failing row, kinds)
-    "datasheet CLK->Q halved": (".md", lambda t: md_value(t, TT, "CLK->Q cell_rise", scaled(0.5)), TT, ["cell_rise"]),
-    "datasheet CLK->Q_N fall halved (ss)": (".md", lambda t: md_value(t, SS, "CLK->Q_N cell_fall", scaled(0.5)), SS,
-                                            ["cell_fall"]),
-    "datasheet setup swapped with hold": (".md", swap_md(TT, "setup D rise [1][1]", "hold D rise [1][1]"), TT,
+DAMAGE = {   # name: (flops, file, edit, corner of the failing row, kinds)
+    "datasheet CLK->Q halved": ((RB,), ".md", lambda t: md_value(t, TT, "CLK->Q cell_rise", scaled(0.5)), TT,
+                                ["cell_rise"]),
+    "datasheet CLK->Q_N fall halved (ss)": ((RB,), ".md", lambda t: md_value(t, SS, "CLK->Q_N cell_fall",
+                                                                            scaled(0.5)), SS, ["cell_fall"]),
+    "datasheet setup swapped with hold": ((RB,), ".md", swap_md(TT, "setup D rise [1][1]", "hold D rise [1][1]"), TT,
                                           ["setup_rising", "hold_rising"]),
-    "datasheet setup swapped with hold (ss)": (".md", swap_md(SS, "setup D fall [0][0]", "hold D fall [0][0]"), SS,
-                                               ["setup_rising", "hold_rising"]),
-    "datasheet recovery swapped with removal": (".md", swap_md(TT, "recovery RESET_B [1][1]",
-                                                               "removal RESET_B [1][1]"), TT,
+    "datasheet setup swapped with hold (ss)": ((RB,), ".md", swap_md(SS, "setup D fall [0][0]", "hold D fall [0][0]"),
+                                               SS, ["setup_rising", "hold_rising"]),
+    "datasheet recovery swapped with removal": ((RB,), ".md", swap_md(TT, "recovery RESET_B [1][1]",
+                                                                      "removal RESET_B [1][1]"), TT,
                                                 ["recovery_rising", "removal_rising"]),
-    "datasheet CLK energy halved": (".md", lambda t: md_value(t, SS, "CLK->Q rise_power", scaled(0.5)), SS,
+    "datasheet CLK energy halved": ((RB,), ".md", lambda t: md_value(t, SS, "CLK->Q rise_power", scaled(0.5)), SS,
                                     ["rise_power"]),
-    "datasheet pins-table capacitance halved": (".md", lambda t: md_value(t, None, "D", scaled(0.5)), TT,
+    "datasheet pins-table capacitance halved": ((RB,), ".md", lambda t: md_value(t, None, "D", scaled(0.5)), TT,
                                                 ["capacitance"]),
-    "specify $setuphold setup halved": (".v", lambda t: v_value(t, "$setuphold(posedge CLK, negedge D", 0,
-                                                                scaled(0.5)), TT, ["setup_rising"]),
-    "specify $setuphold hold halved": (".v", lambda t: v_value(t, "$setuphold(posedge CLK, negedge D", 1,
-                                                               scaled(0.5)), TT, ["hold_rising"]),
-    "specify path rise and fall swapped (Q)": (".v", swap_v("(posedge CLK => (Q "), TT, ["cell_rise", "cell_fall"]),
-    "specify path rise and fall swapped (Q_N)": (".v", swap_v("(posedge CLK => (Q_N "), TT,
+    "specify $setuphold setup halved": ((RB,), ".v", lambda t: v_value(t, "$setuphold(posedge CLK, negedge D", 0,
+                                                                       scaled(0.5)), TT, ["setup_rising"]),
+    "specify $setuphold hold halved": ((RB,), ".v", lambda t: v_value(t, "$setuphold(posedge CLK, negedge D", 1,
+                                                                      scaled(0.5)), TT, ["hold_rising"]),
+    "specify path rise and fall swapped (Q)": ((RB,), ".v", swap_v("(posedge CLK => (Q "), TT,
+                                               ["cell_rise", "cell_fall"]),
+    "specify path rise and fall swapped (Q_N)": ((RB,), ".v", swap_v("(posedge CLK => (Q_N "), TT,
                                                  ["cell_rise", "cell_fall"]),
-    "specify clear path halved": (".v", lambda t: v_value(t, "(negedge RESET_B => (Q ", 0, scaled(0.5)), TT,
+    "specify clear path halved": ((RB,), ".v", lambda t: v_value(t, "(negedge RESET_B => (Q ", 0, scaled(0.5)), TT,
                                   ["cell_fall"]),
-    "specify $recrem swapped": (".v", swap_v("$recrem("), TT, ["recovery_rising", "removal_rising"]),
-    "specify $width CLK high halved": (".v", lambda t: v_value(t, "$width(posedge CLK", 0, scaled(0.5)), TT,
+    "specify $recrem swapped": ((RB,), ".v", swap_v("$recrem("), TT, ["recovery_rising", "removal_rising"]),
+    "specify $width CLK high halved": ((RB,), ".v", lambda t: v_value(t, "$width(posedge CLK", 0, scaled(0.5)), TT,
                                        ["min_pulse_width"]),
-    "specify $width CLK low halved": (".v", lambda t: v_value(t, "$width(negedge CLK", 0, scaled(0.5)), TT,
+    "specify $width CLK low halved": ((RB,), ".v", lambda t: v_value(t, "$width(negedge CLK", 0, scaled(0.5)), TT,
                                       ["min_pulse_width"]),
-    "specify $width RESET_B halved": (".v", lambda t: v_value(t, "$width(negedge RESET_B", 0, scaled(0.5)), TT,
+    "specify $width RESET_B halved": ((RB,), ".v", lambda t: v_value(t, "$width(negedge RESET_B", 0, scaled(0.5)), TT,
                                       ["min_pulse_width"]),
-    "specify clock path from the clock (old form)": (".v", lambda t: t.replace("(Q +: D)", "(Q : CLK)"), TT,
+    "specify clock path from the clock (old form)": ((RB,), ".v", lambda t: t.replace("(Q +: D)", "(Q : CLK)"), TT,
                                                      ["function"]),
-    "specify clock path polarity inverted": (".v", lambda t: t.replace("(Q_N -: D)", "(Q_N +: D)"), TT,
+    "specify clock path polarity inverted": ((RB,), ".v", lambda t: t.replace("(Q_N -: D)", "(Q_N +: D)"), TT,
                                              ["function"]),
-    "specify $setuphold on the falling clock": (".v", lambda t: t.replace("$setuphold(posedge CLK, posedge D",
-                                                                          "$setuphold(negedge CLK, posedge D"), TT,
-                                                ["function"]),
-    "datasheet figure with no simulation": (".md", lambda t: t.replace(
+    "specify $setuphold on the falling clock": ((RB,), ".v", lambda t: t.replace(
+        "$setuphold(posedge CLK, posedge D", "$setuphold(negedge CLK, posedge D"), TT, ["function"]),
+    "datasheet figure with no simulation": ((RB,), ".md", lambda t: t.replace(
         "| CLK->Q cell_rise |", "| D->Q cell_rise | ns | 0.3000 | 0.3000 | 1.00 |\n| CLK->Q cell_rise |", 1), TT,
         ["cell_rise"]),
-    "datasheet figure the cross-check does not know": (".md", lambda t: t.replace(
+    "datasheet figure the cross-check does not know": ((RB,), ".md", lambda t: t.replace(
         "| CLK->Q cell_rise |", "| CLK->Q glitch_width | ns | 0.3000 | 0.3000 | 1.00 |\n| CLK->Q cell_rise |", 1),
         TT, ["function"]),
+    # al_dfbbp2h_1: SET_B, the non-seq pair, both controls active
+    "datasheet non-seq setup swapped with hold": ((BB,), ".md", swap_md(TT, "non-seq setup RESET_B vs SET_B [1][1]",
+                                                                        "non-seq hold RESET_B vs SET_B [1][1]"), TT,
+                                                  ["non_seq_setup_rising", "non_seq_hold_rising"]),
+    "datasheet non-seq hold halved (ss)": ((BB,), ".md", lambda t: md_value(t, SS, "non-seq hold SET_B vs RESET_B [1][1]",
+                                                                           scaled(0.5)), SS, ["non_seq_hold_rising"]),
+    "datasheet preset delay halved (ss)": ((BB,), ".md", lambda t: md_value(t, SS, "SET_B->Q cell_rise (preset)",
+                                                                           scaled(0.5)), SS, ["cell_rise"]),
+    "datasheet SET_B recovery swapped with removal": ((BB,), ".md", swap_md(TT, "recovery SET_B [1][1]",
+                                                                            "removal SET_B [1][1]"), TT,
+                                                      ["recovery_rising", "removal_rising"]),
+    "datasheet both-active state swapped": ((BB,), ".md", lambda t: t.replace("both active: IQ = 1, IQ_N = 0",
+                                                                              "both active: IQ = 0, IQ_N = 1"), TT,
+                                            ["function"]),
+    "specify non-seq setup swapped with hold": ((BB,), ".v", swap_v("$setuphold(posedge SET_B, posedge RESET_B"), TT,
+                                                ["non_seq_setup_rising", "non_seq_hold_rising"]),
+    "specify non-seq pair on an asserting edge": ((BB,), ".v", lambda t: t.replace(
+        "$setuphold(posedge SET_B, posedge RESET_B", "$setuphold(negedge SET_B, posedge RESET_B"), TT, ["function"]),
+    "specify preset path halved": ((BB,), ".v", lambda t: v_value(t, "(negedge SET_B => (Q ", 0, scaled(0.5)), TT,
+                                   ["cell_rise"]),
+    "specify preset path polarity inverted": ((BB,), ".v", lambda t: t.replace("(Q -: SET_B)", "(Q +: SET_B)"), TT,
+                                              ["function"]),
+    "specify SET_B $recrem swapped": ((BB,), ".v", swap_v("$recrem(posedge SET_B"), TT,
+                                      ["recovery_rising", "removal_rising"]),
+    "specify $width SET_B halved": ((BB,), ".v", lambda t: v_value(t, "$width(negedge SET_B", 0, scaled(0.5)), TT,
+                                    ["min_pulse_width"]),
 }
 
 
@@ -225,11 +265,12 @@ def _new_failures(clean_rows, rows, corner):
     return [r for r in rows if not r.ok and r.corner == corner and (_id(r) in was_ok or _id(r) not in known)]
 
 
-@pytest.mark.parametrize("what", sorted(DAMAGE))
+@pytest.mark.parametrize("flop,what", [(n, w) for n in NAMES for w in sorted(DAMAGE) if n in DAMAGE[w][0]],
+                         indirect=["flop"])
 def test_damage_fails(flop, clean, sims, by_section, tmp_path, what):
-    ext, fn, corner, kinds = DAMAGE[what]
+    _, ext, fn, corner, kinds = DAMAGE[what]
     d = copy(flop, tmp_path)
-    edit(d, ext, fn)
+    edit(flop, d, ext, fn)
     before = [r for r in clean[1] if r.group in QUOTED]
     new = _new_failures(before, quoted(flop, d, by_section, sims), corner)
     assert new, f"{what}: no quoted row fails that passed before"
@@ -237,12 +278,13 @@ def test_damage_fails(flop, clean, sims, by_section, tmp_path, what):
     assert all(r.group in QUOTED for r in new)
 
 
+@each(RB)
 def test_damaged_view_fails_the_whole_cross_check(flop, clean, tmp_path):
     """xcheck.run itself reads the quoted views of the folder it is given."""
     c, views, net = flop
     d = copy(flop, tmp_path)
-    edit(d, ".v", lambda t: v_value(t, "$width(posedge CLK", 0, scaled(0.5)))
-    edit(d, ".md", lambda t: md_value(t, SS, "CLK->Q cell_rise", scaled(0.5)))
+    edit(flop, d, ".v", lambda t: v_value(t, "$width(posedge CLK", 0, scaled(0.5)))
+    edit(flop, d, ".md", lambda t: md_value(t, SS, "CLK->Q cell_rise", scaled(0.5)))
     ok, rows = xcheck.run(c, d, netlist=net)
     new = _new_failures(clean[1], rows, TT) + _new_failures(clean[1], rows, SS)
     assert not ok and {(r.corner, r.kind, r.group) for r in new} >= {(TT, "min_pulse_width", "specify"),
@@ -252,35 +294,52 @@ def test_damaged_view_fails_the_whole_cross_check(flop, clean, tmp_path):
 
 # ---------------------------------------------------------------- each quoted figure type, just past and just inside
 
-EDGES = {   # name: (file, corners quoted, datasheet label | None (pins table) | (specify line prefix, number, row where))
-    "datasheet delay": (".md", (TT, SS), "CLK->Q_N cell_fall"),
-    "datasheet transition": (".md", (TT, SS), "CLK->Q rise_transition"),
-    "datasheet clear delay": (".md", (TT, SS), "RESET_B->Q cell_fall (clear)"),
-    "datasheet setup": (".md", (TT, SS), "setup D fall [1][1]"),
-    "datasheet hold": (".md", (TT, SS), "hold D rise [0][0]"),
-    "datasheet recovery": (".md", (TT, SS), "recovery RESET_B [1][1]"),
-    "datasheet removal": (".md", (TT, SS), "removal RESET_B [0][0]"),
-    "datasheet min pulse width": (".md", (TT, SS), "min pulse width CLK low [0]"),
-    "datasheet capacitance": (".md", (TT, SS), "CLK capacitance"),
-    "datasheet pin energy": (".md", (TT, SS), "CLK pin fall_power (output still)"),
-    "datasheet arc energy": (".md", (TT, SS), "CLK->Q rise_power"),
-    "datasheet max_capacitance": (".md", (TT, SS), "Q max_capacitance"),
-    "datasheet leakage": (".md", (TT, SS), "cell_leakage_power"),
-    "datasheet pins table": (".md", (TT,), None),
-    "specify path delay": (".v", (TT,), ("(posedge CLK => (Q_N ", 0, "specify (posedge CLK => Q_N) cell_rise")),
-    "specify clear path": (".v", (TT,), ("(negedge RESET_B => (Q_N ", 0, "specify (negedge RESET_B => Q_N) cell_rise")),
-    "specify setup": (".v", (TT,), ("$setuphold(posedge CLK, negedge D", 0, "specify $setuphold negedge D setup")),
-    "specify hold": (".v", (TT,), ("$setuphold(posedge CLK, posedge D", 1, "specify $setuphold posedge D hold")),
-    "specify recovery": (".v", (TT,), ("$recrem(", 0, "specify $recrem posedge RESET_B recovery")),
-    "specify removal": (".v", (TT,), ("$recrem(", 1, "specify $recrem posedge RESET_B removal")),
-    "specify width": (".v", (TT,), ("$width(negedge CLK", 0, "specify $width negedge CLK")),
+EDGES = {   # name: (flops, file, corners quoted, datasheet label | None (pins table) | (specify line prefix, number, row where))
+    "datasheet delay": ((RB,), ".md", (TT, SS), "CLK->Q_N cell_fall"),
+    "datasheet transition": ((RB,), ".md", (TT, SS), "CLK->Q rise_transition"),
+    "datasheet clear delay": ((RB,), ".md", (TT, SS), "RESET_B->Q cell_fall (clear)"),
+    "datasheet setup": ((RB,), ".md", (TT, SS), "setup D fall [1][1]"),
+    "datasheet hold": ((RB,), ".md", (TT, SS), "hold D rise [0][0]"),
+    "datasheet recovery": ((RB,), ".md", (TT, SS), "recovery RESET_B [1][1]"),
+    "datasheet removal": ((RB,), ".md", (TT, SS), "removal RESET_B [0][0]"),
+    "datasheet min pulse width": ((RB,), ".md", (TT, SS), "min pulse width CLK low [0]"),
+    "datasheet capacitance": ((RB,), ".md", (TT, SS), "CLK capacitance"),
+    "datasheet pin energy": ((RB,), ".md", (TT, SS), "CLK pin fall_power (output still)"),
+    "datasheet arc energy": ((RB,), ".md", (TT, SS), "CLK->Q rise_power"),
+    "datasheet max_capacitance": ((RB,), ".md", (TT, SS), "Q max_capacitance"),
+    "datasheet leakage": ((RB,), ".md", (TT, SS), "cell_leakage_power"),
+    "datasheet pins table": ((RB,), ".md", (TT,), None),
+    "specify path delay": ((RB,), ".v", (TT,), ("(posedge CLK => (Q_N ", 0, "specify (posedge CLK => Q_N) cell_rise")),
+    "specify clear path": ((RB,), ".v", (TT,), ("(negedge RESET_B => (Q_N ", 0,
+                                                "specify (negedge RESET_B => Q_N) cell_rise")),
+    "specify setup": ((RB,), ".v", (TT,), ("$setuphold(posedge CLK, negedge D", 0, "specify $setuphold negedge D setup")),
+    "specify hold": ((RB,), ".v", (TT,), ("$setuphold(posedge CLK, posedge D", 1, "specify $setuphold posedge D hold")),
+    "specify recovery": ((RB,), ".v", (TT,), ("$recrem(", 0, "specify $recrem posedge RESET_B recovery")),
+    "specify removal": ((RB,), ".v", (TT,), ("$recrem(", 1, "specify $recrem posedge RESET_B removal")),
+    "specify width": ((RB,), ".v", (TT,), ("$width(negedge CLK", 0, "specify $width negedge CLK")),
+    # al_dfbbp2h_1's new quoted figures
+    "datasheet non-seq setup": ((BB,), ".md", (TT, SS), "non-seq setup RESET_B vs SET_B [1][1]"),
+    "datasheet non-seq hold": ((BB,), ".md", (TT, SS), "non-seq hold SET_B vs RESET_B [0][0]"),
+    "datasheet preset delay": ((BB,), ".md", (TT, SS), "SET_B->Q cell_rise (preset)"),
+    "datasheet SET_B recovery": ((BB,), ".md", (TT, SS), "recovery SET_B [1][1]"),
+    "datasheet SET_B removal": ((BB,), ".md", (TT, SS), "removal SET_B [0][0]"),
+    "datasheet SET_B min pulse width": ((BB,), ".md", (TT, SS), "min pulse width SET_B low [0]"),
+    "datasheet SET_B capacitance": ((BB,), ".md", (TT, SS), "SET_B capacitance"),
+    "specify non-seq setup": ((BB,), ".v", (TT,), ("$setuphold(posedge SET_B, posedge RESET_B", 0,
+                                                   "specify $setuphold posedge SET_B posedge RESET_B non-seq setup")),
+    "specify non-seq hold": ((BB,), ".v", (TT,), ("$setuphold(posedge RESET_B, posedge SET_B", 1,
+                                                  "specify $setuphold posedge RESET_B posedge SET_B non-seq hold")),
+    "specify preset path": ((BB,), ".v", (TT,), ("(negedge SET_B => (Q ", 0, "specify (negedge SET_B => Q) cell_rise")),
+    "specify SET_B recovery": ((BB,), ".v", (TT,), ("$recrem(posedge SET_B", 0,
+                                                    "specify $recrem posedge SET_B recovery")),
+    "specify SET_B width": ((BB,), ".v", (TT,), ("$width(negedge SET_B", 0, "specify $width negedge SET_B")),
 }
 UNIT = {"ns": 1e-9, "pF": 1e-12, "pJ": 1e-12, "nW": 1e-9}
 
 
 def _case(name, corner, md_text):
     """(row where, unit, edit(text, value in SI, digits) -> text)."""
-    ext, _, loc = EDGES[name]
+    _, ext, _, loc = EDGES[name]
     if ext == ".v":
         prefix, k, where = loc
         return where, 1e-9, lambda t, val, n: v_value(t, prefix, k, lambda _: f"{val / 1e-9:.{n}f}")
@@ -293,20 +352,21 @@ def _case(name, corner, md_text):
 
 
 @pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
-@pytest.mark.parametrize("name,corner", [(n, c) for n in sorted(EDGES) for c in EDGES[n][1]])
+@pytest.mark.parametrize("flop,name,corner", [(f, n, c) for f in NAMES for n in sorted(EDGES) if f in EDGES[n][0]
+                                              for c in EDGES[n][2]], indirect=["flop"])
 def test_tolerance_edges(flop, clean, sims, by_section, tmp_path, name, corner, at):
     """The quoted figure set 1.2x past / 0.8x inside the band around our
     simulated value (tolerance + the row's allowance + half a unit of the
     last digit printed, printed with enough digits that rounding moves it
     by under 2% of the band), above and below: fails / passes."""
-    ext = EDGES[name][0]
+    ext = EDGES[name][1]
     d = copy(flop, tmp_path)
-    md = open(os.path.join(d, NAME + ".md")).read()
+    md = open(os.path.join(d, flop[0].name + ".md")).read()
     where, unit, set_value = _case(name, corner, md)
     (r,) = [x for x in clean[1] if x.corner == corner and x.group in QUOTED and x.where.startswith(where)]
     where = r.where
     assert r.sim is not None, r.text()
-    text = open(os.path.join(d, NAME + ext)).read()
+    text = open(os.path.join(d, flop[0].name + ext)).read()
     old = _quoted_text(text, name, corner)
     base = r.slack - 0.5 * 10 ** -digits(old) * unit        # the row's allowance without the printed half digit
     from alder.xcheck import Row
@@ -315,7 +375,7 @@ def test_tolerance_edges(flop, clean, sims, by_section, tmp_path, name, corner, 
         if 0.5 * 10 ** -n * unit < 0.02 * (hi - lo) / 2:
             break
     target = r.sim + abs(at) * ((hi if at > 0 else lo) - r.sim)
-    edit(d, ext, lambda t: set_value(t, target, n))
+    edit(flop, d, ext, lambda t: set_value(t, target, n))
     (r2,) = [x for x in quoted(flop, d, by_section, sims) if x.corner == corner and x.where == where]
     assert abs(r2.lib - target) <= 0.5 * 10 ** -n * unit * 1.001
     assert r2.ok == (abs(at) < 1), r2.text()
@@ -323,7 +383,7 @@ def test_tolerance_edges(flop, clean, sims, by_section, tmp_path, name, corner, 
 
 def _quoted_text(text, name, corner):
     """The committed number text of an EDGES case."""
-    ext, _, loc = EDGES[name]
+    _, ext, _, loc = EDGES[name]
     if ext == ".v":
         prefix, k, _ = loc
         line = re.search(r"^\s*" + re.escape(prefix) + r".*$", text, re.M).group(0)

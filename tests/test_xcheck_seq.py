@@ -1,18 +1,23 @@
-"""alder.xcheck on the flip-flop al_dfrbp2h_1: the Liberty under test passes
-the independent cross-check; damaged copies (made in tmp_path) fail it on
-the entry meant: a setup swapped with a hold, recovery with removal, a clear
-arc labelled preset, a clk->Q halved, a min_pulse_width halved, the CLK pin
-power halved or its sign swapped, rise and fall constraints swapped, two
-leakage `when`s swapped, the best state's figure written for the worst; and
-each new tolerance gate fails just past its limit on each side and passes
-just inside.  Simulations are cached per deck: only damage that changes
-what is simulated (a label that changes a stimulus) costs a run.
+"""alder.xcheck on the flip-flops al_dfrbp2h_1 (one asynchronous control)
+and al_dfbbp2h_1 (SET_B and RESET_B, set wins while both are low): the
+Liberty under test passes the independent cross-check; damaged copies (made
+in tmp_path) fail it on the entry meant: a setup swapped with a hold,
+recovery with removal, a clear arc labelled preset (and a preset arc
+labelled clear), a swapped sense, a clk->Q halved, a min_pulse_width
+halved, the CLK pin power halved or its sign swapped, rise and fall
+swapped, two leakage `when`s swapped, clear_preset_var swapped, a
+non_seq setup swapped with its hold, the best state's figure written for
+the worst; and each new tolerance gate fails just past its limit on each
+side and passes just inside.  Simulations are cached per trial of a sweep
+(alder.xcheck.bench): only damage that changes what is simulated (a label
+that changes a stimulus) costs a run, and only of the trials it changes.
 
 The Liberty under test and the netlist it describes (subject()): the
-committed views/al_dfrbp2h_1 (before they exist, a development copy in
-build/al_dfrbp2h_1/xcheck/lib, never committed) with the netlist its header
+committed views/<cell> (before they exist, a development copy in
+build/<cell>/xcheck/lib, never committed) with the netlist its header
 names (the hand schematic while the cell has no layout) or the cell's R+C
-netlist.  XCHECK_LIB and XCHECK_NETLIST override both.
+netlist.  XCHECK_LIB and XCHECK_NETLIST override both (for one cell: set
+XCHECK_CELL to its name).
 """
 import glob
 import os
@@ -26,9 +31,15 @@ from alder import ROOT, AlderError, xcheck
 from alder.cell import Cell
 from alder.xcheck import cons, seqarcs
 
-NAME = "al_dfrbp2h_1"
+RB, BB = "al_dfrbp2h_1", "al_dfbbp2h_1"
+NAMES = [RB, BB]
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 CORNERS = [TT, SS]
+
+
+def each(*names):
+    """Parametrise a test over flops (the module-scoped `flop` fixture)."""
+    return pytest.mark.parametrize("flop", names, indirect=True)
 
 
 def subject(cell):
@@ -38,20 +49,22 @@ def subject(cell):
     XCHECK_NETLIST, else the development netlist the Liberty's header names
     (alder.char writes "from the development netlist <path>" while the cell
     has no layout), else the cell's R+C netlist (built if missing)."""
-    lib = os.environ.get("XCHECK_LIB")
+    name = cell.name
+    mine = os.environ.get("XCHECK_CELL", name) == name
+    lib = os.environ.get("XCHECK_LIB") if mine else None
     if not lib:
-        lib = cell.views if glob.glob(os.path.join(cell.views, NAME + "__*.lib")) else \
+        lib = cell.views if glob.glob(os.path.join(cell.views, name + "__*.lib")) else \
             os.path.join(cell.build, "xcheck", "lib")
-    files = sorted(glob.glob(os.path.join(lib, NAME + "__*.lib")))
+    files = sorted(glob.glob(os.path.join(lib, name + "__*.lib")))
     if not files:
-        raise AlderError(f"{NAME}: no Liberty under test: neither views/{NAME}/ nor {lib} has {NAME}__*.lib")
-    net = os.environ.get("XCHECK_NETLIST")
+        raise AlderError(f"{name}: no Liberty under test: neither views/{name}/ nor {lib} has {name}__*.lib")
+    net = os.environ.get("XCHECK_NETLIST") if mine else None
     if not net:
         head = open(files[0]).read(2000)
         m = re.search(r"from the development netlist (\S+)", head[:head.find("library (")])
         net = os.path.join(ROOT, m.group(1)) if m else None
     if not net:
-        net = os.path.join(cell.build, "pex", NAME + ".pex.spice")
+        net = os.path.join(cell.build, "pex", name + ".pex.spice")
         if not os.path.isfile(net):
             from alder import extract
             from alder.steps import step_gds
@@ -61,8 +74,8 @@ def subject(cell):
 
 
 @pytest.fixture(scope="module")
-def flop():
-    c = Cell(NAME)
+def flop(request):
+    c = Cell(request.param)
     views, net = subject(c)
     return c, views, net
 
@@ -73,8 +86,8 @@ def clean(flop):
     return xcheck.run(c, views, netlist=net)
 
 
-def lib_path(views, corner):
-    return os.path.join(views, f"{NAME}__{corner}.lib")
+def lib_path(views, corner, name):
+    return os.path.join(views, f"{name}__{corner}.lib")
 
 
 def damaged(flop, tmp_path, corner, edit):
@@ -82,9 +95,9 @@ def damaged(flop, tmp_path, corner, edit):
     c, views, net = flop
     d = os.path.join(str(tmp_path), "views")
     os.makedirs(d)
-    for p in glob.glob(os.path.join(views, NAME + "__*.lib")):
+    for p in glob.glob(os.path.join(views, c.name + "__*.lib")):
         shutil.copy(p, d)
-    p = lib_path(d, corner)
+    p = lib_path(d, corner, c.name)
     text = open(p).read()
     new = edit(text)
     assert new != text, "the damage changed nothing"
@@ -124,115 +137,212 @@ SEQ_KINDS = [("setup_rising", None), ("hold_rising", None), ("recovery_rising", 
              ("pin_fall_power", "clock"), ("pin_rise_power", None), ("pin_fall_power", None), ("capacitance", None),
              ("rise_capacitance", None), ("fall_capacitance", None), ("leakage", None), ("cell_leakage_power", None),
              ("max_capacitance", None), ("function", None)]
+NONSEQ = [("non_seq_setup_rising", None), ("non_seq_hold_rising", None)]
+GRIDDED = ["setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width", "cell_rise",
+           "cell_fall", "pin_rise_power"]
 
 
-def test_flop_passes(clean):
+def kinds_of(c):
+    return SEQ_KINDS + (NONSEQ if c.name == BB else [])
+
+
+@each(*NAMES)
+def test_flop_passes(flop, clean):
     ok, rows = clean
     assert ok, "\n".join(r.text() for r in rows if not r.ok)
     have = {(r.corner, r.kind, r.group) for r in rows}
     for corner in CORNERS:
-        for k, g in SEQ_KINDS:
+        for k, g in kinds_of(flop[0]):
             assert (corner, k, g) in have, f"{corner} {k} [{g}] not checked"
 
 
-def test_every_check_has_grid_and_offgrid_points(clean):
+@each(*NAMES)
+def test_every_check_has_grid_and_offgrid_points(flop, clean):
     ok, rows = clean
     for corner in CORNERS:
-        for k in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
-                  "cell_rise", "cell_fall", "pin_rise_power"):
+        for k in GRIDDED + [k for k, _ in kinds_of(flop[0]) if k.startswith("non_seq")]:
             rs = [r for r in rows if r.corner == corner and r.kind == k]
             assert any(r.grid for r in rs) and any(not r.grid for r in rs), (corner, k)
 
 
-def test_report_worst_ratio_per_type(clean):
+@each(*NAMES)
+def test_report_worst_ratio_per_type(flop, clean):
     """The worst |sim/lib - 1| per entry type, printed (the issue note quotes
     it); every new entry type has one at both corners."""
     ok, rows = clean
     w = xcheck.worst(rows)
-    print("\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)" for (c, k), (a, u) in sorted(w.items())))
+    print(f"\n{flop[0].name}\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)"
+                                          for (c, k), (a, u) in sorted(w.items())))
     for corner in CORNERS:
         for k in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
-                  "cell_rise [clock]", "cell_fall [async]", "pin_rise_power [clock]"):
+                  "cell_rise [clock]", "cell_fall [async]", "pin_rise_power [clock]") + \
+                (("non_seq_setup_rising", "non_seq_hold_rising", "cell_rise [async]") if flop[0].name == BB else ()):
             assert (corner, k) in w, (corner, k)
 
 
 # ---------------------------------------------------------------- damaged copies
 
-def _swap_whens(text):
-    """The two leakage states whose values differ most exchange their `when`."""
-    pairs = re.findall(r'leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : "([^"]+)";', text)
-    (va, a), (vb, b) = min(pairs, key=lambda p: float(p[0])), max(pairs, key=lambda p: float(p[0]))
-    return text.replace(f'"{a}"', "@@").replace(f'"{b}"', f'"{a}"').replace("@@", f'"{b}"')
+def _swap_whens(pick=None):
+    """The two leakage states whose values differ most exchange their `when`
+    (pick(when) -> True: one of them must be such a state)."""
+    def edit(text):
+        pairs = re.findall(r'leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : "([^"]+)";', text)
+        cand = [(p, q) for p in pairs for q in pairs if pick is None or pick(p[1])]
+        (va, a), (vb, b) = max(cand, key=lambda pq: abs(float(pq[0][0]) - float(pq[1][0])))
+        return text.replace(f'"{a}"', "@@").replace(f'"{b}"', f'"{a}"').replace("@@", f'"{b}"')
+    return edit
 
 
 def _scale(where, name, f):
     return lambda t: E.scale_table(t, where, name, f)
 
 
-DAMAGE = {
-    "setup swapped with hold": (lambda t: E.swap_attrs(t, ("check", "D", "setup_rising"), ("check", "D", "hold_rising"),
-                                                       "timing_type"), ["setup_rising", "hold_rising"]),
-    "recovery swapped with removal": (lambda t: E.swap_attrs(t, ("check", "RESET_B", "recovery_rising"),
-                                                             ("check", "RESET_B", "removal_rising"), "timing_type"),
+def _relabel(where, renames):
+    """Tables of one group renamed (cell_rise -> cell_fall, ...)."""
+    def edit(text):
+        a, b = E.span(text, where)
+        body = text[a:b]
+        for old, new in renames:
+            body = body.replace(f"{old} (", f"{new} (")
+        return text[:a] + body + text[b:]
+    return edit
+
+
+def _attr(where, name, value):
+    return lambda t: E.edit_attr(t, where, name, lambda v: value)
+
+
+def _cpv(v1, v2):
+    return lambda t: re.sub(r'clear_preset_var2 : "\w"', f'clear_preset_var2 : "{v2}"',
+                            re.sub(r'clear_preset_var1 : "\w"', f'clear_preset_var1 : "{v1}"', t))
+
+
+BOTH_LOW = lambda w: w.startswith("!SET_B&!RESET_B&")      # noqa: E731
+
+DAMAGE = {   # name: (flops, edit, kinds that must fail)
+    "setup swapped with hold": ((RB,), lambda t: E.swap_attrs(t, ("check", "D", "setup_rising"),
+                                                              ("check", "D", "hold_rising"), "timing_type"),
+                                ["setup_rising", "hold_rising"]),
+    "recovery swapped with removal": ((RB, BB), lambda t: E.swap_attrs(t, ("check", "RESET_B", "recovery_rising"),
+                                                                       ("check", "RESET_B", "removal_rising"),
+                                                                       "timing_type"),
                                       ["recovery_rising", "removal_rising"]),
-    "clear arc labelled preset": (lambda t: E.edit_attr(t, ("arc", "Q", "RESET_B"), "timing_type", lambda v: "preset"),
+    "clear arc labelled preset": ((RB, BB), _attr(("arc", "Q", "RESET_B"), "timing_type", "preset"),
                                   ["function", "cell_rise", "cell_fall"]),
-    "clear arc sense inverted": (lambda t: E.edit_attr(t, ("arc", "Q", "RESET_B"), "timing_sense",
-                                                       lambda v: "negative_unate"), ["function", "cell_fall"]),
-    "clk->Q rise halved": (_scale(("arc", "Q", "CLK"), "cell_rise", 0.5), ["cell_rise"]),
-    "clk->Q_N fall halved": (_scale(("arc", "Q_N", "CLK"), "cell_fall", 0.5), ["cell_fall"]),
-    "clk->Q rise and fall swapped": (lambda t: E.swap_tables(t, ("arc", "Q", "CLK"), "cell_rise", "cell_fall"),
+    "clear arc sense inverted": ((RB,), _attr(("arc", "Q", "RESET_B"), "timing_sense", "negative_unate"),
+                                 ["function", "cell_fall"]),
+    "clk->Q rise halved": ((RB,), _scale(("arc", "Q", "CLK"), "cell_rise", 0.5), ["cell_rise"]),
+    "clk->Q_N fall halved": ((RB,), _scale(("arc", "Q_N", "CLK"), "cell_fall", 0.5), ["cell_fall"]),
+    "clk->Q rise and fall swapped": ((RB,), lambda t: E.swap_tables(t, ("arc", "Q", "CLK"), "cell_rise", "cell_fall"),
                                      ["cell_rise", "cell_fall"]),
-    "clear arc delay halved": (_scale(("arc", "Q", "RESET_B"), "cell_fall", 0.5), ["cell_fall"]),
-    "CLK high min_pulse_width halved": (_scale(("check", "CLK", "min_pulse_width"), "rise_constraint", 0.5),
+    "clear arc delay halved": ((RB, BB), _scale(("arc", "Q", "RESET_B"), "cell_fall", 0.5), ["cell_fall"]),
+    "CLK high min_pulse_width halved": ((RB,), _scale(("check", "CLK", "min_pulse_width"), "rise_constraint", 0.5),
                                         ["min_pulse_width"]),
-    "CLK low min_pulse_width halved": (_scale(("check", "CLK", "min_pulse_width"), "fall_constraint", 0.5),
+    "CLK low min_pulse_width halved": ((RB,), _scale(("check", "CLK", "min_pulse_width"), "fall_constraint", 0.5),
                                        ["min_pulse_width"]),
-    "RESET_B min_pulse_width halved": (_scale(("check", "RESET_B", "min_pulse_width"), "fall_constraint", 0.5),
+    "RESET_B min_pulse_width halved": ((RB,), _scale(("check", "RESET_B", "min_pulse_width"), "fall_constraint", 0.5),
                                        ["min_pulse_width"]),
-    "CLK high and low pulse swapped": (lambda t: E.swap_tables(t, ("check", "CLK", "min_pulse_width"),
-                                                               "rise_constraint", "fall_constraint"), ["min_pulse_width"]),
-    "CLK pin rise power halved": (_scale(("pin_power", "CLK"), "rise_power", 0.5), ["pin_rise_power"]),
-    "CLK pin fall power halved": (_scale(("pin_power", "CLK"), "fall_power", 0.5), ["pin_fall_power"]),
-    "CLK pin power sign swapped": (_scale(("pin_power", "CLK"), "rise_power", -1), ["pin_rise_power"]),
-    "CLK pin rise and fall power swapped": (lambda t: E.swap_tables(t, ("pin_power", "CLK"), "rise_power", "fall_power"),
-                                            ["pin_rise_power", "pin_fall_power"]),
-    "clk->Q energy halved": (_scale(("arc_power", "Q", "CLK"), "rise_power", 0.5), ["rise_power"]),
-    "setup rise and fall constraint swapped": (lambda t: E.swap_tables(t, ("check", "D", "setup_rising"),
-                                                                       "rise_constraint", "fall_constraint"),
-                                               ["setup_rising"]),
-    "hold rise and fall constraint swapped": (lambda t: E.swap_tables(t, ("check", "D", "hold_rising"),
+    "CLK high and low pulse swapped": ((RB,), lambda t: E.swap_tables(t, ("check", "CLK", "min_pulse_width"),
                                                                       "rise_constraint", "fall_constraint"),
+                                       ["min_pulse_width"]),
+    "CLK pin rise power halved": ((RB,), _scale(("pin_power", "CLK"), "rise_power", 0.5), ["pin_rise_power"]),
+    "CLK pin fall power halved": ((RB,), _scale(("pin_power", "CLK"), "fall_power", 0.5), ["pin_fall_power"]),
+    "CLK pin power sign swapped": ((RB,), _scale(("pin_power", "CLK"), "rise_power", -1), ["pin_rise_power"]),
+    "CLK pin rise and fall power swapped": ((RB,), lambda t: E.swap_tables(t, ("pin_power", "CLK"), "rise_power",
+                                                                           "fall_power"),
+                                            ["pin_rise_power", "pin_fall_power"]),
+    "clk->Q energy halved": ((RB,), _scale(("arc_power", "Q", "CLK"), "rise_power", 0.5), ["rise_power"]),
+    "setup rise and fall constraint swapped": ((RB,), lambda t: E.swap_tables(t, ("check", "D", "setup_rising"),
+                                                                              "rise_constraint", "fall_constraint"),
+                                               ["setup_rising"]),
+    "hold rise and fall constraint swapped": ((RB,), lambda t: E.swap_tables(t, ("check", "D", "hold_rising"),
+                                                                             "rise_constraint", "fall_constraint"),
                                               ["hold_rising"]),
-    "setup halved": (_scale(("check", "D", "setup_rising"), "fall_constraint", 0.5), ["setup_rising"]),
-    "removal halved": (_scale(("check", "RESET_B", "removal_rising"), "rise_constraint", 0.5), ["removal_rising"]),
-    "two leakage whens swapped": (_swap_whens, ["leakage"]),
-    "a leakage state doubled": (lambda t: E.edit_attr(t, ("leakage", "RESET_B&CLK&D&Q&!Q_N"), "value",
-                                                      lambda v: 2 * float(v)), ["leakage"]),
-    "CLK capacitance halved": (lambda t: E.edit_attr(t, ("pin", "CLK"), "capacitance", lambda v: float(v) / 2),
+    "setup halved": ((RB,), _scale(("check", "D", "setup_rising"), "fall_constraint", 0.5), ["setup_rising"]),
+    "removal halved": ((RB,), _scale(("check", "RESET_B", "removal_rising"), "rise_constraint", 0.5),
+                       ["removal_rising"]),
+    "two leakage whens swapped": ((RB,), _swap_whens(), ["leakage"]),
+    "a leakage state doubled": ((RB,), lambda t: E.edit_attr(t, ("leakage", "RESET_B&CLK&D&Q&!Q_N"), "value",
+                                                             lambda v: 2 * float(v)), ["leakage"]),
+    "CLK capacitance halved": ((RB,), lambda t: E.edit_attr(t, ("pin", "CLK"), "capacitance", lambda v: float(v) / 2),
                                ["capacitance"]),
-    "D rise capacitance doubled": (lambda t: E.edit_attr(t, ("pin", "D"), "rise_capacitance",
-                                                         lambda v: 2 * float(v)), ["rise_capacitance"]),
-    "clk->Q_N transitions swapped": (lambda t: E.swap_tables(t, ("arc", "Q_N", "CLK"), "rise_transition",
-                                                             "fall_transition"), ["rise_transition", "fall_transition"]),
+    "D rise capacitance doubled": ((RB,), lambda t: E.edit_attr(t, ("pin", "D"), "rise_capacitance",
+                                                                lambda v: 2 * float(v)), ["rise_capacitance"]),
+    "clk->Q_N transitions swapped": ((RB,), lambda t: E.swap_tables(t, ("arc", "Q_N", "CLK"), "rise_transition",
+                                                                    "fall_transition"),
+                                     ["rise_transition", "fall_transition"]),
+    # al_dfbbp2h_1: SET_B, the pair of controls, their race
+    "preset arc delay halved": ((BB,), _scale(("arc", "Q", "SET_B"), "cell_rise", 0.5), ["cell_rise"]),
+    "SET_B->Q_N clear delay doubled": ((BB,), _scale(("arc", "Q_N", "SET_B"), "cell_fall", 2), ["cell_fall"]),
+    "SET_B->Q_N clear transition halved": ((BB,), _scale(("arc", "Q_N", "SET_B"), "fall_transition", 0.5),
+                                           ["fall_transition"]),
+    "preset arc energy halved": ((BB,), _scale(("arc_power", "Q", "SET_B"), "rise_power", 0.5), ["rise_power"]),
+    "preset arc rise written as fall": ((BB,), _relabel(("arc", "Q", "SET_B"), [("cell_rise", "cell_fall"),
+                                                                               ("rise_transition", "fall_transition")]),
+                                        ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]),
+    "preset arc labelled clear": ((BB,), _attr(("arc", "Q", "SET_B"), "timing_type", "clear"),
+                                  ["function", "cell_rise", "cell_fall"]),
+    "Q_N preset arc labelled clear": ((BB,), _attr(("arc", "Q_N", "RESET_B"), "timing_type", "clear"),
+                                      ["function", "cell_rise", "cell_fall"]),
+    "preset arc sense inverted": ((BB,), _attr(("arc", "Q", "SET_B"), "timing_sense", "positive_unate"),
+                                  ["function", "cell_rise"]),
+    "clear_preset_var swapped": ((BB,), _cpv("L", "H"), ["function", "leakage"]),
+    "clear_preset_var both H": ((BB,), _cpv("H", "H"), ["function"]),
+    "a both-low leakage when swapped": ((BB,), _swap_whens(BOTH_LOW), ["leakage"]),
+    "a both-low leakage state doubled": ((BB,), lambda t: E.edit_attr(t, ("leakage", "!SET_B&!RESET_B&CLK&D&Q&!Q_N"),
+                                                                      "value", lambda v: 2 * float(v)), ["leakage"]),
+    "RESET_B non-seq setup swapped with hold": ((BB,), lambda t: E.swap_attrs(
+        t, ("check", "RESET_B", "non_seq_setup_rising"), ("check", "RESET_B", "non_seq_hold_rising"), "timing_type"),
+        ["non_seq_setup_rising", "non_seq_hold_rising"]),
+    "SET_B non-seq setup swapped with hold": ((BB,), lambda t: E.swap_attrs(
+        t, ("check", "SET_B", "non_seq_setup_rising"), ("check", "SET_B", "non_seq_hold_rising"), "timing_type"),
+        ["non_seq_setup_rising", "non_seq_hold_rising"]),
+    "non-seq hold halved": ((BB,), _scale(("check", "RESET_B", "non_seq_hold_rising"), "rise_constraint", 0.5),
+                            ["non_seq_hold_rising"]),
+    "non-seq setup halved": ((BB,), _scale(("check", "SET_B", "non_seq_setup_rising"), "rise_constraint", 0.5),
+                             ["non_seq_setup_rising"]),
+    "non-seq table not transposed": ((BB,), lambda t: E.edit_table(t, ("check", "SET_B", "non_seq_setup_rising"),
+                                                                   "rise_constraint",
+                                                                   lambda rows: [list(r) for r in zip(*rows)]),
+                                     ["non_seq_setup_rising"]),
+    "SET_B recovery halved": ((BB,), _scale(("check", "SET_B", "recovery_rising"), "rise_constraint", 0.5),
+                              ["recovery_rising"]),
+    "SET_B removal halved": ((BB,), _scale(("check", "SET_B", "removal_rising"), "rise_constraint", 0.5),
+                             ["removal_rising"]),
+    "SET_B recovery swapped with removal": ((BB,), lambda t: E.swap_attrs(t, ("check", "SET_B", "recovery_rising"),
+                                                                          ("check", "SET_B", "removal_rising"),
+                                                                          "timing_type"),
+                                            ["recovery_rising", "removal_rising"]),
+    "SET_B min_pulse_width halved": ((BB,), _scale(("check", "SET_B", "min_pulse_width"), "fall_constraint", 0.5),
+                                     ["min_pulse_width"]),
+    "SET_B capacitance halved": ((BB,), lambda t: E.edit_attr(t, ("pin", "SET_B"), "capacitance",
+                                                              lambda v: float(v) / 2), ["capacitance"]),
+    "SET_B pin rise and fall power swapped": ((BB,), lambda t: E.swap_tables(t, ("pin_power", "SET_B"), "rise_power",
+                                                                             "fall_power"),
+                                              ["pin_rise_power", "pin_fall_power"]),
 }
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("what", sorted(DAMAGE))
+@pytest.mark.parametrize("flop,what", [(n, w) for n in NAMES for w in sorted(DAMAGE) if n in DAMAGE[w][0]],
+                         indirect=["flop"])
 def test_damage_fails(flop, clean, tmp_path, what, corner):
-    edit, kinds = DAMAGE[what]
+    _, edit, kinds = DAMAGE[what]
     fails(flop, damaged(flop, tmp_path, corner, edit), kinds, corner, clean)
 
 
 # ---------------------------------------------------------------- the best state's figure for the worst
 
+def _ctx(flop, corner):
+    from alder.xcheck import bench, libview
+    c, views, net = flop
+    v = libview.View(lib_path(views, corner, c.name))
+    return bench.Ctx(c.name, net, v, os.path.join(c.build, "xcheck", corner))
+
+
 def _variants(flop, corner):
     """{(pin, table, label): [value per variant]} of the cross-check's own pulse searches."""
-    c, views, net = flop
-    from alder.xcheck import bench, libview
-    v = libview.View(lib_path(views, corner))
-    ctx = bench.Ctx(NAME, net, v, os.path.join(c.build, "xcheck", corner))
+    ctx = _ctx(flop, corner)
     hist, refs, errs, reqs = cons._walk(ctx, _waves(flop, ctx))
     assert not reqs
     out = {}
@@ -254,9 +364,10 @@ def _waves(flop, ctx):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+@each(*NAMES)
 def test_pulse_width_of_the_better_case_fails(flop, clean, tmp_path, corner):
     """min_pulse_width is the worse of storing 1 and storing 0 (clock) or of
-    the two clock levels (RESET_B); the better one written instead fails."""
+    the two clock levels (RESET_B, SET_B); the better one written instead fails."""
     var = _variants(flop, corner)
     (pin, table, label, ij), vals = max(((k, v) for k, v in var.items() if k[3] is not None),
                                         key=lambda kv: max(kv[1]) - min(kv[1]))
@@ -267,14 +378,14 @@ def test_pulse_width_of_the_better_case_fails(flop, clean, tmp_path, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+@each(*NAMES)
 def test_capacitance_of_the_best_state_fails(flop, clean, tmp_path, corner):
     """Pin capacitance is the worst (largest) state's; the best state's
     (smallest) written instead fails, on the pin whose states differ most
     (of those whose figure passes as it is)."""
-    from alder.xcheck import bench, libview, seqpins
-    c, views, net = flop
-    v = libview.View(lib_path(views, corner))
-    ctx = bench.Ctx(NAME, net, v, os.path.join(c.build, "xcheck", corner))
+    from alder.xcheck import bench, seqpins
+    ctx = _ctx(flop, corner)
+    v = ctx.view
     waves = bench.run_all(seqpins.requests(ctx) + seqarcs.requests(ctx))
     f, items = seqpins._plan(v)
     passing = {r.key for r in clean[1] if r.corner == corner and r.kind == "rise_capacitance" and r.ok}
@@ -293,27 +404,71 @@ def test_capacitance_of_the_best_state_fails(flop, clean, tmp_path, corner):
     fails(flop, damaged(flop, tmp_path, corner, edit), ["rise_capacitance"], corner, clean)
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+@each(*NAMES)
+def test_async_arc_of_the_best_state_fails(flop, clean, tmp_path, corner):
+    """A clear / preset delay or transition is the worst CLK/D state's; the
+    best state's written instead fails, at the grid point and figure whose
+    states differ most (of those whose figure passes as it is)."""
+    ctx = _ctx(flop, corner)
+    v = ctx.view
+    _, res = seqarcs.results(ctx, _waves(flop, ctx))
+    passing = {(r.kind, r.key) for r in clean[1] if r.corner == corner and r.group == "async" and r.grid and r.ok}
+    best = None
+    for (o, p, t, label), got in res.items():
+        if t not in seqarcs.ASYNC or not label.startswith("grid"):
+            continue
+        for n in seqarcs.TIMING:
+            vals = [x[n] for x in got if not isinstance(x, str) and n in x]
+            if vals and (n, (f"{p}->{o}", label)) in passing and (best is None or max(vals) / min(vals) > best[0]):
+                best = (max(vals) / min(vals), min(vals), o, p, t, n, label)
+    ratio, low, o, p, t, n, label = best
+    assert ratio > 1.04, best                            # twice the grid tolerance
+    i, j = (int(x) for x in re.findall(r"\d+", label))
+    edit = lambda text: E.edit_point(text, ("arc", o, p, t), n, i, j, lambda x: low * 1e9)
+    fails(flop, damaged(flop, tmp_path, corner, edit), [n], corner, clean)
+
+
 # ---------------------------------------------------------------- each new gate, just past and just inside
 
-LIMITS = {   # (kind, group): (row key, Liberty where, table or attribute, (i, j) or None)
-    ("setup_rising", None): (("D", "rise_constraint", "grid[1][1]"), ("check", "D", "setup_rising"), "rise_constraint", (1, 1)),
-    ("hold_rising", None): (("D", "fall_constraint", "grid[1][1]"), ("check", "D", "hold_rising"), "fall_constraint", (1, 1)),
-    ("recovery_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"), ("check", "RESET_B", "recovery_rising"),
-                                "rise_constraint", (1, 1)),
-    ("removal_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"), ("check", "RESET_B", "removal_rising"),
-                               "rise_constraint", (1, 1)),
-    ("min_pulse_width", None): (("CLK", "fall_constraint", "grid[0]"), ("check", "CLK", "min_pulse_width"),
-                                "fall_constraint", (0, None)),
-    ("cell_rise", "clock"): (("CLK->Q", "grid[3][3]"), ("arc", "Q", "CLK"), "cell_rise", (3, 3)),
-    ("cell_fall", "async"): (("RESET_B->Q", "grid[3][3]"), ("arc", "Q", "RESET_B"), "cell_fall", (3, 3)),
-    ("rise_power", "clock"): (("CLK->Q", "grid[3][3]"), ("arc_power", "Q", "CLK"), "rise_power", (3, 3)),
-    ("pin_rise_power", "clock"): (("CLK", "grid[3]"), ("pin_power", "CLK"), "rise_power", (3, None)),
-    ("capacitance", None): (("CLK", "grid[3]"), ("pin", "CLK"), "capacitance", None),
-    ("leakage", None): (("RESET_B&CLK&D&Q&!Q_N", None), ("leakage", "RESET_B&CLK&D&Q&!Q_N"), "value", None),
-    ("cell_leakage_power", None): ((None, None), ("cell",), "cell_leakage_power", None),
+LIMITS = {   # (flop, kind, group): (row key, Liberty where, table or attribute, (i, j) or None)
+    (RB, "setup_rising", None): (("D", "rise_constraint", "grid[1][1]"), ("check", "D", "setup_rising"),
+                                 "rise_constraint", (1, 1)),
+    (RB, "hold_rising", None): (("D", "fall_constraint", "grid[1][1]"), ("check", "D", "hold_rising"),
+                                "fall_constraint", (1, 1)),
+    (RB, "recovery_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"),
+                                    ("check", "RESET_B", "recovery_rising"), "rise_constraint", (1, 1)),
+    (RB, "removal_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"), ("check", "RESET_B", "removal_rising"),
+                                   "rise_constraint", (1, 1)),
+    (RB, "min_pulse_width", None): (("CLK", "fall_constraint", "grid[0]"), ("check", "CLK", "min_pulse_width"),
+                                    "fall_constraint", (0, None)),
+    (RB, "cell_rise", "clock"): (("CLK->Q", "grid[3][3]"), ("arc", "Q", "CLK"), "cell_rise", (3, 3)),
+    (RB, "cell_fall", "async"): (("RESET_B->Q", "grid[3][3]"), ("arc", "Q", "RESET_B"), "cell_fall", (3, 3)),
+    (RB, "rise_power", "clock"): (("CLK->Q", "grid[3][3]"), ("arc_power", "Q", "CLK"), "rise_power", (3, 3)),
+    (RB, "pin_rise_power", "clock"): (("CLK", "grid[3]"), ("pin_power", "CLK"), "rise_power", (3, None)),
+    (RB, "capacitance", None): (("CLK", "grid[3]"), ("pin", "CLK"), "capacitance", None),
+    (RB, "leakage", None): (("RESET_B&CLK&D&Q&!Q_N", None), ("leakage", "RESET_B&CLK&D&Q&!Q_N"), "value", None),
+    (RB, "cell_leakage_power", None): ((None, None), ("cell",), "cell_leakage_power", None),
+    # al_dfbbp2h_1's new entries: the race pair, SET_B's checks, arcs, energy and pin, a both-low state
+    (BB, "non_seq_setup_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"),
+                                         ("check", "RESET_B", "non_seq_setup_rising"), "rise_constraint", (1, 1)),
+    (BB, "non_seq_hold_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"),
+                                        ("check", "RESET_B", "non_seq_hold_rising"), "rise_constraint", (1, 1)),
+    (BB, "recovery_rising", None): (("SET_B", "rise_constraint", "grid[1][1]"), ("check", "SET_B", "recovery_rising"),
+                                    "rise_constraint", (1, 1)),
+    (BB, "removal_rising", None): (("SET_B", "rise_constraint", "grid[0][0]"), ("check", "SET_B", "removal_rising"),
+                                   "rise_constraint", (0, 0)),
+    (BB, "min_pulse_width", None): (("SET_B", "fall_constraint", "grid[0]"), ("check", "SET_B", "min_pulse_width"),
+                                    "fall_constraint", (0, None)),
+    (BB, "cell_rise", "async"): (("SET_B->Q", "grid[3][3]"), ("arc", "Q", "SET_B"), "cell_rise", (3, 3)),
+    (BB, "fall_power", "async"): (("SET_B->Q_N", "grid[3][3]"), ("arc_power", "Q_N", "SET_B"), "fall_power", (3, 3)),
+    (BB, "pin_fall_power", None): (("SET_B", "grid[3]"), ("pin_power", "SET_B"), "fall_power", (3, None)),
+    (BB, "capacitance", None): (("SET_B", "grid[3]"), ("pin", "SET_B"), "capacitance", None),
+    (BB, "leakage", None): (("!SET_B&!RESET_B&CLK&D&Q&!Q_N", None), ("leakage", "!SET_B&!RESET_B&CLK&D&Q&!Q_N"),
+                            "value", None),
 }
-UNIT = {"capacitance": 1e-12, "rise_power": 1e-12, "pin_rise_power": 1e-12, "leakage": 1e-9,
-        "cell_leakage_power": 1e-9}      # pF, pJ, nW; the rest ns
+UNIT = {"capacitance": 1e-12, "rise_power": 1e-12, "fall_power": 1e-12, "pin_rise_power": 1e-12,
+        "pin_fall_power": 1e-12, "leakage": 1e-9, "cell_leakage_power": 1e-9}      # pF, pJ, nW; the rest ns
 
 
 def _edit(where, name, ij, value):
@@ -324,12 +479,13 @@ def _edit(where, name, ij, value):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
-@pytest.mark.parametrize("kind", sorted(LIMITS, key=str))
+@pytest.mark.parametrize("flop,kind", [(k[0], k[1:]) for n in NAMES for k in sorted(LIMITS, key=str) if k[0] == n],
+                         indirect=["flop"])
 def test_tolerance_edges(flop, clean, tmp_path, kind, at, corner):
     """The figure set just past (1.2x) and just inside (0.8x) the tolerance
     band around the simulated value, above and below: fails / passes."""
     ok, rows = clean
-    key, where, name, ij = LIMITS[kind]
+    key, where, name, ij = LIMITS[(flop[0].name,) + kind]
     (r,) = [r for r in rows if r.corner == corner and (r.kind, r.group) == kind and r.key == key]
     lo, hi = r.band()
     target = r.sim + abs(at) * ((hi if at > 0 else lo) - r.sim)
@@ -344,6 +500,7 @@ def test_tolerance_edges(flop, clean, tmp_path, kind, at, corner):
 
 
 @pytest.mark.parametrize("factor,passes", [(1.04, False), (1.01, True), (0.99, True), (0.96, False)])
+@each(*NAMES)
 def test_max_capacitance_edges(flop, clean, tmp_path, factor, passes):
     """max_capacitance of Q moved 4% (the worst transition there then misses
     max_transition by about as much, past the 2% tolerance) fails; moved 1%
@@ -354,22 +511,25 @@ def test_max_capacitance_edges(flop, clean, tmp_path, factor, passes):
     assert r.ok == passes, r.text()
 
 
+@each(*NAMES)
 def test_max_capacitance_halved_fails(flop, clean, tmp_path):
     edit = lambda t: E.edit_attr(t, ("pin", "Q_N"), "max_capacitance", lambda v: float(v) / 2)
     fails(flop, damaged(flop, tmp_path, SS, edit), ["max_capacitance"], SS, clean)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_pulse_probes_start_settled(corner):
+@pytest.mark.parametrize("name", NAMES)
+def test_pulse_probes_start_settled(name, corner):
     """A min_pulse_width probe starts from a settled state: the data edge
     at least seqarcs.SD, the clock edge that sets an async pulse's phase at
     least probe.SP before the first measured ramp (0.3 ns put the clock
     pulse inside the setup time and the clear pulse into the clock edge's
     wake, 14% and 5% off the widest pulse needed at ss)."""
     from alder.xcheck import libview, probe
-    path = os.path.join(Cell(NAME).views, f"{NAME}__{corner}.lib")
+    c = Cell(name)
+    path, _ = subject(c)
     found = 0
-    for s in cons.searches(libview.View(path)):
+    for s in cons.searches(libview.View(lib_path(path, corner, name))):
         if s.kind != "min_pulse_width":
             continue
         st, tstop, i, want = s.probe(s.lo)
@@ -380,9 +540,23 @@ def test_pulse_probes_start_settled(corner):
         for t, p, lvl, r, tag in st.events:
             if t + r / 2 <= t0:
                 last[p] = max(last.get(p, 0.0), t)
-        if pin == s.f.clock:
-            assert t0 - last[s.f.data] >= seqarcs.SD - 1e-15, s.name
+        if pin == s.f.clock:                 # no edge before: at its level from the operating point on
+            assert t0 - last.get(s.f.data, 0.0) >= seqarcs.SD - 1e-15, s.name
         else:
-            assert t0 - last[s.f.clock] >= probe.SP - 1e-15, s.name
+            assert t0 - last.get(s.f.clock, 0.0) >= probe.SP - 1e-15, s.name
         found += 1
     assert found >= 6
+
+
+def test_xcheck_modules_small_no_cycles():
+    """Every module of alder.xcheck under 300 lines, and no import cycle
+    among them."""
+    from test_seqlib import _cycle, _imports
+    files = sorted(glob.glob(os.path.join(ROOT, "alder", "xcheck", "*.py")))
+    graph = {}
+    for path in files:
+        n = len(open(path).read().splitlines())
+        assert n <= 300, f"{path}: {n} lines"
+        mod = "alder.xcheck." + os.path.basename(path)[:-3]
+        graph[mod] = {m for m in _imports(path) if m.startswith("alder.xcheck.")}
+    assert _cycle(graph) is None, _cycle(graph)
