@@ -94,7 +94,11 @@ make block
   Liberty's own `ff` group, not the model: clock and clear/preset arcs in every
   CLK/D state, setup, hold, recovery, removal and min pulse widths by its own
   probe rounds on the clock->output push-out curve, clock-pin power, pin
-  capacitance in the quiet states, leakage per `when`. Tolerances per type are in
+  capacitance in the quiet states, leakage per `when`.  With a clear and a
+  preset (al_dfbbp2h_1): both controls' arcs, checks and pulses, the state
+  `clear_preset_var` gives while both are active, and the non-seq setup/hold
+  of their releases (which one wins: the final state, reached cleanly in the
+  10%-of-VDD band, by its own probe rounds; `alder/xcheck/nonseq.py`). Tolerances per type are in
   `alder/xcheck/__init__.py` (TOL) and the flop modules; the report is
   `build/<cell>/xcheck/report.txt`. `ALDER_XCHECK_POOL` sets its ngspice processes.
 - `verilog`: the specify delays must equal the tt Liberty's at the stated point
