@@ -214,7 +214,8 @@ def test_bisection_has_a_fixed_number_of_steps(cell):
 def test_async_arcs_in_every_clock_data_state(anycell):
     """The delay sequence measures each clock arc once and each async arc in
     every clock/data state, the other async pin inactive, each from the state
-    it names (a replay of the windows with the flop's own rules)."""
+    it names (a replay of the windows with the flop's own rules); with two
+    async pins each state again after a pulse of the other pin."""
     from alder.char import delay
     flop = anycell.flop
     a = states.active_clock(flop)
@@ -231,7 +232,7 @@ def test_async_arcs_in_every_clock_data_state(anycell):
         if arc:
             assert arc[1:3] == (q, new) and kind == "arc"
             if arc[0] != "clock":
-                assert arc[3:] == (lv[flop.clock], lv[flop.data])
+                assert arc[3:5] == (lv[flop.clock], lv[flop.data])
                 assert all(lv[x] == 1 - l for x, l, _ in flop.asyncs if x != arc[0])
             arcs.append(arc)
         else:
@@ -239,7 +240,9 @@ def test_async_arcs_in_every_clock_data_state(anycell):
         q = new
     assert sorted(x for x in arcs if x[0] == "clock") == [("clock", 0, 1), ("clock", 1, 0)]
     for p, lvl, f in flop.asyncs:
-        assert sorted(x[3:] for x in arcs if x[0] == p) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+        others = [x for x, _, xf in flop.asyncs if x != p and xf != f]
+        for via in ["seq"] + others:
+            assert sorted(x[3:5] for x in arcs if x[0] == p and x[5] == via) == [(0, 0), (0, 1), (1, 0), (1, 1)]
 
 
 def test_async_pulse_in_every_clock_data_state(anycell):

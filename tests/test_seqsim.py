@@ -86,9 +86,10 @@ def test_committed_stimulus_has_full_coverage(flop):
     assert sim.coverage(flop, s, flop.sub("sim")) == []
 
 
-def test_deleting_any_vector_is_caught(flop, tmp_path):
-    """Each of the 53 vectors deleted in turn: the reader refuses the copy (a
-    clock race, no reset first) or coverage names what is missing."""
+def deletions(flop, tmp_path):
+    """Each vector of the flop's stimulus deleted in turn: ([line numbers of
+    the copies nothing catches], {how the others were caught: count}): the
+    reader refuses the copy (naming it) or coverage names what is missing."""
     text = open(flop.stimulus).read()
     lines = text.splitlines()
     uncaught, how = [], {"read": 0, "coverage": 0}
@@ -103,6 +104,13 @@ def test_deleting_any_vector_is_caught(flop, tmp_path):
         how["coverage"] += 1
         if not miss:
             uncaught.append(i + 1)
+    return uncaught, how
+
+
+def test_deleting_any_vector_is_caught(flop, tmp_path):
+    """Each of the 53 vectors deleted in turn: the reader refuses the copy (a
+    clock race, no reset first) or coverage names what is missing."""
+    uncaught, how = deletions(flop, tmp_path)
     assert uncaught == [], uncaught
     assert how["read"] and how["coverage"], how
 

@@ -15,7 +15,7 @@ import pytest
 from alder import AlderError, sim
 from alder.cell import Cell
 from alder.stimulus import Stimulus
-from tests.test_seqsim import _copy, _vector_lines
+from tests.test_seqsim import _copy, deletions
 
 NAME = "al_dfbbp2h_1"
 INPUTS = ["CLK", "D", "SET_B", "RESET_B"]
@@ -94,18 +94,7 @@ def test_committed_stimulus_has_full_coverage(flop):
 
 
 def test_deleting_any_vector_is_caught(flop, tmp_path):
-    text = open(flop.stimulus).read()
-    lines = text.splitlines()
-    uncaught = []
-    for i in _vector_lines(text):
-        p = _copy(tmp_path, "\n".join(lines[:i] + lines[i + 1:]) + "\n")
-        try:
-            miss = sim.coverage(flop, Stimulus(p), str(tmp_path / "w"))
-        except AlderError as e:
-            assert f"{p}:" in str(e)
-            continue
-        if not miss:
-            uncaught.append(i + 1)
+    uncaught, how = deletions(flop, tmp_path)
     assert uncaught == [], uncaught
 
 

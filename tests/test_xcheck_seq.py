@@ -92,12 +92,12 @@ def lib_path(views, corner, name):
 
 
 def damaged(flop, tmp_path, corner, edit):
-    """A copy of the Liberty files with `corner`'s edited."""
+    """A copy of `corner`'s Liberty file, edited (alone in its folder: the
+    cross-check of the copy checks that corner only)."""
     c, views, net = flop
     d = os.path.join(str(tmp_path), "views")
     os.makedirs(d)
-    for p in glob.glob(os.path.join(views, c.name + "__*.lib")):
-        shutil.copy(p, d)
+    shutil.copy(lib_path(views, corner, c.name), d)
     p = lib_path(d, corner, c.name)
     text = open(p).read()
     new = edit(text)
@@ -327,9 +327,32 @@ DAMAGE = {   # name: (flops, edit, kinds that must fail)
 }
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("flop,what", [(n, w) for n in NAMES for w in sorted(DAMAGE) if n in DAMAGE[w][0]],
-                         indirect=["flop"])
+# Damage that changes what is simulated (a timing_type, a sense, a table's
+# edge, clear_preset_var): the copy's cross-check runs new transients (40 to
+# 100 s a corner on al_dfbbp2h_1).  Each such damage is tried on one corner,
+# tt and ss by turns; every other damage (a value: cached runs) on both.
+RESIM = {"setup swapped with hold", "recovery swapped with removal", "clear arc labelled preset",
+         "clear arc sense inverted", "preset arc rise written as fall", "preset arc labelled clear",
+         "Q_N preset arc labelled clear", "preset arc sense inverted", "clear_preset_var swapped",
+         "clear_preset_var both H", "RESET_B non-seq setup swapped with hold", "SET_B non-seq setup swapped with hold",
+         "SET_B recovery swapped with removal"}
+
+
+def _damage_cases():
+    out, turn = [], 0
+    for n in NAMES:
+        for w in sorted(DAMAGE):
+            if n not in DAMAGE[w][0]:
+                continue
+            if w in RESIM:
+                out.append((n, w, CORNERS[turn % 2]))
+                turn += 1
+            else:
+                out += [(n, w, c) for c in CORNERS]
+    return out
+
+
+@pytest.mark.parametrize("flop,what,corner", _damage_cases(), indirect=["flop"])
 def test_damage_fails(flop, clean, tmp_path, what, corner):
     _, edit, kinds = DAMAGE[what]
     fails(flop, damaged(flop, tmp_path, corner, edit), kinds, corner, clean)
@@ -433,6 +456,34 @@ def test_async_arc_of_the_best_state_fails(flop, clean, tmp_path, corner):
     fails(flop, damaged(flop, tmp_path, corner, edit), [n], corner, clean)
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
+@each(BB)
+def test_off_grid_allowance_edges(flop, clean, tmp_path, at, corner):
+    """SET_B->Q rise_transition off the grid: the kit's grid cannot follow
+    the curve there (Q follows SET_B's slow ramp at small loads), so the row
+    allows the table's own interpolation error, our values at the four grid
+    points around interpolated as the table is.  The four table values
+    scaled so that the interpolated value lies 1.2x past the band (with the
+    allowance) above and below fails; 0.8x inside passes."""
+    key = ("SET_B->Q", "off[2.5][4.5]")
+    (r,) = [r for r in clean[1] if r.corner == corner and (r.kind, r.group) == ("rise_transition", "async")
+            and r.key == key]
+    assert r.ok and abs(r.sim - r.lib) > r.tol * abs(r.lib), r.text()     # passes by the allowance alone
+    lo, hi = r.band()
+    target = r.sim + abs(at) * ((hi if at > 0 else lo) - r.sim)
+
+    def edit(text):
+        for i, j in ((2, 4), (2, 5), (3, 4), (3, 5)):
+            text = E.edit_point(text, ("arc", "Q", "SET_B"), "rise_transition", i, j, lambda x: x * target / r.lib)
+        return text
+    ok, rows = run(flop, damaged(flop, tmp_path, corner, edit))
+    (r2,) = [x for x in rows if x.corner == corner and (x.kind, x.group) == ("rise_transition", "async")
+             and x.key == key]
+    assert abs(r2.lib - target) <= 1e-6 * abs(target)
+    assert r2.ok == (abs(at) < 1), r2.text()
+
+
 # ---------------------------------------------------------------- each new gate, just past and just inside
 
 LIMITS = {   # (flop, kind, group): (row key, Liberty where, table or attribute, (i, j) or None)
@@ -504,11 +555,13 @@ def test_tolerance_edges(flop, clean, tmp_path, kind, at, corner):
 
 
 @pytest.mark.parametrize("factor,passes", [(1.04, False), (1.01, True), (0.99, True), (0.96, False)])
-@each(*NAMES)
+@each(RB)
 def test_max_capacitance_edges(flop, clean, tmp_path, factor, passes):
     """max_capacitance of Q moved 4% (the worst transition there then misses
     max_transition by about as much, past the 2% tolerance) fails; moved 1%
-    passes."""
+    passes.  The gate (seqarcs._maxcap) is one for every flop; each edge
+    simulates the arcs anew at its load (50 s a case on al_dfbbp2h_1, whose
+    halved max_capacitance is caught below)."""
     edit = lambda t: E.edit_attr(t, ("pin", "Q"), "max_capacitance", lambda v: float(v) * factor)
     ok, rows = run(flop, damaged(flop, tmp_path, TT, edit))
     (r,) = [r for r in rows if r.corner == TT and r.kind == "max_capacitance" and r.key == ("Q", None)]

@@ -6,6 +6,11 @@ inside the deck, in the kit's rule (violation_delay_degrade_pct 10):
                reference (data long before), and held to the end
     hold       data edge after the clock edge: the old value is captured
                (same 10% rule) and is still there at the end
+               (setup and hold: the old value was clocked in, after a pulse
+               of the async pin forcing the other value: a clocked history.
+               On al_dfbbp2h_1's extracted netlist a SET_B pulse instead
+               left D fall setup 11-22 ps smaller, [0][0] and [1][0], tt
+               and ss: optimistic for a flop in clocked use)
     recovery   async release before the clock edge: as setup
     removal    async release after the clock edge: the output never leaves
                the forced value by 10% of VDD
@@ -111,7 +116,7 @@ def _plan(cell, flop, s):
     elif kind in ("setup", "hold"):
         e = s["e"]
         q0, new = (1 - e, e) if kind == "setup" else (e, 1 - e)
-        w = states.prepare(flop, cell.inputs, q0)
+        w = states.prepare(flop, cell.inputs, q0, clocked=True)
         if kind == "hold":
             w.to(d, DATA_AT, 1 - e)
         w.to(c, A, a, tr1)

@@ -83,7 +83,11 @@ RAMP = {"arc": "trn", "fast": "trf", "rel": "trr"}
 def _sequence(flop, order):
     """Windows [(pin, value, long, arc, kind)] from the stored value 0 (asyncs
     inactive, clock inactive, data 0): the clock arc up, each async pin's arc
-    in each clock/data state of `order`, its release, the clock arc down."""
+    in each clock/data state of `order`, its release; with two async pins
+    each arc again in each state, the state before it set by a pulse of the
+    other pin (its floating nodes keep the history: on al_dfbbp2h_1's
+    extracted netlist at ss, RESET_B->Q fall_transition [5][1] is 2% slower
+    after a SET_B pulse than with the 1 clocked in); the clock arc down."""
     a = states.active_clock(flop)
     st = dict(q=0, c=1 - a, d=0)
     wins, seen = [], set()
@@ -120,9 +124,24 @@ def _sequence(flop, order):
                 data(st["q"])
             clock(c)
             data(d)
-            wins.append((p, lvl, True, (p, st["q"], f, c, d), "arc"))
+            wins.append((p, lvl, True, (p, st["q"], f, c, d, "seq"), "arc"))
             st["q"] = f
             wins.append((p, 1 - lvl, False, None, "rel"))
+    for p, lvl, f in flop.asyncs:           # again, the state before each set by another pin's pulse
+        for x, xl, xf in flop.asyncs:
+            if x == p or xf == f:
+                continue
+            for c, d in order:
+                wins.append((x, xl, st["q"] != xf, None, "fast"))
+                st["q"] = xf
+                wins.append((x, 1 - xl, False, None, "rel"))
+                if c == a and st["c"] != a:
+                    data(st["q"])
+                clock(c)
+                data(d)
+                wins.append((p, lvl, True, (p, st["q"], f, c, d, x), "arc"))
+                st["q"] = f
+                wins.append((p, 1 - lvl, False, None, "rel"))
     for q0, q1 in ((0, 1), (1, 0)):
         if ("clock", q0, q1) not in seen:
             to_q(q0)
@@ -133,7 +152,8 @@ def _sequence(flop, order):
 def flop_windows(flop):
     """The windows of the delay sequence, from the stored value 0:
     [(pin, value, long, arc, kind)], arc None or (kind, q before, q after)
-    for the clock and (pin, q before, q after, clock, data) for an async pin;
+    for the clock and (pin, q before, q after, clock, data, history: "seq"
+    or the pin whose pulse set the state) for an async pin;
     kind one of RAMP.  Every clock arc once; every async arc in every state
     of the clock and data pins (the states in the order that needs the
     fewest windows); every window fixed in order, so a new flop needs no code."""

@@ -6,7 +6,8 @@ Decks: the delay sequence on the kit's slew x load grid of each output
 constraint searches (constraint), the leakage states (leakage).
 
 An asynchronous (clear/preset) arc is measured in every state of the clock
-and data pins (delay.flop_windows): its delay and transition are the worst
+and data pins, with two async pins also after a pulse of the other one
+(delay.flop_windows): its delay and transition are the worst
 state's, its energy the mean (the library's rule).
 Internal energy of an arc = E(VPWR) in its window - the switching input's
 own energy at that slew (its pin table, quiet states) - C_load*VDD^2/2.

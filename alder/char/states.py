@@ -77,23 +77,24 @@ class Waves:
         return "PWL(" + " ".join(pts) + ")"
 
 
-def prepare(flop, inputs, q):
+def prepare(flop, inputs, q, clocked=False):
     """Waves that end (by READY ns) with stored value q, every async pin
     inactive, the clock at its inactive level and the data pin at q: the
     async pin that forces q is pulsed; otherwise one async pin (if any) is
-    pulsed and q clocked in."""
+    pulsed and q clocked in.  clocked: q is always clocked in, after a pulse
+    of the async pin that forces the other value (else the first one)."""
     a = active_clock(flop)
     start = {p: 0 for p in inputs}
     for p, lvl, v in flop.asyncs:
         start[p] = 1 - lvl
     start[flop.clock], start[flop.data] = 1 - a, q
-    pulse = [x for x in flop.asyncs if x[2] == q] or flop.asyncs[:1]
+    pulse = [x for x in flop.asyncs if (x[2] != q if clocked else x[2] == q)] or flop.asyncs[:1]
     if pulse:
         start[pulse[0][0]] = pulse[0][1]
     w = Waves(flop, inputs, start)
     if pulse:
         w.to(pulse[0][0], 0.1, 1 - pulse[0][1])
-    if not pulse or pulse[0][2] != q:
+    if clocked or not pulse or pulse[0][2] != q:
         w.to(flop.clock, 0.5, a)
         w.to(flop.clock, 1.0, 1 - a)
     return w

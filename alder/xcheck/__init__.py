@@ -151,7 +151,10 @@ def run(cell, views=None, pex=None, netlist=None):
         plans.append(ctx)
     def mods(ctx):     # the constraint searches first: each round waits for the last
         return (cons, seqarcs, seqpins, seqleak) if ctx.view.ff else (arcs, pins, leak)
-    waves = bench.run_stream(lambda w: [r for m in (cons, seqarcs, seqpins, seqleak, arcs, pins, leak)
+    # asked first, started first: the leakage decks (one long transient each, about
+    # 2 minutes on al_dfbbp2h_1, run beside the searches' rounds), then the searches
+    # (a later round before anything asked earlier), then the rest
+    waves = bench.run_stream(lambda w: [r for m in (seqleak, leak, cons, seqarcs, seqpins, arcs, pins)
                                         for ctx in plans if m in mods(ctx) for r in m.requests(ctx, w)])
     for ctx in plans:
         def row(kind, where, lib, sim, grid, note=None, scale=None, key=None, slack=0.0, group=None,

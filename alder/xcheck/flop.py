@@ -134,16 +134,26 @@ class Stim:
         self.events.append((t50, pin, level, ramp, tag))
         return len(self.events) - 1
 
-    def prepare(self, iq, settle=0.4e-9, t=0.1e-9):
+    def prepare(self, iq, settle=0.4e-9, t=0.1e-9, via=None):
         """Make the state iq definite: an async pin asserted at t = 0 (the
         operating point starts from it), released at t; if it does not force
         iq, the value is clocked in (the outputs given `settle` to follow).
-        Returns the time the cell is ready."""
+        via: that async pin (it must force iq) instead of the first; or
+        "clock": iq clocked in after a pulse of a pin forcing the other
+        value (else the first).  Returns the time the cell is ready."""
         f = self.flop
-        for p, a, forced in f.asyncs[:1]:
+        if via == "clock":
+            pulse = [next((x for x in f.asyncs if x[2] != iq), f.asyncs[0])] if f.asyncs else []
+        elif via is not None:
+            pulse = [x for x in f.asyncs if x[0] == via and x[2] == iq]
+            if not pulse:
+                raise AlderError(f"{via} does not force {iq}")
+        else:
+            pulse = f.asyncs[:1]
+        for p, a, forced in pulse:
             self.l0[p] = self.now[p] = a
             self.edge(p, t, 1 - a)
-            if forced == iq:
+            if forced == iq and via != "clock":
                 return t + 0.2e-9
         self.edge(f.data, t + 0.1e-9, f.d_for(iq))
         self.edge(f.clock, t + 0.3e-9, f.clock_level)

@@ -16,16 +16,25 @@ where the arc has a table for it (alder.xcheck.seqasync: delays and
 transitions the worst state's, energies the mean).  Where the ff group
 disagrees with the arc's statement, a `function` row fails as well.
 
+An off-grid point whose figure misses its tolerance is judged again with
+the table's own interpolation error allowed for: our values at the four
+grid points around it (simulated then), interpolated as the table is,
+against ours at the point (al_dfbbp2h_1's SET_B->Q rise_transition, which
+follows SET_B's ramp at small loads: 37 ps at tt, 92 ps at ss).
+
 max_capacitance: at that load every arc into the output, at the table's
 smallest and largest slew and the one whose interpolated transition is the
 worst; the worst transition must equal max_transition.
 """
+import re
+
 from alder import AlderError
 from alder.xcheck import arcs, bench, seqasync
 from alder.xcheck.flop import FAST, Flop, Stim
 from alder.xcheck.seqmeas import ASYNC, CLOCKED, SC, SD, charge, edge, energy, settle, tmax  # noqa: F401 (their home was here)
 
 TIMING = arcs.TIMING
+UNIT = dict({n: 1e-12 for n in TIMING}, **{n: 1e-15 for n in arcs.POWER})
 
 
 def _table(a):
@@ -134,20 +143,82 @@ def _maxcap_slews(view, out):
     return sorted({t0.slews[0], t0.slews[-1], claimed})
 
 
+def _sweeps(ctx, decks):
+    return [bench.sweep(ctx, name, bench.Dut({}), [(st.drives(), {a["out"]: load}, t, tmax(load))
+                                                   for a, _, slew, load, _, st, t in items])
+            for name, items in decks.items()]
+
+
 def requests(ctx, waves=None):
+    """The arcs' sweeps; once they are in, those of the four grid points
+    around each off-grid point whose figure misses its tolerance (_around)."""
     if "_seqarcs" not in ctx.__dict__:            # planned once per corner of a run
-        _, decks = _plan(ctx.view)
-        ctx._seqarcs = [bench.sweep(ctx, name, bench.Dut({}), [(st.drives(), {a["out"]: load}, t, tmax(load))
-                                                               for a, _, slew, load, _, st, t in items])
-                        for name, items in decks.items()]
-    return ctx._seqarcs
+        ctx._seqarcs = _sweeps(ctx, _plan(ctx.view)[1])
+    waves = waves or {}
+    if "_seqcell" not in ctx.__dict__:
+        if not all((ctx.view.corner, r[1]) in waves for r in ctx._seqarcs):
+            return ctx._seqarcs
+        ctx._seqcell = _around(ctx, waves)
+    return ctx._seqarcs + _sweeps(ctx, ctx._seqcell)
 
 
-def results(ctx, waves):
+def _cell_of(a, label):
+    """The grid points [(label, slew, load, (i, j))] around off-grid point `label` of arc a."""
+    t = _table(a)
+    i, j = (int(x) for x in re.findall(r"\[(\d+)\.5\]", label))
+    return [(f"around {label}: grid[{x}][{y}]", t.slews[x], t.loads[y], (x, y)) for x in (i, i + 1) for y in (j, j + 1)]
+
+
+def _around(ctx, waves):
+    """{deck: items} of the grid points around each off-grid point where a
+    figure misses its tolerance before the table's own interpolation error
+    is allowed for (rows: the interpolation of our own values there)."""
+    from alder.xcheck import TOL
+    v = ctx.view
+    f, res = results(ctx, waves, cell=False)
+    decks = {}
+    for a in v.arcs:
+        for label, slew, load, ij in _points(a):
+            got = [x for x in res.get((a["out"], a["pin"], a["type"], label), []) if not isinstance(x, str)]
+            if ij is not None or not got:
+                continue
+            miss = False
+            for n in TIMING:
+                vals = [x[n] for x in got if n in x]
+                if n in a["tables"] and vals:
+                    lib = a["tables"][n].interp(slew, load)
+                    miss |= abs(max(vals) - lib) > TOL[n][1] * abs(lib)
+            for lab, s, ld, _ in _cell_of(a, label) if miss else []:
+                for tl, st, t in trials(f, a, s, ld):
+                    decks.setdefault(f"seqcell_{a['out']}", []).append((a, lab, s, ld, tl, st, t))
+    return decks
+
+
+def _allowance(a, n, label, slew, load, sim, res):
+    """|our own values at the four grid points around, interpolated as the
+    table is, - ours at the point|: the table's own interpolation error (0
+    when those points were not simulated)."""
+    cell = _cell_of(a, label)
+    got = [[x[n] for x in res.get((a["out"], a["pin"], a["type"], lab), []) if not isinstance(x, str) and n in x]
+           for lab, _, _, _ in cell]
+    if not all(got):
+        return 0.0
+    red = max if n in TIMING else (lambda x: sum(x) / len(x))
+    t = _table(a)                       # every table of an arc on one grid
+    (i, j), (i1, j1) = cell[0][3], cell[3][3]
+    u, w = (slew - t.slews[i]) / (t.slews[i1] - t.slews[i]), (load - t.loads[j]) / (t.loads[j1] - t.loads[j])
+    g = [red(x) for x in got]
+    return abs((1 - u) * (1 - w) * g[0] + (1 - u) * w * g[1] + u * (1 - w) * g[2] + u * w * g[3] - sim)
+
+
+def results(ctx, waves, cell=True):
     """{(out, pin, type, point label): {figure: [values per trial]} or error text}, plus
-    {(out, pin, type, 'maxcap'): [transitions]}."""
+    {(out, pin, type, 'maxcap'): [transitions]}; cell: with the grid points
+    around off-grid points (_around), where simulated."""
     v = ctx.view
     f, decks = _plan(v)
+    if cell and ctx.__dict__.get("_seqcell"):
+        decks = dict(decks, **ctx._seqcell)
     out = {}
     for name, items in decks.items():
         ws = waves[(v.corner, name)]
@@ -194,8 +265,11 @@ def rows(ctx, waves, row):
                     row(n, where, lib, None, ij is not None, err or "not measured", key=key, group=group)
                     continue
                 sim = max(vals) if n in TIMING else sum(vals) / len(vals)
-                row(n, where, lib, sim, ij is not None, scale=0.5 * load * v.vdd ** 2 if n in arcs.POWER else None,
-                    key=key, group=group)
+                allow = 0.0 if ij else _allowance(a, n, label, slew, load, sim, res)
+                row(n, where + (f" [allowance {allow / UNIT[n]:.3g} {'ps' if n in TIMING else 'fJ'}: the table's own "
+                                f"interpolation error, our values at the four grid points around]" if allow else ""),
+                    lib, sim, ij is not None, scale=0.5 * load * v.vdd ** 2 if n in arcs.POWER else None,
+                    key=key, group=group, slack=allow)
     for o, e in v.outputs.items():
         _maxcap(v, o, e, res, row)
 

@@ -6,8 +6,10 @@ The arc's own edge: timing_type gives the output's level after it (clear:
 0, preset: 1), timing_sense the input's; the other asynchronous pins
 inactive, the state before the one the output edge needs; the input edge,
 its return, the same edge again (now the output is still) and its return,
-in every state of the clock and data pins (delays and transitions: the
-worst; energy: the mean of E(first edge) - E(still edge) - C VDD^2 / 2).
+in every state of the clock and data pins, each reached in two ways
+(histories: the value forced by an asynchronous pulse, and clocked in;
+delays and transitions: the worst; energy: the mean of E(first edge) -
+E(still edge) - C VDD^2 / 2).
 
 The opposite edge (a table for it in the arc, as the kit writes the release
 of a preset while the clear is held): the pin going back while another
@@ -63,16 +65,36 @@ def release_states(f, a):
     return found
 
 
-def _own_trial(f, a, slew, load, clock, data=None, repeat=2):
-    """Events: the clock to `clock`, the data pin to `data` (default: the
-    stored value), the arc's input edge, its return, (repeat=2) the same
-    edge again and its return."""
+def _iq(f, a):
+    """The stored value before the arc's own edge."""
+    out_final, _ = dirs(f, a)
+    return next(q for q in (0, 1) if f.out(a["out"], q) != out_final)
+
+
+def histories(f, iq):
+    """[(label suffix, Stim.prepare via)]: how the state before an own edge
+    is reached.  The first (Stim.prepare's own way), and the other way: the
+    value clocked in if that way only pulsed an asynchronous pin, else each
+    other asynchronous pin that forces it.  The cell's floating nodes keep
+    the history: on al_dfbbp2h_1's extracted netlist SET_B->Q rise_transition
+    at tt [5][1] (CLK=0 D=0) is 280.1 ps after a RESET_B pulse, 287.0 ps
+    with the 0 clocked in."""
+    first = f.asyncs[:1]
+    if first and first[0][2] == iq:
+        return [("", None), (" clocked in", "clock")]
+    return [("", None)] + [(f" after a {p} pulse", p) for p, _, forced in f.asyncs[1:] if forced == iq]
+
+
+def _own_trial(f, a, slew, load, clock, data=None, repeat=2, via=None):
+    """Events: the state reached `via` (Stim.prepare), the clock to `clock`,
+    the data pin to `data` (default: the stored value), the arc's input
+    edge, its return, (repeat=2) the same edge again and its return."""
     out_final, in_final = dirs(f, a)
-    iq = next(q for q in (0, 1) if f.out(a["out"], q) != out_final)
+    iq = _iq(f, a)
     r_in, r_back = arcs.ramp(f.view, slew, in_final == 1), arcs.ramp(f.view, slew, in_final == 0)
     s = settle(f.view, load)
     st = Stim(f, f.rest())
-    t = st.prepare(iq, s)
+    t = st.prepare(iq, s, via=via)
     st.edge(f.data, t + FAST / 2, f.d_for(iq))
     st.edge(f.clock, t + FAST + SD, clock)
     st.edge(f.data, t + FAST + SD + SC, f.d_for(iq) if data is None else data)
@@ -119,8 +141,9 @@ def trials(f, a, slew, load, full=True):
     out = []
     cd = [(c, d) for c in (0, 1) for d in (0, 1)] if full else [(0, None), (1, None)]
     for c, d in cd:
-        out.append((f"{f.clock}={c}" + (f" {f.data}={d}" if full else ""),
-                    *_own_trial(f, a, slew, load, c, d, 2 if full else 1)))
+        for suffix, via in histories(f, _iq(f, a)) if full else [("", None)]:
+            out.append((f"{f.clock}={c}" + (f" {f.data}={d}" if full else "") + suffix,
+                        *_own_trial(f, a, slew, load, c, d, 2 if full else 1, via)))
     if wants_release(a):
         for held in release_states(f, a):
             h = " ".join(f"{p}={v}" for p, v in sorted(held.items()))

@@ -77,7 +77,7 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             when : "!RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0297083200;
+            value : 0.0297081600;
             when : "!RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
@@ -93,7 +93,7 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             when : "RESET_B&!CLK&!D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0305956800;
+            value : 0.0305979200;
             when : "RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
@@ -117,11 +117,11 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             when : "RESET_B&CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0283088000;
+            value : 0.0283089600;
             when : "RESET_B&CLK&D&!Q&Q_N";
         }
         area : 2.5024000000;
-        cell_leakage_power : 0.0299246667;
+        cell_leakage_power : 0.0299248533;
         ff ("IQ","IQ_N") {
             clear : "!RESET_B";
             clocked_on : "CLK";
@@ -148,24 +148,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018159750;
+            capacitance : 0.0018158969;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018157437;
+            fall_capacitance : 0.0018156875;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0165661600, 0.0164872800, 0.0163408000, 0.0161485920, 0.0159734160, 0.0160491600, 0.0168993600");
+                    values("0.0165672800, 0.0164870400, 0.0163400800, 0.0161493680, 0.0159737840, 0.0160495200, 0.0168991200");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0126997200, 0.0126503760, 0.0125311120, 0.0122758000, 0.0120542880, 0.0121468320, 0.0131244320");
+                    values("0.0126997520, 0.0126505840, 0.0125311120, 0.0122751360, 0.0120540400, 0.0121459520, 0.0131245680");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018162062;
+            rise_capacitance : 0.0018161062;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
@@ -182,24 +182,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             }
         }
         pin ("D") {
-            capacitance : 0.0015321906;
+            capacitance : 0.0015321312;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015253250;
+            fall_capacitance : 0.0015252750;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0079716496, 0.0079412268, 0.0078981748, 0.0078556392, 0.0078285700, 0.0078284040, 0.0079550320");
+                    values("0.0079716232, 0.0079410912, 0.0078982348, 0.0078558892, 0.0078285848, 0.0078283800, 0.0079545960");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0051864872, 0.0051668612, 0.0051455424, 0.0051065648, 0.0050421104, 0.0050080100, 0.0051284020");
+                    values("0.0051865096, 0.0051669796, 0.0051455872, 0.0051064516, 0.0050421048, 0.0050078872, 0.0051286520");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015390562;
+            rise_capacitance : 0.0015389875;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
@@ -212,8 +212,8 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.1510600000, 0.6624160000, 0.8776660000", \
-                        "-0.1348070000, 0.2876420000, 0.4619120000", \
+                    values("0.1525620000, 0.6636790000, 0.8799470000", \
+                        "-0.1348070000, 0.2894120000, 0.4619120000", \
                         "-0.1942540000, 0.2110580000, 0.3694630000");
                 }
                 timing_type : "setup_rising";
@@ -246,38 +246,38 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0187351600, 0.0175546096, 0.0139355184, 0.0028284720, -0.0308312720, -0.1314955600, -0.4317048400", \
-                        "0.0187421040, 0.0175567536, 0.0139371824, 0.0028336560, -0.0308321680, -0.1315007760, -0.4316962960", \
-                        "0.0187487280, 0.0175652976, 0.0139388464, 0.0028346800, -0.0308274640, -0.1314970320, -0.4317015120", \
-                        "0.0187813200, 0.0175817296, 0.0139533584, 0.0028482320, -0.0308107120, -0.1314730800, -0.4316745200", \
-                        "0.0188777120, 0.0176742816, 0.0140364704, 0.0029303840, -0.0307274400, -0.1313746080, -0.4315869280", \
-                        "0.0189773280, 0.0177682976, 0.0141290464, 0.0030167200, -0.0306489440, -0.1312753120, -0.4314807520", \
-                        "0.0191142880, 0.0179026976, 0.0142632864, 0.0031492000, -0.0305079840, -0.1311378720, -0.4313290720");
+                    values("0.0187349680, 0.0175563376, 0.0139374064, 0.0028316400, -0.0308311440, -0.1314944720, -0.4317047120", \
+                        "0.0187366160, 0.0175544656, 0.0139347344, 0.0028315280, -0.0308336560, -0.1315057840, -0.4316979440", \
+                        "0.0187512880, 0.0175649776, 0.0139409264, 0.0028286000, -0.0308314640, -0.1314935120, -0.4316981520", \
+                        "0.0187826240, 0.0175835136, 0.0139549824, 0.0028488960, -0.0308118080, -0.1314732160, -0.4316775360", \
+                        "0.0188797200, 0.0176700496, 0.0140368784, 0.0029314320, -0.0307265520, -0.1313751600, -0.4315857200", \
+                        "0.0189820480, 0.0177712576, 0.0141340864, 0.0030190400, -0.0306426240, -0.1312726720, -0.4314766720", \
+                        "0.0191139920, 0.0179057616, 0.0142615504, 0.0031463440, -0.0305073200, -0.1311380080, -0.4313322480");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0221609200, 0.0234750896, 0.0273651184, 0.0388559920, 0.0727981680, 0.1741377200, 0.4764350000", \
-                        "0.0221619440, 0.0234781936, 0.0273715824, 0.0388539760, 0.0727876720, 0.1741342640, 0.4764363440", \
+                    values("0.0221608880, 0.0234750576, 0.0273650864, 0.0388559600, 0.0727981360, 0.1741376880, 0.4764349680", \
+                        "0.0221617360, 0.0234779856, 0.0273713744, 0.0388537680, 0.0727874640, 0.1741340560, 0.4764361360", \
                         "0.0221676080, 0.0234748976, 0.0273671664, 0.0388473200, 0.0727739760, 0.1741271280, 0.4764356080", \
-                        "0.0221058000, 0.0234135696, 0.0273003984, 0.0387821520, 0.0727118480, 0.1740640400, 0.4763741200", \
-                        "0.0220298720, 0.0233358816, 0.0272108704, 0.0386846240, 0.0726271200, 0.1739623520, 0.4762772320", \
-                        "0.0219229280, 0.0232191776, 0.0270962464, 0.0385604000, 0.0724718560, 0.1738186080, 0.4761302880", \
-                        "0.0217874080, 0.0230850976, 0.0269487264, 0.0383877600, 0.0723112160, 0.1736442080, 0.4759446880");
+                        "0.0221064640, 0.0234142336, 0.0273010624, 0.0387828160, 0.0727125120, 0.1740647040, 0.4763763840", \
+                        "0.0220301200, 0.0233361296, 0.0272111184, 0.0386848720, 0.0726273680, 0.1739626000, 0.4762774800", \
+                        "0.0219238080, 0.0232200576, 0.0270971264, 0.0385612800, 0.0724727360, 0.1738194880, 0.4761311680", \
+                        "0.0217872720, 0.0230849616, 0.0269485904, 0.0383876240, 0.0723110800, 0.1736440720, 0.4759445520");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0272043400, 0.0259967896, 0.0223546584, 0.0112776120, -0.0222864920, -0.1227972600, -0.4228773000", \
-                        "0.0271124120, 0.0259036216, 0.0222621304, 0.0111878040, -0.0223710600, -0.1228891080, -0.4229724280", \
-                        "0.0269807400, 0.0257682296, 0.0221251784, 0.0110536520, -0.0225028920, -0.1230239800, -0.4231096200", \
-                        "0.0268569520, 0.0256394816, 0.0219854304, 0.0109102240, -0.0226271200, -0.1231474480, -0.4232400880", \
-                        "0.0267160600, 0.0254840696, 0.0218054984, 0.0107150920, -0.0227673320, -0.1232467000, -0.4233282200", \
-                        "0.0265233120, 0.0252685216, 0.0215456304, 0.0104173440, -0.0230459200, -0.1234384480, -0.4234717280", \
-                        "0.0271493240, 0.0258563336, 0.0220589224, 0.0108235960, -0.0227297880, -0.1231135560, -0.4230850760");
+                    values("0.0272045880, 0.0259959576, 0.0223549464, 0.0112790200, -0.0222885240, -0.1227965720, -0.4228787720", \
+                        "0.0271125040, 0.0259052336, 0.0222619424, 0.0111870160, -0.0223704880, -0.1228890960, -0.4229700160", \
+                        "0.0269805360, 0.0257682256, 0.0221259344, 0.0110539680, -0.0225008960, -0.1230236240, -0.4231079440", \
+                        "0.0268598960, 0.0256387056, 0.0219853744, 0.0109101680, -0.0226269760, -0.1231474240, -0.4232407440", \
+                        "0.0267148720, 0.0254833616, 0.0218049904, 0.0107147040, -0.0227698800, -0.1232478080, -0.4233281680", \
+                        "0.0265261960, 0.0252702856, 0.0215453544, 0.0104176280, -0.0230443160, -0.1234373640, -0.4234697640", \
+                        "0.0271522600, 0.0258573096, 0.0220598984, 0.0108240120, -0.0227282120, -0.1231125400, -0.4230860200");
                 }
                 related_pin : "RESET_B";
                 rise_power ("scalar") {
@@ -293,13 +293,13 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.6446210000, 0.6554590000, 0.6826910000, 0.7454490000, 0.8917890000, 1.2840300000, 2.4424400000", \
-                        "0.6521250000, 0.6629520000, 0.6902830000, 0.7530020000, 0.8992190000, 1.2915400000, 2.4499400000", \
-                        "0.6736770000, 0.6846180000, 0.7119100000, 0.7745770000, 0.9209210000, 1.3131600000, 2.4714500000", \
-                        "0.7352140000, 0.7460580000, 0.7733740000, 0.8361320000, 0.9823910000, 1.3747600000, 2.5331600000", \
-                        "0.8713390000, 0.8822600000, 0.9095020000, 0.9721940000, 1.1185300000, 1.5109000000, 2.6692200000", \
-                        "1.1005300000, 1.1113700000, 1.1386100000, 1.2013500000, 1.3477200000, 1.7400500000, 2.8983700000", \
-                        "1.4369700000, 1.4478800000, 1.4751800000, 1.5378900000, 1.6843000000, 2.0767400000, 3.2351300000");
+                    values("0.6445920000, 0.6554560000, 0.6827550000, 0.7454650000, 0.8917620000, 1.2840300000, 2.4424400000", \
+                        "0.6520170000, 0.6629020000, 0.6902110000, 0.7529460000, 0.8992430000, 1.2914600000, 2.4499200000", \
+                        "0.6736930000, 0.6845830000, 0.7118710000, 0.7744610000, 0.9208870000, 1.3132000000, 2.4715400000", \
+                        "0.7352340000, 0.7460590000, 0.7733700000, 0.8361320000, 0.9823910000, 1.3747400000, 2.5330800000", \
+                        "0.8713540000, 0.8822330000, 0.9095140000, 0.9721970000, 1.1185500000, 1.5108900000, 2.6692400000", \
+                        "1.1003800000, 1.1114000000, 1.1385600000, 1.2013900000, 1.3477600000, 1.7401000000, 2.8984500000", \
+                        "1.4369700000, 1.4479100000, 1.4751800000, 1.5379200000, 1.6842900000, 2.0767400000, 3.2351400000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
@@ -315,24 +315,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0755782000, 0.0825701000, 0.1021910000, 0.1584290000, 0.3224320000, 0.8350780000, 2.4069000000", \
-                        "0.0755823000, 0.0825764000, 0.1021940000, 0.1583920000, 0.3224380000, 0.8350900000, 2.4068700000", \
-                        "0.0755811000, 0.0825845000, 0.1022200000, 0.1583910000, 0.3224370000, 0.8350900000, 2.4067800000", \
-                        "0.0755734000, 0.0825777000, 0.1022070000, 0.1583690000, 0.3224220000, 0.8350970000, 2.4068600000", \
-                        "0.0755857000, 0.0825863000, 0.1022030000, 0.1583950000, 0.3224130000, 0.8350890000, 2.4069200000", \
-                        "0.0756470000, 0.0826272000, 0.1022030000, 0.1583980000, 0.3223070000, 0.8350630000, 2.4068600000", \
-                        "0.0756938000, 0.0827279000, 0.1022590000, 0.1584080000, 0.3224000000, 0.8350950000, 2.4069700000");
+                    values("0.0755622000, 0.0825718000, 0.1021910000, 0.1583730000, 0.3224380000, 0.8350600000, 2.4069200000", \
+                        "0.0755547000, 0.0825245000, 0.1021930000, 0.1583900000, 0.3224100000, 0.8350900000, 2.4067800000", \
+                        "0.0755665000, 0.0826089000, 0.1022040000, 0.1584040000, 0.3224370000, 0.8350650000, 2.4067700000", \
+                        "0.0755574000, 0.0826127000, 0.1022010000, 0.1583690000, 0.3224040000, 0.8350970000, 2.4069600000", \
+                        "0.0755522000, 0.0825922000, 0.1022100000, 0.1583950000, 0.3223960000, 0.8350890000, 2.4068900000", \
+                        "0.0756461000, 0.0826336000, 0.1022490000, 0.1583970000, 0.3223060000, 0.8350630000, 2.4068600000", \
+                        "0.0756958000, 0.0827003000, 0.1022570000, 0.1584040000, 0.3224030000, 0.8350950000, 2.4069900000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
                     values("0.0916058000, 0.1069190000, 0.1533620000, 0.2916710000, 0.7166530000, 1.9900400000, 5.7926200000", \
-                        "0.0916165000, 0.1069790000, 0.1533610000, 0.2916720000, 0.7164340000, 1.9900800000, 5.7926100000", \
+                        "0.0916165000, 0.1069790000, 0.1533610000, 0.2916720000, 0.7164620000, 1.9900800000, 5.7926100000", \
                         "0.0915534000, 0.1069800000, 0.1533370000, 0.2916940000, 0.7163710000, 1.9900900000, 5.7925700000", \
-                        "0.0916026000, 0.1070020000, 0.1533420000, 0.2916960000, 0.7164610000, 1.9900900000, 5.7927000000", \
+                        "0.0916026000, 0.1070020000, 0.1533420000, 0.2916960000, 0.7164650000, 1.9900900000, 5.7927000000", \
                         "0.0915007000, 0.1069970000, 0.1533610000, 0.2916950000, 0.7166530000, 1.9899900000, 5.7925600000", \
-                        "0.0915858000, 0.1070320000, 0.1533990000, 0.2916900000, 0.7162480000, 1.9901300000, 5.7925700000", \
+                        "0.0915858000, 0.1070320000, 0.1533990000, 0.2916900000, 0.7162470000, 1.9901300000, 5.7925700000", \
                         "0.0918165000, 0.1072700000, 0.1535510000, 0.2917880000, 0.7165410000, 1.9900400000, 5.7926600000");
                 }
                 timing_sense : "non_unate";
@@ -342,24 +342,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.3336570000, 0.3451940000, 0.3743200000, 0.4424500000, 0.5962310000, 0.9915330000, 2.1486900000", \
-                        "0.3408530000, 0.3524020000, 0.3815690000, 0.4497320000, 0.6035920000, 0.9988000000, 2.1559400000", \
-                        "0.3644800000, 0.3759690000, 0.4051360000, 0.4733260000, 0.6271820000, 1.0224200000, 2.1795800000", \
-                        "0.4363990000, 0.4478780000, 0.4769810000, 0.5451550000, 0.6990970000, 1.0942500000, 2.2513800000", \
-                        "0.6451060000, 0.6565140000, 0.6854290000, 0.7535630000, 0.9074470000, 1.3020600000, 2.4595600000", \
-                        "1.1595800000, 1.1735600000, 1.2081100000, 1.2847200000, 1.4444100000, 1.8360000000, 2.9938500000", \
-                        "2.1689100000, 2.1908300000, 2.2440300000, 2.3493100000, 2.5208000000, 2.9089100000, 4.0659500000");
+                    values("0.3336740000, 0.3451900000, 0.3743160000, 0.4424450000, 0.5962280000, 0.9915330000, 2.1486900000", \
+                        "0.3408530000, 0.3523640000, 0.3815670000, 0.4497320000, 0.6035940000, 0.9987870000, 2.1559600000", \
+                        "0.3645050000, 0.3759690000, 0.4051300000, 0.4733490000, 0.6271610000, 1.0224200000, 2.1795800000", \
+                        "0.4364020000, 0.4478530000, 0.4769490000, 0.5451560000, 0.6990860000, 1.0942500000, 2.2514100000", \
+                        "0.6451110000, 0.6564710000, 0.6854290000, 0.7535190000, 0.9073950000, 1.3020700000, 2.4595600000", \
+                        "1.1595900000, 1.1735800000, 1.2081000000, 1.2847800000, 1.4443900000, 1.8360300000, 2.9938500000", \
+                        "2.1689100000, 2.1908300000, 2.2440300000, 2.3493100000, 2.5208200000, 2.9089100000, 4.0659800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0805056000, 0.0881761000, 0.1101290000, 0.1716130000, 0.3390950000, 0.8462120000, 2.4041800000", \
-                        "0.0805099000, 0.0881185000, 0.1100860000, 0.1716240000, 0.3391000000, 0.8461800000, 2.4041200000", \
-                        "0.0805006000, 0.0881579000, 0.1100730000, 0.1715710000, 0.3390910000, 0.8462070000, 2.4041800000", \
-                        "0.0805101000, 0.0881640000, 0.1101440000, 0.1716150000, 0.3392520000, 0.8458380000, 2.4041900000", \
-                        "0.0805734000, 0.0883018000, 0.1102710000, 0.1716210000, 0.3394670000, 0.8422360000, 2.4041400000", \
-                        "0.1085260000, 0.1156630000, 0.1359440000, 0.1923330000, 0.3437340000, 0.8331930000, 2.4041700000", \
-                        "0.1936380000, 0.2045740000, 0.2241510000, 0.2697200000, 0.3717120000, 0.8339580000, 2.4052900000");
+                    values("0.0804673000, 0.0881867000, 0.1100870000, 0.1716710000, 0.3390950000, 0.8462120000, 2.4041800000", \
+                        "0.0805100000, 0.0881631000, 0.1100800000, 0.1715020000, 0.3390820000, 0.8461830000, 2.4041500000", \
+                        "0.0804877000, 0.0881609000, 0.1101610000, 0.1716260000, 0.3390890000, 0.8462050000, 2.4041800000", \
+                        "0.0804876000, 0.0882319000, 0.1101830000, 0.1716170000, 0.3392630000, 0.8458200000, 2.4041300000", \
+                        "0.0805523000, 0.0882536000, 0.1102710000, 0.1714600000, 0.3395050000, 0.8422300000, 2.4041600000", \
+                        "0.1085860000, 0.1156760000, 0.1359280000, 0.1923220000, 0.3437030000, 0.8331840000, 2.4041700000", \
+                        "0.1936380000, 0.2045740000, 0.2241510000, 0.2697950000, 0.3717120000, 0.8339580000, 2.4051800000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -373,25 +373,25 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0209354800, 0.0197715248, 0.0160916144, 0.0047056560, -0.0296767120, -0.1329349200, -0.4426733200", \
-                        "0.0209390640, 0.0197787888, 0.0160979184, 0.0047028400, -0.0296771280, -0.1329402960, -0.4426722960", \
+                    values("0.0209354480, 0.0197714928, 0.0160915824, 0.0047056240, -0.0296767440, -0.1329349520, -0.4426733520", \
+                        "0.0209388560, 0.0197785808, 0.0160977104, 0.0047026320, -0.0296773360, -0.1329405040, -0.4426725040", \
                         "0.0209437680, 0.0197753328, 0.0160930224, 0.0047008240, -0.0296901840, -0.1329455120, -0.4426743120", \
-                        "0.0208800400, 0.0197138448, 0.0160267344, 0.0046354960, -0.0297513520, -0.1330081200, -0.4427399600", \
-                        "0.0208073120, 0.0196377568, 0.0159439264, 0.0045421280, -0.0298447200, -0.1331066080, -0.4428446880", \
-                        "0.0207011680, 0.0195210528, 0.0158264224, 0.0044204640, -0.0299919840, -0.1332489120, -0.4429997920", \
-                        "0.0205662880, 0.0193893728, 0.0156880224, 0.0042643040, -0.0301603040, -0.1334463520, -0.4432002720");
+                        "0.0208807040, 0.0197145088, 0.0160273984, 0.0046361600, -0.0297506880, -0.1330074560, -0.4427392960", \
+                        "0.0208075600, 0.0196380048, 0.0159441744, 0.0045423760, -0.0298444720, -0.1331063600, -0.4428444400", \
+                        "0.0207020480, 0.0195219328, 0.0158273024, 0.0044213440, -0.0299911040, -0.1332480320, -0.4429989120", \
+                        "0.0205661520, 0.0193892368, 0.0156878864, 0.0042641680, -0.0301604400, -0.1334464880, -0.4432004080");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0200212400, 0.0213881648, 0.0253477744, 0.0369752560, 0.0714002480, 0.1746346800, 0.4837943600", \
-                        "0.0200283440, 0.0213901488, 0.0253492784, 0.0369812400, 0.0714006320, 0.1746264240, 0.4838021040", \
-                        "0.0200348080, 0.0213986928, 0.0253501424, 0.0369843440, 0.0714078960, 0.1746320880, 0.4837997680", \
-                        "0.0200674000, 0.0214159248, 0.0253667344, 0.0370015760, 0.0714310480, 0.1746634000, 0.4838342800", \
-                        "0.0201631520, 0.0215067168, 0.0254460064, 0.0370501280, 0.0715296800, 0.1747809120, 0.4839629920", \
-                        "0.0202627680, 0.0216018528, 0.0255435424, 0.0370980640, 0.0716424160, 0.1749587680, 0.4841952480", \
-                        "0.0203995680, 0.0217354528, 0.0256688224, 0.0372275040, 0.0717737760, 0.1751827680, 0.4846432480");
+                    values("0.0200210480, 0.0213897328, 0.0253495024, 0.0369792240, 0.0714008560, 0.1746314480, 0.4837959280", \
+                        "0.0200228560, 0.0213857808, 0.0253468304, 0.0369791120, 0.0714007440, 0.1746214160, 0.4838002960", \
+                        "0.0200373680, 0.0213978928, 0.0253536624, 0.0369784240, 0.0714038960, 0.1746336880, 0.4838029680", \
+                        "0.0200685440, 0.0214156288, 0.0253683584, 0.0370020800, 0.0714312320, 0.1746624640, 0.4838333440", \
+                        "0.0201650000, 0.0215028048, 0.0254438544, 0.0370511760, 0.0715316880, 0.1747811600, 0.4839632400", \
+                        "0.0202666880, 0.0216044928, 0.0255461824, 0.0371003840, 0.0716493760, 0.1749612480, 0.4841993280", \
+                        "0.0203992720, 0.0217389968, 0.0256685264, 0.0372204880, 0.0717742800, 0.1751826320, 0.4846431120");
                 }
             }
             internal_power () {
@@ -402,16 +402,16 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0285004200, 0.0298539048, 0.0338233944, 0.0454727560, 0.0799530280, 0.1832431000, 0.4924531800", \
-                        "0.0284081720, 0.0297614168, 0.0337293864, 0.0453780280, 0.0798618600, 0.1831501320, 0.4923598120", \
-                        "0.0282765800, 0.0296268248, 0.0335934344, 0.0452421560, 0.0797268280, 0.1830127000, 0.4922299800", \
-                        "0.0281540720, 0.0295021168, 0.0334614464, 0.0451073680, 0.0795978000, 0.1828867120, 0.4921031920", \
-                        "0.0280199800, 0.0293611448, 0.0333080344, 0.0449173560, 0.0794489080, 0.1827464600, 0.4919673400", \
-                        "0.0278297520, 0.0291557568, 0.0330806064, 0.0446637680, 0.0792412800, 0.1825912720, 0.4918441520", \
-                        "0.0284721240, 0.0297878488, 0.0336824584, 0.0452534600, 0.0798664920, 0.1832818040, 0.4926986840");
+                    values("0.0285007480, 0.0298530728, 0.0338245224, 0.0454751240, 0.0799527560, 0.1832448280, 0.4924545080", \
+                        "0.0284082640, 0.0297618688, 0.0337291984, 0.0453783200, 0.0798620720, 0.1831482240, 0.4923615040", \
+                        "0.0282770560, 0.0296265008, 0.0335943904, 0.0452400720, 0.0797282640, 0.1830142160, 0.4922282960", \
+                        "0.0281568560, 0.0295010208, 0.0334613904, 0.0451065120, 0.0795967040, 0.1828868160, 0.4921024960", \
+                        "0.0280196320, 0.0293610368, 0.0333067264, 0.0449185280, 0.0794474000, 0.1827427920, 0.4919676720", \
+                        "0.0278328360, 0.0291571608, 0.0330800104, 0.0446611720, 0.0792420840, 0.1825883560, 0.4918472360", \
+                        "0.0284752200, 0.0297888248, 0.0336833544, 0.0452561160, 0.0798676680, 0.1832828200, 0.4926981000");
                 }
             }
-            max_capacitance : 0.0575618378;
+            max_capacitance : 0.0575630702;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -421,7 +421,7 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
                     values("0.5805630000, 0.5938130000, 0.6256770000, 0.7064500000, 0.9379800000, 1.6311100000, 3.7089400000", \
-                        "0.5881010000, 0.6014170000, 0.6332470000, 0.7139150000, 0.9454690000, 1.6386000000, 3.7164800000", \
+                        "0.5881010000, 0.6014170000, 0.6332470000, 0.7139150000, 0.9454700000, 1.6386000000, 3.7164800000", \
                         "0.6095320000, 0.6228040000, 0.6546240000, 0.7353180000, 0.9668430000, 1.6600400000, 3.7379100000", \
                         "0.6696980000, 0.6830530000, 0.7148540000, 0.7956020000, 1.0271200000, 1.7203200000, 3.7981900000", \
                         "0.8075250000, 0.8208710000, 0.8526440000, 0.9332650000, 1.1647800000, 1.8580500000, 3.9357900000", \
@@ -431,13 +431,13 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.7115840000, 0.7314250000, 0.7876710000, 0.9516870000, 1.4382100000, 2.8939800000, 7.2582900000", \
-                        "0.7190740000, 0.7389180000, 0.7952620000, 0.9592380000, 1.4456400000, 2.9014500000, 7.2657700000", \
-                        "0.7406330000, 0.7605750000, 0.8168870000, 0.9808120000, 1.4673300000, 2.9230600000, 7.2872800000", \
-                        "0.8021730000, 0.8220170000, 0.8783530000, 1.0423800000, 1.5287700000, 2.9847300000, 7.3489400000", \
-                        "0.9382890000, 0.9582220000, 1.0145300000, 1.1784200000, 1.6648700000, 3.1207000000, 7.4850000000", \
-                        "1.1675000000, 1.1873300000, 1.2436300000, 1.4075600000, 1.8940400000, 3.3498000000, 7.7140600000", \
-                        "1.5039400000, 1.5238500000, 1.5801600000, 1.7440900000, 2.2305600000, 3.6864600000, 8.0506200000");
+                    values("0.7115550000, 0.7314220000, 0.7877350000, 0.9517140000, 1.4381800000, 2.8939700000, 7.2583000000", \
+                        "0.7189730000, 0.7388290000, 0.7951910000, 0.9591790000, 1.4456400000, 2.9013700000, 7.2657600000", \
+                        "0.7406530000, 0.7605480000, 0.8168510000, 0.9807070000, 1.4673000000, 2.9230800000, 7.2873700000", \
+                        "0.8022110000, 0.8220160000, 0.8783510000, 1.0423800000, 1.5287700000, 2.9847100000, 7.3488400000", \
+                        "0.9383060000, 0.9581930000, 1.0145000000, 1.1784200000, 1.6649100000, 3.1207000000, 7.4850100000", \
+                        "1.1673400000, 1.1873700000, 1.2435300000, 1.4076000000, 1.8940800000, 3.3498500000, 7.7141300000", \
+                        "1.5039400000, 1.5238700000, 1.5801700000, 1.7441700000, 2.2305600000, 3.6864600000, 8.0506600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
@@ -454,13 +454,13 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0457844000, 0.0695181000, 0.1443750000, 0.3732580000, 1.0613000000, 3.1242000000, 9.3093400000", \
-                        "0.0457374000, 0.0695326000, 0.1443730000, 0.3732600000, 1.0613400000, 3.1242000000, 9.3093400000", \
-                        "0.0457556000, 0.0694664000, 0.1443130000, 0.3732600000, 1.0613400000, 3.1241900000, 9.3093400000", \
-                        "0.0458310000, 0.0695236000, 0.1443620000, 0.3732560000, 1.0611200000, 3.1245400000, 9.3093400000", \
-                        "0.0457532000, 0.0694785000, 0.1444070000, 0.3732640000, 1.0612000000, 3.1241900000, 9.3093400000", \
-                        "0.0457326000, 0.0695028000, 0.1443750000, 0.3732360000, 1.0610800000, 3.1242700000, 9.3093400000", \
-                        "0.0458290000, 0.0694675000, 0.1444000000, 0.3732550000, 1.0611500000, 3.1245100000, 9.3093200000");
+                    values("0.0456678000, 0.0695259000, 0.1443750000, 0.3732550000, 1.0613400000, 3.1242900000, 9.3093400000", \
+                        "0.0458338000, 0.0695278000, 0.1443740000, 0.3732600000, 1.0611200000, 3.1242000000, 9.3093400000", \
+                        "0.0458107000, 0.0695534000, 0.1443580000, 0.3732570000, 1.0613400000, 3.1242500000, 9.3093400000", \
+                        "0.0457256000, 0.0695713000, 0.1443740000, 0.3732560000, 1.0611600000, 3.1245400000, 9.3093400000", \
+                        "0.0458232000, 0.0694650000, 0.1443640000, 0.3732640000, 1.0611900000, 3.1241900000, 9.3093400000", \
+                        "0.0457186000, 0.0694950000, 0.1443150000, 0.3732360000, 1.0610800000, 3.1242700000, 9.3093400000", \
+                        "0.0458566000, 0.0695047000, 0.1444070000, 0.3731350000, 1.0611200000, 3.1245100000, 9.3093100000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -469,49 +469,49 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.4039600000, 0.4242350000, 0.4810490000, 0.6456130000, 1.1316600000, 2.5858000000, 6.9450000000", \
-                        "0.4111580000, 0.4314060000, 0.4881440000, 0.6528300000, 1.1389000000, 2.5930400000, 6.9522500000", \
-                        "0.4348150000, 0.4549810000, 0.5118190000, 0.6765010000, 1.1623900000, 2.6166400000, 6.9758600000", \
-                        "0.5067270000, 0.5269150000, 0.5836990000, 0.7484300000, 1.2343500000, 2.6886300000, 7.0478700000", \
-                        "0.7154830000, 0.7357030000, 0.7924570000, 0.9570730000, 1.4431300000, 2.8973600000, 7.2565600000", \
-                        "1.2375300000, 1.2580500000, 1.3150600000, 1.4801200000, 1.9663700000, 3.4208500000, 7.7801100000", \
-                        "2.2710800000, 2.2946800000, 2.3534700000, 2.5186300000, 3.0046900000, 4.4587200000, 8.8169100000");
+                    values("0.4040060000, 0.4242310000, 0.4810100000, 0.6456910000, 1.1316700000, 2.5857300000, 6.9450000000", \
+                        "0.4111580000, 0.4314170000, 0.4881570000, 0.6528440000, 1.1388500000, 2.5930500000, 6.9522900000", \
+                        "0.4348250000, 0.4550070000, 0.5118340000, 0.6764010000, 1.1624500000, 2.6166700000, 6.9758300000", \
+                        "0.5067700000, 0.5269460000, 0.5836970000, 0.7484320000, 1.2343300000, 2.6886600000, 7.0477900000", \
+                        "0.7154850000, 0.7356650000, 0.7924570000, 0.9571270000, 1.4431000000, 2.8973900000, 7.2565400000", \
+                        "1.2375400000, 1.2580700000, 1.3150400000, 1.4801300000, 1.9664000000, 3.4206200000, 7.7801300000", \
+                        "2.2710800000, 2.2946800000, 2.3534700000, 2.5186300000, 3.0046900000, 4.4587200000, 8.8169400000");
                 }
                 related_pin : "RESET_B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0470230000, 0.0709819000, 0.1457240000, 0.3739110000, 1.0607200000, 3.1211500000, 9.2992000000", \
-                        "0.0469523000, 0.0709492000, 0.1457270000, 0.3739230000, 1.0608200000, 3.1211500000, 9.2991700000", \
-                        "0.0469683000, 0.0709320000, 0.1457550000, 0.3739080000, 1.0606900000, 3.1211500000, 9.2992000000", \
-                        "0.0471248000, 0.0709167000, 0.1457300000, 0.3739230000, 1.0608300000, 3.1211500000, 9.2992000000", \
-                        "0.0469873000, 0.0709762000, 0.1457770000, 0.3739190000, 1.0607700000, 3.1211500000, 9.2991800000", \
-                        "0.0495234000, 0.0726951000, 0.1466560000, 0.3745230000, 1.0604500000, 3.1211000000, 9.2991700000", \
-                        "0.0611665000, 0.0818155000, 0.1509570000, 0.3760430000, 1.0614500000, 3.1212600000, 9.2992200000");
+                    values("0.0470867000, 0.0709847000, 0.1457540000, 0.3739180000, 1.0607200000, 3.1209600000, 9.2992000000", \
+                        "0.0469524000, 0.0709872000, 0.1457550000, 0.3739210000, 1.0606900000, 3.1211500000, 9.2992100000", \
+                        "0.0469739000, 0.0709170000, 0.1457570000, 0.3739150000, 1.0606500000, 3.1211500000, 9.2992000000", \
+                        "0.0470228000, 0.0709234000, 0.1457280000, 0.3739230000, 1.0608300000, 3.1211500000, 9.2992000000", \
+                        "0.0470748000, 0.0709191000, 0.1457770000, 0.3739190000, 1.0607700000, 3.1211500000, 9.2992100000", \
+                        "0.0495278000, 0.0726951000, 0.1466590000, 0.3745270000, 1.0604800000, 3.1211000000, 9.2991700000", \
+                        "0.0611665000, 0.0818157000, 0.1509570000, 0.3760510000, 1.0614100000, 3.1212600000, 9.2992300000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "preset";
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0028894437;
+            capacitance : 0.0028894062;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0028432312;
+            fall_capacitance : 0.0028431625;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0031401000, 0.0031294680, 0.0031261000, 0.0031256880, 0.0031303400, 0.0031415280, 0.0031573960");
+                    values("0.0031399720, 0.0031293760, 0.0031261840, 0.0031255840, 0.0031304080, 0.0031412440, 0.0031563800");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0031000640, -0.0031008640, -0.0030975520, -0.0030957080, -0.0030942240, -0.0030918640, -0.0030900880");
+                    values("-0.0031001080, -0.0031008640, -0.0030977280, -0.0030959320, -0.0030944280, -0.0030920960, -0.0030896320");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0029356562;
+            rise_capacitance : 0.0029356500;
             timing () {
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {

@@ -78,7 +78,9 @@ make block
   predicted within 5% or 2 ps.  A flop (its model holds one, `alder/seq.py`) is
   characterised from that description alone, in the kit's dfrbp_1 conventions:
   `ff`, clock arcs, clear/preset arcs, setup/hold, recovery/removal and min pulse
-  widths by bisection inside the deck (12 steps; clock->output pushed out by 10%),
+  widths by bisection inside the deck (12 steps; clock->output pushed out by 10%;
+  setup and hold from a value clocked in), clear/preset arcs with two controls
+  also after a pulse of the other one (the floating nodes keep the history),
   pin power and capacitance, leakage per state; with both a clear and a preset
   (al_dfbbp2h_1, the kit's dfbbp_1 conventions) also `clear_preset_var1/2` and
   the non-seq setup/hold between the two controls (which release wins when both
@@ -94,10 +96,12 @@ make block
   waveforms measured in Python; no code shared with `alder/liberty.py`, `alder/char/`). Every entry
   type of every committed Liberty file (delay, transition, internal power, input-pin
   power, pin capacitance, leakage per state, cell leakage, max_capacitance, the
-  function) at tt and ss, at two grid points and one off-grid point per table, and
+  function) at tt and ss, at two grid points and one off-grid point per table (a
+  flop's off-grid point that misses is judged again with the table's own
+  interpolation error allowed, from our values at the four grid points around), and
   every figure the specify block and the datasheet quote. For a flop, read from the
   Liberty's own `ff` group, not the model: clock and clear/preset arcs in every
-  CLK/D state, setup, hold, recovery, removal and min pulse widths by its own
+  CLK/D state, each reached two ways (a clear/preset pulse, the value clocked in), setup, hold, recovery, removal and min pulse widths by its own
   probe rounds on the clock->output push-out curve, clock-pin power, pin
   capacitance in the quiet states, leakage per `when`.  With a clear and a
   preset (al_dfbbp2h_1): both controls' arcs, checks and pulses, the state

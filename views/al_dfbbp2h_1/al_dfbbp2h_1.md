@@ -12,10 +12,10 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `!SET_B` 
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0018596528 |
-| D | input | 0.0014871917 |
-| SET_B | input | 0.0045385389 |
-| RESET_B | input | 0.0030025222 |
+| CLK | input | 0.0018597361 |
+| D | input | 0.0014872444 |
+| SET_B | input | 0.0045386000 |
+| RESET_B | input | 0.0030032028 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -49,23 +49,23 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q cell_rise | ns | 0.5058 | 0.5633 | 0.90 |
 | CLK->Q cell_fall | ns | 0.4891 | 0.4850 | 1.01 |
 | CLK->Q rise_transition | ns | 0.1892 | 0.0945 | 2.00 |
-| CLK->Q fall_transition | ns | 0.1190 | 0.0546 | 2.18 |
+| CLK->Q fall_transition | ns | 0.1188 | 0.0546 | 2.18 |
 | RESET_B->Q cell_fall (clear) | ns | 0.3689 | 0.3859 | 0.96 |
 | SET_B->Q cell_rise (preset) | ns | 0.3718 | 0.4369 | 0.85 |
-| CLK->Q_N cell_rise | ns | 0.5908 | 0.4592 | 1.29 |
+| CLK->Q_N cell_rise | ns | 0.5907 | 0.4592 | 1.29 |
 | CLK->Q_N cell_fall | ns | 0.5042 | 0.4994 | 1.01 |
-| CLK->Q_N rise_transition | ns | 0.1820 | 0.1093 | 1.66 |
+| CLK->Q_N rise_transition | ns | 0.1818 | 0.1093 | 1.66 |
 | CLK->Q_N fall_transition | ns | 0.0771 | 0.0840 | 0.92 |
-| RESET_B->Q_N cell_rise (preset) | ns | 0.4663 | 0.3622 | 1.29 |
+| RESET_B->Q_N cell_rise (preset) | ns | 0.4664 | 0.3622 | 1.29 |
 | SET_B->Q_N cell_fall (clear) | ns | 0.2914 | 0.3759 | 0.78 |
-| setup D rise [0][0] | ns | 0.0925 | 0.0716 | 1.29 |
+| setup D rise [0][0] | ns | 0.0955 | 0.0716 | 1.33 |
 | setup D rise [1][1] | ns | 0.1067 | 0.1058 | 1.01 |
-| setup D fall [0][0] | ns | 0.2114 | 0.1705 | 1.24 |
-| setup D fall [1][1] | ns | 0.2567 | 0.2498 | 1.03 |
+| setup D fall [0][0] | ns | 0.2266 | 0.1705 | 1.33 |
+| setup D fall [1][1] | ns | 0.2710 | 0.2498 | 1.08 |
 | hold D rise [0][0] | ns | -0.0409 | -0.0468 | 0.87 |
 | hold D rise [1][1] | ns | -0.0746 | -0.0859 | 0.87 |
-| hold D fall [0][0] | ns | -0.0762 | -0.0859 | 0.89 |
-| hold D fall [1][1] | ns | -0.1421 | -0.1848 | 0.77 |
+| hold D fall [0][0] | ns | -0.0754 | -0.0859 | 0.88 |
+| hold D fall [1][1] | ns | -0.1416 | -0.1848 | 0.77 |
 | recovery RESET_B [0][0] | ns | -0.2378 | 0.0643 | - |
 | recovery RESET_B [1][1] | ns | -0.2943 | 0.0679 | - |
 | removal RESET_B [0][0] | ns | 0.3072 | -0.0383 | - |
@@ -120,16 +120,16 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q_N cell_fall | ns | 0.8806 | 1.0254 | 0.86 |
 | CLK->Q_N rise_transition | ns | 0.3617 | 0.2362 | 1.53 |
 | CLK->Q_N fall_transition | ns | 0.1709 | 0.1866 | 0.92 |
-| RESET_B->Q_N cell_rise (preset) | ns | 0.8312 | 0.7251 | 1.15 |
-| SET_B->Q_N cell_fall (clear) | ns | 0.5488 | 0.8517 | 0.64 |
-| setup D rise [0][0] | ns | 0.1518 | 0.1485 | 1.02 |
+| RESET_B->Q_N cell_rise (preset) | ns | 0.8314 | 0.7251 | 1.15 |
+| SET_B->Q_N cell_fall (clear) | ns | 0.5487 | 0.8517 | 0.64 |
+| setup D rise [0][0] | ns | 0.1546 | 0.1485 | 1.04 |
 | setup D rise [1][1] | ns | 0.3036 | 0.3389 | 0.90 |
-| setup D fall [0][0] | ns | 0.3680 | 0.3993 | 0.92 |
-| setup D fall [1][1] | ns | 0.7160 | 0.6667 | 1.07 |
+| setup D fall [0][0] | ns | 0.3903 | 0.3993 | 0.98 |
+| setup D fall [1][1] | ns | 0.7408 | 0.6667 | 1.11 |
 | hold D rise [0][0] | ns | -0.0717 | -0.1060 | 0.68 |
 | hold D rise [1][1] | ns | -0.2381 | -0.2928 | 0.81 |
-| hold D fall [0][0] | ns | -0.1067 | -0.2049 | 0.52 |
-| hold D fall [1][1] | ns | -0.4929 | -0.5601 | 0.88 |
+| hold D fall [0][0] | ns | -0.1057 | -0.2049 | 0.52 |
+| hold D fall [1][1] | ns | -0.4912 | -0.5601 | 0.88 |
 | recovery RESET_B [0][0] | ns | -0.3860 | 0.1082 | - |
 | recovery RESET_B [1][1] | ns | -0.4929 | 0.1137 | - |
 | removal RESET_B [0][0] | ns | 0.4986 | -0.0493 | - |

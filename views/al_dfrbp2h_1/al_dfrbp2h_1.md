@@ -12,9 +12,9 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `Q = IQ`,
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0018595694 |
-| D | input | 0.0015810583 |
-| RESET_B | input | 0.0030015583 |
+| CLK | input | 0.0018595639 |
+| D | input | 0.0015809750 |
+| RESET_B | input | 0.0030014778 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -55,8 +55,8 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q_N rise_transition | ns | 0.1890 | 0.0930 | 2.03 |
 | CLK->Q_N fall_transition | ns | 0.0772 | 0.0551 | 1.40 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.4188 | 0.3785 | 1.11 |
-| setup D rise [0][0] | ns | 0.0970 | 0.0582 | 1.67 |
-| setup D rise [1][1] | ns | 0.1029 | 0.0874 | 1.18 |
+| setup D rise [0][0] | ns | 0.0985 | 0.0582 | 1.69 |
+| setup D rise [1][1] | ns | 0.1034 | 0.0874 | 1.18 |
 | setup D fall [0][0] | ns | 0.1891 | 0.1058 | 1.79 |
 | setup D fall [1][1] | ns | 0.2347 | 0.2022 | 1.16 |
 | hold D rise [0][0] | ns | -0.0404 | -0.0334 | 1.21 |
@@ -102,8 +102,8 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q_N rise_transition | ns | 0.3733 | 0.2062 | 1.81 |
 | CLK->Q_N fall_transition | ns | 0.1735 | 0.1392 | 1.25 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.7484 | 0.8014 | 0.93 |
-| setup D rise [0][0] | ns | 0.1511 | 0.1283 | 1.18 |
-| setup D rise [1][1] | ns | 0.2876 | 0.2565 | 1.12 |
+| setup D rise [0][0] | ns | 0.1526 | 0.1283 | 1.19 |
+| setup D rise [1][1] | ns | 0.2894 | 0.2565 | 1.13 |
 | setup D fall [0][0] | ns | 0.3317 | 0.2620 | 1.27 |
 | setup D fall [1][1] | ns | 0.6770 | 0.5953 | 1.14 |
 | hold D rise [0][0] | ns | -0.0719 | -0.0749 | 0.96 |
