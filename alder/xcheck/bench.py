@@ -21,9 +21,12 @@ from alder import AlderError
 from alder.cell import subckt_pins
 from alder.kit import kit
 from alder.tools import env, spiceinit
+from alder.xcheck.wave import crossing, integral, value_at  # noqa: F401 (measuring a waveform; their home was here)
 
 POOL = int(os.environ.get("ALDER_XCHECK_POOL") or max(1, min(8, os.cpu_count() or 1)))   # ngspice at once (one per core up to 8, as the characteriser)
 TSTEP = 1e-12        # s: a sweep's print step
+CHUNK = 12           # trials: the fewest a sweep's deck runs when its missing trials are dealt out
+                     # (each deck loads the models: about 4 s on an extracted flop)
 # A sweep's truncation-error control: the default charge tolerance (1e-14 C)
 # is larger than a cell node's whole charge, so only the largest step would
 # limit the error; with these, 10-20 ps steps give delays, transitions and
@@ -205,14 +208,20 @@ def sweep(ctx, name, dut, trials, options=SWEEP_OPTIONS):
 
 
 def _missing(r):
-    """A sweep request reduced to its trials not yet cached, and their
-    indices; (None, []) when every trial is cached."""
+    """A sweep request reduced to its trials not yet cached: [(run, their
+    indices)], the trials dealt out to up to POOL decks of at least CHUNK
+    trials each (a sweep's trials are independent: its missing ones run on
+    as many cores as they fill); [] when every trial is cached."""
     ctx, name, _, _, (dut, trials, options, keys) = r
     miss = [n for n, k in enumerate(keys) if k not in _TRIALS]
-    if not miss:
-        return None, []
-    deck, outs = _sweep_deck(ctx, name, dut, [trials[n] for n in miss], options)
-    return (ctx, name, deck, outs), miss
+    parts = max(1, min(POOL, len(miss) // CHUNK))
+    out = []
+    for c in range(parts if miss else 0):
+        ch = miss[c::parts]
+        nm = name if parts == 1 else f"{name}.{c}"
+        deck, outs = _sweep_deck(ctx, nm, dut, [trials[n] for n in ch], options)
+        out.append(((ctx, nm, deck, outs), ch))
+    return out
 
 
 def _assemble(r, miss, got):
@@ -233,7 +242,7 @@ def run_stream(ask):
     next round when the last one is in); asked again whenever a deck ends.
     Requests that became known later start first (they continue a chain of
     rounds), then in the order asked."""
-    waves, ready, running, gen = {}, {}, {}, 0
+    waves, ready, running, pend, gen = {}, {}, {}, {}, 0
     with cf.ThreadPoolExecutor(POOL) as ex:
         while True:
             more = True
@@ -241,53 +250,39 @@ def run_stream(ask):
                 more = False
                 for n, r in enumerate(ask(waves)):
                     k = (r[0].view.corner, r[1])
-                    if k in waves or k in running or k in ready:
+                    if k in waves or k in pend:
                         continue
                     if len(r) > 4:
-                        run, miss = _missing(r)
-                        if run is None:
+                        parts = _missing(r)
+                        if not parts:
                             waves[k], more = _assemble(r, [], []), True
-                        else:
-                            ready[k] = ((-gen, n), run, (r, miss))
+                            continue
+                        pend[k] = [r, len(parts), [], []]        # request, decks left, trial indices, waves
+                        for c, (run, ch) in enumerate(parts):
+                            ready[(k, c)] = ((-gen, n, c), run, ch)
                         continue
                     hit = _CACHE.get(_key(r[0], r[2]))
                     if hit is not None:
                         waves[k], more = hit, True
                     else:
-                        ready[k] = ((-gen, n), r, None)
+                        pend[k] = [None, 1, None, None]
+                        ready[(k, 0)] = ((-gen, n, 0), r, None)
             gen += 1
             while ready and len(running) < POOL:
-                k = min(ready, key=lambda k: ready[k][0])
-                _, run, sub = ready.pop(k)
-                running[k] = (ex.submit(_run, *run), sub)
+                kc = min(ready, key=lambda x: ready[x][0])
+                _, run, ch = ready.pop(kc)
+                running[kc] = (ex.submit(_run, *run), ch)
             if not running:
                 return waves
             done, _ = cf.wait([f for f, _ in running.values()], return_when=cf.FIRST_COMPLETED)
-            for k in [k for k, (f, _) in running.items() if f in done]:
-                f, sub = running.pop(k)
-                waves[k] = f.result() if sub is None else _assemble(sub[0], sub[1], f.result())
-
-
-# ---------------------------------------------------------------- measuring a waveform
-
-def crossing(t, v, level, rising, after=0.0):
-    """First time after `after` that v crosses level in the given direction
-    (linear between samples), or None."""
-    s = v - level
-    idx = np.nonzero((t[1:] > after) & ((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0)))[0]
-    if not len(idx):
-        return None
-    k = idx[0]
-    return t[k] + (t[k + 1] - t[k]) * (-s[k]) / (s[k + 1] - s[k])
-
-
-def integral(t, y, a, b):
-    """Trapezoidal integral of y over [a, b] (samples plus interpolated ends)."""
-    m = (t > a) & (t < b)
-    ts = np.concatenate(([a], t[m], [b]))
-    ys = np.concatenate(([np.interp(a, t, y)], y[m], [np.interp(b, t, y)]))
-    return float(np.sum((ts[1:] - ts[:-1]) * (ys[1:] + ys[:-1]) / 2))
-
-
-def value_at(t, y, at):
-    return float(np.interp(at, t, y))
+            for kc in [x for x, (f, _) in running.items() if f in done]:
+                f, ch = running.pop(kc)
+                p = pend[kc[0]]
+                if p[0] is None:
+                    waves[kc[0]] = f.result()
+                else:
+                    p[1], p[2], p[3] = p[1] - 1, p[2] + ch, p[3] + f.result()
+                    if p[1]:
+                        continue
+                    waves[kc[0]] = _assemble(p[0], p[2], p[3])
+                del pend[kc[0]]

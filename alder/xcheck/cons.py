@@ -19,8 +19,7 @@ from alder.xcheck.probe import Search, kind_of
 
 ROUNDS = (6, 5, 5, 5)   # probes per round: the bracket shrinks to 1/1080 of [lo, hi] (three rounds,
                         # 1/180 and the interpolation, missed by up to 7 ps)
-GROUPS = max(2, bench.POOL // 2)   # decks per corner and round: two corners fill the pool (each
-                        # trial is cached on its own: the split changes no result)
+GROUPS = 2              # decks per corner and round (bench deals a deck's trials out to the pool)
 TMAX = 20e-12           # s, largest time step: with OPTIONS within 1-2.5 ps of runs with 2 ps steps
 OPTIONS = "chgtol=1e-17"  # (bench.SWEEP_OPTIONS's reltol=1e-4 adds a quarter to the run time, not accuracy)
 EPS = 0.005             # push-out allowance around probe.PUSH of a value under test (see value)
