@@ -81,10 +81,24 @@ def flop(request):
     return c, views, net
 
 
+@pytest.fixture(scope="session")
+def both_clean():
+    """{flop: (subject, xcheck.run of it)}: the flops' clean cross-checks
+    run side by side (one thread each, each on its own pool), so that one
+    flop's last decks overlap the other's; every later run of the same
+    decks in this session is a cache hit."""
+    import concurrent.futures as cf
+    subs = {n: subject(Cell(n)) for n in NAMES}
+    with cf.ThreadPoolExecutor(len(NAMES)) as ex:
+        futs = {n: ex.submit(xcheck.run, Cell(n), subs[n][0], netlist=subs[n][1]) for n in NAMES}
+        return {n: (subs[n], f.result()) for n, f in futs.items()}
+
+
 @pytest.fixture(scope="module")
-def clean(flop):
+def clean(flop, both_clean):
     c, views, net = flop
-    return xcheck.run(c, views, netlist=net)
+    sub, res = both_clean[c.name]
+    return res if sub == (views, net) else xcheck.run(c, views, netlist=net)
 
 
 def lib_path(views, corner, name):
@@ -328,10 +342,13 @@ DAMAGE = {   # name: (flops, edit, kinds that must fail)
 
 
 # Damage that changes what is simulated (a timing_type, a sense, a table's
-# edge, clear_preset_var): the copy's cross-check runs new transients (40 to
-# 100 s a corner on al_dfbbp2h_1).  Each such damage is tried on one corner,
-# tt and ss by turns; every other damage (a value: cached runs) on both.
+# edge, clear_preset_var; a delay moved so far that its off-grid row has the
+# four grid points around it simulated): the copy's cross-check runs new
+# transients (25 to 80 s a corner on al_dfbbp2h_1).  Each such damage is
+# tried on one corner, tt and ss by turns; every other damage (a value:
+# cached runs) on both.
 RESIM = {"setup swapped with hold", "recovery swapped with removal", "clear arc labelled preset",
+         "clear arc delay halved", "SET_B->Q_N clear delay doubled",
          "clear arc sense inverted", "preset arc rise written as fall", "preset arc labelled clear",
          "Q_N preset arc labelled clear", "preset arc sense inverted", "clear_preset_var swapped",
          "clear_preset_var both H", "RESET_B non-seq setup swapped with hold", "SET_B non-seq setup swapped with hold",
