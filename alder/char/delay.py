@@ -116,17 +116,22 @@ def _sequence(flop, order):
             data(v)
             clock(a)
 
+    def arc(p, lvl, f, c, d, via):
+        """The clock and data to (c, d) (an active clock edge storing the
+        same value), then p's arc and its release."""
+        if c == a and st["c"] != a:
+            data(st["q"])
+        clock(c)
+        data(d)
+        wins.append((p, lvl, True, (p, st["q"], f, c, d, via), "arc"))
+        st["q"] = f
+        wins.append((p, 1 - lvl, False, None, "rel"))
+
     to_q(1)
     for p, lvl, f in flop.asyncs:
         for c, d in order:
             to_q(1 - f)
-            if c == a and st["c"] != a:
-                data(st["q"])
-            clock(c)
-            data(d)
-            wins.append((p, lvl, True, (p, st["q"], f, c, d, "seq"), "arc"))
-            st["q"] = f
-            wins.append((p, 1 - lvl, False, None, "rel"))
+            arc(p, lvl, f, c, d, "seq")
     for p, lvl, f in flop.asyncs:           # again, the state before each set by another pin's pulse
         for x, xl, xf in flop.asyncs:
             if x == p or xf == f:
@@ -135,13 +140,7 @@ def _sequence(flop, order):
                 wins.append((x, xl, st["q"] != xf, None, "fast"))
                 st["q"] = xf
                 wins.append((x, 1 - xl, False, None, "rel"))
-                if c == a and st["c"] != a:
-                    data(st["q"])
-                clock(c)
-                data(d)
-                wins.append((p, lvl, True, (p, st["q"], f, c, d, x), "arc"))
-                st["q"] = f
-                wins.append((p, 1 - lvl, False, None, "rel"))
+                arc(p, lvl, f, c, d, x)
     for q0, q1 in ((0, 1), (1, 0)):
         if ("clock", q0, q1) not in seen:
             to_q(q0)

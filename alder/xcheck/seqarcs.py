@@ -29,7 +29,7 @@ worst; the worst transition must equal max_transition.
 import re
 
 from alder import AlderError
-from alder.xcheck import arcs, bench, seqasync
+from alder.xcheck import arcs, bench, libview, seqasync
 from alder.xcheck.flop import FAST, Flop, Stim
 from alder.xcheck.seqmeas import ASYNC, CLOCKED, SC, SD, charge, edge, energy, settle, tmax  # noqa: F401 (their home was here)
 
@@ -173,7 +173,7 @@ def _around(ctx, waves):
     """{deck: items} of the grid points around each off-grid point where a
     figure misses its tolerance before the table's own interpolation error
     is allowed for (rows: the interpolation of our own values there)."""
-    from alder.xcheck import TOL
+    from alder.xcheck import Row
     v = ctx.view
     f, res = results(ctx, waves, cell=False)
     decks = {}
@@ -182,12 +182,9 @@ def _around(ctx, waves):
             got = [x for x in res.get((a["out"], a["pin"], a["type"], label), []) if not isinstance(x, str)]
             if ij is not None or not got:
                 continue
-            miss = False
-            for n in TIMING:
-                vals = [x[n] for x in got if n in x]
-                if n in a["tables"] and vals:
-                    lib = a["tables"][n].interp(slew, load)
-                    miss |= abs(max(vals) - lib) > TOL[n][1] * abs(lib)
+            miss = any(not Row(v.corner, n, "", a["tables"][n].interp(slew, load), max(x[n] for x in got if n in x),
+                               False).ok
+                       for n in TIMING if n in a["tables"] and any(n in x for x in got))
             for lab, s, ld, _ in _cell_of(a, label) if miss else []:
                 for tl, st, t in trials(f, a, s, ld):
                     decks.setdefault(f"seqcell_{a['out']}", []).append((a, lab, s, ld, tl, st, t))
@@ -204,11 +201,11 @@ def _allowance(a, n, label, slew, load, sim, res):
     if not all(got):
         return 0.0
     red = max if n in TIMING else (lambda x: sum(x) / len(x))
-    t = _table(a)                       # every table of an arc on one grid
     (i, j), (i1, j1) = cell[0][3], cell[3][3]
-    u, w = (slew - t.slews[i]) / (t.slews[i1] - t.slews[i]), (load - t.loads[j]) / (t.loads[j1] - t.loads[j])
-    g = [red(x) for x in got]
-    return abs((1 - u) * (1 - w) * g[0] + (1 - u) * w * g[1] + u * (1 - w) * g[2] + u * w * g[3] - sim)
+    t = _table(a)                       # every table of an arc on one grid
+    g = [red(x) for x in got]           # [i][j], [i][j+1], [i+1][j], [i+1][j+1]
+    ours = libview.Table([t.slews[i], t.slews[i1]], [t.loads[j], t.loads[j1]], [g[:2], g[2:]])
+    return abs(ours.interp(slew, load) - sim)
 
 
 def results(ctx, waves, cell=True):
