@@ -16,7 +16,7 @@ import re
 from types import SimpleNamespace
 
 from alder import AlderError
-from alder.kit import kit
+from alder.models import devices_of, library
 from alder.cell import subckt_pins
 from alder.stimulus import Stimulus
 from alder.tools import run, spiceinit
@@ -101,7 +101,7 @@ def spice_outputs(cell, stim, netlist, corner, workdir):
     if missing:
         raise AlderError(f"{netlist}: ports {missing} are neither supplies, stimulus inputs nor model outputs")
     deck = [f"* {cell.name} function check, {corner}",
-            f".lib {kit().models} {sec}",
+            f'.lib "{library(sec, devices_of(netlist))}" {sec}',
             f".include {os.path.abspath(netlist)}",
             f".temp {temp}",
             ".options method=gear",

@@ -15,7 +15,7 @@ import time
 
 from alder import AlderError, ROOT
 from alder.cell import SUPPLIES, subckt_pins
-from alder.kit import kit
+from alder.models import devices_of, library
 from alder.sim import CORNERS as SIM_CORNERS
 from alder.tools import env, spiceinit
 
@@ -96,7 +96,7 @@ def _rel(p):
 
 def head(cell, corner, pex, extra=""):
     c = CORNERS[corner]
-    return (f"* {cell.name} {corner}\n.lib \"{kit().models}\" {c['section']}\n.include \"{pex}\"\n"
+    return (f"* {cell.name} {corner}\n.lib \"{library(c['section'], devices_of(pex))}\" {c['section']}\n.include \"{pex}\"\n"
             f".temp {c['temp']}\n.options method=gear {extra}\n")
 
 

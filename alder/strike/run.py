@@ -26,7 +26,7 @@ from dataclasses import dataclass, field
 
 from alder import AlderError
 from alder.char.deck import pool_size
-from alder.kit import kit
+from alder.models import devices_of, library
 from alder.sim import CORNERS
 from alder.strike import deck as dk
 from alder.strike import nodes as nd
@@ -103,7 +103,7 @@ class Result:
 
 def deck_text(src, s):
     body, names = src.netlist.flat()
-    return dk.deck(s, src.flop, body, {p: names[p] for p in src.netlist.ports}, kit().models)
+    return dk.deck(s, src.flop, body, {p: names[p] for p in src.netlist.ports}, library(CORNERS[s.corner][0], devices_of(body)))
 
 
 def _ngspice(wd, name, text, t_start=None):

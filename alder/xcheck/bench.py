@@ -19,7 +19,7 @@ import numpy as np
 
 from alder import AlderError
 from alder.cell import subckt_pins
-from alder.kit import kit
+from alder.models import devices_of, library
 from alder.tools import env, spiceinit
 from alder.xcheck.wave import crossing, integral, value_at  # noqa: F401 (measuring a waveform; their home was here)
 
@@ -81,7 +81,7 @@ def _pwl(pts, vdd):
 def _netlist(ctx, name, duts, options):
     v = ctx.view
     lines = [f"* xcheck {ctx.cell} {v.corner} {name}",
-             f'.lib "{kit().models}" {v.section}', f'.include "{ctx.pex}"', f".temp {v.temp:g}",
+             f'.lib "{library(v.section, devices_of(ctx.pex))}" {v.section}', f'.include "{ctx.pex}"', f".temp {v.temp:g}",
              ".options method=gear " + options]
     probes = []
     for k, d in enumerate(duts):
