@@ -169,46 +169,56 @@ def test_netlist_argument(cell, tmp_path):
 
 
 def test_flop_decks_on_klu_combinational_decks_unchanged(cell):
-    """Every flop deck runs on KLU (the delay sequence at its own reltol);
-    a combinational cell's decks never do (their figures stay bit for bit)."""
-    from alder.char import comb, flop
+    """Every flop deck runs on KLU (the delay sequence and the arc decks at
+    their own reltol); a combinational cell's decks never do (their figures
+    stay bit for bit)."""
+    from alder.char import arcstate, comb, flop
     net = deck.netlist(cell, SCH)
     jobs = flop.jobs(cell, TT, net)["jobs"]
-    opts = [re.search(r"^\.options (.*)$", j[1], re.M).group(1).split() for j in jobs]
-    assert all(deck.KLU in o for o in opts)
-    assert all("reltol=3e-4" in o for j, o in zip(jobs, opts) if j[3] == "delay")
-    assert all("reltol=1e-4" in o for j, o in zip(jobs, opts) if j[3] in ("pins", "leak"))
+    texts = [(j[3], j[1]) for j in jobs] + [("delay", arcstate.arc_deck(
+        cell, cell.flop, TT, net, [(3, 3, 0.12, {o: 0.01 for o in cell.outputs})], cell.outputs, 3, 1, {}))]
+    opts = [(k, re.search(r"^\.options (.*)$", t, re.M).group(1).split()) for k, t in texts]
+    assert all(deck.KLU in o for _, o in opts)
+    assert all("reltol=3e-4" in o for k, o in opts if k in ("delay", "prep"))
+    assert all("reltol=1e-4" in o for k, o in opts if k in ("pins", "leak"))
     maj = Cell("al_maj3_1")
     cjobs = comb.jobs(maj, TT, deck.netlist(maj, os.path.join(os.path.dirname(SCH), "..", "al_maj3_1", "al_maj3_1.spice")))
     assert cjobs["jobs"] and not any(re.search(r"\bklu\b", j[1]) for j in cjobs["jobs"])
 
 
 def test_decks_start_costliest_first_and_pack(anycell):
-    """The pool starts the decks the cost model rates costliest; each corner
-    is a few decks (each loads the models), none much over an eighth of the lot."""
-    from alder.char import flop
+    """The delay sequence (whose saved states the arc decks need) starts
+    first; every other deck is small: one per constraint table, one per pin
+    slew, none over an eighth of the corner's search transients."""
+    from alder.char import flop, search
     cell = anycell
     net = deck.netlist(cell, sch(cell.name))
     jobs = flop.jobs(cell, TT, net)["jobs"]
     kinds = [j[3] for j in jobs]
-    assert kinds.count("delay") == flop.DELAY_DECKS and kinds.count("constraint") == flop.CONSTRAINT_DECKS
-    costs = [j[5] for j in jobs]
-    assert max(costs) < 2 * sum(costs) / 8          # tt and ss together: 16+ decks on 8 processes
+    grid = kitref.flop_grid(TT, cell, cell.flop)
+    tables = {search.family(s) for s in constraint.searches(cell, cell.flop, grid)}
+    assert kinds.count("prep") == 1 and kinds.count("constraint") == len(tables) and kinds.count("pins") == len(grid["pslews"])
+    prep = next(j for j in jobs if j[3] == "prep")
+    assert prep[5] == max(j[5] for j in jobs) and callable(prep[6])
+    costs = [j[5] for j in jobs if j[3] == "constraint"]
+    assert max(costs) < sum(costs) / 8
 
 
-# ---------------------------------------------------------------- the bisection
+# ---------------------------------------------------------------- the search
 
-def test_bisection_has_a_fixed_number_of_steps(cell):
+def test_search_on_the_bisection_grid(cell):
+    """Every search lies on the grid of a STEPS-step bisection of its bracket
+    (2**STEPS steps of res); a pulse tries its floor first."""
     net = deck.netlist(cell, SCH)
     grid = kitref.flop_grid(TT, cell, cell.flop)
     ss = constraint.searches(cell, cell.flop, grid)
     group = ss[:3] + [s for s in ss if s["kind"] == "pulse"][:2]
     text = constraint.deck(cell, cell.flop, TT, net, grid, group)
-    assert text.count("while k le kmax\n") == 5
-    assert text.count(f"let kmax = {constraint.STEPS}\n") == 3
-    # a pulse: its floor first (one more step), and the end when the floor passes
-    assert text.count(f"let kmax = {constraint.STEPS + 1}\n") == 2 and text.count("    let mv = lo\n") == 2
-    assert "if ok" in text and "break" not in text
+    assert text.count("while go\n") == 5 and text.count(f"let ntop = {2 ** constraint.STEPS}\n") == 5
+    for s in group:
+        lo, hi = constraint.bracket(s["kind"], s["slews"])
+        assert f"let res = {(hi - lo) / 2 ** constraint.STEPS!r}\n" in text
+    assert text.count("    if 1\n      let mode = 3\n") == 2 and text.count("    if 0\n      let mode = 3\n") == 3
 
 
 def test_async_arcs_in_every_clock_data_state(anycell):

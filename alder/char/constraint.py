@@ -33,7 +33,7 @@ error.  Values: setup = t(clock 50%) - t(data 50%), hold = t(data 50%) -
 t(clock 50%), recovery / removal likewise with the async pin, all in ns.
 """
 from alder import AlderError
-from alder.char import race, states
+from alder.char import kitref, race, search, states
 from alder.char.deck import CORNERS, KLU, SLEW_FRAC, head, node
 from alder.char.probe import A, B, Edge, delay as _delay, stays as _stays
 
@@ -176,6 +176,7 @@ def deck(cell, flop, corner, net, grid, group):
     pex, ports = net[:2]
     vdd = CORNERS[corner]["vdd"]
     plans = [_plan(cell, flop, srch) for srch in group]
+    earlier = {}
     nedge = {p: max(len(pl["waves"].edges[p]) for pl in plans) for p in cell.inputs}
     par = lambda p, x, k: f"{p.lower()}_{x}{k}"
     s = head(cell, corner, pex, OPTIONS)
@@ -193,52 +194,41 @@ def deck(cell, flop, corner, net, grid, group):
     s += "".join(f"C{node(o, 0)} {node(o, 0)} 0 {grid['outputs'][o][1][LOAD]:g}p\n" for o in cell.outputs)
     s += "X0 " + " ".join(conn[p] for p in ports) + f" {cell.name}\n.control\n"
     for n, (srch, pl) in enumerate(zip(group, plans)):
-        w, sets, moving = pl["waves"], [], {}
+        w, sets, alters = pl["waves"], [], []
         for p in cell.inputs:
             edges = list(w.edges[p]) + [(FAR + k, w.level[p], states.FAST) for k in range(nedge[p] - len(w.edges[p]))]
             sets.append((par(p, "v", 0), w.start[p] * vdd))
+            pts, last = [f"0 {w.start[p] * vdd:g}"], w.start[p] * vdd
             for k, (t, v, r) in enumerate(edges, 1):
-                if isinstance(t, Edge):
-                    moving[t.name], t = par(p, "t", k), 0.0
+                if isinstance(t, Edge):        # the moving edge: its times set at each step (search.control)
+                    a, b = f"$&t{t.name.lower()}_s", f"$&t{t.name.lower()}_e"
+                    pl.setdefault("ramps", {})[t.name] = r
+                    t = 0.0
+                else:
+                    a, b = f"{t * 1e-9:.9g}", f"{(t + r) * 1e-9:.9g}"
+                pts += [f"{a} {last:g}", f"{b} {v * vdd:g}"]
+                last = v * vdd
                 sets += [(par(p, "t", k), t), (par(p, "r", k), r), (par(p, "v", k), v * vdd)]
-        ctl = "".join(f"alterparam {k} = {_f(v)}\n" for k, v in sets)
-        s += _control(n, srch, pl, cell, vdd, ctl, moving)
+            if any("$&" in x for x in pts):
+                alters.append(f"alter @v{node(p, 0)}[pwl] = [ {' '.join(pts)} ]")
+        ctl = "".join(f"alterparam {k} = {_f(v)}\n" for k, v in sets) + "reset\n"
+        pl["alters"] = alters
+        gexpr = search.guess(srch, earlier, kitref.constraint_table(corner, cell, flop, srch))
+        s += _control(n, srch, pl, cell, vdd, ctl, gexpr)
+        earlier[(search.family(srch), srch["i"], srch["j"])] = n
     return s + ".endc\n.end\n"
 
 
-def _control(n, srch, pl, cell, vdd, sets, moving):
-    """The search's control lines: each step places edges A and B (the
-    earlier one's 50% point at E), runs to SETTLE after the later one."""
+def _control(n, srch, pl, cell, vdd, sets, gexpr):
+    """The search's control lines (alder.char.search): each step places
+    edges A and B (the earlier one's 50% point at E), runs to SETTLE after
+    the later one."""
     sub = dict(half=f"{vdd / 2:g}", hi90=f"{0.9 * vdd:g}", lo10=f"{0.1 * vdd:g}")
     sub.update({p: node(p, 0) for p in cell.inputs + cell.outputs})
     lines = [l.format(**sub) for l in pl["meas"]["lines"]]
-    ok = pl["meas"]["ok"].format(**sub)
     label = " ".join(f"{k}={v}" for k, v in srch.items() if k not in ("slews",))
-    E, tra, trb = pl["E"], pl["tr"]["A"], pl["tr"]["B"]
-    trig = "ta" if pl["trig"] is A else "tb"
-    return (f"* search {n}: {label}\n" + sets +
-            f"let lo = {_f(pl['lo'])}\nlet hi = {_f(pl['hi'])}\nlet mv = hi\nlet lim = 1e99\nlet ref = 0\n"
-            f"let nf = 0\nlet np = 0\nlet nab = 0\nlet ok0 = 0\nlet k = 0\nlet kmax = {STEPS + pl['floor']}\n"
-            f"while k le kmax\n"
-            f"  let rel = {pl['sign']} * mv\n  let pos = rel * (rel gt 0)\n  let neg = -rel * (rel lt 0)\n"
-            f"  let ta = {_f(E - tra / 2)} + neg\n  let tb = {_f(E - trb / 2)} + pos\n"
-            f"  alterparam {moving['A']} = $&ta\n  alterparam {moving['B']} = $&tb\n"
-            f"  let tdq = ({trig} - 0.001) * 1e-9\n"
-            f"  let tst = ({_f(E + max(tra, trb) / 2 + SETTLE)} + pos + neg) * 1e-9\n"
-            f"  let tqe = tst - 1e-12\n"
-            f"  reset\n  tran 1p $&tst 0 {TMAX}p\n"
-            f"  let tend = time[length(time)-1]\n"
-            f"  if tend lt tst * 0.9999\n    let nab = nab + 1\n  end\n"
-            + "".join(f"  {l}\n" for l in lines) +
-            f"  let ok = {ok}\n"
-            f"  if k eq 0\n    let ref = dq\n    let lim = {1 + DEGRADE} * dq\n    let ok0 = ok\n"
-            f"  else\n    if ok\n      let hi = mv\n      let np = np + 1\n    else\n      let lo = mv\n"
-            f"      let nf = nf + 1\n    end\n  end\n"
-            f"  let k = k + 1\n  let mv = (lo + hi) / 2\n"
-            + (f"  if k eq 1\n    let mv = lo\n  end\n  if (k eq 2) and (np eq 1)\n    let k = kmax + 1\n  end\n"
-               if pl["floor"] else "") +
-            f"end\n"
-            f"echo \"RESULT {n} 0 $&tend v=$&hi ref=$&ref nf=$&nf np=$&np ok0=$&ok0 nab=$&nab\"\n")
+    return search.control(n, f"* search {n}: {label}\n" + sets, lines, pl["meas"]["ok"].format(**sub),
+                          [l.format(**sub) for l in pl["meas"]["g"]], pl, STEPS, DEGRADE, SETTLE, TMAX, gexpr)
 
 
 def result(name, srch, d):

@@ -10,10 +10,11 @@ import ast
 import json
 import os
 import re
+import sys
 
 from alder import AlderError
 from alder.cell import Cell
-from alder.char import comb, deck, flop, kitref, writer
+from alder.char import comb, deck, flop, kitref, progress, writer
 from alder.char.deck import CORNERS
 from alder.rules import R
 
@@ -82,7 +83,14 @@ def characterise_many(cell, corners=tuple(CORNERS), netlist=None):
     kind = _kind(cell)
     wd = cell.sub("lib", "run")
     plans = {c: kind.jobs(cell, c, net) for c in corners}
-    results, timing = deck.run_all(plans, wd)
+    bar = progress.Progress(f"lib {cell.name} ({' '.join(corners)})")
+    try:
+        results, timing = deck.run_all(plans, wd, bar)
+    finally:
+        bar.close()
+    timing["profile"] = profile(results, timing)
+    print(f"lib {cell.name}: {timing['cpu_s']:.0f} CPU-s in {timing['jobs']} ngspice processes "
+          f"({timing['wall_s']:.0f} s wall, {timing['processes']} at once)", file=sys.stderr, flush=True)
     out = {}
     for c in corners:
         fig = kind.figures(cell, c, plans[c], [r for r in results if r[0] == c])
@@ -94,6 +102,33 @@ def characterise_many(cell, corners=tuple(CORNERS), netlist=None):
         with open(os.path.join(cell.sub("lib"), f"{cell.name}__{c}.json"), "w") as f:
             json.dump(fig, f, indent=1)
         out[c] = fig
+    return out
+
+
+def profile(results, timing):
+    """{quantity: {decks, transients, cpu_s}} of a run: its cost (the CPU of
+    its ngspice processes) per measured quantity.  A constraint deck holds
+    one table (one search kind); its transients are its searches' own count."""
+    out = {}
+    seen = set()
+    for c, job, rows in results:
+        kind = job[3]
+        if kind == "constraint":
+            kind = job[4][0]["kind"]
+            n = sum(int(d["nt"]) for _, _, _, d in rows)
+        else:
+            n = 1 if kind == "leak" else len(rows)
+        e = out.setdefault(kind, dict(decks=0, transients=0, cpu_s=0.0))
+        e["decks"] += 1
+        e["transients"] += n
+        e["cpu_s"] = round(e["cpu_s"] + timing["deck_cpu_s"][job[0]], 1)
+        seen.add(job[0])
+    for name, cpu in timing["deck_cpu_s"].items():      # decks with no figures of their own (a flop's sequence)
+        if name not in seen:
+            e = out.setdefault(name.split("_")[-1].rstrip("0123456789"), dict(decks=0, transients=0, cpu_s=0.0))
+            e["decks"] += 1
+            e["transients"] += 1
+            e["cpu_s"] = round(e["cpu_s"] + cpu, 1)
     return out
 
 

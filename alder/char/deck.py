@@ -148,21 +148,42 @@ def run_deck(wd, name, deck, npoints, times=None, cpu=None):
     return out
 
 
-def run_all(plans, wd):
+def run_all(plans, wd, progress=None):
     """Run the jobs of several corners on one pool; jobs are
-    (name, deck, npoints, kind, meta, cost), the costliest first.
-    Returns ([(corner, job, rows)], {wall_s, cpu_s, jobs, processes, deck_s, deck_cpu_s})."""
+    (name, deck, npoints, kind, meta, cost[, then]), the costliest first;
+    a job's `then(wd, rows)`, if any, gives more jobs to run once it is done
+    (a flop's arc decks after the sequence ran once).  progress(done, total,
+    cpu_s) is called as each deck ends.
+    Returns ([(corner, job, rows)] in corner and job-name order,
+    {wall_s, cpu_s, jobs, processes, deck_s, deck_cpu_s})."""
     spiceinit(wd)
     t, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     todo = [(c, j) for c, pl in plans.items() for j in pl["jobs"]]
-    todo.sort(key=lambda cj: -cj[1][5])
     n, times, cpu = pool_size(), {}, {}
+    res, pending = [], {}
     with cf.ThreadPoolExecutor(n) as ex:
-        futs = [(c, j, ex.submit(run_deck, wd, j[0], j[1], j[2], times, cpu)) for c, j in todo]
-        res = [(c, j, f.result()) for c, j, f in futs]
+        def submit(jobs):
+            for c, j in sorted(jobs, key=lambda cj: -cj[1][5]):
+                pending[ex.submit(run_deck, wd, j[0], j[1], j[2], times, cpu)] = (c, j)
+        submit(todo)
+        total = len(todo)
+        while pending:
+            done, _ = cf.wait(list(pending), return_when=cf.FIRST_COMPLETED)
+            for f in done:
+                c, j = pending.pop(f)
+                rows = f.result()
+                if len(j) > 6 and j[6]:
+                    more = [(c, x) for x in j[6](wd, rows)]
+                    total += len(more)
+                    submit(more)
+                else:
+                    res.append((c, j, rows))
+                if progress:
+                    progress(len(cpu), total, sum(cpu.values()))
+    res.sort(key=lambda r: (r[0], r[1][0]))
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     return res, dict(wall_s=round(time.time() - t, 1), cpu_s=round(r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime, 1),
-                     jobs=len(todo), processes=n, deck_s=times, deck_cpu_s=cpu)
+                     jobs=len(cpu), processes=n, deck_s=times, deck_cpu_s=cpu)
 
 
 def node(pin, k):

@@ -1,9 +1,12 @@
 """A flop at one corner (its description: alder.seq.Flop): its decks (jobs)
 and its figures from their results, in the kit's dfrbp_1 conventions.
 
-Decks: the delay sequence on the kit's slew x load grid of each output
-(delay.flop_deck), the input pins in their quiet states (pins), the
-constraint searches (constraint), the leakage states (leakage).
+Decks: the delay sequence run once (alder.char.arcstate.prep_deck), then
+one deck per arc from its saved state on the kit's slew x load grid of each
+output (arcstate.arc_deck), the input pins in their quiet states (pins, a
+deck per slew), the constraint searches (constraint, a deck per table:
+search.guess starts each search from its neighbours' values), the leakage
+states (leakage).
 
 An asynchronous (clear/preset) arc is measured in every state of the clock
 and data pins, with two async pins also after a pulse of the other one
@@ -14,29 +17,20 @@ own energy at that slew (its pin table, quiet states) - C_load*VDD^2/2.
 Pin capacitance: the worst of the quiet states, the arc events and the
 async pins' releases (outputs still), at the kit's mid slew (every load).
 """
+import os
+
 from alder import AlderError
-from alder.char import constraint, delay, kitref, leakage, pins, race, states
+from alder.char import arcstate, constraint, delay, kitref, leakage, pins, race, search, states
 from alder.char.deck import CORNERS
 from alder.char.libtext import limit_load
 
-# Decks per corner: few (each loads the models: about 4 s of CPU), each short
-# enough that 8 processes pack the 16 decks of tt and ss well (about 40-50 s each).
-DELAY_DECKS = 3
-PIN_DECKS = 1
-CONSTRAINT_DECKS = 4
-# rough CPU seconds per deck (extracted netlist, this machine: run.deck_cpu_s),
-# only to start the longest decks first: model load, per delay point, per
-# search transient (constraint.cost), every pin slew together, leakage
-LOAD_S, POINT_S, UNIT_S, PINS_S, LEAK_S = 3.9, 2.4, 0.21, 36.6, 2.0
+# Decks: many small ones (each loads a model subset in about 0.1 s, alder.models)
+# so that a pool of any size packs them.  Rough CPU seconds per deck, only to
+# start the longest first: model load, per search transient (constraint.cost),
+# every pin slew together, leakage, the sequence run once (first: the arc decks
+# wait for it), per arc point.
+LOAD_S, UNIT_S, PINS_S, LEAK_S, PREP_S, ARC_S = 0.1, 0.21, 36.6, 2.0, 1e6, 0.1
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-def _chunks(items, n, cost):
-    """items split into at most n lists of about equal total cost (costliest first)."""
-    out = [[] for _ in range(min(n, len(items)))]
-    for it in sorted(items, key=lambda x: -cost(x)):
-        min(out, key=lambda c: sum(cost(x) for x in c)).append(it)
-    return [c for c in out if c]
 
 
 def jobs(cell, corner, net):
@@ -53,20 +47,31 @@ def jobs(cell, corner, net):
     points = [(i, j, s, {o: grid["outputs"][o][1][j] for o in outs}) for i, s in enumerate(slews) for j in range(nload)]
     wins = delay.flop_windows(flop)
     mid = len(slews) // 2
-    dcost = lambda p: delay.flop_tstop(p[2], max(p[3].values()), corner, wins, p[0] == mid)
-    out = []
-    for n, ch in enumerate(_chunks(points, DELAY_DECKS, dcost)):
-        text, _ = delay.flop_deck(cell, flop, corner, net, sorted(ch, key=lambda p: p[:2]), outs, mid)
-        out.append((f"{corner}_delay{n}", text, len(ch), "delay", (outs, wins), LOAD_S + POINT_S * len(ch)))
+    text, raw, at = arcstate.prep_deck(cell, flop, corner, net, outs)
+
+    def arcs(wd, rows):
+        """After the sequence ran once: one deck per measured window."""
+        saved = arcstate.saved_states(os.path.join(wd, raw), at, wins)
+        os.remove(os.path.join(wd, raw))
+        jobs = []
+        for n, sub in arcstate.measured(wins):
+            pts = [p for p in points if wins[n][3] or p[0] == mid]
+            jobs.append((f"{corner}_arc{n}", arcstate.arc_deck(cell, flop, corner, net, points, outs, mid, n, saved[n]),
+                         len(pts), "delay", (outs, wins, n, sub), ARC_S * len(pts)))
+        return jobs
+    out = [(f"{corner}_prep", text, 1, "prep", None, PREP_S, arcs)]
     ps = list(enumerate(grid["pslews"]))
-    for n in range(min(PIN_DECKS, len(ps))):
-        part = ps[n * len(ps) // PIN_DECKS:(n + 1) * len(ps) // PIN_DECKS]
+    for n, part in enumerate([[p] for p in ps]):
         text, duts = pins.deck(cell, flop, corner, net, part)
         out.append((f"{corner}_pins{n}", text, len(part), "pins", duts, LOAD_S + PINS_S * len(part) / len(ps)))
     text, sts = leakage.flop_deck(cell, flop, corner, net)
     out.append((f"{corner}_leak", text, 1, "leak", sts, LOAD_S + LEAK_S))
     ccost = lambda s: constraint.cost(cell, flop, s)
-    for n, group in enumerate(_chunks(constraint.searches(cell, flop, grid), CONSTRAINT_DECKS, ccost)):
+    fams = {}
+    for s in constraint.searches(cell, flop, grid):      # a table's searches in one deck, in grid order
+        fams.setdefault(search.family(s), []).append(s)
+    for n, fam in enumerate(fams.values()):
+        group = sorted(fam, key=lambda s: (s["i"], s["j"]))
         text = constraint.deck(cell, flop, corner, net, grid, group)
         out.append((f"{corner}_constraint{n}", text, len(group), "constraint", group,
                     LOAD_S + UNIT_S * sum(ccost(s) for s in group)))
@@ -88,17 +93,18 @@ def figures(cell, corner, plan, results):
     out = {o: dict(function=flop.outputs[o], slews=slews, loads=grid["outputs"][o][1], arcs={}) for o in outs}
     nl = len(grid["outputs"][outs[0]][1])
     for job, rows in by_kind["delay"]:
-        _, wins = job[4]
+        _, wins, first, sub = job[4]
         for i, j, tend, d in rows:
-            tstop = delay.flop_tstop(slews[i], max(grid["outputs"][o][1][j] for o in outs), corner, wins,
-                                     i == mid) * 1e-9
+            tstop = arcstate.arc_tstop(slews[i], max(grid["outputs"][o][1][j] for o in outs), corner, wins, first,
+                                       i == mid) * 1e-9
             if tend < tstop * (1 - 1e-4):
                 raise AlderError(f"{job[0]}: transient stopped at {tend:g} s of {tstop:g} s (point {i},{j})")
-            for n, (p, v, long_, arc, kind) in enumerate(wins):
+            for n in sub:
+                p, v, long_, arc, kind = wins[n]
                 for k, o in enumerate(outs):          # DUT k carries the load on output k
                     if arc:
                         _arc_point(out[o], pin, flop, arc, p, v, i, j, n, k, d, vdd, (len(slews), nl), mid)
-                    elif kind == "rel" and i == mid:  # an async release: outputs still
+                    elif i == mid:                    # an async release: outputs still
                         pin[p].setdefault(f"active_{'rise' if v else 'fall'}", []).append(
                             (-1 if v else 1) * d[f"q{n}_{k}"] / vdd * 1e12)
     for o, od in out.items():

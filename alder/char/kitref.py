@@ -115,3 +115,32 @@ def flop_grid(corner, cell, flop):
           if "related_pin" not in ip.attrs]
     return dict(outputs=out, related=setup.nums("index_1"), constrained=setup.nums("index_2"),
                 pulse=mpw.nums("index_1"), pslews=pw[0].nums("index_1"))
+
+
+def constraint_table(corner, cell, flop, srch):
+    """The kit twin's table (rows: related slews) of the check a constraint
+    search fills, or None (a pulse width; a check the kit lacks): only a
+    starting guess for the search (alder.char.search), never a figure."""
+    _, kc = kit_cell(corner, kit_twin(cell))
+    r = kit_roles(kc)
+    pins = {p.args[0]: p for p in kc.all("pin")}
+    role = {flop.data: r["data"], flop.clock: r["clock"]}
+    role.update({p: r["clear" if v == 0 else "preset"] for p, _, v in flop.asyncs})
+    lvl = {p: l for p, l, _ in flop.asyncs}
+    kind = srch["kind"]
+    if kind in ("setup", "hold"):
+        pin, rel, ttype, key = flop.data, flop.clock, f"{kind}_{flop.edge}", ("rise" if srch["e"] else "fall")
+    elif kind in ("recovery", "removal"):
+        pin, rel, ttype, key = srch["pin"], flop.clock, f"{kind}_{flop.edge}", ("rise" if lvl[srch["pin"]] == 0 else "fall")
+    elif kind.startswith("nonseq_"):
+        edge = "rising" if lvl[srch["related"]] == 0 else "falling"
+        pin, rel, key = srch["pin"], srch["related"], ("rise" if lvl[srch["pin"]] == 0 else "fall")
+        ttype = f"non_seq_{kind[7:]}_{edge}"
+    else:
+        return None
+    if role.get(pin) not in pins or role.get(rel) is None:
+        return None
+    t = [g for g in pins[role[pin]].all("timing")
+         if g.attrs.get("related_pin") == role[rel] and g.attrs.get("timing_type") == ttype]
+    g = t[0].all(f"{key}_constraint") if len(t) == 1 else []
+    return g[0].nums("values") if g else None

@@ -4,6 +4,13 @@ alder.char.race (clear/preset release race):
 
     A, B          the reference edge and the moving one: t(B 50%) - t(A 50%)
                   = sign * mv at each bisection step
+    each measure: its lines, `ok` (the step passes) and `g`, lines that
+                  set its margin gk, which guides the search (alder.char.search):
+                  <= 0 exactly when the step passes, +-1e99 where it says
+                  nothing (the output never arrived; no push-out yet).  A
+                  delay's margin is 1/(limit - ref) - 1/(delay - ref): the
+                  push-out delay - ref grows as c/(t - t_cliff) near the
+                  boundary, so this margin is nearly straight in t there
     delay(...)    the output reaches its new value no more than 10% later
                   than the reference run, and is still there at the end
     stays(...)    the output never leaves the value it holds by 10% of VDD
@@ -37,7 +44,10 @@ def delay(trig_pin, trig_to, out, out_to):
                        f"meas tran dq trig v({{{trig_pin}}}) val={{half}} {ed(trig_to)}=1 td=$&tdq "
                        f"targ v({{{out}}}) val={{half}} {ed(out_to)}=1 td=$&tdq",
                        f"meas tran qe find v({{{out}}}) at=$&tqe"],
-                ok=f"(dq le lim) and (qe {'gt' if out_to else 'lt'} {{{'hi90' if out_to else 'lo10'}}})")
+                ok=f"(dq le lim) and (qe {'gt' if out_to else 'lt'} {{{'hi90' if out_to else 'lo10'}}})",
+                g=[f"let qok = qe {'gt' if out_to else 'lt'} {{{'hi90' if out_to else 'lo10'}}}",
+                   "let gk = 1e99", "if qok", "  let gk = -1e99", "  if dq gt ref * 1.000001",
+                   "    let gk = 1 / (lim - ref) - 1 / (dq - ref)", "  end", "end"])
 
 
 def stays(out, f):
@@ -45,7 +55,7 @@ def stays(out, f):
     edge to the end)."""
     m = "max" if f == 0 else "min"
     return dict(lines=["let dq = 0", f"meas tran qx {m} v({{{out}}}) from=$&tdq to=$&tqe"],
-                ok=f"qx {'lt' if f == 0 else 'gt'} {{{'lo10' if f == 0 else 'hi90'}}}")
+                ok=f"qx {'lt' if f == 0 else 'gt'} {{{'lo10' if f == 0 else 'hi90'}}}", g=_margin(f))
 
 
 def settles(out, to):
@@ -58,4 +68,11 @@ def settles(out, to):
                        f"meas tran tin when v({{{out}}})={{{band}}} {'fall' if to == 0 else 'rise'}=1 td=$&tdq",
                        "let tin = tin + 1e-12",
                        f"meas tran qx {'max' if to == 0 else 'min'} v({{{out}}}) from=$&tin to=$&tqe"],
-                ok=f"qx {'lt' if to == 0 else 'gt'} {{{band}}}")
+                ok=f"qx {'lt' if to == 0 else 'gt'} {{{band}}}", g=_margin(to))
+
+
+def _margin(v):
+    """No margin: a glitch's excursion stays near the rail until the output
+    flips, so it says nothing of the distance to the boundary (measured:
+    secant steps on it crept one grid point at a time); the search bisects."""
+    return ["let gk = 1e99", "if ok", "  let gk = -1e99", "end"]
