@@ -1,8 +1,13 @@
 """Shared fixtures.  Without a kit (PDK_ROOT unset, or PDK not sky130A) every
 test that needs one fails with alder's 'nokit' message; nothing is skipped."""
+import fcntl
 import os
+import pickle
+import re
+import shutil
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -22,17 +27,86 @@ def alder(*args, env=None, cwd=ROOT):
     return p.returncode, p.stdout
 
 
+def once(key, fn):
+    """fn() run once per test run (env ALDER_RUN_ID, set by the controller in
+    pytest_configure) across xdist workers: the first caller runs it under a
+    file lock and pickles the result under build/ci/<run id>/; every caller
+    gets its own unpickled copy.  A failure is kept too: the later callers
+    fail with its message instead of running fn again."""
+    d = os.path.join(ROOT, "build", "ci", os.environ["ALDER_RUN_ID"])
+    os.makedirs(d, exist_ok=True)
+    path = os.path.join(d, re.sub(r"[^\w.-]", "_", key) + ".pkl")
+    with open(path + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isfile(path):
+            try:
+                res = ("ok", fn())
+            except BaseException as e:
+                res = ("failed", f"{type(e).__name__}: {e}")
+                raise
+            finally:
+                with open(path + ".tmp", "wb") as f:
+                    pickle.dump(res, f)
+                os.replace(path + ".tmp", path)
+        with open(path, "rb") as f:
+            kind, value = pickle.load(f)
+    if kind != "ok":
+        raise RuntimeError(f"once({key!r}) failed earlier in this run: {value}")
+    return value
+
+
+def pytest_configure(config):
+    """The controller (or a run without xdist) names this test run."""
+    if not hasattr(config, "workerinput"):
+        os.environ["ALDER_RUN_ID"] = f"{time.strftime('%Y%m%d-%H%M%S')}-{os.getpid()}"
+
+
+def pytest_unconfigure(config):
+    if not hasattr(config, "workerinput"):
+        shutil.rmtree(os.path.join(ROOT, "build", "ci", os.environ.get("ALDER_RUN_ID", "-")), ignore_errors=True)
+
+
+def cells():
+    """Every cell of the library: each folder under cells/ (a new cell joins by being there)."""
+    d = os.path.join(ROOT, "cells")
+    return sorted(n for n in os.listdir(d) if os.path.isdir(os.path.join(d, n)))
+
+
+def built(name):
+    """The cell built from its reference script into build/<cell> (GDS, R+C
+    netlist), once per test run."""
+    from alder.cell import Cell
+
+    def build():
+        kit()
+        from alder import extract
+        from alder.steps import step_gds
+        c = Cell(name)
+        step_gds(None, c)
+        return extract.pex_netlist(c.gds, c.name, c.sub("pex"))
+    once(f"built-{name}", build)
+    return Cell(name)
+
+
+def fresh_figs(name):
+    """{corner: figures}: the one fresh characterisation of the cell's
+    parasitic netlist at every corner in this test run, shared by every test
+    that needs fresh figures (each caller gets its own copy)."""
+    def run():
+        from alder import liberty
+        from alder.char.deck import NETLIST_ENV
+        if os.environ.get(NETLIST_ENV):
+            raise RuntimeError(f"{NETLIST_ENV} is set: the fresh run characterises the parasitic netlist only")
+        figs = liberty.characterise_many(built(name))
+        assert all(f["source"] == "parasitic netlist" for f in figs.values()), [f["source"] for f in figs.values()]
+        return figs
+    return once(f"fresh-{name}", run)
+
+
 @pytest.fixture(scope="session")
 def maj3():
     """al_maj3_1 built from its reference script into build/al_maj3_1 (GDS, PEX)."""
-    kit()
-    from alder.cell import Cell
-    from alder import extract
-    from alder.steps import step_gds
-    c = Cell("al_maj3_1")
-    step_gds(None, c)
-    extract.pex_netlist(c.gds, c.name, c.sub("pex"))
-    return c
+    return built("al_maj3_1")
 
 
 def copy_views(cell, dest):
@@ -45,10 +119,9 @@ def copy_views(cell, dest):
 
 @pytest.fixture(scope="session")
 def maj3_figs(maj3):
-    """One fresh characterisation of al_maj3_1, both corners (shared by the
-    Liberty and cross-check tests; each test deep-copies what it changes)."""
-    from alder import liberty
-    return liberty.characterise_many(maj3)
+    """The run's fresh characterisation of al_maj3_1, both corners (shared by
+    the Liberty and cross-check tests; each test deep-copies what it changes)."""
+    return fresh_figs("al_maj3_1")
 
 
 ORDER = ["test_block", "test_maj3", "test_liberty", "test_xcheck", "test_grade", "test_damage"]

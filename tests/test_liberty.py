@@ -2,8 +2,10 @@
 al_maj3_1 pass their checks, and damaged copies (made in a tmp dir, never in
 views/) are caught, each by the check meant for it.
 
-One characterisation of both corners (about a minute on 4 processes) is run
-per session and shared by the tests that regenerate the tables."""
+The fresh figures are the test run's one characterisation of both corners
+(conftest.maj3_figs, conftest.fresh_figs), shared by the tests that
+regenerate the tables; the committed files' own gate (and liberty.check of
+them) is in tests/test_fresh_views.py."""
 import copy
 import os
 import re
@@ -68,11 +70,6 @@ def test_function_from_model(cell):
     written = liberty.kit_output(g.one("cell", NAME)).attrs["function"]
     for v, y in tt.items():
         assert liberty.eval_function(written, dict(zip(cell.inputs, v))) == y
-
-
-def test_check_passes(cell, shared_run):
-    ok, why = liberty.check(cell)
-    assert ok, why
 
 
 def test_specify_passes(cell):

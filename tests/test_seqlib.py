@@ -2,10 +2,13 @@
 specify block and its datasheet rows, on al_dfrbp2h_1; the tests that need
 no simulation also on al_dfbbp2h_1 (clear and preset: tests/test_seqlib_bb.py).
 
-Until its layout exists the cell is characterised from its hand schematic
-(a development netlist, alder.char.deck.NETLIST_ENV); one characterisation
-of both corners runs per session.  Damaged copies are made in tmp_path."""
-import copy
+The figures are this test run's one fresh characterisation of the
+parasitic netlist, both corners (conftest.fresh_figs, shared with
+tests/test_fresh_views.py, where the committed files are gated against it);
+damaged copies of the Liberty written from them are made in tmp_path and
+compared with them.  The hand schematic (a development netlist,
+alder.char.deck.NETLIST_ENV) is only read, never characterised: its decks'
+options and its provenance."""
 import os
 import re
 
@@ -14,7 +17,9 @@ import pytest
 from alder import AlderError, liberty, specify, specify_flop, datasheet_flop
 from alder.cell import Cell
 from alder.char import constraint, deck, kitref, seqcheck, states
+from alder.char.check import provenance
 from alder.char.libparse import read
+from conftest import built, fresh_figs
 from libedit import edit_file as _edit, pin_span, point, relabel, set_values, swap_checks, table_values, timing_span
 
 NAME = "al_dfrbp2h_1"
@@ -32,13 +37,14 @@ def sch(name):
 
 @pytest.fixture(scope="module")
 def cell():
-    return Cell(NAME)
+    """The flop with its GDS and R+C netlist built (once per test run)."""
+    return built(NAME)
 
 
 @pytest.fixture(scope="module")
 def figs(cell):
-    """One characterisation of both corners from the schematic."""
-    return liberty.characterise_many(cell, netlist=SCH)
+    """This run's fresh characterisation of the parasitic netlist, both corners."""
+    return fresh_figs(NAME)
 
 
 @pytest.fixture(scope="module", params=sorted(FLOPS))
@@ -48,20 +54,9 @@ def anycell(request):
 
 
 @pytest.fixture
-def dev(monkeypatch):
-    """check_fresh's fresh run is this session's (same development netlist)."""
-    monkeypatch.setenv(deck.NETLIST_ENV, SCH)
-
-
-@pytest.fixture
-def shared_run(figs, monkeypatch, dev):
-    monkeypatch.setattr(liberty, "characterise_many", lambda c, corners=tuple(liberty.CORNERS), netlist=None:
-                        {k: copy.deepcopy(figs[k]) for k in corners})
-
-
-@pytest.fixture
 def views(cell, figs, tmp_path):
-    """The fresh Liberty of both corners and the Verilog view, in tmp_path/views."""
+    """The Liberty of both corners written from the fresh figures, and the
+    Verilog view made from it, in tmp_path/views."""
     d = str(tmp_path / "views")
     os.makedirs(d)
     for fig in figs.values():
@@ -271,9 +266,9 @@ def test_bisection_soundness(kind):
 
 # ---------------------------------------------------------------- the good files
 
-def test_fresh_copy_passes(cell, views, shared_run):
+def test_fresh_copy_passes(cell, views, figs):
     paths = {c: _path(cell, views, c) for c in (TT, SS)}
-    assert liberty.check_fresh(cell, paths) == []
+    assert liberty.check_fresh(cell, paths, figs) == []
     assert liberty.check_sta(cell, paths) == []
     assert seqcheck.check(cell, paths) == []
 
@@ -292,8 +287,7 @@ def test_every_entry_is_there(figs):
 def test_constraints_are_sensible(figs):
     """Setup + hold and recovery + removal windows are not negative beyond
     the searches' resolution; every pulse width is at least its ramp; the
-    CLK->Q delay is within a factor of two of the kit's (the schematic has
-    no parasitics)."""
+    CLK->Q delay is within a factor of two of the kit's."""
     for c, fig in figs.items():
         d = {ch["type"]: ch for ch in fig["pins"]["D"]["checks"]}
         r = {ch["type"]: ch for ch in fig["pins"]["RESET_B"]["checks"]}
@@ -335,12 +329,12 @@ DAMAGE = {
 
 @pytest.mark.parametrize("corner", [TT, SS])
 @pytest.mark.parametrize("what", sorted(DAMAGE))
-def test_damage_fails_freshness(cell, views, shared_run, what, corner):
+def test_damage_fails_freshness(cell, views, figs, what, corner):
     p = _path(cell, views, corner)
     _edit(p, DAMAGE[what])
-    why = liberty.check_fresh(cell, {corner: p})
+    why = liberty.check_fresh(cell, {corner: p}, figs)
     assert why, what
-    ok, why = liberty.check(cell, views)
+    ok, why = liberty.check(cell, views, figs=figs)
     assert not ok
 
 
@@ -350,24 +344,6 @@ def test_clear_labelled_preset_fails_consistency(cell, views):
     _edit(p, DAMAGE["clear arc labelled preset"])
     why = seqcheck.consistency(cell, p)
     assert why and "RESET_B must be one clear arc" in why[0], why
-
-
-@pytest.mark.parametrize("factor", [1.012, 1.008, 0.992, 0.988])
-@pytest.mark.parametrize("where", [("D", "setup_rising", "rise_constraint", 0, 0), ("D", "hold_rising", "fall_constraint", 1, 2),
-                                   ("RESET_B", "recovery_rising", "rise_constraint", 2, 1),
-                                   ("RESET_B", "removal_rising", "rise_constraint", 1, 1),
-                                   ("CLK", "min_pulse_width", "rise_constraint", 0, 0),
-                                   ("Q_N", "rising_edge", "cell_fall", 3, 3), ("Q_N", "preset", "cell_rise", 3, 3)])
-def test_freshness_edges(cell, views, shared_run, factor, where):
-    """A constraint or delay 1.2% off a fresh run fails, 0.8% off passes."""
-    pin, ttype, table, i, j = where
-    p = _path(cell, views)
-    _edit(p, lambda t: set_values(t, timing_span(t, pin, ttype), table, point(lambda x: x * factor, i, j)))
-    why = liberty.check_fresh(cell, {TT: p})
-    if abs(factor - 1) > 0.01:
-        assert len(why) == 1 and table in why[0] and ttype in why[0], why
-    else:
-        assert why == [], why
 
 
 @pytest.mark.parametrize("side", ["inside", "outside"])
@@ -439,12 +415,27 @@ def test_sta_warning_fails(cell, views):
     assert liberty.check_sta(cell, {TT: p})
 
 
-def test_development_liberty_never_passes_for_a_product_one(figs):
-    dev = liberty.liberty_text(figs[TT])
-    prod = liberty.liberty_text(dict(figs[TT], source="parasitic netlist"))
-    from alder.char.check import provenance
+def test_development_liberty_never_passes_for_a_product_one(cell, figs, monkeypatch, tmp_path):
+    """A Liberty characterised from a development netlist never passes for
+    the product one, nor the other way round, though every figure agrees:
+    the netlist source is the one ALDER_CHAR_NETLIST gives (deck.netlist,
+    no characterisation), the figures the fresh run's."""
+    monkeypatch.setenv(deck.NETLIST_ENV, SCH)
+    source = deck.netlist(cell)[2]
+    assert source == f"development netlist cells/{NAME}/{NAME}.spice (not a release view)"
+    monkeypatch.delenv(deck.NETLIST_ENV)
+    assert deck.netlist(cell)[2] == "parasitic netlist" == figs[TT]["source"]
+    devfigs = {c: dict(f, source=source) for c, f in figs.items()}
+    dev, prod = liberty.liberty_text(devfigs[TT]), liberty.liberty_text(figs[TT])
     assert provenance(dev, dev) == [] and provenance(prod, prod) == []
     assert provenance(dev, prod) and provenance(prod, dev)
+    p = str(tmp_path / f"{NAME}__{TT}.lib")
+    for text, run, was, now in ((dev, figs, "a development netlist", "the parasitic netlist"),
+                                (prod, devfigs, "the parasitic netlist", "a development netlist")):
+        with open(p, "w") as f:
+            f.write(text)
+        why = liberty.check_fresh(cell, {TT: p}, run)
+        assert why == [f"{TT}: committed file was characterised from {was}, this run from {now}"], why
 
 
 # ---------------------------------------------------------------- specify
@@ -502,9 +493,9 @@ def test_datasheet_rows(cell, views):
         assert f"{kq.one('cell_rise').nums('values')[3][3]:.4f}" in text
 
 
-def test_committed_datasheet_is_current(cell, dev):
+def test_committed_datasheet_is_current(cell):
     """views/<cell>/<cell>.md is what datasheet.write makes of the committed
-    Liberty (without a layout: the declared size, no picture)."""
+    Liberty and the built layout."""
     from alder import datasheet
     fresh = open(datasheet.write(cell)).read()
     assert fresh == open(os.path.join(cell.views, NAME + ".md")).read()
@@ -514,11 +505,11 @@ def test_committed_datasheet_is_current(cell, dev):
 
 
 def test_committed_liberty_names_its_netlist(cell):
-    """The committed Liberty's header says which netlist it comes from (the
-    development one until the layout exists), which check_fresh compares."""
+    """The committed Liberty's header says which netlist it comes from, which
+    check_fresh compares: the layout's parasitic one (a release view)."""
     for c in (TT, SS):
         head = open(liberty.committed(cell, c)).read()[:400]
-        assert "from the parasitic netlist" in head or ("development netlist" in head and "not a release view" in head)
+        assert "from the parasitic netlist" in head and "development netlist" not in head
 
 
 @pytest.mark.parametrize("old,new", [("(Q +: D)", "(Q : CLK)"), ("(Q_N -: D)", "(Q_N +: D)"),

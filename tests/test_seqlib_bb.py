@@ -4,13 +4,13 @@ the kit's dfbbp_1 conventions (ff with clear_preset_var, SET_B preset /
 RESET_B clear arcs, recovery/removal of both, the non-seq setup/hold pair
 between them, pulse widths), its specify block and its datasheet rows.
 
-The committed views come from the layout's R+C netlist; the tests
-characterise the hand schematic (a development netlist, cheaper): one fresh
-run of tt per session (the damage tests compare with it); the ss file
-checked is the committed one.  The tests that
-need no simulation and hold for every flop are in tests/test_seqlib.py
-(parametrised over both flops).  Damaged copies are made in tmp_path."""
-import copy
+The committed views come from the layout's R+C netlist; the figures here
+are this test run's one fresh characterisation of it, both corners
+(conftest.fresh_figs, shared with tests/test_fresh_views.py, where the
+committed files are gated against it).  Damaged copies of the Liberty
+written from them are made in tmp_path and compared with them.  The tests
+that need no simulation and hold for every flop are in tests/test_seqlib.py
+(parametrised over both flops)."""
 import os
 import re
 import shutil
@@ -18,44 +18,37 @@ import shutil
 import pytest
 
 from alder import datasheet_flop, liberty, specify, specify_flop
-from alder.cell import Cell
-from alder.char import constraint, deck, kitref, race, seqcheck, states
+from alder.char import constraint, kitref, race, seqcheck, states
 from alder.char.libparse import read
+from conftest import built, fresh_figs
 from libedit import edit_file, point, relabel, set_values, swap_checks, table_values, timing_span
 
 NAME = "al_dfbbp2h_1"
 KIT = "sky130_fd_sc_hd__dfbbp_1"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
-SCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", NAME, NAME + ".spice")
 
 
 @pytest.fixture(scope="module")
 def cell():
-    return Cell(NAME)
+    """The flop with its GDS and R+C netlist built (once per test run)."""
+    return built(NAME)
 
 
 @pytest.fixture(scope="module")
-def tt_fig(cell):
-    """One characterisation of tt from the schematic."""
-    return liberty.characterise_many(cell, (TT,), netlist=SCH)[TT]
+def figs(cell):
+    """This run's fresh characterisation of the parasitic netlist, both corners."""
+    return fresh_figs(NAME)
 
 
 @pytest.fixture
-def shared_run(tt_fig, monkeypatch):
-    monkeypatch.setenv(deck.NETLIST_ENV, SCH)
-    monkeypatch.setattr(liberty, "characterise_many", lambda c, corners=(TT,), netlist=None:
-                        {k: copy.deepcopy(tt_fig) for k in corners})
-
-
-@pytest.fixture
-def views(cell, tt_fig, tmp_path):
-    """The fresh tt Liberty, the committed ss one and the Verilog view made
-    from them, in tmp_path/views."""
+def views(cell, figs, tmp_path):
+    """The Liberty of both corners written from the fresh figures, and the
+    Verilog view made from it, in tmp_path/views."""
     d = str(tmp_path / "views")
     os.makedirs(d)
-    with open(liberty.lib_path(cell, TT, d), "w") as f:
-        f.write(liberty.liberty_text(tt_fig))
-    shutil.copy(liberty.committed(cell, SS), liberty.lib_path(cell, SS, d))
+    for c, fig in figs.items():
+        with open(liberty.lib_path(cell, c, d), "w") as f:
+            f.write(liberty.liberty_text(fig))
     specify.write(cell, d)
     return d
 
@@ -84,11 +77,12 @@ def test_race_searches_from_both_active(cell):
     assert "max" not in " ".join(plan["meas"]["lines"]) and "min v(" in " ".join(plan["meas"]["lines"])
 
 
-def test_every_entry_is_there(tt_fig):
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_every_entry_is_there(figs, corner):
     """The kit's dfbbp_1 entries: arcs from CLK, RESET_B and SET_B on Q and
     Q_N (typed and sensed as the kit), checks on every pin, 20 leakage
     states, the ff with clear_preset_var."""
-    fig = tt_fig
+    fig = figs[corner]
     assert fig["flop"] == dict(clocked_on="CLK", next_state="D", clear="!RESET_B", preset="!SET_B",
                                clear_preset_var1="H", clear_preset_var2="L")
     arcs = {(o, p): (a["timing_type"], a["timing_sense"]) for o, od in fig["outputs"].items()
@@ -104,15 +98,16 @@ def test_every_entry_is_there(tt_fig):
     assert len(fig["leakage"]) == 20
 
 
-def test_one_boundary_seen_from_both_pins(tt_fig):
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_one_boundary_seen_from_both_pins(figs, corner):
     """SET_B's non-seq tables are RESET_B's transposed, setup for hold; the
     window setup + hold is not negative beyond the searches' resolution."""
-    ch = {(p, c["type"]): c["rise_constraint"] for p in ("SET_B", "RESET_B") for c in tt_fig["pins"][p]["checks"]
+    ch = {(p, c["type"]): c["rise_constraint"] for p in ("SET_B", "RESET_B") for c in figs[corner]["pins"][p]["checks"]
           if c["type"].startswith("non_seq")}
     t = lambda rows: [list(r) for r in zip(*rows)]          # noqa: E731
     assert ch["SET_B", "non_seq_setup_rising"] == t(ch["RESET_B", "non_seq_hold_rising"])
     assert ch["SET_B", "non_seq_hold_rising"] == t(ch["RESET_B", "non_seq_setup_rising"])
-    rel = tt_fig["related"]
+    rel = figs[corner]["related"]
     for i, (rs, rh) in enumerate(zip(ch["RESET_B", "non_seq_setup_rising"], ch["RESET_B", "non_seq_hold_rising"])):
         for j, (s, h) in enumerate(zip(rs, rh)):
             assert s + h >= -2 * constraint.resolution("setup", (rel[i], rel[j]))
@@ -127,11 +122,11 @@ def test_committed_liberty_consistent_with_model(cell):
         assert "from the parasitic netlist" in open(p).read()[:400]     # the layout's, a release view
 
 
-def test_fresh_copy_passes(cell, views, shared_run):
-    p = _tt(cell, views)
-    assert liberty.check_fresh(cell, {TT: p}) == []
-    assert liberty.check_sta(cell, {TT: p, SS: liberty.committed(cell, SS, views)}) == []
-    assert seqcheck.check(cell, {TT: p}) == []
+def test_fresh_copy_passes(cell, views, figs):
+    paths = {c: liberty.committed(cell, c, views) for c in (TT, SS)}
+    assert liberty.check_fresh(cell, paths, figs) == []
+    assert liberty.check_sta(cell, paths) == []
+    assert seqcheck.check(cell, paths) == []
 
 
 def test_sta_times_both_controls(cell):
@@ -175,39 +170,17 @@ DAMAGE = {
 
 
 @pytest.mark.parametrize("what", sorted(DAMAGE))
-def test_damage_fails(cell, views, shared_run, what):
+def test_damage_fails(cell, views, figs, what):
     """Each damaged copy fails the Liberty check; the one named fails its
     own part of it (freshness, or consistency with the model)."""
     p = _tt(cell, views)
     edit, by = DAMAGE[what]
     edit_file(p, edit)
-    fresh, model = liberty.check_fresh(cell, {TT: p}), seqcheck.consistency(cell, p)
+    fresh, model = liberty.check_fresh(cell, {TT: p}, figs), seqcheck.consistency(cell, p)
     assert fresh or model, what
     assert (fresh if by == "fresh" else model), (what, fresh, model)
     if by == "fresh":
         assert len(fresh) == 1 and "rise_constraint" in fresh[0], fresh
-
-
-@pytest.mark.parametrize("factor", [1.012, 1.008, 0.992, 0.988])
-@pytest.mark.parametrize("where", [("SET_B", "recovery_rising", "CLK", "rise_constraint", 1, 0),
-                                   ("SET_B", "removal_rising", "CLK", "rise_constraint", 0, 0),
-                                   ("RESET_B", "non_seq_setup_rising", "SET_B", "rise_constraint", 1, 1),
-                                   ("RESET_B", "non_seq_hold_rising", "SET_B", "rise_constraint", 2, 2),
-                                   ("SET_B", "non_seq_setup_rising", "RESET_B", "rise_constraint", 0, 0),
-                                   ("SET_B", "non_seq_hold_rising", "RESET_B", "rise_constraint", 1, 1),
-                                   ("SET_B", "min_pulse_width", "SET_B", "fall_constraint", 0, 1),
-                                   ("Q", "preset", "SET_B", "cell_rise", 3, 3),
-                                   ("Q_N", "clear", "SET_B", "fall_transition", 3, 3)])
-def test_freshness_edges(cell, views, shared_run, factor, where):
-    """A new figure 1.2% off a fresh run fails, 0.8% off passes."""
-    pin, ttype, related, table, i, j = where
-    p = _tt(cell, views)
-    edit_file(p, lambda t: set_values(t, timing_span(t, pin, ttype, related), table, point(lambda x: x * factor, i, j)))
-    why = liberty.check_fresh(cell, {TT: p})
-    if abs(factor - 1) > 0.01:
-        assert len(why) == 1 and table in why[0] and ttype in why[0], why
-    else:
-        assert why == [], why
 
 
 @pytest.mark.parametrize("factor", [1.012, 0.992, -0.992, -1.012])
@@ -311,9 +284,10 @@ def test_datasheet_rows(cell):
             assert row and row.split("|")[4].strip() != "-", (k, row)          # the kit has the figure too
 
 
-def test_committed_datasheet_is_current(cell, monkeypatch):
+def test_committed_datasheet_is_current(cell):
+    """views/<cell>/<cell>.md is what datasheet.write makes of the committed
+    Liberty and the built layout."""
     from alder import datasheet
-    monkeypatch.setenv(deck.NETLIST_ENV, SCH)
     fresh = open(datasheet.write(cell)).read()
     assert fresh == open(os.path.join(cell.views, NAME + ".md")).read()
     assert "both active: IQ = 1, IQ_N = 0 (clear_preset_var1 H, var2 L)" in fresh

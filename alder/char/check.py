@@ -1,10 +1,11 @@
 """Checks of committed Liberty files:
 
     check_fresh     every figure within 1% of a fresh run, every text equal,
-                    the same kind of netlist (product or development)
+                    the same kind of netlist (product or development); a
+                    file cut short fails as such
     check_sta       OpenSTA reads each file with no warning
     check_offgrid   a combinational arc re-simulated off the grid
-    check(cell, views=None) -> (ok, reasons)     all of them (and, for a flop,
+    check(cell, views=None, figs=None) -> (ok, reasons)     all of them (and, for a flop,
                     alder.char.seqcheck: consistency with the model, STA paths)
 """
 import os
@@ -95,13 +96,47 @@ def _cap(reasons, n=20):
     return reasons[:n] + ([f"... and {len(reasons) - n} more"] if len(reasons) > n else [])
 
 
+_BRACES = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|//[^\n]*|[{}]', re.S)
+
+
+def cut_short(text):
+    """Why Liberty text is not whole (a group left open at its end, a '}'
+    closing no group), or None.  The reader stops quietly at the end of the
+    text, so a file cut short would otherwise read as one with entries missing."""
+    depth = 0
+    for m in _BRACES.finditer(text):
+        depth += {"{": 1, "}": -1}.get(m.group(0), 0)
+        if depth < 0:
+            return f"unbalanced: a '}}' at character {m.start()} closes no group"
+    if depth:
+        return f"cut short: {depth} group(s) still open at its end (it ends {text.rstrip()[-40:]!r})"
+    return None
+
+
 def check_fresh(cell, paths, figs=None):
-    """(a) every figure of the committed files against a fresh run."""
+    """(a) every figure of the committed files {corner: path} against a
+    fresh run: `figs` ({corner: figures}) when given (and the fresh Liberty
+    is not written), else a characterisation of those corners now (its
+    Liberty goes to build/<cell>/lib/)."""
     bad = []
-    for c, fig in (figs or core.characterise_many(cell, tuple(paths))).items():
-        fresh = writer.save(cell, fig)
-        with open(paths[c]) as f, open(fresh) as g:
-            old, new = f.read(), g.read()
+    if figs is None:
+        figs = core.characterise_many(cell, tuple(paths))
+        for fig in figs.values():
+            writer.save(cell, fig)
+    for c, path in paths.items():
+        if c not in figs:
+            bad.append(f"{c}: no fresh figures of this corner to compare {path} with")
+            continue
+        if not os.path.isfile(path):
+            bad.append(f"{c}: missing committed Liberty {path}")
+            continue
+        with open(path) as f:
+            old = f.read()
+        new = writer.liberty_text(figs[c])
+        short = cut_short(old)
+        if short:
+            bad.append(f"{c}: committed file {path} is {short}")
+            continue
         bad += [f"{c}: {r}" for r in provenance(old, new)]
         try:
             bad += _cap([f"{c}: {r}" for r in compare(old, new)])
@@ -140,9 +175,10 @@ def check_offgrid(cell, path, corner="tt_025C_1v80", pin="A", table="cell_rise",
     return [msg] if abs(got - want) > max(0.05 * abs(want), 0.002) else []
 
 
-def check(cell, views=None):
+def check(cell, views=None, figs=None):
     """(ok, reasons): the committed Liberty files in `views` (default
-    views/<cell>/) agree with a fresh run (a), read cleanly in OpenSTA (b);
+    views/<cell>/) agree with a fresh run (a: `figs` when given, else one
+    now), read cleanly in OpenSTA (b);
     a combinational cell's A->Y cell_rise re-simulated off the grid matches
     the table (c); a flop's files agree with its model and OpenSTA times
     setup, hold, recovery and removal paths through it (d)."""
@@ -151,7 +187,10 @@ def check(cell, views=None):
     missing = [p for p in paths.values() if not os.path.isfile(p)]
     if missing:
         return False, [f"missing committed Liberty {p}" for p in missing]
-    bad = check_fresh(cell, paths) + check_sta(cell, paths)
+    short = [f"{c}: committed file {p} is {w}" for c, p in paths.items() for w in [cut_short(open(p).read())] if w]
+    if short:
+        return False, short
+    bad = check_fresh(cell, paths, figs) + check_sta(cell, paths)
     if cell.flop is None:
         bad += check_offgrid(cell, paths["tt_025C_1v80"])
     else:

@@ -1,0 +1,304 @@
+"""CI rebuilds every committed Liberty from the layout.
+
+Each cell (every folder under cells/: a new cell joins by being there) is
+built from its layout script (GDS, R+C netlist) and characterised once per
+test run at both corners (conftest.fresh_figs, shared across xdist workers
+by conftest.once); every committed views/<cell>/<cell>__<corner>.lib must
+lie within 1% of that run (alder.char.check.check_fresh with the fresh
+figures handed in: no second characterisation).  Every other test that
+needs fresh figures uses the same run.
+
+The gate's edges, on copies of the committed files in tmp_path: one figure
+1.2% off fails and 0.8% off passes (a delay, a transition, a constraint, an
+output and an input-pin energy, a capacitance, a leakage, on every cell;
+and the flops' constraint, clear/preset and non-seq figures); one item off
+in one corner, or on one port, is the only reason given; a file cut short,
+unbalanced or missing fails with its reason."""
+import os
+import re
+import shutil
+
+import pytest
+
+from alder import liberty
+from alder.cell import Cell
+from alder.char.check import check_fresh, cut_short
+from alder.char.deck import CORNERS
+from conftest import cells, fresh_figs, once
+from libedit import edit_file, point, set_values, timing_span
+
+TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+CELLS = cells()
+FACTORS = [1.012, 1.008, 0.992, 0.988]
+
+
+@pytest.fixture(scope="module")
+def fresh():
+    """{cell: {corner: figures}}: this run's fresh characterisations, loaded
+    as each is first asked for."""
+    cache = {}
+
+    def get(name):
+        if name not in cache:
+            cache[name] = fresh_figs(name)
+        return cache[name]
+    return get
+
+
+def committed(name, views=None):
+    c = Cell(name)
+    return c, {k: liberty.committed(c, k, views) for k in CORNERS}
+
+
+def copy(name, tmp_path, corners=tuple(CORNERS)):
+    """Copies of the cell's committed Liberty files in tmp_path/views."""
+    c, paths = committed(name)
+    d = str(tmp_path / "views")
+    os.makedirs(d)
+    for k in corners:
+        shutil.copy(paths[k], d)
+    return c, {k: liberty.committed(c, k, d) for k in corners}, d
+
+
+# ---------------------------------------------------------------- once()
+
+def test_once_runs_its_function_once_across_processes(tmp_path):
+    """Three processes (as xdist workers) ask for one key at once: the function
+    runs in one of them, all get its result; a failing function fails every
+    caller, the later ones with its message, and is not run again."""
+    import multiprocessing as mp
+    log = tmp_path / "runs"
+
+    def work(n):
+        def fn():
+            with open(log, "a") as f:
+                f.write(f"{n}\n")
+            import time
+            time.sleep(0.5)
+            return {"by": n}
+        (tmp_path / f"got{n}").write_text(repr(once(f"selftest-{tmp_path.name}", fn)))
+    ctx = mp.get_context("fork")
+    ps = [ctx.Process(target=work, args=(n,)) for n in range(3)]
+    for p in ps:
+        p.start()
+    for p in ps:
+        p.join(60)
+    assert [p.exitcode for p in ps] == [0, 0, 0]
+    runs = log.read_text().split()
+    assert len(runs) == 1
+    assert {(tmp_path / f"got{n}").read_text() for n in range(3)} == {repr({"by": int(runs[0])})}
+    calls = []
+
+    def bad():
+        calls.append(1)
+        raise ValueError("deliberate")
+    with pytest.raises(ValueError, match="deliberate"):
+        once(f"selftest-bad-{tmp_path.name}", bad)
+    with pytest.raises(RuntimeError, match="failed earlier in this run: ValueError: deliberate"):
+        once(f"selftest-bad-{tmp_path.name}", bad)
+    assert calls == [1]
+
+
+def test_every_cell_is_gated():
+    assert {"al_maj3_1", "al_dfrbp2h_1", "al_dfbbp2h_1"} <= set(CELLS)
+
+
+# ---------------------------------------------------------------- the gate
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("name", CELLS)
+def test_committed_liberty_is_fresh(fresh, name, corner):
+    """The committed file of each cell and corner within 1% of this run's
+    characterisation of the parasitic netlist, every text equal."""
+    c, paths = committed(name)
+    assert check_fresh(c, {corner: paths[corner]}, fresh(name)) == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_committed_liberty_passes_its_check(fresh, name):
+    """liberty.check on the committed files with this run's figures handed
+    in: fresh, OpenSTA clean, and a flop's model consistency and STA paths
+    (a combinational cell: its off-grid point)."""
+    ok, why = liberty.check(Cell(name), figs=fresh(name))
+    assert ok, why
+
+
+# ---------------------------------------------------------------- the edges, on every cell
+
+NUM = r"-?\d+\.\d+(?:[eE][-+]?\d+)?"
+# kind: (first group or attribute of this pattern in the file, its name in the reasons)
+KINDS = {
+    "delay": (r'cell_rise \("\w+"\) \{.*?values\((.*?)\);', "cell_rise"),
+    "transition": (r'fall_transition \("\w+"\) \{.*?values\((.*?)\);', "fall_transition"),
+    "constraint": (r'rise_constraint \("\w+"\) \{.*?values\((.*?)\);', "rise_constraint"),
+    "output energy": (r'rise_power \("power_outputs_1"\) \{.*?values\((.*?)\);', "rise_power"),
+    "pin energy": (r'fall_power \("power_inputs_1"\) \{.*?values\((.*?)\);', "fall_power"),
+    "capacitance": (r"\n\s*capacitance : (" + NUM + ");", "capacitance"),
+    "leakage": (r"leakage_power \(\) \{\s*value : (" + NUM + ");", "leakage_power"),
+    "cell leakage": (r"\n\s*cell_leakage_power : (" + NUM + ");", "cell_leakage_power"),
+    "max_capacitance": (r"\n\s*max_capacitance : (" + NUM + ");", "max_capacitance"),
+}
+
+
+def nudge(text, kind, f):
+    """One figure of `kind` (a middle non-zero value of the first such table,
+    or the first such attribute) replaced by f(value)."""
+    m = re.compile(KINDS[kind][0], re.S).search(text)
+    nums = [n for n in re.finditer(NUM, m.group(1)) if float(n.group(0)) != 0]
+    n = nums[len(nums) // 2]
+    a, b = m.start(1) + n.start(), m.start(1) + n.end()
+    return text[:a] + f"{f(float(n.group(0))):.10f}" + text[b:]
+
+
+def _kinds(name):
+    """The kinds the cell's committed tt file has (all of them if it is
+    missing: the tests then fail on the missing file)."""
+    p = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "views", name, f"{name}__{TT}.lib")
+    text = open(p).read() if os.path.isfile(p) else ""
+    return [k for k in sorted(KINDS) if not text or re.compile(KINDS[k][0], re.S).search(text)]
+
+
+@pytest.mark.parametrize("factor", FACTORS)
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("name,kind", [(n, k) for n in CELLS for k in _kinds(n)])
+def test_edges(fresh, tmp_path, name, kind, corner, factor):
+    """One committed figure 1.2% off the fresh run fails (that figure alone),
+    0.8% off passes."""
+    c, paths, _ = copy(name, tmp_path, (corner,))
+    edit_file(paths[corner], lambda t: nudge(t, kind, lambda x: x * factor))
+    why = check_fresh(c, paths, fresh(name))
+    if abs(factor - 1) > 0.01:
+        assert len(why) == 1 and why[0].startswith(corner) and KINDS[kind][1] in why[0], why
+    else:
+        assert why == [], why
+
+
+# ---------------------------------------------------------------- the edges, on the flops' own figures
+
+# flop: [(pin, timing_type, related pin or None, table, i, j)]
+FLOP_FIGURES = {
+    "al_dfrbp2h_1": [("D", "setup_rising", None, "rise_constraint", 0, 0), ("D", "hold_rising", None, "fall_constraint", 1, 2),
+                     ("RESET_B", "recovery_rising", None, "rise_constraint", 2, 1),
+                     ("RESET_B", "removal_rising", None, "rise_constraint", 1, 1),
+                     ("CLK", "min_pulse_width", None, "rise_constraint", 0, 0),
+                     ("Q_N", "rising_edge", None, "cell_fall", 3, 3), ("Q_N", "preset", None, "cell_rise", 3, 3),
+                     ("Q", "clear", None, "fall_transition", 2, 5)],
+    "al_dfbbp2h_1": [("SET_B", "recovery_rising", "CLK", "rise_constraint", 1, 0),
+                     ("SET_B", "removal_rising", "CLK", "rise_constraint", 0, 0),
+                     ("RESET_B", "non_seq_setup_rising", "SET_B", "rise_constraint", 1, 1),
+                     ("RESET_B", "non_seq_hold_rising", "SET_B", "rise_constraint", 2, 2),
+                     ("SET_B", "non_seq_setup_rising", "RESET_B", "rise_constraint", 0, 0),
+                     ("SET_B", "non_seq_hold_rising", "RESET_B", "rise_constraint", 1, 1),
+                     ("SET_B", "min_pulse_width", "SET_B", "fall_constraint", 0, 1),
+                     ("Q", "preset", "SET_B", "cell_rise", 3, 3), ("Q_N", "clear", "SET_B", "fall_transition", 3, 3)],
+}
+
+
+@pytest.mark.parametrize("factor", FACTORS)
+@pytest.mark.parametrize("name,where", [(n, w) for n, ws in FLOP_FIGURES.items() for w in ws])
+def test_flop_edges(fresh, tmp_path, name, where, factor):
+    """A committed constraint, clear/preset or non-seq figure 1.2% off the
+    fresh run fails, 0.8% off passes."""
+    pin, ttype, related, table, i, j = where
+    c, paths, _ = copy(name, tmp_path, (TT,))
+    edit_file(paths[TT], lambda t: set_values(t, timing_span(t, pin, ttype, related), table,
+                                              point(lambda x: x * factor, i, j)))
+    why = check_fresh(c, paths, fresh(name))
+    if abs(factor - 1) > 0.01:
+        assert len(why) == 1 and f"pin({pin})" in why[0] and table in why[0] and ttype in why[0], why
+    else:
+        assert why == [], why
+
+
+# ---------------------------------------------------------------- one item off, the rest passes
+
+FLOPS = sorted(FLOP_FIGURES)
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_one_corner_off(fresh, tmp_path, name):
+    """Only ss damaged (its CLK->Q rise 2% up): the one reason is ss's, tt passes."""
+    c, paths, d = copy(name, tmp_path)
+    edit_file(paths[SS], lambda t: set_values(t, timing_span(t, "Q", "rising_edge"), "cell_rise",
+                                              point(lambda x: x * 1.02, 3, 3)))
+    why = check_fresh(c, paths, fresh(name))
+    assert len(why) == 1 and why[0].startswith(SS + ":") and "pin(Q)" in why[0] and "[3][3]" in why[0], why
+    ok, why = liberty.check(c, d, figs=fresh(name))
+    assert not ok and [w for w in why if w.startswith(SS + ":")] and not [w for w in why if w.startswith(TT)], why
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_one_port_off(fresh, tmp_path, name):
+    """Only Q_N damaged (its CLK->Q_N fall 2% down): the one reason names Q_N, Q passes."""
+    c, paths, _ = copy(name, tmp_path)
+    edit_file(paths[TT], lambda t: set_values(t, timing_span(t, "Q_N", "rising_edge"), "cell_fall",
+                                              point(lambda x: x * 0.98, 3, 3)))
+    why = check_fresh(c, paths, fresh(name))
+    assert len(why) == 1 and why[0].startswith(TT + ":") and "pin(Q_N)" in why[0] and "pin(Q)" not in why[0], why
+
+
+# ---------------------------------------------------------------- garbled or missing input
+
+def _cut_mid_number(t):
+    m = re.compile(r'pin \("Q"\) \{.*?values\("(' + NUM + ")", re.S).search(t) or re.search(r'values\("(' + NUM + ")", t)
+    return t[:m.start(1) + 4]
+
+
+def _cut_after_group(t):
+    """Just after the closing brace of the first pin group (a whole group, the cell still open)."""
+    a = t.index('pin ("')
+    depth = 0
+    for k in range(t.index("{", a), len(t)):
+        depth += {"{": 1, "}": -1}.get(t[k], 0)
+        if depth == 0:
+            return t[:k + 1] + "\n"
+
+
+CUTS = {"mid-number": _cut_mid_number, "after a group": _cut_after_group,
+        "mid-attribute": lambda t: t[:t.index("cell_leakage_power : ") + 10]}
+
+
+@pytest.mark.parametrize("how", sorted(CUTS))
+@pytest.mark.parametrize("name", CELLS)
+def test_cut_short_fails(fresh, tmp_path, name, how):
+    """The committed file cut short inside its cell group fails with that
+    reason alone (not as a list of missing entries)."""
+    c, paths, d = copy(name, tmp_path)
+    edit_file(paths[SS], CUTS[how])
+    why = check_fresh(c, paths, fresh(name))
+    assert len(why) == 1 and why[0].startswith(SS + ":") and "is cut short" in why[0], why
+    ok, why = liberty.check(c, d, figs=fresh(name))
+    assert not ok and any("cut short" in w for w in why), why
+
+
+def test_cut_short_edges():
+    """The whole file is whole; one brace less (cut) or one more fails."""
+    text = open(committed("al_dfrbp2h_1")[1][TT]).read()
+    assert cut_short(text) is None and cut_short(text.rstrip()[:-1]).startswith("cut short: 1 group(s)")
+    assert "closes no group" in cut_short(text + "}\n")
+    assert cut_short(text.replace('when : "', 'when : "{', 1)) is None      # a brace inside a string is text
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_unbalanced_fails(fresh, tmp_path, name):
+    c, paths, _ = copy(name, tmp_path)
+    edit_file(paths[TT], lambda t: t + "}\n")
+    why = check_fresh(c, paths, fresh(name))
+    assert len(why) == 1 and why[0].startswith(TT + ":") and "closes no group" in why[0], why
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_missing_file_fails(fresh, tmp_path, name):
+    c, paths, d = copy(name, tmp_path)
+    os.remove(paths[SS])
+    why = check_fresh(c, paths, fresh(name))
+    assert why == [f"{SS}: missing committed Liberty {paths[SS]}"], why
+    ok, why = liberty.check(c, d, figs=fresh(name))
+    assert not ok and why == [f"missing committed Liberty {paths[SS]}"], why
+
+
+def test_corner_without_fresh_figures_fails(fresh, tmp_path):
+    c, paths, _ = copy("al_dfrbp2h_1", tmp_path)
+    figs = fresh("al_dfrbp2h_1")
+    why = check_fresh(c, paths, {TT: figs[TT]})
+    assert len(why) == 1 and why[0].startswith(SS + ": no fresh figures"), why
