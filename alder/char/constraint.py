@@ -24,10 +24,11 @@ inside the deck, in the kit's rule (violation_delay_degrade_pct 10):
                floor: slew / 0.6)
 
 Each search is one DUT in its own deck segment; step 0 runs at the passing
-end of the bracket and gives the reference delay; then STEPS bisection
-steps; the result is the smallest passing value seen.  A pulse first tries
-its floor (the bracket's low end): if that passes, the search ends there
-(the kit grid's slow pulses all do); else STEPS bisection steps follow.  A search that never
+end of the bracket and gives the reference delay; then the search on the
+grid of a STEPS-step bisection of the bracket (alder.char.search); the
+result is the passing grid point whose neighbour below failed.  A pulse
+first tries its floor (the bracket's low end): if that passes, the search
+ends there (the kit grid's slow pulses all do).  A search that never
 fails (except a pulse, which then sits on its floor) or never passes is an
 error.  Values: setup = t(clock 50%) - t(data 50%), hold = t(data 50%) -
 t(clock 50%), recovery / removal likewise with the async pin, all in ns.
@@ -37,7 +38,7 @@ from alder.char import kitref, race, search, states
 from alder.char.deck import CORNERS, KLU, SLEW_FRAC, head, node
 from alder.char.probe import A, B, Edge, delay as _delay, stays as _stays
 
-STEPS = 12          # bisection steps after the reference run
+STEPS = 12          # the search's grid: 2**STEPS steps over the bracket (a 12-step bisection's)
 DEGRADE = 0.10      # violation_delay_degrade_pct / 100
 PREP = 2.5          # ns: every search's state is set by then
 DATA_AT = 1.3       # ns: data for the capturing edge of a hold or active-pulse search is set here,

@@ -150,9 +150,9 @@ def run_deck(wd, name, deck, npoints, times=None, cpu=None):
 
 def run_all(plans, wd, progress=None):
     """Run the jobs of several corners on one pool; jobs are
-    (name, deck, npoints, kind, meta, cost[, then]), the costliest first;
-    a job's `then(wd, rows)`, if any, gives more jobs to run once it is done
-    (a flop's arc decks after the sequence ran once).  progress(done, total,
+    (name, deck, npoints, kind, meta, cost[, then, count]), the costliest
+    first; a job's `then(wd, rows)`, if any, gives `count` more jobs to run
+    once it is done (a flop's arc decks after the sequence ran once).  progress(done, total,
     cpu_s) is called as each deck ends.
     Returns ([(corner, job, rows)] in corner and job-name order,
     {wall_s, cpu_s, jobs, processes, deck_s, deck_cpu_s})."""
@@ -166,7 +166,7 @@ def run_all(plans, wd, progress=None):
             for c, j in sorted(jobs, key=lambda cj: -cj[1][5]):
                 pending[ex.submit(run_deck, wd, j[0], j[1], j[2], times, cpu)] = (c, j)
         submit(todo)
-        total = len(todo)
+        total = len(todo) + sum(j[7] for _, j in todo if len(j) > 7)     # with the follow-ups each job announces
         while pending:
             done, _ = cf.wait(list(pending), return_when=cf.FIRST_COMPLETED)
             for f in done:
@@ -174,7 +174,7 @@ def run_all(plans, wd, progress=None):
                 rows = f.result()
                 if len(j) > 6 and j[6]:
                     more = [(c, x) for x in j[6](wd, rows)]
-                    total += len(more)
+                    total += len(more) - (j[7] if len(j) > 7 else 0)
                     submit(more)
                 else:
                     res.append((c, j, rows))

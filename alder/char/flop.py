@@ -59,7 +59,7 @@ def jobs(cell, corner, net):
             jobs.append((f"{corner}_arc{n}", arcstate.arc_deck(cell, flop, corner, net, points, outs, mid, n, saved[n]),
                          len(pts), "delay", (outs, wins, n, sub), ARC_S * len(pts)))
         return jobs
-    out = [(f"{corner}_prep", text, 1, "prep", None, PREP_S, arcs)]
+    out = [(f"{corner}_prep", text, 1, "prep", None, PREP_S, arcs, len(arcstate.measured(wins)))]
     ps = list(enumerate(grid["pslews"]))
     for n, part in enumerate([[p] for p in ps]):
         text, duts = pins.deck(cell, flop, corner, net, part)

@@ -3,7 +3,7 @@ alder.char.constraint (setup, hold, recovery, removal, pulse widths) and
 alder.char.race (clear/preset release race):
 
     A, B          the reference edge and the moving one: t(B 50%) - t(A 50%)
-                  = sign * mv at each bisection step
+                  = sign * mv at each step of the search
     each measure: its lines, `ok` (the step passes) and `g`, lines that
                   set its margin gk, which guides the search (alder.char.search):
                   <= 0 exactly when the step passes, +-1e99 where it says
@@ -18,7 +18,7 @@ alder.char.race (clear/preset release race):
                   never leaves it again (no glitch back)
 
 The measure lines are text with {names} filled in by the deck
-(alder.char.constraint._control): {half}, {hi90}, {lo10} and the nodes.
+(alder.char.constraint._control, alder.char.search): {half}, {hi90}, {lo10} and the nodes.
 """
 
 

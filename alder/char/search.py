@@ -18,14 +18,26 @@ points it evaluates:
                 the one neighbour moved as the kit twin's table moves), then
                 steps away from it, doubling the step (GUESS_STEP first),
                 until it holds a pass and a fail
-    refine      regula falsi on the criterion's margin g (alder.char.probe:
-                g <= 0 exactly when the step passes; a delay's g = delay -
-                limit, a glitch's g = its excursion past the band), with the
-                Illinois halving; a bisection step instead when the failing
-                end has no margin (the output never arrived) or when two
-                steps did not halve the bracket; every point snapped to the
-                grid and kept strictly inside the bracket, so that the loop
-                ends with adjacent grid points
+    refine      the next point from the two latest points with a margin
+                (alder.char.probe: gk <= 0 exactly when a step passes; a
+                delay's margin 1/(limit - ref) - 1/(delay - ref) is nearly
+                straight in t near the boundary): their secant, carried
+                OVERSHOOT further (doubled while the steps keep landing on
+                one side) so that it lands past the boundary; else regula
+                falsi between the bracket's ends; else (no margins: a glitch
+                criterion, an output that never arrived) the bisection's
+                midpoint, also whenever three steps did not halve the
+                bracket.  Every point is snapped to the grid and kept
+                strictly inside the bracket, so the loop ends with adjacent
+                grid points.
+
+Measured on al_dfbbp2h_1's extracted netlist, tt (both flops, both corners
+in the note of issue 14): 943 transients for the 162 searches of a corner
+instead of 1386.  Each answer is a grid point whose neighbour below was
+simulated and failed (tests/test_search.py); where the pass/fail changes
+more than once along the bracket (a non-seq release race at a slow ramp,
+two recovery points at ss), the answer can be another of its changes than
+the bisection's path met: such entries moved by up to 11 ps.
 
 `control(...)` writes the loop in ngspice's control language; each search
 echoes `RESULT n 0 tend v=... ref=... nf=... np=... ok0=... nab=... nt=...`

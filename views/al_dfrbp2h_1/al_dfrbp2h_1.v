@@ -32,7 +32,7 @@ module al_dfrbp2h_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.448, 0.487);
         (posedge CLK => (Q_N -: D)) = (0.597, 0.451);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.310);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.311);
         (negedge RESET_B => (Q_N -: RESET_B)) = (0.419);
         $setuphold(posedge CLK, posedge D, 0.103, -0.072);
         $setuphold(posedge CLK, negedge D, 0.235, -0.130);

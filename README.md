@@ -78,9 +78,14 @@ make block
   predicted within 5% or 2 ps.  A flop (its model holds one, `alder/seq.py`) is
   characterised from that description alone, in the kit's dfrbp_1 conventions:
   `ff`, clock arcs, clear/preset arcs, setup/hold, recovery/removal and min pulse
-  widths by bisection inside the deck (12 steps; clock->output pushed out by 10%;
-  setup and hold from a value clocked in), clear/preset arcs with two controls
-  also after a pulse of the other one (the floating nodes keep the history),
+  widths searched inside the deck on the grid of a 12-step bisection (clock->output
+  pushed out by 10%; setup and hold from a value clocked in; `alder/char/search.py`:
+  each search ends with a failing grid point beside a passing one, both simulated,
+  starting from its neighbours' values and stepping in by secant on the push-out
+  margin: 5-8 transients instead of 13), clear/preset arcs with two controls
+  also after a pulse of the other one (the floating nodes keep the history;
+  the whole sequence of states runs once per corner and each arc is simulated
+  on the grid from its saved state, `.ic` of every node: `alder/char/arcstate.py`),
   pin power and capacitance, leakage per state; with both a clear and a preset
   (al_dfbbp2h_1, the kit's dfbbp_1 conventions) also `clear_preset_var1/2` and
   the non-seq setup/hold between the two controls (which release wins when both
@@ -91,7 +96,14 @@ make block
   `ALDER_CHAR_NETLIST=cells/<cell>/<cell>.spice make CELL=<cell> lib` (or `views`)
   characterises another netlist; the Liberty header then says "development
   netlist", and a product run refuses it.  `ALDER_JOBS` sets the ngspice
-  processes (default: one per core, up to 8).
+  processes (default: one per core this process may use, up to 8).  Every deck
+  loads a subset of the kit's model library holding only the devices its
+  netlists use, built at run time from the kit's own files (`alder/models.py`;
+  tests/test_models.py compares it with the full library on a fixed deck).  A run
+  shows its progress (decks done, CPU so far, an estimate of what remains: a bar
+  on a terminal, plain lines in a log) and reports its cost, the CPU of its
+  ngspice processes, per measured quantity (`run.profile` in
+  `build/<cell>/lib/<cell>__<corner>.json`).
 - `xcheck`: the independent cross-check (`alder/xcheck/`, liberty-parser, own decks,
   waveforms measured in Python; no code shared with `alder/liberty.py`, `alder/char/`). Every entry
   type of every committed Liberty file (delay, transition, internal power, input-pin

@@ -12,10 +12,10 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `!SET_B` 
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0018597361 |
-| D | input | 0.0014872444 |
-| SET_B | input | 0.0045386000 |
-| RESET_B | input | 0.0030032028 |
+| CLK | input | 0.0018597333 |
+| D | input | 0.0014872417 |
+| SET_B | input | 0.0045410333 |
+| RESET_B | input | 0.0030023056 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -49,12 +49,12 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q cell_rise | ns | 0.5058 | 0.5633 | 0.90 |
 | CLK->Q cell_fall | ns | 0.4891 | 0.4850 | 1.01 |
 | CLK->Q rise_transition | ns | 0.1892 | 0.0945 | 2.00 |
-| CLK->Q fall_transition | ns | 0.1188 | 0.0546 | 2.18 |
+| CLK->Q fall_transition | ns | 0.1190 | 0.0546 | 2.18 |
 | RESET_B->Q cell_fall (clear) | ns | 0.3689 | 0.3859 | 0.96 |
-| SET_B->Q cell_rise (preset) | ns | 0.3718 | 0.4369 | 0.85 |
+| SET_B->Q cell_rise (preset) | ns | 0.3716 | 0.4369 | 0.85 |
 | CLK->Q_N cell_rise | ns | 0.5907 | 0.4592 | 1.29 |
-| CLK->Q_N cell_fall | ns | 0.5042 | 0.4994 | 1.01 |
-| CLK->Q_N rise_transition | ns | 0.1818 | 0.1093 | 1.66 |
+| CLK->Q_N cell_fall | ns | 0.5041 | 0.4994 | 1.01 |
+| CLK->Q_N rise_transition | ns | 0.1820 | 0.1093 | 1.66 |
 | CLK->Q_N fall_transition | ns | 0.0771 | 0.0840 | 0.92 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.4664 | 0.3622 | 1.29 |
 | SET_B->Q_N cell_fall (clear) | ns | 0.2914 | 0.3759 | 0.78 |
@@ -74,13 +74,13 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | recovery SET_B [1][1] | ns | -0.1251 | -0.0737 | 1.70 |
 | removal SET_B [0][0] | ns | 0.1263 | 0.1167 | 1.08 |
 | removal SET_B [1][1] | ns | 0.1754 | 0.1656 | 1.06 |
-| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0515 | -0.1042 | - |
+| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0517 | -0.1042 | - |
 | non-seq setup RESET_B vs SET_B [1][1] | ns | 0.1572 | -0.1677 | - |
 | non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0192 | 0.1375 | 0.14 |
 | non-seq hold RESET_B vs SET_B [1][1] | ns | 0.0380 | 0.2144 | 0.18 |
 | non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0192 | 0.1375 | 0.14 |
 | non-seq setup SET_B vs RESET_B [1][1] | ns | 0.0380 | 0.2144 | 0.18 |
-| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0515 | -0.1042 | - |
+| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0517 | -0.1042 | - |
 | non-seq hold SET_B vs RESET_B [1][1] | ns | 0.1572 | -0.1677 | - |
 | min pulse width CLK high [0] | ns | 0.1924 | 0.2093 | 0.92 |
 | min pulse width CLK high [1] | ns | 0.8333 | 0.8333 | 1.00 |
@@ -110,17 +110,17 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 
 | figure | unit | al_dfbbp2h_1 | sky130_fd_sc_hd__dfbbp_1 | ours/kit |
 |---|---|---|---|---|
-| CLK->Q cell_rise | ns | 0.8730 | 1.1265 | 0.77 |
+| CLK->Q cell_rise | ns | 0.8729 | 1.1265 | 0.77 |
 | CLK->Q cell_fall | ns | 0.8340 | 1.0303 | 0.81 |
-| CLK->Q rise_transition | ns | 0.3275 | 0.2080 | 1.58 |
-| CLK->Q fall_transition | ns | 0.2383 | 0.1379 | 1.73 |
-| RESET_B->Q cell_fall (clear) | ns | 0.6621 | 0.7881 | 0.84 |
-| SET_B->Q cell_rise (preset) | ns | 0.7489 | 0.9274 | 0.81 |
-| CLK->Q_N cell_rise | ns | 1.0147 | 0.9648 | 1.05 |
-| CLK->Q_N cell_fall | ns | 0.8806 | 1.0254 | 0.86 |
-| CLK->Q_N rise_transition | ns | 0.3617 | 0.2362 | 1.53 |
+| CLK->Q rise_transition | ns | 0.3275 | 0.2080 | 1.57 |
+| CLK->Q fall_transition | ns | 0.2384 | 0.1379 | 1.73 |
+| RESET_B->Q cell_fall (clear) | ns | 0.6622 | 0.7881 | 0.84 |
+| SET_B->Q cell_rise (preset) | ns | 0.7493 | 0.9274 | 0.81 |
+| CLK->Q_N cell_rise | ns | 1.0148 | 0.9648 | 1.05 |
+| CLK->Q_N cell_fall | ns | 0.8805 | 1.0254 | 0.86 |
+| CLK->Q_N rise_transition | ns | 0.3618 | 0.2362 | 1.53 |
 | CLK->Q_N fall_transition | ns | 0.1709 | 0.1866 | 0.92 |
-| RESET_B->Q_N cell_rise (preset) | ns | 0.8314 | 0.7251 | 1.15 |
+| RESET_B->Q_N cell_rise (preset) | ns | 0.8313 | 0.7251 | 1.15 |
 | SET_B->Q_N cell_fall (clear) | ns | 0.5487 | 0.8517 | 0.64 |
 | setup D rise [0][0] | ns | 0.1546 | 0.1485 | 1.04 |
 | setup D rise [1][1] | ns | 0.3036 | 0.3389 | 0.90 |
@@ -161,7 +161,7 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK pin rise_power (output still) | pJ | 0.0127 | 0.0183 | - |
 | CLK pin fall_power (output still) | pJ | 0.0161 | 0.0166 | - |
 | CLK->Q rise_power | pJ | 0.0418 | 0.0119 | - |
-| CLK->Q fall_power | pJ | 0.0067 | 0.0112 | - |
+| CLK->Q fall_power | pJ | 0.0066 | 0.0112 | - |
 | Q max_capacitance | pF | 0.0814 | 0.1071 | 0.76 |
 | Q_N max_capacitance | pF | 0.0574 | 0.0989 | 0.58 |
 | cell_leakage_power | nW | 0.0322 | 21.8809 | 0.00 |

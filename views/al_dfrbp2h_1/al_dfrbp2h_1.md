@@ -12,9 +12,9 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `Q = IQ`,
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0018595639 |
-| D | input | 0.0015809750 |
-| RESET_B | input | 0.0030014778 |
+| CLK | input | 0.0018595222 |
+| D | input | 0.0015809722 |
+| RESET_B | input | 0.0030013028 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -46,15 +46,15 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | figure | unit | al_dfrbp2h_1 | sky130_fd_sc_hd__dfrbp_1 | ours/kit |
 |---|---|---|---|---|
 | CLK->Q cell_rise | ns | 0.4478 | 0.4211 | 1.06 |
-| CLK->Q cell_fall | ns | 0.4873 | 0.4719 | 1.03 |
+| CLK->Q cell_fall | ns | 0.4874 | 0.4719 | 1.03 |
 | CLK->Q rise_transition | ns | 0.1665 | 0.1079 | 1.54 |
 | CLK->Q fall_transition | ns | 0.0869 | 0.0859 | 1.01 |
-| RESET_B->Q cell_fall (clear) | ns | 0.3105 | 0.3234 | 0.96 |
+| RESET_B->Q cell_fall (clear) | ns | 0.3106 | 0.3234 | 0.96 |
 | CLK->Q_N cell_rise | ns | 0.5968 | 0.5300 | 1.13 |
 | CLK->Q_N cell_fall | ns | 0.4507 | 0.4482 | 1.01 |
 | CLK->Q_N rise_transition | ns | 0.1890 | 0.0930 | 2.03 |
 | CLK->Q_N fall_transition | ns | 0.0772 | 0.0551 | 1.40 |
-| RESET_B->Q_N cell_rise (preset) | ns | 0.4188 | 0.3785 | 1.11 |
+| RESET_B->Q_N cell_rise (preset) | ns | 0.4189 | 0.3785 | 1.11 |
 | setup D rise [0][0] | ns | 0.0985 | 0.0582 | 1.69 |
 | setup D rise [1][1] | ns | 0.1034 | 0.0874 | 1.18 |
 | setup D fall [0][0] | ns | 0.1891 | 0.1058 | 1.79 |
@@ -63,9 +63,9 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | hold D rise [1][1] | ns | -0.0718 | -0.0627 | 1.15 |
 | hold D fall [0][0] | ns | -0.0682 | -0.0383 | 1.78 |
 | hold D fall [1][1] | ns | -0.1300 | -0.1250 | 1.04 |
-| recovery RESET_B [0][0] | ns | -0.2191 | -0.2251 | 0.97 |
+| recovery RESET_B [0][0] | ns | -0.2193 | -0.2251 | 0.97 |
 | recovery RESET_B [1][1] | ns | -0.2657 | -0.2470 | 1.08 |
-| removal RESET_B [0][0] | ns | 0.2907 | 0.3011 | 0.97 |
+| removal RESET_B [0][0] | ns | 0.2909 | 0.3011 | 0.97 |
 | removal RESET_B [1][1] | ns | 0.5451 | 0.5684 | 0.96 |
 | min pulse width CLK high [0] | ns | 0.1632 | 0.1654 | 0.99 |
 | min pulse width CLK high [1] | ns | 0.8333 | 0.8333 | 1.00 |
@@ -96,11 +96,11 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q cell_fall | ns | 0.8361 | 1.0402 | 0.80 |
 | CLK->Q rise_transition | ns | 0.2917 | 0.2357 | 1.24 |
 | CLK->Q fall_transition | ns | 0.1584 | 0.2046 | 0.77 |
-| RESET_B->Q cell_fall (clear) | ns | 0.5452 | 0.7268 | 0.75 |
+| RESET_B->Q cell_fall (clear) | ns | 0.5451 | 0.7268 | 0.75 |
 | CLK->Q_N cell_rise | ns | 1.0424 | 1.1243 | 0.93 |
 | CLK->Q_N cell_fall | ns | 0.7956 | 0.9643 | 0.83 |
 | CLK->Q_N rise_transition | ns | 0.3733 | 0.2062 | 1.81 |
-| CLK->Q_N fall_transition | ns | 0.1735 | 0.1392 | 1.25 |
+| CLK->Q_N fall_transition | ns | 0.1734 | 0.1392 | 1.25 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.7484 | 0.8014 | 0.93 |
 | setup D rise [0][0] | ns | 0.1526 | 0.1283 | 1.19 |
 | setup D rise [1][1] | ns | 0.2894 | 0.2565 | 1.13 |
@@ -110,7 +110,7 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | hold D rise [1][1] | ns | -0.2274 | -0.2086 | 1.09 |
 | hold D fall [0][0] | ns | -0.0982 | -0.0896 | 1.10 |
 | hold D fall [1][1] | ns | -0.4628 | -0.4155 | 1.11 |
-| recovery RESET_B [0][0] | ns | -0.3629 | -0.4704 | 0.77 |
+| recovery RESET_B [0][0] | ns | -0.3627 | -0.4704 | 0.77 |
 | recovery RESET_B [1][1] | ns | -0.4611 | -0.4704 | 0.98 |
 | removal RESET_B [0][0] | ns | 0.4761 | 0.6209 | 0.77 |
 | removal RESET_B [1][1] | ns | 1.7497 | 2.1077 | 0.83 |
