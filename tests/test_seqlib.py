@@ -184,7 +184,7 @@ def test_flop_decks_on_klu_combinational_decks_unchanged(cell):
 def test_decks_start_costliest_first_and_pack(anycell):
     """The delay sequence (whose saved states the arc decks need) starts
     first; every other deck is small: one per constraint table, one per pin
-    slew, none over an eighth of the corner's search transients."""
+    slew, none over an eighth of both corners' search transients."""
     from alder.char import flop, search
     cell = anycell
     net = deck.netlist(cell, sch(cell.name))
@@ -195,8 +195,8 @@ def test_decks_start_costliest_first_and_pack(anycell):
     assert kinds.count("prep") == 1 and kinds.count("constraint") == len(tables) and kinds.count("pins") == len(grid["pslews"])
     prep = next(j for j in jobs if j[3] == "prep")
     assert prep[5] == max(j[5] for j in jobs) and callable(prep[6])
-    costs = [j[5] for j in jobs if j[3] == "constraint"]
-    assert max(costs) < sum(costs) / 8
+    costs = [j[5] for c in (TT, SS) for j in flop.jobs(cell, c, net)["jobs"] if j[3] == "constraint"]
+    assert max(costs) < sum(costs) / 8            # tt and ss together on 8 processes
 
 
 # ---------------------------------------------------------------- the search
