@@ -1,6 +1,6 @@
 # alder-flops: build and check the SKY130 standard-cell labs.
 #   make                  build the whole library (every cell: layout, views, reports) and the block
-#   make test             run the test suite (what CI runs)
+#   make test             run the test suite (what CI runs; TEST_JOBS=n workers, default one per usable core)
 #   make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck
 #   make CELL=al_dfrbp2h_1 strike    single-event strike suite of a flop (Qcrit per net)
 #   make grade LAB=L1 SRC=path/to/layout.py
@@ -31,8 +31,13 @@ grade:
 block:
 	$(ALDER) block
 
+# one pytest-xdist worker per usable core (alder.cores.usable); loadscope keeps a
+# module on one worker (its module fixtures computed once), in the order
+# tests/conftest.py gives (costliest first, not xdist's reorder by test count)
+TEST_JOBS ?= $(shell $(PY) -c "import os; print(len(os.sched_getaffinity(0)))")
 test: deps
-	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -q -p no:cacheprovider --durations=30 tests
+	PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m pytest -q -p no:cacheprovider --durations=30 \
+	  -n $(TEST_JOBS) --dist loadscope --no-loadscope-reorder tests
 
 clean:
 	rm -rf build

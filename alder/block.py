@@ -47,7 +47,7 @@ import shutil
 import subprocess
 import time
 
-from alder import ROOT, AlderError
+from alder import ROOT, AlderError, cores
 from alder.kit import kit
 from alder.blockcfg import (CONFIG, COUNT, DESIGN, FLOPS, INSTANCES, LOGS, MAKEVARS, REPORTS,
                             RUN, SIGNOFF, Report, committed, default_views, record, res, spec, views)
@@ -56,6 +56,8 @@ from alder import rails, standin as _standin
 
 STANDIN = _standin.OUT
 NOFIX = os.path.join(ROOT, "build", "block_nopdnfix")
+FLOW_SLOTS = int(_mk_var(CONFIG, "NUM_CORES") or 1)   # the flow runs OpenROAD on NUM_CORES threads:
+                                                   # it holds that many of the test run's slots (alder.cores)
 PIN_LAYERS = range(67, 73)          # li1, met1..met5: pin datatype 16 -> drawing 20
 _res = res                          # the older name, kept for callers
 
@@ -96,9 +98,9 @@ def flow():
     fh = flow_home()
     log = os.path.join(RUN, "flow.log")
     with open(log, "w") as f:
-        p = subprocess.run(["make", "-f", os.path.join(fh, "Makefile"), f"DESIGN_CONFIG={CONFIG}"],
-                           cwd=RUN, env=flow_env(), stdin=subprocess.DEVNULL,
-                           stdout=f, stderr=subprocess.STDOUT)
+        p = cores.run(["make", "-f", os.path.join(fh, "Makefile"), f"DESIGN_CONFIG={CONFIG}"],
+                      cwd=RUN, env=flow_env(), stdin=subprocess.DEVNULL,
+                      stdout=f, stderr=subprocess.STDOUT, slots=FLOW_SLOTS)
     return p.returncode, log
 
 

@@ -114,7 +114,8 @@ def _run_checks(todo):
     its own folder of the graded cell's build (drc, lvs, pex and sim, lef)
     and only reads the GDS."""
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=len(todo)) as ex:
+    from alder.cores import pool
+    with ThreadPoolExecutor(max_workers=pool(len(todo))) as ex:
         futs = [(title, ex.submit(_one, fn)) for title, fn in todo]
         return [(title, *f.result()) for title, f in futs]
 

@@ -19,7 +19,7 @@ import re
 import shutil
 import subprocess
 
-from alder import AlderError
+from alder import AlderError, cores
 from alder.blockcfg import CONFIG, RAILS_TCL, DESIGN
 
 
@@ -51,8 +51,8 @@ def check(odb, workdir, all_placed):
     if not os.path.isfile(odb):
         raise AlderError(f"rail check: no database {odb}")
     env = dict(os.environ, ODB=os.path.abspath(odb), ALL_PLACED="1" if all_placed else "0")
-    p = subprocess.run(["openroad", "-no_splash", "-exit", RAILS_TCL], cwd=workdir, env=env,
-                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    p = cores.run(["openroad", "-no_splash", "-exit", RAILS_TCL], cwd=workdir, env=env,
+                  stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(workdir, "rails.log"), "w") as f:
         f.write(p.stdout)
     return Result(p.stdout)
@@ -83,9 +83,9 @@ def unfixed_floorplan(workdir, env):
     os.makedirs(workdir)
     log = os.path.join(workdir, "flow.log")
     with open(log, "w") as f:
-        p = subprocess.run(["make", "-f", os.path.join(fh, "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-                            f"ALDER_BLOCK_WORK={workdir}", "PRE_PDN_TCL=", "POST_PDN_TCL=", "floorplan"],
-                           cwd=workdir, env=env, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
+        p = cores.run(["make", "-f", os.path.join(fh, "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+                       f"ALDER_BLOCK_WORK={workdir}", "PRE_PDN_TCL=", "POST_PDN_TCL=", "floorplan"],
+                      cwd=workdir, env=env, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
     if p.returncode:
         raise AlderError(f"unfixed floorplan: make exit {p.returncode}, see {log}")
     odb = os.path.join(workdir, "results", "sky130hd", DESIGN, "base", "2_floorplan.odb")
@@ -101,8 +101,8 @@ def edit(odb, out, tcl, workdir):
     with open(script, "w") as f:
         f.write(f"read_db {{{os.path.abspath(odb)}}}\nset db [ord::get_db]\nset block [ord::get_db_block]\n"
                 f"{tcl}\nwrite_db {{{os.path.abspath(out)}}}\n")
-    p = subprocess.run(["openroad", "-no_splash", "-exit", script], cwd=workdir, stdin=subprocess.DEVNULL,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    p = cores.run(["openroad", "-no_splash", "-exit", script], cwd=workdir, stdin=subprocess.DEVNULL,
+                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(workdir, "edit.log"), "w") as f:
         f.write(p.stdout)
     if p.returncode or not os.path.isfile(out):

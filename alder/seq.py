@@ -26,7 +26,7 @@ import subprocess
 import tempfile
 from dataclasses import dataclass, field
 
-from alder import AlderError
+from alder import AlderError, cores
 
 _CACHE = {}
 
@@ -81,8 +81,8 @@ def _yosys_json(model, name):
     with tempfile.TemporaryDirectory() as td:
         out = os.path.join(td, "m.json")
         script = f"read_verilog {model}\nhierarchy -top {name}\nproc\nopt_clean\nwrite_json {out}\n"
-        p = subprocess.run(["yosys", "-q", "-p", script.replace("\n", "; ")], text=True,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        p = cores.run(["yosys", "-q", "-p", script.replace("\n", "; ")], text=True,
+                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         if p.returncode != 0 or not os.path.isfile(out):
             raise AlderError(f"{model}: yosys cannot read the model:\n{p.stdout.strip()[-2000:]}")
         with open(out) as f:

@@ -16,6 +16,7 @@ import re
 from types import SimpleNamespace
 
 from alder import AlderError
+from alder.cores import pool as pool_size
 from alder.kit import kit
 from alder.cell import subckt_pins
 from alder.stimulus import Stimulus
@@ -149,7 +150,7 @@ def check(cell, netlist, corners=("tt", "ss")):
     wd = cell.sub("sim")
     want = model_outputs(cell, stim, wd)
     ok, lines = True, []
-    with cf.ThreadPoolExecutor(max_workers=2) as pool:     # one ngspice per corner, two at most
+    with cf.ThreadPoolExecutor(max_workers=pool_size(2)) as pool:     # one ngspice per corner, two at most
         runs = [pool.submit(spice_outputs, cell, stim, netlist, c, os.path.join(wd, c)) for c in corners]
     for corner, r in zip(corners, runs):
         got = r.result()

@@ -28,7 +28,7 @@ import os
 import re
 import subprocess
 
-from alder import AlderError
+from alder import AlderError, cores
 from alder.char import race, states
 from alder.char.libparse import read
 
@@ -110,7 +110,7 @@ def run_tb(wd, vfile):
     """iverilog -gspecify on wd/tb.v and the view, then vvp; any iverilog
     message but its note that it ignores timing checks fails."""
     for cmd in (["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", os.path.abspath(vfile)], ["vvp", "-n", "tb.vvp"]):
-        p = subprocess.run(cmd, cwd=wd, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        p = cores.run(cmd, cwd=wd, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         msgs = [l for l in p.stdout.splitlines() if l.strip() and not IVERILOG_OK.match(l)]
         if p.returncode or (cmd[0] == "iverilog" and msgs):
             raise AlderError(f"{cmd[0]} on {vfile} failed:\n{p.stdout.strip()}")

@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tempfile
 
-from alder import AlderError, ROOT
+from alder import AlderError, ROOT, cores
 from alder.cell import Cell
 
 
@@ -34,8 +34,8 @@ def step_gds(a, cell=None):
     os.close(fd)
     env = dict(os.environ)
     env["PYTHONPATH"] = ROOT + os.pathsep + env.get("PYTHONPATH", "")
-    p = subprocess.run([sys.executable, c.script, "-o", tmp], env=env, text=True,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    p = cores.run([sys.executable, c.script, "-o", tmp], env=env, text=True,
+                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     if p.returncode != 0 or os.path.getsize(tmp) == 0:
         os.remove(tmp)
         raise AlderError(f"layout script {c.script} failed:\n{p.stdout.strip()}")

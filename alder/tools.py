@@ -4,6 +4,7 @@ import os
 import subprocess
 
 from alder import AlderError
+from alder.cores import slot
 from alder.kit import kit
 
 
@@ -16,9 +17,10 @@ def env():
 def run(cmd, cwd, log, stdin=None, check_rc=True, timeout=None):
     """Run cmd in cwd, write stdout+stderr to cwd/log, return the text."""
     os.makedirs(cwd, exist_ok=True)
-    p = subprocess.run(cmd, cwd=cwd, env=env(), stdin=subprocess.DEVNULL if stdin is None else None,
-                       input=stdin, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                       timeout=timeout)
+    with slot():
+        p = subprocess.run(cmd, cwd=cwd, env=env(), stdin=subprocess.DEVNULL if stdin is None else None,
+                           input=stdin, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                           timeout=timeout)
     with open(os.path.join(cwd, log), "w") as f:
         f.write(p.stdout)
     if check_rc and p.returncode != 0:

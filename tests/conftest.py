@@ -10,6 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from alder.kit import kit  # noqa: E402
+import ciplugin  # noqa: E402
+from ciplugin import once  # noqa: E402,F401  (fixtures of several modules: computed once per test run)
 
 
 def alder(*args, env=None, cwd=ROOT):
@@ -22,17 +24,31 @@ def alder(*args, env=None, cwd=ROOT):
     return p.returncode, p.stdout
 
 
+def built(name, pex=True):
+    """Cell(name) with its GDS (and, with pex, its R+C netlist) built from
+    its reference script into build/<name>: once per test run, whichever
+    worker asks first (every module that needs a cell's build comes here)."""
+    kit()
+    from alder.cell import Cell
+
+    def gds():
+        from alder.steps import step_gds
+        return step_gds(None, Cell(name))
+
+    def rc():
+        from alder import extract
+        c = Cell(name)
+        return extract.pex_netlist(c.gds, c.name, c.sub("pex"))
+    once(f"gds-{name}", gds)
+    if pex:
+        once(f"pex-{name}", rc)
+    return Cell(name)
+
+
 @pytest.fixture(scope="session")
 def maj3():
     """al_maj3_1 built from its reference script into build/al_maj3_1 (GDS, PEX)."""
-    kit()
-    from alder.cell import Cell
-    from alder import extract
-    from alder.steps import step_gds
-    c = Cell("al_maj3_1")
-    step_gds(None, c)
-    extract.pex_netlist(c.gds, c.name, c.sub("pex"))
-    return c
+    return built("al_maj3_1")
 
 
 def copy_views(cell, dest):
@@ -48,14 +64,30 @@ def maj3_figs(maj3):
     """One fresh characterisation of al_maj3_1, both corners (shared by the
     Liberty and cross-check tests; each test deep-copies what it changes)."""
     from alder import liberty
-    return liberty.characterise_many(maj3)
+    return once("maj3_figs", lambda: liberty.characterise_many(maj3))
 
 
-ORDER = ["test_block", "test_maj3", "test_liberty", "test_xcheck", "test_grade", "test_damage"]
+# The modules costliest (longest on one worker) first: under pytest-xdist
+# loadscope hands modules out in this order, so the long ones start at once
+# and the short ones fill the workers in the end (longest processing time
+# first); the rest in file order.  From the cost records of a whole run
+# (build/ci/cost: python3 -m alder.costs).
+ORDER = ["test_xcheck_seq", "test_xcheck_quoted", "test_block", "test_seqlib", "test_strike", "test_grade",
+         "test_damage_flop", "test_seqlib_bb", "test_xcheck", "test_liberty", "test_seqsim", "test_seqsim_bb",
+         "test_damage", "test_maj3", "test_badinput"]
+
+
+def pytest_configure(config):
+    ciplugin.configure(config)
+
+
+@pytest.hookimpl(optionalhook=True)
+def pytest_xdist_make_scheduler(config, log):
+    return ciplugin.make_scheduler(config, log)
 
 
 def pytest_collection_modifyitems(session, config, items):
-    """The routed block and the central cell first; then the rest."""
+    """The modules in ORDER first, in its order; then the rest."""
     def key(item):
         mod = item.module.__name__.rsplit(".", 1)[-1]
         return ORDER.index(mod) if mod in ORDER else len(ORDER)

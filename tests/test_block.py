@@ -24,6 +24,9 @@ FLOP, BBFLOP, MAJ, FLOPS = blockcfg.FLOP, blockcfg.BBFLOP, blockcfg.MAJ, blockcf
 
 @pytest.fixture(scope="module")
 def signoff():
+    from conftest import built
+    for c in sorted(blockcfg.COUNT):         # our cells' GDS (build/<cell>), once per test run
+        built(c, pex=False)
     ok, lines = block.run(standin=STANDIN)
     print("\n".join(lines))
     return ok, lines

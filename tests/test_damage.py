@@ -26,6 +26,12 @@ def _damaged(maj3, tmp_path, edit):
     return c
 
 
+def _scratch(maj3, tmp_path):
+    """The cell building into tmp_path (its fresh LEF written there, not into
+    build/al_maj3_1/lef, which test_maj3 writes)."""
+    return Cell(maj3.name, build=str(tmp_path / "scratch"))
+
+
 def _delete_at(layer, x, y):
     """Delete the shape of layer containing point (x, y) um."""
     def edit(ly, cell):
@@ -123,7 +129,7 @@ def test_lef_pin_moved_off_its_shape_fails(maj3, tmp_path):
     assert text.count(old) == 1
     bad = tmp_path / "al_maj3_1.lef"
     bad.write_text(text.replace(old, new))
-    ok, why = lef.check(maj3, str(bad))
+    ok, why = lef.check(_scratch(maj3, tmp_path), str(bad), gds=maj3.gds)
     assert not ok
     assert any("pin C" in w and "not on the shapes" in w for w in why), why
 
@@ -245,7 +251,7 @@ def test_lef_pin_touching_its_net_fails(maj3, tmp_path, d1, d2, on):
     assert text.count(old) == 1 and abs(y2 - y1 - 0.17) < 1e-6
     bad = tmp_path / "al_maj3_1.lef"
     bad.write_text(text.replace(old, f"RECT {x1:.3f} {y1 + d1:.3f} {x2:.3f} {y2 + d2:.3f}"))
-    ok, why = lef.check(maj3, str(bad))
+    ok, why = lef.check(_scratch(maj3, tmp_path), str(bad), gds=maj3.gds)
     pin = [w for w in why if w.startswith("pin ")]
     assert not ok and any(w.startswith("committed LEF differs") for w in why), why
     if on:

@@ -26,17 +26,11 @@ _BUILT = {}
 
 
 def _flop(name):
-    """The flop built from its reference script into build/<name>, once."""
+    """The flop built from its reference script into build/<name>, once per
+    test run (conftest.built; al_dfrbp2h_1 with its R+C netlist, shared with test_seqsim)."""
     if name not in _BUILT:
-        if name == FLOP:
-            _BUILT[name] = built_flop()         # with its R+C netlist, shared with test_seqsim
-        else:
-            from alder.kit import kit
-            from alder.steps import step_gds
-            kit()
-            c = Cell(name)
-            step_gds(None, c)
-            _BUILT[name] = c
+        from conftest import built
+        _BUILT[name] = built_flop() if name == FLOP else built(name, pex=False)
     return _BUILT[name]
 
 

@@ -7,6 +7,7 @@ per session and shared by the tests that regenerate the tables."""
 import copy
 import os
 import re
+import shutil
 
 import pytest
 
@@ -20,9 +21,15 @@ TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 
 
 @pytest.fixture(scope="module")
-def cell(maj3):
-    """al_maj3_1 with its GDS and PEX netlist built (conftest)."""
-    return maj3
+def cell(maj3, tmp_path_factory):
+    """al_maj3_1 with its GDS and PEX netlist built (conftest), copied into a
+    build folder of this module's own: its checks' runs (logic, STA, specify,
+    off-grid points) write there, not into build/al_maj3_1/lib, which the
+    shared characterisation (conftest.maj3_figs) writes."""
+    c = Cell(NAME, build=str(tmp_path_factory.mktemp("maj3_build")))
+    shutil.copytree(os.path.join(maj3.build, "pex"), os.path.join(c.build, "pex"))
+    shutil.copy(maj3.gds, c.gds)
+    return c
 
 
 @pytest.fixture(scope="module")

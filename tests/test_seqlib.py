@@ -168,7 +168,7 @@ def test_netlist_argument(cell, tmp_path):
     assert source.startswith("development netlist") and "not a release view" in source
 
 
-def test_flop_decks_on_klu_combinational_decks_unchanged(cell):
+def test_flop_decks_on_klu_combinational_decks_unchanged(cell, tmp_path):
     """Every flop deck runs on KLU (the delay sequence at its own reltol);
     a combinational cell's decks never do (their figures stay bit for bit)."""
     from alder.char import comb, flop
@@ -178,7 +178,7 @@ def test_flop_decks_on_klu_combinational_decks_unchanged(cell):
     assert all(deck.KLU in o for o in opts)
     assert all("reltol=3e-4" in o for j, o in zip(jobs, opts) if j[3] == "delay")
     assert all("reltol=1e-4" in o for j, o in zip(jobs, opts) if j[3] in ("pins", "leak"))
-    maj = Cell("al_maj3_1")
+    maj = Cell("al_maj3_1", build=str(tmp_path / "maj"))     # its logic run: not in build/al_maj3_1
     cjobs = comb.jobs(maj, TT, deck.netlist(maj, os.path.join(os.path.dirname(SCH), "..", "al_maj3_1", "al_maj3_1.spice")))
     assert cjobs["jobs"] and not any(re.search(r"\bklu\b", j[1]) for j in cjobs["jobs"])
 

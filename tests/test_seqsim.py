@@ -10,9 +10,8 @@ import re
 
 import pytest
 
-from alder import AlderError, extract, sim
+from alder import AlderError, sim
 from alder.cell import Cell
-from alder.kit import kit
 from alder.stimulus import Stimulus
 
 NAME = "al_dfrbp2h_1"
@@ -22,14 +21,10 @@ _BUILT = []
 
 def built_flop():
     """al_dfrbp2h_1 built from its reference script into build/al_dfrbp2h_1
-    (GDS and R+C netlist), once per test session."""
+    (GDS and R+C netlist), once per test run (conftest.built)."""
     if not _BUILT:
-        from alder.steps import step_gds
-        kit()
-        c = Cell(NAME)
-        step_gds(None, c)
-        extract.pex_netlist(c.gds, c.name, c.sub("pex"))
-        _BUILT.append(c)
+        from conftest import built
+        _BUILT.append(built(NAME))
     return _BUILT[0]
 
 

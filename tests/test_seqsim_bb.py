@@ -7,7 +7,6 @@ deleting any vector is caught; the hand schematic matches the model at tt
 and ss, and damaged schematics or a model without its level-sensitive set
 release fail.  The extracted netlist is checked by `make sim` and the L5
 grader."""
-import os
 import re
 
 import pytest
@@ -148,7 +147,8 @@ def damaged_runs(flop, tmp_path_factory):
     from concurrent.futures import ThreadPoolExecutor
     cases = {k: _damaged(flop, tmp_path_factory.mktemp(k.replace(" ", "_")), k) for k in SCH_DAMAGE}
     cases["model without level-sensitive set release"] = _no_level_release(flop, tmp_path_factory.mktemp("model"))
-    with ThreadPoolExecutor(max_workers=min(len(cases), os.cpu_count() or 1)) as ex:
+    from alder.cores import pool
+    with ThreadPoolExecutor(max_workers=pool(len(cases))) as ex:
         futs = {k: ex.submit(sim.check, c, net, ("tt",)) for k, (c, net) in cases.items()}
         return {k: f.result() for k, f in futs.items()}
 

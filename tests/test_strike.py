@@ -10,7 +10,7 @@ import re
 
 import pytest
 
-from alder import AlderError, extract
+from alder import AlderError
 from alder.cell import Cell
 from alder.char.deck import pool_size
 from alder.kit import kit
@@ -28,11 +28,10 @@ def cell():
 
 @pytest.fixture(scope="module")
 def src(cell):
-    """Our flop's extracted R+C netlist (built into build/<cell>)."""
-    kit()
-    from alder.steps import step_gds
-    step_gds(None, cell)
-    p = extract.pex_netlist(cell.gds, cell.name, cell.sub("pex"))
+    """Our flop's extracted R+C netlist (built into build/<cell>, once per test run: conftest.built)."""
+    from conftest import built
+    built(NAME)
+    p = os.path.join(cell.build, "pex", cell.name + ".pex.spice")
     return run.source(NAME, p, NAME, cell.flop, cell.schematic)
 
 

@@ -319,8 +319,9 @@ def test_specify_fall_for_rise_mutant_fails(cell, clean, tmp_path, monkeypatch):
     d = copy_views(cell, tmp_path)
     real = specify.delays
     monkeypatch.setattr(specify, "delays", lambda c, lib: ([(p, f, r) for p, r, f in real(c, lib)[0]], real(c, lib)[1]))
-    specify.write(cell, d)
-    assert specify.check_specify(cell, d)[0]
+    scratch = Cell(NAME, build=str(tmp_path / "scratch"))     # its logic and iverilog runs: not in build/al_maj3_1
+    specify.write(scratch, d)
+    assert specify.check_specify(scratch, d)[0]
     bad = _fails(cell, d, ["cell_rise", "cell_fall"], TT)
     assert any(r.where.startswith("specify") for r in bad)
 

@@ -49,7 +49,7 @@ def subject(cell):
     the development copy build/<cell>/xcheck/lib; the netlist is
     XCHECK_NETLIST, else the development netlist the Liberty's header names
     (alder.char writes "from the development netlist <path>" while the cell
-    has no layout), else the cell's R+C netlist (built if missing)."""
+    has no layout), else the cell's R+C netlist (built once per test run)."""
     name = cell.name
     mine = os.environ.get("XCHECK_CELL", name) == name
     lib = os.environ.get("XCHECK_LIB") if mine else None
@@ -65,12 +65,9 @@ def subject(cell):
         m = re.search(r"from the development netlist (\S+)", head[:head.find("library (")])
         net = os.path.join(ROOT, m.group(1)) if m else None
     if not net:
+        from conftest import built
+        built(name)                               # once per test run, whichever worker asks first
         net = os.path.join(cell.build, "pex", name + ".pex.spice")
-        if not os.path.isfile(net):
-            from alder import extract
-            from alder.steps import step_gds
-            step_gds(None, cell)
-            extract.pex_netlist(cell.gds, cell.name, cell.sub("pex"))
     return lib, net
 
 
@@ -86,12 +83,19 @@ def both_clean():
     """{flop: (subject, xcheck.run of it)}: the flops' clean cross-checks
     run side by side (one thread each, each on its own pool), so that one
     flop's last decks overlap the other's; every later run of the same
-    decks in this session is a cache hit."""
+    decks in this session is a cache hit.  Once per test run (conftest.once:
+    it writes build/<flop>/xcheck; tests/ciplugin.py keeps test_xcheck_quoted,
+    which shares it and the deck cache, on this module's worker)."""
     import concurrent.futures as cf
-    subs = {n: subject(Cell(n)) for n in NAMES}
-    with cf.ThreadPoolExecutor(len(NAMES)) as ex:
-        futs = {n: ex.submit(xcheck.run, Cell(n), subs[n][0], netlist=subs[n][1]) for n in NAMES}
-        return {n: (subs[n], f.result()) for n, f in futs.items()}
+    from alder.cores import pool
+    from conftest import once
+
+    def run():
+        subs = {n: subject(Cell(n)) for n in NAMES}
+        with cf.ThreadPoolExecutor(pool(len(NAMES))) as ex:
+            futs = {n: ex.submit(xcheck.run, Cell(n), subs[n][0], netlist=subs[n][1]) for n in NAMES}
+            return {n: (subs[n], f.result()) for n, f in futs.items()}
+    return once("xcheck-both-clean", run)
 
 
 @pytest.fixture(scope="module")

@@ -1,14 +1,11 @@
 """alder.xor: our al_maj3_1 equals no kit cell; a renamed copy of the kit's
 maj3_1 (made here in a tmp dir, never committed) is caught, also rotated 180
 and mirrored about either axis."""
-import os
-import subprocess
 import time
 
 import klayout.db as db
 import pytest
 
-from alder import ROOT
 from alder.kit import kit
 from alder.rules import L
 from alder.xor import compare_to_kit, report
@@ -18,9 +15,9 @@ KIT_CELL = "sky130_fd_sc_hd__maj3_1"
 
 @pytest.fixture(scope="module")
 def ours():
+    from conftest import built
     kit()   # no kit: fail here with 'nokit: ...'
-    subprocess.run(["make", "CELL=al_maj3_1", "gds"], cwd=ROOT, check=True, capture_output=True)
-    return os.path.join(ROOT, "build", "al_maj3_1", "al_maj3_1.gds")
+    return built("al_maj3_1", pex=False).gds        # `make CELL=al_maj3_1 gds`'s build, once per test run
 
 
 def kit_copy(path, trans=db.Trans.R0):

@@ -11,7 +11,7 @@ import os
 import re
 import subprocess
 
-from alder import AlderError
+from alder import AlderError, cores
 from alder.char import core, kitref, seqcheck, writer
 from alder.char.deck import CORNERS
 from alder.char.libparse import flatten, parse, read
@@ -62,8 +62,8 @@ def sta_read(path, wd):
     tcl = os.path.join(wd, "read_lib.tcl")
     with open(tcl, "w") as f:
         f.write(f"read_liberty {{{os.path.abspath(path)}}}\nputs STA_READ_OK\n")
-    p = subprocess.run(["sta", "-no_splash", "-exit", tcl], cwd=wd, text=True, env=env(),
-                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    p = cores.run(["sta", "-no_splash", "-exit", tcl], cwd=wd, text=True, env=env(),
+                  stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     lines = [l for l in p.stdout.splitlines() if re.search(r"warning|error", l, re.I)]
     if p.returncode or "STA_READ_OK" not in p.stdout and not lines:
         lines.append(f"sta exit {p.returncode}: {p.stdout.strip()[-300:]}")

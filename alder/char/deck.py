@@ -13,7 +13,7 @@ import resource
 import subprocess
 import time
 
-from alder import AlderError, ROOT
+from alder import AlderError, ROOT, cores
 from alder.cell import SUPPLIES, subckt_pins
 from alder.kit import kit
 from alder.sim import CORNERS as SIM_CORNERS
@@ -50,13 +50,14 @@ NETLIST_ENV = "ALDER_CHAR_NETLIST"   # development only: characterise this netli
 
 
 def pool_size():
-    """ngspice processes at once: ALDER_JOBS, else one per core up to 8."""
+    """ngspice processes at once: ALDER_JOBS, else one per usable core
+    (alder.cores.usable: the cores this process may run on) up to 8."""
     v = os.environ.get("ALDER_JOBS", "")
     if v:
         if not v.isdigit() or int(v) < 1:
             raise AlderError(f"ALDER_JOBS={v!r}: give a whole number of processes (1 or more)")
         return int(v)
-    return max(1, min(8, os.cpu_count() or 1))
+    return cores.pool(8)
 
 
 def pex_netlist(cell):
@@ -115,11 +116,12 @@ def run_deck(wd, name, deck, npoints, times=None, cpu=None):
         f.write(deck)
     e = env()
     e["OMP_NUM_THREADS"] = "1"
-    p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, env=e, text=True,
-                         stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    stdout = p.stdout.read()
-    p.stdout.close()
-    _, status, ru = os.wait4(p.pid, 0)
+    with cores.slot():                  # at most $ALDER_SLOTS heavy processes across the test run
+        p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, env=e, text=True,
+                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        stdout = p.stdout.read()
+        p.stdout.close()
+        _, status, ru = os.wait4(p.pid, 0)
     p.returncode = os.waitstatus_to_exitcode(status)
     with open(os.path.join(wd, name + ".log"), "w") as f:
         f.write(stdout)

@@ -9,7 +9,7 @@ import os
 import re
 import subprocess
 
-from alder import AlderError
+from alder import AlderError, cores
 
 
 def truth_table(cell):
@@ -26,7 +26,7 @@ def truth_table(cell):
                 f"  initial begin for (k = 0; k < {2 ** n}; k = k + 1) begin v = k; #1 $display(\"TT %b %b\", v, y); end end\nendmodule\n")
     exe = os.path.join(wd, "tt.vvp")
     for cmd in (["iverilog", "-o", exe, tb, cell.model], ["vvp", "-n", exe]):
-        p = subprocess.run(cmd, cwd=wd, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        p = cores.run(cmd, cwd=wd, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         if p.returncode:
             raise AlderError(f"{' '.join(cmd[:1])} on {cell.model} failed:\n{p.stdout}")
     tt = {tuple(int(c) for c in v): int(y) for v, y in re.findall(r"^TT (\d+) ([01xz])", p.stdout, re.M)

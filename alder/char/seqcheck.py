@@ -22,7 +22,7 @@ import os
 import re
 import subprocess
 
-from alder import AlderError
+from alder import AlderError, cores
 from alder.char import race, states
 from alder.char.constraint import resolution
 from alder.char.deck import SLEW_FRAC
@@ -209,8 +209,8 @@ def sta_paths(cell, path, corner):
         tcl += f'puts "== {n}"\nreport_checks -path_delay {kind} -through f1/{src.get(pin, q)} -to f2/{pin}\n'
     with open(os.path.join(wd, "paths.tcl"), "w") as f:
         f.write(tcl)
-    p = subprocess.run(["sta", "-no_splash", "-exit", "paths.tcl"], cwd=wd, text=True, env=env(),
-                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    p = cores.run(["sta", "-no_splash", "-exit", "paths.tcl"], cwd=wd, text=True, env=env(),
+                  stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     with open(os.path.join(wd, "paths.log"), "w") as f:
         f.write(p.stdout)
     name = os.path.basename(path)

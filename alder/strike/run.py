@@ -24,7 +24,7 @@ import subprocess
 import time
 from dataclasses import dataclass, field
 
-from alder import AlderError
+from alder import AlderError, cores
 from alder.char.deck import pool_size
 from alder.kit import kit
 from alder.sim import CORNERS
@@ -112,11 +112,12 @@ def _ngspice(wd, name, text, t_start=None):
     t0 = time.time()
     if t_start is not None:
         t_start[name] = t0
-    p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, env=env(), text=True,
-                         stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    out = p.stdout.read()
-    p.stdout.close()
-    _, status, ru = os.wait4(p.pid, 0)
+    with cores.slot():
+        p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, env=env(), text=True,
+                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        out = p.stdout.read()
+        p.stdout.close()
+        _, status, ru = os.wait4(p.pid, 0)
     with open(os.path.join(wd, name + ".log"), "w") as f:
         f.write(out)
     return out, os.waitstatus_to_exitcode(status), time.time() - t0, ru.ru_utime + ru.ru_stime

@@ -17,13 +17,13 @@ import time
 
 import numpy as np
 
-from alder import AlderError
+from alder import AlderError, cores
 from alder.cell import subckt_pins
 from alder.kit import kit
 from alder.tools import env, spiceinit
 from alder.xcheck.wave import crossing, integral, value_at  # noqa: F401 (measuring a waveform; their home was here)
 
-POOL = int(os.environ.get("ALDER_XCHECK_POOL") or max(1, min(8, os.cpu_count() or 1)))   # ngspice at once (one per core up to 8, as the characteriser)
+POOL = int(os.environ.get("ALDER_XCHECK_POOL") or cores.pool(8))   # ngspice at once (one per usable core up to 8, as the characteriser)
 TSTEP = 1e-12        # s: a sweep's print step
 CHUNK = 12           # trials: the fewest a sweep's deck runs when its missing trials are dealt out
                      # (each deck loads the models: about 4 s on an extracted flop)
@@ -173,8 +173,9 @@ def _run(ctx, name, deck, outs=None):
         if os.path.isfile(os.path.join(ctx.wd, o)):
             os.remove(os.path.join(ctx.wd, o))
     t0 = time.monotonic()
-    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=ctx.wd, env=env(), text=True,
-                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    with cores.slot():
+        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=ctx.wd, env=env(), text=True,
+                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     TIMES[(ctx.view.corner, name)] = time.monotonic() - t0
     with open(os.path.join(ctx.wd, name + ".log"), "w") as f:
         f.write(p.stdout)
