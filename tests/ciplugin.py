@@ -139,6 +139,13 @@ def _record(event, args, owner, store):
         store.setdefault(owner, {"files": set(), "cwds": set()})[kind].add(p)
 
 
+def declare_tool_folder(path):
+    """Record that a subprocess the recorder cannot see into (a Python
+    subprocess: the alder command line) wrote into path, as a tool folder."""
+    if _owner[0] is not None:
+        _record("subprocess.Popen", (None, None, path, None), _owner[0], _writes)
+
+
 # ---------------------------------------------------------------- the plugin
 class Plugin:
     def __init__(self, config):
@@ -239,7 +246,9 @@ class Plugin:
         from alder.costs import CostError, conflicts, load_writes
         workers = self.config.getoption("numprocesses", None) or 1
         with open(os.path.join(COST, "run.json"), "w") as f:
-            json.dump(dict(wall_s=round(time.time() - self.t0, 1), cores=cores.usable(), workers=workers,
+            # cores: the run's slots (alder.cores: its usable cores, or fewer when an outer $ALDER_SLOTS says so)
+            json.dump(dict(wall_s=round(time.time() - self.t0, 1), cores=len(cores.slot_files()) or cores.usable(),
+                           usable=cores.usable(), workers=workers,
                            run=os.environ.get(RUN_ENV), exitstatus=int(exitstatus)), f)
         import glob
         try:

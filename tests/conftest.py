@@ -21,6 +21,10 @@ def alder(*args, env=None, cwd=ROOT):
     e["OMP_NUM_THREADS"] = "1"
     p = subprocess.run([sys.executable, "-m", "alder", *args], cwd=cwd, env=e, text=True,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if args[:1] == ("grade",) and "== grading lab" in p.stdout:
+        # the write recorder does not see into this subprocess: declare the
+        # folder a grade builds in (alder.grade: build/grade/<lab>)
+        ciplugin.declare_tool_folder(os.path.join(ROOT, "build", "grade", args[args.index("--lab") + 1]))
     return p.returncode, p.stdout
 
 
