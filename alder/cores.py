@@ -21,6 +21,13 @@ each open the file exclude each other too.  Without $ALDER_SLOTS there is no
 limit (a plain `make` step).  A named folder with no slot files FAILS
 (AlderError): a limit that cannot be applied is not silently dropped.
 
+Fair shares: in each process one waiting thread polls at a time (its
+others queue behind it), and a process polls the more often the fewer slots
+it holds (every POLL + POLL_HELD x held seconds), so when a slot frees, a
+process holding none (a test running one short STA or Magic job) most
+likely takes it before one whose pool of eight threads already holds
+several: a worker with a big pool cannot starve the others.
+
 A request for n > 1 slots (the block flow: OpenROAD with NUM_CORES threads)
 first takes the folder's `multi` lock (blocking), so two such requests never
 hold parts of each other's slots; single-slot holders never wait while
@@ -31,12 +38,17 @@ import fcntl
 import glob
 import os
 import random
+import threading
 import time
 
 from alder import AlderError
 
 ENV = "ALDER_SLOTS"
-POLL = (0.02, 0.08)      # s: the sleep between two rounds over the slot files (uniform in this range)
+POLL = 0.01              # s: the sleep between two rounds over the slot files of a process holding none ...
+POLL_HELD = 0.04         # s: ... plus this for each slot it holds (fair shares between processes, below)
+_poller = threading.Lock()   # one thread of a process polls at a time
+_held = [0]                  # slots this process holds
+_count = threading.Lock()    # guards _held
 
 
 def usable():
@@ -84,13 +96,16 @@ def _try(path):
 
 
 def _take_one(files):
-    start = random.randrange(len(files))
-    while True:
-        for k in range(len(files)):
-            fd = _try(files[(start + k) % len(files)])
-            if fd is not None:
-                return fd
-        time.sleep(random.uniform(*POLL))
+    with _poller:
+        start = random.randrange(len(files))
+        while True:
+            for k in range(len(files)):
+                fd = _try(files[(start + k) % len(files)])
+                if fd is not None:
+                    with _count:
+                        _held[0] += 1
+                    return fd
+            time.sleep((POLL + POLL_HELD * _held[0]) * random.uniform(0.8, 1.2))
 
 
 @contextlib.contextmanager
@@ -117,6 +132,8 @@ def slot(n=1):
         for fd in fds:
             fcntl.flock(fd, fcntl.LOCK_UN)
             os.close(fd)
+            with _count:
+                _held[0] -= 1
         if multi is not None:
             os.close(multi)
 

@@ -243,7 +243,8 @@ def table(recs, run, tcount=transistors):
 
 # ---------------------------------------------------------------- write conflicts
 def load_writes(folder):
-    """{owner: {"files": set, "cwds": set}} merged from folder/*.json."""
+    """{owner: {"files": set, "cwds": set[, "users": set]}} merged from
+    folder/*.json (a once() owner's users: the scopes that asked for it)."""
     out = {}
     for p in sorted(glob.glob(os.path.join(folder, "*.json"))):
         try:
@@ -252,6 +253,8 @@ def load_writes(folder):
                 o = out.setdefault(owner, {"files": set(), "cwds": set()})
                 o["files"] |= set(w["files"])
                 o["cwds"] |= set(w["cwds"])
+                if "users" in w:
+                    o.setdefault("users", set()).update(w["users"])
         except (ValueError, KeyError, TypeError, AttributeError) as e:
             raise CostError(f"{p}: unreadable write record ({e!r})")
     return out
@@ -261,12 +264,15 @@ def conflicts(writes):
     """[(owner a, owner b, path, why)]: two owners (test scopes, or once()
     computations) that could run at once and write the same build/ file,
     or one writes a file straight into the folder the other runs a tool in,
-    or both run tools in the same folder."""
+    or both run tools in the same folder.  A once() computation asked for by
+    one scope alone never runs beside that scope (the scope waits for it)."""
     out = []
     owners = sorted(writes)
     for i, a in enumerate(owners):
         for b in owners[i + 1:]:
             A, B = writes[a], writes[b]
+            if A.get("users") == {b} or B.get("users") == {a}:
+                continue
             for p in sorted(set(A["files"]) & set(B["files"])):
                 out.append((a, b, p, "both write it"))
             for p in sorted(set(A["cwds"]) & set(B["cwds"])):

@@ -29,6 +29,7 @@ import fcntl
 import json
 import os
 import pickle
+import re
 import resource
 import shutil
 import sys
@@ -43,23 +44,39 @@ CI = os.path.abspath(os.environ.get("ALDER_CI_DIR") or os.path.join(BUILD, "ci")
 COST = os.path.join(CI, "cost")
 WRITES = os.path.join(CI, "writes")
 RUN_ENV, NESTED_ENV = "ALDER_CI_RUN", "ALDER_CI_NESTED"
-# module -> the scope it runs in (same worker, after it): test_xcheck_quoted
-# uses test_xcheck_seq's session fixture both_clean and the cross-check's
-# in-process deck cache (alder.xcheck.bench) that its run fills
+# module -> the module whose scope it runs in (same worker): test_xcheck_quoted
+# uses test_xcheck_seq's clean cross-check runs and the in-process deck cache
+# (alder.xcheck.bench) that they fill
 SCOPE_GROUP = {"test_xcheck_quoted.py": "test_xcheck_seq.py"}
+# modules split into one scope per cell named in a test's parameters (and one
+# for the tests naming none): test_xcheck_seq's flops are independent (each
+# its own clean run, once(), its own build/<flop>/xcheck), so they run on two
+# workers at once
+SPLIT_BY_CELL = {"test_xcheck_seq.py"}
+CELL_PARAM = re.compile(r"\b(al_[a-z0-9]+_\d+)\b")
 
 _owner = [None]             # who writes now: a scope, or "once:<key>"
-_writes = {}                # owner -> {"files": set, "cwds": set}
+_writes = {}                # owner -> {"files": set, "cwds": set} (a once owner also "users": the scopes asking)
+_once_cost = []             # [(key, own CPU s, cells, kind)] of once() computations in this process
 _lock = threading.Lock()
 
 
 def scope_of(nodeid):
-    """The loadscope scope of a test id (xdist's: up to its last '::', i.e. its
-    file or file::Class), a module of SCOPE_GROUP's in its group's scope."""
+    """The loadscope scope of a test id: xdist's (up to its last '::', i.e.
+    its file or file::Class); a module of SCOPE_GROUP's in its group's module;
+    a module of SPLIT_BY_CELL's (after grouping) split by the cell its
+    parameters name: 'tests/test_xcheck_seq.py[al_dfrbp2h_1]'."""
     scope = nodeid.rsplit("::", 1)[0]
     f = scope.split("::")[0]
     base = f.rsplit("/", 1)[-1]
-    return f[:len(f) - len(base)] + SCOPE_GROUP[base] if base in SCOPE_GROUP else scope
+    if base in SCOPE_GROUP:
+        scope = f[:len(f) - len(base)] + SCOPE_GROUP[base]
+        base = SCOPE_GROUP[base]
+    if base in SPLIT_BY_CELL and "[" in nodeid:
+        m = CELL_PARAM.search(nodeid[nodeid.index("["):])
+        if m:
+            return f"{scope.split('::')[0]}[{m.group(1)}]"
+    return scope
 
 
 def recording():
@@ -67,11 +84,13 @@ def recording():
 
 
 # ---------------------------------------------------------------- once()
-def once(key, fn):
+def once(key, fn, cells=(), kind=None):
     """fn() computed once per test run across every worker: the first caller
     computes it under a file lock (build/ci/once/<run>/<key>.lock) and pickles
     the result there; the others wait for the lock and read it.  A failure is
-    recorded and raised again in every caller (named as another worker's)."""
+    recorded and raised again in every caller (named as another worker's).
+    With cells and kind, its CPU is recorded apart (split evenly between the
+    cells), not on the test phase that asked first."""
     run = os.environ.get(RUN_ENV)
     if not run:
         raise RuntimeError(f"once({key!r}): no ${RUN_ENV} (the test session's controller sets it)")
@@ -79,6 +98,9 @@ def once(key, fn):
     os.makedirs(d, exist_ok=True)
     safe = "".join(c if c.isalnum() or c in "-_." else "_" for c in key)
     res, err = os.path.join(d, safe + ".pickle"), os.path.join(d, safe + ".error")
+    if _owner[0] is not None:
+        with _lock:
+            _writes.setdefault(f"once:{key}", {"files": set(), "cwds": set()}).setdefault("users", set()).add(_owner[0])
     with open(os.path.join(d, safe + ".lock"), "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)          # waiting here holds no subprocess slot
         if os.path.isfile(res):
@@ -87,6 +109,7 @@ def once(key, fn):
         if os.path.isfile(err):
             raise RuntimeError(f"once({key!r}) failed in another worker of this run:\n{open(err).read()}")
         prev, _owner[0] = _owner[0], f"once:{key}"
+        n0, c0 = len(_once_cost), _cpu()
         try:
             value = fn()
         except BaseException as e:
@@ -95,10 +118,20 @@ def once(key, fn):
             raise
         finally:
             _owner[0] = prev
+            if cells and kind:
+                inner = sum(c for _, c, _, _ in _once_cost[n0:])     # nested once() records its own
+                _once_cost.append((key, _cpu() - c0 - inner, tuple([cells] if isinstance(cells, str) else cells),
+                                   kind))
         with open(res + ".tmp", "wb") as f:
             pickle.dump(value, f)
         os.replace(res + ".tmp", res)
         return value
+
+
+def _cpu():
+    """User + system CPU s of this process and of its children waited for."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 # ---------------------------------------------------------------- the write recorder
@@ -205,18 +238,21 @@ class Plugin:
             return
         scope = scope_of(item.nodeid)
         prev, _owner[0] = _owner[0], scope
-        s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-        t0 = time.time()
+        c0, n0, t0 = _cpu(), len(_once_cost), time.time()
         try:
             yield
         finally:
-            s1, c1 = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-            cpu = sum(getattr(b, k) - getattr(a, k) for a, b in ((s, s1), (c, c1)) for k in ("ru_utime", "ru_stime"))
+            wall = time.time() - t0
+            onces = _once_cost[n0:]
+            cpu = _cpu() - c0 - sum(c for _, c, _, _ in onces)
             cell, kind = self._cells(item)
-            rec = dict(nodeid=item.nodeid, module=item.path.name, scope=scope,
-                       phase=phase, cpu_s=round(cpu, 3), wall_s=round(time.time() - t0, 3), t0=round(t0, 3),
-                       cell=cell, kind=kind, worker=self.worker)
-            self.cost_file.write(json.dumps(rec) + "\n")
+            rec = dict(nodeid=item.nodeid, module=item.path.name, scope=scope, phase=phase, cpu_s=round(cpu, 3),
+                       wall_s=round(wall, 3), t0=round(t0, 3), cell=cell, kind=kind, worker=self.worker)
+            lines = [rec]
+            for key, c, cells, k in onces:        # a once() computation: its own records, its wall left on the phase
+                lines += [dict(rec, phase=f"once:{key}", cpu_s=round(c / len(cells), 3), wall_s=0.0, cell=x, kind=k)
+                          for x in cells]
+            self.cost_file.write("".join(json.dumps(r) + "\n" for r in lines))
             _owner[0] = prev
 
     @pytest.hookimpl(hookwrapper=True)
@@ -238,6 +274,9 @@ class Plugin:
             self.cost_file.close()
             with _lock:
                 data = {o: {k: sorted(v) for k, v in w.items()} for o, w in _writes.items()}
+            for w in data.values():
+                w.setdefault("files", [])
+                w.setdefault("cwds", [])
             with open(os.path.join(WRITES, f"{self.worker}.json"), "w") as f:
                 json.dump(data, f, indent=0)
         if not self.controller or not recording():

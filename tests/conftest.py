@@ -43,9 +43,9 @@ def built(name, pex=True):
         from alder import extract
         c = Cell(name)
         return extract.pex_netlist(c.gds, c.name, c.sub("pex"))
-    once(f"gds-{name}", gds)
+    once(f"gds-{name}", gds, cells=name, kind="sign-off")
     if pex:
-        once(f"pex-{name}", rc)
+        once(f"pex-{name}", rc, cells=name, kind="sign-off")
     return Cell(name)
 
 
@@ -68,17 +68,22 @@ def maj3_figs(maj3):
     """One fresh characterisation of al_maj3_1, both corners (shared by the
     Liberty and cross-check tests; each test deep-copies what it changes)."""
     from alder import liberty
-    return once("maj3_figs", lambda: liberty.characterise_many(maj3))
+    return once("maj3_figs", lambda: liberty.characterise_many(maj3), cells="al_maj3_1", kind="characterisation")
 
 
 # The modules costliest (longest on one worker) first: under pytest-xdist
 # loadscope hands modules out in this order, so the long ones start at once
 # and the short ones fill the workers in the end (longest processing time
 # first); the rest in file order.  From the cost records of a whole run
-# (build/ci/cost: python3 -m alder.costs).
-ORDER = ["test_xcheck_seq", "test_xcheck_quoted", "test_block", "test_seqlib", "test_strike", "test_grade",
-         "test_damage_flop", "test_seqlib_bb", "test_xcheck", "test_liberty", "test_seqsim", "test_seqsim_bb",
-         "test_damage", "test_maj3", "test_badinput"]
+# (build/ci/cost; per scope, its wall from first start to last end), run of
+# 17 Dec (make test TEST_JOBS=4 on 4 slots): test_xcheck_seq with
+# test_xcheck_quoted 1760 s, test_block 1099, test_seqlib 1044, test_grade 946,
+# test_strike 547, test_xcheck 457, test_damage_flop 341, test_seqlib_bb 259,
+# test_liberty 154, test_dh_infra 100, test_damage 81, test_seqsim 69,
+# test_sim 42, test_seqsim_bb 37, test_badinput 26, test_maj3 26, others < 10.
+ORDER = ["test_xcheck_seq", "test_xcheck_quoted", "test_block", "test_seqlib", "test_grade", "test_strike",
+         "test_xcheck", "test_damage_flop", "test_seqlib_bb", "test_liberty", "test_dh_infra", "test_damage",
+         "test_seqsim", "test_sim", "test_seqsim_bb", "test_badinput", "test_maj3"]
 
 
 def pytest_configure(config):

@@ -236,10 +236,18 @@ def test_once_without_run_id_fails(monkeypatch):
 
 # ---------------------------------------------------------------- scopes, the write recorder
 def test_scope_grouping():
-    assert ciplugin.scope_of("tests/test_xcheck_quoted.py::test_a[al_dfrbp2h_1]") == "tests/test_xcheck_seq.py"
-    assert ciplugin.scope_of("tests/test_xcheck_seq.py::test_b") == "tests/test_xcheck_seq.py"
-    assert ciplugin.scope_of("tests/test_maj3.py::test_lvs") == "tests/test_maj3.py"
-    assert ciplugin.scope_of("tests/test_x.py::K::test_c[p]") == "tests/test_x.py::K"
+    """test_xcheck_quoted runs in test_xcheck_seq's scopes, which split by the
+    flop a test's parameters name; any other module is xdist's own scope."""
+    s = ciplugin.scope_of
+    assert s("tests/test_xcheck_quoted.py::test_a[al_dfrbp2h_1]") == "tests/test_xcheck_seq.py[al_dfrbp2h_1]"
+    assert s("tests/test_xcheck_seq.py::test_d[al_dfbbp2h_1-clear arc halved-tt_025C_1v80]") == \
+        "tests/test_xcheck_seq.py[al_dfbbp2h_1]"
+    assert s("tests/test_xcheck_seq.py::test_p[ss_100C_1v60-al_dfrbp2h_1]") == "tests/test_xcheck_seq.py[al_dfrbp2h_1]"
+    assert s("tests/test_xcheck_seq.py::test_b") == s("tests/test_xcheck_seq.py::test_u[True]") == \
+        s("tests/test_xcheck_quoted.py::test_b") == "tests/test_xcheck_seq.py"
+    assert s("tests/test_maj3.py::test_lvs") == "tests/test_maj3.py"
+    assert s("tests/test_seqlib.py::test_x[al_dfbbp2h_1]") == "tests/test_seqlib.py"
+    assert s("tests/test_x.py::K::test_c[p]") == "tests/test_x.py::K"
 
 
 def test_recorder_sees_writes_under_build():

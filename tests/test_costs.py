@@ -184,3 +184,13 @@ def test_write_records_merged_and_garbled_fails(tmp_path):
     open(tmp_path / "gw2.json", "w").write('{"tests/test_b.py": {"files": ["/b/x"]')
     with pytest.raises(CostError, match="gw2.json"):
         costs.load_writes(str(tmp_path))
+
+
+def test_once_of_one_scope_alone_never_conflicts_with_it():
+    """A once() computation asked for by one scope only runs while that scope
+    waits for it; asked for by a second scope too, it may run beside either."""
+    once = dict(W(["/b/f/xcheck/a.sp"], ["/b/f/xcheck"]), users={"tests/test_a.py[f]"})
+    mine = W(["/b/f/xcheck/a.sp"], ["/b/f/xcheck"])
+    assert costs.conflicts({"once:clean-f": once, "tests/test_a.py[f]": mine}) == []
+    shared = dict(once, users={"tests/test_a.py[f]", "tests/test_b.py"})
+    assert costs.conflicts({"once:clean-f": shared, "tests/test_a.py[f]": mine})

@@ -25,7 +25,7 @@ import pytest
 from alder import xcheck
 from conftest import unlisted_failures
 from alder.xcheck import libview, seqquoted
-from test_xcheck_seq import BB, NAMES, RB, both_clean, clean, each, flop, subject  # noqa: F401  (the flop and its clean cross-check run: one pair of fixtures)
+from test_xcheck_seq import BB, NAMES, RB, clean, each, flop, subject  # noqa: F401  (the flop and its clean cross-check run: one pair of fixtures)
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 SECTION = {TT: "tt", SS: "ss"}

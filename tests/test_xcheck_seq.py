@@ -78,31 +78,18 @@ def flop(request):
     return c, views, net
 
 
-@pytest.fixture(scope="session")
-def both_clean():
-    """{flop: (subject, xcheck.run of it)}: the flops' clean cross-checks
-    run side by side (one thread each, each on its own pool), so that one
-    flop's last decks overlap the other's; every later run of the same
-    decks in this session is a cache hit.  Once per test run (conftest.once:
-    it writes build/<flop>/xcheck; tests/ciplugin.py keeps test_xcheck_quoted,
-    which shares it and the deck cache, on this module's worker)."""
-    import concurrent.futures as cf
-    from alder.cores import pool
-    from conftest import once
-
-    def run():
-        subs = {n: subject(Cell(n)) for n in NAMES}
-        with cf.ThreadPoolExecutor(pool(len(NAMES))) as ex:
-            futs = {n: ex.submit(xcheck.run, Cell(n), subs[n][0], netlist=subs[n][1]) for n in NAMES}
-            return {n: (subs[n], f.result()) for n, f in futs.items()}
-    return once("xcheck-both-clean", run)
-
-
 @pytest.fixture(scope="module")
-def clean(flop, both_clean):
+def clean(flop):
+    """The flop's clean cross-check, once per test run (conftest.once: it
+    writes build/<flop>/xcheck); every later run of the same decks in this
+    worker is a cache hit.  tests/ciplugin.py makes each flop's tests of this
+    module and of test_xcheck_quoted (which shares the run and the deck
+    cache) one scope, on one worker: the two flops run on two workers at once."""
+    import hashlib
+    from conftest import once
     c, views, net = flop
-    sub, res = both_clean[c.name]
-    return res if sub == (views, net) else xcheck.run(c, views, netlist=net)
+    key = f"xcheck-clean-{c.name}-{hashlib.sha1(f'{views} {net}'.encode()).hexdigest()[:8]}"
+    return once(key, lambda: xcheck.run(c, views, netlist=net), cells=c.name, kind="cross-check")
 
 
 def lib_path(views, corner, name):
