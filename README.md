@@ -12,7 +12,7 @@ Tools on PATH: magic, netgen, klayout, ngspice, iverilog, openroad, sta, yosys;
 
 ```
 make library     # build the library: every cell, its views and reports, and the routed block
-make test        # run the tests (what CI runs: .ci/run)
+make test        # run the tests on every usable core (what CI runs: .ci/run; see Tests and CI)
 ```
 
 Both install the Python packages the project imports (`requirements.txt`) first.
@@ -91,7 +91,7 @@ make block
   `ALDER_CHAR_NETLIST=cells/<cell>/<cell>.spice make CELL=<cell> lib` (or `views`)
   characterises another netlist; the Liberty header then says "development
   netlist", and a product run refuses it.  `ALDER_JOBS` sets the ngspice
-  processes (default: one per core, up to 8).
+  processes (default: one per usable core, up to 8).
 - `xcheck`: the independent cross-check (`alder/xcheck/`, liberty-parser, own decks,
   waveforms measured in Python; no code shared with `alder/liberty.py`, `alder/char/`). Every entry
   type of every committed Liberty file (delay, transition, internal power, input-pin
@@ -133,6 +133,39 @@ make block
 - `verilog`: the specify delays must equal the tt Liberty's at the stated point
   (a flop: path delays, `$setuphold`, `$recrem`, `$width`), and iverilog
   `-gspecify` must apply the path delays.
+
+## Tests and CI
+
+`make test` runs `pytest -n <usable cores> --dist loadscope` (pytest-xdist;
+`TEST_JOBS=n` other worker counts).  The usable cores are the ones this
+process may run on (`alder.cores.usable()`: `os.sched_getaffinity`, so
+`taskset` and cgroup cpusets count, not `os.cpu_count()`); every ngspice
+pool sizes from them (up to 8; `ALDER_JOBS`, `ALDER_XCHECK_POOL` still
+override).  loadscope keeps each test module on one worker, so its module
+fixtures are computed once as before; modules start costliest first
+(`tests/conftest.py` ORDER).  The session's controller (`tests/ciplugin.py`):
+
+- makes `$ALDER_SLOTS`, one lock file per usable core; every heavy
+  subprocess (ngspice, Magic, netgen, KLayout, OpenROAD, sta, yosys,
+  iverilog/vvp, a layout script; the block flow holds NUM_CORES slots) holds
+  one while it runs (`alder.cores.slot`), so workers x internal pools never
+  run more of them than there are cores.  Set `ALDER_SLOTS` yourself (a
+  folder made by `alder.cores.make_slots`) to run on fewer;
+- sets a run id: `conftest.once(key, fn)` computes what several modules
+  share (`conftest.built(cell)`: a cell's GDS and R+C netlist in
+  build/<cell>; the maj3 characterisation; the flops' clean cross-check)
+  once per run across workers, under a file lock in `build/ci/once/<run>`;
+- records per test phase its CPU (RUSAGE_SELF + RUSAGE_CHILDREN) in
+  `build/ci/cost/<worker>.jsonl`, and the build/ files each scope writes;
+  two scopes (or once() computations) that write the same file, or into a
+  folder the other runs a tool in, FAIL the run (they could run at once).
+
+`.ci/run`: checks the EDA tools it cannot install (`.ci/tools`: a missing
+one stops it, named), installs what it uses (apt: make, util-linux;
+`pip install -r requirements.txt`), runs `make test`, prints the cost table
+(`python3 -m alder.costs build/ci/cost`: CPU per cell and kind, the run's
+wall time and utilisation, a projection to the 17-cell library on 2 and 8
+cores, its rule in the footer) and GAPS.md; its exit code is the tests'.
 
 ## The block
 
