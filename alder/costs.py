@@ -218,6 +218,8 @@ def table(recs, run, tcount=transistors):
     longest = max(walls, key=walls.get)
     lines += [f"run: wall {run['wall_s']:.1f} s on {run['cores']} cores, {run['workers']} pytest worker(s); "
               f"CPU {total:.1f} s; utilisation {util:.2f} (CPU / (wall x cores))",
+              "these tests at that utilisation: " + ", ".join(f"{total / (n * util) / 60:.1f} min on {n} cores"
+                                                             for n in PROJECT_CORES),
               f"longest scope (one worker, serial): {longest} {walls[longest]:.1f} s wall"]
     cell_cpu = {c: sum(s[c].values()) for c in (COMB, *SEQ) if sum(s[c].values()) > 0}
     try:

@@ -80,7 +80,10 @@ def maj3_figs(maj3):
 # test_xcheck_quoted 1760 s, test_block 1099, test_seqlib 1044, test_grade 946,
 # test_strike 547, test_xcheck 457, test_damage_flop 341, test_seqlib_bb 259,
 # test_liberty 154, test_dh_infra 100, test_damage 81, test_seqsim 69,
-# test_sim 42, test_seqsim_bb 37, test_badinput 26, test_maj3 26, others < 10.
+# test_sim 42, test_seqsim_bb 37, test_badinput 26, test_maj3 26, others < 10;
+# since split by flop (tests/ciplugin.py SPLIT_BY_CELL) and with fair slots,
+# in a run of those five modules alone: test_xcheck_seq[al_dfbbp2h_1] 716 s,
+# [al_dfrbp2h_1] 566, test_grade 337, test_block 183, test_strike 70.
 ORDER = ["test_xcheck_seq", "test_xcheck_quoted", "test_block", "test_seqlib", "test_grade", "test_strike",
          "test_xcheck", "test_damage_flop", "test_seqlib_bb", "test_liberty", "test_dh_infra", "test_damage",
          "test_seqsim", "test_sim", "test_seqsim_bb", "test_badinput", "test_maj3"]
