@@ -1,13 +1,8 @@
 """Shared fixtures.  Without a kit (PDK_ROOT unset, or PDK not sky130A) every
 test that needs one fails with alder's 'nokit' message; nothing is skipped."""
-import fcntl
 import os
-import pickle
-import re
-import shutil
 import subprocess
 import sys
-import time
 
 import pytest
 
@@ -15,6 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from alder.kit import kit  # noqa: E402
+import ciplugin  # noqa: E402
+from ciplugin import once  # noqa: E402,F401  (fixtures of several modules: computed once per test run)
 
 
 def alder(*args, env=None, cwd=ROOT):
@@ -24,68 +21,38 @@ def alder(*args, env=None, cwd=ROOT):
     e["OMP_NUM_THREADS"] = "1"
     p = subprocess.run([sys.executable, "-m", "alder", *args], cwd=cwd, env=e, text=True,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if args[:1] == ("grade",) and "== grading lab" in p.stdout:
+        # the write recorder does not see into this subprocess: declare the
+        # folder a grade builds in (alder.grade: build/grade/<lab>)
+        ciplugin.declare_tool_folder(os.path.join(ROOT, "build", "grade", args[args.index("--lab") + 1]))
     return p.returncode, p.stdout
 
 
-def once(key, fn):
-    """fn() run once per test run (env ALDER_RUN_ID, set by the controller in
-    pytest_configure) across xdist workers: the first caller runs it under a
-    file lock and pickles the result under build/ci/<run id>/; every caller
-    gets its own unpickled copy.  A failure is kept too: the later callers
-    fail with its message instead of running fn again."""
-    d = os.path.join(ROOT, "build", "ci", os.environ["ALDER_RUN_ID"])
-    os.makedirs(d, exist_ok=True)
-    path = os.path.join(d, re.sub(r"[^\w.-]", "_", key) + ".pkl")
-    with open(path + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not os.path.isfile(path):
-            try:
-                res = ("ok", fn())
-            except BaseException as e:
-                res = ("failed", f"{type(e).__name__}: {e}")
-                raise
-            finally:
-                with open(path + ".tmp", "wb") as f:
-                    pickle.dump(res, f)
-                os.replace(path + ".tmp", path)
-        with open(path, "rb") as f:
-            kind, value = pickle.load(f)
-    if kind != "ok":
-        raise RuntimeError(f"once({key!r}) failed earlier in this run: {value}")
-    return value
+def built(name, pex=True):
+    """Cell(name) with its GDS (and, with pex, its R+C netlist) built from
+    its reference script into build/<name>: once per test run, whichever
+    worker asks first (every module that needs a cell's build comes here)."""
+    kit()
+    from alder.cell import Cell
 
+    def gds():
+        from alder.steps import step_gds
+        return step_gds(None, Cell(name))
 
-def pytest_configure(config):
-    """The controller (or a run without xdist) names this test run."""
-    if not hasattr(config, "workerinput"):
-        os.environ["ALDER_RUN_ID"] = f"{time.strftime('%Y%m%d-%H%M%S')}-{os.getpid()}"
-
-
-def pytest_unconfigure(config):
-    if not hasattr(config, "workerinput"):
-        shutil.rmtree(os.path.join(ROOT, "build", "ci", os.environ.get("ALDER_RUN_ID", "-")), ignore_errors=True)
+    def rc():
+        from alder import extract
+        c = Cell(name)
+        return extract.pex_netlist(c.gds, c.name, c.sub("pex"))
+    once(f"gds-{name}", gds, cells=name, kind="sign-off")
+    if pex:
+        once(f"pex-{name}", rc, cells=name, kind="sign-off")
+    return Cell(name)
 
 
 def cells():
     """Every cell of the library: each folder under cells/ (a new cell joins by being there)."""
     d = os.path.join(ROOT, "cells")
     return sorted(n for n in os.listdir(d) if os.path.isdir(os.path.join(d, n)))
-
-
-def built(name):
-    """The cell built from its reference script into build/<cell> (GDS, R+C
-    netlist), once per test run."""
-    from alder.cell import Cell
-
-    def build():
-        kit()
-        from alder import extract
-        from alder.steps import step_gds
-        c = Cell(name)
-        step_gds(None, c)
-        return extract.pex_netlist(c.gds, c.name, c.sub("pex"))
-    once(f"built-{name}", build)
-    return Cell(name)
 
 
 def fresh_figs(name):
@@ -100,7 +67,7 @@ def fresh_figs(name):
         figs = liberty.characterise_many(built(name))
         assert all(f["source"] == "parasitic netlist" for f in figs.values()), [f["source"] for f in figs.values()]
         return figs
-    return once(f"fresh-{name}", run)
+    return once(f"fresh-{name}", run, cells=name, kind="characterisation")
 
 
 @pytest.fixture(scope="session")
@@ -124,11 +91,35 @@ def maj3_figs(maj3):
     return fresh_figs("al_maj3_1")
 
 
-ORDER = ["test_block", "test_maj3", "test_liberty", "test_xcheck", "test_grade", "test_damage"]
+# The modules costliest (longest on one worker) first: under pytest-xdist
+# loadscope hands modules out in this order, so the long ones start at once
+# and the short ones fill the workers in the end (longest processing time
+# first); the rest in file order.  From the cost records of a whole run
+# (build/ci/cost; per scope, its wall from first start to last end), run of
+# 17 Dec (make test TEST_JOBS=4 on 4 slots): test_xcheck_seq with
+# test_xcheck_quoted 1760 s, test_block 1099, test_seqlib 1044, test_grade 946,
+# test_strike 547, test_xcheck 457, test_damage_flop 341, test_seqlib_bb 259,
+# test_liberty 154, test_dh_infra 100, test_damage 81, test_seqsim 69,
+# test_sim 42, test_seqsim_bb 37, test_badinput 26, test_maj3 26, others < 10;
+# since split by flop (tests/ciplugin.py SPLIT_BY_CELL) and with fair slots,
+# in a run of those five modules alone: test_xcheck_seq[al_dfbbp2h_1] 716 s,
+# [al_dfrbp2h_1] 566, test_grade 337, test_block 183, test_strike 70.
+ORDER = ["test_xcheck_seq", "test_xcheck_quoted", "test_block", "test_seqlib", "test_grade", "test_strike",
+         "test_xcheck", "test_damage_flop", "test_seqlib_bb", "test_liberty", "test_dh_infra", "test_damage",
+         "test_seqsim", "test_sim", "test_seqsim_bb", "test_badinput", "test_maj3"]
+
+
+def pytest_configure(config):
+    ciplugin.configure(config)
+
+
+@pytest.hookimpl(optionalhook=True)
+def pytest_xdist_make_scheduler(config, log):
+    return ciplugin.make_scheduler(config, log)
 
 
 def pytest_collection_modifyitems(session, config, items):
-    """The routed block and the central cell first; then the rest."""
+    """The modules in ORDER first, in its order; then the rest."""
     def key(item):
         mod = item.module.__name__.rsplit(".", 1)[-1]
         return ORDER.index(mod) if mod in ORDER else len(ORDER)

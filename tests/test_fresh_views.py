@@ -94,7 +94,7 @@ def test_once_runs_its_function_once_across_processes(tmp_path):
         raise ValueError("deliberate")
     with pytest.raises(ValueError, match="deliberate"):
         once(f"selftest-bad-{tmp_path.name}", bad)
-    with pytest.raises(RuntimeError, match="failed earlier in this run: ValueError: deliberate"):
+    with pytest.raises(RuntimeError, match="failed in another worker of this run:\nValueError: deliberate"):
         once(f"selftest-bad-{tmp_path.name}", bad)
     assert calls == [1]
 

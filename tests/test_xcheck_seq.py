@@ -49,7 +49,7 @@ def subject(cell):
     the development copy build/<cell>/xcheck/lib; the netlist is
     XCHECK_NETLIST, else the development netlist the Liberty's header names
     (alder.char writes "from the development netlist <path>" while the cell
-    has no layout), else the cell's R+C netlist (built if missing)."""
+    has no layout), else the cell's R+C netlist (built once per test run)."""
     name = cell.name
     mine = os.environ.get("XCHECK_CELL", name) == name
     lib = os.environ.get("XCHECK_LIB") if mine else None
@@ -65,12 +65,9 @@ def subject(cell):
         m = re.search(r"from the development netlist (\S+)", head[:head.find("library (")])
         net = os.path.join(ROOT, m.group(1)) if m else None
     if not net:
+        from conftest import built
+        built(name)                               # once per test run, whichever worker asks first
         net = os.path.join(cell.build, "pex", name + ".pex.spice")
-        if not os.path.isfile(net):
-            from alder import extract
-            from alder.steps import step_gds
-            step_gds(None, cell)
-            extract.pex_netlist(cell.gds, cell.name, cell.sub("pex"))
     return lib, net
 
 
@@ -81,24 +78,18 @@ def flop(request):
     return c, views, net
 
 
-@pytest.fixture(scope="session")
-def both_clean():
-    """{flop: (subject, xcheck.run of it)}: the flops' clean cross-checks
-    run side by side (one thread each, each on its own pool), so that one
-    flop's last decks overlap the other's; every later run of the same
-    decks in this session is a cache hit."""
-    import concurrent.futures as cf
-    subs = {n: subject(Cell(n)) for n in NAMES}
-    with cf.ThreadPoolExecutor(len(NAMES)) as ex:
-        futs = {n: ex.submit(xcheck.run, Cell(n), subs[n][0], netlist=subs[n][1]) for n in NAMES}
-        return {n: (subs[n], f.result()) for n, f in futs.items()}
-
-
 @pytest.fixture(scope="module")
-def clean(flop, both_clean):
+def clean(flop):
+    """The flop's clean cross-check, once per test run (conftest.once: it
+    writes build/<flop>/xcheck); every later run of the same decks in this
+    worker is a cache hit.  tests/ciplugin.py makes each flop's tests of this
+    module and of test_xcheck_quoted (which shares the run and the deck
+    cache) one scope, on one worker: the two flops run on two workers at once."""
+    import hashlib
+    from conftest import once
     c, views, net = flop
-    sub, res = both_clean[c.name]
-    return res if sub == (views, net) else xcheck.run(c, views, netlist=net)
+    key = f"xcheck-clean-{c.name}-{hashlib.sha1(f'{views} {net}'.encode()).hexdigest()[:8]}"
+    return once(key, lambda: xcheck.run(c, views, netlist=net), cells=c.name, kind="cross-check")
 
 
 def lib_path(views, corner, name):
