@@ -24,7 +24,7 @@ from alder import liberty
 from alder.cell import Cell
 from alder.char.check import check_fresh, cut_short
 from alder.char.deck import CORNERS
-from conftest import cells, fresh_figs, once
+from conftest import built, cells, fresh_figs, once
 from libedit import edit_file, point, set_values, timing_span
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
@@ -45,14 +45,24 @@ def fresh():
     return get
 
 
-def committed(name, views=None):
-    c = Cell(name)
-    return c, {k: liberty.committed(c, k, views) for k in CORNERS}
+def committed(name, views=None, build=None):
+    c = Cell(name, build=build)
+    return c, {k: liberty.committed(c, k, views or c.views) for k in CORNERS}
+
+
+def own_build(name, tmp_path):
+    """A build folder of this test's own, holding a copy of the run's R+C
+    netlist of the cell: the checks' tools (OpenSTA, iverilog, an off-grid
+    simulation) work there, never in build/<cell> beside another module's."""
+    src = built(name).build
+    d = str(tmp_path / "build")
+    shutil.copytree(os.path.join(src, "pex"), os.path.join(d, "pex"))
+    return d
 
 
 def copy(name, tmp_path, corners=tuple(CORNERS)):
     """Copies of the cell's committed Liberty files in tmp_path/views."""
-    c, paths = committed(name)
+    c, paths = committed(name, build=own_build(name, tmp_path))
     d = str(tmp_path / "views")
     os.makedirs(d)
     for k in corners:
@@ -115,11 +125,11 @@ def test_committed_liberty_is_fresh(fresh, name, corner):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_committed_liberty_passes_its_check(fresh, name):
+def test_committed_liberty_passes_its_check(fresh, name, tmp_path):
     """liberty.check on the committed files with this run's figures handed
     in: fresh, OpenSTA clean, and a flop's model consistency and STA paths
     (a combinational cell: its off-grid point)."""
-    ok, why = liberty.check(Cell(name), figs=fresh(name))
+    ok, why = liberty.check(Cell(name, build=own_build(name, tmp_path)), figs=fresh(name))
     assert ok, why
 
 
