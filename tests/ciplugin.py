@@ -135,6 +135,9 @@ def _cpu():
 
 
 # ---------------------------------------------------------------- the write recorder
+MODELS = os.path.join(BUILD, "models")
+
+
 def _path(p):
     if isinstance(p, int) or p is None:
         return None
@@ -142,6 +145,8 @@ def _path(p):
         p = os.path.abspath(os.fsdecode(p))
     except TypeError:
         return None
+    if p.startswith(MODELS + os.sep):       # alder.models: a file named by its content, written whole
+        return None                          # and renamed into place: two writers leave the same bytes
     return p if p.startswith(BUILD + os.sep) and not p.startswith(CI + os.sep) and p != CI else None
 
 

@@ -195,3 +195,13 @@ def test_once_of_one_scope_alone_never_conflicts_with_it():
     assert costs.conflicts({"once:clean-f": once, "tests/test_a.py[f]": mine}) == []
     shared = dict(once, users={"tests/test_a.py[f]", "tests/test_b.py"})
     assert costs.conflicts({"once:clean-f": shared, "tests/test_a.py[f]": mine})
+
+
+def test_model_subset_files_are_no_write_conflict():
+    """alder.models writes a file named by its content whole and renames it
+    into place (two writers leave the same bytes): the write recorder leaves
+    build/models out; any other build/ path it keeps."""
+    import ciplugin
+    assert ciplugin._path(os.path.join(ciplugin.BUILD, "models", "tt-0123.lib.spice")) is None
+    kept = os.path.join(ciplugin.BUILD, "al_maj3_1", "lib", "logic", "tt_tb.v")
+    assert ciplugin._path(kept) == kept
