@@ -170,7 +170,17 @@ fixtures are computed once as before; modules start costliest first
 - records per test phase its CPU (RUSAGE_SELF + RUSAGE_CHILDREN) in
   `build/ci/cost/<worker>.jsonl`, and the build/ files each scope writes;
   two scopes (or once() computations) that write the same file, or into a
-  folder the other runs a tool in, FAIL the run (they could run at once).
+  folder the other runs a tool in, FAIL the run (they could run at once);
+  `build/models` is left out (alder.models writes each subset whole, named
+  by its content, and renames it into place).
+
+Every committed Liberty file is rebuilt from the layout in every run: each
+cell under `cells/` is built (GDS, R+C netlist) and characterised once per
+run at tt and ss (`conftest.fresh_figs`, shared by every test that needs
+fresh figures), and `tests/test_fresh_views.py` holds each committed
+`views/<cell>/<cell>__<corner>.lib` against it at 1% (a figure 1.2% off
+either way fails, 0.8% passes; one corner or one port off alone fails; a
+file cut short or missing fails).
 
 `.ci/run`: checks the EDA tools it cannot install (`.ci/tools`: a missing
 one stops it, named), installs what it uses (apt: make, util-linux;
