@@ -199,13 +199,18 @@ def _main_nodes(rports, rother, rcaps, nets, path):
 
 def merge(rc_path, plain_path, top, out):
     """Write out: the R+C netlist's ports, devices and resistors, with the
-    plain extraction's capacitors (zero ones dropped), each on its nets' main nodes."""
+    plain extraction's capacitors (zero ones dropped), each on its nets' main
+    nodes, in the order of their node names."""
     rports, rother, rcaps = read_netlist(rc_path, top)
     pports, pother, pcaps = read_netlist(plain_path, top)
     if rports != pports:
         raise AlderError(f"{rc_path}: ports {rports} differ from {plain_path}: {pports}")
     node = _main_nodes(rports, rother, rcaps, _nets(pcaps, pother), rc_path)
-    caps = [(node[a.rstrip("#")], node[b.rstrip("#")], v) for a, b, v, _ in pcaps if v]
+    # sorted: Magic writes the plain extraction's capacitors in an order that
+    # changes from run to run, and the element order sets the solver's pivot
+    # order (a hold search's boundary point flipped one grid step between two
+    # extractions of al_dfbbp2h_1 that differed only in that order)
+    caps = sorted((node[a.rstrip("#")], node[b.rstrip("#")], v) for a, b, v, _ in pcaps if v)
     with open(out, "w") as f:
         f.write(f"* {top}: devices and resistors from {rc_path}\n* capacitors from {plain_path}\n\n")
         f.write(f".subckt {top} {' '.join(rports)}\n")

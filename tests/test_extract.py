@@ -96,3 +96,25 @@ def test_bad_capacitor_names_file_and_line(maj3, tmp_path):
         with pytest.raises(AlderError) as e:
             extract.check_net_caps(str(p), plain, maj3.name)
         assert f"{p}:{n + 1}:" in str(e.value) and fault in str(e.value), str(e.value)
+
+
+def test_merged_capacitors_in_a_fixed_order(tmp_path):
+    """The merged R+C netlist is the same whatever order the plain
+    extraction lists its capacitors in (Magic's order changes from run to
+    run; the element order sets the solver's pivots): the fixed case's
+    plain netlist with its capacitor lines reversed merges to the same text."""
+    plain, rc = (os.path.join(CASES, f"netcaps_{k}.spice") for k in ("plain", "rc"))
+    lines = open(plain).read().splitlines(keepends=True)
+    caps = [n for n, l in enumerate(lines) if l[:1] in "cC"]
+    assert len(caps) >= 3
+    rev = list(lines)
+    for n, m in zip(caps, reversed(caps)):
+        rev[n] = lines[m]
+    shuffled = tmp_path / "plain_reversed.spice"
+    shuffled.write_text("".join(rev))
+    a = extract.merge(rc, plain, "netcaps", str(tmp_path / "a.spice"))
+    b = extract.merge(rc, str(shuffled), "netcaps", str(tmp_path / "b.spice"))
+    body = lambda p: [l for l in open(p) if not l.startswith("*")]
+    assert body(a) == body(b)
+    got = [tuple(l.split()[1:4]) for l in body(a) if l.startswith("C")]
+    assert got == sorted(got) and len(got) >= 3
