@@ -85,7 +85,7 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             when : "!RESET_B&CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0250454400;
+            value : 0.0250456000;
             when : "!RESET_B&CLK&D&!Q&Q_N";
         }
         leakage_power () {
@@ -101,7 +101,7 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             when : "RESET_B&!CLK&D&Q&!Q_N";
         }
         leakage_power () {
-            value : 0.0328635200;
+            value : 0.0328633600;
             when : "RESET_B&!CLK&D&!Q&Q_N";
         }
         leakage_power () {
@@ -148,24 +148,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018157844;
+            capacitance : 0.0018161031;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018153562;
+            fall_capacitance : 0.0018159312;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0165670400, 0.0164868800, 0.0163414400, 0.0161475680, 0.0159731680, 0.0160491600, 0.0168991200");
+                    values("0.0165663200, 0.0164870400, 0.0163411200, 0.0161489280, 0.0159734080, 0.0160491840, 0.0168991200");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0126990960, 0.0126502000, 0.0125310080, 0.0122758880, 0.0120545520, 0.0121470880, 0.0131249280");
+                    values("0.0126993200, 0.0126503840, 0.0125308480, 0.0122756880, 0.0120548720, 0.0121466480, 0.0131249680");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018162125;
+            rise_capacitance : 0.0018162750;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
@@ -182,24 +182,24 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             }
         }
         pin ("D") {
-            capacitance : 0.0015323156;
+            capacitance : 0.0015322469;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015254438;
+            fall_capacitance : 0.0015253563;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0079720140, 0.0079412620, 0.0078984576, 0.0078558132, 0.0078285908, 0.0078286080, 0.0079544640");
+                    values("0.0079719488, 0.0079414604, 0.0078984240, 0.0078557744, 0.0078284512, 0.0078281400, 0.0079545760");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0051857148, 0.0051670832, 0.0051455384, 0.0051068216, 0.0050421936, 0.0050081392, 0.0051288400");
+                    values("0.0051863140, 0.0051669104, 0.0051456632, 0.0051064704, 0.0050422276, 0.0050079764, 0.0051288880");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015391875;
+            rise_capacitance : 0.0015391375;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
@@ -246,38 +246,38 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0186887440, 0.0175110736, 0.0138878224, 0.0027790160, -0.0308844080, -0.1315669360, -0.4317459760", \
-                        "0.0186885200, 0.0175060496, 0.0138845584, 0.0027728720, -0.0309001520, -0.1315801200, -0.4317602800", \
-                        "0.0186957120, 0.0175105216, 0.0138807104, 0.0027722240, -0.0309033600, -0.1315862080, -0.4317638080", \
-                        "0.0187210720, 0.0175242016, 0.0138921504, 0.0027820640, -0.0308938400, -0.1315723680, -0.4317509280", \
-                        "0.0188179280, 0.0176111376, 0.0139754064, 0.0028632400, -0.0308117040, -0.1314931120, -0.4316743920", \
-                        "0.0189191520, 0.0177139616, 0.0140705504, 0.0029555040, -0.0307327200, -0.1314018080, -0.4315827680", \
-                        "0.0190539520, 0.0178444416, 0.0142032704, 0.0030829440, -0.0305902400, -0.1312698880, -0.4314556480");
+                    values("0.0186886800, 0.0175110096, 0.0138877584, 0.0027789520, -0.0308846320, -0.1315671600, -0.4317462000", \
+                        "0.0186883360, 0.0175058656, 0.0138843744, 0.0027726880, -0.0309001760, -0.1315801440, -0.4317604640", \
+                        "0.0186958720, 0.0175106816, 0.0138808704, 0.0027723840, -0.0309030400, -0.1315858880, -0.4317634880", \
+                        "0.0187212720, 0.0175244016, 0.0138923504, 0.0027822640, -0.0308936400, -0.1315721680, -0.4317507280", \
+                        "0.0188176080, 0.0176108176, 0.0139752464, 0.0028629200, -0.0308120240, -0.1314934320, -0.4316745520", \
+                        "0.0189197520, 0.0177107216, 0.0140709904, 0.0029559440, -0.0307322800, -0.1314013680, -0.4315823280", \
+                        "0.0190540720, 0.0178444016, 0.0142032304, 0.0030829040, -0.0305902800, -0.1312697680, -0.4314556880");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0221597840, 0.0234729936, 0.0273652624, 0.0388476560, 0.0727955920, 0.1741495440, 0.4764756240", \
-                        "0.0221589200, 0.0234742096, 0.0273637584, 0.0388456720, 0.0727939280, 0.1741360400, 0.4764637200", \
-                        "0.0221608320, 0.0234766016, 0.0273634304, 0.0388475840, 0.0727865600, 0.1741272320, 0.4764533120", \
-                        "0.0221037920, 0.0234128416, 0.0272974304, 0.0387772640, 0.0727093600, 0.1740607520, 0.4763916320", \
-                        "0.0220211280, 0.0233316176, 0.0272040464, 0.0386738000, 0.0726130960, 0.1739572880, 0.4762865680", \
-                        "0.0219146720, 0.0232160416, 0.0270905504, 0.0385423840, 0.0724684000, 0.1738055520, 0.4761300320", \
-                        "0.0217795520, 0.0230778816, 0.0269421504, 0.0383835840, 0.0723163200, 0.1736389120, 0.4759393920");
+                    values("0.0221595600, 0.0234727696, 0.0273650384, 0.0388474320, 0.0727953680, 0.1741493200, 0.4764754000", \
+                        "0.0221587360, 0.0234740256, 0.0273635744, 0.0388454880, 0.0727937440, 0.1741358560, 0.4764635360", \
+                        "0.0221609920, 0.0234767616, 0.0273635904, 0.0388477440, 0.0727867200, 0.1741273920, 0.4764534720", \
+                        "0.0221039920, 0.0234130416, 0.0272976304, 0.0387774640, 0.0727095600, 0.1740609520, 0.4763918320", \
+                        "0.0220208080, 0.0233312976, 0.0272037264, 0.0386734800, 0.0726127760, 0.1739569680, 0.4762862480", \
+                        "0.0219151120, 0.0232164816, 0.0270909904, 0.0385428240, 0.0724688400, 0.1738059920, 0.4761304720", \
+                        "0.0217795120, 0.0230778416, 0.0269421104, 0.0383835440, 0.0723162800, 0.1736388720, 0.4759393520");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0271896360, 0.0259788856, 0.0223329144, 0.0112522680, -0.0223357560, -0.1228631240, -0.4229491240", \
-                        "0.0270990040, 0.0258891336, 0.0222432424, 0.0111641160, -0.0224114680, -0.1229396360, -0.4230268760", \
-                        "0.0269650720, 0.0257539216, 0.0221061904, 0.0110296640, -0.0225377600, -0.1230693680, -0.4231590480", \
-                        "0.0268394040, 0.0256230936, 0.0219658824, 0.0108836760, -0.0226612680, -0.1231912760, -0.4232838360", \
-                        "0.0266982400, 0.0254669296, 0.0217876384, 0.0106944720, -0.0228007120, -0.1232842800, -0.4233649600", \
-                        "0.0265068640, 0.0252507536, 0.0215273824, 0.0104000160, -0.0230700080, -0.1234732960, -0.4235053360", \
-                        "0.0271423840, 0.0258511536, 0.0220553024, 0.0108231760, -0.0227305680, -0.1231120960, -0.4230734960");
+                    values("0.0271904520, 0.0259797016, 0.0223337304, 0.0112531240, -0.0223349400, -0.1228623080, -0.4229483080", \
+                        "0.0270994680, 0.0258895976, 0.0222437064, 0.0111645800, -0.0224110040, -0.1229391720, -0.4230264120", \
+                        "0.0269652480, 0.0257540976, 0.0221063664, 0.0110298400, -0.0225375840, -0.1230691920, -0.4231588720", \
+                        "0.0268395840, 0.0256232736, 0.0219660624, 0.0108838560, -0.0226610880, -0.1231910960, -0.4232836560", \
+                        "0.0266978920, 0.0254665016, 0.0217872504, 0.0106940440, -0.0228011400, -0.1232847080, -0.4233653880", \
+                        "0.0265068480, 0.0252507376, 0.0215273664, 0.0104000000, -0.0230699440, -0.1234733120, -0.4235053920", \
+                        "0.0271419720, 0.0258507416, 0.0220548904, 0.0108227640, -0.0227309800, -0.1231125080, -0.4230739080");
                 }
                 related_pin : "RESET_B";
                 rise_power ("scalar") {
@@ -295,11 +295,11 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
                     values("0.6446490000, 0.6555580000, 0.6828340000, 0.7455240000, 0.8918540000, 1.2842400000, 2.4427000000", \
                         "0.6521300000, 0.6630150000, 0.6903260000, 0.7529210000, 0.8992660000, 1.2916800000, 2.4501300000", \
-                        "0.6737480000, 0.6846430000, 0.7118960000, 0.7746080000, 0.9209250000, 1.3133200000, 2.4717800000", \
-                        "0.7352590000, 0.7461450000, 0.7734180000, 0.8361250000, 0.9825020000, 1.3748800000, 2.5333400000", \
+                        "0.6737480000, 0.6846440000, 0.7118960000, 0.7746080000, 0.9209240000, 1.3133200000, 2.4717800000", \
+                        "0.7352600000, 0.7461450000, 0.7734180000, 0.8361250000, 0.9825020000, 1.3748800000, 2.5333400000", \
                         "0.8713480000, 0.8822710000, 0.9095140000, 0.9722070000, 1.1184700000, 1.5108500000, 2.6693000000", \
                         "1.1005000000, 1.1114000000, 1.1386800000, 1.2013900000, 1.3477400000, 1.7401300000, 2.8985900000", \
-                        "1.4369500000, 1.4478700000, 1.4751600000, 1.5378900000, 1.6842900000, 2.0767000000, 3.2351500000");
+                        "1.4369500000, 1.4478700000, 1.4751600000, 1.5378800000, 1.6842900000, 2.0767000000, 3.2351500000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
@@ -315,12 +315,12 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0756153000, 0.0826098000, 0.1022030000, 0.1583920000, 0.3224280000, 0.8350870000, 2.4067800000", \
-                        "0.0755863000, 0.0826231000, 0.1022080000, 0.1584410000, 0.3224140000, 0.8350870000, 2.4069100000", \
-                        "0.0755983000, 0.0826184000, 0.1022090000, 0.1583930000, 0.3224250000, 0.8350930000, 2.4069400000", \
-                        "0.0755878000, 0.0826234000, 0.1022100000, 0.1584020000, 0.3223870000, 0.8350840000, 2.4068100000", \
-                        "0.0756045000, 0.0825782000, 0.1022400000, 0.1583980000, 0.3223970000, 0.8350930000, 2.4069100000", \
-                        "0.0756467000, 0.0826890000, 0.1022480000, 0.1583970000, 0.3223070000, 0.8350620000, 2.4068500000", \
+                    values("0.0756149000, 0.0826099000, 0.1022030000, 0.1583920000, 0.3224280000, 0.8350870000, 2.4067800000", \
+                        "0.0755864000, 0.0826232000, 0.1022080000, 0.1584370000, 0.3224140000, 0.8350870000, 2.4069100000", \
+                        "0.0755982000, 0.0826185000, 0.1022090000, 0.1583940000, 0.3224250000, 0.8350930000, 2.4069200000", \
+                        "0.0755886000, 0.0826246000, 0.1022100000, 0.1584020000, 0.3223870000, 0.8350840000, 2.4068100000", \
+                        "0.0756045000, 0.0825785000, 0.1022400000, 0.1583980000, 0.3223970000, 0.8350930000, 2.4069100000", \
+                        "0.0756469000, 0.0826460000, 0.1022480000, 0.1583970000, 0.3223070000, 0.8350620000, 2.4068500000", \
                         "0.0757107000, 0.0827259000, 0.1022910000, 0.1584070000, 0.3224290000, 0.8350640000, 2.4069700000");
                 }
                 related_pin : "CLK";
@@ -346,20 +346,20 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                         "0.3409730000, 0.3524870000, 0.3816390000, 0.4498380000, 0.6037630000, 0.9987260000, 2.1558900000", \
                         "0.3645290000, 0.3760390000, 0.4052220000, 0.4733670000, 0.6273010000, 1.0223400000, 2.1794900000", \
                         "0.4364530000, 0.4479260000, 0.4770140000, 0.5451350000, 0.6992110000, 1.0941400000, 2.2513000000", \
-                        "0.6451600000, 0.6565450000, 0.6854930000, 0.7535990000, 0.9075390000, 1.3018100000, 2.4591800000", \
+                        "0.6451600000, 0.6565450000, 0.6854940000, 0.7535990000, 0.9075390000, 1.3018100000, 2.4591800000", \
                         "1.1595700000, 1.1735500000, 1.2080300000, 1.2847500000, 1.4443400000, 1.8355800000, 2.9931400000", \
                         "2.1691300000, 2.1910400000, 2.2444300000, 2.3490500000, 2.5208100000, 2.9089000000, 4.0658900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014921800, 0.0044532200, 0.0132901000, 0.0396624000, 0.1183670000, 0.3532510000");
-                    values("0.0804465000, 0.0881322000, 0.1100650000, 0.1716500000, 0.3392240000, 0.8458570000, 2.4041800000", \
-                        "0.0805411000, 0.0881411000, 0.1101150000, 0.1716470000, 0.3392270000, 0.8458360000, 2.4041800000", \
+                    values("0.0804465000, 0.0881322000, 0.1100660000, 0.1716510000, 0.3392240000, 0.8458570000, 2.4041800000", \
+                        "0.0805411000, 0.0881412000, 0.1101150000, 0.1716460000, 0.3392270000, 0.8458360000, 2.4041800000", \
                         "0.0805254000, 0.0881913000, 0.1101050000, 0.1716100000, 0.3392200000, 0.8458340000, 2.4041700000", \
-                        "0.0805317000, 0.0882161000, 0.1101310000, 0.1714440000, 0.3394140000, 0.8452250000, 2.4042700000", \
-                        "0.0805765000, 0.0883171000, 0.1102750000, 0.1716640000, 0.3394500000, 0.8414840000, 2.4042300000", \
+                        "0.0805317000, 0.0882161000, 0.1101310000, 0.1714450000, 0.3394140000, 0.8452250000, 2.4042700000", \
+                        "0.0805755000, 0.0883168000, 0.1102750000, 0.1716650000, 0.3394500000, 0.8414840000, 2.4042300000", \
                         "0.1085920000, 0.1156870000, 0.1359630000, 0.1923770000, 0.3431990000, 0.8327090000, 2.4042600000", \
-                        "0.1937130000, 0.2049650000, 0.2235740000, 0.2697770000, 0.3717030000, 0.8339690000, 2.4051000000");
+                        "0.1937130000, 0.2049650000, 0.2235740000, 0.2697770000, 0.3717030000, 0.8339690000, 2.4051300000");
                 }
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
@@ -373,25 +373,25 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0209367440, 0.0197700688, 0.0160891984, 0.0046968400, -0.0296698480, -0.1329270960, -0.4426605360", \
-                        "0.0209336400, 0.0197720848, 0.0160894544, 0.0046966160, -0.0296804720, -0.1329377200, -0.4426713200", \
-                        "0.0209352320, 0.0197765568, 0.0160896064, 0.0046978880, -0.0296862400, -0.1329462080, -0.4426820480", \
-                        "0.0208807520, 0.0197126368, 0.0160258464, 0.0046296480, -0.0297535200, -0.1330090080, -0.4427424480", \
-                        "0.0207966480, 0.0196272528, 0.0159358224, 0.0045314640, -0.0298518640, -0.1331087920, -0.4428428720", \
-                        "0.0206930720, 0.0195179168, 0.0158213664, 0.0044050080, -0.0299952800, -0.1332594080, -0.4429965280", \
-                        "0.0205579520, 0.0193823168, 0.0156814464, 0.0042582080, -0.0301632000, -0.1334471680, -0.4431922880");
+                    values("0.0209365200, 0.0197698448, 0.0160889744, 0.0046966160, -0.0296700720, -0.1329273200, -0.4426607600", \
+                        "0.0209334560, 0.0197719008, 0.0160892704, 0.0046964320, -0.0296806560, -0.1329379040, -0.4426715040", \
+                        "0.0209353920, 0.0197767168, 0.0160897664, 0.0046980480, -0.0296860800, -0.1329460480, -0.4426818880", \
+                        "0.0208809520, 0.0197128368, 0.0160260464, 0.0046298480, -0.0297533200, -0.1330088080, -0.4427422480", \
+                        "0.0207963280, 0.0196269328, 0.0159355024, 0.0045311440, -0.0298521840, -0.1331091120, -0.4428431920", \
+                        "0.0206935120, 0.0195183568, 0.0158218064, 0.0044054480, -0.0299948400, -0.1332589680, -0.4429960880", \
+                        "0.0205579120, 0.0193822768, 0.0156814064, 0.0042581680, -0.0301632400, -0.1334472080, -0.4431923280");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0199738640, 0.0213412688, 0.0253005584, 0.0369296400, 0.0713669520, 0.1745905040, 0.4837629840", \
-                        "0.0199733200, 0.0213389648, 0.0252971344, 0.0369234960, 0.0713545680, 0.1745786000, 0.4837510800", \
-                        "0.0199819520, 0.0213407168, 0.0252940864, 0.0369252480, 0.0713537600, 0.1745793920, 0.4837550720", \
-                        "0.0200071520, 0.0213577568, 0.0253061664, 0.0369384480, 0.0713730400, 0.1746041120, 0.4837781920", \
-                        "0.0201022480, 0.0214442128, 0.0253820624, 0.0369863440, 0.0714716560, 0.1747182480, 0.4839019280", \
-                        "0.0202033120, 0.0215436768, 0.0254882464, 0.0370402080, 0.0715840800, 0.1749009120, 0.4841373920", \
-                        "0.0203393920, 0.0216775168, 0.0256107264, 0.0371646080, 0.0717137600, 0.1751214720, 0.4845819520");
+                    values("0.0199736400, 0.0213410448, 0.0253003344, 0.0369294160, 0.0713668880, 0.1745902800, 0.4837627600", \
+                        "0.0199731360, 0.0213387808, 0.0252971104, 0.0369234720, 0.0713543840, 0.1745784160, 0.4837508960", \
+                        "0.0199821120, 0.0213410368, 0.0252944064, 0.0369254080, 0.0713539200, 0.1745795520, 0.4837552320", \
+                        "0.0200073520, 0.0213579568, 0.0253063664, 0.0369386480, 0.0713734000, 0.1746043120, 0.4837783920", \
+                        "0.0201019280, 0.0214438928, 0.0253817424, 0.0369860240, 0.0714714960, 0.1747179280, 0.4839016080", \
+                        "0.0202039120, 0.0215439568, 0.0254886864, 0.0370408080, 0.0715845200, 0.1749013520, 0.4841378320", \
+                        "0.0203393520, 0.0216776368, 0.0256106864, 0.0371647280, 0.0717138800, 0.1751214320, 0.4845819120");
                 }
             }
             internal_power () {
@@ -402,13 +402,13 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0284849960, 0.0298375208, 0.0338014104, 0.0454464920, 0.0799005640, 0.1831735560, 0.4923744360", \
-                        "0.0283946440, 0.0297468488, 0.0337104984, 0.0453534200, 0.0798221320, 0.1830944440, 0.4922941240", \
-                        "0.0282604320, 0.0296121568, 0.0335727664, 0.0452162080, 0.0796917200, 0.1829633120, 0.4921685920", \
-                        "0.0281368440, 0.0294848088, 0.0334420584, 0.0450810600, 0.0795666920, 0.1828444040, 0.4920472840", \
-                        "0.0280028400, 0.0293432448, 0.0332892544, 0.0448994160, 0.0794156080, 0.1827105200, 0.4919206000", \
-                        "0.0278137040, 0.0291373488, 0.0330619184, 0.0446430800, 0.0792225120, 0.1825637040, 0.4918153840", \
-                        "0.0284648240, 0.0297820288, 0.0336783984, 0.0452574000, 0.0798706720, 0.1832981440, 0.4927154240");
+                    values("0.0284858120, 0.0298382968, 0.0338022264, 0.0454473080, 0.0799013800, 0.1831743720, 0.4923752520", \
+                        "0.0283951080, 0.0297473128, 0.0337109624, 0.0453538840, 0.0798225960, 0.1830949080, 0.4922945880", \
+                        "0.0282606080, 0.0296123328, 0.0335729424, 0.0452163840, 0.0796918960, 0.1829634880, 0.4921687680", \
+                        "0.0281370240, 0.0294849888, 0.0334422384, 0.0450812400, 0.0795668720, 0.1828445840, 0.4920474640", \
+                        "0.0280024120, 0.0293428168, 0.0332887864, 0.0448989880, 0.0794151800, 0.1827100920, 0.4919201720", \
+                        "0.0278136880, 0.0291373328, 0.0330619024, 0.0446430640, 0.0792224560, 0.1825636880, 0.4918153680", \
+                        "0.0284644120, 0.0297815768, 0.0336779864, 0.0452569880, 0.0798702600, 0.1832977320, 0.4927150120");
                 }
             }
             max_capacitance : 0.0575615296;
@@ -431,12 +431,12 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.7116000000, 0.7315390000, 0.7878130000, 0.9517560000, 1.4382500000, 2.8940000000, 7.2583200000", \
-                        "0.7190680000, 0.7389840000, 0.7953050000, 0.9591580000, 1.4456400000, 2.9014400000, 7.2657500000", \
-                        "0.7407140000, 0.7606260000, 0.8168740000, 0.9808400000, 1.4672900000, 2.9231900000, 7.2874200000", \
+                    values("0.7116010000, 0.7315390000, 0.7878130000, 0.9517560000, 1.4382500000, 2.8940000000, 7.2583200000", \
+                        "0.7190670000, 0.7389840000, 0.7953050000, 0.9591580000, 1.4456400000, 2.9014400000, 7.2657500000", \
+                        "0.7407140000, 0.7606260000, 0.8168750000, 0.9808400000, 1.4672900000, 2.9231900000, 7.2874200000", \
                         "0.8022310000, 0.8221160000, 0.8783980000, 1.0423600000, 1.5288100000, 2.9846400000, 7.3489500000", \
                         "0.9382880000, 0.9582260000, 1.0144900000, 1.1784300000, 1.6648300000, 3.1206900000, 7.4849000000", \
-                        "1.1674400000, 1.1873800000, 1.2437300000, 1.4076000000, 1.8940600000, 3.3498600000, 7.7141800000", \
+                        "1.1674500000, 1.1873600000, 1.2437300000, 1.4076000000, 1.8940600000, 3.3498600000, 7.7141800000", \
                         "1.5039400000, 1.5238400000, 1.5801800000, 1.7440800000, 2.2305600000, 3.6863300000, 8.0506200000");
                 }
                 fall_transition ("del_1_7_7") {
@@ -454,13 +454,13 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0456775000, 0.0695868000, 0.1443720000, 0.3732600000, 1.0613100000, 3.1241800000, 9.3093400000", \
-                        "0.0456495000, 0.0695671000, 0.1443640000, 0.3732570000, 1.0611200000, 3.1241900000, 9.3093400000", \
-                        "0.0456949000, 0.0695923000, 0.1443690000, 0.3732610000, 1.0612300000, 3.1245400000, 9.3093400000", \
-                        "0.0456737000, 0.0695413000, 0.1443760000, 0.3732640000, 1.0614400000, 3.1241900000, 9.3093400000", \
-                        "0.0456532000, 0.0694633000, 0.1443090000, 0.3732640000, 1.0611700000, 3.1245400000, 9.3093400000", \
-                        "0.0456793000, 0.0695978000, 0.1444080000, 0.3732360000, 1.0610800000, 3.1242700000, 9.3093400000", \
-                        "0.0458529000, 0.0695094000, 0.1443840000, 0.3732550000, 1.0613400000, 3.1243900000, 9.3093200000");
+                    values("0.0456805000, 0.0695874000, 0.1443720000, 0.3732600000, 1.0613100000, 3.1241800000, 9.3093400000", \
+                        "0.0456487000, 0.0695678000, 0.1443640000, 0.3732580000, 1.0611100000, 3.1241900000, 9.3093400000", \
+                        "0.0456964000, 0.0695928000, 0.1443680000, 0.3732600000, 1.0612200000, 3.1245400000, 9.3093400000", \
+                        "0.0456732000, 0.0695477000, 0.1443760000, 0.3732640000, 1.0614400000, 3.1241900000, 9.3093400000", \
+                        "0.0456527000, 0.0694605000, 0.1443090000, 0.3732640000, 1.0611700000, 3.1245400000, 9.3093400000", \
+                        "0.0456769000, 0.0694756000, 0.1444080000, 0.3732360000, 1.0610800000, 3.1242700000, 9.3093400000", \
+                        "0.0458528000, 0.0695094000, 0.1443840000, 0.3732550000, 1.0613400000, 3.1244000000, 9.3093200000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -473,19 +473,19 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                         "0.4112860000, 0.4315090000, 0.4882310000, 0.6529790000, 1.1389500000, 2.5930600000, 6.9523000000", \
                         "0.4348460000, 0.4551140000, 0.5118790000, 0.6765090000, 1.1626100000, 2.6166300000, 6.9759100000", \
                         "0.5067850000, 0.5270400000, 0.5837780000, 0.7483620000, 1.2345200000, 2.6886100000, 7.0478800000", \
-                        "0.7154910000, 0.7357400000, 0.7925020000, 0.9571380000, 1.4431400000, 2.8973900000, 7.2565800000", \
-                        "1.2375200000, 1.2580100000, 1.3149800000, 1.4801200000, 1.9663800000, 3.4207700000, 7.7801400000", \
+                        "0.7155070000, 0.7357400000, 0.7925010000, 0.9571380000, 1.4431400000, 2.8973900000, 7.2565800000", \
+                        "1.2375100000, 1.2580100000, 1.3149800000, 1.4801200000, 1.9663500000, 3.4207700000, 7.7801400000", \
                         "2.2713100000, 2.2949800000, 2.3538800000, 2.5192000000, 3.0058000000, 4.4606600000, 8.8200000000");
                 }
                 related_pin : "RESET_B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014990900, 0.0044945200, 0.0134753000, 0.0404014000, 0.1211300000, 0.3631690000");
-                    values("0.0469455000, 0.0709051000, 0.1457530000, 0.3739560000, 1.0608300000, 3.1211500000, 9.2992000000", \
-                        "0.0470787000, 0.0709819000, 0.1457530000, 0.3739260000, 1.0608200000, 3.1211500000, 9.2992000000", \
+                    values("0.0469455000, 0.0709047000, 0.1457530000, 0.3739560000, 1.0608300000, 3.1211500000, 9.2992000000", \
+                        "0.0470787000, 0.0709816000, 0.1457530000, 0.3739260000, 1.0608200000, 3.1211500000, 9.2992000000", \
                         "0.0468915000, 0.0709855000, 0.1457540000, 0.3739210000, 1.0608200000, 3.1211500000, 9.2992000000", \
-                        "0.0471258000, 0.0709774000, 0.1457280000, 0.3739260000, 1.0607000000, 3.1210000000, 9.2992200000", \
-                        "0.0469340000, 0.0709859000, 0.1457750000, 0.3739130000, 1.0607600000, 3.1211500000, 9.2992200000", \
+                        "0.0471260000, 0.0709773000, 0.1457280000, 0.3739260000, 1.0607000000, 3.1210000000, 9.2992200000", \
+                        "0.0468813000, 0.0709853000, 0.1457750000, 0.3739130000, 1.0607600000, 3.1211500000, 9.2992200000", \
                         "0.0495435000, 0.0726667000, 0.1466660000, 0.3745080000, 1.0604800000, 3.1211300000, 9.2992200000", \
                         "0.0610055000, 0.0818808000, 0.1509290000, 0.3761340000, 1.0614600000, 3.1212600000, 9.2992200000");
                 }
@@ -494,18 +494,18 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0028894656;
+            capacitance : 0.0028893844;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0028434312;
+            fall_capacitance : 0.0028432687;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0031412440, 0.0031299560, 0.0031266880, 0.0031259960, 0.0031302800, 0.0031406960, 0.0031558560");
+                    values("0.0031404280, 0.0031294920, 0.0031265120, 0.0031258160, 0.0031307080, 0.0031407120, 0.0031562680");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("-0.0031027280, -0.0031004240, -0.0030978600, -0.0030951440, -0.0030940640, -0.0030918920, -0.0030896320");
+                    values("-0.0030998760, -0.0031010000, -0.0030976760, -0.0030961240, -0.0030942040, -0.0030919440, -0.0030896320");
                 }
             }
             max_transition : 1.5000000000;

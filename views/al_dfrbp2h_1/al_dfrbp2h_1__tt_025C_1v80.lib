@@ -85,7 +85,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "!RESET_B&CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0121838940;
+            value : 0.0121839120;
             when : "!RESET_B&CLK&D&!Q&Q_N";
         }
         leakage_power () {
@@ -97,7 +97,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "RESET_B&!CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0179956620;
+            value : 0.0179956800;
             when : "RESET_B&!CLK&D&Q&!Q_N";
         }
         leakage_power () {
@@ -113,7 +113,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "RESET_B&CLK&!D&!Q&Q_N";
         }
         leakage_power () {
-            value : 0.0180437400;
+            value : 0.0180439200;
             when : "RESET_B&CLK&D&Q&!Q_N";
         }
         leakage_power () {
@@ -121,7 +121,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             when : "RESET_B&CLK&D&!Q&Q_N";
         }
         area : 2.5024000000;
-        cell_leakage_power : 0.0154031700;
+        cell_leakage_power : 0.0154031880;
         ff ("IQ","IQ_N") {
             clear : "!RESET_B";
             clocked_on : "CLK";
@@ -148,24 +148,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018595222;
+            capacitance : 0.0018595639;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018594278;
+            fall_capacitance : 0.0018594111;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0209709000, 0.0208371600, 0.0206514900, 0.0204581700, 0.0203147100, 0.0204197400, 0.0211275900");
+                    values("0.0209702700, 0.0208374300, 0.0206506800, 0.0204582600, 0.0203146200, 0.0204197400, 0.0211269600");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0158362380, 0.0157701690, 0.0156410370, 0.0154031580, 0.0151886520, 0.0152154360, 0.0158901930");
+                    values("0.0158353290, 0.0157699980, 0.0156408930, 0.0154031760, 0.0151872750, 0.0152160210, 0.0158901840");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018596167;
+            rise_capacitance : 0.0018597167;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -182,24 +182,24 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             }
         }
         pin ("D") {
-            capacitance : 0.0015809722;
+            capacitance : 0.0015810639;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015759778;
+            fall_capacitance : 0.0015761000;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0101288970, 0.0100825245, 0.0100215855, 0.0099604530, 0.0099115560, 0.0098859150, 0.0099997560");
+                    values("0.0101287080, 0.0100826595, 0.0100216530, 0.0099602100, 0.0099113535, 0.0098860005, 0.0099996480");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0064226610, 0.0063933615, 0.0063605790, 0.0063104940, 0.0062509050, 0.0062181315, 0.0063308115");
+                    values("0.0064226115, 0.0063931230, 0.0063604530, 0.0063104490, 0.0062504100, 0.0062184105, 0.0063306675");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015859667;
+            rise_capacitance : 0.0015860278;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -246,37 +246,37 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0236964420, 0.0224420112, 0.0191100294, 0.0101845908, -0.0137139660, -0.0768779640, -0.2428754580", \
-                        "0.0236883510, 0.0224319402, 0.0191019384, 0.0101777598, -0.0137216970, -0.0768934350, -0.2428909290", \
-                        "0.0236853630, 0.0224287722, 0.0190978704, 0.0101722518, -0.0137268450, -0.0769039830, -0.2429009370", \
-                        "0.0236982420, 0.0224420112, 0.0191107494, 0.0101872908, -0.0137119860, -0.0768930840, -0.2428914780", \
-                        "0.0237750480, 0.0225188172, 0.0191880954, 0.0102642768, -0.0136346400, -0.0768157380, -0.2428193520", \
-                        "0.0238811040, 0.0226275732, 0.0192941514, 0.0103701528, -0.0135271440, -0.0767012220, -0.2427154560", \
-                        "0.0240239070, 0.0227682162, 0.0194374944, 0.0105093558, -0.0133847010, -0.0765575190, -0.2425881330");
+                    values("0.0236973510, 0.0224429202, 0.0191109384, 0.0101854998, -0.0137130570, -0.0768770550, -0.2428745490", \
+                        "0.0236885220, 0.0224321112, 0.0191019294, 0.0101779308, -0.0137215260, -0.0768932640, -0.2428907580", \
+                        "0.0236855070, 0.0224289162, 0.0190980144, 0.0101723958, -0.0137267010, -0.0769038390, -0.2429007930", \
+                        "0.0236982240, 0.0224419932, 0.0191107314, 0.0101872728, -0.0137120040, -0.0768931020, -0.2428914960", \
+                        "0.0237764250, 0.0225201942, 0.0191894724, 0.0102656538, -0.0136332630, -0.0768143610, -0.2428179750", \
+                        "0.0238805190, 0.0226269882, 0.0192935664, 0.0103695678, -0.0135277290, -0.0767018070, -0.2427160410", \
+                        "0.0240239160, 0.0227682252, 0.0194375034, 0.0105093648, -0.0133846920, -0.0765575100, -0.2425881240");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0277390620, 0.0290946312, 0.0326544894, 0.0419868108, 0.0663413940, 0.1302377760, 0.2984779620", \
-                        "0.0277369110, 0.0290914002, 0.0326496384, 0.0419830398, 0.0663334830, 0.1302246450, 0.2984648310", \
-                        "0.0277326630, 0.0290914722, 0.0326531304, 0.0419832918, 0.0663362550, 0.1302187770, 0.2984571630", \
-                        "0.0276848820, 0.0290409912, 0.0326040894, 0.0419317308, 0.0662839740, 0.1301632560, 0.2984016420", \
-                        "0.0276146280, 0.0289709172, 0.0325282554, 0.0418519368, 0.0662092200, 0.1300861620, 0.2983209480", \
-                        "0.0275450040, 0.0289002132, 0.0324573714, 0.0417700728, 0.0661246560, 0.1300035780, 0.2982347640", \
-                        "0.0274624470, 0.0288115362, 0.0323692344, 0.0416745558, 0.0660228390, 0.1298742210, 0.2981216070");
+                    values("0.0277399710, 0.0290955402, 0.0326553984, 0.0419877198, 0.0663423030, 0.1302386850, 0.2984788710", \
+                        "0.0277370820, 0.0290915712, 0.0326498094, 0.0419832108, 0.0663336540, 0.1302248160, 0.2984650020", \
+                        "0.0277328070, 0.0290916162, 0.0326532744, 0.0419834358, 0.0663363990, 0.1302189210, 0.2984573070", \
+                        "0.0276848640, 0.0290409732, 0.0326040714, 0.0419317128, 0.0662839560, 0.1301632380, 0.2984016240", \
+                        "0.0276160050, 0.0289722942, 0.0325296324, 0.0418533138, 0.0662105970, 0.1300875390, 0.2983223250", \
+                        "0.0275444190, 0.0288996282, 0.0324567864, 0.0417694878, 0.0661240710, 0.1300029930, 0.2982341790", \
+                        "0.0274624560, 0.0288115452, 0.0323692434, 0.0416745648, 0.0660228480, 0.1298742300, 0.2981216160");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0345088530, 0.0332413272, 0.0298955754, 0.0209784618, -0.0028247400, -0.0658543680, -0.2317102470", \
-                        "0.0343877895, 0.0331201737, 0.0297753219, 0.0208617183, -0.0029400435, -0.0659566665, -0.2318152005", \
-                        "0.0342295380, 0.0329609322, 0.0296166654, 0.0207043218, -0.0030939300, -0.0661093380, -0.2319683220", \
-                        "0.0340949340, 0.0328211532, 0.0294708564, 0.0205581978, -0.0032300640, -0.0662328270, -0.2320928910", \
-                        "0.0339717690, 0.0326950182, 0.0293291064, 0.0204043878, -0.0033454440, -0.0663073920, -0.2321512560", \
-                        "0.0338180040, 0.0325201032, 0.0291285414, 0.0201878478, -0.0035379090, -0.0664251570, -0.2322217260", \
+                    values("0.0345072105, 0.0332396847, 0.0298939329, 0.0209768193, -0.0028263825, -0.0658560105, -0.2317118895", \
+                        "0.0343870470, 0.0331194312, 0.0297745794, 0.0208609758, -0.0029407860, -0.0659574090, -0.2318159430", \
+                        "0.0342292005, 0.0329605947, 0.0296163279, 0.0207039843, -0.0030942675, -0.0661096755, -0.2319686595", \
+                        "0.0340945785, 0.0328207977, 0.0294705009, 0.0205578423, -0.0032304195, -0.0662331825, -0.2320932465", \
+                        "0.0339709140, 0.0326941632, 0.0293282514, 0.0204035328, -0.0033462990, -0.0663082470, -0.2321521110", \
+                        "0.0338180355, 0.0325201347, 0.0291285729, 0.0201878793, -0.0035378775, -0.0664251255, -0.2322216945", \
                         "0.0342709560, 0.0329465052, 0.0295017984, 0.0204863148, -0.0032865570, -0.0661508550, -0.2318869440");
                 }
                 related_pin : "RESET_B";
@@ -298,7 +298,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                         "0.4138780000, 0.4197670000, 0.4333250000, 0.4621450000, 0.5219320000, 0.6556500000, 0.9913470000", \
                         "0.4390940000, 0.4449830000, 0.4585420000, 0.4873620000, 0.5471340000, 0.6808620000, 1.0165600000", \
                         "0.4830830000, 0.4889850000, 0.5025390000, 0.5313930000, 0.5911370000, 0.7249040000, 1.0605800000", \
-                        "0.5405490000, 0.5464530000, 0.5600160000, 0.5888570000, 0.6486290000, 0.7824130000, 1.1180700000", \
+                        "0.5405480000, 0.5464530000, 0.5600160000, 0.5888570000, 0.6486290000, 0.7824130000, 1.1180700000", \
                         "0.6016670000, 0.6075550000, 0.6211140000, 0.6499830000, 0.7097770000, 0.8435010000, 1.1791600000");
                 }
                 cell_rise ("del_1_7_7") {
@@ -316,12 +316,12 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
                     values("0.0489267000, 0.0528271000, 0.0625642000, 0.0869169000, 0.1477630000, 0.3097680000, 0.7547370000", \
-                        "0.0489217000, 0.0528315000, 0.0625634000, 0.0868950000, 0.1477590000, 0.3097680000, 0.7547260000", \
-                        "0.0489208000, 0.0528319000, 0.0625747000, 0.0868949000, 0.1477590000, 0.3097770000, 0.7547510000", \
+                        "0.0489217000, 0.0528315000, 0.0625634000, 0.0868949000, 0.1477590000, 0.3097680000, 0.7547260000", \
+                        "0.0489208000, 0.0528319000, 0.0625747000, 0.0868948000, 0.1477590000, 0.3097770000, 0.7547510000", \
                         "0.0489154000, 0.0528284000, 0.0625811000, 0.0868909000, 0.1477460000, 0.3097770000, 0.7547510000", \
-                        "0.0489313000, 0.0528227000, 0.0625567000, 0.0868818000, 0.1477580000, 0.3097820000, 0.7546860000", \
-                        "0.0489271000, 0.0528326000, 0.0625371000, 0.0869033000, 0.1477630000, 0.3097910000, 0.7549050000", \
-                        "0.0489271000, 0.0528390000, 0.0625871000, 0.0869024000, 0.1477500000, 0.3097680000, 0.7546100000");
+                        "0.0489313000, 0.0528227000, 0.0625565000, 0.0868818000, 0.1477580000, 0.3097820000, 0.7546860000", \
+                        "0.0489271000, 0.0528326000, 0.0625378000, 0.0869033000, 0.1477630000, 0.3097910000, 0.7549050000", \
+                        "0.0489271000, 0.0528389000, 0.0625871000, 0.0869025000, 0.1477500000, 0.3097680000, 0.7546100000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
@@ -353,11 +353,11 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013153400, 0.0034602300, 0.0091027600, 0.0239464000, 0.0629953000, 0.1657200000");
-                    values("0.0555347000, 0.0598831000, 0.0710395000, 0.0948059000, 0.1536230000, 0.3200140000, 0.7553210000", \
+                    values("0.0555347000, 0.0598831000, 0.0710395000, 0.0948060000, 0.1536230000, 0.3200140000, 0.7553210000", \
                         "0.0556112000, 0.0598769000, 0.0710137000, 0.0947864000, 0.1536130000, 0.3200400000, 0.7553040000", \
                         "0.0555235000, 0.0599210000, 0.0711065000, 0.0948070000, 0.1536830000, 0.3200140000, 0.7556280000", \
                         "0.0555731000, 0.0599535000, 0.0710745000, 0.0947929000, 0.1540090000, 0.3198220000, 0.7554130000", \
-                        "0.0555420000, 0.0598770000, 0.0710462000, 0.0947718000, 0.1554090000, 0.3190370000, 0.7545400000", \
+                        "0.0555420000, 0.0598770000, 0.0710461000, 0.0947718000, 0.1554090000, 0.3190370000, 0.7545400000", \
                         "0.0631585000, 0.0672717000, 0.0775070000, 0.0987131000, 0.1599610000, 0.3165200000, 0.7531340000", \
                         "0.0900129000, 0.0947999000, 0.1050820000, 0.1266720000, 0.1756690000, 0.3151370000, 0.7533890000");
                 }
@@ -373,25 +373,25 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0261853020, 0.0249662358, 0.0215981010, 0.0123966702, -0.0121997520, -0.0773460720, -0.2497831380", \
-                        "0.0261851310, 0.0249630048, 0.0215932500, 0.0123900192, -0.0122051430, -0.0773556030, -0.2497937490", \
-                        "0.0261801630, 0.0249628968, 0.0215978220, 0.0123900912, -0.0122041710, -0.0773632710, -0.2498012370", \
-                        "0.0261320220, 0.0249169158, 0.0215495010, 0.0123412302, -0.0122559120, -0.0774137520, -0.2498551380", \
-                        "0.0260605080, 0.0248423418, 0.0214727670, 0.0122623362, -0.0123333660, -0.0774924660, -0.2499315120", \
-                        "0.0259970040, 0.0247784778, 0.0214056630, 0.0121966722, -0.0124015500, -0.0775622700, -0.2500043760", \
-                        "0.0259099470, 0.0246901608, 0.0213214860, 0.0121054752, -0.0124997670, -0.0776810070, -0.2501285130");
+                    values("0.0261862110, 0.0249671448, 0.0215990100, 0.0123975792, -0.0121988430, -0.0773451630, -0.2497822290", \
+                        "0.0261853020, 0.0249631758, 0.0215934210, 0.0123901902, -0.0122049720, -0.0773554320, -0.2497935780", \
+                        "0.0261803070, 0.0249630408, 0.0215979660, 0.0123902352, -0.0122040270, -0.0773631270, -0.2498010930", \
+                        "0.0261320040, 0.0249168978, 0.0215494830, 0.0123412122, -0.0122559300, -0.0774137700, -0.2498551560", \
+                        "0.0260618850, 0.0248437188, 0.0214741440, 0.0122637132, -0.0123319890, -0.0774910890, -0.2499301350", \
+                        "0.0259964190, 0.0247778928, 0.0214050780, 0.0121960872, -0.0124021350, -0.0775628550, -0.2500049610", \
+                        "0.0259099560, 0.0246901698, 0.0213214950, 0.0121054842, -0.0124997580, -0.0776809980, -0.2501285040");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0253225620, 0.0267179958, 0.0303547410, 0.0398326302, 0.0645218280, 0.1296098280, 0.3014846820", \
-                        "0.0253141110, 0.0267079248, 0.0303464700, 0.0398257992, 0.0645130170, 0.1295966970, 0.3014733510", \
-                        "0.0253113030, 0.0267051168, 0.0303429420, 0.0398211912, 0.0645105690, 0.1295926290, 0.3014746830", \
-                        "0.0253241820, 0.0267187158, 0.0303560010, 0.0398373102, 0.0645281280, 0.1296163080, 0.3015073620", \
-                        "0.0254015280, 0.0267955218, 0.0304342470, 0.0399128562, 0.0646016940, 0.1297192140, 0.3016390680", \
-                        "0.0255081240, 0.0269024778, 0.0305388630, 0.0399764322, 0.0647250300, 0.1298940300, 0.3018984840", \
-                        "0.0256498470, 0.0270445608, 0.0306789660, 0.0401096952, 0.0646919730, 0.1300796730, 0.3022965270");
+                    values("0.0253234710, 0.0267189048, 0.0303556500, 0.0398335392, 0.0645227370, 0.1296107370, 0.3014855910", \
+                        "0.0253142820, 0.0267080958, 0.0303466410, 0.0398259702, 0.0645131880, 0.1295968680, 0.3014735220", \
+                        "0.0253114470, 0.0267052608, 0.0303430860, 0.0398213352, 0.0645107130, 0.1295927730, 0.3014748270", \
+                        "0.0253241640, 0.0267186978, 0.0303559830, 0.0398372922, 0.0645281100, 0.1296162900, 0.3015073440", \
+                        "0.0254029050, 0.0267968988, 0.0304356240, 0.0399142332, 0.0646030710, 0.1297205910, 0.3016404450", \
+                        "0.0255075390, 0.0269018928, 0.0305382780, 0.0399758472, 0.0647244450, 0.1298934450, 0.3018978990", \
+                        "0.0256498560, 0.0270445698, 0.0306789750, 0.0401097042, 0.0646919820, 0.1300796820, 0.3022965360");
                 }
             }
             internal_power () {
@@ -402,12 +402,12 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
-                    values("0.0361437030, 0.0375380118, 0.0411853770, 0.0506622312, 0.0753773490, 0.1405129590, 0.3124724130", \
-                        "0.0360234045, 0.0374170383, 0.0410650785, 0.0505401777, 0.0752563755, 0.1404049905, 0.3123684945", \
-                        "0.0358654680, 0.0372609018, 0.0409092120, 0.0503868762, 0.0751016790, 0.1402551090, 0.3122231130", \
-                        "0.0357332940, 0.0371267028, 0.0407725830, 0.0502487622, 0.0749688300, 0.1401299100, 0.3121051140", \
-                        "0.0356175090, 0.0370125828, 0.0406579680, 0.0501273972, 0.0748550250, 0.1400282550, 0.3120255090", \
-                        "0.0354677040, 0.0368564328, 0.0404822880, 0.0499301622, 0.0747000900, 0.1399124250, 0.3119582790", \
+                    values("0.0361420605, 0.0375363693, 0.0411837345, 0.0506605887, 0.0753757065, 0.1405113165, 0.3124707705", \
+                        "0.0360226620, 0.0374162958, 0.0410643360, 0.0505394352, 0.0752556330, 0.1404042480, 0.3123677520", \
+                        "0.0358651305, 0.0372605643, 0.0409088745, 0.0503865387, 0.0751013415, 0.1402547715, 0.3122227755", \
+                        "0.0357329835, 0.0371263473, 0.0407722275, 0.0502484067, 0.0749684745, 0.1401295545, 0.3121047585", \
+                        "0.0356166540, 0.0370117278, 0.0406571130, 0.0501265422, 0.0748541700, 0.1400274000, 0.3120246540", \
+                        "0.0354677355, 0.0368564643, 0.0404823195, 0.0499301937, 0.0747001215, 0.1399124565, 0.3119583105", \
                         "0.0359354160, 0.0373084848, 0.0409122900, 0.0503739342, 0.0749779920, 0.1403968770, 0.3126002310");
                 }
             }
@@ -432,12 +432,12 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
                     values("0.4411300000, 0.4525700000, 0.4814990000, 0.5560020000, 0.7501720000, 1.2615900000, 2.6134300000", \
-                        "0.4457620000, 0.4572000000, 0.4861220000, 0.5606410000, 0.7548080000, 1.2662400000, 2.6180800000", \
+                        "0.4457620000, 0.4572000000, 0.4861220000, 0.5606400000, 0.7548080000, 1.2662400000, 2.6180800000", \
                         "0.4567540000, 0.4681910000, 0.4971210000, 0.5716120000, 0.7657950000, 1.2772100000, 2.6290500000", \
                         "0.4819710000, 0.4934080000, 0.5223380000, 0.5968310000, 0.7910030000, 1.3024300000, 2.6542600000", \
                         "0.5259730000, 0.5374040000, 0.5663390000, 0.6408510000, 0.8349280000, 1.3464700000, 2.6982800000", \
-                        "0.5834440000, 0.5949020000, 0.6238190000, 0.6983430000, 0.8925180000, 1.4040200000, 2.7558200000", \
-                        "0.6445450000, 0.6559800000, 0.6849060000, 0.7594330000, 0.9535940000, 1.4650300000, 2.8168500000");
+                        "0.5834440000, 0.5949030000, 0.6238190000, 0.6983430000, 0.8925180000, 1.4040200000, 2.7558200000", \
+                        "0.6445450000, 0.6559800000, 0.6849060000, 0.7594340000, 0.9535940000, 1.4650300000, 2.8168500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -455,11 +455,11 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013225100, 0.0034980500, 0.0092523900, 0.0244727000, 0.0647307000, 0.1712140000");
                     values("0.0310994000, 0.0450785000, 0.0839975000, 0.1889590000, 0.4679040000, 1.2059400000, 3.1563100000", \
-                        "0.0310976000, 0.0450779000, 0.0839975000, 0.1889670000, 0.4678970000, 1.2059400000, 3.1563200000", \
-                        "0.0310969000, 0.0450778000, 0.0839975000, 0.1889660000, 0.4678990000, 1.2059400000, 3.1562900000", \
+                        "0.0310976000, 0.0450779000, 0.0839975000, 0.1889660000, 0.4678970000, 1.2059400000, 3.1563200000", \
+                        "0.0310969000, 0.0450778000, 0.0839975000, 0.1889650000, 0.4678990000, 1.2059400000, 3.1562900000", \
                         "0.0310905000, 0.0450785000, 0.0839969000, 0.1890140000, 0.4679020000, 1.2059400000, 3.1562900000", \
                         "0.0311020000, 0.0450959000, 0.0839993000, 0.1890090000, 0.4678980000, 1.2059400000, 3.1563600000", \
-                        "0.0311035000, 0.0451163000, 0.0839997000, 0.1889550000, 0.4679010000, 1.2054600000, 3.1564600000", \
+                        "0.0311036000, 0.0451163000, 0.0839998000, 0.1889560000, 0.4679010000, 1.2054600000, 3.1564600000", \
                         "0.0310914000, 0.0450760000, 0.0839975000, 0.1890390000, 0.4679020000, 1.2058800000, 3.1564000000");
                 }
                 timing_sense : "non_unate";
@@ -494,18 +494,18 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             }
         }
         pin ("RESET_B") {
-            capacitance : 0.0030013028;
+            capacitance : 0.0030014250;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0029510667;
+            fall_capacitance : 0.0029513111;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0040749570, 0.0040677255, 0.0040637070, 0.0040620060, 0.0040619610, 0.0040652910, 0.0040713390");
+                    values("0.0040765995, 0.0040684680, 0.0040640445, 0.0040623615, 0.0040628160, 0.0040652595, 0.0040713390");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0040531995, -0.0040482900, -0.0040445100, -0.0040428090, -0.0040420665, -0.0040402260, -0.0040373370");
+                    values("-0.0040527720, -0.0040482720, -0.0040445235, -0.0040428135, -0.0040419045, -0.0040401225, -0.0040374225");
                 }
             }
             max_transition : 1.5000000000;

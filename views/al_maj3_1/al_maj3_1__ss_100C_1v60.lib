@@ -64,7 +64,7 @@ library ("al_maj3_1__ss_100C_1v60") {
             when : "!A&!B&!C";
         }
         leakage_power () {
-            value : 0.0101395680;
+            value : 0.0101395840;
             when : "!A&!B&C";
         }
         leakage_power () {
@@ -88,7 +88,7 @@ library ("al_maj3_1__ss_100C_1v60") {
             when : "A&B&!C";
         }
         leakage_power () {
-            value : 0.0108598080;
+            value : 0.0108597920;
             when : "A&B&C";
         }
         area : 10.0096000000;

@@ -12,8 +12,8 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `!SET_B` 
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0018597333 |
-| D | input | 0.0014872417 |
+| CLK | input | 0.0018597361 |
+| D | input | 0.0014872389 |
 | SET_B | input | 0.0045410333 |
 | RESET_B | input | 0.0030023056 |
 | Q | output | |
@@ -49,7 +49,7 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q cell_rise | ns | 0.5058 | 0.5633 | 0.90 |
 | CLK->Q cell_fall | ns | 0.4891 | 0.4850 | 1.01 |
 | CLK->Q rise_transition | ns | 0.1892 | 0.0945 | 2.00 |
-| CLK->Q fall_transition | ns | 0.1190 | 0.0546 | 2.18 |
+| CLK->Q fall_transition | ns | 0.1189 | 0.0546 | 2.18 |
 | RESET_B->Q cell_fall (clear) | ns | 0.3689 | 0.3859 | 0.96 |
 | SET_B->Q cell_rise (preset) | ns | 0.3716 | 0.4369 | 0.85 |
 | CLK->Q_N cell_rise | ns | 0.5907 | 0.4592 | 1.29 |
@@ -113,7 +113,7 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q cell_rise | ns | 0.8729 | 1.1265 | 0.77 |
 | CLK->Q cell_fall | ns | 0.8340 | 1.0303 | 0.81 |
 | CLK->Q rise_transition | ns | 0.3275 | 0.2080 | 1.57 |
-| CLK->Q fall_transition | ns | 0.2384 | 0.1379 | 1.73 |
+| CLK->Q fall_transition | ns | 0.2385 | 0.1379 | 1.73 |
 | RESET_B->Q cell_fall (clear) | ns | 0.6622 | 0.7881 | 0.84 |
 | SET_B->Q cell_rise (preset) | ns | 0.7493 | 0.9274 | 0.81 |
 | CLK->Q_N cell_rise | ns | 1.0148 | 0.9648 | 1.05 |

@@ -12,9 +12,9 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `Q = IQ`,
 
 | pin | direction | capacitance tt (pF) |
 |---|---|---|
-| CLK | input | 0.0018595222 |
-| D | input | 0.0015809722 |
-| RESET_B | input | 0.0030013028 |
+| CLK | input | 0.0018595639 |
+| D | input | 0.0015810639 |
+| RESET_B | input | 0.0030014250 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
