@@ -8,3 +8,18 @@ value and the command that measured it. No release is cut while a row remains.
 | al_dfrbp2h_1 setup + hold window (D vs CLK, tt) | no wider than the kit dfrbp_1's + 10% at every grid point, rise and fall | 17 of 18 points over: [0][0] rise 0.0581 ns (limit 0.0272), fall 0.1209 ns (limit 0.0742); [1][1] rise 0.0316 (0.0272), fall 0.1047 (0.0850); only rise [1][0] meets it (0.0214 vs 0.0219; setup and hold from a clocked-in value since issue 7, 1.5 ps wider than before). Cause: wiring and junction capacitance on ck, m and mb loading the weak D->m stage (0.42 um stacks); no layout change within 11 sites closes it (all wiring R and C removed still gives 0.1004 / 0.0309 at [0][0]). Sizing P3/P4 1.0, N3/N4 0.84, clock inverter 2 0.64/1.0 meets all 18 points in simulation but needs a re-floorplan | views/al_dfrbp2h_1/al_dfrbp2h_1__tt_025C_1v80.lib (`make CELL=al_dfrbp2h_1 views`) against the kit's tt Liberty; tests/test_flop_figures.py |
 | al_dfbbp2h_1 width | <= 12 double-height sites (kit dfbbp_1: 26 single-height = 13) | 13 double-height sites (5.98 x 5.44 um), as the kit dfbbp_1. The two clock columns are one poly line through both halves, so both halves share their x: at every pitch's rule minimum the lower half needs 2.735 um left of it (clock inverters, break, RESET_B, mb) and the upper half 2.735 um right of it (transmission gate, feedback, output NAND), 5.47 of the 5.52 um of 12 sites before the 0.35 um of pad offsets in the clock/feedback corner; a second floorplan study found every gate order 0.24 to 0.405 um short at minimum pitches (each strip already has the one diffusion break its Euler path needs), and unshared clock columns need two more poly jogs across the middle rail where only 0.47 um of the 0.66 um they take is free | views/al_dfbbp2h_1/al_dfbbp2h_1.lef (`make CELL=al_dfbbp2h_1 lef`); tests/test_flop_figures.py, `make grade LAB=L5 SRC=cells/al_dfbbp2h_1/al_dfbbp2h_1.py` |
 | CI time of the specification's 17-cell library (projected) | within 60 min on 8 cores (the specification's CI limit); a plan for 2 cores | 78.9 min on 8 cores, 315.4 min on 2 (28,899 CPU-s at this run's utilisation 0.76), by the cost table's rule: each cell measured here as measured (al_maj3_1 283, al_dfrbp2h_1 732, al_dfbbp2h_1 1,616 CPU-s), another flop the two flops' mean times 1 (plain, any drive), 2 (DICE, dual-modular) or 3 (TMR). The cross-check is half of the measured cost (1,383 of 2,789 CPU-s; al_dfbbp2h_1's 887), the fresh characterisation a third (970) | `.ci/run` cost table (`python3 -m alder.costs build/ci/cost`), clean clone, 8 cores, 17 Dec |
+
+## Not built yet
+
+The specification's cells, views and block that do not exist yet; each is an
+open issue or a later one. No release while a row remains.
+
+| item | specification | state |
+|---|---|---|
+| L9 al_tmrdff2h_1 | TMR flip-flop with reset and its voter, double height; lab, stub and grader; holds on every single-node strike at 10x the plain flop's worst Qcrit | not built (issue 18) |
+| L7 al_dicedff2h_1 | DICE-DICE flip-flop with reset; lab, stub and grader; the strike test as L9's | not built (issue 19) |
+| the specification's block | 8-bit counter with TMR state and a DICE reset register (today's block, al_tmr_reg, is a TMR register of al_dfrbp2h_1, al_maj3_1 and al_dfbbp2h_1) | not built (issue 20) |
+| L2 al_muxc2_1, L4 al_dfsbp2h_1, L6 al_dicel2h_1, L8 al_dmdff2h_1 | cells, labs, stubs and graders | not built |
+| drives _2 and _4 of L3, L4, L5 and L9 | eight cells | not built |
+| DM-TSPC and CCDM-TSPC flops | later cells of the specification | not built |
+| Liberty at the ff corner (1.95 V, -40 C) | one Liberty per corner: tt, ss, ff | tt and ss only; the characteriser knows no ff corner yet (alder.char.deck.CORNERS) |
