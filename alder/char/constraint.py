@@ -249,8 +249,10 @@ def result(name, srch, d):
 
 
 def cost(cell, flop, srch):
-    """Relative cost of a search: its transients.  Each costs about the same
-    on the extracted flop whatever its slews (measured: a reset, an operating
-    point and the transient's edges; its quiet ns are cheap)."""
+    """Relative cost of a search, only to start the costliest decks first:
+    a bisection's transients (the search runs 5-8 of them, alder.char.search;
+    a slow pulse most likely 2, on its floor).  Each costs about the same on
+    the extracted flop whatever its slews (an operating point and the
+    transient's edges; its quiet ns are cheap)."""
     pl = _plan(cell, flop, srch)
     return 2 if pl["floor"] and pl["lo"] > 1.0 else STEPS + 1      # a slow pulse: most likely its floor
