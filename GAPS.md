@@ -23,3 +23,4 @@ open issue or a later one. No release while a row remains.
 | drives _2 and _4 of L3, L4, L5 and L9 | eight cells | not built |
 | DM-TSPC and CCDM-TSPC flops | later cells of the specification | not built |
 | Liberty at the ff corner (1.95 V, -40 C) | one Liberty per corner: tt, ss, ff | tt and ss only; the characteriser knows no ff corner yet (alder.char.deck.CORNERS) |
+| CI check of al_dfbbp2h_1's committed strike report | every committed view regenerated in CI and compared | the strike suite runs in CI on al_dfrbp2h_1 only (tests/test_strike.py); `make CELL=al_dfbbp2h_1 strike` checks al_dfbbp2h_1's report, but no test runs it |
