@@ -250,7 +250,7 @@ def result(name, srch, d):
 
 def cost(cell, flop, srch):
     """Relative cost of a search, only to start the costliest decks first:
-    a bisection's transients (the search runs 5-8 of them, alder.char.search;
+    a bisection's transients (the search runs 6 to 8 of them on average, alder.char.search;
     a slow pulse most likely 2, on its floor).  Each costs about the same on
     the extracted flop whatever its slews (an operating point and the
     transient's edges; its quiet ns are cheap)."""

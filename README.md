@@ -82,7 +82,7 @@ make block
   pushed out by 10%; setup and hold from a value clocked in; `alder/char/search.py`:
   each search ends with a failing grid point beside a passing one, both simulated,
   starting from its neighbours' values and stepping in by secant on the push-out
-  margin: 5-8 transients instead of 13), clear/preset arcs with two controls
+  margin: 6 to 8 transients a search on average instead of 13), clear/preset arcs with two controls
   also after a pulse of the other one (the floating nodes keep the history;
   the whole sequence of states runs once per corner and each arc is simulated
   on the grid from its saved state, `.ic` of every node: `alder/char/arcstate.py`),
