@@ -39,7 +39,8 @@ def test_saved_states_give_the_sequence_figures(name, tmp_path, request):
     bad, n_cmp = [], 0
     for n, sub in arcstate.measured(wins):
         mine = [p for p in pts if wins[n][3] or p[0] == mid]
-        rows = deck.run_deck(wd, f"arc{n}", arcstate.arc_deck(cell, flop, TT, net, mine, outs, mid, n, saved[n]), len(mine))
+        rows = deck.run_deck(wd, f"arc{n}", arcstate.arc_deck(cell, flop, TT, net, mine, outs, mid, wins, n, sub,
+                                                                   saved[n]), len(mine))
         for i, j, _, d in rows:
             for key, x in d.items():
                 y = ref[(i, j)][key]

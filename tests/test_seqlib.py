@@ -167,11 +167,12 @@ def test_flop_decks_on_klu_combinational_decks_unchanged(cell, tmp_path):
     """Every flop deck runs on KLU (the delay sequence and the arc decks at
     their own reltol); a combinational cell's decks never do (their figures
     stay bit for bit)."""
-    from alder.char import arcstate, comb, flop
+    from alder.char import arcstate, comb, delay, flop
     net = deck.netlist(cell, SCH)
     jobs = flop.jobs(cell, TT, net)["jobs"]
+    wins = delay.flop_windows(cell.flop)
     texts = [(j[3], j[1]) for j in jobs] + [("delay", arcstate.arc_deck(
-        cell, cell.flop, TT, net, [(3, 3, 0.12, {o: 0.01 for o in cell.outputs})], cell.outputs, 3, 1, {}))]
+        cell, cell.flop, TT, net, [(3, 3, 0.12, {o: 0.01 for o in cell.outputs})], cell.outputs, 3, wins, 1, [1], {}))]
     opts = [(k, re.search(r"^\.options (.*)$", t, re.M).group(1).split()) for k, t in texts]
     assert all(deck.KLU in o for _, o in opts)
     assert all("reltol=3e-4" in o for k, o in opts if k in ("delay", "prep"))

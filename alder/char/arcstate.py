@@ -15,7 +15,7 @@ included), the arc's edge at T0 and, at the mid slew, its release after it
     prep_deck(cell, flop, corner, net, outs) -> (deck text, raw file name, starts)
     saved_states(raw path, starts, wins) -> {window n: {"v(x<k>.<net>)": V}}
     measured(wins) -> [(n, windows its deck measures)]
-    arc_deck(cell, flop, corner, net, points, outs, mid, n, state) -> deck text
+    arc_deck(cell, flop, corner, net, points, outs, mid, wins, n, sub, state) -> deck text
 """
 import numpy as np
 
@@ -137,16 +137,15 @@ def measured(wins):
     return out
 
 
-def arc_deck(cell, flop, corner, net, points, outs, mid, n, state):
-    """Window n (an arc, and at the mid slew the release after it; or a
-    release alone, at the mid slew) on every point (i, j, slew, {output:
-    load}): two DUTs, DUT k loaded on output k, each started from its saved
-    state (.ic of every saved node of DUT k)."""
+def arc_deck(cell, flop, corner, net, points, outs, mid, wins, n, sub, state):
+    """Window n of the sequence `wins` (its measured windows `sub`, from
+    measured(): an arc, and at the mid slew the release after it; or a
+    release alone) on every point (i, j, slew, {output: load}) given (a
+    release's: the mid slew's only): two DUTs, DUT k loaded on output k, each
+    started from its saved state (.ic of every saved node of DUT k)."""
     pex, ports = net[:2]
     vdd = CORNERS[corner]["vdd"]
-    wins = delay.flop_windows(flop)
     pin, v, long_, arc, kind = wins[n]
-    sub = dict(measured(wins))[n]
     lv = levels_before(flop, cell.inputs, wins, n)
     pars = delay.widths(1.0, 0.001, corner, False)
     s = head(cell, corner, pex, DELAY_OPTIONS) + ".param " + " ".join(f"{k}={x:g}" for k, x in pars.items()) + " " \
@@ -164,13 +163,11 @@ def arc_deck(cell, flop, corner, net, points, outs, mid, n, state):
     half, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     ed = lambda x: "rise" if x else "fall"
     for i, j, slew, load in points:
-        if not arc and i != mid:
-            continue
         wd = delay.widths(slew, max(load.values()), corner, i == mid)
         for k, o in enumerate(outs):             # `alter`, not alterparam + reset: the circuit stays set up
             s += f"alter @v{node(pin, k)}[pwl] = [ {_pwl(lv[pin], v, wd, kind, len(sub) == 2, vdd)} ]\n"
             s += f"alter c{node(o, k)} = {load[o] * 1e-12:.6g}\n"
-        tstop = arc_tstop(slew, max(load.values()), corner, wins, n, i == mid)
+        tstop = arc_tstop(slew, max(load.values()), corner, wins[n], len(sub) == 2, i == mid)
         s += f"tran 1p {tstop:.6g}n 0 {tmax(wd['trn'], max(load.values())):.3g}p\nlet tend = time[length(time)-1]\n"
         m, t1 = [], T0 + wd[delay._wparam(kind, long_)]
         for k, o in enumerate(outs):
@@ -201,9 +198,9 @@ def _pwl(v0, v, wd, kind, rel, vdd):
     return " ".join(f"{t * 1e-9:.9g} {x * vdd:g}" for t, x in pts)
 
 
-def arc_tstop(slew, load, corner, wins, n, mid):
-    """The transient's length (ns) of window n's deck at one point."""
+def arc_tstop(slew, load, corner, win, two, mid):
+    """The transient's length (ns) of the deck of window `win` at one point
+    (two: the release after it is measured too, at the mid slew)."""
     wd = delay.widths(slew, load, corner, mid)
-    pin, v, long_, arc, kind = wins[n]
-    two = len(dict(measured(wins))[n]) == 2
+    pin, v, long_, arc, kind = win
     return T0 + wd[delay._wparam(kind, long_)] + (wd["trw"] if two and mid else 0)

@@ -55,8 +55,9 @@ def jobs(cell, corner, net):
         os.remove(os.path.join(wd, raw))
         jobs = []
         for n, sub in arcstate.measured(wins):
-            pts = [p for p in points if wins[n][3] or p[0] == mid]
-            jobs.append((f"{corner}_arc{n}", arcstate.arc_deck(cell, flop, corner, net, points, outs, mid, n, saved[n]),
+            pts = [p for p in points if wins[n][3] or p[0] == mid]      # a release: the mid slew only
+            jobs.append((f"{corner}_arc{n}", arcstate.arc_deck(cell, flop, corner, net, pts, outs, mid, wins, n, sub,
+                                                               saved[n]),
                          len(pts), "delay", (outs, wins, n, sub), ARC_S * len(pts)))
         return jobs
     out = [(f"{corner}_prep", text, 1, "prep", None, PREP_S, arcs, len(arcstate.measured(wins)))]
@@ -95,8 +96,8 @@ def figures(cell, corner, plan, results):
     for job, rows in by_kind["delay"]:
         _, wins, first, sub = job[4]
         for i, j, tend, d in rows:
-            tstop = arcstate.arc_tstop(slews[i], max(grid["outputs"][o][1][j] for o in outs), corner, wins, first,
-                                       i == mid) * 1e-9
+            tstop = arcstate.arc_tstop(slews[i], max(grid["outputs"][o][1][j] for o in outs), corner, wins[first],
+                                       len(sub) == 2, i == mid) * 1e-9
             if tend < tstop * (1 - 1e-4):
                 raise AlderError(f"{job[0]}: transient stopped at {tend:g} s of {tstop:g} s (point {i},{j})")
             for n in sub:

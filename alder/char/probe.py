@@ -55,7 +55,7 @@ def stays(out, f):
     edge to the end)."""
     m = "max" if f == 0 else "min"
     return dict(lines=["let dq = 0", f"meas tran qx {m} v({{{out}}}) from=$&tdq to=$&tqe"],
-                ok=f"qx {'lt' if f == 0 else 'gt'} {{{'lo10' if f == 0 else 'hi90'}}}", g=_margin(f))
+                ok=f"qx {'lt' if f == 0 else 'gt'} {{{'lo10' if f == 0 else 'hi90'}}}", g=NO_MARGIN)
 
 
 def settles(out, to):
@@ -68,11 +68,10 @@ def settles(out, to):
                        f"meas tran tin when v({{{out}}})={{{band}}} {'fall' if to == 0 else 'rise'}=1 td=$&tdq",
                        "let tin = tin + 1e-12",
                        f"meas tran qx {'max' if to == 0 else 'min'} v({{{out}}}) from=$&tin to=$&tqe"],
-                ok=f"qx {'lt' if to == 0 else 'gt'} {{{band}}}", g=_margin(to))
+                ok=f"qx {'lt' if to == 0 else 'gt'} {{{band}}}", g=NO_MARGIN)
 
 
-def _margin(v):
-    """No margin: a glitch's excursion stays near the rail until the output
-    flips, so it says nothing of the distance to the boundary (measured:
-    secant steps on it crept one grid point at a time); the search bisects."""
-    return ["let gk = 1e99", "if ok", "  let gk = -1e99", "end"]
+# A glitch criterion's margin: none.  Its excursion stays near the rail until
+# the output flips, so it says nothing of the distance to the boundary
+# (measured: secant steps on it crept one grid point at a time); the search bisects.
+NO_MARGIN = ["let gk = 1e99", "if ok", "  let gk = -1e99", "end"]

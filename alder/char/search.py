@@ -6,9 +6,10 @@ A bisection of [lo, hi] in STEPS steps ends at the smallest grid point
 lo + k * res (res = (hi - lo) / 2**STEPS, k = 1 .. 2**STEPS) that passes,
 for a pass/fail that changes once along the bracket.  This loop evaluates
 only such grid points and stops when it holds a failing k - 1 beside a
-passing k: the same answer at the same resolution, and each evaluated point
-is the same transient as the bisection's would be.  What changes is which
-points it evaluates:
+passing k: the same answer at the same resolution, each evaluated point a
+placement the bisection could simulate (its transient starts from the
+previous step's circuit, `alter`ed, not reset: equal to the numerical
+tolerance, not to the bit).  What changes is which points it evaluates:
 
     reference   k = 2**STEPS (the passing end): the reference delay and the
                 10% limit, as before (a pulse then tries its floor, k = 0)
@@ -31,9 +32,9 @@ points it evaluates:
                 strictly inside the bracket, so the loop ends with adjacent
                 grid points.
 
-Measured on al_dfbbp2h_1's extracted netlist, tt (both flops, both corners
-in the note of issue 14): 943 transients for the 162 searches of a corner
-instead of 1386.  Each answer is a grid point whose neighbour below was
+Measured on the extracted netlists, tt and ss (note of issue 14): 2039
+transients for al_dfbbp2h_1's 324 searches instead of 2772, 1172 for
+al_dfrbp2h_1's 156 instead of 1692.  Each answer is a grid point whose neighbour below was
 simulated and failed (tests/test_search.py); where the pass/fail changes
 more than once along the bracket (a non-seq release race at a slow ramp,
 two recovery points at ss), the answer can be another of its changes than
