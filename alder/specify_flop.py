@@ -4,6 +4,8 @@ description (alder.seq), in the kit's style:
     (posedge CLK => (Q +: D)) = (rise, fall);           each output, its data source
                                                         the data pin (+: Q follows D, -: Q_N)
     (negedge RESET_B => (Q +: RESET_B)) = (delay);      each async pin, each output
+    (posedge SET_B => (Q -: SET_B)) = (delay);          with both: the winner's release
+                                                        under the other one held
     $setuphold(posedge CLK, posedge D, setup, hold);    D rising and falling
     $recrem(posedge RESET_B, posedge CLK, recovery, removal);
     $setuphold(posedge SET_B, posedge RESET_B, s, h);   with both: each pin's non-seq
@@ -14,11 +16,12 @@ Path delays at the kit's mid slew and mid load of each output's table (the
 middle index of each axis); checks at the middle index of their own tables.
 
 With a clear and a preset the kit's dfbbp_1 writes the winner's paths without
-an edge, (SET_B => (Q -: SET_B)), as its Liberty's SET_B arcs also hold the
-release of SET_B under RESET_B (Q falls).  Ours hold only SET_B's forcing
-edge, and iverilog 13 applies no delay to an edge-sensitive path without an
-edge (tried: Q rises 0 ns after SET_B), so every async path here names its
-active edge, (negedge SET_B => (Q -: SET_B)).
+an edge, (SET_B => (Q -: SET_B)) = (rise, fall), as its Liberty's SET_B arcs
+also hold the release of SET_B under RESET_B (Q falls); ours do too.
+iverilog 13 applies no delay to an edge-sensitive path without an edge
+(tried: Q rises 0 ns after SET_B), so every async path here names its edge:
+(negedge SET_B => (Q -: SET_B)) for the forcing edge and (posedge SET_B =>
+(Q -: SET_B)) for the release (tried: iverilog applies each to its own edge).
 
     lines(cell, lib) -> [(label, text)]       the specify lines
     block(cell, lib) -> text
@@ -75,6 +78,9 @@ def lines(cell, lib):
             pol = "+" if to == lvl else "-"
             d = _mid(t["cell_rise" if to else "cell_fall"])
             out.append((f"{p}->{o}", f"({_edge(lvl)} {p} => ({o} {pol}: {p})) = ({d:.3f});"))
+            if states.held_releases(flop, p):             # its release under a held pin moves o back
+                d = _mid(t["cell_fall" if to else "cell_rise"])
+                out.append((f"{p}->{o} release", f"({_edge(1 - lvl)} {p} => ({o} {pol}: {p})) = ({d:.3f});"))
     for e in (1, 0):
         s = timing(flop.data, flop.clock, f"setup_{flop.edge}")[f"{'rise' if e else 'fall'}_constraint"]
         h = timing(flop.data, flop.clock, f"hold_{flop.edge}")[f"{'rise' if e else 'fall'}_constraint"]
@@ -119,8 +125,9 @@ def run_tb(wd, vfile):
 
 def simulate(cell, vfile):
     """The delays iverilog -gspecify applies, from a testbench built from the
-    flop description: capture 1 and 0, then each async pin forces its value:
-    {(cause pin, output): {"rise"|"fall": ns}}."""
+    flop description: capture 1 and 0, then each async pin forces its value,
+    then each pin that wins while both are active is released under the
+    other one held: {(cause pin, output): {"rise"|"fall": ns}}."""
     flop = cell.flop
     a = states.active_clock(flop)
     ins, outs = cell.inputs, cell.outputs
@@ -152,6 +159,11 @@ def simulate(cell, vfile):
         event(p, lvl, p)
         tb.append(f"    {p} = {1 - lvl}; #10;")
         q = f
+    for p, lvl, f in flop.asyncs:
+        for x, xl, xf in states.held_releases(flop, p):
+            tb.append(f"    {x} = {xl}; #10 {p} = {lvl}; #10;")
+            event(p, 1 - lvl, p)
+            tb.append(f"    {x} = {1 - xl}; #10;")
     tb += ["    $finish;", "  end", "endmodule"]
     with open(os.path.join(wd, "tb.v"), "w") as fh:
         fh.write("\n".join(tb) + "\n")
@@ -159,6 +171,17 @@ def simulate(cell, vfile):
     for cause, o, e, d in re.findall(r"^SPEC (\w+) (\w+) (rise|fall) ([\d.]+)", run_tb(wd, vfile), re.M):
         out.setdefault((cause, o), {})[e] = float(d)
     return out
+
+
+def _async_edge(flop, edge, pin, o):
+    """The output edge ("rise"/"fall") of an async pin's one-delay path:
+    its forcing edge drives o to the value the pin forces, its release
+    (under a held pin) the other way."""
+    lvl, f = next((l, v) for p, l, v in flop.asyncs if p == pin)
+    to = states.out_value(flop.outputs[o], f)
+    if edge != _edge(lvl):
+        to = 1 - to
+    return "rise" if to else "fall"
 
 
 def check(cell, vfile, lib, model_text):
@@ -191,10 +214,10 @@ def check(cell, vfile, lib, model_text):
             m = re.match(r"\((\w+) (\w+) => \((\w+) [+-]?: \w+\)\) = \(([\d.]+)(?:, ([\d.]+))?\);", t)
             if not m:
                 continue
-            _, cause, o, r, f = m.groups()
-            expect = {"rise": float(r), "fall": float(f)} if f else None
+            edge, cause, o, r, f = m.groups()
+            expect = {"rise": float(r), "fall": float(f)} if f else {_async_edge(cell.flop, edge, cause, o): float(r)}
             got_d = sim.get((cause, o), {})
-            for e, d in (expect or {e: float(r) for e in got_d}).items():
+            for e, d in expect.items():
                 if e not in got_d or abs(got_d[e] - d) > 0.0011:
                     bad.append(f"iverilog -gspecify: {cause}->{o} {e} took {got_d.get(e)} ns, expected {d:.3f}")
             if not got_d:

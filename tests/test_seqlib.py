@@ -221,7 +221,9 @@ def test_async_arcs_in_every_clock_data_state(anycell):
     """The delay sequence measures each clock arc once and each async arc in
     every clock/data state, the other async pin inactive, each from the state
     it names (a replay of the windows with the flop's own rules); with two
-    async pins each state again after a pulse of the other pin."""
+    async pins each state again after a pulse of the other pin, and the
+    release of the pin that wins while both are active with the other one
+    held (it moves the outputs back)."""
     from alder.char import delay
     flop = anycell.flop
     a = states.active_clock(flop)
@@ -239,7 +241,9 @@ def test_async_arcs_in_every_clock_data_state(anycell):
             assert arc[1:3] == (q, new) and kind == "arc"
             if arc[0] != "clock":
                 assert arc[3:5] == (lv[flop.clock], lv[flop.data])
-                assert all(lv[x] == 1 - l for x, l, _ in flop.asyncs if x != arc[0])
+                held = arc[5][len(delay.HELD):] if arc[5].startswith(delay.HELD) else None
+                assert all(lv[x] == (l if x == held else 1 - l) for x, l, _ in flop.asyncs if x != arc[0])
+                assert (held is None) == (v == next(l for x, l, _ in flop.asyncs if x == arc[0]))
             arcs.append(arc)
         else:
             assert kind in ("fast", "rel")
@@ -247,8 +251,13 @@ def test_async_arcs_in_every_clock_data_state(anycell):
     assert sorted(x for x in arcs if x[0] == "clock") == [("clock", 0, 1), ("clock", 1, 0)]
     for p, lvl, f in flop.asyncs:
         others = [x for x, _, xf in flop.asyncs if x != p and xf != f]
-        for via in ["seq"] + others:
+        # released with x held, p moves the state where p wins while both are active
+        held = [delay.HELD + x for x, xl, xf in flop.asyncs if x != p and xf != f and flop.both == f]
+        for via in ["seq"] + others + held:
             assert sorted(x[3:5] for x in arcs if x[0] == p and x[5] == via) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+        assert {x[5] for x in arcs if x[0] == p} == set(["seq"] + others + held)
+    winner = {p for p, _, f in flop.asyncs if flop.both == f}          # empty without both controls
+    assert {x[0] for x in arcs if x[5:] and x[5].startswith(delay.HELD)} == winner
 
 
 def test_async_pulse_in_every_clock_data_state(anycell):

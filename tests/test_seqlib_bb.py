@@ -60,19 +60,26 @@ def _tt(cell, views):
 # ---------------------------------------------------------------- what the run measures
 
 def test_race_searches_from_both_active(cell):
-    """The release race: one search per grid point and kind, in RESET_B's
-    frame (related SET_B), from both low (Q = 1), the clock low; edge A the
-    SET_B release, B the RESET_B release."""
+    """The release race: one search per grid point, kind and CLK/D state
+    (each level held throughout), in RESET_B's frame (related SET_B), from
+    both low (Q = 1); edge A the SET_B release, B the RESET_B release."""
     f = cell.flop
     assert states.race(f) == (("SET_B", 0, 1), ("RESET_B", 0, 0))
     grid = kitref.flop_grid(TT, cell, f)
     ss = [s for s in constraint.searches(cell, f, grid) if s["kind"] in race.KINDS]
-    assert len(ss) == 2 * len(grid["related"]) ** 2
+    assert len(ss) == 2 * 4 * len(grid["related"]) ** 2
     assert {(s["pin"], s["related"]) for s in ss} == {("RESET_B", "SET_B")}
-    plan = constraint._plan(cell, f, ss[0])
-    w = plan["waves"]
-    assert (w.start["SET_B"], w.start["RESET_B"], w.start["CLK"]) == (0, 0, 0)
-    assert [e[0].name for e in w.edges["SET_B"]] == ["A"] and [e[0].name for e in w.edges["RESET_B"]] == ["B"]
+    for k in race.KINDS:
+        for i in range(len(grid["related"])):
+            assert sorted((s["phase"], s["data"]) for s in ss if (s["kind"], s["i"], s["j"]) == (k, i, i)) == \
+                [(0, 0), (0, 1), (1, 0), (1, 1)]
+    for s in ss[:8]:
+        plan = constraint._plan(cell, f, s)
+        w = plan["waves"]
+        assert (w.start["SET_B"], w.start["RESET_B"], w.start["CLK"], w.start["D"]) == (0, 0, s["phase"], s["data"])
+        assert [e[0].name for e in w.edges["SET_B"]] == ["A"] and [e[0].name for e in w.edges["RESET_B"]] == ["B"]
+        assert w.edges["CLK"] == [] and w.edges["D"] == []
+    plan = constraint._plan(cell, f, next(s for s in ss if s["kind"] == "nonseq_setup"))
     assert states.forced(f, {"SET_B": 0, "RESET_B": 0}) == 1
     assert "max" not in " ".join(plan["meas"]["lines"]) and "min v(" in " ".join(plan["meas"]["lines"])
 
@@ -80,7 +87,8 @@ def test_race_searches_from_both_active(cell):
 @pytest.mark.parametrize("corner", [TT, SS])
 def test_every_entry_is_there(figs, corner):
     """The kit's dfbbp_1 entries: arcs from CLK, RESET_B and SET_B on Q and
-    Q_N (typed and sensed as the kit), checks on every pin, 20 leakage
+    Q_N (typed and sensed as the kit; SET_B's with both edges: its release
+    under RESET_B moves the outputs back), checks on every pin, 20 leakage
     states, the ff with clear_preset_var."""
     fig = figs[corner]
     assert fig["flop"] == dict(clocked_on="CLK", next_state="D", clear="!RESET_B", preset="!SET_B",
@@ -90,6 +98,11 @@ def test_every_entry_is_there(figs, corner):
     assert arcs == {("Q", "CLK"): ("rising_edge", "non_unate"), ("Q_N", "CLK"): ("rising_edge", "non_unate"),
                     ("Q", "RESET_B"): ("clear", "positive_unate"), ("Q", "SET_B"): ("preset", "negative_unate"),
                     ("Q_N", "RESET_B"): ("preset", "negative_unate"), ("Q_N", "SET_B"): ("clear", "positive_unate")}
+    both = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"}
+    tables = {(o, p): {t for t in both if a.get(t)} for o, od in fig["outputs"].items() for p, a in od["arcs"].items()}
+    assert tables == {("Q", "CLK"): both, ("Q_N", "CLK"): both, ("Q", "SET_B"): both, ("Q_N", "SET_B"): both,
+                      ("Q", "RESET_B"): {"cell_fall", "fall_transition", "fall_power"},
+                      ("Q_N", "RESET_B"): {"cell_rise", "rise_transition", "rise_power"}}
     checks = {p: sorted((c["type"], c["related_pin"]) for c in d["checks"]) for p, d in fig["pins"].items()}
     for p, other in (("SET_B", "RESET_B"), ("RESET_B", "SET_B")):
         assert checks[p] == sorted([("recovery_rising", "CLK"), ("removal_rising", "CLK"), ("min_pulse_width", p),
@@ -234,40 +247,47 @@ def test_set_pulse_below_its_ramp_fails(cell, views, factor):
 # ---------------------------------------------------------------- specify and datasheet
 
 def test_specify_is_the_kits_and_iverilog_applies_it(cell):
-    """The committed view: the kit's dfbbp_1 paths (SET_B's with its edge: specify_flop),
-    $recrem of both controls, the non-seq $setuphold pair, $width of SET_B;
-    equal to the tt Liberty; iverilog applies the SET_B path delays."""
+    """The committed view: the kit's dfbbp_1 paths (SET_B's with its edges: specify_flop;
+    its release under RESET_B moves Q and Q_N back), $recrem of both controls, the
+    non-seq $setuphold pair, $width of SET_B; equal to the tt Liberty; iverilog applies
+    the SET_B path delays, each to its own edge."""
     ok, why = specify.check_specify(cell)
     assert ok, why
     v = os.path.join(cell.views, NAME + ".v")
     text = open(v).read()
     for k in ("(posedge CLK => (Q +: D))", "(posedge CLK => (Q_N -: D))", "(negedge RESET_B => (Q +: RESET_B))",
               "(negedge RESET_B => (Q_N -: RESET_B))", "(negedge SET_B => (Q -: SET_B))", "(negedge SET_B => (Q_N +: SET_B))",
+              "(posedge SET_B => (Q -: SET_B))", "(posedge SET_B => (Q_N +: SET_B))",
               "$recrem(posedge RESET_B, posedge CLK,", "$recrem(posedge SET_B, posedge CLK,",
               "$setuphold(posedge SET_B, posedge RESET_B,", "$setuphold(posedge RESET_B, posedge SET_B,",
               "$width(posedge CLK,", "$width(negedge CLK,", "$width(negedge SET_B,", "$width(negedge RESET_B,"):
         assert k in text, k
     sim = specify_flop.simulate(cell, v)
     lines = dict(specify_flop.lines(cell, liberty.committed(cell, TT)))
-    for o, e in (("Q", "rise"), ("Q_N", "fall")):
+    for o, e, back in (("Q", "rise", "fall"), ("Q_N", "fall", "rise")):
         d = float(re.search(r"= \(([\d.]+)\)", lines[f"SET_B->{o}"]).group(1))
-        assert sim[("SET_B", o)] == {e: pytest.approx(d, abs=0.0011)}
+        r = float(re.search(r"= \(([\d.]+)\)", lines[f"SET_B->{o} release"]).group(1))
+        assert abs(d - r) > 0.01                         # unequal, so a swap shows
+        assert sim[("SET_B", o)] == {e: pytest.approx(d, abs=0.0011), back: pytest.approx(r, abs=0.0011)}
+    assert "RESET_B->Q release" not in lines and "RESET_B->Q_N release" not in lines
 
 
-@pytest.mark.parametrize("what", ["nonseq", "recrem", "width", "path"])
+@pytest.mark.parametrize("what", ["nonseq", "recrem", "width", "path", "release"])
 def test_specify_damage_fails(cell, tmp_path, what):
     d = str(tmp_path / "views")
     shutil.copytree(cell.views, d)
     pat = {"nonseq": r"(\$setuphold\(posedge RESET_B, posedge SET_B, -?[\d.]+, )(-?[\d.]+)",
            "recrem": r"(\$recrem\(posedge SET_B, posedge CLK, )(-?[\d.]+)",
            "width": r"(\$width\(negedge SET_B, )(-?[\d.]+)",
-           "path": r"(\(negedge SET_B => \(Q -: SET_B\)\) = \()([\d.]+)"}[what]
+           "path": r"(\(negedge SET_B => \(Q -: SET_B\)\) = \()([\d.]+)",
+           "release": r"(\(posedge SET_B => \(Q_N \+: SET_B\)\) = \()([\d.]+)"}[what]
     edit_file(os.path.join(d, NAME + ".v"),
               lambda t: re.sub(pat, lambda m: m.group(1) + f"{float(m.group(2)) + 0.010:.3f}", t, count=1))
     ok, why = specify.check_specify(cell, d)
     assert not ok and why
-    if what == "path":
-        assert any("iverilog" in w and "SET_B->Q" in w for w in why), why
+    if what in ("path", "release"):
+        o, e = ("Q", "rise") if what == "path" else ("Q_N", "rise")
+        assert any("iverilog" in w and f"SET_B->{o} {e}" in w for w in why), why
 
 
 def test_datasheet_rows(cell):

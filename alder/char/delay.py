@@ -82,6 +82,9 @@ SETTLE = 1.0  # ns: a window's time after its input ramp (plus k*load when the o
 RAMP = {"arc": "trn", "fast": "trf", "rel": "trr"}
 
 
+HELD = "held "     # history of an arc that releases its pin while another async pin is held ("held RESET_B")
+
+
 def _sequence(flop, order):
     """Windows [(pin, value, long, arc, kind)] from the stored value 0 (asyncs
     inactive, clock inactive, data 0): the clock arc up, each async pin's arc
@@ -89,7 +92,11 @@ def _sequence(flop, order):
     each arc again in each state, the state before it set by a pulse of the
     other pin (its floating nodes keep the history: on al_dfbbp2h_1's
     extracted netlist at ss, RESET_B->Q fall_transition [5][1] is 2% slower
-    after a SET_B pulse than with the 1 clocked in); the clock arc down."""
+    after a SET_B pulse than with the 1 clocked in); then, in each state, the
+    release of the pin that wins while both are active (Flop.both) with the
+    other one held, which moves the outputs the other way (the kit's
+    dfbbp_1 preset arc's cell_fall: SET_B released under RESET_B, Q falls),
+    and the held pin's release; the clock arc down."""
     a = states.active_clock(flop)
     st = dict(q=0, c=1 - a, d=0)
     wins, seen = [], set()
@@ -143,6 +150,18 @@ def _sequence(flop, order):
                 st["q"] = xf
                 wins.append((x, 1 - xl, False, None, "rel"))
                 arc(p, lvl, f, c, d, x)
+    for p, lvl, f in flop.asyncs:           # p released while another pin x is held: when p won, the output moves
+        for x, xl, xf in states.held_releases(flop, p):
+            for c, d in order:
+                if c == a and st["c"] != a:
+                    data(st["q"])
+                clock(c)
+                data(d)
+                wins.append((x, xl, st["q"] != xf, None, "fast"))
+                wins.append((p, lvl, xf != f, None, "fast"))
+                wins.append((p, 1 - lvl, True, (p, f, xf, c, d, HELD + x), "arc"))
+                st["q"] = xf
+                wins.append((x, 1 - xl, False, None, "rel"))
     for q0, q1 in ((0, 1), (1, 0)):
         if ("clock", q0, q1) not in seen:
             to_q(q0)
@@ -153,8 +172,9 @@ def _sequence(flop, order):
 def flop_windows(flop):
     """The windows of the delay sequence, from the stored value 0:
     [(pin, value, long, arc, kind)], arc None or (kind, q before, q after)
-    for the clock and (pin, q before, q after, clock, data, history: "seq"
-    or the pin whose pulse set the state) for an async pin;
+    for the clock and (pin, q before, q after, clock, data, history: "seq",
+    the pin whose pulse set the state, or HELD + the pin held asserted while
+    this one is released) for an async pin;
     kind one of RAMP.  Every clock arc once; every async arc in every state
     of the clock and data pins (the states in the order that needs the
     fewest windows); every window fixed in order, so a new flop needs no code."""

@@ -11,7 +11,10 @@ states (leakage).
 An asynchronous (clear/preset) arc is measured in every state of the clock
 and data pins, with two async pins also after a pulse of the other one
 (delay.flop_windows): its delay and transition are the worst
-state's, its energy the mean (the library's rule).
+state's, its energy the mean (the library's rule).  The pin that wins
+while both are active also moves the outputs the other way when released
+with the other one held: those edges are the same arc's other tables (the
+kit's dfbbp_1: SET_B's preset arc to Q has cell_fall too).
 Internal energy of an arc = E(VPWR) in its window - the switching input's
 own energy at that slew (its pin table, quiet states) - C_load*VDD^2/2.
 Pin capacitance: the worst of the quiet states, the arc events and the
@@ -146,10 +149,11 @@ def _arc_point(od, pin, flop, arc, p, v, i, j, n, k, d, vdd, shape, mid):
     o_to = states.out_value(fn, q1)
     if p == flop.clock:
         key, ttype, sense = p, f"{flop.edge}_edge", "non_unate"
-    else:
-        lvl = next(l for x, l, _ in flop.asyncs if x == p)
-        key, ttype = p, ("clear" if o_to == 0 else "preset")
-        sense = "positive_unate" if lvl == o_to else "negative_unate"
+    else:                                     # typed by the value the pin forces (its release under
+        lvl, f = next((l, f) for x, l, f in flop.asyncs if x == p)      # a held pin: the other edge)
+        to = states.out_value(fn, f)
+        key, ttype = p, ("clear" if to == 0 else "preset")
+        sense = "positive_unate" if lvl == to else "negative_unate"
     blank = lambda: [[[] for _ in range(shape[1])] for _ in range(shape[0])]
     a = od["arcs"].setdefault(key, dict(related_pin=p, timing_type=ttype, timing_sense=sense))
     e = "rise" if o_to else "fall"
@@ -174,8 +178,8 @@ def _checks(flop, p, cons, grid):
         if kind == "pulse":
             vals = [max(v for s, v in pts if s["i"] == i) for i in range(len(grid["pulse"]))]
             return vals
-        return [[next(v for s, v in pts if (s["i"], s["j"]) == (i, j)) for j in range(len(grid["constrained"]))]
-                for i in range(len(grid["related"]))]
+        return [[max(v for s, v in pts if (s["i"], s["j"]) == (i, j)) for j in range(len(grid["constrained"]))]
+                for i in range(len(grid["related"]))]      # several states (a race): the worst
     out = []
     if p == flop.data:
         for kind in ("setup", "hold"):

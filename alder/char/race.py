@@ -6,8 +6,9 @@ released one after the other, the state ends at the value of the one
 released last.  One physical boundary, searched by bisection inside the
 deck as the other constraints (alder.char.constraint), in the loser's frame
 (the kit's RESET_B tables): related pin the winner (SET_B), constrained pin
-the loser (RESET_B), both on their release edges, from both active, the
-clock at its inactive level and the data at the loser's value:
+the loser (RESET_B), both on their release edges, from both active, in
+every state of the clock and data pins (each level held throughout), the
+table's value the worst state's:
 
     nonseq_setup   the loser released first: the state keeps the winner's
                    value, the IQ output never leaving it by 10% of VDD after
@@ -51,17 +52,18 @@ def searches(flop, grid):
         raise AlderError("the kit twin's constraint grid is not square in one set of slews: the clear/preset "
                          "race tables cannot be written from both pins (not supported)")
     (wp, _, _), (lp, _, _) = rc
-    return [dict(kind=k, pin=lp, related=wp, i=i, j=j, slews=(si, sj))
-            for i, si in enumerate(rel) for j, sj in enumerate(con) for k in KINDS]
+    a = states.active_clock(flop)
+    return [dict(kind=k, pin=lp, related=wp, phase=c, data=d, i=i, j=j, slews=(si, sj))
+            for i, si in enumerate(rel) for j, sj in enumerate(con) for k in KINDS
+            for c in (a, 1 - a) for d in (1, 0)]
 
 
 def plan(cell, flop, s, q_out, tr1, tr2):
     """Waves with edges A (the winner's release, ramp tr1) and B (the
     loser's, tr2) and the measure of one search."""
     (wp, wl, wf), (lp, ll, lf) = states.race(flop)
-    a = states.active_clock(flop)
     start = {p: 1 - lvl for p, lvl, _ in flop.asyncs}
-    start.update({wp: wl, lp: ll, flop.clock: 1 - a, flop.data: lf})
+    start.update({wp: wl, lp: ll, flop.clock: s["phase"], flop.data: s["data"]})
     w = states.Waves(flop, cell.inputs, start)
     w.to(wp, probe.A, 1 - wl, tr1)
     w.to(lp, probe.B, 1 - ll, tr2)

@@ -3,7 +3,10 @@
     consistency(cell, path) -> reasons   the file against the model's flop
         (alder.seq): the ff group, the output functions, one clock arc per
         output (<edge>_edge, non_unate), each async arc typed by the value it
-        drives the output to (clear to 0, preset to 1) with its sense, setup /
+        drives the output to (clear to 0, preset to 1) with its sense, its
+        tables and internal power tables of that edge and, for the pin that
+        wins while a clear and a preset are both active, of the other edge
+        (its release under the other one held), setup /
         hold on the data pin, recovery / removal and a low / high pulse width
         on each async pin, both pulse widths on the clock, the leakage states;
         with a clear and a preset: the ff's clear_preset_var1/2 (the model's
@@ -86,12 +89,20 @@ def _output(name, flop, pin, o, fn):
         ttype = "clear" if to == 0 else "preset"
         sense = "positive_unate" if lvl == to else "negative_unate"
         got = [t for t in pin.all("timing") if t.attrs.get("related_pin") == p]
-        tables = {f"cell_{'rise' if to else 'fall'}", f"{'rise' if to else 'fall'}_transition"}
+        edges = ["rise" if to else "fall"] + (["fall" if to else "rise"] if states.held_releases(flop, p) else [])
+        tables = {n for e in edges for n in (f"cell_{e}", f"{e}_transition")}
+        why = f"it drives {o} to {to}" + (f", and back when released under {states.held_releases(flop, p)[0][0]}"
+                                          if len(edges) == 2 else "")
         if len(got) != 1 or got[0].attrs.get("timing_type") != ttype or got[0].attrs.get("timing_sense") != sense \
                 or {g.kind for g in got[0].groups} != tables:
             bad.append(f"{name}: {o} arc from {p} must be one {ttype} arc, {sense}, with {sorted(tables)} "
-                       f"(it drives {o} to {to}); found "
-                       + ", ".join(f"{t.attrs.get('timing_type')}/{t.attrs.get('timing_sense')}" for t in got))
+                       f"({why}); found "
+                       + ", ".join(f"{t.attrs.get('timing_type')}/{t.attrs.get('timing_sense')} "
+                                   f"{sorted(g.kind for g in t.groups)}" for t in got))
+        pw = [g for ip in pin.all("internal_power") if ip.attrs.get("related_pin") == p for g in ip.groups]
+        for e in edges:
+            if not any(g.kind == f"{e}_power" and "index_1" in g.complex for g in pw):
+                bad.append(f"{name}: {o} internal_power from {p} has no {e}_power table ({why})")
     return bad
 
 

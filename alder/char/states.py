@@ -44,6 +44,15 @@ def race(flop):
     return w, next(x for x in flop.asyncs if x is not w)
 
 
+def held_releases(flop, pin):
+    """[(pin x, active level, value it forces)]: the other asynchronous pins
+    under which releasing `pin` (both active) moves the state: `pin` wins
+    while both are active (Flop.both) and x forces the other value."""
+    lvl, f = next((l, v) for p, l, v in flop.asyncs if p == pin)
+    return [(x, xl, xf) for x, xl, xf in flop.asyncs
+            if x != pin and xf != f and forced(flop, {pin: lvl, x: xl}) == f]
+
+
 def out_value(fn, q):
     return q if fn == "IQ" else 1 - q
 

@@ -3,8 +3,9 @@ kit's non_seq_setup_rising / non_seq_hold_rising of RESET_B related to
 SET_B and back): which release wins.
 
 Both pins asserted from the operating point (the state clear_preset_var
-says), the clock at one level (CLOCKS: its inactive one), the data pin at
-the value a clear stores; then both
+says), the clock and the data pin held at one of their four level pairs
+(STATES; each pair a variant, the worst taken: the flop's other nodes
+differ with them); then both
 released, each ramp at its pin's slew, E's 50% point x after O's.  The
 criterion is the final state after both releases: the watched output at
 the value E forces (the pin released last wins), reached cleanly, in the
@@ -24,8 +25,8 @@ exchanged):
 so a pin's setup and hold come from two races, and setup + hold >= 0 (the
 outcome in between is neither clean).
 
-    Race(f, e, o, slew_e, slew_o, clock)   the search (cons._walk probes it)
-    Face(f, c, table, label, rs, cs, ij, clock, races)   one table point of it
+    Race(f, e, o, slew_e, slew_o, state)   the search (cons._walk probes it)
+    Face(f, c, table, label, rs, cs, ij, state, races)   one table point of it
 """
 import numpy as np
 
@@ -37,29 +38,34 @@ from alder.xcheck.seqmeas import settle
 SPAN = 1.0e-9           # s: the search reaches this far beyond the ramps, both sides
 DEV = 0.10              # the band around the winner's level (part of VDD)
 KINDS = ("non_seq_setup", "non_seq_hold")
-CLOCKS = (0,)           # clock levels (1: the inactive one of a falling-edge flop), the worst taken
+STATES = tuple((c, d) for c in (0, 1) for d in (0, 1))    # (clock: 0 its inactive level, 1 its active one;
+                                                            # data pin level), the worst taken
 
 
 class Race:
     kind = "race"
 
-    def __init__(self, f, e, o, slew_e, slew_o, clock):
-        self.f, self.e, self.o, self.clock = f, e, o, clock
+    def __init__(self, f, e, o, slew_e, slew_o, state):
+        self.f, self.e, self.o, (self.clock, self.data) = f, e, o, state
         v = f.view
         self.re = arcs.ramp(v, slew_e, e[1] == 0)          # each pin's release ramp
         self.ro = arcs.ramp(v, slew_o, o[1] == 0)
         reach = (self.re + self.ro) / 2
         self.lo, self.hi = -reach - SPAN, reach + SPAN
-        self.variant = clock
+        self.variant = state
+        lv = self.levels()
         self.name = (f"{e[0]} released x after {o[0]} (slews {slew_e * 1e9:.4g}, {slew_o * 1e9:.4g} ns, "
-                     f"{f.clock}={clock})")
+                     f"{f.clock}={lv[f.clock]} {f.data}={lv[f.data]})")
+
+    def levels(self):
+        """The inputs' levels before the releases."""
+        f, (pe, le, _), (po, lo, _) = self.f, self.e, self.o
+        return dict(f.rest(), **{pe: le, po: lo, f.clock: f.clock_level if self.clock else 1 - f.clock_level,
+                                 f.data: self.data})
 
     def probe(self, x):
         f, (pe, le, qe), (po, lo, _) = self.f, self.e, self.o
-        clear = next(x for x in f.asyncs if x[2] == 0)
-        lv = dict(f.rest(), **{pe: le, po: lo, f.clock: self.clock if f.clock_level else 1 - self.clock,
-                               f.data: f.d_for(clear[2])})
-        st = Stim(f, lv)
+        st = Stim(f, self.levels())
         T = 0.2e-9 - min(-self.ro / 2, x - self.re / 2)
         i = st.edge(po, T, 1 - lo, self.ro)
         st.edge(pe, T + x, 1 - le, self.re)
@@ -91,9 +97,9 @@ class Face:
     """A non_seq_setup / non_seq_hold table point: the race whose boundary
     is this table's value."""
 
-    def __init__(self, f, c, table, label, rs, cs, ij, clock, races):
+    def __init__(self, f, c, table, label, rs, cs, ij, state, races):
         self.f, self.c, self.table, self.label, self.rs, self.cs, self.ij = f, c, table, label, rs, cs, ij
-        self.variant = clock
+        self.variant = state
         self.kind = next(k for k in KINDS if c["type"].startswith(k))
         self.name = f"{c['pin']} {c['type']} {table} ({c['related']}) {label}"
         pin, rel = c["pin"], c["related"]
@@ -108,14 +114,14 @@ class Face:
             raise AlderError(f"xcheck: {f.view.path}: {self.name}: both pins force {asy[pin][2]}: nothing races")
         e, o = (pin, rel) if self.kind == "non_seq_hold" else (rel, pin)      # e: released last, wins
         slews = {pin: cs, rel: rs}
-        key = (e, o, round(slews[e] * 1e15), round(slews[o] * 1e15), clock)
+        key = (e, o, round(slews[e] * 1e15), round(slews[o] * 1e15), state)
         if key not in races:
-            races[key] = Race(f, asy[e], asy[o], slews[e], slews[o], clock)
+            races[key] = Race(f, asy[e], asy[o], slews[e], slews[o], state)
         self.race = races[key]
         self.lo, self.hi = self.race.lo, self.race.hi
 
 
 def faces(f, c, tname, pts, races):
-    """[Face] of one table: every point, each clock level of CLOCKS."""
-    return [Face(f, c, tname, label, rs, cs, ij, clock, races)
-            for label, rs, cs, ij in pts for clock in CLOCKS]
+    """[Face] of one table: every point, each clock / data state of STATES."""
+    return [Face(f, c, tname, label, rs, cs, ij, state, races)
+            for label, rs, cs, ij in pts for state in STATES]

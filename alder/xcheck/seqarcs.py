@@ -12,8 +12,11 @@ slew, the load on that output only:
 
 Asynchronous arcs (clear / preset): their own edge in every clock / data
 state with the other asynchronous pins inactive, and the opposite edge
-where the arc has a table for it (alder.xcheck.seqasync: delays and
-transitions the worst state's, energies the mean).  Where the ff group
+where the ff group says the pin's release moves the output while another
+asynchronous pin is held (alder.xcheck.seqasync: delays and transitions
+the worst state's, energies the mean).  Every edge the ff group shows must
+have its delay, transition and energy tables: one missing (or an energy
+left scalar) fails as missing from the Liberty.  Where the ff group
 disagrees with the arc's statement, a `function` row fails as well.
 
 An off-grid point whose figure misses its tolerance is judged again with
@@ -247,11 +250,15 @@ def rows(ctx, waves, row):
             err = next((x for x in got if isinstance(x, str)), None)
             names = [n for n in TIMING + arcs.POWER
                      if n in a["tables"] or (n in arcs.POWER and n in a["power"] and a["power"][n].slews)]
-            if a["type"] in ASYNC:      # only the output edge the arc can make
-                ed = "rise" if ASYNC[a["type"]] else "fall"
-                names = sorted(set(names) | {f"cell_{ed}", f"{ed}_transition"})
+            if a["type"] in ASYNC:      # every output edge the ff group's walk shows: its own, and the
+                eds = ["rise" if ASYNC[a["type"]] else "fall"]          # other one where released under a held pin
+                if seqasync.release_states(f, a):
+                    eds.append("fall" if eds[0] == "rise" else "rise")
+                names = sorted(set(names) | {n for ed in eds for n in (f"cell_{ed}", f"{ed}_transition", f"{ed}_power")})
             for n in names:
                 tab = a["tables"].get(n) if n in TIMING else a["power"].get(n)
+                if tab is not None and n in arcs.POWER and not tab.slews:
+                    tab = None                  # a scalar: no table of that edge's energy
                 key = (f"{a['pin']}->{a['out']}", label)
                 if tab is None:
                     row(n, where, None, None, ij is not None, "missing from the Liberty", key=key, group=group)

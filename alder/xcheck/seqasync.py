@@ -11,13 +11,14 @@ in every state of the clock and data pins, each reached in two ways
 delays and transitions: the worst; energy: the mean of E(first edge) -
 E(still edge) - C VDD^2 / 2).
 
-The opposite edge (a table for it in the arc, as the kit writes the release
-of a preset while the clear is held): the pin going back while another
-asynchronous pin is held asserted and the ff group (clear_preset_var) says
-the output then moves the other way; in every clock / data state with the
-other pins held; the still edge for its energy is the same release with
-the other pins inactive.  A table for an edge the ff group never makes
-fails as not measured.
+The opposite edge (as the kit writes the release of a preset while the
+clear is held): the pin going back while another asynchronous pin is held
+asserted and the ff group (clear_preset_var) says the output then moves the
+other way; in every clock / data state with the other pins held; the still
+edge for its energy is the same release with the other pins inactive.
+Simulated wherever the ff group makes it, whether the arc has tables for
+it or not (alder.xcheck.seqarcs demands them); a table for an edge the ff
+group never makes fails as not measured.
 """
 import itertools
 
@@ -144,7 +145,7 @@ def trials(f, a, slew, load, full=True):
         for suffix, via in histories(f, _iq(f, a)) if full else [("", None)]:
             out.append((f"{f.clock}={c}" + (f" {f.data}={d}" if full else "") + suffix,
                         *_own_trial(f, a, slew, load, c, d, 2 if full else 1, via)))
-    if wants_release(a):
+    if wants_release(a) or release_states(f, a):
         for held in release_states(f, a):
             h = " ".join(f"{p}={v}" for p, v in sorted(held.items()))
             for c, d in cd:

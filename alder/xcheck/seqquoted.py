@@ -5,7 +5,9 @@ characteriser):
 
     specify    views/<cell>/<cell>.v (tt, `timescale 1ns): each path delay
                (clock -> output: cell_rise, cell_fall; an asynchronous pin ->
-               output: the edge the ff group says it forces) at the middle
+               output: the edge the ff group says it forces, or its
+               release's where the ff group moves the output back while
+               another asynchronous pin is held) at the middle
                point of the arc's tables; $setuphold, $recrem, $width at the
                middle index of their own tables ($setuphold between the
                releases of a clear and a preset: their non-seq setup / hold)
@@ -28,7 +30,7 @@ line whose edges or polarity the Liberty's ff group contradicts (`function`).
 import os
 import re
 
-from alder.xcheck import cons, seqarcs, seqpins
+from alder.xcheck import cons, seqarcs, seqasync, seqpins
 from alder.xcheck.flop import Flop
 
 UNIT = {"ns": 1e-9, "pF": 1e-12, "pJ": 1e-12, "nW": 1e-9}
@@ -141,11 +143,16 @@ def _specify_line(out, v, f, line):
             return out.bad(v, line, f"{src} is neither the clock nor a clear / preset of the ff group")
         pin, lvl, forced = asy
         to = f.out(o, forced)
-        if not _edge_ok(f, edge, src, lvl) or dsrc != src or pol != ("+" if to == lvl else "-"):
+        types = [t for t, lv in seqarcs.ASYNC.items() if lv == to]
+        # its release edge: a path only where the ff group moves o back (the pin released under a held one)
+        back = not _edge_ok(f, edge, src, lvl) and b is None and \
+            any(seqasync.release_states(f, dict(pin=src, out=o, type=t, sense="positive_unate" if to == lvl
+                                                else "negative_unate")) for t in types)
+        if (not _edge_ok(f, edge, src, lvl) and not back) or dsrc != src or pol != ("+" if to == lvl else "-"):
             return out.bad(v, line, f"the ff group gives ({'posedge' if lvl else 'negedge'} {src} => "
                                     f"({o} {'+' if to == lvl else '-'}: {src}))")
-        kind = "cell_rise" if to else "cell_fall"
-        arc, label = _mid_arc(v, src, o, [t for t, lv in seqarcs.ASYNC.items() if lv == to])
+        kind = "cell_rise" if to != back else "cell_fall"
+        arc, label = _mid_arc(v, src, o, types)
         val = a if b is None else (a if to else b)
         return out.add(v, kind, f"({edge} {src} => {o}) {kind}", val, 1e-9, (f"{src}->{o}", label))
     c = CHECK.fullmatch(line)

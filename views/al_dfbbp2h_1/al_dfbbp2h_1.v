@@ -45,13 +45,15 @@ module al_dfbbp2h_1 (
         (negedge RESET_B => (Q +: RESET_B)) = (0.369);
         (negedge RESET_B => (Q_N -: RESET_B)) = (0.466);
         (negedge SET_B => (Q -: SET_B)) = (0.372);
+        (posedge SET_B => (Q -: SET_B)) = (0.136);
         (negedge SET_B => (Q_N +: SET_B)) = (0.291);
+        (posedge SET_B => (Q_N +: SET_B)) = (0.237);
         $setuphold(posedge CLK, posedge D, 0.107, -0.075);
         $setuphold(posedge CLK, negedge D, 0.271, -0.142);
         $recrem(posedge RESET_B, posedge CLK, -0.294, 0.560);
         $recrem(posedge SET_B, posedge CLK, -0.125, 0.175);
-        $setuphold(posedge SET_B, posedge RESET_B, 0.157, 0.038);
-        $setuphold(posedge RESET_B, posedge SET_B, 0.038, 0.157);
+        $setuphold(posedge SET_B, posedge RESET_B, 0.157, 0.043);
+        $setuphold(posedge RESET_B, posedge SET_B, 0.043, 0.157);
         $width(posedge CLK, 0.833);
         $width(negedge CLK, 0.833);
         $width(negedge RESET_B, 0.833);

@@ -14,8 +14,8 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `!SET_B` 
 |---|---|---|
 | CLK | input | 0.0018597361 |
 | D | input | 0.0014872389 |
-| SET_B | input | 0.0045410333 |
-| RESET_B | input | 0.0030023056 |
+| SET_B | input | 0.0046273611 |
+| RESET_B | input | 0.0030065917 |
 | Q | output | |
 | Q_N | output | |
 | VPWR, VGND | power, ground (met1 rails) | |
@@ -52,11 +52,13 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q fall_transition | ns | 0.1189 | 0.0546 | 2.18 |
 | RESET_B->Q cell_fall (clear) | ns | 0.3689 | 0.3859 | 0.96 |
 | SET_B->Q cell_rise (preset) | ns | 0.3716 | 0.4369 | 0.85 |
+| SET_B->Q cell_fall (preset) | ns | 0.1364 | 0.2763 | 0.49 |
 | CLK->Q_N cell_rise | ns | 0.5907 | 0.4592 | 1.29 |
 | CLK->Q_N cell_fall | ns | 0.5041 | 0.4994 | 1.01 |
 | CLK->Q_N rise_transition | ns | 0.1820 | 0.1093 | 1.66 |
 | CLK->Q_N fall_transition | ns | 0.0771 | 0.0840 | 0.92 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.4664 | 0.3622 | 1.29 |
+| SET_B->Q_N cell_rise (clear) | ns | 0.2369 | 0.2523 | 0.94 |
 | SET_B->Q_N cell_fall (clear) | ns | 0.2914 | 0.3759 | 0.78 |
 | setup D rise [0][0] | ns | 0.0955 | 0.0716 | 1.33 |
 | setup D rise [1][1] | ns | 0.1067 | 0.1058 | 1.01 |
@@ -76,10 +78,10 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | removal SET_B [1][1] | ns | 0.1754 | 0.1656 | 1.06 |
 | non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0517 | -0.1042 | - |
 | non-seq setup RESET_B vs SET_B [1][1] | ns | 0.1572 | -0.1677 | - |
-| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0192 | 0.1375 | 0.14 |
-| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.0380 | 0.2144 | 0.18 |
-| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0192 | 0.1375 | 0.14 |
-| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.0380 | 0.2144 | 0.18 |
+| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0219 | 0.1375 | 0.16 |
+| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.0430 | 0.2144 | 0.20 |
+| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0219 | 0.1375 | 0.16 |
+| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.0430 | 0.2144 | 0.20 |
 | non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0517 | -0.1042 | - |
 | non-seq hold SET_B vs RESET_B [1][1] | ns | 0.1572 | -0.1677 | - |
 | min pulse width CLK high [0] | ns | 0.1924 | 0.2093 | 0.92 |
@@ -93,7 +95,7 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK capacitance | pF | 0.0019 | 0.0018 | 1.04 |
 | D capacitance | pF | 0.0015 | 0.0016 | 0.93 |
 | RESET_B capacitance | pF | 0.0030 | 0.0016 | 1.88 |
-| SET_B capacitance | pF | 0.0045 | 0.0034 | 1.32 |
+| SET_B capacitance | pF | 0.0046 | 0.0034 | 1.35 |
 | CLK pin rise_power (output still) | pJ | 0.0160 | 0.0275 | - |
 | CLK pin fall_power (output still) | pJ | 0.0204 | 0.0226 | - |
 | CLK->Q rise_power | pJ | 0.0456 | 0.0123 | - |
@@ -116,11 +118,13 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q fall_transition | ns | 0.2385 | 0.1379 | 1.73 |
 | RESET_B->Q cell_fall (clear) | ns | 0.6622 | 0.7881 | 0.84 |
 | SET_B->Q cell_rise (preset) | ns | 0.7493 | 0.9274 | 0.81 |
+| SET_B->Q cell_fall (preset) | ns | 0.2779 | 0.5974 | 0.47 |
 | CLK->Q_N cell_rise | ns | 1.0148 | 0.9648 | 1.05 |
 | CLK->Q_N cell_fall | ns | 0.8805 | 1.0254 | 0.86 |
 | CLK->Q_N rise_transition | ns | 0.3618 | 0.2362 | 1.53 |
 | CLK->Q_N fall_transition | ns | 0.1709 | 0.1866 | 0.92 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.8313 | 0.7251 | 1.15 |
+| SET_B->Q_N cell_rise (clear) | ns | 0.4535 | 0.5341 | 0.85 |
 | SET_B->Q_N cell_fall (clear) | ns | 0.5487 | 0.8517 | 0.64 |
 | setup D rise [0][0] | ns | 0.1546 | 0.1485 | 1.04 |
 | setup D rise [1][1] | ns | 0.3036 | 0.3389 | 0.90 |
@@ -138,14 +142,14 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | recovery SET_B [1][1] | ns | -0.2664 | -0.1976 | 1.35 |
 | removal SET_B [0][0] | ns | 0.2401 | 0.2364 | 1.02 |
 | removal SET_B [1][1] | ns | 0.5284 | 0.4799 | 1.10 |
-| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0510 | -0.2342 | - |
-| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.3018 | -0.5345 | - |
-| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0785 | 0.3133 | 0.25 |
-| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.5018 | 0.6886 | 0.73 |
-| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0785 | 0.3133 | 0.25 |
-| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.5018 | 0.6886 | 0.73 |
-| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0510 | -0.2342 | - |
-| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.3018 | -0.5345 | - |
+| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0557 | -0.2342 | - |
+| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.3478 | -0.5345 | - |
+| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0852 | 0.3133 | 0.27 |
+| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.5195 | 0.6886 | 0.75 |
+| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0852 | 0.3133 | 0.27 |
+| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.5195 | 0.6886 | 0.75 |
+| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0557 | -0.2342 | - |
+| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.3478 | -0.5345 | - |
 | min pulse width CLK high [0] | ns | 0.3243 | 0.4346 | 0.75 |
 | min pulse width CLK high [1] | ns | 4.1667 | 4.1667 | 1.00 |
 | min pulse width CLK low [0] | ns | 0.6246 | 0.3423 | 1.82 |
@@ -157,12 +161,12 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK capacitance | pF | 0.0018 | 0.0017 | 1.09 |
 | D capacitance | pF | 0.0014 | 0.0015 | 0.97 |
 | RESET_B capacitance | pF | 0.0029 | 0.0015 | 1.90 |
-| SET_B capacitance | pF | 0.0044 | 0.0032 | 1.37 |
+| SET_B capacitance | pF | 0.0044 | 0.0032 | 1.40 |
 | CLK pin rise_power (output still) | pJ | 0.0127 | 0.0183 | - |
 | CLK pin fall_power (output still) | pJ | 0.0161 | 0.0166 | - |
 | CLK->Q rise_power | pJ | 0.0418 | 0.0119 | - |
 | CLK->Q fall_power | pJ | 0.0066 | 0.0112 | - |
-| Q max_capacitance | pF | 0.0814 | 0.1071 | 0.76 |
+| Q max_capacitance | pF | 0.0669 | 0.1071 | 0.62 |
 | Q_N max_capacitance | pF | 0.0574 | 0.0989 | 0.58 |
 | cell_leakage_power | nW | 0.0322 | 21.8809 | 0.00 |
 
