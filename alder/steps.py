@@ -135,7 +135,8 @@ def step_lib(a, cell=None):
     ok, bad = liberty.check(c)
     what = ("a flop: consistent with its model, OpenSTA setup/hold/recovery/removal paths" if c.flop is not None
             else "off-grid point")
-    return _report(f"Liberty: committed figures within 1% of a fresh run, OpenSTA clean, {what}", ok, bad)
+    return _report(f"Liberty: committed figures within 1% of a fresh run, OpenSTA clean, delay and transition "
+                   f"rows rising with load (or listed in cells/{c.name}/{c.name}.monotone), {what}", ok, bad)
 
 
 def step_xcheck(a, cell=None):

@@ -5,15 +5,16 @@
                     file cut short fails as such
     check_sta       OpenSTA reads each file with no warning
     check_offgrid   a combinational arc re-simulated off the grid
-    check(cell, views=None, figs=None) -> (ok, reasons)     all of them (and, for a flop,
-                    alder.char.seqcheck: consistency with the model, STA paths)
+    check(cell, views=None, figs=None) -> (ok, reasons)     all of them, alder.char.monotone
+                    (every delay / transition row rises with load, or is a listed exception)
+                    and, for a flop, alder.char.seqcheck: consistency with the model, STA paths
 """
 import os
 import re
 import subprocess
 
 from alder import AlderError, cores
-from alder.char import core, kitref, seqcheck, writer
+from alder.char import core, kitref, monotone, seqcheck, writer
 from alder.char.deck import CORNERS
 from alder.char.libparse import flatten, parse, read
 from alder.tools import env
@@ -178,7 +179,8 @@ def check_offgrid(cell, path, corner="tt_025C_1v80", pin="A", table="cell_rise",
 def check(cell, views=None, figs=None):
     """(ok, reasons): the committed Liberty files in `views` (default
     views/<cell>/) agree with a fresh run (a: `figs` when given, else one
-    now), read cleanly in OpenSTA (b);
+    now), read cleanly in OpenSTA (b), every delay and transition row
+    rises with load or is listed in cells/<cell>/<cell>.monotone (alder.char.monotone);
     a combinational cell's A->Y cell_rise re-simulated off the grid matches
     the table (c); a flop's files agree with its model and OpenSTA times
     setup, hold, recovery and removal paths through it (d)."""
@@ -190,7 +192,7 @@ def check(cell, views=None, figs=None):
     short = [f"{c}: committed file {p} is {w}" for c, p in paths.items() for w in [cut_short(open(p).read())] if w]
     if short:
         return False, short
-    bad = check_fresh(cell, paths, figs) + check_sta(cell, paths)
+    bad = check_fresh(cell, paths, figs) + check_sta(cell, paths) + monotone.check(cell, paths)
     if cell.flop is None:
         bad += check_offgrid(cell, paths["tt_025C_1v80"])
     else:

@@ -75,7 +75,11 @@ make block
   every number of the committed Liberty must lie within 1% of a fresh run (the runs
   are deterministic), every text attribute equal, and the same kind of netlist
   (product or development); OpenSTA reads it with no warning; an off-grid point is
-  predicted within 5% or 2 ps.  A flop (its model holds one, `alder/seq.py`) is
+  predicted within 5% or 2 ps; every cell_rise / cell_fall / rise_transition /
+  fall_transition row rises with load, or is listed with the reason it does not in
+  `cells/<cell>/<cell>.monotone` (`alder/char/monotone.py`; today al_dfbbp2h_1's
+  SET_B->Q rise_transition at the slowest slew, tt and ss, a real two-stage rise:
+  `cells/al_dfbbp2h_1/monotone-study.md`).  A flop (its model holds one, `alder/seq.py`) is
   characterised from that description alone, in the kit's dfrbp_1 conventions:
   `ff`, clock arcs, clear/preset arcs, setup/hold, recovery/removal and min pulse
   widths searched inside the deck on the grid of a 12-step bisection (clock->output
