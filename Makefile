@@ -4,13 +4,14 @@
 #   make CELL=al_maj3_1 gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck
 #   make CELL=al_dfrbp2h_1 strike    single-event strike suite of a flop (Qcrit per net)
 #   make grade LAB=L1 SRC=path/to/layout.py
+#   make calibrate        our characteriser on the kit's own flops against the kit Liberty (views/calibration)
 PY     ?= python3
 CELL   ?= al_maj3_1
 CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.spice)))))
 ALDER   = PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PY) -m alder
 STEPS   = gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck strike views
 
-.PHONY: all library deps test $(STEPS) grade block cells clean
+.PHONY: all library deps test $(STEPS) grade block cells clean calibrate
 all: library
 
 deps:
@@ -30,6 +31,11 @@ grade:
 
 block:
 	$(ALDER) block
+
+# our characteriser on the kit's own dfrbp_1 and dfbbp_1 (tt), compared with the kit
+# Liberty: build/calib/kit_calibration.md, copied to views/calibration/
+calibrate:
+	$(ALDER) calibrate
 
 # one pytest-xdist worker per usable core (alder.cores.usable); loadscope keeps a
 # module on one worker (its module fixtures computed once), in the order

@@ -1,6 +1,6 @@
 """Command line: python3 -m alder STEP [--cell NAME] [--src SCRIPT] [--build DIR]
 
-Steps: gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck views all grade
+Steps: gds mag drc lvs pex sim xor lef lib verilog datasheet xcheck views all grade calibrate
 Every step checks the kit first (a missing or unknown kit stops with 'nokit').
 A failing check exits 1 with its reasons; bad input exits 2.
 """
@@ -21,6 +21,7 @@ def main(argv=None):
     ap.add_argument("--stim", help="stimulus file (default: tests/cases/<cell>.stim)")
     ap.add_argument("--lab", help="lab name, for grade (L1, ...)")
     ap.add_argument("--corner", action="append", help="corner(s) for sim/lib (default tt and ss)")
+    ap.add_argument("--leakage", metavar="CORNER", help="calibrate: the kit dfrbp_1's leakage at CORNER instead")
     a = ap.parse_args(argv)
     try:
         kit()

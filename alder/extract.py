@@ -9,6 +9,7 @@ al_maj3_1 net A), and turns the internal nets' coupling into ground
 capacitance.  check_net_caps() then holds every net's total to the plain one."""
 import os
 import re
+import shutil
 from collections import defaultdict
 
 from alder import AlderError
@@ -37,16 +38,30 @@ save {top}
     return _need(os.path.join(outdir, top + ".mag"), "mag")
 
 
+def _load(src, top, workdir):
+    """Magic lines that make `top` the cell to extract: a GDS read, or a
+    Magic layout (src ending .mag, named <top>.mag) copied into workdir and
+    loaded from there (Magic writes a loaded cell's .ext beside its .mag)."""
+    if src.endswith(".mag"):
+        if os.path.basename(src) != top + ".mag":
+            raise AlderError(f"{src}: a Magic layout of cell {top} must be named {top}.mag")
+        if not os.path.isfile(src):
+            raise AlderError(f"{src}: no such Magic layout")
+        shutil.copyfile(src, os.path.join(workdir, top + ".mag"))
+        return f"load {top}"
+    return f"gds read {os.path.abspath(src)}\nload {top}"
+
+
 def _extract(gds, top, workdir, log, name, extresist=False):
-    """Magic C-only (or, with extresist, R+C) extraction of top in workdir -> workdir/name."""
+    """Magic C-only (or, with extresist, R+C) extraction of top in workdir -> workdir/name
+    (gds: a GDS file, or a .mag layout: _load)."""
     os.makedirs(workdir, exist_ok=True)
     out = os.path.join(workdir, name)
     if os.path.exists(out):
         os.remove(out)
     res = "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n" if extresist else ""
     magic(f"""
-gds read {os.path.abspath(gds)}
-load {top}
+{_load(gds, top, workdir)}
 select top cell
 extract all
 {res}ext2spice lvs
@@ -221,7 +236,8 @@ def merge(rc_path, plain_path, top, out):
 
 
 def pex_netlist(gds, top, workdir):
-    """R+C netlist <workdir>/<top>.pex.spice, for simulation and characterisation:
+    """R+C netlist <workdir>/<top>.pex.spice (from a GDS, or a <top>.mag
+    layout: _load), for simulation and characterisation:
     resistors from extresist (folder rc/), capacitors from a plain C-only
     extraction (folder plain/).  Raises unless check_net_caps passes; a
     failing netlist is never left in place."""

@@ -259,6 +259,19 @@ def step_all(a, cell=None):
     return ok
 
 
+def step_calibrate(a):
+    """Our characteriser on the kit's own flops (alder.calib): the report
+    build/calib/kit_calibration.md, copied to views/calibration/; with
+    --leakage CORNER, the kit dfrbp_1's leakage from its netlists at CORNER."""
+    from alder import calib
+    if getattr(a, "leakage", None):
+        print("\n".join(calib.leakage(a.leakage)))
+        return True
+    p, _ = calib.calibrate()
+    print(f"wrote {os.path.relpath(p, ROOT)} and views/calibration/{os.path.basename(p)}")
+    return True
+
+
 def step_grade(a):
     from alder import grade
     return grade.grade(a.lab, a.src)

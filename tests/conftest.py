@@ -105,7 +105,7 @@ def maj3_figs(maj3):
 # in a run of those five modules alone: test_xcheck_seq[al_dfbbp2h_1] 716 s,
 # [al_dfrbp2h_1] 566, test_grade 337, test_block 183, test_strike 70.
 ORDER = ["test_xcheck_seq", "test_xcheck_quoted", "test_block", "test_seqlib", "test_grade", "test_strike",
-         "test_xcheck", "test_damage_flop", "test_seqlib_bb", "test_liberty", "test_dh_infra", "test_damage",
+         "test_xcheck", "test_damage_flop", "test_calibration", "test_seqlib_bb", "test_liberty", "test_dh_infra", "test_damage",
          "test_seqsim", "test_sim", "test_seqsim_bb", "test_badinput", "test_maj3"]
 
 

@@ -14,10 +14,14 @@ from alder.char.libparse import parse
 from alder.kit import kit
 
 _KIT = {}
+KIT_PREFIX = "sky130_fd_sc_hd__"
 
 
 def kit_twin(cell):
-    """al_maj3_1 -> sky130_fd_sc_hd__maj3_1; al_dfrbp2h_1 -> its KIT_PEERS[0]."""
+    """al_maj3_1 -> sky130_fd_sc_hd__maj3_1; al_dfrbp2h_1 -> its KIT_PEERS[0];
+    a kit cell (alder.calib.KitCell) -> itself."""
+    if cell.name.startswith(KIT_PREFIX):
+        return cell.name
     peers = area.kit_peers(cell.script) if getattr(cell, "script", None) else []
     return peers[0] if peers else "sky130_fd_sc_hd__" + re.sub(r"^al_", "", cell.name)
 

@@ -1,0 +1,370 @@
+"""Liberty conventions calibrated on the kit's own flops.
+
+Our characteriser (alder.char.core.characterise_many: flop.jobs and
+flop.figures, the code that writes our Liberty) runs on the kit's own
+sky130_fd_sc_hd__dfrbp_1 and dfbbp_1, their layouts extracted at run time by
+our R+C recipe (alder.extract.pex_netlist), on the kit's own grids at
+tt_025C_1v80; alder.calibcmp then compares our Liberty with the kit's, entry
+by entry.  Nothing of the kit is committed: every kit file is read at run
+time, every output goes to build/calib/.
+
+    KitCell(name, root)          a kit cell as a characterisable cell
+    kit_flop(name)               its alder.seq.Flop, from the kit Liberty's ff group
+    kit_netlist(cell, gds=None)  its layout extracted (R+C) into build/calib/<name>/pex
+    run(names, root) -> {name: (our cell group, kit cell group)}
+    calibrate(root, views) -> report path        (python3 -m alder calibrate)
+    leakage(corner, root) -> lines                (python3 -m alder calibrate --leakage CORNER)
+"""
+import datetime
+import os
+import shutil
+
+from alder import AlderError, ROOT, area as kitarea
+from alder.cell import Cell, SUPPLIES, subckt_pins
+from alder.kit import kit
+
+KIT_FLOPS = ("sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dfbbp_1")
+CORNER = "tt_025C_1v80"
+CALIB = os.path.join(ROOT, "build", "calib")
+VIEWS = os.path.join(ROOT, "views", "calibration")
+REPORT = "kit_calibration.md"
+COMMAND = "make calibrate  (python3 -m alder calibrate)"
+
+
+def _kit_lib_text(corner):
+    from alder.char.deck import CORNERS
+    p = getattr(kit(), CORNERS[corner]["kitlib"])
+    with open(p) as f:
+        return p, f.read()
+
+
+def _kit_group(corner, name):
+    """(header attrs, cell group) of the kit cell; an error naming the Liberty file if it lacks it."""
+    from alder.char import kitref
+    p, text = _kit_lib_text(corner)
+    if f'cell ("{name}")' not in text:
+        raise AlderError(f"{p}: no cell {name}")
+    return kitref.kit_cell(corner, name)
+
+
+def kit_flop(name, corner=CORNER):
+    """alder.seq.Flop of a kit flop from its Liberty ff group (alder.char.kitref.kit_roles):
+    clock and edge, data, clear/preset pins and levels, and which wins while both
+    are active (clear_preset_var1: H -> IQ = 1)."""
+    from alder.char.kitref import kit_roles
+    from alder.seq import Flop
+    _, kc = _kit_group(corner, name)
+    r = kit_roles(kc)
+    ff = kc.one("ff").attrs
+    kw = dict(clock=r["clock"], edge="falling" if ff["clocked_on"].startswith("!") else "rising",
+              data=r["data"], outputs=dict(r["outputs"]))
+    for role in ("clear", "preset"):
+        if r[role]:
+            kw.update({f"{role}_pin": r[role], f"{role}_level": 0 if ff[role].startswith("!") else 1})
+    if "clear_preset_var1" in ff:
+        v = ff["clear_preset_var1"]
+        if v not in ("H", "L"):
+            raise AlderError(f"kit cell {name}: clear_preset_var1 {v!r} (H or L supported)")
+        kw["both"] = 1 if v == "H" else 0
+    return Flop(**kw)
+
+
+class KitCell(Cell):
+    """A kit cell characterised by our code: its name, pins in the kit
+    netlist's order (inputs and outputs by the kit Liberty's directions), its
+    flop from the kit Liberty, its build folder root/<name>.  Its kit twin is
+    itself (alder.char.kitref.kit_twin), so the grids are its own; its area is
+    the kit LEF's (written to <build>/lef/<name>.lef, where alder.char.core.area
+    reads a cell's size)."""
+
+    def __init__(self, name, root=None):
+        k = kit()
+        self.name = name
+        _, self.kit_group = _kit_group(CORNER, name)
+        self.dir = None
+        self.script = None
+        self.model = None
+        self.stimulus = None
+        self.schematic = k.sc_spice
+        self.build = os.path.abspath(os.path.join(root or CALIB, name))
+        self.views = os.path.join(self.build, "views")          # none: core.area reads build/lef
+        self.gds = os.path.join(self.build, name + ".gds")
+        self.mag = os.path.join(self.build, name + ".mag")
+        dirs = {p.args[0]: p.attrs.get("direction") for p in self.kit_group.all("pin")}
+        ports = subckt_pins(k.sc_spice, name)
+        self._inputs = [p for p in ports if dirs.get(p) == "input"]
+        self._outputs = [p for p in ports if dirs.get(p) == "output"]
+        if set(ports) != set(self._inputs + self._outputs + list(SUPPLIES)):
+            raise AlderError(f"{k.sc_spice}: subckt {name} ports {ports} are not the kit Liberty's "
+                             f"pins {sorted(dirs)} and {' '.join(SUPPLIES)}")
+        self._flop = kit_flop(name)
+
+    @property
+    def pins(self):
+        return subckt_pins(kit().sc_spice, self.name)
+
+    @property
+    def inputs(self):
+        return list(self._inputs)
+
+    @property
+    def outputs(self):
+        return list(self._outputs)
+
+    @property
+    def flop(self):
+        return self._flop
+
+    def write_size(self):
+        """<build>/lef/<name>.lef holding the kit LEF's SIZE of the cell."""
+        lef = kit().sc_lef
+        w, h = kitarea.lef_size(lef, self.name)
+        p = self.sub("lef", self.name + ".lef")
+        with open(p, "w") as f:
+            f.write(f"# {self.name}: SIZE read from {lef} at run time (alder.calib)\n"
+                    f"MACRO {self.name}\n  SIZE {w:.3f} BY {h:.3f} ;\nEND {self.name}\n")
+        return p
+
+
+def kit_mag(name):
+    """The kit's own Magic layout of the cell (libs.ref/sky130_fd_sc_hd/mag/<name>.mag)."""
+    k = kit()
+    p = os.path.join(k.root, k.name, "libs.ref", "sky130_fd_sc_hd", "mag", name + ".mag")
+    if not os.path.isfile(p):
+        raise AlderError(f"{p}: no such kit layout (cell {name})")
+    return p
+
+
+def kit_gds(name, out):
+    """The kit GDS's cell `name` and its tree alone in out (klayout copy; build/ only)."""
+    import klayout.db as db
+    src_path = kit().sc_gds
+    src = db.Layout()
+    src.read(src_path)
+    c = src.cell(name)
+    if c is None:
+        raise AlderError(f"{src_path}: no cell {name}")
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell(name).copy_tree(c)
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    ly.write(out)
+    return out
+
+
+def devices(path, top):
+    """The device lines (X or M elements) of subckt top in a netlist."""
+    from alder.extract import read_netlist
+    _, other, _ = read_netlist(path, top)
+    return [s for _, s in other if s[:1].upper() in "XM"]
+
+
+def kit_netlist(cell, src=None):
+    """The kit cell's own layout (the kit's .mag, or `src`: a .mag or GDS)
+    extracted by our R+C recipe (alder.extract.pex_netlist) into
+    <build>/pex/<name>.pex.spice; an error naming the file when the
+    extraction holds no device."""
+    from alder import extract
+    src = src or kit_mag(cell.name)
+    try:
+        p = extract.pex_netlist(src, cell.name, cell.sub("pex"))
+    except AlderError:
+        plain = os.path.join(cell.build, "pex", "plain", cell.name + ".c.spice")
+        if os.path.isfile(plain) and os.path.getsize(plain) and not devices(plain, cell.name):
+            raise AlderError(f"{plain}: the extraction of {cell.name} from {src} holds no device") from None
+        raise
+    if not devices(p, cell.name):
+        raise AlderError(f"{p}: the extraction of {cell.name} from {src} holds no device")
+    return p
+
+
+def same_as_gds(cell):
+    """The kit .mag against the kit GDS cell, each through our plain C-only
+    extraction: (same devices and net capacitances?, the ports of each).
+    Why the .mag: the kit GDS of dfbbp_1 puts its RESET_B text 0.04 um
+    outside its li1 pin rectangle, so Magic makes no port of it there."""
+    from alder import extract
+    wd = cell.sub("gds_vs_mag")
+    got = {}
+    for kind, src in (("mag", kit_mag(cell.name)), ("gds", kit_gds(cell.name, os.path.join(wd, cell.name + ".gds")))):
+        p = extract._extract(src, cell.name, os.path.join(wd, kind), "ext_plain.log", cell.name + ".c.spice")
+        ports, other, caps = extract.read_netlist(p, cell.name)
+        nets = extract._nets(caps, other)
+        got[kind] = (ports, sorted(" ".join(s.split()[5:]) for _, s in other),
+                     {n: round(c * 1e18, 3) for n, c in extract.net_caps(caps, nets, p).items()})
+    same = got["mag"][1:] == got["gds"][1:]
+    return same, got["mag"][0], got["gds"][0]
+
+
+# ---------------------------------------------------------------- the calibration
+
+def characterise(name, root=None):
+    """Our Liberty of a kit cell at CORNER from its extracted layout: (cell, Liberty path)."""
+    from alder.char import core, writer
+    c = KitCell(name, root)
+    kit_netlist(c)
+    c.write_size()
+    fig = core.characterise_many(c, (CORNER,))[CORNER]
+    if fig["source"] != "parasitic netlist":
+        raise AlderError(f"{name}: characterised a {fig['source']}, not the extracted layout")
+    return c, writer.save(c, fig)
+
+
+def compare_cell(name, lib_path):
+    """alder.calibcmp.Result of our Liberty file of a kit cell against the kit's."""
+    from alder import calibcmp
+    from alder.char.libparse import read
+    lib = read(lib_path)
+    ours = lib.one("cell")
+    if ours.args[:1] != [name]:
+        raise AlderError(f"{lib_path}: cell {ours.args} is not {name}")
+    _, kc = _kit_group(CORNER, name)
+    return calibcmp.compare(name, ours, kc)
+
+
+def nonseq_lines(name, lib_path):
+    """Markdown rows of every non_seq table point of the cell: ours, the kit's, ours - kit."""
+    from alder.char.libparse import read
+    ours = read(lib_path).one("cell")
+    _, kc = _kit_group(CORNER, name)
+    out = ["| pin / related | timing_type | table | [i][j] | related slew | constrained slew | ours ns | kit ns "
+           "| ours - kit ns |", "|---|---|---|---|---|---|---|---|---|"]
+    n = 0
+    for pin in ours.all("pin"):
+        kp = kc.all("pin", pin.args[0])
+        for t in pin.all("timing"):
+            tt = t.attrs.get("timing_type", "")
+            if not tt.startswith("non_seq"):
+                continue
+            kt = [g for g in (kp[0].all("timing") if kp else [])
+                  if g.attrs.get("related_pin") == t.attrs["related_pin"] and g.attrs.get("timing_type") == tt]
+            for tab in ("rise_constraint", "fall_constraint"):
+                if not t.all(tab):
+                    continue
+                o = t.one(tab)
+                k = kt[0].all(tab)[0] if kt and kt[0].all(tab) else None
+                ov, i1, i2 = o.nums("values"), o.nums("index_1"), o.nums("index_2")
+                kv = k.nums("values") if k is not None else None
+                for i, row in enumerate(ov):
+                    for j, x in enumerate(row):
+                        y = kv[i][j] if kv else None
+                        out.append(f"| {pin.args[0]} / {t.attrs['related_pin']} | {tt} | {tab} | [{i}][{j}] | "
+                                   f"{i1[i]:g} | {i2[j]:g} | {x:.4f} | " + (f"{y:.4f} | {x - y:+.4f} |" if kv else
+                                                                             "none | - |"))
+                        n += 1
+    return out if n else []
+
+
+def _commit():
+    import subprocess
+    try:
+        h = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], text=True, capture_output=True)
+        d = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--", "alder"], text=True, capture_output=True)
+    except OSError:
+        return "unknown (no git)"
+    if h.returncode:
+        return "unknown (not a git checkout)"
+    return f"alder/ at commit {h.stdout.strip()}" + (" with local changes" if d.stdout.strip() else "")
+
+
+def run(names=KIT_FLOPS, root=None):
+    """Characterise and compare every kit cell: ([calibcmp.Result], meta for the report)."""
+    res, nonseq, same = [], [], []
+    for name in names:
+        c, lib = characterise(name, root)
+        res.append(compare_cell(name, lib))
+        nonseq += nonseq_lines(name, lib)
+        ok, mports, gports = same_as_gds(c)
+        same.append(f"{name}: " + ("the kit GDS cell, extracted the same way, gives the same devices and net "
+                                   "capacitances" if ok else "the kit GDS cell gives OTHER devices or net capacitances")
+                    + ("" if set(mports) == set(gports) else
+                       f"; its ports lack {', '.join(sorted(set(mports) - set(gports)))} (a pin text outside its pin "
+                       "rectangle: Magic makes no port of it)"))
+    k = kit()
+    meta = dict(command=COMMAND, date=datetime.date.today().isoformat(), corner=CORNER, cells=list(names),
+                netlist=("kit layout extracted: each cell's kit Magic layout "
+                         f"($PDK_ROOT/{k.name}/libs.ref/sky130_fd_sc_hd/mag/<cell>.mag) through our R+C "
+                         "recipe (alder.extract.pex_netlist, as our cells' GDS); " + "; ".join(same)),
+                characteriser=f"alder.char.core.characterise_many (flop.jobs, flop.figures), {_commit()}",
+                nonseq=nonseq)
+    return res, meta
+
+
+def calibrate(root=None, views=VIEWS):
+    """The report in root/kit_calibration.md (build/calib), copied to views:
+    (its path, [calibcmp.Result])."""
+    from alder import calibcmp
+    root = os.path.abspath(root or CALIB)
+    res, meta = run(root=root)
+    meta["notes"] = ["Findings and explanations: [findings.md](findings.md) (written by hand from this report)."]
+    text = calibcmp.report(res, meta)
+    calibcmp.parse_report(text)                 # the gate can read what was written
+    os.makedirs(root, exist_ok=True)
+    p = os.path.join(root, REPORT)
+    with open(p, "w") as f:
+        f.write(text)
+    if views:
+        os.makedirs(views, exist_ok=True)
+        shutil.copy(p, os.path.join(views, REPORT))
+    return p, res
+
+
+# ---------------------------------------------------------------- kit leakage at another corner
+
+def kit_schematic(name, out):
+    """The kit's schematic netlist of the cell (its subckt of libs.ref spice) alone in out."""
+    src = kit().sc_spice
+    lines, inside = [], False
+    with open(src) as f:
+        for line in f:
+            t = line.split()
+            if t[:2] == [".subckt", name]:
+                inside = True
+            if inside:
+                lines.append(line)
+                if t[:1] == [".ends"]:
+                    break
+    if not lines or lines[-1].split()[:1] != [".ends"]:
+        raise AlderError(f"{src}: no complete .subckt {name}")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    with open(out, "w") as f:
+        f.write(f"* {name}: the kit's schematic netlist, from {src} (copied at run time)\n" + "".join(lines))
+    return out
+
+
+def leakage(corner, root=None, name="sky130_fd_sc_hd__dfrbp_1", ours="al_dfrbp2h_1"):
+    """Our leakage deck (alder.char.leakage) on the kit cell's schematic and
+    extracted-layout netlists at `corner`, beside the kit Liberty's
+    cell_leakage_power and our cell's committed one: printable lines."""
+    from alder.char import deck, leakage as lk
+    from alder.char.deck import CORNERS
+    from alder.char.libparse import read
+    from alder.tools import spiceinit
+    if corner not in CORNERS:
+        raise AlderError(f"unknown corner {corner}; corners: {' '.join(CORNERS)}")
+    c = KitCell(name, root)
+    wd = c.sub("leak", corner)
+    spiceinit(wd)
+    nets = [("kit schematic netlist (libs.ref spice)", kit_schematic(name, os.path.join(wd, name + ".sch.spice"))),
+            ("kit layout extracted (R+C, our recipe)", kit_netlist(c))]
+    sec = CORNERS[corner]
+    lines = [f"{name} at {corner} (.lib {sec['section']}, {sec['vdd']} V, {sec['temp']} C): cell_leakage_power "
+             "(mean over the kit's leakage states), our leakage deck (alder.char.leakage)"]
+    for n, (label, path) in enumerate(nets):
+        net = deck.netlist(c, path)
+        text, sts = lk.flop_deck(c, c.flop, corner, net)
+        rows = deck.run_deck(wd, f"leak{n}", text, 1)
+        per = lk.flop_figures(c, c.flop, corner, f"leak{n}", sts, rows[0][3])
+        vals = [w for _, w in per]
+        lines.append(f"  {label}: {sum(vals) / len(vals):.4f} nW (states {min(vals):.4f} .. {max(vals):.4f} nW; "
+                     f"{os.path.relpath(path, ROOT)})")
+    _, kc = _kit_group(corner, name)
+    kitlib = os.path.basename(_kit_lib_text(corner)[0])
+    lines.append(f"  kit Liberty {kitlib}: {float(kc.attrs['cell_leakage_power']):.4f} nW")
+    p = os.path.join(ROOT, "views", ours, f"{ours}__{corner}.lib")
+    if os.path.isfile(p):
+        lines.append(f"  our {ours} (committed {os.path.relpath(p, ROOT)}): "
+                     f"{float(read(p).one('cell').attrs['cell_leakage_power']):.4f} nW")
+    else:
+        lines.append(f"  our {ours}: no committed Liberty {p}")
+    return lines

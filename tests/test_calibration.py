@@ -1,0 +1,365 @@
+"""Our Liberty conventions calibrated on the kit's own flops (alder.calib,
+alder.calibcmp; `make calibrate` writes views/calibration/kit_calibration.md).
+
+The calibration is rerun once per test run (conftest.once: the kit's
+dfrbp_1 and dfbbp_1 layouts extracted again, characterised at tt by our
+characteriser, compared with the kit Liberty entry by entry), and every
+fresh range must lie within the committed report's bounds.  Tolerance: the
+report's own rounding only (calibcmp.RTOL, ATOL): two whole runs from fresh
+extractions gave byte-identical netlists, Liberty files and reports.
+
+The gate's edges on the comparison function, without simulation: a range
+1.2% past a bound fails on each side and one just inside passes; a
+constraint a few ps past either side fails; one entry type off alone fails,
+named; a garbled, cut or missing report, a missing section or entry type
+fail with a clear message; ranges do not depend on the entries' order and a
+swapped min/max fails.  And the harness's inputs: no kit (`nokit`), a cell
+the kit lacks, an empty extraction each fail naming the file."""
+import dataclasses
+import os
+import re
+
+import pytest
+
+from alder import AlderError, ROOT, calib, calibcmp
+from alder.char.libparse import parse
+from alder.kit import NoKit
+from conftest import alder, once
+
+COMMITTED = os.path.join(ROOT, "views", "calibration", calib.REPORT)
+
+
+def fresh():
+    """(ranges, report text) of this run's calibration in build/calib: once per test run."""
+    def run():
+        p, res = calib.calibrate(views=None)
+        text = open(p).read()
+        return calibcmp.ranges([e for r in res for e in r.entries]), text
+    return once("kit-calibration", run, cells="other", kind="characterisation")
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return calibcmp.read_report(COMMITTED)
+
+
+# ---------------------------------------------------------------- the gate on a fresh run
+
+def test_fresh_calibration_within_committed_bounds(committed):
+    rng, _ = fresh()
+    assert calibcmp.check(rng, committed) == []
+
+
+def test_fresh_report_lists_the_same_entries_not_compared():
+    """What one Liberty has and the other lacks, or could not be compared, is
+    listed by name, and the committed report lists the same."""
+    _, text = fresh()
+    old = open(COMMITTED).read()
+    for title in ("The kit has, we do not", "We have, the kit does not",
+                  "Not compared: other shape or grid, or a text attribute that differs"):
+        assert _section(text, title) == _section(old, title), title
+
+
+def test_fresh_report_reads_back(committed):
+    """The fresh report parses, with the same entry types as the committed one."""
+    _, text = fresh()
+    assert set(calibcmp.parse_report(text)) == set(committed)
+
+
+def _section(text, title):
+    m = re.search(r"^## " + re.escape(title) + r"\s*$(.*?)(?=^## |\Z)", text, re.M | re.S)
+    assert m, title
+    return sorted(l for l in m.group(1).splitlines() if l.strip())
+
+
+# ---------------------------------------------------------------- the gate's edges (no simulation)
+
+def _moved(rng, key, side, by):
+    """A copy of the ranges with one entry type's min or max moved by `by`
+    (a ratio: a fraction of |bound|; a difference: in its unit)."""
+    r = rng[key]
+    v = r.hi if side == "hi" else r.lo
+    d = by * abs(v) if key[0] == "ratio" else by
+    out = dict(rng)
+    out[key] = dataclasses.replace(r, **({"hi": v + d} if side == "hi" else {"lo": v - d}))
+    return out
+
+
+def _keys(committed, section, unit=None):
+    return [k for k, r in sorted(committed.items()) if k[0] == section and (unit is None or r.unit == unit)]
+
+
+def test_committed_report_has_every_kind_of_entry(committed):
+    types = {t.split(" [")[0] for _, t in committed}
+    want = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+            "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "cell_leakage_power",
+            "setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
+            "non_seq_setup_rising", "non_seq_hold_rising"}
+    assert want <= types, want - types
+    assert {t for _, t in committed} >= {"cell_rise [clock]", "cell_rise [preset]", "cell_fall [clear]"}
+
+
+@pytest.mark.parametrize("side", ["hi", "lo"])
+def test_ratio_past_its_bound_fails_inside_passes(committed, side):
+    for key in _keys(committed, "ratio"):
+        assert calibcmp.check(committed, committed) == []
+        bad = calibcmp.check(_moved(committed, key, side, 0.012), committed)
+        assert len(bad) == 1 and key[1] in bad[0] and ("max" if side == "hi" else "min") in bad[0], (key, bad)
+        assert calibcmp.check(_moved(committed, key, side, 0.5 * calibcmp.RTOL), committed) == [], key
+        r = committed[key]
+        inside = min(0.012, (r.hi - r.lo) / 2 / max(abs(r.lo), abs(r.hi)))     # 1.2% in, or half way across
+        assert calibcmp.check(_moved(committed, key, side, -inside), committed) == [], key
+        assert calibcmp.check(_moved(committed, key, side, 2 * calibcmp.RTOL), committed), key
+
+
+@pytest.mark.parametrize("side", ["hi", "lo"])
+def test_constraint_a_few_ps_past_fails(committed, side):
+    keys = _keys(committed, "diff", "ns")
+    assert len(keys) >= 7
+    for key in keys:
+        bad = calibcmp.check(_moved(committed, key, side, 0.003), committed)
+        assert len(bad) == 1 and key[1] in bad[0], (key, bad)
+        assert calibcmp.check(_moved(committed, key, side, 0.00003), committed) == [], key
+        assert calibcmp.check(_moved(committed, key, side, 0.0001), committed), key
+
+
+@pytest.mark.parametrize("side", ["hi", "lo"])
+def test_energy_difference_past_fails(committed, side):
+    for key in _keys(committed, "diff", "pJ"):
+        assert len(calibcmp.check(_moved(committed, key, side, 0.0002), committed)) == 1, key
+        assert calibcmp.check(_moved(committed, key, side, 0.000002), committed) == [], key
+
+
+@pytest.mark.parametrize("side", ["hi", "lo"])
+def test_one_type_off_alone_fails_named(committed, side):
+    key = ("ratio", "cell_rise [clock]")
+    bad = calibcmp.check(_moved(committed, key, side, 0.012), committed)
+    assert bad == [b for b in bad if "cell_rise [clock]" in b] and len(bad) == 1
+    key = ("diff", "setup_rising")
+    bad = calibcmp.check(_moved(committed, key, side, 0.003), committed)
+    assert len(bad) == 1 and "setup_rising" in bad[0]
+
+
+def test_other_count_fails(committed):
+    key = ("ratio", "leakage_power")
+    other = dict(committed)
+    other[key] = dataclasses.replace(committed[key], count=committed[key].count - 1)
+    bad = calibcmp.check(other, committed)
+    assert len(bad) == 1 and "entries, committed" in bad[0]
+
+
+def test_missing_or_new_entry_type_fails(committed):
+    key = ("diff", "non_seq_hold_rising")
+    less = {k: v for k, v in committed.items() if k != key}
+    assert calibcmp.check(less, committed) == [f"{calibcmp.SECTIONS['diff']}: non_seq_hold_rising: in the committed "
+                                                "report, not in the fresh calibration"]
+    bad = calibcmp.check(committed, less)
+    assert len(bad) == 1 and "not in the committed report" in bad[0]
+
+
+def test_swapped_min_max_fails(committed):
+    key = ("ratio", "cell_fall")
+    r = committed[key]
+    swapped = dict(committed)
+    swapped[key] = dataclasses.replace(r, lo=r.hi, hi=r.lo)
+    bad = calibcmp.check(swapped, committed)
+    assert len(bad) == 1 and "above its max" in bad[0]
+    text = open(COMMITTED).read()
+    row = next(l for l in text.splitlines() if l.startswith("| cell_fall |"))
+    c = row.split("|")
+    c[3], c[5] = c[5], c[3]
+    with pytest.raises(AlderError, match="cell_fall: min .* above max"):
+        calibcmp.parse_report(text.replace(row, "|".join(c)))
+
+
+def _entry(v, where, kit=1.0, section="ratio", unit=""):
+    return calibcmp.Entry(section, "cell_rise", unit, where, v * kit if section == "ratio" else v + kit, kit)
+
+
+def test_ranges_do_not_depend_on_order():
+    es = [_entry(1.10, "b [0][1]"), _entry(0.95, "a [2][2]"), _entry(1.30, "c [6][6]"), _entry(1.00, "d [1][1]")]
+    a, b = calibcmp.ranges(es), calibcmp.ranges(list(reversed(es)))
+    assert a == b
+    r = a[("ratio", "cell_rise")]
+    assert (r.count, round(r.lo, 12), r.lo_where, round(r.hi, 12), r.hi_where) == (4, 0.95, "a [2][2]", 1.3, "c [6][6]")
+    ties = [_entry(1.2, "y"), _entry(0.9, "x"), _entry(1.2, "w"), _entry(0.9, "z")]
+    assert calibcmp.ranges(ties) == calibcmp.ranges(list(reversed(ties)))
+    d = [_entry(-0.02, "p", 0.3, "diff", "ns"), _entry(0.05, "q", 0.1, "diff", "ns")]
+    assert calibcmp.ranges(d) == calibcmp.ranges(d[::-1])
+    assert round(calibcmp.ranges(d)[("diff", "cell_rise")].lo, 12) == -0.02
+
+
+def test_garbled_report_fails(committed):
+    text = open(COMMITTED).read()
+    row = next(l for l in text.splitlines() if l.startswith("| setup_rising |"))
+    with pytest.raises(AlderError, match="garbled row"):
+        calibcmp.parse_report(text.replace(row, row.replace("| ns |", "| ns | x |")))
+    with pytest.raises(AlderError, match="garbled row"):
+        calibcmp.parse_report(text.replace(row, re.sub(r"\| [-+]?\d+\.\d+ \|", "| 0.1x |", row, count=1)))
+    with pytest.raises(AlderError, match="unknown unit"):
+        calibcmp.parse_report(text.replace(row, row.replace("| ns |", "| ms |")))
+    with pytest.raises(AlderError, match="no section '## Differences"):
+        calibcmp.parse_report(text[:text.index("## Differences")])
+    with pytest.raises(AlderError, match="no section '## Ratios"):
+        calibcmp.parse_report(text.replace("## Ratios (ours / kit)", "## Ratio"))
+    with pytest.raises(AlderError, match="lists no entry type"):
+        head, rest = text.split("## Ratios (ours / kit)\n")
+        body = rest[rest.index("## Differences"):]
+        calibcmp.parse_report(head + "## Ratios (ours / kit)\n\n| entry type | count | min | where (min) | max | "
+                              "where (max) |\n|---|---|---|---|---|---|\n\n" + body)
+    with pytest.raises(AlderError, match="no section"):
+        calibcmp.parse_report("")
+
+
+def test_missing_row_fails_the_gate(committed):
+    text = open(COMMITTED).read()
+    row = next(l for l in text.splitlines() if l.startswith("| hold_rising |"))
+    cut = calibcmp.parse_report(text.replace(row + "\n", ""))
+    bad = calibcmp.check(committed, cut)
+    assert len(bad) == 1 and "hold_rising: not in the committed report" in bad[0]
+
+
+def test_missing_report_fails(tmp_path):
+    p = str(tmp_path / calib.REPORT)
+    with pytest.raises(AlderError, match=re.escape(f"no calibration report {p}")):
+        calibcmp.read_report(p)
+
+
+# ---------------------------------------------------------------- the comparison itself (no simulation)
+
+_KIT = """cell ("x") {
+  area : 10.0;
+  cell_leakage_power : 0.01;
+  leakage_power () { value : 0.02; when : "CLK"; }
+  pin ("CLK") { direction : "input"; capacitance : 0.002; rise_capacitance : 0.002; fall_capacitance : 0.0019;
+    internal_power () { rise_power ("p") { index_1 ("0.01, 0.5"); values ("0.02, 0.005"); } } }
+  pin ("Q") { direction : "output"; function : "IQ";
+    internal_power () { related_pin : "CLK"; rise_power ("p") { index_1 ("0.01"); index_2 ("0.001, 0.1");
+      values ("0.03, 0.004"); } }
+    timing () { related_pin : "CLK"; timing_type : "rising_edge";
+      cell_rise ("t") { index_1 ("0.01, 0.5"); index_2 ("0.001, 0.1"); values ("0.3, 0.4", "0.5, 0.6"); }
+      cell_fall ("t") { index_1 ("0.01, 0.5"); index_2 ("0.001, 0.1"); values ("0.3, 0.4", "0.5, 0.6"); } } }
+  pin ("D") { direction : "input"; capacitance : 0.002;
+    timing () { related_pin : "CLK"; timing_type : "setup_rising";
+      rise_constraint ("v") { index_1 ("0.01"); index_2 ("0.01"); values ("0.1"); } } }
+}"""
+
+
+def test_compare_measures_each_entry_type():
+    kit = parse(_KIT)
+    ours = parse(_KIT.replace('values ("0.3, 0.4", "0.5, 0.6"); }\n      cell_fall',
+                              'values ("0.33, 0.4", "0.5, 0.66"); }\n      cell_fall')
+                 .replace('values ("0.1")', 'values ("0.13")').replace("capacitance : 0.002;", "capacitance : 0.0022;")
+                 .replace('values ("0.03, 0.004")', 'values ("0.036, 0.005")'))
+    res = calibcmp.compare("x", ours, kit)
+    rng = calibcmp.ranges(res.entries)
+    r = rng[("ratio", "cell_rise [clock]")]
+    assert (round(r.lo, 9), round(r.hi, 9), r.hi_where) == (1.0, 1.1, "x CLK->Q rising_edge cell_rise[0][0]")
+    assert rng[("ratio", "cell_fall")].count == 4
+    d = rng[("diff", "setup_rising")]
+    assert (d.unit, round(d.lo, 9)) == ("ns", 0.03) and d.lo_where == "x D/CLK setup_rising rise_constraint[0][0]"
+    # energy: |kit| 0.03 >= the floor is a ratio, 0.004 below it a difference in pJ
+    assert round(rng[("ratio", "rise_power [arc clock]")].lo, 9) == 1.2
+    p = rng[("diff", "rise_power [arc clock]")]
+    assert (p.unit, p.count, round(p.lo, 9)) == ("pJ", 1, 0.001)
+    assert rng[("diff", "rise_power [input pin]")].count == 1 and rng[("ratio", "rise_power [input pin]")].count == 1
+    assert rng[("diff", "rise_power [input pin]")].lo_where == "x CLK power rise_power[1]"     # the slew index
+    assert round(rng[("ratio", "capacitance")].hi, 9) == 1.1
+    assert rng[("ratio", "leakage_power")].count == 1 and rng[("ratio", "area")].count == 1
+    assert res.only_kit == res.only_ours == res.differ == []
+
+
+def test_compare_lists_what_it_cannot_compare():
+    kit = parse(_KIT)
+    # ours lacks the cell_fall table and the leakage state, has another grid for the energy, a text differs
+    ours = parse(_KIT.replace('cell_fall ("t") { index_1 ("0.01, 0.5"); index_2 ("0.001, 0.1"); '
+                              'values ("0.3, 0.4", "0.5, 0.6"); }', "")
+                 .replace('leakage_power () { value : 0.02; when : "CLK"; }', 'leakage_power () { value : 0.02; '
+                          'when : "!CLK"; }')
+                 .replace('index_2 ("0.001, 0.1");\n      values ("0.03',
+                          'index_2 ("0.001, 0.2");\n      values ("0.03')
+                 .replace('function : "IQ"', 'function : "IQ_N"'))
+    res = calibcmp.compare("x", ours, kit)
+    assert "cell(x)/pin(Q)/timing()[related_pin=CLK][timing_type=rising_edge]/cell_fall" in res.only_kit
+    assert "cell(x)/leakage_power()[when=CLK]" in res.only_kit
+    assert "cell(x)/leakage_power()[when=!CLK]" in res.only_ours
+    assert any("internal_power()[related_pin=CLK]/rise_power: not compared" in x and "other grid" in x
+               for x in res.differ)
+    assert any("function: ours 'IQ_N', kit 'IQ'" in x for x in res.differ)
+    rng = calibcmp.ranges(res.entries)
+    assert ("ratio", "cell_fall") not in rng and ("ratio", "leakage_power") not in rng
+    assert ("ratio", "rise_power [arc clock]") not in rng
+
+
+def test_report_round_trip():
+    kit = parse(_KIT)
+    res = calibcmp.compare("x", parse(_KIT.replace('values ("0.1")', 'values ("0.13")')), kit)
+    meta = dict(command="c", date="d", corner="tt", cells=["x"], netlist="n", characteriser="k")
+    back = calibcmp.parse_report(calibcmp.report([res], meta))
+    assert calibcmp.check(calibcmp.ranges(res.entries), back) == []
+    assert back[("diff", "setup_rising")].unit == "ns"
+
+
+# ---------------------------------------------------------------- the harness's inputs
+
+def test_nokit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(NoKit, match="^nokit"):
+        calib.KitCell(calib.KIT_FLOPS[0], root=str(tmp_path))
+    monkeypatch.delenv("PDK")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(NoKit, match=f"^nokit: {re.escape(str(tmp_path / 'nokit'))}"):
+        calib.KitCell(calib.KIT_FLOPS[0], root=str(tmp_path))
+
+
+def test_command_says_nokit(tmp_path):
+    env = dict(os.environ, PDK="nokit")
+    for args in (["calibrate"], ["calibrate", "--leakage", "ss_100C_1v60"]):
+        rc, out = alder(*args, env=env)
+        assert rc == 3 and "nokit" in out, (args, out)
+
+
+def test_cell_the_kit_lacks_names_the_file(tmp_path):
+    from alder.kit import kit
+    name = "sky130_fd_sc_hd__nokit_1"
+    with pytest.raises(AlderError, match=re.escape(f"{kit().sc_lib_tt}: no cell {name}")):
+        calib.KitCell(name, root=str(tmp_path))
+    with pytest.raises(AlderError, match=re.escape(f"{name}.mag: no such kit layout")):
+        calib.kit_mag(name)
+    with pytest.raises(AlderError, match=re.escape(f"{kit().sc_gds}: no cell {name}")):
+        calib.kit_gds(name, str(tmp_path / "x.gds"))
+    with pytest.raises(AlderError, match=re.escape(f"{kit().sc_spice}: no complete .subckt {name}")):
+        calib.kit_schematic(name, str(tmp_path / "x.spice"))
+
+
+WIRE = ("<< locali >>\nrect 0 0 100 100\n<< labels >>\n"
+        "flabel locali s 10 10 50 50 0 FreeSans 400 0 0 0 CLK\nport 1 nsew signal input\n")
+
+
+@pytest.mark.parametrize("body", ["", WIRE], ids=["nothing", "a wire"])
+def test_empty_extraction_names_the_file(tmp_path, body):
+    name = calib.KIT_FLOPS[0]
+    d = tmp_path / "lay"
+    d.mkdir()
+    (d / f"{name}.mag").write_text(f"magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n{body}<< end >>\n")
+    c = calib.KitCell(name, root=str(tmp_path / "build"))
+    with pytest.raises(AlderError) as e:
+        calib.kit_netlist(c, src=str(d / f"{name}.mag"))
+    assert str(tmp_path / "build" / name / "pex" / "plain" / f"{name}.c.spice") in str(e.value)
+    assert "holds no device" in str(e.value) or "Magic wrote no" in str(e.value)
+
+
+def test_leakage_unknown_corner(tmp_path):
+    with pytest.raises(AlderError, match="unknown corner nokit"):
+        calib.leakage("nokit", root=str(tmp_path))
+
+
+def test_kit_cell_description(tmp_path):
+    """The kit cells as our characteriser sees them: pins by the kit Liberty,
+    the flop from its ff group (dfbbp_1: set wins while both are active)."""
+    a, b = (calib.KitCell(n, root=str(tmp_path)) for n in calib.KIT_FLOPS)
+    assert (a.inputs, a.outputs) == (["CLK", "D", "RESET_B"], ["Q", "Q_N"])
+    assert (a.flop.clear, a.flop.preset, a.flop.both, a.flop.edge) == ("!RESET_B", None, None, "rising")
+    assert (b.flop.clear, b.flop.preset, b.flop.clear_preset_var) == ("!RESET_B", "!SET_B", ("H", "L"))
+    from alder.char.kitref import kit_twin
+    assert kit_twin(a) == a.name and kit_twin(b) == b.name

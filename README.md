@@ -146,6 +146,24 @@ make block
   (a flop: path delays, `$setuphold`, `$recrem`, `$width`), and iverilog
   `-gspecify` must apply the path delays.
 
+## Kit calibration
+
+`make calibrate` (`python3 -m alder calibrate`) runs our characteriser
+(`alder.char.core.characterise_many`, the code that writes our Liberty) on the
+kit's own `sky130_fd_sc_hd__dfrbp_1` and `dfbbp_1` at tt (`alder/calib.py`):
+each is a characterisable cell (`KitCell`: pins and flop from the kit
+Liberty's `ff` group, the kit's own grids, its area from the kit LEF), its
+layout (the kit's `.mag`) extracted at run time by our R+C recipe into
+`build/calib/<cell>/`.  `alder/calibcmp.py` compares our Liberty with the kit's
+entry by entry (ratios for delays, transitions, energies, capacitances,
+leakage; differences for constraints and near-zero energies; whatever is not
+compared listed by name) and writes `build/calib/kit_calibration.md`, copied to
+`views/calibration/` (hand-written findings beside it: `findings.md`).
+`tests/test_calibration.py` reruns it once per test run and holds every range
+within the committed bounds.  `python3 -m alder calibrate --leakage
+ss_100C_1v60` prints the kit dfrbp_1's leakage from its schematic and
+extracted netlists by our leakage deck beside the kit Liberty's figure.
+
 ## Tests and CI
 
 `make test` runs `pytest -n <usable cores> --dist loadscope` (pytest-xdist;
