@@ -14,7 +14,8 @@ constraint a few ps past either side fails; one entry type off alone fails,
 named; a garbled, cut or missing report, a missing section or entry type
 fail with a clear message; ranges do not depend on the entries' order and a
 swapped min/max fails.  And the harness's inputs: no kit (`nokit`), a cell
-the kit lacks, an empty extraction each fail naming the file."""
+the kit lacks, an empty extraction each fail naming the file; the ss leakage
+command runs."""
 import dataclasses
 import os
 import re
@@ -363,3 +364,15 @@ def test_kit_cell_description(tmp_path):
     assert (b.flop.clear, b.flop.preset, b.flop.clear_preset_var) == ("!RESET_B", "!SET_B", ("H", "L"))
     from alder.char.kitref import kit_twin
     assert kit_twin(a) == a.name and kit_twin(b) == b.name
+
+
+def test_leakage_command_runs(tmp_path):
+    """`calibrate --leakage ss_100C_1v60`: our leakage deck on the kit
+    dfrbp_1's schematic and extracted netlists, beside the kit Liberty's and
+    our al_dfrbp2h_1's figures (the numbers are reported, not gated)."""
+    lines = calib.leakage("ss_100C_1v60", root=str(tmp_path))
+    assert len(lines) == 5, lines
+    assert re.search(r"kit schematic netlist .*: \d+\.\d{4} nW", lines[1])
+    assert re.search(r"kit layout extracted .*: \d+\.\d{4} nW", lines[2])
+    assert "sky130_fd_sc_hd__ss_100C_1v60.lib: 21.5214 nW" in lines[3]
+    assert lines[4].startswith("  our al_dfrbp2h_1 (committed views/al_dfrbp2h_1/al_dfrbp2h_1__ss_100C_1v60.lib)")
