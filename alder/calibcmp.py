@@ -245,7 +245,9 @@ def _table(res, o, k, name, ctx):
         for j, (x, y) in enumerate(zip(ro, rk)):
             ij = None if oi[0] is None else ((j,) if oi[1] is None else (i, j))     # one index: its values are one row
             where = _where(ctx, t, ij)
-            if t in TIMING:
+            if t in TIMING and y == 0:
+                res.differ.append(f"{name}{''.join(f'[{x}]' for x in ij or ())}: kit 0, ours {x:g} (no ratio)")
+            elif t in TIMING:
                 res.entries.append(Entry("ratio", t, "", where, x, y))
                 res.entries.append(Entry("ratio", f"{t} [{_arc_of(ctx)}]", "", where, x, y))
             elif t in POWER:

@@ -289,6 +289,10 @@ def test_compare_lists_what_it_cannot_compare():
     assert any("function: ours 'IQ_N', kit 'IQ'" in x for x in res.differ)
     rng = calibcmp.ranges(res.entries)
     assert ("ratio", "cell_fall") not in rng and ("ratio", "leakage_power") not in rng
+    zero = calibcmp.compare("x", kit, parse(_KIT.replace('values ("0.3, 0.4", "0.5, 0.6"); }\n      cell_fall',
+                                                          'values ("0.3, 0.4", "0.5, 0"); }\n      cell_fall')))
+    assert [x for x in zero.differ if "cell_rise[1][1]: kit 0, ours 0.6 (no ratio)" in x]
+    assert calibcmp.ranges(zero.entries)[("ratio", "cell_rise")].count == 3
     assert ("ratio", "rise_power [arc clock]") not in rng
 
 
