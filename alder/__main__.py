@@ -21,7 +21,7 @@ def main(argv=None):
     ap.add_argument("--stim", help="stimulus file (default: tests/cases/<cell>.stim)")
     ap.add_argument("--lab", help="lab name, for grade (L1, ...)")
     ap.add_argument("--corner", action="append", help="corner(s) for sim/lib (default tt and ss)")
-    ap.add_argument("--leakage", metavar="CORNER", help="calibrate: the kit dfrbp_1's leakage at CORNER instead")
+    ap.add_argument("--leakage", metavar="CORNER", help="calibrate: the kit twins' leakage from their own netlists at CORNER instead")
     a = ap.parse_args(argv)
     try:
         kit()

@@ -13,7 +13,8 @@ time, every output goes to build/calib/.
     kit_netlist(cell, gds=None)  its layout extracted (R+C) into build/calib/<name>/pex
     run(names, root) -> {name: (our cell group, kit cell group)}
     calibrate(root, views) -> report path        (python3 -m alder calibrate)
-    leakage(corner, root) -> lines                (python3 -m alder calibrate --leakage CORNER)
+    leakage(corner, root) -> (text, rows)         the kit twins' leakage from their own netlists
+    write_leakage(corner, root, views)            (python3 -m alder calibrate --leakage CORNER)
 """
 import datetime
 import os
@@ -97,7 +98,7 @@ class KitCell(Cell):
         if set(ports) != set(self._inputs + self._outputs + list(SUPPLIES)):
             raise AlderError(f"{k.sc_spice}: subckt {name} ports {ports} are not the kit Liberty's "
                              f"pins {sorted(dirs)} and {' '.join(SUPPLIES)}")
-        self._flop = kit_flop(name)
+        self._flop = kit_flop(name) if self.kit_group.all("ff") else None       # a combinational kit cell: None
 
     @property
     def pins(self):
@@ -332,39 +333,83 @@ def kit_schematic(name, out):
     return out
 
 
-def leakage(corner, root=None, name="sky130_fd_sc_hd__dfrbp_1", ours="al_dfrbp2h_1"):
-    """Our leakage deck (alder.char.leakage) on the kit cell's schematic and
-    extracted-layout netlists at `corner`, beside the kit Liberty's
-    cell_leakage_power and our cell's committed one: printable lines."""
+LEAK_REPORT = "kit_leakage__{corner}.md"
+LEAK_COMMAND = "python3 -m alder calibrate --leakage {corner}"
+
+
+def _kit_leakage(c, corner, path, wd, tag):
+    """cell_leakage_power (nW, the mean over the states) of kit cell c's
+    netlist `path` at `corner`, by our leakage deck (alder.char.leakage),
+    and the least and greatest state."""
     from alder.char import deck, leakage as lk
+    from alder.char.deck import CORNERS
+    net = deck.netlist(c, path)
+    if c.flop is not None:
+        text, sts = lk.flop_deck(c, c.flop, corner, net)
+        rows = deck.run_deck(wd, tag, text, 1)
+        vals = [w for _, w in lk.flop_figures(c, c.flop, corner, tag, sts, rows[0][3])]
+    else:
+        text, vecs = lk.comb_deck(c, corner, net[0], net[1])
+        d = deck.run_deck(wd, tag, text, 1)[0][3]
+        vals = [-lk.settled(tag, v, d[f"la{k}"], d[f"l{k}"]) * CORNERS[corner]["vdd"] * 1e9 for k, v in enumerate(vecs)]
+    return sum(vals) / len(vals), min(vals), max(vals)
+
+
+def leakage(corner, root=None, cells=None):
+    """The kit twin of each of our cells (alder.char.kitref.kit_twin): our
+    leakage deck on its schematic netlist (libs.ref spice) and on its layout
+    extracted (R+C, our recipe) at `corner`, beside the kit Liberty's
+    cell_leakage_power and our cell's committed one.  Returns (report text,
+    [(ours, kit twin, kit Liberty nW, schematic nW, extracted nW, ours nW)])."""
+    from alder import cell as cellmod
+    from alder.char import kitref
     from alder.char.deck import CORNERS
     from alder.char.libparse import read
     from alder.tools import spiceinit
     if corner not in CORNERS:
         raise AlderError(f"unknown corner {corner}; corners: {' '.join(CORNERS)}")
-    c = KitCell(name, root)
-    wd = c.sub("leak", corner)
-    spiceinit(wd)
-    nets = [("kit schematic netlist (libs.ref spice)", kit_schematic(name, os.path.join(wd, name + ".sch.spice"))),
-            ("kit layout extracted (R+C, our recipe)", kit_netlist(c))]
     sec = CORNERS[corner]
-    lines = [f"{name} at {corner} (.lib {sec['section']}, {sec['vdd']} V, {sec['temp']} C): cell_leakage_power "
-             "(mean over the kit's leakage states), our leakage deck (alder.char.leakage)"]
-    for n, (label, path) in enumerate(nets):
-        net = deck.netlist(c, path)
-        text, sts = lk.flop_deck(c, c.flop, corner, net)
-        rows = deck.run_deck(wd, f"leak{n}", text, 1)
-        per = lk.flop_figures(c, c.flop, corner, f"leak{n}", sts, rows[0][3])
-        vals = [w for _, w in per]
-        lines.append(f"  {label}: {sum(vals) / len(vals):.4f} nW (states {min(vals):.4f} .. {max(vals):.4f} nW; "
-                     f"{os.path.relpath(path, ROOT)})")
-    _, kc = _kit_group(corner, name)
+    rows = []
+    for ours in cells or cellmod.names():
+        name = kitref.kit_twin(Cell(ours))
+        c = KitCell(name, root)
+        wd = c.sub("leak", corner)
+        spiceinit(wd)
+        sch = _kit_leakage(c, corner, kit_schematic(name, os.path.join(wd, name + ".sch.spice")), wd, "leak_sch")
+        ext = _kit_leakage(c, corner, kit_netlist(c), wd, "leak_ext")
+        _, kc = _kit_group(corner, name)
+        p = os.path.join(ROOT, "views", ours, f"{ours}__{corner}.lib")
+        if not os.path.isfile(p):
+            raise AlderError(f"{p}: no committed Liberty of {ours} at {corner}")
+        mine = float(read(p).one("cell").attrs["cell_leakage_power"])
+        rows.append((ours, name, float(kc.attrs["cell_leakage_power"]), sch, ext, mine))
     kitlib = os.path.basename(_kit_lib_text(corner)[0])
-    lines.append(f"  kit Liberty {kitlib}: {float(kc.attrs['cell_leakage_power']):.4f} nW")
-    p = os.path.join(ROOT, "views", ours, f"{ours}__{corner}.lib")
-    if os.path.isfile(p):
-        lines.append(f"  our {ours} (committed {os.path.relpath(p, ROOT)}): "
-                     f"{float(read(p).one('cell').attrs['cell_leakage_power']):.4f} nW")
-    else:
-        lines.append(f"  our {ours}: no committed Liberty {p}")
-    return lines
+    L = [f"# The kit's leakage at {corner} against its own netlists", "",
+         f"- Command: `{LEAK_COMMAND.format(corner=corner)}`",
+         f"- Date: {datetime.date.today().isoformat()}",
+         f"- Corner: {corner} (.lib {sec['section']}, {sec['vdd']} V, {sec['temp']} C)",
+         "- Method: our leakage deck (alder.char.leakage: every state of the kit's leakage `when`s for a flop, every "
+         "input vector for a combinational cell; the supply current read twice in a long transient) on the kit "
+         "cell's schematic netlist (libs.ref spice, copied at run time) and on its layout extracted (R+C, our "
+         "recipe); cell_leakage_power = the mean over the states.",
+         f"- Kit Liberty: {kitlib}", "",
+         "| our cell | kit twin | kit Liberty (nW) | kit schematic netlist (nW) | kit layout extracted (nW) | "
+         "ours, committed (nW) |", "|---|---|---|---|---|---|"]
+    for ours, name, k, sch, ext, mine in rows:
+        L.append(f"| {ours} | {name} | {k:.4f} | {sch[0]:.4f} ({sch[1]:.4f} .. {sch[2]:.4f}) | "
+                 f"{ext[0]:.4f} ({ext[1]:.4f} .. {ext[2]:.4f}) | {mine:.4f} |")
+    return "\n".join(L) + "\n", [(o, n, k, sch[0], ext[0], m) for o, n, k, sch, ext, m in rows]
+
+
+def write_leakage(corner, root=None, views=VIEWS):
+    """leakage() written to root/kit_leakage__<corner>.md, copied to views."""
+    text, rows = leakage(corner, root)
+    root = os.path.abspath(root or CALIB)
+    os.makedirs(root, exist_ok=True)
+    p = os.path.join(root, LEAK_REPORT.format(corner=corner))
+    with open(p, "w") as f:
+        f.write(text)
+    if views:
+        os.makedirs(views, exist_ok=True)
+        shutil.copy(p, os.path.join(views, os.path.basename(p)))
+    return p, rows

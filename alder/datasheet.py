@@ -149,7 +149,7 @@ def write(cell, views=None):
         L += ["", f"Largest load (max_capacitance, output transition up to the max_transition of "
                   f"{liberty.MAX_TRANSITION} ns): {float(omax):.4f} pF; kit {float(kmax):.4f} pF."]
         L += ["", f"Leakage (cell_leakage_power): {float(lib.one('cell', cell.name).attrs['cell_leakage_power']):.4f} nW; "
-                  f"kit {float(kc.attrs['cell_leakage_power']):.4f} nW."]
+                  f"kit {float(kc.attrs['cell_leakage_power']):.4f} nW."] + datasheet_flop.kit_leakage(peers[0], corner)
     if cell.flop is not None:
         L += datasheet_flop.strike(cell, views)
     L += ["", f"Views: `views/{cell.name}/` (LEF, Liberty tt and ss, Verilog with specify)."

@@ -14,10 +14,17 @@ IQ / IQ_N), at each corner:
     strike(cell, views) -> markdown lines: the worst storage and clock nets'
         Qcrit beside the kit dfrtp_1's, from the committed strike report
         (alder.strike; none without one)
+    kit_leakage(peer, corner) -> markdown lines: what the kit peer's own
+        netlists give beside its Liberty leakage, from the committed report
+        views/calibration/kit_leakage__<corner>.md (alder.calib; none without one)
 """
 import os
+import re
 
+from alder import ROOT, AlderError
 from alder.char import kitref
+
+KIT_LEAKAGE = os.path.join(ROOT, "views", "calibration", "kit_leakage__{corner}.md")
 
 
 def roles(cellgroup):
@@ -128,7 +135,26 @@ def rows(cell, corner, ours, kitcg, peer, label):
         ratio = f"{v / kv:.2f}" if v is not None and kv and unit not in ("pJ",) and v * kv > 0 else "-"
         f = lambda x: "-" if x is None else f"{x:.4f}"
         L.append(f"| {k} | {unit} | {f(v)} | {f(kv)} | {ratio} |")
-    return L
+    return L + kit_leakage(peer, corner)
+
+
+def kit_leakage(peer, corner):
+    """The kit peer's cell_leakage_power at `corner` from its own schematic
+    and extracted netlists (our leakage deck), beside its Liberty's: the
+    committed report's row, as a sentence; [] without a report."""
+    p = KIT_LEAKAGE.format(corner=corner)
+    if not os.path.isfile(p):
+        return []
+    text = open(p).read()
+    cmd = re.search(r"^- Command: `([^`]+)`", text, re.M)
+    row = re.search(r"^\| \w+ \| %s \| ([\d.]+) \| ([\d.]+) \(.*?\) \| ([\d.]+) \(.*?\) \|" % re.escape(peer), text, re.M)
+    if not cmd or not row:
+        raise AlderError(f"{p}: no command line or no row of {peer}")
+    k, sch, ext = row.groups()
+    return ["", f"The kit's {corner} cell_leakage_power of {peer} ({k} nW) is not what the kit's own netlist and "
+                f"models give at this corner: our leakage deck gives {sch} nW on its schematic netlist and {ext} nW "
+                f"on its layout extracted (`{cmd.group(1)}`, views/calibration/{os.path.basename(p)}); ours sits "
+                "beside those, not beside the kit Liberty's."]
 
 
 def strike(cell, views):

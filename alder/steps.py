@@ -263,10 +263,12 @@ def step_all(a, cell=None):
 def step_calibrate(a):
     """Our characteriser on the kit's own flops (alder.calib): the report
     build/calib/kit_calibration.md, copied to views/calibration/; with
-    --leakage CORNER, the kit dfrbp_1's leakage from its netlists at CORNER."""
+    --leakage CORNER, the kit twins' leakage from their own netlists at
+    CORNER (kit_leakage__CORNER.md, likewise)."""
     from alder import calib
     if getattr(a, "leakage", None):
-        print("\n".join(calib.leakage(a.leakage)))
+        p, _ = calib.write_leakage(a.leakage)
+        print(open(p).read() + f"wrote {os.path.relpath(p, ROOT)} and views/calibration/{os.path.basename(p)}")
         return True
     p, _ = calib.calibrate()
     print(f"wrote {os.path.relpath(p, ROOT)} and views/calibration/{os.path.basename(p)}")

@@ -168,6 +168,25 @@ def swap_attrs(text, w1, w2, name):
     return edit_attr(text, first[0], name, lambda _: first[1])
 
 
+def drop_table(text, where, name):
+    """The table group `name` (cell_fall, rise_power, ...) inside span `where` removed."""
+    a, b = span(text, where)
+    g = _groups(text[a:b], name + r' \("\w+"\)')
+    if len(g) != 1:
+        raise KeyError(f"{len(g)} {name} tables in {where}")
+    return text[:a + g[0][0]] + text[a + g[0][1]:]
+
+
+def scalar_table(text, where, name):
+    """The energy table `name` inside span `where` made a scalar 0.0 (as the
+    writer leaves an edge it has no figures for)."""
+    a, b = span(text, where)
+    g = _groups(text[a:b], name + r' \("\w+"\)')
+    if len(g) != 1:
+        raise KeyError(f"{len(g)} {name} tables in {where}")
+    return text[:a + g[0][0]] + f'{name} ("scalar") {{\n    values("0.0000000000");\n}}' + text[a + g[0][1]:]
+
+
 def scale_table(text, where, name, factor):
     """Every value of a table multiplied by factor."""
     return edit_table(text, where, name, lambda rows: [[x * factor for x in r] for r in rows])

@@ -25,7 +25,7 @@ def _env(**kw):
     return e
 
 
-@pytest.mark.parametrize("env", [dict(PDK_ROOT=None), dict(PDK_ROOT="/nonexistent"), dict(PDK="sky130B")],
+@pytest.mark.parametrize("env", [dict(PDK_ROOT=None), dict(PDK_ROOT="/nonexistent"), dict(PDK="nokit")],
                          ids=["unset", "missing", "unknown"])
 def test_every_command_says_nokit(env, tmp_path):
     for step in STEPS + ["grade --lab L1 --src labs/L1/al_maj3_1.py"]:
@@ -110,7 +110,7 @@ def test_broken_layout_script_keeps_gds(built, tmp_path):
     assert _digest(gds) == before
 
 
-@pytest.mark.parametrize("env", [dict(PDK_ROOT=None), dict(PDK="sky130B")], ids=["unset", "unknown"])
+@pytest.mark.parametrize("env", [dict(PDK_ROOT=None), dict(PDK="nokit")], ids=["unset", "unknown"])
 def test_test_run_without_kit_fails_with_nokit(env):
     import subprocess
     import sys

@@ -371,12 +371,44 @@ def test_kit_cell_description(tmp_path):
 
 
 def test_leakage_command_runs(tmp_path):
-    """`calibrate --leakage ss_100C_1v60`: our leakage deck on the kit
-    dfrbp_1's schematic and extracted netlists, beside the kit Liberty's and
-    our al_dfrbp2h_1's figures (the numbers are reported, not gated)."""
-    lines = calib.leakage("ss_100C_1v60", root=str(tmp_path))
-    assert len(lines) == 5, lines
-    assert re.search(r"kit schematic netlist .*: \d+\.\d{4} nW", lines[1])
-    assert re.search(r"kit layout extracted .*: \d+\.\d{4} nW", lines[2])
-    assert "sky130_fd_sc_hd__ss_100C_1v60.lib: 21.5214 nW" in lines[3]
-    assert lines[4].startswith("  our al_dfrbp2h_1 (committed views/al_dfrbp2h_1/al_dfrbp2h_1__ss_100C_1v60.lib)")
+    """`calibrate --leakage ss_100C_1v60`: our leakage deck on each kit
+    twin's schematic and extracted netlists, beside the kit Liberty's and our
+    committed figures.  A fresh run reproduces the committed report within
+    the leakage tolerance of the cross-check (2%); for dfrbp_1 it gives what
+    the independent check of issue 15 found (0.014 nW schematic, 0.033 nW
+    extracted, its own decks), and the kit Liberty's 21.5 nW stands apart."""
+    from alder import datasheet_flop
+    corner = "ss_100C_1v60"
+    p, rows = calib.write_leakage(corner, root=str(tmp_path), views=None)
+    committed = open(datasheet_flop.KIT_LEAKAGE.format(corner=corner)).read()
+    assert [r[0] for r in rows] == ["al_dfbbp2h_1", "al_dfrbp2h_1", "al_maj3_1"]
+    for ours, name, k, sch, ext, mine in rows:
+        m = re.search(r"^\| %s \| %s \| ([\d.]+) \| ([\d.]+) \(.*?\) \| ([\d.]+) \(.*?\) \| ([\d.]+) \|$"
+                      % (ours, name), committed, re.M)
+        assert m, (ours, name)
+        for got, want in zip((k, sch, ext, mine), (float(x) for x in m.groups())):
+            assert got == pytest.approx(want, rel=0.02, abs=5e-5), (ours, got, want)
+        assert k > 100 * max(sch, ext)                  # the kit's ss figure is not its netlists'
+    d = {r[1]: r for r in rows}["sky130_fd_sc_hd__dfrbp_1"]
+    assert d[2] == pytest.approx(21.5214, abs=1e-4)
+    assert d[3] == pytest.approx(0.014, rel=0.05) and d[4] == pytest.approx(0.033, rel=0.05)
+
+
+def test_datasheet_kit_leakage_sentence(tmp_path, monkeypatch):
+    """The datasheet's sentence comes from the committed report: its row of
+    the peer; a report without that row (or without its command) fails; no
+    report, no sentence."""
+    from alder import datasheet_flop
+    corner = "ss_100C_1v60"
+    text = open(datasheet_flop.KIT_LEAKAGE.format(corner=corner)).read()
+    lines = datasheet_flop.kit_leakage("sky130_fd_sc_hd__dfrbp_1", corner)
+    assert "(21.5214 nW)" in lines[1] and "`python3 -m alder calibrate --leakage ss_100C_1v60`" in lines[1]
+    p = tmp_path / f"kit_leakage__{corner}.md"
+    monkeypatch.setattr(datasheet_flop, "KIT_LEAKAGE", str(tmp_path / "kit_leakage__{corner}.md"))
+    assert datasheet_flop.kit_leakage("sky130_fd_sc_hd__dfrbp_1", corner) == []
+    p.write_text(re.sub(r"^\| al_dfrbp2h_1 .*$\n", "", text, flags=re.M))
+    with pytest.raises(AlderError, match="no row of sky130_fd_sc_hd__dfrbp_1"):
+        datasheet_flop.kit_leakage("sky130_fd_sc_hd__dfrbp_1", corner)
+    p.write_text(text.replace("- Command:", "- Commando:"))
+    with pytest.raises(AlderError, match="no command line"):
+        datasheet_flop.kit_leakage("sky130_fd_sc_hd__dfrbp_1", corner)

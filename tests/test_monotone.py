@@ -325,17 +325,18 @@ def test_committed_views_pass_with_their_exceptions(name):
 
 
 def test_exceptions_today():
-    """What the committed views need listed today: al_dfbbp2h_1's SET_B->Q
-    rise_transition at the slowest slew, tt and ss (its study:
-    cells/al_dfbbp2h_1/monotone-study.md); no other cell has an exceptions file."""
+    """What the committed views need listed today: nothing.  Until issue 15
+    al_dfbbp2h_1's SET_B->Q rise_transition at the slowest slew, tt and ss,
+    was listed (its study: cells/al_dfbbp2h_1/monotone-study.md); with the
+    RESET_B-held state measured too those rows rise with load, and its
+    exceptions file holds only comments; no other cell has one."""
     found = {}
     for name in cellmod.names():
         for c, p in _committed(name).items():
             rows, bad = monotone.rows(name, c, p)
             assert bad == []
             found.update(rows)
-    assert sorted(found) == [(SS, "Q", "SET_B", "preset", "rise_transition", 6),
-                             (TT, "Q", "SET_B", "preset", "rise_transition", 6)], sorted(found)
+    assert sorted(found) == [], sorted(found)
     exc, bad = monotone.read_exceptions(monotone.exceptions_path("al_dfbbp2h_1"))
     assert bad == [] and sorted(exc) == sorted(found)
     assert [n for n in cellmod.names() if os.path.exists(monotone.exceptions_path(n))] == ["al_dfbbp2h_1"]

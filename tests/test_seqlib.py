@@ -243,7 +243,9 @@ def test_async_arcs_in_every_clock_data_state(anycell):
                 assert arc[3:5] == (lv[flop.clock], lv[flop.data])
                 held = arc[5][len(delay.HELD):] if arc[5].startswith(delay.HELD) else None
                 assert all(lv[x] == (l if x == held else 1 - l) for x, l, _ in flop.asyncs if x != arc[0])
-                assert (held is None) == (v == next(l for x, l, _ in flop.asyncs if x == arc[0]))
+                release = v != next(l for x, l, _ in flop.asyncs if x == arc[0])
+                assert not release or held is not None
+                assert delay.held_release(flop, (pin, v, long_, arc, kind)) == release
             arcs.append(arc)
         else:
             assert kind in ("fast", "rel")
@@ -253,8 +255,11 @@ def test_async_arcs_in_every_clock_data_state(anycell):
         others = [x for x, _, xf in flop.asyncs if x != p and xf != f]
         # released with x held, p moves the state where p wins while both are active
         held = [delay.HELD + x for x, xl, xf in flop.asyncs if x != p and xf != f and flop.both == f]
-        for via in ["seq"] + others + held:
+        for via in ["seq"] + others:
             assert sorted(x[3:5] for x in arcs if x[0] == p and x[5] == via) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+        for via in held:           # with x held: p's forcing edge and its release, each in every state
+            assert sorted(x[1:5] for x in arcs if x[0] == p and x[5] == via) == \
+                sorted((q0, q1, c, d) for c in (0, 1) for d in (0, 1) for q0, q1 in ((1 - f, f), (f, 1 - f)))
         assert {x[5] for x in arcs if x[0] == p} == set(["seq"] + others + held)
     winner = {p for p, _, f in flop.asyncs if flop.both == f}          # empty without both controls
     assert {x[0] for x in arcs if x[5:] and x[5].startswith(delay.HELD)} == winner

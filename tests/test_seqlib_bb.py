@@ -21,7 +21,8 @@ from alder import datasheet_flop, liberty, specify, specify_flop
 from alder.char import constraint, kitref, race, seqcheck, states
 from alder.char.libparse import read
 from conftest import built, fresh_figs
-from libedit import edit_file, point, relabel, set_values, swap_checks, table_values, timing_span
+from libedit import (drop_table, edit_file, point, relabel, scalar_table, set_values, swap_checks, table_values,
+                     timing_span)
 
 NAME = "al_dfbbp2h_1"
 KIT = "sky130_fd_sc_hd__dfbbp_1"
@@ -177,6 +178,12 @@ DAMAGE = {
                                  .replace('clear_preset_var1 : "@"', 'clear_preset_var1 : "L"'), "model"),
     "non_seq setup swapped with hold": (lambda t: swap_checks(t, "RESET_B", "non_seq_setup_rising",
                                                               "non_seq_hold_rising"), "model"),
+    # SET_B's release under RESET_B held (Q falls, Q_N rises): each output's tables alone
+    "SET_B->Q release delay missing": (lambda t: drop_table(t, ("arc", "Q", "SET_B", "preset"), "cell_fall"), "model"),
+    "SET_B->Q_N release transition missing": (lambda t: drop_table(t, ("arc", "Q_N", "SET_B", "clear"), "rise_transition"),
+                                              "model"),
+    "SET_B->Q release energy scalar": (lambda t: scalar_table(t, ("arc_power", "Q", "SET_B"), "fall_power"), "model"),
+    "SET_B->Q_N release energy scalar": (lambda t: scalar_table(t, ("arc_power", "Q_N", "SET_B"), "rise_power"), "model"),
     "SET_B arcs' timing_sense inverted": (lambda t: _sense(_sense(t, "Q", "SET_B", "negative_unate", "positive_unate"),
                                                            "Q_N", "SET_B", "positive_unate", "negative_unate"), "model"),
 }

@@ -326,6 +326,19 @@ DAMAGE = {   # name: (flops, edit, kinds that must fail)
                                      ["min_pulse_width"]),
     "SET_B capacitance halved": ((BB,), lambda t: E.edit_attr(t, ("pin", "SET_B"), "capacitance",
                                                               lambda v: float(v) / 2), ["capacitance"]),
+    # SET_B's release under RESET_B held (Q falls, Q_N rises): the ff group shows the edge, so the Liberty must hold it
+    "SET_B->Q release delay removed": ((BB,), lambda t: E.drop_table(t, ("arc", "Q", "SET_B"), "cell_fall"),
+                                       ["cell_fall"]),
+    "SET_B->Q_N release transition removed": ((BB,), lambda t: E.drop_table(t, ("arc", "Q_N", "SET_B"),
+                                                                             "rise_transition"), ["rise_transition"]),
+    "SET_B->Q release energy scalar": ((BB,), lambda t: E.scalar_table(t, ("arc_power", "Q", "SET_B"), "fall_power"),
+                                       ["fall_power"]),
+    "SET_B->Q_N release energy halved": ((BB,), _scale(("arc_power", "Q_N", "SET_B"), "rise_power", 0.5),
+                                         ["rise_power"]),
+    "SET_B->Q release delay halved": ((BB,), _scale(("arc", "Q", "SET_B"), "cell_fall", 0.5), ["cell_fall"]),
+    "SET_B->Q preset and release delays swapped": ((BB,), lambda t: E.swap_tables(t, ("arc", "Q", "SET_B"), "cell_rise",
+                                                                                  "cell_fall"),
+                                                   ["cell_rise", "cell_fall"]),
     "SET_B pin rise and fall power swapped": ((BB,), lambda t: E.swap_tables(t, ("pin_power", "SET_B"), "rise_power",
                                                                              "fall_power"),
                                               ["pin_rise_power", "pin_fall_power"]),
@@ -343,7 +356,8 @@ RESIM = {"setup swapped with hold", "recovery swapped with removal", "clear arc 
          "clear arc sense inverted", "preset arc rise written as fall", "preset arc labelled clear",
          "Q_N preset arc labelled clear", "preset arc sense inverted", "clear_preset_var swapped",
          "clear_preset_var both H", "RESET_B non-seq setup swapped with hold", "SET_B non-seq setup swapped with hold",
-         "SET_B recovery swapped with removal"}
+         "SET_B recovery swapped with removal", "SET_B->Q release delay halved",
+         "SET_B->Q preset and release delays swapped"}
 
 
 def _damage_cases():

@@ -82,7 +82,15 @@ SETTLE = 1.0  # ns: a window's time after its input ramp (plus k*load when the o
 RAMP = {"arc": "trn", "fast": "trf", "rel": "trr"}
 
 
-HELD = "held "     # history of an arc that releases its pin while another async pin is held ("held RESET_B")
+HELD = "held "     # history of an arc of a pin while another async pin is held asserted ("held RESET_B")
+
+
+def held_release(flop, win):
+    """Is window `win` an async pin's release under another pin held (an
+    arc: the outputs move back)?"""
+    pin, v, long_, arc, kind = win
+    return bool(arc) and arc[0] != "clock" and arc[5].startswith(HELD) and \
+        v != next(lvl for p, lvl, _ in flop.asyncs if p == pin)
 
 
 def _sequence(flop, order):
@@ -92,11 +100,12 @@ def _sequence(flop, order):
     each arc again in each state, the state before it set by a pulse of the
     other pin (its floating nodes keep the history: on al_dfbbp2h_1's
     extracted netlist at ss, RESET_B->Q fall_transition [5][1] is 2% slower
-    after a SET_B pulse than with the 1 clocked in); then, in each state, the
-    release of the pin that wins while both are active (Flop.both) with the
-    other one held, which moves the outputs the other way (the kit's
-    dfbbp_1 preset arc's cell_fall: SET_B released under RESET_B, Q falls),
-    and the held pin's release; the clock arc down."""
+    after a SET_B pulse than with the 1 clocked in); then, in each state, with
+    the other pin held the one that wins while both are active (Flop.both)
+    asserted (its arc: the kit's dfbbp_1 takes its SET_B->Q_N cell_fall from
+    this state at [6][5]) and released, which moves the outputs the other
+    way (the kit's dfbbp_1 preset arc's cell_fall: SET_B released under
+    RESET_B, Q falls), and the held pin released; the clock arc down."""
     a = states.active_clock(flop)
     st = dict(q=0, c=1 - a, d=0)
     wins, seen = [], set()
@@ -158,7 +167,7 @@ def _sequence(flop, order):
                 clock(c)
                 data(d)
                 wins.append((x, xl, st["q"] != xf, None, "fast"))
-                wins.append((p, lvl, xf != f, None, "fast"))
+                wins.append((p, lvl, True, (p, xf, f, c, d, HELD + x), "arc"))
                 wins.append((p, 1 - lvl, True, (p, f, xf, c, d, HELD + x), "arc"))
                 st["q"] = xf
                 wins.append((x, 1 - xl, False, None, "rel"))

@@ -14,7 +14,13 @@ and data pins, with two async pins also after a pulse of the other one
 state's, its energy the mean (the library's rule).  The pin that wins
 while both are active also moves the outputs the other way when released
 with the other one held: those edges are the same arc's other tables (the
-kit's dfbbp_1: SET_B's preset arc to Q has cell_fall too).
+kit's dfbbp_1: SET_B's preset arc to Q has cell_fall too), each state
+reached in two ways: through the sequence (the pins asserted 2 ns before)
+and held long (the DC operating point with both asserted: no .ic; its
+floating stack nodes differ, on al_dfbbp2h_1's extracted netlist at tt
+SET_B's rising charge is 4.81 fF against 4.75 fF and Q's fall 2.8% slower).
+Its forcing edge is also measured with the other pin held (its own tables:
+the kit's dfbbp_1 SET_B->Q_N cell_fall [6][5] is that state's).
 Internal energy of an arc = E(VPWR) in its window - the switching input's
 own energy at that slew (its pin table, quiet states) - C_load*VDD^2/2.
 Pin capacitance: the worst of the quiet states, the arc events and the
@@ -59,11 +65,13 @@ def jobs(cell, corner, net):
         jobs = []
         for n, sub in arcstate.measured(wins):
             pts = [p for p in points if wins[n][3] or p[0] == mid]      # a release: the mid slew only
-            jobs.append((f"{corner}_arc{n}", arcstate.arc_deck(cell, flop, corner, net, pts, outs, mid, wins, n, sub,
-                                                               saved[n]),
-                         len(pts), "delay", (outs, wins, n, sub), ARC_S * len(pts)))
+            for tag, state in [("", saved[n])] + ([("op", {})] if delay.held_release(flop, wins[n]) else []):
+                jobs.append((f"{corner}_arc{n}{tag}", arcstate.arc_deck(cell, flop, corner, net, pts, outs, mid, wins,
+                                                                        n, sub, state),
+                             len(pts), "delay", (outs, wins, n, sub), ARC_S * len(pts)))
         return jobs
-    out = [(f"{corner}_prep", text, 1, "prep", None, PREP_S, arcs, len(arcstate.measured(wins)))]
+    nheld = sum(1 for w in wins if delay.held_release(flop, w))      # their second history: a deck each
+    out = [(f"{corner}_prep", text, 1, "prep", None, PREP_S, arcs, len(arcstate.measured(wins)) + nheld)]
     ps = list(enumerate(grid["pslews"]))
     for n, part in enumerate([[p] for p in ps]):
         text, duts = pins.deck(cell, flop, corner, net, part)

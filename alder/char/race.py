@@ -26,6 +26,25 @@ zero at 1.5 ns slews, where the output gate switches before its input's
 50% point), so a 10% push-out of it is a few picoseconds or less, near the
 timestep's noise, or undefined.
 
+The glitch-free band is the convention, settled on the kit's own flop
+(issue 15).  A final-state criterion (the output at the winner's value at
+the end, a glitch allowed) gives the same non_seq_hold (the loser's value
+is reached once and kept either way) but a smaller non_seq_setup wherever
+the output moves during the race.  On the kit's dfbbp_1 it does not: its Q
+is two inverters behind the storage node, and on its extracted layout at tt
+the two criteria give setup values within 10 ps of each other (worst of the
+four CLK/D states), ours within 0.039 ns of the kit's non_seq_setup and
+0.046 ns of its non_seq_hold at every point (views/calibration/
+kit_calibration.md, `make calibrate`).
+On al_dfbbp2h_1 SET_B drives the output NAND itself (Q = NAND2(sn,
+SET_B)): released slowly while RESET_B's release has not yet turned sn
+low, it pulls Q down long before its own 50% point, and Q glitches though
+the state ends set.  There the criteria part by up to 0.83 ns at tt
+(RESET_B non_seq_setup [2][0], SET_B slew 1.5 ns: 0.780 ns here, -0.046 ns
+on the final state; [2][2] 0.177 against -0.024 ns); the Liberty keeps the
+larger value, so that STA never passes a release order that puts a glitch
+on Q (removal's criterion, the same band).
+
 Between the two (-setup < t(loser) - t(winner) < hold) the outcome is
 neither clean.  The winner's tables are the same boundary seen from the
 other pin, measured once: its non_seq_setup (related: the loser) is the

@@ -97,7 +97,7 @@ def measure(view, f, a, label, st, tstop, w, load):
             res.update({f"cell_{ed}": d, f"{ed}_transition": tr, f"{ed}_power": e - still - half})
         return res
     m = seqasync.measure(view, f, a, label, st, tstop, w, load)
-    return m if len(m) == 1 else dict(res, **m)
+    return dict(res, **m) if any(k.startswith("cell_") for k in m) else m      # a max_capacitance trial: transitions
 
 
 def consistency(f, a):

@@ -14,7 +14,9 @@ E(still edge) - C VDD^2 / 2).
 The opposite edge (as the kit writes the release of a preset while the
 clear is held): the pin going back while another asynchronous pin is held
 asserted and the ff group (clear_preset_var) says the output then moves the
-other way; in every clock / data state with the other pins held; the still
+other way; in every clock / data state with the other pins held, each held
+long (from the operating point) and just asserted (its return then is the
+arc's own edge with the other pins held, a state of its own edge); the still
 edge for its energy is the same release with the other pins inactive.
 Simulated wherever the ff group makes it, whether the arc has tables for
 it or not (alder.xcheck.seqarcs demands them); a table for an edge the ff
@@ -112,17 +114,32 @@ def _own_trial(f, a, slew, load, clock, data=None, repeat=2, via=None):
     return st, t
 
 
-def _release_trial(f, a, slew, load, held, clock, data, repeat=2):
-    """Events from the operating point with the pin and `held` asserted, the
-    clock and data at their levels: the pin going back (the output moves),
-    its return; (repeat=2) the held pins released, the pin going back again
-    (the output still) and its return."""
+HELD_WAYS = ("long", "just")     # both asserted from the operating point, or just before (SC)
+
+
+def _release_trial(f, a, slew, load, held, clock, data, repeat=2, way="long"):
+    """Events with the pin and `held` asserted, the clock and data at their
+    levels: the pin going back (the output moves), its return; (repeat=2) the
+    held pins released, the pin going back again (the output still) and its
+    return.  way "long": both asserted from the operating point (held long:
+    the floating nodes at their DC levels); "just": from rest (a stored
+    value, both inactive), the held pins asserted, then the pin, SC before
+    (on al_dfbbp2h_1 the two ways part by 1.3% in SET_B's charge, 3% in Q's
+    fall time)."""
     out_final, in_final = dirs(f, a)
     pin = a["pin"]
     r_out, r_back = arcs.ramp(f.view, slew, in_final == 0), arcs.ramp(f.view, slew, in_final == 1)
     s = settle(f.view, load)
-    st = Stim(f, dict(f.rest(), **held, **{pin: in_final, f.clock: clock, f.data: data}))
-    t = 0.2e-9
+    both = dict(f.rest(), **held, **{pin: in_final, f.clock: clock, f.data: data})
+    if way == "long":
+        st = Stim(f, both)
+        t = 0.2e-9
+    else:
+        st = Stim(f, f.rest())
+        t = st.prepare(_iq(f, a), s)
+        for p in [f.clock, f.data] + list(held) + [pin]:
+            if st.edge(p, t, both[p]) is not None:
+                t += s + SC
     for k in range(repeat):
         if k:
             for p in held:
@@ -132,7 +149,7 @@ def _release_trial(f, a, slew, load, held, clock, data, repeat=2):
         st.edge(pin, t1, 1 - in_final, r_out, tag=("edge", k))
         t2 = t1 + r_out / 2 + s + r_back / 2
         st.edge(pin, t2, in_final, r_back, tag=("back", k))
-        t = t2 + r_back / 2 + SC
+        t = t2 + r_back / 2 + s + SC          # the return moves the output too: it settles
     return st, t
 
 
@@ -149,8 +166,9 @@ def trials(f, a, slew, load, full=True):
         for held in release_states(f, a):
             h = " ".join(f"{p}={v}" for p, v in sorted(held.items()))
             for c, d in cd:
-                out.append((f"{RELEASE} {h} {f.clock}={c}" + (f" {f.data}={d}" if full else ""),
-                            *_release_trial(f, a, slew, load, held, c, d or 0, 2 if full else 1)))
+                for way in HELD_WAYS:
+                    out.append((f"{RELEASE} {h} {f.clock}={c}" + (f" {f.data}={d}" if full else "") + f" {way}",
+                                *_release_trial(f, a, slew, load, held, c, d or 0, 2 if full else 1, way)))
     return out
 
 
@@ -162,11 +180,21 @@ def measure(view, f, a, label, st, tstop, w, load):
     ed = "rise" if out_final else "fall"
     i0 = st.tagged(("edge", 0))[0]
     d, tr, e, _ = edge(view, w, st, i0, a["out"], ed == "rise", tstop)
-    if not st.tagged(("edge", 1)):
-        return {f"{ed}_transition": tr}
-    i1 = st.tagged(("edge", 1))[0]
-    return {f"cell_{ed}": d, f"{ed}_transition": tr,
-            f"{ed}_power": e - energy(view, w, st, i1, tstop) - 0.5 * load * view.vdd ** 2}
+    full = bool(st.tagged(("edge", 1)))
+    out = {f"{ed}_transition": tr}
+    if full:
+        i1 = st.tagged(("edge", 1))[0]
+        out.update({f"cell_{ed}": d, f"{ed}_power": e - energy(view, w, st, i1, tstop) - 0.5 * load * view.vdd ** 2})
+    if label.startswith(RELEASE) and label.endswith(" just"):
+        # the return under the held pin is the arc's own edge in that state (the kit's dfbbp_1 takes its
+        # SET_B->Q_N cell_fall [6][5] from it); its energy against the return with nothing held (output still)
+        own = "fall" if out_final else "rise"
+        d, tr, e, _ = edge(view, w, st, st.tagged(("back", 0))[0], a["out"], own == "rise", tstop)
+        out[f"{own}_transition"] = tr
+        if full:
+            out.update({f"cell_{own}": d, f"{own}_power": e - energy(view, w, st, st.tagged(("back", 1))[0], tstop)
+                        - 0.5 * load * view.vdd ** 2})
+    return out
 
 
 def consistency(f, a):

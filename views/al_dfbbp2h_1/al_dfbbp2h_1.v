@@ -45,9 +45,9 @@ module al_dfbbp2h_1 (
         (negedge RESET_B => (Q +: RESET_B)) = (0.369);
         (negedge RESET_B => (Q_N -: RESET_B)) = (0.466);
         (negedge SET_B => (Q -: SET_B)) = (0.372);
-        (posedge SET_B => (Q -: SET_B)) = (0.136);
-        (negedge SET_B => (Q_N +: SET_B)) = (0.291);
-        (posedge SET_B => (Q_N +: SET_B)) = (0.237);
+        (posedge SET_B => (Q -: SET_B)) = (0.138);
+        (negedge SET_B => (Q_N +: SET_B)) = (0.292);
+        (posedge SET_B => (Q_N +: SET_B)) = (0.239);
         $setuphold(posedge CLK, posedge D, 0.107, -0.075);
         $setuphold(posedge CLK, negedge D, 0.271, -0.142);
         $recrem(posedge RESET_B, posedge CLK, -0.294, 0.560);

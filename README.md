@@ -77,9 +77,9 @@ make block
   (product or development); OpenSTA reads it with no warning; an off-grid point is
   predicted within 5% or 2 ps; every cell_rise / cell_fall / rise_transition /
   fall_transition row rises with load, or is listed with the reason it does not in
-  `cells/<cell>/<cell>.monotone` (`alder/char/monotone.py`; today al_dfbbp2h_1's
-  SET_B->Q rise_transition at the slowest slew, tt and ss, a real two-stage rise:
-  `cells/al_dfbbp2h_1/monotone-study.md`).  A flop (its model holds one, `alder/seq.py`) is
+  `cells/<cell>/<cell>.monotone` (`alder/char/monotone.py`; none today: the
+  two-stage rise of al_dfbbp2h_1's SET_B->Q at the slowest slew,
+  `cells/al_dfbbp2h_1/monotone-study.md`, is now under its RESET_B-held state).  A flop (its model holds one, `alder/seq.py`) is
   characterised from that description alone, in the kit's dfrbp_1 conventions:
   `ff`, clock arcs, clear/preset arcs, setup/hold, recovery/removal and min pulse
   widths searched inside the deck on the grid of a 12-step bisection (clock->output
@@ -87,14 +87,20 @@ make block
   each search ends with a failing grid point beside a passing one, both simulated,
   starting from its neighbours' values and stepping in by secant on the push-out
   margin: 6 to 8 transients a search on average instead of 13), clear/preset arcs with two controls
-  also after a pulse of the other one (the floating nodes keep the history;
+  also after a pulse of the other one (the floating nodes keep the history), and for the
+  one that wins while both are active its forcing edge and its release with the
+  other held (the release moves the outputs back: the arc's other tables, as the
+  kit's dfbbp_1 writes them; the release also from the DC state with both held long;
   the whole sequence of states runs once per corner and each arc is simulated
   on the grid from its saved state, `.ic` of every node: `alder/char/arcstate.py`),
   pin power and capacitance, leakage per state; with both a clear and a preset
   (al_dfbbp2h_1, the kit's dfbbp_1 conventions) also `clear_preset_var1/2` and
   the non-seq setup/hold between the two controls (which release wins when both
-  are released close together: `alder/char/race.py`); its check adds consistency with
-  the model and OpenSTA setup, hold, recovery and removal paths through two of
+  are released close together, in all four CLK/D states, the worst written; the
+  output must not glitch by 10% of VDD, the convention `alder/char/race.py`
+  explains); its check adds consistency with
+  the model (every edge the model's walk shows has its delay, transition and
+  energy tables) and OpenSTA setup, hold, recovery and removal paths through two of
   our flops.  The code is `alder/char/` (one module per measured quantity;
   `alder/liberty.py` is its facade).  Until a cell has a layout,
   `ALDER_CHAR_NETLIST=cells/<cell>/<cell>.spice make CELL=<cell> lib` (or `views`)
@@ -121,8 +127,10 @@ make block
   probe rounds on the clock->output push-out curve, clock-pin power, pin
   capacitance in the quiet states, leakage per `when`.  With a clear and a
   preset (al_dfbbp2h_1): both controls' arcs, checks and pulses, the state
-  `clear_preset_var` gives while both are active, and the non-seq setup/hold
-  of their releases (which one wins: the final state, reached cleanly in the
+  `clear_preset_var` gives while both are active, every edge the `ff` group
+  shows (the winner's release with the other held, from the DC state and just
+  asserted; a missing table fails), and the non-seq setup/hold
+  of their releases in all four CLK/D states (which one wins: the final state, reached cleanly in the
   10%-of-VDD band, by its own probe rounds; `alder/xcheck/nonseq.py`). Tolerances per type are in
   `alder/xcheck/__init__.py` (TOL) and the flop modules; the report is
   `build/<cell>/xcheck/report.txt`. `ALDER_XCHECK_POOL` sets its ngspice processes.
@@ -165,8 +173,11 @@ compared listed by name) and writes `build/calib/kit_calibration.md`, copied to
 `views/calibration/` (hand-written findings beside it: `findings.md`).
 `tests/test_calibration.py` reruns it once per test run and holds every range
 within the committed bounds.  `python3 -m alder calibrate --leakage
-ss_100C_1v60` prints the kit dfrbp_1's leakage from its schematic and
-extracted netlists by our leakage deck beside the kit Liberty's figure.
+ss_100C_1v60` runs our leakage deck on each kit twin's schematic and
+extracted netlists and writes `views/calibration/kit_leakage__ss_100C_1v60.md`
+beside the kit Liberty's figures (the kit's ss leakage, 21.5 nW for dfrbp_1,
+is not what its own netlists give: 0.014 and 0.033 nW); the datasheets quote it
+under their ss tables.
 
 ## Tests and CI
 

@@ -14,7 +14,7 @@ Flip-flop: `IQ <= D` on `CLK` (rising edge); `!RESET_B` forces IQ = 0; `!SET_B` 
 |---|---|---|
 | CLK | input | 0.0018597361 |
 | D | input | 0.0014872389 |
-| SET_B | input | 0.0046273611 |
+| SET_B | input | 0.0047862056 |
 | RESET_B | input | 0.0030065917 |
 | Q | output | |
 | Q_N | output | |
@@ -52,14 +52,14 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q fall_transition | ns | 0.1189 | 0.0546 | 2.18 |
 | RESET_B->Q cell_fall (clear) | ns | 0.3689 | 0.3859 | 0.96 |
 | SET_B->Q cell_rise (preset) | ns | 0.3716 | 0.4369 | 0.85 |
-| SET_B->Q cell_fall (preset) | ns | 0.1364 | 0.2763 | 0.49 |
+| SET_B->Q cell_fall (preset) | ns | 0.1384 | 0.2763 | 0.50 |
 | CLK->Q_N cell_rise | ns | 0.5907 | 0.4592 | 1.29 |
 | CLK->Q_N cell_fall | ns | 0.5041 | 0.4994 | 1.01 |
 | CLK->Q_N rise_transition | ns | 0.1820 | 0.1093 | 1.66 |
 | CLK->Q_N fall_transition | ns | 0.0771 | 0.0840 | 0.92 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.4664 | 0.3622 | 1.29 |
-| SET_B->Q_N cell_rise (clear) | ns | 0.2369 | 0.2523 | 0.94 |
-| SET_B->Q_N cell_fall (clear) | ns | 0.2914 | 0.3759 | 0.78 |
+| SET_B->Q_N cell_rise (clear) | ns | 0.2390 | 0.2523 | 0.95 |
+| SET_B->Q_N cell_fall (clear) | ns | 0.2920 | 0.3759 | 0.78 |
 | setup D rise [0][0] | ns | 0.0955 | 0.0716 | 1.33 |
 | setup D rise [1][1] | ns | 0.1067 | 0.1058 | 1.01 |
 | setup D fall [0][0] | ns | 0.2266 | 0.1705 | 1.33 |
@@ -95,12 +95,12 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK capacitance | pF | 0.0019 | 0.0018 | 1.04 |
 | D capacitance | pF | 0.0015 | 0.0016 | 0.93 |
 | RESET_B capacitance | pF | 0.0030 | 0.0016 | 1.88 |
-| SET_B capacitance | pF | 0.0046 | 0.0034 | 1.35 |
+| SET_B capacitance | pF | 0.0048 | 0.0034 | 1.39 |
 | CLK pin rise_power (output still) | pJ | 0.0160 | 0.0275 | - |
 | CLK pin fall_power (output still) | pJ | 0.0204 | 0.0226 | - |
 | CLK->Q rise_power | pJ | 0.0456 | 0.0123 | - |
 | CLK->Q fall_power | pJ | 0.0149 | 0.0113 | - |
-| Q max_capacitance | pF | 0.1104 | 0.1685 | 0.66 |
+| Q max_capacitance | pF | 0.0490 | 0.1685 | 0.29 |
 | Q_N max_capacitance | pF | 0.0807 | 0.1538 | 0.52 |
 | cell_leakage_power | nW | 0.0164 | 0.0136 | 1.21 |
 
@@ -118,13 +118,13 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK->Q fall_transition | ns | 0.2385 | 0.1379 | 1.73 |
 | RESET_B->Q cell_fall (clear) | ns | 0.6622 | 0.7881 | 0.84 |
 | SET_B->Q cell_rise (preset) | ns | 0.7493 | 0.9274 | 0.81 |
-| SET_B->Q cell_fall (preset) | ns | 0.2779 | 0.5974 | 0.47 |
+| SET_B->Q cell_fall (preset) | ns | 0.2824 | 0.5974 | 0.47 |
 | CLK->Q_N cell_rise | ns | 1.0148 | 0.9648 | 1.05 |
 | CLK->Q_N cell_fall | ns | 0.8805 | 1.0254 | 0.86 |
 | CLK->Q_N rise_transition | ns | 0.3618 | 0.2362 | 1.53 |
 | CLK->Q_N fall_transition | ns | 0.1709 | 0.1866 | 0.92 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.8313 | 0.7251 | 1.15 |
-| SET_B->Q_N cell_rise (clear) | ns | 0.4535 | 0.5341 | 0.85 |
+| SET_B->Q_N cell_rise (clear) | ns | 0.4581 | 0.5341 | 0.86 |
 | SET_B->Q_N cell_fall (clear) | ns | 0.5487 | 0.8517 | 0.64 |
 | setup D rise [0][0] | ns | 0.1546 | 0.1485 | 1.04 |
 | setup D rise [1][1] | ns | 0.3036 | 0.3389 | 0.90 |
@@ -161,14 +161,16 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | CLK capacitance | pF | 0.0018 | 0.0017 | 1.09 |
 | D capacitance | pF | 0.0014 | 0.0015 | 0.97 |
 | RESET_B capacitance | pF | 0.0029 | 0.0015 | 1.90 |
-| SET_B capacitance | pF | 0.0044 | 0.0032 | 1.40 |
+| SET_B capacitance | pF | 0.0046 | 0.0032 | 1.45 |
 | CLK pin rise_power (output still) | pJ | 0.0127 | 0.0183 | - |
 | CLK pin fall_power (output still) | pJ | 0.0161 | 0.0166 | - |
 | CLK->Q rise_power | pJ | 0.0418 | 0.0119 | - |
 | CLK->Q fall_power | pJ | 0.0066 | 0.0112 | - |
-| Q max_capacitance | pF | 0.0669 | 0.1071 | 0.62 |
+| Q max_capacitance | pF | 0.0134 | 0.1071 | 0.13 |
 | Q_N max_capacitance | pF | 0.0574 | 0.0989 | 0.58 |
 | cell_leakage_power | nW | 0.0322 | 21.8809 | 0.00 |
+
+The kit's ss_100C_1v60 cell_leakage_power of sky130_fd_sc_hd__dfbbp_1 (21.8809 nW) is not what the kit's own netlist and models give at this corner: our leakage deck gives 0.0173 nW on its schematic netlist and 0.0418 nW on its layout extracted (`python3 -m alder calibrate --leakage ss_100C_1v60`, views/calibration/kit_leakage__ss_100C_1v60.md); ours sits beside those, not beside the kit Liberty's.
 
 ## Single-event upset, tt, 1.80 V, 25 C
 

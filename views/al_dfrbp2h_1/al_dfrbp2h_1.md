@@ -131,6 +131,8 @@ at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
 | Q_N max_capacitance | pF | 0.0576 | 0.1080 | 0.53 |
 | cell_leakage_power | nW | 0.0299 | 21.5214 | 0.00 |
 
+The kit's ss_100C_1v60 cell_leakage_power of sky130_fd_sc_hd__dfrbp_1 (21.5214 nW) is not what the kit's own netlist and models give at this corner: our leakage deck gives 0.0140 nW on its schematic netlist and 0.0334 nW on its layout extracted (`python3 -m alder calibrate --leakage ss_100C_1v60`, views/calibration/kit_leakage__ss_100C_1v60.md); ours sits beside those, not beside the kit Liberty's.
+
 ## Single-event upset, tt, 1.80 V, 25 C
 
 Critical charge of the weakest storage net and the weakest clock net, double-exponential strike 5/100 ps
