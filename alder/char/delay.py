@@ -9,7 +9,7 @@ arcs need (flop_windows), run once per corner and its states saved
 import itertools
 
 from alder.char import states
-from alder.char.deck import DELAY_OPTIONS, CORNERS, SLEW_FRAC, dut, head, node, tmax, wave_dut
+from alder.char.deck import CORNERS, SLEW_FRAC, dut, head
 
 
 def tstop_tw(slew, load, corner):

@@ -4,6 +4,36 @@ From `kit_calibration.md` of the same date (`make calibrate`, alder/ at commit
 bc7a19b) and the one-off checks below.  Re-check after a change of the
 characteriser: the report is regenerated, this note is not.
 
+## Update: the report regenerated after the characteriser's changes of issue 15
+
+`make calibrate` rerun (alder/ at f4fbc36; kit_calibration.md of the same
+date) after three changes: the release of the pin that wins while both
+controls are active, with the other held, is measured (the kit's SET_B->Q
+cell_fall and SET_B->Q_N cell_rise: no longer missing); that pin's forcing
+edge is measured with the other held too (item 2 below: the kit's state);
+the non-seq races run in all four CLK/D states, the worst written.  What
+moved (the sections below keep the first run's numbers and reasoning):
+
+- delays 0.988-1.271x (were 0.944-1.263x): the low end of item 2 is gone
+  (dfbbp_1 SET_B->Q_N cell_fall [6][5] now from the RESET_B-held state, as
+  the kit's); the high end is dfbbp_1 SET_B->Q_N cell_rise [0][6], the new
+  release arc.
+- transitions 0.996-1.489x (were 0.915-1.337x): the high end is dfbbp_1
+  SET_B->Q_N fall_transition [2][0], 0.0706 ns in the RESET_B-held state with
+  CLK high against the kit's 0.0474 ns.  Our states there give 0.0515 ns
+  (CLK low, D high) to 0.0706 ns; the kit's value lies below all
+  of them, so its table is not its worst state at that point (per-state
+  values: build/calib/sky130_fd_sc_hd__dfbbp_1/lib/run/tt_025C_1v80_arc<N>.log).
+- non-seq: ours - kit -0.0383 ... +0.0466 ns (were -0.0835 ... +0.0466): in
+  the four CLK/D states the worst is CLK high, which moves our set-wins edge
+  toward the kit's (setup [2][2] -0.2865 against the kit's -0.2482 ns).  On
+  the kit's extracted layout a final-state criterion (the state ends set, a
+  glitch allowed) gives setup values within 10 ps of our glitch-free band
+  and the same hold values: the kit's Q does not glitch, so the kit's tables
+  cannot tell the two apart (alder/char/race.py says why ours keeps the band).
+- pin capacitance, leakage, constraints other than non-seq, max_capacitance:
+  unchanged.
+
 ## Ours beside the independent bench
 
 | figure | independent bench | ours (both kit flops, tt) | where ours falls outside |
