@@ -130,7 +130,7 @@ class KitCell(Cell):
 def kit_mag(name):
     """The kit's own Magic layout of the cell (libs.ref/sky130_fd_sc_hd/mag/<name>.mag)."""
     k = kit()
-    p = os.path.join(k.root, k.name, "libs.ref", "sky130_fd_sc_hd", "mag", name + ".mag")
+    p = k.sc_mag(name)
     if not os.path.isfile(p):
         raise AlderError(f"{p}: no such kit layout (cell {name})")
     return p
@@ -284,7 +284,7 @@ def run(names=KIT_FLOPS, root=None):
     k = kit()
     meta = dict(command=COMMAND, date=datetime.date.today().isoformat(), corner=CORNER, cells=list(names),
                 netlist=("kit layout extracted: each cell's kit Magic layout "
-                         f"($PDK_ROOT/{k.name}/libs.ref/sky130_fd_sc_hd/mag/<cell>.mag) through our R+C "
+                         "($PDK_ROOT/" + os.path.relpath(k.sc_mag("<cell>"), k.root) + ") through our R+C "
                          "recipe (alder.extract.pex_netlist, as our cells' GDS); " + "; ".join(same)),
                 characteriser=f"alder.char.core.characterise_many (flop.jobs, flop.figures), {_commit()}",
                 nonseq=nonseq)
@@ -390,7 +390,7 @@ def leakage(corner, root=None, cells=None):
          f"- Corner: {corner} (.lib {sec['section']}, {sec['vdd']} V, {sec['temp']} C)",
          "- Method: our leakage deck (alder.char.leakage: every state of the kit's leakage `when`s for a flop, every "
          "input vector for a combinational cell; the supply current read twice in a long transient) on the kit "
-         "cell's schematic netlist (libs.ref spice, copied at run time) and on its layout extracted (R+C, our "
+         "cell's schematic netlist (the kit's spice netlist, copied at run time) and on its layout extracted (R+C, our "
          "recipe); cell_leakage_power = the mean over the states.",
          f"- Kit Liberty: {kitlib}", "",
          "| our cell | kit twin | kit Liberty (nW) | kit schematic netlist (nW) | kit layout extracted (nW) | "

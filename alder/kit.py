@@ -31,6 +31,11 @@ class Kit:
         self.sc_lib_ss = os.path.join(sc, "lib/sky130_fd_sc_hd__ss_100C_1v60.lib")
         self.tap_cell = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
+    def sc_mag(self, cell):
+        """The kit's Magic layout of a standard cell (read by alder.calib
+        only, which says which file is missing)."""
+        return os.path.join(self.root, self.name, "libs.ref", "sky130_fd_sc_hd", "mag", cell + ".mag")
+
     def files(self):
         """Every kit file the project opens or hands to a tool (kit() checks each)."""
         return [self.magicrc, self.magic_tech, self.drc_deck, self.layer_map, self.lyp, self.netgen_setup,

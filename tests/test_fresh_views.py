@@ -22,7 +22,8 @@ import pytest
 
 from alder import liberty
 from alder.cell import Cell
-from alder.char.check import check_fresh, cut_short
+from alder.char.check import check_fresh
+from alder.char.libparse import cut_short
 from alder.char.deck import CORNERS
 from conftest import built, cells, fresh_figs, once
 from libedit import edit_file, point, set_values, timing_span

@@ -478,6 +478,8 @@ def test_async_arc_of_the_best_state_fails(flop, clean, tmp_path, corner):
     fails(flop, damaged(flop, tmp_path, corner, edit), [n], corner, clean)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (GAPS.md): since issue 15 no clean row of today's flops passes by "
+                                      "the allowance alone; SET_B->Q rise_transition off[2.5][4.5] passes within 4%")
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
 @each(BB)

@@ -16,7 +16,7 @@ import subprocess
 from alder import AlderError, cores
 from alder.char import core, kitref, monotone, seqcheck, writer
 from alder.char.deck import CORNERS
-from alder.char.libparse import flatten, parse, read
+from alder.char.libparse import cut_short, flatten, parse, read
 from alder.tools import env
 
 
@@ -97,21 +97,6 @@ def _cap(reasons, n=20):
     return reasons[:n] + ([f"... and {len(reasons) - n} more"] if len(reasons) > n else [])
 
 
-_BRACES = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|//[^\n]*|[{}]', re.S)
-
-
-def cut_short(text):
-    """Why Liberty text is not whole (a group left open at its end, a '}'
-    closing no group), or None.  The reader stops quietly at the end of the
-    text, so a file cut short would otherwise read as one with entries missing."""
-    depth = 0
-    for m in _BRACES.finditer(text):
-        depth += {"{": 1, "}": -1}.get(m.group(0), 0)
-        if depth < 0:
-            return f"unbalanced: a '}}' at character {m.start()} closes no group"
-    if depth:
-        return f"cut short: {depth} group(s) still open at its end (it ends {text.rstrip()[-40:]!r})"
-    return None
 
 
 def check_fresh(cell, paths, figs=None):

@@ -3,6 +3,7 @@
     parse(text) -> Group      the top group (library, or a cell block)
     read(path) -> Group
     flatten(group) -> {path: value}   every attribute and table, for comparing
+    cut_short(text) -> why the text is not whole, or None
 """
 import os
 import re
@@ -117,3 +118,19 @@ def flatten(g, path=()):
             out[k] = v
     return out
 
+
+_BRACES = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|//[^\n]*|[{}]', re.S)
+
+
+def cut_short(text):
+    """Why Liberty text is not whole (a group left open at its end, a '}'
+    closing no group), or None.  The reader stops quietly at the end of the
+    text, so a file cut short would otherwise read as one with entries missing."""
+    depth = 0
+    for m in _BRACES.finditer(text):
+        depth += {"{": 1, "}": -1}.get(m.group(0), 0)
+        if depth < 0:
+            return f"unbalanced: a '}}' at character {m.start()} closes no group"
+    if depth:
+        return f"cut short: {depth} group(s) still open at its end (it ends {text.rstrip()[-40:]!r})"
+    return None

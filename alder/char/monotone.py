@@ -34,7 +34,7 @@ import os
 import re
 
 from alder import ROOT, AlderError
-from alder.char.libparse import read
+from alder.char.libparse import cut_short, read
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DEFAULT_TYPE = "combinational"
@@ -132,7 +132,6 @@ def _nums(g, attr, what):
 
 def rows(cell, corner, path):
     """(non-monotone rows {key: message}, reasons the file cannot be checked)."""
-    from alder.char.check import cut_short      # check imports this module
     name = getattr(cell, "name", cell)
     fn = os.path.basename(path)
     if not os.path.isfile(path):

@@ -5,9 +5,8 @@ characteriser):
 
     specify    views/<cell>/<cell>.v (tt, `timescale 1ns): each path delay
                (clock -> output: cell_rise, cell_fall; an asynchronous pin ->
-               output: the edge the ff group says it forces, or its
-               release's where the ff group moves the output back while
-               another asynchronous pin is held) at the middle
+               output: the edge the ff group says it forces, or its release
+               where the ff group moves it back under a held pin) at the middle
                point of the arc's tables; $setuphold, $recrem, $width at the
                middle index of their own tables ($setuphold between the
                releases of a clear and a preset: their non-seq setup / hold)
@@ -145,9 +144,9 @@ def _specify_line(out, v, f, line):
         to = f.out(o, forced)
         types = [t for t, lv in seqarcs.ASYNC.items() if lv == to]
         # its release edge: a path only where the ff group moves o back (the pin released under a held one)
+        sense = "positive_unate" if to == lvl else "negative_unate"
         back = not _edge_ok(f, edge, src, lvl) and b is None and \
-            any(seqasync.release_states(f, dict(pin=src, out=o, type=t, sense="positive_unate" if to == lvl
-                                                else "negative_unate")) for t in types)
+            any(seqasync.release_states(f, dict(pin=src, out=o, type=t, sense=sense)) for t in types)
         if (not _edge_ok(f, edge, src, lvl) and not back) or dsrc != src or pol != ("+" if to == lvl else "-"):
             return out.bad(v, line, f"the ff group gives ({'posedge' if lvl else 'negedge'} {src} => "
                                     f"({o} {'+' if to == lvl else '-'}: {src}))")
