@@ -22,7 +22,7 @@ import shutil
 
 from alder import AlderError, ROOT, area as kitarea
 from alder.cell import Cell, SUPPLIES, subckt_pins
-from alder.kit import kit
+from alder.kit import cell_gds, kit
 
 KIT_FLOPS = ("sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dfbbp_1")
 CORNER = "tt_025C_1v80"
@@ -136,23 +136,6 @@ def kit_mag(name):
     return p
 
 
-def kit_gds(name, out):
-    """The kit GDS's cell `name` and its tree alone in out (klayout copy; build/ only)."""
-    import klayout.db as db
-    src_path = kit().sc_gds
-    src = db.Layout()
-    src.read(src_path)
-    c = src.cell(name)
-    if c is None:
-        raise AlderError(f"{src_path}: no cell {name}")
-    ly = db.Layout()
-    ly.dbu = src.dbu
-    ly.create_cell(name).copy_tree(c)
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    ly.write(out)
-    return out
-
-
 def devices(path, top):
     """The device lines (X or M elements) of subckt top in a netlist."""
     from alder.extract import read_netlist
@@ -187,7 +170,7 @@ def same_as_gds(cell):
     from alder import extract
     wd = cell.sub("gds_vs_mag")
     got = {}
-    for kind, src in (("mag", kit_mag(cell.name)), ("gds", kit_gds(cell.name, os.path.join(wd, cell.name + ".gds")))):
+    for kind, src in (("mag", kit_mag(cell.name)), ("gds", cell_gds(cell.name, wd))):
         p = extract._extract(src, cell.name, os.path.join(wd, kind), "ext_plain.log", cell.name + ".c.spice")
         ports, other, caps = extract.read_netlist(p, cell.name)
         nets = extract._nets(caps, other)

@@ -56,3 +56,22 @@ def kit():
     if missing:
         raise NoKit("nokit: the kit under %s lacks %s" % (root, ", ".join(missing)))
     return k
+
+
+def cell_gds(name, wd):
+    """The kit standard cell `name` and its tree alone in wd/<name>.gds (a
+    klayout copy, for build/ only); an error naming the kit GDS if it lacks it."""
+    import klayout.db as db
+    src_path = kit().sc_gds
+    src = db.Layout()
+    src.read(src_path)
+    c = src.cell(name)
+    if c is None:
+        raise AlderError(f"{src_path}: no cell {name}")
+    out = db.Layout()
+    out.dbu = src.dbu
+    out.create_cell(name).copy_tree(c)
+    os.makedirs(wd, exist_ok=True)
+    p = os.path.join(wd, name + ".gds")
+    out.write(p)
+    return p

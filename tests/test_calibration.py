@@ -325,14 +325,14 @@ def test_command_says_nokit(tmp_path):
 
 
 def test_cell_the_kit_lacks_names_the_file(tmp_path):
-    from alder.kit import kit
+    from alder.kit import cell_gds, kit
     name = "sky130_fd_sc_hd__nokit_1"
     with pytest.raises(AlderError, match=re.escape(f"{kit().sc_lib_tt}: no cell {name}")):
         calib.KitCell(name, root=str(tmp_path))
     with pytest.raises(AlderError, match=re.escape(f"{name}.mag: no such kit layout")):
         calib.kit_mag(name)
     with pytest.raises(AlderError, match=re.escape(f"{kit().sc_gds}: no cell {name}")):
-        calib.kit_gds(name, str(tmp_path / "x.gds"))
+        cell_gds(name, str(tmp_path))
     with pytest.raises(AlderError, match=re.escape(f"{kit().sc_spice}: no complete .subckt {name}")):
         calib.kit_schematic(name, str(tmp_path / "x.spice"))
 

@@ -13,8 +13,8 @@ like figure, the kit dfrtp_1's GDS cell extracted by our own R+C step."""
 import os
 from dataclasses import dataclass
 
-from alder import AlderError, extract
-from alder.kit import kit
+from alder import extract
+from alder.kit import cell_gds, kit
 from alder.strike import deck as dk
 from alder.strike import run
 
@@ -47,30 +47,13 @@ class Suite:
     stats: dict
 
 
-def _kit_gds(name, wd):
-    """The kit cell `name` alone in wd/<name>.gds (klayout copy of its tree, in build/ only)."""
-    import klayout.db as db
-    src = db.Layout()
-    src.read(kit().sc_gds)
-    c = src.cell(name)
-    if c is None:
-        raise AlderError(f"{kit().sc_gds}: no cell {name}")
-    out = db.Layout()
-    out.dbu = src.dbu
-    out.create_cell(name).copy_tree(c)
-    os.makedirs(wd, exist_ok=True)
-    p = os.path.join(wd, name + ".gds")
-    out.write(p)
-    return p
-
-
 def sources(cell, pex, wd):
     out = [run.source(cell.name, pex, cell.name, cell.flop, cell.schematic)]
     for name in KIT_REFS:
         out.append(run.source(name + " (kit netlist)", kit().sc_spice, name, run.kit_flop(name)))
     name = KIT_REFS[0]
     kwd = os.path.join(wd, "kit", name)
-    kpex = extract.pex_netlist(_kit_gds(name, kwd), name, os.path.join(kwd, "pex"))
+    kpex = extract.pex_netlist(cell_gds(name, kwd), name, os.path.join(kwd, "pex"))
     out.append(run.source(FIGURE_REF, kpex, name, run.kit_flop(name)))
     return out
 
