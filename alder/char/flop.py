@@ -15,8 +15,8 @@ state's, its energy the mean (the library's rule).  The pin that wins
 while both are active also moves the outputs the other way when released
 with the other one held: those edges are the same arc's other tables (the
 kit's dfbbp_1: SET_B's preset arc to Q has cell_fall too), each state
-reached in two ways: through the sequence (the pins asserted 2 ns before)
-and held long (the DC operating point with both asserted: no .ic; its
+reached in two ways: through the sequence (the held pin, then this one,
+asserted in the windows just before) and held long (the DC operating point with both asserted: no .ic; its
 floating stack nodes differ, on al_dfbbp2h_1's extracted netlist at tt
 SET_B's rising charge is 4.81 fF against 4.75 fF and Q's fall 2.8% slower).
 Its forcing edge is also measured with the other pin held (its own tables:
