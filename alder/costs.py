@@ -13,7 +13,7 @@ run, cores (its usable cores), workers.
 
 Each record's cell and kind (categorise(), the mapping in plain words):
   kind, by the test's module: characterisation = test_liberty, test_seqlib*,
-    test_fresh_views, test_arcstate, test_search;
+    test_fresh_views, test_arcstate, test_search, test_pool;
     cross-check = test_xcheck*; sign-off = test_maj3, test_sim, test_seqsim*,
     test_xor, test_extract, test_rules, test_template2h, test_grade,
     test_dh_infra, test_flop_figures (DRC/LVS/sim/XOR/LEF/grade/template/
@@ -38,7 +38,7 @@ from alder import ROOT
 KINDS = ["characterisation", "cross-check", "sign-off", "strike", "damage", "block", "other"]
 KIND_OF = {
     "test_liberty": "characterisation", "test_fresh_views": "characterisation", "test_arcstate": "characterisation",
-    "test_search": "characterisation",
+    "test_search": "characterisation", "test_pool": "characterisation",
     "test_maj3": "sign-off", "test_sim": "sign-off", "test_xor": "sign-off", "test_extract": "sign-off",
     "test_rules": "sign-off", "test_template2h": "sign-off", "test_grade": "sign-off",
     "test_dh_infra": "sign-off", "test_flop_figures": "sign-off",

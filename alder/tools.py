@@ -38,7 +38,10 @@ def magic(script_text, cwd, log):
     return run(["magic", "-dnull", "-noconsole", "-rcfile", k.magicrc, name], cwd, log, check_rc=False)
 
 
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
 def spiceinit(cwd):
     os.makedirs(cwd, exist_ok=True)
     with open(os.path.join(cwd, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        f.write(SPICEINIT)

@@ -2,7 +2,9 @@
 quantity (the facade alder.liberty keeps the old names):
 
     libparse    Liberty reader (Group, parse, read, flatten)
-    deck        corners, ngspice deck head, DUT lines, the process pool
+    deck        corners, ngspice deck head, DUT lines, run_all (every deck on one pool)
+    pool        where the decks run: local threads or a Dask cluster (ALDER_DASK_SCHEDULER)
+    ngtask      the task that runs one deck (the same on both pools)
     kitref      the kit twin's grids and figures (kit Liberty)
     logic       a combinational cell's function and arcs (from its model)
     states      a flop's states (from alder.seq.Flop) and PWL waveforms

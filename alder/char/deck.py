@@ -1,23 +1,21 @@
 """ngspice decks: corners, the netlist characterised, the deck head, DUT
-lines, and one pool of `ngspice -b` processes that runs every deck and
-parses its `RESULT` lines.
+lines, and run_all: every deck on one pool of `ngspice -b` processes
+(alder.char.pool: local, or a Dask cluster), parsing its `RESULT` lines.
 
 Every deck loads the models once and loops over its points in `.control`
 (alterparam + reset + tran); each point echoes one line
 `RESULT i j tend name=value ...`.
 """
-import concurrent.futures as cf
 import os
 import re
-import resource
-import subprocess
 import time
 
 from alder import AlderError, ROOT, cores
 from alder.cell import SUPPLIES, subckt_pins
+from alder.char import pool
 from alder.models import devices_of, library
 from alder.sim import CORNERS as SIM_CORNERS
-from alder.tools import env, spiceinit
+from alder.tools import spiceinit
 
 # Liberty corner name -> the function check's corner (alder.sim: section, VDD, C) and the kit Liberty
 CORNERS = {name: dict(zip(("section", "vdd", "temp"), SIM_CORNERS[sec]), kitlib=kitlib)
@@ -107,32 +105,27 @@ def dut(k, cell, ports, conn):
 
 
 def run_deck(wd, name, deck, npoints, times=None, cpu=None):
-    """Run one deck in its own ngspice process; return the parsed RESULT
-    rows [(i, j, tend, {name: value})]; its wall time goes to times[name],
+    """Run one deck in its own ngspice process, here (alder.char.pool:
+    the local path's task); return the parsed RESULT rows
+    [(i, j, tend, {name: value})]; its wall time goes to times[name],
     its CPU time (the process's own) to cpu[name]."""
-    t0 = time.time()
+    return _rows(wd, name, pool.run_here(wd, name, deck), npoints, times, cpu)
+
+
+def _rows(wd, name, res, npoints, times=None, cpu=None):
+    """The RESULT rows of a deck's run (pool's task result, its .log
+    already in wd); AlderError naming the deck and its log when ngspice
+    failed or a point is missing or unreadable."""
     path = os.path.join(wd, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    e = env()
-    e["OMP_NUM_THREADS"] = "1"
-    with cores.slot():                  # at most $ALDER_SLOTS heavy processes across the test run
-        p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, env=e, text=True,
-                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        stdout = p.stdout.read()
-        p.stdout.close()
-        _, status, ru = os.wait4(p.pid, 0)
-    p.returncode = os.waitstatus_to_exitcode(status)
-    with open(os.path.join(wd, name + ".log"), "w") as f:
-        f.write(stdout)
+    stdout = res["stdout"]
     if times is not None:
-        times[name] = round(time.time() - t0, 1)
+        times[name] = round(res["wall_s"], 1)
     if cpu is not None:
-        cpu[name] = round(ru.ru_utime + ru.ru_stime, 1)
+        cpu[name] = round(res["cpu_s"], 1)
     rows = re.findall(r"^RESULT (.*)$", stdout, re.M)
-    if p.returncode or len(rows) != npoints:
+    if res["returncode"] or len(rows) != npoints:
         tail = "\n".join(stdout.splitlines()[-12:])
-        raise AlderError(f"ngspice failed on {path} (exit {p.returncode}, {len(rows)}/{npoints} points), "
+        raise AlderError(f"ngspice failed on {path} (exit {res['returncode']}, {len(rows)}/{npoints} points), "
                          f"see {name}.log:\n{tail}")
     out = []
     for r in rows:
@@ -151,29 +144,33 @@ def run_deck(wd, name, deck, npoints, times=None, cpu=None):
 
 
 def run_all(plans, wd, progress=None):
-    """Run the jobs of several corners on one pool; jobs are
+    """Run the jobs of several corners on one pool (alder.char.pool: local
+    threads, or a Dask cluster when $ALDER_DASK_SCHEDULER is set); jobs are
     (name, deck, npoints, kind, meta, cost[, then, count]), the costliest
     first; a job's `then(wd, rows)`, if any, gives `count` more jobs to run
     once it is done (a flop's arc decks after the sequence ran once).  progress(done, total,
     cpu_s) is called as each deck ends.
     Returns ([(corner, job, rows)] in corner and job-name order,
-    {wall_s, cpu_s, jobs, processes, deck_s, deck_cpu_s})."""
+    {wall_s, cpu_s, jobs, processes, deck_s, deck_cpu_s}): cpu_s the sum of
+    the ngspice processes' own CPU seconds, processes the pool's size (a
+    cluster's: its workers' threads)."""
     spiceinit(wd)
-    t, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    t = time.time()
     todo = [(c, j) for c, pl in plans.items() for j in pl["jobs"]]
-    n, times, cpu = pool_size(), {}, {}
+    times, cpu, own = {}, {}, []
     res, pending = [], {}
-    with cf.ThreadPoolExecutor(n) as ex:
+    with pool.executor(pool_size) as ex:
         def submit(jobs):
             for c, j in sorted(jobs, key=lambda cj: -cj[1][5]):
-                pending[ex.submit(run_deck, wd, j[0], j[1], j[2], times, cpu)] = (c, j)
+                pending[ex.submit(wd, j[0], j[1])] = (c, j)
         submit(todo)
         total = len(todo) + sum(j[7] for _, j in todo if len(j) > 7)     # with the follow-ups each job announces
         while pending:
-            done, _ = cf.wait(list(pending), return_when=cf.FIRST_COMPLETED)
-            for f in done:
+            for f in ex.first_done(pending):
                 c, j = pending.pop(f)
-                rows = f.result()
+                r = ex.result(f, wd, j[0])
+                own.append(r["cpu_s"])
+                rows = _rows(wd, j[0], r, j[2], times, cpu)
                 if len(j) > 6 and j[6]:
                     more = [(c, x) for x in j[6](wd, rows)]
                     total += len(more) - (j[7] if len(j) > 7 else 0)
@@ -183,9 +180,8 @@ def run_all(plans, wd, progress=None):
                 if progress:
                     progress(len(cpu), total, sum(cpu.values()))
     res.sort(key=lambda r: (r[0], r[1][0]))
-    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return res, dict(wall_s=round(time.time() - t, 1), cpu_s=round(r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime, 1),
-                     jobs=len(cpu), processes=n, deck_s=times, deck_cpu_s=cpu)
+    return res, dict(wall_s=round(time.time() - t, 1), cpu_s=round(sum(own), 1),
+                     jobs=len(cpu), processes=ex.processes, deck_s=times, deck_cpu_s=cpu)
 
 
 def node(pin, k):

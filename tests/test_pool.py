@@ -1,0 +1,337 @@
+"""The characteriser's decks on a Dask distributed cluster
+(alder.char.pool, $ALDER_DASK_SCHEDULER) against the local pool.
+
+A local cluster (distributed.LocalCluster: two worker processes of one
+thread each, on 127.0.0.1, no dashboard; shut down in a finally block)
+characterises al_maj3_1 at both corners in a build folder of its own; a
+local-pool run does the same in another: the Liberty files are byte for
+byte the same, and so are the JSON figures less their timing ("run").
+Its workers' ngspice processes hold two of the test run's slots
+(alder.cores) while the cluster runs them.
+
+Each failure is an AlderError naming the scheduler or the deck: a scheduler
+address nothing listens on (a free port of 127.0.0.1), a scheduler with no
+worker, a deck garbled (ngspice fails on a worker; the passing deck it was
+made from runs), a file the deck names missing (both pools), a worker that
+dies running a deck (its process killed, with the scheduler's
+allowed-failures at 0).
+"""
+import contextlib
+import json
+import os
+import shutil
+import signal
+import socket
+import subprocess
+import sys
+import threading
+import time
+
+import pytest
+
+from alder import AlderError, cores
+from alder.cell import Cell
+from alder.char import core, deck, pool
+from conftest import built
+
+NAME = "al_maj3_1"
+TT = "tt_025C_1v80"
+
+
+@contextlib.contextmanager
+def cluster(tmp_path, n=2, **config):
+    """A local Dask cluster of n one-thread worker processes on 127.0.0.1,
+    their temporary folder (the decks' scratch folders) tmp_path/workers;
+    config: dask settings while it lives (its scheduler and nannies are in
+    this process)."""
+    import dask
+    from distributed import LocalCluster
+    tmp = tmp_path / "workers"
+    tmp.mkdir()
+    with dask.config.set(config):
+        cl = LocalCluster(n_workers=n, threads_per_worker=1, processes=True, host="127.0.0.1",
+                          dashboard_address=None, env={"TMPDIR": str(tmp)})
+        try:
+            yield cl
+        finally:
+            cl.close()
+
+
+def free_port():
+    s = socket.socket()
+    s.bind(("127.0.0.1", 0))
+    port = s.getsockname()[1]
+    s.close()
+    return port
+
+
+def small_deck(cell, corner=TT):
+    """One operating point of the cell (inputs low, supply on): a deck that
+    reads the model subset and the R+C netlist and echoes one RESULT row."""
+    pex, ports, _ = deck.netlist(cell)
+    conn = {"VGND": "0", "VNB": "0", "VPWR": "p", "VPB": "p"}
+    conn.update({p: "0" for p in cell.inputs})
+    conn.update({o: o.lower() for o in cell.outputs})
+    vdd = deck.CORNERS[corner]["vdd"]
+    return (deck.head(cell, corner, pex) + f"Vp p 0 {vdd}\n" + deck.dut(0, cell, ports, conn)
+            + ".control\nop\nlet i = -i(vp)\necho \"RESULT 0 0 0 i=$&i\"\n.endc\n.end\n")
+
+
+def plan(name, text):
+    return {TT: {"jobs": [(name, text, 1, "op", None, 1.0)]}}
+
+
+def own_build(tmp_path, tag):
+    """A build folder of the test's own holding a copy of the run's R+C netlist."""
+    d = tmp_path / tag
+    shutil.copytree(os.path.join(built(NAME).build, "pex"), d / "pex")
+    return Cell(NAME, build=str(d))
+
+
+# ---------------------------------------------------------------- the same Liberty
+
+def test_dask_liberty_equals_local(tmp_path, monkeypatch):
+    monkeypatch.delenv(deck.NETLIST_ENV, raising=False)
+    runs = {}
+    for how in ("local", "dask"):
+        c = own_build(tmp_path, how)
+        if how == "local":
+            monkeypatch.delenv(pool.SCHEDULER_ENV, raising=False)
+            paths = core.write_all(c)
+        else:
+            with cluster(tmp_path, 2) as cl:
+                monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
+                with cores.slot(2):              # the cluster's two ngspice processes at once
+                    paths = core.write_all(c)
+        figs = {}
+        for p in paths:
+            with open(p[:-len(".lib")] + ".json") as f:
+                figs[os.path.basename(p)] = json.load(f)
+        runs[how] = (c, {os.path.basename(p): open(p, "rb").read() for p in paths}, figs)
+    (lc, llib, lfig), (dc, dlib, dfig) = runs["local"], runs["dask"]
+    assert sorted(llib) == sorted(dlib) == sorted(f"{NAME}__{k}.lib" for k in deck.CORNERS)
+    for k in llib:
+        assert llib[k] == dlib[k], k
+        lrun, drun = lfig[k].pop("run"), dfig[k].pop("run")
+        assert lfig[k] == dfig[k], k
+        assert drun["processes"] == 2 and drun["jobs"] == lrun["jobs"] and drun["cpu_s"] > 0
+        assert sorted(drun["deck_cpu_s"]) == sorted(lrun["deck_cpu_s"])
+    # the run folders: the same decks (but for the build folder they name) and logs, no scratch left
+    lwd, dwd = lc.sub("lib", "run"), dc.sub("lib", "run")
+    assert sorted(os.listdir(lwd)) == sorted(os.listdir(dwd))
+    assert not [f for f in os.listdir(lwd) + os.listdir(dwd) if f.startswith(".ngspice-")]
+    assert not [f for f in os.listdir(tmp_path / "workers") if f.startswith(".ngspice-")]   # nor on the workers
+    for f in os.listdir(lwd):
+        if f.endswith(".sp"):
+            assert open(os.path.join(lwd, f)).read().replace(lc.build, "B") == \
+                open(os.path.join(dwd, f)).read().replace(dc.build, "B"), f
+        if f.endswith(".log"):
+            assert "RESULT " in open(os.path.join(dwd, f)).read(), f
+
+
+def test_worker_without_alder_runs_decks(tmp_path, monkeypatch):
+    """A worker started as `dask worker --nthreads 1` (no nanny) in a folder
+    where alder cannot be imported (no PYTHONPATH) runs a deck: the task
+    carries its code, the deck its files."""
+    from distributed import Client
+    wd = str(tmp_path / "run")
+    with cluster(tmp_path, 0) as cl:
+        env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
+        env["TMPDIR"] = str(tmp_path / "workers")
+        with open(tmp_path / "worker.log", "w") as log:
+            w = subprocess.Popen([sys.executable, "-m", "dask", "worker", cl.scheduler_address, "--nthreads", "1",
+                                  "--no-nanny", "--no-dashboard", "--host", "127.0.0.1"],
+                                 cwd=str(tmp_path / "workers"), env=env, stdin=subprocess.DEVNULL,
+                                 stdout=log, stderr=subprocess.STDOUT)
+        try:
+            with Client(cl.scheduler_address, set_as_default=False) as c:
+                c.wait_for_workers(1, timeout=pool.WORKERS_S)
+                assert list(c.run(lambda: __import__("importlib.util").util.find_spec("alder") is None).values()) \
+                    == [True]
+            monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
+            (_, _, rows), = deck.run_all(plan("op", small_deck(built(NAME))), wd)[0]
+        finally:
+            w.terminate()
+            try:
+                w.wait(60)
+            except subprocess.TimeoutExpired:
+                w.kill()
+                w.wait()
+    assert rows[0][3]["i"] > 0 and "RESULT 0 0 " in open(os.path.join(wd, "op.log")).read()
+
+
+# ---------------------------------------------------------------- failures
+
+def test_unreachable_scheduler_fails(tmp_path, monkeypatch):
+    """Nothing listens on the port: an AlderError naming the address, within
+    the connect time-out, and no deck run here instead."""
+    address = f"tcp://127.0.0.1:{free_port()}"
+    monkeypatch.setenv(pool.SCHEDULER_ENV, address)
+    wd = str(tmp_path / "run")
+    with pytest.raises(AlderError, match="cannot reach the Dask scheduler") as e:
+        deck.run_all(plan("op", small_deck(built(NAME))), wd)
+    assert address in str(e.value)
+    assert not [f for f in os.listdir(wd) if f.endswith(".log")]
+
+
+def test_scheduler_without_workers_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "WORKERS_S", 2)
+    wd = str(tmp_path / "run")
+    with cluster(tmp_path, 0) as cl:
+        monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
+        with pytest.raises(AlderError, match="no worker within 2 s") as e:
+            deck.run_all(plan("op", small_deck(built(NAME))), wd)
+        assert cl.scheduler_address in str(e.value)
+    assert not [f for f in os.listdir(wd) if f.endswith(".log")]
+
+
+@pytest.mark.parametrize("how", ["local", "dask"])
+def test_garbled_deck_fails_naming_it(tmp_path, monkeypatch, how):
+    """The deck runs (its RESULT row read back); garbled (its cell's name
+    misspelt on the instance line) ngspice fails on the worker: the error
+    names the deck and its log, which holds ngspice's complaint."""
+    cell = built(NAME)
+    good = small_deck(cell)
+    bad = good.replace(f" {cell.name}\n", f" {cell.name}_nosuch\n", 1)
+    assert bad != good
+    with cluster(tmp_path, 2) if how == "dask" else contextlib.nullcontext() as cl:
+        if cl is None:
+            monkeypatch.delenv(pool.SCHEDULER_ENV, raising=False)
+        else:
+            monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
+        wd = str(tmp_path / "run")
+        (_, _, rows), = deck.run_all(plan("good", good), wd)[0]
+        assert rows[0][3]["i"] > 0
+        with pytest.raises(AlderError, match="ngspice failed on") as e:
+            deck.run_all(plan("bad", bad), wd)
+    assert os.path.join(wd, "bad.sp") in str(e.value) and "see bad.log" in str(e.value)
+    scratch = [os.listdir(wd)] + ([os.listdir(tmp_path / "workers")] if how == "dask" else [])
+    assert not [f for fs in scratch for f in fs if f.startswith(".ngspice-")]
+    log = open(os.path.join(wd, "bad.log")).read()
+    assert f"{cell.name}_nosuch" in log and "RESULT" not in log
+
+
+@pytest.mark.parametrize("how", ["local", "dask"])
+def test_missing_file_fails_naming_it(tmp_path, monkeypatch, how):
+    cell = built(NAME)
+    pex = deck.netlist(cell)[0]
+    gone = str(tmp_path / "gone" / "al_maj3_1.pex.spice")
+    text = small_deck(cell).replace(f'.include "{pex}"', f'.include "{gone}"')
+    assert gone in text
+    with cluster(tmp_path, 2) if how == "dask" else contextlib.nullcontext() as cl:
+        if cl is None:
+            monkeypatch.delenv(pool.SCHEDULER_ENV, raising=False)
+        else:
+            monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
+        with pytest.raises(AlderError, match="no such file") as e:
+            deck.run_all(plan("lost", text), str(tmp_path / "run"))
+    assert "deck lost" in str(e.value) and gone in str(e.value)
+
+
+def _children():
+    """{pid: [child pids]} of every process (from /proc/<pid>/stat)."""
+    out = {}
+    for d in os.listdir("/proc"):
+        if d.isdigit():
+            try:
+                stat = open(f"/proc/{d}/stat").read()
+            except OSError:
+                continue
+            ppid = int(stat[stat.rindex(")") + 2:].split()[1])
+            out.setdefault(ppid, []).append(int(d))
+    return out
+
+
+def _tree(pid):
+    """pid's descendants, [(pid, name)]."""
+    kids, out, todo = _children(), [], [pid]
+    while todo:
+        for k in kids.get(todo.pop(), []):
+            try:
+                out.append((k, open(f"/proc/{k}/comm").read().strip()))
+            except OSError:
+                continue
+            todo.append(k)
+    return out
+
+
+def _while_running(cl, wd, act):
+    """run_all of one deck that waits in ngspice (`shell sleep 30`) on the
+    cluster's one worker; act(worker pid, its processes) once its ngspice
+    runs; the error run_all raised (it must end: no hang).  Its processes
+    are killed in the end (none left behind)."""
+    from distributed import Client
+    text = small_deck(built(NAME)).replace(".control\n", ".control\nshell sleep 30\n")
+    with Client(cl.scheduler_address, set_as_default=False) as c:
+        (pid,) = c.run(os.getpid).values()
+    err = []
+
+    def go():
+        try:
+            deck.run_all(plan("sleepy", text), wd)
+        except Exception as e:
+            err.append(e)
+    th = threading.Thread(target=go)
+    th.start()
+    tree = []
+    try:
+        for _ in range(600):                      # polls 0.1 s apart until its ngspice runs
+            tree = _tree(pid)
+            if any(n == "ngspice" for _, n in tree):
+                break
+            time.sleep(0.1)
+        assert any(n == "ngspice" for _, n in tree), tree
+        act(pid, tree)
+        th.join(pool.LOST_S + 60)                 # a guard: run_all ends long before
+        assert not th.is_alive()
+    finally:
+        for k, _ in tree:
+            with contextlib.suppress(ProcessLookupError):
+                os.kill(k, signal.SIGKILL)
+    assert len(err) == 1 and isinstance(err[0], AlderError), err
+    return str(err[0])
+
+
+def test_worker_death_fails_naming_the_deck(tmp_path, monkeypatch):
+    """The worker running a deck is killed, and its ngspice with it (its
+    machine lost): with the scheduler's allowed-failures at 0, the error
+    names the deck and the scheduler."""
+    def kill(pid, tree):
+        os.kill(pid, signal.SIGKILL)
+        for k, _ in tree:
+            os.kill(k, signal.SIGKILL)
+    with cluster(tmp_path, 1, **{"distributed.scheduler.allowed-failures": 0}) as cl:
+        monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
+        why = _while_running(cl, str(tmp_path / "run"), kill)
+    assert "deck sleepy" in why and "worker died" in why and cl.scheduler_address in why, why
+
+
+@pytest.mark.parametrize("gone", ["workers", "scheduler"])
+def test_cluster_gone_mid_run_fails_naming_the_deck(tmp_path, monkeypatch, gone):
+    """While a deck runs, every worker leaves (the cluster scaled to none:
+    the deck's scattered files go with them) or the scheduler closes: an
+    AlderError naming the deck and the scheduler."""
+    def act(pid, tree):
+        if gone == "workers":
+            cl.scale(0)
+        else:
+            cl.sync(cl.scheduler.close)
+    # its nannies give up reaching a closed scheduler after 5 s, not 30
+    with cluster(tmp_path, 1, **{"distributed.comm.timeouts.connect": "5s"}) as cl:
+        monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
+        why = _while_running(cl, str(tmp_path / "run"), act)
+    assert "deck sleepy" in why and "cancelled" in why and cl.scheduler_address in why, why
+
+
+def test_no_worker_while_decks_wait_fails_naming_them(tmp_path, monkeypatch):
+    """The scheduler reports no worker (its answer replaced in the test)
+    while a deck waits: after LOST_S (here 1 s) an AlderError naming the
+    scheduler and the deck, not a wait for ever."""
+    from distributed import Client
+    monkeypatch.setattr(pool, "LOST_S", 1)
+    monkeypatch.setattr(pool, "POLL_S", 0.5)
+    with cluster(tmp_path, 1) as cl:
+        monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
+        monkeypatch.setattr(Client, "nthreads", lambda self, *a, **k: {})
+        why = _while_running(cl, str(tmp_path / "run"), lambda pid, tree: None)
+    assert f"Dask scheduler {cl.scheduler_address}: no worker for 1 s; decks waiting: sleepy" in why, why

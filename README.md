@@ -96,7 +96,8 @@ make block
   `ALDER_CHAR_NETLIST=cells/<cell>/<cell>.spice make CELL=<cell> lib` (or `views`)
   characterises another netlist; the Liberty header then says "development
   netlist", and a product run refuses it.  `ALDER_JOBS` sets the ngspice
-  processes (default: one per core this process may use, up to 8).  Every deck
+  processes (default: one per core this process may use, up to 8; on a Dask
+  cluster, below, the cluster's worker threads instead).  Every deck
   loads a subset of the kit's model library holding only the devices its
   netlists use, built at run time from the kit's own files (`alder/models.py`;
   tests/test_models.py compares it with the full library on a fixed deck).  A run
@@ -145,6 +146,40 @@ make block
 - `verilog`: the specify delays must equal the tt Liberty's at the stated point
   (a flop: path delays, `$setuphold`, `$recrem`, `$width`), and iverilog
   `-gspecify` must apply the path delays.
+
+## Library runs on a cluster (Dask)
+
+Every ngspice deck of a characterisation (`lib`'s fresh run and off-grid
+point, the Liberty step of `views`; not the cross-check's or the strike
+suite's own pools) runs through one pool (`alder/char/pool.py`).  By
+default that is local processes; with `ALDER_DASK_SCHEDULER` set to a Dask scheduler's address the
+decks run on that cluster instead:
+
+```
+dask scheduler                                   # on one machine: listens on tcp://<host>:8786
+dask worker tcp://<host>:8786 --nthreads 1       # on each machine, once per ngspice process wanted
+ALDER_DASK_SCHEDULER=tcp://<host>:8786 make CELL=al_dfrbp2h_1 lib
+```
+
+- `--nthreads 1`: a worker thread runs one ngspice process; add workers
+  (`--nworkers N`), not threads.  `ALDER_JOBS` does not apply there.
+- Each worker needs ngspice 45 on PATH and Python with the same `dask` and
+  `distributed` as this machine (`requirements.txt`); not the kit, the build
+  folder or this repository.  A task carries the deck, the bytes of the files
+  it names (the model subset from `build/models`, sent once per run, and the
+  R+C netlist) and the task's own code (`alder/char/ngtask.py`, the same
+  function the local pool runs).  It runs in a scratch folder in the worker's
+  temporary folder with the project's `.spiceinit` and returns stdout, the
+  process's CPU seconds and the files the deck wrote (a flop's `prep_*.raw`).
+  The client writes the `.sp`, `.log` and those files into
+  `build/<cell>/lib/run/` as a local run does; the Liberty and figures are
+  the same bytes.
+- No silent fallback to local: a scheduler not reached within 20 s, no worker
+  within 60 s, a worker that dies running a deck, a deck the cluster drops,
+  or no worker for 120 s while decks wait stops the run with an error naming
+  the scheduler and the deck.
+- Test (a local cluster on 127.0.0.1; al_maj3_1 both corners, local and Dask,
+  the same bytes; the failures): `PYTHONPATH=. python3 -m pytest -q -p no:cacheprovider tests/test_pool.py`.
 
 ## Tests and CI
 
