@@ -2,36 +2,28 @@
 executor, local by default, a Dask distributed cluster when
 $ALDER_DASK_SCHEDULER names its scheduler ("tcp://host:8786").
 
-    executor(size) -> LocalPool(size()) or DaskPool(address)   (context managers)
-    prepare(wd, name, deck) -> (deck as run, {file name: bytes})
-    run_here(wd, name, deck) -> result                 one deck, no pool
-    write_back(wd, name, result)                       its .log and files in wd
+    executor(size) -> LocalPool(size()) or DaskPool(address)   (context managers:
+                      submit(wd, name, deck), first_done(futures), result(f, wd, name))
+    run_here(wd, name, deck) -> result                 one deck here, no pool
 
-Both pools run the same task, alder.char.ngtask.run: the deck (its
-`.include "FILE"` and `.lib "FILE" SECTION` lines naming bare file names),
-the bytes of every file it names, and the .spiceinit text go to the task,
-which runs ngspice in a scratch folder of its own and returns its stdout,
-its CPU seconds and the files the deck wrote.  The client (the caller of
-run_all) writes <name>.sp in the run folder when it submits the deck, and
-<name>.log and the returned files when it ends: the run folder holds what
-it held when ngspice ran in it.
+Both pools run the same task, alder.char.ngtask.run, on the deck (each
+`.include "FILE"` / `.lib "FILE" SECTION` renamed to a bare name), the bytes
+of those files and the .spiceinit text; it returns stdout, the process's
+CPU s and the files the deck wrote.  The client writes <name>.sp in the run
+folder at submit, <name>.log and the returned files at the end: the run
+folder holds what it held when ngspice ran in it.
 
-LocalPool: a thread pool of n threads, each running the task with its
-scratch folder in the run folder (.ngspice-<name>-XXXX, removed when it
-ends) and alder.cores.slot() held around its ngspice process.
-
-DaskPool: distributed.Client(address), connecting within CONNECT_S seconds
-and waiting at most WORKERS_S for a worker; a file's bytes go to the
-workers once per run (scattered under a key of their SHA-256); each task
-runs on a worker with one thread per ngspice process (`dask worker
---nthreads 1`), in the worker's temporary folder.  The workers need Python
-with distributed and ngspice 45 on PATH: not alder (ngtask goes by value),
-the kit or the build folder.  Failures are AlderErrors, never a fallback
-to the local pool: a scheduler that cannot be reached (naming it), a deck
-whose worker died (the scheduler's allowed-failures, then KilledWorker),
-a deck the scheduler dropped (its files' bytes lost with every worker that
-held them, a lost connection), no worker at the start, and no worker or no
-connection for LOST_S seconds while decks wait (naming it and the decks).
+LocalPool: n threads; scratch folders in the run folder (.ngspice-<name>-*,
+removed), alder.cores.slot() held around each ngspice process.
+DaskPool: distributed.Client(address) within CONNECT_S s, a worker within
+WORKERS_S s; each file's bytes scattered once per run under its SHA-256; a
+task per deck, in the worker's temporary folder (`dask worker --nthreads 1`:
+a thread per ngspice).  Workers need distributed and ngspice 45 on PATH, not
+alder (the task goes by value), the kit or the build folder.  Failures are
+AlderErrors naming the scheduler and the deck, never a local fallback: no
+scheduler, no worker at the start, a worker that died running the deck
+(allowed-failures, then KilledWorker), a deck dropped (its files lost with
+their workers, the connection lost), no worker or connection for LOST_S s.
 """
 import concurrent.futures as cf
 import hashlib
@@ -112,6 +104,7 @@ def prepare(wd, name, deck):
 
 
 def write_deck(wd, name, deck):
+    """<name>.sp in wd: the deck as written (its files' own paths)."""
     with open(os.path.join(wd, name + ".sp"), "w") as f:
         f.write(deck)
 
@@ -135,12 +128,11 @@ def _local_task(wd, name, deck):
     return ngtask.run(name, text, inputs, SPICEINIT, root=wd, slot=cores.slot)
 
 
-def run_here(wd, name, deck):
-    """One deck in this thread (the local path, no pool): writes its .sp,
-    its .log and its files in wd; returns the task's result."""
-    write_deck(wd, name, deck)
+def _local_result(get, wd, name):
+    """get()'s task result, its .log and files written in wd; an error that
+    is not an AlderError named by the deck."""
     try:
-        res = _local_task(wd, name, deck)
+        res = get()
     except AlderError:
         raise
     except Exception as e:
@@ -149,9 +141,15 @@ def run_here(wd, name, deck):
     return res
 
 
+def run_here(wd, name, deck):
+    """One deck in this thread (the local path, no pool): writes its .sp,
+    its .log and its files in wd; returns the task's result."""
+    write_deck(wd, name, deck)
+    return _local_result(lambda: _local_task(wd, name, deck), wd, name)
+
+
 class LocalPool:
     """n threads, each running one ngspice process at a time on this machine."""
-    where = "this machine"
 
     def __init__(self, n):
         self.processes = n
@@ -165,14 +163,7 @@ class LocalPool:
         return cf.wait(list(futures), return_when=cf.FIRST_COMPLETED)[0]
 
     def result(self, f, wd, name):
-        try:
-            res = f.result()
-        except AlderError:
-            raise
-        except Exception as e:
-            raise AlderError(f"deck {name} ({os.path.join(wd, name + '.sp')}): {type(e).__name__}: {e}") from e
-        write_back(wd, name, res)
-        return res
+        return _local_result(f.result, wd, name)
 
     def __enter__(self):
         return self
