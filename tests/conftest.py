@@ -103,10 +103,11 @@ def maj3_figs(maj3):
 # test_sim 42, test_seqsim_bb 37, test_badinput 26, test_maj3 26, others < 10;
 # since split by flop (tests/ciplugin.py SPLIT_BY_CELL) and with fair slots,
 # in a run of those five modules alone: test_xcheck_seq[al_dfbbp2h_1] 716 s,
-# [al_dfrbp2h_1] 566, test_grade 337, test_block 183, test_strike 70.
+# [al_dfrbp2h_1] 566, test_grade 337, test_block 183, test_strike 70; test_pool
+# 113 s (make test TEST_JOBS=4 on 4 slots, 18 Dec).
 ORDER = ["test_xcheck_seq", "test_xcheck_quoted", "test_block", "test_seqlib", "test_grade", "test_strike",
-         "test_xcheck", "test_damage_flop", "test_seqlib_bb", "test_liberty", "test_dh_infra", "test_damage",
-         "test_seqsim", "test_sim", "test_seqsim_bb", "test_badinput", "test_maj3"]
+         "test_xcheck", "test_damage_flop", "test_seqlib_bb", "test_liberty", "test_pool", "test_dh_infra",
+         "test_damage", "test_seqsim", "test_sim", "test_seqsim_bb", "test_badinput", "test_maj3"]
 
 
 def pytest_configure(config):

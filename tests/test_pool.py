@@ -228,28 +228,52 @@ def test_missing_file_fails_naming_it(tmp_path, monkeypatch, how):
     assert "deck lost" in str(e.value) and gone in str(e.value)
 
 
-def _children():
-    """{pid: [child pids]} of every process (from /proc/<pid>/stat)."""
-    out = {}
-    for d in os.listdir("/proc"):
-        if d.isdigit():
-            try:
-                stat = open(f"/proc/{d}/stat").read()
-            except OSError:
-                continue
-            ppid = int(stat[stat.rindex(")") + 2:].split()[1])
-            out.setdefault(ppid, []).append(int(d))
-    return out
+def _stat(pid):
+    """(parent pid, start time) of a process, None when it is gone."""
+    try:
+        stat = open(f"/proc/{pid}/stat").read()
+    except OSError:
+        return None
+    f = stat[stat.rindex(")") + 2:].split()
+    return int(f[1]), int(f[19])
+
+
+class Proc:
+    """A process held by a pidfd, opened while its parent and start time are
+    the ones seen: a signal reaches that very process, never another that
+    got its pid later (this machine's pids wrap at 32768)."""
+
+    def __init__(self, pid, seen):
+        self.fd, self.pid = os.pidfd_open(pid), pid
+        try:
+            if _stat(pid) != seen:
+                raise ProcessLookupError(pid)
+            self.name = open(f"/proc/{pid}/comm").read().strip()
+        except BaseException:
+            os.close(self.fd)
+            raise
+
+    def kill(self):
+        with contextlib.suppress(ProcessLookupError):
+            signal.pidfd_send_signal(self.fd, signal.SIGKILL)
+
+    def close(self):
+        os.close(self.fd)
 
 
 def _tree(pid):
-    """pid's descendants, [(pid, name)]."""
-    kids, out, todo = _children(), [], [pid]
+    """pid's descendants, [Proc]."""
+    kids = {}
+    for d in os.listdir("/proc"):
+        st = _stat(d) if d.isdigit() else None
+        if st:
+            kids.setdefault(st[0], []).append((int(d), st))
+    out, todo = [], [pid]
     while todo:
-        for k in kids.get(todo.pop(), []):
+        for k, st in kids.get(todo.pop(), []):
             try:
-                out.append((k, open(f"/proc/{k}/comm").read().strip()))
-            except OSError:
+                out.append(Proc(k, st))
+            except (OSError, ProcessLookupError):
                 continue
             todo.append(k)
     return out
@@ -257,13 +281,14 @@ def _tree(pid):
 
 def _while_running(cl, wd, act):
     """run_all of one deck that waits in ngspice (`shell sleep 30`) on the
-    cluster's one worker; act(worker pid, its processes) once its ngspice
+    cluster's one worker; act(worker, its processes) once its ngspice
     runs; the error run_all raised (it must end: no hang).  Its processes
     are killed in the end (none left behind)."""
     from distributed import Client
     text = small_deck(built(NAME)).replace(".control\n", ".control\nshell sleep 30\n")
     with Client(cl.scheduler_address, set_as_default=False) as c:
         (pid,) = c.run(os.getpid).values()
+    worker = Proc(pid, _stat(pid))
     err = []
 
     def go():
@@ -276,18 +301,21 @@ def _while_running(cl, wd, act):
     tree = []
     try:
         for _ in range(600):                      # polls 0.1 s apart until its ngspice runs
+            for p in tree:
+                p.close()
             tree = _tree(pid)
-            if any(n == "ngspice" for _, n in tree):
+            if any(p.name == "ngspice" for p in tree):
                 break
             time.sleep(0.1)
-        assert any(n == "ngspice" for _, n in tree), tree
-        act(pid, tree)
+        assert any(p.name == "ngspice" for p in tree), [p.name for p in tree]
+        act(worker, tree)
         th.join(pool.LOST_S + 60)                 # a guard: run_all ends long before
         assert not th.is_alive()
     finally:
-        for k, _ in tree:
-            with contextlib.suppress(ProcessLookupError):
-                os.kill(k, signal.SIGKILL)
+        for p in tree:
+            p.kill()
+            p.close()
+        worker.close()
     assert len(err) == 1 and isinstance(err[0], AlderError), err
     return str(err[0])
 
@@ -296,10 +324,9 @@ def test_worker_death_fails_naming_the_deck(tmp_path, monkeypatch):
     """The worker running a deck is killed, and its ngspice with it (its
     machine lost): with the scheduler's allowed-failures at 0, the error
     names the deck and the scheduler."""
-    def kill(pid, tree):
-        os.kill(pid, signal.SIGKILL)
-        for k, _ in tree:
-            os.kill(k, signal.SIGKILL)
+    def kill(worker, tree):
+        for p in [worker] + tree:
+            p.kill()
     with cluster(tmp_path, 1, **{"distributed.scheduler.allowed-failures": 0}) as cl:
         monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
         why = _while_running(cl, str(tmp_path / "run"), kill)
@@ -311,7 +338,7 @@ def test_cluster_gone_mid_run_fails_naming_the_deck(tmp_path, monkeypatch, gone)
     """While a deck runs, every worker leaves (the cluster scaled to none:
     the deck's scattered files go with them) or the scheduler closes: an
     AlderError naming the deck and the scheduler."""
-    def act(pid, tree):
+    def act(worker, tree):
         if gone == "workers":
             cl.scale(0)
         else:
@@ -333,5 +360,5 @@ def test_no_worker_while_decks_wait_fails_naming_them(tmp_path, monkeypatch):
     with cluster(tmp_path, 1) as cl:
         monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
         monkeypatch.setattr(Client, "nthreads", lambda self, *a, **k: {})
-        why = _while_running(cl, str(tmp_path / "run"), lambda pid, tree: None)
+        why = _while_running(cl, str(tmp_path / "run"), lambda worker, tree: None)
     assert f"Dask scheduler {cl.scheduler_address}: no worker for 1 s; decks waiting: sleepy" in why, why
