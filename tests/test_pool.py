@@ -7,18 +7,22 @@ characterises al_maj3_1 at both corners in a build folder of its own; a
 local-pool run does the same in another: the Liberty files are byte for
 byte the same, and so are the JSON figures less their timing ("run").
 Its workers' ngspice processes hold two of the test run's slots
-(alder.cores) while the cluster runs them.
+(alder.cores) while the cluster runs them.  A task's deck names no path of
+this machine, and a worker started as `dask worker` where alder cannot be
+imported runs one.
 
 Each failure is an AlderError naming the scheduler or the deck: a scheduler
 address nothing listens on (a free port of 127.0.0.1), a scheduler with no
 worker, a deck garbled (ngspice fails on a worker; the passing deck it was
-made from runs), a file the deck names missing (both pools), a worker that
-dies running a deck (its process killed, with the scheduler's
-allowed-failures at 0).
+made from runs), a file the deck names missing (both pools) or naming
+another file, a worker that dies running a deck (its process killed, with
+the scheduler's allowed-failures at 0), every worker or the scheduler gone
+mid-run, no worker reported while a deck waits.
 """
 import contextlib
 import json
 import os
+import re
 import shutil
 import signal
 import socket
@@ -86,6 +90,30 @@ def own_build(tmp_path, tag):
     d = tmp_path / tag
     shutil.copytree(os.path.join(built(NAME).build, "pex"), d / "pex")
     return Cell(NAME, build=str(d))
+
+
+# ---------------------------------------------------------------- what a task carries
+
+def test_prepare_ships_every_file_by_bare_name(tmp_path):
+    """The deck as a task runs it names no path of this machine: its model
+    subset and netlist by bare names, their bytes beside it (the model
+    file's own `.lib tt` opens a section: no file).  A netlist that names
+    another file fails, naming both (that file would not reach a worker)."""
+    cell = built(NAME)
+    text = small_deck(cell)
+    pex = deck.netlist(cell)[0]
+    run, inputs = pool.prepare(str(tmp_path), "op", text)
+    refs = [l for l in run.splitlines() if l.lower().startswith((".lib ", ".include "))]
+    assert len(refs) == 2 and len(inputs) == 2 and "/" not in "".join(refs) + "".join(inputs), refs
+    models = re.search(r'\.lib "([^"]+)"', text)[1]
+    assert sorted(inputs.values()) == sorted(open(p, "rb").read() for p in (pex, models))
+    rest = [l for l in text.splitlines() if not l.startswith((".lib ", ".include "))]
+    assert [l for l in run.splitlines() if l not in refs] == rest
+    nested = tmp_path / "nested.pex.spice"
+    nested.write_text(f'.include "{pex}"\n' + open(pex).read())
+    with pytest.raises(AlderError, match="names another file") as e:
+        pool.prepare(str(tmp_path), "op", text.replace(pex, str(nested)))
+    assert "deck op" in str(e.value) and str(nested) in str(e.value)
 
 
 # ---------------------------------------------------------------- the same Liberty
