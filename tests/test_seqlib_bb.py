@@ -85,6 +85,26 @@ def test_race_searches_from_both_active(cell):
     assert "max" not in " ".join(plan["meas"]["lines"]) and "min v(" in " ".join(plan["meas"]["lines"])
 
 
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_race_table_is_the_worst_state(cell, order):
+    """A non-seq table point is the largest of its four CLK/D states, in
+    either order of the searches (a min written for the max fails here)."""
+    from alder.char import flop as flopmod
+    f = cell.flop
+    grid = kitref.flop_grid(TT, cell, f)
+    ss = [s for s in constraint.searches(cell, f, grid) if s["kind"] in race.KINDS]
+    val = {(0, 0): 0.031, (0, 1): 0.072, (1, 0): -0.015, (1, 1): 0.044}     # unequal; (0, 1) the worst
+    cons = [(s, val[(s["phase"], s["data"])] + 0.1 * s["i"] + 0.01 * s["j"]) for s in ss]
+    if order == "worst last":
+        cons = cons[::-1]
+    checks = {c["type"]: c for c in flopmod._checks(f, "RESET_B", cons, grid)}
+    n = len(grid["related"])
+    want = [[0.072 + 0.1 * i + 0.01 * j for j in range(n)] for i in range(n)]
+    for t in ("non_seq_setup_rising", "non_seq_hold_rising"):
+        got = checks[t]["rise_constraint"]
+        assert [x for r in got for x in r] == pytest.approx([x for r in want for x in r]), (t, order)
+
+
 @pytest.mark.parametrize("corner", [TT, SS])
 def test_every_entry_is_there(figs, corner):
     """The kit's dfbbp_1 entries: arcs from CLK, RESET_B and SET_B on Q and
