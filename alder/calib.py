@@ -334,7 +334,7 @@ def _kit_leakage(c, corner, path, wd, tag):
     else:
         text, vecs = lk.comb_deck(c, corner, net[0], net[1])
         d = deck.run_deck(wd, tag, text, 1)[0][3]
-        vals = [-lk.settled(tag, v, d[f"la{k}"], d[f"l{k}"]) * CORNERS[corner]["vdd"] * 1e9 for k, v in enumerate(vecs)]
+        vals = [w for _, w in lk.comb_figures(tag, vecs, d, CORNERS[corner]["vdd"])]
     return sum(vals) / len(vals), min(vals), max(vals)
 
 

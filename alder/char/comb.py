@@ -46,7 +46,7 @@ def figures(cell, corner, plan, results):
     for _, (name, _, _, kind, meta, _), rows in results:
         for i, j, tend, d in rows:
             if kind == "leak":
-                leak = [(v, -leakage.settled(name, v, d[f"la{k}"], d[f"l{k}"]) * vdd * 1e9) for k, v in enumerate(meta)]
+                leak = leakage.comb_figures(name, meta, d, vdd)
                 continue
             tstop = (0.1 + 2 * (delay.tstop_tw(slews[i], loads[j], corner)[1] if kind == "delay"
                                 else plan["pslews"][i] / SLEW_FRAC + 1.0)) * 1e-9

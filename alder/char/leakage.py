@@ -66,6 +66,11 @@ def flop_deck(cell, flop, corner, net):
     return s + "\"\n.endc\n.end\n", sts
 
 
+def comb_figures(name, vecs, d, vdd):
+    """[(input vector, nW)] of comb_deck's result d, each reading settled."""
+    return [(v, -settled(name, v, d[f"la{k}"], d[f"l{k}"]) * vdd * 1e9) for k, v in enumerate(vecs)]
+
+
 def flop_figures(cell, flop, corner, name, sts, d):
     """[(when, nW)] after checking each DUT holds its state."""
     vdd = CORNERS[corner]["vdd"]

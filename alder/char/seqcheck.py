@@ -89,10 +89,10 @@ def _output(name, flop, pin, o, fn):
         ttype = "clear" if to == 0 else "preset"
         sense = "positive_unate" if lvl == to else "negative_unate"
         got = [t for t in pin.all("timing") if t.attrs.get("related_pin") == p]
-        edges = ["rise" if to else "fall"] + (["fall" if to else "rise"] if states.held_releases(flop, p) else [])
+        held = states.held_releases(flop, p)
+        edges = ["rise" if to else "fall"] + (["fall" if to else "rise"] if held else [])
         tables = {n for e in edges for n in (f"cell_{e}", f"{e}_transition")}
-        why = f"it drives {o} to {to}" + (f", and back when released under {states.held_releases(flop, p)[0][0]}"
-                                          if len(edges) == 2 else "")
+        why = f"it drives {o} to {to}" + (f", and back when released under {held[0][0]}" if held else "")
         if len(got) != 1 or got[0].attrs.get("timing_type") != ttype or got[0].attrs.get("timing_sense") != sense \
                 or {g.kind for g in got[0].groups} != tables:
             bad.append(f"{name}: {o} arc from {p} must be one {ttype} arc, {sense}, with {sorted(tables)} "
