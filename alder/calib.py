@@ -384,6 +384,26 @@ def leakage(corner, root=None, cells=None):
     return "\n".join(L) + "\n", [(o, n, k, sch[0], ext[0], m) for o, n, k, sch, ext, m in rows]
 
 
+LEAK_REL = 0.02       # a fresh figure against the committed report: the cross-check's leakage tolerance
+
+
+def check_leakage(rows, path):
+    """Reasons a fresh leakage() run's rows differ from the committed
+    report `path`: a kit twin missing or extra, a figure off by more than
+    LEAK_REL (or 5e-5 nW, half the last printed digit)."""
+    from alder.datasheet_flop import read_kit_leakage
+    _, committed = read_kit_leakage(path)
+    bad = [f"{path}: no row of {n} ({o})" for o, n, *_ in rows if n not in committed]
+    bad += [f"{path}: a row of {n}, which the fresh run has not" for n in committed if n not in {r[1] for r in rows}]
+    names = ("kit Liberty", "kit schematic netlist", "kit layout extracted", "ours")
+    for o, n, *vals in rows:
+        if n in committed:
+            for what, got, want in zip(names, vals, (float(x) for x in committed[n][1:])):
+                if abs(got - want) > LEAK_REL * abs(want) + 5e-5:
+                    bad.append(f"{path}: {n} ({o}) {what} {got:.4f} nW, committed {want:.4f} nW")
+    return bad
+
+
 def write_leakage(corner, root=None, views=VIEWS):
     """leakage() written to root/kit_leakage__<corner>.md, copied to views."""
     text, rows = leakage(corner, root)

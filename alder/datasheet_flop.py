@@ -138,6 +138,19 @@ def rows(cell, corner, ours, kitcg, peer, label):
     return L + kit_leakage(peer, corner)
 
 
+def read_kit_leakage(path):
+    """(command, {kit twin: (our cell, kit Liberty, schematic, extracted,
+    ours)}) of a kit-leakage report (alder.calib.write_leakage), the figures
+    as printed (nW); an error naming the file when its command line or its
+    table is missing."""
+    text = open(path).read()
+    cmd = re.search(r"^- Command: `([^`]+)`", text, re.M)
+    rows = re.findall(r"^\| (\w+) \| (\w+) \| ([\d.]+) \| ([\d.]+) \(.*?\) \| ([\d.]+) \(.*?\) \| ([\d.]+) \|$", text, re.M)
+    if not cmd or not rows:
+        raise AlderError(f"{path}: no command line or no table rows")
+    return cmd.group(1), {r[1]: (r[0],) + r[2:] for r in rows}
+
+
 def kit_leakage(peer, corner):
     """The kit peer's cell_leakage_power at `corner` from its own schematic
     and extracted netlists (our leakage deck), beside its Liberty's: the
@@ -145,15 +158,13 @@ def kit_leakage(peer, corner):
     p = KIT_LEAKAGE.format(corner=corner)
     if not os.path.isfile(p):
         return []
-    text = open(p).read()
-    cmd = re.search(r"^- Command: `([^`]+)`", text, re.M)
-    row = re.search(r"^\| \w+ \| %s \| ([\d.]+) \| ([\d.]+) \(.*?\) \| ([\d.]+) \(.*?\) \|" % re.escape(peer), text, re.M)
-    if not cmd or not row:
-        raise AlderError(f"{p}: no command line or no row of {peer}")
-    k, sch, ext = row.groups()
+    cmd, rows = read_kit_leakage(p)
+    if peer not in rows:
+        raise AlderError(f"{p}: no row of {peer}")
+    _, k, sch, ext, _ = rows[peer]
     return ["", f"The kit's {corner} cell_leakage_power of {peer} ({k} nW) is not what the kit's own netlist and "
                 f"models give at this corner: our leakage deck gives {sch} nW on its schematic netlist and {ext} nW "
-                f"on its layout extracted (`{cmd.group(1)}`, views/calibration/{os.path.basename(p)}); ours sits "
+                f"on its layout extracted (`{cmd}`, views/calibration/{os.path.basename(p)}); ours sits "
                 "beside those, not beside the kit Liberty's."]
 
 

@@ -380,18 +380,49 @@ def test_leakage_command_runs(tmp_path):
     from alder import datasheet_flop
     corner = "ss_100C_1v60"
     p, rows = calib.write_leakage(corner, root=str(tmp_path), views=None)
-    committed = open(datasheet_flop.KIT_LEAKAGE.format(corner=corner)).read()
     assert [r[0] for r in rows] == ["al_dfbbp2h_1", "al_dfrbp2h_1", "al_maj3_1"]
+    assert calib.check_leakage(rows, datasheet_flop.KIT_LEAKAGE.format(corner=corner)) == []
     for ours, name, k, sch, ext, mine in rows:
-        m = re.search(r"^\| %s \| %s \| ([\d.]+) \| ([\d.]+) \(.*?\) \| ([\d.]+) \(.*?\) \| ([\d.]+) \|$"
-                      % (ours, name), committed, re.M)
-        assert m, (ours, name)
-        for got, want in zip((k, sch, ext, mine), (float(x) for x in m.groups())):
-            assert got == pytest.approx(want, rel=0.02, abs=5e-5), (ours, got, want)
         assert k > 100 * max(sch, ext)                  # the kit's ss figure is not its netlists'
     d = {r[1]: r for r in rows}["sky130_fd_sc_hd__dfrbp_1"]
     assert d[2] == pytest.approx(21.5214, abs=1e-4)
     assert d[3] == pytest.approx(0.014, rel=0.05) and d[4] == pytest.approx(0.033, rel=0.05)
+
+
+ROWS = [("al_a", "kit_a", 21.5, 0.014, 0.0334, 0.03), ("al_b", "kit_b", 3.674, 0.0042, 0.0103, 0.0098)]
+REPORT = ("# x\n\n- Command: `python3 -m alder calibrate --leakage ss_100C_1v60`\n\n| h |\n|---|\n"
+          + "".join(f"| {o} | {n} | {k:.4f} | {s:.4f} (0 .. 1) | {e:.4f} (0 .. 1) | {m:.4f} |\n" for o, n, k, s, e, m in ROWS))
+
+
+@pytest.mark.parametrize("at,passes", [(1.2, False), (0.8, True), (-0.8, True), (-1.2, False)])
+@pytest.mark.parametrize("col", [2, 3, 4, 5])
+def test_leakage_report_gate_edges(tmp_path, at, passes, col):
+    """A fresh figure 1.2 times its allowance (2% and the printed digit's
+    half) off the committed report, either side, fails; 0.8 times passes;
+    ONE figure of one kit twin off while the rest agree."""
+    p = tmp_path / "r.md"
+    p.write_text(REPORT)
+    rows = [list(r) for r in ROWS]
+    rows[1][col] += at * (calib.LEAK_REL * abs(rows[1][col]) + 5e-5)
+    why = calib.check_leakage([tuple(r) for r in rows], str(p))
+    assert (why == []) == passes, why
+    if not passes:
+        assert len(why) == 1 and "kit_b" in why[0], why
+
+
+def test_leakage_report_gate_garbled(tmp_path):
+    """A missing or extra row, a report without its table or command, or no
+    report at all, fails."""
+    p = tmp_path / "r.md"
+    p.write_text(REPORT)
+    assert any("no row of kit_c" in w for w in calib.check_leakage(ROWS + [("al_c", "kit_c", 1, 1, 1, 1)], str(p)))
+    assert any("a row of kit_b" in w for w in calib.check_leakage(ROWS[:1], str(p)))
+    for text in (REPORT.replace("- Command:", "- Commando:"), REPORT.split("| h |")[0]):
+        p.write_text(text)
+        with pytest.raises(AlderError, match="no command line or no table rows"):
+            calib.check_leakage(ROWS, str(p))
+    with pytest.raises(OSError):
+        calib.check_leakage(ROWS, str(tmp_path / "none.md"))
 
 
 def test_datasheet_kit_leakage_sentence(tmp_path, monkeypatch):
@@ -410,5 +441,5 @@ def test_datasheet_kit_leakage_sentence(tmp_path, monkeypatch):
     with pytest.raises(AlderError, match="no row of sky130_fd_sc_hd__dfrbp_1"):
         datasheet_flop.kit_leakage("sky130_fd_sc_hd__dfrbp_1", corner)
     p.write_text(text.replace("- Command:", "- Commando:"))
-    with pytest.raises(AlderError, match="no command line"):
+    with pytest.raises(AlderError, match="no command line or no table rows"):
         datasheet_flop.kit_leakage("sky130_fd_sc_hd__dfrbp_1", corner)
