@@ -8,9 +8,20 @@ coverage(): what a stimulus misses.  A combinational cell is judged on its
 truth table; a sequential one (Cell.flop) on the model's reachable state
 graph (state_graph: states are (input vector, outputs), found by simulating
 the model in batches), every state and every single-input step the stimulus
-rules allow."""
+rules allow.
+
+The corner each run used is read back from ngspice, not taken from the deck:
+the temperature from the operating temperature of a probe resistor (ngspice
+sets every device's to the circuit temperature of the analysis), the supply
+as the least and greatest voltage of the DUT's VPWR node over the whole
+transient.  Both must equal the corner table's (CORNERS) and the kit's own
+statement of the corner (nom_voltage, nom_temperature of its Liberty), within
+VDD_TOL and TEMP_TOL; otherwise the check fails naming the deck.  So a
+corner-table bug (ss at 1.80 V, or at 25 C) fails here too, not only in the
+characteriser's check of the kit Liberty header."""
 import concurrent.futures as cf
 import hashlib
+import math
 import os
 import re
 from types import SimpleNamespace
@@ -27,6 +38,12 @@ CORNERS = {  # name: (model section, VDD, temperature C)
     "ss": ("ss", 1.60, 100.0),
     "ff": ("ff", 1.95, -40.0),
 }
+# The kit Liberty that states each corner's supply and temperature (an
+# alder.kit.Kit attribute).  A corner without one cannot be confirmed: its
+# check fails (ff: the kit files alder.kit names hold no ff Liberty).
+KIT_LIBERTY = {"tt": "sc_lib_tt", "ss": "sc_lib_ss"}
+VDD_TOL = 1e-3      # V: the supply read back against the corner's (an ideal source: ngspice applies it exactly)
+TEMP_TOL = 0.01     # C: the temperature read back against the corner's (set exactly by .temp)
 
 
 LEAD = 0.001   # ns before the first vector: every input then leaves x with an event
@@ -74,10 +91,11 @@ def model_outputs(cell, stim, workdir):
     return model_runs(cell, stim.inputs, [stim.vectors], stim.period, workdir)[0]
 
 
-def spice_outputs(cell, stim, netlist, corner, workdir):
-    """[(outputs as '0'/'1'/'x')] per vector from ngspice on the netlist."""
+def deck_text(cell, stim, netlist, corner, ports):
+    """The function check's deck for one corner: the stimulus on the netlist's
+    cell (its subckt pins `ports`), sampled at the end of every period, and
+    the corner read back (CORNER_TEMP and CORNER_VDD lines, see ran_corner)."""
     sec, vdd, temp = CORNERS[corner]
-    ports = subckt_pins(netlist, cell.name)
     outs = cell.outputs
     pwl = {}
     per, sl = stim.period, stim.slew
@@ -107,7 +125,11 @@ def spice_outputs(cell, stim, netlist, corner, workdir):
             f".temp {temp}",
             ".options method=gear",
             f"Vdut vdut 0 {vdd}",
-            f"Xdut {' '.join(conn[p] for p in ports)} {cell.name}"]
+            f"Xdut {' '.join(conn[p] for p in ports)} {cell.name}",
+            # reads the temperature back: ngspice sets a resistor's operating
+            # temperature to the analysis's circuit temperature (nothing else
+            # touches the node)
+            "Rcorner_probe corner_probe 0 1k"]
     for p in stim.inputs:
         deck.append(f"V{p} in_{p} 0 PWL({pwl[p]})")
     for p in outs:
@@ -120,45 +142,146 @@ def spice_outputs(cell, stim, netlist, corner, workdir):
         t = (i + 1) * per - per * 0.02
         for p in outs:
             deck.append(f"meas tran s{i}_{p.lower()} find v(out_{p}) at={t:.6e}")
-    deck += ["echo DONE", ".endc", ".end"]
+    deck += ["let corner_temp = @rcorner_probe[temp]",
+             "meas tran corner_vmin min v(vdut)",
+             "meas tran corner_vmax max v(vdut)",
+             'echo "CORNER_TEMP $&corner_temp"',
+             'echo "CORNER_VDD $&corner_vmin $&corner_vmax"',
+             "echo DONE", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def spice_outputs(cell, stim, netlist, corner, workdir):
+    """([(outputs as '0'/'1'/'x')] per vector, the corner it ran as
+    ran_corner reads it, the deck's path) from ngspice on the netlist."""
+    vdd = CORNERS[corner][1]
+    text = deck_text(cell, stim, netlist, corner, subckt_pins(netlist, cell.name))
     spiceinit(workdir)
-    with open(os.path.join(workdir, f"{corner}.spice"), "w") as f:
-        f.write("\n".join(deck) + "\n")
+    deck = os.path.join(workdir, f"{corner}.spice")
+    with open(deck, "w") as f:
+        f.write(text)
     text = run(["ngspice", "-b", f"{corner}.spice"], workdir, f"{corner}.log", check_rc=False)
     vals = {m.group(1): float(m.group(2)) for m in
             re.finditer(r"^(s\d+_\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
     res = []
     for i in range(len(stim.vectors)):
         row = []
-        for p in outs:
+        for p in cell.outputs:
             key = f"s{i}_{p.lower()}"
             if key not in vals:
                 raise AlderError(f"ngspice {corner}: no sample {key}, see {os.path.join(workdir, corner + '.log')}")
             v = vals[key] / vdd
             row.append("1" if v > 0.8 else "0" if v < 0.2 else "x")
         res.append(tuple(row))
-    return res
+    return res, ran_corner(text, deck), deck
+
+
+def ran_corner(text, deck):
+    """(temperature C, least VPWR V, greatest VPWR V) the run reports in
+    ngspice's output `text`: one line 'CORNER_TEMP <C>' and one line
+    'CORNER_VDD <least> <greatest>'.  A line missing, repeated or garbled
+    (not exactly its numbers, or not finite) stops with AlderError naming
+    the deck: a run that cannot say which corner it ran cannot pass."""
+    log = os.path.splitext(deck)[0] + ".log"
+
+    def numbers(tag, n, what):
+        found = re.findall(rf"^{tag}\b(.*)$", text, re.M)
+        if len(found) != 1:
+            raise AlderError(f"deck {deck}: ngspice's output has {len(found) or 'no'} {tag} line"
+                             f"{'s' if found else ''} ({what}: one expected), see {log}")
+        try:
+            vals = [float(x) for x in found[0].split()]
+        except ValueError:
+            vals = []
+        if len(vals) != n or not all(math.isfinite(v) for v in vals):
+            raise AlderError(f"deck {deck}: garbled {tag} line {(tag + found[0])!r} ({what}: "
+                             f"{n} number{'s' if n > 1 else ''} expected), see {log}")
+        return vals
+
+    (temp,) = numbers("CORNER_TEMP", 1, "the temperature ngspice ran at, C")
+    vmin, vmax = numbers("CORNER_VDD", 2, "least and greatest VPWR of the run, V")
+    return temp, vmin, vmax
+
+
+def kit_corner(corner):
+    """(VDD, temperature C, path) the kit states for the corner:
+    nom_voltage and nom_temperature in the header of its Liberty
+    (KIT_LIBERTY).  A corner without one, or a header without both numbers,
+    stops with AlderError."""
+    from alder.kit import kit
+    if corner not in KIT_LIBERTY:
+        raise AlderError(f"corner {corner}: no kit Liberty states its supply and temperature (alder.sim.KIT_LIBERTY "
+                         f"has {' '.join(sorted(KIT_LIBERTY))}), so a run at it cannot be confirmed")
+    path = getattr(kit(), KIT_LIBERTY[corner])
+    head = []
+    with open(path) as f:
+        for line in f:
+            if re.match(r"\s*cell\s*\(", line):
+                break
+            head.append(line)
+    got = dict(re.findall(r"^\s*(nom_voltage|nom_temperature)\s*:\s*([^;\s]+)\s*;", "".join(head), re.M))
+    try:
+        v, t = float(got["nom_voltage"]), float(got["nom_temperature"])
+    except (KeyError, ValueError):
+        v = t = math.nan
+    if not (math.isfinite(v) and math.isfinite(t)):
+        raise AlderError(f"{path}: its header (before the first cell) gives nom_voltage {got.get('nom_voltage')} "
+                         f"and nom_temperature {got.get('nom_temperature')}: two numbers expected")
+    return v, t, path
+
+
+def corner_faults(corner, ran, deck, kit_says):
+    """How the run differs from its corner, one message each (empty: it ran
+    the corner).  ran: ran_corner's (temperature, least VPWR, greatest VPWR);
+    kit_says: kit_corner's (VDD, temperature, Liberty path).  The supply's
+    worst of least and greatest must lie within VDD_TOL of the corner table's
+    VDD and the kit's, the temperature within TEMP_TOL of both."""
+    vdd, temp = CORNERS[corner][1:]
+    t, vmin, vmax = ran
+    out = []
+    for src, v_want, t_want in ((f"the corner table's {corner}", vdd, temp),
+                                (f"the kit's {corner} ({os.path.basename(kit_says[2])})", kit_says[0], kit_says[1])):
+        off = max(abs(vmin - v_want), abs(vmax - v_want))
+        if off > VDD_TOL:
+            out.append(f"deck {deck}: VPWR {vmin:.5f} .. {vmax:.5f} V during the run, {src} supply is "
+                       f"{v_want:g} V ({off * 1e3:.3g} mV off, tolerance {VDD_TOL * 1e3:g} mV)")
+        if abs(t - t_want) > TEMP_TOL:
+            out.append(f"deck {deck}: ngspice ran at {t:.4f} C, {src} temperature is {t_want:g} C "
+                       f"({abs(t - t_want):.3g} C off, tolerance {TEMP_TOL:g} C)")
+    return out
+
+
+def ran_words(ran):
+    """'ngspice ran at 1.8000 V, 25.000 C' from ran_corner's numbers."""
+    t, vmin, vmax = ran
+    v = f"{vmin:.4f}" if f"{vmin:.4f}" == f"{vmax:.4f}" else f"{vmin:.4f} .. {vmax:.4f}"
+    return f"ngspice ran at {v} V, {t:.3f} C"
 
 
 def check(cell, netlist, corners=("tt", "ss")):
-    """Returns (ok, lines).  A vector is wrong when ngspice's outputs differ
-    from the model's, or the model's are x (its state unknown: a sequential
-    stimulus must begin by resetting)."""
+    """Returns (ok, lines), a line per corner.  A vector is wrong when
+    ngspice's outputs differ from the model's, or the model's are x (its
+    state unknown: a sequential stimulus must begin by resetting).  A corner
+    whose run did not use the corner's supply and temperature (corner_faults)
+    fails too, naming the deck."""
     stim = Stimulus(cell.stimulus, cell=cell)
     if stim.cell != cell.name:
         raise AlderError(f"stimulus {stim.path}: is for cell {stim.cell}, not {cell.name}")
+    kit_says = {c: kit_corner(c) for c in corners}
     wd = cell.sub("sim")
     want = model_outputs(cell, stim, wd)
     ok, lines = True, []
     with cf.ThreadPoolExecutor(max_workers=pool_size(2)) as pool:     # one ngspice per corner, two at most
         runs = [pool.submit(spice_outputs, cell, stim, netlist, c, os.path.join(wd, c)) for c in corners]
     for corner, r in zip(corners, runs):
-        got = r.result()
+        got, ran, deck = r.result()
         bad = [i for i in range(len(want)) if got[i] != want[i] or "x" in want[i]]
-        ok &= not bad
+        faults = corner_faults(corner, ran, deck, kit_says[corner])
+        ok &= not bad and not faults
         lines.append(f"{corner}: {len(want) - len(bad)}/{len(want)} vectors match the model"
                      + "".join(f"; line {stim.lines[i]} {stim.vectors[i]}: spice {got[i]} model {want[i]}"
-                               for i in bad[:5]))
+                               for i in bad[:5])
+                     + f"; {ran_words(ran)}" + "".join(f"; WRONG CORNER: {m}" for m in faults))
     return ok, lines
 
 

@@ -199,13 +199,15 @@ def test_batch_equals_one_run_per_sequence(flop, tmp_path):
 def test_schematic_matches_model_tt_ss(flop):
     ok, lines = sim.check(flop, flop.schematic)
     assert ok, lines
-    assert lines == ["tt: 53/53 vectors match the model", "ss: 53/53 vectors match the model"]
+    assert lines == ["tt: 53/53 vectors match the model; ngspice ran at 1.8000 V, 25.000 C",
+                     "ss: 53/53 vectors match the model; ngspice ran at 1.6000 V, 100.000 C"]
 
 
 def test_extracted_matches_model_tt_ss(dfr):
     ok, lines = sim.check(dfr, pex(dfr))
     assert ok, lines
-    assert lines == ["tt: 53/53 vectors match the model", "ss: 53/53 vectors match the model"]
+    assert lines == ["tt: 53/53 vectors match the model; ngspice ran at 1.8000 V, 25.000 C",
+                     "ss: 53/53 vectors match the model; ngspice ran at 1.6000 V, 100.000 C"]
 
 
 def _period(tmp_path, per):

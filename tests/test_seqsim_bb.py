@@ -100,7 +100,8 @@ def test_deleting_any_vector_is_caught(flop, tmp_path):
 def test_schematic_matches_model_tt_ss(flop):
     ok, lines = sim.check(flop, flop.schematic)
     assert ok, lines
-    assert lines == ["tt: 93/93 vectors match the model", "ss: 93/93 vectors match the model"]
+    assert lines == ["tt: 93/93 vectors match the model; ngspice ran at 1.8000 V, 25.000 C",
+                     "ss: 93/93 vectors match the model; ngspice ran at 1.6000 V, 100.000 C"]
 
 
 def _no_level_release(flop, tmp_path):

@@ -1,13 +1,16 @@
 """alder.sim on damaged inputs: a Verilog model wrong in one vector, an
 extracted netlist whose output no longer reaches the rails, and stimuli that
-miss an (input edge -> output edge) transition.  Damaged copies go to
-tmp_path; the reference netlist is the maj3 fixture's build/ output."""
+miss an (input edge -> output edge) transition; and the corner each run
+used (supply and temperature read back from ngspice) against the corner
+table and the kit Liberty, with deliberate test bugs in patched copies of
+the table and of the deck text.  Damaged copies go to tmp_path; the
+reference netlist is the maj3 fixture's build/ output."""
 import os
 import re
 
 import pytest
 
-from alder import sim
+from alder import AlderError, sim
 from alder.cell import Cell
 from alder.stimulus import Stimulus
 
@@ -115,3 +118,174 @@ def test_coverage_ignores_changes_of_several_inputs(maj3, tmp_path):
 
 def test_coverage_of_the_reference_stimulus(maj3, tmp_path):
     assert sim.coverage(maj3, Stimulus(maj3.stimulus), str(tmp_path)) == []
+
+
+# ---- the corner each run used, read back from ngspice ---------------------------------
+# Runs on al_maj3_1's hand schematic (17 vectors, about 0.3 s of ngspice a corner): the
+# corner read-back does not depend on the netlist.
+def _sch(tmp_path, tag):
+    c = Cell("al_maj3_1", build=str(tmp_path / tag))
+    return c, c.schematic
+
+
+def _deck(c, corner):
+    return os.path.join(c.sub("sim"), corner, corner + ".spice")
+
+
+def test_corner_read_back_at_tt_and_ss(tmp_path):
+    """The corner table as committed: each run reports the supply and the
+    temperature ngspice used, equal to the table's and to the kit
+    Liberty's (tt 1.80 V 25 C, ss 1.60 V 100 C)."""
+    assert sim.kit_corner("tt")[:2] == (1.8, 25.0) and sim.kit_corner("ss")[:2] == (1.6, 100.0)
+    c, net = _sch(tmp_path, "ok")
+    ok, lines = sim.check(c, net)
+    assert ok, lines
+    assert lines == ["tt: 17/17 vectors match the model; ngspice ran at 1.8000 V, 25.000 C",
+                     "ss: 17/17 vectors match the model; ngspice ran at 1.6000 V, 100.000 C"]
+
+
+# DELIBERATE TEST BUGS: each entry is a patched copy of sim.CORNERS with one
+# corner's supply or temperature wrong (the product's table is not changed).
+TABLE_BUGS = {
+    "ss at 1.80 V": ("ss", ("ss", 1.80, 100.0), "supply is 1.6 V (200 mV off"),
+    "ss at 25 C": ("ss", ("ss", 1.60, 25.0), "temperature is 100 C (75 C off"),
+    "tt at 1.60 V": ("tt", ("tt", 1.60, 25.0), "supply is 1.8 V (200 mV off"),
+}
+
+
+@pytest.mark.parametrize("bug", sorted(TABLE_BUGS))
+def test_corner_table_bug_fails(tmp_path, monkeypatch, bug):
+    """A wrong corner table: ngspice runs what the table says, every vector
+    still matches the model (the function does not show it), and the check
+    fails on the corner alone, naming the deck and the kit Liberty that
+    states the corner (the run agrees with the wrong table, so that is the
+    one message)."""
+    corner, entry, says = TABLE_BUGS[bug]
+    monkeypatch.setattr(sim, "CORNERS", dict(sim.CORNERS, **{corner: entry}))
+    c, net = _sch(tmp_path, "bug")
+    ok, lines = sim.check(c, net, corners=(corner,))
+    assert not ok, lines
+    assert lines[0].startswith(f"{corner}: 17/17 vectors match the model; ")
+    faults = lines[0].split("; WRONG CORNER: ")[1:]
+    assert len(faults) == 1, lines
+    assert faults[0].startswith(f"deck {_deck(c, corner)}: ") and f"the kit's {corner} (sky130_fd_sc_hd__" in faults[0]
+    assert says in faults[0], faults
+
+
+# DELIBERATE TEST BUGS: each is a patch applied to a copy of the deck text
+# (sim.deck_text wrapped for one test): the table is right, the deck does not
+# run what it says.
+DECK_BUGS = {
+    # no .temp: ngspice's default 27 C is read back, not the table's number echoed
+    "no .temp": (".temp 100.0\n", "", "ngspice ran at 27.0000 C", "(73 C off, tolerance 0.01 C)"),
+    # the supply 1.5 mV high for 1 ns in the middle of the run: the whole run is measured
+    "supply glitch": ("Vdut vdut 0 1.6\n", "Vdut vdut 0 PWL(0 1.6 10n 1.6 10.01n 1.6015 11n 1.6015 11.01n 1.6)\n",
+                      "VPWR 1.60000 .. 1.60150 V during the run", "(1.5 mV off, tolerance 1 mV)"),
+}
+
+
+@pytest.mark.parametrize("bug", sorted(DECK_BUGS))
+def test_deck_not_at_its_corner_fails(tmp_path, monkeypatch, bug):
+    old, new, ran, off = DECK_BUGS[bug]
+    real = sim.deck_text
+
+    def patched(*a):
+        text = real(*a)
+        assert text.count(old) == 1, old
+        return text.replace(old, new)
+    monkeypatch.setattr(sim, "deck_text", patched)
+    c, net = _sch(tmp_path, "deck")
+    ok, lines = sim.check(c, net, corners=("ss",))
+    assert not ok, lines
+    faults = lines[0].split("; WRONG CORNER: ")[1:]
+    assert len(faults) == 2, lines             # against the table and against the kit
+    assert all(f.startswith(f"deck {_deck(c, 'ss')}: {ran}") and f.endswith(off) for f in faults), faults
+    assert "the corner table's ss" in faults[0] and "the kit's ss (sky130_fd_sc_hd__ss_100C_1v60.lib)" in faults[1]
+
+
+def test_run_without_the_temperature_probe_fails(tmp_path, monkeypatch):
+    """The probe resistor left out of the deck (a deliberate test bug on a copy
+    of the deck text): ngspice cannot read the temperature, its CORNER_TEMP
+    line comes out empty, and the check stops naming the deck."""
+    real = sim.deck_text
+    monkeypatch.setattr(sim, "deck_text", lambda *a: real(*a).replace("Rcorner_probe corner_probe 0 1k\n", ""))
+    c, net = _sch(tmp_path, "probe")
+    with pytest.raises(AlderError, match=re.escape(f"deck {_deck(c, 'tt')}: garbled CORNER_TEMP line 'CORNER_TEMP '")):
+        sim.check(c, net, corners=("tt",))
+
+
+def _ran_text(t, vmin, vmax):
+    return f"noise\nCORNER_TEMP {t!r}\ns0_y = 1.8\nCORNER_VDD {vmin!r} {vmax!r}\nDONE\n"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("which", ["temp", "vmin", "vmax"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("frac,ok", [(1.2, False), (0.8, True)])
+def test_corner_tolerance_edges(corner, which, sign, frac, ok):
+    """Constructed output lines fed to the parser: the temperature, or the
+    least or the greatest supply alone (the other at the corner's value: the
+    worst of the two, in both orders), 1.2x its tolerance off the corner
+    fails against the table and the kit alike, 0.8x passes."""
+    vdd, temp = sim.CORNERS[corner][1:]
+    vals = dict(temp=temp, vmin=vdd, vmax=vdd)
+    vals[which] += sign * frac * (sim.TEMP_TOL if which == "temp" else sim.VDD_TOL)
+    deck = f"/x/{corner}.spice"
+    ran = sim.ran_corner(_ran_text(vals["temp"], vals["vmin"], vals["vmax"]), deck)
+    assert ran == (vals["temp"], vals["vmin"], vals["vmax"])
+    faults = sim.corner_faults(corner, ran, deck, sim.kit_corner(corner))
+    if ok:
+        assert faults == []
+    else:
+        assert len(faults) == 2 and all(f.startswith(f"deck {deck}: ") for f in faults), faults
+        assert ("ngspice ran at" if which == "temp" else "VPWR") in faults[0]
+
+
+@pytest.mark.parametrize("text,tag,why", [
+    ("CORNER_VDD 1.6 1.6\n", "CORNER_TEMP", "has no CORNER_TEMP line"),
+    ("CORNER_TEMP 100\n", "CORNER_VDD", "has no CORNER_VDD line"),
+    ("CORNER_TEMP 100\nCORNER_TEMP 100\nCORNER_VDD 1.6 1.6\n", "CORNER_TEMP", "has 2 CORNER_TEMP lines"),
+    ("CORNER_TEMP \nCORNER_VDD 1.6 1.6\n", "CORNER_TEMP", "garbled CORNER_TEMP line 'CORNER_TEMP '"),
+    ("CORNER_TEMP 1OO\nCORNER_VDD 1.6 1.6\n", "CORNER_TEMP", "garbled CORNER_TEMP line 'CORNER_TEMP 1OO'"),
+    ("CORNER_TEMP nan\nCORNER_VDD 1.6 1.6\n", "CORNER_TEMP", "garbled CORNER_TEMP line 'CORNER_TEMP nan'"),
+    ("CORNER_TEMP 100\nCORNER_VDD 1.6\n", "CORNER_VDD", "garbled CORNER_VDD line 'CORNER_VDD 1.6'"),
+    ("CORNER_TEMP 100\nCORNER_VDD 1.6 1.6 1.6\n", "CORNER_VDD", "garbled CORNER_VDD line 'CORNER_VDD 1.6 1.6 1.6'"),
+    ("CORNER_TEMP 100\nCORNER_VDD 1.6 inf\n", "CORNER_VDD", "garbled CORNER_VDD line 'CORNER_VDD 1.6 inf'"),
+])
+def test_corner_lines_missing_or_garbled(text, tag, why):
+    """A run whose output lacks a corner line, repeats it or garbles it
+    cannot pass: AlderError naming the deck, the line and its log."""
+    with pytest.raises(AlderError) as e:
+        sim.ran_corner(text, "/x/ss.spice")
+    msg = str(e.value)
+    assert msg.startswith("deck /x/ss.spice: ") and why in msg and tag in msg and "see /x/ss.log" in msg, msg
+
+
+def test_corner_without_a_kit_liberty_fails(tmp_path):
+    """ff is in the corner table, but no kit file alder.kit names states it:
+    its run cannot be confirmed, so the check stops before anything runs."""
+    c, net = _sch(tmp_path, "ff")
+    with pytest.raises(AlderError, match="corner ff: no kit Liberty states its supply and temperature"):
+        sim.check(c, net, corners=("ff",))
+    assert not os.path.exists(os.path.join(c.build, "sim"))      # nothing ran: no iverilog, no deck
+
+
+@pytest.mark.parametrize("edit,why", [
+    (lambda t: t.replace("nom_temperature", "nom_temperatur"), "nom_temperature None"),
+    (lambda t: t.replace("nom_voltage : 1.6000000000;", "nom_voltage : 1.6x;"), "nom_voltage 1.6x"),
+    # the numbers only inside a cell group: not the header's
+    (lambda t: re.sub(r"(?m)^(\s*nom_voltage.*\n)", "", t).replace('cell ("', 'cell ("x") { nom_voltage : 1.6; }\n    cell ("', 1),
+     "nom_voltage None"),
+])
+def test_kit_liberty_header_garbled(tmp_path, monkeypatch, edit, why):
+    """kit_corner on a copy of the kit's ss Liberty head (to its first two
+    cells) with its numbers removed or garbled: AlderError naming the file."""
+    import alder.kit
+    real = alder.kit.kit()
+    text = open(real.sc_lib_ss).read(200000)
+    p = tmp_path / "ss.lib"
+    p.write_text(edit(text))
+    fake = type("K", (), {"sc_lib_ss": str(p)})()
+    monkeypatch.setattr(alder.kit, "kit", lambda: fake)
+    with pytest.raises(AlderError, match=re.escape(f"{p}: its header (before the first cell) gives ") + ".*" + re.escape(why)):
+        sim.kit_corner("ss")
