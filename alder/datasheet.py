@@ -1,13 +1,15 @@
 """One-page datasheet (Markdown), generated: function, pins, size in sites
 beside the kit's peer cell (kit LEF), transistor count (schematic), delay and
 energy at the kit's mid slew / mid load beside the kit's Liberty, leakage,
-and a picture of the layout rendered at build time.  A flop's figure rows
+and a picture of the layout rendered at build time.  Each section with
+figures says where they come from and the `make` command that made them
+(tests/test_words.py holds that).  A flop's figure rows
 (clock and async arcs, setup, hold, recovery, removal, pulse widths, pin
 capacitance, energy, leakage) come from alder.datasheet_flop."""
 import os
 import re
 
-from alder import AlderError, area, datasheet_flop, liberty
+from alder import ROOT, AlderError, area, datasheet_flop, liberty
 from alder.char.core import declared_size
 from alder.char.deck import NETLIST_ENV
 from alder.kit import kit
@@ -112,15 +114,21 @@ def write(cell, views=None):
         L.append(f"| {p} | output | |")
     L.append("| VPWR, VGND | power, ground (met1 rails) | |")
     L.append("| VPB, VNB | nwell, substrate | |")
+    L += ["", f"Capacitance {datasheet_flop.ours_from(cell, 'tt_025C_1v80')}."]
     L += ["", "## Size", "", "| cell | sites | width x height (um) |", "|---|---|---|",
           f"| {cell.name} | {area.sites(w)} | {w:.2f} x {h:.2f} |"]
     for p in peers:
         pw, ph = area.lef_size(kit().sc_lef, p)
         L.append(f"| {p} (kit LEF) | {area.sites(pw)} | {pw:.2f} x {ph:.2f} |")
+    L += ["", (f"Ours: the layout's boundary (`build/{cell.name}/{cell.name}.gds`, drawn by `make CELL={cell.name} gds`)"
+               if drawn else f"Ours: as the layout script `{os.path.relpath(cell.script, ROOT)}` declares it (no layout "
+                             f"yet; `make CELL={cell.name} gds` draws one)")
+          + f"; the kit's: its LEF (`{os.path.basename(kit().sc_lef)}`)."]
     L += ["", "## Transistors (schematic)", "", "| device | count |", "|---|---|"]
     for d, n in sorted(devs.items()):
         L.append(f"| {d} | {n} |")
     L.append(f"| total | {sum(devs.values())} |")
+    L += ["", f"Counted in the hand schematic `{os.path.relpath(cell.schematic, ROOT)}` by `make CELL={cell.name} datasheet`."]
     for corner, label in (("tt_025C_1v80", "tt, 1.80 V, 25 C"), ("ss_100C_1v60", "ss, 1.60 V, 100 C")):
         lib = liberty.read(liberty.committed(cell, corner, views))
         _, kc = liberty.kit_cell(corner, peers[0])
@@ -137,6 +145,7 @@ def write(cell, views=None):
             if not rows:
                 L.append(f"At the tables' mid point: input slew {s} ns, load {l} pF "
                          f"(ours on the kit's own grid). Energy is the internal energy per output edge.")
+                L += ["", datasheet_flop.source(cell, corner)]
                 L += ["", f"| arc | figure | {cell.name} | {peers[0]} | ours/kit |", "|---|---|---|---|---|"]
             for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
                 unit = "pJ" if k.endswith("power") else "ns"

@@ -11,6 +11,9 @@ IQ / IQ_N), at each corner:
     max_capacitance.
 
     rows(cell, corner, lib_group, kit_cell_group, peer) -> markdown lines
+    source(cell, corner) -> the sentence naming where a corner's figures come
+        from (the committed Liberty and the `make` commands that write and
+        check it; the kit's Liberty file); ours_from(cell, corner) its first half
     strike(cell, views) -> markdown lines: the worst storage and clock nets'
         Qcrit beside the kit dfrtp_1's, from the committed strike report
         (alder.strike; none without one)
@@ -23,6 +26,8 @@ import re
 
 from alder import ROOT, AlderError
 from alder.char import kitref
+from alder.char.deck import CORNERS
+from alder.kit import kit
 
 KIT_LEAKAGE = os.path.join(ROOT, "views", "calibration", "kit_leakage__{corner}.md")
 
@@ -129,6 +134,7 @@ def rows(cell, corner, ours, kitcg, peer, label):
          "Delays and energies at the tables' middle point (the kit's grid: slew index 3, load index 3);",
          f"constraints at the constraint grid's [0][0] ({sl[0]:g} ns slews) and [1][1] ({sl[1]:g} ns); pulse widths",
          "at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).", "",
+         source(cell, corner), "",
          f"| figure | unit | {cell.name} | {peer} | ours/kit |", "|---|---|---|---|---|"]
     for k, unit, v in mine:
         kv = theirs.get(k)
@@ -136,6 +142,20 @@ def rows(cell, corner, ours, kitcg, peer, label):
         f = lambda x: "-" if x is None else f"{x:.4f}"
         L.append(f"| {k} | {unit} | {f(v)} | {f(kv)} | {ratio} |")
     return L + kit_leakage(peer, corner)
+
+
+def ours_from(cell, corner):
+    """'from the committed Liberty ... (written by `make CELL=<cell> views`;
+    `make CELL=<cell> lib` compares it with a fresh run)': where our figures
+    of a corner come from."""
+    return (f"from the committed Liberty `views/{cell.name}/{cell.name}__{corner}.lib` (written by "
+            f"`make CELL={cell.name} views`; `make CELL={cell.name} lib` compares it with a fresh run)")
+
+
+def source(cell, corner):
+    """The sentence naming where a corner section's figures come from: ours
+    (ours_from), the kit's from its Liberty file."""
+    return f"Ours {ours_from(cell, corner)}; the kit's from its Liberty `{os.path.basename(getattr(kit(), CORNERS[corner]['kitlib']))}`."
 
 
 def read_kit_leakage(path):

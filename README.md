@@ -61,7 +61,15 @@ make block
   Magic issue 550); each net's total must equal the plain one within 2%.
 - `sim`: Magic R+C extraction; ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C)
   runs every stimulus vector; the outputs must equal the Verilog model's (iverilog),
-  an output between 20% and 80% of VDD counting as wrong.
+  an output between 20% and 80% of VDD counting as wrong.  Each run also reports
+  the corner it used, read back from ngspice: the temperature (a probe
+  resistor's operating temperature, which ngspice sets from the analysis's
+  circuit temperature) and the least and greatest VPWR over the whole
+  transient.  Both must equal the corner table's (`alder/sim.py` CORNERS) and
+  the kit Liberty's `nom_temperature` / `nom_voltage` within 0.01 C and 1 mV,
+  else the corner fails naming the deck (a run without those lines fails too;
+  ff, with no kit Liberty among the kit files `alder/kit.py` names, cannot be
+  confirmed and fails).
 - `xor`: diff and poly against every kit cell of the same size, four orientations
   (met1 reported); a double-height cell also half by half (the upper half
   mirrored back) against every kit cell of its width.
@@ -86,7 +94,9 @@ make block
   pushed out by 10%; setup and hold from a value clocked in; `alder/char/search.py`:
   each search ends with a failing grid point beside a passing one, both simulated,
   starting from its neighbours' values and stepping in by secant on the push-out
-  margin: 6 to 8 transients a search on average instead of 13), clear/preset arcs with two controls
+  margin: 6 to 8 transients a search on average instead of 13: 1172 for
+  al_dfrbp2h_1's 156 searches, 2039 for al_dfbbp2h_1's 324, tt and ss, from the
+  `run.profile` that `make CELL=<flop> lib` writes, in issue 14's runs), clear/preset arcs with two controls
   also after a pulse of the other one (the floating nodes keep the history), and for the
   one that wins while both are active its forcing edge and its release with the
   other held (the release moves the outputs back: the arc's other tables, as the
@@ -176,8 +186,8 @@ compared listed by name) and writes `build/calib/kit_calibration.md`, copied to
 within the committed bounds.  `python3 -m alder calibrate --leakage
 ss_100C_1v60` runs our leakage deck on each kit twin's schematic and
 extracted netlists and writes `views/calibration/kit_leakage__ss_100C_1v60.md`
-beside the kit Liberty's figures (the kit's ss leakage, 21.5 nW for dfrbp_1,
-is not what its own netlists give: 0.014 and 0.033 nW); the datasheets quote it
+beside the kit Liberty's figures (in that report the kit's ss leakage, 21.5 nW
+for dfrbp_1, is not what its own netlists give: 0.014 and 0.033 nW); the datasheets quote it
 under their ss tables.
 
 ## Library runs on a cluster (Dask)
