@@ -12,7 +12,8 @@ rules allow.
 
 The corner each run used is read back from ngspice, not taken from the deck:
 the temperature from the operating temperature of a probe resistor (ngspice
-sets every device's to the circuit temperature of the analysis), the supply
+sets a device's to the analysis's circuit temperature unless the device
+names its own; no device of our decks does), the supply
 as the least and greatest voltage of the DUT's VPWR node over the whole
 transient.  Both must equal the corner table's (CORNERS) and the kit's own
 statement of the corner (nom_voltage, nom_temperature of its Liberty), within
