@@ -284,3 +284,12 @@ def step_block(a):
     from alder import block
     ok, lines = block.run()
     return _report("routed block al_tmr_reg: route DRC, KLayout/Magic DRC, LVS, STA", ok, lines)
+
+
+def step_gaps(a):
+    """GAPS.md against the specification's parts (PARTS.md): a row for each
+    part not built, none for a built one, a command in every row."""
+    from alder import parts
+    bad = parts.check(os.path.join(ROOT, "PARTS.md"), os.path.join(ROOT, "GAPS.md"), ROOT)
+    return _report("GAPS.md lists every part of PARTS.md not built, none built, each row with its command",
+                   not bad, bad)

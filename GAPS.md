@@ -15,16 +15,24 @@ value and the command that measured it. No release is cut while a row remains.
 
 ## Not built yet
 
-The specification's cells, views and block that do not exist yet; each is an
-open issue or a later one. No release while a row remains.
+The specification's parts (PARTS.md) that do not exist yet, each named by its
+id; `python3 -m alder gaps` (tests/test_gaps.py) fails when a part not built
+lacks its row here, when a built part keeps one, or when a row names no
+command. No release while a row remains.
 
-| item | specification | state |
-|---|---|---|
-| L9 al_tmrdff2h_1 | TMR flip-flop with reset and its voter, double height; lab, stub and grader; holds on every single-node strike at 10x the plain flop's worst Qcrit | not built (issue 18) |
-| L7 al_dicedff2h_1 | DICE-DICE flip-flop with reset; lab, stub and grader; the strike test as L9's | not built (issue 19) |
-| the specification's block | 8-bit counter with TMR state and a DICE reset register (today's block, al_tmr_reg, is a TMR register of al_dfrbp2h_1, al_maj3_1 and al_dfbbp2h_1) | not built (issue 20) |
-| L2 al_muxc2_1, L4 al_dfsbp2h_1, L6 al_dicel2h_1, L8 al_dmdff2h_1 | cells, labs, stubs and graders | not built |
-| drives _2 and _4 of L3, L4, L5 and L9 | eight cells | not built |
-| DM-TSPC and CCDM-TSPC flops | later cells of the specification | not built |
-| Liberty at the ff corner (1.95 V, -40 C) | one Liberty per corner: tt, ss, ff | tt and ss only; the characteriser knows no ff corner yet (alder.char.deck.CORNERS) |
-| CI check of al_dfbbp2h_1's committed strike report | every committed view regenerated in CI and compared | the strike suite runs in CI on al_dfrbp2h_1 only (tests/test_strike.py); `make CELL=al_dfbbp2h_1 strike` checks al_dfbbp2h_1's report, but no test runs it |
+| parts | specification | state | how measured |
+|---|---|---|---|
+| `al_tmrdff2h_1`, `L9` | L9: TMR flip-flop with reset and its majority voter, double height; lab, stub and grader; holds on every single-node strike at 10x the plain flop's worst Qcrit | not built (issue 18) | `make CELL=al_tmrdff2h_1 views`, `make grade LAB=L9 SRC=cells/al_tmrdff2h_1/al_tmrdff2h_1.py` |
+| `al_dicedff2h_1`, `L7` | L7: DICE-DICE flip-flop with reset; lab, stub and grader; the strike test as L9's | not built (issue 19) | `make CELL=al_dicedff2h_1 views`, `make grade LAB=L7 SRC=cells/al_dicedff2h_1/al_dicedff2h_1.py` |
+| `fault-strike-hold` | at the test charge (10x the plain flop's worst Qcrit) the TMR and DICE-DICE cells hold on every single-node strike in hold, every charge from the test charge to 10 pC (alder.strike.suite.hold_scan) | not built: no hardened cell yet (issues 18, 19) | `pytest tests/test_strike_hard.py` |
+| `fault-dice-cut` | one DICE cross-coupling gate cut: the checks fail on the damaged copy | not built: no DICE cell yet (issue 19) | `pytest tests/test_strike_hard.py` |
+| `block-counter` | the block: an 8-bit counter with TMR state and a DICE reset register (today's block, al_tmr_reg, is a TMR register of al_dfrbp2h_1, al_maj3_1 and al_dfbbp2h_1) | not built (issue 20) | `make block` |
+| `al_muxc2_1`, `L2` | L2: the second single-height helper on unithd; lab, stub and grader | not built | `make CELL=al_muxc2_1 views`, `make grade LAB=L2 SRC=cells/al_muxc2_1/al_muxc2_1.py` |
+| `al_dfsbp2h_1`, `L4` | L4: flip-flop with asynchronous set, double height; lab, stub and grader | not built | `make CELL=al_dfsbp2h_1 views`, `make grade LAB=L4 SRC=cells/al_dfsbp2h_1/al_dfsbp2h_1.py` |
+| `al_dicel2h_1`, `L6` | L6: DICE latch, double height; lab, stub and grader | not built | `make CELL=al_dicel2h_1 views`, `make grade LAB=L6 SRC=cells/al_dicel2h_1/al_dicel2h_1.py` |
+| `al_dmdff2h_1`, `L8` | L8: dual-modular flip-flop with C-element, double height; lab, stub and grader | not built | `make CELL=al_dmdff2h_1 views`, `make grade LAB=L8 SRC=cells/al_dmdff2h_1/al_dmdff2h_1.py` |
+| `al_dfrbp2h_2`, `al_dfrbp2h_4`, `al_dfsbp2h_2`, `al_dfsbp2h_4`, `al_dfbbp2h_2`, `al_dfbbp2h_4`, `al_tmrdff2h_2`, `al_tmrdff2h_4` | drives _2 and _4 of L3, L4, L5 and L9: eight cells | not built | `make CELL=<cell> views` for each |
+| `corner-ff` | one Liberty per corner: tt, ss and ff (1.95 V, -40 C) | tt and ss only; the characteriser knows no ff corner yet (alder.char.deck.CORNERS) | `make CELL=<cell> views` (writes views/<cell>/<cell>__<corner>.lib) |
+| `release-make-corners` | a make target that sweeps all corners | not built | `make corners` |
+| `release-dmtspc`, `release-ccdmtspc` | next release: DM-TSPC and CCDM-TSPC labs, dynamic nodes without keepers | not built | `pytest tests/test_tspc.py` |
+| `release-fmin`, `release-strike-margin` | next release: the TSPC labs' minimum-clock-frequency and strike-margin tests | not built | `pytest tests/test_tspc.py` |
