@@ -16,8 +16,8 @@ import pytest
 
 from alder import AlderError, liberty, specify, specify_flop, datasheet_flop
 from alder.cell import Cell
-from alder.char import constraint, deck, kitref, seqcheck, states
-from alder.char.check import provenance
+from alder.char import constraint, deck, kitref, seqcheck, seqlabels, states
+from alder.char.check import check_labels, provenance
 from alder.char.libparse import read
 from conftest import built, fresh_figs
 from libedit import edit_file as _edit, pin_span, point, relabel, set_values, swap_checks, table_values, timing_span
@@ -296,6 +296,26 @@ def test_fresh_copy_passes(cell, views, figs):
     assert liberty.check_fresh(cell, paths, figs) == []
     assert liberty.check_sta(cell, paths) == []
     assert seqcheck.check(cell, paths) == []
+    assert check_labels(cell, paths, figs) == []
+
+
+def test_labels_of_the_real_searches(cell, views, figs, tmp_path):
+    """The fresh run's searches (kept in its figures, by kind) are the
+    values of the tables their labels name, at both corners; a damaged copy
+    of the writer that swaps the recovery and removal labels (its file still
+    passes seqcheck.consistency) fails on every point of both tables."""
+    from test_holes_labels import swapped_writer
+    for c in (TT, SS):
+        assert seqlabels.check(cell, _path(cell, views, c), figs[c]) == []
+        assert {s["kind"] for s in figs[c]["searches"]} == {"setup", "hold", "recovery", "removal", "pulse"}
+    p = str(tmp_path / os.path.basename(_path(cell, views)))
+    with open(p, "w") as f:
+        f.write(swapped_writer(tmp_path).text(figs[TT]))
+    assert seqcheck.consistency(cell, p) == []
+    why = seqlabels.check(cell, p, figs[TT])
+    n = len(figs[TT]["related"]) * len(figs[TT]["constrained"])
+    assert len([w for w in why if "RESET_B recovery_rising" in w]) == n, why
+    assert len([w for w in why if "RESET_B removal_rising" in w]) == n, why
 
 
 def test_every_entry_is_there(figs):

@@ -18,7 +18,8 @@ import shutil
 import pytest
 
 from alder import datasheet_flop, liberty, specify, specify_flop
-from alder.char import constraint, kitref, race, seqcheck, states
+from alder.char import constraint, kitref, race, seqcheck, seqlabels, states
+from alder.char.check import check_labels
 from alder.char.libparse import read
 from conftest import built, fresh_figs
 from libedit import (drop_table, edit_file, point, relabel, scalar_table, set_values, swap_checks, table_values,
@@ -161,6 +162,31 @@ def test_fresh_copy_passes(cell, views, figs):
     assert liberty.check_fresh(cell, paths, figs) == []
     assert liberty.check_sta(cell, paths) == []
     assert seqcheck.check(cell, paths) == []
+    assert check_labels(cell, paths, figs) == []
+
+
+def test_labels_of_the_real_searches(cell, views, figs, tmp_path):
+    """The fresh run's searches by kind are the values of the tables their
+    labels name, the non-seq pair on both pins (SET_B's the RESET_B
+    searches transposed), at both corners; the committed files too.  A
+    damaged copy of the writer swapping the recovery and removal labels
+    fails on every point of both tables of both pins, and nothing else."""
+    from test_holes_labels import swapped_writer
+    for c in (TT, SS):
+        for p in (liberty.committed(cell, c, views), liberty.committed(cell, c)):
+            assert seqlabels.check(cell, p, figs[c]) == [], p
+        assert {s["kind"] for s in figs[c]["searches"]} == {"setup", "hold", "recovery", "removal", "pulse",
+                                                             "nonseq_setup", "nonseq_hold"}
+    p = str(tmp_path / os.path.basename(_tt(cell, views)))
+    with open(p, "w") as f:
+        f.write(swapped_writer(tmp_path).text(figs[TT]))
+    assert seqcheck.consistency(cell, p) == []
+    why = seqlabels.check(cell, p, figs[TT])
+    n = len(figs[TT]["related"]) * len(figs[TT]["constrained"])
+    for a in ("RESET_B", "SET_B"):
+        for t in ("recovery", "removal"):
+            assert len([w for w in why if f"pin {a} {t}_rising related to CLK" in w]) == n, why
+    assert len(why) == 4 * n, why
 
 
 def test_sta_times_both_controls(cell):

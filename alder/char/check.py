@@ -5,6 +5,8 @@
                     file cut short fails as such
     check_sta       OpenSTA reads each file with no warning
     check_offgrid   a combinational arc re-simulated off the grid
+    check_labels    a flop's constraint tables hold the values of the searches
+                    of the kind their labels name (alder.char.seqlabels)
     check(cell, views=None, figs=None) -> (ok, reasons)     all of them, alder.char.monotone
                     (every delay / transition row rises with load, or is a listed exception)
                     and, for a flop, alder.char.seqcheck: consistency with the model, STA paths
@@ -14,7 +16,7 @@ import re
 import subprocess
 
 from alder import AlderError, cores
-from alder.char import core, kitref, monotone, seqcheck, writer
+from alder.char import core, kitref, monotone, seqcheck, seqlabels, writer
 from alder.char.deck import CORNERS
 from alder.char.libparse import cut_short, flatten, parse, read
 from alder.tools import env
@@ -168,7 +170,9 @@ def check(cell, views=None, figs=None):
     rises with load or is listed in cells/<cell>/<cell>.monotone (alder.char.monotone);
     a combinational cell's A->Y cell_rise re-simulated off the grid matches
     the table (c); a flop's files agree with its model and OpenSTA times
-    setup, hold, recovery and removal paths through it (d)."""
+    setup, hold, recovery and removal paths through it (d), and each of its
+    constraint tables holds the values of the searches of the kind its label
+    names (e)."""
     cell = core.as_cell(cell)
     paths = {c: committed(cell, c, views) for c in CORNERS}
     missing = [p for p in paths.values() if not os.path.isfile(p)]
@@ -177,9 +181,20 @@ def check(cell, views=None, figs=None):
     short = [f"{c}: committed file {p} is {w}" for c, p in paths.items() for w in [cut_short(open(p).read())] if w]
     if short:
         return False, short
+    if figs is None:            # one fresh run serves the comparison and the flop's labels
+        figs = core.characterise_many(cell, tuple(paths))
+        for fig in figs.values():
+            writer.save(cell, fig)
     bad = check_fresh(cell, paths, figs) + check_sta(cell, paths) + monotone.check(cell, paths)
     if cell.flop is None:
         bad += check_offgrid(cell, paths["tt_025C_1v80"])
     else:
-        bad += seqcheck.check(cell, paths)
+        bad += seqcheck.check(cell, paths) + check_labels(cell, paths, figs)
     return not bad, bad
+
+
+def check_labels(cell, paths, figs):
+    """(e) a flop: each constraint table holds the values of the searches of
+    the kind its label names (alder.char.seqlabels), in every corner with
+    fresh figures (check_fresh reports a corner without)."""
+    return [f"{c}: {r}" for c, p in paths.items() if c in figs for r in _cap(seqlabels.check(cell, p, figs[c]))]

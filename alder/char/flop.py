@@ -25,6 +25,9 @@ Internal energy of an arc = E(VPWR) in its window - the switching input's
 own energy at that slew (its pin table, quiet states) - C_load*VDD^2/2.
 Pin capacitance: the worst of the quiet states, the arc events and the
 async pins' releases (outputs still), at the kit's mid slew (every load).
+The figures keep every constraint search's own dict (its kind, pin, edge or
+level, state, grid indices) with its value (`searches`): what
+alder.char.seqlabels compares each written constraint table with.
 """
 import os
 
@@ -146,7 +149,8 @@ def figures(cell, corner, plan, results):
     return dict(flop=ff, pslews=grid["pslews"], related=grid["related"],
                 constrained=grid["constrained"], pulse=grid["pulse"], pins=pin, outputs=out,
                 leakage=whens, cell_leakage_power=sum(w for _, w in whens) / len(whens),
-                kit=dict(name=kitref.kit_twin(cell)))
+                kit=dict(name=kitref.kit_twin(cell)),
+                searches=[dict({k: x for k, x in s.items() if k != "slews"}, value=v) for s, v in cons])
 
 
 def _arc_point(od, pin, flop, arc, p, v, i, j, n, k, d, vdd, shape, mid):

@@ -6,7 +6,8 @@ figures come from alder.char.core; liberty-parser is only for reading).
 """
 import os
 
-from alder.char import libtext, seqwriter
+from alder import AlderError
+from alder.char import libtext, seqlabels, seqwriter
 from alder.char.deck import CORNERS
 from alder.char.libtext import header, limit_load, pg_pins, table
 
@@ -69,8 +70,16 @@ def lib_path(cell, corner, folder=None):
 
 
 def save(cell, fig, folder=None):
-    """Write the Liberty of one corner's figures; returns its path."""
+    """Write the Liberty of one corner's figures; returns its path.  A
+    flop's file whose constraint tables do not hold the values of the
+    searches of the kind their labels name (alder.char.seqlabels) is an
+    error (the file is left for reading, its path in the message)."""
     p = lib_path(cell, fig["corner"], folder)
     with open(p, "w") as f:
         f.write(liberty_text(fig))
+    if fig.get("flop"):
+        bad = seqlabels.check(cell, p, fig)
+        if bad:
+            raise AlderError(f"{p}: written with constraint tables under the wrong labels:\n  "
+                             + "\n  ".join(bad[:10]) + (f"\n  ... and {len(bad) - 10} more" if len(bad) > 10 else ""))
     return p
