@@ -1,0 +1,209 @@
+"""The cross-check's tolerances pinned (alder.xcheck.TOL), and an absolute
+damage each delay and transition tolerance must catch.
+
+The hole it closes: TOL's cell_rise / cell_fall tolerance doubled (2% / 4%
+-> 4% / 8%) passed every test of tests/test_xcheck.py, whose tolerance
+edges are built from the tolerance under test (1.2x / 0.8x of the band
+TOL gives).  Here the stated values are written once, as this test's own
+literals (STATED: TOL as the project states it, alder/xcheck/__init__.py at
+commit 45e37d8, its docstring's rule: each far below the 50% of a factor
+of 2 and below the smallest rise/fall difference the checked points show),
+so any change of an entry fails; and a real grid figure 3% off (the
+committed tt files' delays and transitions, al_maj3_1 and al_dfrbp2h_1,
+their own value standing for the simulation) must fail the Row gate, 1.5%
+off must pass.  A copy of alder/xcheck/__init__.py with the doubled
+tolerance (a deliberate test bug, imported from tmp_path) fails both."""
+import importlib.util
+import os
+
+import pytest
+
+from alder import xcheck
+from alder.xcheck.libview import View
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TT = "tt_025C_1v80"
+
+# entry type: (grid, off grid, floor): the stated tolerances, this test's own copy
+STATED = {
+    "cell_rise": (0.02, 0.04, 0), "cell_fall": (0.02, 0.04, 0),
+    "rise_transition": (0.02, 0.04, 0), "fall_transition": (0.02, 0.04, 0),
+    "rise_power": (0.03, 0.06, 0.02), "fall_power": (0.03, 0.06, 0.02),
+    "pin_rise_power": (0.03, 0.05, 0.02), "pin_fall_power": (0.03, 0.05, 0.02),
+    "capacitance": (0.01, 0.02, 0), "rise_capacitance": (0.01, 0.02, 0), "fall_capacitance": (0.01, 0.02, 0),
+    "leakage": (0.02, 0.02, 0), "cell_leakage_power": (0.02, 0.02, 0),
+    "max_capacitance": (0.02, 0.02, 0),
+    "function": (0, 0, 0),
+    "setup_rising": (0.03, 0.03, 0.001), "hold_rising": (0.03, 0.03, 0.001),
+    "setup_falling": (0.03, 0.03, 0.001), "hold_falling": (0.03, 0.03, 0.001),
+    "recovery_rising": (0.03, 0.03, 0.001), "removal_rising": (0.03, 0.03, 0.001),
+    "recovery_falling": (0.03, 0.03, 0.001), "removal_falling": (0.03, 0.03, 0.001),
+    "min_pulse_width": (0.03, 0.03, 0.001),
+    "non_seq_setup_rising": (0.03, 0.03, 0.001), "non_seq_hold_rising": (0.03, 0.03, 0.001),
+    "non_seq_setup_falling": (0.03, 0.03, 0.001), "non_seq_hold_falling": (0.03, 0.03, 0.001),
+}
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DAMAGE = 0.03          # a grid figure this far off (of the simulated value) must fail
+INSIDE = 0.015         # and this far off must pass
+OFF_DAMAGE, OFF_INSIDE = 0.05, 0.03       # off the grid (stated 4%)
+
+
+def tol_reasons(tol):
+    """Why a TOL dict is not the stated one: entries missing or extra, an
+    entry not three numbers, a number not equal."""
+    bad = [f"{k}: stated {STATED[k]}, missing from TOL" for k in STATED if k not in tol]
+    bad += [f"{k}: in TOL {tol[k]!r}, no stated value" for k in tol if k not in STATED]
+    for k in STATED:
+        if k not in tol:
+            continue
+        v = tol[k]
+        if not isinstance(v, tuple) or len(v) != 3 or not all(isinstance(x, (int, float)) for x in v):
+            bad.append(f"{k}: {v!r} is not (grid, off grid, floor)")
+        elif v != STATED[k]:
+            bad.append(f"{k}: TOL {v} is not the stated {STATED[k]}")
+    return bad
+
+
+def load_copy(tmp_path, rel, old, new, why):
+    """A copy of product file rel with one line changed, first lines saying
+    it is a deliberate test bug, imported from tmp_path as its own module."""
+    src = open(os.path.join(ROOT, rel)).read()
+    assert src.count(old) == 1, f"{rel}: the line to damage is not there once: {old!r}"
+    path = tmp_path / "xcheck_testbug.py"
+    path.write_text(f"# DELIBERATE TEST BUG (tests/test_holes_tol.py): {why}.\n"
+                    f"# A damaged copy of {rel}, never part of the product.\n" + src.replace(old, new))
+    spec = importlib.util.spec_from_file_location("xcheck_testbug", str(path))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+DOUBLED = {     # the one line each damaged copy changes
+    "delays": ('"cell_rise": (0.02, 0.04, 0), "cell_fall": (0.02, 0.04, 0),',
+               '"cell_rise": (0.04, 0.08, 0), "cell_fall": (0.04, 0.08, 0),'),
+    "transitions": ('"rise_transition": (0.02, 0.04, 0), "fall_transition": (0.02, 0.04, 0),',
+                    '"rise_transition": (0.04, 0.08, 0), "fall_transition": (0.04, 0.08, 0),'),
+}
+
+
+def real_points():
+    """[(cell, arc, kind, value in s)]: the committed tt files' middle grid
+    point of every delay and transition table of al_maj3_1 (input A) and
+    al_dfrbp2h_1 (CLK->Q), read by the cross-check's own reader."""
+    out = []
+    for name, pin, out_pin in (("al_maj3_1", "A", "Y"), ("al_dfrbp2h_1", "CLK", "Q")):
+        v = View(os.path.join(ROOT, "views", name, f"{name}__{TT}.lib"))
+        a = next(a for a in v.arcs if a["pin"] == pin and a["out"] == out_pin)
+        for k in DELAYS:
+            t = a["tables"][k]
+            i, j = len(t.slews) // 2, len(t.loads) // 2
+            out.append((name, f"{pin}->{out_pin}", k, t.at(i, j)))
+    return out
+
+
+def absolute_failures(mod):
+    """Where module mod's Row (alder.xcheck, or a damaged copy) lets a real
+    figure through DAMAGE off (grid) or OFF_DAMAGE off (off grid), or fails
+    it INSIDE / OFF_INSIDE off: [(cell, arc, kind, case)]."""
+    bad = []
+    for name, arc, kind, sim in real_points():
+        for grid, far, near in ((True, DAMAGE, INSIDE), (False, OFF_DAMAGE, OFF_INSIDE)):
+            for f, passes in ((1 + far, False), (1 - far, False), (1 + near, True), (1 - near, True)):
+                r = mod.Row(TT, kind, f"{name} {arc}", sim * f, sim, grid)
+                if r.ok != passes:
+                    bad.append((name, arc, kind, f"{'grid' if grid else 'off'} x{f:g}"))
+    return bad
+
+
+# ---------------------------------------------------------------- the product as it is
+
+def test_tol_is_as_stated():
+    assert tol_reasons(xcheck.TOL) == []
+
+
+@pytest.mark.parametrize("kind", sorted(STATED))
+def test_each_entry_is_its_stated_value(kind):
+    assert xcheck.TOL.get(kind) == STATED[kind], (kind, xcheck.TOL.get(kind))
+
+
+def test_a_real_figure_3pc_off_fails():
+    pts = real_points()
+    assert len(pts) == 8 and all(v > 0 for *_, v in pts)
+    assert absolute_failures(xcheck) == []
+
+
+@pytest.mark.parametrize("kind", DELAYS)
+@pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
+def test_stated_band_edges(kind, at):
+    """The band the STATED grid tolerance gives around a real simulated
+    value (not TOL's): 1.2x of it each side fails, 0.8x passes."""
+    sim = next(v for n, _, k, v in real_points() if n == "al_maj3_1" and k == kind)
+    t = STATED[kind][0]
+    lo, hi = sim / (1 + t), sim / (1 - t)
+    lib = sim + abs(at) * ((hi if at > 0 else lo) - sim)
+    r = xcheck.Row(TT, kind, "edge", lib, sim, True)
+    assert r.ok == (abs(at) < 1), r.text()
+
+
+# ---------------------------------------------------------------- the pin's own edges, removed and garbled input
+
+@pytest.mark.parametrize("factor,passes", [(1 + 1e-6, False), (1 - 1e-6, False), (1.0, True)])
+@pytest.mark.parametrize("kind,pos", [("cell_rise", 0), ("cell_fall", 1), ("capacitance", 0), ("hold_rising", 2)])
+def test_pin_edges(kind, pos, factor, passes):
+    """One number of one entry moved a millionth either way fails (that
+    entry alone); unmoved passes."""
+    tol = dict(STATED)
+    v = list(tol[kind])
+    v[pos] = v[pos] * factor
+    tol[kind] = tuple(v)
+    why = tol_reasons(tol)
+    assert (why == []) == passes, why
+    if not passes:
+        assert len(why) == 1 and why[0].startswith(f"{kind}: TOL"), why
+
+
+@pytest.mark.parametrize("how", ["removed", "extra", "two numbers", "text"])
+def test_pin_removed_or_garbled(how):
+    tol = dict(STATED)
+    if how == "removed":
+        del tol["cell_fall"]
+    elif how == "extra":
+        tol["cell_rize"] = (0.02, 0.04, 0)
+    elif how == "two numbers":
+        tol["cell_rise"] = (0.02, 0.04)
+    else:
+        tol["cell_rise"] = ("0.02", 0.04, 0)
+    why = tol_reasons(tol)
+    want = {"removed": "cell_fall: stated", "extra": "cell_rize: in TOL", "two numbers": "is not (grid, off grid, floor)",
+            "text": "is not (grid, off grid, floor)"}[how]
+    assert len(why) == 1 and want in why[0], why
+
+
+@pytest.mark.parametrize("lib_none", [True, False])
+def test_row_without_a_value_fails(lib_none):
+    sim = real_points()[0][3]
+    r = xcheck.Row(TT, "cell_rise", "no value", None if lib_none else sim, sim if lib_none else None, True)
+    assert not r.ok and r.note == "no value"
+
+
+def test_row_of_an_unknown_kind_fails():
+    with pytest.raises(KeyError, match="cell_rize"):
+        xcheck.Row(TT, "cell_rize", "garbled kind", 1e-10, 1e-10, True)
+
+
+# ---------------------------------------------------------------- the planted bug: a doubled tolerance
+
+@pytest.mark.parametrize("which", sorted(DOUBLED))
+def test_doubled_tolerance_fails(tmp_path, which):
+    """The damaged copy's TOL fails the pin; its Row passes a real figure 3%
+    (off the grid 5%) off, so the absolute damage test fails on it."""
+    old, new = DOUBLED[which]
+    bug = load_copy(tmp_path, "alder/xcheck/__init__.py", old, new, f"the {which}' tolerance doubled")
+    why = tol_reasons(bug.TOL)
+    assert len(why) == 2 and all("is not the stated" in w for w in why), why
+    missed = absolute_failures(bug)
+    kinds = {"delays": ("cell_rise", "cell_fall"), "transitions": ("rise_transition", "fall_transition")}[which]
+    assert missed and {k for _, _, k, _ in missed} == set(kinds), missed
+    assert {c for *_, c in missed} == {"grid x1.03", "grid x0.97", "off x1.05", "off x0.95"}, missed
+    with pytest.raises(AssertionError):
+        assert absolute_failures(bug) == []
