@@ -162,6 +162,13 @@ class View:
             raise AlderError(f"xcheck: {self.path}: table {g.group_name} shape differs from its indices")
         return Table(rel, con, [[float(x) * self.time for x in r] for r in rows])
 
+    def _pin_number(self, name, p, k):
+        """An input pin's attribute k in SI (a capacitance): missing or not a number fails, naming it."""
+        try:
+            return float(p[k]) * self.cap
+        except (TypeError, ValueError):
+            raise AlderError(f"xcheck: {self.path}: pin {name} {k} is {p[k]!r}, not a number") from None
+
     def _powers(self, p):
         """[(when or None, related_pin or None, {rise_power|fall_power: Table})] of a pin."""
         return [(_s(ip["when"]) if ip["when"] is not None else None,
@@ -186,7 +193,7 @@ class View:
         for p in c.get_groups("pin"):
             name, d = _s(p.args[0]), _s(p["direction"])
             if d == "input":
-                e = {k: float(p[k]) * self.cap for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
+                e = {k: self._pin_number(name, p, k) for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
                 e["clock"] = _s(p["clock"]) == "true" if p["clock"] is not None else False
                 e["powers"] = [(w, tabs) for w, _, tabs in self._powers(p)]
                 e["power"] = dict(e["powers"][0][1]) if e["powers"] else {}
