@@ -235,6 +235,14 @@ def merge(rc_path, plain_path, top, out):
     return out
 
 
+def plain_of(pex_path, top):
+    """The plain C-only netlist pex_netlist extracted beside an R+C netlist."""
+    p = os.path.join(os.path.dirname(os.path.abspath(pex_path)), "plain", top + ".c.spice")
+    if not os.path.isfile(p):
+        raise AlderError(f"{pex_path}: no C-only extraction beside it ({p}); run `make CELL={top} pex`")
+    return p
+
+
 def pex_netlist(gds, top, workdir):
     """R+C netlist <workdir>/<top>.pex.spice (from a GDS, or a <top>.mag
     layout: _load), for simulation and characterisation:

@@ -133,7 +133,8 @@ def step_lib(a, cell=None):
         _need_gds(a, c)
         _pex(a, c)
     ok, bad = liberty.check(c)
-    what = ("a flop: consistent with its model, OpenSTA setup/hold/recovery/removal paths" if c.flop is not None
+    what = ("a flop: consistent with its model, OpenSTA setup/hold/recovery/removal paths, each constraint "
+            "table holding its own kind of search's values" if c.flop is not None
             else "off-grid point")
     return _report(f"Liberty: committed figures within 1% of a fresh run, OpenSTA clean, delay and transition "
                    f"rows rising with load (or listed in cells/{c.name}/{c.name}.monotone), {what}", ok, bad)

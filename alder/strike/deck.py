@@ -2,7 +2,8 @@
 captures the value on its clock edge, its clock stays at the edge's level
 (phase H) or returns (phase L), D changes once the cell's own clock has
 settled, the strike comes 0.4 ns later (a flip then shows on Q), and Q is
-read long after the strike, before tstop.  The largest time step is tau1/2.
+read once the cell has settled after the strike.  The largest time step is
+tau1/2.
 
 Every struck net carries a double-exponential current source (EXP with TD2 =
 TD1, Q = Ipk (tau2 - tau1)) behind a series ammeter, and clamp diodes to
@@ -11,25 +12,44 @@ every net's value just before the strike; a net holding 1 is struck with
 current pulled out of it, a net holding 0 with current pushed in, and a net
 in between (a floating stack node) both ways.
 
+When Q is read: the strike's current falls below I_END tau2 ln(Ipk / I_END)
+after its start; Q is read T_SETTLE after that (T_AFTER after the strike at
+least) and again T_CHECK earlier.  A probe whose two readings are not both
+within SETTLED of the same rail is run again T_LONG longer; the deck echoes
+both readings and the harness refuses a probe that has still not settled
+(a large charge holds its net at a clamp for up to a nanosecond, and the
+cell may resolve slowly after it: a fixed read time called such flips holds).
+
 Modes (in the deck's .control, one probe = alter + tran + measures):
-    bisect  per node a probe at qmax, then (if it flipped) STEPS geometric
-            bisection steps between qlo and qmax
+    bisect  per node a probe at every charge of the scan grid (QLO to QMAX,
+            neighbours at most GRID apart), then STEPS geometric bisection
+            steps between the highest hold below the lowest flip and that
+            flip (a net that holds again above its lowest flip is found by
+            the grid, and reported)
     scan    per node a probe at each charge of a list (a hold scan)
-Every probe echoes `PROBE k pol q flip qinj qread vlo vhi` (pol +1: current
-out of the net); the quiet run `QUIET qstrike qread` and `VPRE k v`; a
-bisection `QCRIT k pol lo hi`."""
+Every probe echoes `PROBE k pol q flip qinj qread vlo vhi qcheck tread try vpeak`
+(pol +1: current out of the net; vpeak: the net t_peak after the strike); the
+quiet run `QUIET qstrike qread` and `VPRE k v vpeak` (the net at the strike
+and t_peak after it, unstruck); a bisection `QCRIT k pol lo hi` (hi `none`: no flip on the grid)."""
+import math
 from dataclasses import dataclass
 
 from alder.sim import CORNERS
 
-QLO, QMAX = 0.5e-15, 1000e-15     # C: bisection range (geometric)
-STEPS = 10                        # bisection steps: hi/lo = (QMAX/QLO) ** (1 / 2**STEPS) = 1.0074
+QLO, QMAX = 0.5e-15, 10e-12       # C: the range every net is scanned over (geometric)
+GRID = 2 ** 0.5                   # largest ratio of neighbouring charges on the scan grid
+STEPS = 6                         # bisection steps after the grid: hi/lo <= GRID ** (1 / 2**STEPS) = 1.0054
 TAUS = (5e-12, 100e-12)           # s: rise, fall time constants
 SENSITIVITY = ((2e-12, 20e-12), (10e-12, 200e-12))
 RAMP = 50e-12                     # s: input edges
 T_RELEASE, T_EDGE, T_BACK, T_D = 0.1e-9, 0.3e-9, 0.55e-9, 0.8e-9   # s (the cell's own clock settles 0.2 ns after CLK)
 T_LEAD = 0.4e-9                   # s: D change to strike
-T_AFTER = 1.0e-9                  # s: strike to tstop (at least; 8 tau2 if longer)
+T_AFTER = 1.0e-9                  # s: strike to Q's read, at least (quiet run: to its read)
+I_END = 1e-6                      # A: the strike is over once its current is below this
+T_SETTLE = 1.0e-9                 # s: from the strike's end to Q's read
+T_CHECK = 0.3e-9                  # s: Q read again this much earlier: both on one rail = settled
+T_LONG = 5e-9                     # s: added to the read time of a probe that had not settled
+SETTLED = 0.1                     # of VDD: a settled Q lies this close to a rail
 T_READ = 50e-12                   # s: Q read this long before tstop
 OPTIONS = "klu"                   # ngspice's other sparse solver: about a quarter faster here
 CLAMP = ".model dclamp d (is=1e-15 n=1 rs=1)"
@@ -58,10 +78,34 @@ class Session:
 
 
 def times(taus):
-    """(strike time, tstop, Q read time) in s."""
+    """(strike time, the quiet run's tstop, its Q read time) in s."""
     ts = T_D + T_LEAD
-    tstop = ts + max(T_AFTER, 8 * taus[1])
-    return ts, tstop, tstop - T_READ
+    tread = ts + max(T_AFTER, 8 * taus[1])
+    return ts, tread + T_READ, tread
+
+
+def t_peak(taus):
+    """s after the strike's start: twice the time its current peaks (the struck
+    net's own deviation is near its largest then)."""
+    t1, t2 = taus
+    return 2 * t1 * t2 / (t2 - t1) * math.log(t2 / t1)
+
+
+def read_time(taus, q, late=False):
+    """When a probe of charge q reads Q (s): T_SETTLE after the strike's current
+    has fallen below I_END, the quiet run's read at least; T_LONG later on a
+    second try (late).  The deck computes the same in its .control."""
+    t1, t2 = taus
+    ipk = q / (t2 - t1)
+    tdec = t2 * math.log(ipk / I_END) if ipk > I_END else 0.0
+    ts, _, tmin = times(taus)
+    return max(tmin, ts + tdec + T_SETTLE) + (T_LONG if late else 0.0)
+
+
+def grid(qlo=QLO, qmax=QMAX, ratio=GRID):
+    """The scan's charges: qlo to qmax geometric, neighbours at most `ratio` apart."""
+    n = max(1, math.ceil(math.log(qmax / qlo) / math.log(ratio) - 1e-9))
+    return [qlo * (qmax / qlo) ** (k / n) for k in range(n + 1)]
 
 
 def _pwl(points):
@@ -100,53 +144,69 @@ def band(vdd):
 
 
 def _probe(k, pol, node, s, vdd, qpin, want):
-    ts, tstop, tread = times(s.taus)
+    """One probe at charge $q: the strike, Q read once settled (a second, longer
+    run if not), the flip flag; echoes PROBE."""
+    ts, _, tmin = times(s.taus)
     t1, t2 = s.taus
-    flip = f"qf < {vdd / 2:g}" if want else f"qf > {vdd / 2:g}"
-    return f"""let ipk = {pol} * $q / {t2 - t1:.6e}
-alter @is{k}[exp] = [ 0 $&ipk {ts:.6e} {t1:.6e} {ts:.6e} {t2:.6e} ]
-tran {t1:.6e} {tstop:.6e} 0 {t1 / 2:.6e}
-let qf = -9
-let qi = 0
-let vlo = -9
-let vhi = -9
-meas tran qf find v({qpin}) at={tread:.6e}
-meas tran qi integ i(vm{k}) from={ts - t1:.6e} to={tread:.6e}
-meas tran vlo min v({node}) from={ts:.6e} to={tread:.6e}
-meas tran vhi max v({node}) from={ts:.6e} to={tread:.6e}
-set fl = 0
-if {flip}
-  set fl = 1
-end
-echo PROBE {k} {pol} $q $fl $&qi $&qf $&vlo $&vhi
-destroy all"""
+    flip = f"qf lt {vdd / 2:g}" if want else f"qf gt {vdd / 2:g}"
+    lo_r, hi_r = SETTLED * vdd, (1 - SETTLED) * vdd
+
+    def tran(tread):
+        return [f"let tstop = {tread} + {T_READ:.6e}", f"let tchk = {tread} - {T_CHECK:.6e}",
+                'set tstop = "$&tstop"', 'set tchk = "$&tchk"',
+                f"tran {t1:.6e} $tstop 0 {t1 / 2:.6e}",
+                "let qf = -9", "let qc = -9", "let qi = 0", "let vlo = -9", "let vhi = -9",
+                f"meas tran qf find v({qpin}) at=$tread", f"meas tran qc find v({qpin}) at=$tchk",
+                f"meas tran qi integ i(vm{k}) from={ts - t1:.6e} to=$tread",
+                f"meas tran vlo min v({node}) from={ts:.6e} to=$tread",
+                f"meas tran vhi max v({node}) from={ts:.6e} to=$tread",
+                "let vpk = -9", f"meas tran vpk find v({node}) at={ts + t_peak(s.taus):.6e}",
+                f"let un = ((qf gt {lo_r:g}) and (qf lt {hi_r:g})) or ((qc gt {lo_r:g}) and (qc lt {hi_r:g}))"
+                f" or (((qf - {vdd / 2:g}) * (qc - {vdd / 2:g})) lt 0)"]
+    L = [f"let ipk = {pol} * $q / {t2 - t1:.6e}",
+         f"alter @is{k}[exp] = [ 0 $&ipk {ts:.6e} {t1:.6e} {ts:.6e} {t2:.6e} ]",
+         "let tdec = 0", f"if abs(ipk) gt {I_END:.6e}", f"let tdec = {t2:.6e} * ln(abs(ipk) / {I_END:.6e})", "end",
+         f"let tread = {ts + T_SETTLE:.6e} + tdec", f"if tread lt {tmin:.6e}", f"let tread = {tmin:.6e}", "end",
+         'set tread = "$&tread"', "set try = 1"] + tran("$tread")
+    L += ["if un", f"let tread = $tread + {T_LONG:.6e}", 'set tread = "$&tread"', "set try = 2", "destroy all"]
+    L += tran("$tread") + ["end", "set fl = 0", f"if {flip}", "  set fl = 1", "end",
+                            f"echo PROBE {k} {pol} $q $fl $&qi $&qf $&vlo $&vhi $&qc $tread $try $&vpk", "destroy all"]
+    return "\n".join(L)
 
 
-def control(s, vdd, qpin, want):
-    """The .control block of a session."""
+def control(s, vdd, qpin, want, vpwr="vpwr"):
+    """The .control block of a session (vpwr: the supply's deck node; the quiet
+    run reads back the temperature and supply it ran at, as alder.sim does)."""
     ts, tstop, tread = times(s.taus)
     t1 = s.taus[0]
     lo_v, hi_v = band(vdd)
-    saved = [f"v({qpin})"] + [f"v({n})" for _, n in s.nodes] + [f"i(vm{k})" for k in range(len(s.nodes))]
+    saved = [f"v({qpin})", f"v({vpwr})"] + [f"v({n})" for _, n in s.nodes] + [f"i(vm{k})" for k in range(len(s.nodes))]
     L = [".control", "set noaskquit", "save " + " ".join(saved),
          f"tran {t1:.6e} {tstop:.6e} 0 {t1 / 2:.6e}", "let qs = -9", "let qf = -9",
          f"meas tran qs find v({qpin}) at={ts:.6e}", f"meas tran qf find v({qpin}) at={tread:.6e}",
-         "echo QUIET $&qs $&qf"]
+         "echo QUIET $&qs $&qf", "let corner_temp = @rcorner_probe[temp]",
+         f"meas tran corner_vmin min v({vpwr})", f"meas tran corner_vmax max v({vpwr})",
+         'echo "CORNER_TEMP $&corner_temp"', 'echo "CORNER_VDD $&corner_vmin $&corner_vmax"']
     for k, (_, n) in enumerate(s.nodes):
-        L += [f"let v{k} = -9", f"meas tran v{k} find v({n}) at={ts:.6e}", f"echo VPRE {k} $&v{k}",
+        L += [f"let v{k} = -9", f"meas tran v{k} find v({n}) at={ts:.6e}", f"let w{k} = -9",
+              f"meas tran w{k} find v({n}) at={ts + t_peak(s.taus):.6e}", f"echo VPRE {k} $&v{k} $&w{k}",
               f'set vp{k} = "$&v{k}"']
     L.append("destroy all")
+    charges = grid(s.qlo, s.qmax) if s.mode == "bisect" else s.charges
     for k, (_, n) in enumerate(s.nodes):
         for pol, guard in ((1, f"$vp{k} > {lo_v:g}"), (-1, f"$vp{k} < {hi_v:g}")):
             probe = _probe(k, pol, n, s, vdd, qpin, want)
             L.append(f"if {guard}")
             if s.mode == "bisect":
-                L += [f"set lo = {s.qlo:.6e}", f"set hi = {s.qmax:.6e}", f"set q = {s.qmax:.6e}", probe,
-                      "if $fl = 1", f"repeat {s.steps}", "let qq = sqrt($lo * $hi)", 'set q = "$&qq"', probe,
+                L += [f"set lo = {charges[0]:.6e}", "set hi = none", "set found = 0"]
+                for q in charges:
+                    L += [f"set q = {q:.6e}", probe, "if $fl = 1", "if $found = 0", 'set hi = "$q"',
+                          "set found = 1", "end", "else", "if $found = 0", 'set lo = "$q"', "end", "end"]
+                L += ["if $found = 1", f"repeat {s.steps}", "let qq = sqrt($lo * $hi)", 'set q = "$&qq"', probe,
                       "if $fl = 1", 'set hi = "$q"', "else", 'set lo = "$q"', "end", "end", "end",
                       f"echo QCRIT {k} {pol} $lo $hi"]
             else:
-                for q in s.charges:
+                for q in charges:
                     L += [f"set q = {q:.6e}", probe]
             L.append("end")
         L.append(f"alter @is{k}[exp] = [ 0 0 {ts:.6e} {t1:.6e} {ts:.6e} {s.taus[1]:.6e} ]")
@@ -174,7 +234,8 @@ def deck(s, flop, body, ports, models):
             raise ValueError(f"input {pin} is neither the clock, the data nor an asynchronous pin")
         L.append(f"Vin_{ports[pin]} {ports[pin]} 0 {stim[pin]}")
     vp, vg = ports["VPWR"], ports["VGND"]
+    L.append("Rcorner_probe corner_probe 0 1k")     # its temperature is the run's (alder.sim)
     for k, (_, n) in enumerate(s.nodes):
         L += [f"Vm{k} {n} sk{k} 0", f"Is{k} sk{k} 0 EXP(0 0 {ts:.6e} {t1:.6e} {ts:.6e} {t2:.6e})",
               f"Dp{k} {n} {vp} dclamp", f"Dn{k} {vg} {n} dclamp"]
-    return "\n".join(L) + "\n" + control(s, vdd, ports[qpin], want) + ".end\n"
+    return "\n".join(L) + "\n" + control(s, vdd, ports[qpin], want, vp) + ".end\n"

@@ -7,14 +7,16 @@
     check(session, flop, output, where) -> (vpre, probes, brackets)
 
 A session's output is accepted only if (else AlderError naming the deck):
+  - the run reports the corner's temperature and supply (alder.sim's read-back);
   - the quiet run holds the stored value on Q at the strike and at the read;
   - every probe's injected charge (the ammeter's integral) lies within QTOL
     of the request, with the polarity the net's own value before the strike
     asks for (current out of a net at 1, into a net at 0, both ways for a net
     in between: deck.band), and every such polarity was struck;
-  - every probe drives its net toward the other rail more than away from it,
-    and a hold at REACH_Q or more drives it past mid-rail (else the strike
-    does not reach the net);
+  - every probe moves its net toward the other rail, by REACH_V at least,
+    against the quiet run at the same time (deck.t_peak after the strike), and
+    a hold at REACH_Q or more drives it past mid-rail (else the strike does
+    not reach the net);
   - Q was read (a failed measure never counts as a hold), and the deck's
     flip flags and bisection agree with the probes' Q."""
 import concurrent.futures as cf
@@ -27,6 +29,7 @@ from dataclasses import dataclass, field
 from alder import AlderError, cores
 from alder.char.deck import pool_size
 from alder.models import devices_of, library
+from alder import sim
 from alder.sim import CORNERS
 from alder.strike import deck as dk
 from alder.strike import nodes as nd
@@ -34,6 +37,8 @@ from alder.tools import env, spiceinit
 
 QTOL = 0.01          # injected charge within 1% of the request (TD2 left at its default: +5%)
 REACH_Q = 1e-12      # C: a hold at this charge or more must have driven the net past mid-rail
+REACH_V = 1e-3       # V: every probe moves its net at least this far from the quiet run's value
+UNREAD = -9.0        # the deck's value of a measure that failed (a clamped net may go below -1 V)
 
 
 @dataclass
@@ -83,7 +88,7 @@ class Result:
     session: dk.Session
     vpre: dict            # net -> volts before the strike
     probes: dict          # net -> [(q, flip, pol)]  pol +1: current out of the net
-    brackets: dict        # net -> {pol: (lo, hi)}: Qcrit in [lo, hi]; (qmax, None): no flip up to qmax
+    brackets: dict        # net -> {pol: (lo, hi, holds above hi)}: Qcrit in (lo, hi]; (qmax, None, ()): no flip up to qmax
     deck: str
 
     @property
@@ -91,9 +96,14 @@ class Result:
         """net -> (lo, hi, pol): the lower bracket of its polarities; (qmax, None, None) if none flipped."""
         out = {}
         for net, b in self.brackets.items():
-            flips = [(lo, hi, pol) for pol, (lo, hi) in sorted(b.items()) if hi is not None]
+            flips = [(lo, hi, pol) for pol, (lo, hi, _) in sorted(b.items()) if hi is not None]
             out[net] = min(flips, key=lambda x: x[0] * x[1]) if flips else (self.session.qmax, None, None)
         return out
+
+    def holds_above(self, net):
+        """The charges above the net's Qcrit (its polarity in qcrit) at which it held: a non-monotonic net."""
+        lo, hi, pol = self.qcrit[net]
+        return () if hi is None else self.brackets[net][pol][2]
 
     def qc(self, net):
         """Qcrit (geometric middle of the bracket), None without a flip up to qmax."""
@@ -135,6 +145,9 @@ def check(s, flop, out, where):
             return float(x)
         except ValueError:
             raise AlderError(f"{where}: unreadable value {x!r} (see the log)")
+    wrong = sim.corner_faults(s.corner, sim.ran_corner(out, where), where, sim.kit_corner(s.corner))
+    if wrong:
+        raise AlderError("; ".join(wrong))
     quiet = [r for r in rows if r[0] == "QUIET"]
     if len(quiet) != 1:
         raise AlderError(f"{where}: no quiet run in the output (see the log)")
@@ -143,18 +156,32 @@ def check(s, flop, out, where):
         raise AlderError(f"{where}: the quiet cell does not hold Q at {want}: {qs:.3f} V at the strike, "
                          f"{qf:.3f} V at the read")
     nets = [n for n, _ in s.nodes]
+    if any(len(r) != 4 for r in rows if r[0] == "VPRE"):
+        raise AlderError(f"{where}: unreadable VPRE line (see the log)")
     vpre = {nets[int(r[1])]: num(r[2]) for r in rows if r[0] == "VPRE"}
+    vpk0 = {nets[int(r[1])]: num(r[3]) for r in rows if r[0] == "VPRE"}
     probes, said = {n: [] for n in nets}, {}
     for r in rows:
         if r[0] == "QCRIT":
-            said[(nets[int(r[1])], int(r[2]))] = (num(r[3]), num(r[4]))
+            if len(r) != 5:
+                raise AlderError(f"{where}: unreadable line {' '.join(r)!r} (see the log)")
+            said[(nets[int(r[1])], int(r[2]))] = (num(r[3]), None if r[4] == "none" else num(r[4]))
         if r[0] != "PROBE":
             continue
-        k, pol, q, fl, qi, qr, vlo, vhi = int(r[1]), int(r[2]), *map(num, r[3:9])
+        if len(r) != 13:
+            raise AlderError(f"{where}: unreadable line {' '.join(r)!r} (see the log)")
+        k, pol, q, fl, qi, qr, vlo, vhi, qc, tread, tries, vpk = int(r[1]), int(r[2]), *map(num, r[3:13])
         net = nets[k]
         what = f"{where}: net {net} at {q * 1e15:.4g} fC"
-        if qr < -1 or vpre.get(net, -9) < -1:
+        if any(v == UNREAD for v in (qr, qc, vpk, vlo, vhi, vpre.get(net, UNREAD), vpk0.get(net, UNREAD))):
             raise AlderError(f"{what}: Q or the net was not read (a failed measure is no hold)")
+        late = dk.read_time(s.taus, q, late=tries == 2)
+        if tries not in (1, 2) or abs(tread / late - 1) > 1e-4:
+            raise AlderError(f"{what}: Q read at {tread * 1e9:.4g} ns, not at {late * 1e9:.4g} ns (try {tries:g})")
+        settled = [min(abs(v), abs(v - vdd)) <= dk.SETTLED * vdd for v in (qc, qr)]
+        if not all(settled) or (qc < half) != (qr < half):
+            raise AlderError(f"{what}: Q has not settled {dk.T_LONG * 1e9:g} ns after the first read: "
+                             f"{qc:.3f} V, then {qr:.3f} V {dk.T_CHECK * 1e9:g} ns later (try {tries:g})")
         flip = (qr < half) if want else (qr > half)
         if flip != (fl == 1):
             raise AlderError(f"{what}: the deck's flip flag {fl:g} disagrees with Q = {qr:.3f} V")
@@ -164,12 +191,12 @@ def check(s, flop, out, where):
         if abs(abs(qi) / q - 1) > QTOL:
             raise AlderError(f"{what}: injected charge {abs(qi) * 1e15:.4g} fC (ammeter) differs from the "
                              f"request by {(abs(qi) / q - 1) * 100:+.2f}% (limit {QTOL * 100:g}%)")
-        v0 = vpre[net]
-        toward, away = (v0 - vlo, vhi - v0) if pol > 0 else (vhi - v0, v0 - vlo)
+        toward = pol * (vpk0[net] - vpk)
         crossed = vlo < half if pol > 0 else vhi > half
-        if toward <= away or (not flip and q >= REACH_Q and not crossed):
-            raise AlderError(f"{what}: the strike does not reach the net (it moved {toward:.3f} V toward "
-                             f"the other rail, {away:.3f} V away; from {v0:.3f} V)")
+        if toward < REACH_V or (not flip and q >= REACH_Q and not crossed):
+            raise AlderError(f"{what}: the strike does not reach the net (it moved {toward * 1e3:.4g} mV toward "
+                             f"the other rail against the quiet run, {dk.t_peak(s.taus) * 1e12:.3g} ps after the "
+                             f"strike; between {vlo:.3f} and {vhi:.3f} V up to the read)")
         probes[net].append((q, flip, pol))
     brackets = {}
     for net in nets:
@@ -180,26 +207,36 @@ def check(s, flop, out, where):
         for pol in sorted(pols):
             pr = [(q, f) for q, f, p in probes[net] if p == pol]
             if s.mode == "bisect":
-                brackets.setdefault(net, {})[pol] = _bracket(s, net, pr, said.get((net, pol)), where)
-            elif len(pr) != len(s.charges):
-                raise AlderError(f"{where}: net {net}: a scan probe is missing (see the log)")
+                brackets.setdefault(net, {})[pol] = _bracket(s, net, pr, said.get((net, pol), "missing"), where)
+            elif len(pr) != len(s.charges) or any(abs(a / b - 1) > 1e-4 for (a, _), b in zip(pr, s.charges)):
+                raise AlderError(f"{where}: net {net}: the scan's probes are not its charges (see the log)")
     return vpre, probes, brackets
 
 
 def _bracket(s, net, pr, deck_says, where):
-    """(lo, hi) from the probes; (qmax, None) if the first (qmax) probe held."""
-    if abs(pr[0][0] / s.qmax - 1) > 1e-4 or len(pr) not in (1, s.steps + 1):
-        raise AlderError(f"{where}: net {net}: {len(pr)} probes, not a bisection of {s.steps} steps from qmax")
-    if not pr[0][1]:
-        return s.qmax, None
+    """(lo, hi, holds above hi) from a bisection's probes: its scan grid, then
+    its steps; (qmax, None, ()) if nothing on the grid flipped.  Qcrit lies in
+    (lo, hi]: hi the lowest charge that flipped, lo the highest below it that held."""
+    g = dk.grid(s.qlo, s.qmax)
+    if len(pr) not in (len(g), len(g) + s.steps) or any(abs(a / b - 1) > 1e-4 for (a, _), b in zip(pr, g)):
+        raise AlderError(f"{where}: net {net}: {len(pr)} probes, not the scan grid ({len(g)} charges "
+                         f"{g[0] * 1e15:g} to {g[-1] * 1e15:g} fC) and a bisection of {s.steps} steps")
     flips = [q for q, f in pr if f]
-    holds = [q for q, f in pr if not f]
-    lo, hi = max(holds, default=s.qlo), min(flips)
-    if lo >= hi:
-        raise AlderError(f"{where}: net {net}: flips at {hi * 1e15:.4g} fC but holds at {lo * 1e15:.4g} fC")
-    if deck_says is None or any(abs(a / b - 1) > 1e-4 for a, b in zip(deck_says, (lo, hi))):
+    if not flips:
+        if len(pr) != len(g) or deck_says == "missing" or deck_says[1] is not None:
+            raise AlderError(f"{where}: net {net}: the deck's bracket {deck_says} says a flip the probes do not show")
+        return s.qmax, None, ()
+    hi = min(flips)
+    holds = [q for q, f in pr if not f and q < hi]
+    if not holds:
+        raise AlderError(f"{where}: net {net}: flips at the lowest charge of the range, {hi * 1e15:.4g} fC "
+                         f"(Qcrit below {s.qlo * 1e15:g} fC is not measured)")
+    lo = max(holds)
+    if len(pr) != len(g) + s.steps:
+        raise AlderError(f"{where}: net {net}: flips on the grid but no bisection of {s.steps} steps followed")
+    if deck_says == "missing" or deck_says[1] is None or any(abs(a / b - 1) > 1e-4 for a, b in zip(deck_says, (lo, hi))):
         raise AlderError(f"{where}: net {net}: the deck's bracket {deck_says} is not the probes' ({lo}, {hi})")
-    return lo, hi
+    return lo, hi, tuple(sorted(q for q, f in pr if not f and q > hi))
 
 
 def run(jobs, wd):

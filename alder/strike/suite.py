@@ -1,11 +1,12 @@
-"""A cell's strike suite: its extracted netlist and the kit references, every
+"""A cell's strike suite: its extracted netlists (R+C and C-only) and the kit references, every
 storage and clock net in both hold phases with both stored values, the
 pulse-shape sensitivity of the worst nets, the figure against the kit's
 dfrtp_1 and the test charge.
 
     sources(cell, pex, wd) -> [Source]      ours first, then the kit references
     run_suite(cell, pex, wd) -> Suite
-    hold_scan(src, charges, wd) -> [(net, phase, value, q)]   flips (empty: holds everywhere)
+    ours(cell, pex) -> [Source]              our R+C and C-only extractions
+    hold_scan(srcs, wd, nets, charges) -> [(label, net, phase, value, q)]   flips (empty: holds everywhere)
 
 The kit references are read at run time, never copied: each kit flop's
 schematic netlist (no parasitics, as the kit writes it) and, for the like-for-
@@ -21,6 +22,7 @@ from alder.strike import run
 KIT_REFS = ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_1")
 FIGURE_REF = "sky130_fd_sc_hd__dfrtp_1 (our R+C extraction)"     # the gate's basis: like for like
 FIGURE_RATIO = 0.9
+C_ONLY = " (C-only extraction)"
 PHASES = (("H", 1), ("H", 0), ("L", 1), ("L", 0))
 
 
@@ -41,14 +43,23 @@ class Worst:
 @dataclass
 class Suite:
     sources: list        # [Source]
-    table: dict          # label -> {net: {(phase, value): (lo, hi | None, pol | None)}}
+    table: dict          # label -> {net: {(phase, value): (lo, hi | None, pol | None, holds above hi)}}
     worst: dict          # label -> {"storage": Worst | None, "clock": Worst | None}
     sens: dict           # label -> {kind: {taus: Worst}}
     stats: dict
 
 
+def ours(cell, pex):
+    """Our cell as the suite strikes it: its R+C extraction (the figures' and
+    the test charge's basis) and the plain C-only extraction beside it (no
+    wiring resistance: a fight between two drivers can end the other way,
+    as on al_dfbbp2h_1's ck, issue 16), each net named as in the schematic."""
+    return [run.source(cell.name, pex, cell.name, cell.flop, cell.schematic),
+            run.source(cell.name + C_ONLY, extract.plain_of(pex, cell.name), cell.name, cell.flop, cell.schematic)]
+
+
 def sources(cell, pex, wd):
-    out = [run.source(cell.name, pex, cell.name, cell.flop, cell.schematic)]
+    out = ours(cell, pex)
     for name in KIT_REFS:
         out.append(run.source(name + " (kit netlist)", kit().sc_spice, name, run.kit_flop(name)))
     name = KIT_REFS[0]
@@ -59,11 +70,13 @@ def sources(cell, pex, wd):
 
 
 def tabulate(results):
-    """label -> {net: {(phase, value): (lo, hi | None, pol | None)}} of bisection results."""
+    """label -> {net: {(phase, value): (lo, hi | None, pol | None, holds above hi)}} of bisection
+    results (holds above hi: the charges above the net's Qcrit at which it held, a non-monotonic net)."""
     t = {}
     for r in results:
         for net, b in r.qcrit.items():
-            t.setdefault(r.label, {}).setdefault(net, {})[(r.session.phase, r.session.value)] = b
+            t.setdefault(r.label, {}).setdefault(net, {})[(r.session.phase, r.session.value)] = \
+                b + (r.holds_above(net),)
     return t
 
 
@@ -71,7 +84,7 @@ def worst(table, nets):
     """The lowest Qcrit among nets over every phase and value (None: no flip anywhere)."""
     best = None
     for net in nets:
-        for (ph, v), (lo, hi, pol) in sorted(table.get(net, {}).items()):
+        for (ph, v), (lo, hi, pol, _) in sorted(table.get(net, {}).items()):
             if hi is not None and (best is None or lo * hi < best.lo * best.hi):
                 best = Worst(net, ph, v, lo, hi, pol)
     return best
@@ -115,9 +128,13 @@ def figure(ours, ref, ratio=FIGURE_RATIO):
                 f"{ref * 1e15:.3f} fC = {ratio * ref * 1e15:.3f} fC (ratio {ours / ref:.3f})")
 
 
-def hold_scan(src, charges, wd, nets=None):
-    """Every net (default: storage and clock), both phases and values, each
-    charge: [(net, phase, value, q)] of the strikes that flip the cell."""
-    res, _ = run.run([(src, s) for s in run.sessions(src, nets, mode="scan", charges=charges)], wd)
-    return [(net, r.session.phase, r.session.value, q)
+def hold_scan(srcs, wd, nets=None, charges=None):
+    """Every net (default: storage and clock) of each source (ours(): both
+    extractions), both phases and values, each charge (default: the scan
+    grid, QLO to QMAX with neighbours at most GRID apart, deck.grid):
+    [(label, net, phase, value, q)] of the strikes that flip the cell (empty:
+    it holds at every one, in both extractions)."""
+    qs = dk.grid() if charges is None else charges
+    res, _ = run.run([(s, x) for s in srcs for x in run.sessions(s, nets, mode="scan", charges=qs)], wd)
+    return [(r.label, net, r.session.phase, r.session.value, q)
             for r in res for net, pr in r.probes.items() for q, f, _ in pr if f]

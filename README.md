@@ -55,7 +55,12 @@ make block
   every npc shape touches the cell edge or stays at least npc.2 (0.27) inside.
 - `lvs`: Magic extraction against the hand schematic with netgen, judged on the
   whole report (final line, property errors, JSON counts), plus our own check that
-  no signal label sits on two unconnected pieces.
+  no signal label sits on two unconnected pieces; the schematic's `.subckt` port
+  order must be the project's (the model's inputs, VGND VNB VPB VPWR, the model's
+  outputs: netgen matches top-level pins by name, instances connect by position),
+  and every device model must have its W and L tolerance in the kit's netgen setup
+  file (read there: 1% today; tests/test_lvs_faults.py: W or L 1.2 x the
+  tolerance off fails, 0.8 x passes, on every cell).
 - `pex`: the R+C netlist takes its resistors from Magic's `extresist` and its
   capacitors from a plain C-only extraction (extresist counts coupling twice,
   Magic issue 550); each net's total must equal the plain one within 2%.
@@ -111,7 +116,9 @@ make block
   explains); its check adds consistency with
   the model (every edge the model's walk shows has its delay, transition and
   energy tables) and OpenSTA setup, hold, recovery and removal paths through two of
-  our flops.  The code is `alder/char/` (one module per measured quantity;
+  our flops, and each constraint table must hold the values of the searches of the
+  kind its label names (`alder/char/seqlabels.py`: a recovery table the recovery
+  searches', never the removal's).  The code is `alder/char/` (one module per measured quantity;
   `alder/liberty.py` is its facade).  Until a cell has a layout,
   `ALDER_CHAR_NETLIST=cells/<cell>/<cell>.spice make CELL=<cell> lib` (or `views`)
   characterises another netlist; the Liberty header then says "development
@@ -152,13 +159,27 @@ make block
   10/200 for the worst nets) behind a series ammeter, with clamp diodes to both
   rails and a largest time step of tau1/2; one ngspice session per clock phase
   (held after the edge, or back) and stored value: reset, capture, D changes,
-  strike 0.4 ns later, Q read 1 ns after, Qcrit by a 10-step geometric
-  bisection in the deck. Each probe is accepted only if the ammeter's charge is
+  strike 0.4 ns later.  Q is read once the cell has settled: 1 ns after the
+  strike's current has fallen below 1 uA (1 ns after the strike at least) and
+  again 0.3 ns earlier, both within 10% of VDD of one rail, else the probe runs
+  5 ns longer and, still unsettled, the suite fails (until issue 16 Q was read
+  0.95 ns after the strike whatever the charge, and a large charge that holds
+  its net at the clamp for most of a nanosecond read as a hold where the cell
+  flipped later).  Every net is struck at every charge of a grid from 0.5 fC to
+  10 pC (neighbours at most sqrt(2) apart, 30 charges), then Qcrit by a 6-step
+  geometric bisection in the deck between the highest charge that held below the
+  lowest that flipped and that one; a net that holds again above its lowest flip
+  is reported (`*`). Each probe is accepted only if the ammeter's charge is
   within 1% of the request, with the polarity the net's own value asks for (a
   floating stack node between 25% and 75% of VDD both ways), and the strike
-  moved the net toward the other rail. Extracted nets are named as in the hand
-  schematic by matching devices. `alder.strike.suite.hold_scan` strikes every
-  net at a list of charges (for hardened cells). The kit's dfrtp_1 and dfxtp_1
+  moved the net toward the other rail (1 mV at least against the unstruck run,
+  31 ps after the strike), and the run reports the corner's temperature and
+  supply (as `sim`). Extracted nets are named as in the hand schematic by
+  matching devices. `alder.strike.suite.hold_scan` strikes every net at every
+  charge of the same grid (for hardened cells: a flip window narrower than a
+  factor sqrt(2) could lie between two charges; a scan of both flops at 1.1x
+  steps, every net, phase and value, found no net whose flips are not one
+  unbroken range up to 10 pC, see the issue 16 note). The kit's dfrtp_1 and dfxtp_1
   (schematic netlists read from the kit at run time) and the kit dfrtp_1's GDS
   through our own extraction are struck by the same harness; our worst storage
   net must reach 0.9 x the last one's. The committed `views/<cell>/<cell>.strike.md`

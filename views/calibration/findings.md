@@ -4,6 +4,13 @@ From `kit_calibration.md` of the same date (`make calibrate`, alder/ at commit
 bc7a19b) and the one-off checks below.  Re-check after a change of the
 characteriser: the report is regenerated, this note is not.
 
+Which command made which figure: the "ours" figures are `make calibrate`'s
+(kit_calibration.md); the "independent bench" column is the ranges the issue
+on kit calibration gave, not a run of this project; the figures of the
+one-off decks (items 1 and 2 of "Why, where found", the per-state values and
+the non-seq comparison on the kit's extracted layout) came from decks written
+for that issue and not kept in the project: no command here reproduces them.
+
 ## Update: the report regenerated after the characteriser's changes of issue 15
 
 `make calibrate` rerun (alder/ at f4fbc36; kit_calibration.md of the same
