@@ -331,9 +331,10 @@ def test_a_real_net_flipping_only_above_200_fC(tmp_path):
     (r,), _ = run.run([(s, x)], str(tmp_path))
     q = r.qc("n5")
     assert 1.2e-12 < q < 2e-12 and r.holds_above("n5") == (), r.brackets
-    rows = {ln.split("|")[1].strip(): ln for ln in open(os.path.join(c.views, name + ".strike.md"))
-            if ln.startswith("| n5 |")}
-    committed = float(rows["n5"].split("|")[4])      # H, stores 0
+    text = open(os.path.join(c.views, name + ".strike.md")).read()
+    ours = text.split(f"\n## {name}\n", 1)[1].split("\n## ", 1)[0]       # the R+C table
+    (row,) = [ln for ln in ours.splitlines() if ln.startswith("| n5 |")]
+    committed = float(row.split("|")[4])      # H, stores 0
     assert abs(committed / (q * 1e15) - 1) < 0.01, (committed, q)
 
 
