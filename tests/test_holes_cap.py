@@ -24,7 +24,6 @@ import pytest
 from alder import AlderError, xcheck
 from alder.cell import Cell
 from alder.char import comb, core, deck, delay, kitref, writer
-from alder.char import flop as flopmod
 from alder.char.deck import CORNERS
 from alder.xcheck import arcs as xarcs, pins as xpins
 from alder.xcheck.libview import View

@@ -14,7 +14,6 @@ imported from tmp_path, writes a file that seqcheck still passes and
 seqlabels fails; writer.save and liberty.check (the lib step) fail it too.
 
 make_figs / flop_results are shared with tests/test_holes_cap.py."""
-import copy
 import importlib.util
 import os
 import shutil
@@ -26,7 +25,7 @@ from alder.cell import Cell
 from alder.char import arcstate, check, constraint, core, deck, delay, flop as flopmod, kitref, pins, seqcheck, seqlabels
 from alder.char import states, writer
 from alder.char.deck import CORNERS, SLEW_FRAC
-from libedit import edit_file, pin_span, point, set_values, table_values, timing_span
+from libedit import edit_file, point, set_values, table_values, timing_span
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
@@ -141,6 +140,15 @@ SWAP_BUG = ("""s += f'{K}timing_type : "{ch["type"].replace("recovery", "@").rep
 def swapped_writer(tmp_path):
     return load_copy(tmp_path, "alder/char/seqwriter.py", SWAP_LINE, SWAP_BUG,
                      "the recovery and removal labels swapped")
+
+
+def swapped_verdicts(cell, fig, name, tmp_path):
+    """The swapped writer's file of fig (written as `name` in tmp_path):
+    (seqcheck.consistency's reasons, seqlabels.check's reasons, points per table)."""
+    p = str(tmp_path / name)
+    with open(p, "w") as f:
+        f.write(swapped_writer(tmp_path).text(fig))
+    return seqcheck.consistency(cell, p), seqlabels.check(cell, p, fig), len(fig["related"]) * len(fig["constrained"])
 
 
 @pytest.fixture(scope="module")

@@ -304,16 +304,12 @@ def test_labels_of_the_real_searches(cell, views, figs, tmp_path):
     values of the tables their labels name, at both corners; a damaged copy
     of the writer that swaps the recovery and removal labels (its file still
     passes seqcheck.consistency) fails on every point of both tables."""
-    from test_holes_labels import swapped_writer
+    from test_holes_labels import swapped_verdicts
     for c in (TT, SS):
         assert seqlabels.check(cell, _path(cell, views, c), figs[c]) == []
         assert {s["kind"] for s in figs[c]["searches"]} == {"setup", "hold", "recovery", "removal", "pulse"}
-    p = str(tmp_path / os.path.basename(_path(cell, views)))
-    with open(p, "w") as f:
-        f.write(swapped_writer(tmp_path).text(figs[TT]))
-    assert seqcheck.consistency(cell, p) == []
-    why = seqlabels.check(cell, p, figs[TT])
-    n = len(figs[TT]["related"]) * len(figs[TT]["constrained"])
+    cons, why, n = swapped_verdicts(cell, figs[TT], os.path.basename(_path(cell, views)), tmp_path)
+    assert cons == []
     assert len([w for w in why if "RESET_B recovery_rising" in w]) == n, why
     assert len([w for w in why if "RESET_B removal_rising" in w]) == n, why
 

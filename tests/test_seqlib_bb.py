@@ -171,18 +171,14 @@ def test_labels_of_the_real_searches(cell, views, figs, tmp_path):
     searches transposed), at both corners; the committed files too.  A
     damaged copy of the writer swapping the recovery and removal labels
     fails on every point of both tables of both pins, and nothing else."""
-    from test_holes_labels import swapped_writer
+    from test_holes_labels import swapped_verdicts
     for c in (TT, SS):
         for p in (liberty.committed(cell, c, views), liberty.committed(cell, c)):
             assert seqlabels.check(cell, p, figs[c]) == [], p
         assert {s["kind"] for s in figs[c]["searches"]} == {"setup", "hold", "recovery", "removal", "pulse",
                                                              "nonseq_setup", "nonseq_hold"}
-    p = str(tmp_path / os.path.basename(_tt(cell, views)))
-    with open(p, "w") as f:
-        f.write(swapped_writer(tmp_path).text(figs[TT]))
-    assert seqcheck.consistency(cell, p) == []
-    why = seqlabels.check(cell, p, figs[TT])
-    n = len(figs[TT]["related"]) * len(figs[TT]["constrained"])
+    cons, why, n = swapped_verdicts(cell, figs[TT], os.path.basename(_tt(cell, views)), tmp_path)
+    assert cons == []
     for a in ("RESET_B", "SET_B"):
         for t in ("recovery", "removal"):
             assert len([w for w in why if f"pin {a} {t}_rising related to CLK" in w]) == n, why
