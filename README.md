@@ -31,6 +31,7 @@ Without a kit every command stops with a message starting `nokit`.
 | `block/` | the OpenROAD-flow-scripts block using every row cell; `block/spec.json`: its constraints' specification, compared with OpenSTA's view of `6_final.sdc` |
 | `build/` | everything built (GDS, .mag, extraction, runs); never committed |
 | `GAPS.md` | the one list of figures not yet met (CI prints it) |
+| `PARTS.md` | the specification's parts (cells, labs, faults, block, corners, next release) and what makes each built; `python3 -m alder gaps` (tests/test_gaps.py) holds GAPS.md's "Not built yet" table to it |
 
 ## Per-cell steps
 
