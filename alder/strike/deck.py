@@ -193,21 +193,20 @@ def control(s, vdd, qpin, want, vpwr="vpwr"):
               f'set vp{k} = "$&v{k}"']
     L.append("destroy all")
     charges = grid(s.qlo, s.qmax) if s.mode == "bisect" else s.charges
+    each = "foreach q " + " ".join(f"{q:.6e}" for q in charges)      # the probe once, over every charge
     for k, (_, n) in enumerate(s.nodes):
         for pol, guard in ((1, f"$vp{k} > {lo_v:g}"), (-1, f"$vp{k} < {hi_v:g}")):
             probe = _probe(k, pol, n, s, vdd, qpin, want)
             L.append(f"if {guard}")
             if s.mode == "bisect":
-                L += [f"set lo = {charges[0]:.6e}", "set hi = none", "set found = 0"]
-                for q in charges:
-                    L += [f"set q = {q:.6e}", probe, "if $fl = 1", "if $found = 0", 'set hi = "$q"',
-                          "set found = 1", "end", "else", "if $found = 0", 'set lo = "$q"', "end", "end"]
+                L += [f"set lo = {charges[0]:.6e}", "set hi = none", "set found = 0", each, probe,
+                      "if $fl = 1", "if $found = 0", 'set hi = "$q"', "set found = 1", "end", "else",
+                      "if $found = 0", 'set lo = "$q"', "end", "end", "end"]
                 L += ["if $found = 1", f"repeat {s.steps}", "let qq = sqrt($lo * $hi)", 'set q = "$&qq"', probe,
                       "if $fl = 1", 'set hi = "$q"', "else", 'set lo = "$q"', "end", "end", "end",
                       f"echo QCRIT {k} {pol} $lo $hi"]
             else:
-                for q in charges:
-                    L += [f"set q = {q:.6e}", probe]
+                L += [each, probe, "end"]
             L.append("end")
         L.append(f"alter @is{k}[exp] = [ 0 0 {ts:.6e} {t1:.6e} {ts:.6e} {s.taus[1]:.6e} ]")
     return "\n".join(L + ["quit", ".endc"]) + "\n"
