@@ -154,8 +154,9 @@ def gaps_rows(path):
 def check(parts_path, gaps_path, root):
     parts = read_parts(parts_path)
     tables = gaps_rows(gaps_path)
-    cells = [p.id for p in parts if p.kind == "cell" and not built(p, root)]
-    state = {p.id: built(p, root, cells) for p in parts}
+    state = {p.id: built(p, root) for p in parts if p.kind == "cell"}
+    cells = [pid for pid, missing in state.items() if not missing]
+    state.update({p.id: built(p, root, cells) for p in parts if p.kind != "cell"})
     named = {}
     bad = []
     for n, cells_ in tables[NOT_BUILT]:
