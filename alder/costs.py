@@ -222,7 +222,8 @@ def table(recs, run, tcount=transistors):
               f"CPU {total:.1f} s; utilisation {util:.2f} (CPU / (wall x cores))",
               "these tests at that utilisation: " + ", ".join(f"{total / (n * util) / 60:.1f} min on {n} cores"
                                                              for n in PROJECT_CORES),
-              f"longest scope (one worker, serial): {longest} {walls[longest]:.1f} s wall"]
+              f"longest scope (one worker, serial): {longest} {walls[longest]:.1f} s wall, "
+              f"{walls[longest] / run['wall_s']:.0%} of the run's wall"]
     cell_cpu = {c: sum(s[c].values()) for c in (COMB, *SEQ) if sum(s[c].values()) > 0}
     try:
         proj = projection(cell_cpu, tcount)

@@ -48,12 +48,14 @@ RUN_ENV, NESTED_ENV = "ALDER_CI_RUN", "ALDER_CI_NESTED"
 # uses test_xcheck_seq's clean cross-check runs and the in-process deck cache
 # (alder.xcheck.bench) that they fill
 SCOPE_GROUP = {"test_xcheck_quoted.py": "test_xcheck_seq.py"}
-# modules split into one scope per cell named in a test's parameters (and one
-# for the tests naming none): test_xcheck_seq's flops are independent (each
-# its own clean run, once(), its own build/<flop>/xcheck), so they run on two
-# workers at once
-SPLIT_BY_CELL = {"test_xcheck_seq.py"}
+# modules split into one scope per cell and/or corner named in a test's
+# parameters (and one for the tests naming none): e.g. test_xcheck_seq's flops
+# are independent (each its own clean run, once(), its own build/<flop>/xcheck),
+# so they run on two workers at once.  A module split by corner must share
+# nothing between its corners but once() results.
+SPLIT = {"test_xcheck_seq.py": ("cell",)}
 CELL_PARAM = re.compile(r"\b(al_[a-z0-9]+_\d+)\b")
+CORNER_PARAM = re.compile(r"\b((?:tt|ss|ff)_n?\d+C_\dv\d\d)\b")
 
 _owner = [None]             # who writes now: a scope, or "once:<key>"
 _writes = {}                # owner -> {"files": set, "cwds": set} (a once owner also "users": the scopes asking)
@@ -64,18 +66,21 @@ _lock = threading.Lock()
 def scope_of(nodeid):
     """The loadscope scope of a test id: xdist's (up to its last '::', i.e.
     its file or file::Class); a module of SCOPE_GROUP's in its group's module;
-    a module of SPLIT_BY_CELL's (after grouping) split by the cell its
-    parameters name: 'tests/test_xcheck_seq.py[al_dfrbp2h_1]'."""
+    a module of SPLIT's (after grouping) split by the cell and/or corner its
+    parameters name: 'tests/test_xcheck_seq.py[al_dfrbp2h_1]',
+    'tests/test_fresh_views.py[al_dfbbp2h_1-ss_100C_1v60]'."""
     scope = nodeid.rsplit("::", 1)[0]
     f = scope.split("::")[0]
     base = f.rsplit("/", 1)[-1]
     if base in SCOPE_GROUP:
         scope = f[:len(f) - len(base)] + SCOPE_GROUP[base]
         base = SCOPE_GROUP[base]
-    if base in SPLIT_BY_CELL and "[" in nodeid:
-        m = CELL_PARAM.search(nodeid[nodeid.index("["):])
-        if m:
-            return f"{scope.split('::')[0]}[{m.group(1)}]"
+    if base in SPLIT and "[" in nodeid:
+        params = nodeid[nodeid.index("["):]
+        found = [m.group(1) for what, rx in (("cell", CELL_PARAM), ("corner", CORNER_PARAM)) if what in SPLIT[base]
+                 for m in [rx.search(params)] if m]
+        if found:
+            return f"{scope.split('::')[0]}[{'-'.join(found)}]"
     return scope
 
 

@@ -101,7 +101,7 @@ def maj3_figs(maj3):
 # test_strike 547, test_xcheck 457, test_damage_flop 341, test_seqlib_bb 259,
 # test_liberty 154, test_dh_infra 100, test_damage 81, test_seqsim 69,
 # test_sim 42, test_seqsim_bb 37, test_badinput 26, test_maj3 26, others < 10;
-# since split by flop (tests/ciplugin.py SPLIT_BY_CELL) and with fair slots,
+# since split by flop (tests/ciplugin.py SPLIT) and with fair slots,
 # in a run of those five modules alone: test_xcheck_seq[al_dfbbp2h_1] 716 s,
 # [al_dfrbp2h_1] 566, test_grade 337, test_block 183, test_strike 70; test_pool
 # 113 s (make test TEST_JOBS=4 on 4 slots, 18 Dec).

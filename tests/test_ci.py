@@ -250,6 +250,21 @@ def test_scope_grouping():
     assert s("tests/test_x.py::K::test_c[p]") == "tests/test_x.py::K"
 
 
+def test_scope_split_by_cell_and_corner(monkeypatch):
+    """A module split by cell and corner: one scope per (cell, corner) its
+    parameters name, in either order; by corner alone, one per corner; a
+    test naming neither stays in the module's scope."""
+    monkeypatch.setattr(ciplugin, "SPLIT", {"test_a.py": ("cell", "corner"), "test_b.py": ("corner",)})
+    s = ciplugin.scope_of
+    assert s("tests/test_a.py::t[al_dfbbp2h_1-ss_100C_1v60]") == s("tests/test_a.py::u[ss_100C_1v60-1.012-al_dfbbp2h_1]") \
+        == "tests/test_a.py[al_dfbbp2h_1-ss_100C_1v60]"
+    assert s("tests/test_a.py::t[al_dfbbp2h_1-tt_025C_1v80]") == "tests/test_a.py[al_dfbbp2h_1-tt_025C_1v80]"
+    assert s("tests/test_a.py::t[al_maj3_1]") == "tests/test_a.py[al_maj3_1]"
+    assert s("tests/test_a.py::t[ff_n40C_1v95]") == "tests/test_a.py[ff_n40C_1v95]"
+    assert s("tests/test_b.py::t[al_maj3_1-tt_025C_1v80]") == "tests/test_b.py[tt_025C_1v80]"
+    assert s("tests/test_a.py::t[x]") == s("tests/test_a.py::t") == "tests/test_a.py"
+
+
 def test_recorder_sees_writes_under_build():
     """The audit events recorded for an owner: files opened for writing,
     renamed/replaced onto or removed under build/ (not build/ci, not reads,

@@ -61,7 +61,7 @@ def test_sums_totals_and_projection_by_hand(tmp_path):
     assert n["wall"][2] == pytest.approx(5180 / (2 * 0.9375)) and n["wall"][8] == pytest.approx(5180 / (8 * 0.9375))
     text = "\n".join(lines)
     assert "total" in text and "750.0" in text and "46.0 min on 2 cores" in text and "11.5 min on 8 cores" in text
-    assert "tests/test_big.py 70.0 s wall" in text           # longest scope: 10 .. 80 s
+    assert "tests/test_big.py 70.0 s wall, 70% of the run's wall" in text      # longest scope: 10 .. 80 s
     assert "these tests at that utilisation: 6.7 min on 2 cores, 1.7 min on 8 cores" in text   # 750 / (n x 0.9375)
 
 
