@@ -19,7 +19,7 @@ from alder.cell import Cell
 from alder.char.deck import pool_size
 from alder.kit import kit
 from alder.strike import deck as dk
-from alder.strike import nodes, report, run, suite
+from alder.strike import committed, nodes, report, run, suite
 from conftest import ROOT
 
 NAME = "al_dfrbp2h_1"
@@ -77,13 +77,6 @@ def test_nets_classified(cell, src):
 
 
 # ---------------------------------------------------------------- the test charge
-
-def test_charge_file_agrees_with_a_rebisection(src, charge, tmp_path):
-    assert charge["cell"] == NAME and (charge["tau1_ps"], charge["tau2_ps"]) == (5, 100)
-    (r,), _ = run.run([(src, _one(src, charge, mode="bisect"))], str(tmp_path))
-    q = r.qc(charge["net"]) * 1e15
-    assert abs(q / charge["qcrit_fC"] - 1) <= charge["resolution"], (q, charge)
-
 
 def test_flips_at_test_charge_holds_at_a_tenth(src, charge, tmp_path):
     qs = (0.1 * charge["qcrit_fC"] * 1e-15, charge["charge_fC"] * 1e-15)
@@ -317,27 +310,6 @@ def test_a_non_monotonic_net_is_found(cell):
     assert re.search(r"\| m \| storage \| 2\d\d\.\d\d\* \|", text) and "m (H, stores 1) holds again at 1" in text
 
 
-def test_a_real_net_flipping_only_above_200_fC(tmp_path):
-    """al_dfbbp2h_1's n5 (the master NAND's stack node), phase H, stores 0,
-    flips only from about 1.5 pC: before issue 16 the suite called it '-' (no
-    flip up to 1 pC, Q read 0.95 ns after the strike while it still held,
-    flipping later).  A bisection finds it, and the committed report gives it."""
-    from conftest import built
-    name = "al_dfbbp2h_1"
-    built(name)
-    c = Cell(name)
-    s = run.source(name, os.path.join(c.build, "pex", name + ".pex.spice"), name, c.flop, c.schematic)
-    (x,) = run.sessions(s, ["n5"], phases=("H",), values=(0,))
-    (r,), _ = run.run([(s, x)], str(tmp_path))
-    q = r.qc("n5")
-    assert 1.2e-12 < q < 2e-12 and r.holds_above("n5") == (), r.brackets
-    text = open(os.path.join(c.views, name + ".strike.md")).read()
-    ours = text.split(f"\n## {name}\n", 1)[1].split("\n## ", 1)[0]       # the R+C table
-    (row,) = [ln for ln in ours.splitlines() if ln.startswith("| n5 |")]
-    committed = float(row.split("|")[4])      # H, stores 0
-    assert abs(committed / (q * 1e15) - 1) < 0.01, (committed, q)
-
-
 @pytest.mark.parametrize("what,msg", [
     ("lowest flips", "flips at the lowest charge"), ("deck says other", "the deck's bracket"),
     ("deck says none", "the deck's bracket"), ("no QCRIT", "the deck's bracket"),
@@ -353,18 +325,6 @@ def test_bisection_gates(cell, what, msg):
                                          {f"{q:.6e}" for q in dk.grid()}) + "\n"}[what]()
     with pytest.raises(AlderError, match=msg):
         run.check(BIS, cell.flop, out, what)
-
-
-def test_hold_scan_covers_the_grid_on_both_extractions(cell, src, monkeypatch):
-    """The hardened cells' hold scan strikes every net of both our extractions
-    at every charge of the grid, 0.5 fC to 10 pC (its decks captured, not run)."""
-    seen = []
-    monkeypatch.setattr(run, "run", lambda jobs, wd: (seen.extend(jobs), ([], {}))[1])
-    srcs = suite.ours(cell, src.netlist.path)
-    assert suite.hold_scan(srcs, "unused") == []
-    assert {s.label for s, _ in seen} == {NAME, NAME + suite.C_ONLY} and len(seen) == 8
-    for s, x in seen:
-        assert x.mode == "scan" and list(x.charges) == dk.grid() and [n for n, _ in x.nodes] == s.storage + s.clock
 
 
 def test_grid_has_no_step_wider_than_grid():
@@ -405,30 +365,6 @@ def test_no_kit_says_nokit(src, monkeypatch):
         run.deck_text(src, run.sessions(src, ["m"])[0])
 
 
-# ---------------------------------------------------------------- the committed report
-
-def test_committed_report_is_fresh(cell, src, charge, tmp_path):
-    """Our two extractions' whole suite (every net, both phases and values, R+C
-    and C-only) gives the committed tables, the worst nets and the comparison
-    of the two; views/<cell>/<cell>.strike.md also holds the kit references'
-    tables and the test charge."""
-    srcs = [src, suite.ours(cell, src.netlist.path)[1]]
-    res, _ = run.run([(s, x) for s in srcs for x in run.sessions(s)], str(tmp_path))
-    tabs = suite.tabulate(res)
-    text = open(os.path.join(cell.views, NAME + ".strike.md")).read()
-    for s in srcs:
-        assert "\n".join(report.table(s, tabs[s.label])) + "\n\n## " in text, s.label
-    assert "\n".join(report.extractions(tabs[NAME], tabs[NAME + suite.C_ONLY], NAME)) + "\n" in text
-    w = suite.worst(tabs[NAME], src.storage)
-    assert report.summary(os.path.join(cell.views, NAME + ".strike.md"))[NAME]["storage"] == \
-        (w.net, w.phase, w.value, report.POL[w.pol], round(w.q * 1e15, 2))
-    assert (w.net, w.phase, w.value, report.POL[w.pol]) == \
-        (charge["net"], charge["phase"], charge["value"], charge["current"])
-    for k in suite.KIT_REFS:
-        assert f"## {k} (kit netlist)" in text
-    assert f"## {suite.FIGURE_REF}" in text and "tests/cases/strike_charge.txt" in text
-
-
 def test_small_modules_no_cycles():
     import ast
     d = os.path.join(ROOT, "alder", "strike")
@@ -451,3 +387,365 @@ def test_small_modules_no_cycles():
                 visit(x, path + [m])
     for m in graph:
         visit(m, [])
+
+
+# ---------------------------------------------------------------- the hold scan (suite.hold_scan)
+
+def _fake_run(plant=None, drop=None):
+    """A stand-in for run.run (its sessions' results made up, no ngspice): every
+    strike holds but the planted one (label, net, phase, value, q), which flips
+    (or each strike plant(label, net, phase, value, q) says flips);
+    drop: 'all' (no result), 'net' (the first session's last net unstruck) or
+    'charge' (its first net's last charge unstruck)."""
+    def fake(jobs, wd):
+        seen.extend(jobs)
+        res = []
+        for src_, s in jobs:
+            flips = plant if callable(plant) else lambda *key: key == plant      # noqa: E731
+            probes = {n: [(q, bool(flips(src_.label, n, s.phase, s.value, q)), 1) for q in s.charges_of(k)]
+                      for k, (n, _) in enumerate(s.nodes)}
+            res.append(run.Result(src_.label, s, {}, probes, {}, "made up"))
+        if drop == "all":
+            return [], {}
+        if drop == "net":
+            del res[0].probes[jobs[0][1].nodes[-1][0]]
+        if drop == "charge":
+            res[0].probes[jobs[0][1].nodes[0][0]].pop()
+        return res, {}
+    seen = []
+    return fake, seen
+
+
+def test_hold_scan_covers_the_grid_on_both_extractions(cell, src, monkeypatch):
+    """The hardened cells' hold scan strikes every net of both our extractions
+    at every charge of the grid, 0.5 fC to 10 pC (made-up results, every one a hold)."""
+    fake, seen = _fake_run()
+    monkeypatch.setattr(run, "run", fake)
+    srcs = suite.ours(cell, src.netlist.path)
+    assert suite.hold_scan(srcs, "unused") == []
+    assert {s.label for s, _ in seen} == {NAME, NAME + suite.C_ONLY} and len(seen) == 8
+    for s, x in seen:
+        assert x.mode == "scan" and list(x.charges) == dk.grid() and [n for n, _ in x.nodes] == s.storage + s.clock
+
+
+@pytest.mark.parametrize("drop,msg", [("all", "8 strike sessions run, 0 results"), ("net", "was not struck"),
+                                      ("charge", "29 strikes, not one at each of its 30 charges")])
+def test_hold_scan_without_a_result_fails(cell, src, monkeypatch, drop, msg):
+    """No result, a net of the scan or a charge of the grid without a strike: no hold."""
+    monkeypatch.setattr(run, "run", _fake_run(drop=drop)[0])
+    with pytest.raises(AlderError, match=msg):
+        suite.hold_scan(suite.ours(cell, src.netlist.path), "unused")
+
+
+def test_hold_scan_reports_one_flip(cell, src, monkeypatch):
+    """One strike planted to flip (C-only extraction, net s, L, stores 0, the
+    grid's 20th charge) while every other holds: that one is reported, named."""
+    q = dk.grid()[20]
+    plant = (NAME + suite.C_ONLY, "s", "L", 0, q)
+    monkeypatch.setattr(run, "run", _fake_run(plant=plant)[0])
+    flips = suite.hold_scan(suite.ours(cell, src.netlist.path), "unused")
+    assert flips == [plant]
+    assert suite.flip_text(flips[0]) == f"{NAME} (C-only extraction): net s (L, stores 0) flips at {q * 1e15:.4g} fC"
+
+
+# ---------------------------------------------------------------- the committed reports, read back
+
+def _view(name=NAME):
+    return os.path.join(ROOT, "views", name, name + ".strike.md")
+
+
+def _copy(tmp_path, edits, name=NAME, fname="copy.strike.md"):
+    """A copy of the committed report with edits [(old, new)] (each old once, in order)."""
+    text = open(_view(name)).read()
+    for old, new in edits:
+        assert text.count(old) >= 1, old
+        text = text.replace(old, new, 1)
+    p = tmp_path / fname
+    p.write_text(text)
+    return str(p)
+
+
+N6 = ("| n6 | storage | 27.43 | 10.55 | - | - |", "| n6 | storage | 27.43 | {} | - | - |")   # R+C, H stores 0
+CKB = ("| ckb | clock | 56.06 | 37.98 | 24.52 | 26.14 |", "| ckb | clock | 56.06 | 37.98 | {} | 26.14 |")   # R+C, L 1
+N10 = ("| n10 | storage | - | - | 169.19 | - |", "| n10 | storage | - | - | {} | - |")   # R+C, L stores 1
+STAR = [(N10[0], N10[1].format("169.19*")),
+        ("| ckb | clock | 56.06 | 37.98 | 24.52 | 26.14 |\n",
+         "| ckb | clock | 56.06 | 37.98 | 24.52 | 26.14 |\n\n`*` non-monotonic: n10 (L, stores 1) holds again at 1289, "
+         "1813 fC.\n")]
+
+
+
+
+def _pick(path, net, ph, v, label=NAME):
+    """The table entry of net (phase ph, stored v) of label in the report at path."""
+    rep = report.read(path)
+    fc = rep.tables[label][net][1][(ph, v)][0]
+    (e,) = [e for e in committed.entries([rep], [label]) if (e.net, e.phase, e.value, e.taus, e.fc) ==
+            (net, ph, v, dk.TAUS, fc)]
+    return e
+
+
+def test_reports_read_back():
+    """Each table of both committed reports read back: its nets in the
+    suite's order, the worst nets and the pulse shapes, the report
+    consistent with itself."""
+    for name in (NAME, "al_dfbbp2h_1"):
+        rep = report.read(_view(name))
+        assert list(rep.tables) == [name, name + suite.C_ONLY] + [k + " (kit netlist)" for k in suite.KIT_REFS] + \
+            [suite.FIGURE_REF]
+        assert rep.tables[name]["ckb"][0] == "clock" and rep.worst == report.summary(_view(name))
+        assert len(rep.pulse) == 10 and committed.faults(rep) == []
+    rep = report.read(_view())
+    assert rep.tables[NAME]["n6"][1][("H", 0)] == (10.55, False) and rep.tables[NAME]["n3"][1][("L", 1)] == (None, False)
+    assert rep.worst[NAME]["storage"] == ("n6", "H", 0, "out", 10.55)
+
+
+@pytest.mark.parametrize("what,edits,msg", [
+    ("no worst-nets section", [("## Worst nets", "## Worst")], "no '## Worst nets' section"),
+    ("no pulse-shape section", [("## Pulse shape", "## Pulse")], "no '## Pulse shape' section"),
+    ("garbled number", [(N6[0], N6[1].format("10.5x"))], r":\d+: garbled Qcrit '10.5x'"),
+    ("a cell lost", [(N6[0], "| n6 | storage | 27.43 | 10.55 | - |")], r":\d+: 5 cells, not 6"),
+    ("garbled holds-again list", STAR[:1] + [(STAR[1][0], STAR[1][1].replace("1289", "12,89"))],
+     r":\d+: garbled charge '12,89'"),
+    ("columns swapped", [("| H, stores 1 | H, stores 0 |", "| H, stores 0 | H, stores 1 |")], "table head"),
+    ("garbled worst net", [("| n6 (H, stores 0, out) | 10.55 |", "| n6 (H, stores 0) | 10.55 |")], "garbled net"),
+    ("garbled pulse row", [("| 7.83 | 10.55 | 13.71 |", "| 7.83 | 10.55 | 13,71 |")], "garbled Qcrit '13,71'")])
+def test_bad_report_fails(tmp_path, what, edits, msg):
+    with pytest.raises(AlderError, match=msg):
+        report.read(_copy(tmp_path, edits))
+
+
+def test_no_report_fails(tmp_path):
+    with pytest.raises(AlderError, match="no strike report"):
+        report.read(str(tmp_path / "none.strike.md"))
+
+
+def test_no_charge_file_fails(tmp_path):
+    with pytest.raises(AlderError, match="no test charge file"):
+        report.read_charge(str(tmp_path / "strike_charge.txt"))
+
+
+def test_worst_row_is_the_least_either_order(tmp_path):
+    """The worst storage row must name the least committed Qcrit of its
+    table's storage nets: with n6 (H, 0) below m (H, 0) the committed row
+    (n6) passes; with the two swapped, a row naming m passes and the
+    committed row fails, as does a row naming the greater of the two."""
+    m = ("| m | storage | 17.06 | 10.67 | - | - |", "| m | storage | 17.06 | {} | - | - |")
+    row = "| al_dfrbp2h_1 | n6 (H, stores 0, out) | 10.55 |"
+    assert committed.faults(report.read(_view())) == []
+    swapped = [(m[0], m[1].format("10.55")), (N6[0], N6[1].format("10.67"))]
+    ok = committed.faults(report.read(_copy(tmp_path, swapped + [(row, row.replace("n6", "m"))], fname="a.md")))
+    assert ok == [], ok
+    for fname, more in (("b.md", []), ("c.md", [(row, row.replace("10.55", "10.67"))])):
+        bad = committed.faults(report.read(_copy(tmp_path, swapped + more, fname=fname)))
+        assert len(bad) == 1 and "worst storage net ('n6', 'H', 0)" in bad[0] and \
+            "least storage Qcrit of the table is 10.55 fC (m, H, stores 0)" in bad[0], bad
+
+
+@pytest.mark.parametrize("what,edits,msg", [
+    ("star without list", [(N10[0], N10[1].format("169.19*"))], r"`\*` on \[\('n10', 'L', 1\)\]"),
+    ("extractions", [("| n5 | H, stores 0 | 1453.02 | 642.27 |", "| n5 | H, stores 0 | 1453.02 | 642.28 |")],
+     "section '## Our two extractions' is not what")])
+def test_report_inconsistent_with_itself(tmp_path, what, edits, msg):
+    name = "al_dfbbp2h_1" if what == "extractions" else NAME
+    bad = committed.faults(report.read(_copy(tmp_path, edits, name=name)))
+    assert len(bad) == 1 and re.search(msg, bad[0]), bad
+
+
+@pytest.mark.parametrize("key,val,ok", [
+    ("net", "m", False), ("current", "in", False), ("value", "1", False),
+    ("qcrit_fC", "10.5560", False), ("qcrit_fC", "10.5440", False),      # 1.2x the 0.005 fC of rounding
+    ("qcrit_fC", "10.5540", True), ("qcrit_fC", "10.5460", True)])        # 0.8x
+def test_charge_file_against_the_report(key, val, ok):
+    """The charge file names the report's worst storage net of our R+C table
+    (net, phase, value, current) with its figure, to the report's 2 decimals
+    (0.005 fC); the report's test-charge section states the file."""
+    rep, ch = report.read(_view()), report.read_charge()
+    assert committed.charge_faults(rep, ch) == []
+    bad = dict(ch, **{key: type(ch[key])(val)})
+    bad["charge_fC"] = 10 * bad["qcrit_fC"]
+    faults = committed.charge_faults(rep, bad)
+    assert faults and "section '## Test charge' does not state" in faults[-1], faults
+    named = [f for f in faults if f"gives {NAME}'s worst storage net as ('n6', 'H', 0, 'out', 10.55)" in f]
+    assert len(named) == (0 if ok else 1), faults
+
+
+def test_charge_is_ten_times_its_qcrit():
+    ch = report.read_charge()
+    assert abs(ch["charge_fC"] / (10 * ch["qcrit_fC"]) - 1) < 1e-3
+    bad = committed.charge_faults(report.read(_view()), dict(ch, charge_fC=ch["charge_fC"] * 1.002))
+    assert any("is not 10 x qcrit_fC" in f for f in bad), bad
+
+
+# ---------------------------------------------------------------- brackets, judged on made-up probes
+
+def _probes(e, flips, pol=1):
+    """Made-up probes [(q, flip, pol)] of entry e at its bracket and the grid; flips(q) -> bool."""
+    q = e.fc * 1e-15
+    return [(x, flips(x), pol) for x in sorted({q * 0.99, q * 1.01, *dk.grid()})]
+
+
+def test_bracket_miss_names_everything(tmp_path):
+    """A bracket whose two strikes agree fails, naming the netlist, net,
+    phase, value, polarity, the committed figure and both results."""
+    e = _pick(_view(), "n6", "H", 0)
+    assert committed.judge(e, _probes(e, lambda x: x > 10.55e-15)) == []
+    for flips, said in ((lambda x: True, "out flips and at 10.66 fC out flips"),
+                        (lambda x: x > 11e-15, "out holds and at 10.66 fC out holds")):
+        (m,) = committed.judge(e, _probes(e, flips))
+        assert m == f"{NAME}: net n6 (H, stores 0), current out (the report: out): committed Qcrit 10.55 fC, but at 10.44 fC " \
+                    f"{said} (must hold, then flip)", m
+
+
+def test_bracket_both_ways_and_named_polarity():
+    """A net struck both ways: below the figure both must hold, above it one
+    must flip, the one the report names where it names one."""
+    e = committed.Entry(NAME, "p3", "H", 1, 20.0)
+    both = lambda f_out, f_in: [(x, f_out(x), 1) for x in (19.8e-15, 20.2e-15)] + \
+        [(x, f_in(x), -1) for x in (19.8e-15, 20.2e-15)]      # noqa: E731
+    assert committed.judge(e, both(lambda x: x > 20e-15, lambda x: False)) == []
+    assert committed.judge(e, both(lambda x: False, lambda x: x > 20e-15)) == []
+    assert committed.judge(e, both(lambda x: x > 20e-15, lambda x: True)) != []
+    e.pol = -1
+    (m,) = committed.judge(e, both(lambda x: x > 20e-15, lambda x: False))
+    assert "current out/in (the report: in)" in m and "out flips, in holds" in m
+
+
+def test_a_non_monotonic_entry_keeps_its_full_scan(tmp_path, cell, src, monkeypatch):
+    """A `*` entry (planted on n10, L, stores 1, with the charges it holds
+    again at) is struck at its bracket and at every charge of the grid; a
+    made-up net that holds again at exactly those charges passes; one that
+    flips at one of them, flips below its figure, or holds at a grid charge
+    the report does not list, fails; a listed charge off the grid fails."""
+    p = _copy(tmp_path, STAR)
+    assert committed.faults(report.read(p)) == []
+    e = _pick(p, "n10", "L", 1)
+    assert e.star and e.above == (1289.0, 1813.0)
+    g = dk.grid()
+    good = lambda q: q > 169.19e-15 and not any(abs(q / y - 1) < 1e-9 for y in (g[23], g[24]))   # noqa: E731
+    assert abs(g[23] * 1e15 - 1289) < 0.5 and abs(g[24] * 1e15 - 1813) < 0.5
+    fake, seen = _fake_run(plant=lambda *key: good(key[-1]))
+    monkeypatch.setattr(run, "run", fake)
+    srcs = {s.label: s for s in suite.ours(cell, src.netlist.path)}
+    assert committed.verify([e], srcs, str(tmp_path), 105e-15) == []
+    (x,) = [x for _, x in seen]
+    assert x.node_charges == (tuple(sorted({169.19e-15 * 0.99, 169.19e-15 * 1.01, *dk.grid()})),)
+    assert committed.judge(e, _probes(e, good)) == []
+    for bad, where in ((lambda q: good(q) or abs(q / g[23] - 1) < 1e-9, "at 1289 fC out flips"),
+                       (lambda q: good(q) or abs(q / g[5] - 1) < 1e-9, f"at {g[5] * 1e15:.4g} fC out flips"),
+                       (lambda q: good(q) and abs(q / g[27] - 1) > 1e-9, f"at {g[27] * 1e15:.4g} fC out holds")):
+        ms = committed.judge(e, _probes(e, bad))
+        assert len(ms) == 1 and where in ms[0] and "non-monotonic, committed Qcrit 169.19 fC" in ms[0], ms
+    off = _pick(_copy(tmp_path, STAR[:1] + [(STAR[1][0], STAR[1][1].replace("1289", "1300"))], fname="off.md"),
+                "n10", "L", 1)
+    assert any("1300 fC, the report says, which is no charge of the scan grid" in m
+               for m in committed.judge(off, _probes(off, good)))
+
+
+# ---------------------------------------------------------------- the committed reports, struck at their figures
+
+def _ours(name):
+    from conftest import built
+    c = built(name)
+    return {s.label: s for s in suite.ours(c, os.path.join(c.build, "pex", name + ".pex.spice"))}
+
+
+def _check_ours(name, tmp_path):
+    """Our two extractions' entries of the committed report, each struck at its
+    figure (alder.strike.committed), and the report consistent with itself."""
+    rep = report.read(_view(name))
+    es = committed.entries([rep], [name, name + suite.C_ONLY])
+    misses = committed.faults(rep) + committed.verify(es, _ours(name), str(tmp_path),
+                                                      report.read_charge()["charge_fC"] * 1e-15)
+    assert misses == [], "\n".join(misses)
+
+
+class TestDfrReport:
+    """al_dfrbp2h_1's committed report (the plain flop: the test charge's basis)."""
+
+    @pytest.mark.parametrize("name", [NAME])
+    def test_committed_report_holds_its_figures(self, name, tmp_path):
+        rep = report.read(_view(name))
+        assert committed.charge_faults(rep, report.read_charge()) == []
+        _check_ours(name, tmp_path)
+
+    @pytest.mark.parametrize("name", [NAME])
+    def test_planted_figures_just_past_and_inside(self, name, tmp_path):
+        """Copies of the committed report with n6 (H, stores 0: 10.55 fC) and
+        ckb (L, stores 1: 24.52 fC) moved 1.2% up and down (each fails) and
+        0.8% up and down (each passes); a copy with n6 alone moved 1.2% up
+        among the other figures of its session (m, mb, ckb: they pass); a copy
+        that says `-` for n10 (L, stores 1: 169.19 fC), which flips from the
+        test charge's grid on (each flip named)."""
+        es, want = [], {}
+        for f, ok in ((1.012, False), (0.988, False), (1.008, True), (0.992, True)):
+            p = _copy(tmp_path, [(N6[0], N6[1].format(f"{10.55 * f:.4f}")), (CKB[0], CKB[1].format(f"{24.52 * f:.4f}"))],
+                      fname=f"f{f}.md")
+            for net, ph, v in (("n6", "H", 0), ("ckb", "L", 1)):
+                es.append(_pick(p, net, ph, v))
+                want[str(es[-1])[len(NAME):] + f"{es[-1].fc:.2f}"] = ok
+        p = _copy(tmp_path, [(N6[0], N6[1].format(f"{10.55 * 1.012:.4f}"))], fname="one.md")
+        one = [_pick(p, net, "H", 0) for net in ("n6", "m", "mb", "ckb")]
+        p = _copy(tmp_path, [(N10[0], N10[1].format("-"))], fname="dash.md")
+        dash = _pick(p, "n10", "L", 1)
+        misses = committed.verify(es + one + [dash], _ours(name), str(tmp_path), report.read_charge()["charge_fC"] * 1e-15)
+        for e in es:
+            hit = [m for m in misses if m.startswith(f"{e}, current out: committed Qcrit {e.fc:.2f} fC, but")]
+            assert len(hit) == (0 if want[str(e)[len(NAME):] + f"{e.fc:.2f}"] else 1), (e.fc, misses)
+        n6 = f"{NAME}: net n6 (H, stores 0), current out: committed Qcrit {10.55 * 1.012:.2f} fC"
+        assert len([m for m in misses if m.startswith(n6)]) == 2, misses      # the f1.012 copy's and this one's
+        assert not [m for m in misses if re.match(rf"{NAME}: net (m|mb|ckb) \(H, stores 0\)", m)], misses
+        flips = [m for m in misses if m.startswith(f"{NAME}: net n10 (L, stores 1) flips at")]
+        assert flips and all(m.endswith("committed `-` (no flip up to 10000 fC)") for m in flips), misses
+        assert len(misses) == 4 + 1 + len(flips), misses
+
+    @pytest.mark.parametrize("name", [NAME])
+    def test_deck_output_garbled_or_ngspice_failing(self, name, tmp_path, monkeypatch):
+        """One committed figure (n6, H, stores 0) struck: it passes; the same
+        deck's output without its QUIET line, with a PROBE line cut short, or
+        ngspice failing, each fails naming it (deliberately damaged outputs)."""
+        e = _pick(_view(name), "n6", "H", 0)
+        srcs, charge = _ours(name), report.read_charge()["charge_fC"] * 1e-15
+        real, kept = run._ngspice, []
+
+        def keep(wd, name_, text, t_start=None):
+            kept.append(real(wd, name_, text, t_start))
+            return kept[-1]
+        monkeypatch.setattr(run, "_ngspice", keep)
+        assert committed.verify([e], srcs, str(tmp_path / "good"), charge) == []
+        out = kept[0][0]
+        probe = next(ln for ln in out.splitlines() if ln.startswith("PROBE"))
+        for what, bad, rc, msg in (
+                ("no QUIET line", "\n".join(ln for ln in out.splitlines() if not ln.startswith("QUIET")), 0,
+                 "no quiet run in the output"),
+                ("short PROBE line", out.replace(probe, probe.rsplit(" ", 1)[0]), 0, "unreadable line 'PROBE"),
+                ("ngspice failing", out + "\nsimulation interrupted\n", 1, r"ngspice failed on .*\(exit 1\)")):
+            def damaged(wd, name_, text, t_start=None, bad=bad, rc=rc):
+                # a deliberate test bug: the run's output replaced by a damaged copy
+                if t_start is not None:
+                    t_start[name_] = __import__("time").time()
+                return bad, rc, 0.0, 0.0
+            monkeypatch.setattr(run, "_ngspice", damaged)
+            with pytest.raises(AlderError, match=msg):
+                committed.verify([e], srcs, str(tmp_path / "bad"), charge)
+
+
+class TestDfbReport:
+    """al_dfbbp2h_1's committed report (before issue 25 checked by hand only)."""
+
+    @pytest.mark.parametrize("name", ["al_dfbbp2h_1"])
+    def test_committed_report_holds_its_figures(self, name, tmp_path):
+        _check_ours(name, tmp_path)
+
+
+class TestKitReferences:
+    """The kit references' tables, in both flops' committed reports (struck
+    once where the two give the same figure)."""
+
+    def test_committed_kit_figures_hold(self, tmp_path):
+        reps = [report.read(_view(n)) for n in (NAME, "al_dfbbp2h_1")]
+        srcs = {s.label: s for s in suite.kit_sources(str(tmp_path))}
+        es = committed.entries(reps, list(srcs))
+        assert all(len(e.reports) == 2 for e in es)       # the two reports agree on each
+        misses = committed.verify(es, srcs, str(tmp_path), report.read_charge()["charge_fC"] * 1e-15)
+        assert misses == [], "\n".join(misses)

@@ -59,13 +59,15 @@ BAND = 0.25                       # of VDD: a net between BAND and 1 - BAND befo
 @dataclass
 class Session:
     """What one deck runs: phase 'H' | 'L', stored value 0 | 1, the struck
-    nets [(net, deck node)], mode 'bisect' | 'scan', charges for a scan."""
+    nets [(net, deck node)], mode 'bisect' | 'scan', charges for a scan (of
+    every node; node_charges: one tuple per node instead)."""
     phase: str
     value: int
     nodes: list
     taus: tuple = TAUS
     mode: str = "bisect"
     charges: tuple = ()
+    node_charges: tuple = ()
     qlo: float = QLO
     qmax: float = QMAX
     steps: int = STEPS
@@ -75,6 +77,12 @@ class Session:
     def name(self):
         t1, t2 = self.taus
         return f"{self.phase}{self.value}_{t1 * 1e12:g}_{t2 * 1e12:g}_{self.mode}"
+
+    def charges_of(self, k):
+        """The charges node k is struck at: the grid (bisect), else its scan's."""
+        if self.mode == "bisect":
+            return grid(self.qlo, self.qmax)
+        return self.node_charges[k] if self.node_charges else self.charges
 
 
 def times(taus):
@@ -192,9 +200,9 @@ def control(s, vdd, qpin, want, vpwr="vpwr"):
               f"meas tran w{k} find v({n}) at={ts + t_peak(s.taus):.6e}", f"echo VPRE {k} $&v{k} $&w{k}",
               f'set vp{k} = "$&v{k}"']
     L.append("destroy all")
-    charges = grid(s.qlo, s.qmax) if s.mode == "bisect" else s.charges
-    each = "foreach q " + " ".join(f"{q:.6e}" for q in charges)      # the probe once, over every charge
     for k, (_, n) in enumerate(s.nodes):
+        charges = s.charges_of(k)
+        each = "foreach q " + " ".join(f"{q:.6e}" for q in charges)      # the probe once, over every charge
         for pol, guard in ((1, f"$vp{k} > {lo_v:g}"), (-1, f"$vp{k} < {hi_v:g}")):
             probe = _probe(k, pol, n, s, vdd, qpin, want)
             L.append(f"if {guard}")

@@ -1,11 +1,13 @@
 """The strike suite's reports and the test charge file.
 
     markdown(cell, suite, charge) -> text   views/<cell>/<cell>.strike.md (committed; no times in it)
+    read(path) -> Committed                  a committed report read back (alder.strike.committed checks it)
     summary(path) -> {netlist: {"storage"|"clock": (net, phase, value, in|out, fC) | None}}   (datasheet)
     charge_text(w, taus, cell) / read_charge(path) -> dict    tests/cases/strike_charge.txt
 """
 import os
 import re
+from dataclasses import dataclass
 
 from alder import AlderError, ROOT
 from alder.strike import deck as dk
@@ -120,10 +122,15 @@ def markdown(cell, suite, charge=None):
     if others:
         L += ["", "Ratio against the kit netlists (no wiring R or C, no junction areas): " + "; ".join(others) + "."]
     if charge:
-        L += ["", "## Test charge", "", f"`tests/cases/strike_charge.txt`: {charge['charge_fC']:g} fC = "
-              f"{CHARGE_FACTOR} x the Qcrit of {charge['cell']} net {charge['net']} ({charge['phase']}, stores "
-              f"{charge['value']}, current {charge['current']}), tau {charge['tau1_ps']:g}/{charge['tau2_ps']:g} ps."]
+        L += ["", "## Test charge", "", charge_line(charge)]
     return "\n".join(L) + "\n"
+
+
+def charge_line(charge):
+    """The report's test-charge sentence (the cell's report, the charge file's figures)."""
+    return (f"`tests/cases/strike_charge.txt`: {charge['charge_fC']:g} fC = {CHARGE_FACTOR} x the Qcrit of "
+            f"{charge['cell']} net {charge['net']} ({charge['phase']}, stores {charge['value']}, current "
+            f"{charge['current']}), tau {charge['tau1_ps']:g}/{charge['tau2_ps']:g} ps.")
 
 
 def extractions(rc, c, label):
@@ -147,24 +154,102 @@ def extractions(rc, c, label):
     return L + ["| net | phase, stored | R+C | C-only |", "|---|---|---|---|"] + rows
 
 
+@dataclass
+class Committed:
+    """A committed report as read back (read()); fC figures as written."""
+    path: str
+    tables: dict     # netlist -> {net: (storage | clock, {(phase, value): (fC | None, non-monotonic)})}
+    above: dict      # netlist -> {(net, phase, value): (fC, ...)}: the charges a `*` entry holds again at
+    worst: dict      # netlist -> {"storage" | "clock": (net, phase, value, in | out, fC) | None}
+    pulse: list      # [(netlist, net, storage | clock, phase, value, in | out, {taus: fC | None})]
+    text: dict       # section title -> its text
+
+
+_WHERE = r"(\S+) \(([HL]), stores ([01]), (in|out)\)"
+
+
+def read(path):
+    """The committed report at path (Committed); AlderError naming the file (and
+    line) if it is missing, lacks a section, or a table cell does not read."""
+    if not os.path.isfile(path):
+        raise AlderError(f"no strike report {path}; run `make CELL=... views`")
+    secs, title = {}, None
+    for n, line in enumerate(open(path), 1):
+        if line.startswith("## "):
+            title = line[3:].strip()
+            secs[title] = []
+        elif title is not None:
+            secs[title].append((n, line.rstrip("\n")))
+    for need in ("Worst nets", "Pulse shape"):
+        if need not in secs:
+            raise AlderError(f"{path}: no '## {need}' section")
+
+    def rows(title, ncols, head=None):
+        out = []
+        for n, line in secs[title]:
+            if line.startswith("|") and not line.startswith("|---"):
+                c = [x.strip() for x in line.strip().strip("|").split("|")]
+                if len(c) != ncols:
+                    raise AlderError(f"{path}:{n}: {len(c)} cells, not {ncols}: {line!r}")
+                out.append((n, c))
+        if not out[1:]:
+            raise AlderError(f"{path}: section '## {title}' has no table")
+        if head and out[0][1] != head:
+            raise AlderError(f"{path}:{out[0][0]}: table head {out[0][1]}, not {head}")
+        return out[1:]
+
+    def fc(n, x, star=False):
+        m = re.fullmatch(r"(\d+\.\d+)(\*?)" if star else r"(\d+\.\d+)()", x)
+        if x != "-" and not m:
+            raise AlderError(f"{path}:{n}: garbled Qcrit {x!r} (fC with decimals, or -)")
+        return (None, False) if x == "-" else (float(m.group(1)), m.group(2) == "*")
+
+    def charge(n, x):
+        if not re.fullmatch(r"\d+(\.\d*)?(e\+?\d+)?", x):
+            raise AlderError(f"{path}:{n}: garbled charge {x!r} in a holds-again list")
+        return float(x)
+
+    def where(n, x):
+        m = re.fullmatch(_WHERE, x)
+        if not m:
+            raise AlderError(f"{path}:{n}: garbled net {x!r} (net (phase, stores value, in|out))")
+        return m.group(1), m.group(2), int(m.group(3)), m.group(4)
+    tables, above = {}, {}
+    for title, lines in secs.items():
+        if not any(line.startswith("| net | class |") for _, line in lines):
+            continue
+        tables[title], above[title] = {}, {}
+        for n, c in rows(title, 2 + len(PHASES), ["net", "class"] + [f"{p}, stores {v}" for p, v in PHASES]):
+            if c[1] not in ("storage", "clock"):
+                raise AlderError(f"{path}:{n}: class {c[1]!r}, not storage or clock")
+            tables[title][c[0]] = (c[1], {pv: fc(n, x, True) for pv, x in zip(PHASES, c[2:])})
+        for n, line in lines:
+            for m in re.finditer(r"(\S+) \(([HL]), stores ([01])\) holds again at ([^;]+?) fC", line):
+                above[title][(m.group(1), m.group(2), int(m.group(3)))] = tuple(
+                    charge(n, x) for x in m.group(4).split(", "))
+    worst = {}
+    for n, c in rows("Worst nets", 5):
+        worst[c[0]] = {k: None if w == q == "-" else (*where(n, w), fc(n, q)[0])
+                       for k, w, q in (("storage", c[1], c[2]), ("clock", c[3], c[4]))}
+    head = [x for _, x in secs["Pulse shape"] if x.startswith("| netlist | net |")]
+    known = {f"{a * 1e12:g}/{b * 1e12:g} ps": (a, b) for a, b in dk.SENSITIVITY + (dk.TAUS,)}
+    if not head or any(h not in known for h in head[0].strip("| ").split(" | ")[2:]):
+        raise AlderError(f"{path}: the pulse-shape table's head {head[:1]} names no known time constants")
+    taus = [known[h] for h in head[0].strip("| ").split(" | ")[2:]]
+    pulse = []
+    for n, c in rows("Pulse shape", 2 + len(taus)):
+        m = re.fullmatch(r"(\S+) \((storage|clock), ([HL]), stores ([01]), (in|out)\)", c[1])
+        if not m:
+            raise AlderError(f"{path}:{n}: garbled net {c[1]!r} (net (class, phase, stores value, in|out))")
+        pulse.append((c[0], m.group(1), m.group(2), m.group(3), int(m.group(4)), m.group(5),
+                      {t: fc(n, x)[0] for t, x in zip(taus, c[2:])}))
+    return Committed(path, tables, above, worst, pulse, {k: "\n".join(x for _, x in v) for k, v in secs.items()})
+
+
 def summary(path):
     """{netlist: {"storage": (net, phase, value, "in"|"out", fC), "clock": ...}} from a strike report's
     worst-nets table."""
-    if not os.path.isfile(path):
-        raise AlderError(f"no strike report {path}; run `make CELL=... strike`")
-    text = open(path).read()
-    part = text.split("## Worst nets", 1)[-1].split("\n## ", 1)[0]
-    out = {}
-    for line in part.splitlines():
-        c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(c) != 5 or c[0] in ("netlist",) or c[0].startswith("---"):
-            continue
-        d = {}
-        for kind, w, q in (("storage", c[1], c[2]), ("clock", c[3], c[4])):
-            m = re.fullmatch(r"(\S+) \(([HL]), stores ([01]), (in|out)\)", w)
-            d[kind] = (m.group(1), m.group(2), int(m.group(3)), m.group(4), float(q)) if m else None
-        out[c[0]] = d
-    return out
+    return read(path).worst
 
 
 def charge_text(cell, w, taus=dk.TAUS):

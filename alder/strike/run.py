@@ -3,6 +3,7 @@
     source(label, path, top, flop, schematic) -> Source   a netlist to strike, its flop, its nets
     kit_flop(name) -> alder.seq.Flop                      a kit flop's, from its Liberty
     sessions(src, nets, taus, mode, charges) -> [Session] one per (phase, stored value)
+                                                          (charges: of every net, or {net: charges})
     run([(Source, Session)], wd) -> ([Result], stats)     one ngspice per session, ALDER_JOBS at once
     check(session, flop, output, where) -> (vpre, probes, brackets)
 
@@ -75,11 +76,14 @@ def kit_flop(name):
 
 
 def sessions(src, nets=None, taus=dk.TAUS, mode="bisect", charges=(), phases=("H", "L"), values=(0, 1)):
-    """One session per (phase, value) over nets (default: every storage and clock net)."""
+    """One session per (phase, value) over nets (default: every storage and clock net);
+    charges: a scan's, of every net, or {net: its charges}."""
     nets = list(nets or src.storage + src.clock)
     _, names = src.netlist.flat()
     pick = [(n, names[src.netlist.main[n]]) for n in nets]
-    return [dk.Session(p, v, pick, taus=taus, mode=mode, charges=tuple(charges)) for p in phases for v in values]
+    each = tuple(tuple(charges[n]) for n in nets) if isinstance(charges, dict) else ()
+    return [dk.Session(p, v, pick, taus=taus, mode=mode, charges=() if each else tuple(charges), node_charges=each)
+            for p in phases for v in values]
 
 
 @dataclass
@@ -208,7 +212,8 @@ def check(s, flop, out, where):
             pr = [(q, f) for q, f, p in probes[net] if p == pol]
             if s.mode == "bisect":
                 brackets.setdefault(net, {})[pol] = _bracket(s, net, pr, said.get((net, pol), "missing"), where)
-            elif len(pr) != len(s.charges) or any(abs(a / b - 1) > 1e-4 for (a, _), b in zip(pr, s.charges)):
+            elif len(pr) != len(s.charges_of(nets.index(net))) or \
+                    any(abs(a / b - 1) > 1e-4 for (a, _), b in zip(pr, s.charges_of(nets.index(net)))):
                 raise AlderError(f"{where}: net {net}: the scan's probes are not its charges (see the log)")
     return vpre, probes, brackets
 

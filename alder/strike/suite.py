@@ -6,7 +6,8 @@ dfrtp_1 and the test charge.
     sources(cell, pex, wd) -> [Source]      ours first, then the kit references
     run_suite(cell, pex, wd) -> Suite
     ours(cell, pex) -> [Source]              our R+C and C-only extractions
-    hold_scan(srcs, wd, nets, charges) -> [(label, net, phase, value, q)]   flips (empty: holds everywhere)
+    kit_sources(wd) -> [Source]              the kit references
+    hold_scan(srcs, wd, nets, charges, only) -> [(label, net, phase, value, q)]   flips (empty: holds everywhere)
 
 The kit references are read at run time, never copied: each kit flop's
 schematic netlist (no parasitics, as the kit writes it) and, for the like-for-
@@ -14,7 +15,7 @@ like figure, the kit dfrtp_1's GDS cell extracted by our own R+C step."""
 import os
 from dataclasses import dataclass
 
-from alder import extract
+from alder import AlderError, extract
 from alder.kit import cell_gds, kit
 from alder.strike import deck as dk
 from alder.strike import run
@@ -59,14 +60,17 @@ def ours(cell, pex):
 
 
 def sources(cell, pex, wd):
-    out = ours(cell, pex)
-    for name in KIT_REFS:
-        out.append(run.source(name + " (kit netlist)", kit().sc_spice, name, run.kit_flop(name)))
+    return ours(cell, pex) + kit_sources(wd)
+
+
+def kit_sources(wd):
+    """The kit references: each kit flop's netlist, then the kit dfrtp_1's GDS cell
+    extracted by our R+C step (into wd/kit)."""
+    out = [run.source(name + " (kit netlist)", kit().sc_spice, name, run.kit_flop(name)) for name in KIT_REFS]
     name = KIT_REFS[0]
     kwd = os.path.join(wd, "kit", name)
     kpex = extract.pex_netlist(cell_gds(name, kwd), name, os.path.join(kwd, "pex"))
-    out.append(run.source(FIGURE_REF, kpex, name, run.kit_flop(name)))
-    return out
+    return out + [run.source(FIGURE_REF, kpex, name, run.kit_flop(name))]
 
 
 def tabulate(results):
@@ -128,13 +132,49 @@ def figure(ours, ref, ratio=FIGURE_RATIO):
                 f"{ref * 1e15:.3f} fC = {ratio * ref * 1e15:.3f} fC (ratio {ours / ref:.3f})")
 
 
-def hold_scan(srcs, wd, nets=None, charges=None):
+def hold_scan(srcs, wd, nets=None, charges=None, only=None, taus=dk.TAUS):
     """Every net (default: storage and clock) of each source (ours(): both
-    extractions), both phases and values, each charge (default: the scan
-    grid, QLO to QMAX with neighbours at most GRID apart, deck.grid):
-    [(label, net, phase, value, q)] of the strikes that flip the cell (empty:
-    it holds at every one, in both extractions)."""
-    qs = dk.grid() if charges is None else charges
-    res, _ = run.run([(s, x) for s in srcs for x in run.sessions(s, nets, mode="scan", charges=qs)], wd)
+    extractions), both phases and values (only: {label: {(phase, value): nets}}
+    instead), each charge (default: the scan grid, QLO to QMAX with neighbours
+    at most GRID apart, deck.grid): [(label, net, phase, value, q)] of the
+    strikes that flip the cell (empty: it holds at every one).  AlderError if
+    a session, a net or a charge of the scan has no result."""
+    qs = tuple(dk.grid() if charges is None else charges)
+    jobs = []
+    for s in srcs:
+        todo = only[s.label].items() if only is not None else ((pv, nets) for pv in PHASES)
+        for (ph, v), ns in todo:
+            jobs += [(s, x) for x in run.sessions(s, ns, taus=taus, mode="scan", charges=qs, phases=(ph,), values=(v,))]
+    res, _ = run.run(jobs, wd)
     return [(r.label, net, r.session.phase, r.session.value, q)
-            for r in res for net, pr in r.probes.items() for q, f, _ in pr if f]
+            for r in covered(jobs, res) for net, pr in r.probes.items() for q, f, _ in pr if f]
+
+
+def covered(jobs, res):
+    """res, if it holds a result of each (Source, Session) of jobs, in order,
+    with a strike of each of its nets at each of its charges (in each polarity
+    struck); else AlderError naming what is missing."""
+    if len(res) != len(jobs):
+        raise AlderError(f"{len(jobs)} strike sessions run, {len(res)} results: no result is no hold")
+    for (src, s), r in zip(jobs, res):
+        where = f"{src.label}, {s.phase}, stores {s.value}"
+        if r.label != src.label or r.session is not s:
+            raise AlderError(f"{where}: the result is {r.label}'s {r.session.name}, not this session's")
+        for k, (net, _) in enumerate(s.nodes):
+            pr = r.probes.get(net) or []
+            if not pr:
+                raise AlderError(f"{where}: net {net} was not struck (no result is no hold)")
+            for pol in sorted({p for _, _, p in pr}):
+                got = [q for q, _, p in pr if p == pol]
+                lost = [q for q in s.charges_of(k) if not any(abs(x / q - 1) < 1e-4 for x in got)]
+                if lost or len(got) != len(s.charges_of(k)):
+                    raise AlderError(f"{where}: net {net}: {len(got)} strikes, not one at each of its "
+                                     f"{len(s.charges_of(k))} charges (missing: "
+                                     f"{', '.join(f'{q * 1e15:.4g}' for q in lost) or 'none'} fC)")
+    return res
+
+
+def flip_text(f):
+    """A hold scan's flip (label, net, phase, value, q) in words."""
+    label, net, phase, value, q = f
+    return f"{label}: net {net} ({phase}, stores {value}) flips at {q * 1e15:.4g} fC"
