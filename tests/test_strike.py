@@ -1,13 +1,15 @@
 """The single-event strike harness (alder.strike) on al_dfrbp2h_1, the plain
-MS-DFF: the test charge file agrees with a fresh bisection; the flop flips at
-the test charge on its worst net and holds at a tenth of its Qcrit; damaged
-decks are caught (wrong polarity, TD2 left at its default, a strike that
-never reaches the net, Q read after tstop, Q read at a fixed time whatever the
-charge); the charge, reach, settle, read-time, corner and figure gates just
-past and just inside their limits; the scan grid and bisection (a net that
-flips only above 200 fC, a non-monotonic net, the bracket's faults); a real
-net that flips only above 1 pC (al_dfbbp2h_1's n5); the committed report is
-fresh."""
+MS-DFF: the flop flips at the test charge on its worst net and holds at a
+tenth of its Qcrit; damaged decks are caught (wrong polarity, TD2 left at its
+default, a strike that never reaches the net, Q read after tstop, Q read at a
+fixed time whatever the charge); the charge, reach, settle, read-time, corner
+and figure gates just past and just inside their limits; the scan grid and
+bisection (a net that flips only above 200 fC, a non-monotonic net, the
+bracket's faults); the hold scan (every net and charge struck, each flip
+named).  Both flops' committed reports are struck at their own figures, never
+searched again (alder.strike.committed: each Qcrit bracketed, each `-` scanned
+from the test charge to 10 pC), one class per flop and one for the kit
+references' tables the two reports share, so that loadscope spreads them."""
 import concurrent.futures as cf
 import os
 import re
@@ -673,7 +675,7 @@ class TestDfrReport:
     def test_planted_figures_just_past_and_inside(self, name, tmp_path):
         """Copies of the committed report with n6 (H, stores 0: 10.55 fC) and
         ckb (L, stores 1: 24.52 fC) moved 1.2% up and down (each fails) and
-        0.8% up and down (each passes); a copy with n6 alone moved 1.2% up
+        0.8% up and down (each passes); a copy with n6 alone moved 2% up
         among the other figures of its session (m, mb, ckb: they pass); a copy
         that says `-` for n10 (L, stores 1: 169.19 fC), which flips from the
         test charge's grid on (each flip named)."""
@@ -684,16 +686,16 @@ class TestDfrReport:
             for net, ph, v in (("n6", "H", 0), ("ckb", "L", 1)):
                 es.append(_pick(p, net, ph, v))
                 want[str(es[-1])[len(NAME):] + f"{es[-1].fc:.2f}"] = ok
-        p = _copy(tmp_path, [(N6[0], N6[1].format(f"{10.55 * 1.012:.4f}"))], fname="one.md")
+        p = _copy(tmp_path, [(N6[0], N6[1].format(f"{10.55 * 1.02:.4f}"))], fname="one.md")
         one = [_pick(p, net, "H", 0) for net in ("n6", "m", "mb", "ckb")]
         p = _copy(tmp_path, [(N10[0], N10[1].format("-"))], fname="dash.md")
         dash = _pick(p, "n10", "L", 1)
         misses = committed.verify(es + one + [dash], _ours(name), str(tmp_path), report.read_charge()["charge_fC"] * 1e-15)
         for e in es:
-            hit = [m for m in misses if m.startswith(f"{e}, current out: committed Qcrit {e.fc:.2f} fC, but")]
+            hit = [m for m in misses if m.startswith(f"{e}, current ") and f": committed Qcrit {e.fc:.2f} fC, but" in m]
             assert len(hit) == (0 if want[str(e)[len(NAME):] + f"{e.fc:.2f}"] else 1), (e.fc, misses)
-        n6 = f"{NAME}: net n6 (H, stores 0), current out: committed Qcrit {10.55 * 1.012:.2f} fC"
-        assert len([m for m in misses if m.startswith(n6)]) == 2, misses      # the f1.012 copy's and this one's
+        n6 = f": committed Qcrit {10.55 * 1.02:.2f} fC, but"
+        assert len([m for m in misses if m.startswith(f"{NAME}: net n6 (H, stores 0)") and n6 in m]) == 1, misses
         assert not [m for m in misses if re.match(rf"{NAME}: net (m|mb|ckb) \(H, stores 0\)", m)], misses
         flips = [m for m in misses if m.startswith(f"{NAME}: net n10 (L, stores 1) flips at")]
         assert flips and all(m.endswith("committed `-` (no flip up to 10000 fC)") for m in flips), misses
