@@ -46,8 +46,8 @@ def charge():
     return report.read_charge()
 
 
-def _one(src, charge, mode="scan", charges=()):
-    (s,) = run.sessions(src, [charge["net"]], mode=mode, charges=charges, phases=(charge["phase"],),
+def _one(src, charge, charges=()):
+    (s,) = run.sessions(src, [charge["net"]], mode="scan", charges=charges, phases=(charge["phase"],),
                         values=(charge["value"],))
     return s
 
@@ -427,7 +427,24 @@ def test_hold_scan_covers_the_grid_on_both_extractions(cell, src, monkeypatch):
     assert suite.hold_scan(srcs, "unused") == []
     assert {s.label for s, _ in seen} == {NAME, NAME + suite.C_ONLY} and len(seen) == 8
     for s, x in seen:
-        assert x.mode == "scan" and list(x.charges) == dk.grid() and [n for n, _ in x.nodes] == s.storage + s.clock
+        assert x.mode == "scan" and [n for n, _ in x.nodes] == s.storage + s.clock
+        assert x.node_charges == (tuple(dk.grid()),) * len(x.nodes)
+
+
+def test_hold_scan_strikes_the_chosen_nets_in_the_suites_deck(cell, src, monkeypatch):
+    """A scan of some nets (only=) keeps every net of the netlist in its decks,
+    as the suite's decks do (each net's source, ammeter and clamp diodes: a
+    deck with fewer clamps moved the kit dfxtp_1's a_1059_315 (L, stores 0)
+    from (28.32, 28.40] fC to (27.94, 28.09]), and strikes only the chosen."""
+    fake, seen = _fake_run()
+    monkeypatch.setattr(run, "run", fake)
+    srcs = suite.ours(cell, src.netlist.path)
+    assert suite.hold_scan(srcs[:1], "unused", charges=[1e-13, 1e-12], only={NAME: {("L", 0): ["s", "ck"]}}) == []
+    ((s, x),) = seen
+    assert (x.phase, x.value) == ("L", 0) and [n for n, _ in x.nodes] == s.storage + s.clock
+    assert {n: q for (n, _), q in zip(x.nodes, x.node_charges) if q} == {"s": (1e-13, 1e-12), "ck": (1e-13, 1e-12)}
+    text = run.deck_text(s, x)
+    assert all(f"\nDp{k} " in text for k in range(len(x.nodes))) and text.count("\nforeach q ") == 2 * 2
 
 
 @pytest.mark.parametrize("drop,msg", [("all", "8 strike sessions run, 0 results"), ("net", "was not struck"),
@@ -631,7 +648,8 @@ def test_a_non_monotonic_entry_keeps_its_full_scan(tmp_path, cell, src, monkeypa
     srcs = {s.label: s for s in suite.ours(cell, src.netlist.path)}
     assert committed.verify([e], srcs, str(tmp_path), 105e-15) == []
     (x,) = [x for _, x in seen]
-    assert x.node_charges == (tuple(sorted({169.19e-15 * 0.99, 169.19e-15 * 1.01, *dk.grid()})),)
+    assert {n: q for (n, _), q in zip(x.nodes, x.node_charges) if q} == \
+        {"n10": tuple(sorted({169.19e-15 * 0.99, 169.19e-15 * 1.01, *dk.grid()}))}
     assert committed.judge(e, _probes(e, good)) == []
     for bad, where in ((lambda q: good(q) or abs(q / g[23] - 1) < 1e-9, "at 1289 fC out flips"),
                        (lambda q: good(q) or abs(q / g[5] - 1) < 1e-9, f"at {g[5] * 1e15:.4g} fC out flips"),

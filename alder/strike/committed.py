@@ -131,11 +131,13 @@ def verify(es, srcs, wd, charge):
             q = e.fc * 1e-15
             qs = {q * (1 - BRACKET), q * (1 + BRACKET)} | (set(dk.grid()) if e.star else set())
             want.setdefault((e.label, e.taus, e.phase, e.value), {}).setdefault(e.net, set()).update(qs)
-    jobs = [(srcs[label], x) for (label, taus, ph, v), d in sorted(want.items())
-            for x in run.sessions(srcs[label], sorted(d), taus=taus, mode="scan", phases=(ph,), values=(v,),
-                                  charges={n: sorted(d[n]) for n in d})]
+    jobs = []       # each deck as the suite's: a table's with every net (all struck or not), a pulse shape's with its own
+    for (label, taus, ph, v), d in sorted(want.items()):
+        for nets in ([None] if taus == dk.TAUS else [[n] for n in sorted(d)]):
+            jobs += [(srcs[label], x) for x in run.sessions(srcs[label], nets, taus=taus, mode="scan", phases=(ph,),
+                                                            values=(v,), charges={n: sorted(d[n]) for n in d})]
     res = suite.covered(jobs, run.run(jobs, os.path.join(wd, "brackets"))[0] if jobs else [])
-    pr = {(r.label, r.session.taus, r.session.phase, r.session.value, n): p for r in res for n, p in r.probes.items()}
+    pr = {(r.label, r.session.taus, r.session.phase, r.session.value, n): p for r in res for n, p in r.probes.items() if p}
     misses = [m for e in es if e.fc is not None for m in judge(e, pr[(e.label, e.taus, e.phase, e.value, e.net)])]
     for taus in sorted({e.taus for e in es if e.fc is None}):
         only = {}

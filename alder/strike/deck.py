@@ -60,7 +60,8 @@ BAND = 0.25                       # of VDD: a net between BAND and 1 - BAND befo
 class Session:
     """What one deck runs: phase 'H' | 'L', stored value 0 | 1, the struck
     nets [(net, deck node)], mode 'bisect' | 'scan', charges for a scan (of
-    every node; node_charges: one tuple per node instead)."""
+    every node; node_charges: one tuple per node instead, empty: the node
+    carries its strike source and clamps but is not struck)."""
     phase: str
     value: int
     nodes: list
@@ -202,6 +203,8 @@ def control(s, vdd, qpin, want, vpwr="vpwr"):
     L.append("destroy all")
     for k, (_, n) in enumerate(s.nodes):
         charges = s.charges_of(k)
+        if not charges:       # a net of the deck (its source, ammeter and clamps) not struck in this scan
+            continue
         each = "foreach q " + " ".join(f"{q:.6e}" for q in charges)      # the probe once, over every charge
         for pol, guard in ((1, f"$vp{k} > {lo_v:g}"), (-1, f"$vp{k} < {hi_v:g}")):
             probe = _probe(k, pol, n, s, vdd, qpin, want)

@@ -77,11 +77,12 @@ def kit_flop(name):
 
 def sessions(src, nets=None, taus=dk.TAUS, mode="bisect", charges=(), phases=("H", "L"), values=(0, 1)):
     """One session per (phase, value) over nets (default: every storage and clock net);
-    charges: a scan's, of every net, or {net: its charges}."""
+    charges: a scan's, of every net, or {net: its charges} (a net without any:
+    in the deck, as in the suite's, but not struck)."""
     nets = list(nets or src.storage + src.clock)
     _, names = src.netlist.flat()
     pick = [(n, names[src.netlist.main[n]]) for n in nets]
-    each = tuple(tuple(charges[n]) for n in nets) if isinstance(charges, dict) else ()
+    each = tuple(tuple(charges.get(n, ())) for n in nets) if isinstance(charges, dict) else ()
     return [dk.Session(p, v, pick, taus=taus, mode=mode, charges=() if each else tuple(charges), node_charges=each)
             for p in phases for v in values]
 
@@ -108,11 +109,6 @@ class Result:
         """The charges above the net's Qcrit (its polarity in qcrit) at which it held: a non-monotonic net."""
         lo, hi, pol = self.qcrit[net]
         return () if hi is None else self.brackets[net][pol][2]
-
-    def qc(self, net):
-        """Qcrit (geometric middle of the bracket), None without a flip up to qmax."""
-        lo, hi, _ = self.qcrit[net]
-        return None if hi is None else (lo * hi) ** 0.5
 
 
 def deck_text(src, s):
@@ -204,7 +200,8 @@ def check(s, flop, out, where):
         probes[net].append((q, flip, pol))
     brackets = {}
     for net in nets:
-        pols = {p for p, ok in ((1, vpre.get(net, -9) > lo_v), (-1, vpre.get(net, -9) < hi_v)) if ok}
+        pols = {p for p, ok in ((1, vpre.get(net, -9) > lo_v), (-1, vpre.get(net, -9) < hi_v)) if ok
+                and s.charges_of(nets.index(net))}
         if net not in vpre or {p for _, _, p in probes[net]} != pols:
             raise AlderError(f"{where}: net {net} at {vpre.get(net, -9):.3f} V: struck with polarities "
                              f"{sorted({p for _, _, p in probes[net]})}, not {sorted(pols)} (see the log)")

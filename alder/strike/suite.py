@@ -141,10 +141,11 @@ def hold_scan(srcs, wd, nets=None, charges=None, only=None, taus=dk.TAUS):
     a session, a net or a charge of the scan has no result."""
     qs = tuple(dk.grid() if charges is None else charges)
     jobs = []
-    for s in srcs:
-        todo = only[s.label].items() if only is not None else ((pv, nets) for pv in PHASES)
+    for s in srcs:          # each deck as the suite's: every net's source and clamps, the chosen ones struck
+        todo = only[s.label].items() if only is not None else ((pv, nets or s.storage + s.clock) for pv in PHASES)
         for (ph, v), ns in todo:
-            jobs += [(s, x) for x in run.sessions(s, ns, taus=taus, mode="scan", charges=qs, phases=(ph,), values=(v,))]
+            jobs += [(s, x) for x in run.sessions(s, None, taus=taus, mode="scan", charges={n: qs for n in ns},
+                                                  phases=(ph,), values=(v,))]
     res, _ = run.run(jobs, wd)
     return [(r.label, net, r.session.phase, r.session.value, q)
             for r in covered(jobs, res) for net, pr in r.probes.items() for q, f, _ in pr if f]
@@ -161,6 +162,8 @@ def covered(jobs, res):
         if r.label != src.label or r.session is not s:
             raise AlderError(f"{where}: the result is {r.label}'s {r.session.name}, not this session's")
         for k, (net, _) in enumerate(s.nodes):
+            if not s.charges_of(k):
+                continue
             pr = r.probes.get(net) or []
             if not pr:
                 raise AlderError(f"{where}: net {net} was not struck (no result is no hold)")
