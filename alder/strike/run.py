@@ -3,6 +3,7 @@
     source(label, path, top, flop, schematic) -> Source   a netlist to strike, its flop, its nets
     kit_flop(name) -> alder.seq.Flop                      a kit flop's, from its Liberty
     sessions(src, nets, taus, mode, charges) -> [Session] one per (phase, stored value)
+                                                          (charges: of every net, or {net: charges})
     run([(Source, Session)], wd) -> ([Result], stats)     one ngspice per session, ALDER_JOBS at once
     check(session, flop, output, where) -> (vpre, probes, brackets)
 
@@ -75,11 +76,15 @@ def kit_flop(name):
 
 
 def sessions(src, nets=None, taus=dk.TAUS, mode="bisect", charges=(), phases=("H", "L"), values=(0, 1)):
-    """One session per (phase, value) over nets (default: every storage and clock net)."""
+    """One session per (phase, value) over nets (default: every storage and clock net);
+    charges: a scan's, of every net, or {net: its charges} (a net without any:
+    in the deck, as in the suite's, but not struck)."""
     nets = list(nets or src.storage + src.clock)
     _, names = src.netlist.flat()
     pick = [(n, names[src.netlist.main[n]]) for n in nets]
-    return [dk.Session(p, v, pick, taus=taus, mode=mode, charges=tuple(charges)) for p in phases for v in values]
+    each = tuple(tuple(charges.get(n, ())) for n in nets) if isinstance(charges, dict) else ()
+    return [dk.Session(p, v, pick, taus=taus, mode=mode, charges=() if each else tuple(charges), node_charges=each)
+            for p in phases for v in values]
 
 
 @dataclass
@@ -104,11 +109,6 @@ class Result:
         """The charges above the net's Qcrit (its polarity in qcrit) at which it held: a non-monotonic net."""
         lo, hi, pol = self.qcrit[net]
         return () if hi is None else self.brackets[net][pol][2]
-
-    def qc(self, net):
-        """Qcrit (geometric middle of the bracket), None without a flip up to qmax."""
-        lo, hi, _ = self.qcrit[net]
-        return None if hi is None else (lo * hi) ** 0.5
 
 
 def deck_text(src, s):
@@ -200,7 +200,8 @@ def check(s, flop, out, where):
         probes[net].append((q, flip, pol))
     brackets = {}
     for net in nets:
-        pols = {p for p, ok in ((1, vpre.get(net, -9) > lo_v), (-1, vpre.get(net, -9) < hi_v)) if ok}
+        pols = {p for p, ok in ((1, vpre.get(net, -9) > lo_v), (-1, vpre.get(net, -9) < hi_v)) if ok
+                and s.charges_of(nets.index(net))}
         if net not in vpre or {p for _, _, p in probes[net]} != pols:
             raise AlderError(f"{where}: net {net} at {vpre.get(net, -9):.3f} V: struck with polarities "
                              f"{sorted({p for _, _, p in probes[net]})}, not {sorted(pols)} (see the log)")
@@ -208,7 +209,8 @@ def check(s, flop, out, where):
             pr = [(q, f) for q, f, p in probes[net] if p == pol]
             if s.mode == "bisect":
                 brackets.setdefault(net, {})[pol] = _bracket(s, net, pr, said.get((net, pol), "missing"), where)
-            elif len(pr) != len(s.charges) or any(abs(a / b - 1) > 1e-4 for (a, _), b in zip(pr, s.charges)):
+            elif len(pr) != len(s.charges_of(nets.index(net))) or \
+                    any(abs(a / b - 1) > 1e-4 for (a, _), b in zip(pr, s.charges_of(nets.index(net)))):
                 raise AlderError(f"{where}: net {net}: the scan's probes are not its charges (see the log)")
     return vpre, probes, brackets
 
