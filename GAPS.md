@@ -12,7 +12,7 @@ value and the command that measured it. No release is cut while a row remains.
 | al_dfbbp2h_1's arcs from saved states against the whole sequence (tests/test_arcstate.py) | every arc window's delay within 0.2%, energy within 0.5% of the sequence run at the same point | listed miss: SET_B's release under RESET_B held, at the largest slew and load (6,6), Q loaded: delay 1.4075 ns from the saved state against 1.3896 ns in the sequence (+1.3%, each of the four CLK/D states), energy -10.4 to -15.1 fJ against -11.7 to -16.4 fJ. The state before it depends on how Q rose under that load (the saved state comes from the fast, lightly loaded sequence); the DC state (both held long) gives 1.4088 ns. The Liberty takes the worst of the saved and the DC state, which the test holds at or above the sequence's delay and transition; energies are the mean | `pytest tests/test_arcstate.py` |
 | Cross-check's off-grid allowance (the table's own interpolation error) | a clean row that passes only by its allowance, to test the allowance's edges on | none on today's flops: al_dfbbp2h_1's SET_B->Q rise_transition off[2.5][4.5], the case until issue 15, now passes within the plain 4% (sim/lib - 1 = -0.05% tt, -0.08% ss: the RESET_B-held state makes that row smooth); tests/test_xcheck_seq.py::test_off_grid_allowance_edges is a listed miss (xfail, strict) until a row needs the allowance | `make CELL=al_dfbbp2h_1 xcheck` report |
 | CI time of the specification's 17-cell library (projected) | within 60 min on 8 cores (the specification's CI limit); a plan for 2 cores | 121.3 min on 8 cores, 485.2 min on 2 (48,391 CPU-s at this run's utilisation 0.83), by the cost table's rule: each cell measured here as measured (al_maj3_1 461, al_dfrbp2h_1 1,426, al_dfbbp2h_1 2,455 CPU-s), another flop the two flops' mean times 1 (plain, any drive), 2 (DICE, dual-modular) or 3 (TMR). This run: 5,236 CPU-s, 13.1 min wall on 8 cores, 52.5 min projected on 2 (the test set itself fits); its longest scope, al_dfbbp2h_1's cross-check, 786 s on one worker. Issue 16 added the strike suite's whole-range scan of both our extractions of al_dfrbp2h_1 (its strike column 686 CPU-s, 45 before: 30 charges from 0.5 fC to 10 pC per net, a read after the cell settles, the C-only netlist beside the R+C one), the label check's real characterisations and the LVS, sim-corner and parts tests; through the two flops' mean every projected flop carries half of al_dfrbp2h_1's strike column, most of what moved the projection from 89 to 121 min | `.ci/run` cost table (`python3 -m alder.costs build/ci/cost`), clean clone, 8 cores, 18 Dec (issue 16) |
-| al_dfbbp2h_1's committed strike report checked in CI | every committed view regenerated in CI and compared | not run in CI: tests/test_strike.py runs the whole suite on al_dfrbp2h_1 only (its committed report against a fresh run); al_dfbbp2h_1's report is checked only by hand, by `make CELL=al_dfbbp2h_1 strike` (run for issue 16, see the issue note), for want of CI time (the projection row above) | `make CELL=al_dfbbp2h_1 strike` |
+| The strike report's pulse-shape rows decked like its tables | every Qcrit of a report found in decks of the same make (each net's current source and clamp diodes present, only the struck net's source on) | not so: the tables' scans and bisections carry every net's source and clamps, the pulse-shape rows (2/20 and 10/200 ps) only the struck net's; on the kit dfxtp_1's a_1059_315 (L, stores 0) the clamps on the other nets moved Qcrit by 1.1% (28.32 fC with them, (27.94, 28.09] fC without; found by a helper in issue 25 while bracketing the committed reports). The CI check strikes every figure, the pulse-shape rows too, in decks of its own make, each like the section it checks | `make CELL=al_dfrbp2h_1 strike`; `pytest tests/test_strike.py` |
 | The characteriser's decks confirm the corner they ran | every simulation reads back the temperature and supply it ran at, as `make CELL=<cell> sim` and `make CELL=<cell> strike` do since issue 16 | not checked: alder/char/deck.py writes `.temp` and VPWR from its corner table, which the characteriser holds to the kit Liberty's header (a wrong table fails), but a deck that ignored them would not be caught (found by a helper in issue 16) | `make CELL=<cell> lib` |
 
 ## Not built yet
