@@ -170,10 +170,12 @@ def _plan(cell, flop, s):
 FAR = 1000.0        # ns: where the template's unused edges sit (after every tstop)
 
 
-def deck(cell, flop, corner, net, grid, group):
+def deck(cell, flop, corner, net, grid, group, probes=None):
     """One deck running the searches in `group` one after another on one DUT
     whose every input edge (start, ramp, value) is a .param: each search sets
-    them all, then moves its searched edge at each step."""
+    them all, then moves its searched edge at each step.  With `probes` (a
+    list beside `group`: each search's [(tag, x ns)], alder.char.bracket)
+    each segment runs those probes instead of the search (search.probe_control)."""
     pex, ports = net[:2]
     vdd = CORNERS[corner]["vdd"]
     plans = [_plan(cell, flop, srch) for srch in group]
@@ -214,20 +216,26 @@ def deck(cell, flop, corner, net, grid, group):
                 alters.append(f"alter @v{node(p, 0)}[pwl] = [ {' '.join(pts)} ]")
         ctl = "".join(f"alterparam {k} = {_f(v)}\n" for k, v in sets) + "reset\n"
         pl["alters"] = alters
+        if probes is not None:
+            s += _control(n, srch, pl, cell, vdd, ctl, None, probes[n])
+            continue
         gexpr = search.guess(srch, earlier, kitref.constraint_table(corner, cell, flop, srch))
         s += _control(n, srch, pl, cell, vdd, ctl, gexpr)
         earlier[(search.family(srch), srch["i"], srch["j"])] = n
     return s + ".endc\n.end\n"
 
 
-def _control(n, srch, pl, cell, vdd, sets, gexpr):
+def _control(n, srch, pl, cell, vdd, sets, gexpr, probes=None):
     """The search's control lines (alder.char.search): each step places
     edges A and B (the earlier one's 50% point at E), runs to SETTLE after
-    the later one."""
+    the later one; with `probes`, the bracket's probes of it instead."""
     sub = dict(half=f"{vdd / 2:g}", hi90=f"{0.9 * vdd:g}", lo10=f"{0.1 * vdd:g}")
     sub.update({p: node(p, 0) for p in cell.inputs + cell.outputs})
     lines = [l.format(**sub) for l in pl["meas"]["lines"]]
     label = " ".join(f"{k}={v}" for k, v in srch.items() if k not in ("slews",))
+    if probes is not None:
+        return search.probe_control(n, f"* probes {n}: {label}\n" + sets, lines, pl["meas"]["ok"].format(**sub), pl,
+                                    STEPS, DEGRADE, SETTLE, TMAX, probes, pl["meas"]["ref"])
     return search.control(n, f"* search {n}: {label}\n" + sets, lines, pl["meas"]["ok"].format(**sub),
                           [l.format(**sub) for l in pl["meas"]["g"]], pl, STEPS, DEGRADE, SETTLE, TMAX, gexpr)
 

@@ -2,7 +2,10 @@
 ngspice processes, the figures of each corner (kept as JSON beside the
 Liberty in build/<cell>/lib/), and the Liberty files.
 
-    characterise_many(cell, corners, netlist=None) -> {corner: figures}
+    characterise_many(cell, corners, netlist=None, committed=None) -> {corner: figures}
+        committed {corner: path}: the bracket mode of those corners (a flop's
+        committed constraints probed, not searched: alder.char.bracket, where
+        its semantics are); its decks run in build/<cell>/lib/bracket
     write_all(cell, netlist=None) -> [paths]
     simulate_point(cell, corner, slew, load)    one off-grid delay point
 """
@@ -14,7 +17,7 @@ import sys
 
 from alder import AlderError
 from alder.cell import Cell
-from alder.char import comb, deck, flop, kitref, progress, writer
+from alder.char import bracket, comb, deck, flop, kitref, progress, writer
 from alder.char.deck import CORNERS
 from alder.rules import R
 
@@ -73,16 +76,27 @@ def _kind(cell):
     return comb if cell.flop is None else flop
 
 
-def characterise_many(cell, corners=tuple(CORNERS), netlist=None):
-    """{corner: figures} for several corners, all decks on one pool."""
+def characterise_many(cell, corners=tuple(CORNERS), netlist=None, committed=None):
+    """{corner: figures} for several corners, all decks on one pool; with
+    `committed` ({corner: committed Liberty path}), those corners of a flop
+    in the bracket mode (alder.char.bracket)."""
     cell = as_cell(cell)
     for c in corners:
         if c not in CORNERS:
             raise AlderError(f"unknown corner {c}; corners: {' '.join(CORNERS)}")
+    committed = {c: p for c, p in (committed or {}).items() if c in corners}
     net = deck.netlist(cell, netlist)
     kind = _kind(cell)
-    wd = cell.sub("lib", "run")
-    plans = {c: kind.jobs(cell, c, net) for c in corners}
+    probe = bool(committed) and kind is flop
+    wd = cell.sub("lib", "bracket" if committed else "run")
+    plans = {}
+    for c in corners:
+        if probe and c in committed:
+            plans[c] = flop.jobs(cell, c, net, searches=False)
+            plans[c]["bracket"] = bracket.entries(cell, plans[c]["grid"], committed[c])
+            plans[c]["jobs"] += bracket.jobs(cell, c, net, plans[c]["grid"], plans[c]["bracket"])
+        else:
+            plans[c] = kind.jobs(cell, c, net)
     bar = progress.Progress(f"lib {cell.name} ({' '.join(corners)})")
     try:
         results, timing = deck.run_all(plans, wd, bar)
@@ -94,12 +108,15 @@ def characterise_many(cell, corners=tuple(CORNERS), netlist=None):
     out = {}
     for c in corners:
         fig = kind.figures(cell, c, plans[c], [r for r in results if r[0] == c])
+        if "bracket" in plans[c]:
+            bracket.judge(plans[c]["bracket"], [r for r in results if r[0] == c], wd)
+            bracket.apply(fig, cell, plans[c]["grid"], plans[c]["bracket"])
         fig.update(cell=cell.name, corner=c, vdd=CORNERS[c]["vdd"], temp=CORNERS[c]["temp"],
                    area=area(cell, development=net[2].startswith("development")),
                    source=net[2], run=timing)
         if kind is comb:
             fig.update(function=plans[c]["fn"], output=cell.outputs[0], kit=comb_kit_figures(c, cell, fig))
-        with open(os.path.join(cell.sub("lib"), f"{cell.name}__{c}.json"), "w") as f:
+        with open(os.path.join(wd if committed else cell.sub("lib"), f"{cell.name}__{c}.json"), "w") as f:
             json.dump(fig, f, indent=1)
         out[c] = fig
     return out
@@ -113,8 +130,8 @@ def profile(results, timing):
     seen = set()
     for c, job, rows in results:
         kind = job[3]
-        if kind == "constraint":
-            kind = job[4][0]["kind"]
+        if kind in ("constraint", "probe"):
+            kind = job[4][0]["kind"] if kind == "constraint" else job[4][0][0]["kind"] + " probe"
             n = sum(int(d["nt"]) for _, _, _, d in rows)
         else:
             n = 1 if kind == "leak" else len(rows)

@@ -45,7 +45,9 @@ LOAD_S, UNIT_S, PINS_S, LEAK_S, PREP_S, ARC_S = 0.1, 0.21, 36.6, 2.0, 1e6, 0.1
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def jobs(cell, corner, net):
+def jobs(cell, corner, net, searches=True):
+    """The decks of one corner; without `searches`, no constraint search
+    decks (the bracket's probe decks stand in: alder.char.bracket)."""
     flop = cell.flop
     grid = kitref.flop_grid(corner, cell, flop)
     outs = [o for o in cell.outputs]
@@ -83,7 +85,7 @@ def jobs(cell, corner, net):
     out.append((f"{corner}_leak", text, 1, "leak", sts, LOAD_S + LEAK_S))
     ccost = lambda s: constraint.cost(cell, flop, s)
     fams = {}
-    for s in constraint.searches(cell, flop, grid):      # a table's searches in one deck, in grid order
+    for s in constraint.searches(cell, flop, grid) if searches else ():    # a table's searches in one deck, in grid order
         fams.setdefault(search.family(s), []).append(s)
     for n, fam in enumerate(fams.values()):
         group = sorted(fam, key=lambda s: (s["i"], s["j"]))
@@ -133,7 +135,7 @@ def figures(cell, corner, plan, results):
         od["max_capacitance"] = limit_load(od["loads"], [a[t] for a in od["arcs"].values()
                                                          for t in ("rise_transition", "fall_transition") if a.get(t)])
     cons = []
-    for job, rows in by_kind["constraint"]:
+    for job, rows in by_kind.get("constraint", []):
         got = {r[0]: r[3] for r in rows}
         cons += [(s, constraint.result(job[0], s, got[n])) for n, s in enumerate(job[4])]
     for p, e in pin.items():
@@ -182,16 +184,33 @@ def _arc_point(od, pin, flop, arc, p, v, i, j, n, k, d, vdd, shape, mid):
 
 
 def _checks(flop, p, cons, grid):
-    """The timing checks on pin p: [{type, related_pin, rise/fall_constraint}]."""
+    """The timing checks on pin p: [{type, related_pin, rise/fall_constraint}],
+    each point the worst (largest) of its searches' values."""
+    def worst(pts):
+        return max(v for _, v in pts)
+    return checks(flop, p, table_of(cons, grid, worst))
+
+
+def table_of(cons, grid, reduce):
+    """table(kind, **fields): the table of the searches of that kind and those
+    fields in cons [(search, value)] (None when there are none), each point
+    reduce([(search, value)]) of its searches (several states: a race's,
+    a pulse's); a pulse table is one list over its slews."""
     def table(kind, **kw):
         pts = [(s, v) for s, v in cons if s["kind"] == kind and all(s.get(k) == x for k, x in kw.items())]
         if not pts:
             return None
         if kind == "pulse":
-            vals = [max(v for s, v in pts if s["i"] == i) for i in range(len(grid["pulse"]))]
-            return vals
-        return [[max(v for s, v in pts if (s["i"], s["j"]) == (i, j)) for j in range(len(grid["constrained"]))]
-                for i in range(len(grid["related"]))]      # several states (a race): the worst
+            return [reduce([(s, v) for s, v in pts if s["i"] == i]) for i in range(len(grid["pulse"]))]
+        return [[reduce([(s, v) for s, v in pts if (s["i"], s["j"]) == (i, j)]) for j in range(len(grid["constrained"]))]
+                for i in range(len(grid["related"]))]
+    return table
+
+
+def checks(flop, p, table):
+    """The timing checks on pin p: [{type, related_pin, rise/fall_constraint}],
+    each table table(kind, **fields) (table_of): which searches feed which
+    table of the Liberty (the bracket, alder.char.bracket, maps them so too)."""
     out = []
     if p == flop.data:
         for kind in ("setup", "hold"):

@@ -4,7 +4,8 @@ alder.char.race (clear/preset release race):
 
     A, B          the reference edge and the moving one: t(B 50%) - t(A 50%)
                   = sign * mv at each step of the search
-    each measure: its lines, `ok` (the step passes) and `g`, lines that
+    each measure: its lines, `ok` (the step passes), `ref` (its limit comes
+                  from the reference run: a delay's) and `g`, lines that
                   set its margin gk, which guides the search (alder.char.search):
                   <= 0 exactly when the step passes, +-1e99 where it says
                   nothing (the output never arrived; no push-out yet).  A
@@ -47,7 +48,7 @@ def delay(trig_pin, trig_to, out, out_to):
                 ok=f"(dq le lim) and (qe {'gt' if out_to else 'lt'} {{{'hi90' if out_to else 'lo10'}}})",
                 g=[f"let qok = qe {'gt' if out_to else 'lt'} {{{'hi90' if out_to else 'lo10'}}}",
                    "let gk = 1e99", "if qok", "  let gk = -1e99", "  if dq gt ref * 1.000001",
-                   "    let gk = 1 / (lim - ref) - 1 / (dq - ref)", "  end", "end"])
+                   "    let gk = 1 / (lim - ref) - 1 / (dq - ref)", "  end", "end"], ref=True)
 
 
 def stays(out, f):
@@ -55,7 +56,7 @@ def stays(out, f):
     edge to the end)."""
     m = "max" if f == 0 else "min"
     return dict(lines=["let dq = 0", f"meas tran qx {m} v({{{out}}}) from=$&tdq to=$&tqe"],
-                ok=f"qx {'lt' if f == 0 else 'gt'} {{{'lo10' if f == 0 else 'hi90'}}}", g=NO_MARGIN)
+                ok=f"qx {'lt' if f == 0 else 'gt'} {{{'lo10' if f == 0 else 'hi90'}}}", g=NO_MARGIN, ref=False)
 
 
 def settles(out, to):
@@ -68,7 +69,7 @@ def settles(out, to):
                        f"meas tran tin when v({{{out}}})={{{band}}} {'fall' if to == 0 else 'rise'}=1 td=$&tdq",
                        "let tin = tin + 1e-12",
                        f"meas tran qx {'max' if to == 0 else 'min'} v({{{out}}}) from=$&tin to=$&tqe"],
-                ok=f"qx {'lt' if to == 0 else 'gt'} {{{band}}}", g=NO_MARGIN)
+                ok=f"qx {'lt' if to == 0 else 'gt'} {{{band}}}", g=NO_MARGIN, ref=False)
 
 
 # A glitch criterion's margin: none.  Its excursion stays near the rail until

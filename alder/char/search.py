@@ -77,14 +77,52 @@ def family(srch):
     return tuple(sorted((k, v) for k, v in srch.items() if k not in ("i", "j", "slews")))
 
 
+def place(pl, lines, ok, settle, tmax, ind="  "):
+    """The lines of one step, the moving edge's placement `mv` (ns) already
+    set: edges A and B placed (the earlier one's 50% point at E), the
+    transient to SETTLE after the later one (nab counts one that stopped
+    early), the measure and `ok`.  The search loop and the bracket's probes
+    (probe_control) both run these lines."""
+    E, tra, trb = pl["E"], pl["tr"]["A"], pl["tr"]["B"]
+    trig = "ta" if pl["trig"].name == "A" else "tb"
+    body = ([f"let rel = {pl['sign']} * mv", "let pos = rel * (rel gt 0)", "let neg = -rel * (rel lt 0)",
+             f"let ta = {_f(E - tra / 2)} + neg", f"let tb = {_f(E - trb / 2)} + pos",
+             "let ta_s = ta * 1e-9", f"let ta_e = (ta + {_f(pl['ramps']['A'])}) * 1e-9",
+             "let tb_s = tb * 1e-9", f"let tb_e = (tb + {_f(pl['ramps']['B'])}) * 1e-9"]
+            + list(pl["alters"]) +
+            [f"let tdq = ({trig} - 0.001) * 1e-9", f"let tst = ({_f(E + max(tra, trb) / 2 + settle)} + pos + neg) * 1e-9",
+             "let tqe = tst - 1e-12", f"tran 1p $&tst 0 {tmax}p", "let nt = nt + 1",
+             "let tend = time[length(time)-1]", "if tend lt tst * 0.9999", "  let nab = nab + 1", "end"]
+            + list(lines) + [f"let ok = {ok}"])
+    return "".join(f"{ind}{x}\n" for x in body)
+
+
+def probe_control(n, head, lines, ok, pl, steps, degrade, settle, tmax, probes, ref):
+    """The control lines of the bracket's probes of search n (no loop): with
+    `ref` (a delay criterion) first the search's reference run at the
+    bracket's passing end (k = 2**steps: its delay sets the limit,
+    1 + degrade times it), then each probe (tag, x ns) in turn, each placed
+    by `place` as a search step is.  Each run echoes
+    `PROBE n tag ok dq nab` (dq: the measured delay, 1e99 when the output
+    never arrived, 0 for a glitch criterion; nab: the transients stopped
+    early so far), the segment `RESULT n 0 tend nt=...`."""
+    res = (pl["hi"] - pl["lo"]) / 2 ** steps
+    runs = ([("ref", f"{_f(pl['lo'])} + {2 ** steps} * {res!r}")] if ref else []) + \
+        [(tag, f"{x!r}") for tag, x in probes]
+    s = head + "let lim = 1e99\nlet ref = 0\nlet nab = 0\nlet nt = 0\n"
+    for tag, x in runs:
+        s += f"let mv = {x}\n" + place(pl, lines, ok, settle, tmax, "") + f'echo "PROBE {n} {tag} $&ok $&dq $&nab"\n'
+        if tag == "ref":
+            s += f"let ref = dq\nlet lim = {1 + degrade} * dq\n"
+    return s + f'echo "RESULT {n} 0 $&tend nt=$&nt"\n'
+
+
 def control(n, head, lines, ok, g, pl, steps, degrade, settle, tmax, gexpr):
     """The control lines of search n: head (its .param settings) and the
     loop; lines/ok/g the measure (g: lines setting gk, the criterion's margin), pl its plan
     (alder.char.constraint._plan)."""
     top = 2 ** steps
     res = (pl["hi"] - pl["lo"]) / top
-    E, tra, trb = pl["E"], pl["tr"]["A"], pl["tr"]["B"]
-    trig = "ta" if pl["trig"].name == "A" else "tb"
     dstep = max(2, round(GUESS_STEP / res))
     first = (f"let kg = nint(({gexpr} - {_f(pl['lo'])}) / {res!r})\n" if gexpr else "let kg = -1\n")
     s = (head + first +
@@ -95,20 +133,7 @@ def control(n, head, lines, ok, g, pl, steps, degrade, settle, tmax, gexpr):
          f"let d = {dstep}\nlet w1 = 2 * ntop\nlet w2 = 2 * ntop\nlet w3 = 2 * ntop\nlet k = ntop\nlet go = 1\n"
          f"while go\n"
          f"  let mv = lo0 + k * res\n"
-         f"  let rel = {pl['sign']} * mv\n  let pos = rel * (rel gt 0)\n  let neg = -rel * (rel lt 0)\n"
-         f"  let ta = {_f(E - tra / 2)} + neg\n  let tb = {_f(E - trb / 2)} + pos\n"
-         f"  let ta_s = ta * 1e-9\n  let ta_e = (ta + {_f(pl['ramps']['A'])}) * 1e-9\n"
-         f"  let tb_s = tb * 1e-9\n  let tb_e = (tb + {_f(pl['ramps']['B'])}) * 1e-9\n"
-         + "".join(f"  {a}\n" for a in pl["alters"]) +
-         f"  let tdq = ({trig} - 0.001) * 1e-9\n"
-         f"  let tst = ({_f(E + max(tra, trb) / 2 + settle)} + pos + neg) * 1e-9\n"
-         f"  let tqe = tst - 1e-12\n"
-         f"  tran 1p $&tst 0 {tmax}p\n"
-         f"  let nt = nt + 1\n"
-         f"  let tend = time[length(time)-1]\n"
-         f"  if tend lt tst * 0.9999\n    let nab = nab + 1\n  end\n"
-         + "".join(f"  {l}\n" for l in lines) +
-         f"  let ok = {ok}\n"
+         + place(pl, lines, ok, settle, tmax) +
          f"  echo \"STEP {n} $&k $&ok\"\n"
          + "".join(f"  {l}\n" for l in g) +
          f"  if mode eq 0\n"
