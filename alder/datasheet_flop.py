@@ -25,7 +25,7 @@ import os
 import re
 
 from alder import ROOT, AlderError
-from alder.char import kitref
+from alder.char import kitref, race
 from alder.char.deck import CORNERS
 from alder.kit import kit
 
@@ -133,9 +133,11 @@ def rows(cell, corner, ours, kitcg, peer, label):
     L = ["", f"## Timing, energy and leakage, {label}", "",
          "Delays and energies at the tables' middle point (the kit's grid: slew index 3, load index 3);",
          f"constraints at the constraint grid's [0][0] ({sl[0]:g} ns slews) and [1][1] ({sl[1]:g} ns); pulse widths",
-         "at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).", "",
-         source(cell, corner), "",
-         f"| figure | unit | {cell.name} | {peer} | ours/kit |", "|---|---|---|---|---|"]
+         "at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6)."]
+    if any(t.attrs.get("timing_type", "").startswith("non_seq_") for p in cg.all("pin") for t in p.all("timing")):
+        L += [f"The {race.CRITERION} (as the Liberty says at those tables)."]
+    L += ["", source(cell, corner), "",
+          f"| figure | unit | {cell.name} | {peer} | ours/kit |", "|---|---|---|---|---|"]
     for k, unit, v in mine:
         kv = theirs.get(k)
         ratio = f"{v / kv:.2f}" if v is not None and kv and unit not in ("pJ",) and v * kv > 0 else "-"

@@ -55,19 +55,25 @@ def cells():
     return sorted(n for n in os.listdir(d) if os.path.isdir(os.path.join(d, n)))
 
 
-def fresh_figs(name):
-    """{corner: figures}: the one fresh characterisation of the cell's
-    parasitic netlist at every corner in this test run, shared by every test
-    that needs fresh figures (each caller gets its own copy)."""
-    def run():
-        from alder import liberty
-        from alder.char.deck import NETLIST_ENV
+def fresh_figs(name, corners=None):
+    """{corner: figures}: the fresh run of the cell's parasitic netlist in
+    this test run, one per (cell, corner) (key fresh-<cell>-<corner>), shared
+    by every test that needs fresh figures: the bracket mode on the committed
+    Liberty of that corner (alder.char.bracket: every figure simulated again
+    but a flop's constraints, each probed at its committed value +- its
+    tolerance; fig["bracket"] their verdicts)."""
+    from alder import liberty
+    from alder.char.deck import CORNERS, NETLIST_ENV
+
+    def run(corner):
         if os.environ.get(NETLIST_ENV):
             raise RuntimeError(f"{NETLIST_ENV} is set: the fresh run characterises the parasitic netlist only")
-        figs = liberty.characterise_many(built(name))
-        assert all(f["source"] == "parasitic netlist" for f in figs.values()), [f["source"] for f in figs.values()]
-        return figs
-    return once(f"fresh-{name}", run, cells=name, kind="characterisation")
+        cell = built(name)
+        fig = liberty.characterise_many(cell, (corner,), committed={corner: liberty.committed(cell, corner)})[corner]
+        assert fig["source"] == "parasitic netlist", fig["source"]
+        return fig
+    return {c: once(f"fresh-{name}-{c}", lambda c=c: run(c), cells=name, kind="characterisation")
+            for c in (corners or CORNERS)}
 
 
 @pytest.fixture(scope="session")

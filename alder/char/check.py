@@ -2,7 +2,9 @@
 
     check_fresh     every figure within 1% of a fresh run, every text equal,
                     the same kind of netlist (product or development); a
-                    file cut short fails as such
+                    file cut short fails as such; a flop's constraints, when
+                    the fresh run is the bracket mode (alder.char.bracket), by
+                    their bracket verdicts
     check_sta       OpenSTA reads each file with no warning
     check_offgrid   a combinational arc re-simulated off the grid
     check_labels    a flop's constraint tables hold the values of the searches
@@ -16,7 +18,7 @@ import re
 import subprocess
 
 from alder import AlderError, cores
-from alder.char import core, kitref, monotone, seqcheck, seqlabels, writer
+from alder.char import bracket, core, kitref, monotone, seqcheck, seqlabels, writer
 from alder.char.deck import CORNERS
 from alder.char.libparse import cut_short, flatten, parse, read
 from alder.tools import env
@@ -105,7 +107,11 @@ def check_fresh(cell, paths, figs=None):
     """(a) every figure of the committed files {corner: path} against a
     fresh run: `figs` ({corner: figures}) when given (and the fresh Liberty
     is not written), else a characterisation of those corners now (its
-    Liberty goes to build/<cell>/lib/)."""
+    Liberty goes to build/<cell>/lib/).  Figures of the bracket mode judge
+    a flop's constraints by their bracket verdicts: a point of the file at
+    another value than the figures were bracketed at is bracketed now at
+    the file's value (a few small decks); every point whose verdict is not
+    good is a reason."""
     bad = []
     if figs is None:
         figs = core.characterise_many(cell, tuple(paths))
@@ -127,10 +133,35 @@ def check_fresh(cell, paths, figs=None):
             continue
         bad += [f"{c}: {r}" for r in provenance(old, new)]
         try:
+            if "bracket" in figs[c]:
+                new, miss = _bracketed(cell, c, path, figs[c])
+                bad += [f"{c}: {r}" for r in miss]
             bad += _cap([f"{c}: {r}" for r in compare(old, new)])
         except AlderError as e:
             bad.append(f"{c}: committed file unreadable: {e}")
     return bad
+
+
+def _bracketed(cell, corner, path, fig):
+    """(the Liberty text of the figures with the file's constraint values,
+    the bracket's misses): the points of the file at other values than the
+    figures were bracketed at (a damaged copy) bracketed now."""
+    have = bracket.tables(cell, path)
+    ents, now = fig["bracket"], {}
+    for e in ents:
+        vals = have.get((e["pin"], e["related"], e["type"], e["key"]))
+        try:
+            v = vals[e["i"]][e["j"]]
+        except (TypeError, IndexError):
+            continue                   # no such table or point in the file: compare() names it
+        if abs(v - e["f"]) > 1e-10:
+            now[(e["pin"], e["related"], e["type"], e["key"], e["i"], e["j"])] = v
+    if now:
+        again = {bracket.where(e): e for e in bracket.bracket(cell, corner, kitref.flop_grid(corner, cell, cell.flop), now)}
+        ents = [again.get(bracket.where(e), e) for e in ents]
+    fig = dict(fig, pins={p: dict(d) for p, d in fig["pins"].items()})
+    bracket.apply(fig, cell, fig, ents)
+    return writer.liberty_text(fig), bracket.misses(ents)
 
 
 def check_sta(cell, paths):
@@ -189,7 +220,9 @@ def check(cell, views=None, figs=None):
     if cell.flop is None:
         bad += check_offgrid(cell, paths["tt_025C_1v80"])
     else:
-        bad += seqcheck.check(cell, paths) + check_labels(cell, paths, figs)
+        bad += seqcheck.check(cell, paths)
+        if not any("bracket" in f for f in figs.values()):       # the bracket probes each table at its label's values
+            bad += check_labels(cell, paths, figs)
     return not bad, bad
 
 

@@ -60,6 +60,11 @@ from alder import AlderError
 from alder.char import probe, states
 
 KINDS = ("nonseq_setup", "nonseq_hold")
+# What the non-seq tables follow, as the Liberty (a comment in each non_seq
+# timing group, alder.char.seqwriter) and the datasheet (alder.datasheet_flop) say it
+CRITERION = ("non-seq tables follow the band criterion of alder.char.race, not the 10% push-out of "
+             "violation_delay_degrade_pct: setup, the output never leaves the value the winner forces by 10% of VDD; "
+             "hold, it comes within 10% of VDD of the loser's value and never leaves it again")
 
 
 def searches(flop, grid):

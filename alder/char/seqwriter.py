@@ -3,7 +3,7 @@ clock arcs (rising_edge / falling_edge, non_unate), async arcs (clear or
 preset by the value the output goes to), setup / hold, recovery / removal,
 min_pulse_width, pin power and capacitance, leakage per state."""
 from alder.char.deck import CORNERS
-from alder.char import libtext
+from alder.char import libtext, race
 from alder.char.libtext import header, pg_pins, table
 
 DEGRADE_PCT = 10.0
@@ -57,6 +57,8 @@ def _input(fig, p, d):
     q = next(o for o, od in fig["outputs"].items() if od["function"] == "IQ")
     for ch in d["checks"]:
         s += f"{J}timing () {{\n"
+        if ch["type"].startswith("non_seq_"):
+            s += f"{K}/* {race.CRITERION}. */\n"
         pulse = ch["type"] == "min_pulse_width"
         for n in ("fall_constraint", "rise_constraint"):
             if n == "rise_constraint":

@@ -49,6 +49,7 @@ Counted in the hand schematic `cells/al_dfbbp2h_1/al_dfbbp2h_1.spice` by `make C
 Delays and energies at the tables' middle point (the kit's grid: slew index 3, load index 3);
 constraints at the constraint grid's [0][0] (0.01 ns slews) and [1][1] (0.5 ns); pulse widths
 at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
+The non-seq tables follow the band criterion of alder.char.race, not the 10% push-out of violation_delay_degrade_pct: setup, the output never leaves the value the winner forces by 10% of VDD; hold, it comes within 10% of VDD of the loser's value and never leaves it again (as the Liberty says at those tables).
 
 Ours from the committed Liberty `views/al_dfbbp2h_1/al_dfbbp2h_1__tt_025C_1v80.lib` (written by `make CELL=al_dfbbp2h_1 views`; `make CELL=al_dfbbp2h_1 lib` compares it with a fresh run); the kit's from its Liberty `sky130_fd_sc_hd__tt_025C_1v80.lib`.
 
@@ -117,6 +118,7 @@ Ours from the committed Liberty `views/al_dfbbp2h_1/al_dfbbp2h_1__tt_025C_1v80.l
 Delays and energies at the tables' middle point (the kit's grid: slew index 3, load index 3);
 constraints at the constraint grid's [0][0] (0.01 ns slews) and [1][1] (2.5 ns); pulse widths
 at [0] and [1] (a pulse is never narrower than its full-swing ramp, slew / 0.6).
+The non-seq tables follow the band criterion of alder.char.race, not the 10% push-out of violation_delay_degrade_pct: setup, the output never leaves the value the winner forces by 10% of VDD; hold, it comes within 10% of VDD of the loser's value and never leaves it again (as the Liberty says at those tables).
 
 Ours from the committed Liberty `views/al_dfbbp2h_1/al_dfbbp2h_1__ss_100C_1v60.lib` (written by `make CELL=al_dfbbp2h_1 views`; `make CELL=al_dfbbp2h_1 lib` compares it with a fresh run); the kit's from its Liberty `sky130_fd_sc_hd__ss_100C_1v60.lib`.
 
