@@ -1,48 +1,67 @@
 """CI rebuilds every committed Liberty from the layout.
 
 Each cell (every folder under cells/: a new cell joins by being there) is
-built from its layout script (GDS, R+C netlist) and characterised once per
-test run at both corners (conftest.fresh_figs, shared across xdist workers
-by conftest.once); every committed views/<cell>/<cell>__<corner>.lib must
-lie within 1% of that run (alder.char.check.check_fresh with the fresh
-figures handed in: no second characterisation).  Every other test that
-needs fresh figures uses the same run.
+built from its layout script (GDS, R+C netlist) and run once per test run
+and corner in the bracket mode on its committed files (conftest.fresh_figs,
+shared across xdist workers by conftest.once): every figure simulated again
+but a flop's constraints, each probed at its committed value f +- t
+(alder.char.bracket, t = max(1% of |f|, 0.5 ps)); every committed
+views/<cell>/<cell>__<corner>.lib must lie within 1% of that run and each
+of its constraints within its bracket (alder.char.check.check_fresh with
+the fresh figures handed in).  Every other test that needs fresh figures
+uses the same run.
 
 The gate's edges, on copies of the committed files in tmp_path: one figure
-1.2% off fails and 0.8% off passes (a delay, a transition, a constraint, an
-output and an input-pin energy, a capacitance, a leakage, on every cell;
-and the flops' constraint, clear/preset and non-seq figures); one item off
-in one corner, or on one port, is the only reason given; a file cut short,
-unbalanced or missing fails with its reason."""
+1.2% off fails and 0.8% off passes (a delay, a transition, an output and an
+input-pin energy, a capacitance, a leakage, on every cell; and the flops'
+clear/preset arcs); a constraint (setup, hold, recovery, removal, pulse
+width, non-seq) 1.2 t off fails and 0.8 t off passes, high and low (t its
+bracket tolerance: the bracket's own edge); one item off in one corner, or
+on one port, or in one state of several, is the only reason given; a
+swapped label fails; a file cut short, unbalanced or missing, and probe
+output removed or garbled, fail with their reason."""
 import os
 import re
 import shutil
 
 import pytest
 
-from alder import liberty
+from alder import AlderError, liberty
 from alder.cell import Cell
+from alder.char import bracket, deck, kitref
 from alder.char.check import check_fresh
 from alder.char.libparse import cut_short
 from alder.char.deck import CORNERS
 from conftest import built, cells, fresh_figs, once
-from libedit import edit_file, point, set_values, timing_span
+from libedit import edit_file, point, set_values, swap_checks, timing_span
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 CELLS = cells()
 FACTORS = [1.012, 1.008, 0.992, 0.988]
+# a constraint moves by its bracket tolerance t (alder.char.bracket.tolerance:
+# max(1% of |f|, 0.5 ps)), not by 1%: 1.2 t / 0.8 t high and low
+T_MOVES = {1.012: 1.2, 1.008: 0.8, 0.992: -0.8, 0.988: -1.2}
+
+
+def move(constraint, factor):
+    """The edit of one figure: a constraint by T_MOVES[factor] * t, any
+    other figure by factor."""
+    if constraint:
+        return lambda x: x + T_MOVES[factor] * bracket.tolerance(x)
+    return lambda x: x * factor
 
 
 @pytest.fixture(scope="module")
 def fresh():
-    """{cell: {corner: figures}}: this run's fresh characterisations, loaded
-    as each is first asked for."""
+    """get(name, corners=None) -> {corner: figures}: this run's fresh runs,
+    loaded as each (cell, corner) is first asked for."""
     cache = {}
 
-    def get(name):
-        if name not in cache:
-            cache[name] = fresh_figs(name)
-        return cache[name]
+    def get(name, corners=tuple(CORNERS)):
+        for c in corners:
+            if (name, c) not in cache:
+                cache[(name, c)] = fresh_figs(name, (c,))[c]
+        return {c: cache[(name, c)] for c in corners}
     return get
 
 
@@ -59,6 +78,16 @@ def own_build(name, tmp_path):
     d = str(tmp_path / "build")
     shutil.copytree(os.path.join(src, "pex"), os.path.join(d, "pex"))
     return d
+
+
+def new_reasons(check, edit):
+    """The reasons check() gives after edit() that it did not give before
+    it: the committed files' own bracket misses (the gate's test,
+    test_committed_liberty_is_fresh, fails naming them) left aside, so that
+    a test of an edit asks about that edit alone."""
+    before = check()
+    edit()
+    return [w for w in check() if w not in before]
 
 
 def copy(name, tmp_path, corners=tuple(CORNERS)):
@@ -122,7 +151,7 @@ def test_committed_liberty_is_fresh(fresh, name, corner):
     """The committed file of each cell and corner within 1% of this run's
     characterisation of the parasitic netlist, every text equal."""
     c, paths = committed(name)
-    assert check_fresh(c, {corner: paths[corner]}, fresh(name)) == []
+    assert check_fresh(c, {corner: paths[corner]}, fresh(name, (corner,))) == []
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -174,10 +203,13 @@ def _kinds(name):
 @pytest.mark.parametrize("name,kind", [(n, k) for n in CELLS for k in _kinds(n)])
 def test_edges(fresh, tmp_path, name, kind, corner, factor):
     """One committed figure 1.2% off the fresh run fails (that figure alone),
-    0.8% off passes."""
+    0.8% off passes; a constraint 1.2 t / 0.8 t off (t its bracket
+    tolerance; the flops' first rise_constraint table is the clock's high
+    pulse width, its middle point on its floor, the full-swing ramp)."""
     c, paths, _ = copy(name, tmp_path, (corner,))
-    edit_file(paths[corner], lambda t: nudge(t, kind, lambda x: x * factor))
-    why = check_fresh(c, paths, fresh(name))
+    figs = fresh(name, (corner,))
+    why = new_reasons(lambda: check_fresh(c, paths, figs),
+                      lambda: edit_file(paths[corner], lambda t: nudge(t, kind, move(kind == "constraint", factor))))
     if abs(factor - 1) > 0.01:
         assert len(why) == 1 and why[0].startswith(corner) and KINDS[kind][1] in why[0], why
     else:
@@ -208,13 +240,15 @@ FLOP_FIGURES = {
 @pytest.mark.parametrize("factor", FACTORS)
 @pytest.mark.parametrize("name,where", [(n, w) for n, ws in FLOP_FIGURES.items() for w in ws])
 def test_flop_edges(fresh, tmp_path, name, where, factor):
-    """A committed constraint, clear/preset or non-seq figure 1.2% off the
-    fresh run fails, 0.8% off passes."""
+    """A committed clear/preset figure 1.2% off the fresh run fails, 0.8%
+    off passes; a constraint or non-seq figure 1.2 t off (t its bracket
+    tolerance) fails, 0.8 t off passes, high and low."""
     pin, ttype, related, table, i, j = where
     c, paths, _ = copy(name, tmp_path, (TT,))
-    edit_file(paths[TT], lambda t: set_values(t, timing_span(t, pin, ttype, related), table,
-                                              point(lambda x: x * factor, i, j)))
-    why = check_fresh(c, paths, fresh(name))
+    figs = fresh(name, (TT,))
+    fn = point(move(table.endswith("_constraint"), factor), i, j)
+    why = new_reasons(lambda: check_fresh(c, paths, figs), lambda: edit_file(
+        paths[TT], lambda t: set_values(t, timing_span(t, pin, ttype, related), table, fn)))
     if abs(factor - 1) > 0.01:
         assert len(why) == 1 and f"pin({pin})" in why[0] and table in why[0] and ttype in why[0], why
     else:
@@ -230,11 +264,13 @@ FLOPS = sorted(FLOP_FIGURES)
 def test_one_corner_off(fresh, tmp_path, name):
     """Only ss damaged (its CLK->Q rise 2% up): the one reason is ss's, tt passes."""
     c, paths, d = copy(name, tmp_path)
-    edit_file(paths[SS], lambda t: set_values(t, timing_span(t, "Q", "rising_edge"), "cell_rise",
-                                              point(lambda x: x * 1.02, 3, 3)))
-    why = check_fresh(c, paths, fresh(name))
+    figs = fresh(name)
+    base = liberty.check(c, d, figs=figs)[1]
+    why = new_reasons(lambda: check_fresh(c, paths, figs), lambda: edit_file(
+        paths[SS], lambda t: set_values(t, timing_span(t, "Q", "rising_edge"), "cell_rise", point(lambda x: x * 1.02, 3, 3))))
     assert len(why) == 1 and why[0].startswith(SS + ":") and "pin(Q)" in why[0] and "[3][3]" in why[0], why
-    ok, why = liberty.check(c, d, figs=fresh(name))
+    ok, why = liberty.check(c, d, figs=figs)
+    why = [w for w in why if w not in base]
     assert not ok and [w for w in why if w.startswith(SS + ":")] and not [w for w in why if w.startswith(TT)], why
 
 
@@ -242,9 +278,9 @@ def test_one_corner_off(fresh, tmp_path, name):
 def test_one_port_off(fresh, tmp_path, name):
     """Only Q_N damaged (its CLK->Q_N fall 2% down): the one reason names Q_N, Q passes."""
     c, paths, _ = copy(name, tmp_path)
-    edit_file(paths[TT], lambda t: set_values(t, timing_span(t, "Q_N", "rising_edge"), "cell_fall",
-                                              point(lambda x: x * 0.98, 3, 3)))
-    why = check_fresh(c, paths, fresh(name))
+    figs = fresh(name)
+    why = new_reasons(lambda: check_fresh(c, paths, figs), lambda: edit_file(
+        paths[TT], lambda t: set_values(t, timing_span(t, "Q_N", "rising_edge"), "cell_fall", point(lambda x: x * 0.98, 3, 3))))
     assert len(why) == 1 and why[0].startswith(TT + ":") and "pin(Q_N)" in why[0] and "pin(Q)" not in why[0], why
 
 
@@ -275,10 +311,12 @@ def test_cut_short_fails(fresh, tmp_path, name, how):
     """The committed file cut short inside its cell group fails with that
     reason alone (not as a list of missing entries)."""
     c, paths, d = copy(name, tmp_path)
-    edit_file(paths[SS], CUTS[how])
-    why = check_fresh(c, paths, fresh(name))
+    figs = fresh(name)
+    base = liberty.check(c, d, figs=figs)[1]
+    why = new_reasons(lambda: check_fresh(c, paths, figs), lambda: edit_file(paths[SS], CUTS[how]))
     assert len(why) == 1 and why[0].startswith(SS + ":") and "is cut short" in why[0], why
-    ok, why = liberty.check(c, d, figs=fresh(name))
+    ok, why = liberty.check(c, d, figs=figs)
+    why = [w for w in why if w not in base]
     assert not ok and any("cut short" in w for w in why), why
 
 
@@ -293,16 +331,15 @@ def test_cut_short_edges():
 @pytest.mark.parametrize("name", CELLS)
 def test_unbalanced_fails(fresh, tmp_path, name):
     c, paths, _ = copy(name, tmp_path)
-    edit_file(paths[TT], lambda t: t + "}\n")
-    why = check_fresh(c, paths, fresh(name))
+    figs = fresh(name)
+    why = new_reasons(lambda: check_fresh(c, paths, figs), lambda: edit_file(paths[TT], lambda t: t + "}\n"))
     assert len(why) == 1 and why[0].startswith(TT + ":") and "closes no group" in why[0], why
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_missing_file_fails(fresh, tmp_path, name):
     c, paths, d = copy(name, tmp_path)
-    os.remove(paths[SS])
-    why = check_fresh(c, paths, fresh(name))
+    why = new_reasons(lambda: check_fresh(c, paths, fresh(name)), lambda: os.remove(paths[SS]))
     assert why == [f"{SS}: missing committed Liberty {paths[SS]}"], why
     ok, why = liberty.check(c, d, figs=fresh(name))
     assert not ok and why == [f"missing committed Liberty {paths[SS]}"], why
@@ -311,5 +348,140 @@ def test_missing_file_fails(fresh, tmp_path, name):
 def test_corner_without_fresh_figures_fails(fresh, tmp_path):
     c, paths, _ = copy("al_dfrbp2h_1", tmp_path)
     figs = fresh("al_dfrbp2h_1")
-    why = check_fresh(c, paths, {TT: figs[TT]})
+    base = check_fresh(c, paths, figs)
+    why = [w for w in check_fresh(c, paths, {TT: figs[TT]}) if w not in base]
     assert len(why) == 1 and why[0].startswith(SS + ": no fresh figures"), why
+
+
+# ---------------------------------------------------------------- the bracket's own edges
+
+def _entry(name, corner, pin, ttype, related, key, i, j):
+    c, paths = committed(name)
+    grid = kitref.flop_grid(corner, c, c.flop)
+    ents = bracket.entries(c, grid, paths[corner])
+    return next(e for e in ents if (e["pin"], e["type"], e["related"], e["key"], e["i"], e["j"]) ==
+                (pin, ttype, related, key, i, j))
+
+
+def _probe(tag, ok, **state):
+    return dict(search=dict(kind="nonseq_setup", i=0, j=0, **state), tag=tag, x=0.1, ok=ok, ref=None, dq=None, why=None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_verdict_takes_every_state_in_either_order(order):
+    """f + t must pass in every state, f - t fail in at least one: with two
+    states, one failing at f - t (the worst) and one passing, the point
+    holds; one state failing at f + t misses (both fail), whichever state
+    comes first; every state passing at f - t misses (both pass)."""
+    e = dict(f=0.1, t=0.001, floor=None)
+    a, b = dict(phase=0, data=0), dict(phase=1, data=0)
+    good = [_probe("hi", True, **a), _probe("lo", False, **a), _probe("hi", True, **b), _probe("lo", True, **b)]
+    late = [_probe("hi", True, **a), _probe("lo", True, **a), _probe("hi", False, **b), _probe("lo", False, **b)]
+    high = [_probe("hi", True, **a), _probe("lo", True, **a), _probe("hi", True, **b), _probe("lo", True, **b)]
+    assert bracket._verdict(dict(e, probes=good[::order]))[0]
+    ok, why = bracket._verdict(dict(e, probes=late[::order]))
+    assert not ok and "both fail" in why and "phase=1 data=0: fails" in why and "phase=0 data=0: fails" not in why
+    ok, why = bracket._verdict(dict(e, probes=high[::order]))
+    assert not ok and "both pass" in why
+
+
+@pytest.mark.parametrize("factor", FACTORS)
+def test_one_corner_of_two_constraint_off(fresh, tmp_path, factor):
+    """A setup point moved 1.2 t / 0.8 t in ss alone: ss's one reason, or none."""
+    c, paths, _ = copy("al_dfrbp2h_1", tmp_path)
+    figs = fresh("al_dfrbp2h_1")
+    why = new_reasons(lambda: check_fresh(c, paths, figs), lambda: edit_file(
+        paths[SS], lambda t: set_values(t, timing_span(t, "D", "setup_rising"), "rise_constraint", point(move(True, factor), 1, 1))))
+    if abs(factor - 1) > 0.01:
+        assert len(why) == 1 and why[0].startswith(SS + ": pin(D) setup_rising") and "[1][1]" in why[0], why
+    else:
+        assert why == [], why
+
+
+def test_one_state_of_several(fresh, tmp_path):
+    """A non-seq point (the worst of four CLK/D states) moved 1.2 t low: f + t
+    fails in the worst state alone, the other states pass there: the point
+    misses, naming that state."""
+    c, paths, _ = copy("al_dfbbp2h_1", tmp_path, (TT,))
+    figs = fresh("al_dfbbp2h_1", (TT,))
+    why = new_reasons(lambda: check_fresh(c, paths, figs), lambda: edit_file(
+        paths[TT], lambda t: set_values(t, timing_span(t, "RESET_B", "non_seq_setup_rising", "SET_B"), "rise_constraint",
+                                        point(move(True, 0.988), 1, 1))))
+    assert len(why) == 1 and "pin(RESET_B) non_seq_setup_rising related to SET_B rise_constraint[1][1]" in why[0], why
+    assert "both fail" in why[0] and why[0].count(": fails") >= 1, why
+    e = _entry("al_dfbbp2h_1", TT, "RESET_B", "non_seq_setup_rising", "SET_B", "rise_constraint", 1, 1)
+    f = e["f"] - 1.2 * bracket.tolerance(e["f"])
+    got, = bracket.recheck(c, TT, kitref.flop_grid(TT, c, c.flop), {(e["pin"], e["related"], e["type"], e["key"], 1, 1): f})
+    hi = [p["ok"] for p in got["probes"] if p["tag"] == "hi"]
+    assert len(hi) == 4 and hi.count(False) == 1, got["probes"]
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_swapped_labels_fail_the_bracket(fresh, tmp_path, name):
+    """The recovery and removal tables swapped (labels kept, as a writer
+    swapping them writes): each point of both tables is probed at the other
+    kind's value and misses."""
+    c, paths, _ = copy(name, tmp_path, (TT,))
+    figs = fresh(name, (TT,))
+    why = new_reasons(lambda: check_fresh(c, paths, figs), lambda: edit_file(
+        paths[TT], lambda t: swap_checks(t, "RESET_B", "recovery_rising", "removal_rising")))
+    for t in ("recovery_rising", "removal_rising"):
+        assert len([w for w in why if f"pin(RESET_B) {t} related to CLK" in w]) == 9, why
+    assert all("RESET_B" in w for w in why), why
+
+
+PROBE_EDITS = {
+    "PROBE line removed": (lambda t: re.sub(r"^PROBE 0 x1 .*\n", "", t, flags=re.M), "its PROBE line is missing"),
+    "reference not measured": (lambda t: re.sub(r"^(PROBE 0 ref \S+) \S+", r"\1 1e+99", t, flags=re.M),
+                               "the reference delay was not measured"),
+    "verdict garbled": (lambda t: re.sub(r"^(PROBE 0 x0) \S+", r"\1 nan", t, flags=re.M), "unreadable verdict"),
+    "transient stopped": (lambda t: re.sub(r"^(PROBE 0 x0 \S+ \S+) \S+", r"\1 1", t, flags=re.M),
+                          "stopped early"),
+}
+
+
+@pytest.mark.parametrize("how", sorted(PROBE_EDITS) + ["RESULT line removed"])
+def test_garbled_probe_output_fails(tmp_path, how):
+    """One setup point's probes run for real (the reference, f + t, f - t),
+    then their log edited: a probe line removed, the reference's delay not
+    measured, a verdict garbled, a transient stopped early each fail naming
+    the probe; a RESULT line removed fails the deck."""
+    c = built("al_dfrbp2h_1")
+    grid = kitref.flop_grid(TT, c, c.flop)
+    e = _entry("al_dfrbp2h_1", TT, "D", "setup_rising", "CLK", "rise_constraint", 1, 1)
+    ents = bracket.entries(c, grid, None, {(e["pin"], e["related"], e["type"], e["key"], 1, 1): e["f"]})
+    jobs = bracket.jobs(c, TT, deck.netlist(c), grid, ents)
+    wd = str(tmp_path)
+    res, _ = deck.run_all({TT: dict(jobs=jobs)}, wd)
+    bracket.judge(ents, res, wd)
+    assert ents[0]["ok"], ents[0]["why"]
+    log = os.path.join(wd, jobs[0][0] + ".log")
+    text = open(log).read()
+    if how == "RESULT line removed":
+        with pytest.raises(AlderError, match="0/1 points"):
+            deck._rows(wd, jobs[0][0], dict(stdout=re.sub(r"^RESULT .*\n", "", text, flags=re.M), returncode=0,
+                                            wall_s=0, cpu_s=0), 1)
+        return
+    edit, want = PROBE_EDITS[how]
+    assert edit(text) != text
+    open(log, "w").write(edit(text))
+    bracket.judge(ents, res, wd)
+    assert not ents[0]["ok"] and "did not run or could not be measured" in ents[0]["why"] and want in ents[0]["why"], \
+        ents[0]["why"]
+
+
+@pytest.mark.parametrize("at", [0, 0.8, 1.2, -0.8, -1.2])
+def test_pulse_probes_around_its_floor(at):
+    """A pulse width on its floor (the full-swing ramp) is probed there in
+    every state; 0.8 t above or below it only at f + t (the boundary is never
+    under the floor); 1.2 t above at f + t and f - t; 1.2 t below misses
+    without a run (f + t under the floor)."""
+    s = [dict(kind="pulse", pin="CLK", level=1, e=e, i=1, j=0, slews=(0.5, 0.5)) for e in (1, 0)]
+    fl = 0.5 / deck.SLEW_FRAC
+    f = fl + at * bracket.tolerance(fl)
+    e = dict(f=f, t=bracket.tolerance(f), floor=fl, states=s)
+    tags = sorted({tag for _, tag, _ in bracket._wanted(e)})
+    assert tags == {0: ["floor"], 0.8: ["hi"], -0.8: ["hi"], 1.2: ["hi", "lo"], -1.2: []}[at], tags
+    if at == -1.2:
+        ok, why = bracket._verdict(dict(e, probes=[]))
+        assert not ok and "below the pulse's floor" in why, why

@@ -142,15 +142,6 @@ def swapped_writer(tmp_path):
                      "the recovery and removal labels swapped")
 
 
-def swapped_verdicts(cell, fig, name, tmp_path):
-    """The swapped writer's file of fig (written as `name` in tmp_path):
-    (seqcheck.consistency's reasons, seqlabels.check's reasons, points per table)."""
-    p = str(tmp_path / name)
-    with open(p, "w") as f:
-        f.write(swapped_writer(tmp_path).text(fig))
-    return seqcheck.consistency(cell, p), seqlabels.check(cell, p, fig), len(fig["related"]) * len(fig["constrained"])
-
-
 @pytest.fixture(scope="module")
 def figs():
     """{(flop, corner): constructed figures}."""

@@ -16,10 +16,11 @@ import pytest
 
 from alder import AlderError, liberty, specify, specify_flop, datasheet_flop
 from alder.cell import Cell
-from alder.char import constraint, deck, kitref, seqcheck, seqlabels, states
-from alder.char.check import check_labels, provenance
+from alder.char import constraint, deck, kitref, seqcheck, states
+from alder.char.check import provenance
 from alder.char.libparse import read
 from conftest import built, fresh_figs
+from test_fresh_views import new_reasons
 from libedit import edit_file as _edit, pin_span, point, relabel, set_values, swap_checks, table_values, timing_span
 
 NAME = "al_dfrbp2h_1"
@@ -296,22 +297,6 @@ def test_fresh_copy_passes(cell, views, figs):
     assert liberty.check_fresh(cell, paths, figs) == []
     assert liberty.check_sta(cell, paths) == []
     assert seqcheck.check(cell, paths) == []
-    assert check_labels(cell, paths, figs) == []
-
-
-def test_labels_of_the_real_searches(cell, views, figs, tmp_path):
-    """The fresh run's searches (kept in its figures, by kind) are the
-    values of the tables their labels name, at both corners; a damaged copy
-    of the writer that swaps the recovery and removal labels (its file still
-    passes seqcheck.consistency) fails on every point of both tables."""
-    from test_holes_labels import swapped_verdicts
-    for c in (TT, SS):
-        assert seqlabels.check(cell, _path(cell, views, c), figs[c]) == []
-        assert {s["kind"] for s in figs[c]["searches"]} == {"setup", "hold", "recovery", "removal", "pulse"}
-    cons, why, n = swapped_verdicts(cell, figs[TT], os.path.basename(_path(cell, views)), tmp_path)
-    assert cons == []
-    assert len([w for w in why if "RESET_B recovery_rising" in w]) == n, why
-    assert len([w for w in why if "RESET_B removal_rising" in w]) == n, why
 
 
 def test_every_entry_is_there(figs):
@@ -371,12 +356,13 @@ DAMAGE = {
 @pytest.mark.parametrize("corner", [TT, SS])
 @pytest.mark.parametrize("what", sorted(DAMAGE))
 def test_damage_fails_freshness(cell, views, figs, what, corner):
+    """Each damage of one corner's copy fails liberty.check (the run's
+    figures handed in) with a reason of check_fresh's (`<corner>: ...`)
+    that the undamaged copy does not give (a constraint's: the point
+    bracketed again at the copy's value misses)."""
     p = _path(cell, views, corner)
-    _edit(p, DAMAGE[what])
-    why = liberty.check_fresh(cell, {corner: p}, figs)
-    assert why, what
-    ok, why = liberty.check(cell, views, figs=figs)
-    assert not ok
+    why = new_reasons(lambda: liberty.check(cell, views, figs=figs)[1], lambda: _edit(p, DAMAGE[what]))
+    assert [w for w in why if w.startswith(corner + ": ")], (what, why)
 
 
 def test_clear_labelled_preset_fails_consistency(cell, views):
@@ -471,11 +457,14 @@ def test_development_liberty_never_passes_for_a_product_one(cell, figs, monkeypa
     assert provenance(dev, dev) == [] and provenance(prod, prod) == []
     assert provenance(dev, prod) and provenance(prod, dev)
     p = str(tmp_path / f"{NAME}__{TT}.lib")
+    with open(p, "w") as f:
+        f.write(prod)
+    base = liberty.check_fresh(cell, {TT: p}, figs)     # the committed values' own bracket misses, if any
     for text, run, was, now in ((dev, figs, "a development netlist", "the parasitic netlist"),
                                 (prod, devfigs, "the parasitic netlist", "a development netlist")):
         with open(p, "w") as f:
             f.write(text)
-        why = liberty.check_fresh(cell, {TT: p}, run)
+        why = [w for w in liberty.check_fresh(cell, {TT: p}, run) if w not in base]
         assert why == [f"{TT}: committed file was characterised from {was}, this run from {now}"], why
 
 

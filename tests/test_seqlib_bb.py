@@ -18,10 +18,11 @@ import shutil
 import pytest
 
 from alder import datasheet_flop, liberty, specify, specify_flop
-from alder.char import constraint, kitref, race, seqcheck, seqlabels, states
-from alder.char.check import check_labels
+from alder.cell import Cell
+from alder.char import constraint, kitref, race, seqcheck, states
 from alder.char.libparse import read
 from conftest import built, fresh_figs
+from test_fresh_views import new_reasons
 from libedit import (drop_table, edit_file, point, relabel, scalar_table, set_values, swap_checks, table_values,
                      timing_span)
 
@@ -162,27 +163,19 @@ def test_fresh_copy_passes(cell, views, figs):
     assert liberty.check_fresh(cell, paths, figs) == []
     assert liberty.check_sta(cell, paths) == []
     assert seqcheck.check(cell, paths) == []
-    assert check_labels(cell, paths, figs) == []
 
 
-def test_labels_of_the_real_searches(cell, views, figs, tmp_path):
-    """The fresh run's searches by kind are the values of the tables their
-    labels name, the non-seq pair on both pins (SET_B's the RESET_B
-    searches transposed), at both corners; the committed files too.  A
-    damaged copy of the writer swapping the recovery and removal labels
-    fails on every point of both tables of both pins, and nothing else."""
-    from test_holes_labels import swapped_verdicts
-    for c in (TT, SS):
-        for p in (liberty.committed(cell, c, views), liberty.committed(cell, c)):
-            assert seqlabels.check(cell, p, figs[c]) == [], p
-        assert {s["kind"] for s in figs[c]["searches"]} == {"setup", "hold", "recovery", "removal", "pulse",
-                                                             "nonseq_setup", "nonseq_hold"}
-    cons, why, n = swapped_verdicts(cell, figs[TT], os.path.basename(_tt(cell, views)), tmp_path)
-    assert cons == []
-    for a in ("RESET_B", "SET_B"):
-        for t in ("recovery", "removal"):
-            assert len([w for w in why if f"pin {a} {t}_rising related to CLK" in w]) == n, why
-    assert len(why) == 4 * n, why
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_committed_comments_are_the_writers(figs, corner):
+    """Every comment of the committed file (the header; the non-seq groups'
+    rule, alder.char.race.CRITERION: not the 10% push-out its
+    violation_delay_degrade_pct states) is the writer's for this run's
+    figures, in order (check_fresh compares what the reader reads, comments
+    aside)."""
+    com = lambda t: re.findall(r"/\*.*?\*/", t, re.S)          # noqa: E731
+    mine = com(liberty.liberty_text(figs[corner]))
+    assert mine == com(open(liberty.committed(Cell(NAME), corner)).read())
+    assert mine.count(f"/* {race.CRITERION}. */") == 4
 
 
 def test_sta_times_both_controls(cell):
@@ -237,8 +230,8 @@ def test_damage_fails(cell, views, figs, what):
     own part of it (freshness, or consistency with the model)."""
     p = _tt(cell, views)
     edit, by = DAMAGE[what]
-    edit_file(p, edit)
-    fresh, model = liberty.check_fresh(cell, {TT: p}, figs), seqcheck.consistency(cell, p)
+    fresh = new_reasons(lambda: liberty.check_fresh(cell, {TT: p}, figs), lambda: edit_file(p, edit))
+    model = seqcheck.consistency(cell, p)
     assert fresh or model, what
     assert (fresh if by == "fresh" else model), (what, fresh, model)
     if by == "fresh":
@@ -360,3 +353,4 @@ def test_committed_datasheet_is_current(cell):
     fresh = open(datasheet.write(cell)).read()
     assert fresh == open(os.path.join(cell.views, NAME + ".md")).read()
     assert "both active: IQ = 1, IQ_N = 0 (clear_preset_var1 H, var2 L)" in fresh
+    assert fresh.count(f"The {race.CRITERION} (as the Liberty says at those tables).") == 2      # tt and ss

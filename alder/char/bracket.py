@@ -1,53 +1,39 @@
 """The freshness gate's bracket: each committed constraint of a flop checked
 by two probes around it, not by searching again.
 
-Entry point (alder.char.core):
+    core.characterise_many(cell, corners, netlist=None, committed=None) -> {corner: figures}
 
-    characterise_many(cell, corners, netlist=None, committed=None) -> {corner: figures}
+committed: {corner: that corner's committed Liberty path} (a file of several
+cells, as the kit's, is read for cell.name).  For those corners every deck
+but the constraint searches runs as in a characterisation; the searches are
+replaced by probe decks built from the committed constraint tables.  `cell`:
+any alder.cell.Cell-like object (alder.calib.KitCell too); a combinational
+cell has no constraints and is characterised in full.  The figures hold the
+committed values in every constraint table, each table point's verdict in
+fig["bracket"] (entries), and no `searches`: the label check
+(alder.char.seqlabels) needs a search's own values and stays in `make
+views`; here a table under another kind's label is probed at that kind's
+values and misses.  check.check_fresh reports every entry not good.
 
-    committed: {corner: path of that corner's committed Liberty} (any corner
-    of `corners`; a file holding several cells, as the kit's, is read for
-    cell.name).  For those corners every deck but the constraint searches
-    runs as in a characterisation (arcs, pins, leakage); the searches are
-    replaced by probe decks built from the committed file's constraint
-    tables.  `cell` is any alder.cell.Cell-like object with a flop
-    (alder.calib.KitCell too); a combinational cell has no constraints and is
-    characterised in full.  The figures of such a corner hold, in every
-    constraint table, the committed file's values, and in fig["bracket"]
-    every table point's verdict (entries below); they hold no `searches`
-    (the label check, alder.char.seqlabels, needs a search's own values: it
-    stays in `make views`; in the bracket a table under another label is
-    probed at the other kind's values and misses).  check.check_fresh
-    reports every entry whose verdict is not good.
-
-A committed figure f with tolerance t = max(TOL_REL * |f|, TOL_ABS) holds
-when the true pass/fail boundary lies in [f - t, f + t].  The criterion is
-monotone (a larger constraint is safer: setup, hold, recovery, removal,
-pulse widths, non-seq), so two probes decide it: at f + t the probe passes in
-every state that feeds the point (a race's CLK/D states, a pulse's captured
-values or clock phases: the point is the worst, the largest, of them,
-alder.char.flop.checks), and at f - t it fails in at least one.  Each probe
-is a step of the search (alder.char.search.place) at that placement, with
-the search's plan (alder.char.constraint._plan), criterion and, for a delay
-criterion, its reference run at the bracket's passing end (the 10% push-out
-limit); a glitch criterion (removal, non-seq) has no reference delay and
-runs none.  A pulse is never narrower than its full-swing ramp (its floor,
-alder.char.constraint.result): a point on its floor passes when the floor
-probe passes in every state; above it, the probe at f - t runs only where
-f - t lies above the floor (below, the boundary, never under the floor, is
-above f - t); f + t under the floor fails.
+A committed f with tolerance t = max(1% of |f|, 0.5 ps) holds when the true
+pass/fail boundary lies in [f - t, f + t].  The criterion is monotone (a
+larger constraint is safer), so two probes decide it: at f + t it passes in
+every state feeding the point (a race's CLK/D states, a pulse's captured
+values or phases: the point is their worst, the largest, alder.char.flop.
+checks), at f - t it fails in at least one.  A probe is a step of the search
+(search.place) at that placement, with its plan (constraint._plan),
+criterion and, for a delay criterion, its reference run at the bracket's
+passing end (the 10% push-out limit); a glitch criterion (removal, non-seq)
+has no reference delay and runs none.  A pulse is never narrower than its
+full-swing ramp (its floor, constraint.result): a point on its floor holds
+when the floor probe passes in every state; above it, f - t is probed only
+where it lies above the floor (the boundary never lies under it); f + t
+under the floor misses.
 
     entry: dict(pin, related, type, key, i, j, f, t, floor, states [search
-           dicts], ok, why, probes [dict(search, tag, x, ok, ref, dq, why)])
-           tag: hi (f + t), lo (f - t) or floor; ok True / False / None (not
-           run or not measured: why says); ref the reference delay (ns).
-
-    entries(cell, grid, path, only=None) -> [entry]   (not judged yet)
-    jobs(cell, corner, net, grid, ents) -> [job]      deck.run_all's jobs, kind "probe"
-    judge(ents, results, wd)                           fills ok / why / probes
-    bracket(cell, corner, path, grid, only) -> [entry] a few points now (check.check_fresh)
-    apply(fig, cell, ents)                             the figures hold the committed values
-    misses(ents) -> [reason]
+           dicts], ok, why, probes [dict(search, tag hi / lo / floor, x ns,
+           ok True / False / None (not run or not measured: why), ref (the
+           reference delay, ns), dq, why)])
 """
 import os
 import re
@@ -60,10 +46,10 @@ TOL_REL = 0.01          # the specification's freshness gate: 1% ...
 TOL_ABS = 0.0005        # ... or 0.5 ps (ns), whichever is larger
 KEYS = ("rise_constraint", "fall_constraint")
 FLOOR_EQ = 1e-8         # ns: a committed pulse width this close to its floor is on it
-LOAD_S, UNIT_S = 0.1, 0.21      # rough CPU s per deck and per transient (alder.char.flop), to start the longest first
 
 
 def tolerance(f):
+    """t of a committed constraint f (ns)."""
     return max(TOL_REL * abs(f), TOL_ABS)
 
 
@@ -79,13 +65,8 @@ def tables(cell, path):
     """{(pin, related, timing type, key): values rows} of the committed
     file's constraint tables (a pulse table: one row)."""
     cg = read(path).one("cell", cell.name)
-    out = {}
-    for pin in cg.all("pin"):
-        for t in pin.all("timing"):
-            for g in t.groups:
-                if g.kind in KEYS:
-                    out[(pin.args[0], t.attrs.get("related_pin"), t.attrs.get("timing_type"), g.kind)] = g.nums("values")
-    return out
+    return {(pin.args[0], t.attrs.get("related_pin"), t.attrs.get("timing_type"), g.kind): g.nums("values")
+            for pin in cg.all("pin") for t in pin.all("timing") for g in t.groups if g.kind in KEYS}
 
 
 def entries(cell, grid, path, only=None):
@@ -163,15 +144,36 @@ def jobs(cell, corner, net, grid, ents, prefix="probe"):
         refs = [constraint._plan(cell, cell.flop, s)["meas"]["ref"] for s in group]
         text = constraint.deck(cell, cell.flop, corner, net, grid, group, probes)
         nt = sum(len(xs) + r for (_, xs), r in zip(fam, refs))
-        out.append((f"{corner}_{prefix}{n}", text, len(group), "probe", (group, probes, refs), LOAD_S + UNIT_S * nt))
+        out.append((f"{corner}_{prefix}{n}", text, len(group), "probe", (group, probes, refs), flopmod.LOAD_S + flopmod.UNIT_S * nt))
     return out
 
 
 _PROBE = re.compile(r"^PROBE (\d+) (\S+) (.*)$", re.M)
 
 
+def _line(got, nab, name):
+    """dict(ok, dq, why) of one probe's PROBE lines (one expected) after
+    `nab` early-stopped transients; and the count after it."""
+    r = dict(ok=None, dq=None, ref=None, why=None)
+    if len(got) != 1:
+        r["why"] = f"its PROBE line is {'missing' if not got else 'there %d times' % len(got)} in {name}.log"
+        return r, nab
+    try:
+        ok, dq, nb = (float(v) for v in got[0].split())
+    except ValueError:
+        r["why"] = f"unreadable PROBE line {got[0]!r} in {name}.log"
+        return r, nab
+    if ok not in (0.0, 1.0):
+        r["why"] = f"unreadable verdict {got[0]!r} in {name}.log"
+    elif nb > nab:
+        r["why"] = f"its transient stopped early ({name}.log)"
+    else:
+        r.update(ok=bool(ok), dq=dq * 1e9 if abs(dq) < 1e98 else None)
+    return r, max(nab, nb)
+
+
 def runs(job, log):
-    """{(search key, x or "ref"): dict(ok, dq, why)} of one probe deck's log:
+    """{(search key, x): dict(ok, dq, ref, why)} of one probe deck's log:
     ok True / False, or None with why (a line missing or unreadable, a
     transient stopped early, its reference run failed or not measured)."""
     group, probes, refs = job[4]
@@ -180,34 +182,13 @@ def runs(job, log):
         lines.setdefault((int(n), tag), []).append(rest)
     out = {}
     for n, (s, ps) in enumerate(zip(group, probes)):
-        tags = ([("ref", "ref")] if refs[n] else []) + list(ps)
         nab, refv = 0, None
-        for tag, x in tags:
-            got = lines.get((n, tag), [])
-            r = dict(ok=None, dq=None, ref=None, why=None)
-            if len(got) != 1:
-                r["why"] = f"its PROBE line is {'missing' if not got else 'there %d times' % len(got)} in {job[0]}.log"
-            else:
-                try:
-                    ok, dq, nb = (float(v) for v in got[0].split())
-                except ValueError:
-                    ok = None
-                    r["why"] = f"unreadable PROBE line {got[0]!r} in {job[0]}.log"
-                if ok is not None:
-                    if ok not in (0.0, 1.0):
-                        r["why"] = f"unreadable verdict {got[0]!r} in {job[0]}.log"
-                    elif nb > nab:
-                        r["why"] = f"its transient stopped early ({job[0]}.log)"
-                    else:
-                        r.update(ok=bool(ok), dq=dq * 1e9 if abs(dq) < 1e98 else None)
-                    nab = max(nab, nb)
+        for tag, x in ([("ref", None)] if refs[n] else []) + list(ps):
+            r, nab = _line(lines.get((n, tag), []), nab, job[0])
             if tag == "ref":
-                if r["ok"] is not True or r["dq"] is None:
-                    refv = r["why"] or ("the reference run failed" if r["ok"] is False else
-                                        "the reference delay was not measured")
-                    refv = f"reference run at the bracket's passing end: {refv}"
-                else:
-                    refv = r["dq"]
+                refv = r["dq"] if r["ok"] and r["dq"] is not None else \
+                    "reference run at the bracket's passing end: " + (r["why"] or (
+                        "the reference run failed" if r["ok"] is False else "the reference delay was not measured"))
                 continue
             if isinstance(refv, str) and r["ok"] is not None:
                 r.update(ok=None, why=refv)
@@ -233,10 +214,6 @@ def judge(ents, results, wd):
         e["ok"], e["why"] = _verdict(e)
 
 
-def _runs(e, tag):
-    return [p for p in e["probes"] if p["tag"] == tag]
-
-
 def _ran(p):
     what = f"{p['tag']} probe at {p['x']:.6g} ns, state {_state(p['search']) or '-'}"
     if p["ok"] is None:
@@ -253,23 +230,22 @@ def _verdict(e):
     if lost:
         return False, f"{head}: a probe did not run or could not be measured: " + "; ".join(_ran(p) for p in lost)
     if fl is not None and abs(f - fl) <= FLOOR_EQ:
-        bad = [p for p in _runs(e, "floor") if not p["ok"]]
+        bad = [p for p in (p for p in e["probes"] if p["tag"] == "floor") if not p["ok"]]
         if bad:
             return False, (f"{head}, on its floor (full-swing ramp {fl:.6g} ns): the floor probe fails "
                            f"(optimistic): " + "; ".join(_ran(p) for p in bad))
         return True, f"{head}: on its floor, the floor probe passes in every state"
     if fl is not None and f + t < fl:
         return False, f"{head}: f + t lies below the pulse's floor (full-swing ramp {fl:.6g} ns)"
-    hi, lo = _runs(e, "hi"), _runs(e, "lo")
+    hi, lo = ([p for p in e["probes"] if p["tag"] == tag] for tag in ("hi", "lo"))
     hfail = [p for p in hi if not p["ok"]]
     if hfail:
-        return False, (f"{head}: both fail (optimistic by more than t): " + "; ".join(_ran(p) for p in hfail)
-                       + "; " + "; ".join(_ran(p) for p in lo if p["search"] == hfail[0]["search"]))
+        both = hfail + [p for p in lo if p["search"] == hfail[0]["search"]]
+        return False, f"{head}: both fail (optimistic by more than t): " + "; ".join(map(_ran, both))
     if lo and all(p["ok"] for p in lo):
-        return False, (f"{head}: both pass (pessimistic by more than t): " + "; ".join(_ran(p) for p in lo)
-                       + "; " + "; ".join(_ran(p) for p in hi[:1]))
-    return True, f"{head}: f + t passes in every state" + ("" if lo else " (f - t under the floor)") + \
-        ("" if not lo else ", f - t fails in " + ", ".join(_state(p["search"]) or "its state" for p in lo if not p["ok"]))
+        return False, f"{head}: both pass (pessimistic by more than t): " + "; ".join(map(_ran, lo + hi[:1]))
+    fails = ", ".join(_state(p["search"]) or "its state" for p in lo if not p["ok"])
+    return True, f"{head}: f + t passes in every state, " + (f"f - t fails in {fails}" if lo else "f - t under the floor")
 
 
 def where(e):
@@ -279,6 +255,7 @@ def where(e):
 
 
 def misses(ents):
+    """A reason per entry whose verdict is not good."""
     return [f"{where(e)}: {e['why']}" for e in ents if not e["ok"]]
 
 
@@ -309,7 +286,7 @@ def apply(fig, cell, grid, ents):
     fig["bracket"] = ents
 
 
-def bracket(cell, corner, grid, only, net=None):
+def recheck(cell, corner, grid, only, net=None):
     """The entries `only` {(pin, related, type, key, i, j): f} bracketed now
     (a few small decks in build/<cell>/lib/bracket): judged entries."""
     net = net or deck.netlist(cell)

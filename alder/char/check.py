@@ -157,7 +157,7 @@ def _bracketed(cell, corner, path, fig):
         if abs(v - e["f"]) > 1e-10:
             now[(e["pin"], e["related"], e["type"], e["key"], e["i"], e["j"])] = v
     if now:
-        again = {bracket.where(e): e for e in bracket.bracket(cell, corner, kitref.flop_grid(corner, cell, cell.flop), now)}
+        again = {bracket.where(e): e for e in bracket.recheck(cell, corner, kitref.flop_grid(corner, cell, cell.flop), now)}
         ents = [again.get(bracket.where(e), e) for e in ents]
     fig = dict(fig, pins={p: dict(d) for p, d in fig["pins"].items()})
     bracket.apply(fig, cell, fig, ents)
