@@ -12,6 +12,7 @@ quantity (the facade alder.liberty keeps the old names):
     power       input-pin energy with the output still (combinational)
     pins        a flop's input pins: capacitance and energy in quiet states
     constraint  setup, hold, recovery, removal, min pulse width (bisection)
+    bracket     the freshness gate's probes of committed constraints (f +- t), not a search
     leakage     leakage per state from a long transient read twice
     comb, flop  the jobs of one corner and the figures from their results
     core        characterise_many: every deck of every corner on one pool

@@ -40,6 +40,9 @@ more than once along the bracket (a non-seq release race at a slow ramp,
 two recovery points at ss), the answer can be another of its changes than
 the bisection's path met: such entries moved by up to 11 ps.
 
+`place(...)` writes one step's placement, transient and measure, shared by
+the loop and by `probe_control(...)`, the freshness gate's probes of a
+committed value at given placements (alder.char.bracket), no loop.
 `control(...)` writes the loop in ngspice's control language; each search
 echoes `RESULT n 0 tend v=... ref=... nf=... np=... ok0=... nab=... nt=...`
 (nt: its transients), each step `STEP n k ok` (the log shows the grid
