@@ -29,6 +29,7 @@ CORNER = "tt_025C_1v80"
 CALIB = os.path.join(ROOT, "build", "calib")
 VIEWS = os.path.join(ROOT, "views", "calibration")
 REPORT = "kit_calibration.md"
+OURS = "{name}__ours__{corner}.lib"         # our Liberty of a kit cell, committed in views/calibration
 COMMAND = "make calibrate  (python3 -m alder calibrate)"
 
 
@@ -251,11 +252,18 @@ def _commit():
     return f"alder/ at commit {h.stdout.strip()}" + (" with local changes" if d.stdout.strip() else "")
 
 
+def ours_path(name, views=VIEWS, corner=CORNER):
+    """Where our committed Liberty of a kit cell lies (views/calibration)."""
+    return os.path.join(views, OURS.format(name=name, corner=corner))
+
+
 def run(names=KIT_FLOPS, root=None):
-    """Characterise and compare every kit cell: ([calibcmp.Result], meta for the report)."""
-    res, nonseq, same = [], [], []
+    """Characterise and compare every kit cell: ([calibcmp.Result], meta for
+    the report, {name: our Liberty path})."""
+    res, nonseq, same, libs = [], [], [], {}
     for name in names:
         c, lib = characterise(name, root)
+        libs[name] = lib
         res.append(compare_cell(name, lib))
         nonseq += nonseq_lines(name, lib)
         ok, mports, gports = same_as_gds(c)
@@ -271,15 +279,17 @@ def run(names=KIT_FLOPS, root=None):
                          "recipe (alder.extract.pex_netlist, as our cells' GDS); " + "; ".join(same)),
                 characteriser=f"alder.char.core.characterise_many (flop.jobs, flop.figures), {_commit()}",
                 nonseq=nonseq)
-    return res, meta
+    return res, meta, libs
 
 
 def calibrate(root=None, views=VIEWS):
-    """The report in root/kit_calibration.md (build/calib), copied to views:
-    (its path, [calibcmp.Result])."""
+    """The report in root/kit_calibration.md (build/calib), copied to views
+    with our Liberty of each kit cell (views/calibration/<name>__ours__<corner>.lib,
+    what CI checks by the bracket: tests/test_calibration.py): (the report's
+    path, [calibcmp.Result])."""
     from alder import calibcmp
     root = os.path.abspath(root or CALIB)
-    res, meta = run(root=root)
+    res, meta, libs = run(root=root)
     meta["notes"] = ["Findings and explanations: [findings.md](findings.md) (written by hand from this report)."]
     text = calibcmp.report(res, meta)
     calibcmp.parse_report(text)                 # the gate can read what was written
@@ -290,6 +300,8 @@ def calibrate(root=None, views=VIEWS):
     if views:
         os.makedirs(views, exist_ok=True)
         shutil.copy(p, os.path.join(views, REPORT))
+        for name, lib in libs.items():
+            shutil.copy(lib, ours_path(name, views))
     return p, res
 
 
