@@ -7,6 +7,7 @@ by every process of one test run.
     slot(n=1)              context manager held around ONE heavy subprocess
                            (ngspice, Magic, netgen, KLayout, OpenROAD, sta, yosys,
                            iverilog/vvp, a layout script)
+    holding() -> int       the slots this thread holds
     make_slots(folder, n)  the controller's side: n lock files in folder
 
 The limit: $ALDER_SLOTS names a folder of lock files slot.0 .. slot.<N-1>
@@ -16,6 +17,12 @@ sleeping a little between rounds, so that however many processes (pytest-xdist
 workers) and threads (their internal ngspice pools) run at once, at most N
 heavy subprocesses run.  A slot is held only while its subprocess runs, never
 while waiting for other work, so no holder waits on another (no deadlock).
+Two exceptions keep that true on a run of one or two slots (taskset -c 0,
+-c 0,1), where slot(2) takes them all: a thread that holds slots and runs
+a subprocess inside them (a test holding two for a Dask cluster's two
+ngspice processes while its client runs iverilog) takes no more, and the
+local ngspice pool (alder.char.pool) refuses to start in such a thread,
+whose slots its own threads would wait for, for ever.
 flock locks belong to an open file, so two threads of one process that
 each open the file exclude each other too.  Without $ALDER_SLOTS there is no
 limit (a plain `make` step).  A named folder with no slot files FAILS
@@ -49,6 +56,7 @@ POLL_HELD = 0.04         # s: ... plus this for each slot it holds (fair shares 
 _poller = threading.Lock()   # one thread of a process polls at a time
 _held = [0]                  # slots this process holds
 _count = threading.Lock()    # guards _held
+_mine = threading.local()    # .n: the slots this thread holds
 
 
 def usable():
@@ -108,11 +116,17 @@ def _take_one(files):
             time.sleep((POLL + POLL_HELD * _held[0]) * random.uniform(0.8, 1.2))
 
 
+def holding():
+    """The slots this thread holds (0 outside slot())."""
+    return getattr(_mine, "n", 0)
+
+
 @contextlib.contextmanager
 def slot(n=1):
-    """Hold n of the run's slots (none without $ALDER_SLOTS) around one subprocess."""
+    """Hold n of the run's slots (none without $ALDER_SLOTS) around one
+    subprocess; none more inside a thread's own slot() (it runs within them)."""
     files = slot_files()
-    if not files:
+    if not files or holding():
         yield
         return
     n = max(1, min(n, len(files)))
@@ -127,8 +141,10 @@ def slot(n=1):
             fcntl.flock(multi, fcntl.LOCK_UN)
             os.close(multi)
             multi = None
+        _mine.n = n
         yield
     finally:
+        _mine.n = 0
         for fd in fds:
             fcntl.flock(fd, fcntl.LOCK_UN)
             os.close(fd)

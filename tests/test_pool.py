@@ -18,6 +18,13 @@ made from runs), a file the deck names missing (both pools) or naming
 another file, a worker that dies running a deck (its process killed, with
 the scheduler's allowed-failures at 0), every worker or the scheduler gone
 mid-run, no worker reported while a deck waits.
+
+One or two cores (taskset -c 0, -c 0,1: a run of one or two slots): a
+thread holding every slot runs a heavy subprocess inside them without
+waiting for one (the Dask test's iverilog inside its slot(2)); the local
+pool started by a thread holding a slot fails, naming why, instead of its
+threads waiting for that slot.  Each runs in a child process bounded by a
+120 s time-out that fails the test.
 """
 import contextlib
 import json
@@ -28,12 +35,13 @@ import signal
 import socket
 import subprocess
 import sys
+import textwrap
 import threading
 import time
 
 import pytest
 
-from alder import AlderError, cores
+from alder import AlderError, ROOT, cores
 from alder.cell import Cell
 from alder.char import core, deck, pool
 from conftest import built
@@ -390,3 +398,59 @@ def test_no_worker_while_decks_wait_fails_naming_them(tmp_path, monkeypatch):
         monkeypatch.setattr(Client, "nthreads", lambda self, *a, **k: {})
         why = _while_running(cl, str(tmp_path / "run"), lambda worker, tree: None)
     assert f"Dask scheduler {cl.scheduler_address}: no worker for 1 s; decks waiting: sleepy" in why, why
+
+
+# ---------------------------------------------------------------- one or two cores: no wait for a slot already held
+
+NESTED = """
+    import subprocess, sys
+    from alder import cores
+    files = cores.slot_files()
+    with cores.slot(int(sys.argv[1])):
+        with cores.slot():
+            subprocess.run(["true"], check=True)
+        free = [f for f in files if cores._try(f) is not None]     # the outer request still holds all it took
+    print("done", len(free))
+"""
+
+
+@pytest.mark.parametrize("slots", [1, 2])
+def test_nested_slot_does_not_wait_for_its_own(tmp_path, slots):
+    """A run of one or two slots (taskset -c 0, or -c 0,1): a thread holding
+    slot(2), which is all of them (test_dask_liberty_equals_local's, for the
+    cluster's two ngspice processes), runs a heavy subprocess inside (the
+    client's iverilog of its logic step): it takes no more slot and ends, and
+    the outer request still holds every slot after the inner one ends.  It
+    waited for ever for a slot it held itself; the 120 s bound FAILS."""
+    folder = cores.make_slots(str(tmp_path / "slots"), slots)
+    env = dict(os.environ, PYTHONPATH=ROOT, **{cores.ENV: folder})
+    p = subprocess.run([sys.executable, "-c", textwrap.dedent(NESTED), "2"], env=env, capture_output=True,
+                       text=True, timeout=120, stdin=subprocess.DEVNULL)
+    assert p.returncode == 0 and p.stdout.split() == ["done", "0"], p.stdout + p.stderr
+
+
+POOLED = """
+    import sys
+    from alder import AlderError, cores
+    from alder.char import deck
+    text = open(sys.argv[1]).read()
+    with cores.slot():
+        try:
+            deck.run_all({"tt": {"jobs": [("op", text, 1, "op", None, 1.0)]}}, sys.argv[2])
+        except AlderError as e:
+            print("refused:", e)
+"""
+
+
+def test_local_pool_inside_a_held_slot_fails(tmp_path):
+    """A run of one slot: a thread holding it starts the local pool (its
+    threads would wait for ever for that slot): an AlderError saying so,
+    not a hang (the 120 s bound FAILS)."""
+    folder = cores.make_slots(str(tmp_path / "slots"), 1)
+    sp = tmp_path / "op.txt"
+    sp.write_text(small_deck(built(NAME)))
+    env = dict(os.environ, PYTHONPATH=ROOT, **{cores.ENV: folder})
+    env.pop(pool.SCHEDULER_ENV, None)
+    p = subprocess.run([sys.executable, "-c", textwrap.dedent(POOLED), str(sp), str(tmp_path / "run")], env=env,
+                       capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    assert p.returncode == 0 and p.stdout.startswith("refused:") and "holds" in p.stdout, p.stdout + p.stderr

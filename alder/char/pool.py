@@ -14,7 +14,9 @@ folder at submit, <name>.log and the returned files at the end: the run
 folder holds what it held when ngspice ran in it.
 
 LocalPool: n threads; scratch folders in the run folder (.ngspice-<name>-*,
-removed), alder.cores.slot() held around each ngspice process.
+removed), alder.cores.slot() held around each ngspice process; an
+AlderError when the thread starting it holds slots (its threads would wait
+for those, for ever on a run of one or two slots).
 DaskPool: distributed.Client(address) within CONNECT_S s, a worker within
 WORKERS_S s; each file's bytes scattered once per run under its SHA-256; a
 task per deck, in the worker's temporary folder (`dask worker --nthreads 1`:
@@ -152,6 +154,9 @@ class LocalPool:
     """n threads, each running one ngspice process at a time on this machine."""
 
     def __init__(self, n):
+        if cores.holding():
+            raise AlderError(f"the local ngspice pool started by a thread that holds {cores.holding()} of the run's "
+                             f"subprocess slots (alder.cores.slot): its threads would wait for them")
         self.processes = n
         self.ex = cf.ThreadPoolExecutor(n)
 
