@@ -6,7 +6,8 @@ sky130_fd_sc_hd__dfrbp_1 and dfbbp_1, their layouts extracted at run time by
 our R+C recipe (alder.extract.pex_netlist), on the kit's own grids at
 tt_025C_1v80; alder.calibcmp then compares our Liberty with the kit's, entry
 by entry.  Nothing of the kit is committed: every kit file is read at run
-time, every output goes to build/calib/.
+time, every output goes to build/calib/, and the report and our Liberty of
+each kit cell are copied to views/calibration/.
 
     KitCell(name, root)          a kit cell as a characterisable cell
     kit_flop(name)               its alder.seq.Flop, from the kit Liberty's ff group
@@ -15,6 +16,16 @@ time, every output goes to build/calib/.
     calibrate(root, views) -> report path        (python3 -m alder calibrate)
     leakage(corner, root) -> (text, rows)         the kit twins' leakage from their own netlists
     write_leakage(corner, root, views)            (python3 -m alder calibrate --leakage CORNER)
+
+CI searches nothing (tests/test_calibration.py): it checks the committed
+figures, views/calibration/<name>__ours__tt_025C_1v80.lib (our Liberty of
+each kit cell, which calibrate writes beside the report) and the report:
+
+    read_ours(name, path) -> cell group   an AlderError naming the file: missing, cut short, garbled
+    bracket(name, path, root, figs) -> (reasons, figures)   the committed Liberty fresh by the
+                                          characteriser's bracket mode (alder.char.bracket)
+    check_committed(views) -> reasons     the report's ranges and lists recomputed from the
+                                          committed Liberty against the kit's (no simulation)
 """
 import datetime
 import os
@@ -196,21 +207,20 @@ def characterise(name, root=None):
 
 
 def compare_cell(name, lib_path):
-    """alder.calibcmp.Result of our Liberty file of a kit cell against the kit's."""
+    """alder.calibcmp.Result of our Liberty file of a kit cell against the
+    kit's; an AlderError naming the file when it cannot be read or compared."""
     from alder import calibcmp
-    from alder.char.libparse import read
-    lib = read(lib_path)
-    ours = lib.one("cell")
-    if ours.args[:1] != [name]:
-        raise AlderError(f"{lib_path}: cell {ours.args} is not {name}")
+    ours = read_ours(name, lib_path)
     _, kc = _kit_group(CORNER, name)
-    return calibcmp.compare(name, ours, kc)
+    try:
+        return calibcmp.compare(name, ours, kc)
+    except AlderError as e:
+        raise AlderError(f"{lib_path}: {e}") from None
 
 
 def nonseq_lines(name, lib_path):
     """Markdown rows of every non_seq table point of the cell: ours, the kit's, ours - kit."""
-    from alder.char.libparse import read
-    ours = read(lib_path).one("cell")
+    ours = read_ours(name, lib_path)
     _, kc = _kit_group(CORNER, name)
     out = ["| pin / related | timing_type | table | [i][j] | related slew | constrained slew | ours ns | kit ns "
            "| ours - kit ns |", "|---|---|---|---|---|---|---|---|---|"]
@@ -428,3 +438,93 @@ def write_leakage(corner, root=None, views=VIEWS):
         os.makedirs(views, exist_ok=True)
         shutil.copy(p, os.path.join(views, os.path.basename(p)))
     return p, rows
+
+
+# ---------------------------------------------------------------- CI: the committed figures checked, no search
+
+def read_ours(name, path):
+    """Our committed Liberty of kit cell `name` (views/calibration): its cell
+    group.  An AlderError naming the file when it is missing, cut short, not
+    Liberty, of another cell, or holds a table value that is not a number."""
+    from alder import calibcmp
+    from alder.char.libparse import cut_short, parse
+    if not os.path.isfile(path):
+        raise AlderError(f"{path}: no Liberty of {name} (`{COMMAND}` writes it)")
+    with open(path) as f:
+        text = f.read()
+    short = cut_short(text)
+    if short:
+        raise AlderError(f"{path}: {short}")
+    try:
+        cell = parse(text).one("cell")
+        todo = [cell]
+        while todo:
+            g = todo.pop()
+            todo += g.groups
+            if g.kind in calibcmp.TABLES:
+                calibcmp.values(g)
+    except AlderError as e:
+        raise AlderError(f"{path}: {e}") from None
+    if cell.args[:1] != [name]:
+        raise AlderError(f"{path}: cell {cell.args} is not {name}")
+    return cell
+
+
+LISTS = ("The kit has, we do not", "We have, the kit does not",
+         "Not compared: other shape or grid, or a text attribute that differs")
+
+
+def section(text, title):
+    """The non-blank lines of a report's section `title` (None without one)."""
+    import re
+    m = re.search(r"^## " + re.escape(title) + r"\s*$(.*?)(?=^## |\Z)", text, re.M | re.S)
+    return None if m is None else [line for line in m.group(1).splitlines() if line.strip()]
+
+
+def check_committed(views=VIEWS, names=KIT_FLOPS):
+    """Reasons (none: pass) why the committed report views/kit_calibration.md
+    is not what our committed Liberty of the kit cells gives against the kit
+    Liberty now: the ranges recomputed from them outside the report's
+    (calibcmp.check: its rounding only), or its lists of what one Liberty
+    has and the other lacks, or could not be compared, other.  No
+    simulation.  A committed file missing, cut short or garbled is an
+    AlderError naming it."""
+    from alder import calibcmp
+    rp = os.path.join(views, REPORT)
+    committed = calibcmp.read_report(rp)
+    with open(rp) as f:
+        old = f.read()
+    res = [compare_cell(name, ours_path(name, views)) for name in names]
+    libs = " and ".join(ours_path(name, views) for name in names)
+    bad = [f"{rp} against {libs}: {b}" for b in calibcmp.check(calibcmp.ranges([e for r in res for e in r.entries]),
+                                                                committed)]
+    new = calibcmp.report(res, dict(command=COMMAND, date="", corner=CORNER, cells=list(names), netlist="",
+                                    characteriser=""))
+    for title in LISTS:
+        a, b = section(old, title), section(new, title)
+        if a is None:
+            bad.append(f"{rp}: no section '## {title}'")
+        elif a != b:
+            first = next((x, y) for x, y in zip(a + [None] * len(b), b + [None] * len(a)) if x != y)
+            bad.append(f"{rp}: section '{title}' is not what {libs} give: committed {first[0]!r}, "
+                       f"recomputed {first[1]!r}")
+    return bad
+
+
+def bracket(name, path, root=None, figs=None):
+    """(reasons, none: pass; the figures) of our committed Liberty `path` of
+    kit cell `name` by the characteriser's bracket mode (alder.char.bracket:
+    every figure of one simulation run again, each constraint f probed at
+    f + t and f - t, no search) and alder.char.check.check_fresh.  `figs`,
+    those of an earlier bracket of the committed file, judge a copy of it:
+    only its points at other values are probed again (a few small decks).
+    Without `figs` the kit layout is extracted into root/<name> first, as
+    `make calibrate` does."""
+    from alder.char import check, core
+    read_ours(name, path)
+    c = KitCell(name, root)
+    if figs is None:
+        kit_netlist(c)
+        c.write_size()
+        figs = core.characterise_many(c, (CORNER,), committed={CORNER: path})
+    return check.check_fresh(c, {CORNER: path}, figs), figs

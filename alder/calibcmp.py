@@ -112,12 +112,16 @@ def _subs(g, where):
     return out
 
 
-def _values(t):
-    """A table's values as rows of floats, and its indices (None if absent)."""
+def values(t):
+    """A table's values as rows of floats, and its indices (None if absent);
+    an AlderError when a value is not a number."""
     if "values" not in t.complex:
         raise AlderError(f"Liberty table {t.kind}: no values")
-    vals = [[float(x) for x in a.split(",")] for a in t.complex["values"][0]]
-    idx = [t.nums(n) if n in t.complex else None for n in ("index_1", "index_2")]
+    try:
+        vals = [[float(x) for x in a.split(",")] for a in t.complex["values"][0]]
+        idx = [t.nums(n) if n in t.complex else None for n in ("index_1", "index_2")]
+    except ValueError as e:
+        raise AlderError(f"Liberty table {t.kind}: {e}") from None
     return vals, idx
 
 
@@ -231,7 +235,7 @@ def _where(ctx, what, ij=None):
 
 
 def _table(res, o, k, name, ctx):
-    (ov, oi), (kv, ki) = _values(o), _values(k)
+    (ov, oi), (kv, ki) = values(o), values(k)
     shape = lambda v, i: "scalar" if i[0] is None else f"{len(v)}x{len(v[0])}"    # noqa: E731
     if shape(ov, oi) != shape(kv, ki) or not all(_same_grid(a, b) for a, b in zip(oi, ki)):
         res.differ.append(f"{name}: not compared: ours {shape(ov, oi)}, kit {shape(kv, ki)}"

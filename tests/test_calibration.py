@@ -1,12 +1,23 @@
 """Our Liberty conventions calibrated on the kit's own flops (alder.calib,
-alder.calibcmp; `make calibrate` writes views/calibration/kit_calibration.md).
+alder.calibcmp; `make calibrate` writes views/calibration/kit_calibration.md
+and our Liberty of each kit flop, views/calibration/<cell>__ours__tt_025C_1v80.lib).
 
-The calibration is rerun once per test run (conftest.once: the kit's
-dfrbp_1 and dfbbp_1 layouts extracted again, characterised at tt by our
-characteriser, compared with the kit Liberty entry by entry), and every
-fresh range must lie within the committed report's bounds.  Tolerance: the
-report's own rounding only (calibcmp.RTOL, ATOL): two whole runs from fresh
-extractions gave byte-identical netlists, Liberty files and reports.
+CI searches nothing here.  It checks the committed figures two ways:
+(1) our committed Liberty of each kit flop is fresh by the characteriser's
+bracket mode (calib.bracket: the kit layout extracted again, every figure
+of one simulation run again, each constraint f probed at f +- t, t = max(1%
+|f|, 0.5 ps): f + t passes in every state, f - t fails in at least one),
+once per test run; (2) the report's ranges recomputed from that committed
+Liberty against the kit Liberty are the committed report's (calibcmp.check:
+its rounding only), and so are its lists of entries not compared
+(calib.check_committed, no simulation).
+
+The bracket's edges: one constraint of the committed Liberty (a copy)
+moved 1.2 t up or down fails, 0.8 t passes.  The committed Liberty
+missing, cut short or garbled fails naming the file, in both checks.
+The report check's edges through the Liberty: one kit flop's area moved
+1.2x the tolerance past the committed bound (up, down) fails, named; 0.8x
+passes.
 
 The gate's edges on the comparison function, without simulation: a range
 1.2% past a bound fails on each side and one just inside passes; a
@@ -19,6 +30,7 @@ command runs."""
 import dataclasses
 import os
 import re
+import shutil
 
 import pytest
 
@@ -30,47 +42,198 @@ from conftest import alder, once
 COMMITTED = os.path.join(ROOT, "views", "calibration", calib.REPORT)
 
 
-def fresh():
-    """(ranges, report text) of this run's calibration in build/calib: once per test run."""
-    def run():
-        p, res = calib.calibrate(views=None)
-        text = open(p).read()
-        return calibcmp.ranges([e for r in res for e in r.entries]), text
-    return once("kit-calibration", run, cells="other", kind="characterisation")
-
-
 @pytest.fixture(scope="module")
 def committed():
     return calibcmp.read_report(COMMITTED)
 
 
-# ---------------------------------------------------------------- the gate on a fresh run
+# ---------------------------------------------------------------- (1) the committed Liberty by the bracket
 
-def test_fresh_calibration_within_committed_bounds(committed):
-    rng, _ = fresh()
-    assert calibcmp.check(rng, committed) == []
-
-
-def test_fresh_report_lists_the_same_entries_not_compared():
-    """What one Liberty has and the other lacks, or could not be compared, is
-    listed by name, and the committed report lists the same."""
-    _, text = fresh()
-    old = open(COMMITTED).read()
-    for title in ("The kit has, we do not", "We have, the kit does not",
-                  "Not compared: other shape or grid, or a text attribute that differs"):
-        assert _section(text, title) == _section(old, title), title
+def bracketed():
+    """{kit cell: (reasons, figures)} of the bracket on our committed Liberty of each: once per test run."""
+    def run():
+        return {n: calib.bracket(n, calib.ours_path(n)) for n in calib.KIT_FLOPS}
+    return once("kit-calibration-bracket", run, cells="other", kind="characterisation")
 
 
-def test_fresh_report_reads_back(committed):
-    """The fresh report parses, with the same entry types as the committed one."""
-    _, text = fresh()
-    assert set(calibcmp.parse_report(text)) == set(committed)
+def test_committed_liberty_fresh_by_the_bracket():
+    got = bracketed()
+    assert {n: got[n][0] for n in got} == {n: [] for n in calib.KIT_FLOPS}
+    for n, (_, figs) in got.items():         # every constraint point of the file was probed
+        ents = figs[calib.CORNER]["bracket"]
+        assert len(ents) == _constraint_points(calib.ours_path(n)) and all(e["ok"] and e["probes"] for e in ents), n
 
 
-def _section(text, title):
-    m = re.search(r"^## " + re.escape(title) + r"\s*$(.*?)(?=^## |\Z)", text, re.M | re.S)
-    assert m, title
-    return sorted(l for l in m.group(1).splitlines() if l.strip())
+def _constraint_points(path):
+    cell = calib.read_ours(os.path.basename(path).split("__ours__")[0], path)
+    return sum(len(x.split(",")) for pin in cell.all("pin") for t in pin.all("timing") for g in t.groups
+               if g.kind in calibcmp.CONSTRAINT for x in g.complex["values"][0])
+
+
+# The constraint moved: dfrbp_1's D/CLK setup_rising fall_constraint [0][1] (CLK slew 0.01 ns, D slew
+# 0.5 ns; about 0.34 ns, t about 3.4 ps).  Its search's last step (alder.char.constraint.resolution,
+# 0.45 ps there) is well under the 0.2 t by which the 0.8 t cases' inner probe lies past f: a point
+# whose step were wider than 0.2 t could pass or fail at 0.8 t by where the search's step fell.
+MOVED = (calib.KIT_FLOPS[0], "D", "CLK", "setup_rising", "fall_constraint", 0, 1)
+
+
+def _block(text, at):
+    """The end (one past its '}') of the group whose '{' is the first at or after `at`."""
+    i, depth = text.index("{", at), 0
+    for k in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return k + 1
+    raise AssertionError("unbalanced Liberty text")
+
+
+def move_constraint(text, pin, related, ttype, table, i, j, by):
+    """Liberty text with one constraint value (pin/related ttype table[i][j]) moved by `by` ns: (text, old value)."""
+    p0 = text.index(f'pin ("{pin}") {{')
+    p1 = _block(text, p0)
+    k = p0
+    while True:
+        k = text.index("timing () {", k, p1)
+        e = _block(text, k)
+        g = text[k:e]
+        if f'timing_type : "{ttype}";' in g and f'related_pin : "{related}";' in g:
+            break
+        k = e
+    t0 = text.index(f"{table} (", k, e)
+    t1 = _block(text, t0)
+    v0 = text.index("values(", t0, t1)
+    v1 = text.index(");", v0, t1)
+    vals = list(re.finditer(r"-?\d+\.\d+", text[v0:v1]))
+    ncol = len(text[v0:v1].split("\\")[0].split(","))
+    m = vals[i * ncol + j]
+    old = float(m.group(0))
+    a, b = v0 + m.start(), v0 + m.end()
+    return text[:a] + f"{old + by:.10f}" + text[b:], old
+
+
+@pytest.mark.parametrize("at", [1.2, -1.2, 0.8, -0.8])
+def test_moved_constraint_through_the_bracket(tmp_path, at):
+    """One committed constraint f of our dfrbp_1 Liberty (a copy) moved by
+    `at` x t (t = max(1% |f|, 0.5 ps)), the rest as committed: 1.2 t up
+    (its f - t probe now passes in every state) or down (its f + t probe
+    fails) is a bracket miss naming that entry, alone; 0.8 t either way
+    passes.  The copy is judged with the committed file's bracket figures:
+    its one moved point is probed again."""
+    name, pin, related, ttype, table, i, j = MOVED
+    text = open(calib.ours_path(name)).read()
+    _, f = move_constraint(text, pin, related, ttype, table, i, j, 0.0)
+    t = max(0.01 * abs(f), 0.0005)
+    moved, _ = move_constraint(text, pin, related, ttype, table, i, j, at * t)
+    p = tmp_path / os.path.basename(calib.ours_path(name))
+    p.write_text(moved)
+    bad, _ = calib.bracket(name, str(p), figs=bracketed()[name][1])
+    if abs(at) < 1:
+        assert bad == [], bad
+    else:
+        assert len(bad) == 1, bad
+        assert f"pin({pin}) {ttype} related to {related} {table}[{i}][{j}]" in bad[0], bad
+        assert ("both pass" if at > 0 else "both fail") in bad[0], bad
+
+
+def test_move_constraint_edits_one_value():
+    """The test's own editor changes the one table it names, in the one value."""
+    from alder.char.libparse import flatten
+    name, pin, related, ttype, table, i, j = MOVED
+    text = open(calib.ours_path(name)).read()
+    moved, f = move_constraint(text, pin, related, ttype, table, i, j, 0.5)
+    a, b = flatten(parse(text)), flatten(parse(moved))
+    diff = [k for k in a if a[k] != b[k]]
+    assert a.keys() == b.keys() and len(diff) == 1, diff
+    k = "/".join(diff[0])
+    assert f"pin({pin})" in k and f"timing_type={ttype}" in k and f"related_pin={related}" in k and table in k, k
+    rows = lambda v: [[float(x) for x in r.split(",")] for r in v]        # noqa: E731
+    old, new = rows(a[diff[0]]), rows(b[diff[0]])
+    assert old[i][j] == pytest.approx(f, abs=1e-12) and new[i][j] - old[i][j] == pytest.approx(0.5, abs=1e-9)
+    assert sum(x != y for ro, rn in zip(old, new) for x, y in zip(ro, rn)) == 1
+
+
+# ---------------------------------------------------------------- (2) the report from the committed Liberty
+
+def test_committed_report_from_the_committed_liberty():
+    assert calib.check_committed() == []
+
+
+def _views_copy(tmp_path):
+    d = tmp_path / "calibration"
+    shutil.copytree(os.path.dirname(COMMITTED), d)
+    return str(d)
+
+
+@pytest.mark.parametrize("at,passes", [(1.2, False), (0.8, True), (-0.8, True), (-1.2, False)])
+def test_report_check_edges_through_the_liberty(tmp_path, committed, at, passes):
+    """dfbbp_1's area in our committed Liberty (a copy) moved so that its
+    ratio to the kit's lies `at` x the tolerance past the committed max (up)
+    or min (down) of the area range, dfrbp_1's as committed: 1.2 fails,
+    naming the area; 0.8 passes."""
+    views = _views_copy(tmp_path)
+    name = calib.KIT_FLOPS[1]
+    p = calib.ours_path(name, views)
+    text = open(p).read()
+    m = re.search(r"^(\s*area : )([\d.]+);$", text, re.M)
+    ours = float(m.group(2))
+    kit = float(calib._kit_group(calib.CORNER, name)[1].attrs["area"])
+    r = committed[("ratio", "area")]
+    bound = r.hi if at > 0 else r.lo
+    ratio = bound + (1 if at > 0 else -1) * abs(at) * calibcmp.RTOL * abs(bound)
+    assert abs(ours / kit - bound) <= 0.5 * calibcmp.RTOL * abs(bound)       # as committed: within the rounding
+    open(p, "w").write(text[:m.start(2)] + f"{ratio * kit:.10f}" + text[m.end(2):])
+    bad = calib.check_committed(views)
+    assert (bad == []) == passes, bad
+    if not passes:
+        assert len(bad) == 1 and "area" in bad[0] and ("max" if at > 0 else "min") in bad[0], bad
+
+
+def test_report_check_one_value_off_in_the_lists_fails(tmp_path):
+    """A pin attribute of ours that the kit lacks (the copy's) changes the
+    list 'We have, the kit does not': the check names that section."""
+    views = _views_copy(tmp_path)
+    name = calib.KIT_FLOPS[0]
+    p = calib.ours_path(name, views)
+    text = open(p).read()
+    i = text.index('pin ("D") {') + len('pin ("D") {')
+    open(p, "w").write(text[:i] + "\n            test_only_attr : 1.0;" + text[i:])
+    bad = calib.check_committed(views)
+    assert len(bad) == 1 and "We have, the kit does not" in bad[0] and "test_only_attr" in bad[0], bad
+
+
+def _garbled(text):
+    """Three garblings of our Liberty: cut short, a table value not a number, a line that is not Liberty."""
+    m = re.search(r"values\(\"(-?[\d.]+),", text)
+    return {"cut short": text[:len(text) // 2],
+            "not a number": text[:m.start(1)] + "0.1x" + text[m.end(1):],
+            "not Liberty": text.replace("technology(", "@@@ technology(", 1)}
+
+
+@pytest.mark.parametrize("how", ["missing", "cut short", "not a number", "not Liberty", "another cell"])
+@pytest.mark.parametrize("check", ["report", "bracket"])
+def test_committed_liberty_missing_or_garbled_fails_naming_it(tmp_path, how, check):
+    """Each check fails on our committed Liberty missing, cut short, garbled
+    or of the other kit cell, with an AlderError naming the file (the
+    bracket before any simulation: no layout extracted)."""
+    views = _views_copy(tmp_path)
+    name = calib.KIT_FLOPS[0]
+    p = calib.ours_path(name, views)
+    text = open(p).read()
+    if how == "missing":
+        os.remove(p)
+    elif how == "another cell":
+        shutil.copy(calib.ours_path(calib.KIT_FLOPS[1], views), p)
+    else:
+        open(p, "w").write(_garbled(text)[how])
+    root = tmp_path / "build"
+    with pytest.raises(AlderError) as e:
+        if check == "report":
+            calib.check_committed(views)
+        else:
+            calib.bracket(name, p, root=str(root))
+    assert p in str(e.value), str(e.value)
+    if check == "bracket":
+        assert not root.exists()
 
 
 # ---------------------------------------------------------------- the gate's edges (no simulation)
