@@ -1,11 +1,11 @@
 # Kit calibration: our characteriser on the kit's own flops
 
 - Command: `make calibrate  (python3 -m alder calibrate)`
-- Date: 2026-12-17
+- Date: 2026-12-18
 - Corner: tt_025C_1v80
 - Cells: sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__dfbbp_1
 - Netlist: kit layout extracted: each cell's kit Magic layout ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/<cell>.mag) through our R+C recipe (alder.extract.pex_netlist, as our cells' GDS); sky130_fd_sc_hd__dfrbp_1: the kit GDS cell, extracted the same way, gives the same devices and net capacitances; sky130_fd_sc_hd__dfbbp_1: the kit GDS cell, extracted the same way, gives the same devices and net capacitances; its ports lack RESET_B (a pin text outside its pin rectangle: Magic makes no port of it)
-- Characteriser: alder.char.core.characterise_many (flop.jobs, flop.figures), alder/ at commit f4fbc36 with local changes
+- Characteriser: alder.char.core.characterise_many (flop.jobs, flop.figures), alder/ at commit 86d2f79
 - Internal energy floor: |kit| < 0.01 pJ is compared as a difference (pJ), else as a ratio
 - Gate (tests/test_calibration.py): every fresh range within these bounds, ratios to 5e-05 x |bound|, differences to 0.05 ps / 5e-06 pJ; counts equal
 
