@@ -1,6 +1,6 @@
 """The constraint search (alder.char.search) ends on the bisection's grid
 with a failing point beside a passing one, both simulated: the answer a
-12-step bisection gives when the pass/fail changes once along the bracket.
+STEPS-step bisection gives when the pass/fail changes once along the bracket.
 Run on the hand schematics (a development netlist: the property is the
 search's, not the netlist's), tt, one search of every kind and a pulse."""
 import os

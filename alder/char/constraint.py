@@ -38,7 +38,10 @@ from alder.char import kitref, race, search, states
 from alder.char.deck import CORNERS, KLU, SLEW_FRAC, head, node
 from alder.char.probe import A, B, Edge, delay as _delay, stays as _stays
 
-STEPS = 12          # the search's grid: 2**STEPS steps over the bracket (a 12-step bisection's)
+STEPS = 17          # the search's grid: 2**STEPS steps over the bracket (a 17-step bisection's): at most
+                    # 0.087 ps over the widest bracket (11.4 ns, the 5 ns constraint slews), under a fifth of the
+                    # freshness gate's tolerance (1% or 0.5 ps, alder.char.bracket), so a committed value lies
+                    # within 0.2 t of its boundary (12 steps, 2.8 ps, left 23 committed values outside t: issue 25)
 DEGRADE = 0.10      # violation_delay_degrade_pct / 100
 PREP = 2.5          # ns: every search's state is set by then
 DATA_AT = 1.3       # ns: data for the capturing edge of a hold or active-pulse search is set here,

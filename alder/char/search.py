@@ -1,6 +1,6 @@
 """The search loop of a constraint (alder.char.constraint): the boundary
 between passing and failing placements of the moving edge, found on the
-grid of a 12-step bisection with fewer transients.
+grid of a STEPS-step bisection (constraint.STEPS) with fewer transients.
 
 A bisection of [lo, hi] in STEPS steps ends at the smallest grid point
 lo + k * res (res = (hi - lo) / 2**STEPS, k = 1 .. 2**STEPS) that passes,
@@ -53,7 +53,7 @@ to the plot of the last transient and are not reliably found later).
 GUESS_STEP = 0.010      # ns: the first step away from a guess (a neighbour's change is tens of ps)
 OVERSHOOT = 0.5        # a secant step goes this much further, to land past the boundary
                        # (doubled after each refining step that lands on the same side again)
-MAX_T = 100             # transients at most per search (a bisection grid of 4096 needs 13)
+MAX_T = 100             # transients at most per search (a bisection grid of 2**17 needs 18)
 
 
 def _f(x):
