@@ -87,7 +87,7 @@ make block
   transitions and pin capacitances of the worst state, energies the mean; leakage
   per state read twice in a 1 s transient, taken only when both readings agree);
   every number of the committed Liberty must lie within 1% of a fresh run (the runs
-  are deterministic), every text attribute equal, and the same kind of netlist
+  are deterministic; a flop's constraints by a bracket, below), every text attribute equal, and the same kind of netlist
   (product or development); OpenSTA reads it with no warning; an off-grid point is
   predicted within 5% or 2 ps; every cell_rise / cell_fall / rise_transition /
   fall_transition row rises with load, or is listed with the reason it does not in
@@ -96,11 +96,12 @@ make block
   `cells/al_dfbbp2h_1/monotone-study.md`, is now under its RESET_B-held state).  A flop (its model holds one, `alder/seq.py`) is
   characterised from that description alone, in the kit's dfrbp_1 conventions:
   `ff`, clock arcs, clear/preset arcs, setup/hold, recovery/removal and min pulse
-  widths searched inside the deck on the grid of a 12-step bisection (clock->output
+  widths searched inside the deck on the grid of a 17-step bisection (at most 0.087 ps a step;
+  until issue 25 12 steps, up to 2.8 ps, which left 23 committed values outside the bracket; clock->output
   pushed out by 10%; setup and hold from a value clocked in; `alder/char/search.py`:
   each search ends with a failing grid point beside a passing one, both simulated,
   starting from its neighbours' values and stepping in by secant on the push-out
-  margin: 6 to 8 transients a search on average instead of 13: 1172 for
+  margin: on the 12-step grid 6 to 8 transients a search on average instead of 13: 1172 for
   al_dfrbp2h_1's 156 searches, 2039 for al_dfbbp2h_1's 324, tt and ss, from the
   `run.profile` that `make CELL=<flop> lib` writes, in issue 14's runs), clear/preset arcs with two controls
   also after a pulse of the other one (the floating nodes keep the history), and for the
@@ -114,12 +115,20 @@ make block
   the non-seq setup/hold between the two controls (which release wins when both
   are released close together, in all four CLK/D states, the worst written; the
   output must not glitch by 10% of VDD, the convention `alder/char/race.py`
-  explains); its check adds consistency with
+  explains, not the header's 10% push-out: each non_seq timing group says so in a
+  comment, `race.CRITERION`, and so does the datasheet); its check adds consistency with
   the model (every edge the model's walk shows has its delay, transition and
   energy tables) and OpenSTA setup, hold, recovery and removal paths through two of
-  our flops, and each constraint table must hold the values of the searches of the
+  our flops, and (`make lib`, `make views`) each constraint table must hold the values of the searches of the
   kind its label names (`alder/char/seqlabels.py`: a recovery table the recovery
-  searches', never the removal's).  The code is `alder/char/` (one module per measured quantity;
+  searches', never the removal's; in CI the bracket probes each table with its
+  label's decks, so a swapped label misses there).  The committed constraints
+  are checked without searching again (`alder/char/bracket.py`,
+  `core.characterise_many(cell, corners, committed={corner: path})`): each table
+  point f, with t = max(1% of |f|, 0.5 ps), must pass at f + t in every state that
+  feeds it and fail at f - t in at least one (a pulse on its full-swing floor: the
+  floor passes in every state); two probes that agree are a miss naming the point,
+  its state and both runs; every other figure is simulated again as before.  The code is `alder/char/` (one module per measured quantity;
   `alder/liberty.py` is its facade).  Until a cell has a layout,
   `ALDER_CHAR_NETLIST=cells/<cell>/<cell>.spice make CELL=<cell> lib` (or `views`)
   characterises another netlist; the Liberty header then says "development
@@ -183,10 +192,17 @@ make block
   unbroken range up to 10 pC, see the issue 16 note). The kit's dfrtp_1 and dfxtp_1
   (schematic netlists read from the kit at run time) and the kit dfrtp_1's GDS
   through our own extraction are struck by the same harness; our worst storage
-  net must reach 0.9 x the last one's. The committed `views/<cell>/<cell>.strike.md`
-  must equal a fresh one (`make views` refreshes it and, for al_dfrbp2h_1, the
-  test charge `tests/cases/strike_charge.txt`: 10 x its worst Qcrit); the
-  datasheet quotes the worst storage and clock nets beside the kit's.
+  net must reach 0.9 x the last one's. `make views` writes
+  `views/<cell>/<cell>.strike.md` and, for al_dfrbp2h_1, the test charge
+  `tests/cases/strike_charge.txt` (10 x its worst Qcrit); `make CELL=<cell> strike`
+  compares the committed report with a fresh run.  CI (`alder/strike/committed.py`,
+  `tests/test_strike.py`, both flops' reports and the kit tables) strikes each
+  committed figure instead of searching again: each Qcrit q at 0.99 q (holds) and
+  1.01 q (flips), each `-` at the grid's charges from the test charge to 10 pC
+  (`suite.hold_scan`, which fails on a missing result, net or charge), a `*` net over
+  the whole grid, in decks carrying every net's source and clamps as the suite's
+  do; the test charge file must name the least Qcrit of the storage nets and be
+  10 x it.  The datasheet quotes the worst storage and clock nets beside the kit's.
 - `verilog`: the specify delays must equal the tt Liberty's at the stated point
   (a flop: path delays, `$setuphold`, `$recrem`, `$width`), and iverilog
   `-gspecify` must apply the path delays.
@@ -203,9 +219,13 @@ layout (the kit's `.mag`) extracted at run time by our R+C recipe into
 entry by entry (ratios for delays, transitions, energies, capacitances,
 leakage; differences for constraints and near-zero energies; whatever is not
 compared listed by name) and writes `build/calib/kit_calibration.md`, copied to
-`views/calibration/` (hand-written findings beside it: `findings.md`).
-`tests/test_calibration.py` reruns it once per test run and holds every range
-within the committed bounds.  `python3 -m alder calibrate --leakage
+`views/calibration/` (hand-written findings beside it: `findings.md`), with our
+Liberty of each kit flop (`views/calibration/<kit cell>__ours__tt_025C_1v80.lib`).
+`tests/test_calibration.py` searches nothing: it checks that committed Liberty by
+the bracket mode of the freshness gate (`calib.bracket`: every figure but the
+constraints simulated again, each constraint bracketed at f +- t) and recomputes
+the report's ranges and lists from it against the kit Liberty
+(`calib.check_committed`), which must equal the committed report's.  `python3 -m alder calibrate --leakage
 ss_100C_1v60` runs our leakage deck on each kit twin's schematic and
 extracted netlists and writes `views/calibration/kit_leakage__ss_100C_1v60.md`
 beside the kit Liberty's figures (in that report the kit's ss leakage, 21.5 nW
@@ -276,11 +296,17 @@ fixtures are computed once as before; modules start costliest first
 
 Every committed Liberty file is rebuilt from the layout in every run: each
 cell under `cells/` is built (GDS, R+C netlist) and characterised once per
-run at tt and ss (`conftest.fresh_figs`, shared by every test that needs
-fresh figures), and `tests/test_fresh_views.py` holds each committed
+run and corner (`conftest.fresh_figs`, key `fresh-<cell>-<corner>`, shared by every test that needs
+fresh figures; a flop's constraints bracketed around the committed values, not searched),
+and `tests/test_fresh_views.py` holds each committed
 `views/<cell>/<cell>__<corner>.lib` against it at 1% (a figure 1.2% off
-either way fails, 0.8% passes; one corner or one port off alone fails; a
-file cut short or missing fails).
+either way fails, 0.8% passes; a constraint 1.2 t off either way fails, 0.8 t passes;
+one corner, one port or one state off alone fails; a
+file cut short or missing fails).  CI confirms a committed search result by
+the two runs that decide it, never by the search: the full searches run only
+in `make views`, `make lib` and `make calibrate`.  A module of `tests/ciplugin.py`
+SPLIT runs as one scope per cell (and corner) its tests name, so one cell's
+checks run beside another's.
 
 `.ci/run`: checks the EDA tools it cannot install (`.ci/tools`: a missing
 one stops it, named), installs what it uses (apt: make, util-linux;
