@@ -53,7 +53,7 @@ SCOPE_GROUP = {"test_xcheck_quoted.py": "test_xcheck_seq.py"}
 # are independent (each its own clean run, once(), its own build/<flop>/xcheck),
 # so they run on two workers at once.  A module split by corner must share
 # nothing between its corners but once() results.
-SPLIT = {"test_xcheck_seq.py": ("cell",)}
+SPLIT = {"test_xcheck_seq.py": ("cell",), "test_fresh_views.py": ("cell", "corner")}
 CELL_PARAM = re.compile(r"\b(al_[a-z0-9]+_\d+)\b")
 CORNER_PARAM = re.compile(r"\b((?:tt|ss|ff)_n?\d+C_\dv\d\d)\b")
 
