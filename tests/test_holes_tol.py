@@ -16,6 +16,7 @@ tolerance (a deliberate test bug, imported from tmp_path) fails both."""
 import importlib.util
 import os
 
+import numpy as np
 import pytest
 
 from alder import xcheck
@@ -207,3 +208,83 @@ def test_doubled_tolerance_fails(tmp_path, which):
     assert {c for *_, c in missed} == {"grid x1.03", "grid x0.97", "off x1.05", "off x0.95"}, missed
     with pytest.raises(AssertionError):
         assert absolute_failures(bug) == []
+
+
+# ---------------------------------------------------------------- the brackets' tolerance and verdict
+
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_rising", "removal_rising", "min_pulse_width",
+                                  "non_seq_setup_rising", "max_capacitance"])
+@pytest.mark.parametrize("grid", [True, False])
+def test_bracket_tolerance_is_stated(kind, grid):
+    """A bracket sits at the figure +- tolerance(): the stated relative part
+    of |figure| plus the stated floor part of the probes' span; a bracket
+    row reports the same t; max_capacitance's loads x (1 -+ 0.02)."""
+    from alder.xcheck import maxcap
+    g, o, floor = STATED[kind]
+    for lib in (2.5e-10, -1.5e-10):
+        want = (g if grid else o) * abs(lib) + floor * 3e-9
+        assert xcheck.tolerance(kind, grid, lib, 3e-9) == pytest.approx(want, rel=1e-12)
+        r = xcheck.Row(TT, kind, "t", lib, None, grid, scale=3e-9, runs=[])
+        assert r.tol * abs(lib) + r.slack == pytest.approx(want, rel=1e-12)
+    assert [x for _, x, _ in maxcap.sides(1e-13, 3e-13)] == pytest.approx([0.98e-13, 1.02e-13], rel=1e-12)
+    assert maxcap.sides(3e-13, 3e-13) == [("at the largest table load", 3e-13, "pass")]
+
+
+def _bracket(safe, other, kind="setup_rising"):
+    R = xcheck.Run
+    runs = [R("safe side", 1.1e-10, "pass", safe)] + ([R("other side", 0.9e-10, "fail", other)] if other is not None
+                                                     else [])
+    return xcheck.Row(TT, kind, "D setup_rising rise_constraint (CLK) grid[1][1]", 1e-10, None, True, runs=runs)
+
+
+@pytest.mark.parametrize("safe,other,ok,note", [
+    ({"": True}, {"": False}, True, None),
+    ({"": True}, {"": True}, False, "both pass: the figure is pessimistic"),
+    ({"": False}, {"": False}, False, "both fail: the figure is optimistic"),
+    ({"": False}, {"": True}, False, "not monotone"),
+    # the point's figure is its worst state's: the safe side passes in EVERY state, the other fails in ONE
+    ({"a": True, "b": False}, {"a": False, "b": False}, False, "both fail"),
+    ({"b": False, "a": True}, {"b": False, "a": False}, False, "both fail"),
+    ({"a": True, "b": True}, {"a": False, "b": True}, True, None),
+    ({"b": True, "a": True}, {"b": True, "a": False}, True, None),
+    ({"a": True, "b": True}, {"a": True, "b": True}, False, "both pass"),
+    # a probe that did not run or could not be measured fails, named
+    ({"": "no waveform"}, {"": False}, False, "safe side run at 0.11 ns: no waveform"),
+    ({"a": True, "b": True}, {"a": False, "b": "not measured: KeyError"}, False,
+     "other side run at 0.09 ns (b): not measured: KeyError"),
+    ({}, {"": False}, False, "both fail"),
+    ({"": True}, None, True, None),
+    ({"": False}, None, False, "fails"),
+    # numpy's booleans (a comparison of measured values) count as True / False
+    ({"": np.float64(1.0) <= 1.5}, {"": np.float64(2.0) <= 1.5}, True, None),
+    ({"": np.float64(1.0) <= 1.5}, {"": np.float64(1.0) <= 1.5}, False, "both pass"),
+])
+def test_bracket_verdict(safe, other, ok, note):
+    r = _bracket(safe, other)
+    assert r.ok == ok and r.sim is None, r.text()
+    assert (r.note is None) if note is None else r.note.startswith(note), r.text()
+    if not ok and not any(isinstance(o, str) for o in list(safe.values()) + list((other or {}).values())):
+        assert "safe side 0.11 ns" in r.note and (other is None or "other side 0.09 ns" in r.note), r.note
+
+
+def test_bracket_without_figure_or_runs_fails():
+    assert not xcheck.Row(TT, "setup_rising", "x", None, None, True, runs=[]).ok
+    r = xcheck.Row(TT, "setup_rising", "x", 1e-10, None, True, runs=[])
+    assert not r.ok and r.note == "no run"
+    r = xcheck.Row(TT, "min_pulse_width", "x", 1e-10, None, True, "narrower than the narrowest drawable pulse", runs=[])
+    assert not r.ok and r.note.startswith("narrower")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_maxcap_worst_transition_either_order(order):
+    """max_capacitance: the run's worst transition is the greatest of its
+    states' (either order); the safe side passes only if every one is within
+    max_transition."""
+    from alder.xcheck import maxcap
+    got = []
+    items = [("A", [1.40e-9, 1.45e-9]), ("B", [1.55e-9, 1.2e-9])][::order]
+    maxcap.judge(lambda *a, **k: got.append(xcheck.Row(TT, *a, **k)), "Y", 1e-13, 1.5e-9, [1e-11],
+                 maxcap.sides(1e-13, 3e-13), [items, [("A", [1.6e-9])]])
+    (r,) = got
+    assert not r.ok and r.note.startswith("both fail") and "worst transition 1.55 ns" in r.note, r.text()
+    assert r.runs[0].outcomes == {"A": True, "B": False}

@@ -179,14 +179,66 @@ def test_tolerance_edges(cell, clean, tmp_path, kind, at, corner):
         assert r2.ok and ok2, r2.text()
 
 
-@pytest.mark.parametrize("scale,passes", [(1.03, False), (1.01, True), (0.99, True), (0.97, False)])
-def test_max_capacitance_edges(cell, clean, tmp_path, scale, passes):
-    """max_capacitance moved 3% (the worst transition then misses max_transition
-    by about 3%, past the 2% tolerance) fails; moved 1% passes."""
-    d = _damage(cell, tmp_path, TT, FIGURES["max_capacitance"](lambda x: x * scale))
+def _worst_transition(cell, corner, load):
+    """The worst transition of every arc and state of the committed view at
+    `load` (the bracket's slews), run by this test."""
+    from alder.xcheck import arcs, bench, libview
+    v = libview.View(liberty.committed(cell, corner))
+    ctx = bench.Ctx(cell.name, os.path.join(cell.build, "pex", cell.name + ".pex.spice"), v,
+                    os.path.join(cell.build, "xcheck", v.corner))
+    duts, meta = [], []
+    for slew in arcs.maxcap_slews(v):
+        d, m = arcs.edge_duts(v, slew, load, v.arcs)
+        duts, meta = duts + d, meta + m
+    w = bench.run_all([bench.transient(ctx, "capedge", duts, max(m["tstop"] for m in meta),
+                                       arcs.tmax(min(arcs.maxcap_slews(v)), load))])[(v.corner, "capedge")]
+    return max(max(r["rise_transition"], r["fall_transition"])
+               for r in (arcs.measure_edges(v, w, k, m, load) for k, m in enumerate(meta)))
+
+
+@pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
+def test_max_capacitance_edges(cell, clean, tmp_path, at):
+    """max_capacitance L set 1.2 t past (fails) and 0.8 t inside (passes) the
+    load L0 where this test finds the worst transition at max_transition
+    (t = 2% of L: L = L0 / (1 - k 0.02)), above ("both fail") and below
+    ("both pass")."""
+    from alder.xcheck import libview
+    from test_xcheck_seq import load_at_limit
+    v = libview.View(liberty.committed(cell, TT))
+    l0 = load_at_limit(lambda x: _worst_transition(cell, TT, x), v.output["max_capacitance"],
+                       v.output["max_transition"])
+    target = l0 / (1 - at * xcheck.TOL["max_capacitance"][0])
+    d = _damage(cell, tmp_path, TT, FIGURES["max_capacitance"](lambda x: target * 1e12))
     ok, rows = xcheck.run(cell, d)
     (r,) = [r for r in rows if r.corner == TT and r.kind == "max_capacitance" and not r.where.startswith("datasheet")]
-    assert r.ok == passes, r.text()
+    assert abs(r.lib - target) < 1e-21 and len(r.runs) == 2
+    assert r.ok == (abs(at) < 1), r.text()
+    if abs(at) > 1:
+        assert r.note.startswith("both fail" if at > 0 else "both pass"), r.text()
+
+
+@pytest.mark.parametrize("how", ["not measured: KeyError", "no waveform"])
+def test_max_capacitance_run_garbled_fails(cell, clean, how):
+    """The bracket's runs with one DUT's output column removed (a measure
+    fails), or the deck's waveforms missing: the row fails, naming it."""
+    import copy
+    from alder.xcheck import arcs, bench, libview
+    v = libview.View(liberty.committed(cell, TT))
+    ctx = bench.Ctx(cell.name, os.path.join(cell.build, "pex", cell.name + ".pex.spice"), v,
+                    os.path.join(cell.build, "xcheck", v.corner))
+    waves = bench.run_all(arcs.requests(ctx))
+    if how == "no waveform":
+        del waves[(TT, "maxcap")]
+    else:
+        w = copy.copy(waves[(TT, "maxcap")])
+        w.cols = {k: x for k, x in w.cols.items() if k != bench.vout(0, v.output["name"])}
+        waves[(TT, "maxcap")] = w
+    got = []
+    arcs._maxcap(ctx, waves, lambda *a, **k: got.append(xcheck.Row(TT, *a, **k)))
+    (r,) = got
+    assert not r.ok and how in r.note, r.text()
+    arcs._maxcap(ctx, bench.run_all(arcs.requests(ctx)), lambda *a, **k: got.append(xcheck.Row(TT, *a, **k)))
+    assert got[1].ok, got[1].text()
 
 
 # ---------------------------------------------------------------- swaps, senses, min for max

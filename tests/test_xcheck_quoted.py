@@ -7,7 +7,9 @@ fall swapped, a $recrem with recovery and removal swapped, a $width halved,
 a quoted figure with no simulation; on al_dfbbp2h_1 the SET_B paths and
 checks, the non-seq $setuphold pair and datasheet rows (setup swapped with
 hold), the state while both controls are active; and each quoted figure
-type fails 1.2x past its tolerance and passes 0.8x inside, each side.
+type fails 1.2x past its tolerance and passes 0.8x inside, each side (a
+constraint or max_capacitance, which the cross-check brackets: the quote
+against the Liberty's own figure, which the bracket judges).
 
 The simulations are the cross-check's own (one xcheck.run of the views under
 test, test_xcheck_seq.subject); a damaged datasheet or specify block changes
@@ -359,7 +361,8 @@ def test_tolerance_edges(flop, clean, sims, by_section, tmp_path, name, corner, 
     """The quoted figure set 1.2x past / 0.8x inside the band around our
     simulated value (tolerance + the row's allowance + half a unit of the
     last digit printed, printed with enough digits that rounding moves it
-    by under 2% of the band), above and below: fails / passes."""
+    by under 2% of the band), above and below: fails / passes.  A bracketed
+    figure's quote (tolerance 0 against the Liberty's figure): _exact_edge."""
     ext = EDGES[name][1]
     d = copy(flop, tmp_path)
     md = open(os.path.join(d, flop[0].name + ".md")).read()
@@ -367,6 +370,8 @@ def test_tolerance_edges(flop, clean, sims, by_section, tmp_path, name, corner, 
     (r,) = [x for x in clean[1] if x.corner == corner and x.group in QUOTED and x.where.startswith(where)]
     where = r.where
     assert r.sim is not None, r.text()
+    if r.tol == 0:
+        return _exact_edge(flop, sims, by_section, d, r, at)
     text = open(os.path.join(d, flop[0].name + ext)).read()
     old = _quoted_text(text, name, corner)
     base = r.slack - 0.5 * 10 ** -digits(old) * unit        # the row's allowance without the printed half digit
@@ -394,3 +399,20 @@ def _quoted_text(text, name, corner):
         return re.search(r"^\| CLK \| input \| ([^ |]+)", text, re.M).group(1)
     sec = text[text.index(f"## Timing, energy and leakage, {SECTION[corner]},"):]
     return re.search(r"^\| " + re.escape(loc) + r" \| \w+ \| ([^ |]+)", sec, re.M).group(1)
+
+
+def _exact_edge(flop, sims, by_section, d, r, at):
+    """A bracketed figure's quote (constraints, max_capacitance): it must
+    equal the Liberty's own figure within half a unit of its last digit
+    printed (r.slack); the Liberty's figure (its bracket row's, as handed to
+    seqquoted) set 1.2x that past the quoted value fails, 0.8x passes, each
+    side.  The quoted text is the committed one."""
+    import copy as cp
+    (sr,) = [x for x in sims if (x.corner, x.kind, x.key) == (r.corner, r.kind, r.key)]
+    assert sr.runs is not None and r.sim == sr.lib and r.slack > 0, (r.text(), sr.text())
+    moved = cp.copy(sr)
+    moved.lib = r.lib + at * r.slack
+    rows = quoted(flop, d, by_section, [moved if x is sr else x for x in sims])
+    (r2,) = [x for x in rows if x.corner == r.corner and x.where == r.where]
+    assert r2.lib == r.lib and r2.sim == moved.lib
+    assert r2.ok == (abs(at) < 1), r2.text()

@@ -8,9 +8,14 @@ halved, the CLK pin power halved or its sign swapped, rise and fall
 swapped, two leakage `when`s swapped, clear_preset_var swapped, a
 non_seq setup swapped with its hold, the best state's figure written for
 the worst; and each new tolerance gate fails just past its limit on each
-side and passes just inside.  Simulations are cached per trial of a sweep
-(alder.xcheck.bench): only damage that changes what is simulated (a label
-that changes a stimulus) costs a run, and only of the trials it changes.
+side and passes just inside.  The bracketed figures (constraints,
+max_capacitance: two runs at the figure +- its tolerance): 1.2 t past the
+boundary this test's own probes find fails on each side, 0.8 t inside
+passes; the worst state decides; one corner damaged beside a clean one;
+a run whose output is missing or garbled fails, named.  Simulations are
+cached per trial of a sweep (alder.xcheck.bench): only damage that changes
+what is simulated (a label that changes a stimulus, a bracketed figure
+that moves its probes) costs a run, and only of the trials it changes.
 
 The Liberty under test and the netlist it describes (subject()): the
 committed views/<cell> (before they exist, a development copy in
@@ -31,6 +36,7 @@ from conftest import unlisted_failures
 from alder import ROOT, AlderError, xcheck
 from alder.cell import Cell
 from alder.xcheck import cons, seqarcs
+from alder.xcheck.flop import Flop
 
 RB, BB = "al_dfrbp2h_1", "al_dfbbp2h_1"
 NAMES = [RB, BB]
@@ -176,17 +182,22 @@ def test_every_check_has_grid_and_offgrid_points(flop, clean):
 
 @each(*NAMES)
 def test_report_worst_ratio_per_type(flop, clean):
-    """The worst |sim/lib - 1| per entry type, printed (the issue note quotes
-    it); every new entry type has one at both corners."""
+    """The worst |sim/lib - 1| per simulated entry type and the brackets met
+    per bracketed one, printed (the issue note quotes them); every new entry
+    type has one at both corners."""
     ok, rows = clean
-    w = xcheck.worst(rows)
+    w, b = xcheck.worst(rows), xcheck.verdicts(rows)
     print(f"\n{flop[0].name}\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)"
-                                          for (c, k), (a, u) in sorted(w.items())))
+                                          for (c, k), (a, u) in sorted(w.items())) +
+          "\n" + "\n".join(f"{c} {k}: {m} of {n} brackets met" for (c, k), (m, n) in sorted(b.items())))
+    brackets = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
+                "max_capacitance") + (("non_seq_setup_rising", "non_seq_hold_rising") if flop[0].name == BB else ())
     for corner in CORNERS:
-        for k in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
-                  "cell_rise [clock]", "cell_fall [async]", "pin_rise_power [clock]") + \
-                (("non_seq_setup_rising", "non_seq_hold_rising", "cell_rise [async]") if flop[0].name == BB else ()):
+        for k in ("cell_rise [clock]", "cell_fall [async]", "pin_rise_power [clock]") + \
+                (("cell_rise [async]",) if flop[0].name == BB else ()):
             assert (corner, k) in w, (corner, k)
+        for k in brackets:
+            assert (corner, k) in b and (corner, k) not in w, (corner, k)
 
 
 # ---------------------------------------------------------------- damaged copies
@@ -347,11 +358,17 @@ DAMAGE = {   # name: (flops, edit, kinds that must fail)
 
 # Damage that changes what is simulated (a timing_type, a sense, a table's
 # edge, clear_preset_var; a delay moved so far that its off-grid row has the
-# four grid points around it simulated): the copy's cross-check runs new
-# transients (25 to 80 s a corner on al_dfbbp2h_1).  Each such damage is
+# four grid points around it simulated; a constraint's figure, which moves
+# its bracket's probes): the copy's cross-check runs new transients.  Each such damage is
 # tried on one corner, tt and ss by turns; every other damage (a value:
 # cached runs) on both.
 RESIM = {"setup swapped with hold", "recovery swapped with removal", "clear arc labelled preset",
+         # a bracketed figure moved: its bracket's probes run anew
+         "CLK high min_pulse_width halved", "CLK low min_pulse_width halved", "RESET_B min_pulse_width halved",
+         "CLK high and low pulse swapped", "setup rise and fall constraint swapped",
+         "hold rise and fall constraint swapped", "setup halved", "removal halved", "non-seq hold halved",
+         "non-seq setup halved", "non-seq table not transposed", "SET_B recovery halved", "SET_B removal halved",
+         "SET_B min_pulse_width halved",
          "clear arc delay halved", "SET_B->Q_N clear delay doubled",
          "clear arc sense inverted", "preset arc rise written as fall", "preset arc labelled clear",
          "Q_N preset arc labelled clear", "preset arc sense inverted", "clear_preset_var swapped",
@@ -380,25 +397,13 @@ def test_damage_fails(flop, clean, tmp_path, what, corner):
     fails(flop, damaged(flop, tmp_path, corner, edit), kinds, corner, clean)
 
 
-# ---------------------------------------------------------------- the best state's figure for the worst
+# ---------------------------------------------------------------- the brackets: the worst state, each side, garbled runs
 
 def _ctx(flop, corner):
     from alder.xcheck import bench, libview
     c, views, net = flop
     v = libview.View(lib_path(views, corner, c.name))
     return bench.Ctx(c.name, net, v, os.path.join(c.build, "xcheck", corner))
-
-
-def _variants(flop, corner):
-    """{(pin, table, label): [value per variant]} of the cross-check's own pulse searches."""
-    ctx = _ctx(flop, corner)
-    hist, refs, errs, reqs = cons._walk(ctx, _waves(flop, ctx))
-    assert not reqs
-    out = {}
-    for s in hist:
-        if s.kind == "min_pulse_width":
-            out.setdefault((s.c["pin"], s.table, s.label, s.ij), []).append(cons.value(s, hist[s])[0])
-    return out
 
 
 def _waves(flop, ctx):
@@ -412,18 +417,231 @@ def _waves(flop, ctx):
         waves.update(bench.run_all(reqs))
 
 
+def _metrics(ctx, members, xs):
+    """{(state, x): metric (or None, or the text why none)} of each member's
+    probes at xs, run by this test (one sweep, cached per trial like the
+    cross-check's own) with the members' reference probes."""
+    from alder.xcheck import bench
+    v, want = ctx.view, {}
+    for m in members:
+        p = cons.prober(m)
+        for x in list(xs) + ([] if p.kind in cons.NOREF else [p.hi]):
+            want.setdefault((p, x), None)
+    items = [(p, x, *p.probe(x)) for p, x in want]
+    req = bench.sweep(ctx, "edge", bench.Dut({}), [(st.drives(), cons.loads(v), tstop, cons.TMAX)
+                                                   for p, x, st, tstop, i, w in items], cons.OPTIONS)
+    ws = bench.run_all([req])[(v.corner, "edge")]
+    res = {(p, x): p.measure(w, st, tstop, i, wt) for (p, x, st, tstop, i, wt), w in zip(items, ws)}
+    return {(cons.state(m), x): cons.metric(m, x, res) for m in members for x in xs}
+
+
+def _crossing(ctx, m, level, a, b, t):
+    """Where member m's metric crosses `level` in [a, b] (it passes, metric
+    <= level, from there up): 8 probes over [a, b], then 6 in the bracket
+    of the last failing and the next passing one, until it is narrower than
+    t / 20 (a quarter of the 0.2 t between a case and the boundary); the
+    metric interpolated linearly in it."""
+    n = 8
+    while True:
+        xs = [a + (b - a) * k / (n - 1) for k in range(n)]
+        got = _metrics(ctx, [m], xs)
+        ys = [got[(cons.state(m), x)] for x in xs]
+        assert not any(isinstance(y, str) for y in ys), ys
+        fail = [k for k, y in enumerate(ys) if y is None or y > level]
+        assert fail and fail[-1] < n - 1, f"{m.name} {cons.state(m)}: no crossing of {level} in {xs}: {ys}"
+        k = fail[-1]
+        a, b, n = xs[k], xs[k + 1], 6
+        if b - a < t / 20:
+            ya, yb = ys[k], ys[k + 1]
+            return a + (b - a) * ((ya - level) / (ya - yb) if ya is not None else 0.5)
+
+
+_BOUNDS = {}
+
+
+def _bounds(flop, corner, key):
+    """(x+, x-, f, t, members) of a constraint point: over its states, the
+    largest x where the metric crosses +allowance (the safe side passes from
+    there) and -allowance (the other side fails below it)."""
+    k = (flop[0].name, corner, key)
+    if k not in _BOUNDS:
+        ctx = _ctx(flop, corner)
+        ms = cons.groups(ctx.view)[key]
+        f, t = cons.figure(ms[0])
+        got = []
+        for sign in (1, -1):
+            got.append(max(_crossing(ctx, m, sign * (0.0 if cons.prober(m).kind == "removal" else cons.EPS),
+                                     max(f - 2 * t, m.lo) if m.kind == "min_pulse_width" else f - 2 * t, f + 2 * t, t)
+                           for m in ms))
+        _BOUNDS[k] = (*got, f, t, ms)
+    return _BOUNDS[k]
+
+
+def _at(x, k, s):
+    """The figure f' = x + k t(f') of constraint member s (t: its tolerance at f')."""
+    g, _, floor = xcheck.TOL[s.c["type"]]
+    c = floor * (s.hi - s.lo)
+    f = (x + k * c) / (1 - k * g)
+    f = f if f >= 0 else (x + k * c) / (1 + k * g)
+    assert abs(f - x - k * xcheck.tolerance(s.c["type"], True, f, s.hi - s.lo)) < 1e-18
+    return f
+
+
+EDGE_POINTS = {   # one grid point a flop: its constraint with the push-out allowance (RB), and a jump (BB)
+    RB: ("D", "setup_rising", "CLK", "rise_constraint", "grid[1][1]", (1, 1)),
+    BB: ("SET_B", "removal_rising", "CLK", "rise_constraint", "grid[0][0]", (0, 0)),
+}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
+@each(*NAMES)
+def test_constraint_bracket_edges(flop, clean, tmp_path, at, corner):
+    """The figure set 1.2 t past the boundary the bracket's runs find, and
+    0.8 t inside, above (the other side's x- + k t: that run then passes
+    too, "both pass") and below (x+ - k t: the safe side then fails):
+    1.2 fails, 0.8 passes.  x+ and x-: where this test's own probes cross
+    +- the allowance (the allowance is the bracket's: a value whose push-out
+    is within 10% +- EPS passes)."""
+    pin, ttype, rel, table, label, (i, j) = EDGE_POINTS[flop[0].name]
+    xp, xm, f, t, ms = _bounds(flop, corner, (pin, ttype, rel, table, label))
+    target = _at(xm if at > 0 else xp, at, ms[0])
+    edit = lambda text: E.edit_point(text, ("check", pin, ttype), table, i, j, lambda x: target * 1e9)
+    ok, rows = run(flop, damaged(flop, tmp_path, corner, edit))
+    (r,) = [x for x in rows if x.corner == corner and x.kind == ttype and x.key == (pin, table, label)]
+    assert abs(r.lib - target) < 1e-19 and r.sim is None and len(r.runs) == 2
+    assert r.ok == (abs(at) < 1), r.text()
+    if abs(at) > 1:
+        assert r.note.startswith("both pass" if at > 0 else "both fail"), r.text()
+
+
+def _mixed(rows, corner):
+    """A clean min_pulse_width grid row whose other side fails in one state
+    and passes in the other: the point's figure is its worst state's."""
+    for r in rows:
+        if r.corner == corner and r.kind == "min_pulse_width" and r.grid and r.ok and len(r.runs) == 2 and \
+                set(r.runs[1].outcomes.values()) == {True, False}:
+            return r
+    return None
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @each(*NAMES)
-def test_pulse_width_of_the_better_case_fails(flop, clean, tmp_path, corner):
-    """min_pulse_width is the worse of storing 1 and storing 0 (clock) or of
-    the two clock levels (RESET_B, SET_B); the better one written instead fails."""
-    var = _variants(flop, corner)
-    (pin, table, label, ij), vals = max(((k, v) for k, v in var.items() if k[3] is not None),
-                                        key=lambda kv: max(kv[1]) - min(kv[1]))
-    assert max(vals) > 1.2 * min(vals), f"the variants of {pin} {table} {label} hardly differ: {vals}"
-    edit = lambda t: E.edit_point(t, ("check", pin, "min_pulse_width"), table, ij[0], None,
-                                  lambda x: min(vals) * 1e9)
-    fails(flop, damaged(flop, tmp_path, corner, edit), ["min_pulse_width"], corner, clean)
+def test_worst_state_decides(flop, clean, tmp_path, corner):
+    """min_pulse_width is the worse of its two states (storing 1 or 0; the
+    clock's level for RESET_B, SET_B).  A clean row whose other side fails in
+    the worst state only passes (it fails in one); the figure moved so that
+    its safe side lies between the two states' boundaries (the best state's
+    figure written for the worst) fails, the safe side failing in the worst
+    state alone."""
+    r = _mixed(clean[1], corner)
+    assert r is not None, "no min_pulse_width row whose states differ at its other side"
+    worst = next(st for st, o in r.runs[1].outcomes.items() if o is False)
+    best = next(st for st, o in r.runs[1].outcomes.items() if o is True)
+    assert r.ok and r.runs[0].outcomes == {worst: True, best: True}, r.text()
+    pin, table, label = r.key
+    ctx = _ctx(flop, corner)
+    ms = cons.groups(ctx.view)[(pin, "min_pulse_width", pin, table, label)]
+    f, t = cons.figure(ms[0])
+    lo = max(m.lo for m in ms)
+    xs = [lo + (f + t - lo) * k / 9 for k in range(10)]
+    got = _metrics(ctx, ms, xs)
+    split = [x for x in xs if x - t > lo and got[(best, x)] is not None and got[(best, x)] <= cons.EPS and
+             (got[(worst, x)] is None or got[(worst, x)] > cons.EPS)]
+    assert split, f"no probe between the two states' boundaries: {got}"
+    target = _at(split[len(split) // 2], -1, ms[0])          # its safe side at that probe
+    i = int(label[5:-1])
+    edit = lambda text: E.edit_point(text, ("check", pin, "min_pulse_width"), table, i, None, lambda x: target * 1e9)
+    ok, rows = run(flop, damaged(flop, tmp_path, corner, edit))
+    (r2,) = [x for x in rows if x.corner == corner and x.kind == "min_pulse_width" and x.key == r.key]
+    assert not r2.ok and r2.runs[0].outcomes == {worst: False, best: True}, r2.text()
+
+
+@each(RB)
+def test_one_corner_damaged(flop, clean, tmp_path):
+    """Both corners' files under test, tt's setup at one point halved: that
+    row fails, every ss row is as in the clean run."""
+    c, views, net = flop
+    d = str(tmp_path / "views")
+    os.makedirs(d)
+    for corner in CORNERS:
+        shutil.copy(lib_path(views, corner, c.name), d)
+    E.edit_file(lib_path(d, TT, c.name), lambda t: E.edit_point(t, ("check", "D", "setup_rising"), "rise_constraint",
+                                                                1, 1, lambda x: x / 2))
+    ok, rows = run(flop, d)
+    key = ("D", "rise_constraint", "grid[1][1]")
+    was = {_id(r): r.ok for r in clean[1] if r.group not in ("specify", "datasheet")}
+    new = [r for r in rows if r.group not in ("specify", "datasheet") and not r.ok and was.get(_id(r))]
+    assert [(r.corner, r.kind, r.key) for r in new] == [(TT, "setup_rising", key)], "\n".join(x.text() for x in new)
+    assert new[0].note.startswith("both fail"), new[0].text()
+    ss = [r for r in rows if r.corner == SS and r.group not in ("specify", "datasheet")]
+    assert ss and all(r.ok == was[_id(r)] for r in ss)
+
+
+def _garbled(ws, pick):
+    """A copy of a sweep's waveforms, the one at index pick without the
+    watched outputs' columns (the cache's objects stay whole)."""
+    import copy
+    out = list(ws)
+    w = copy.copy(ws[pick])
+    w.cols = {k: x for k, x in w.cols.items() if not k.startswith("v(out")}
+    w.__dict__.pop("memo", None)
+    out[pick] = w
+    return out
+
+
+def _cons_rows(ctx, waves):
+    got = []
+    cons.rows(ctx, waves, lambda *a, **k: got.append(xcheck.Row(ctx.view.corner, *a, **k)))
+    return got
+
+
+@pytest.mark.parametrize("how", ["deck missing", "safe side not measured", "reference not measured"])
+@pytest.mark.parametrize("flop,kind", [(RB, "setup_rising"), (BB, "non_seq_hold_rising")], indirect=["flop"])
+def test_bracket_probe_garbled_fails(flop, clean, kind, how):
+    """A constraint's (and a non-seq race's) bracket whose runs lost their
+    output: the corner's whole sweep missing fails every row ("no
+    waveform"); one probe's waveform without its output columns fails the
+    rows that use it, named, the others as before."""
+    if how == "reference not measured" and kind.startswith("non_seq"):
+        pytest.skip("a race has no reference probe")
+    ctx = _ctx(flop, TT)
+    waves = _waves(flop, ctx)
+    base = {(r.kind, r.key): r.ok for r in _cons_rows(ctx, waves)}
+    if how == "deck missing":
+        rows = _cons_rows(ctx, {k: w for k, w in waves.items() if k[1] != "cons"})
+        assert len(rows) == len(base) and all(not r.ok and "no waveform" in r.note for r in rows), \
+            [r.text() for r in rows if r.ok]
+        return
+    pts, items, _, _ = cons._plan(ctx)
+    key, ms, f, t, sd = next(p for p in pts if p[0][1] == kind and p[0][4] == "grid[1][1]")
+    p = cons.prober(ms[0])
+    x = p.hi if how.startswith("reference") else sd[0][1]
+    n = next(k for k, it in enumerate(items) if it[0] is p and it[1] == x)
+    rows = _cons_rows(ctx, dict(waves, **{(TT, "cons"): _garbled(waves[(TT, "cons")], n)}))
+    uses = {(k[1], (k[0], k[3], k[4])) for k, mm, *_ in pts if any(cons.prober(m) is p for m in mm)}
+    (r,) = [r for r in rows if (r.kind, r.key) == (kind, (key[0], key[3], key[4]))]
+    assert not r.ok and "not measured: KeyError" in r.note, r.text()
+    assert ("relaxed reference" in r.note) == how.startswith("reference"), r.text()
+    others = [r for r in rows if (r.kind, r.key) not in uses]
+    assert others and all(r.ok == base[(r.kind, r.key)] for r in others)
+
+
+@each(RB)
+def test_max_capacitance_run_garbled_fails(flop, clean):
+    """A flop's max_capacitance bracket whose run lost Q's output (one
+    trial's waveform without its output columns, or the whole sweep
+    missing): Q's row fails, naming it."""
+    ctx = _ctx(flop, TT)
+    waves = _waves(flop, ctx)
+    for how, ws in (("not measured: KeyError", dict(waves, **{(TT, "seqmax_Q"): _garbled(waves[(TT, "seqmax_Q")], 0)})),
+                    ("no waveform", {k: w for k, w in waves.items() if k[1] != "seqmax_Q"})):
+        got = []
+        seqarcs.rows(ctx, ws, lambda *a, **k: got.append(xcheck.Row(TT, *a, **k)))
+        (r,) = [r for r in got if r.kind == "max_capacitance" and r.key == ("Q", None)]
+        assert not r.ok and how in r.note, r.text()
+        (q,) = [r for r in got if r.kind == "max_capacitance" and r.key == ("Q_N", None)]
+        assert q.ok, q.text()
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -510,17 +728,8 @@ def test_off_grid_allowance_edges(flop, clean, tmp_path, at, corner):
 
 # ---------------------------------------------------------------- each new gate, just past and just inside
 
-LIMITS = {   # (flop, kind, group): (row key, Liberty where, table or attribute, (i, j) or None)
-    (RB, "setup_rising", None): (("D", "rise_constraint", "grid[1][1]"), ("check", "D", "setup_rising"),
-                                 "rise_constraint", (1, 1)),
-    (RB, "hold_rising", None): (("D", "fall_constraint", "grid[1][1]"), ("check", "D", "hold_rising"),
-                                "fall_constraint", (1, 1)),
-    (RB, "recovery_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"),
-                                    ("check", "RESET_B", "recovery_rising"), "rise_constraint", (1, 1)),
-    (RB, "removal_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"), ("check", "RESET_B", "removal_rising"),
-                                   "rise_constraint", (1, 1)),
-    (RB, "min_pulse_width", None): (("CLK", "fall_constraint", "grid[0]"), ("check", "CLK", "min_pulse_width"),
-                                    "fall_constraint", (0, None)),
+LIMITS = {   # (flop, kind, group): (row key, Liberty where, table or attribute, (i, j) or None); the bracketed
+             # constraints' edges: test_constraint_bracket_edges, max_capacitance's: test_max_capacitance_edges
     (RB, "cell_rise", "clock"): (("CLK->Q", "grid[3][3]"), ("arc", "Q", "CLK"), "cell_rise", (3, 3)),
     (RB, "cell_fall", "async"): (("RESET_B->Q", "grid[3][3]"), ("arc", "Q", "RESET_B"), "cell_fall", (3, 3)),
     (RB, "rise_power", "clock"): (("CLK->Q", "grid[3][3]"), ("arc_power", "Q", "CLK"), "rise_power", (3, 3)),
@@ -528,17 +737,7 @@ LIMITS = {   # (flop, kind, group): (row key, Liberty where, table or attribute,
     (RB, "capacitance", None): (("CLK", "grid[3]"), ("pin", "CLK"), "capacitance", None),
     (RB, "leakage", None): (("RESET_B&CLK&D&Q&!Q_N", None), ("leakage", "RESET_B&CLK&D&Q&!Q_N"), "value", None),
     (RB, "cell_leakage_power", None): ((None, None), ("cell",), "cell_leakage_power", None),
-    # al_dfbbp2h_1's new entries: the race pair, SET_B's checks, arcs, energy and pin, a both-low state
-    (BB, "non_seq_setup_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"),
-                                         ("check", "RESET_B", "non_seq_setup_rising"), "rise_constraint", (1, 1)),
-    (BB, "non_seq_hold_rising", None): (("RESET_B", "rise_constraint", "grid[1][1]"),
-                                        ("check", "RESET_B", "non_seq_hold_rising"), "rise_constraint", (1, 1)),
-    (BB, "recovery_rising", None): (("SET_B", "rise_constraint", "grid[1][1]"), ("check", "SET_B", "recovery_rising"),
-                                    "rise_constraint", (1, 1)),
-    (BB, "removal_rising", None): (("SET_B", "rise_constraint", "grid[0][0]"), ("check", "SET_B", "removal_rising"),
-                                   "rise_constraint", (0, 0)),
-    (BB, "min_pulse_width", None): (("SET_B", "fall_constraint", "grid[0]"), ("check", "SET_B", "min_pulse_width"),
-                                    "fall_constraint", (0, None)),
+    # al_dfbbp2h_1's new entries: SET_B's arcs, energy and pin, a both-low state
     (BB, "cell_rise", "async"): (("SET_B->Q", "grid[3][3]"), ("arc", "Q", "SET_B"), "cell_rise", (3, 3)),
     (BB, "fall_power", "async"): (("SET_B->Q_N", "grid[3][3]"), ("arc_power", "Q_N", "SET_B"), "fall_power", (3, 3)),
     (BB, "pin_fall_power", None): (("SET_B", "grid[3]"), ("pin_power", "SET_B"), "fall_power", (3, None)),
@@ -578,18 +777,54 @@ def test_tolerance_edges(flop, clean, tmp_path, kind, at, corner):
         assert r2.ok, r2.text()
 
 
-@pytest.mark.parametrize("factor,passes", [(1.04, False), (1.01, True), (0.99, True), (0.96, False)])
+def _worst_transition(ctx, out, load):
+    """The worst transition of every arc into `out` at `load` (the bracket's
+    slews and trials), run by this test."""
+    from alder.xcheck import bench
+    v = ctx.view
+    f, items = Flop(v), []
+    for a in [a for a in v.arcs if a["out"] == out]:
+        for slew in seqarcs._maxcap_slews(v, out):
+            items += [(a, tl, st, t) for tl, st, t in seqarcs.trials(f, a, slew, load, full=False)]
+    req = bench.sweep(ctx, "capedge", bench.Dut({}), [(st.drives(), {out: load}, t, seqarcs.tmax(load))
+                                                      for a, tl, st, t in items])
+    ws = bench.run_all([req])[(v.corner, "capedge")]
+    trs = [seqarcs.measure(v, f, a, tl, st, t, w, load) for (a, tl, st, t), w in zip(items, ws)]
+    return max(x for r in trs for x in (r.get("rise_transition"), r.get("fall_transition")) if x is not None)
+
+
+def load_at_limit(worst, l0, limit):
+    """The load where worst(load) reaches limit: secant from l0 (transition
+    ~ load) until within 1e-4 of the limit."""
+    a, b = l0 * 0.98, l0 * 1.02
+    ya, yb = worst(a) - limit, worst(b) - limit
+    for _ in range(6):
+        c = b - yb * (b - a) / (yb - ya)
+        yc = worst(c) - limit
+        if abs(yc) < 1e-4 * limit:
+            return c
+        a, ya, b, yb = b, yb, c, yc
+    raise AssertionError(f"no load within 1e-4 of the limit: {c}, {yc}")
+
+
+@pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
 @each(RB)
-def test_max_capacitance_edges(flop, clean, tmp_path, factor, passes):
-    """max_capacitance of Q moved 4% (the worst transition there then misses
-    max_transition by about as much, past the 2% tolerance) fails; moved 1%
-    passes.  The gate (seqarcs._maxcap) is one for every flop; each edge
-    simulates the arcs anew at its load (50 s a case on al_dfbbp2h_1, whose
-    halved max_capacitance is caught below)."""
-    edit = lambda t: E.edit_attr(t, ("pin", "Q"), "max_capacitance", lambda v: float(v) * factor)
+def test_max_capacitance_edges(flop, clean, tmp_path, at):
+    """Q's max_capacitance L set 1.2 t past (fails) and 0.8 t inside (passes)
+    the load L0 where this test finds the worst transition at max_transition
+    (t = 2% of L: L = L0 / (1 - k 0.02)), above ("both fail") and below ("both
+    pass").  The gate (alder.xcheck.maxcap) is one for every flop."""
+    ctx = _ctx(flop, TT)
+    e = ctx.view.outputs["Q"]
+    l0 = load_at_limit(lambda x: _worst_transition(ctx, "Q", x), e["max_capacitance"], e["max_transition"])
+    target = l0 / (1 - at * xcheck.TOL["max_capacitance"][0])
+    edit = lambda t: E.edit_attr(t, ("pin", "Q"), "max_capacitance", lambda v: target * 1e12)
     ok, rows = run(flop, damaged(flop, tmp_path, TT, edit))
     (r,) = [r for r in rows if r.corner == TT and r.kind == "max_capacitance" and r.key == ("Q", None)]
-    assert r.ok == passes, r.text()
+    assert abs(r.lib - target) < 1e-21 and len(r.runs) == 2
+    assert r.ok == (abs(at) < 1), r.text()
+    if abs(at) > 1:
+        assert r.note.startswith("both fail" if at > 0 else "both pass"), r.text()
 
 
 @each(*NAMES)

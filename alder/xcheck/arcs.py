@@ -7,8 +7,7 @@ output follow that pin, a DUT whose input makes the output RISE first
     cell_rise / cell_fall            input threshold -> output threshold (worst state)
     rise_transition / fall_transition output lower -> upper slew threshold (worst state)
     rise_power / fall_power          E(VPWR) over the edge - C_load VDD^2 / 2 (mean of the states)
-    max_capacitance                  at that load, the worst transition of every arc,
-                                     state and table slew equals max_transition
+    max_capacitance                  bracketed on the load (alder.xcheck.maxcap)
 
 Points: two grid points of each table (the middle one, which the datasheet
 quotes, and one at a slow input and light load) and one point off the grid
@@ -18,7 +17,7 @@ import itertools
 import re
 
 from alder import AlderError
-from alder.xcheck import bench
+from alder.xcheck import bench, maxcap
 
 T0 = 0.2e-9            # first input edge
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -124,23 +123,21 @@ def measure_edges(view, w, k, m, load):
 
 
 def maxcap_slews(view):
-    """Slews at which max_capacitance is checked: the table's smallest and
-    largest, and the one whose interpolated transition at that load is the
-    worst (the characteriser's worst slew, if the tables are right)."""
-    t0 = view.arcs[0]["tables"]["cell_rise"]
-    load = view.output["max_capacitance"]
-    claimed = max(t0.slews, key=lambda x: max(a["tables"][n].interp(x, load) for a in view.arcs
-                                              for n in ("rise_transition", "fall_transition")))
-    return sorted({t0.slews[0], t0.slews[-1], claimed})
+    return maxcap.slews(view.arcs[0]["tables"]["cell_rise"], view.arcs, view.output["max_capacitance"])
+
+
+def _maxcap_sides(view):
+    return maxcap.sides(view.output["max_capacitance"], max(a["tables"]["cell_rise"].loads[-1] for a in view.arcs))
 
 
 def maxcap_duts(view):
-    load = view.output["max_capacitance"]
+    """DUTs and meta (with "side": its index in _maxcap_sides) of every bracket load."""
     duts, meta = [], []
-    for slew in maxcap_slews(view):
-        d, m = edge_duts(view, slew, load, view.arcs)
-        duts += d
-        meta += m
+    for k, (_, load, _) in enumerate(_maxcap_sides(view)):
+        for slew in maxcap_slews(view):
+            d, m = edge_duts(view, slew, load, view.arcs)
+            duts += d
+            meta += [dict(x, side=k, slew=slew, load=load) for x in m]
     return duts, meta
 
 
@@ -155,9 +152,8 @@ def requests(ctx, waves=None):
         duts, meta = edge_duts(v, slew, load, v.arcs)
         reqs.append(bench.transient(ctx, f"arcs_{label}", duts, max(m["tstop"] for m in meta), tmax(slew, load)))
     duts, meta = maxcap_duts(v)
-    load = v.output["max_capacitance"]
     reqs.append(bench.transient(ctx, "maxcap", duts, max(m["tstop"] for m in meta),
-                                tmax(min(maxcap_slews(v)), load)))
+                                tmax(min(maxcap_slews(v)), min(m["load"] for m in meta))))
     return reqs
 
 
@@ -213,24 +209,20 @@ def rows(ctx, waves, row):
 
 
 def _maxcap(ctx, waves, row):
+    """The max_capacitance bracket (alder.xcheck.maxcap): per side, each arc,
+    state and slew's transitions, or why they were not measured."""
     v = ctx.view
-    load, limit = v.output["max_capacitance"], v.output["max_transition"]
-    w = waves[(v.corner, "maxcap")]
-    worst, err = None, None
+    w = waves.get((v.corner, "maxcap"))
+    sides = _maxcap_sides(v)
+    got = [[] for _ in sides]
     for k, m in enumerate(maxcap_duts(v)[1]):
+        st = f"{m['arc']['pin']} {''.join(f'{p}={b}' for p, b in sorted(m['state'].items()))} slew {m['slew'] * 1e9:.4g} ns"
         try:
-            r = measure_edges(v, w, k, m, load)
-        except AlderError as e:
-            err = str(e)
-            continue
-        worst = max(worst or 0.0, r["rise_transition"], r["fall_transition"])
-    slews = ", ".join(f"{x * 1e9:.4g}" for x in maxcap_slews(v))
-    where = (f"{v.output['name']} at max_capacitance {load * 1e12:.5g} pF: worst transition of every arc and state "
-             f"at slews {slews} ns vs max_transition {limit * 1e9:.4g} ns")
-    top = max(a["tables"]["cell_rise"].loads[-1] for a in v.arcs)
-    if err or worst is None:
-        row("max_capacitance", where, limit, None, True, err or "no measurement")
-    elif load >= top * (1 - 1e-9) and worst <= limit:
-        row("max_capacitance", where + " (largest table load, limit not reached)", limit, limit, True)
-    else:
-        row("max_capacitance", where, limit, worst, True, key=(v.output["name"], load))
+            if w is None:
+                raise AlderError("no waveform")
+            r = measure_edges(v, w, k, m, m["load"])
+            got[m["side"]].append((st, [r["rise_transition"], r["fall_transition"]]))
+        except (AlderError, KeyError, IndexError, ValueError) as e:
+            got[m["side"]].append((st, f"not measured: {type(e).__name__} {e}"))
+    maxcap.judge(row, v.output["name"], v.output["max_capacitance"], v.output["max_transition"], maxcap_slews(v),
+                 sides, got)

@@ -1,37 +1,49 @@
 """Setup, hold, recovery, removal, minimum pulse width and the
-non-sequential setup / hold of two asynchronous pins, found again by a
-search of our own: no bisection, but rounds of evenly spaced probes (a
-sweep) that narrow the bracket around the pass/fail boundary, the last
-round's probes interpolated on the push-out curve.  The definitions and
-the stimulus of one probe: alder.xcheck.probe (alder.xcheck.nonseq: one
-release race serves two of the non_seq tables of a pin pair).
+non-sequential setup / hold of two asynchronous pins: each committed
+figure f bracketed at f +- t (t: its tolerance, alder.xcheck.tolerance)
+instead of being searched again.  The definitions and the stimulus of one
+probe: alder.xcheck.probe (alder.xcheck.nonseq: one release race serves
+two of the non_seq tables of a pin pair).
 
-Each search runs in ROUNDS; a round's probes of all searches of a corner
-share a few decks (bench.sweep, GROUPS of them); the first round spans
-[lo, hi] (hi: the relaxed reference), later ones the last bracket.
+A larger constraint is safer for every kind, so the figure holds when the
+true boundary lies in [f - t, f + t]: the probe at f + t passes in every
+state (variant) that feeds the point (the point's figure is its worst
+state's) and the probe at f - t fails in at least one.  A probe passes
+when its metric (probe.Search.metric, nonseq.Race.metric: the push-out
+past 10%, or the excursion past the band) is at most EPS on the safe side
+and at most -EPS on the other: the allowance of the search this replaced
+(a value whose push-out is within 10% +- EPS passed it; where the push-out
+curve is shallow the boundary is ill-conditioned), always in the figure's
+favour; removal (a jump) has none.  The push-out is measured against a
+relaxed reference probe at the far end of the probes' span (hi).
+
+A pulse width never goes under the narrowest drawable pulse (lo): a
+figure at it (f - t < lo, f no wider than lo) brackets with the floor
+probe, which must pass in every state (the figure claims it); a figure
+above it whose f - t lies under it has its safe probe only (the width
+cannot be under lo > f - t); a figure whose f + t lies under it fails.
+
+Off the grid the table's own interpolated value is bracketed at the
+off-grid tolerance.  Every probe of a corner is one trial of one sweep
+(bench.sweep, cached per trial: a damaged figure reruns only its probes).
 """
-import numpy as np
-
 from alder import AlderError
 from alder.xcheck import bench, nonseq
 from alder.xcheck.flop import Flop
 from alder.xcheck.probe import Search, kind_of
 
-ROUNDS = (6, 5, 5, 5)   # probes per round: the bracket shrinks to 1/1080 of [lo, hi] (three rounds,
-                        # 1/180 and the interpolation, missed by up to 7 ps)
-GROUPS = 2              # decks per corner and round (bench deals a deck's trials out to the pool)
 TMAX = 20e-12           # s, largest time step: with OPTIONS within 1-2.5 ps of runs with 2 ps steps
 OPTIONS = "chgtol=1e-17"  # (bench.SWEEP_OPTIONS's reltol=1e-4 adds a quarter to the run time, not accuracy)
-EPS = 0.005             # push-out allowance around probe.PUSH of a value under test (see value)
-NOREF = ("removal", "race")     # searches with no reference delay (their metric is an excursion)
+EPS = 0.005             # the metric's allowance around probe.PUSH (or nonseq.DEV) of a probe
+NOREF = ("removal", "race")     # no reference delay (their metric is an excursion)
+FLOOR = 1e-6            # a pulse figure within this part of the floor is at it
 
 
 def points(tab):
     """[(label, related slew, constrained slew or None, index or None)]: the
-    middle grid point, the corner of the fastest slews, one point off the
-    grid (geometric middle of the first cell) and the other corners of that
-    cell, whose values (ours) interpolated give the off-grid point's
-    allowance (see rows)."""
+    middle grid point, the corner of the fastest slews, the other corners
+    of that first grid cell and one point off the grid (geometric middle of
+    the first cell)."""
     n1 = len(tab.slews)
     if tab.loads is None:
         ij = dict.fromkeys([(n1 // 2,), (0,), (1,)])
@@ -43,18 +55,8 @@ def points(tab):
         [("off[0.5][0.5]", (tab.slews[0] * tab.slews[1]) ** 0.5, (tab.loads[0] * tab.loads[1]) ** 0.5, None)]
 
 
-def cell_of(tab, rs, cs):
-    """The grid points around an off-grid point: [(i, j)] (j None for 1-D)."""
-    seg = lambda xs, x: max(0, min(len(xs) - 2, sum(1 for v in xs if v <= x) - 1))
-    i = seg(tab.slews, rs)
-    if tab.loads is None:
-        return [(i,), (i + 1,)]
-    j = seg(tab.loads, cs)
-    return [(i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)]
-
-
 def searches(view):
-    """Every table point's search: a Search, or a nonseq.Face (which
+    """Every table point's probe source: a Search, or a nonseq.Face (which
     probes through its .race, shared by two tables); the same objects on
     every call for one view."""
     if "_searches" not in view.__dict__:
@@ -82,121 +84,79 @@ def _searches(view):
     return out
 
 
-def _prober(s):
+def prober(s):
+    """What runs a point's probes: the Search itself, or a Face's race."""
     return getattr(s, "race", s)
 
 
-def _xs(s, rnd, hist):
-    """Probe offsets of round rnd given earlier rounds' (x, metric) pairs."""
-    n = ROUNDS[rnd]
-    if rnd == 0:
-        return [s.lo + (s.hi - s.lo) * k / (n - 1) for k in range(n)]
-    b = bracket(hist)
-    if b is None:
-        return []
-    xf, xp = b
-    return [xf + (xp - xf) * (k + 1) / (n + 1) for k in range(n)]
+def state(s):
+    """The state (variant) a member of a point stands for, as text."""
+    f, p = s.f, prober(s)
+    if p.kind == "race":
+        lv = p.levels()
+        return f"{f.clock}={lv[f.clock]} {f.data}={lv[f.data]}"
+    if s.variant is None:
+        return ""
+    return f"storing {s.variant}" if s.c["pin"] == f.clock else f"{f.clock}={s.variant}"
 
 
-def bracket(hist):
-    """(largest failing x below the smallest passing x, that passing x), or None."""
-    xs = sorted(hist)
-    passing = [x for x in xs if hist[x] is not None and hist[x] <= 0]
-    if not passing:
-        return None
-    xp = passing[0]
-    fails = [x for x in xs if x < xp]
-    return (fails[-1], xp) if fails else None
+def figure(s):
+    """(the file's figure at s's point, its tolerance t)."""
+    from alder.xcheck import tolerance
+    tab = s.c["tables"][s.table]
+    f = tab.at(*s.ij) if s.ij else tab.interp(s.rs, s.cs)
+    return f, tolerance(s.c["type"], s.ij is not None, f, s.hi - s.lo)
 
 
-def _walk(ctx, waves):
-    """Advance the rounds that have waveforms: ({search: history}, refs,
-    errors, next round's requests).  The state lives on ctx (one corner of
-    one run), so each round is planned and measured once however often the
-    pool asks."""
+def sides(s, f, t):
+    """[(side, x, must)] of a point's bracket, or the text why it has none."""
+    if s.kind == "min_pulse_width" and f - t < s.lo:
+        if f + t < s.lo:
+            return (f"{(f + t) * 1e9:.5g} ns (figure + tolerance) is narrower than the narrowest drawable "
+                    f"pulse {s.lo * 1e9:.5g} ns")
+        if f <= s.lo * (1 + FLOOR):
+            return [("safe side", f + t, "pass"), ("floor", s.lo, "pass")]
+        return [("safe side", f + t, "pass")]
+    return [("safe side", f + t, "pass"), ("other side", f - t, "fail")]
+
+
+def groups(view):
+    """{(pin, type, related, table, label): [member]} (members: the point's variants)."""
+    out = {}
+    for s in searches(view):
+        out.setdefault((s.c["pin"], s.c["type"], s.c["related"], s.table, s.label), []).append(s)
+    return out
+
+
+def _plan(ctx):
+    """Once per corner of a run: ([(key, members, f, t, sides)], [(prober, x, Stim, tstop, event, want)],
+    {(prober, x): error text}, requests)."""
+    if "_cons" in ctx.__dict__:
+        return ctx._cons
     v = ctx.view
-    st = ctx.__dict__.get("_cons")
-    if st is None:
-        ss = list(dict.fromkeys(_prober(s) for s in searches(v)))
-        st = ctx._cons = dict(rnd=0, ss=ss, hist={s: {} for s in ss}, refs={}, errs={}, plan=None, reqs=None)
-    hist, refs, errs = st["hist"], st["refs"], st["errs"]
-    while st["rnd"] < len(ROUNDS):
-        rnd = st["rnd"]
-        if st["plan"] is None:
-            st["plan"], st["reqs"] = _round(ctx, rnd, st["ss"], hist, refs, errs)
-        plan = st["plan"]
-        names = {g: f"cons_{rnd}_{g}" for g in plan if plan[g]}
-        if any((v.corner, nm) not in waves for nm in names.values()):
-            return hist, refs, errs, st["reqs"]
-        for g, nm in names.items():
-            meas = [(s, x, s.measure(w, stim, tstop, i, want))
-                    for (s, x, stim, tstop, i, want), w in zip(plan[g], waves[(v.corner, nm)])]
-            if rnd == 0:                       # the widest probe is the relaxed reference
-                for s, x, r in meas:
-                    if x == max(p[1] for p in plan[g] if p[0] is s):
-                        refs[s] = r["delay"] if s.kind not in NOREF else 1.0
-            for s, x, r in meas:
-                if refs.get(s):
-                    hist[s][x] = s.metric(r, refs[s])
-        st["rnd"], st["plan"] = rnd + 1, None
-    return hist, refs, errs, []
-
-
-def _round(ctx, rnd, ss, hist, refs, errs):
-    """({group: [(search, x, Stim, tstop, event, level wanted)]}, requests) of round rnd."""
-    v = ctx.view
-    plan = {g: [] for g in range(GROUPS)}
-    for n, s in enumerate(ss):
-        if s in errs or (rnd and s in refs and refs[s] is None):
-            continue
+    pts, xs = [], {}
+    for key, ms in groups(v).items():
+        f, t = figure(ms[0])
+        sd = sides(ms[0], f, t)
+        pts.append((key, ms, f, t, sd))
+        for m in ms:
+            p = prober(m)
+            for x in ([] if isinstance(sd, str) else [x for _, x, _ in sd]) + ([] if p.kind in NOREF else [p.hi]):
+                xs.setdefault((p, x), None)
+    items, errs = [], {}
+    for p, x in xs:
         try:
-            xs = _xs(s, rnd, hist[s])
-            plan[n % GROUPS] += [(s, x, *s.probe(x)) for x in xs]
+            items.append((p, x, *p.probe(x)))
         except AlderError as e:
-            errs[s] = str(e)
-    reqs = [bench.sweep(ctx, f"cons_{rnd}_{g}", bench.Dut({}), [(st.drives(), loads(v), tstop, TMAX)
-                                                                 for s, x, st, tstop, i, want in plan[g]], OPTIONS)
-            for g in plan if plan[g]]
-    return plan, reqs
+            errs[(p, x)] = str(e)
+    reqs = [bench.sweep(ctx, "cons", bench.Dut({}), [(st.drives(), loads(v), tstop, TMAX)
+                                                     for p, x, st, tstop, i, want in items], OPTIONS)] if items else []
+    ctx._cons = (pts, items, errs, reqs)
+    return ctx._cons
 
 
 def requests(ctx, waves=None):
-    return _walk(ctx, waves or {})[3]
-
-
-def value(s, hist):
-    """(boundary, error text, allowance): the root of the metric between the
-    last failing and the first passing probe (a parabola through them and
-    the nearer neighbour with a metric, else a line), with the allowance
-    EPS / |slope| there (where the push-out curve is shallow the boundary is
-    ill-conditioned: a value whose push-out is within 10% +- EPS passes); the
-    middle of the bracket (allowance: its half width) when the failing probe
-    has no metric or for removal (a jump); the narrowest drawable pulse."""
-    xs = sorted(hist)
-    if not xs:
-        return None, "no probe", 0.0
-    if hist[xs[0]] is not None and hist[xs[0]] <= 0 and xs[0] == s.lo:
-        if s.kind == "min_pulse_width":
-            return s.lo, None, 0.0
-        return None, f"passes already at {s.lo * 1e9:.4g} ns (search range too small)", 0.0
-    b = bracket(hist)
-    if b is None:
-        return None, f"no passing probe up to {s.hi * 1e9:.4g} ns", 0.0
-    xf, xp = b
-    mf, mp = hist[xf], hist[xp]
-    if s.kind == "removal" or mf is None or mf <= mp:
-        return (xf + xp) / 2, None, (xp - xf) / 2
-    k = xs.index(xp)
-    side = [x for x in (xs[k - 2] if k >= 2 else None, xs[k + 1] if k + 1 < len(xs) else None)
-            if x is not None and hist[x] is not None]
-    x0, slope = xp - mp * (xp - xf) / (mp - mf), (mp - mf) / (xp - xf)
-    if side:
-        x3 = min(side, key=lambda x: abs(x - xp))
-        c = np.polyfit([xf, xp, x3], [mf, mp, hist[x3]], 2)
-        roots = [r.real for r in np.roots(c) if abs(r.imag) < 1e-30 and xf <= r.real <= xp]
-        if len(roots) == 1:
-            x0, slope = float(roots[0]), float(np.polyval(np.polyder(c), roots[0]))
-    return x0, None, EPS / abs(slope) if slope else xp - xf
+    return _plan(ctx)[3]
 
 
 def loads(view):
@@ -205,65 +165,59 @@ def loads(view):
                    if a["tables"][n].loads) for o in view.outputs}
 
 
-def rows(ctx, waves, row):
-    """One row per constraint and point: the worst (largest) variant; off the
-    grid the allowance adds how far the table's own interpolation of OUR
-    values at the surrounding grid points misses our value there (a table
-    cannot be closer than its grid allows; the kit's 3 x 3 constraint grids
-    are coarse)."""
+def results(ctx, waves):
+    """{(prober, x): measured dict or the text why there is none}."""
     v = ctx.view
-    hist, refs, errs, _ = _walk(ctx, waves)
-    groups = {}
-    for s in searches(v):                 # variants of one point: the worst (largest) value
-        groups.setdefault((s.c["pin"], s.c["type"], s.c["related"], s.table, s.label), []).append(s)
-    got = {}
-    for key, ss in groups.items():
-        vals, err = [], None
-        for face in ss:
-            x = _prober(face)
-            if x in errs:
-                err = errs[x]
-            elif not refs.get(x):
-                err = f"the relaxed probe ({x.hi * 1e9:.4g} ns) fails" + (f" ({x.variant})" if x.variant is not None else "")
-            else:
-                val, e, extra = value(x, hist[x])
-                err = err or e
-                vals.append((val, extra))
-        got[key] = (None, 0.0, err) if err or not vals else (*max(vals, key=lambda t: t[0]), None)
-    for key, ss in groups.items():
-        s = ss[0]
-        lib = s.c["tables"][s.table]
-        libv = lib.at(*s.ij) if s.ij else lib.interp(s.rs, s.cs)
+    _, items, errs, _ = _plan(ctx)
+    ws = waves.get((v.corner, "cons")) or []
+    out = dict(errs)
+    for n, (p, x, st, tstop, i, want) in enumerate(items):
+        if n >= len(ws):
+            out[(p, x)] = "no waveform"
+            continue
+        try:
+            out[(p, x)] = p.measure(ws[n], st, tstop, i, want)
+        except (AlderError, KeyError, IndexError, ValueError) as e:
+            out[(p, x)] = f"not measured: {type(e).__name__} {e}"
+    return out
+
+
+def metric(m, x, res):
+    """The metric of member m's probe at x (<= 0 passes; None: failed with no
+    measurable output edge), or the text why it has none."""
+    p = prober(m)
+    r = res.get((p, x), "not planned")
+    if isinstance(r, str):
+        return r
+    ref = 1.0
+    if p.kind not in NOREF:
+        rr = res.get((p, p.hi), "not planned")
+        if isinstance(rr, str) or rr["delay"] is None:
+            return f"the relaxed reference probe at {p.hi * 1e9:.5g} ns " + \
+                (rr if isinstance(rr, str) else "has no output edge")
+        ref = rr["delay"]
+    return p.metric(r, ref)
+
+
+def rows(ctx, waves, row):
+    """One bracket row per constraint and point, its runs' outcomes per state."""
+    from alder.xcheck import Run
+    pts = _plan(ctx)[0]
+    res = results(ctx, waves)
+    for key, ms, f, t, sd in pts:
+        s = ms[0]
         where = (f"{s.name}: related slew {s.rs * 1e9:.4g} ns" +
                  (f", constrained slew {s.cs * 1e9:.4g} ns" if s.cs is not None else ""))
-        val, extra, err = got[key]
-        slack = extra
-        if s.ij is None and not err:
-            ours = _ours(lib, got, key[:4], s)
-            if ours is None:
-                err = "a grid point around it has no value"
-            else:
-                slack += abs(ours - val)
-                where += f" [our grid interpolated: {ours * 1e9:.4g} ns]"
-        row(s.c["type"], where + (f" [allowance {slack * 1e12:.2g} ps]" if slack else ""), libv, val,
-            s.ij is not None, err, scale=s.hi - s.lo, key=(s.c["pin"], s.table, s.label),
-            slack=slack)
-
-
-def _ours(lib, got, key, s):
-    """Our values at the grid points around s, interpolated as the table is."""
-    from alder.xcheck.libview import Table
-    corners = cell_of(lib, s.rs, s.cs)
-    vals = {}
-    for ij in corners:
-        label = f"grid[{ij[0]}]" if len(ij) == 1 else f"grid[{ij[0]}][{ij[1]}]"
-        v = got.get(key + (label,))
-        if v is None or v[0] is None:
-            return None
-        vals[ij] = v[0]
-    if lib.loads is None:
-        t = Table(lib.slews, None, [vals.get((i,), 0.0) for i in range(len(lib.slews))])
-        return t.interp(s.rs)
-    t = Table(lib.slews, lib.loads, [[vals.get((i, j), 0.0) for j in range(len(lib.loads))]
-                                     for i in range(len(lib.slews))])
-    return t.interp(s.rs, s.cs)
+        rkey = (s.c["pin"], s.table, s.label)
+        if isinstance(sd, str):
+            row(s.c["type"], where, f, None, s.ij is not None, sd, scale=s.hi - s.lo, key=rkey, runs=[])
+            continue
+        runs = []
+        for side, x, must in sd:
+            outs = {}
+            for m in ms:
+                a = 0.0 if prober(m).kind == "removal" else EPS
+                mt = metric(m, x, res)
+                outs[state(m)] = mt if isinstance(mt, str) else (mt is not None and mt <= (a if must == "pass" else -a))
+            runs.append(Run(side, x, must, outs))
+        row(s.c["type"], where, f, None, s.ij is not None, scale=s.hi - s.lo, key=rkey, runs=runs)

@@ -11,11 +11,11 @@ criterion is the final state after both releases: the watched output at
 the value E forces (the pin released last wins), reached cleanly, in the
 10%-of-VDD band of alder.xcheck.probe's removal: where the output already
 holds that value it never leaves the band, else once in the band it never
-leaves it again (no glitch back).  The boundary is searched by the rounds
-of alder.xcheck.cons on the largest excursion (it comes down slowly where
+leaves it again (no glitch back).  alder.xcheck.cons brackets the
+committed figures on the largest excursion (it comes down slowly where
 a slow ramp starts the output gate moving long before its 50% point: 0.1
-to 0.095 VDD over 40 ps at ss with 2.5 ns slews, so the value has the
-allowance of a shallow push-out curve, cons.value).  One race per ending pin E, the other O,
+to 0.095 VDD over 40 ps at ss with 2.5 ns slews, so a probe has the
+allowance of a shallow push-out curve, cons.EPS).  One race per ending pin E, the other O,
 serves two tables (transposes of each other: related and constrained slews
 exchanged):
 
@@ -25,7 +25,7 @@ exchanged):
 so a pin's setup and hold come from two races, and setup + hold >= 0 (the
 outcome in between is neither clean).
 
-    Race(f, e, o, slew_e, slew_o, state)   the search (cons._walk probes it)
+    Race(f, e, o, slew_e, slew_o, state)   the probes (cons runs them)
     Face(f, c, table, label, rs, cs, ij, state, races)   one table point of it
 """
 import numpy as np
@@ -35,7 +35,7 @@ from alder.xcheck import arcs, bench
 from alder.xcheck.flop import Stim
 from alder.xcheck.seqmeas import settle
 
-SPAN = 1.0e-9           # s: the search reaches this far beyond the ramps, both sides
+SPAN = 1.0e-9           # s: the probes' span reaches this far beyond the ramps, both sides (its floor part of the tolerance)
 DEV = 0.10              # the band around the winner's level (part of VDD)
 KINDS = ("non_seq_setup", "non_seq_hold")
 STATES = tuple((c, d) for c in (0, 1) for d in (0, 1))    # (clock: 0 its inactive level, 1 its active one;
@@ -89,7 +89,7 @@ class Race:
 
     def metric(self, r, ref):
         """dev - DEV (<= 0 passes): continuous, so that a shallow boundary
-        gets its allowance (cons.value); None: the output never settles."""
+        gets its allowance (cons.EPS); None: the output never settles."""
         return r["dev"] - DEV if r["ok_end"] and r["dev"] is not None else None
 
 

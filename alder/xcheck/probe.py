@@ -1,4 +1,4 @@
-"""One probe of a constraint search (alder.xcheck.cons): the stimulus for
+"""One probe of a constraint bracket (alder.xcheck.cons): the stimulus for
 an offset or width x, and what the watched output did.
 
 Definitions (the kit's rule: the output's delay pushed out by 10%; times
@@ -44,7 +44,7 @@ PUSH = 0.10             # allowed push-out of the delay
 DEV = 0.10              # removal: allowed output excursion (part of VDD)
 KINDS = ("setup", "hold", "recovery", "removal", "min_pulse_width", "non_seq_setup", "non_seq_hold")  # the last two: alder.xcheck.nonseq
 SP = 2.0e-9             # s: an asynchronous pin's pulse starts this long after the clock edge setting its phase
-SPAN = (0.8e-9, 1.2e-9)  # s: the search range reaches this far beyond the ramps (before, after)
+SPAN = (0.8e-9, 1.2e-9)  # s: the probes' span reaches this far beyond the ramps (before, after); hi: the reference
 
 
 def kind_of(t):
@@ -52,7 +52,7 @@ def kind_of(t):
 
 
 class Search:
-    """One constraint at one point: probe(x) -> (Stim, tstop); judge -> figures."""
+    """One constraint at one point: probe(x) -> (Stim, tstop, ...); measure, metric."""
 
     def __init__(self, f, c, table, label, rs, cs, ij, variant=None):
         self.f, self.c, self.table, self.label, self.rs, self.cs, self.ij = f, c, table, label, rs, cs, ij

@@ -6,7 +6,10 @@
                transition and energy row, max_capacitance and leakage, per corner
 
 Each within its entry type's tolerance plus half a unit of the last digit
-printed.  A quoted figure whose simulation is missing fails.
+printed; max_capacitance, which the cross-check brackets instead of
+simulating (no simulated value), equal to the Liberty's own figure within
+half a unit of the last digit printed (its bracket row judges that figure).
+A quoted figure whose simulation is missing fails.
 """
 import os
 import re
@@ -15,7 +18,8 @@ from alder.xcheck import arcs
 
 
 def _sim(rows, corner, kind, key):
-    hit = [r for r in rows if r.corner == corner and r.kind == kind and r.key == key and r.sim is not None]
+    hit = [r for r in rows if r.corner == corner and r.kind == kind and r.key == key
+           and (r.sim is not None or r.runs is not None)]
     return hit[0] if hit else None
 
 
@@ -28,14 +32,14 @@ def rows(cell, views, by_section, sim_rows):
     from alder.xcheck import Row
     out = []
 
-    def add(view, kind, where, quoted_text, unit, key, sim=None):
+    def add(view, kind, where, quoted_text, unit, key):
         r = _sim(sim_rows, view.corner, kind, key)
-        if sim is None and r is not None:
-            sim = r.sim
+        exact = r is not None and r.runs is not None          # a bracketed figure: the Liberty's own
+        sim = None if r is None else r.lib if exact else r.sim
         out.append(Row(view.corner, kind, where, float(quoted_text) * unit, sim, True,
                        None if sim is not None else "no simulation",
                        _scale(view) if kind.endswith("power") else None, key,
-                       slack=_half_digit(quoted_text) * unit))
+                       slack=_half_digit(quoted_text) * unit, tol=0.0 if exact else None))
 
     def mid(view):
         return arcs.points(view.arcs[0]["tables"]["cell_rise"])[0][0]
@@ -63,12 +67,8 @@ def rows(cell, views, by_section, sim_rows):
         for p, o, kind, unit, ours in re.findall(r"^\| (\w+)->(\w+) \| (\w+) \((ns|pJ)\) \| (-?[\d.]+) \|", body, re.M):
             add(v, kind, f"datasheet {p}->{o} {kind}", ours, 1e-9 if unit == "ns" else 1e-12, (p, mid(v)))
         m = re.search(r"max_capacitance.*?\): ([\d.]+) pF", body)
-        r = _sim(sim_rows, v.corner, "max_capacitance", (v.output["name"], v.output["max_capacitance"]))
         if m:
-            # the load at which the simulated worst transition reaches the limit, transition ~ load
-            implied = r.sim and v.output["max_capacitance"] * v.output["max_transition"] / r.sim if r else None
-            add(v, "max_capacitance", "datasheet max_capacitance (implied by the simulated transition)", m.group(1),
-                1e-12, None, sim=implied)
+            add(v, "max_capacitance", "datasheet max_capacitance", m.group(1), 1e-12, (v.output["name"], None))
         m = re.search(r"Leakage \(cell_leakage_power\): ([\d.]+) nW", body)
         if m:
             add(v, "cell_leakage_power", "datasheet cell_leakage_power", m.group(1), 1e-9, (None, None))

@@ -25,14 +25,15 @@ grid points around it (simulated then), interpolated as the table is,
 against ours at the point (al_dfbbp2h_1's SET_B->Q rise_transition, which
 follows SET_B's ramp at small loads: 37 ps at tt, 92 ps at ss).
 
-max_capacitance: at that load every arc into the output, at the table's
-smallest and largest slew and the one whose interpolated transition is the
-worst; the worst transition must equal max_transition.
+max_capacitance: bracketed on the load (alder.xcheck.maxcap): every arc into
+the output, at the table's smallest and largest slew and the one whose
+interpolated transition is the worst, each state of its trials, within
+max_transition at the figure x (1 - 0.02), one past it at x (1 + 0.02).
 """
 import re
 
 from alder import AlderError
-from alder.xcheck import arcs, bench, libview, seqasync
+from alder.xcheck import arcs, bench, libview, maxcap, seqasync
 from alder.xcheck.flop import FAST, Flop, Stim
 from alder.xcheck.seqmeas import ASYNC, CLOCKED, SC, SD, charge, edge, energy, settle, tmax  # noqa: F401 (their home was here)
 
@@ -128,22 +129,22 @@ def _plan_of(view):
         for label, slew, load, _ in _points(a):
             for tl, st, t in trials(f, a, slew, load):
                 decks.setdefault(f"seq_{a['out']}", []).append((a, label, slew, load, tl, st, t))
-        for slew in _maxcap_slews(view, a["out"]):
-            load = view.outputs[a["out"]]["max_capacitance"]
-            for tl, st, t in trials(f, a, slew, load, full=False):
-                decks.setdefault(f"seqmax_{a['out']}", []).append((a, "maxcap", slew, load, tl, st, t))
+        for k, (_, load, _) in enumerate(_maxcap_sides(view, a["out"])):
+            for slew in _maxcap_slews(view, a["out"]):
+                for tl, st, t in trials(f, a, slew, load, full=False):
+                    decks.setdefault(f"seqmax_{a['out']}", []).append((a, f"maxcap {k} {slew:.6e}", slew, load,
+                                                                       tl, st, t))
     return f, decks
 
 
 def _maxcap_slews(view, out):
     ours = [a for a in view.arcs if a["out"] == out and _points(a)]
-    if not ours:
-        return []
-    load = view.outputs[out]["max_capacitance"]
-    t0 = _table(ours[0])
-    claimed = max(t0.slews, key=lambda x: max(a["tables"][n].interp(x, load) for a in ours
-                                              for n in ("rise_transition", "fall_transition") if n in a["tables"]))
-    return sorted({t0.slews[0], t0.slews[-1], claimed})
+    return maxcap.slews(_table(ours[0]), ours, view.outputs[out]["max_capacitance"]) if ours else []
+
+
+def _maxcap_sides(view, out):
+    tabs = [_table(a) for a in view.arcs if a["out"] == out and _points(a)]
+    return maxcap.sides(view.outputs[out]["max_capacitance"], max(t.loads[-1] for t in tabs)) if tabs else []
 
 
 def _sweeps(ctx, decks):
@@ -212,8 +213,8 @@ def _allowance(a, n, label, slew, load, sim, res):
 
 
 def results(ctx, waves, cell=True):
-    """{(out, pin, type, point label): {figure: [values per trial]} or error text}, plus
-    {(out, pin, type, 'maxcap'): [transitions]}; cell: with the grid points
+    """{(out, pin, type, point label): [{figure: value} or error text per trial]}, the
+    max_capacitance trials labelled 'maxcap <side> <slew>'; cell: with the grid points
     around off-grid points (_around), where simulated."""
     v = ctx.view
     f, decks = _plan(v)
@@ -221,16 +222,21 @@ def results(ctx, waves, cell=True):
         decks = dict(decks, **ctx._seqcell)
     out = {}
     for name, items in decks.items():
-        ws = waves[(v.corner, name)]
-        for (a, label, slew, load, tl, st, t), w in zip(items, ws):
+        ws = waves.get((v.corner, name)) or []
+        for n, (a, label, slew, load, tl, st, t) in enumerate(items):
             key = (a["out"], a["pin"], a["type"], label)
-            memo = w.__dict__.setdefault("memo", {})       # a cached waveform is measured once per statement
+            if n >= len(ws):
+                out.setdefault(key, []).append("no waveform")
+                continue
+            memo = ws[n].__dict__.setdefault("memo", {})       # a cached waveform is measured once per statement
             mk = ("arc", a["out"], a["pin"], a["type"], a["sense"], tl, t, load)
             if mk not in memo:
                 try:
-                    memo[mk] = measure(v, f, a, tl, st, t, w, load)
+                    memo[mk] = measure(v, f, a, tl, st, t, ws[n], load)
                 except AlderError as e:
                     memo[mk] = str(e)
+                except (KeyError, IndexError, ValueError) as e:
+                    memo[mk] = f"not measured: {type(e).__name__} {e}"
             out.setdefault(key, []).append(memo[mk])
     return f, out
 
@@ -279,19 +285,14 @@ def rows(ctx, waves, row):
 
 
 def _maxcap(v, o, e, res, row):
-    load, limit = e["max_capacitance"], e["max_transition"]
-    vals = [x for a in v.arcs if a["out"] == o for x in res.get((o, a["pin"], a["type"], "maxcap"), [])]
-    err = next((x for x in vals if isinstance(x, str)), None)
-    trs = [x[n] for x in vals if not isinstance(x, str) for n in ("rise_transition", "fall_transition")
-           if x.get(n) is not None]
-    slews = ", ".join(f"{x * 1e9:.4g}" for x in _maxcap_slews(v, o))
-    where = (f"{o} at max_capacitance {load * 1e12:.5g} pF: worst transition of every arc at slews {slews} ns "
-             f"vs max_transition {limit * 1e9:.4g} ns")
-    tabs = [_table(a) for a in v.arcs if a["out"] == o and _points(a)]
-    top = max(t.loads[-1] for t in tabs) if tabs else 0.0
-    if err or not trs:
-        row("max_capacitance", where, limit, None, True, err or "no measurement")
-    elif load >= top * (1 - 1e-9) and max(trs) <= limit:
-        row("max_capacitance", where + " (largest table load, limit not reached)", limit, limit, True, key=(o, None))
-    else:
-        row("max_capacitance", where, limit, max(trs), True, key=(o, None))
+    """The max_capacitance bracket of output o (alder.xcheck.maxcap): per
+    side, each arc, slew and trial's transitions, or why none."""
+    sides = _maxcap_sides(v, o)
+    got = [[] for _ in sides]
+    for k in range(len(sides)):
+        for a in [a for a in v.arcs if a["out"] == o]:
+            for slew in _maxcap_slews(v, o):
+                for n, r in enumerate(res.get((o, a["pin"], a["type"], f"maxcap {k} {slew:.6e}")) or ["no trial"]):
+                    got[k].append((f"{a['pin']} {a['type']} slew {slew * 1e9:.4g} ns trial {n}", r if isinstance(r, str)
+                                   else [r[t] for t in ("rise_transition", "fall_transition") if r.get(t) is not None]))
+    maxcap.judge(row, o, e["max_capacitance"], e["max_transition"], _maxcap_slews(v, o), sides, got)

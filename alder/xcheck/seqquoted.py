@@ -19,10 +19,14 @@ characteriser):
                max_capacitance, leakage)
 
 Each within the tolerance of the simulated row it is compared with (the
-entry type's TOL and that row's own absolute allowance: a constraint
-search's, an energy's floor) plus half a unit of the last digit printed.
-A quoted figure with no simulation at its point fails; so does a specify
-line whose edges or polarity the Liberty's ff group contradicts (`function`).
+entry type's TOL and that row's own absolute allowance, an energy's floor)
+plus half a unit of the last digit printed.  A figure the cross-check
+brackets instead of simulating (constraints, max_capacitance: no simulated
+value) must equal the Liberty's own figure at its point within half a unit
+of the last digit printed (tolerance 0): that figure's bracket row judges
+it against the simulation.  A quoted figure with no row at its point fails;
+so does a specify line whose edges or polarity the Liberty's ff group
+contradicts (`function`).
 
     rows(cell, views, by_section, sim_rows) -> [Row]   group "specify" or "datasheet"
 """
@@ -70,25 +74,25 @@ class _Out:
     def __init__(self, sim_rows, group):
         self.rows, self.sims, self.group = [], {}, group
         for r in sim_rows:
-            if r.sim is not None and r.group not in ("specify", "datasheet"):
+            if (r.sim is not None or r.runs is not None) and r.group not in ("specify", "datasheet"):
                 self.sims.setdefault((r.corner, r.kind, r.key), r)
 
-    def add(self, view, kind, where, text, unit, key, sim=None, note=None, sim_row=None):
+    def add(self, view, kind, where, text, unit, key, note=None):
         from alder.xcheck import Row, TOL
         if kind not in TOL:
             note, kind, key = f"{kind}: an entry type the cross-check does not simulate", "function", None
-        r = sim_row or self.sims.get((view.corner, kind, key))
-        if sim is None and r is not None and note is None:
-            sim = r.sim
+        r = self.sims.get((view.corner, kind, key))
+        exact = r is not None and r.runs is not None          # a bracketed figure: the Liberty's own
+        sim = None if r is None or note is not None else r.lib if exact else r.sim
         if sim is None and note is None:
             note = "no simulation at this point"
-        slack = (r.slack if r is not None else 0.0) + _half_digit(text) * unit
+        slack = (r.slack if r is not None and not exact else 0.0) + _half_digit(text) * unit
         try:
             lib = float(text) * unit
         except ValueError:
             lib, note = None, note or f"not a number: {text!r}"
         self.rows.append(Row(view.corner, kind, f"{self.group} {where}", lib, sim, True, note, key=key,
-                             slack=slack, group=self.group))
+                             slack=slack, group=self.group, tol=0.0 if exact else None))
 
     def bad(self, view, where, why):
         from alder.xcheck import Row
@@ -284,12 +288,7 @@ def _datasheet_row(out, v, f, label, unit, val):
         return out.add(v, f"pin_{m.group(2)}", label, val, u, (m.group(1), seqpins.slews(v, m.group(1))[0][0]))
     m = re.fullmatch(r"(\w+) max_capacitance", label)
     if m and m.group(1) in v.outputs:
-        o, e = m.group(1), v.outputs[m.group(1)]
-        r = out.sims.get((v.corner, "max_capacitance", (o, None)))
-        # the load at which the simulated worst transition reaches the limit (transition ~ load)
-        implied = e["max_capacitance"] * e["max_transition"] / r.sim if r is not None and r.sim else None
-        return out.add(v, "max_capacitance", label + " (implied by the simulated transition)", val, u, (o, None),
-                       sim=implied, sim_row=r)
+        return out.add(v, "max_capacitance", label, val, u, (m.group(1), None))
     if label == "cell_leakage_power":
         return out.add(v, "cell_leakage_power", label, val, u, (None, None))
     out.add(v, "function", label, val, u, None, note="a quoted figure the cross-check does not simulate")
