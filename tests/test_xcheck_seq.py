@@ -596,17 +596,18 @@ def _cons_rows(ctx, waves):
     return got
 
 
-@pytest.mark.parametrize("how", ["deck missing", "safe side not measured", "reference not measured"])
-@pytest.mark.parametrize("flop,kind", [(RB, "setup_rising"), (BB, "non_seq_hold_rising")], indirect=["flop"])
-def test_bracket_probe_garbled_fails(flop, clean, kind, how):
+@pytest.mark.parametrize("flop,kind,how", [(RB, "setup_rising", h) for h in ("deck missing", "safe side not measured",
+                                                                           "reference not measured")] +
+                         [(BB, "non_seq_hold_rising", h) for h in ("deck missing", "safe side not measured")],
+                         indirect=["flop"])     # (a race has no reference probe)
+def test_bracket_probe_garbled_fails(flop, kind, how):
     """A constraint's (and a non-seq race's) bracket whose runs lost their
     output: the corner's whole sweep missing fails every row ("no
     waveform"); one probe's waveform without its output columns fails the
     rows that use it, named, the others as before."""
-    if how == "reference not measured" and kind.startswith("non_seq"):
-        pytest.skip("a race has no reference probe")
+    from alder.xcheck import bench
     ctx = _ctx(flop, TT)
-    waves = _waves(flop, ctx)
+    waves = bench.run_all(cons.requests(ctx))
     base = {(r.kind, r.key): r.ok for r in _cons_rows(ctx, waves)}
     if how == "deck missing":
         rows = _cons_rows(ctx, {k: w for k, w in waves.items() if k[1] != "cons"})
@@ -618,7 +619,7 @@ def test_bracket_probe_garbled_fails(flop, clean, kind, how):
     p = cons.prober(ms[0])
     x = p.hi if how.startswith("reference") else sd[0][1]
     n = next(k for k, it in enumerate(items) if it[0] is p and it[1] == x)
-    rows = _cons_rows(ctx, dict(waves, **{(TT, "cons"): _garbled(waves[(TT, "cons")], n)}))
+    rows = _cons_rows(ctx, {**waves, (TT, "cons"): _garbled(waves[(TT, "cons")], n)})
     uses = {(k[1], (k[0], k[3], k[4])) for k, mm, *_ in pts if any(cons.prober(m) is p for m in mm)}
     (r,) = [r for r in rows if (r.kind, r.key) == (kind, (key[0], key[3], key[4]))]
     assert not r.ok and "not measured: KeyError" in r.note, r.text()
@@ -628,13 +629,14 @@ def test_bracket_probe_garbled_fails(flop, clean, kind, how):
 
 
 @each(RB)
-def test_max_capacitance_run_garbled_fails(flop, clean):
+def test_max_capacitance_run_garbled_fails(flop):
     """A flop's max_capacitance bracket whose run lost Q's output (one
     trial's waveform without its output columns, or the whole sweep
-    missing): Q's row fails, naming it."""
+    missing): Q's row fails, naming it; Q_N's passes."""
+    from alder.xcheck import bench
     ctx = _ctx(flop, TT)
-    waves = _waves(flop, ctx)
-    for how, ws in (("not measured: KeyError", dict(waves, **{(TT, "seqmax_Q"): _garbled(waves[(TT, "seqmax_Q")], 0)})),
+    waves = bench.run_all([r for r in seqarcs.requests(ctx) if r[1].startswith("seqmax")])
+    for how, ws in (("not measured: KeyError", {**waves, (TT, "seqmax_Q"): _garbled(waves[(TT, "seqmax_Q")], 0)}),
                     ("no waveform", {k: w for k, w in waves.items() if k[1] != "seqmax_Q"})):
         got = []
         seqarcs.rows(ctx, ws, lambda *a, **k: got.append(xcheck.Row(TT, *a, **k)))
