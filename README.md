@@ -146,20 +146,27 @@ make block
   waveforms measured in Python; no code shared with `alder/liberty.py`, `alder/char/`). Every entry
   type of every committed Liberty file (delay, transition, internal power, input-pin
   power, pin capacitance, leakage per state, cell leakage, max_capacitance, the
-  function) at tt and ss, at two grid points and one off-grid point per table (a
-  flop's off-grid point that misses is judged again with the table's own
-  interpolation error allowed, from our values at the four grid points around), and
-  every figure the specify block and the datasheet quote. For a flop, read from the
+  function) at tt and ss, at two grid points and one off-grid point per table, and
+  every figure the specify block and the datasheet quote.  A figure that a search
+  made (constraints, max_capacitance) is bracketed at its own tolerance t, never
+  searched again: the run at f + t (a constraint; max_capacitance at L x 0.98)
+  must pass in every state that feeds the point, the run at f - t (L x 1.02) must
+  fail in at least one; the push-out criterion keeps 10% +- 0.005 in the figure's
+  favour; a pulse on its floor: the floor probe passes; two runs that agree are a
+  miss naming both; off the grid the table's own value is bracketed at the off-grid
+  tolerance with no interpolation allowance (a row that misses is listed in
+  GAPS.md); a quoted constraint or max_capacitance figure must equal the Liberty's
+  within its rounding. For a flop, read from the
   Liberty's own `ff` group, not the model: clock and clear/preset arcs in every
   CLK/D state, each reached two ways (a clear/preset pulse, the value clocked in), setup, hold, recovery, removal and min pulse widths by its own
-  probe rounds on the clock->output push-out curve, clock-pin power, pin
+  probes on the clock->output push-out criterion, clock-pin power, pin
   capacitance in the quiet states, leakage per `when`.  With a clear and a
   preset (al_dfbbp2h_1): both controls' arcs, checks and pulses, the state
   `clear_preset_var` gives while both are active, every edge the `ff` group
   shows (the winner's release with the other held, from the DC state and just
   asserted; a missing table fails), and the non-seq setup/hold
   of their releases in all four CLK/D states (which one wins: the final state, reached cleanly in the
-  10%-of-VDD band, by its own probe rounds; `alder/xcheck/nonseq.py`). Tolerances per type are in
+  10%-of-VDD band, by its own probes; `alder/xcheck/nonseq.py`). Tolerances per type are in
   `alder/xcheck/__init__.py` (TOL) and the flop modules; the report is
   `build/<cell>/xcheck/report.txt`. `ALDER_XCHECK_POOL` sets its ngspice processes.
 - `strike` (a flop): the single-event strike suite (`alder/strike/`). Every
