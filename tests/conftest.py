@@ -142,14 +142,15 @@ def pytest_sessionstart(session):
         pytest.exit(f"{e}: no test can run", returncode=1)
 
 
-def gap_key(row):
-    """How GAPS.md names a cross-check row the committed views do not meet:
-    'corner kind: where' (alder.xcheck.Row; the where text up to its notes)."""
-    return f"{row.corner} {row.kind}: {row.where.split(' [')[0]}"
+def gap_key(row, cell):
+    """How GAPS.md names a cross-check row of `cell` the committed views do
+    not meet: 'cell corner kind: where' (alder.xcheck.Row; the where text up
+    to its notes): a row listed for one flop excuses no other flop's."""
+    return f"{cell} {row.corner} {row.kind}: {row.where.split(' [')[0]}"
 
 
-def unlisted_failures(rows):
-    """The cross-check rows that fail and that GAPS.md does not list (each
-    listed one keeps the release blocked; any other failure fails the test)."""
+def unlisted_failures(rows, cell):
+    """The cross-check rows of `cell` that fail and that GAPS.md does not list
+    (each listed one keeps the release blocked; any other failure fails the test)."""
     gaps = open(os.path.join(ROOT, "GAPS.md")).read()
-    return [r for r in rows if not r.ok and f"`{gap_key(r)}`" not in gaps]
+    return [r for r in rows if not r.ok and f"`{gap_key(r, cell)}`" not in gaps]

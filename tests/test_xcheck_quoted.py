@@ -173,7 +173,7 @@ def test_committed_views_quoted_rows(flop, clean):
     """Every quoted row of the committed views passes; the worst ratio per
     quoted figure type is printed."""
     ok, rows = clean
-    bad = [r for r in unlisted_failures(rows) if r.group in QUOTED]
+    bad = [r for r in unlisted_failures(rows, flop[0].name) if r.group in QUOTED]
     assert not bad, "\n".join(r.text() for r in bad)
     w = {k: v for k, v in xcheck.worst(rows).items() if k[1].endswith(("[specify]", "[datasheet]"))}
     print(f"\n{flop[0].name}\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)"

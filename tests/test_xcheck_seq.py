@@ -163,7 +163,7 @@ def test_flop_passes(flop, clean):
     """Every row passes but those GAPS.md lists (by conftest.gap_key), which
     keep the release blocked."""
     ok, rows = clean
-    bad = unlisted_failures(rows)
+    bad = unlisted_failures(rows, flop[0].name)
     assert not bad, "\n".join(r.text() for r in bad)
     have = {(r.corner, r.kind, r.group) for r in rows}
     for corner in CORNERS:
@@ -880,14 +880,16 @@ def test_xcheck_modules_small_no_cycles():
     assert _cycle(graph) is None, _cycle(graph)
 
 
-@pytest.mark.parametrize("listed", [True, False])
+@pytest.mark.parametrize("listed", [RB, BB, None])
 def test_unlisted_failure_fails(tmp_path, monkeypatch, listed):
-    """A failing row passes test_flop_passes only while GAPS.md names it."""
+    """A failing row passes test_flop_passes only while GAPS.md names it for
+    that flop: a row listed for the other flop does not excuse it."""
     import conftest
     row = xcheck.Row(TT, "cell_rise", "CLK->Q grid[1][1] slew 0.1 ns", 2e-10, 1e-10, True)
     ok_row = xcheck.Row(TT, "cell_rise", "CLK->Q grid[2][2]", 1e-10, 1e-10, True)
     gaps = tmp_path / "GAPS.md"
-    gaps.write_text("| x | y | `" + conftest.gap_key(row) + "` |\n" if listed else "| x | y | z |\n")
+    gaps.write_text("| x | y | `" + conftest.gap_key(row, listed) + "` |\n" if listed else "| x | y | z |\n")
     monkeypatch.setattr(conftest, "ROOT", str(tmp_path))
     assert not row.ok and ok_row.ok
-    assert conftest.unlisted_failures([row, ok_row]) == ([] if listed else [row])
+    assert conftest.unlisted_failures([row, ok_row], RB) == ([] if listed == RB else [row])
+    assert conftest.unlisted_failures([row, ok_row], BB) == ([] if listed == BB else [row])
