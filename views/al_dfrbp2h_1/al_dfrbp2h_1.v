@@ -35,7 +35,7 @@ module al_dfrbp2h_1 (
         (negedge RESET_B => (Q +: RESET_B)) = (0.311);
         (negedge RESET_B => (Q_N -: RESET_B)) = (0.419);
         $setuphold(posedge CLK, posedge D, 0.103, -0.072);
-        $setuphold(posedge CLK, negedge D, 0.235, -0.130);
+        $setuphold(posedge CLK, negedge D, 0.234, -0.130);
         $recrem(posedge RESET_B, posedge CLK, -0.266, 0.545);
         $width(posedge CLK, 0.833);
         $width(negedge CLK, 0.833);

@@ -169,13 +169,13 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.5567060000, 4.1666666667, 8.3333333333");
+                    values("0.5563700000, 4.1666666667, 8.3333333333");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.2778970000, 4.1666666667, 8.3333333333");
+                    values("0.2777600000, 4.1666666667, 8.3333333333");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.000000000;
@@ -204,17 +204,17 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.3317370000, 1.2549600000, 1.9267800000", \
-                        "-0.2485160000, 0.6770460000, 1.3426900000", \
-                        "-0.4542530000, 0.4591230000, 1.1110400000");
+                    values("0.3315100000, 1.2539000000, 1.9246400000", \
+                        "-0.2490290000, 0.6768800000, 1.3404200000", \
+                        "-0.4564630000, 0.4565100000, 1.1091900000");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.1525620000, 0.6636790000, 0.8799450000", \
-                        "-0.1348070000, 0.2894120000, 0.4619110000", \
-                        "-0.1942560000, 0.2110560000, 0.3694630000");
+                    values("0.1523980000, 0.6628500000, 0.8783770000", \
+                        "-0.1356760000, 0.2880290000, 0.4619110000", \
+                        "-0.1961090000, 0.2091400000, 0.3685360000");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -223,17 +223,17 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.0981829000, -0.9118150000, -1.4463500000", \
-                        "0.3907790000, -0.4628470000, -1.0432200000", \
-                        "0.5697720000, -0.2739290000, -0.8599070000");
+                    values("-0.0983862000, -0.9122100000, -1.4480600000", \
+                        "0.3905420000, -0.4630130000, -1.0446100000", \
+                        "0.5686320000, -0.2754100000, -0.8620700000");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.0719072000, -0.5125720000, -0.6686370000", \
-                        "0.1620980000, -0.2274340000, -0.3742710000", \
-                        "0.2117050000, -0.1708000000, -0.3127880000");
+                    values("-0.0719463000, -0.5137170000, -0.6692080000", \
+                        "0.1612690000, -0.2284850000, -0.3759260000", \
+                        "0.2105650000, -0.1729780000, -0.3156720000");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -517,9 +517,9 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.3626910000, 0.3781450000, 1.1787100000", \
-                        "-0.9800400000, -0.4610770000, 0.0912035000", \
-                        "-1.2593300000, -0.7979360000, -0.3193800000");
+                    values("-0.3629180000, 0.3780260000, 1.1772200000", \
+                        "-0.9812640000, -0.4614640000, 0.0892002000", \
+                        "-1.2604000000, -0.8003750000, -0.3199980000");
                 }
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -529,9 +529,9 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.4761270000, 1.2271700000, 1.7990600000", \
-                        "1.0427100000, 1.7496800000, 2.2875700000", \
-                        "1.3132700000, 1.9865500000, 2.5085000000");
+                    values("0.4759160000, 1.2265400000, 1.7974900000", \
+                        "1.0424300000, 1.7486300000, 2.2854800000", \
+                        "1.3122000000, 1.9850700000, 2.5067500000");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -539,7 +539,7 @@ library ("al_dfrbp2h_1__ss_100C_1v60") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.4683270000, 4.1666666667, 8.3333333333");
+                    values("0.4680830000, 4.1666666667, 8.3333333333");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

@@ -169,13 +169,13 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3330730000, 0.8333333333, 2.5000000000");
+                    values("0.3327530000, 0.8333333333, 2.5000000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1631510000, 0.8333333333, 2.5000000000");
+                    values("0.1626930000, 0.8333333333, 2.5000000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.000000000;
@@ -204,17 +204,17 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1890970000, 0.3656650000, 0.6654050000", \
-                        "0.0572222000, 0.2347000000, 0.5344030000", \
-                        "-0.0275248000, 0.1557410000, 0.4522090000");
+                    values("0.1888780000, 0.3652300000, 0.6648700000", \
+                        "0.0570957000, 0.2341680000, 0.5336560000", \
+                        "-0.0277122000, 0.1552930000, 0.4519920000");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0985090000, 0.2011020000, 0.2696900000", \
-                        "0.0140581000, 0.1034140000, 0.1605220000", \
-                        "0.0178711000, 0.0974121000, 0.1448970000");
+                    values("0.0984778000, 0.2009620000, 0.2694490000", \
+                        "0.0136366000, 0.1030530000, 0.1596560000", \
+                        "0.0177640000, 0.0974121000, 0.1438100000");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -223,17 +223,17 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0681536000, -0.2377320000, -0.4917620000", \
-                        "0.0446326000, -0.1300460000, -0.3893030000", \
-                        "0.1155150000, -0.0613200000, -0.3212890000");
+                    values("-0.0683412000, -0.2380690000, -0.4918690000", \
+                        "0.0445483000, -0.1303550000, -0.3896010000", \
+                        "0.1150870000, -0.0617682000, -0.3217960000");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0403765000, -0.1325200000, -0.1782740000", \
-                        "0.0073137100, -0.0718184000, -0.1091310000", \
-                        "-0.0026855500, -0.0756632000, -0.1102290000");
+                    values("-0.0404312000, -0.1326600000, -0.1786480000", \
+                        "0.0068921900, -0.0719729000, -0.1100570000", \
+                        "-0.0035153100, -0.0763206000, -0.1108090000");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -517,9 +517,9 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.2193010000, -0.1167830000, 0.1343590000", \
-                        "-0.3546350000, -0.2657270000, -0.0574951000", \
-                        "-0.4480790000, -0.3663530000, -0.1809690000");
+                    values("-0.2193010000, -0.1169660000, 0.1343050000", \
+                        "-0.3550280000, -0.2659500000, -0.0575549000", \
+                        "-0.4488020000, -0.3671300000, -0.1817300000");
                 }
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -529,9 +529,9 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2909470000, 0.4268140000, 0.7065190000", \
-                        "0.4119770000, 0.5450640000, 0.8164880000", \
-                        "0.5000960000, 0.6281130000, 0.8917240000");
+                    values("0.2907120000, 0.4264770000, 0.7062510000", \
+                        "0.4116400000, 0.5449440000, 0.8164880000", \
+                        "0.4994260000, 0.6281130000, 0.8913610000");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -539,7 +539,7 @@ library ("al_dfrbp2h_1__tt_025C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3023110000, 0.8333333333, 2.5000000000");
+                    values("0.3019300000, 0.8333333333, 2.5000000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

@@ -64,22 +64,22 @@ Ours from the committed Liberty `views/al_dfrbp2h_1/al_dfrbp2h_1__tt_025C_1v80.l
 | CLK->Q_N fall_transition | ns | 0.0772 | 0.0551 | 1.40 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.4189 | 0.3785 | 1.11 |
 | setup D rise [0][0] | ns | 0.0985 | 0.0582 | 1.69 |
-| setup D rise [1][1] | ns | 0.1034 | 0.0874 | 1.18 |
-| setup D fall [0][0] | ns | 0.1891 | 0.1058 | 1.79 |
-| setup D fall [1][1] | ns | 0.2347 | 0.2022 | 1.16 |
+| setup D rise [1][1] | ns | 0.1031 | 0.0874 | 1.18 |
+| setup D fall [0][0] | ns | 0.1889 | 0.1058 | 1.79 |
+| setup D fall [1][1] | ns | 0.2342 | 0.2022 | 1.16 |
 | hold D rise [0][0] | ns | -0.0404 | -0.0334 | 1.21 |
-| hold D rise [1][1] | ns | -0.0718 | -0.0627 | 1.15 |
-| hold D fall [0][0] | ns | -0.0682 | -0.0383 | 1.78 |
-| hold D fall [1][1] | ns | -0.1300 | -0.1250 | 1.04 |
+| hold D rise [1][1] | ns | -0.0720 | -0.0627 | 1.15 |
+| hold D fall [0][0] | ns | -0.0683 | -0.0383 | 1.79 |
+| hold D fall [1][1] | ns | -0.1304 | -0.1250 | 1.04 |
 | recovery RESET_B [0][0] | ns | -0.2193 | -0.2251 | 0.97 |
-| recovery RESET_B [1][1] | ns | -0.2657 | -0.2470 | 1.08 |
-| removal RESET_B [0][0] | ns | 0.2909 | 0.3011 | 0.97 |
-| removal RESET_B [1][1] | ns | 0.5451 | 0.5684 | 0.96 |
-| min pulse width CLK high [0] | ns | 0.1632 | 0.1654 | 0.99 |
+| recovery RESET_B [1][1] | ns | -0.2660 | -0.2470 | 1.08 |
+| removal RESET_B [0][0] | ns | 0.2907 | 0.3011 | 0.97 |
+| removal RESET_B [1][1] | ns | 0.5449 | 0.5684 | 0.96 |
+| min pulse width CLK high [0] | ns | 0.1627 | 0.1654 | 0.98 |
 | min pulse width CLK high [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width CLK low [0] | ns | 0.3331 | 0.2093 | 1.59 |
+| min pulse width CLK low [0] | ns | 0.3328 | 0.2093 | 1.59 |
 | min pulse width CLK low [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width RESET_B low [0] | ns | 0.3023 | 0.2324 | 1.30 |
+| min pulse width RESET_B low [0] | ns | 0.3019 | 0.2324 | 1.30 |
 | min pulse width RESET_B low [1] | ns | 0.8333 | 0.8333 | 1.00 |
 | CLK capacitance | pF | 0.0019 | 0.0018 | 1.04 |
 | D capacitance | pF | 0.0016 | 0.0020 | 0.80 |
@@ -112,23 +112,23 @@ Ours from the committed Liberty `views/al_dfrbp2h_1/al_dfrbp2h_1__ss_100C_1v60.l
 | CLK->Q_N rise_transition | ns | 0.3733 | 0.2062 | 1.81 |
 | CLK->Q_N fall_transition | ns | 0.1734 | 0.1392 | 1.25 |
 | RESET_B->Q_N cell_rise (preset) | ns | 0.7484 | 0.8014 | 0.93 |
-| setup D rise [0][0] | ns | 0.1526 | 0.1283 | 1.19 |
-| setup D rise [1][1] | ns | 0.2894 | 0.2565 | 1.13 |
-| setup D fall [0][0] | ns | 0.3317 | 0.2620 | 1.27 |
-| setup D fall [1][1] | ns | 0.6770 | 0.5953 | 1.14 |
+| setup D rise [0][0] | ns | 0.1524 | 0.1283 | 1.19 |
+| setup D rise [1][1] | ns | 0.2880 | 0.2565 | 1.12 |
+| setup D fall [0][0] | ns | 0.3315 | 0.2620 | 1.27 |
+| setup D fall [1][1] | ns | 0.6769 | 0.5953 | 1.14 |
 | hold D rise [0][0] | ns | -0.0719 | -0.0749 | 0.96 |
-| hold D rise [1][1] | ns | -0.2274 | -0.2086 | 1.09 |
-| hold D fall [0][0] | ns | -0.0982 | -0.0896 | 1.10 |
-| hold D fall [1][1] | ns | -0.4628 | -0.4155 | 1.11 |
-| recovery RESET_B [0][0] | ns | -0.3627 | -0.4704 | 0.77 |
-| recovery RESET_B [1][1] | ns | -0.4611 | -0.4704 | 0.98 |
-| removal RESET_B [0][0] | ns | 0.4761 | 0.6209 | 0.77 |
-| removal RESET_B [1][1] | ns | 1.7497 | 2.1077 | 0.83 |
-| min pulse width CLK high [0] | ns | 0.2779 | 0.3472 | 0.80 |
+| hold D rise [1][1] | ns | -0.2285 | -0.2086 | 1.10 |
+| hold D fall [0][0] | ns | -0.0984 | -0.0896 | 1.10 |
+| hold D fall [1][1] | ns | -0.4630 | -0.4155 | 1.11 |
+| recovery RESET_B [0][0] | ns | -0.3629 | -0.4704 | 0.77 |
+| recovery RESET_B [1][1] | ns | -0.4615 | -0.4704 | 0.98 |
+| removal RESET_B [0][0] | ns | 0.4759 | 0.6209 | 0.77 |
+| removal RESET_B [1][1] | ns | 1.7486 | 2.1077 | 0.83 |
+| min pulse width CLK high [0] | ns | 0.2778 | 0.3472 | 0.80 |
 | min pulse width CLK high [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width CLK low [0] | ns | 0.5567 | 0.4593 | 1.21 |
+| min pulse width CLK low [0] | ns | 0.5564 | 0.4593 | 1.21 |
 | min pulse width CLK low [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width RESET_B low [0] | ns | 0.4683 | 0.4807 | 0.97 |
+| min pulse width RESET_B low [0] | ns | 0.4681 | 0.4807 | 0.97 |
 | min pulse width RESET_B low [1] | ns | 4.1667 | 4.1667 | 1.00 |
 | CLK capacitance | pF | 0.0018 | 0.0017 | 1.06 |
 | D capacitance | pF | 0.0015 | 0.0019 | 0.82 |
