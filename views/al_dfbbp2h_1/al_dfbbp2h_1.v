@@ -50,7 +50,7 @@ module al_dfbbp2h_1 (
         (posedge SET_B => (Q_N +: SET_B)) = (0.239);
         $setuphold(posedge CLK, posedge D, 0.107, -0.075);
         $setuphold(posedge CLK, negedge D, 0.271, -0.142);
-        $recrem(posedge RESET_B, posedge CLK, -0.294, 0.560);
+        $recrem(posedge RESET_B, posedge CLK, -0.295, 0.560);
         $recrem(posedge SET_B, posedge CLK, -0.125, 0.175);
         $setuphold(posedge SET_B, posedge RESET_B, 0.157, 0.043);
         $setuphold(posedge RESET_B, posedge SET_B, 0.043, 0.157);

@@ -69,37 +69,37 @@ Ours from the committed Liberty `views/al_dfbbp2h_1/al_dfbbp2h_1__tt_025C_1v80.l
 | RESET_B->Q_N cell_rise (preset) | ns | 0.4664 | 0.3622 | 1.29 |
 | SET_B->Q_N cell_rise (clear) | ns | 0.2390 | 0.2523 | 0.95 |
 | SET_B->Q_N cell_fall (clear) | ns | 0.2920 | 0.3759 | 0.78 |
-| setup D rise [0][0] | ns | 0.0955 | 0.0716 | 1.33 |
-| setup D rise [1][1] | ns | 0.1067 | 0.1058 | 1.01 |
+| setup D rise [0][0] | ns | 0.0954 | 0.0716 | 1.33 |
+| setup D rise [1][1] | ns | 0.1066 | 0.1058 | 1.01 |
 | setup D fall [0][0] | ns | 0.2266 | 0.1705 | 1.33 |
-| setup D fall [1][1] | ns | 0.2710 | 0.2498 | 1.08 |
-| hold D rise [0][0] | ns | -0.0409 | -0.0468 | 0.87 |
-| hold D rise [1][1] | ns | -0.0746 | -0.0859 | 0.87 |
-| hold D fall [0][0] | ns | -0.0754 | -0.0859 | 0.88 |
+| setup D fall [1][1] | ns | 0.2709 | 0.2498 | 1.08 |
+| hold D rise [0][0] | ns | -0.0410 | -0.0468 | 0.88 |
+| hold D rise [1][1] | ns | -0.0748 | -0.0859 | 0.87 |
+| hold D fall [0][0] | ns | -0.0756 | -0.0859 | 0.88 |
 | hold D fall [1][1] | ns | -0.1416 | -0.1848 | 0.77 |
-| recovery RESET_B [0][0] | ns | -0.2378 | 0.0643 | - |
-| recovery RESET_B [1][1] | ns | -0.2943 | 0.0679 | - |
-| removal RESET_B [0][0] | ns | 0.3072 | -0.0383 | - |
-| removal RESET_B [1][1] | ns | 0.5604 | -0.0419 | - |
-| recovery SET_B [0][0] | ns | -0.0874 | -0.0395 | 2.21 |
-| recovery SET_B [1][1] | ns | -0.1251 | -0.0737 | 1.70 |
-| removal SET_B [0][0] | ns | 0.1263 | 0.1167 | 1.08 |
-| removal SET_B [1][1] | ns | 0.1754 | 0.1656 | 1.06 |
-| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0517 | -0.1042 | - |
-| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.1572 | -0.1677 | - |
-| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0219 | 0.1375 | 0.16 |
-| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.0430 | 0.2144 | 0.20 |
-| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0219 | 0.1375 | 0.16 |
-| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.0430 | 0.2144 | 0.20 |
-| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0517 | -0.1042 | - |
-| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.1572 | -0.1677 | - |
-| min pulse width CLK high [0] | ns | 0.1924 | 0.2093 | 0.92 |
+| recovery RESET_B [0][0] | ns | -0.2380 | 0.0643 | - |
+| recovery RESET_B [1][1] | ns | -0.2947 | 0.0679 | - |
+| removal RESET_B [0][0] | ns | 0.3071 | -0.0383 | - |
+| removal RESET_B [1][1] | ns | 0.5600 | -0.0419 | - |
+| recovery SET_B [0][0] | ns | -0.0875 | -0.0395 | 2.22 |
+| recovery SET_B [1][1] | ns | -0.1253 | -0.0737 | 1.70 |
+| removal SET_B [0][0] | ns | 0.1262 | 0.1167 | 1.08 |
+| removal SET_B [1][1] | ns | 0.1752 | 0.1656 | 1.06 |
+| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0515 | -0.1042 | - |
+| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.1568 | -0.1677 | - |
+| non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0218 | 0.1375 | 0.16 |
+| non-seq hold RESET_B vs SET_B [1][1] | ns | 0.0429 | 0.2144 | 0.20 |
+| non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0218 | 0.1375 | 0.16 |
+| non-seq setup SET_B vs RESET_B [1][1] | ns | 0.0429 | 0.2144 | 0.20 |
+| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0515 | -0.1042 | - |
+| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.1568 | -0.1677 | - |
+| min pulse width CLK high [0] | ns | 0.1921 | 0.2093 | 0.92 |
 | min pulse width CLK high [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width CLK low [0] | ns | 0.3736 | 0.2697 | 1.38 |
+| min pulse width CLK low [0] | ns | 0.3732 | 0.2697 | 1.38 |
 | min pulse width CLK low [1] | ns | 0.8333 | 0.8333 | 1.00 |
 | min pulse width RESET_B low [0] | ns | 0.3326 | 0.2181 | 1.52 |
 | min pulse width RESET_B low [1] | ns | 0.8333 | 0.8333 | 1.00 |
-| min pulse width SET_B low [0] | ns | 0.3326 | 0.2522 | 1.32 |
+| min pulse width SET_B low [0] | ns | 0.3322 | 0.2522 | 1.32 |
 | min pulse width SET_B low [1] | ns | 0.8333 | 0.8333 | 1.00 |
 | CLK capacitance | pF | 0.0019 | 0.0018 | 1.04 |
 | D capacitance | pF | 0.0015 | 0.0016 | 0.93 |
@@ -138,35 +138,35 @@ Ours from the committed Liberty `views/al_dfbbp2h_1/al_dfbbp2h_1__ss_100C_1v60.l
 | RESET_B->Q_N cell_rise (preset) | ns | 0.8313 | 0.7251 | 1.15 |
 | SET_B->Q_N cell_rise (clear) | ns | 0.4581 | 0.5341 | 0.86 |
 | SET_B->Q_N cell_fall (clear) | ns | 0.5487 | 0.8517 | 0.64 |
-| setup D rise [0][0] | ns | 0.1546 | 0.1485 | 1.04 |
-| setup D rise [1][1] | ns | 0.3036 | 0.3389 | 0.90 |
-| setup D fall [0][0] | ns | 0.3903 | 0.3993 | 0.98 |
-| setup D fall [1][1] | ns | 0.7408 | 0.6667 | 1.11 |
-| hold D rise [0][0] | ns | -0.0717 | -0.1060 | 0.68 |
+| setup D rise [0][0] | ns | 0.1545 | 0.1485 | 1.04 |
+| setup D rise [1][1] | ns | 0.3025 | 0.3389 | 0.89 |
+| setup D fall [0][0] | ns | 0.3902 | 0.3993 | 0.98 |
+| setup D fall [1][1] | ns | 0.7401 | 0.6667 | 1.11 |
+| hold D rise [0][0] | ns | -0.0718 | -0.1060 | 0.68 |
 | hold D rise [1][1] | ns | -0.2381 | -0.2928 | 0.81 |
-| hold D fall [0][0] | ns | -0.1057 | -0.2049 | 0.52 |
-| hold D fall [1][1] | ns | -0.4912 | -0.5601 | 0.88 |
+| hold D fall [0][0] | ns | -0.1059 | -0.2049 | 0.52 |
+| hold D fall [1][1] | ns | -0.4914 | -0.5601 | 0.88 |
 | recovery RESET_B [0][0] | ns | -0.3860 | 0.1082 | - |
-| recovery RESET_B [1][1] | ns | -0.4929 | 0.1137 | - |
+| recovery RESET_B [1][1] | ns | -0.4937 | 0.1137 | - |
 | removal RESET_B [0][0] | ns | 0.4986 | -0.0493 | - |
-| removal RESET_B [1][1] | ns | 1.7815 | -0.0438 | - |
-| recovery SET_B [0][0] | ns | -0.1382 | -0.0786 | 1.76 |
-| recovery SET_B [1][1] | ns | -0.2664 | -0.1976 | 1.35 |
-| removal SET_B [0][0] | ns | 0.2401 | 0.2364 | 1.02 |
-| removal SET_B [1][1] | ns | 0.5284 | 0.4799 | 1.10 |
-| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0557 | -0.2342 | - |
-| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.3478 | -0.5345 | - |
+| removal RESET_B [1][1] | ns | 1.7807 | -0.0438 | - |
+| recovery SET_B [0][0] | ns | -0.1384 | -0.0786 | 1.76 |
+| recovery SET_B [1][1] | ns | -0.2679 | -0.1976 | 1.36 |
+| removal SET_B [0][0] | ns | 0.2400 | 0.2364 | 1.02 |
+| removal SET_B [1][1] | ns | 0.5269 | 0.4799 | 1.10 |
+| non-seq setup RESET_B vs SET_B [0][0] | ns | 0.0556 | -0.2342 | - |
+| non-seq setup RESET_B vs SET_B [1][1] | ns | 0.3477 | -0.5345 | - |
 | non-seq hold RESET_B vs SET_B [0][0] | ns | 0.0852 | 0.3133 | 0.27 |
 | non-seq hold RESET_B vs SET_B [1][1] | ns | 0.5195 | 0.6886 | 0.75 |
 | non-seq setup SET_B vs RESET_B [0][0] | ns | 0.0852 | 0.3133 | 0.27 |
 | non-seq setup SET_B vs RESET_B [1][1] | ns | 0.5195 | 0.6886 | 0.75 |
-| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0557 | -0.2342 | - |
-| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.3478 | -0.5345 | - |
-| min pulse width CLK high [0] | ns | 0.3243 | 0.4346 | 0.75 |
+| non-seq hold SET_B vs RESET_B [0][0] | ns | 0.0556 | -0.2342 | - |
+| non-seq hold SET_B vs RESET_B [1][1] | ns | 0.3477 | -0.5345 | - |
+| min pulse width CLK high [0] | ns | 0.3238 | 0.4346 | 0.75 |
 | min pulse width CLK high [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width CLK low [0] | ns | 0.6246 | 0.3423 | 1.82 |
+| min pulse width CLK low [0] | ns | 0.6243 | 0.3423 | 1.82 |
 | min pulse width CLK low [1] | ns | 4.1667 | 4.1667 | 1.00 |
-| min pulse width RESET_B low [0] | ns | 0.5123 | 0.4379 | 1.17 |
+| min pulse width RESET_B low [0] | ns | 0.5118 | 0.4379 | 1.17 |
 | min pulse width RESET_B low [1] | ns | 4.1667 | 4.1667 | 1.00 |
 | min pulse width SET_B low [0] | ns | 0.5303 | 0.5301 | 1.00 |
 | min pulse width SET_B low [1] | ns | 4.1667 | 4.1667 | 1.00 |
