@@ -345,7 +345,8 @@ def report(results, meta):
          f"- Cells: {', '.join(meta['cells'])}", f"- Netlist: {meta['netlist']}",
          f"- Characteriser: {meta['characteriser']}",
          f"- Internal energy floor: |kit| < {POWER_FLOOR:g} pJ is compared as a difference (pJ), else as a ratio",
-         f"- Gate (tests/test_calibration.py): every fresh range within these bounds, ratios to "
+         f"- Gate (tests/test_calibration.py): our Liberty of each kit flop (committed beside this report) fresh, its constraints "
+         f"bracketed (calib.bracket), and every range recomputed from it within these bounds, ratios to "
          f"{RTOL:g} x |bound|, differences to {ATOL['ns'] * 1000:g} ps / {ATOL['pJ']:g} pJ; counts equal",
          ""]
     L += meta.get("notes", [])

@@ -169,13 +169,13 @@ library ("sky130_fd_sc_hd__dfrbp_1__tt_025C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2554360000, 0.8333333333, 2.5000000000");
+                    values("0.2553290000, 0.8333333333, 2.5000000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1758460000, 0.8333333333, 2.5000000000");
+                    values("0.1757850000, 0.8333333333, 2.5000000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.000000000;
@@ -204,17 +204,17 @@ library ("sky130_fd_sc_hd__dfrbp_1__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1187790000, 0.3391370000, 0.6756840000", \
-                        "0.0136085000, 0.2281080000, 0.5583090000", \
-                        "-0.0549337000, 0.1557410000, 0.4812010000");
+                    values("0.1185520000, 0.3387720000, 0.6754960000", \
+                        "0.0134258000, 0.2279370000, 0.5580100000", \
+                        "-0.0555225000, 0.1557410000, 0.4802230000");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0892500000, 0.2046990000, 0.2842510000", \
-                        "0.0082129600, 0.1144000000, 0.1825150000", \
-                        "0.0024536100, 0.1031490000, 0.1646120000");
+                    values("0.0890310000, 0.2043620000, 0.2842510000", \
+                        "0.0081427100, 0.1142970000, 0.1819180000", \
+                        "0.0018379800, 0.1027910000, 0.1641410000");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -223,17 +223,17 @@ library ("sky130_fd_sc_hd__dfrbp_1__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0293657000, -0.2273910000, -0.4763450000", \
-                        "0.0765561000, -0.1251020000, -0.3998210000", \
-                        "0.1412110000, -0.0574951000, -0.3352050000");
+                    values("-0.0294830000, -0.2277700000, -0.4765320000", \
+                        "0.0764999000, -0.1252390000, -0.3998810000", \
+                        "0.1404080000, -0.0580031000, -0.3361840000");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0416277000, -0.1460090000, -0.1996870000", \
-                        "0.0167559000, -0.0817061000, -0.1320800000", \
-                        "0.0204407000, -0.0747070000, -0.1241460000");
+                    values("-0.0417919000, -0.1461910000, -0.2004360000", \
+                        "0.0163203000, -0.0821524000, -0.1322000000", \
+                        "0.0202801000, -0.0748863000, -0.1249070000");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -517,9 +517,9 @@ library ("sky130_fd_sc_hd__dfrbp_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.2155470000, -0.0812625000, 0.2654070000", \
-                        "-0.3573330000, -0.2382610000, 0.0620321000", \
-                        "-0.4609270000, -0.3500980000, -0.0731201000");
+                    values("-0.2156800000, -0.0814030000, 0.2650860000", \
+                        "-0.3576700000, -0.2387250000, 0.0613448000", \
+                        "-0.4612490000, -0.3501870000, -0.0735550000");
                 }
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -529,9 +529,9 @@ library ("sky130_fd_sc_hd__dfrbp_1__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2969530000, 0.4385050000, 0.7167970000", \
-                        "0.4241170000, 0.5637410000, 0.8356120000", \
-                        "0.5215090000, 0.6567990000, 0.9218750000");
+                    values("0.2967180000, 0.4384770000, 0.7162620000", \
+                        "0.4237090000, 0.5635350000, 0.8354330000", \
+                        "0.5214280000, 0.6567400000, 0.9212230000");
                 }
                 timing_type : "removal_rising";
                 violation_delay_degrade_pct : 10.000000000;
@@ -539,7 +539,7 @@ library ("sky130_fd_sc_hd__dfrbp_1__tt_025C_1v80") {
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3252600000, 0.8333333333, 2.5000000000");
+                    values("0.3250160000, 0.8333333333, 2.5000000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "RESET_B";

@@ -8,7 +8,7 @@ value and the command that measured it. No release is cut while a row remains.
 | al_dfrbp2h_1 setup + hold window (D vs CLK, tt) | no wider than the kit dfrbp_1's + 10% at every grid point, rise and fall | 17 of 18 points over: [0][0] rise 0.0580 ns (limit 0.0272), fall 0.1205 ns (limit 0.0742); [1][1] rise 0.0311 (0.0272), fall 0.1038 (0.0850); only rise [1][0] meets it (0.0205 vs 0.0219; setup and hold from a clocked-in value since issue 7, 1.5 ps wider than before; since issue 25 on the 17-step search grid, up to 0.9 ps narrower than on the 12-step one). Cause: wiring and junction capacitance on ck, m and mb loading the weak D->m stage (0.42 um stacks); no layout change within 11 sites closes it (all wiring R and C removed still gives 0.1004 / 0.0309 at [0][0]). Sizing P3/P4 1.0, N3/N4 0.84, clock inverter 2 0.64/1.0 meets all 18 points in simulation but needs a re-floorplan | views/al_dfrbp2h_1/al_dfrbp2h_1__tt_025C_1v80.lib (`make CELL=al_dfrbp2h_1 views`) against the kit's tt Liberty; tests/test_flop_figures.py |
 | al_dfbbp2h_1 width | <= 12 double-height sites (kit dfbbp_1: 26 single-height = 13) | 13 double-height sites (5.98 x 5.44 um), as the kit dfbbp_1. The two clock columns are one poly line through both halves, so both halves share their x: at every pitch's rule minimum the lower half needs 2.735 um left of it (clock inverters, break, RESET_B, mb) and the upper half 2.735 um right of it (transmission gate, feedback, output NAND), 5.47 of the 5.52 um of 12 sites before the 0.35 um of pad offsets in the clock/feedback corner; a second floorplan study found every gate order 0.24 to 0.405 um short at minimum pitches (each strip already has the one diffusion break its Euler path needs), and unshared clock columns need two more poly jogs across the middle rail where only 0.47 um of the 0.66 um they take is free | views/al_dfbbp2h_1/al_dfbbp2h_1.lef (`make CELL=al_dfbbp2h_1 lef`); tests/test_flop_figures.py, `make grade LAB=L5 SRC=cells/al_dfbbp2h_1/al_dfbbp2h_1.py` |
 | al_dfbbp2h_1 Q drive with SET_B and RESET_B both low | Q's max_capacitance and SET_B->Q delays beside the kit dfbbp_1's | Q max_capacitance 0.0490 pF tt, 0.0134 pF ss (kit 0.1685, 0.1071); SET_B->Q cell_rise [6][6] 4.008 ns tt (kit 2.029), rise_transition 4.676 ns (kit 1.498). Since issue 15 the preset arc is measured with RESET_B held too (as the kit's dfbbp_1 takes its SET_B->Q_N cell_fall [6][5]): there Q = NAND2(sn, SET_B) is pulled up by P18 (0.42 um) alone, RESET_B holding sn high. Fix not made: P18 as wide as P14 (0.94 um) or Q's pull-up restructured, a re-layout of a cell already one site over its width | views/al_dfbbp2h_1/*.lib (`make CELL=al_dfbbp2h_1 views`); cross-checked by `make CELL=al_dfbbp2h_1 xcheck` |
-| Kit calibration beside the independent bench (our characteriser on the kit's own dfrbp_1 and dfbbp_1, tt) | delays 0.96-1.27x, transitions 0.94-1.34x, constraints within 0.12 ns, pin capacitance 0.98-1.13x, leakage 1.0-2.4x (the issue's independent bench) | leakage inside (1.016-2.353x). Outside: delays 0.988-1.271x (high: dfbbp_1 SET_B->Q_N cell_rise [0][6]); transitions 0.996-1.489x (high: dfbbp_1 SET_B->Q_N fall_transition [2][0], our worst state there is RESET_B held with CLK high, 0.0706 ns, where the kit's 0.0474 ns lies below every state we measure, 0.0515 ns at best: the kit's table is not its worst state there); constraints within 0.1206 ns (dfbbp_1 D setup fall [2][2], cause not found); pin capacitance 1.059-1.217x: ours is the full-swing charge / VDD in the worst state, the kit's looks like the charge over the middle of the input ramp (dfrbp_1 CLK over 20-80%: 1.875 / 1.675 fF against the kit's 1.874 / 1.715 fF; full swing 2.070 fF), a convention not changed here. Output-arc internal energy at light loads: ours 0.033 to 0.045 pJ above the kit's on the clock arcs (kit negative there), how the kit splits it not found | views/calibration/kit_calibration.md and findings.md (`make calibrate`); tests/test_calibration.py holds the ranges |
+| Kit calibration beside the independent bench (our characteriser on the kit's own dfrbp_1 and dfbbp_1, tt) | delays 0.96-1.27x, transitions 0.94-1.34x, constraints within 0.12 ns, pin capacitance 0.98-1.13x, leakage 1.0-2.4x (the issue's independent bench) | leakage inside (1.016-2.353x); constraints inside since issue 25's 17-step search grid: within 0.1199 ns (dfbbp_1 D setup fall [2][2], 0.1206 ns on the 12-step grid). Outside: delays 0.988-1.271x (high: dfbbp_1 SET_B->Q_N cell_rise [0][6]); transitions 0.996-1.489x (high: dfbbp_1 SET_B->Q_N fall_transition [2][0], our worst state there is RESET_B held with CLK high, 0.0706 ns, where the kit's 0.0474 ns lies below every state we measure, 0.0515 ns at best: the kit's table is not its worst state there); pin capacitance 1.059-1.217x: ours is the full-swing charge / VDD in the worst state, the kit's looks like the charge over the middle of the input ramp (dfrbp_1 CLK over 20-80%: 1.875 / 1.675 fF against the kit's 1.874 / 1.715 fF; full swing 2.070 fF), a convention not changed here. Output-arc internal energy at light loads: ours 0.033 to 0.045 pJ above the kit's on the clock arcs (kit negative there), how the kit splits it not found | views/calibration/kit_calibration.md and findings.md (`make calibrate`); tests/test_calibration.py holds the ranges |
 | al_dfbbp2h_1's arcs from saved states against the whole sequence (tests/test_arcstate.py) | every arc window's delay within 0.2%, energy within 0.5% of the sequence run at the same point | listed miss: SET_B's release under RESET_B held, at the largest slew and load (6,6), Q loaded: delay 1.4075 ns from the saved state against 1.3896 ns in the sequence (+1.3%, each of the four CLK/D states), energy -10.4 to -15.1 fJ against -11.7 to -16.4 fJ. The state before it depends on how Q rose under that load (the saved state comes from the fast, lightly loaded sequence); the DC state (both held long) gives 1.4088 ns. The Liberty takes the worst of the saved and the DC state, which the test holds at or above the sequence's delay and transition; energies are the mean | `pytest tests/test_arcstate.py` |
 | Cross-check's off-grid allowance (the table's own interpolation error) | a clean row that passes only by its allowance, to test the allowance's edges on | none on today's flops: al_dfbbp2h_1's SET_B->Q rise_transition off[2.5][4.5], the case until issue 15, now passes within the plain 4% (sim/lib - 1 = -0.05% tt, -0.08% ss: the RESET_B-held state makes that row smooth); tests/test_xcheck_seq.py::test_off_grid_allowance_edges is a listed miss (xfail, strict) until a row needs the allowance | `make CELL=al_dfbbp2h_1 xcheck` report |
 | CI time of the specification's 17-cell library (projected) | within 60 min on 8 cores (the specification's CI limit); a plan for 2 cores | 121.3 min on 8 cores, 485.2 min on 2 (48,391 CPU-s at this run's utilisation 0.83), by the cost table's rule: each cell measured here as measured (al_maj3_1 461, al_dfrbp2h_1 1,426, al_dfbbp2h_1 2,455 CPU-s), another flop the two flops' mean times 1 (plain, any drive), 2 (DICE, dual-modular) or 3 (TMR). This run: 5,236 CPU-s, 13.1 min wall on 8 cores, 52.5 min projected on 2 (the test set itself fits); its longest scope, al_dfbbp2h_1's cross-check, 786 s on one worker. Issue 16 added the strike suite's whole-range scan of both our extractions of al_dfrbp2h_1 (its strike column 686 CPU-s, 45 before: 30 charges from 0.5 fC to 10 pC per net, a read after the cell settles, the C-only netlist beside the R+C one), the label check's real characterisations and the LVS, sim-corner and parts tests; through the two flops' mean every projected flop carries half of al_dfrbp2h_1's strike column, most of what moved the projection from 89 to 121 min | `.ci/run` cost table (`python3 -m alder.costs build/ci/cost`), clean clone, 8 cores, 18 Dec (issue 16) |

@@ -47,7 +47,7 @@ moved (the sections below keep the first run's numbers and reasoning):
 |---|---|---|---|
 | delays | 0.96-1.27x | 0.944-1.263x | low end: dfbbp_1 SET_B->Q_N clear cell_fall[6][5] 0.944, SET_B->Q preset cell_rise[6][0] 0.973 |
 | transitions | 0.94-1.34x (rising edges high) | 0.915-1.337x; rise_transition 1.165-1.334x, fall_transition 0.915-1.337x | low end: dfbbp_1 SET_B->Q_N clear fall_transition[6][4] 0.915 |
-| constraints | within 0.12 ns | within 0.121 ns | dfbbp_1 D setup_rising fall_constraint[2][2] +0.1206 ns |
+| constraints | within 0.12 ns | within 0.120 ns | dfbbp_1 D setup_rising fall_constraint[2][2] +0.1199 ns (+0.1206 ns on the 12-step search grid before issue 25) |
 | pin capacitance | 0.98-1.13x | 1.059-1.217x | high end, 9 of 21: fall_capacitance of both CLKs (1.207, 1.217), dfbbp_1 D, RESET_B, SET_B (1.208, 1.155, 1.196); capacitance of both CLKs (1.154, 1.151) and dfbbp_1 SET_B (1.164); dfbbp_1 SET_B rise_capacitance 1.134 |
 | leakage | 1.0-2.4x | 1.016-2.353x per state, 1.627-1.639x per cell | inside |
 
@@ -103,8 +103,10 @@ moved (the sections below keep the first run's numbers and reasoning):
    energy; how the kit splits it was not found out.  The ratio ranges of these
    types (-3.2...5.1) are near-zero kit values, not scale errors.
 
-6. **Constraints (within 0.121 ns): not found out.**  The one point past 0.12
-   ns is dfbbp_1 D setup fall at the slowest slews (1.5 / 1.5 ns).
+6. **Constraints (within 0.120 ns since issue 25).**  On the 12-step search
+   grid one point lay past 0.12 ns: dfbbp_1 D setup fall at the slowest slews
+   (1.5 / 1.5 ns), +0.1206 ns; on the 17-step grid (`make calibrate`, issue 25)
+   it is +0.1199 ns.  Why it is the largest difference was not found out.
 
 7. **Leakage 1.0-2.35x per state (inside the bench's range).**  At ss the kit
    Liberty is far above any simulation (below).

@@ -5,9 +5,9 @@
 - Corner: tt_025C_1v80
 - Cells: sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__dfbbp_1
 - Netlist: kit layout extracted: each cell's kit Magic layout ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/<cell>.mag) through our R+C recipe (alder.extract.pex_netlist, as our cells' GDS); sky130_fd_sc_hd__dfrbp_1: the kit GDS cell, extracted the same way, gives the same devices and net capacitances; sky130_fd_sc_hd__dfbbp_1: the kit GDS cell, extracted the same way, gives the same devices and net capacitances; its ports lack RESET_B (a pin text outside its pin rectangle: Magic makes no port of it)
-- Characteriser: alder.char.core.characterise_many (flop.jobs, flop.figures), alder/ at commit 86d2f79
+- Characteriser: alder.char.core.characterise_many (flop.jobs, flop.figures), alder/ at commit 7eae6a2
 - Internal energy floor: |kit| < 0.01 pJ is compared as a difference (pJ), else as a ratio
-- Gate (tests/test_calibration.py): every fresh range within these bounds, ratios to 5e-05 x |bound|, differences to 0.05 ps / 5e-06 pJ; counts equal
+- Gate (tests/test_calibration.py): our Liberty of each kit flop (committed beside this report) fresh, its constraints bracketed (calib.bracket), and every range recomputed from it within these bounds, ratios to 5e-05 x |bound|, differences to 0.05 ps / 5e-06 pJ; counts equal
 
 Findings and explanations: [findings.md](findings.md) (written by hand from this report).
 
@@ -59,13 +59,13 @@ Findings and explanations: [findings.md](findings.md) (written by hand from this
 | fall_power [arc clock] | pJ | 98 | -0.01734 | dfrbp_1 Q_N power related CLK fall_power[6][4] | +0.03686 | dfbbp_1 Q_N power related CLK fall_power[5][1] |
 | fall_power [arc preset] | pJ | 16 | +0.00000 | dfbbp_1 Q_N power related RESET_B fall_power | +0.05037 | dfbbp_1 Q power related SET_B fall_power[0][0] |
 | fall_power [input pin] | pJ | 28 | +0.00046 | dfrbp_1 RESET_B power fall_power[6] | +0.00877 | dfbbp_1 D power fall_power[0] |
-| setup_rising | ns | 36 | -0.0205 | dfbbp_1 D/CLK setup_rising rise_constraint[0][2] | +0.1206 | dfbbp_1 D/CLK setup_rising fall_constraint[2][2] |
-| hold_rising | ns | 36 | -0.0765 | dfbbp_1 D/CLK hold_rising fall_constraint[2][2] | +0.0157 | dfbbp_1 D/CLK hold_rising rise_constraint[0][2] |
-| recovery_rising | ns | 27 | -0.0389 | dfbbp_1 RESET_B/CLK recovery_rising rise_constraint[0][2] | +0.0784 | dfbbp_1 SET_B/CLK recovery_rising rise_constraint[2][2] |
-| removal_rising | ns | 27 | -0.0361 | dfbbp_1 RESET_B/CLK removal_rising rise_constraint[2][0] | +0.0299 | dfbbp_1 RESET_B/CLK removal_rising rise_constraint[0][2] |
-| min_pulse_width | ns | 21 | +0.0000 | dfbbp_1 CLK/CLK min_pulse_width fall_constraint[2] | +0.0929 | dfrbp_1 RESET_B/RESET_B min_pulse_width fall_constraint[0] |
-| non_seq_setup_rising | ns | 18 | -0.0383 | dfbbp_1 RESET_B/SET_B non_seq_setup_rising rise_constraint[2][2] | +0.0466 | dfbbp_1 SET_B/RESET_B non_seq_setup_rising rise_constraint[2][2] |
-| non_seq_hold_rising | ns | 18 | -0.0383 | dfbbp_1 SET_B/RESET_B non_seq_hold_rising rise_constraint[2][2] | +0.0466 | dfbbp_1 RESET_B/SET_B non_seq_hold_rising rise_constraint[2][2] |
+| setup_rising | ns | 36 | -0.0206 | dfbbp_1 D/CLK setup_rising rise_constraint[0][2] | +0.1199 | dfbbp_1 D/CLK setup_rising fall_constraint[2][2] |
+| hold_rising | ns | 36 | -0.0770 | dfbbp_1 D/CLK hold_rising fall_constraint[2][2] | +0.0150 | dfbbp_1 D/CLK hold_rising rise_constraint[0][2] |
+| recovery_rising | ns | 27 | -0.0392 | dfbbp_1 RESET_B/CLK recovery_rising rise_constraint[0][2] | +0.0784 | dfbbp_1 SET_B/CLK recovery_rising rise_constraint[2][2] |
+| removal_rising | ns | 27 | -0.0364 | dfbbp_1 RESET_B/CLK removal_rising rise_constraint[2][0] | +0.0295 | dfbbp_1 RESET_B/CLK removal_rising rise_constraint[0][2] |
+| min_pulse_width | ns | 21 | +0.0000 | dfbbp_1 CLK/CLK min_pulse_width fall_constraint[2] | +0.0926 | dfrbp_1 RESET_B/RESET_B min_pulse_width fall_constraint[0] |
+| non_seq_setup_rising | ns | 18 | -0.0388 | dfbbp_1 RESET_B/SET_B non_seq_setup_rising rise_constraint[2][2] | +0.0456 | dfbbp_1 SET_B/RESET_B non_seq_setup_rising rise_constraint[2][2] |
+| non_seq_hold_rising | ns | 18 | -0.0388 | dfbbp_1 SET_B/RESET_B non_seq_hold_rising rise_constraint[2][2] | +0.0456 | dfbbp_1 RESET_B/SET_B non_seq_hold_rising rise_constraint[2][2] |
 
 ## Beside the independent bench
 
@@ -75,48 +75,48 @@ Findings and explanations: [findings.md](findings.md) (written by hand from this
 | transitions | 0.94-1.34x | 0.996-1.489x (low: dfrbp_1 CLK->Q rising_edge fall_transition[1][6]; high: dfbbp_1 SET_B->Q_N clear fall_transition[2][0]) | NO |
 | pin capacitance | 0.98-1.13x | 1.059-1.217x (low: dfbbp_1 pin RESET_B rise_capacitance; high: dfbbp_1 pin CLK fall_capacitance) | NO |
 | leakage (per state and cell) | 1-2.4x | 1.016-2.353x (low: dfbbp_1 when !SET_B&!RESET_B&!CLK&!D&Q&!Q_N; high: dfrbp_1 when RESET_B&CLK&D&Q&!Q_N) | yes |
-| constraints | within 0.12 ns | within 0.121 ns (worst: dfbbp_1 D/CLK setup_rising fall_constraint[2][2]) | NO |
+| constraints | within 0.12 ns | within 0.120 ns (worst: dfbbp_1 D/CLK setup_rising fall_constraint[2][2]) | yes |
 
 ## Non-seq points (dfbbp_1: our race criterion, alder/char/race.py, against the kit)
 
 | pin / related | timing_type | table | [i][j] | related slew | constrained slew | ours ns | kit ns | ours - kit ns |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [0][0] | 0.01 | 0.01 | -0.1082 | -0.1042 | -0.0040 |
-| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [0][1] | 0.01 | 0.5 | -0.0772 | -0.0609 | -0.0163 |
-| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [0][2] | 0.01 | 1.5 | -0.1089 | -0.0751 | -0.0338 |
-| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [1][0] | 0.5 | 0.01 | -0.2341 | -0.2269 | -0.0073 |
-| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [1][1] | 0.5 | 0.5 | -0.1828 | -0.1677 | -0.0151 |
-| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [1][2] | 0.5 | 1.5 | -0.2076 | -0.1758 | -0.0318 |
-| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [2][0] | 1.5 | 0.01 | -0.3462 | -0.3310 | -0.0151 |
-| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [2][1] | 1.5 | 0.5 | -0.2746 | -0.2535 | -0.0210 |
-| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [2][2] | 1.5 | 1.5 | -0.2865 | -0.2482 | -0.0383 |
-| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [0][0] | 0.01 | 0.01 | 0.1466 | 0.1375 | +0.0091 |
-| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [0][1] | 0.01 | 0.5 | 0.1202 | 0.1039 | +0.0162 |
-| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [0][2] | 0.01 | 1.5 | 0.1669 | 0.1865 | -0.0196 |
-| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [1][0] | 0.5 | 0.01 | 0.2798 | 0.2687 | +0.0111 |
-| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [1][1] | 0.5 | 0.5 | 0.2331 | 0.2144 | +0.0186 |
-| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [1][2] | 0.5 | 1.5 | 0.2695 | 0.2482 | +0.0214 |
+| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [0][0] | 0.01 | 0.01 | -0.1083 | -0.1042 | -0.0041 |
+| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [0][1] | 0.01 | 0.5 | -0.0773 | -0.0609 | -0.0165 |
+| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [0][2] | 0.01 | 1.5 | -0.1096 | -0.0751 | -0.0345 |
+| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [1][0] | 0.5 | 0.01 | -0.2345 | -0.2269 | -0.0076 |
+| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [1][1] | 0.5 | 0.5 | -0.1833 | -0.1677 | -0.0156 |
+| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [1][2] | 0.5 | 1.5 | -0.2083 | -0.1758 | -0.0325 |
+| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [2][0] | 1.5 | 0.01 | -0.3467 | -0.3310 | -0.0156 |
+| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [2][1] | 1.5 | 0.5 | -0.2750 | -0.2535 | -0.0215 |
+| RESET_B / SET_B | non_seq_setup_rising | rise_constraint | [2][2] | 1.5 | 1.5 | -0.2871 | -0.2482 | -0.0388 |
+| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [0][0] | 0.01 | 0.01 | 0.1465 | 0.1375 | +0.0090 |
+| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [0][1] | 0.01 | 0.5 | 0.1201 | 0.1039 | +0.0161 |
+| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [0][2] | 0.01 | 1.5 | 0.1667 | 0.1865 | -0.0198 |
+| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [1][0] | 0.5 | 0.01 | 0.2797 | 0.2687 | +0.0110 |
+| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [1][1] | 0.5 | 0.5 | 0.2326 | 0.2144 | +0.0182 |
+| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [1][2] | 0.5 | 1.5 | 0.2688 | 0.2482 | +0.0207 |
 | RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [2][0] | 1.5 | 0.01 | 0.4222 | 0.3985 | +0.0236 |
-| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [2][1] | 1.5 | 0.5 | 0.3537 | 0.3247 | +0.0290 |
-| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [2][2] | 1.5 | 1.5 | 0.3734 | 0.3267 | +0.0466 |
-| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [0][0] | 0.01 | 0.01 | 0.1466 | 0.1375 | +0.0091 |
-| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [0][1] | 0.01 | 0.5 | 0.2798 | 0.2687 | +0.0111 |
+| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [2][1] | 1.5 | 0.5 | 0.3536 | 0.3247 | +0.0289 |
+| RESET_B / SET_B | non_seq_hold_rising | rise_constraint | [2][2] | 1.5 | 1.5 | 0.3723 | 0.3267 | +0.0456 |
+| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [0][0] | 0.01 | 0.01 | 0.1465 | 0.1375 | +0.0090 |
+| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [0][1] | 0.01 | 0.5 | 0.2797 | 0.2687 | +0.0110 |
 | SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [0][2] | 0.01 | 1.5 | 0.4222 | 0.3985 | +0.0236 |
-| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [1][0] | 0.5 | 0.01 | 0.1202 | 0.1039 | +0.0162 |
-| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [1][1] | 0.5 | 0.5 | 0.2331 | 0.2144 | +0.0186 |
-| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [1][2] | 0.5 | 1.5 | 0.3537 | 0.3247 | +0.0290 |
-| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [2][0] | 1.5 | 0.01 | 0.1669 | 0.1865 | -0.0196 |
-| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [2][1] | 1.5 | 0.5 | 0.2695 | 0.2482 | +0.0214 |
-| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [2][2] | 1.5 | 1.5 | 0.3734 | 0.3267 | +0.0466 |
-| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [0][0] | 0.01 | 0.01 | -0.1082 | -0.1042 | -0.0040 |
-| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [0][1] | 0.01 | 0.5 | -0.2341 | -0.2269 | -0.0073 |
-| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [0][2] | 0.01 | 1.5 | -0.3462 | -0.3310 | -0.0151 |
-| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [1][0] | 0.5 | 0.01 | -0.0772 | -0.0609 | -0.0163 |
-| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [1][1] | 0.5 | 0.5 | -0.1828 | -0.1677 | -0.0151 |
-| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [1][2] | 0.5 | 1.5 | -0.2746 | -0.2535 | -0.0210 |
-| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [2][0] | 1.5 | 0.01 | -0.1089 | -0.0751 | -0.0338 |
-| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [2][1] | 1.5 | 0.5 | -0.2076 | -0.1758 | -0.0318 |
-| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [2][2] | 1.5 | 1.5 | -0.2865 | -0.2482 | -0.0383 |
+| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [1][0] | 0.5 | 0.01 | 0.1201 | 0.1039 | +0.0161 |
+| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [1][1] | 0.5 | 0.5 | 0.2326 | 0.2144 | +0.0182 |
+| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [1][2] | 0.5 | 1.5 | 0.3536 | 0.3247 | +0.0289 |
+| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [2][0] | 1.5 | 0.01 | 0.1667 | 0.1865 | -0.0198 |
+| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [2][1] | 1.5 | 0.5 | 0.2688 | 0.2482 | +0.0207 |
+| SET_B / RESET_B | non_seq_setup_rising | rise_constraint | [2][2] | 1.5 | 1.5 | 0.3723 | 0.3267 | +0.0456 |
+| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [0][0] | 0.01 | 0.01 | -0.1083 | -0.1042 | -0.0041 |
+| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [0][1] | 0.01 | 0.5 | -0.2345 | -0.2269 | -0.0076 |
+| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [0][2] | 0.01 | 1.5 | -0.3467 | -0.3310 | -0.0156 |
+| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [1][0] | 0.5 | 0.01 | -0.0773 | -0.0609 | -0.0165 |
+| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [1][1] | 0.5 | 0.5 | -0.1833 | -0.1677 | -0.0156 |
+| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [1][2] | 0.5 | 1.5 | -0.2750 | -0.2535 | -0.0215 |
+| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [2][0] | 1.5 | 0.01 | -0.1096 | -0.0751 | -0.0345 |
+| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [2][1] | 1.5 | 0.5 | -0.2083 | -0.1758 | -0.0325 |
+| SET_B / RESET_B | non_seq_hold_rising | rise_constraint | [2][2] | 1.5 | 1.5 | -0.2871 | -0.2482 | -0.0388 |
 
 ## The kit has, we do not
 
