@@ -36,6 +36,7 @@ under the floor misses.
            reference delay, ns), dq, why)])
 """
 import os
+import tempfile
 import re
 
 from alder import AlderError
@@ -288,10 +289,11 @@ def apply(fig, cell, grid, ents):
 
 def recheck(cell, corner, grid, only, net=None):
     """The entries `only` {(pin, related, type, key, i, j): f} bracketed now
-    (a few small decks in build/<cell>/lib/bracket): judged entries."""
+    (a few small decks in a folder of this call's own under
+    build/<cell>/lib/bracket/recheck: several may run at once): judged entries."""
     net = net or deck.netlist(cell)
     ents = entries(cell, grid, None, only)
-    wd = cell.sub("lib", "bracket")
+    wd = tempfile.mkdtemp(prefix=f"{corner}-", dir=cell.sub("lib", "bracket", "recheck"))
     results, _ = deck.run_all({corner: dict(jobs=jobs(cell, corner, net, grid, ents, "recheck"))}, wd)
     judge(ents, results, wd)
     return ents

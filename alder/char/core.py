@@ -5,7 +5,7 @@ Liberty in build/<cell>/lib/), and the Liberty files.
     characterise_many(cell, corners, netlist=None, committed=None) -> {corner: figures}
         committed {corner: path}: the bracket mode of those corners (a flop's
         committed constraints probed, not searched: alder.char.bracket, where
-        its semantics are); its decks run in build/<cell>/lib/bracket
+        its semantics are); its decks run in build/<cell>/lib/bracket/<corners>
     write_all(cell, netlist=None) -> [paths]
     simulate_point(cell, corner, slew, load)    one off-grid delay point
 """
@@ -88,7 +88,8 @@ def characterise_many(cell, corners=tuple(CORNERS), netlist=None, committed=None
     net = deck.netlist(cell, netlist)
     kind = _kind(cell)
     probe = bool(committed) and kind is flop
-    wd = cell.sub("lib", "bracket" if committed else "run")
+    # the bracket mode's folder per corner set: each corner's fresh run may run beside the other's (CI)
+    wd = cell.sub("lib", "bracket", "-".join(sorted(committed))) if committed else cell.sub("lib", "run")
     plans = {}
     for c in corners:
         if probe and c in committed:

@@ -6,6 +6,8 @@
 """
 import itertools
 import os
+import shutil
+import tempfile
 import re
 import subprocess
 
@@ -17,7 +19,15 @@ def truth_table(cell):
     ins, out = cell.inputs, cell.outputs
     if len(out) != 1:
         raise AlderError(f"{cell.name}: only single-output cells are characterised")
-    wd = cell.sub("lib", "logic")
+    # a folder of this call's own (removed after): two corners' characterisations may run at once
+    wd = tempfile.mkdtemp(prefix="tt-", dir=cell.sub("lib", "logic"))
+    try:
+        return _truth_table(cell, ins, out, wd)
+    finally:
+        shutil.rmtree(wd, ignore_errors=True)
+
+
+def _truth_table(cell, ins, out, wd):
     n = len(ins)
     tb = os.path.join(wd, "tt_tb.v")
     with open(tb, "w") as f:
