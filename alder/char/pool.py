@@ -154,9 +154,8 @@ class LocalPool:
     """n threads, each running one ngspice process at a time on this machine."""
 
     def __init__(self, n):
-        if cores.holding():
-            raise AlderError(f"the local ngspice pool started by a thread that holds {cores.holding()} of the run's "
-                             f"subprocess slots (alder.cores.slot): its threads would wait for them")
+        if cores.holding():      # its threads would wait for those slots, for ever on one or two cores
+            raise AlderError(f"the local ngspice pool started by a thread that holds {cores.holding()} run slots")
         self.processes = n
         self.ex = cf.ThreadPoolExecutor(n)
 
