@@ -3,8 +3,9 @@
 
 A local cluster (distributed.LocalCluster: two worker processes of one
 thread each, on 127.0.0.1, no dashboard; shut down in a finally block)
-characterises al_maj3_1 at both corners in a build folder of its own; a
-local-pool run does the same in another: the Liberty files are byte for
+characterises al_maj3_1 at the tt corner (the pool knows no corner: one
+corner's 6 decks ship, run and come back as the other's would) in a build
+folder of its own; a local-pool run does the same in another: the Liberty files are byte for
 byte the same, and so are the JSON figures less their timing ("run").
 Its workers' ngspice processes hold two of the test run's slots
 (alder.cores) while the cluster runs them.  A task's deck names no path of
@@ -43,7 +44,7 @@ import pytest
 
 from alder import AlderError, ROOT, cores
 from alder.cell import Cell
-from alder.char import core, deck, pool
+from alder.char import core, deck, pool, writer
 from conftest import built
 
 NAME = "al_maj3_1"
@@ -126,6 +127,11 @@ def test_prepare_ships_every_file_by_bare_name(tmp_path):
 
 # ---------------------------------------------------------------- the same Liberty
 
+def write_tt(cell):
+    """The tt Liberty of the cell, characterised on the pool $ALDER_DASK_SCHEDULER names (else the local one)."""
+    return [writer.save(cell, fig) for fig in core.characterise_many(cell, (TT,)).values()]
+
+
 def test_dask_liberty_equals_local(tmp_path, monkeypatch):
     monkeypatch.delenv(deck.NETLIST_ENV, raising=False)
     runs = {}
@@ -133,19 +139,19 @@ def test_dask_liberty_equals_local(tmp_path, monkeypatch):
         c = own_build(tmp_path, how)
         if how == "local":
             monkeypatch.delenv(pool.SCHEDULER_ENV, raising=False)
-            paths = core.write_all(c)
+            paths = write_tt(c)
         else:
             with cluster(tmp_path, 2) as cl:
                 monkeypatch.setenv(pool.SCHEDULER_ENV, cl.scheduler_address)
                 with cores.slot(2):              # the cluster's two ngspice processes at once
-                    paths = core.write_all(c)
+                    paths = write_tt(c)
         figs = {}
         for p in paths:
             with open(p[:-len(".lib")] + ".json") as f:
                 figs[os.path.basename(p)] = json.load(f)
         runs[how] = (c, {os.path.basename(p): open(p, "rb").read() for p in paths}, figs)
     (lc, llib, lfig), (dc, dlib, dfig) = runs["local"], runs["dask"]
-    assert sorted(llib) == sorted(dlib) == sorted(f"{NAME}__{k}.lib" for k in deck.CORNERS)
+    assert sorted(llib) == sorted(dlib) == [f"{NAME}__{TT}.lib"]
     for k in llib:
         assert llib[k] == dlib[k], k
         lrun, drun = lfig[k].pop("run"), dfig[k].pop("run")
