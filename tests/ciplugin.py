@@ -52,9 +52,10 @@ SCOPE_GROUP = {"test_xcheck_quoted.py": "test_xcheck_seq.py"}
 # parameters (and one for the tests naming none): e.g. test_xcheck_seq's flops
 # are independent (each its own clean run, once(), its own build/<flop>/xcheck),
 # so they run on two workers at once.  A module split by corner must share
-# nothing between its corners but once() results.
-SPLIT = {"test_xcheck_seq.py": ("cell",), "test_fresh_views.py": ("cell", "corner")}
-CELL_PARAM = re.compile(r"\b(al_[a-z0-9]+_\d+)\b")
+# nothing between its corners but once() results.  A cell is ours (al_*) or
+# the kit's (test_calibration's bracket of our Liberty of each kit flop).
+SPLIT = {"test_xcheck_seq.py": ("cell",), "test_fresh_views.py": ("cell", "corner"), "test_calibration.py": ("cell",)}
+CELL_PARAM = re.compile(r"\b(al_[a-z0-9]+_\d+|sky130_fd_sc_hd__[a-z0-9]+_\d+)\b")
 CORNER_PARAM = re.compile(r"\b((?:tt|ss|ff)_n?\d+C_\dv\d\d)\b")
 
 _owner = [None]             # who writes now: a scope, or "once:<key>"

@@ -49,19 +49,20 @@ def committed():
 
 # ---------------------------------------------------------------- (1) the committed Liberty by the bracket
 
-def bracketed():
-    """{kit cell: (reasons, figures)} of the bracket on our committed Liberty of each: once per test run."""
-    def run():
-        return {n: calib.bracket(n, calib.ours_path(n)) for n in calib.KIT_FLOPS}
-    return once("kit-calibration-bracket", run, cells="other", kind="characterisation")
+def bracketed(name):
+    """(reasons, figures) of the bracket on our committed Liberty of kit cell
+    `name`: once per test run and cell (each kit cell's test its own scope,
+    tests/ciplugin.py SPLIT: the two run on two workers at once)."""
+    return once(f"kit-calibration-bracket-{name}", lambda: calib.bracket(name, calib.ours_path(name)),
+                cells="other", kind="characterisation")
 
 
-def test_committed_liberty_fresh_by_the_bracket():
-    got = bracketed()
-    assert {n: got[n][0] for n in got} == {n: [] for n in calib.KIT_FLOPS}
-    for n, (_, figs) in got.items():         # every constraint point of the file was probed
-        ents = figs[calib.CORNER]["bracket"]
-        assert len(ents) == _constraint_points(calib.ours_path(n)) and all(e["ok"] and e["probes"] for e in ents), n
+@pytest.mark.parametrize("name", calib.KIT_FLOPS)
+def test_committed_liberty_fresh_by_the_bracket(name):
+    bad, figs = bracketed(name)
+    assert bad == []
+    ents = figs[calib.CORNER]["bracket"]          # every constraint point of the file was probed
+    assert len(ents) == _constraint_points(calib.ours_path(name)) and all(e["ok"] and e["probes"] for e in ents)
 
 
 def _constraint_points(path):
@@ -126,7 +127,7 @@ def test_moved_constraint_through_the_bracket(tmp_path, at):
     moved, _ = move_constraint(text, pin, related, ttype, table, i, j, at * t)
     p = tmp_path / os.path.basename(calib.ours_path(name))
     p.write_text(moved)
-    bad, _ = calib.bracket(name, str(p), figs=bracketed()[name][1])
+    bad, _ = calib.bracket(name, str(p), figs=bracketed(name)[1])
     if abs(at) < 1:
         assert bad == [], bad
     else:

@@ -263,6 +263,9 @@ def test_scope_split_by_cell_and_corner(monkeypatch):
     assert s("tests/test_a.py::t[ff_n40C_1v95]") == "tests/test_a.py[ff_n40C_1v95]"
     assert s("tests/test_b.py::t[al_maj3_1-tt_025C_1v80]") == "tests/test_b.py[tt_025C_1v80]"
     assert s("tests/test_a.py::t[x]") == s("tests/test_a.py::t") == "tests/test_a.py"
+    assert s("tests/test_a.py::t[sky130_fd_sc_hd__dfbbp_1-tt_025C_1v80]") == \
+        "tests/test_a.py[sky130_fd_sc_hd__dfbbp_1-tt_025C_1v80]"                 # a kit cell
+    assert s("tests/test_a.py::t[sky130_fd_sc_hd__dfrbp_1]") == "tests/test_a.py[sky130_fd_sc_hd__dfrbp_1]"
 
 
 def test_recorder_sees_writes_under_build():
