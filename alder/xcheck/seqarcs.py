@@ -19,30 +19,29 @@ have its delay, transition and energy tables: one missing (or an energy
 left scalar) fails as missing from the Liberty.  Where the ff group
 disagrees with the arc's statement, a `function` row fails as well.
 
-An off-grid point whose figure misses its tolerance is judged again with
-the table's own interpolation error allowed for: our values at the four
-grid points around it (simulated then), interpolated as the table is,
-against ours at the point (al_dfbbp2h_1's SET_B->Q rise_transition, which
-follows SET_B's ramp at small loads: 37 ps at tt, 92 ps at ss).
+An off-grid point whose figure misses its tolerance, where the table passes
+at its grid points, is judged again with the table's own interpolation
+error allowed for (alder.xcheck.seqinterp; the grid points around it
+simulated then): al_dfbbp2h_1's SET_B->Q rise_transition follows SET_B's
+ramp at small loads (37 ps at tt, 92 ps at ss).
 
 max_capacitance: bracketed on the load (alder.xcheck.maxcap): every arc into
 the output, at the table's smallest and largest slew and the one whose
 interpolated transition is the worst, each state of its trials, within
 max_transition at the figure x (1 - 0.02), one past it at x (1 + 0.02).
 """
-import re
 
 from alder import AlderError
-from alder.xcheck import arcs, bench, libview, maxcap, seqasync
+from alder.xcheck import arcs, bench, maxcap, seqasync
 from alder.xcheck.flop import FAST, Flop, Stim
+from alder.xcheck.seqinterp import allowance as _allowance, cell_of as _cell_of, grid_pass as _grid_pass
+from alder.xcheck.seqinterp import points as _points, table as _table  # noqa: F401 (seqpins, seqquoted)
 from alder.xcheck.seqmeas import ASYNC, CLOCKED, SC, SD, charge, edge, energy, settle, tmax  # noqa: F401 (their home was here)
 
 TIMING = arcs.TIMING
 UNIT = dict({n: 1e-12 for n in TIMING}, **{n: 1e-15 for n in arcs.POWER})
 
 
-def _table(a):
-    return next(iter(a["tables"].values()), None)
 
 
 def _clock_trial(f, a, slew, load, values=(0, 1, 1, 0)):
@@ -110,9 +109,6 @@ def consistency(f, a):
     return seqasync.consistency(f, a)
 
 
-def _points(a):
-    t = _table(a)
-    return arcs.points(t) if t is not None and t.loads else []
 
 
 def _plan(view):
@@ -166,11 +162,6 @@ def requests(ctx, waves=None):
     return ctx._seqarcs + _sweeps(ctx, ctx._seqcell)
 
 
-def _cell_of(a, label):
-    """The grid points [(label, slew, load, (i, j))] around off-grid point `label` of arc a."""
-    t = _table(a)
-    i, j = (int(x) for x in re.findall(r"\[(\d+)\.5\]", label))
-    return [(f"around {label}: grid[{x}][{y}]", t.slews[x], t.loads[y], (x, y)) for x in (i, i + 1) for y in (j, j + 1)]
 
 
 def _around(ctx, waves):
@@ -188,28 +179,15 @@ def _around(ctx, waves):
                 continue
             miss = any(not Row(v.corner, n, "", a["tables"][n].interp(slew, load), max(x[n] for x in got if n in x),
                                False).ok
-                       for n in TIMING if n in a["tables"] and any(n in x for x in got))
+                       for n in TIMING if n in a["tables"] and any(n in x for x in got) and _grid_pass(v, a, n, res))
             for lab, s, ld, _ in _cell_of(a, label) if miss else []:
                 for tl, st, t in trials(f, a, s, ld):
                     decks.setdefault(f"seqcell_{a['out']}", []).append((a, lab, s, ld, tl, st, t))
     return decks
 
 
-def _allowance(a, n, label, slew, load, sim, res):
-    """|our own values at the four grid points around, interpolated as the
-    table is, - ours at the point|: the table's own interpolation error (0
-    when those points were not simulated)."""
-    cell = _cell_of(a, label)
-    got = [[x[n] for x in res.get((a["out"], a["pin"], a["type"], lab), []) if not isinstance(x, str) and n in x]
-           for lab, _, _, _ in cell]
-    if not all(got):
-        return 0.0
-    red = max if n in TIMING else (lambda x: sum(x) / len(x))
-    (i, j), (i1, j1) = cell[0][3], cell[3][3]
-    t = _table(a)                       # every table of an arc on one grid
-    g = [red(x) for x in got]           # [i][j], [i][j+1], [i+1][j], [i+1][j+1]
-    ours = libview.Table([t.slews[i], t.slews[i1]], [t.loads[j], t.loads[j1]], [g[:2], g[2:]])
-    return abs(ours.interp(slew, load) - sim)
+
+
 
 
 def results(ctx, waves, cell=True):
@@ -256,10 +234,8 @@ def rows(ctx, waves, row):
             err = next((x for x in got if isinstance(x, str)), None)
             names = [n for n in TIMING + arcs.POWER
                      if n in a["tables"] or (n in arcs.POWER and n in a["power"] and a["power"][n].slews)]
-            if a["type"] in ASYNC:      # every output edge the ff group's walk shows: its own, and the
-                eds = ["rise" if ASYNC[a["type"]] else "fall"]          # other one where released under a held pin
-                if seqasync.release_states(f, a):
-                    eds.append("fall" if eds[0] == "rise" else "rise")
+            if a["type"] in ASYNC:      # every output edge the ff group's walk shows (seqasync.edges)
+                eds = seqasync.edges(f, a)
                 names = sorted(set(names) | {n for ed in eds for n in (f"cell_{ed}", f"{ed}_transition", f"{ed}_power")})
             for n in names:
                 tab = a["tables"].get(n) if n in TIMING else a["power"].get(n)
@@ -275,9 +251,11 @@ def rows(ctx, waves, row):
                     row(n, where, lib, None, ij is not None, err or "not measured", key=key, group=group)
                     continue
                 sim = max(vals) if n in TIMING else sum(vals) / len(vals)
-                allow = 0.0 if ij else _allowance(a, n, label, slew, load, sim, res)
+                premise = ij or _grid_pass(v, a, n, res)
+                allow = 0.0 if ij or not premise else _allowance(a, n, label, slew, load, sim, res)
                 row(n, where + (f" [allowance {allow / UNIT[n]:.3g} {'ps' if n in TIMING else 'fJ'}: the table's own "
-                                f"interpolation error, our values at the four grid points around]" if allow else ""),
+                                f"interpolation error, our values at the four grid points around]" if allow else
+                                "" if premise else " [no interpolation allowance: the table misses at a grid point]"),
                     lib, sim, ij is not None, scale=0.5 * load * v.vdd ** 2 if n in arcs.POWER else None,
                     key=key, group=group, slack=allow)
     for o, e in v.outputs.items():

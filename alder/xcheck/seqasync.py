@@ -2,9 +2,11 @@
 them: which edges, in which states, and what one trial measured
 (alder.xcheck.seqarcs plans the decks and writes the rows).
 
-The arc's own edge: timing_type gives the output's level after it (clear:
-0, preset: 1), timing_sense the input's; the other asynchronous pins
-inactive, the state before the one the output edge needs; the input edge,
+The arc's own edge as the ff group makes it: the pin going to its asserted
+level (the output to the level of the state it forces), the other
+asynchronous pins inactive; the arc's timing_type and timing_sense only
+name the edge (a `function` row fails where they disagree with the ff
+group), so a label never changes what is simulated; the state before the one the output edge needs; the input edge,
 its return, the same edge again (now the output is still) and its return,
 in every state of the clock and data pins, each reached in two ways
 (histories: the value forced by an asynchronous pulse, and clocked in;
@@ -32,8 +34,9 @@ from alder.xcheck.seqmeas import ASYNC, SC, SD, edge, energy, settle
 RELEASE = "release"       # label prefix of an opposite-edge trial
 
 
-def dirs(f, a):
-    """(output level after the arc's own edge, input level after it)."""
+def stated(a):
+    """(output level after the arc's own edge, input level after it), as
+    the arc's timing_type and timing_sense state them."""
     out_final = ASYNC[a["type"]]
     pos = {"positive_unate": True, "negative_unate": False}.get(a["sense"])
     if pos is None:
@@ -41,11 +44,26 @@ def dirs(f, a):
     return out_final, out_final if pos else 1 - out_final
 
 
-def wants_release(a):
-    """Does the arc carry a table of its opposite output edge?"""
-    ed = "fall" if ASYNC[a["type"]] else "rise"
-    return any(n in a["tables"] for n in (f"cell_{ed}", f"{ed}_transition")) or \
-        (f"{ed}_power" in a["power"] and a["power"][f"{ed}_power"].slews)
+def dirs(f, a):
+    """(output level after the arc's own edge, input level after it), as
+    the ff group makes them: the pin to its asserted level, the other
+    asynchronous pins inactive.  What is simulated never follows the arc's
+    label (timing_type, timing_sense: consistency() judges those), so a
+    wrong label costs no run."""
+    x = next((x for x in f.asyncs if x[0] == a["pin"]), None)
+    if x is None:
+        raise AlderError(f"{a['pin']}->{a['out']} {a['type']}: {a['pin']} is no clear or preset of the ff group")
+    return f.out(a["out"], x[2]), x[1]
+
+
+def edges(f, a):
+    """The output edges ("rise", "fall") the ff group shows for the arc: its
+    own, and the other one where released under a held pin; a pin that is
+    no clear / preset of the ff group: the edge its label states."""
+    if not any(x[0] == a["pin"] for x in f.asyncs):
+        return ["rise" if stated(a)[0] else "fall"]
+    eds = ["rise" if dirs(f, a)[0] else "fall"]
+    return eds + (["fall" if eds[0] == "rise" else "rise"] if release_states(f, a) else [])
 
 
 def release_states(f, a):
@@ -157,18 +175,19 @@ def trials(f, a, slew, load, full=True):
     """[(label, Stim, tstop)] of an asynchronous arc at one point; full=False:
     only the edges that move the output, one per clock level (max_capacitance)."""
     out = []
+    if not any(x[0] == a["pin"] for x in f.asyncs):
+        return out              # nothing the ff group moves: every figure fails as not measured
     cd = [(c, d) for c in (0, 1) for d in (0, 1)] if full else [(0, None), (1, None)]
     for c, d in cd:
         for suffix, via in histories(f, _iq(f, a)) if full else [("", None)]:
             out.append((f"{f.clock}={c}" + (f" {f.data}={d}" if full else "") + suffix,
                         *_own_trial(f, a, slew, load, c, d, 2 if full else 1, via)))
-    if wants_release(a) or release_states(f, a):
-        for held in release_states(f, a):
-            h = " ".join(f"{p}={v}" for p, v in sorted(held.items()))
-            for c, d in cd:
-                for way in HELD_WAYS:
-                    out.append((f"{RELEASE} {h} {f.clock}={c}" + (f" {f.data}={d}" if full else "") + f" {way}",
-                                *_release_trial(f, a, slew, load, held, c, d or 0, 2 if full else 1, way)))
+    for held in release_states(f, a):
+        h = " ".join(f"{p}={v}" for p, v in sorted(held.items()))
+        for c, d in cd:
+            for way in HELD_WAYS:
+                out.append((f"{RELEASE} {h} {f.clock}={c}" + (f" {f.data}={d}" if full else "") + f" {way}",
+                            *_release_trial(f, a, slew, load, held, c, d or 0, 2 if full else 1, way)))
     return out
 
 
@@ -200,7 +219,9 @@ def measure(view, f, a, label, st, tstop, w, load):
 def consistency(f, a):
     """What the ff group says against the arc's statement of its own edge
     (the other asynchronous pins inactive): None or the disagreement."""
-    out_final, in_final = dirs(f, a)
+    if not any(x[0] == a["pin"] for x in f.asyncs):
+        return f"{a['type']} from {a['pin']}, which is no clear or preset of the ff group"
+    out_final, in_final = stated(a)
     iq = next(q for q in (0, 1) if f.out(a["out"], q) != out_final)
     lv = dict(f.rest(), **{a["pin"]: 1 - in_final})
     if f.forced(lv) is not None:
