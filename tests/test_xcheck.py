@@ -257,7 +257,7 @@ SWAPS = {
     "pin rise_power with fall_power": (lambda t: E.swap_tables(t, ("pin_power", "A"), "rise_power", "fall_power"),
                                        ["pin_rise_power"]),
     "timing_sense inverted": (lambda t: E.edit_attr(t, ("timing", "A"), "timing_sense", lambda v: "negative_unate"),
-                              ["cell_rise"]),
+                              ["function"]),
     "two leakage whens swapped": (_swap_when, ["leakage"]),
     "index_1 with index_2": (lambda t: E.swap_index(t, ("timing", "A"), "cell_rise"), ["cell_rise"]),
 }
@@ -342,7 +342,7 @@ MUTANTS = {
                                       ["leakage"]),
     "rise power written as fall power": (lambda f: [_swap(a, "rise_power", "fall_power") for a in f["arcs"].values()],
                                          ["rise_power"]),
-    "timing_sense inverted": (lambda f: [a.update(sense="negative_unate") for a in f["arcs"].values()], ["cell_rise"]),
+    "timing_sense inverted": (lambda f: [a.update(sense="negative_unate") for a in f["arcs"].values()], ["function"]),
 }
 
 

@@ -655,7 +655,7 @@ def test_capacitance_of_the_best_state_fails(flop, clean, tmp_path, corner):
     from alder.xcheck import bench, seqpins
     ctx = _ctx(flop, corner)
     v = ctx.view
-    waves = bench.run_all(seqpins.requests(ctx) + seqarcs.requests(ctx))
+    waves = dict(_waves(flop, ctx), **bench.run_all(seqpins.requests(ctx)))
     f, items = seqpins._plan(v)
     passing = {r.key for r in clean[1] if r.corner == corner and r.kind == "rise_capacitance" and r.ok}
     spread = {}

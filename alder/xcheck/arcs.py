@@ -2,7 +2,9 @@
 states them: for each timing group (related_pin, timing_sense) and each
 state of the other inputs in which the Liberty's own `function` makes the
 output follow that pin, a DUT whose input makes the output RISE first
-(input rising for positive_unate, falling for negative_unate) and then fall.
+(input rising where the function makes the output rise with it, falling
+where it falls) and then fall; the arc's timing_sense is judged against the
+function (a `function` row), so a wrong sense changes nothing simulated.
 
     cell_rise / cell_fall            input threshold -> output threshold (worst state)
     rise_transition / fall_transition output lower -> upper slew threshold (worst state)
@@ -75,14 +77,15 @@ def settle(view, load):
 
 def edge_duts(view, slew, load, arcs):
     """DUTs and their meta for one (slew, load): every arc x state; the input
-    goes to the level that makes the output rise at T0 and back at T0 + tw."""
+    goes to the level that makes the output rise at T0 and back at T0 + tw,
+    as the Liberty's function says (the arc's timing_sense is judged against
+    it, sense_row: a wrong sense changes nothing simulated)."""
     duts, meta = [], []
     for a in arcs:
-        want_pos = {"positive_unate": True, "negative_unate": False}.get(a["sense"])
-        if want_pos is None:
+        if a["sense"] not in ("positive_unate", "negative_unate"):
             raise AlderError(f"xcheck: timing_sense {a['sense']} of {a['pin']} not supported")
-        for st, _ in states(view, a["pin"]):
-            first = 1 if want_pos else 0                 # input level after the first edge
+        for st, rises in states(view, a["pin"]):
+            first = 1 if rises else 0                    # input level after the first edge
             r1, r2 = ramp(view, slew, first == 1), ramp(view, slew, first == 0)
             tw = r1 + settle(view, load)
             pts = [(0, 1 - first), (T0, 1 - first), (T0 + r1, first), (T0 + tw, first),
@@ -181,11 +184,25 @@ def figures(ctx, waves, label, slew, load):
     return out
 
 
+def sense_row(view, a):
+    """(where, disagreement or None): the arc's timing_sense against the
+    direction the function gives the output with the pin, in each state."""
+    o, dirs = view.output["name"], {r for _, r in states(view, a["pin"])}
+    bad = None if dirs == {a["sense"] == "positive_unate"} else \
+        f"the function {view.output['function']} makes {o} " + \
+        " or ".join("rise" if r else "fall" for r in sorted(dirs, reverse=True)) + f" as {a['pin']} rises" \
+        if dirs else f"{o} does not depend on {a['pin']} in the function {view.output['function']}"
+    return f"{a['pin']}->{o} timing_sense {a['sense']} against the function", bad
+
+
 def rows(ctx, waves, row):
     """Compare every arc's tables at every checked point; row(...) records one."""
     v = ctx.view
     if not v.arcs:
         return
+    for a in v.arcs:
+        where, bad = sense_row(v, a)
+        row("function", where, 0, 1 if bad else 0, True, bad)
     for label, slew, load, ij in points(v.arcs[0]["tables"]["cell_rise"]):
         fig = figures(ctx, waves, label, slew, load)
         for a in v.arcs:

@@ -212,9 +212,12 @@ def _missing(r):
     """A sweep request reduced to its trials not yet cached: [(run, their
     indices)], the trials dealt out to up to POOL decks of at least CHUNK
     trials each (a sweep's trials are independent: its missing ones run on
-    as many cores as they fill); [] when every trial is cached."""
+    as many cores as they fill), each distinct trial once (two probes of
+    al_dfbbp2h_1's constraints at tt are one transient); [] when every
+    trial is cached."""
     ctx, name, _, _, (dut, trials, options, keys) = r
-    miss = [n for n, k in enumerate(keys) if k not in _TRIALS]
+    first = {}
+    miss = [n for n, k in enumerate(keys) if k not in _TRIALS and first.setdefault(k, n) == n]
     parts = max(1, min(POOL, len(miss) // CHUNK))
     out = []
     for c in range(parts if miss else 0):

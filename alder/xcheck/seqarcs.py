@@ -32,7 +32,7 @@ max_transition at the figure x (1 - 0.02), one past it at x (1 + 0.02).
 """
 
 from alder import AlderError
-from alder.xcheck import arcs, bench, maxcap, seqasync
+from alder.xcheck import arcs, bench, maxcap, seqasync, seqleak
 from alder.xcheck.flop import FAST, Flop, Stim
 from alder.xcheck.seqinterp import allowance as _allowance, cell_of as _cell_of, grid_pass as _grid_pass
 from alder.xcheck.seqinterp import points as _points, table as _table  # noqa: F401 (seqpins, seqquoted)
@@ -118,18 +118,24 @@ def _plan(view):
     return view._seqarcs
 
 
+def _rel(name):
+    """Is deck `name` one of the releases under a held pin?"""
+    return "_rel_" in name
+
+
 def _plan_of(view):
     f = Flop(view)
     decks = {}
     for a in sorted(view.arcs, key=lambda x: (x["out"], x["pin"], x["type"])):
         for label, slew, load, _ in _points(a):
             for tl, st, t in trials(f, a, slew, load):
-                decks.setdefault(f"seq_{a['out']}", []).append((a, label, slew, load, tl, st, t))
+                decks.setdefault(f"seq_{'rel_' * tl.startswith(seqasync.RELEASE)}{a['out']}", []).append(
+                    (a, label, slew, load, tl, st, t))
         for k, (_, load, _) in enumerate(_maxcap_sides(view, a["out"])):
             for slew in _maxcap_slews(view, a["out"]):
                 for tl, st, t in trials(f, a, slew, load, full=False):
-                    decks.setdefault(f"seqmax_{a['out']}", []).append((a, f"maxcap {k} {slew:.6e}", slew, load,
-                                                                       tl, st, t))
+                    decks.setdefault(f"seqmax_{'rel_' * tl.startswith(seqasync.RELEASE)}{a['out']}", []).append(
+                        (a, f"maxcap {k} {slew:.6e}", slew, load, tl, st, t))
     return f, decks
 
 
@@ -150,18 +156,27 @@ def _sweeps(ctx, decks):
 
 
 def requests(ctx, waves=None):
-    """The arcs' sweeps; once they are in, those of the four grid points
-    around each off-grid point whose figure misses its tolerance (_around)."""
+    """The arcs' sweeps but the releases under a held pin; those once the
+    leakage deck (seqleak) shows the outputs the ff group's clear_preset_var
+    gives while both are asserted (else they are not run: their figures
+    fail, naming why; the leakage rows fail too); once all are in, those of
+    the four grid points around each off-grid point whose figure misses its
+    tolerance (_around)."""
     if "_seqarcs" not in ctx.__dict__:            # planned once per corner of a run
-        ctx._seqarcs = _sweeps(ctx, _plan(ctx.view)[1])
+        decks = _plan(ctx.view)[1]
+        ctx._seqarcs = _sweeps(ctx, {n: it for n, it in decks.items() if not _rel(n)})
+        ctx._seqrel = _sweeps(ctx, {n: it for n, it in decks.items() if _rel(n)})
     waves = waves or {}
+    if ctx._seqrel and "_relwhy" not in ctx.__dict__:
+        if (ctx.view.corner, "seqleak") not in waves:
+            return ctx._seqarcs + seqleak.requests(ctx)
+        ctx._relwhy = seqleak.both_wrong(ctx, waves)
+    reqs = ctx._seqarcs + ([] if ctx.__dict__.get("_relwhy") else ctx._seqrel)
     if "_seqcell" not in ctx.__dict__:
-        if not all((ctx.view.corner, r[1]) in waves for r in ctx._seqarcs):
-            return ctx._seqarcs
+        if not all((ctx.view.corner, r[1]) in waves for r in reqs):
+            return reqs
         ctx._seqcell = _around(ctx, waves)
-    return ctx._seqarcs + _sweeps(ctx, ctx._seqcell)
-
-
+    return reqs + _sweeps(ctx, ctx._seqcell)
 
 
 def _around(ctx, waves):
@@ -204,7 +219,8 @@ def results(ctx, waves, cell=True):
         for n, (a, label, slew, load, tl, st, t) in enumerate(items):
             key = (a["out"], a["pin"], a["type"], label)
             if n >= len(ws):
-                out.setdefault(key, []).append("no waveform")
+                why = _rel(name) and ctx.__dict__.get("_relwhy")
+                out.setdefault(key, []).append(f"not simulated: {why}" if why else "no waveform")
                 continue
             memo = ws[n].__dict__.setdefault("memo", {})       # a cached waveform is measured once per statement
             mk = ("arc", a["out"], a["pin"], a["type"], a["sense"], tl, t, load)

@@ -85,13 +85,39 @@ def requests(ctx, waves=None):
                             options=OPTIONS, tstep=TSTEP)]
 
 
+def both_wrong(ctx, waves):
+    """None when in every state with more than one asynchronous pin
+    asserted the outputs are at the levels the ff group (clear_preset_var)
+    gives them at TSTOP, else the first one that is not, as text (its
+    function row fails too)."""
+    v = ctx.view
+    f, _, meta = _plan(v)
+    try:
+        w = waves[(v.corner, "seqleak")]
+        for k, (lv, iq) in enumerate(meta):
+            if sum(lv[p] == a for p, a, _ in f.asyncs) < 2:
+                continue
+            for o in v.outputs:
+                y = bench.value_at(w.t, w[bench.vout(k, o)], leak.TSTOP) / v.vdd
+                if not (y > 0.9 if f.out(o, iq) else y < 0.1):
+                    return (f"with {' and '.join(p for p, _, _ in f.asyncs)} asserted ({_name(f, lv, iq)}) {o} is at "
+                            f"{y:.2f} VDD, the ff group's clear_preset_var gives {f.out(o, iq)}")
+    except (KeyError, IndexError, ValueError) as e:
+        return f"the leakage deck not measured: {type(e).__name__} {e}"
+    return None
+
+
+def _name(f, lv, iq):
+    return "&".join(("" if b else "!") + p for p, b in sorted(lv.items())) + f" {f.iq}={iq}"
+
+
 def rows(ctx, waves, row):
     v = ctx.view
     f, duts, meta = _plan(v)
     w = waves[(v.corner, "seqleak")]
     meas = {}
     for k, (lv, iq) in enumerate(meta):
-        name = "&".join(("" if b else "!") + p for p, b in sorted(lv.items())) + f" {f.iq}={iq}"
+        name = _name(f, lv, iq)
         for o in v.outputs:
             y = bench.value_at(w.t, w[bench.vout(k, o)], leak.TSTOP) / v.vdd
             want = f.out(o, iq)
