@@ -412,3 +412,23 @@ def test_unsettled_leakage_fails(cell, clean, monkeypatch):
     monkeypatch.setattr(leak, "TSTOP", 2e-6)
     ok, rows = xcheck.run(cell)
     assert any(r.kind == "leakage" and not r.ok and "not settled" in r.note for r in rows)
+
+
+def test_sense_changes_no_stimulus(cell, tmp_path):
+    """The arcs are driven as the function says, whatever their
+    timing_sense: A's sense inverted plans the same decks (so it costs no
+    run) and fails A's function row alone, naming the direction the function
+    gives; B's and C's pass."""
+    from alder.xcheck import arcs, libview
+    edit = SWAPS["timing_sense inverted"][0]
+    d = _damage(cell, tmp_path, TT, edit)
+    clean_v, bad_v = (libview.View(liberty.committed(cell, TT, x)) for x in (cell.views, d))
+    for v in (clean_v, bad_v):
+        assert [a["pin"] for a in v.arcs] == ["A", "B", "C"]
+    for label, slew, load, _ in arcs.points(clean_v.arcs[0]["tables"]["cell_rise"]):
+        a_duts, b_duts = (arcs.edge_duts(v, slew, load, v.arcs)[0] for v in (clean_v, bad_v))
+        assert [(x.levels, x.drives) for x in a_duts] == [(x.levels, x.drives) for x in b_duts]
+    got = {a["pin"]: arcs.sense_row(bad_v, a)[1] for a in bad_v.arcs}
+    assert got["B"] is None and got["C"] is None, got
+    assert got["A"] and "makes Y rise as A rises" in got["A"], got
+    assert all(arcs.sense_row(clean_v, a)[1] is None for a in clean_v.arcs)

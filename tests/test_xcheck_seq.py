@@ -893,3 +893,112 @@ def test_unlisted_failure_fails(tmp_path, monkeypatch, listed):
     assert not row.ok and ok_row.ok
     assert conftest.unlisted_failures([row, ok_row], RB) == ([] if listed == RB else [row])
     assert conftest.unlisted_failures([row, ok_row], BB) == ([] if listed == BB else [row])
+
+
+# ---------------------------------------------------------------- what damage costs: nothing new where nothing simulated moves
+
+def _grid_arc(vals):
+    """A made-up async arc on a 7 x 7 grid whose cell_rise is 1 ns everywhere,
+    and results {key: [{cell_rise: ...}]} with `vals` at its two checked grid
+    points (grid[3][3], grid[5][1]) and 1 ns at the off-grid point."""
+    from alder.xcheck import libview
+    axis = [1e-11 * 2 ** k for k in range(7)]
+    t = libview.Table(axis, [1e-15 * 2 ** k for k in range(7)], [[1e-9] * 7 for _ in range(7)])
+    a = dict(pin="SET_B", out="Q", type="preset", sense="negative_unate", tables={"cell_rise": t}, power={})
+    res = {("Q", "SET_B", "preset", lab): [{"cell_rise": x}] for lab, x in zip(("grid[3][3]", "grid[5][1]"), vals)}
+    res[("Q", "SET_B", "preset", "off[2.5][4.5]")] = [{"cell_rise": 1e-9}]
+    return a, res
+
+
+@pytest.mark.parametrize("at,which,passes", [(0.8, 0, True), (0.8, 1, True), (1.2, 0, False), (1.2, 1, False),
+                                             (-0.8, 0, True), (-1.2, 1, False), (None, 0, False)])
+def test_allowance_premise_grid_points(at, which, passes):
+    """The off-grid interpolation allowance applies only where the table
+    passes at its checked grid points (alder.xcheck.seqinterp.grid_pass):
+    one grid point 1.2 t off (above or below) while the other is right
+    takes it away, 0.8 t keeps it; a grid point not measured (None) too."""
+    from alder.xcheck import seqinterp
+
+    class V:
+        corner = TT
+        vdd = 1.8
+    t = xcheck.TOL["cell_rise"][0] * 1e-9
+    vals = [1e-9, 1e-9]
+    vals[which] = "no waveform" if at is None else 1e-9 + at * t
+    a, res = _grid_arc(vals)
+    if at is None:
+        res[("Q", "SET_B", "preset", ("grid[3][3]", "grid[5][1]")[which])] = ["no waveform"]
+    assert seqinterp.grid_pass(V, a, "cell_rise", res) == passes
+
+
+def _plans_equal(view_a, view_b, out):
+    """The drives of every arc trial into `out` planned for two views of one flop, in order."""
+    def drives(v):
+        _, decks = seqarcs._plan_of(v)
+        return [(d, lab, tl, st.drives(), t) for d, items in sorted(decks.items()) if d.endswith(out)
+                for a, lab, _, _, tl, st, t in items]
+    return drives(view_a) == drives(view_b)
+
+
+@pytest.mark.parametrize("flop,what,out", [(RB, "clear arc labelled preset", "Q"), (RB, "clear arc sense inverted", "Q"),
+                                           (BB, "preset arc labelled clear", "Q"),
+                                           (BB, "Q_N preset arc labelled clear", "Q_N"),
+                                           (BB, "preset arc sense inverted", "Q")], indirect=["flop"])
+def test_async_label_changes_no_stimulus(flop, tmp_path, what, out):
+    """An asynchronous arc's trials follow the ff group, not its timing_type
+    or timing_sense: the mislabelled copy plans the same transients (so it
+    costs no run) and its function row names the label."""
+    from alder.xcheck import libview
+    c, views, _ = flop
+    d = damaged(flop, tmp_path, TT, DAMAGE[what][1])
+    clean_v, bad_v = libview.View(lib_path(views, TT, c.name)), libview.View(lib_path(d, TT, c.name))
+    assert _plans_equal(clean_v, bad_v, out)
+    f = Flop(bad_v)
+    bad = [seqarcs.consistency(f, a) for a in bad_v.arcs if a["out"] == out and a["type"] in seqarcs.ASYNC]
+    assert any(bad), bad
+    assert not any(seqarcs.consistency(Flop(clean_v), a) for a in clean_v.arcs)
+
+
+CHEAP = [(BB, "SET_B->Q release delay halved", SS), (BB, "SET_B->Q_N clear transition halved", TT),
+         (BB, "SET_B->Q_N clear delay doubled", TT), (BB, "preset arc labelled clear", TT),
+         (BB, "clear_preset_var swapped", TT), (BB, "clear_preset_var both H", SS), (RB, "clear arc delay halved", SS)]
+
+
+@pytest.mark.parametrize("flop,what,corner", CHEAP, indirect=["flop"])
+def test_damage_runs_nothing_new(flop, clean, tmp_path, what, corner):
+    """Damage that moves no probe (a table scaled, a label, clear_preset_var)
+    fails as test_damage_fails asks with every transient from the clean
+    run's cache: not one new trial or deck.  A halved table's off-grid row
+    says it had no interpolation allowance (nothing around simulated);
+    clear_preset_var wrong: the releases under a held pin are not run, their
+    figures fail naming the state the leakage deck found."""
+    from alder.xcheck import bench
+    c, views, net = flop
+    xcheck.run(c, views, netlist=net)                       # the clean run's decks in this process
+    n = (len(bench._TRIALS), len(bench._CACHE))
+    _, edit, kinds = DAMAGE[what]
+    new = fails(flop, damaged(flop, tmp_path, corner, edit), kinds, corner, clean)
+    assert (len(bench._TRIALS), len(bench._CACHE)) == n, "the damaged copy ran new transients"
+    if "halved" in what or "doubled" in what:
+        off = [r for r in new if r.key and r.key[1].startswith("off")]
+        assert off and all("no interpolation allowance" in r.where for r in off), [r.text() for r in off]
+    if what.startswith("clear_preset_var"):
+        rel = [r for r in new if r.note and r.note.startswith("not simulated: with")]
+        assert rel and all("clear_preset_var gives" in r.note for r in rel), [r.text() for r in new][:8]
+
+
+@each(BB)
+def test_release_gate_input_garbled_fails(flop, clean):
+    """The gate on the releases under a held pin (seqleak.both_wrong) with
+    the leakage deck missing, or its outputs' columns removed: it names the
+    leakage deck as not measured (the releases are then not run and their
+    figures fail with it); with the clean run's deck it lets them run."""
+    import copy
+    from alder.xcheck import bench, seqleak
+    ctx = _ctx(flop, TT)
+    waves = bench.run_all(seqleak.requests(ctx))
+    assert seqleak.both_wrong(ctx, waves) is None
+    assert "leakage deck not measured: KeyError" in seqleak.both_wrong(ctx, {})
+    w = copy.copy(waves[(TT, "seqleak")])
+    w.cols = {k: x for k, x in w.cols.items() if not k.startswith("v(out")}
+    assert "leakage deck not measured: KeyError" in seqleak.both_wrong(ctx, {(TT, "seqleak"): w})
