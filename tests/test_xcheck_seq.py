@@ -356,25 +356,23 @@ DAMAGE = {   # name: (flops, edit, kinds that must fail)
 }
 
 
-# Damage that changes what is simulated (a timing_type, a sense, a table's
-# edge, clear_preset_var; a delay moved so far that its off-grid row has the
-# four grid points around it simulated; a constraint's figure, which moves
-# its bracket's probes): the copy's cross-check runs new transients.  Each such damage is
-# tried on one corner, tt and ss by turns; every other damage (a value:
-# cached runs) on both.
-RESIM = {"setup swapped with hold", "recovery swapped with removal", "clear arc labelled preset",
+# Damage that changes what is simulated (a constraint's timing_type or
+# figure, which moves its bracket's probes): the copy's cross-check runs new
+# transients.  Each such damage is tried on one corner, tt and ss by turns;
+# every other damage on both: a value, a label (timing_type, timing_sense,
+# which table an edge is written in) or clear_preset_var changes nothing
+# simulated (an arc's trials follow the ff group; a table that misses at its
+# grid points has nothing simulated around its off-grid point; the releases
+# under a held pin wait for the leakage deck): cached runs
+# (test_damage_runs_nothing_new).
+RESIM = {"setup swapped with hold", "recovery swapped with removal",
          # a bracketed figure moved: its bracket's probes run anew
          "CLK high min_pulse_width halved", "CLK low min_pulse_width halved", "RESET_B min_pulse_width halved",
          "CLK high and low pulse swapped", "setup rise and fall constraint swapped",
          "hold rise and fall constraint swapped", "setup halved", "removal halved", "non-seq hold halved",
          "non-seq setup halved", "non-seq table not transposed", "SET_B recovery halved", "SET_B removal halved",
-         "SET_B min_pulse_width halved",
-         "clear arc delay halved", "SET_B->Q_N clear delay doubled",
-         "clear arc sense inverted", "preset arc rise written as fall", "preset arc labelled clear",
-         "Q_N preset arc labelled clear", "preset arc sense inverted", "clear_preset_var swapped",
-         "clear_preset_var both H", "RESET_B non-seq setup swapped with hold", "SET_B non-seq setup swapped with hold",
-         "SET_B recovery swapped with removal", "SET_B->Q release delay halved",
-         "SET_B->Q preset and release delays swapped"}
+         "SET_B min_pulse_width halved", "RESET_B non-seq setup swapped with hold",
+         "SET_B non-seq setup swapped with hold", "SET_B recovery swapped with removal"}
 
 
 def _damage_cases():
