@@ -14,8 +14,9 @@ boundary this test's own probes find fails on each side, 0.8 t inside
 passes; the worst state decides; one corner damaged beside a clean one;
 a run whose output is missing or garbled fails, named.  Simulations are
 cached per trial of a sweep (alder.xcheck.bench): only damage that changes
-what is simulated (a label that changes a stimulus, a bracketed figure
-that moves its probes) costs a run, and only of the trials it changes.
+what is simulated (a bracketed figure that moves its probes) costs a
+run, and only of the trials it changes; a label, a sense or
+clear_preset_var never changes a stimulus.
 
 The Liberty under test and the netlist it describes (subject()): the
 committed views/<cell> (before they exist, a development copy in
