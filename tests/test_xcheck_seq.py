@@ -989,15 +989,19 @@ def test_damage_runs_nothing_new(flop, clean, tmp_path, what, corner):
 @each(BB)
 def test_release_gate_input_garbled_fails(flop, clean):
     """The gate on the releases under a held pin (seqleak.both_wrong) with
-    the leakage deck missing, or its outputs' columns removed: it names the
-    leakage deck as not measured (the releases are then not run and their
-    figures fail with it); with the clean run's deck it lets them run."""
+    the leakage deck missing, or one both-asserted state's output columns
+    removed: it names the leakage deck as not measured (the releases are
+    then not run and their figures fail with it); with the clean run's deck
+    it lets them run."""
     import copy
     from alder.xcheck import bench, seqleak
     ctx = _ctx(flop, TT)
     waves = bench.run_all(seqleak.requests(ctx))
     assert seqleak.both_wrong(ctx, waves) is None
     assert "leakage deck not measured: KeyError" in seqleak.both_wrong(ctx, {})
-    w = copy.copy(waves[(TT, "seqleak")])
+    ws = waves[(TT, "seqleak")]
+    both = [k for k, (lv, iq) in enumerate(seqleak._plan(ctx.view)[2]) if not lv["SET_B"] and not lv["RESET_B"]]
+    w = copy.copy(ws[both[0]])
     w.cols = {k: x for k, x in w.cols.items() if not k.startswith("v(out")}
-    assert "leakage deck not measured: KeyError" in seqleak.both_wrong(ctx, {(TT, "seqleak"): w})
+    garbled = ws[:both[0]] + [w] + ws[both[0] + 1:]
+    assert "leakage deck not measured: KeyError" in seqleak.both_wrong(ctx, {(TT, "seqleak"): garbled})

@@ -226,8 +226,8 @@ def run(cell, views=None, pex=None, netlist=None):
         plans.append(ctx)
     def mods(ctx):
         return (cons, seqarcs, seqpins, seqleak) if ctx.view.ff else (arcs, pins, leak)
-    # asked first, started first: the leakage decks (one long transient each, about
-    # 2 minutes on al_dfbbp2h_1), then the constraints' brackets, then the rest
+    # asked first, started first: the leakage decks (a gate's: one long transient; a
+    # flop's: one per state), then the constraints' brackets, then the rest
     waves = bench.run_stream(lambda w: [r for m in (seqleak, leak, cons, seqarcs, seqpins, arcs, pins)
                                         for ctx in plans if m in mods(ctx) for r in m.requests(ctx, w)])
     for ctx in plans:

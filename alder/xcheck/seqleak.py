@@ -1,10 +1,12 @@
 """A flip-flop's leakage per state and its outputs in each state, from one
-long transient: every reachable state (input levels and, where no
-asynchronous pin forces it, each stored value) a DUT, started from the
-operating point with an asynchronous pin asserted, brought to its state by a
-few edges in the first nanoseconds (alder.xcheck.flop), then held for TSTOP.
-The supply current is read at TSTOP/2 and TSTOP (they must agree within
-leak.SETTLED); the later reading is the leakage.
+long transient per state (a trial of one sweep, bench.sweep: every
+reachable state, input levels and, where no asynchronous pin forces it,
+each stored value), started from the operating point with an asynchronous
+pin asserted, brought to its state by a few edges in the first nanoseconds
+(alder.xcheck.flop), then held for TSTOP.  The supply current is read at
+TSTOP/2 and TSTOP (they must agree within leak.SETTLED); the later reading
+is the leakage.  (All states as DUTs of one transient cost al_dfrbp2h_1 at
+tt 24 CPU-s, the sweep 3.1, the currents within 0.03% of each other.)
 
     leakage_power (when)   VDD x supply current in the `when` state; `when`
                            names every input and the stored value (through
@@ -19,7 +21,6 @@ import re
 from alder.xcheck import bench, leak
 from alder.xcheck.flop import Flop, Stim
 
-TSTEP = 1e-11        # s: the first step, short enough for the nanosecond edges that set the state
 # abstol 1e-14 A (1e-3 of the 10 pA leakage): with 1e-18 ngspice stops at the
 # first edge ("timestep too small" on an input source's branch current), and
 # with 1e-15 at its first step on al_dfbbp2h_1's R+C netlist at ss
@@ -81,8 +82,8 @@ def _plan(view):
 
 def requests(ctx, waves=None):
     _, duts, _ = _plan(ctx.view)
-    return [bench.transient(ctx, "seqleak", duts, leak.TSTOP, leak.TSTOP / 200,
-                            options=OPTIONS, tstep=TSTEP)]
+    return [bench.sweep(ctx, "seqleak", bench.Dut({}), [(d.drives, {}, leak.TSTOP, leak.TSTOP / 200) for d in duts],
+                        OPTIONS)]
 
 
 def both_wrong(ctx, waves):
@@ -93,12 +94,12 @@ def both_wrong(ctx, waves):
     v = ctx.view
     f, _, meta = _plan(v)
     try:
-        w = waves[(v.corner, "seqleak")]
+        ws = waves[(v.corner, "seqleak")]
         for k, (lv, iq) in enumerate(meta):
             if sum(lv[p] == a for p, a, _ in f.asyncs) < 2:
                 continue
             for o in v.outputs:
-                y = bench.value_at(w.t, w[bench.vout(k, o)], leak.TSTOP) / v.vdd
+                y = bench.value_at(ws[k].t, ws[k][bench.vout(0, o)], leak.TSTOP) / v.vdd
                 if not (y > 0.9 if f.out(o, iq) else y < 0.1):
                     return (f"with {' and '.join(p for p, _, _ in f.asyncs)} asserted ({_name(f, lv, iq)}) {o} is at "
                             f"{y:.2f} VDD, the ff group's clear_preset_var gives {f.out(o, iq)}")
@@ -114,17 +115,17 @@ def _name(f, lv, iq):
 def rows(ctx, waves, row):
     v = ctx.view
     f, duts, meta = _plan(v)
-    w = waves[(v.corner, "seqleak")]
+    ws = waves[(v.corner, "seqleak")]
     meas = {}
     for k, (lv, iq) in enumerate(meta):
-        name = _name(f, lv, iq)
+        name, w = _name(f, lv, iq), ws[k]
         for o in v.outputs:
-            y = bench.value_at(w.t, w[bench.vout(k, o)], leak.TSTOP) / v.vdd
+            y = bench.value_at(w.t, w[bench.vout(0, o)], leak.TSTOP) / v.vdd
             want = f.out(o, iq)
             level = 1 if y > 0.9 else 0 if y < 0.1 else None
             row("function", f"{o} for {name}", want, level, True,
                 None if level == want else f"{o} at {y:.2f} VDD, the Liberty says {want}")
-        i1, i2 = (-bench.value_at(w.t, w[f"i(vdd{k})"], t) for t in (leak.TSTOP / 2, leak.TSTOP))
+        i1, i2 = (-bench.value_at(w.t, w["i(vdd0)"], t) for t in (leak.TSTOP / 2, leak.TSTOP))
         note = None if abs(i1 - i2) <= leak.SETTLED * max(abs(i2), 1e-30) else \
             f"not settled: {i1 * v.vdd:.4g} W at {leak.TSTOP / 2:g} s, {i2 * v.vdd:.4g} W at {leak.TSTOP:g} s"
         meas[(tuple(sorted(lv.items())), iq)] = (i2 * v.vdd, note)
