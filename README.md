@@ -166,7 +166,12 @@ make block
   shows (the winner's release with the other held, from the DC state and just
   asserted; a missing table fails), and the non-seq setup/hold
   of their releases in all four CLK/D states (which one wins: the final state, reached cleanly in the
-  10%-of-VDD band, by its own probes; `alder/xcheck/nonseq.py`). Tolerances per type are in
+  10%-of-VDD band, by its own probes; `alder/xcheck/nonseq.py`).  What is simulated never follows
+  a label: an arc is driven as the `function` (a gate) or the `ff` group (a flop's clear/preset)
+  makes it move, its timing_sense and timing_type judged by a `function` row; the releases under
+  a held pin run once the leakage run shows the state `clear_preset_var` gives; a flop arc's
+  off-grid point has the interpolation allowance (the grid points around it simulated) only where
+  its table passes at its grid points. Tolerances per type are in
   `alder/xcheck/__init__.py` (TOL) and the flop modules; the report is
   `build/<cell>/xcheck/report.txt`. `ALDER_XCHECK_POOL` sets its ngspice processes.
 - `strike` (a flop): the single-event strike suite (`alder/strike/`). Every
