@@ -432,3 +432,27 @@ def test_sense_changes_no_stimulus(cell, tmp_path):
     assert got["B"] is None and got["C"] is None, got
     assert got["A"] and "makes Y rise as A rises" in got["A"], got
     assert all(arcs.sense_row(clean_v, a)[1] is None for a in clean_v.arcs)
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_index_swap_moves_no_simulation(cell, clean, tmp_path, corner):
+    """A's cell_rise with index_1 and index_2 swapped: the decks keep the
+    grid the other tables share (arcs.grid), so the copy plans the clean
+    decks (no run), and its A cell_rise rows fail naming the index while
+    every B and C cell_rise row passes."""
+    from alder.xcheck import arcs, bench, leak, libview, pins
+    edit = SWAPS["index_1 with index_2"][0]
+    d = _damage(cell, tmp_path, corner, edit)
+    views = [libview.View(liberty.committed(cell, corner, x)) for x in (cell.views, d)]
+    ctxs = [bench.Ctx(cell.name, os.path.join(cell.build, "pex", cell.name + ".pex.spice"), v,
+                      os.path.join(cell.build, "xcheck", v.corner)) for v in views]
+    decks = [[r[2] for m in (leak, arcs, pins) for r in m.requests(c)] for c in ctxs]
+    assert decks[0] == decks[1]
+    assert views[1].arcs[0]["tables"]["cell_rise"].slews != views[0].arcs[0]["tables"]["cell_rise"].slews
+    ok, rows = xcheck.run(cell, d)
+    got = [r for r in rows if r.corner == corner and r.kind == "cell_rise" and r.key and r.key[0] in "ABC"
+           and not r.where.startswith(("specify", "datasheet"))]
+    assert {r.key[0] for r in got} == set("ABC")
+    for r in got:
+        assert r.ok == (r.key[0] != "A"), r.text()
+        assert r.ok or "index_1 / index_2 not the grid" in r.note, r.text()

@@ -60,6 +60,19 @@ def points(table):
     return pts
 
 
+def grid(view):
+    """The table whose index_1 / index_2 pick the points every deck
+    simulates: one on the grid most of the arcs' 2-D tables share (the first
+    arc's cell_rise when it is); a table on another grid fails as such
+    (rows), so a wrong index moves no simulation."""
+    tabs = [t for a in view.arcs for t in list(a["tables"].values()) + list(a["power"].values()) if t.loads]
+    n = {}
+    for t in tabs:
+        n[(tuple(t.slews), tuple(t.loads))] = n.get((tuple(t.slews), tuple(t.loads)), 0) + 1
+    first = view.arcs[0]["tables"]["cell_rise"]
+    return max([first] + tabs, key=lambda t: n.get((tuple(t.slews), tuple(t.loads or ())), 0))
+
+
 def ramp(view, slew, rising):
     th = view.thresholds
     if th["slew_derate_from_library"] != 1.0:
@@ -126,11 +139,11 @@ def measure_edges(view, w, k, m, load):
 
 
 def maxcap_slews(view):
-    return maxcap.slews(view.arcs[0]["tables"]["cell_rise"], view.arcs, view.output["max_capacitance"])
+    return maxcap.slews(grid(view), view.arcs, view.output["max_capacitance"])
 
 
 def _maxcap_sides(view):
-    return maxcap.sides(view.output["max_capacitance"], max(a["tables"]["cell_rise"].loads[-1] for a in view.arcs))
+    return maxcap.sides(view.output["max_capacitance"], grid(view).loads[-1])
 
 
 def maxcap_duts(view):
@@ -151,7 +164,7 @@ def requests(ctx, waves=None):
     if not v.arcs:
         return []
     reqs = []
-    for label, slew, load, _ in points(v.arcs[0]["tables"]["cell_rise"]):
+    for label, slew, load, _ in points(grid(v)):
         duts, meta = edge_duts(v, slew, load, v.arcs)
         reqs.append(bench.transient(ctx, f"arcs_{label}", duts, max(m["tstop"] for m in meta), tmax(slew, load)))
     duts, meta = maxcap_duts(v)
@@ -203,7 +216,8 @@ def rows(ctx, waves, row):
     for a in v.arcs:
         where, bad = sense_row(v, a)
         row("function", where, 0, 1 if bad else 0, True, bad)
-    for label, slew, load, ij in points(v.arcs[0]["tables"]["cell_rise"]):
+    g = grid(v)
+    for label, slew, load, ij in points(g):
         fig = figures(ctx, waves, label, slew, load)
         for a in v.arcs:
             where = f"{a['pin']}->{v.output['name']} ({a['sense']}) {label} slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF"
@@ -216,6 +230,10 @@ def rows(ctx, waves, row):
                     row(n, where, None, None, ij is not None, "missing from the Liberty", key=key)
                     continue
                 lib = tab.at(*ij) if ij else tab.interp(slew, load)
+                if tab.loads and (tab.slews, tab.loads) != (g.slews, g.loads):
+                    row(n, where, lib, None, ij is not None, "index_1 / index_2 not the grid the cell's other "
+                        "tables share (the points simulated)", key=key)
+                    continue
                 if bad or not vals:
                     row(n, where, lib, None, ij is not None, bad[0] if bad else "no sensitising state", key=key)
                     continue

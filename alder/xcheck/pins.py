@@ -33,7 +33,7 @@ def _slews(table):
 
 def _quiet(view, slew):
     duts, meta = [], []
-    load = view.arcs[0]["tables"]["cell_rise"].loads[len(view.arcs[0]["tables"]["cell_rise"].loads) // 2]
+    load = arcs.grid(view).loads[len(arcs.grid(view).loads) // 2]
     for pin, e in view.inputs.items():
         if not e["power"]:
             continue
@@ -65,7 +65,7 @@ def requests(ctx, waves=None):
 def rows(ctx, waves, row):
     v = ctx.view
     # capacitance: from the arc decks (same DUTs, input source charge)
-    pts = arcs.points(v.arcs[0]["tables"]["cell_rise"]) if v.arcs else []
+    pts = arcs.points(arcs.grid(v)) if v.arcs else []
     cap = {}          # measured pin capacitance: the energy scale of an input edge
     for label, slew, load, ij in (pts[0], pts[-1]) if pts else ():   # the middle grid point, the off-grid one
         fig = arcs.figures(ctx, waves, label, slew, load)

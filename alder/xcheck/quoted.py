@@ -42,7 +42,7 @@ def rows(cell, views, by_section, sim_rows):
                        slack=_half_digit(quoted_text) * unit, tol=0.0 if exact else None))
 
     def mid(view):
-        return arcs.points(view.arcs[0]["tables"]["cell_rise"])[0][0]
+        return arcs.points(arcs.grid(view))[0][0]
 
     tt = by_section.get("tt")
     vfile = os.path.join(views, cell.name + ".v")
@@ -77,5 +77,5 @@ def rows(cell, views, by_section, sim_rows):
 
 def _scale(view):
     """Energy scale of an output edge at the middle load: C VDD^2 / 2."""
-    t = view.arcs[0]["tables"]["cell_rise"]
+    t = arcs.grid(view)
     return 0.5 * t.loads[len(t.loads) // 2] * view.vdd ** 2
