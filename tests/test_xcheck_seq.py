@@ -654,7 +654,7 @@ def test_capacitance_of_the_best_state_fails(flop, clean, tmp_path, corner):
     from alder.xcheck import bench, seqpins
     ctx = _ctx(flop, corner)
     v = ctx.view
-    waves = dict(_waves(flop, ctx), **bench.run_all(seqpins.requests(ctx)))
+    waves = {**_waves(flop, ctx), **bench.run_all(seqpins.requests(ctx))}
     f, items = seqpins._plan(v)
     passing = {r.key for r in clean[1] if r.corner == corner and r.kind == "rise_capacitance" and r.ok}
     spread = {}
@@ -979,7 +979,7 @@ def test_damage_runs_nothing_new(flop, clean, tmp_path, what, corner):
     new = fails(flop, damaged(flop, tmp_path, corner, edit), kinds, corner, clean)
     assert (len(bench._TRIALS), len(bench._CACHE)) == n, "the damaged copy ran new transients"
     if "halved" in what or "doubled" in what:
-        off = [r for r in new if r.key and r.key[1].startswith("off")]
+        off = [r for r in new if r.key and str(r.key[1]).startswith("off")]
         assert off and all("no interpolation allowance" in r.where for r in off), [r.text() for r in off]
     if what.startswith("clear_preset_var"):
         rel = [r for r in new if r.note and r.note.startswith("not simulated: with")]
