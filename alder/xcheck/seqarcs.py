@@ -22,8 +22,7 @@ disagrees with the arc's statement, a `function` row fails as well.
 An off-grid point whose figure misses its tolerance, where the table passes
 at its grid points, is judged again with the table's own interpolation
 error allowed for (alder.xcheck.seqinterp; the grid points around it
-simulated then): al_dfbbp2h_1's SET_B->Q rise_transition follows SET_B's
-ramp at small loads (37 ps at tt, 92 ps at ss).
+simulated then; al_dfbbp2h_1's SET_B->Q rise_transition follows SET_B's ramp).
 
 max_capacitance: bracketed on the load (alder.xcheck.maxcap): every arc into
 the output, at the table's smallest and largest slew and the one whose
@@ -194,7 +193,7 @@ def _around(ctx, waves):
                 continue
             miss = any(not Row(v.corner, n, "", a["tables"][n].interp(slew, load), max(x[n] for x in got if n in x),
                                False).ok
-                       for n in TIMING if n in a["tables"] and any(n in x for x in got) and _grid_pass(v, a, n, res))
+                       for n in TIMING if n in a["tables"] and any(n in x for x in got) and not _no_allowance(ctx, a, n, res))
             for lab, s, ld, _ in _cell_of(a, label) if miss else []:
                 for tl, st, t in trials(f, a, s, ld):
                     decks.setdefault(f"seqcell_{a['out']}", []).append((a, lab, s, ld, tl, st, t))
@@ -203,6 +202,14 @@ def _around(ctx, waves):
 
 
 
+
+
+def _no_allowance(ctx, a, n, res):
+    """Why figure n of arc a has no off-grid interpolation allowance, or None (seqinterp;
+    a clear / preset arc's states under a clear_preset_var the leakage deck contradicts)."""
+    if a["type"] in ASYNC and ctx.__dict__.get("_relwhy"):
+        return "the ff group's clear_preset_var is not the cell's"
+    return None if _grid_pass(ctx.view, a, n, res) else "the table misses at a grid point"
 
 
 def results(ctx, waves, cell=True):
@@ -267,11 +274,11 @@ def rows(ctx, waves, row):
                     row(n, where, lib, None, ij is not None, err or "not measured", key=key, group=group)
                     continue
                 sim = max(vals) if n in TIMING else sum(vals) / len(vals)
-                premise = ij or _grid_pass(v, a, n, res)
-                allow = 0.0 if ij or not premise else _allowance(a, n, label, slew, load, sim, res)
+                why = None if ij else _no_allowance(ctx, a, n, res)
+                allow = 0.0 if ij or why else _allowance(a, n, label, slew, load, sim, res)
                 row(n, where + (f" [allowance {allow / UNIT[n]:.3g} {'ps' if n in TIMING else 'fJ'}: the table's own "
                                 f"interpolation error, our values at the four grid points around]" if allow else
-                                "" if premise else " [no interpolation allowance: the table misses at a grid point]"),
+                                f" [no interpolation allowance: {why}]" if why else ""),
                     lib, sim, ij is not None, scale=0.5 * load * v.vdd ** 2 if n in arcs.POWER else None,
                     key=key, group=group, slack=allow)
     for o, e in v.outputs.items():

@@ -171,7 +171,8 @@ make block
   makes it move, its timing_sense and timing_type judged by a `function` row; the releases under
   a held pin run once the leakage run shows the state `clear_preset_var` gives; a flop arc's
   off-grid point has the interpolation allowance (the grid points around it simulated) only where
-  its table passes at its grid points; a gate's decks take their points from the grid most of its
+  its table passes at its grid points (and, a clear/preset arc, the leakage run confirms
+  `clear_preset_var`); a gate's decks take their points from the grid most of its
   tables share, a table on another grid failing as such. Tolerances per type are in
   `alder/xcheck/__init__.py` (TOL) and the flop modules; the report is
   `build/<cell>/xcheck/report.txt`. `ALDER_XCHECK_POOL` sets its ngspice processes.
