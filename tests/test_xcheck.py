@@ -257,7 +257,7 @@ SWAPS = {
     "pin rise_power with fall_power": (lambda t: E.swap_tables(t, ("pin_power", "A"), "rise_power", "fall_power"),
                                        ["pin_rise_power"]),
     "timing_sense inverted": (lambda t: E.edit_attr(t, ("timing", "A"), "timing_sense", lambda v: "negative_unate"),
-                              ["cell_rise"]),
+                              ["function"]),
     "two leakage whens swapped": (_swap_when, ["leakage"]),
     "index_1 with index_2": (lambda t: E.swap_index(t, ("timing", "A"), "cell_rise"), ["cell_rise"]),
 }
@@ -342,7 +342,7 @@ MUTANTS = {
                                       ["leakage"]),
     "rise power written as fall power": (lambda f: [_swap(a, "rise_power", "fall_power") for a in f["arcs"].values()],
                                          ["rise_power"]),
-    "timing_sense inverted": (lambda f: [a.update(sense="negative_unate") for a in f["arcs"].values()], ["cell_rise"]),
+    "timing_sense inverted": (lambda f: [a.update(sense="negative_unate") for a in f["arcs"].values()], ["function"]),
 }
 
 
@@ -412,3 +412,47 @@ def test_unsettled_leakage_fails(cell, clean, monkeypatch):
     monkeypatch.setattr(leak, "TSTOP", 2e-6)
     ok, rows = xcheck.run(cell)
     assert any(r.kind == "leakage" and not r.ok and "not settled" in r.note for r in rows)
+
+
+def test_sense_changes_no_stimulus(cell, tmp_path):
+    """The arcs are driven as the function says, whatever their
+    timing_sense: A's sense inverted plans the same decks (so it costs no
+    run) and fails A's function row alone, naming the direction the function
+    gives; B's and C's pass."""
+    from alder.xcheck import arcs, libview
+    edit = SWAPS["timing_sense inverted"][0]
+    d = _damage(cell, tmp_path, TT, edit)
+    clean_v, bad_v = (libview.View(liberty.committed(cell, TT, x)) for x in (cell.views, d))
+    for v in (clean_v, bad_v):
+        assert [a["pin"] for a in v.arcs] == ["A", "B", "C"]
+    for label, slew, load, _ in arcs.points(clean_v.arcs[0]["tables"]["cell_rise"]):
+        a_duts, b_duts = (arcs.edge_duts(v, slew, load, v.arcs)[0] for v in (clean_v, bad_v))
+        assert [(x.levels, x.drives) for x in a_duts] == [(x.levels, x.drives) for x in b_duts]
+    got = {a["pin"]: arcs.sense_row(bad_v, a)[1] for a in bad_v.arcs}
+    assert got["B"] is None and got["C"] is None, got
+    assert got["A"] and "makes Y rise as A rises" in got["A"], got
+    assert all(arcs.sense_row(clean_v, a)[1] is None for a in clean_v.arcs)
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_index_swap_moves_no_simulation(cell, clean, tmp_path, corner):
+    """A's cell_rise with index_1 and index_2 swapped: the decks keep the
+    grid the other tables share (arcs.grid), so the copy plans the clean
+    decks (no run), and its A cell_rise rows fail naming the index while
+    every B and C cell_rise row passes."""
+    from alder.xcheck import arcs, bench, leak, libview, pins
+    edit = SWAPS["index_1 with index_2"][0]
+    d = _damage(cell, tmp_path, corner, edit)
+    views = [libview.View(liberty.committed(cell, corner, x)) for x in (cell.views, d)]
+    ctxs = [bench.Ctx(cell.name, os.path.join(cell.build, "pex", cell.name + ".pex.spice"), v,
+                      os.path.join(cell.build, "xcheck", v.corner)) for v in views]
+    decks = [[r[2] for m in (leak, arcs, pins) for r in m.requests(c)] for c in ctxs]
+    assert decks[0] == decks[1]
+    assert views[1].arcs[0]["tables"]["cell_rise"].slews != views[0].arcs[0]["tables"]["cell_rise"].slews
+    ok, rows = xcheck.run(cell, d)
+    got = [r for r in rows if r.corner == corner and r.kind == "cell_rise" and r.key and r.key[0] in "ABC"
+           and not r.where.startswith(("specify", "datasheet"))]
+    assert {r.key[0] for r in got} == set("ABC")
+    for r in got:
+        assert r.ok == (r.key[0] != "A"), r.text()
+        assert r.ok or "index_1 / index_2 not the grid" in r.note, r.text()

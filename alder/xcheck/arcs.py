@@ -2,7 +2,9 @@
 states them: for each timing group (related_pin, timing_sense) and each
 state of the other inputs in which the Liberty's own `function` makes the
 output follow that pin, a DUT whose input makes the output RISE first
-(input rising for positive_unate, falling for negative_unate) and then fall.
+(input rising where the function makes the output rise with it, falling
+where it falls) and then fall; the arc's timing_sense is judged against the
+function (a `function` row), so a wrong sense changes nothing simulated.
 
     cell_rise / cell_fall            input threshold -> output threshold (worst state)
     rise_transition / fall_transition output lower -> upper slew threshold (worst state)
@@ -58,6 +60,19 @@ def points(table):
     return pts
 
 
+def grid(view):
+    """The table whose index_1 / index_2 pick the points every deck
+    simulates: one on the grid most of the arcs' 2-D tables share (the first
+    arc's cell_rise when it is); a table on another grid fails as such
+    (rows), so a wrong index moves no simulation."""
+    tabs = [t for a in view.arcs for t in list(a["tables"].values()) + list(a["power"].values()) if t.loads]
+    n = {}
+    for t in tabs:
+        n[(tuple(t.slews), tuple(t.loads))] = n.get((tuple(t.slews), tuple(t.loads)), 0) + 1
+    first = view.arcs[0]["tables"]["cell_rise"]
+    return max([first] + tabs, key=lambda t: n.get((tuple(t.slews), tuple(t.loads or ())), 0))
+
+
 def ramp(view, slew, rising):
     th = view.thresholds
     if th["slew_derate_from_library"] != 1.0:
@@ -75,14 +90,15 @@ def settle(view, load):
 
 def edge_duts(view, slew, load, arcs):
     """DUTs and their meta for one (slew, load): every arc x state; the input
-    goes to the level that makes the output rise at T0 and back at T0 + tw."""
+    goes to the level that makes the output rise at T0 and back at T0 + tw,
+    as the Liberty's function says (the arc's timing_sense is judged against
+    it, sense_row: a wrong sense changes nothing simulated)."""
     duts, meta = [], []
     for a in arcs:
-        want_pos = {"positive_unate": True, "negative_unate": False}.get(a["sense"])
-        if want_pos is None:
+        if a["sense"] not in ("positive_unate", "negative_unate"):
             raise AlderError(f"xcheck: timing_sense {a['sense']} of {a['pin']} not supported")
-        for st, _ in states(view, a["pin"]):
-            first = 1 if want_pos else 0                 # input level after the first edge
+        for st, rises in states(view, a["pin"]):
+            first = 1 if rises else 0                    # input level after the first edge
             r1, r2 = ramp(view, slew, first == 1), ramp(view, slew, first == 0)
             tw = r1 + settle(view, load)
             pts = [(0, 1 - first), (T0, 1 - first), (T0 + r1, first), (T0 + tw, first),
@@ -123,11 +139,11 @@ def measure_edges(view, w, k, m, load):
 
 
 def maxcap_slews(view):
-    return maxcap.slews(view.arcs[0]["tables"]["cell_rise"], view.arcs, view.output["max_capacitance"])
+    return maxcap.slews(grid(view), view.arcs, view.output["max_capacitance"])
 
 
 def _maxcap_sides(view):
-    return maxcap.sides(view.output["max_capacitance"], max(a["tables"]["cell_rise"].loads[-1] for a in view.arcs))
+    return maxcap.sides(view.output["max_capacitance"], grid(view).loads[-1])
 
 
 def maxcap_duts(view):
@@ -148,7 +164,7 @@ def requests(ctx, waves=None):
     if not v.arcs:
         return []
     reqs = []
-    for label, slew, load, _ in points(v.arcs[0]["tables"]["cell_rise"]):
+    for label, slew, load, _ in points(grid(v)):
         duts, meta = edge_duts(v, slew, load, v.arcs)
         reqs.append(bench.transient(ctx, f"arcs_{label}", duts, max(m["tstop"] for m in meta), tmax(slew, load)))
     duts, meta = maxcap_duts(v)
@@ -181,12 +197,27 @@ def figures(ctx, waves, label, slew, load):
     return out
 
 
+def sense_row(view, a):
+    """(where, disagreement or None): the arc's timing_sense against the
+    direction the function gives the output with the pin, in each state."""
+    o, dirs = view.output["name"], {r for _, r in states(view, a["pin"])}
+    bad = None if dirs == {a["sense"] == "positive_unate"} else \
+        f"the function {view.output['function']} makes {o} " + \
+        " or ".join("rise" if r else "fall" for r in sorted(dirs, reverse=True)) + f" as {a['pin']} rises" \
+        if dirs else f"{o} does not depend on {a['pin']} in the function {view.output['function']}"
+    return f"{a['pin']}->{o} timing_sense {a['sense']} against the function", bad
+
+
 def rows(ctx, waves, row):
     """Compare every arc's tables at every checked point; row(...) records one."""
     v = ctx.view
     if not v.arcs:
         return
-    for label, slew, load, ij in points(v.arcs[0]["tables"]["cell_rise"]):
+    for a in v.arcs:
+        where, bad = sense_row(v, a)
+        row("function", where, 0, 1 if bad else 0, True, bad)
+    g = grid(v)
+    for label, slew, load, ij in points(g):
         fig = figures(ctx, waves, label, slew, load)
         for a in v.arcs:
             where = f"{a['pin']}->{v.output['name']} ({a['sense']}) {label} slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF"
@@ -199,6 +230,10 @@ def rows(ctx, waves, row):
                     row(n, where, None, None, ij is not None, "missing from the Liberty", key=key)
                     continue
                 lib = tab.at(*ij) if ij else tab.interp(slew, load)
+                if tab.loads and (tab.slews, tab.loads) != (g.slews, g.loads):
+                    row(n, where, lib, None, ij is not None, "index_1 / index_2 not the grid the cell's other "
+                        "tables share (the points simulated)", key=key)
+                    continue
                 if bad or not vals:
                     row(n, where, lib, None, ij is not None, bad[0] if bad else "no sensitising state", key=key)
                     continue

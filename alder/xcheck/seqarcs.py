@@ -19,30 +19,28 @@ have its delay, transition and energy tables: one missing (or an energy
 left scalar) fails as missing from the Liberty.  Where the ff group
 disagrees with the arc's statement, a `function` row fails as well.
 
-An off-grid point whose figure misses its tolerance is judged again with
-the table's own interpolation error allowed for: our values at the four
-grid points around it (simulated then), interpolated as the table is,
-against ours at the point (al_dfbbp2h_1's SET_B->Q rise_transition, which
-follows SET_B's ramp at small loads: 37 ps at tt, 92 ps at ss).
+An off-grid point whose figure misses its tolerance, where the table passes
+at its grid points, is judged again with the table's own interpolation
+error allowed for (alder.xcheck.seqinterp; the grid points around it
+simulated then; al_dfbbp2h_1's SET_B->Q rise_transition follows SET_B's ramp).
 
 max_capacitance: bracketed on the load (alder.xcheck.maxcap): every arc into
 the output, at the table's smallest and largest slew and the one whose
 interpolated transition is the worst, each state of its trials, within
 max_transition at the figure x (1 - 0.02), one past it at x (1 + 0.02).
 """
-import re
 
 from alder import AlderError
-from alder.xcheck import arcs, bench, libview, maxcap, seqasync
+from alder.xcheck import arcs, bench, maxcap, seqasync, seqleak
 from alder.xcheck.flop import FAST, Flop, Stim
+from alder.xcheck.seqinterp import allowance as _allowance, cell_of as _cell_of, grid_pass as _grid_pass
+from alder.xcheck.seqinterp import points as _points, table as _table  # noqa: F401 (seqpins, seqquoted)
 from alder.xcheck.seqmeas import ASYNC, CLOCKED, SC, SD, charge, edge, energy, settle, tmax  # noqa: F401 (their home was here)
 
 TIMING = arcs.TIMING
 UNIT = dict({n: 1e-12 for n in TIMING}, **{n: 1e-15 for n in arcs.POWER})
 
 
-def _table(a):
-    return next(iter(a["tables"].values()), None)
 
 
 def _clock_trial(f, a, slew, load, values=(0, 1, 1, 0)):
@@ -110,9 +108,6 @@ def consistency(f, a):
     return seqasync.consistency(f, a)
 
 
-def _points(a):
-    t = _table(a)
-    return arcs.points(t) if t is not None and t.loads else []
 
 
 def _plan(view):
@@ -122,18 +117,24 @@ def _plan(view):
     return view._seqarcs
 
 
+def _rel(name):
+    """Is deck `name` one of the releases under a held pin?"""
+    return "_rel_" in name
+
+
 def _plan_of(view):
     f = Flop(view)
     decks = {}
     for a in sorted(view.arcs, key=lambda x: (x["out"], x["pin"], x["type"])):
         for label, slew, load, _ in _points(a):
             for tl, st, t in trials(f, a, slew, load):
-                decks.setdefault(f"seq_{a['out']}", []).append((a, label, slew, load, tl, st, t))
+                decks.setdefault(f"seq_{'rel_' * tl.startswith(seqasync.RELEASE)}{a['out']}", []).append(
+                    (a, label, slew, load, tl, st, t))
         for k, (_, load, _) in enumerate(_maxcap_sides(view, a["out"])):
             for slew in _maxcap_slews(view, a["out"]):
                 for tl, st, t in trials(f, a, slew, load, full=False):
-                    decks.setdefault(f"seqmax_{a['out']}", []).append((a, f"maxcap {k} {slew:.6e}", slew, load,
-                                                                       tl, st, t))
+                    decks.setdefault(f"seqmax_{'rel_' * tl.startswith(seqasync.RELEASE)}{a['out']}", []).append(
+                        (a, f"maxcap {k} {slew:.6e}", slew, load, tl, st, t))
     return f, decks
 
 
@@ -154,23 +155,27 @@ def _sweeps(ctx, decks):
 
 
 def requests(ctx, waves=None):
-    """The arcs' sweeps; once they are in, those of the four grid points
-    around each off-grid point whose figure misses its tolerance (_around)."""
+    """The arcs' sweeps but the releases under a held pin; those once the
+    leakage deck (seqleak) shows the outputs the ff group's clear_preset_var
+    gives while both are asserted (else they are not run: their figures
+    fail, naming why; the leakage rows fail too); once all are in, those of
+    the four grid points around each off-grid point whose figure misses its
+    tolerance (_around)."""
     if "_seqarcs" not in ctx.__dict__:            # planned once per corner of a run
-        ctx._seqarcs = _sweeps(ctx, _plan(ctx.view)[1])
+        decks = _plan(ctx.view)[1]
+        ctx._seqarcs = _sweeps(ctx, {n: it for n, it in decks.items() if not _rel(n)})
+        ctx._seqrel = _sweeps(ctx, {n: it for n, it in decks.items() if _rel(n)})
     waves = waves or {}
+    if ctx._seqrel and "_relwhy" not in ctx.__dict__:
+        if (ctx.view.corner, "seqleak") not in waves:
+            return ctx._seqarcs + seqleak.requests(ctx)
+        ctx._relwhy = seqleak.both_wrong(ctx, waves)
+    reqs = ctx._seqarcs + ([] if ctx.__dict__.get("_relwhy") else ctx._seqrel)
     if "_seqcell" not in ctx.__dict__:
-        if not all((ctx.view.corner, r[1]) in waves for r in ctx._seqarcs):
-            return ctx._seqarcs
+        if not all((ctx.view.corner, r[1]) in waves for r in reqs):
+            return reqs
         ctx._seqcell = _around(ctx, waves)
-    return ctx._seqarcs + _sweeps(ctx, ctx._seqcell)
-
-
-def _cell_of(a, label):
-    """The grid points [(label, slew, load, (i, j))] around off-grid point `label` of arc a."""
-    t = _table(a)
-    i, j = (int(x) for x in re.findall(r"\[(\d+)\.5\]", label))
-    return [(f"around {label}: grid[{x}][{y}]", t.slews[x], t.loads[y], (x, y)) for x in (i, i + 1) for y in (j, j + 1)]
+    return reqs + _sweeps(ctx, ctx._seqcell)
 
 
 def _around(ctx, waves):
@@ -188,28 +193,23 @@ def _around(ctx, waves):
                 continue
             miss = any(not Row(v.corner, n, "", a["tables"][n].interp(slew, load), max(x[n] for x in got if n in x),
                                False).ok
-                       for n in TIMING if n in a["tables"] and any(n in x for x in got))
+                       for n in TIMING if n in a["tables"] and any(n in x for x in got) and not _no_allowance(ctx, a, n, res))
             for lab, s, ld, _ in _cell_of(a, label) if miss else []:
                 for tl, st, t in trials(f, a, s, ld):
                     decks.setdefault(f"seqcell_{a['out']}", []).append((a, lab, s, ld, tl, st, t))
     return decks
 
 
-def _allowance(a, n, label, slew, load, sim, res):
-    """|our own values at the four grid points around, interpolated as the
-    table is, - ours at the point|: the table's own interpolation error (0
-    when those points were not simulated)."""
-    cell = _cell_of(a, label)
-    got = [[x[n] for x in res.get((a["out"], a["pin"], a["type"], lab), []) if not isinstance(x, str) and n in x]
-           for lab, _, _, _ in cell]
-    if not all(got):
-        return 0.0
-    red = max if n in TIMING else (lambda x: sum(x) / len(x))
-    (i, j), (i1, j1) = cell[0][3], cell[3][3]
-    t = _table(a)                       # every table of an arc on one grid
-    g = [red(x) for x in got]           # [i][j], [i][j+1], [i+1][j], [i+1][j+1]
-    ours = libview.Table([t.slews[i], t.slews[i1]], [t.loads[j], t.loads[j1]], [g[:2], g[2:]])
-    return abs(ours.interp(slew, load) - sim)
+
+
+
+
+def _no_allowance(ctx, a, n, res):
+    """Why figure n of arc a has no off-grid interpolation allowance, or None (seqinterp;
+    a clear / preset arc's states under a clear_preset_var the leakage deck contradicts)."""
+    if a["type"] in ASYNC and ctx.__dict__.get("_relwhy"):
+        return "the ff group's clear_preset_var is not the cell's"
+    return None if _grid_pass(ctx.view, a, n, res) else "the table misses at a grid point"
 
 
 def results(ctx, waves, cell=True):
@@ -226,7 +226,8 @@ def results(ctx, waves, cell=True):
         for n, (a, label, slew, load, tl, st, t) in enumerate(items):
             key = (a["out"], a["pin"], a["type"], label)
             if n >= len(ws):
-                out.setdefault(key, []).append("no waveform")
+                why = _rel(name) and ctx.__dict__.get("_relwhy")
+                out.setdefault(key, []).append(f"not simulated: {why}" if why else "no waveform")
                 continue
             memo = ws[n].__dict__.setdefault("memo", {})       # a cached waveform is measured once per statement
             mk = ("arc", a["out"], a["pin"], a["type"], a["sense"], tl, t, load)
@@ -256,10 +257,8 @@ def rows(ctx, waves, row):
             err = next((x for x in got if isinstance(x, str)), None)
             names = [n for n in TIMING + arcs.POWER
                      if n in a["tables"] or (n in arcs.POWER and n in a["power"] and a["power"][n].slews)]
-            if a["type"] in ASYNC:      # every output edge the ff group's walk shows: its own, and the
-                eds = ["rise" if ASYNC[a["type"]] else "fall"]          # other one where released under a held pin
-                if seqasync.release_states(f, a):
-                    eds.append("fall" if eds[0] == "rise" else "rise")
+            if a["type"] in ASYNC:      # every output edge the ff group's walk shows (seqasync.edges)
+                eds = seqasync.edges(f, a)
                 names = sorted(set(names) | {n for ed in eds for n in (f"cell_{ed}", f"{ed}_transition", f"{ed}_power")})
             for n in names:
                 tab = a["tables"].get(n) if n in TIMING else a["power"].get(n)
@@ -275,9 +274,11 @@ def rows(ctx, waves, row):
                     row(n, where, lib, None, ij is not None, err or "not measured", key=key, group=group)
                     continue
                 sim = max(vals) if n in TIMING else sum(vals) / len(vals)
-                allow = 0.0 if ij else _allowance(a, n, label, slew, load, sim, res)
+                why = None if ij else _no_allowance(ctx, a, n, res)
+                allow = 0.0 if ij or why else _allowance(a, n, label, slew, load, sim, res)
                 row(n, where + (f" [allowance {allow / UNIT[n]:.3g} {'ps' if n in TIMING else 'fJ'}: the table's own "
-                                f"interpolation error, our values at the four grid points around]" if allow else ""),
+                                f"interpolation error, our values at the four grid points around]" if allow else
+                                f" [no interpolation allowance: {why}]" if why else ""),
                     lib, sim, ij is not None, scale=0.5 * load * v.vdd ** 2 if n in arcs.POWER else None,
                     key=key, group=group, slack=allow)
     for o, e in v.outputs.items():
