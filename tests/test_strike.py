@@ -391,6 +391,54 @@ def test_small_modules_no_cycles():
         visit(m, [])
 
 
+# ---------------------------------------------------------------- a scan's probes forked from one paused run
+
+FORKED = {"n6": (10.44e-15, 10.66e-15, 118e-15, 10e-12), "m": (118e-15, 1e-12), "ckb": (37.6e-15, 38.4e-15)}
+
+
+def _lines(out):
+    return [ln for ln in out.splitlines() if ln.split()[:1] and ln.split()[0] in
+            ("QUIET", "CORNER_TEMP", "CORNER_VDD", "VPRE", "PROBE")]
+
+
+def test_forked_scan_gives_the_lines_of_runs_of_their_own(src, tmp_path):
+    """A scan's deck runs once up to its pause (midway from D's edge to the
+    strike) and forks each probe from there (alder/strike/forkhost.py); the
+    same session with every probe a run of its own from time 0 (as a bisection
+    runs) gives the same output, digit for digit: the quiet run, each net's
+    value before the strike, and every probe (n6 in H, stores 0: struck both
+    ways, holding and flipping; m and ckb beside it), and both pass run.check."""
+    (s,) = run.sessions(src, None, mode="scan", phases=("H",), values=(0,), charges=FORKED)
+    forked, own = run.deck_text(src, s), run.deck_text(src, s, fork=False)
+    assert f"\n{dk.FORK}\n" in forked and forked.count("\ntran ") == 2 and f"\n{dk.FORK}\n" not in own
+    out = _runs(str(tmp_path), {"forked": (s, forked), "own": (s, own)})
+    for name in out:
+        run.check(s, src.flop, out[name][1], name)
+    a, b = _lines(out["forked"][1]), _lines(out["own"][1])
+    assert len([ln for ln in a if ln.startswith("PROBE 5 ")]) == 8 and a == b, "\n".join(
+        f"forked {x}\nown    {y}" for x, y in zip(a, b) if x != y)
+
+
+@pytest.mark.parametrize("what,msg", [("a probe quits before its line", "the scan's probes are not its charges"),
+                                      ("a probe fails", r"ngspice failed on .*\(exit 1\)")])
+def test_forked_probe_lost_fails(src, tmp_path, monkeypatch, what, msg):
+    """A forked probe that ends without its PROBE line, or with a failing exit
+    status, fails the session (deliberately damaged copies of the deck); a
+    bisection's deck cannot fork (its next charge needs the last probe)."""
+    (s,) = run.sessions(src, ["n6"], mode="scan", phases=("H",), values=(0,), charges={"n6": (10.44e-15, 118e-15)})
+    text = run.deck_text(src, s)
+    # a deliberate test bug: the probe at 118 fC quits (status 0 or 1) before it echoes its result
+    bad = text.replace("\necho PROBE 0 1 ", f"\nif $q = {118e-15:.6e}\nquit {int(what == 'a probe fails')}\nend"
+                                            "\necho PROBE 0 1 ", 1)
+    assert bad != text
+    monkeypatch.setattr(run, "deck_text", lambda *a, **k: bad)
+    with pytest.raises(AlderError, match=msg):
+        run.run([(src, s)], str(tmp_path))
+    monkeypatch.undo()
+    with pytest.raises(ValueError, match="only a scan's probes fork"):
+        run.deck_text(src, run.sessions(src, ["n6"])[0], fork=True)
+
+
 # ---------------------------------------------------------------- the hold scan (suite.hold_scan)
 
 def _fake_run(plant=None, drop=None):

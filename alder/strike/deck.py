@@ -26,7 +26,10 @@ Modes (in the deck's .control, one probe = alter + tran + measures):
             steps between the highest hold below the lowest flip and that
             flip (a net that holds again above its lowest flip is found by
             the grid, and reported)
-    scan    per node a probe at each charge of a list (a hold scan)
+    scan    per node a probe at each charge of a list (a hold scan); the run
+            pauses once before the strike and each probe goes on in a fork
+            of it (forkhost.py), so no probe simulates that time again; a
+            test compares its lines with those of runs of their own from 0
 Every probe echoes `PROBE k pol q flip qinj qread vlo vhi qcheck tread try vpeak`
 (pol +1: current out of the net; vpeak: the net t_peak after the strike); the
 quiet run `QUIET qstrike qread` and `VPRE k v vpeak` (the net at the strike
@@ -53,6 +56,8 @@ SETTLED = 0.1                     # of VDD: a settled Q lies this close to a rai
 T_READ = 50e-12                   # s: Q read this long before tstop
 OPTIONS = "klu"                   # ngspice's other sparse solver: about a quarter faster here
 CLAMP = ".model dclamp d (is=1e-15 n=1 rs=1)"
+FORK, FORK_CHILD = "echo FORK", "alder_fork_child"   # forkhost.py forks at the line; the copy sees $FORK_CHILD = 1
+T_PAUSE = (T_D + RAMP + T_D + T_LEAD) / 2   # s: a scan's run pauses here, midway from D's edge to the strike
 BAND = 0.25                       # of VDD: a net between BAND and 1 - BAND before the strike is struck both ways
 
 
@@ -152,18 +157,21 @@ def band(vdd):
     return BAND * vdd, (1 - BAND) * vdd
 
 
-def _probe(k, pol, node, s, vdd, qpin, want):
+def _probe(k, pol, node, s, vdd, qpin, want, fork=False):
     """One probe at charge $q: the strike, Q read once settled (a second, longer
-    run if not), the flip flag; echoes PROBE."""
+    run if not), the flip flag; echoes PROBE.  fork: in a copy of the run
+    paused before the strike (the strike set there, the run resumed to $tstop;
+    a second try resumes it further), not a run of its own from time 0."""
     ts, _, tmin = times(s.taus)
     t1, t2 = s.taus
     flip = f"qf lt {vdd / 2:g}" if want else f"qf gt {vdd / 2:g}"
     lo_r, hi_r = SETTLED * vdd, (1 - SETTLED) * vdd
+    run = ["delete all", "stop when time > $tstop", "resume"] if fork else [f"tran {t1:.6e} $tstop 0 {t1 / 2:.6e}"]
+    destroy = [] if fork else ["destroy all"]
 
     def tran(tread):
         return [f"let tstop = {tread} + {T_READ:.6e}", f"let tchk = {tread} - {T_CHECK:.6e}",
-                'set tstop = "$&tstop"', 'set tchk = "$&tchk"',
-                f"tran {t1:.6e} $tstop 0 {t1 / 2:.6e}",
+                'set tstop = "$&tstop"', 'set tchk = "$&tchk"'] + run + [
                 "let qf = -9", "let qc = -9", "let qi = 0", "let vlo = -9", "let vhi = -9",
                 f"meas tran qf find v({qpin}) at=$tread", f"meas tran qc find v({qpin}) at=$tchk",
                 f"meas tran qi integ i(vm{k}) from={ts - t1:.6e} to=$tread",
@@ -177,15 +185,20 @@ def _probe(k, pol, node, s, vdd, qpin, want):
          "let tdec = 0", f"if abs(ipk) gt {I_END:.6e}", f"let tdec = {t2:.6e} * ln(abs(ipk) / {I_END:.6e})", "end",
          f"let tread = {ts + T_SETTLE:.6e} + tdec", f"if tread lt {tmin:.6e}", f"let tread = {tmin:.6e}", "end",
          'set tread = "$&tread"', "set try = 1"] + tran("$tread")
-    L += ["if un", f"let tread = $tread + {T_LONG:.6e}", 'set tread = "$&tread"', "set try = 2", "destroy all"]
+    L += ["if un", f"let tread = $tread + {T_LONG:.6e}", 'set tread = "$&tread"', "set try = 2"] + destroy
     L += tran("$tread") + ["end", "set fl = 0", f"if {flip}", "  set fl = 1", "end",
-                            f"echo PROBE {k} {pol} $q $fl $&qi $&qf $&vlo $&vhi $&qc $tread $try $&vpk", "destroy all"]
-    return "\n".join(L)
+                            f"echo PROBE {k} {pol} $q $fl $&qi $&qf $&vlo $&vhi $&qc $tread $try $&vpk"]
+    return "\n".join(L + (["quit"] if fork else destroy))
 
 
-def control(s, vdd, qpin, want, vpwr="vpwr"):
+def control(s, vdd, qpin, want, vpwr="vpwr", fork=None):
     """The .control block of a session (vpwr: the supply's deck node; the quiet
-    run reads back the temperature and supply it ran at, as alder.sim does)."""
+    run reads back the temperature and supply it ran at, as alder.sim does).
+    fork (default: a scan's): every probe in a copy of one run paused before
+    the strike (forkhost.py; the same time points as a run of its own)."""
+    fork = s.mode == "scan" if fork is None else fork
+    if fork and s.mode != "scan":
+        raise ValueError("only a scan's probes fork (a bisection's next charge needs the last probe's flip)")
     ts, tstop, tread = times(s.taus)
     t1 = s.taus[0]
     lo_v, hi_v = band(vdd)
@@ -200,14 +213,22 @@ def control(s, vdd, qpin, want, vpwr="vpwr"):
         L += [f"let v{k} = -9", f"meas tran v{k} find v({n}) at={ts:.6e}", f"let w{k} = -9",
               f"meas tran w{k} find v({n}) at={ts + t_peak(s.taus):.6e}", f"echo VPRE {k} $&v{k} $&w{k}",
               f'set vp{k} = "$&v{k}"']
-    L.append("destroy all")
+    if fork:        # one run paused before the strike (after as many points as the quiet run has up to
+        # T_PAUSE: a pause at a time adds a breakpoint there); each probe forks from it (echo FORK) and quits
+        top = max(q for k in range(len(s.nodes)) for q in s.charges_of(k) or [0.0])
+        L += [f"let np = floor(mean(time le {T_PAUSE:.6e}) * length(time) + 0.5)", 'set np = "$&np"', "destroy all",
+              "stop after $np", f"tran {t1:.6e} {read_time(s.taus, top, True) + T_LONG:.6e} 0 {t1 / 2:.6e}"]
+    else:
+        L.append("destroy all")
     for k, (_, n) in enumerate(s.nodes):
         charges = s.charges_of(k)
         if not charges:       # a net of the deck (its source, ammeter and clamps) not struck in this scan
             continue
         each = "foreach q " + " ".join(f"{q:.6e}" for q in charges)      # the probe once, over every charge
         for pol, guard in ((1, f"$vp{k} > {lo_v:g}"), (-1, f"$vp{k} < {hi_v:g}")):
-            probe = _probe(k, pol, n, s, vdd, qpin, want)
+            probe = _probe(k, pol, n, s, vdd, qpin, want, fork)
+            if fork:
+                probe = "\n".join([FORK, f"if ${FORK_CHILD} = 1", probe, "end"])
             L.append(f"if {guard}")
             if s.mode == "bisect":
                 L += [f"set lo = {charges[0]:.6e}", "set hi = none", "set found = 0", each, probe,
@@ -219,11 +240,12 @@ def control(s, vdd, qpin, want, vpwr="vpwr"):
             else:
                 L += [each, probe, "end"]
             L.append("end")
-        L.append(f"alter @is{k}[exp] = [ 0 0 {ts:.6e} {t1:.6e} {ts:.6e} {s.taus[1]:.6e} ]")
+        if not fork:
+            L.append(f"alter @is{k}[exp] = [ 0 0 {ts:.6e} {t1:.6e} {ts:.6e} {s.taus[1]:.6e} ]")
     return "\n".join(L + ["quit", ".endc"]) + "\n"
 
 
-def deck(s, flop, body, ports, models):
+def deck(s, flop, body, ports, models, fork=None):
     """The deck text: flat cell body (alder.strike.nodes.Netlist.flat), its
     ports' deck names {pin: node}, the kit's model library path."""
     section, vdd, temp = CORNERS[s.corner]
@@ -248,4 +270,4 @@ def deck(s, flop, body, ports, models):
     for k, (_, n) in enumerate(s.nodes):
         L += [f"Vm{k} {n} sk{k} 0", f"Is{k} sk{k} 0 EXP(0 0 {ts:.6e} {t1:.6e} {ts:.6e} {t2:.6e})",
               f"Dp{k} {n} {vp} dclamp", f"Dn{k} {vg} {n} dclamp"]
-    return "\n".join(L) + "\n" + control(s, vdd, ports[qpin], want, vp) + ".end\n"
+    return "\n".join(L) + "\n" + control(s, vdd, ports[qpin], want, vp, fork) + ".end\n"

@@ -5,6 +5,7 @@
     sessions(src, nets, taus, mode, charges) -> [Session] one per (phase, stored value)
                                                           (charges: of every net, or {net: charges})
     run([(Source, Session)], wd) -> ([Result], stats)     one ngspice per session, ALDER_JOBS at once
+                                                          (a scan's in forkhost.py: its probes forked)
     check(session, flop, output, where) -> (vpre, probes, brackets)
 
 A session's output is accepted only if (else AlderError naming the deck):
@@ -24,6 +25,7 @@ import concurrent.futures as cf
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass, field
 
@@ -111,9 +113,10 @@ class Result:
         return () if hi is None else self.brackets[net][pol][2]
 
 
-def deck_text(src, s):
+def deck_text(src, s, fork=None):
     body, names = src.netlist.flat()
-    return dk.deck(s, src.flop, body, {p: names[p] for p in src.netlist.ports}, library(CORNERS[s.corner][0], devices_of(body)))
+    return dk.deck(s, src.flop, body, {p: names[p] for p in src.netlist.ports},
+                   library(CORNERS[s.corner][0], devices_of(body)), fork)
 
 
 def _ngspice(wd, name, text, t_start=None):
@@ -123,7 +126,11 @@ def _ngspice(wd, name, text, t_start=None):
     if t_start is not None:
         t_start[name] = t0
     with cores.slot():
-        p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, env=env(), text=True,
+        cmd = ["ngspice", "-b", name + ".sp"]
+        if f"\n{dk.FORK}\n" in text:      # a scan: its probes forked from one run paused before the strike
+            cmd = [sys.executable, os.path.join(os.path.dirname(__file__), "forkhost.py"), name + ".sp",
+                   dk.FORK.split()[1], dk.FORK_CHILD]
+        p = subprocess.Popen(cmd, cwd=wd, env=env(), text=True,
                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         out = p.stdout.read()
         p.stdout.close()
