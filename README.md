@@ -8,6 +8,7 @@ own ngspice runs, and routed in a real OpenROAD block beside the kit's
 ## Set up on a fresh machine
 
 Tools on PATH: magic, netgen, klayout, ngspice, iverilog, openroad, sta, yosys;
+ngspice's shared library (libngspice, the same build as the program) where the loader finds it;
 `PDK_ROOT` pointing at the folder that holds `sky130A`; ORFS in `FLOW_HOME`.
 
 ```
@@ -193,7 +194,9 @@ make block
   31 ps after the strike), and the run reports the corner's temperature and
   supply (as `sim`). Extracted nets are named as in the hand schematic by
   matching devices. `alder.strike.suite.hold_scan` strikes every net at every
-  charge of the same grid (for hardened cells: a flip window narrower than a
+  charge of the same grid; a scan's deck runs once to a pause 0.175 ns before the strike and each
+  probe goes on in a fork of it (`alder/strike/forkhost.py`, ngspice's shared library), the
+  time before the strike simulated once, not once per probe (for hardened cells: a flip window narrower than a
   factor sqrt(2) could lie between two charges; a scan of both flops at 1.1x
   steps, every net, phase and value, found no net whose flips are not one
   unbroken range up to 10 pC, see the issue 16 note). The kit's dfrtp_1 and dfxtp_1
