@@ -57,7 +57,7 @@ T_READ = 50e-12                   # s: Q read this long before tstop
 OPTIONS = "klu"                   # ngspice's other sparse solver: about a quarter faster here
 CLAMP = ".model dclamp d (is=1e-15 n=1 rs=1)"
 FORK, FORK_CHILD = "echo FORK", "alder_fork_child"   # forkhost.py forks at the line; the copy sees $FORK_CHILD = 1
-T_PAUSE = (T_D + RAMP + T_D + T_LEAD) / 2   # s: a scan's run pauses here, midway from D's edge to the strike
+T_PAUSE_STEPS = 4                 # a scan's run pauses this many largest time steps (tau1/2) before the strike
 BAND = 0.25                       # of VDD: a net between BAND and 1 - BAND before the strike is struck both ways
 
 
@@ -213,10 +213,11 @@ def control(s, vdd, qpin, want, vpwr="vpwr", fork=None):
         L += [f"let v{k} = -9", f"meas tran v{k} find v({n}) at={ts:.6e}", f"let w{k} = -9",
               f"meas tran w{k} find v({n}) at={ts + t_peak(s.taus):.6e}", f"echo VPRE {k} $&v{k} $&w{k}",
               f'set vp{k} = "$&v{k}"']
-    if fork:        # one run paused before the strike (after as many points as the quiet run has up to
-        # T_PAUSE: a pause at a time adds a breakpoint there); each probe forks from it (echo FORK) and quits
+    if fork:        # one run paused just before the strike (after as many points as the quiet run has up to
+        # then: a pause at a time adds a breakpoint there); each probe forks from it (echo FORK) and quits
         top = max(q for k in range(len(s.nodes)) for q in s.charges_of(k) or [0.0])
-        L += [f"let np = floor(mean(time le {T_PAUSE:.6e}) * length(time) + 0.5)", 'set np = "$&np"', "destroy all",
+        L += [f"let np = floor(mean(time le {ts - T_PAUSE_STEPS * t1 / 2:.6e}) * length(time) + 0.5)", 'set np = "$&np"',
+              "destroy all",
               "stop after $np", f"tran {t1:.6e} {read_time(s.taus, top, True) + T_LONG:.6e} 0 {t1 / 2:.6e}"]
     else:
         L.append("destroy all")

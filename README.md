@@ -194,7 +194,7 @@ make block
   31 ps after the strike), and the run reports the corner's temperature and
   supply (as `sim`). Extracted nets are named as in the hand schematic by
   matching devices. `alder.strike.suite.hold_scan` strikes every net at every
-  charge of the same grid; a scan's deck runs once to a pause 0.175 ns before the strike and each
+  charge of the same grid; a scan's deck runs once to a pause 4 time steps (tau1/2) before the strike and each
   probe goes on in a fork of it (`alder/strike/forkhost.py`, ngspice's shared library), the
   time before the strike simulated once, not once per probe (for hardened cells: a flip window narrower than a
   factor sqrt(2) could lie between two charges; a scan of both flops at 1.1x
