@@ -194,12 +194,13 @@ make block
   31 ps after the strike), and the run reports the corner's temperature and
   supply (as `sim`). Extracted nets are named as in the hand schematic by
   matching devices. `alder.strike.suite.hold_scan` strikes every net at every
-  charge of the same grid; a scan's deck runs once to a pause 4 time steps (tau1/2) before the strike and each
-  probe goes on in a fork of it (`alder/strike/forkhost.py`, ngspice's shared library), the
-  time before the strike simulated once, not once per probe (for hardened cells: a flip window narrower than a
+  charge of the same grid (for hardened cells: a flip window narrower than a
   factor sqrt(2) could lie between two charges; a scan of both flops at 1.1x
   steps, every net, phase and value, found no net whose flips are not one
-  unbroken range up to 10 pC, see the issue 16 note). The kit's dfrtp_1 and dfxtp_1
+  unbroken range up to 10 pC, see the issue 16 note). A scan's deck runs once to a pause 4 time
+  steps (tau1/2) before the strike, and each probe goes on in a fork of it
+  (`alder/strike/forkhost.py`, ngspice's shared library): the time before the strike is
+  simulated once per session, not once per probe. The kit's dfrtp_1 and dfxtp_1
   (schematic netlists read from the kit at run time) and the kit dfrtp_1's GDS
   through our own extraction are struck by the same harness; our worst storage
   net must reach 0.9 x the last one's. `make views` writes
