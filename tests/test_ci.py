@@ -321,6 +321,22 @@ def test_ci_tool_check_passes_with_every_tool(tmp_path):
     assert p.returncode == 0 and "EDA tools on PATH" in p.stdout, p.stdout
 
 
+def test_ci_stops_without_libngspice(tmp_path):
+    """A copy of .ci/tools whose library folders hold no libngspice (this
+    test's edit of the copy, not a switch of the product): non-zero, naming
+    the library."""
+    text = open(os.path.join(ROOT, ".ci", "tools")).read()
+    dirs = ("/usr/local/lib/", "/usr/lib/", "/usr/lib/x86_64-linux-gnu/", "/usr/lib64/")
+    for d in dirs:
+        assert f"{d}libngspice.so*" in text, d
+        text = text.replace(f"{d}libngspice.so*", f"{tmp_path}/none{dirs.index(d)}/libngspice.so*")
+    copy = tmp_path / "tools"
+    copy.write_text(text)
+    p = subprocess.run(["/bin/bash", str(copy)], env={"PATH": _path_without(tmp_path, None)},
+                       text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    assert p.returncode != 0 and "libngspice" in p.stdout and "not found" in p.stdout, p.stdout
+
+
 def test_ci_tool_not_executable_is_missing(tmp_path):
     b = _path_without(tmp_path, "sta")
     fake = os.path.join(b, "sta")

@@ -13,6 +13,8 @@ references' tables the two reports share, so that loadscope spreads them."""
 import concurrent.futures as cf
 import os
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -817,3 +819,17 @@ class TestKitReferences:
         assert all(len(e.reports) == 2 for e in es)       # the two reports agree on each
         misses = committed.verify(es, srcs, str(tmp_path), report.read_charge()["charge_fC"] * 1e-15)
         assert misses == [], "\n".join(misses)
+
+
+def test_forkhost_without_the_library_fails(tmp_path):
+    """A copy of alder/strike/forkhost.py edited to load a library that does
+    not exist (a deliberate test bug in the copy): exit 1, naming the
+    shared library, and no line of the deck run."""
+    src = open(os.path.join(os.path.dirname(dk.__file__), "forkhost.py")).read()
+    assert 'find_library("ngspice")' in src and '"libngspice.so"' in src
+    (tmp_path / "forkhost.py").write_text(src.replace('find_library("ngspice")', 'find_library("nongspice_x")')
+                                          .replace('"libngspice.so"', '"libnongspice_x.so"'))
+    (tmp_path / "d.sp").write_text("* d\n.control\necho RAN\nquit\n.endc\n.end\n")
+    p = subprocess.run([sys.executable, "forkhost.py", "d.sp", dk.FORK.split()[1], dk.FORK_CHILD], cwd=tmp_path,
+                       text=True, capture_output=True, timeout=60)
+    assert p.returncode == 1 and "shared library cannot be loaded" in p.stdout and "RAN" not in p.stdout, p.stdout
