@@ -98,22 +98,22 @@ def maj3_figs(maj3):
 
 
 # The modules costliest (longest on one worker) first: under pytest-xdist
-# loadscope hands modules out in this order, so the long ones start at once
+# loadscope hands scopes out in this order, so the long ones start at once
 # and the short ones fill the workers in the end (longest processing time
-# first); the rest in file order.  From the cost records of a whole run
-# (build/ci/cost; per scope, its wall from first start to last end), run of
-# 17 Dec (make test TEST_JOBS=4 on 4 slots): test_xcheck_seq with
-# test_xcheck_quoted 1760 s, test_block 1099, test_seqlib 1044, test_grade 946,
-# test_strike 547, test_xcheck 457, test_damage_flop 341, test_seqlib_bb 259,
-# test_liberty 154, test_dh_infra 100, test_damage 81, test_seqsim 69,
-# test_sim 42, test_seqsim_bb 37, test_badinput 26, test_maj3 26, others < 10;
-# since split by flop (tests/ciplugin.py SPLIT) and with fair slots,
-# in a run of those five modules alone: test_xcheck_seq[al_dfbbp2h_1] 716 s,
-# [al_dfrbp2h_1] 566, test_grade 337, test_block 183, test_strike 70; test_pool
-# 113 s (make test TEST_JOBS=4 on 4 slots, 18 Dec).
-ORDER = ["test_xcheck_seq", "test_calibration", "test_seqlib_bb", "test_xcheck_quoted", "test_block", "test_seqlib",
-         "test_grade", "test_strike", "test_xcheck", "test_damage_flop", "test_liberty", "test_pool", "test_dh_infra",
-         "test_damage", "test_seqsim", "test_sim", "test_seqsim_bb", "test_badinput", "test_maj3"]
+# first); the rest in file order.  From the cost records of the clean-clone
+# run of 18 Dec (build/ci/cost, 8 workers; CPU-s of the once() runs they start
+# or share): test_calibration (its two kit cells' brackets, 2,197 CPU-s, one
+# scope each since), test_xcheck_seq (al_dfbbp2h_1's clean run 1,976, al_dfrbp2h_1's
+# 464), test_fresh_views (the fresh runs per cell and corner: al_dfbbp2h_1
+# 1,262 tt and 1,316 ss), test_strike (three classes, 751 to 1,188 each), then
+# test_block, test_grade, test_seqlib and test_seqlib_bb (which wait for the
+# fresh runs above), test_xcheck, test_damage_flop, test_liberty, test_pool,
+# test_arcstate; since then the cross-check's damaged copies and the strike
+# scans cost far less (issue 25), the order kept.
+ORDER = ["test_calibration", "test_xcheck_seq", "test_fresh_views", "test_strike", "test_block", "test_grade",
+         "test_xcheck_quoted", "test_seqlib", "test_seqlib_bb", "test_xcheck", "test_damage_flop", "test_liberty",
+         "test_pool", "test_arcstate", "test_dh_infra", "test_damage", "test_seqsim", "test_sim", "test_seqsim_bb",
+         "test_badinput", "test_maj3"]
 
 
 def pytest_configure(config):
