@@ -1,5 +1,5 @@
 """The cross-check's tolerances pinned (alder.xcheck.TOL), and an absolute
-damage each delay and transition tolerance must catch.
+damage each delay, transition and pin capacitance tolerance must catch.
 
 The hole it closes: TOL's cell_rise / cell_fall tolerance doubled (2% / 4%
 -> 4% / 8%) passed every test of tests/test_xcheck.py, whose tolerance
@@ -11,8 +11,10 @@ of 2 and below the smallest rise/fall difference the checked points show),
 so any change of an entry fails; and a real grid figure 3% off (the
 committed tt files' delays and transitions, al_maj3_1 and al_dfrbp2h_1,
 their own value standing for the simulation) must fail the Row gate, 1.5%
-off must pass.  A copy of alder/xcheck/__init__.py with the doubled
-tolerance (a deliberate test bug, imported from tmp_path) fails both."""
+off must pass; a real pin capacitance (al_maj3_1 A, al_dfrbp2h_1 D and
+CLK) 1.5% off on the grid (3% off it) must fail, 0.5% (1%) pass.  A copy
+of alder/xcheck/__init__.py with the doubled tolerance (a deliberate test
+bug, imported from tmp_path) fails both."""
 import importlib.util
 import os
 
@@ -84,7 +86,12 @@ DOUBLED = {     # the one line each damaged copy changes
                '"cell_rise": (0.04, 0.08, 0), "cell_fall": (0.04, 0.08, 0),'),
     "transitions": ('"rise_transition": (0.02, 0.04, 0), "fall_transition": (0.02, 0.04, 0),',
                     '"rise_transition": (0.04, 0.08, 0), "fall_transition": (0.04, 0.08, 0),'),
+    "capacitances": ('"capacitance": (0.01, 0.02, 0), "rise_capacitance": (0.01, 0.02, 0), "fall_capacitance": (0.01, 0.02, 0),',
+                     '"capacitance": (0.02, 0.04, 0), "rise_capacitance": (0.02, 0.04, 0), "fall_capacitance": (0.02, 0.04, 0),'),
 }
+CAPS = ("capacitance", "rise_capacitance", "fall_capacitance")
+CAP_DAMAGE, CAP_INSIDE = 0.015, 0.005                 # on the grid (stated 1%)
+CAP_OFF_DAMAGE, CAP_OFF_INSIDE = 0.03, 0.01           # off the grid (stated 2%)
 
 
 def real_points():
@@ -100,6 +107,31 @@ def real_points():
             i, j = len(t.slews) // 2, len(t.loads) // 2
             out.append((name, f"{pin}->{out_pin}", k, t.at(i, j)))
     return out
+
+
+def real_caps():
+    """[(cell, pin, kind, value in F)]: the committed tt files' pin
+    capacitances of al_maj3_1's A and al_dfrbp2h_1's D and CLK, read by the
+    cross-check's own reader."""
+    out = []
+    for name, pins in (("al_maj3_1", ("A",)), ("al_dfrbp2h_1", ("D", "CLK"))):
+        v = View(os.path.join(ROOT, "views", name, f"{name}__{TT}.lib"))
+        out += [(name, p, k, v.inputs[p][k]) for p in pins for k in CAPS]
+    return out
+
+
+def cap_failures(mod):
+    """Where module mod's Row lets a real pin capacitance through
+    CAP_DAMAGE off (grid) or CAP_OFF_DAMAGE off (off grid), or fails it
+    CAP_INSIDE / CAP_OFF_INSIDE off: [(cell, pin, kind, case)]."""
+    bad = []
+    for name, pin, kind, sim in real_caps():
+        for grid, far, near in ((True, CAP_DAMAGE, CAP_INSIDE), (False, CAP_OFF_DAMAGE, CAP_OFF_INSIDE)):
+            for f, passes in ((1 + far, False), (1 - far, False), (1 + near, True), (1 - near, True)):
+                r = mod.Row(TT, kind, f"{name} {pin}", sim * f, sim, grid)
+                if r.ok != passes:
+                    bad.append((name, pin, kind, f"{'grid' if grid else 'off'} x{f:g}"))
+    return bad
 
 
 def absolute_failures(mod):
@@ -131,6 +163,12 @@ def test_a_real_figure_3pc_off_fails():
     pts = real_points()
     assert len(pts) == 8 and all(v > 0 for *_, v in pts)
     assert absolute_failures(xcheck) == []
+
+
+def test_a_real_capacitance_1_5pc_off_fails():
+    caps = real_caps()
+    assert len(caps) == 9 and all(v > 1e-16 for *_, v in caps), caps
+    assert cap_failures(xcheck) == []
 
 
 @pytest.mark.parametrize("kind", DELAYS)
@@ -197,11 +235,18 @@ def test_row_of_an_unknown_kind_fails():
 @pytest.mark.parametrize("which", sorted(DOUBLED))
 def test_doubled_tolerance_fails(tmp_path, which):
     """The damaged copy's TOL fails the pin; its Row passes a real figure 3%
-    (off the grid 5%) off, so the absolute damage test fails on it."""
+    (off the grid 5%) off, a real pin capacitance 1.5% (off the grid 3%)
+    off, so the absolute damage test fails on it."""
     old, new = DOUBLED[which]
     bug = load_copy(tmp_path, "alder/xcheck/__init__.py", old, new, f"the {which}' tolerance doubled")
     why = tol_reasons(bug.TOL)
-    assert len(why) == 2 and all("is not the stated" in w for w in why), why
+    assert len(why) == len(old.split("), ")) and all("is not the stated" in w for w in why), why
+    if which == "capacitances":
+        missed = cap_failures(bug)
+        assert missed and {k for _, _, k, _ in missed} == set(CAPS), missed
+        assert {c for *_, c in missed} == {"grid x1.015", "grid x0.985", "off x1.03", "off x0.97"}, missed
+        assert absolute_failures(bug) == []
+        return
     missed = absolute_failures(bug)
     kinds = {"delays": ("cell_rise", "cell_fall"), "transitions": ("rise_transition", "fall_transition")}[which]
     assert missed and {k for _, _, k, _ in missed} == set(kinds), missed

@@ -460,3 +460,50 @@ def test_local_pool_inside_a_held_slot_fails(tmp_path):
     p = subprocess.run([sys.executable, "-c", textwrap.dedent(POOLED), str(sp), str(tmp_path / "run")], env=env,
                        capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
     assert p.returncode == 0 and p.stdout.startswith("refused:") and "holds" in p.stdout, p.stdout + p.stderr
+
+
+# ---------------------------------------------------------------- every row printed, then a non-zero exit
+
+def _rows_then_exit(code):
+    """A deck of its own (no kit, no netlist) that prints its one RESULT row
+    and then quits with exit status `code` (ngspice's `quit N`)."""
+    return (f"* rows then exit {code}\nV1 a 0 1\nR1 a 0 1\n.control\nop\nlet i = -i(v1)\n"
+            f"echo \"RESULT 0 0 0 i=$&i\"\nquit {code}\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("code", [0, 3])
+def test_rows_then_nonzero_exit_fails_naming_the_deck(tmp_path, monkeypatch, code):
+    """A deck that prints all its result rows and exits 0 is read; the same
+    rows then exit 3 fail, naming the deck's path, the exit and its log."""
+    monkeypatch.delenv(pool.SCHEDULER_ENV, raising=False)
+    wd = str(tmp_path / "run")
+    name = f"exit{code}"
+    if code == 0:
+        (_, _, rows), = deck.run_all(plan(name, _rows_then_exit(code)), wd)[0]
+        assert rows[0][3]["i"] == pytest.approx(1.0)
+        return
+    with pytest.raises(AlderError, match=r"ngspice failed on .* \(exit 3, 1/1 points\)") as e:
+        deck.run_all(plan(name, _rows_then_exit(code)), wd)
+    assert os.path.join(wd, name + ".sp") in str(e.value) and f"see {name}.log" in str(e.value)
+    assert "RESULT 0 0 0 i=" in open(os.path.join(wd, name + ".log")).read()
+
+
+def test_exit_status_ignored_is_caught(tmp_path):
+    """A copy of alder/char/deck.py whose reader looks only at the row count
+    (a deliberate test bug) accepts the rows of a deck that exited 3: what
+    test_rows_then_nonzero_exit_fails_naming_the_deck fails on."""
+    import importlib.util
+    rel = "alder/char/deck.py"
+    src = open(os.path.join(ROOT, rel)).read()
+    old = 'if res["returncode"] or len(rows) != npoints:'
+    assert src.count(old) == 1
+    p = tmp_path / "deck_testbug.py"
+    p.write_text("# DELIBERATE TEST BUG (tests/test_pool.py): the exit status is not read.\n"
+                 f"# A damaged copy of {rel}, never part of the product.\n" + src.replace(old, "if len(rows) != npoints:"))
+    spec = importlib.util.spec_from_file_location("deck_testbug", str(p))
+    bug = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bug)
+    res = dict(stdout="RESULT 0 0 0 i=1\n", returncode=3, wall_s=0.0, cpu_s=0.0)
+    assert bug._rows(str(tmp_path), "exit3", res, 1) == [(0, 0, 0.0, {"i": 1.0})]
+    with pytest.raises(AlderError, match=r"exit 3, 1/1 points"):
+        deck._rows(str(tmp_path), "exit3", res, 1)
