@@ -175,8 +175,21 @@ TEXT = {
 }
 
 
+# what each damage's reasons must name (every group of substrings in one reason): the pin, the arc or
+# the state, and the attribute with the damaged value
+TEXT_NAMES = {
+    "function": [["pin(Y)/function: '(A&B) | (B&C)'"]],
+    "timing_sense": [["pin(Y)/timing()[related_pin=B]", "timing_sense: 'negative_unate'"]],
+    "when": [["leakage_power()[when=!A&!B&!C]"], ["leakage_power()[when=!A&B&!C]"]],
+    "related_pin": [["pin(Y)/", "[related_pin=A]"], ["pin(Y)/", "[related_pin=B]"]],
+    "direction": [["pin(C)/direction: 'inout'"]],
+}
+
+
 @pytest.mark.parametrize("what", sorted(TEXT))
 def test_freshness_text_attribute_changed_fails(cell, shared_run, views, what):
+    """Each text attribute changed fails the freshness gate with reasons of
+    the damaged corner that name the pin (arc, state) and the attribute."""
     p = liberty.committed(cell, TT, views)
     old = open(p).read()
     new = TEXT[what](old)
@@ -184,7 +197,9 @@ def test_freshness_text_attribute_changed_fails(cell, shared_run, views, what):
     with open(p, "w") as f:
         f.write(new)
     why = liberty.check_fresh(cell, {TT: p})
-    assert why, what
+    assert why and all(w.startswith(TT + ": ") for w in why), (what, why)
+    for parts in TEXT_NAMES[what]:
+        assert any(all(x in w for x in parts) for w in why), (what, parts, why)
 
 
 # ---------------------------------------------------------------- the off-grid gate (5% or 2 ps), each side

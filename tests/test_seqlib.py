@@ -362,7 +362,24 @@ def test_damage_fails_freshness(cell, views, figs, what, corner):
     bracketed again at the copy's value misses)."""
     p = _path(cell, views, corner)
     why = new_reasons(lambda: liberty.check(cell, views, figs=figs)[1], lambda: _edit(p, DAMAGE[what]))
-    assert [w for w in why if w.startswith(corner + ": ")], (what, why)
+    mine = [w for w in why if w.startswith(corner + ": ")]
+    assert mine, (what, why)
+    # a reason of the corner names the damaged entry: a constraint point by the bracket's miss
+    # (alder.char.bracket.where), any other figure or label by its Liberty path (check.compare)
+    assert any(any(n in w for n in FAULT_NAMES[what]) for w in mine), (what, FAULT_NAMES[what], mine)
+
+
+FAULT_NAMES = {     # damage: any of these in a reason of its corner names it
+    "setup value halved": ["pin(D) setup_rising related to CLK rise_constraint[1][1]: "],
+    "hold value doubled": ["pin(D) hold_rising related to CLK fall_constraint[2][0]: "],
+    "min pulse width +5%": ["pin(CLK) min_pulse_width related to CLK fall_constraint[0]: "],
+    "setup swapped with hold": ["pin(D) setup_rising related to CLK ", "pin(D) hold_rising related to CLK "],
+    "recovery swapped with removal": ["pin(RESET_B) recovery_rising related to CLK ",
+                                      "pin(RESET_B) removal_rising related to CLK "],
+    "clk->Q halved": ["pin(Q)/timing()[related_pin=CLK][timing_type=rising_edge]/cell_rise(del_1_7_7)/values[3][3]: "],
+    "clear arc delay +5%": ["pin(Q)/timing()[related_pin=RESET_B][timing_type=clear]/cell_fall(del_1_7_7)/values[2][5]: "],
+    "clear arc labelled preset": ["pin(Q)/timing()[related_pin=RESET_B][timing_type=preset]"],
+}
 
 
 def test_clear_labelled_preset_fails_consistency(cell, views):
@@ -500,11 +517,20 @@ def test_specify_damage_fails(cell, views, what):
            "recrem": r"(\$recrem\(posedge RESET_B, posedge CLK, -?[\d.]+, )(-?[\d.]+)",
            "width": r"(\$width\(negedge CLK, )(-?[\d.]+)",
            "path": r"(\(posedge CLK => \(Q_N -: D\)\) = \()([\d.]+)"}[what]
-    _edit(v, lambda t: re.sub(pat, lambda m: m.group(1) + f"{float(m.group(2)) + 0.010:.3f}", t, count=1))
+    moved = []
+    _edit(v, lambda t: re.sub(pat, lambda m: moved.append(f"{float(m.group(2)) + 0.010:.3f}") or
+                              m.group(1) + moved[-1], t, count=1))
     ok, why = specify.check_specify(cell, views)
-    assert not ok and why
+    assert not ok and why and len(moved) == 1
+    # every reason names the damaged entry (its pin, edge or arc), the first with the view's moved figure
+    name = {"setuphold": "setuphold D fall", "recrem": "recrem RESET_B", "width": "width CLK low",
+            "path": "CLK->Q_N"}[what]
+    assert why[0].startswith(f"specify {name}: the view has ") and moved[0] in why[0], why
+    assert all(name in w for w in why), why
     if what == "path":
-        assert any("iverilog" in w for w in why), why
+        assert len(why) == 2 and why[1].startswith("iverilog -gspecify: CLK->Q_N rise took"), why
+    else:
+        assert len(why) == 1, why
 
 
 # ---------------------------------------------------------------- datasheet rows

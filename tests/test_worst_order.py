@@ -298,3 +298,30 @@ def test_strike_bracket_lowest_flip_highest_hold(steps):
     assert above == (g[7],)
     with pytest.raises(srun.AlderError, match="is not the probes'"):
         srun._bracket(s, "n1", pr, (2.83e-15, 4e-15), "test")
+
+
+# ---------------------------------------------------------------- the committed runs' worst values, checked by hand
+
+@pytest.mark.parametrize("damage", ["none", "min for max", "share without the absolute part"])
+def test_worst_reasons_catches_a_wrong_worst(tmp_path, damage):
+    """tests/test_xcheck_seq.worst_reasons (which the flops' clean runs'
+    worst values must pass): empty on xcheck.worst of planted rows, either
+    order; a reason naming the key on a damaged copy's worst."""
+    from test_xcheck_seq import worst_reasons
+    R = xcheck.Row
+    rows = _rows() + [R(TT, "rise_power", "e", 1e-13, 1.2e-13, True, scale=1e-12)]
+    mod = xcheck
+    if damage == "min for max":
+        mod = _copy(tmp_path, "out[k] = (max(a, abs(r.ratio - 1)), max(b, used))",
+                    "out[k] = (min(a, abs(r.ratio - 1)) if k in out else abs(r.ratio - 1), min(b, used) if k in out "
+                    "else used)", "the least of a type reported for its worst")
+    elif damage == "share without the absolute part":
+        mod = _copy(tmp_path, "used = abs(r.sim - r.lib) / (r.tol * abs(r.lib) + r.slack)",
+                    "used = abs(r.sim - r.lib) / (r.tol * abs(r.lib))", "the share leaves out the absolute part")
+    for order in (1, -1):
+        why = worst_reasons(rows[::order], mod.worst(rows[::order]))
+        if damage == "none":
+            assert why == []
+        else:
+            key = "cell_rise" if damage == "min for max" else "rise_power"
+            assert why and all(key in w for w in why) and "the rows' worst is" in why[0], why

@@ -27,7 +27,7 @@ import pytest
 from alder import xcheck
 from conftest import unlisted_failures
 from alder.xcheck import libview, seqquoted
-from test_xcheck_seq import BB, NAMES, RB, clean, each, flop, subject  # noqa: F401  (the flop and its clean cross-check run: one pair of fixtures)
+from test_xcheck_seq import BB, NAMES, RB, clean, each, flop, subject, worst_reasons  # noqa: F401  (the flop and its clean cross-check run: one pair of fixtures)
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 SECTION = {TT: "tt", SS: "ss"}
@@ -171,10 +171,11 @@ NONSEQ = ("non_seq_setup_rising", "non_seq_hold_rising")
 @each(*NAMES)
 def test_committed_views_quoted_rows(flop, clean):
     """Every quoted row of the committed views passes; the worst ratio per
-    quoted figure type is printed."""
+    quoted figure type is printed, each the worst of its rows (worst_reasons)."""
     ok, rows = clean
     bad = [r for r in unlisted_failures(rows, flop[0].name) if r.group in QUOTED]
     assert not bad, "\n".join(r.text() for r in bad)
+    assert worst_reasons(rows, xcheck.worst(rows)) == []
     w = {k: v for k, v in xcheck.worst(rows).items() if k[1].endswith(("[specify]", "[datasheet]"))}
     print(f"\n{flop[0].name}\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)"
                                           for (c, k), (a, u) in sorted(w.items())))

@@ -181,13 +181,42 @@ def test_every_check_has_grid_and_offgrid_points(flop, clean):
             assert any(r.grid for r in rs) and any(not r.grid for r in rs), (corner, k)
 
 
+def worst_reasons(rows, w):
+    """Why w is not xcheck.worst(rows) as this test works it out from the
+    rows: per (corner, kind [group]) of the simulated rows, the greatest
+    |sim/lib - 1| and the greatest share |sim - lib| / (tol |lib| + its
+    absolute part); a key whose rows all pass used at most all of its
+    tolerance (share <= 1, ratio <= the largest relative tolerance plus
+    absolute part over |lib|)."""
+    want, bound, allok = {}, {}, {}
+    for r in rows:
+        if not r.lib or r.sim is None or r.kind == "function":
+            continue
+        k = (r.corner, r.kind if r.group is None else f"{r.kind} [{r.group}]")
+        a, u = abs(r.sim / r.lib - 1), abs(r.sim - r.lib) / (r.tol * abs(r.lib) + r.slack)
+        a0, u0 = want.get(k, (a, u))
+        want[k] = (max(a0, a), max(u0, u))
+        bound[k] = max(bound.get(k, 0.0), r.tol + r.slack / abs(r.lib))
+        allok[k] = allok.get(k, True) and r.ok
+    bad = [f"{k}: reported, no simulated row has it" for k in sorted(set(w) - set(want))]
+    bad += [f"{k}: not reported" for k in sorted(set(want) - set(w))]
+    for k in sorted(set(w) & set(want)):
+        (a, u), (wa, wu) = w[k], want[k]
+        if abs(a - wa) > 1e-12 + 1e-9 * wa or abs(u - wu) > 1e-12 + 1e-9 * wu:
+            bad.append(f"{k}: reported ({a:.6g}, {u:.6g}), the rows' worst is ({wa:.6g}, {wu:.6g})")
+        elif allok[k] and (u > 1 + 1e-9 or a > bound[k] * (1 + 1e-9)):
+            bad.append(f"{k}: every row passes, yet the worst uses {u:.3g} of the tolerance ({a:.3g})")
+    return bad
+
+
 @each(*NAMES)
 def test_report_worst_ratio_per_type(flop, clean):
     """The worst |sim/lib - 1| per simulated entry type and the brackets met
     per bracketed one, printed (the issue note quotes them); every new entry
-    type has one at both corners."""
+    type has one at both corners, each the worst of its rows (worst_reasons)."""
     ok, rows = clean
     w, b = xcheck.worst(rows), xcheck.verdicts(rows)
+    assert worst_reasons(rows, w) == []
     print(f"\n{flop[0].name}\n" + "\n".join(f"{c} {k}: {a:.2%} ({u:.0%} of its tolerance)"
                                           for (c, k), (a, u) in sorted(w.items())) +
           "\n" + "\n".join(f"{c} {k}: {m} of {n} brackets met" for (c, k), (m, n) in sorted(b.items())))
