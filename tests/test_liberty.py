@@ -197,7 +197,7 @@ def test_freshness_text_attribute_changed_fails(cell, shared_run, views, what):
     with open(p, "w") as f:
         f.write(new)
     why = liberty.check_fresh(cell, {TT: p})
-    assert why and all(w.startswith(TT + ": ") for w in why), (what, why)
+    assert why and all(w.startswith((TT + ": ", "... and ")) for w in why), (what, why)      # check._cap's tail
     for parts in TEXT_NAMES[what]:
         assert any(all(x in w for x in parts) for w in why), (what, parts, why)
 
