@@ -21,6 +21,7 @@ mirrored (MX), so that a double-height cell meets them in both halves.
   npc-edge : the cell alone (npc_edge below).
 """
 import os
+import re
 
 import klayout.db as db
 import klayout.rdb as rdb
@@ -169,14 +170,23 @@ puts "MAGIC_DRC {top} $n"
     out = magic(script, workdir, log)
     n = None
     whys = {}
+    where = os.path.join(workdir, log)
     for line in out.splitlines():
         if line.startswith("MAGIC_DRC "):
-            n = int(line.split()[2])
+            m = re.fullmatch(r"MAGIC_DRC (\S+) (\d+)", line.strip())
+            if not m or m.group(1) != top or n is not None:
+                raise AlderError(f"Magic DRC of {top}: unreadable count line {line!r}, see {where}")
+            n = int(m.group(2))
         elif line.startswith("DRCWHY: "):
-            why, _, cnt = line[8:].rpartition(" (")
-            whys[why] = int(cnt.rstrip(")"))
+            m = re.fullmatch(r"DRCWHY: (.+) \((\d+)\)", line.strip())
+            if not m:
+                raise AlderError(f"Magic DRC of {top}: unreadable rule line {line!r}, see {where}")
+            whys[m.group(1)] = whys.get(m.group(1), 0) + int(m.group(2))
     if n is None:
-        raise AlderError(f"Magic DRC of {top} gave no result, see {os.path.join(workdir, log)}")
+        raise AlderError(f"Magic DRC of {top} gave no result, see {where}")
+    if n != sum(whys.values()):
+        raise AlderError(f"Magic DRC of {top}: count {n} is not the sum {sum(whys.values())} of its rule lines, "
+                         f"see {where}")
     return n, whys
 
 
@@ -192,9 +202,12 @@ def klayout_drc(gds, top, workdir):
     if out.count("START") == 0:
         raise AlderError(f"KLayout DRC of {top} ran no rule (feol/beol off?), see {workdir}")
     if not os.path.exists(report):
-        raise AlderError(f"KLayout DRC of {top} wrote no report, see {workdir}")
+        raise AlderError(f"KLayout DRC of {top} wrote no report {report}, see {workdir}")
     r = rdb.ReportDatabase("")
-    r.load(report)
+    try:
+        r.load(report)
+    except Exception as e:      # klayout raises RuntimeError (or others) on a file it cannot read
+        raise AlderError(f"KLayout DRC of {top}: report {report} does not read: {e}") from None
     cats = {c.name(): c.num_items() for c in r.each_category() if c.num_items()}
     return sum(cats.values()), cats
 

@@ -100,7 +100,8 @@ def _value(tok, path, line):
 
 def read_netlist(path, top):
     """(ports, other lines, capacitors) of .subckt top: capacitors as
-    (node1, node2, farads, line number); other lines with their numbers."""
+    (node1, node2, farads, line number); other lines with their numbers.
+    An error naming the file without the .subckt, or without its .ends."""
     if not os.path.isfile(path):
         raise AlderError(f"{path}: no such netlist")
     stmts = []
@@ -110,12 +111,13 @@ def read_netlist(path, top):
                 stmts[-1][1] += " " + raw[1:].strip()
             elif raw.strip() and not raw.startswith("*"):
                 stmts.append([n, raw.strip()])
-    ports, other, caps, inside = None, [], [], False
+    ports, other, caps, inside, ended = None, [], [], False, False
     for n, s in stmts:
         t = s.split()
         if t[0].lower() == ".subckt" and len(t) > 1 and t[1] == top:
             ports, inside = t[2:], True
         elif t[0].lower() == ".ends":
+            ended |= inside
             inside = False
         elif inside and t[0][0] in "Cc":
             if len(t) < 4:
@@ -125,6 +127,8 @@ def read_netlist(path, top):
             other.append((n, s))
     if ports is None:
         raise AlderError(f"{path}: no .subckt {top}")
+    if not ended:
+        raise AlderError(f"{path}: .subckt {top} has no .ends (cut short?)")
     return ports, other, caps
 
 

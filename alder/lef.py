@@ -191,7 +191,8 @@ def check(cell, lef_path=None, gds=None):
     a, b = normalise(committed), normalise(fresh)
     if a != b:
         diff = [f"line {i + 1}: committed '{x}' fresh '{y}'" for i, (x, y) in enumerate(zip(a, b)) if x != y]
-        bad.append("committed LEF differs from a fresh one: " + ("; ".join(diff[:3]) or f"{len(a)} vs {len(b)} lines"))
+        bad.append(f"committed LEF {lef_path} differs from a fresh one: "
+                   + ("; ".join(diff[:3]) or f"{len(a)} vs {len(b)} lines"))
     w, _ = area.gds_size(gds, cell.name)
     bad += frame_problems(committed, cell.name, w, rows_of(cell, gds))
     l2n, lay, nets = connectivity(gds, cell.name)

@@ -91,9 +91,27 @@ def netgen(layout_sp, schem_sp, top, workdir, setup=None):
     return out, js
 
 
+def _names(groups):
+    """'circuit1 a, b; circuit2 c' from the JSON's badnets or badelements:
+    groups of [circuit1 items, circuit2 items], each item [name, ...] ('' if
+    the JSON holds them otherwise)."""
+    sides = ([], [])
+    try:
+        for g in groups:
+            for k in (0, 1):
+                sides[k].extend(i[0] for i in g[k] if isinstance(i[0], str) and not i[0].startswith("(no matching"))
+    except (TypeError, IndexError, KeyError):
+        return ""
+    return "; ".join(f"circuit{k + 1} {', '.join(s)}" for k, s in enumerate(sides) if s)
+
+
 def judge(out, js):
-    """Return a list of reasons the LVS report is not a clean match (empty = pass)."""
-    text = open(out).read()
+    """Return a list of reasons the LVS report is not a clean match (empty =
+    pass); a missing report is an error naming it, a JSON report that does
+    not read (or holds no circuit) a reason naming it."""
+    if not os.path.isfile(out):
+        raise AlderError(f"{out}: no netgen report")
+    text = open(out, errors="replace").read()
     bad = []
     if "Final result: Circuits match uniquely." not in text:
         bad.append("no 'Final result: Circuits match uniquely.'")
@@ -102,17 +120,26 @@ def judge(out, js):
     if "Netlists do not match" in text:
         bad.append("netlists do not match")
     if not os.path.isfile(js):
-        bad.append("no JSON report")
+        bad.append(f"no JSON report {js}")
         return bad
-    data = json.load(open(js))
-    last = data[-1] if isinstance(data, list) and data else {}
+    try:
+        data = json.load(open(js))
+    except (ValueError, UnicodeDecodeError) as e:
+        bad.append(f"JSON report {js} does not read: {e}")
+        return bad
+    if not isinstance(data, list) or not data or not isinstance(data[-1], dict):
+        bad.append(f"JSON report {js} holds no circuit")
+        return bad
+    last = data[-1]
     for key in ("badnets", "badelements"):
         if last.get(key):
-            bad.append(f"{key}: {len(last[key])}")
+            names = _names(last[key])
+            bad.append(f"{key}: {len(last[key])}" + (f" ({names})" if names else ""))
     if "properties" in last:
         bad.append("property mismatches in JSON")
     for key in ("nets", "pins", "devices"):
         v = last.get(key)
+        # in order: the pins are paired by position (layout pin i with schematic pin i)
         if not v or len(v) != 2 or v[0] != v[1]:
             bad.append(f"{key} differ: {v}")
     return bad
