@@ -377,28 +377,41 @@ def _rule_case(rule, off):
     raise KeyError(rule)
 
 
-RULE_NAMES = {("li.1", "magic"): "li.1", ("li.6", "magic"): "li.6", ("m1.4", "magic"): "met1.4",
-              ("li.1", "klayout"): "li.1", ("li.6", "klayout"): "li.6", ("m1.4", "klayout"): "791_m1.4"}
+MAGIC_NAMES = {"li.1": "li.1", "li.6": "li.6", "m1.4": "met1.4"}
 MAGIC_LI1 = pytest.mark.xfail(strict=True, reason="listed miss: Magic drc(full) reports no li.1 on a lone li1 line "
                                                   "0.165 um wide (its log: 'No errors found.'); KLayout reports it")
+OFFS = pytest.mark.parametrize("off", [-0.005, 0.0], ids=["5nm-under", "at-rule"])
 
 
-RULE_CASES = [pytest.param(r, t, off, id=f"{r}-{t}-{'5nm-under' if off else 'at-rule'}",
-                           marks=MAGIC_LI1 if (r, t, off) == ("li.1", "magic", -0.005) else ())
-              for r in ("li.1", "li.6", "m1.4") for t in ("magic", "klayout") for off in (-0.005, 0.0)]
-
-
-@pytest.mark.parametrize("rule,tool,off", RULE_CASES)
-def test_width_enclosure_area_at_the_rule(tmp_path, rule, tool, off):
-    """li.1 (width), m1.4 (met1 enclosure of mcon) and li.6 (li1 area, the
-    strip's length 5 nm short of it), each DRC alone: 5 nm under fails
-    naming the rule and nothing else; at the rule it is clean."""
+@pytest.mark.parametrize("rule,off", [
+    pytest.param(r, off, id=f"{r}-{'5nm-under' if off else 'at-rule'}",
+                 marks=MAGIC_LI1 if (r, off) == ("li.1", -0.005) else ())
+    for r in ("li.1", "li.6", "m1.4") for off in (-0.005, 0.0)])
+def test_width_enclosure_area_at_the_rule_magic(tmp_path, rule, off):
+    """Magic alone on li.1 (width), m1.4 (met1 enclosure of mcon) and li.6
+    (li1 area, the strip's length 5 nm short of it), one rule a cell: 5 nm
+    under fails naming the rule and nothing else; at the rule it is clean."""
     if rule == "li.6":
         assert round(R("li.1") * (round(R("li.6") / R("li.1"), 3)), 6) >= R("li.6")
-    n, why = _drc_one(tmp_path, tool, _rule_case(rule, off))
-    print(f"\n{rule} {tool} {off:+.3f}: {n} {why}")
+    n, why = _drc_one(tmp_path, "magic", _rule_case(rule, off))
+    print(f"\n{rule} magic {off:+.3f}: {n} {why}")
     if off < 0:
-        assert n > 0 and why and all(RULE_NAMES[rule, tool] in w for w in why), (n, why)
+        assert n > 0 and why and all(MAGIC_NAMES[rule] in w for w in why), (n, why)
+    else:
+        assert (n, why) == (0, {}), (n, why)
+
+
+@OFFS
+def test_width_enclosure_area_at_the_rule_klayout(tmp_path, off):
+    """The kit's KLayout deck on the three rule cases side by side (2 um
+    apart, one run): 5 nm under reports exactly li.1, li.6 and m1.4's
+    enclosure (791_m1.4: its two short sides); at the rule it is clean."""
+    shapes = [(lname, (x1 + 2.0 * i, y1, x2 + 2.0 * i, y2))
+              for i, rule in enumerate(("li.1", "li.6", "m1.4")) for lname, (x1, y1, x2, y2) in _rule_case(rule, off)]
+    n, why = _drc_one(tmp_path, "klayout", shapes)
+    print(f"\nklayout {off:+.3f}: {n} {why}")
+    if off < 0:
+        assert why == {"li.1": 1, "li.6": 1, "791_m1.4": 2}, why
     else:
         assert (n, why) == (0, {}), (n, why)
 
