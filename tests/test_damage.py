@@ -73,7 +73,9 @@ def test_only_contact_of_input_c_removed_fails_lvs(maj3, tmp_path):
     (p,) = _licon_of_pin(maj3, "C")
     c = _damaged(maj3, tmp_path, _delete_at("licon", p.x, p.y))
     ok, bad, _ = lvs.check(c)
-    assert not ok and bad
+    # pin C of the schematic matches no layout pin
+    assert not ok and any(b.startswith("pins differ: ") and "'(no matching pin)'" in b and "'C'" in b
+                          for b in bad), bad
 
 
 def test_one_voter_input_contact_removed_fails_lvs(maj3, tmp_path):
@@ -82,7 +84,9 @@ def test_one_voter_input_contact_removed_fails_lvs(maj3, tmp_path):
     p = max(pts, key=lambda q: q.x)
     c = _damaged(maj3, tmp_path, _delete_at("licon", p.x, p.y))
     ok, bad, _ = lvs.check(c)
-    assert not ok and bad
+    # the schematic's net A has no match: its cut-off gate is a net of its own
+    assert not ok and "netlists do not match" in bad, bad
+    assert any(b.startswith("badnets: 1 (") and "circuit2 A" in b for b in bad), bad
 
 
 def test_inner_node_cut_fails_lvs(maj3, tmp_path):
@@ -99,7 +103,9 @@ def test_inner_node_cut_fails_lvs(maj3, tmp_path):
         cell.shapes(li).insert(reg - cut)
     c = _damaged(maj3, tmp_path, edit)
     ok, bad, _ = lvs.check(c)
-    assert not ok and bad
+    # n2 in two pieces: the schematic's n2 has no match, one more net in the layout
+    assert not ok and "netlists do not match" in bad and "nets differ: [14, 13]" in bad, bad
+    assert any(b.startswith("badnets: 1 (") and "circuit2 n2" in b for b in bad), bad
 
 
 def test_label_split_is_caught(maj3, tmp_path):

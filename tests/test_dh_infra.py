@@ -226,6 +226,16 @@ def test_npc_edge_rule(tmp_path, side, d, fails):
         assert all(f"from the {side} edge" in b for b in bad), bad
 
 
+@pytest.mark.parametrize("d", [0.005, 0.010])
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_npc_edge_rule_few_nm_inside_the_edge_fails(tmp_path, side, d):
+    """The band's lower edge: npc 5 or 10 nm inside the edge (not touching
+    it) leaves a sliver against a neighbour's npc: fails, naming the side."""
+    p = standin(str(tmp_path / "n.gds"), npc=[_one_npc(side, d)])
+    bad = drc.npc_edge(p, NAME)
+    assert bad and all(f"from the {side} edge" in b for b in bad), bad
+
+
 def test_npc_edge_rule_step_at_the_edge_fails(tmp_path):
     """npc touching the left edge in one part and 0.10 um inside it in the
     next: the step is a notch against a neighbour's npc."""
@@ -324,6 +334,27 @@ def test_dh_lef_frame_damage_fails(dh_cell, tmp_path, old, new, msg):
         good = str(tmp_path / "x.lef")
     ok, why = lef.check(c, _damage(good, tmp_path, old, new))
     assert not ok and any(w.startswith(msg) for w in why), why
+
+
+@pytest.mark.parametrize("mult", [1.2, 0.8, -1.2, -0.8], ids=["+1.2", "+0.8", "-1.2", "-0.8"])
+@pytest.mark.parametrize("what", ["height", "vpwr rail"])
+def test_dh_lef_frame_edge(dh_cell, what, mult):
+    """The frame's 1e-6 um allowance: the macro height, or VPWR's rail both
+    edges, moved mult x 1e-6 um: 1.2 fails naming it, 0.8 passes (frame
+    alone; the fresh-LEF comparison is another check)."""
+    c, good = dh_cell
+    text = open(good).read()
+    d = mult * 1e-6
+    old, new, msg = {"height": (f"SIZE {SITES * 0.46:.3f} BY 5.440", f"SIZE {SITES * 0.46:.3f} BY {5.44 + d:.7f}",
+                                "height"),
+                     "vpwr rail": ("RECT 0.000 2.480 5.060 2.960", f"RECT 0.000 {2.48 + d:.7f} 5.060 {2.96 + d:.7f}",
+                                   "VPWR met1 rails")}[what]
+    assert text.count(old) == 1, old
+    bad = lef.frame_problems(text.replace(old, new), NAME, round(SITES * 0.46, 3), 2)
+    if abs(mult) > 1:
+        assert len(bad) == 1 and bad[0].startswith(msg), bad
+    else:
+        assert bad == [], bad
 
 
 def test_maj3_lef_frame_is_unithd(maj3):

@@ -157,7 +157,7 @@ def test_size_at_the_tolerance_edge(extracted, tmp_path, name, prop, mult):
         _size_case(extracted, tmp_path, name, dev, prop, mult)
 
 
-@pytest.mark.parametrize("mult", [EDGE_FAIL, EDGE_PASS, -EDGE_FAIL], ids=["+1.2", "+0.8", "-1.2"])
+@pytest.mark.parametrize("mult", [EDGE_FAIL, EDGE_PASS, -EDGE_FAIL, -EDGE_PASS], ids=["+1.2", "+0.8", "-1.2", "-0.8"])
 @pytest.mark.parametrize("prop", ["w", "l"])
 @pytest.mark.parametrize("name", CELLS)
 def test_the_edge_follows_the_setup_file(extracted, tmp_path, name, prop, mult):

@@ -304,3 +304,36 @@ def test_stricter_rule_at_the_kit_value_passes(tmp_path):
         line, m = _entry("rule", name)
         new = line[:m.start(1)] + repr(_TABLE.rules[kit_name]) + line[m.end(1):]
         assert compare(damaged(tmp_path, line, new)) == []
+
+
+@pytest.mark.parametrize("name", sorted(n for n in _TABLE.rules if n not in _TABLE.stricter))
+def test_every_rule_5nm_over_is_caught(tmp_path, name):
+    """Each rule held equal to the kit's (==), 0.005 over the kit's value, is
+    reported (li.6, an area: 0.005 um2 over)."""
+    line, m = _entry("rule", name)
+    k = kit()
+    vals = {kv for _, _, kv in kit_values(name, magic_rules(k.magic_tech), klayout_rules(k.drc_deck))}
+    assert len(vals) == 1, vals
+    v = round(vals.pop() + 0.005, 6)
+    new = line[:m.start(1)] + repr(v) + line[m.end(1):]
+    bad = compare(damaged(tmp_path, line, new))
+    assert any(b.startswith(f"{name} = {v} ") for b in bad), bad
+
+
+@pytest.mark.parametrize("part", [0, 1], ids=["layer", "datatype"])
+@pytest.mark.parametrize("name", sorted(_TABLE.layers))
+def test_every_layer_number_minus_one_is_caught(tmp_path, name, part):
+    """Each layer's GDS layer (datatype) number minus one is reported; a 0
+    made -1 is no GDS number: the loader's error names the file and line."""
+    line, m = _entry("layer", name)
+    ld = list(_TABLE.layers[name])
+    ld[part] -= 1
+    new = line[:m.start(part + 1)] + str(ld[part]) + line[m.end(part + 1):]
+    p = damaged(tmp_path, line, new)
+    if ld[part] < 0:
+        with pytest.raises(AlderError, match=re.escape(f"{p}:{_line_of(_read(DEFAULT), line)}: layer {name}: -1 "
+                                                       "is not a GDS number 0..65535")):
+            compare(p)
+    else:
+        bad = compare(p)
+        assert any(b.startswith(f"layer {name} = {tuple(ld)} ") for b in bad), bad

@@ -188,6 +188,14 @@ def test_npc_just_inside_the_gap_fires(rows, edge):
 
 @pytest.mark.parametrize("rows", [1, 2])
 @pytest.mark.parametrize("edge", EDGES)
+def test_npc_a_few_nm_inside_the_edge_fires(rows, edge):
+    """The gap's lower edge: 5 nm inside the edge (not touching it)."""
+    with pytest.raises(AssertionError, match="npc between 0 and npc.2"):
+        npc_at(rows, edge, 0.005).finish()
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+@pytest.mark.parametrize("edge", EDGES)
 @pytest.mark.parametrize("d", [0.0, R("npc.2")])     # at the edge, or exactly npc.2 inside
 def test_npc_at_edge_or_npc2_inside_passes(rows, edge, d):
     c = npc_at(rows, edge, d)
