@@ -259,7 +259,7 @@ def test_lef_pin_touching_its_net_fails(maj3, tmp_path, d1, d2, on):
     bad.write_text(text.replace(old, f"RECT {x1:.3f} {y1 + d1:.3f} {x2:.3f} {y2 + d2:.3f}"))
     ok, why = lef.check(_scratch(maj3, tmp_path), str(bad), gds=maj3.gds)
     pin = [w for w in why if w.startswith("pin ")]
-    assert not ok and any(w.startswith("committed LEF differs") for w in why), why
+    assert not ok and any(w.startswith(f"committed LEF {bad} differs") for w in why), why
     if on:
         assert pin == [], why
     else:

@@ -15,6 +15,7 @@ the real table and not empty for damaged copies.  Without a kit, kit() raises
 NoKit ('nokit: ...') and every test here fails with that message.
 """
 import functools
+import os
 import re
 import time
 
@@ -73,10 +74,12 @@ def magic_rules(path):
     """{name in '(...)': [(value_um, text), ...]} from the DRC section."""
     lines = _read(path).splitlines()
     # lambda from cifoutput 'scalefactor N nanometers'; DRC values are lambda/scalefactor
-    lam_nm = next(float(m.group(1)) for l in lines
-                  if (m := re.match(r"\s*scalefactor\s+(\d+)\s+nanometers", l)))
-    start = next(i for i, l in enumerate(lines) if l.strip() == "drc")
-    end = next(i for i in range(start, len(lines)) if lines[i].strip() == "end")
+    lam_nm = next((float(m.group(1)) for l in lines
+                   if (m := re.match(r"\s*scalefactor\s+(\d+)\s+nanometers", l))), None)
+    start = next((i for i, l in enumerate(lines) if l.strip() == "drc"), None)
+    end = next((i for i in range(start, len(lines)) if lines[i].strip() == "end"), None) if start is not None else None
+    if lam_nm is None or end is None:
+        raise AlderError(f"{path}: no 'scalefactor N nanometers' line or no drc ... end section")
     stmts, cur = [], ""
     for l in lines[start + 1:end]:
         if l.strip().startswith("#"):
@@ -337,3 +340,34 @@ def test_every_layer_number_minus_one_is_caught(tmp_path, name, part):
     else:
         bad = compare(p)
         assert any(b.startswith(f"layer {name} = {tuple(ld)} ") for b in bad), bad
+
+
+def test_missing_rule_file_fails_naming_it(tmp_path, monkeypatch):
+    p = str(tmp_path / "nothere.py")
+    with pytest.raises(AlderError, match=re.escape(f"rule table {p}: no such file")):
+        RuleTable(p)
+    from alder import rules
+    monkeypatch.setenv("ALDER_RULES", p)
+    with pytest.raises(AlderError, match=re.escape(f"rule table {p}: no such file")):
+        rules.R("poly.2")
+
+
+@pytest.mark.parametrize("deck", ["magic_tech", "drc_deck"])
+def test_garbled_kit_deck_fails(tmp_path, monkeypatch, deck):
+    """A copy of one kit deck with every digit turned into 'x' stands in for
+    the kit's: the self-test fails.  Magic's deck: an error naming the copy
+    (no scale line); KLayout's: every reason a rule that deck alone gave
+    (now in neither deck, or no value)."""
+    import sys
+    k = kit()
+    p = tmp_path / os.path.basename(getattr(k, deck))
+    p.write_text(re.sub(r"\d", "x", _read(getattr(k, deck))))
+    setattr(k, deck, str(p))
+    monkeypatch.setattr(sys.modules[__name__], "kit", lambda: k)
+    if deck == "magic_tech":
+        with pytest.raises(AlderError, match=re.escape(f"{p}: no 'scalefactor N nanometers' line")):
+            compare(DEFAULT)
+        return
+    bad = compare(DEFAULT)
+    assert bad and all(re.search(r"in neither kit deck|KLayout \(\S+\) gives \[\]", b) for b in bad), bad
+    print(f"\n{deck} garbled: {len(bad)} reasons, e.g. {bad[0]}")
