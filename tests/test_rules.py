@@ -15,6 +15,7 @@ the real table and not empty for damaged copies.  Without a kit, kit() raises
 NoKit ('nokit: ...') and every test here fails with that message.
 """
 import functools
+import os
 import re
 import time
 
@@ -73,10 +74,12 @@ def magic_rules(path):
     """{name in '(...)': [(value_um, text), ...]} from the DRC section."""
     lines = _read(path).splitlines()
     # lambda from cifoutput 'scalefactor N nanometers'; DRC values are lambda/scalefactor
-    lam_nm = next(float(m.group(1)) for l in lines
-                  if (m := re.match(r"\s*scalefactor\s+(\d+)\s+nanometers", l)))
-    start = next(i for i, l in enumerate(lines) if l.strip() == "drc")
-    end = next(i for i in range(start, len(lines)) if lines[i].strip() == "end")
+    lam_nm = next((float(m.group(1)) for l in lines
+                   if (m := re.match(r"\s*scalefactor\s+(\d+)\s+nanometers", l))), None)
+    start = next((i for i, l in enumerate(lines) if l.strip() == "drc"), None)
+    end = next((i for i in range(start, len(lines)) if lines[i].strip() == "end"), None) if start is not None else None
+    if lam_nm is None or end is None:
+        raise AlderError(f"{path}: no 'scalefactor N nanometers' line or no drc ... end section")
     stmts, cur = [], ""
     for l in lines[start + 1:end]:
         if l.strip().startswith("#"):
@@ -304,3 +307,67 @@ def test_stricter_rule_at_the_kit_value_passes(tmp_path):
         line, m = _entry("rule", name)
         new = line[:m.start(1)] + repr(_TABLE.rules[kit_name]) + line[m.end(1):]
         assert compare(damaged(tmp_path, line, new)) == []
+
+
+@pytest.mark.parametrize("name", sorted(n for n in _TABLE.rules if n not in _TABLE.stricter))
+def test_every_rule_5nm_over_is_caught(tmp_path, name):
+    """Each rule held equal to the kit's (==), 0.005 over the kit's value, is
+    reported (li.6, an area: 0.005 um2 over)."""
+    line, m = _entry("rule", name)
+    k = kit()
+    vals = {kv for _, _, kv in kit_values(name, magic_rules(k.magic_tech), klayout_rules(k.drc_deck))}
+    assert len(vals) == 1, vals
+    v = round(vals.pop() + 0.005, 6)
+    new = line[:m.start(1)] + repr(v) + line[m.end(1):]
+    bad = compare(damaged(tmp_path, line, new))
+    assert any(b.startswith(f"{name} = {v} ") for b in bad), bad
+
+
+@pytest.mark.parametrize("part", [0, 1], ids=["layer", "datatype"])
+@pytest.mark.parametrize("name", sorted(_TABLE.layers))
+def test_every_layer_number_minus_one_is_caught(tmp_path, name, part):
+    """Each layer's GDS layer (datatype) number minus one is reported; a 0
+    made -1 is no GDS number: the loader's error names the file and line."""
+    line, m = _entry("layer", name)
+    ld = list(_TABLE.layers[name])
+    ld[part] -= 1
+    new = line[:m.start(part + 1)] + str(ld[part]) + line[m.end(part + 1):]
+    p = damaged(tmp_path, line, new)
+    if ld[part] < 0:
+        with pytest.raises(AlderError, match=re.escape(f"{p}:{_line_of(_read(DEFAULT), line)}: layer {name}: -1 "
+                                                       "is not a GDS number 0..65535")):
+            compare(p)
+    else:
+        bad = compare(p)
+        assert any(b.startswith(f"layer {name} = {tuple(ld)} ") for b in bad), bad
+
+
+def test_missing_rule_file_fails_naming_it(tmp_path, monkeypatch):
+    p = str(tmp_path / "nothere.py")
+    with pytest.raises(AlderError, match=re.escape(f"rule table {p}: no such file")):
+        RuleTable(p)
+    from alder import rules
+    monkeypatch.setenv("ALDER_RULES", p)
+    with pytest.raises(AlderError, match=re.escape(f"rule table {p}: no such file")):
+        rules.R("poly.2")
+
+
+@pytest.mark.parametrize("deck", ["magic_tech", "drc_deck"])
+def test_garbled_kit_deck_fails(tmp_path, monkeypatch, deck):
+    """A copy of one kit deck with every digit turned into 'x' stands in for
+    the kit's: the self-test fails.  Magic's deck: an error naming the copy
+    (no scale line); KLayout's: every reason a rule that deck alone gave
+    (now in neither deck, or no value)."""
+    import sys
+    k = kit()
+    p = tmp_path / os.path.basename(getattr(k, deck))
+    p.write_text(re.sub(r"\d", "x", _read(getattr(k, deck))))
+    setattr(k, deck, str(p))
+    monkeypatch.setattr(sys.modules[__name__], "kit", lambda: k)
+    if deck == "magic_tech":
+        with pytest.raises(AlderError, match=re.escape(f"{p}: no 'scalefactor N nanometers' line")):
+            compare(DEFAULT)
+        return
+    bad = compare(DEFAULT)
+    assert bad and all(re.search(r"in neither kit deck|KLayout \(\S+\) gives \[\]", b) for b in bad), bad
+    print(f"\n{deck} garbled: {len(bad)} reasons, e.g. {bad[0]}")
