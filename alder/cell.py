@@ -9,6 +9,9 @@ committed views to views/<name>/.
 """
 import os
 import re
+import subprocess
+import sys
+import tempfile
 
 from alder import ROOT, AlderError
 
@@ -18,6 +21,28 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 def names():
     d = os.path.join(ROOT, "cells")
     return sorted(n for n in os.listdir(d) if os.path.isfile(os.path.join(d, n, n + ".spice")))
+
+
+def build_gds(c):
+    """Run the Cell c's layout script into a temporary file; replace c.gds only
+    when the script succeeded (earlier build output survives a broken script).
+    Returns c.gds.  (alder.steps, alder.block and alder.grade all build here.)"""
+    from alder import cores
+    os.makedirs(c.build, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(suffix=".gds", dir=c.build)
+    os.close(fd)
+    env = dict(os.environ)
+    env["PYTHONPATH"] = ROOT + os.pathsep + env.get("PYTHONPATH", "")
+    try:
+        p = cores.run([sys.executable, c.script, "-o", tmp], env=env, text=True,
+                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        if p.returncode != 0 or os.path.getsize(tmp) == 0:
+            raise AlderError(f"layout script {c.script} failed:\n{p.stdout.strip()}")
+        os.replace(tmp, c.gds)
+    finally:
+        if os.path.exists(tmp):
+            os.remove(tmp)
+    return c.gds
 
 
 def subckt_pins(path, name):

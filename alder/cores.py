@@ -9,6 +9,10 @@ by every process of one test run.
                            iverilog/vvp, a layout script)
     holding() -> int       the slots this thread holds
     make_slots(folder, n)  the controller's side: n lock files in folder
+    run(cmd, ...)          subprocess.run holding slots, stopped at its tool's
+                           time-out (AlderError naming the tool and its input)
+    ceiling(cmd) -> s      that time-out (CEILING_S)
+    deadline(p)            the same time-out around a Popen the caller waits for
 
 The limit: $ALDER_SLOTS names a folder of lock files slot.0 .. slot.<N-1>
 (the test session's controller makes them, N = its usable cores).  slot()
@@ -45,6 +49,7 @@ import fcntl
 import glob
 import os
 import random
+import signal
 import threading
 import time
 
@@ -154,8 +159,78 @@ def slot(n=1):
             os.close(multi)
 
 
-def run(*args, slots=1, **kwargs):
-    """subprocess.run(*args, **kwargs) holding `slots` slots while it runs."""
+# Time-outs: a tool that hangs stops its check with a failure instead of
+# hanging CI.  Each ceiling is far above any normal run of the tool here (the
+# longest: the block's ORFS flow, a few minutes on two threads; a Magic or
+# KLayout DRC or a netgen LVS of the block, about a minute; a single ngspice
+# deck, seconds to a few minutes), so no verdict depends on the machine's
+# speed: only a run that would never end reaches it.
+CEILING_S = {"make": 4 * 3600, "openroad": 3600, "sta": 3600, "magic": 3600, "netgen": 3600,
+             "klayout": 3600, "ngspice": 3600, "yosys": 1800, "iverilog": 1800, "vvp": 1800}
+CEILING_OTHER_S = 1800      # any other program (a layout script run by python)
+
+
+def ceiling(cmd):
+    """The time-out in seconds of a command (a list, its tool first; or the tool's name)."""
+    tool = os.path.basename(cmd if isinstance(cmd, str) else cmd[0])
+    return CEILING_S.get(tool, CEILING_OTHER_S)
+
+
+def timed_out(cmd, cwd, seconds):
+    """The AlderError of a run stopped at its time-out: the tool, its input (the
+    command line) and its folder."""
+    args = cmd if isinstance(cmd, str) else " ".join(map(str, cmd))
+    tool = os.path.basename(args.split()[0]) if args.split() else "?"
+    return AlderError(f"{tool} stopped at its time-out of {seconds:g} s (far above any normal run): "
+                      f"`{args}` in {cwd or os.getcwd()}")
+
+
+def _kill_group(p):
+    try:
+        os.killpg(p.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def run(cmd, slots=1, input=None, **kwargs):
+    """subprocess.run(cmd, input=input, **kwargs) holding `slots` slots while it
+    runs.  The command runs in a session of its own: at ceiling(cmd) seconds
+    it is killed with everything it started (the flow's make and its
+    OpenROAD), then timed_out's AlderError; likewise on any interruption."""
     import subprocess
+    t = ceiling(cmd)
+    if input is not None:
+        kwargs["stdin"] = subprocess.PIPE
     with slot(slots):
-        return subprocess.run(*args, **kwargs)
+        with subprocess.Popen(cmd, start_new_session=True, **kwargs) as p:
+            try:
+                out, err = p.communicate(input, timeout=t)
+            except subprocess.TimeoutExpired:
+                _kill_group(p)
+                p.communicate()
+                raise timed_out(cmd, kwargs.get("cwd"), t) from None
+            except BaseException:
+                _kill_group(p)
+                raise
+    return subprocess.CompletedProcess(p.args, p.returncode, out, err)
+
+
+@contextlib.contextmanager
+def deadline(p, cwd=None):
+    """Around the wait for a subprocess.Popen p: p is killed at ceiling(p.args)
+    seconds, and then timed_out's AlderError is raised."""
+    t = ceiling(p.args)
+    fired = threading.Event()
+
+    def kill():
+        fired.set()
+        p.kill()
+    timer = threading.Timer(t, kill)
+    timer.daemon = True
+    timer.start()
+    try:
+        yield
+    finally:
+        timer.cancel()
+    if fired.is_set():
+        raise timed_out(p.args, cwd, t)

@@ -12,7 +12,7 @@ import os
 import shutil
 
 from alder import AlderError, ROOT
-from alder.cell import Cell
+from alder.cell import Cell, build_gds
 
 KIT_FLOPS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__dfbbp_1"]
 
@@ -121,7 +121,6 @@ def _run_checks(todo):
 
 
 def grade(lab, src):
-    from alder.steps import step_gds
     name = lab_cell(lab)
     src = os.path.abspath(src)
     if not os.path.isfile(src):
@@ -130,12 +129,12 @@ def grade(lab, src):
     cell = Cell(name, script=src, build=bdir)
     ref = Cell(name, build=os.path.join(ROOT, "build", "grade", lab, "reference"))
     print(f"== grading lab {lab} ({name}) from {src}")
-    step_gds(None, ref)
+    print(f"wrote {os.path.relpath(build_gds(ref), ROOT)}")
     results = []
     try:
         if os.path.exists(cell.gds):
             os.remove(cell.gds)
-        step_gds(None, cell)
+        print(f"wrote {os.path.relpath(build_gds(cell), ROOT)}")
     except AlderError as e:
         results.append(("layout script runs", False, [str(e)]))
     else:

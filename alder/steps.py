@@ -2,12 +2,9 @@
 Each returns True (pass) or False (a check failed, reasons printed)."""
 import os
 import shutil
-import subprocess
-import sys
-import tempfile
 
-from alder import AlderError, ROOT, cores
-from alder.cell import Cell
+from alder import AlderError, ROOT
+from alder.cell import Cell, build_gds
 
 
 def names():
@@ -26,21 +23,9 @@ def _report(title, ok, lines=()):
 
 
 def step_gds(a, cell=None):
-    """Run the layout script into a temporary file; replace the GDS only when
-    the script succeeded (earlier build output survives a broken script)."""
+    """Build the cell's GDS from its layout script (alder.cell.build_gds)."""
     c = cell or _cell(a)
-    os.makedirs(c.build, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(suffix=".gds", dir=c.build)
-    os.close(fd)
-    env = dict(os.environ)
-    env["PYTHONPATH"] = ROOT + os.pathsep + env.get("PYTHONPATH", "")
-    p = cores.run([sys.executable, c.script, "-o", tmp], env=env, text=True,
-                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    if p.returncode != 0 or os.path.getsize(tmp) == 0:
-        os.remove(tmp)
-        raise AlderError(f"layout script {c.script} failed:\n{p.stdout.strip()}")
-    os.replace(tmp, c.gds)
-    print(f"wrote {os.path.relpath(c.gds, ROOT)}")
+    print(f"wrote {os.path.relpath(build_gds(c), ROOT)}")
     return True
 
 

@@ -1,10 +1,11 @@
 """Running the EDA tools: each in a given folder, output kept in a log, with
-the environment the notes prove (one thread per ngspice)."""
+the environment the notes prove (one thread per ngspice), stopped at its
+tool's time-out (alder.cores.ceiling)."""
 import os
 import subprocess
 
 from alder import AlderError
-from alder.cores import slot
+from alder import cores
 from alder.kit import kit
 
 
@@ -14,13 +15,12 @@ def env():
     return e
 
 
-def run(cmd, cwd, log, stdin=None, check_rc=True, timeout=None):
-    """Run cmd in cwd, write stdout+stderr to cwd/log, return the text."""
+def run(cmd, cwd, log, stdin=None, check_rc=True):
+    """Run cmd in cwd (holding a run slot, stopped at its tool's time-out:
+    alder.cores.run), write stdout+stderr to cwd/log, return the text."""
     os.makedirs(cwd, exist_ok=True)
-    with slot():
-        p = subprocess.run(cmd, cwd=cwd, env=env(), stdin=subprocess.DEVNULL if stdin is None else None,
-                           input=stdin, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                           timeout=timeout)
+    p = cores.run(cmd, cwd=cwd, env=env(), stdin=subprocess.DEVNULL if stdin is None else None,
+                  input=stdin, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(cwd, log), "w") as f:
         f.write(p.stdout)
     if check_rc and p.returncode != 0:

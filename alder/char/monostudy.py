@@ -34,7 +34,7 @@ import os
 import re
 import subprocess
 
-from alder import ROOT
+from alder import ROOT, cores
 from alder.char.arcstate import T0
 from alder.char.deck import CORNERS, DELAY_OPTIONS, SLEW_FRAC, tmax
 from alder.models import devices_of, library
@@ -134,8 +134,8 @@ def run(corner, state, settings, slew, loads):
         f.write(deck(corner, state, settings, slew, loads))
     e = env()
     e["OMP_NUM_THREADS"] = "1"
-    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=wd, env=e, text=True, stdin=subprocess.DEVNULL,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    p = cores.run(["ngspice", "-b", name + ".sp"], cwd=wd, env=e, text=True, stdin=subprocess.DEVNULL,
+                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     with open(os.path.join(wd, name + ".log"), "w") as f:
         f.write(p.stdout)
     rows = []

@@ -7,8 +7,9 @@ It makes a scratch folder (a fresh one under `root`, else under the
 machine's temporary folder), writes into it the input files it is handed
 ({file name: bytes}: the deck names them by these bare names), the
 .spiceinit text and the deck as <name>.sp, runs `ngspice -b <name>.sp`
-there (OMP_NUM_THREADS=1; `slot()`, if given, held around the process),
-and returns
+there (OMP_NUM_THREADS=1; `slot()`, if given, held around the process;
+killed after `timeout` seconds, if given, and then TimeoutError naming
+ngspice and the deck), and returns
 
     stdout      the process's stdout and stderr, as text
     returncode  its exit code (negative: killed by that signal)
@@ -29,10 +30,11 @@ import shutil
 import socket
 import subprocess
 import tempfile
+import threading
 import time
 
 
-def run(name, deck, inputs, spiceinit, root=None, slot=None):
+def run(name, deck, inputs, spiceinit, root=None, slot=None, timeout=None):
     t0 = time.time()
     if root:
         os.makedirs(root, exist_ok=True)
@@ -53,10 +55,19 @@ def run(name, deck, inputs, spiceinit, root=None, slot=None):
             p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=scratch, env=env, text=True, encoding="utf-8",
                                  errors="replace", stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                  stderr=subprocess.STDOUT)
+            killed = []
+            timer = threading.Timer(timeout or 0, lambda: killed.append(p.kill()))
+            timer.daemon = True
+            if timeout:
+                timer.start()
             stdout = p.stdout.read()
             p.stdout.close()
             _, status, ru = os.wait4(p.pid, 0)
+            timer.cancel()
         p.returncode = os.waitstatus_to_exitcode(status)
+        if killed:
+            raise TimeoutError(f"ngspice stopped at its time-out of {timeout:g} s (far above any normal run): "
+                               f"deck {name}.sp")
         keep = set(inputs) | {".spiceinit", name + ".sp"}
         files = {}
         for d, _, names in os.walk(scratch):

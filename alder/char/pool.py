@@ -127,7 +127,7 @@ def write_back(wd, name, result):
 def _local_task(wd, name, deck):
     """The deck run in a scratch folder under wd, holding a slot (the local pool)."""
     text, inputs = prepare(wd, name, deck)
-    return ngtask.run(name, text, inputs, SPICEINIT, root=wd, slot=cores.slot)
+    return ngtask.run(name, text, inputs, SPICEINIT, root=wd, slot=cores.slot, timeout=cores.ceiling("ngspice"))
 
 
 def _local_result(get, wd, name):
@@ -183,8 +183,8 @@ def _shipped():
     in it: the workers need not have alder."""
     run = ngtask.run
 
-    def run_deck(*args):
-        return run(*args)
+    def run_deck(*args, **kwargs):
+        return run(*args, **kwargs)
     return run_deck
 
 
@@ -231,7 +231,7 @@ class DaskPool:
         write_deck(wd, name, deck)
         text, inputs = prepare(wd, name, deck)
         f = self.client.submit(self.task, name, text, {k: self._blob(v) for k, v in inputs.items()}, SPICEINIT,
-                               key=f"alder-ngspice-{name}-{uuid.uuid4().hex}", pure=False)
+                               timeout=cores.ceiling("ngspice"), key=f"alder-ngspice-{name}-{uuid.uuid4().hex}", pure=False)
         self.names[f.key] = name
         return f
 

@@ -125,9 +125,10 @@ def _ngspice(wd, name, text, t_start=None):
     with cores.slot():
         p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=wd, env=env(), text=True,
                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        out = p.stdout.read()
-        p.stdout.close()
-        _, status, ru = os.wait4(p.pid, 0)
+        with cores.deadline(p, wd):
+            out = p.stdout.read()
+            p.stdout.close()
+            _, status, ru = os.wait4(p.pid, 0)
     with open(os.path.join(wd, name + ".log"), "w") as f:
         f.write(out)
     return out, os.waitstatus_to_exitcode(status), time.time() - t0, ru.ru_utime + ru.ru_stime

@@ -173,9 +173,8 @@ def _run(ctx, name, deck, outs=None):
         if os.path.isfile(os.path.join(ctx.wd, o)):
             os.remove(os.path.join(ctx.wd, o))
     t0 = time.monotonic()
-    with cores.slot():
-        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=ctx.wd, env=env(), text=True,
-                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    p = cores.run(["ngspice", "-b", name + ".sp"], cwd=ctx.wd, env=env(), text=True,
+                  stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     TIMES[(ctx.view.corner, name)] = time.monotonic() - t0
     with open(os.path.join(ctx.wd, name + ".log"), "w") as f:
         f.write(p.stdout)
