@@ -81,8 +81,12 @@ def record(v):
 
 
 def spec():
-    """block/spec.json: the constraints' specification (the one place of its values)."""
-    return json.load(open(SPEC))
+    """block/spec.json: the constraints' specification (the one place of its values);
+    text that is not JSON stops with AlderError naming the file and line."""
+    try:
+        return json.load(open(SPEC))
+    except ValueError as e:
+        raise AlderError(f"{SPEC}:{getattr(e, 'lineno', 1)}: not JSON ({e})") from None
 
 
 class Report:
