@@ -350,3 +350,30 @@ def test_dist_other_than_loadscope_refused(tmp_path):
                         "tests/test_rules.py"], cwd=ROOT, env=e, text=True,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     assert p.returncode != 0 and "--dist loadscope" in p.stdout, p.stdout[-2000:]
+
+
+@pytest.mark.parametrize("make_rc,costs_rc,want", [(0, 1, 1), (0, 0, 0), (2, 1, 2), (2, 0, 2)])
+def test_ci_exit_when_the_cost_table_fails(tmp_path, make_rc, costs_rc, want):
+    """.ci/run (a verbatim copy, in a planted clone) with stand-ins for apt-get,
+    make (the tests: exit make_rc) and python3 (`-m alder.costs`: exit costs_rc;
+    pip: 0): tests passing but no cost table exits 1, naming it; otherwise the
+    tests' exit code."""
+    clone = tmp_path / "clone"
+    (clone / ".ci").mkdir(parents=True)
+    for f in ("run", "tools"):
+        shutil.copy(os.path.join(ROOT, ".ci", f), clone / ".ci" / f)
+    shutil.copy(os.path.join(ROOT, "GAPS.md"), clone / "GAPS.md")
+    b = _path_without(tmp_path, None)
+    for t in ("date", "nproc", "cat"):
+        os.symlink(shutil.which(t), os.path.join(b, t))
+    stand = {"apt-get": "exit 0", "make": f"exit {make_rc}",
+             "python3": f'[ "$1 $2" = "-m alder.costs" ] && exit {costs_rc}\n[ "$1" = "-c" ] && echo 1\nexit 0'}
+    for t, body in stand.items():
+        p = os.path.join(b, t)
+        open(p, "w").write(f"#!/bin/sh\n{body}\n")
+        os.chmod(p, 0o755)
+    p = subprocess.run(["/bin/bash", str(clone / ".ci" / "run")], env={"PATH": b}, text=True,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    assert p.returncode == want, p.stdout
+    said = "== CI: FAIL: the tests passed but the cost table could not be made" in p.stdout
+    assert said == (make_rc == 0 and costs_rc != 0), p.stdout

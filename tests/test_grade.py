@@ -154,3 +154,17 @@ def test_flop_lab_grown_by_one_site_fails_area(tmp_path, lab):
     assert lines["area no larger than the reference"] == "FAIL", out
     assert f"{n + 1} double-height sites = {2 * n + 2} unithd sites" in out
     assert f"reference {n} double-height sites" in out
+
+
+def test_unknown_lab_fails(tmp_path):
+    """A lab that does not exist: the grader stops at once naming it (exit 2), building nothing."""
+    rc, out, lines = _grade(REF, lab="L9")
+    assert rc == 2 and "alder grade: error: no lab L9 (expected labs/L9/<cell>.py, the stub)" in out, out
+    assert not lines and not os.path.exists(os.path.join(ROOT, "build", "grade", "L9"))
+
+
+def test_missing_source_fails(tmp_path):
+    """A layout script that does not exist: the grader stops naming it (exit 2), no check passes."""
+    rc, out, lines = _grade(tmp_path / "none.py")
+    assert rc == 2 and f"alder grade: error: no layout script {tmp_path / 'none.py'}" in out, out
+    assert not lines

@@ -289,3 +289,113 @@ def test_kit_liberty_header_garbled(tmp_path, monkeypatch, edit, why):
     monkeypatch.setattr(alder.kit, "kit", lambda: fake)
     with pytest.raises(AlderError, match=re.escape(f"{p}: its header (before the first cell) gives ") + ".*" + re.escape(why)):
         sim.kit_corner("ss")
+
+
+# ---- removed or garbled input; one item of several failing ------------------------
+def test_sample_missing_fails(tmp_path, monkeypatch):
+    """DELIBERATE TEST BUG on a copy of the deck text: the measure of one sample
+    (vector 3's Y) left out.  The check stops naming the sample and the log."""
+    real = sim.deck_text
+
+    def patched(*a):
+        text = real(*a)
+        line = next(l for l in text.splitlines() if l.startswith("meas tran s3_y "))
+        return text.replace(line + "\n", "")
+    monkeypatch.setattr(sim, "deck_text", patched)
+    c, net = _sch(tmp_path, "sample")
+    log = os.path.join(c.sub("sim"), "tt", "tt.log")
+    with pytest.raises(AlderError, match=re.escape(f"ngspice tt: no sample s3_y, see {log}")):
+        sim.check(c, net, corners=("tt",))
+
+
+def test_model_output_short_fails(tmp_path, monkeypatch):
+    """DELIBERATE TEST BUG on a copy of vvp's output: its last sample line dropped.
+    The check stops: the model gave too few samples."""
+    real = sim.run
+
+    def short(cmd, *a, **k):
+        text = real(cmd, *a, **k)
+        if cmd[0] == "vvp":
+            lines = text.splitlines(True)
+            last = max(i for i, l in enumerate(lines) if l.startswith("V "))
+            text = "".join(lines[:last] + lines[last + 1:])
+        return text
+    monkeypatch.setattr(sim, "run", short)
+    c, net = _sch(tmp_path, "short")
+    with pytest.raises(AlderError, match=re.escape(f"model simulation gave too few samples, see {c.sub('sim')}")):
+        sim.check(c, net, corners=("tt",))
+
+
+def test_stimulus_missing_fails(tmp_path):
+    c = Cell("al_maj3_1", build=str(tmp_path / "b"), stimulus=str(tmp_path / "none.stim"))
+    with pytest.raises(AlderError, match=re.escape(f"stimulus {tmp_path}/none.stim: cannot read")):
+        sim.check(c, c.schematic, corners=("tt",))
+
+
+def test_supply_low_glitch_fails(tmp_path, monkeypatch):
+    """DELIBERATE TEST BUG on a copy of the deck text: the supply 1.5 mV LOW for
+    1 ns mid-run (the high glitch is in DECK_BUGS): the least VPWR is read, and
+    the check fails against the table and the kit."""
+    real = sim.deck_text
+    old, new = "Vdut vdut 0 1.6\n", "Vdut vdut 0 PWL(0 1.6 10n 1.6 10.01n 1.5985 11n 1.5985 11.01n 1.6)\n"
+
+    def patched(*a):
+        text = real(*a)
+        assert text.count(old) == 1
+        return text.replace(old, new)
+    monkeypatch.setattr(sim, "deck_text", patched)
+    c, net = _sch(tmp_path, "dip")
+    ok, lines = sim.check(c, net, corners=("ss",))
+    faults = lines[0].split("; WRONG CORNER: ")[1:]
+    assert not ok and len(faults) == 2, lines
+    assert all(f.startswith(f"deck {_deck(c, 'ss')}: VPWR 1.59850 .. 1.60000 V during the run")
+               and f.endswith("(1.5 mV off, tolerance 1 mV)") for f in faults), faults
+
+
+def test_one_corner_of_two_fails(tmp_path, monkeypatch):
+    """DELIBERATE TEST BUG on a copy of the corner table: ss at 25 C, tt right.
+    Both corners run; tt passes, ss alone fails, and the check fails."""
+    monkeypatch.setattr(sim, "CORNERS", dict(sim.CORNERS, ss=("ss", 1.60, 25.0)))
+    c, net = _sch(tmp_path, "two")
+    ok, lines = sim.check(c, net, corners=("tt", "ss"))
+    assert not ok
+    assert lines[0] == "tt: 17/17 vectors match the model; ngspice ran at 1.8000 V, 25.000 C", lines
+    assert lines[1].startswith("ss: 17/17 vectors match the model; ") and "WRONG CORNER" in lines[1], lines
+
+
+def test_one_output_of_two_fails(tmp_path, monkeypatch):
+    """al_dfrbp2h_1 (outputs Q, Q_N) with Q_N held at 0 V in a copy of the deck
+    text (a deliberate test bug: a 0 V source on the Q_N node): every vector it
+    gets wrong differs in Q_N alone, Q matching the model, and the check fails."""
+    real = sim.deck_text
+
+    def patched(*a):
+        text = real(*a)
+        assert text.count("Rcorner_probe ") == 1 and "out_Q_N" in text
+        return text.replace("Rcorner_probe ", "Vbug out_Q_N 0 0\nRcorner_probe ")
+    monkeypatch.setattr(sim, "deck_text", patched)
+    c = Cell("al_dfrbp2h_1", build=str(tmp_path / "b"))
+    ok, lines = sim.check(c, c.schematic, corners=("tt",))
+    assert not ok, lines
+    wrong = re.findall(r"spice \('([01x])', '([01x])'\) model \('([01x])', '([01x])'\)", lines[0])
+    n, total = map(int, re.match(r"tt: (\d+)/(\d+) vectors", lines[0]).groups())
+    assert wrong and 0 < n < total and all(sq == mq and sqn == "0" and mqn == "1" for sq, sqn, mq, mqn in wrong), lines
+
+
+@pytest.mark.parametrize("term", ["table", "kit"])
+def test_corner_term_alone_fails(monkeypatch, term):
+    """The run agrees with one of the two statements of the corner and not the
+    other: exactly one fault, naming the one it disagrees with."""
+    deck = "/x/ss.spice"
+    kit_says = sim.kit_corner("ss")
+    ran = (100.0, 1.6, 1.6)
+    corners = dict(sim.CORNERS)
+    if term == "table":                              # the table says 1.80 V; the kit and the run 1.60 V
+        sim_corners, kit = dict(corners, ss=("ss", 1.80, 100.0)), kit_says
+    else:                                            # the kit says 1.80 V; the table and the run 1.60 V
+        sim_corners, kit = corners, (1.80, kit_says[1], kit_says[2])
+    monkeypatch.setattr(sim, "CORNERS", sim_corners)
+    faults = sim.corner_faults("ss", ran, deck, kit)
+    assert len(faults) == 1, faults
+    assert ("the corner table's ss" if term == "table" else "the kit's ss") in faults[0], faults
+    assert "(200 mV off, tolerance 1 mV)" in faults[0], faults
