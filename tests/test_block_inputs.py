@@ -392,3 +392,45 @@ def test_sdc_derate_tolerance_edges(tmp_path, side, f, ok):
     named = [b for b in bad if f"set_timing_derate {side} " in b]
     assert any("set_timing_derate is not in the spec" in b for b in bad), bad
     assert bool(named) != ok, bad
+
+
+# ---------------------------------------------------------------- block DRC, a planted layout
+def _planted_wire(tmp_path, width_nm):
+    """A planted top cell al_tmr_reg holding one met1 wire 2 um long, width_nm wide."""
+    import klayout.db as db
+    from alder.rules import L, R
+    assert R("m1.1") == pytest.approx(0.14)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(DESIGN)
+    top.shapes(ly.layer(*L("met1"))).insert(db.DBox(1.0, 1.0, 1.0 + width_nm / 1000, 3.0))
+    gds = str(tmp_path / f"wire{width_nm}.gds")
+    ly.write(gds)
+    return gds
+
+
+def test_block_drc_just_inside_passes(tmp_path):
+    """block.check_drc (the kit's KLayout deck and Magic, as on 6_final.gds) on a
+    met1 wire 5 nm wider than the 0.14 um minimum width: both pass."""
+    rep = blockcfg.Report()
+    n_klayout, n_magic = block.check_drc(rep, gds=_planted_wire(tmp_path, 145), workdir=str(tmp_path / "drc"))
+    assert (n_klayout, n_magic) == (0, 0) and rep.ok, "\n".join(rep.lines)
+
+
+def test_block_drc_just_outside_fails(tmp_path):
+    """The same wire 5 nm narrower than the minimum: the block DRC FAILS, KLayout
+    naming m1.1 (Magic's side: the listed miss below)."""
+    rep = blockcfg.Report()
+    n_klayout, _ = block.check_drc(rep, gds=_planted_wire(tmp_path, 135), workdir=str(tmp_path / "drc"))
+    assert n_klayout == 1 and not rep.ok, "\n".join(rep.lines)
+    assert "       m1.1: 1" in rep.lines, "\n".join(rep.lines)
+
+
+@pytest.mark.xfail(strict=True, reason="alder.drc.magic_drc counts 0 on a lone 0.135 um met1 wire: Magic's "
+                   "`drc list count total` says 1 there, but the `drc listall why` loop it counts returns nothing "
+                   "(alder/drc.py is another helper's; a listed miss)")
+def test_block_drc_just_outside_magic_fails(tmp_path):
+    from alder import drc
+    os.makedirs(tmp_path / "magic")
+    n, whys = drc.magic_drc(_planted_wire(tmp_path, 135), DESIGN, str(tmp_path / "magic"))
+    assert n >= 1, whys
