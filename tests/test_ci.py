@@ -377,3 +377,32 @@ def test_ci_exit_when_the_cost_table_fails(tmp_path, make_rc, costs_rc, want):
     assert p.returncode == want, p.stdout
     said = "== CI: FAIL: the tests passed but the cost table could not be made" in p.stdout
     assert said == (make_rc == 0 and costs_rc != 0), p.stdout
+
+
+# DELIBERATE TEST BUG, applied to a copy of tests/ciplugin.py in a planted test
+# folder: the worker's write records are not written at the end of the session.
+NO_WRITES = ('            with open(os.path.join(WRITES, f"{self.worker}.json"), "w") as f:\n'
+             '                json.dump(data, f, indent=0)\n')
+
+
+@pytest.mark.parametrize("bug", [False, True])
+def test_ci_no_write_records_fails(tmp_path, bug):
+    """A session of one passing test, recording into its own CI folder
+    (ALDER_CI_DIR): with the plugin as it is, it passes; with the copy that
+    writes no write records, the session FAILS naming it."""
+    t = tmp_path / "tests"
+    t.mkdir()
+    shutil.copy(os.path.join(ROOT, "tests", "conftest.py"), t / "conftest.py")
+    text = open(os.path.join(ROOT, "tests", "ciplugin.py")).read()
+    assert text.count(NO_WRITES) == 1
+    if bug:
+        text = "# DELIBERATE TEST BUG: no write records\n" + text.replace(NO_WRITES, "            pass\n")
+    (t / "ciplugin.py").write_text(text)
+    (t / "test_one.py").write_text("def test_one():\n    assert True\n")
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("ALDER_CI", "ALDER_SLOTS", "PYTEST"))}
+    env.update(PYTHONPATH=ROOT, ALDER_CI_DIR=str(tmp_path / "ci"))
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist", str(t)],
+                       cwd=str(tmp_path), env=env, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    assert "1 passed" in p.stdout, p.stdout
+    said = "no write records although tests ran: the check cannot run" in p.stdout
+    assert (p.returncode, said) == ((1, True) if bug else (0, False)), p.stdout
