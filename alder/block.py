@@ -55,7 +55,6 @@ from alder.blocksta import check_constraints, check_rcx, check_sta, mk_var as _m
 from alder import rails, standin as _standin
 
 STANDIN = _standin.OUT
-NOFIX = os.path.join(ROOT, "build", "block_nopdnfix")
 FLOW_SLOTS = int(_mk_var(CONFIG, "NUM_CORES") or 1)   # the flow runs OpenROAD on NUM_CORES threads:
                                                    # it holds that many of the test run's slots (alder.cores)
 PIN_LAYERS = range(67, 73)          # li1, met1..met5: pin datatype 16 -> drawing 20
@@ -255,42 +254,6 @@ def check_lvs(rep, layout_sp, schem_sp):
     return not bad
 
 
-def _join(text):
-    return re.sub(r"\n\+", " ", text)
-
-
-def swap_nets(layout_sp, out, cells=FLOPS):
-    """Copy the layout netlist with the D nets of two of our flops of cells (different D)
-    swapped.  Returns (flop1, flop2, net1, net2)."""
-    text = _join(open(layout_sp).read())
-    lines = text.splitlines()
-    ports = {}
-    for l in lines:
-        t = l.split()
-        if t and t[0].lower() == ".subckt":
-            ports[t[1]] = t[2:]
-    top = next(i for i, l in enumerate(lines) if l.split()[:2] == [".subckt", DESIGN])
-    flops = []
-    for i in range(top + 1, len(lines)):
-        t = lines[i].split()
-        if not t or t[0].lower() == ".ends":
-            break
-        if t[0][0] in "Xx" and t[-1] in cells and "D" in ports.get(t[-1], []):
-            flops.append((i, ports[t[-1]].index("D") + 1))
-    for a in range(len(flops)):
-        for b in range(a + 1, len(flops)):
-            (i, k), (j, m) = flops[a], flops[b]
-            ti, tj = lines[i].split(), lines[j].split()
-            if ti[k] != tj[m]:
-                ni, nj = ti[k], tj[m]
-                ti[k], tj[m] = nj, ni
-                lines[i], lines[j] = " ".join(ti), " ".join(tj)
-                with open(out, "w") as f:
-                    f.write("\n".join(lines) + "\n")
-                return ti[0], tj[0], ni, nj
-    raise AlderError(f"{layout_sp}: no two flops with different D nets")
-
-
 # ---------------------------------------------------------------- all
 def _sha(p):
     return hashlib.sha1(open(p, "rb").read()).hexdigest()[:12]
@@ -333,17 +296,10 @@ def _inputs(rep, v):
             return False
     for c in sorted(COUNT):
         if not os.path.isfile(v[c]["gds"]):
-            from alder.cell import Cell
-            from alder.steps import step_gds
-            step_gds(None, Cell(c))
+            from alder.cell import Cell, build_gds
+            build_gds(Cell(c))
         rep.note(f"{c}: " + "  ".join(f"{k} {_sha(p)}" for k, p in sorted(v[c].items())))
     return True
-
-
-def floorplan_unfixed(workdir=NOFIX):
-    """Synthesis + floorplan without the PDN fix, in its own folder, with the
-    views the last run used; returns the floorplan database."""
-    return rails.unfixed_floorplan(workdir, flow_env())
 
 
 def run(standin=()):

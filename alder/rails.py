@@ -5,10 +5,6 @@ double-height instance: VGND at bottom and top, VPWR in the middle).
 
     check(odb, workdir, all_placed)   -> Result (errors, counts, lines)
     check_rails(rep, what, odb, ...)  -> Result, with a PASS/FAIL line in rep
-    unfixed_floorplan(workdir, env)   -> the floorplan database of a run
-                                         WITHOUT the PDN fix (pre/post_pdn.tcl)
-    edit(odb, out, tcl, workdir)      -> a copy of a database changed by a Tcl
-                                         snippet ($block is the block), for tests
 
 ORFS's pdngen, global and detailed route, finish and KLayout DRC all pass on
 the unfixed PDN (VDD on the VGND rails between alder2h rows): only this check
@@ -16,11 +12,10 @@ sees it.
 """
 import os
 import re
-import shutil
 import subprocess
 
 from alder import AlderError, cores
-from alder.blockcfg import CONFIG, RAILS_TCL, DESIGN
+from alder.blockcfg import RAILS_TCL
 
 
 class Result:
@@ -70,41 +65,3 @@ def check_rails(rep, what, odb, workdir, all_placed, want_dh=None):
     for e in r.errors[:10]:
         rep.note(e)
     return r
-
-
-def unfixed_floorplan(workdir, env):
-    """Synthesis + floorplan of the block in workdir with PRE_PDN_TCL and
-    POST_PDN_TCL emptied (pdngen on every row as ORFS installs it).
-    env: the flow's environment (the views it uses).  Returns the odb path."""
-    fh = os.environ.get("FLOW_HOME", "")
-    if not os.path.isfile(os.path.join(fh, "Makefile")):
-        raise AlderError("FLOW_HOME does not point at OpenROAD-flow-scripts (no Makefile there)")
-    shutil.rmtree(workdir, ignore_errors=True)
-    os.makedirs(workdir)
-    log = os.path.join(workdir, "flow.log")
-    with open(log, "w") as f:
-        p = cores.run(["make", "-f", os.path.join(fh, "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-                       f"ALDER_BLOCK_WORK={workdir}", "PRE_PDN_TCL=", "POST_PDN_TCL=", "floorplan"],
-                      cwd=workdir, env=env, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
-    if p.returncode:
-        raise AlderError(f"unfixed floorplan: make exit {p.returncode}, see {log}")
-    odb = os.path.join(workdir, "results", "sky130hd", DESIGN, "base", "2_floorplan.odb")
-    if not os.path.isfile(odb):
-        raise AlderError(f"unfixed floorplan wrote no {odb}")
-    return odb
-
-
-def edit(odb, out, tcl, workdir):
-    """Write out: odb changed by the Tcl snippet tcl (which sees $block and $db)."""
-    os.makedirs(workdir, exist_ok=True)
-    script = os.path.join(workdir, "edit.tcl")
-    with open(script, "w") as f:
-        f.write(f"read_db {{{os.path.abspath(odb)}}}\nset db [ord::get_db]\nset block [ord::get_db_block]\n"
-                f"{tcl}\nwrite_db {{{os.path.abspath(out)}}}\n")
-    p = cores.run(["openroad", "-no_splash", "-exit", script], cwd=workdir, stdin=subprocess.DEVNULL,
-                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(os.path.join(workdir, "edit.log"), "w") as f:
-        f.write(p.stdout)
-    if p.returncode or not os.path.isfile(out):
-        raise AlderError(f"editing {odb} failed (exit {p.returncode}):\n" + "\n".join(p.stdout.splitlines()[-10:]))
-    return p.stdout

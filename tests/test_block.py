@@ -16,6 +16,7 @@ import pytest
 
 from alder import AlderError, block, blockcfg, rails, sdc, standin
 from alder.kit import NoKit, kit
+import blockfaults
 
 SPEC = block.spec()          # block/spec.json: the one place of the spec's values
 STANDIN = os.environ.get("ALDER_BLOCK_STANDIN", "")
@@ -69,7 +70,7 @@ def test_lvs_two_nets_swapped_fails(signoff, tmp_path, cell):
     not match (meaningless on a stand-in GDS, whose flop has no devices)."""
     lay, sch = _extracted()
     bad_sp = str(tmp_path / "swapped.spice")
-    f1, f2, n1, n2 = block.swap_nets(lay, bad_sp, cells=(cell,))
+    f1, f2, n1, n2 = blockfaults.swap_nets(lay, bad_sp, cells=(cell,))
     assert n1 != n2
     reasons = block.lvs(bad_sp, sch, str(tmp_path / "lvs"))
     assert reasons, f"LVS passed with D of {f1} ({n1}) and {f2} ({n2}) swapped"
@@ -461,10 +462,12 @@ def test_rails_fixed_pass(signoff, tmp_path):
 
 
 def test_rails_unfixed_pdn_fails(signoff):
-    """Floorplan without pre/post_pdn.tcl (its own build folder): pdngen puts VDD on
+    """Floorplan from a copy of config.mk without pre/post_pdn.tcl (a deliberate
+    test bug, tests/blockfaults.py; its own build folder): pdngen puts VDD on
     the VGND rails between alder2h rows, and the rail check FAILS on it."""
-    odb = block.floorplan_unfixed()
-    r = rails.check(odb, os.path.join(block.NOFIX, "rails"), all_placed=False)
+    nofix = os.path.join(blockcfg.ROOT, "build", "block_nopdnfix")
+    odb = blockfaults.unfixed_floorplan(nofix, block.flow_env())
+    r = rails.check(odb, os.path.join(nofix, "rails"), all_placed=False)
     print("\n".join(r.errors[:6]))
     assert not r.ok and r.n_errors > 0
     wrong = [y for y, nets in r.rails.items() if nets == ["VDD"] and round(y / 2.72) % 2 == 1]
@@ -536,7 +539,7 @@ def test_rails_damaged(signoff, tmp_path, damage):
     its reason; a change the rails allow still PASSES."""
     tcl, passes, reason = RAIL_DAMAGE[damage]
     bad = str(tmp_path / "damaged.odb")
-    rails.edit(block.res("6_final.odb"), bad, PICK + tcl, str(tmp_path / "edit"))
+    blockfaults.edit(block.res("6_final.odb"), bad, PICK + tcl, str(tmp_path / "edit"))
     r = rails.check(bad, str(tmp_path / "rails"), all_placed=True)
     if passes:
         assert r.ok, "\n".join(r.errors)
