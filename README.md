@@ -296,7 +296,11 @@ fixtures are computed once as before; modules start costliest first
   iverilog/vvp, a layout script; the block flow holds NUM_CORES slots) holds
   one while it runs (`alder.cores.slot`), so workers x internal pools never
   run more of them than there are cores.  Set `ALDER_SLOTS` yourself (a
-  folder made by `alder.cores.make_slots`) to run on fewer;
+  folder made by `alder.cores.make_slots`) to run on fewer.  Each such run
+  also stops at its tool's time-out (`alder.cores.CEILING_S`: 30 minutes to
+  4 hours, far above any normal run here), killed with what it started, and
+  its check fails naming the tool and its input instead of hanging CI
+  (`tests/test_timeouts.py`: a stand-in per kind of launch);
 - sets a run id: `conftest.once(key, fn)` computes what several modules
   share (`conftest.built(cell)`: a cell's GDS and R+C netlist in
   build/<cell>; the maj3 characterisation; the flops' clean cross-check)
