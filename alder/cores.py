@@ -160,11 +160,12 @@ def slot(n=1):
 
 
 # Time-outs: a tool that hangs stops its check with a failure instead of
-# hanging CI.  Each ceiling is far above any normal run of the tool here (the
-# longest: the block's ORFS flow, a few minutes on two threads; a Magic or
-# KLayout DRC or a netgen LVS of the block, about a minute; a single ngspice
-# deck, seconds to a few minutes), so no verdict depends on the machine's
-# speed: only a run that would never end reaches it.
+# hanging CI.  Each ceiling is far above any normal run of the tool here: the
+# longest single run is the block's ORFS flow (make; about 2.5 minutes on its
+# two threads, 18 Dec), and every other run is one step of a test module
+# whose whole run takes at most about 12 minutes (tests/conftest.py, ORDER's
+# notes).  So no verdict depends on the machine's speed: only a run that
+# would never end reaches its ceiling.
 CEILING_S = {"make": 4 * 3600, "openroad": 3600, "sta": 3600, "magic": 3600, "netgen": 3600,
              "klayout": 3600, "ngspice": 3600, "yosys": 1800, "iverilog": 1800, "vvp": 1800}
 CEILING_OTHER_S = 1800      # any other program (a layout script run by python)
