@@ -13,7 +13,8 @@ committed tt files' delays and transitions, al_maj3_1 and al_dfrbp2h_1,
 their own value standing for the simulation) must fail the Row gate, 1.5%
 off must pass; a real pin capacitance (al_maj3_1 A, al_dfrbp2h_1 D and
 CLK) 1.5% off on the grid (3% off it) must fail, 0.5% (1%) pass.  A copy
-of alder/xcheck/__init__.py with the doubled tolerance (a deliberate test
+of alder/xcheck/rows.py (where TOL and Row live since issue 26; the
+package re-exports them) with the doubled tolerance (a deliberate test
 bug, imported from tmp_path) fails both."""
 import importlib.util
 import os
@@ -238,7 +239,7 @@ def test_doubled_tolerance_fails(tmp_path, which):
     (off the grid 5%) off, a real pin capacitance 1.5% (off the grid 3%)
     off, so the absolute damage test fails on it."""
     old, new = DOUBLED[which]
-    bug = load_copy(tmp_path, "alder/xcheck/__init__.py", old, new, f"the {which}' tolerance doubled")
+    bug = load_copy(tmp_path, "alder/xcheck/rows.py", old, new, f"the {which}' tolerance doubled")
     why = tol_reasons(bug.TOL)
     assert len(why) == len(old.split("), ")) and all("is not the stated" in w for w in why), why
     if which == "capacitances":

@@ -5,8 +5,6 @@ there is one, else the package)."""
 import ast
 import os
 
-import pytest
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -65,11 +63,12 @@ def test_no_import_cycle_outside_xcheck():
     assert cycle(g) is None, " -> ".join(cycle(g))
 
 
-@pytest.mark.xfail(strict=True, reason="alder/xcheck/__init__.py imports its submodules (inside run()) and they "
-                   "import TOL, Run ... back from the package: alder.xcheck -> alder.xcheck.arcs -> "
-                   "alder.xcheck.maxcap -> alder.xcheck (alder.xcheck is another helper's; a listed miss)")
 def test_no_import_cycle_in_alder():
+    """The whole package, alder.xcheck too: its verdict types (TOL, Row, Run,
+    tolerance) live in alder/xcheck/rows.py, below the package that runs its
+    modules and re-exports them (they imported them back from the package)."""
     g = graph(modules())
+    assert "alder.xcheck.rows" in g["alder.xcheck.cons"] and "alder.xcheck" not in g["alder.xcheck.cons"]
     assert cycle(g) is None, " -> ".join(cycle(g))
 
 

@@ -102,7 +102,7 @@ def state(s):
 
 def figure(s):
     """(the file's figure at s's point, its tolerance t)."""
-    from alder.xcheck import tolerance
+    from alder.xcheck.rows import tolerance
     tab = s.c["tables"][s.table]
     f = tab.at(*s.ij) if s.ij else tab.interp(s.rs, s.cs)
     return f, tolerance(s.c["type"], s.ij is not None, f, s.hi - s.lo)
@@ -201,7 +201,7 @@ def metric(m, x, res):
 
 def rows(ctx, waves, row):
     """One bracket row per constraint and point, its runs' outcomes per state."""
-    from alder.xcheck import Run
+    from alder.xcheck.rows import Run
     pts = _plan(ctx)[0]
     res = results(ctx, waves)
     for key, ms, f, t, sd in pts:

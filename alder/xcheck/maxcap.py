@@ -22,7 +22,7 @@ def slews(t0, arcs, load):
 
 
 def sides(load, top):
-    from alder.xcheck import TOL
+    from alder.xcheck.rows import TOL
     if load >= top * (1 - 1e-9):
         return [("at the largest table load", load, "pass")]
     r = TOL["max_capacitance"][0]
@@ -31,7 +31,7 @@ def sides(load, top):
 
 def judge(row, out, load, limit, slews, sides_, got):
     """got: per side, [(state label, [transitions (s)] or the text why none)]."""
-    from alder.xcheck import Run
+    from alder.xcheck.rows import Run
     runs = []
     for (side, x, must), items in zip(sides_, got):
         outs, worst = {}, None

@@ -29,7 +29,7 @@ def _half_digit(text):
 
 
 def rows(cell, views, by_section, sim_rows):
-    from alder.xcheck import Row
+    from alder.xcheck.rows import Row
     out = []
 
     def add(view, kind, where, quoted_text, unit, key):

@@ -182,7 +182,7 @@ def _around(ctx, waves):
     """{deck: items} of the grid points around each off-grid point where a
     figure misses its tolerance before the table's own interpolation error
     is allowed for (rows: the interpolation of our own values there)."""
-    from alder.xcheck import Row
+    from alder.xcheck.rows import Row
     v = ctx.view
     f, res = results(ctx, waves, cell=False)
     decks = {}

@@ -35,7 +35,7 @@ def cell_of(a, label):
 
 def grid_pass(v, a, n, res):
     """Does figure n of arc a pass at every checked grid point (res: seqarcs.results)?"""
-    from alder.xcheck import Row
+    from alder.xcheck.rows import Row
     tab = a["tables"].get(n) if n in TIMING else a["power"].get(n)
     if tab is None or (n in arcs.POWER and not tab.slews):
         return False

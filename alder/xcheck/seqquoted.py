@@ -78,7 +78,7 @@ class _Out:
                 self.sims.setdefault((r.corner, r.kind, r.key), r)
 
     def add(self, view, kind, where, text, unit, key, note=None):
-        from alder.xcheck import Row, TOL
+        from alder.xcheck.rows import Row, TOL
         if kind not in TOL:
             note, kind, key = f"{kind}: an entry type the cross-check does not simulate", "function", None
         r = self.sims.get((view.corner, kind, key))
@@ -95,7 +95,7 @@ class _Out:
                              slack=slack, group=self.group, tol=0.0 if exact else None))
 
     def bad(self, view, where, why):
-        from alder.xcheck import Row
+        from alder.xcheck.rows import Row
         self.rows.append(Row(view.corner, "function", f"{self.group} {where}", 0, 1, True, why, group=self.group))
 
 
@@ -240,7 +240,7 @@ def datasheet_rows(cell, views, by_section, sim_rows):
 def _both(out, v, text):
     """The Function section's "both active: IQ = a, IQ_N = b" against the
     ff group's clear_preset_var1/2 (whose outputs seqleak simulates)."""
-    from alder.xcheck import Row
+    from alder.xcheck.rows import Row
     f = Flop(v)
     m = re.search(r"both active: IQ = (\d), IQ_N = (\d)", text)
     if f.both is None and m is None:
