@@ -152,13 +152,18 @@ def npc_edge(gds, cellname):
 
 
 def magic_drc(gds, top, workdir):
-    """Flattened Magic full DRC; returns (count, {why: boxes})."""
+    """Flattened Magic full DRC; returns (count, {why: boxes}).  The box is
+    the cell's bounding box grown by 1 um: `drc listall why` lists only the
+    errors inside the box, and one on the box's edge (a shape at the cell's
+    outline, a lone wire) was not listed (Magic's `drc list count total` 1,
+    the list empty: found in issue 26)."""
     script = f"""
 gds read {gds}
 load {top}
 flatten {top}_flat
 load {top}_flat
 select top cell
+box grow c 1um
 drc style drc(full)
 drc check
 drc catchup

@@ -419,17 +419,17 @@ def test_block_drc_just_inside_passes(tmp_path):
 
 def test_block_drc_just_outside_fails(tmp_path):
     """The same wire 5 nm narrower than the minimum: the block DRC FAILS, KLayout
-    naming m1.1 (Magic's side: the listed miss below)."""
+    naming m1.1 (Magic's side: the test below)."""
     rep = blockcfg.Report()
     n_klayout, _ = block.check_drc(rep, gds=_planted_wire(tmp_path, 135), workdir=str(tmp_path / "drc"))
     assert n_klayout == 1 and not rep.ok, "\n".join(rep.lines)
     assert "       m1.1: 1" in rep.lines, "\n".join(rep.lines)
 
 
-@pytest.mark.xfail(strict=True, reason="alder.drc.magic_drc counts 0 on a lone 0.135 um met1 wire: Magic's "
-                   "`drc list count total` says 1 there, but the `drc listall why` loop it counts returns nothing "
-                   "(alder/drc.py is another helper's; a listed miss)")
 def test_block_drc_just_outside_magic_fails(tmp_path):
+    """Magic alone on that wire counts it (until issue 26 its `drc listall
+    why` box was the cell's own outline, and the wire's error on it was not
+    listed: 0)."""
     from alder import drc
     os.makedirs(tmp_path / "magic")
     n, whys = drc.magic_drc(_planted_wire(tmp_path, 135), DESIGN, str(tmp_path / "magic"))

@@ -378,14 +378,11 @@ def _rule_case(rule, off):
 
 
 MAGIC_NAMES = {"li.1": "li.1", "li.6": "li.6", "m1.4": "met1.4"}
-MAGIC_LI1 = pytest.mark.xfail(strict=True, reason="listed miss: Magic drc(full) reports no li.1 on a lone li1 line "
-                                                  "0.165 um wide (its log: 'No errors found.'); KLayout reports it")
 OFFS = pytest.mark.parametrize("off", [-0.005, 0.0], ids=["5nm-under", "at-rule"])
 
 
 @pytest.mark.parametrize("rule,off", [
-    pytest.param(r, off, id=f"{r}-{'5nm-under' if off else 'at-rule'}",
-                 marks=MAGIC_LI1 if (r, off) == ("li.1", -0.005) else ())
+    pytest.param(r, off, id=f"{r}-{'5nm-under' if off else 'at-rule'}")
     for r in ("li.1", "li.6", "m1.4") for off in (-0.005, 0.0)])
 def test_width_enclosure_area_at_the_rule_magic(tmp_path, rule, off):
     """Magic alone on li.1 (width), m1.4 (met1 enclosure of mcon) and li.6

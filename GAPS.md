@@ -14,7 +14,6 @@ value and the command that measured it. No release is cut while a row remains.
 | CI time (issue 25's figures) and of the specification's 17-cell library (projected) | today's cells on 8 cores: CPU at most 3000 s, wall at most 8 min; on 2 cores at most 35 min; the cost table's projection of the 17-cell library at most 45 min on 8 cores (the specification's CI limit: 60 min); the longest scope at most 25% of the run's wall | none met. Clean clone, empty HOME, 8 cores (issue 25, before its last fixes): 18,313 CPU-s (8,883 at 9516a88), wall 3,272 s (1,339 before), utilisation 0.70; longest scope tests/test_xcheck_seq.py[al_dfbbp2h_1] 2,364 s, 73% of the wall; projection 476.4 min on 8 cores, 1,905 min on 2. By kind: characterisation 7,124 (al_dfbbp2h_1's fresh run 2,552, the kit calibration's bracket 2,188), cross-check 6,772 (al_dfbbp2h_1 4,200: its clean run 1,958 and its damaged copies, each re-simulating what its damage changes; al_maj3_1 1,699), strike 2,830 (both flops' reports and the kit tables now struck, 90% of it the hold scans of the `-` entries from the test charge to 10 pC). The searches are gone from CI, but what one simulation gives is simulated again as before, and the checks now cover more (al_dfbbp2h_1's strike report, the kit tables, max_capacitance by two runs); CPU-s on these machines also grows with load (one helper measured the same re-bisection at 686 and 2,461 CPU-s), so the two runs' CPU are not like for like. The 2-core run was not made: at this run's CPU it would take about 217 min (the cost table's projection). Not done: the damaged copies' re-simulations and the hold scans are where the next cut must come from | `.ci/run` cost table (`python3 -m alder.costs build/ci/cost`), clean clone, 8 cores, 18 Dec (issue 25) |
 | The strike report's pulse-shape rows decked like its tables | every Qcrit of a report found in decks of the same make (each net's current source and clamp diodes present, only the struck net's source on) | not so: the tables' scans and bisections carry every net's source and clamps, the pulse-shape rows (2/20 and 10/200 ps) only the struck net's; on the kit dfxtp_1's a_1059_315 (L, stores 0) the clamps on the other nets moved Qcrit by 1.1% (28.32 fC with them, (27.94, 28.09] fC without; found by a helper in issue 25 while bracketing the committed reports). The CI check strikes every figure, the pulse-shape rows too, in decks of its own make, each like the section it checks | `make CELL=al_dfrbp2h_1 strike`; `pytest tests/test_strike.py` |
 | Cross-check of the flops' constraints off the grid (the geometric middle of each table's first cell, tt and ss) | each off-grid row's bracket met: the table's own interpolated value +- the off-grid tolerance (3% + 0.001 x the probes' span), the safe side passing in every state, the other failing in one; since issue 25 without the allowance for the table's own interpolation error that the search-based check added (a bracket has no grid values of ours to interpolate) | 33 rows miss (al_dfrbp2h_1 15, al_dfbbp2h_1 18); every grid row and every max_capacitance row meets its bracket. Both runs pass (25: the interpolated table value lies above the boundary by more than the tolerance, pessimistic): `al_dfrbp2h_1 ss_100C_1v60 min_pulse_width: CLK min_pulse_width rise_constraint (CLK) off[0.5]: related slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 min_pulse_width: CLK min_pulse_width fall_constraint (CLK) off[0.5]: related slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 setup_rising: D setup_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 setup_rising: D setup_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 min_pulse_width: RESET_B min_pulse_width fall_constraint (RESET_B) off[0.5]: related slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 recovery_rising: RESET_B recovery_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 tt_025C_1v80 min_pulse_width: CLK min_pulse_width rise_constraint (CLK) off[0.5]: related slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 min_pulse_width: CLK min_pulse_width fall_constraint (CLK) off[0.5]: related slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 setup_rising: D setup_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 setup_rising: D setup_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 min_pulse_width: RESET_B min_pulse_width fall_constraint (RESET_B) off[0.5]: related slew 0.07071 ns`, `al_dfbbp2h_1 ss_100C_1v60 min_pulse_width: CLK min_pulse_width rise_constraint (CLK) off[0.5]: related slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 min_pulse_width: CLK min_pulse_width fall_constraint (CLK) off[0.5]: related slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 setup_rising: D setup_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 setup_rising: D setup_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 min_pulse_width: RESET_B min_pulse_width fall_constraint (RESET_B) off[0.5]: related slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 recovery_rising: RESET_B recovery_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 min_pulse_width: SET_B min_pulse_width fall_constraint (SET_B) off[0.5]: related slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 recovery_rising: SET_B recovery_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 tt_025C_1v80 min_pulse_width: CLK min_pulse_width rise_constraint (CLK) off[0.5]: related slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 min_pulse_width: CLK min_pulse_width fall_constraint (CLK) off[0.5]: related slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 setup_rising: D setup_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 setup_rising: D setup_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 min_pulse_width: RESET_B min_pulse_width fall_constraint (RESET_B) off[0.5]: related slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 min_pulse_width: SET_B min_pulse_width fall_constraint (SET_B) off[0.5]: related slew 0.07071 ns`. Both runs fail (8: optimistic by more than the tolerance): `al_dfrbp2h_1 ss_100C_1v60 hold_rising: D hold_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 hold_rising: D hold_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 tt_025C_1v80 hold_rising: D hold_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 hold_rising: D hold_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfbbp2h_1 ss_100C_1v60 hold_rising: D hold_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 hold_rising: D hold_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 non_seq_hold_rising: RESET_B non_seq_hold_rising rise_constraint (SET_B) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 non_seq_setup_rising: SET_B non_seq_setup_rising rise_constraint (RESET_B) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`. Likely cause, not measured: the boundary is curved across the first cell of the kit's 3 x 3 constraint grid, which the table interpolates linearly; the grid (the kit twin's template) not changed here | `make CELL=al_dfrbp2h_1 xcheck`, `make CELL=al_dfbbp2h_1 xcheck`; tests/test_xcheck_seq.py::test_flop_passes (conftest.gap_key) |
-| Magic's DRC alone on a width 5 nm under its rule (issue 26, section 3) | each DRC tool alone reports a shape 5 nm under a width, enclosure and area rule, naming the rule | li.6 (area) and m1.4 (met1 enclosure of mcon) are reported by Magic and KLayout alike; li.1 (li1 width 0.17 um) on a lone li1 line 0.165 um wide: KLayout reports li.1, Magic's drc(full) prints 'No errors found.' (its tech file holds the rule); why not found. The cell's DRC step still fails there (KLayout's verdict is part of it); tests/test_signoff_inputs.py::test_width_enclosure_area_at_the_rule_magic[li.1-5nm-under] is a listed miss (xfail, strict) | `pytest tests/test_signoff_inputs.py -k at_the_rule` |
 | The characteriser's decks confirm the corner they ran | every simulation reads back the temperature and supply it ran at, as `make CELL=<cell> sim` and `make CELL=<cell> strike` do since issue 16 | not checked: alder/char/deck.py writes `.temp` and VPWR from its corner table, which the characteriser holds to the kit Liberty's header (a wrong table fails), but a deck that ignored them would not be caught (found by a helper in issue 16) | `make CELL=<cell> lib` |
 
 ## Not built yet
