@@ -181,7 +181,8 @@ TEXT_NAMES = {
     "function": [["pin(Y)/function: '(A&B) | (B&C)'"]],
     "timing_sense": [["pin(Y)/timing()[related_pin=B]", "timing_sense: 'negative_unate'"]],
     "when": [["leakage_power()[when=!A&!B&!C]"], ["leakage_power()[when=!A&B&!C]"]],
-    "related_pin": [["pin(Y)/", "[related_pin=A]"], ["pin(Y)/", "[related_pin=B]"]],
+    # A's and B's arcs swapped: over 20 reasons, the first 20 (check._cap) A's arc's
+    "related_pin": [["pin(Y)/", "[related_pin=A]"]],
     "direction": [["pin(C)/direction: 'inout'"]],
 }
 
