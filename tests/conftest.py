@@ -55,6 +55,23 @@ def cells():
     return sorted(n for n in os.listdir(d) if os.path.isdir(os.path.join(d, n)))
 
 
+def load_copy(tmp_path, rel, old, new, why, by):
+    """A copy of product file rel (from the project's root) with the text
+    `old` (there once) made `new`, its first lines saying it is a deliberate
+    test bug of test file `by`, imported from tmp_path as a module of its own."""
+    import importlib.util
+    src = open(os.path.join(ROOT, rel)).read()
+    assert src.count(old) == 1, f"{rel}: the line to damage is not there once: {old!r}"
+    name = "testbug_" + os.path.splitext(os.path.basename(rel))[0]
+    path = tmp_path / (name + ".py")
+    path.write_text(f"# DELIBERATE TEST BUG ({by}): {why}.\n"
+                    f"# A damaged copy of {rel}, never part of the product.\n" + src.replace(old, new))
+    spec = importlib.util.spec_from_file_location(name, str(path))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
 def fresh_figs(name, corners=None):
     """{corner: figures}: the fresh run of the cell's parasitic netlist in
     this test run, one per (cell, corner) (key fresh-<cell>-<corner>), shared

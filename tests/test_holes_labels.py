@@ -14,7 +14,6 @@ imported from tmp_path, writes a file that seqcheck still passes and
 seqlabels fails; writer.save and liberty.check (the lib step) fail it too.
 
 make_figs / flop_results are shared with tests/test_holes_cap.py."""
-import importlib.util
 import os
 import shutil
 
@@ -25,6 +24,7 @@ from alder.cell import Cell
 from alder.char import arcstate, check, constraint, core, deck, delay, flop as flopmod, kitref, pins, seqcheck, seqlabels
 from alder.char import states, writer
 from alder.char.deck import CORNERS, SLEW_FRAC
+from conftest import load_copy
 from libedit import edit_file, point, set_values, table_values, timing_span
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -116,22 +116,6 @@ def make_figs(cell, corner, module=flopmod, **kw):
     return fig
 
 
-def load_copy(tmp_path, rel, old, new, why):
-    """A copy of product file `rel` in tmp_path with one line changed
-    (old -> new, which must occur once), first lines saying it is a
-    deliberate test bug, imported from there as its own module."""
-    src = open(os.path.join(ROOT, rel)).read()
-    assert src.count(old) == 1, f"{rel}: the line to damage is not there once: {old!r}"
-    name = os.path.basename(rel)[:-3] + "_testbug"
-    path = tmp_path / f"{name}.py"
-    path.write_text(f"# DELIBERATE TEST BUG (tests/{os.path.basename(__file__)}): {why}.\n"
-                    f"# A damaged copy of {rel}, never part of the product.\n" + src.replace(old, new))
-    spec = importlib.util.spec_from_file_location(name, str(path))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
 SWAP_LINE = """s += f'{K}timing_type : "{ch["type"]}";\\n{K}violation_delay_degrade_pct"""
 SWAP_BUG = ("""s += f'{K}timing_type : "{ch["type"].replace("recovery", "@").replace("removal", "recovery")"""
             """.replace("@", "removal")}";\\n{K}violation_delay_degrade_pct""")
@@ -139,7 +123,7 @@ SWAP_BUG = ("""s += f'{K}timing_type : "{ch["type"].replace("recovery", "@").rep
 
 def swapped_writer(tmp_path):
     return load_copy(tmp_path, "alder/char/seqwriter.py", SWAP_LINE, SWAP_BUG,
-                     "the recovery and removal labels swapped")
+                     "the recovery and removal labels swapped", "tests/test_holes_labels.py")
 
 
 @pytest.fixture(scope="module")

@@ -16,7 +16,6 @@ CLK) 1.5% off on the grid (3% off it) must fail, 0.5% (1%) pass.  A copy
 of alder/xcheck/rows.py (where TOL and Row live since issue 26; the
 package re-exports them) with the doubled tolerance (a deliberate test
 bug, imported from tmp_path) fails both."""
-import importlib.util
 import os
 
 import numpy as np
@@ -24,6 +23,7 @@ import pytest
 
 from alder import xcheck
 from alder.xcheck.libview import View
+from conftest import load_copy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TT = "tt_025C_1v80"
@@ -66,20 +66,6 @@ def tol_reasons(tol):
         elif v != STATED[k]:
             bad.append(f"{k}: TOL {v} is not the stated {STATED[k]}")
     return bad
-
-
-def load_copy(tmp_path, rel, old, new, why):
-    """A copy of product file rel with one line changed, first lines saying
-    it is a deliberate test bug, imported from tmp_path as its own module."""
-    src = open(os.path.join(ROOT, rel)).read()
-    assert src.count(old) == 1, f"{rel}: the line to damage is not there once: {old!r}"
-    path = tmp_path / "xcheck_testbug.py"
-    path.write_text(f"# DELIBERATE TEST BUG (tests/test_holes_tol.py): {why}.\n"
-                    f"# A damaged copy of {rel}, never part of the product.\n" + src.replace(old, new))
-    spec = importlib.util.spec_from_file_location("xcheck_testbug", str(path))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
 
 
 DOUBLED = {     # the one line each damaged copy changes
@@ -239,7 +225,7 @@ def test_doubled_tolerance_fails(tmp_path, which):
     (off the grid 5%) off, a real pin capacitance 1.5% (off the grid 3%)
     off, so the absolute damage test fails on it."""
     old, new = DOUBLED[which]
-    bug = load_copy(tmp_path, "alder/xcheck/rows.py", old, new, f"the {which}' tolerance doubled")
+    bug = load_copy(tmp_path, "alder/xcheck/rows.py", old, new, f"the {which}' tolerance doubled", "tests/test_holes_tol.py")
     why = tol_reasons(bug.TOL)
     assert len(why) == len(old.split("), ")) and all("is not the stated" in w for w in why), why
     if which == "capacitances":

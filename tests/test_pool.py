@@ -492,17 +492,9 @@ def test_exit_status_ignored_is_caught(tmp_path):
     """A copy of alder/char/deck.py whose reader looks only at the row count
     (a deliberate test bug) accepts the rows of a deck that exited 3: what
     test_rows_then_nonzero_exit_fails_naming_the_deck fails on."""
-    import importlib.util
-    rel = "alder/char/deck.py"
-    src = open(os.path.join(ROOT, rel)).read()
-    old = 'if res["returncode"] or len(rows) != npoints:'
-    assert src.count(old) == 1
-    p = tmp_path / "deck_testbug.py"
-    p.write_text("# DELIBERATE TEST BUG (tests/test_pool.py): the exit status is not read.\n"
-                 f"# A damaged copy of {rel}, never part of the product.\n" + src.replace(old, "if len(rows) != npoints:"))
-    spec = importlib.util.spec_from_file_location("deck_testbug", str(p))
-    bug = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bug)
+    from conftest import load_copy
+    bug = load_copy(tmp_path, "alder/char/deck.py", 'if res["returncode"] or len(rows) != npoints:',
+                    "if len(rows) != npoints:", "the exit status is not read", "tests/test_pool.py")
     res = dict(stdout="RESULT 0 0 0 i=1\n", returncode=3, wall_s=0.0, cpu_s=0.0)
     assert bug._rows(str(tmp_path), "exit3", res, 1) == [(0, 0, 0.0, {"i": 1.0})]
     with pytest.raises(AlderError, match=r"exit 3, 1/1 points"):

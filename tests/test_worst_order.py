@@ -14,16 +14,14 @@ RESULT rows have), the tools they would call stubbed.
 - alder.char.libtext.limit_load (max_capacitance): the worst of the tables;
 - al_dfrbp2h_1's pulse-width tables: the worst (largest) state's width;
 - alder.costs: the longest scope and each scope's span."""
-import importlib.util
-import os
 from types import SimpleNamespace
 
 import pytest
 
 from alder import costs, xcheck
 from alder.char import comb, flop as flopmod, libtext
+from conftest import load_copy
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TT = "tt_025C_1v80"
 ORDERS = pytest.mark.parametrize("order", [1, -1], ids=["as given", "reversed"])
 
@@ -77,16 +75,7 @@ def test_worst_share_counts_the_absolute_part():
 
 
 def _copy(tmp_path, old, new, why):
-    rel = "alder/xcheck/__init__.py"
-    src = open(os.path.join(ROOT, rel)).read()
-    assert src.count(old) == 1, f"{rel}: the line to damage is not there once: {old!r}"
-    path = tmp_path / "xcheck_worstbug.py"
-    path.write_text(f"# DELIBERATE TEST BUG (tests/test_worst_order.py): {why}.\n"
-                    f"# A damaged copy of {rel}, never part of the product.\n" + src.replace(old, new))
-    spec = importlib.util.spec_from_file_location("xcheck_worstbug", str(path))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return load_copy(tmp_path, "alder/xcheck/__init__.py", old, new, why, "tests/test_worst_order.py")
 
 
 def test_share_without_the_absolute_part_is_caught(tmp_path):
