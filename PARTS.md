@@ -47,6 +47,13 @@ Evidence (the last column), each item must exist:
 | L9 | lab | L9 lab: reference cell, student stub, grader | lab al_tmrdff2h_1 |
 | fault-lvs-size | fault | one device's W or L just past the netgen setup's tolerance: LVS alone fails, on every cell | tests/test_lvs_faults.py::test_size_at_the_tolerance_edge |
 | fault-lvs-ports | fault | two ports swapped in the schematic's .subckt line: LVS alone fails, on every cell | tests/test_lvs_faults.py::test_ports_swapped_fail |
+| fault-spacing | fault | a spacing cut below the rule: DRC fails, on every cell | tests/test_damage.py::test_spacing_below_rule_fails_both_drcs, tests/test_damage_flop.py::test_flop_spacing_cut |
+| fault-contact | fault | the only contact of a node removed: the checks fail, on every cell | tests/test_damage.py::test_only_contact_of_input_c_removed_fails_lvs, tests/test_damage_flop.py::test_l3_only_contact_of_reset_removed, tests/test_damage_flop.py::test_l5_only_contact_of_set_removed |
+| fault-swap-cut | fault | two inputs of an asymmetric cell swapped, or an inner node cut: the checks fail, on every cell | tests/test_damage.py::test_inner_node_cut_fails_lvs, tests/test_damage_flop.py::test_l3_clk_and_d_labels_swapped, tests/test_damage_flop.py::test_l3_master_feedback_cut, tests/test_damage_flop.py::test_l5_slave_sn_bridge_cut |
+| fault-lef-pin | fault | a LEF pin moved off its shape: the checks fail, on every cell | tests/test_damage.py::test_lef_pin_moved_off_its_shape_fails, tests/test_damage_flop.py::test_flop_pin_moved |
+| fault-liberty-delay | fault | a Liberty delay halved: the checks fail, on every cell | tests/test_liberty.py::test_halved_delay_fails, tests/test_seqlib.py::test_damage_fails_freshness, tests/test_xcheck_seq.py::test_damage_fails |
+| fault-set-reset-swap | fault | SET_B and RESET_B swapped on al_dfbbp2h_1: the checks fail | tests/test_damage_flop.py::test_l5_set_and_reset_labels_swapped |
+| fault-voter-contact | fault | one voter input contact removed: the checks fail | tests/test_damage.py::test_one_voter_input_contact_removed_fails_lvs, tests/test_grade.py::test_voter_input_contact_removed_fails |
 | fault-strike-plain | fault | at the test charge (10x the plain flop's worst Qcrit) the plain flop flips | tests/test_strike.py::test_flips_at_test_charge_holds_at_a_tenth |
 | fault-strike-hold | fault | at the test charge the TMR and DICE-DICE cells hold on every single-node strike in hold | tests/test_strike_hard.py::test_hardened_cells_hold_at_test_charge |
 | fault-dice-cut | fault | one DICE cross-coupling gate cut: the checks fail | tests/test_strike_hard.py::test_dice_cross_coupling_cut_caught |
