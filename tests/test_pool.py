@@ -499,3 +499,23 @@ def test_exit_status_ignored_is_caught(tmp_path):
     assert bug._rows(str(tmp_path), "exit3", res, 1) == [(0, 0, 0.0, {"i": 1.0})]
     with pytest.raises(AlderError, match=r"exit 3, 1/1 points"):
         deck._rows(str(tmp_path), "exit3", res, 1)
+
+
+@pytest.mark.parametrize("stdout,npoints,msg", [
+    ("RESULT 0 0 1e-9 d=1e-10\n", 2, r"exit 0, 1/2 points"),                     # a point missing, exit 0
+    ("RESULT 0 0 1e-9 d=1e99\nRESULT 0 1 1e-9 d=2e-10\n", 2, r"measure d failed at point 0,0"),
+    ("RESULT 0 0 1e-9 d=1e-10\nRESULT 0 1 1e-9 d=nan0x\n", 2, r"measure d unreadable \('nan0x'\)"),
+    ("RESULT 0 0 1e-9 d=1e-10\nRESULT 0 1e-9 d=2e-10\n", 2, r"unreadable RESULT line '0 1e-9 d=2e-10'"),
+    ("RESULT 0 0 1e-9 d=1e-10\nRESULT 0 1\n", 2, r"unreadable RESULT line '0 1'"),
+])
+def test_rows_missing_failed_or_unreadable_fail_naming_the_deck(tmp_path, stdout, npoints, msg):
+    """The reader of a deck's RESULT rows, exit 0: a point missing, a
+    measure that failed (ngspice's 1e99 left by a meas that found no
+    crossing), a measure or a row that cannot be read: each an AlderError
+    naming the deck; the same rows whole are read."""
+    res = dict(stdout=stdout, returncode=0, wall_s=0.0, cpu_s=0.0)
+    with pytest.raises(AlderError, match=msg) as e:
+        deck._rows(str(tmp_path), "d", res, npoints)
+    assert os.path.join(str(tmp_path), "d.sp") in str(e.value)
+    good = dict(res, stdout="RESULT 0 0 1e-9 d=1e-10\nRESULT 0 1 1e-9 d=2e-10\n")
+    assert deck._rows(str(tmp_path), "d", good, 2) == [(0, 0, 1e-9, {"d": 1e-10}), (0, 1, 1e-9, {"d": 2e-10})]

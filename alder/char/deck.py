@@ -130,6 +130,10 @@ def _rows(wd, name, res, npoints, times=None, cpu=None):
     out = []
     for r in rows:
         t = r.split()
+        try:
+            i, j, tend = int(t[0]), int(t[1]), float(t[2])
+        except (IndexError, ValueError):
+            raise AlderError(f"{path}: unreadable RESULT line {r!r} (see {name}.log)") from None
         d = {}
         for kv in t[3:]:
             k, _, v = kv.partition("=")
@@ -139,7 +143,7 @@ def _rows(wd, name, res, npoints, times=None, cpu=None):
                 raise AlderError(f"{path}: measure {k} unreadable ({v!r})")
             if abs(d[k]) >= 1e98:
                 raise AlderError(f"{path}: measure {k} failed at point {t[0]},{t[1]} (see {name}.log)")
-        out.append((int(t[0]), int(t[1]), float(t[2]), d))
+        out.append((i, j, tend, d))
     return out
 
 
