@@ -436,6 +436,40 @@ def test_consistency_damage_fails(cell, views, what):
     assert seqcheck.consistency(cell, p), what
 
 
+GARBLED = {
+    "cut short": (lambda t: t[:len(t) // 2], "Liberty: cannot read"),
+    "a junk line": (lambda t: t.replace("  cell (", "  this is junk\n  cell (", 1), "unexpected 'is' after 'this'"),
+    "a table number garbled": (lambda t: t.replace('values("0.0209702700,', 'values("0.02097x,', 1),
+                               "values: a number that does not read"),
+    "an index number garbled": (lambda t: t.replace('index_1("0.0100000000,', 'index_1("0.0100000000e,', 1),
+                                "index_1: a number that does not read"),
+    "the file missing": (None, "no Liberty file"),
+}
+
+
+@pytest.mark.parametrize("what", sorted(GARBLED))
+def test_consistency_of_a_garbled_file_fails_naming_it(tmp_path, what):
+    """The consistency check (no simulation) on a garbled copy of the
+    committed tt file: a reason naming the file and what does not read,
+    never a pass; the clean copy passes."""
+    c = Cell(NAME)
+    src = os.path.join(c.views, f"{NAME}__{TT}.lib")
+    p = str(tmp_path / os.path.basename(src))
+    text = open(src).read()
+    open(p, "w").write(text)
+    assert seqcheck.consistency(c, p) == []
+    edit, want = GARBLED[what]
+    if edit is None:
+        os.remove(p)
+    else:
+        new = edit(text)
+        assert new != text, what
+        open(p, "w").write(new)
+    why = seqcheck.consistency(c, p)
+    assert why and all(w.startswith(os.path.basename(p) + ": ") for w in why), why
+    assert any(want in w for w in why), why
+
+
 # ---------------------------------------------------------------- OpenSTA
 
 def test_sta_reports_every_check_path(cell, views):

@@ -47,7 +47,7 @@ def consistency(cell, path):
         c = read(path).one("cell", cell.name)
     except AlderError as e:
         return [f"{name}: {e}"]
-    bad = []
+    bad = [f"{name}: {w}" for w in _unreadable_tables(c)]
     ff = c.all("ff")
     want = dict(clocked_on=flop.clocked_on, next_state=flop.next_state, clear=flop.clear, preset=flop.preset)
     want.update(zip(("clear_preset_var1", "clear_preset_var2"), flop.clear_preset_var or (None, None)))
@@ -71,6 +71,22 @@ def consistency(cell, path):
     if whens != sorted(w for _, _, w in states.leak_states(flop, cell.inputs, cell.outputs)):
         bad.append(f"{name}: leakage states {whens} are not the flop's")
     return bad
+
+
+def _unreadable_tables(g, where=""):
+    """Each table (index_*, values) of group g and its subgroups whose
+    numbers do not read, named by its groups."""
+    here = f"{where}/{g.kind}({','.join(g.args)})"
+    out = []
+    for k in g.complex:
+        if k.startswith("index_") or k == "values":
+            try:
+                g.nums(k)
+            except (ValueError, IndexError):
+                out.append(f"{here[1:]} {k}: a number that does not read in {g.complex[k]!r:.80}")
+    for sub in g.groups:
+        out += _unreadable_tables(sub, here)
+    return out
 
 
 def _output(name, flop, pin, o, fn):
