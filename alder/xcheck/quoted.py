@@ -44,17 +44,27 @@ def rows(cell, views, by_section, sim_rows):
     def mid(view):
         return arcs.points(arcs.grid(view))[0][0]
 
+    def missing(view, where, why):
+        out.append(Row(view.corner, "function", where, 0, 1, True, why))
+
     tt = by_section.get("tt")
     vfile = os.path.join(views, cell.name + ".v")
-    if tt and os.path.isfile(vfile):
+    if tt and not os.path.isfile(vfile):
+        missing(tt, "specify", f"no {vfile}: its figures cannot be checked")
+    elif tt:
         text = open(vfile).read()
         ts = re.search(r"`timescale\s+1ns\b", text)
-        for p, o, r, f in re.findall(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([\d.]+)\s*,\s*([\d.]+)\s*\)", text):
+        paths = re.findall(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([\d.]+)\s*,\s*([\d.]+)\s*\)", text)
+        if not paths:
+            missing(tt, "specify", f"{vfile} has no specify path delay to check")
+        for p, o, r, f in paths:
             for kind, val in (("cell_rise", r), ("cell_fall", f)):
                 add(tt, kind, f"specify ({p} => {o}) {kind}" + ("" if ts else " (no 1ns timescale)"),
                     val if ts else "nan", 1e-9, (p, mid(tt)))
     md = os.path.join(views, cell.name + ".md")
     if not os.path.isfile(md):
+        for v in list(by_section.values())[:1]:
+            missing(v, "datasheet", f"no {md}: its figures cannot be checked")
         return out
     text = open(md).read()
     if tt:

@@ -26,7 +26,7 @@ value) must equal the Liberty's own figure at its point within half a unit
 of the last digit printed (tolerance 0): that figure's bracket row judges
 it against the simulation.  A quoted figure with no row at its point fails;
 so does a specify line whose edges or polarity the Liberty's ff group
-contradicts (`function`).
+contradicts (`function`), and a view missing or a .v without its specify block.
 
     rows(cell, views, by_section, sim_rows) -> [Row]   group "specify" or "datasheet"
 """
@@ -94,9 +94,10 @@ class _Out:
         self.rows.append(Row(view.corner, kind, f"{self.group} {where}", lib, sim, True, note, key=key,
                              slack=slack, group=self.group, tol=0.0 if exact else None))
 
-    def bad(self, view, where, why):
+    def bad(self, view, where, why):          # a failing row (why); returns the rows so far
         from alder.xcheck.rows import Row
         self.rows.append(Row(view.corner, "function", f"{self.group} {where}", 0, 1, True, why, group=self.group))
+        return self.rows
 
 
 # ---------------------------------------------------------------- specify
@@ -105,7 +106,7 @@ def specify_rows(cell, views, tt, sim_rows):
     out = _Out(sim_rows, "specify")
     vfile = os.path.join(views, cell.name + ".v")
     if tt is None or not os.path.isfile(vfile):
-        return out.rows
+        return out.rows if tt is None else out.bad(tt, "file", f"no {vfile}: its figures cannot be checked")
     text = open(vfile).read()
     f = Flop(tt)
     if not re.search(r"`timescale\s+1\s*ns\b", text):
@@ -113,7 +114,7 @@ def specify_rows(cell, views, tt, sim_rows):
         return out.rows
     m = re.search(r"^\s*specify\b(.*?)^\s*endspecify\b", text, re.M | re.S)
     if not m:
-        return out.rows
+        return out.bad(tt, "block", f"{vfile} has no specify block")
     for line in m.group(1).splitlines():
         line = line.split("//")[0].strip()
         if line:
@@ -214,7 +215,7 @@ def datasheet_rows(cell, views, by_section, sim_rows):
     out = _Out(sim_rows, "datasheet")
     md = os.path.join(views, cell.name + ".md")
     if not os.path.isfile(md):
-        return out.rows
+        return out.bad(next(iter(by_section.values())), "file", f"no {md}: its figures cannot be checked")
     text = open(md).read()
     tt = by_section.get("tt")
     if tt is not None:
@@ -295,5 +296,5 @@ def _datasheet_row(out, v, f, label, unit, val):
 
 
 def rows(cell, views, by_section, sim_rows):
-    return specify_rows(cell, views, by_section.get("tt"), sim_rows) + \
-        datasheet_rows(cell, views, by_section, sim_rows)
+    return by_section and specify_rows(cell, views, by_section.get("tt"), sim_rows) + \
+        datasheet_rows(cell, views, by_section, sim_rows) or []
