@@ -227,6 +227,29 @@ def test_offgrid_edges(cell, views, monkeypatch, offgrid_point, factor, passes):
     assert (why == []) == passes, why
 
 
+@pytest.mark.parametrize("want", [0.020, 0.100], ids=["2 ps decides", "5% decides"])
+@pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
+def test_offgrid_each_term_alone(cell, views, monkeypatch, want, at):
+    """The off-grid gate (5% or 2 ps, whichever larger) with the table scaled
+    so that it interpolates `want` at the checked point and the simulation
+    standing in `at` x the deciding term away: at 20 ps the 2 ps term
+    decides (5% is 1 ps), at 100 ps the 5% (5 ps); 1.2 x past fails each
+    side, 0.8 x inside passes.  No simulation (the point is planted)."""
+    p = liberty.committed(cell, TT, views)
+    xs, ys, vals = liberty.timing_table(liberty.read(p), cell, "A", "cell_rise")
+    x, y = (xs[2] * xs[3]) ** 0.5, (ys[2] * ys[3]) ** 0.5
+    k = want / liberty.bilinear(xs, ys, vals, x, y)
+    edit_table(p, "cell_rise", "A", lambda r: [[v * k for v in row] for row in r])
+    xs, ys, vals = liberty.timing_table(liberty.read(p), cell, "A", "cell_rise")
+    got0 = liberty.bilinear(xs, ys, vals, x, y)
+    assert got0 == pytest.approx(want, rel=1e-6)
+    term = max(0.05 * want, 0.002)
+    monkeypatch.setattr(liberty, "simulate_point", lambda c, corner, s, l: {"A": {"cell_rise": got0 + at * term}})
+    why = liberty.check_offgrid(cell, p)
+    assert (why == []) == (abs(at) < 1), why
+    assert all("limit 5% or 2 ps" in w for w in why)
+
+
 # ---------------------------------------------------------------- leakage read only once settled
 
 def test_unsettled_leakage_is_refused(cell, monkeypatch, tmp_path):
