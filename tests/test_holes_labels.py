@@ -378,3 +378,29 @@ def test_missing_file_fails(figs, tmp_path):
     cell = Cell("al_dfrbp2h_1")
     why = seqlabels.check(cell, str(tmp_path / "none.lib"), figs[(cell.name, TT)])
     assert len(why) == 1 and "none.lib" in why[0] and "No such file" in why[0], why
+
+
+class _Table:
+    """A one-point values table (the Liberty group stand-in _table reads)."""
+    def __init__(self, v):
+        self.v = v
+
+    def nums(self, name):
+        assert name == "values"
+        return [[self.v]]
+
+
+@pytest.mark.parametrize("v,term", [(0.0, seqlabels.FLOOR), (1.0, seqlabels.REL * 1.0 + seqlabels.FLOOR)],
+                         ids=["floor alone", "1% decides"])
+@pytest.mark.parametrize("at", [1.2, 0.8, -0.8, -1.2])
+def test_label_check_each_term_alone(v, term, at):
+    """The label check's allowance (REL x |value| + FLOOR) on a planted
+    one-point table whose search found v: at v = 0 only the floor (1e-9 ns)
+    is left; at 1 ns the 1% decides.  A committed value 1.2 x the allowance
+    off either side is named; 0.8 x passes."""
+    found = [dict(kind="setup", i=0, j=0, value=v)]
+    used = set()
+    out = seqlabels._table("t", _Table(v + at * term), ("setup", {}, False), found, used)
+    assert used == {0}
+    assert (out == []) == (abs(at) < 1), out
+    assert all("a table of another kind under this label" in w for w in out)
