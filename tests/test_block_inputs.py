@@ -364,6 +364,12 @@ EDGES = {   # name: (edit of the planted SDC at factor f of the tolerance, the r
                      "q[5] set_output_delay"),
     "waveform": (lambda t, f: t.replace(f"-period {PER} ", f"-period {PER} -waveform {{0 {WF[1] * (1 + f * sdc.RTOL):.12f}}} "),
                  "clock clk waveform"),
+    "period": (lambda t, f: t.replace(f"-period {PER} ", f"-period {PER * (1 + f * sdc.RTOL):.12f} "), "clock clk period"),
+    "load": (lambda t, f: t.replace(f"set_load {SPEC['output_load_fF'] / 1e3} ",
+                                    f"set_load {SPEC['output_load_fF'] / 1e3 * (1 + f * sdc.RTOL):.14f} "), "set_load"),
+    "max_transition": (lambda t, f: t.replace(f"set_max_transition {SPEC['max_transition_ns']} ",
+                                              f"set_max_transition {SPEC['max_transition_ns'] * (1 + f * sdc.RTOL):.12f} "),
+                       "max_transition"),
 }
 
 

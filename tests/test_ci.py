@@ -88,13 +88,18 @@ def test_no_pool_sizes_from_cpu_count():
 JOBS = """
     import os, sys, threading, time, uuid
     from alder import cores
-    marks, done, maxf, n_jobs, units = sys.argv[1:6]
+    marks, done, maxf, n_jobs, units, hold = sys.argv[1:7]
     def job(k):
         with cores.slot(int(units)):
             m = [os.path.join(marks, uuid.uuid4().hex) for _ in range(int(units))]
             for p in m:
                 open(p, "w").close()
             seen = len(os.listdir(marks))
+            for _ in range(4000 if int(hold) else 0):      # hold on until `hold` markers are there (a bounded count)
+                seen = max(seen, len(os.listdir(marks)))
+                if seen >= int(hold):
+                    break
+                time.sleep(0.005)
             with open(maxf, "a") as f:
                 f.write(f"{seen}\\n")
             time.sleep(0.15)
@@ -107,10 +112,12 @@ JOBS = """
 """
 
 
-def _burst(tmp_path, slots_dir, jobs, units=(1, 1)):
+def _burst(tmp_path, slots_dir, jobs, units=(1, 1), hold=0):
     """Two processes, jobs[i] threads in process i (all started at once),
-    each job holding units[i] slots while a marker file per unit exists;
-    (the most markers seen at once, jobs done)."""
+    each job holding units[i] slots while a marker file per unit exists
+    (with hold, until it has seen that many markers, or a bounded count of
+    polls: the two processes' start-up, slow under load, cannot keep them
+    apart); (the most markers seen at once, jobs done)."""
     marks, done, maxf = tmp_path / "marks", tmp_path / "done", tmp_path / "max.txt"
     for d in (marks, done):
         d.mkdir()
@@ -118,7 +125,7 @@ def _burst(tmp_path, slots_dir, jobs, units=(1, 1)):
     e.pop(cores.ENV, None)
     if slots_dir:
         e[cores.ENV] = str(slots_dir)
-    ps = [subprocess.Popen([PY, "-c", textwrap.dedent(JOBS), str(marks), str(done), str(maxf), str(j), str(u)],
+    ps = [subprocess.Popen([PY, "-c", textwrap.dedent(JOBS), str(marks), str(done), str(maxf), str(j), str(u), str(hold)],
                            env=e, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
           for j, u in zip(jobs, units)]
     outs = [p.communicate()[0] for p in ps]
@@ -139,7 +146,7 @@ def test_slots_never_exceeded(tmp_path, n):
 
 def test_without_slots_no_limit(tmp_path):
     """No $ALDER_SLOTS: the same burst runs more than N at once (the counter sees it)."""
-    most, done = _burst(tmp_path, None, (3, 3))
+    most, done = _burst(tmp_path, None, (3, 3), hold=6)
     assert most > 3 and done == 6
 
 

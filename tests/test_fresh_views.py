@@ -345,9 +345,10 @@ def test_missing_file_fails(fresh, tmp_path, name):
     assert not ok and why == [f"missing committed Liberty {paths[SS]}"], why
 
 
-def test_corner_without_fresh_figures_fails(fresh, tmp_path):
-    c, paths, _ = copy("al_dfrbp2h_1", tmp_path)
-    figs = fresh("al_dfrbp2h_1")
+@pytest.mark.parametrize("name", ["al_dfrbp2h_1"])      # named: it runs in that cell's scope (tests/ciplugin.py SPLIT)
+def test_corner_without_fresh_figures_fails(fresh, tmp_path, name):
+    c, paths, _ = copy(name, tmp_path)
+    figs = fresh(name)
     base = check_fresh(c, paths, figs)
     why = [w for w in check_fresh(c, paths, {TT: figs[TT]}) if w not in base]
     assert len(why) == 1 and why[0].startswith(SS + ": no fresh figures"), why
@@ -398,7 +399,8 @@ def test_one_corner_of_two_constraint_off(fresh, tmp_path, factor):
         assert why == [], why
 
 
-def test_one_state_of_several(fresh, tmp_path):
+@pytest.mark.parametrize("name,corner", [("al_dfbbp2h_1", TT)])   # in the scope that runs that fresh run
+def test_one_state_of_several(fresh, tmp_path, name, corner):
     """A non-seq point (the worst of four CLK/D states) moved 1.2 t low: f + t
     fails in the worst state alone, the other states pass there: the point
     misses, naming that state."""

@@ -28,7 +28,8 @@ from alder.char.deck import CORNERS
 from alder.xcheck import arcs as xarcs, pins as xpins
 from alder.xcheck.libview import View
 import libedit as E
-from test_holes_labels import FLOPS, load_copy, make_figs, sch
+from conftest import load_copy
+from test_holes_labels import FLOPS, make_figs, sch
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 RISE, FALL = 0.0020, 0.0018          # pF, every pin's worst state
@@ -50,7 +51,8 @@ BUGS = {     # (product file, its line, the damaged line)
 
 def bug(tmp_path, which, how):
     rel, old, new = BUGS[(which, how)]
-    return load_copy(tmp_path, rel, old, new, f"pin capacitance written as {how}(rise, fall), not their mean")
+    return load_copy(tmp_path, rel, old, new, f"pin capacitance written as {how}(rise, fall), not their mean",
+                     "tests/test_holes_cap.py")
 
 
 # ---------------------------------------------------------------- al_maj3_1: made-up RESULT rows
