@@ -11,7 +11,7 @@ value and the command that measured it. No release is cut while a row remains.
 | Kit calibration beside the independent bench (our characteriser on the kit's own dfrbp_1 and dfbbp_1, tt) | delays 0.96-1.27x, transitions 0.94-1.34x, constraints within 0.12 ns, pin capacitance 0.98-1.13x, leakage 1.0-2.4x (the issue's independent bench) | leakage inside (1.016-2.353x); constraints inside since issue 25's 17-step search grid: within 0.1199 ns (dfbbp_1 D setup fall [2][2], 0.1206 ns on the 12-step grid). Outside: delays 0.988-1.271x (high: dfbbp_1 SET_B->Q_N cell_rise [0][6]); transitions 0.996-1.489x (high: dfbbp_1 SET_B->Q_N fall_transition [2][0], our worst state there is RESET_B held with CLK high, 0.0706 ns, where the kit's 0.0474 ns lies below every state we measure, 0.0515 ns at best: the kit's table is not its worst state there); pin capacitance 1.059-1.217x: ours is the full-swing charge / VDD in the worst state, the kit's looks like the charge over the middle of the input ramp (dfrbp_1 CLK over 20-80%: 1.875 / 1.675 fF against the kit's 1.874 / 1.715 fF; full swing 2.070 fF), a convention not changed here. Output-arc internal energy at light loads: ours 0.033 to 0.045 pJ above the kit's on the clock arcs (kit negative there), how the kit splits it not found | views/calibration/kit_calibration.md and findings.md (`make calibrate`); tests/test_calibration.py holds the ranges |
 | al_dfbbp2h_1's arcs from saved states against the whole sequence (tests/test_arcstate.py) | every arc window's delay within 0.2%, energy within 0.5% of the sequence run at the same point | listed miss: SET_B's release under RESET_B held, at the largest slew and load (6,6), Q loaded: delay 1.4075 ns from the saved state against 1.3896 ns in the sequence (+1.3%, each of the four CLK/D states), energy -10.4 to -15.1 fJ against -11.7 to -16.4 fJ. The state before it depends on how Q rose under that load (the saved state comes from the fast, lightly loaded sequence); the DC state (both held long) gives 1.4088 ns. The Liberty takes the worst of the saved and the DC state, which the test holds at or above the sequence's delay and transition; energies are the mean | `pytest tests/test_arcstate.py` |
 | Cross-check's off-grid allowance (the table's own interpolation error) | a clean row that passes only by its allowance, to test the allowance's edges on | none on today's flops: al_dfbbp2h_1's SET_B->Q rise_transition off[2.5][4.5], the case until issue 15, now passes within the plain 4% (sim/lib - 1 = -0.05% tt, -0.08% ss: the RESET_B-held state makes that row smooth); tests/test_xcheck_seq.py::test_off_grid_allowance_edges is a listed miss (xfail, strict) until a row needs the allowance | `make CELL=al_dfbbp2h_1 xcheck` report |
-| CI time (issue 25's figures) and of the specification's 17-cell library (projected) | today's cells on 8 cores: CPU at most 3000 s, wall at most 8 min; on 2 cores at most 35 min; the cost table's projection of the 17-cell library at most 45 min on 8 cores (the specification's CI limit: 60 min); the longest scope at most 25% of the run's wall | none met. Clean clone, empty HOME, 8 cores (issue 25, before its last fixes): 18,313 CPU-s (8,883 at 9516a88), wall 3,272 s (1,339 before), utilisation 0.70; longest scope tests/test_xcheck_seq.py[al_dfbbp2h_1] 2,364 s, 73% of the wall; projection 476.4 min on 8 cores, 1,905 min on 2. By kind: characterisation 7,124 (al_dfbbp2h_1's fresh run 2,552, the kit calibration's bracket 2,188), cross-check 6,772 (al_dfbbp2h_1 4,200: its clean run 1,958 and its damaged copies, each re-simulating what its damage changes; al_maj3_1 1,699), strike 2,830 (both flops' reports and the kit tables now struck, 90% of it the hold scans of the `-` entries from the test charge to 10 pC). The searches are gone from CI, but what one simulation gives is simulated again as before, and the checks now cover more (al_dfbbp2h_1's strike report, the kit tables, max_capacitance by two runs); CPU-s on these machines also grows with load (one helper measured the same re-bisection at 686 and 2,461 CPU-s), so the two runs' CPU are not like for like. The 2-core run was not made: at this run's CPU it would take about 217 min (the cost table's projection). Not done: the damaged copies' re-simulations and the hold scans are where the next cut must come from | `.ci/run` cost table (`python3 -m alder.costs build/ci/cost`), clean clone, 8 cores, 18 Dec (issue 25) |
+| CI time (issue 25's figures) and of the specification's 17-cell library (projected) | today's cells on 8 cores: CPU at most 3000 s, wall at most 8 min; on 2 cores at most 35 min; the cost table's projection of the 17-cell library at most 45 min on 8 cores (the specification's CI limit: 60 min); the longest scope at most 25% of the run's wall | none met. Clean clone, empty HOME, 8 cores, f59d8ec (18 Dec, issue 26): 11,121 CPU-s (17,817 at 3e86a27, 8,883 at 9516a88), wall 1,754 s, utilisation 0.80; that run failed 9 tests (8 from a test-helper change, 1 a timing-dependent slot test), both fixed after it; longest scope tests/test_fresh_views.py 1,168 s, 67% of the wall (tests waiting for other workers' fresh runs; moved into those runs' scopes after it, not measured); projection 246 min on 8 cores, 984 min on 2. By kind: characterisation 5,584 (the kit calibration's brackets 1,973, al_dfbbp2h_1's fresh runs 2,244), cross-check 2,986 (6,152 before: its stimuli no longer follow values or labels under test, leakage states as sweep trials), strike 1,433 (2,778 before: scan probes forked from one paused run). 2 cores (taskset -c 0,1), 6f4dbbf, before the cross-check and strike cuts: green, 2306 passed, 8 xfailed, 9,008 s (150 min) wall, 17,442 CPU-s, utilisation 0.97, longest scope 35%. What is left is mostly simulation each committed figure needs once: every delay, transition and energy of both flops at two corners and of the two kit flops (about 1,550 transients per corner of al_dfbbp2h_1, 0.5 CPU-s each) | `.ci/run` cost table (`python3 -m alder.costs build/ci/cost`), clean clone, 8 cores and `taskset -c 0,1`, 18 Dec |
 | The strike report's pulse-shape rows decked like its tables | every Qcrit of a report found in decks of the same make (each net's current source and clamp diodes present, only the struck net's source on) | not so: the tables' scans and bisections carry every net's source and clamps, the pulse-shape rows (2/20 and 10/200 ps) only the struck net's; on the kit dfxtp_1's a_1059_315 (L, stores 0) the clamps on the other nets moved Qcrit by 1.1% (28.32 fC with them, (27.94, 28.09] fC without; found by a helper in issue 25 while bracketing the committed reports). The CI check strikes every figure, the pulse-shape rows too, in decks of its own make, each like the section it checks | `make CELL=al_dfrbp2h_1 strike`; `pytest tests/test_strike.py` |
 | Cross-check of the flops' constraints off the grid (the geometric middle of each table's first cell, tt and ss) | each off-grid row's bracket met: the table's own interpolated value +- the off-grid tolerance (3% + 0.001 x the probes' span), the safe side passing in every state, the other failing in one; since issue 25 without the allowance for the table's own interpolation error that the search-based check added (a bracket has no grid values of ours to interpolate) | 33 rows miss (al_dfrbp2h_1 15, al_dfbbp2h_1 18); every grid row and every max_capacitance row meets its bracket. Both runs pass (25: the interpolated table value lies above the boundary by more than the tolerance, pessimistic): `al_dfrbp2h_1 ss_100C_1v60 min_pulse_width: CLK min_pulse_width rise_constraint (CLK) off[0.5]: related slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 min_pulse_width: CLK min_pulse_width fall_constraint (CLK) off[0.5]: related slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 setup_rising: D setup_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 setup_rising: D setup_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 min_pulse_width: RESET_B min_pulse_width fall_constraint (RESET_B) off[0.5]: related slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 recovery_rising: RESET_B recovery_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 tt_025C_1v80 min_pulse_width: CLK min_pulse_width rise_constraint (CLK) off[0.5]: related slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 min_pulse_width: CLK min_pulse_width fall_constraint (CLK) off[0.5]: related slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 setup_rising: D setup_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 setup_rising: D setup_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 min_pulse_width: RESET_B min_pulse_width fall_constraint (RESET_B) off[0.5]: related slew 0.07071 ns`, `al_dfbbp2h_1 ss_100C_1v60 min_pulse_width: CLK min_pulse_width rise_constraint (CLK) off[0.5]: related slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 min_pulse_width: CLK min_pulse_width fall_constraint (CLK) off[0.5]: related slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 setup_rising: D setup_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 setup_rising: D setup_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 min_pulse_width: RESET_B min_pulse_width fall_constraint (RESET_B) off[0.5]: related slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 recovery_rising: RESET_B recovery_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 min_pulse_width: SET_B min_pulse_width fall_constraint (SET_B) off[0.5]: related slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 recovery_rising: SET_B recovery_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 tt_025C_1v80 min_pulse_width: CLK min_pulse_width rise_constraint (CLK) off[0.5]: related slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 min_pulse_width: CLK min_pulse_width fall_constraint (CLK) off[0.5]: related slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 setup_rising: D setup_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 setup_rising: D setup_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 min_pulse_width: RESET_B min_pulse_width fall_constraint (RESET_B) off[0.5]: related slew 0.07071 ns`, `al_dfbbp2h_1 tt_025C_1v80 min_pulse_width: SET_B min_pulse_width fall_constraint (SET_B) off[0.5]: related slew 0.07071 ns`. Both runs fail (8: optimistic by more than the tolerance): `al_dfrbp2h_1 ss_100C_1v60 hold_rising: D hold_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 ss_100C_1v60 hold_rising: D hold_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfrbp2h_1 tt_025C_1v80 hold_rising: D hold_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfrbp2h_1 tt_025C_1v80 hold_rising: D hold_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.07071 ns, constrained slew 0.07071 ns`, `al_dfbbp2h_1 ss_100C_1v60 hold_rising: D hold_rising rise_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 hold_rising: D hold_rising fall_constraint (CLK) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 non_seq_hold_rising: RESET_B non_seq_hold_rising rise_constraint (SET_B) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`, `al_dfbbp2h_1 ss_100C_1v60 non_seq_setup_rising: SET_B non_seq_setup_rising rise_constraint (RESET_B) off[0.5][0.5]: related slew 0.1581 ns, constrained slew 0.1581 ns`. Likely cause, not measured: the boundary is curved across the first cell of the kit's 3 x 3 constraint grid, which the table interpolates linearly; the grid (the kit twin's template) not changed here | `make CELL=al_dfrbp2h_1 xcheck`, `make CELL=al_dfbbp2h_1 xcheck`; tests/test_xcheck_seq.py::test_flop_passes (conftest.gap_key) |
 | The characteriser's decks confirm the corner they ran | every simulation reads back the temperature and supply it ran at, as `make CELL=<cell> sim` and `make CELL=<cell> strike` do since issue 16 | not checked: alder/char/deck.py writes `.temp` and VPWR from its corner table, which the characteriser holds to the kit Liberty's header (a wrong table fails), but a deck that ignored them would not be caught (found by a helper in issue 16) | `make CELL=<cell> lib` |
