@@ -107,32 +107,30 @@ def real_caps():
     return out
 
 
-def cap_failures(mod):
-    """Where module mod's Row lets a real pin capacitance through
-    CAP_DAMAGE off (grid) or CAP_OFF_DAMAGE off (off grid), or fails it
-    CAP_INSIDE / CAP_OFF_INSIDE off: [(cell, pin, kind, case)]."""
+def _failures(mod, points, grid_cases, off_cases):
+    """Where module mod's Row (alder.xcheck, or a damaged copy) lets a real
+    figure of points [(cell, where, kind, value)] through (far) off, or fails
+    it (near) off, on the grid and off it: [(cell, where, kind, case)]."""
     bad = []
-    for name, pin, kind, sim in real_caps():
-        for grid, far, near in ((True, CAP_DAMAGE, CAP_INSIDE), (False, CAP_OFF_DAMAGE, CAP_OFF_INSIDE)):
+    for name, at, kind, sim in points:
+        for grid, (far, near) in ((True, grid_cases), (False, off_cases)):
             for f, passes in ((1 + far, False), (1 - far, False), (1 + near, True), (1 - near, True)):
-                r = mod.Row(TT, kind, f"{name} {pin}", sim * f, sim, grid)
+                r = mod.Row(TT, kind, f"{name} {at}", sim * f, sim, grid)
                 if r.ok != passes:
-                    bad.append((name, pin, kind, f"{'grid' if grid else 'off'} x{f:g}"))
+                    bad.append((name, at, kind, f"{'grid' if grid else 'off'} x{f:g}"))
     return bad
+
+
+def cap_failures(mod):
+    """A real pin capacitance CAP_DAMAGE off (grid) or CAP_OFF_DAMAGE off (off
+    grid) let through, or CAP_INSIDE / CAP_OFF_INSIDE off failed."""
+    return _failures(mod, real_caps(), (CAP_DAMAGE, CAP_INSIDE), (CAP_OFF_DAMAGE, CAP_OFF_INSIDE))
 
 
 def absolute_failures(mod):
-    """Where module mod's Row (alder.xcheck, or a damaged copy) lets a real
-    figure through DAMAGE off (grid) or OFF_DAMAGE off (off grid), or fails
-    it INSIDE / OFF_INSIDE off: [(cell, arc, kind, case)]."""
-    bad = []
-    for name, arc, kind, sim in real_points():
-        for grid, far, near in ((True, DAMAGE, INSIDE), (False, OFF_DAMAGE, OFF_INSIDE)):
-            for f, passes in ((1 + far, False), (1 - far, False), (1 + near, True), (1 - near, True)):
-                r = mod.Row(TT, kind, f"{name} {arc}", sim * f, sim, grid)
-                if r.ok != passes:
-                    bad.append((name, arc, kind, f"{'grid' if grid else 'off'} x{f:g}"))
-    return bad
+    """A real delay or transition DAMAGE off (grid) or OFF_DAMAGE off (off
+    grid) let through, or INSIDE / OFF_INSIDE off failed."""
+    return _failures(mod, real_points(), (DAMAGE, INSIDE), (OFF_DAMAGE, OFF_INSIDE))
 
 
 # ---------------------------------------------------------------- the product as it is
